@@ -14,7 +14,7 @@ CHECKS :=
 
 .PHONY: all deps tools unit checks test lane lane-shifts benches plots clean check-generated
 
-all: tools
+all: tools channel
 
 include $(wildcard mk/*.mk)
 
@@ -44,17 +44,17 @@ check-generated:
 checks: check-generated $(CHECKS)
 
 # build, test and sign off
-test: tools unit checks
+test: all unit checks
 	@echo "test: signoff run signoff/baize.toml"
 	@status=0; signoff run signoff/baize.toml || status=$$?; \
 	  echo "test: signoff/pending"; cat signoff/pending; exit $$status
 
 # transistor lane at one corner
-lane: tools
+lane: all
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
 # lane at tt with the pattern moved by a tenth of a UI and with the complementary seed
-lane-shifts: tools
+lane-shifts: all
 	@mkdir -p build/lane-shifts
 	$(PYTHON) benches/lane.py --corner tt --shift 0.1 --tag shift_p0.1 | tee build/lane-shifts/shift_p0.1.txt
 	$(PYTHON) benches/lane.py --corner tt --shift -0.1 --tag shift_m0.1 | tee build/lane-shifts/shift_m0.1.txt
@@ -66,8 +66,7 @@ benches:
 	@set -e; for deck in benches/*.sp; do benches/run_deck.sh $$deck $(CORNER); done
 
 # committed plots, each from its generator
-plots: tools
-	$(PYTHON) scripts/plot_channel.py
+plots: all
 	$(PYTHON) scripts/plot_eye.py --corner tt
 
 clean:

@@ -127,3 +127,87 @@ written into the description of those parts in the datasheet and each case is a 
        settled copy. The model holds the divider and clock-tree delays.
      - Not built yet (phase sampler, logic and model): the logic bench sweeps the reference phase over 16
        positions per ring period, including positions within 50 ps of each carry.
+
+Review of the changed plan
+--------------------------
+
+The fixes D1 and D2, and three choices made while the blocks were designed, changed the plan: the bias
+currents are sourced from PMOS mirrors into each block (C3), the calibration switches sit once per tap pair in
+the ladder (C4), and the dividers and deserialiser flops take a reset released after the ring runs (C5). The
+changed plan was reviewed in the same way by a reviewer who was given only the specification and the changed
+plan. Nothing was simulated in the review, and some of its figures rest on estimated path delays and switch
+resistances, which the covering tests confirm or refute.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - Training time. The state time-outs sum to 7.0 µs. A 0.1 µs wait and a second CDR_ACQ with its full
+       2 µs time-out make 9.1 µs, which leaves 0.9 µs for reset release, ring start and checker sync. The
+       rerun needs only about 35 words (69 ns) to pull in 1 UI at a 1000 ppm step against 100 ppm of error.
+     - costs a limit
+     - The rerun of CDR_ACQ has its own 0.25 µs time-out and leaves early on lock detect, so the time-outs
+       sum to 7.35 µs.
+     - Not built yet (logic and model): the model bench at +300 and −300 ppm, and a logic case that holds
+       every state to its time-out.
+   * - V2
+     - ``lock_time_us`` taken at the start of the last error-free run can pass a sequence that ended in FAIL
+       (clean data at 7.2 µs, lock detect never fires), and one noise error late in a run moves it past the
+       limit although the loop locked.
+     - costs a limit
+     - Report the later of ``locked`` and the start of the last error-free run, from a noiseless model run,
+       with ``locked`` high and ``fail`` low to the end. The error rate is reported apart as an estimate. A
+       run with no such stretch fails.
+     - Not built yet (model): a logic case with lock detect stuck off must fail the row, and the model's
+       lock-time code has short tests with unequal values in both orders and a truncated run.
+   * - V3
+     - A second copy of the divider state taken half a cycle later only helps if every carry falls in a
+       74 ps window at every corner. A 120 ps typical word-count path spreads from 77 to 212 ps across
+       corners, so both copies can be caught mid-carry, and one 2 ns error in a 312.5 ns window is 6400 ppm.
+     - blocks the lane
+     - Latch the dividers on a reference pulse retimed onto the ring, take the second copy on ring phase 4,
+       count words from that pulse or Gray-code every sampled count, and widen ``ref_phase`` to hold both
+       copies.
+     - Not built yet (phase sampler): a transistor bench of sampler, dividers and counter at ss_hot and
+       ff_cold that steps the reference edge in 1 ps steps through ±70 ps of every carry.
+   * - V4
+     - If the tap current is a mirror of the fixed 20 µA ``iref``, Δ carries the whole ±15% resistor
+       spread (42.5 mV at ss_cold, 57.5 mV at ss_hot, where the outer level exceeds the ±150 mV at which
+       compression was budgeted).
+     - costs a limit
+     - The tap current is made inside the ladder as a voltage over a resistor of the tap type, so Δ does not
+       follow ``rscale``. Mirrors that carry a current are sized for 2% sigma or less.
+     - ``benches/ladder_taps.sp`` prints Δ at each corner. The offset bench (not built) adds mismatch.
+   * - V5
+     - The hi, lo and monitor lines pass through a calibration switch loaded by four slicers and the mid
+       and edge lines do not, so the outer thresholds sample later by the switch resistance times about
+       6.65 fF (6.25 ps at 940 Ω). The width measured at the slicer inputs does not see it.
+     - costs a limit
+     - Matched always-on dummy switches in the mid lines, so that every pair sees the same series
+       resistance.
+     - ``benches/ladder_taps.sp`` prints the tap-to-slicer delay of each pair.
+   * - V6
+     - The release of ``dco_en`` and the divider reset cannot come from logic that runs on ``clk_word``,
+       which the held dividers no longer produce.
+     - blocks the lane
+     - ``dco_en`` and the divider reset are driven from the reference domain. The release is retimed onto
+       the ring clock, and every logic flop has an asynchronous reset. In the lane deck the bench drives
+       both, as the logic will.
+     - Not built yet (logic): the Icarus reset test with ``clk_word`` absent until release. Built now: the
+       lane bench starts the ring by ``dco_en`` and releases the reset after it.
+   * - V7
+     - A reset gate in every 4 GHz retimer loop slows clock-to-output at ss_hot against the 40 ps budget.
+       Only loops with no data input (the dividers) can hold a stuck point.
+     - minor
+     - Reset the dividers, and the retimers only where their margin bench shows room.
+     - ``benches/retimer_margin.sp`` at ss_hot with slow decisions.
+
+The review found the 100 ns wait of D1 sound: at ss_hot the coupling time constant is 26.5 ns, and a stored
+±200 mV symbol leaves 4.6 mV at the input after 100 ns. It found no compliance fault in the bias mirrors at
+0.665 V, and that case is rechecked by ``benches/frontend_op.sp``.

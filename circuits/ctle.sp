@@ -1,0 +1,82 @@
+* Input CTLE
+
+.subckt ctle inp inn outp outn vcm peak0 peak1 peak2 cal ibias vdd vss
+* Take the bias
+* 10 fins: 2 uA a fin, the same density as the tails
+Nbias ibias ibias vss vss nmos_lvt l=20n nfin=10
+
+* Input pair with split tails
+* 100 fins: 6 uA a fin puts gm/Id near 11 for gain at 0.7 V
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=100
+Ninn outp inn srcn vss nmos_lvt l=20n nfin=100
+* 300 fins: 30x the diode for 600 uA a side, low density for a Vdsat
+* under 0.1 V so the tails stay saturated at ss_cold
+Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=300
+Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=300
+
+* Loads and bleeders
+* The PMOS bleeders carry half the pair current, so the 433 ohm loads
+* drop only 0.13 V and the output sits at the VGA gate bias.
+Rloadp vdd outp {433*rscale}
+Rloadn vdd outn {433*rscale}
+* 75 fins: 15x the bias diode for 300 uA a side
+Nbleedp outp pgate vdd vdd pmos_lvt l=20n nfin=75
+Nbleedn outn pgate vdd vdd pmos_lvt l=20n nfin=75
+* 10 fins: 1:1 copy of ibias into the PMOS diode
+Npsink pgate ibias vss vss nmos_lvt l=20n nfin=10
+* 5 fins: 4 uA a fin, Vsg near 0.36 V
+Npdiode pgate pgate vdd vdd pmos_lvt l=20n nfin=5
+
+* Degeneration and peaking caps
+* 1.15 kohm sets DC gain near -5 dB against the 2.6 high-frequency gain
+Rdeg srcp srcn {1.15k*rscale}
+* Each bit is a cap pair around an NMOS switch, 14 fF a unit in series.
+* The 20 kohm resistors give the floating switch nodes a DC path to vss,
+* so a closed switch always sees the full gate drive.
+Cpeak0p srcp peak0a {28f*cscale}
+Cpeak0n peak0b srcn {28f*cscale}
+* 16 fins: switch resistance well under the cap reactance at 8 GHz
+Npeak0 peak0a peak0 peak0b vss nmos_lvt l=20n nfin=16
+Rpeak0a peak0a vss {20k*rscale}
+Rpeak0b peak0b vss {20k*rscale}
+Cpeak1p srcp peak1a {56f*cscale}
+Cpeak1n peak1b srcn {56f*cscale}
+* 32 fins: twice bit 0
+Npeak1 peak1a peak1 peak1b vss nmos_lvt l=20n nfin=32
+Rpeak1a peak1a vss {20k*rscale}
+Rpeak1b peak1b vss {20k*rscale}
+Cpeak2p srcp peak2a {112f*cscale}
+Cpeak2n peak2b srcn {112f*cscale}
+* 64 fins: four times bit 0
+Npeak2 peak2a peak2 peak2b vss nmos_lvt l=20n nfin=64
+Rpeak2a peak2a vss {20k*rscale}
+Rpeak2b peak2b vss {20k*rscale}
+
+* Input bias replica
+* 10 fins: 1:1 copy of ibias, 20 uA through 5 kohm puts vcm 0.1 V
+* under vdd, which leaves the tails about 0.24 V at tt
+Nvcm vcm ibias vss vss nmos_lvt l=20n nfin=10
+Rvcm vdd vcm {5k*rscale}
+Cvcm vcm vss {500f*cscale}
+
+* Calibration input short
+* The PMOS does the work because the inputs sit near 0.58 V, where the
+* NMOS has little gate drive. 24 fins put about 500 ohm across the inputs,
+* far below the 40 kohm of the bias resistors.
+Nshortn inp cal inn vss nmos_lvt l=20n nfin=8
+Nshortp inp calb inn vdd pmos_lvt l=20n nfin=24
+* 2 fins: drives only the PMOS gate
+Ncalbn calb cal vss vss nmos_lvt l=20n nfin=2
+Ncalbp calb cal vdd vdd pmos_lvt l=20n nfin=2
+
+Cw_srcp srcp vss {0.15f*wire_scale}
+Cw_srcn srcn vss {0.15f*wire_scale}
+Cw_pgate pgate vss {0.15f*wire_scale}
+Cw_peak0a peak0a vss {0.15f*wire_scale}
+Cw_peak0b peak0b vss {0.15f*wire_scale}
+Cw_peak1a peak1a vss {0.15f*wire_scale}
+Cw_peak1b peak1b vss {0.15f*wire_scale}
+Cw_peak2a peak2a vss {0.15f*wire_scale}
+Cw_peak2b peak2b vss {0.15f*wire_scale}
+Cw_calb calb vss {0.15f*wire_scale}
+.ends ctle
