@@ -8,7 +8,7 @@ CTLE gain, peaking and bandwidth over the peak code
 * Supplies and host reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 20u
+Iref vdd iref {20u/rscale}
 
 * Codes: VGA at code 16, cal off
 Vpeak0 peak0 0 0

@@ -11,7 +11,7 @@ Termination to VGA output small-signal gain
 * Supplies and host reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 20u
+Iref vdd iref {20u/rscale}
 
 * Codes
 Vpeak0 peak0 0 0

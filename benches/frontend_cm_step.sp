@@ -12,7 +12,7 @@ Vss vss 0 0
 Vctle_sup vdd vdd_ctle 0
 Vvga_sup vdd vdd_vga 0
 Vbias_sup vdd vdd_bias 0
-Iref vdd iref 20u
+Iref vdd iref {20u/rscale}
 
 * Codes: peak 4, gain 16, cal off
 Vpeak0 peak0 0 0

@@ -22,18 +22,18 @@ LANE_CELLS = [
     "rx_pad", "rx_term", "ac_couple", "bias_gen", "ctle", "vga",
     "tap_ladder", "slicer",
     "ring_dco", "clk_buf",
-    "clk_div", "retimer", "des12",
+    "clk_div", "retimer", "des12_4g", "des12_2g",
 ]
 
 # register defaults and timeline
-DEFAULTS = {"peak": 4, "gain": 16, "mon": 16}
+DEFAULTS = {"peak": 5, "gain": 8, "mon": 16}
 T_EN = 50e-12
-T_RST = 1.0e-9
-T_START = 1.2e-9
+T_RST = 0.8e-9
+T_START = 1.0e-9
 LEAD_SYMBOLS = 8
 COMPARE_SYMBOLS = 127
-FLUSH_NS = 3.5
-PASS1_SYMBOLS = 48
+FLUSH_NS = 2.8
+PASS1_SYMBOLS = 32
 SEED = 0x55
 MIN_BITS = 254
 
@@ -79,11 +79,26 @@ def need(figures, name, what):
     return figures[name]
 
 
+def signed(phase):
+    return phase - 1.0 if phase > 0.5 else phase
+
+
 def bits_of(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def run_ngspice(deck, workdir):
+def last_time(path):
+    with open(path, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        lines = handle.read().decode(errors="replace").strip().splitlines()
+    try:
+        return float(lines[-1].split()[0])
+    except (IndexError, ValueError):
+        fail(f"{path.name} ends in a line that is not a sample")
+
+
+def run_ngspice(deck, workdir, outputs, stop):
     log = workdir / (deck.stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
@@ -95,9 +110,17 @@ def run_ngspice(deck, workdir):
     if status != 0:
         fail(f"ngspice exited {status} on {deck.name}; see {log}")
     for pattern in (r"(?im)^\s*error\b", r"(?i)simulation interrupted", r"(?i)timestep too small",
-                    r"(?i)aborted", r"(?i)singular matrix"):
+                    r"(?i)aborted", r"(?i)transient solution failed"):
         if re.search(pattern, text):
             fail(f"ngspice reported '{re.search(pattern, text).group(0).strip()}' on {deck.name}; see {log}")
+
+    # every waveform file must reach the stop time
+    for name in outputs:
+        path = workdir / name
+        if not path.is_file():
+            fail(f"ngspice wrote no {name}; see {log}")
+        if last_time(path) < stop * 0.999:
+            fail(f"{name} stops at {last_time(path) * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns; see {log}")
     return cpu
 
 
@@ -115,7 +138,7 @@ def write_source(workdir, stem, ui, start, shift, symbols, seed):
     return pwl, bits, levels
 
 
-def control_sources(codes, vdd):
+def control_sources(codes, vdd, t_rst):
     lines = []
 
     # register codes as static levels
@@ -128,12 +151,12 @@ def control_sources(codes, vdd):
     # enable and reset with real edges
     lines.append(f"Ven en_src 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {vdd})")
     lines.append("Ren en_src dco_en 100")
-    lines.append(f"Vrst rst_src 0 PWL(0 {vdd} {T_RST:.4e} {vdd} {T_RST + 20e-12:.4e} 0)")
+    lines.append(f"Vrst rst_src 0 PWL(0 {vdd} {t_rst:.4e} {vdd} {t_rst + 20e-12:.4e} 0)")
     lines.append("Rrst rst_src rst 100")
     return lines
 
 
-def write_deck(workdir, stem, env, codes, source, stop, probes, outputs):
+def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs):
     deck = workdir / f"{stem}.sp"
     vdd = env.vdd
     lines = [
@@ -147,7 +170,8 @@ def write_deck(workdir, stem, env, codes, source, stop, probes, outputs):
         "* supplies",
         f"Vdd vdd 0 {vdd}",
         f"Vbench vbench 0 {vdd}",
-        "Iref vbench iref 20u",
+        "* host reference: a bandgap voltage over a resistor of the tap type",
+        "Iref vbench iref {20u/rscale}",
         "",
         "* far-end source, pads and channel",
         "Rsrcp srcp txp 50",
@@ -157,7 +181,7 @@ def write_deck(workdir, stem, env, codes, source, stop, probes, outputs):
         "Xchannel txp txn rxp rxn channel_trace",
         "",
         "* logic-side controls",
-        *control_sources(codes, vdd),
+        *control_sources(codes, vdd, t_rst),
         "",
         "* lane",
         "Xlane " + " ".join(lane_ports()) + " lane",
@@ -182,15 +206,31 @@ def write_deck(workdir, stem, env, codes, source, stop, probes, outputs):
 
 
 def lane_ports():
-    ports = ["rxp", "rxn", "iref", "dco_en", "rst"]
+    ports = ["vdd", "0", "rxp", "rxn", "iref", "dco_en", "rst"]
     ports += [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(10)]
     ports += ["prop_up", "prop_dn", "prop_big"]
     ports += [f"peak{k}" for k in range(3)] + [f"gain{k}" for k in range(5)] + [f"mon{k}" for k in range(5)]
     ports += ["trim_zero"] * 120
     ports += ["cal_mode"]
     ports += [f"dout{k}" for k in range(80)]
-    ports += ["clk_1g", "clk_word", "vdd", "0"]
+    ports += ["clk_1g", "clk_word"]
     return ports
+
+
+def clk0_rise_after(wave, vdd, after):
+    with open(wave) as handle:
+        names = handle.readline().split()
+        if "v(xlane.clk0)" not in names:
+            fail(f"{wave.name} holds no v(xlane.clk0)")
+        column = names.index("v(xlane.clk0)")
+        previous = None
+        for line in handle:
+            fields = line.split()
+            time, value = float(fields[0]), float(fields[column])
+            if previous and time > after and previous[1] < vdd / 2 <= value:
+                return previous[0] + (vdd / 2 - previous[1]) * (time - previous[0]) / (value - previous[1])
+            previous = (time, value)
+    fail(f"clk0 has no rising edge after {after * 1e9:.2f} ns in {wave.name}")
 
 
 def tap_vectors():
@@ -217,7 +257,8 @@ def main():
     say(f"corner {env.corner}, vdd {env.vdd} V, wire_scale {env.wire_scale}, in {workdir}")
 
     # ring codes from a search on the ring cells (stand-in for the logic's band search)
-    band, fine, freq = ring_search.search(env, 4.0)
+    band, fine, freq_hz = ring_search.search(4.0e9, args.corner)
+    freq = freq_hz / 1e9
     say(f"ring search: band {band}, fine {fine}, {freq:.4f} GHz")
     codes = {"band": band, "fine": fine, **DEFAULTS}
     cpu_total = 0.0
@@ -226,13 +267,13 @@ def main():
     ui1 = 0.25e-9 / freq
     source, bits, levels = write_source(workdir, "pass1", ui1, T_START, 0.0, PASS1_SYMBOLS, args.seed)
     stop1 = T_START + PASS1_SYMBOLS * ui1 + 0.2e-9
-    deck1 = write_deck(workdir, "pass1", env, codes, source, stop1, None,
-                       {"pass1_wave.txt": clock_vectors() + tap_vectors()})
+    outputs1 = {"pass1_wave.txt": clock_vectors() + tap_vectors()}
+    deck1 = write_deck(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1)
     say("pass 1: ring period and crossing phase")
-    cpu_total += run_ngspice(deck1, workdir)
+    cpu_total += run_ngspice(deck1, workdir, outputs1, stop1)
     wave1 = workdir / "pass1_wave.txt"
     ring = run_tool([tool("freq_meas"), "--file", str(wave1), "--column", "v(xlane.clk0)",
-                     "--level", f"{env.vdd / 2}", "--cycles", "6"], "freq_meas")
+                     "--level", f"{env.vdd / 2}", "--cycles", "8"], "freq_meas")
     period = need(ring, "period_ps", "freq_meas") * 1e-12
     ui2 = period / 4
     cross = run_tool([tool("crossing_phase"), "--file", str(wave1), "--pos", "v(xlane.midp)",
@@ -240,7 +281,7 @@ def main():
                       "--levels", str(levels), "--start", f"{T_START:.6e}", "--ui", f"{ui1:.6e}"],
                      "crossing_phase")
     print(f"ring_period_ps = {period * 1e12:.3f}")
-    print(f"pass1_crossing_phase_ui = {need(cross, 'phase', 'crossing_phase'):.4f}")
+    print(f"pass1_delay_ps = {need(cross, 'delay_ps', 'crossing_phase'):.2f}")
 
     # pass 2: the pattern at four times the ring frequency, crossings on the edge clocks
     delay = need(cross, "delay_ps", "crossing_phase") * 1e-12
@@ -251,12 +292,16 @@ def main():
     symbols = LEAD_SYMBOLS + COMPARE_SYMBOLS
     source, bits, levels = write_source(workdir, "pass2", ui2, start, args.shift, symbols + 64, args.seed)
     stop2 = start + symbols * ui2 + FLUSH_NS * 1e-9
-    deck2 = write_deck(workdir, "pass2", env, codes, source, stop2, None, {
+    # release the deserialiser reset just after a clk0 rising edge, as the retimed release does
+    t_rst = clk0_rise_after(wave1, env.vdd, 0.7e-9) + 20e-12
+    outputs2 = {
         "pass2_wave.txt": clock_vectors() + tap_vectors() + ["vdd#branch"],
         "pass2_dout.txt": [f"v(dout{k})" for k in range(80)] + ["v(clk_word)", "v(clk_1g)"],
-    })
-    say(f"pass 2: {symbols} symbols at {1e-9 / ui2:.4f} GBd from {start * 1e9:.4f} ns")
-    cpu_pass2 = run_ngspice(deck2, workdir)
+    }
+    deck2 = write_deck(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2)
+    say(f"pass 2: {symbols} symbols at {1e-9 / ui2:.4f} GBd from {start * 1e9:.4f} ns, reset released at "
+        f"{t_rst * 1e9:.4f} ns")
+    cpu_pass2 = run_ngspice(deck2, workdir, outputs2, stop2)
     cpu_total += cpu_pass2
     wave2 = workdir / "pass2_wave.txt"
     dout2 = workdir / "pass2_dout.txt"
@@ -301,8 +346,8 @@ def main():
     print(f"sub_eye_width_ui = {need(eye, 'sub_eye_width_ui', 'eye_meas'):.4f}")
     print(f"energy_pj_per_bit = {need(energy, 'energy_pj_per_bit', 'energy_meas'):.4f}")
     print(f"power_mw = {need(energy, 'power_mw', 'energy_meas'):.3f}")
-    print(f"crossing_phase_first_ui = {need(ends, 'first_phase', 'crossing_phase'):.4f}")
-    print(f"crossing_phase_last_ui = {need(ends, 'last_phase', 'crossing_phase'):.4f}")
+    print(f"crossing_phase_first_ui = {signed(need(ends, 'first_phase', 'crossing_phase')):.4f}")
+    print(f"crossing_phase_last_ui = {signed(need(ends, 'last_phase', 'crossing_phase')):.4f}")
     print(f"dout_setup_ps = {need(capture, 'setup_margin_ps', 'dout_capture'):.2f}")
     print(f"dout_hold_ps = {need(capture, 'hold_margin_ps', 'dout_capture'):.2f}")
     print(f"cpu_s_per_bit = {cpu_pass2 / compared:.3f}")

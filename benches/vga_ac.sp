@@ -8,7 +8,7 @@ VGA gain and bandwidth over the gain code
 * Supplies and host reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 20u
+Iref vdd iref {20u/rscale}
 
 * Codes
 Vpeak0 peak0 0 0

@@ -4,11 +4,12 @@ VGA level compression at the outer PAM4 level
 .include circuits/bias_gen.sp
 .include circuits/ctle.sp
 .include circuits/vga.sp
+.include circuits/tap_ladder.sp
 
 * Supplies and host reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 20u
+Iref vdd iref {20u/rscale}
 
 * Codes
 Vpeak0 peak0 0 0
@@ -32,15 +33,26 @@ Edrivep vgap eqp_ref drive 0 0.5
 Edriven vgan eqp_ref drive 0 -0.5
 Xvga vgap vgan outp outn gain0 gain1 gain2 gain3 gain4 ib2 vdd vss vga
 
-* Tap ladder load
-Iladp outp 0 100u
-Iladn outn 0 100u
+* Tap ladder load at the middle monitor code
+Iladder vdd ladder_bias {20u/rscale}
+Vmon0 mon0 0 0
+Vmon1 mon1 0 0
+Vmon2 mon2 0 0
+Vmon3 mon3 0 0
+Vmon4 mon4 0 {vdd}
+Xladder outp outn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ladder_bias vdd vss tap_ladder
 
 .csparam supply = {vdd}
 
 .control
 set noaskquit
-foreach code 0 8 16 24 31
+
+* Report the output common mode at rest
+op
+let out_cm = (v(outp) + v(outn)) / 2
+echo vga_out_cm_v = $&out_cm
+
+foreach code 0 6 8 11 16 20 24 31
   setplot const
   let bits = $code
   foreach bit 0 1 2 3 4

@@ -1,0 +1,49 @@
+* Clock buffers
+
+* Level-restoring buffer, inverting from ph to clk
+.subckt clk_buf_cell ph x x_pair clk vdd vss
+Nin_n x ph vss vss nmos_lvt l=20n nfin=6 $ twice the pull-up, because the ring high level is below vdd
+Nin_p x ph vdd vdd pmos_lvt l=20n nfin=3 $ half the pull-down, trip point under the lowest ring high level
+Nkeep_n x x_pair vss vss nmos_lvt l=20n nfin=2 $ cross-coupled with the opposite phase, squares the duty
+Nkeep_p x x_pair vdd vdd pmos_lvt l=20n nfin=2 $ as the pull-down, so the pair stays symmetric
+Nmid_n y x vss vss nmos_lvt l=20n nfin=2 $ fan-out of three to the driver
+Nmid_p y x vdd vdd pmos_lvt l=20n nfin=2 $ fan-out of three to the driver
+Ndrv_n clk y vss vss nmos_lvt l=20n nfin=6 $ 13 fF slicer and flop load with edges near 10 ps
+Ndrv_p clk y vdd vdd pmos_lvt l=20n nfin=6 $ 13 fF slicer and flop load with edges near 10 ps
+Cw_y y vss {0.15f*wire_scale}
+.ends
+
+.subckt clk_buf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vdd vss
+
+* Buffer from the opposite phase, three inversions in all
+Xcell0 ph4 x0 x4 clk0 vdd vss clk_buf_cell
+Xcell1 ph5 x1 x5 clk1 vdd vss clk_buf_cell
+Xcell2 ph6 x2 x6 clk2 vdd vss clk_buf_cell
+Xcell3 ph7 x3 x7 clk3 vdd vss clk_buf_cell
+Xcell4 ph0 x4 x0 clk4 vdd vss clk_buf_cell
+Xcell5 ph1 x5 x1 clk5 vdd vss clk_buf_cell
+Xcell6 ph2 x6 x2 clk6 vdd vss clk_buf_cell
+Xcell7 ph3 x7 x3 clk7 vdd vss clk_buf_cell
+
+* Balance odd loads
+* The odd clocks drive one slicer where the even clocks drive four. A 6 fF gate load keeps every driver
+* at the same delay and tracks the slicer gates over the corners.
+Nbal_n1 vss clk1 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+Nbal_p1 vdd clk1 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+Nbal_n3 vss clk3 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+Nbal_p3 vdd clk3 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+Nbal_n5 vss clk5 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+Nbal_p5 vdd clk5 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+Nbal_n7 vss clk7 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+Nbal_p7 vdd clk7 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+
+* Wire loads
+Cw_x0 x0 vss {0.15f*wire_scale}
+Cw_x1 x1 vss {0.15f*wire_scale}
+Cw_x2 x2 vss {0.15f*wire_scale}
+Cw_x3 x3 vss {0.15f*wire_scale}
+Cw_x4 x4 vss {0.15f*wire_scale}
+Cw_x5 x5 vss {0.15f*wire_scale}
+Cw_x6 x6 vss {0.15f*wire_scale}
+Cw_x7 x7 vss {0.15f*wire_scale}
+.ends

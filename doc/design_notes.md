@@ -9,3 +9,43 @@ Symptom: a first estimate of the lane transient, with 0.5 ps steps, came to abou
 pass. Cause: every BSIM-CMG device costs about 17 µs for each time point (a chain of 301 inverters, 1 ns at
 0.5 ps steps, took 18.6 CPU s), and ngspice caps its internal step at the `.tran` print step. Fix: the lane
 prints at 1 ps, which took the same chain to 11.5 CPU s, and every block was given a device budget.
+
+## VGA level compression
+
+Symptom: the first VGA compressed the outer PAM4 step by 5.5 to 7.3% at tt and 8.7 to 9.9% at ss_hot (`benches/vga_compression.sp`), and a DC sweep through CTLE, VGA and ladder at peak 7 and gain 11 showed the outer step at 0.89 of three inner steps. In a transient through the channel the two outer sub-eyes were about half the middle one. Cause: the output common mode must stay near 0.55 V for the ladder cascodes and the slicers, which leaves about 0.14 V across the last stage's loads, so the last pair steered about 60% of its tail current at the outer level, and the stage-2 PMOS bleeders changed current with their drain voltage. Fix: a small cross-coupled expansion pair in weak inversion on the outputs, more stage-3 degeneration (120 Ω), and a higher stage-2 load. The VGA now compresses 2.4 to 2.9% at tt, ss_cold and ff_cold over gain codes 6 to 20. At ss_hot it still compresses 8.4 to 10.1%, because stage 2 swings ±90 mV a side at 0.665 V and the expansion pair gives only a third of its correction at 125 °C. That is open (see `signoff/pending`).
+
+## Tap spacing followed the resistor corner
+
+Symptom: `benches/ladder_taps.sp` gave Δ of 42.0 mV at ss_cold and 56.6 mV at ss_hot against 49.8 mV at tt. Cause: Δ is the tap current times the tap resistor, and the tap current was mirrored from a fixed 20 µA. Fix: the host reference is a bandgap voltage over a resistor of the tap type, so every bench now feeds `iref` (and each block's `ibias`) with 20 µA/rscale, and Δ no longer follows `rscale`.
+
+## Slicer loads in the first front-end transient
+
+Symptom: the first transient of channel, CTLE, VGA and ladder showed outer sub-eyes of 1 to 30 mV. Cause: the bench loaded each tap with 8 to 16 fF for the slicers, but a 4-fin StrongARM input is about 0.2 fF. Fix: 1 fF a tap in that bench. The sub-eyes then opened to 55 to 80 mV at tt.
+
+## Register defaults for the lane
+
+Symptom: at the block-level defaults (peak 4, gain 8), and at peak 7 with gain 9 to 11, the outer thresholds at ±2Δ sat outside the outer sub-eyes (margins of −3 to −27 mV) although the eyes were 40 to 60 mV tall. Cause: the outer level stood above 3Δ, which the gain loop would correct but the lane holds at register defaults. Fix: a scan of peak and gain through channel and front end at tt chose peak 5 and gain 8, which gave sub-eyes of 63 to 68 mV with every threshold at least 26 mV inside its eye. These are the register defaults.
+
+## Long instance lines lost their supply
+
+Symptom: every `dout` of the deserialiser sat near 0.05 V. Cause: on an instance line of more than 100 nodes, ngspice 45 replaces a node that matches a `.param` name (`vdd`) past the 100th node with `{vdd}`, which becomes a new floating net. Fix: the second 1:2 stage is two 20-bit halves of 64 nodes, and the lane subcircuit lists `vdd` and `vss` first.
+
+## Slicer hysteresis
+
+Symptom: a slow input ramp flipped the slicer 17 mV apart in the two directions. Cause: with the StrongARM outputs on the upper NMOS of each SR NAND, their load depended on the held state. Fix: the outputs drive the lower NMOS of each NAND. A ramp now flips within 1 mV both ways.
+
+## Slicer trim spread
+
+Symptom: the trim LSB ranged from 1.84 to 3.26 mV over corners. Cause: the trim-pair gates followed vdd while the input common mode did not. Fix: the trim gates take 72% of their bias from the inputs. The LSB now spans 2.31 to 2.66 mV.
+
+## Ladder bandwidth
+
+Symptom: the mid tap was −2.75 dB at 12 GHz with 20 clocked slicers. Cause: 192-fin sinks, PMOS steering switches at the string bottom and tap signal coupling into the mirror gate. Fix: 96-fin sinks behind cascodes, NMOS steering with complement bits and 100 fF on the mirror gate. The mid tap is now −1.78 dB at 12 GHz.
+
+## Package trace impedance
+
+Symptom: with the outer inductance set to Z0 times an 80 ps delay, |Zc| at 8 GHz was 56 to 58 Ω and the ladder needed 34 sections. Cause: the skin branches add internal inductance. Fix: the outer L and C are fitted so that |Zc| is 50 Ω and the delay 60 ps at 8 GHz, which needs 17 sections.
+
+## Deserialiser start
+
+Symptom: the operating point failed with dynamic flops in the 4 GHz retimer ranks. Cause: largely inverters written with three terminals, which left a floating body node. Fix: every device has four terminals and the retimer uses static flops, at a cost of 400 devices. Dynamic flops were not tried again.
