@@ -9,7 +9,7 @@ Tap ladder taps and bandwidth
 
 * supply and bias
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 20u
+Ibias vdd ibias {20u/rscale}
 
 * VGA outputs as ideal sources
 Vvp vp 0 dc {vcmo} sin({vcmo} {vamp/2} {ftone} 0 0 0)

@@ -37,11 +37,6 @@ LOAD_EVEN_F = 4 * SLICER_CLK_F + 8 * FLOP_CLK_F
 LOAD_ODD_F = 1 * SLICER_CLK_F + 8 * FLOP_CLK_F
 
 
-# Guess the buffer latches in the en-low state, else the operating point can fail at the cold corners
-HOLD_NODESET = (".nodeset " + " ".join(f"v(xbuf.x{k})=0" for k in range(4)) + " "
-                + " ".join(f"v(xbuf.x{k})=0.7" for k in range(4, 8)) + "\n")
-
-
 class BenchError(Exception):
     pass
 
@@ -110,7 +105,7 @@ def deck_text(header, netlist, band, fine, fine_after=None, periods=6,
     text = ["ring run\n", f".include {header}\n", f".include {netlist}\n"]
     text.append("Vdd vdd 0 {vdd}\nVhalf half 0 {vdd/2}\n")
     text.append("Ven en 0 PWL(0 0 200p 0 220p {vdd})\n")
-    text.append("Ibias vdd ibias 20u\n")
+    text.append("Ibias vdd ibias {20u/rscale}\n")
     for bit in range(4):
         text.append(code_source(f"band{bit}", (band >> bit) & 1, (band >> bit) & 1, 0))
     for bit in range(10):
@@ -129,7 +124,6 @@ def deck_text(header, netlist, band, fine, fine_after=None, periods=6,
         text.append(f"Cload{k} clk{k} 0 {load}f\n")
         text.append(f"Cw_ph{k} ph{k} 0 {{0.15f*wire_scale}}\n")
         text.append(f"Cw_clk{k} clk{k} 0 {{0.15f*wire_scale}}\n")
-    text.append(HOLD_NODESET)
     if fine_run:
         text.append(".options reltol=1e-4\n")
         text.append(f".tran 0.25p {t_stop}p 0 0.5p\n")

@@ -27,17 +27,22 @@ Xcell7 ph3 x7 x3 clk7 vdd vss clk_buf_cell
 
 * Balance odd loads
 * The odd clocks drive one slicer where the even clocks drive four. A 6 fF gate load keeps every driver
-* at the same delay and tracks the slicer gates over the corners.
-Nbal_n1 vss clk1 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
-Nbal_p1 vdd clk1 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
-Nbal_n3 vss clk3 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
-Nbal_p3 vdd clk3 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
-Nbal_n5 vss clk5 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
-Nbal_p5 vdd clk5 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
-Nbal_n7 vss clk7 vss vss nmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
-Nbal_p7 vdd clk7 vdd vdd pmos_lvt l=20n nfin=66 $ gate load only, 66 fin pairs make up 6 fF
+* at the same delay and tracks the slicer gates over the corners. Each load is an idle inverter, because
+* a MOS capacitor with drain, source and body on one rail left the operating point singular at ss_cold.
+Nbal_n1 dmy1 clk1 vss vss nmos_lvt l=20n nfin=66 $ 66 fin pairs make up 6 fF of gate
+Nbal_p1 dmy1 clk1 vdd vdd pmos_lvt l=20n nfin=66 $ as the NMOS
+Nbal_n3 dmy3 clk3 vss vss nmos_lvt l=20n nfin=66 $ 66 fin pairs make up 6 fF of gate
+Nbal_p3 dmy3 clk3 vdd vdd pmos_lvt l=20n nfin=66 $ as the NMOS
+Nbal_n5 dmy5 clk5 vss vss nmos_lvt l=20n nfin=66 $ 66 fin pairs make up 6 fF of gate
+Nbal_p5 dmy5 clk5 vdd vdd pmos_lvt l=20n nfin=66 $ as the NMOS
+Nbal_n7 dmy7 clk7 vss vss nmos_lvt l=20n nfin=66 $ 66 fin pairs make up 6 fF of gate
+Nbal_p7 dmy7 clk7 vdd vdd pmos_lvt l=20n nfin=66 $ as the NMOS
 
 * Wire loads
+Cw_dmy1 dmy1 vss {0.15f*wire_scale}
+Cw_dmy3 dmy3 vss {0.15f*wire_scale}
+Cw_dmy5 dmy5 vss {0.15f*wire_scale}
+Cw_dmy7 dmy7 vss {0.15f*wire_scale}
 Cw_x0 x0 vss {0.15f*wire_scale}
 Cw_x1 x1 vss {0.15f*wire_scale}
 Cw_x2 x2 vss {0.15f*wire_scale}

@@ -181,17 +181,20 @@ resistances, which the covering tests confirm or refute.
        spread (42.5 mV at ss_cold, 57.5 mV at ss_hot, where the outer level exceeds the ±150 mV at which
        compression was budgeted).
      - costs a limit
-     - The tap current is made inside the ladder as a voltage over a resistor of the tap type, so Δ does not
-       follow ``rscale``. Mirrors that carry a current are sized for 2% sigma or less.
-     - ``benches/ladder_taps.sp`` prints Δ at each corner. The offset bench (not built) adds mismatch.
+     - The host's ``iref`` is specified as a bandgap voltage over a resistor of the tap type, so it scales as
+       1/rscale and Δ = I·R holds. Every bench feeds 20 µA/rscale.
+     - ``benches/ladder_taps.sp`` prints Δ at each corner (see the datasheet). The offset bench (not built)
+       adds mismatch.
    * - V5
      - The hi, lo and monitor lines pass through a calibration switch loaded by four slicers and the mid
        and edge lines do not, so the outer thresholds sample later by the switch resistance times about
        6.65 fF (6.25 ps at 940 Ω). The width measured at the slicer inputs does not see it.
      - costs a limit
      - Matched always-on dummy switches in the mid lines, so that every pair sees the same series
-       resistance.
-     - ``benches/ladder_taps.sp`` prints the tap-to-slicer delay of each pair.
+       resistance. Not built yet, and listed in ``signoff/pending``. The switches are 760 Ω at tt, and
+       ``benches/ladder_taps.sp`` measured −2.16, −1.78 and −1.50 dB at 12 GHz on the hi, mid and lo
+       pairs.
+     - A print of the tap-to-slicer delay of each pair in ``benches/ladder_taps.sp`` (not built yet).
    * - V6
      - The release of ``dco_en`` and the divider reset cannot come from logic that runs on ``clk_word``,
        which the held dividers no longer produce.
@@ -205,8 +208,10 @@ resistances, which the covering tests confirm or refute.
      - A reset gate in every 4 GHz retimer loop slows clock-to-output at ss_hot against the 40 ps budget.
        Only loops with no data input (the dividers) can hold a stuck point.
      - minor
-     - Reset the dividers, and the retimers only where their margin bench shows room.
-     - ``benches/retimer_margin.sp`` at ss_hot with slow decisions.
+     - Only the dividers are reset. The retimer and 1:2 flops have no reset and are flushed by data within
+       two cycles after the ring runs.
+     - ``benches/retimer_margin.sp`` at ss_hot with slow decisions: at least 70.5 ps of setup and 78.1 ps of
+       hold in every rank.
 
 The review found the 100 ns wait of D1 sound: at ss_hot the coupling time constant is 26.5 ns, and a stored
 ±200 mV symbol leaves 4.6 mV at the input after 100 ns. It found no compliance fault in the bias mirrors at
