@@ -124,9 +124,9 @@ def deck_text(header, netlist, band, fine, fine_after=None, periods=6,
         text.append(f"Cload{k} clk{k} 0 {load}f\n")
         text.append(f"Cw_ph{k} ph{k} 0 {{0.15f*wire_scale}}\n")
         text.append(f"Cw_clk{k} clk{k} 0 {{0.15f*wire_scale}}\n")
-    # A 1 Gohm shunt on every node lets the operating point converge at the cold corners, where ngspice
-    # otherwise returned nan with the ring held by en. It draws under 1 nA a node.
-    text.append(".options rshunt=1e9\n")
+    # The first Newton pass of the operating point returned nan at some codes of the cold and slow
+    # corners, so the solver goes straight to gmin stepping, with a 1 Gohm shunt (under 1 nA) on every node.
+    text.append(".options rshunt=1e9 noopiter\n")
     if fine_run:
         text.append(".options reltol=1e-4\n")
         text.append(f".tran 0.25p {t_stop}p 0 0.5p\n")
