@@ -87,6 +87,25 @@ def bits_of(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+# Solver settings for the operating point, tried in this order. The first Newton pass from zero can return
+# nan at the cold corners, and the node shunt that cures it there stops tt.
+OP_OPTIONS = ("", "rshunt=1e9", "rshunt=1e9 noopiter")
+OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", re.IGNORECASE)
+
+
+def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs):
+    cpu = 0.0
+    for options in OP_OPTIONS:
+        deck = write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, options)
+        status, spent, text = run_ngspice_once(deck, workdir)
+        cpu += spent
+        if status == 0 or not OP_FAILED.search(text):
+            break
+        say(f"{stem}: operating point failed with '{options or 'default'}' settings, trying the next")
+    check_run(deck, workdir, status, text, outputs, stop)
+    return cpu
+
+
 def last_time(path):
     with open(path, "rb") as handle:
         handle.seek(0, os.SEEK_END)
@@ -98,7 +117,7 @@ def last_time(path):
         fail(f"{path.name} ends in a line that is not a sample")
 
 
-def run_ngspice(deck, workdir, outputs, stop):
+def run_ngspice_once(deck, workdir):
     log = workdir / (deck.stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
@@ -106,7 +125,11 @@ def run_ngspice(deck, workdir, outputs, stop):
                                 stdout=out, stderr=subprocess.STDOUT).returncode
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
+    return status, cpu, log.read_text(errors="replace")
+
+
+def check_run(deck, workdir, status, text, outputs, stop):
+    log = workdir / (deck.stem + ".log")
     if status != 0:
         fail(f"ngspice exited {status} on {deck.name}; see {log}")
     for pattern in (r"(?im)^\s*error\b", r"(?i)simulation interrupted", r"(?i)timestep too small",
@@ -121,7 +144,6 @@ def run_ngspice(deck, workdir, outputs, stop):
             fail(f"ngspice wrote no {name}; see {log}")
         if last_time(path) < stop * 0.999:
             fail(f"{name} stops at {last_time(path) * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns; see {log}")
-    return cpu
 
 
 def write_source(workdir, stem, ui, start, shift, symbols, seed):
@@ -156,7 +178,7 @@ def control_sources(codes, vdd, t_rst):
     return lines
 
 
-def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs):
+def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_options=""):
     deck = workdir / f"{stem}.sp"
     vdd = env.vdd
     lines = [
@@ -189,8 +211,8 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs):
         "* capture load on dout",
         *[f"Cdout{k} dout{k} 0 0.5f" for k in range(80)],
         "",
-        "* The operating point skips its first Newton pass, which can return nan, and has a 1 Gohm node shunt.",
-        ".options method=gear reltol=1e-3 rshunt=1e9 noopiter",
+        ".options method=gear reltol=1e-3",
+        f".options {op_options}" if op_options else "* default operating point settings",
         f".tran 1p {stop:.4e}",
         ".control",
         "set wr_singlescale",
@@ -269,9 +291,8 @@ def main():
     source, bits, levels = write_source(workdir, "pass1", ui1, T_START, 0.0, PASS1_SYMBOLS, args.seed)
     stop1 = T_START + PASS1_SYMBOLS * ui1 + 0.2e-9
     outputs1 = {"pass1_wave.txt": clock_vectors() + tap_vectors()}
-    deck1 = write_deck(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1)
     say("pass 1: ring period and crossing phase")
-    cpu_total += run_ngspice(deck1, workdir, outputs1, stop1)
+    cpu_total += simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1)
     wave1 = workdir / "pass1_wave.txt"
     ring = run_tool([tool("freq_meas"), "--file", str(wave1), "--column", "v(xlane.clk0)",
                      "--level", f"{env.vdd / 2}", "--cycles", "8"], "freq_meas")
@@ -299,10 +320,9 @@ def main():
         "pass2_wave.txt": clock_vectors() + tap_vectors() + ["vdd#branch"],
         "pass2_dout.txt": [f"v(dout{k})" for k in range(80)] + ["v(clk_word)", "v(clk_1g)"],
     }
-    deck2 = write_deck(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2)
     say(f"pass 2: {symbols} symbols at {1e-9 / ui2:.4f} GBd from {start * 1e9:.4f} ns, reset released at "
         f"{t_rst * 1e9:.4f} ns")
-    cpu_pass2 = run_ngspice(deck2, workdir, outputs2, stop2)
+    cpu_pass2 = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2)
     cpu_total += cpu_pass2
     wave2 = workdir / "pass2_wave.txt"
     dout2 = workdir / "pass2_dout.txt"

@@ -37,6 +37,11 @@ LOAD_EVEN_F = 4 * SLICER_CLK_F + 8 * FLOP_CLK_F
 LOAD_ODD_F = 1 * SLICER_CLK_F + 8 * FLOP_CLK_F
 
 
+# Solver settings for the operating point, tried in this order
+OP_OPTIONS = ("rshunt=1e9 noopiter", "rshunt=1e9", "noopiter klu")
+OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", re.IGNORECASE)
+
+
 class BenchError(Exception):
     pass
 
@@ -153,11 +158,18 @@ def run_deck(workdir, name, text):
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as stream:
         stream.write(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                            capture_output=True, text=True, timeout=3600)
-    output = result.stdout + result.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as stream:
-        stream.write(output)
+    # retry a failed operating point with the other solver settings, in a fixed order
+    for options in OP_OPTIONS:
+        with open(path, "w") as stream:
+            stream.write(text.replace(".options rshunt=1e9 noopiter\n", f".options {options}\n"))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                                capture_output=True, text=True, timeout=3600)
+        output = result.stdout + result.stderr
+        with open(os.path.join(workdir, f"{name}.log"), "w") as stream:
+            stream.write(output)
+        if result.returncode == 0 or not OP_FAILED.search(output):
+            break
+        log(f"{name}: operating point failed with '{options}', trying the next settings")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     if re.search(r"^(error(?!: measure| from|: RHS|: &)|.*fatal)|simulation interrupted|aborted|doAnalyses", output,

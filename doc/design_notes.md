@@ -49,3 +49,11 @@ Symptom: with the outer inductance set to Z0 times an 80 ps delay, |Zc| at 8 GHz
 ## Deserialiser start
 
 Symptom: the operating point failed with dynamic flops in the 4 GHz retimer ranks. Cause: largely inverters written with three terminals, which left a floating body node. Fix: every device has four terminals and the retimer uses static flops, at a cost of 400 devices. Dynamic flops were not tried again.
+
+## Operating point of the ring at the cold and slow corners
+
+Symptom: the ring bench and the lane's ring search stopped at ss_cold (band 1 at fine 0, band 3 and band 5 at fine 1023), at ff_cold (band 4 at fine 613) and at ss_hot (band 4 at fine 1023) with "Transient solution failed" and every node voltage, `vdd` included, at nan. The benches had carried a `.nodeset` on the buffer latches to help the cold corners, and it caused the same failure at other codes. Cause: the first Newton pass of the operating point, started from zero, returned nan at those codes, and ngspice does not recover from a nan. The MOS capacitors with drain, source and body on one rail that loaded the odd clocks also left singular internal nodes. Fix: the `.nodeset` is gone, the dummy loads are idle inverters, and the ring and lane decks set `.options noopiter rshunt=1e9`, so the operating point starts from gmin stepping with a 1 GΩ shunt (under 1 nA) on every node. Every failing deck then converged, at the same frequency within 0.03%.
+
+## Clock phase spacing in the lane
+
+Symptom: in the first whole lane at tt the eight clock edges were 25 to 38 ps apart against 30.9 ps, so the phase spacing error was about 7 ps against a 1.5 ps budget, although `benches/clock_phases.sp` gave 0.33 ps. Cause: the retimer and dividers load the phases very unevenly (130 fins of gate on `clk0` against 6 on `clk1`, `clk5` and `clk7`), and the clock bench loaded every phase alike. It is open: the lane still closes at tt with 0.6 UI of sub-eye width, and the fix (per-phase balance loads or a stronger last stage) is listed in `signoff/pending`.
