@@ -66,8 +66,9 @@ Plan review
      - blocks the lane
      - Source at 0 V differential until the ring runs, ring started by ``dco_en``, and two passes in the lane
        deck (ring period and crossing phase, then the pattern at four times that frequency).
-     - ``lane`` bench prints the crossing phase at the first and last compared symbol. ``make lane-shifts``
-       reruns tt with the pattern shifted by ±0.1 UI and with the complementary seed.
+     - ``lane`` bench prints the crossing phase at the first and last compared symbol. They differ by
+       0.065 UI at tt, over the 0.05 UI asked, which is open. ``make lane-shifts`` reruns tt with the pattern
+       shifted by ±0.1 UI and with the complementary seed, all with zero errors (datasheet).
    * - R7
      - One retiming rank cannot take 20 slicers, because the sample phases span 218.75 ps and a slicer
        answers in 40 to 110 ps.

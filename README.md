@@ -12,7 +12,19 @@ Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to an 80-bit wo
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (ideal R and C, 0.15 fF of wire load on every net), in the run of `signoff run signoff/baize.toml` made for this release (`lane` and `ring` benches). A short run proves no low error rate: the lane compares 286 bits at each corner where it runs.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Bit errors (`lane.errors`) | 0 | 20 | not run | not run | 0 |
+| Bits compared (`lane.bits`) | 286 | 286 | not run | not run | at least 254 |
+| Smallest sub-eye height (`lane.sub_eye_height_mv`) | 63.6 mV | 37.5 mV | not run | not run | at least 25 mV at ss |
+| Smallest sub-eye width (`lane.sub_eye_width_ui`) | 0.596 UI | 0.517 UI | not run | not run | at least 0.3 UI at ss |
+| Energy per bit (`lane.energy_pj_per_bit`) | 0.175 pJ | 0.145 pJ | not run | not run | at most 1.0 pJ at tt |
+| Lane CPU time (`lane.cpu_s_per_bit`) | 7.0 s a bit | 5.8 s a bit | | | |
+| Ring coverage (`ring.coverage_low_ghz` to `coverage_high_ghz`) | 2.34 to 5.77 GHz | 2.02 to 4.50 GHz | 2.00 to 5.07 GHz | 2.84 to 7.45 GHz | 3.6 to 4.4 GHz |
+
+The lane does not run at ss_cold and ff_cold, because the whole lane finds no operating point there, and it gives errors at ss_hot, where it is held at the register defaults with no gain loop. Both are open in `signoff/pending`. The CPU time was taken with eleven lanes sharing eight cores.
 
 ## Quick start
 

@@ -43,6 +43,15 @@ Static master-slave flops move the 20 slicer outputs onto `clk0` in three ranks.
 
 The logic, the reference phase sampler and the C++ model are not built yet. Their ports (`ref_clk`, `reg_*`, `word[63:0]`, `locked`, `fail`, `status[3:0]`, `ref_phase`) are listed in the plan and are not part of this netlist.
 
+## Parts not built yet
+
+The logic, the reference phase sampler and the C++ model are planned and not built. These rules from the reviews bind them (`doc/design_review.rst`).
+
+- The training sequence is RESET, BAND, FLL, OFFSET_CAL, CDR_ACQ, GAIN_CAL, OFFSET_CAL, a 100 ns wait, CDR_ACQ again with its own 0.25 µs time-out and an early exit on lock detect, then LOCKED (D1, V1).
+- `lock_time_us` is the later of `locked` and the start of the last error-free run of words, from a noiseless model run, with `locked` high and `fail` low to the end. The error rate is reported apart, as an estimate (D1, V2).
+- The reference phase sampler latches the divider state on a reference pulse retimed onto the ring, takes a second copy on ring phase 4, and reads only Gray-coded or pulse-referenced counts, so that an edge near a carry decodes to the right position (D2, V3).
+- `dco_en` and the divider reset are driven from the reference domain, the release is retimed onto the ring clock, and every logic flip-flop has an asynchronous reset (V6).
+
 ## Register defaults
 
 | Register | Default | Reason |
@@ -72,7 +81,40 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic, in the `lane` and `ring` benches of the sign-off run made for this release, at register defaults and with band and fine codes from `benches/ring_search.py`.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `lane.errors` | 0 | 20 | not run | not run |
+| `lane.bits` | 286 | 286 | not run | not run |
+| `lane.sub_eye_height_mv` | 63.55 | 37.45 | not run | not run |
+| `lane.sub_eye_width_ui` | 0.596 | 0.517 | not run | not run |
+| `lane.energy_pj_per_bit` | 0.175 | 0.145 | not run | not run |
+| lane power (mW) | 5.66 | 4.68 | not run | not run |
+| `lane.crossing_phase_first_ui`, `_last_ui` | 0.030, −0.035 | 0.057, −0.061 | not run | not run |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 491.2, 486.9 | 491.9, 487.9 | not run | not run |
+| ring band and fine code | 8, 788 | 12, 974 | | |
+| ring period in the lane (ps) | 247.13 | 248.19 | | |
+| `ring.coverage_low_ghz` | 2.341 | 2.020 | 1.997 | 2.840 |
+| `ring.coverage_high_ghz` | 5.773 | 4.497 | 5.074 | 7.445 |
+| `ring.fine_step_max_ppm` | 115.3 | 108.9 | 115.2 | 130.3 |
+| Δ from `benches/ladder_taps.sp` (mV) | 49.8 | 49.8 | 49.0 | not run |
+
+With every wire load doubled the ring covers 2.26 to 5.58 GHz at tt, 1.95 to 4.35 GHz at ss_hot (under the 4.4 GHz of the stretch row), 1.93 to 4.91 GHz at ss_cold and 2.74 to 7.20 GHz at ff_cold. The lane with doubled wire loads did not converge at ff_cold, and its other figures are in the sign-off report of the run. The largest fine step at ff_cold, 130.3 ppm, is just over the 130 ppm of the plan.
+
+The lane at ss_cold and ff_cold finds no operating point (`doc/design_notes.md`), and at ss_hot the outer thresholds sit off the outer levels because the gain is held at its default. Those rows stay open in `signoff/pending`.
+
+### Recorded runs at tt
+
+`make lane-shifts` reruns the lane at tt with the pattern moved by +0.1 UI and by −0.1 UI from the edge clocks, and with the complementary seed (0x2A against 0x55).
+
+| Run | `lane.errors` | `lane.bits` | sub-eye height | sub-eye width | first and last crossing phase |
+|---|---|---|---|---|---|
+| pattern +0.1 UI | 0 | 286 | 61.95 mV | 0.594 UI | 0.131, 0.052 UI |
+| pattern −0.1 UI | 0 | 286 | 63.24 mV | 0.599 UI | −0.069, −0.132 UI |
+| seed 0x2A | 0 | 294 | 62.87 mV | 0.595 UI | −0.031, −0.100 UI |
+
+These runs were made from the schematic in the same release, each as one lane run at tt. The crossing phase drifts by 0.06 to 0.08 UI from the first to the last compared symbol in every run (0.065 UI in the sign-off run at tt), more than the 0.05 UI that the review asked for, because the pattern rate comes from a ring period averaged over eight cycles of the first pass. That drift is open in `signoff/pending`.
 
 ## Figures
 

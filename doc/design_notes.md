@@ -57,3 +57,11 @@ Symptom: the ring bench and the lane's ring search stopped at ss_cold (band 1 at
 ## Clock phase spacing in the lane
 
 Symptom: in the first whole lane at tt the eight clock edges were 25 to 38 ps apart against 30.9 ps, so the phase spacing error was about 7 ps against a 1.5 ps budget, although `benches/clock_phases.sp` gave 0.33 ps. Cause: the retimer and dividers load the phases very unevenly (130 fins of gate on `clk0` against 6 on `clk1`, `clk5` and `clk7`), and the clock bench loaded every phase alike. It is open: the lane still closes at tt with 0.6 UI of sub-eye width, and the fix (per-phase balance loads or a stronger last stage) is listed in `signoff/pending`.
+
+## Clock buffer and ring rework not yet in the lane
+
+A rework of `clk_buf` and `ring_dco` was simulated on the ring and clock-phase benches and is not in this release, because it has not been run in the whole lane. It loaded every phase in `benches/clock_phases.sp` with its real lane load (slicer and retimer gates fin for fin), gave every clock a dummy gate load up to the load of `clk0` (105 NMOS and 89 PMOS fins), raised the last driver to 20/20 fins with a 4N/6P middle stage and a 12N/2P input stage, cut the latch keepers to 1 fin, lowered the ring node capacitors from 2 fF to 1.6 fF and raised the base current mirror from 59 to 63 fins. With the bias at 20 µA/rscale it gave a phase spacing error of 0.08 ps and a duty error of 0.12 ps at tt (1.51 ps at ss_cold and 1.82 ps at ss_hot), coverage from 2.55 to 6.15 GHz at tt, 2.22 to 4.84 GHz at ss_hot, 2.23 to 5.50 GHz at ss_cold and 3.06 to 7.78 GHz at ff_cold, and a fine step of at most 117.6 ppm. Its band overlap fell to 0.28 of a band at ss_hot. Those runs are recorded here only, and they were not repeated on the released netlist.
+
+## Operating point of the whole lane at the cold corners
+
+Symptom: at ss_cold and ff_cold the whole lane deck finds no operating point. With default settings Newton, gmin stepping, source stepping and the transient operating point all fail (the last after about ten CPU minutes), and the 1 GΩ node shunt and gmin stepping with the shunt fail too. With doubled wire loads ss_cold converged with the default settings. Cause: not found. The ring alone converges at both corners with gmin stepping, so the failure needs the rest of the lane. It is open and listed in `signoff/pending`. A power-up ramp of `vdd` would give a trivial operating point, but the coupling capacitors would then take about 100 ns to reach their bias, so the fix must be found in the circuits or the solver settings.
