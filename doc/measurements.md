@@ -22,7 +22,7 @@ The eye and crossing measurements use the sent symbols. The symbol file holds on
 
     t(k) = start + (k + 0.5)·UI + d
 
-at the measured node. The delay therefore contains the channel and front-end delay plus the offset of the best sampling point from mid-symbol. With `--first` and `--count` you choose the symbols that are measured, which keeps the lead-in and the end of the pattern out of the figures.
+at the measured node. The delay therefore contains the channel and front-end delay plus the offset of the best sampling point from mid-symbol. With `--first` and `--count` you choose the symbols that are measured, which keeps the first symbols and the end of the pattern out of the figures.
 
 ## Sub-eye height and width
 
