@@ -317,7 +317,7 @@ def main():
                 log(f"fine step {label}: {ppm:.1f} ppm")
             print(f"fine_step_max_ppm = {max(ppm for _, ppm in steps):.1f}")
             print(f"fine_step_min_ppm = {min(ppm for _, ppm in steps):.1f}")
-        print(f"bands = {BANDS}")
+        print(f"bands = {len(ends)}")
     except (BenchError, OSError) as error:
         print(f"ring: FAILED: {error}", file=sys.stderr)
         return 1
