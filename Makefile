@@ -26,7 +26,7 @@ $(BIN):
 # packages for a fresh machine
 deps:
 	apt-get update -q
-	apt-get install -y -q g++ make python3 python3-pip patch
+	apt-get install -y -q g++ make python3 python3-pip patch libgtest-dev libfftw3-dev
 	$(PYTHON) -m pip install -q matplotlib
 
 # unit tests of the measurement and generator code
