@@ -1,0 +1,173 @@
+# Training logic
+
+The training logic (`rtl/baize_logic.sv`) brings the lane from reset to a locked, calibrated receiver and then delivers the 64-bit word. It is synthesisable SystemVerilog with one module a file under `rtl/`. The main logic runs on `clk_word` and is built for any word clock from 150 to 625 MHz, because the word clock follows the ring band during training. A small reference domain on `ref_clk` starts the ring, releases the dividers, divides the reference for the time-outs, takes the reference time stamp and watches the word clock. Every flip-flop has an asynchronous reset.
+
+After reset the logic trains on its own. It searches the ring band, locks the ring to the reference through the time stamp, trims the offset of all 20 slicers, acquires the data phase, sets the VGA gain on the monitor slicers, trims the offsets again, waits 100 ns, acquires the phase again and asserts `locked`. A time-out or a saturated calibration ends training in FAIL with a status code.
+
+## Ports
+
+| Port | Dir | Clock | Description |
+|---|---|---|---|
+| `clk_word` | in | | word clock, ring / 8, runs only once the dividers are released |
+| `ref_clk` | in | | 125 MHz reference |
+| `rst_n` | in | async | reset, active low |
+| `reg_addr[5:0]`, `reg_wdata[15:0]`, `reg_we` | in | `clk_word` | register write port, written on the rising edge while `reg_we` is high |
+| `reg_rdata[15:0]` | out | `clk_word` | read data of `reg_addr`, one cycle after the address |
+| `dout[79:0]` | in | both `clk_word` edges | 16 symbols of 5 slicer bits from the deserialiser |
+| `ref_phase[10:0]` | in | `ref_clk` | reference time stamp, Gray code of ring eighth-periods modulo 2048 |
+| `word[63:0]`, `word_valid` | out | `clk_word` | decoded word, first symbol in `word[63:62]` |
+| `locked`, `fail`, `status[3:0]` | out | `clk_word` | sequencer state (the watchdog drives `fail` and `status` without a word clock) |
+| `dco_en` | out | `ref_clk` | ring enable |
+| `div_rst` | out | `ref_clk` | divider reset, active high (the lane's `rst`) |
+| `band[3:0]`, `fine[9:0]` | out | `clk_word` | ring band and fine codes |
+| `prop_up`, `prop_dn`, `prop_big` | out | `clk_word` | proportional step of the DCO and its size |
+| `peak[2:0]`, `gain[4:0]`, `mon_level[4:0]` | out | `clk_word` | CTLE peaking, VGA gain, monitor threshold |
+| `trim[119:0]` | out | `clk_word` | signed 6-bit trim of slicer i in `trim[6i+5:6i]` |
+| `cal_mode` | out | `clk_word` | calibration mode (input shorted, every slicer on the (2,2) taps) |
+
+Slicer i is data slicer j of phase p for i = 4p + j (j: 0 lo, 1 mid, 2 hi, 3 monitor) and edge slicer p for i = 16 + p, as in the lane netlist.
+
+## Timing at the pins
+
+These rules bind a model or bench that drives the logic.
+
+- `dout` is captured on both edges of `clk_word`. The falling-edge capture is the earlier half of the word (symbols 0 to 15), and the rising-edge capture that follows it is the later half (symbols 16 to 31). `dout` must be stable around both edges, as the lane gives it by changing on the falling edge of `clk_1g`.
+- `ref_phase` is captured on the falling edge of `ref_clk`, 4 ns after the rising edge that latched it, on every second reference period. It must therefore be stable from 2 ns after each rising edge of `ref_clk` until the next rising edge. The two captured copies are read in the word domain only after the synchronised tick that announces them, and each holds for 32 ns.
+- `ref_phase` is read as a count that rises with the ring. At 4 GHz successive stamps 16 ns apart differ by 512. Band and fine codes must raise the ring frequency as they increase.
+- All outputs except `dco_en`, `div_rst`, `fail` and `status` change on the rising edge of `clk_word`. `dco_en` and `div_rst` change on the rising edge of `ref_clk`. `fail` and `status` are also forced by the reference-domain watchdog.
+- The decision on `prop_up` and `prop_dn` appears 2 word cycles after the rising-edge capture of the data it comes from (2.5 cycles after the falling-edge capture) and lasts one word.
+- A register write takes effect on the rising edge where `reg_we` is high. Read data for an address shows on `reg_rdata` after the next rising edge.
+
+## Reset and start-up
+
+While `rst_n` is low, `dco_en` is low, `div_rst` is high, and every output holds its reset value (band 0, fine 512, gain 8, peak 5, mon 16, trims 0, everything else 0). After `rst_n` rises, the reference domain leaves reset on the second rising edge of `ref_clk`. `dco_en` rises 4 reference edges later and `div_rst` falls 8 edges after that, 40 to 48 ns and 104 to 112 ns after `rst_n` rises. The lane retimes the release onto the ring clock itself.
+
+The word domain is held in reset until `div_rst` falls, and it is released by a two-stage synchroniser on `clk_word`, so it leaves reset on the second rising edge of the word clock. You can apply `rst_n` with or without a running word clock.
+
+The watchdog counts reference edges in which a word-clock divider (`clk_word` / 32) has not changed, from the release of `div_rst` on. After 64 such edges (512 ns) it asserts `fail` with status 12 until the next reset.
+
+## Reference ticks and time-outs
+
+The reference is divided in its own domain into a toggle that changes on every second rising edge of `ref_clk`. The toggle is synchronised to `clk_word` and each change is one reference tick of 16 ns. Every level of the toggle lasts 16 ns, so no tick is lost at a 150 MHz word clock. Every time-out counts ticks, never word cycles, and expires between one tick short of its count and its count.
+
+## Training sequence
+
+| State | Code | What it does | Leaves to | Time-out (ticks) | Fail code on time-out |
+|---|---|---|---|---|---|
+| RESET | 0 | loads fine 512, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
+| BAND | 1 | band search at fine 512 | FLL | 62 (0.99 µs) | 1 |
+| FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
+| OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
+| CDR_ACQ | 4 | phase acquisition, `prop_big` high | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
+| GAIN_CAL | 5 | gain calibration, CDR tracking with the small step | OFFSET_RECAL | 62 (0.99 µs) | 7 |
+| OFFSET_RECAL | 6 | offset trim again, 8-word windows, `cal_mode` high | WAIT | 31 (0.50 µs) | 9 |
+| WAIT | 7 | CDR held, coupling capacitors settle | CDR_REACQ after 8 ticks (112 to 128 ns) | | |
+| CDR_REACQ | 8 | phase acquisition again, `prop_big` high | LOCKED on lock detect | 16 (0.26 µs) | 11 |
+| LOCKED | 9 | CDR tracking with the small step, PRBS counting | | | |
+| FAIL | 10 | everything held, CDR stopped | | | |
+
+The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the state code. While `fail` is high, it carries the fail code.
+
+| Fail code | Cause |
+|---|---|
+| 1 | band search time-out |
+| 2 | band 15 does not reach the target at fine 512 |
+| 3 | frequency loop time-out |
+| 4 | offset calibration time-out |
+| 5 | offset calibration saturated (a slicer one-sided at trim +31 or -32) |
+| 6 | phase acquisition time-out |
+| 7 | gain calibration time-out |
+| 8 | gain calibration saturated (it would pass gain 0 or 31) |
+| 9 | second offset calibration time-out |
+| 10 | second offset calibration saturated |
+| 11 | second phase acquisition time-out |
+| 12 | word clock stopped (watchdog) |
+
+Writing 1 to CONTROL bit 0 restarts training from RESET at any time. CONTROL bit 1 holds the sequencer in RESET.
+
+### What each state expects of the lane
+
+| State | Inputs used | Expected lane behaviour |
+|---|---|---|
+| RESET, BAND | `ref_phase` | ring running on `band` at fine 512, stamps counting up with the ring |
+| FLL | `ref_phase` | ring frequency follows `fine` within a few nanoseconds |
+| OFFSET_CAL, OFFSET_RECAL | `dout` | input shorted, every slicer on the (2,2) taps, so a trimmed slicer reads 1 half of the time, and `dout` reflects a trim change within 5 words |
+| CDR_ACQ, CDR_REACQ, LOCKED | `dout` | PRBS data, edge slicer p sampling between symbol s and s + 1 for s mod 4 = p |
+| GAIN_CAL | `dout` | PRBS data, `dout` reflects a gain change within 6 words |
+
+### Band search
+
+The search starts at band 0 and steps upward only. After each band change it skips two stamps and then takes the difference between the next two, which lie wholly in the new band down to a 210 MHz word clock. At slower word clocks the difference can still include the previous band, which only makes the search step on. The first band whose difference reaches 512 (a 4 GHz ring, or 8 word cycles per tick) is kept. If band 15 falls short, training fails with code 2. A band takes 3 ticks (48 ns), so all 16 bands take 0.77 µs.
+
+The stamp difference resolves 0.2% in one tick. Counting word cycles over a tick resolves only one cycle in 8, and a window long enough to tell adjacent bands about 5.5% apart would need more than the 1 µs budget for 16 bands. The word cycles in each measured tick are still counted, and the lowest and highest counts are kept in BAND_CYCLES beside the lowest and highest stamp differences.
+
+### Frequency loop
+
+Every tick the loop converts the stamp from Gray code, takes the difference modulo 2048 from the previous stamp and subtracts 512. It steps the integral register against that error by 2^FLL_LOOP[1:0] fine codes per quantum (4 by default). Because the code follows the accumulated phase of the stamp, the quantisation of each stamp never accumulates. The loop tracks until a block of 8 differences sums to within the tolerance (FLL_LOOP[7:4], 2 quanta by default). It then keeps running for 64 more ticks while it averages the code. If those 64 differences also sum to within the tolerance, the average code, with 6 fractional bits, is loaded into the integral register and the loop exits. The residual is then at most (tolerance + 1) / (64 × 512), about 92 ppm. Otherwise the loop goes back to tracking. The last window's sum is kept in FLL_ERROR.
+
+### Offset calibration
+
+All 20 slicers are trimmed at once in calibration mode. Each slicer gives 8 samples a word (data slicer j of phase p at bit 5s + j for s mod 4 = p, edge slicer p at bit 5s + 4). After 16 words of settling, a 6-step binary search sets one trim bit a window, in offset binary from trim 0. A slicer reading 1 in more than half of its samples keeps the trial bit, because a positive trim raises its threshold. Each step waits 6 words after the trim change and counts 16 words (first pass) or 8 words (second pass). A last window at the result marks a slicer as saturated if it reads 1 in more than 7/8 of its samples at +31, or in fewer than 1/8 at -32.
+
+### Phase detector and loop filter
+
+The captured symbols are decided from the lo/mid/hi thermometer (000 is -3, 001 is -1, 011 is +1, 111 is +3, anything else is no decision). Only the transitions +3 to -3, -3 to +3, +1 to -1 and -1 to +1 vote, using the edge slicer after the old symbol. An edge sample equal to the new symbol's sign means the clock is late (up), and equal to the old symbol's sign means it is early (down). The boundary between words uses the last symbol of the previous word. The majority of the 32 votes drives `prop_up` or `prop_dn` for one word, or neither on a tie.
+
+`prop_big` is high in CDR_ACQ and CDR_REACQ and falls on entry to GAIN_CAL and LOCKED. The integral register has 10 integer and 8 fractional bits. Each vote moves it by 2^CDR_LOOP[3:0] / 256 codes in acquisition (1/16 code by default) and 2^CDR_LOOP[7:4] / 256 codes while tracking (1/64 code). Its integer part drives `fine`, and a first-order sigma-delta on the fraction adds one code in the right share of word cycles. The CDR runs in CDR_ACQ, GAIN_CAL, CDR_REACQ and LOCKED and holds in every other state.
+
+### Lock detect
+
+In CDR_ACQ and CDR_REACQ the votes are counted over windows of 16 × 2^CDR_LOOP[9:8] words (32 by default). A window passes when it holds at least 8 votes, the difference between up and down votes is at most a quarter of their sum, and the integral register moved by less than one code. The first passing window ends the state.
+
+### Gain calibration
+
+Among the symbols decided +3, the fraction that the monitor slicer also reads as 1 is one half when the outer level sits on the monitor threshold (2D + mon × D/16, 3D at mon 16). The calibration waits 8 words and counts 32 words. A fraction below one half (by more than 1/16), or fewer than 64 symbols at +3, raises the gain by one step, and a fraction above it lowers the gain. It stops when the fraction is within 1/16 of one half or at the first change of direction, where it keeps whichever of the last two codes was closer to balance. It starts from GAIN_SET and fails with code 8 if it would pass 0 or 31.
+
+### Word and PRBS
+
+`word` holds the 32 symbols in time order, symbol s Gray-coded into `word[63-2s]` (mid slicer) and `word[62-2s]` (lo xor hi), which gives 00 for -3, 01 for -1, 11 for +1 and 10 for +3. A new word arrives on every rising edge of `clk_word`. `word_valid` is high on every word except in calibration mode and during WAIT.
+
+The PRBS7 checker predicts every bit from the 6th and 7th bits before it (b[n] = b[n-6] xor b[n-7]), across word boundaries, so it needs no seed. One line error gives three mismatches. The saturating error and bit counters are cleared on entry to LOCKED and count every valid word while `locked` is high. In loopback (CONTROL bit 7) the checker reads the internal PRBS7 generator instead and counts all the time. CONTROL bit 9 flips one bit of the generator's next word, which must add exactly 3 errors.
+
+## Register map
+
+Every register is 16 bits. Unlisted addresses and bits read 0, and writes to read-only registers are ignored.
+
+| Address | Name | Access | Bits | Default |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain, 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1) | 0 |
+| 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big` | |
+| 0x02 | BAND_SET | rw | 3:0 band in manual mode | 0 |
+| 0x03 | FINE_SET | rw | 9:0 fine code in manual mode | 512 |
+| 0x04 | GAIN_SET | rw | 4:0 gain in manual mode and start of the gain calibration | 8 |
+| 0x05 | PEAK | rw | 2:0 CTLE peaking | 5 |
+| 0x06 | MON | rw | 4:0 monitor threshold | 16 |
+| 0x07 | CDR_LOOP | rw | 3:0 integral step exponent in acquisition, 7:4 integral step exponent while tracking, 9:8 lock-detect window (16 × 2^n words) | 4, 2, 1 |
+| 0x08 | FLL_LOOP | rw | 1:0 frequency-loop gain exponent (codes per quantum), 7:4 tolerance in quanta | 2, 2 |
+| 0x09 | BAND | ro | 3:0 `band` | |
+| 0x0a | FINE | ro | 9:0 `fine` | |
+| 0x0b | GAIN | ro | 4:0 `gain` | |
+| 0x0c | ANALOG | ro | 4:0 `mon_level`, 10:8 `peak`, 12 `cal_mode`, 13 `prop_up`, 14 `prop_dn`, 15 `prop_big` | |
+| 0x0d | INTEGRAL | ro | integral register bits 17:2 (fine code with 6 fractional bits) | |
+| 0x0e | BAND_CYCLES | ro | 7:0 lowest, 15:8 highest word-cycle count in a 16 ns tick seen in band search | |
+| 0x0f | BAND_STAMP_LOW | ro | 10:0 lowest stamp difference seen in band search | |
+| 0x10 | BAND_STAMP_HIGH | ro | 10:0 highest stamp difference seen in band search | |
+| 0x11 | FLL_ERROR | ro | signed sum of the stamp errors over the last 64-tick window of the frequency loop | |
+| 0x12 | PRBS_ERRORS | ro | saturating PRBS error count | |
+| 0x13 | PRBS_BITS_LOW | ro | bits checked, 15:0 | |
+| 0x14 | PRBS_BITS_HIGH | ro | bits checked, 31:16 (saturating) | |
+| 0x20 + i | TRIM_i | rw / ro | 5:0 trim of slicer i in manual mode (rw), 13:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
+
+A manual bit replaces the trained value at the output and leaves the sequencer running. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
+
+## Checks
+
+| Command | What it runs | Result |
+|---|---|---|
+| `make logic-lint` | `verilator --lint-only -Wall` and `iverilog -g2012` on `rtl/` | no warnings, one waiver (the monitor bits are unused in the phase detector) |
+| `make logic-reset` | Icarus reset test: reset from power-up with the word clock stopped until `div_rst` falls, reset with both clocks running, and reset with a word clock that never starts | `reset_unknown_outputs = 0`, and `fail` with status 12 when the word clock never starts |
+| `make logic-reset-bad` | the same test on a copy of `rtl/` whose read-data register has lost its reset (`tests/logic/reset_bad.patch`) | `reset_unknown_outputs = 16`, so the test fails as it must |
+| `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 30 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS and trims within 5 mV in four training cases, and a slicer offset of 100 mV that ends in FAIL with code 5 |
+| `make logic-synth` | Yosys `read_slang` and `synth` | statistics in `build/rtl/synth.log` |
+
+The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.0 to 3.2 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 4.4 to 9.1 ppm from 4 GHz. The closed-loop bench around the C++ model is separate and is not described here.
