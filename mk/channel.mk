@@ -16,17 +16,17 @@ $(BIN)/channel_gen: src/channel/channel_gen.cpp $(CHANNEL_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
 $(BIN)/channel_check: src/channel/channel_check.cpp $(CHANNEL_HEADERS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $<
+	$(CXX) $(CXXFLAGS) -o $@ $< -lfftw3
 
 $(BIN)/prbs_source: src/source/prbs_source.cpp $(SOURCE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
 # The tests call the tools, so they depend on them.
-$(BIN)/test_channel: tests/unit/test_channel.cpp $(CHANNEL_HEADERS) $(BIN)/channel_gen $(BIN)/channel_check | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $<
+$(BIN)/test_channel: tests/unit/test_channel.cpp build/unit/tool_run.o $(CHANNEL_HEADERS) | $(BIN) $(BIN)/channel_gen $(BIN)/channel_check
+	$(CXX) $(CXXFLAGS) -Isrc $< build/unit/tool_run.o $(GTEST_LIBS) -o $@
 
-$(BIN)/test_source: tests/unit/test_source.cpp $(SOURCE_HEADERS) $(BIN)/prbs_source | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $<
+$(BIN)/test_source: tests/unit/test_source.cpp build/unit/tool_run.o $(SOURCE_HEADERS) | $(BIN) $(BIN)/prbs_source
+	$(CXX) $(CXXFLAGS) -Isrc $< build/unit/tool_run.o $(GTEST_LIBS) -o $@
 
 # Ladder subcircuit and loss table
 $(CHANNEL_TRACE) $(CHANNEL_LOSS) &: $(BIN)/channel_gen

@@ -2,6 +2,8 @@
 
 #include "line_model.h"
 
+#include <fftw3.h>
+
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
@@ -21,7 +23,7 @@ const char *usage =
     "Simulates the channel_trace subcircuit in ngspice between 50 ohm terminations with\n"
     "150 fF pads per pin at both ends, and compares it with the line equations:\n"
     "SDD21 from .ac, and the response to a one-UI pulse from a transient against an\n"
-    "inverse DFT of the line-equation S21. Exits 1 when a figure misses its bound.\n"
+    "inverse FFT of the line-equation S21. Exits 1 when a figure misses its bound.\n"
     "\n"
     "  --trace FILE       subcircuit to check (default build/channel/channel_trace.sp)\n"
     "  --work DIR         folder for decks, logs and comparison tables (default build/channel/check)\n"
@@ -214,20 +216,25 @@ int main(int argc, char **argv)
 
     // Invert the line-equation response on a 0.25 GHz grid up to 2 THz
     int points = int(std::lround(stop_time / time_step)) + 1;
-    std::vector<double> line_pulse(points, 0.0);
     double step = 0.25e9;
-    int bins = 8000;
+    int size = int(std::lround(1.0 / (step * time_step)));
+    int bins = size / 2;
+    fftw_complex *spectrum = fftw_alloc_complex(bins + 1);
+    double *response = fftw_alloc_real(size);
+    fftw_plan plan = fftw_plan_dft_c2r_1d(size, spectrum, response, FFTW_ESTIMATE);
     for (int k = 0; k <= bins; ++k) {
         double f = k * step;
-        Complex value = pulse_spectrum(f) * s21(line_abcd(trace, f), f, design.pad) * 0.5;
-        double weight = (k == 0 ? 1.0 : 2.0) * step;
-        Complex rotate = std::polar(1.0, 2.0 * pi * f * time_step);
-        Complex phasor = 1.0;
-        for (int n = 0; n < points; ++n) {
-            line_pulse[n] += weight * (value * phasor).real();
-            phasor *= rotate;
-        }
+        // c2r takes the Nyquist bin once, so double it to give it the one-sided weight of the others
+        double weight = (k == bins ? 2.0 : 1.0) * step;
+        Complex value = pulse_spectrum(f) * s21(line_abcd(trace, f), f, design.pad) * 0.5 * weight;
+        spectrum[k][0] = value.real();
+        spectrum[k][1] = value.imag();
     }
+    fftw_execute(plan);
+    std::vector<double> line_pulse(response, response + points);
+    fftw_destroy_plan(plan);
+    fftw_free(spectrum);
+    fftw_free(response);
 
     // Resample ngspice onto the same grid
     std::vector<double> spice_pulse(points, 0.0);

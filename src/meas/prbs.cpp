@@ -2,6 +2,7 @@
 #include "meas/prbs.hpp"
 
 #include "meas/waveform.hpp"
+#include "source/prbs.h"
 
 #include <algorithm>
 #include <cctype>
@@ -13,38 +14,18 @@ std::vector<int> prbs7(unsigned seed, std::size_t count)
 {
     if (seed == 0 || seed > 0x7f)
         throw Error("PRBS7 seed must be 1 to 127, not " + std::to_string(seed));
-    std::vector<int> bits;
-    bits.reserve(count);
-    unsigned state = seed;
-    for (std::size_t k = 0; k < count; ++k) {
-        const unsigned feedback = ((state >> 6) ^ (state >> 5)) & 1u;
-        bits.push_back(static_cast<int>((state >> 6) & 1u));
-        state = ((state << 1) | feedback) & 0x7fu;
-    }
+    source::Prbs7 generator(seed);
+    std::vector<int> bits(count);
+    for (int& bit : bits)
+        bit = generator.next();
     return bits;
-}
-
-int gray_level(int msb, int lsb)
-{
-    static const int level[2][2] = {{0, 1}, {3, 2}};
-    return level[msb ? 1 : 0][lsb ? 1 : 0];
-}
-
-void gray_bits(int level, int& msb, int& lsb)
-{
-    static const int msb_of[4] = {0, 0, 1, 1};
-    static const int lsb_of[4] = {0, 1, 1, 0};
-    if (level < 0 || level > 3)
-        throw Error("PAM4 level must be 0 to 3, not " + std::to_string(level));
-    msb = msb_of[level];
-    lsb = lsb_of[level];
 }
 
 std::vector<int> pam4_levels(const std::vector<int>& bits)
 {
     std::vector<int> levels;
     for (std::size_t k = 0; k + 1 < bits.size(); k += 2)
-        levels.push_back(2 * gray_level(bits[k], bits[k + 1]) - 3);
+        levels.push_back(source::gray_level(bits[k], bits[k + 1]));
     return levels;
 }
 
@@ -64,7 +45,7 @@ Received decode_words(const std::vector<std::string>& words)
             const int level = thermometer_level(word[slot] == '1', word[slot + 1] == '1', word[slot + 2] == '1', valid);
             int msb = 0;
             int lsb = 0;
-            gray_bits(level, msb, lsb);
+            source::gray_bits(2 * level - 3, msb, lsb);
             received.bits.push_back(msb);
             received.bits.push_back(lsb);
             received.code_error.push_back(!valid);

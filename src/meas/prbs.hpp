@@ -10,12 +10,8 @@ constexpr std::size_t symbols_per_word = 16;
 constexpr std::size_t bits_per_slot = 5;
 constexpr std::size_t word_bits = symbols_per_word * bits_per_slot;
 
-// x^7 + x^6 + 1 Fibonacci LFSR whose output is the state's MSB, so the first seven bits are the seed
+// First bits of the source's PRBS7 from a seed of 1 to 127
 std::vector<int> prbs7(unsigned seed, std::size_t count);
-
-// Gray code: level 0 -> 00, 1 -> 01, 2 -> 11, 3 -> 10, MSB first
-int gray_level(int msb, int lsb);
-void gray_bits(int level, int& msb, int& lsb);
 
 // Sent levels -3 -1 1 3 from a bit stream, two bits a symbol
 std::vector<int> pam4_levels(const std::vector<int>& bits);

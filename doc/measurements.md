@@ -1,6 +1,6 @@
 # Measurements
 
-The lane figures are computed after ngspice by six small tools in `build/bin`, built with `make tools` from `src/meas`. Each tool reads the waveform that the deck wrote with `wrdata` and prints its results as lines `name = number`. A tool that cannot measure what it was asked for (a missing file or column, an unreadable or non-finite value, a window that the waveform does not cover, too few crossings or bits) prints the reason on stderr and exits with a non-zero status, so you never get a figure from a partial input. Every tool describes its options with `--help`.
+The lane figures are computed after ngspice by seven small tools in `build/bin`, built with `make tools` from `src/meas`. Each tool reads the waveform that the deck wrote with `wrdata` and prints its results as lines `name = number`. A tool that cannot measure what it was asked for (a missing file or column, an unreadable or non-finite value, a window that the waveform does not cover, too few crossings or bits) prints the reason on stderr and exits with a non-zero status, so you never get a figure from a partial input. Every tool describes its options with `--help`.
 
 ## Waveform files
 
@@ -58,6 +58,47 @@ eye_meas --file pass2_wave.txt --levels pass2_levels.txt --start 1.2n --ui 62.5p
     --lower v(xlane.lop) v(xlane.lon) --middle v(xlane.midp) v(xlane.midn) \
     --upper v(xlane.hip) v(xlane.hin)
 ```
+
+## Sub-eyes at the sampling instants
+
+`slicer_eye` takes each sub-eye where the lane's data slicers take it, so its threshold margin is negative whenever a decision is wrong. Data phase p samples on the rising edge of `clk`(2p), and a slicer decides a fixed time after its clock crosses mid-rail, the aperture offset from the slicer characterisation. For every symbol k of the window, the tool takes the rising crossing of `--level`, among the four data clocks, that is nearest the delayed symbol centre
+
+    c(k) = start + (k + 0.5)·UI + d
+
+and samples the three pair differences at that edge plus the aperture offset (`--aperture`). The delay d (`--delay`) is the path delay from the source to the slicer inputs, which the first pass of the lane measures with `crossing_phase`. Each eye is judged on its own pair about that pair's threshold, which the tap ladder puts at 0 on the pair difference (`--threshold`, default 0).
+
+| Eye | Option | Default columns | Slicer decides |
+|---|---|---|---|
+| upper | `--upper` | `v(xlane.hip)`, `v(xlane.hin)` | v_d > +2Δ |
+| middle | `--middle` | `v(xlane.midp)`, `v(xlane.midn)` | v_d > 0 |
+| lower | `--lower` | `v(xlane.lop)`, `v(xlane.lon)` | v_d > −2Δ |
+
+The clock of data phase p is given by `--phase0` to `--phase3` and defaults to `v(xlane.clk0)`, `v(xlane.clk2)`, `v(xlane.clk4)` and `v(xlane.clk6)`. The aperture offset is a time like every other, so you pass `--aperture 4.2p`. A value of a UI or more is refused, which catches a bare number in picoseconds.
+
+| Figure | Definition |
+|---|---|
+| `upper_height_mv`, `middle_`, `lower_` | Lowest sample of the symbols above the eye minus the highest sample of the symbols below it, at the sampling instants. |
+| `upper_margin_mv`, `middle_`, `lower_` | The smaller of lowest-above minus the threshold and the threshold minus highest-below. It is negative where a decision is wrong. |
+| `upper_width_ui`, `middle_`, `lower_` | Span of a common offset, added to every sampling instant, around zero over which the margin stays positive, in UI. The edges are interpolated between steps of 0.25 ps (`--step`), and the width is at most 1 UI. A closed eye has no width. |
+| `upper_wrong_decisions`, `middle_`, `lower_` | Samples on the wrong side of the threshold. A sample exactly on it closes the eye but is not counted. |
+| `sub_eye_height_mv` | Smallest height of the three eyes. |
+| `sub_eye_width_ui` | Smallest width of the three eyes. |
+| `threshold_margin_mv` | Smallest margin of the three eyes. |
+| `phase0_ui` to `phase3_ui` | Mean position of the sampling instants of each data phase after the delayed symbol start, start + k·UI + d, in UI. |
+| `wrong_decisions` | Sum of the wrong decisions of the three eyes. |
+| `symbols` | Symbols in the window, which must be at least 4. |
+
+With `--samples-out FILE` the tool writes one line `k offset_ps` for every symbol of the window, where the offset runs from the symbol's start edge at the source, start + k·UI, to its sampling instant. It therefore holds the path delay plus the sampling phase. The model reads this file to take its eye at the same instants, and `scripts/plot_eye.py` marks the samples on the eye.
+
+Besides the common failures, the tool fails when a symbol has no data-clock rising edge within half a UI of its centre (a clock that stops, too short a waveform, or a clock column that holds the complement), when two symbols would take one edge, and when successive symbols are not taken by successive data phases, which means that the clock columns are out of order.
+
+```
+slicer_eye --file pass2_wave.txt --levels pass2_levels.txt --start 1.2n --ui 62.5p \
+    --first 8 --count 127 --delay 70p --aperture 4.2p --level 0.35 \
+    --samples-out pass2_samples.txt
+```
+
+Note that `eye_meas` takes each eye at the delay where it opens most, so its figures bound what the slicers see from above. A lane whose sampling phase sits off the eye centre can pass them while bits are wrong.
 
 ## Crossing phase
 
@@ -138,7 +179,7 @@ The level of a symbol is the number of ones among lo, mid and hi. Only 000, 100,
 | 2 | +1 | 11 |
 | 3 | +3 | 10 |
 
-The sent bits come from a file (`--bits`, as `prbs_source` writes it) or from a PRBS7 seed (`--seed`, with `--sent-bits`, default 254). The generator is the x^7 + x^6 + 1 Fibonacci LFSR whose output is the MSB of its state, so the first seven bits are the seed, MSB first, exactly as in `prbs_source`. Every bit offset between the received and the sent stream is tried, including offsets where a word boundary falls inside the pattern. Of the offsets that compare at least `--min-bits` bits (default 254), the one with the fewest errors is kept, and among equals the one that compares more bits. The tool fails when no offset compares enough bits.
+The sent bits come from a file (`--bits`, as `prbs_source` writes it) or from a PRBS7 seed (`--seed`, with `--sent-bits`, default 254). The generator is the x^7 + x^6 + 1 Fibonacci LFSR whose output is the MSB of its state, so the first seven bits are the seed, MSB first. It is the same code as in `prbs_source` (`src/source/prbs.h`), and so is the Gray map. Every bit offset between the received and the sent stream is tried, including offsets where a word boundary falls inside the pattern. Of the offsets that compare at least `--min-bits` bits (default 254), the one with the fewest errors is kept, and among equals the one that compares more bits. The tool fails when no offset compares enough bits.
 
 | Figure | Definition |
 |---|---|
@@ -151,6 +192,26 @@ The sent bits come from a file (`--bits`, as `prbs_source` writes it) or from a 
 
 With `--skip-symbols K` you exclude the first K received symbols from the comparison, for example words captured before the lane has settled.
 
+## Plots
+
+`scripts/plot_eye.py` draws the three sub-eyes of a lane run, folded over two UI from the delayed start of the first compared symbol. It reads the run's `lane_result.json` (`--run DIR`, default `build/lane/CORNER` with `--corner`, default tt) and the waveform it names, and titles the plot with the corner, the run name, the bits compared and the errors from that file. The run name is the `run` or `tag` entry of the file when there is one and otherwise the run folder under `build`. When the run folder holds `pass2_samples.txt`, or the file names a samples file under `samples`, the slicer samples are marked on each eye. The image goes to `doc/img/eye_CORNER.png` unless you give `--out`.
+
+`scripts/plot_training.py TRACE` draws band, fine code, phase error and state against time from a training trace of the model. The CSV must hold the columns `time_s` (or `time_us`), `state`, `band`, `fine` and `phase_error_ui`, and the script fails on a missing column or a value that is not a finite number. States may be numbers or names. The plot is titled with the run (`--run NAME`, default the trace's folder and file name) and written beside the trace unless you give `--out`.
+
+Both scripts need matplotlib.
+
 ## Tests
 
-`make unit` runs `build/bin/test_meas`. It builds PAM4, clock, bus and supply waveforms whose figures have closed-form answers, writes them in the `wrdata` format, and checks both the library and the tool binaries against those answers, including the failures on a missing file, a missing column and a garbled row. It also reads `tests/fixtures/wrdata_rc.txt`, a file written by ngspice, to confirm the format.
+`make unit` builds and runs the unit tests, which use GoogleTest (package `libgtest-dev`). Each test binary finds the tools beside itself in `build/bin` and writes its scratch files under `build/unit`.
+
+| Binary | Tests | Covers |
+|---|---|---|
+| `test_meas` | 26 | waveform and symbol files, `eye_meas`, `slicer_eye`, `crossing_phase`, `freq_meas`, `energy_meas`, `dout_capture`, `prbs_check` and number parsing |
+| `test_source` | 6 | PRBS7 period and first bits, Gray map, source pattern and PWL, `prbs_source` files and arguments |
+| `test_channel` | 5 | line model against closed forms, loss branches, the designed trace, `channel_gen` output, tool arguments |
+
+The measurement tests build PAM4, clock, bus and supply waveforms whose figures have closed-form answers, write them in the `wrdata` format, and check both the library and the tool binaries against those answers, including the failures on a missing file, a missing column and a garbled row. They also read `tests/fixtures/wrdata_rc.txt`, a file written by ngspice, to confirm the format.
+
+The `slicer_eye` tests repeat a 17-symbol cycle that holds every ordered pair of levels. Because 17 is prime to 4, every data phase meets every transition, so with the four phases sampling at different known positions the heights, margins, widths and phases have closed forms. The tests take unequal eyes in both orders, sample on a ramp where `eye_meas` still reports an open eye, reverse a pair, change the aperture and the clock level, give a complement clock and clocks out of order, and stop the clocks inside the window.
+
+`make checks` runs `channel_check`, which simulates the channel in ngspice and compares its pulse response with an inverse FFT of the line-equation S21. The transform uses FFTW (package `libfftw3-dev`).
