@@ -1,0 +1,139 @@
+// Link model: chain pulse, slicers, ring and reference stamp
+
+#include "link.hpp"
+
+#include "source/prbs.h"
+
+#include <algorithm>
+#include <cmath>
+
+namespace model {
+
+unsigned reference_stamp(double phi)
+{
+    double steps = std::floor(8.0 * phi);
+    long count = long(std::fmod(steps, 2048.0));
+    if (count < 0)
+        count += 2048;
+    return gray_encode(unsigned(count));
+}
+
+double ring_frequency_hz(const Params &params, int band, int fine)
+{
+    const auto &codes = params.ring_fine_codes;
+    const auto &hz = params.ring_band_hz[std::clamp(band, 0, BANDS - 1)];
+    fine = std::clamp(fine, 0, FINE_MAX);
+    std::size_t upper = std::upper_bound(codes.begin(), codes.end(), fine) - codes.begin();
+    if (upper >= codes.size())
+        return hz.back();
+    std::size_t lower = upper - 1;
+    double share = double(fine - codes[lower]) / double(codes[upper] - codes[lower]);
+    return hz[lower] + share * (hz[upper] - hz[lower]);
+}
+
+double dco_frequency_hz(const Params &params, int band, int fine, int prop_up, int prop_dn, int prop_big,
+                        double offset_ppm)
+{
+    double step_ppm = prop_big ? params.ring_prop_big_ppm : params.ring_prop_small_ppm;
+    double prop = 1.0 + step_ppm * 1e-6 * double((prop_up ? 1 : 0) - (prop_dn ? 1 : 0));
+    return ring_frequency_hz(params, band, fine) * prop * (1.0 + offset_ppm * 1e-6);
+}
+
+Chain::Chain(const Params &params, int gain)
+    : pulse_(params.chain_pulse[std::clamp(gain, 0, GAIN_CODES - 1)]), dt_ps_(params.chain_dt_ps),
+      compression_(params.chain_compression[std::clamp(gain, 0, GAIN_CODES - 1)])
+{
+    // Cursor at the largest sample
+    std::size_t peak = 0;
+    for (std::size_t i = 1; i < pulse_.mv.size(); ++i)
+        if (std::fabs(pulse_.mv[i]) > std::fabs(pulse_.mv[peak]))
+            peak = i;
+    peak_time_ps_ = pulse_.t0_ps + dt_ps_ * double(peak);
+
+    // Settled outer level, a long run of +3 sampled at the cursor
+    double sum = 0.0;
+    for (double t = peak_time_ps_; t >= span_begin_ps(); t -= UI_PS)
+        sum += pulse(t);
+    for (double t = peak_time_ps_ + UI_PS; t <= span_end_ps(); t += UI_PS)
+        sum += pulse(t);
+    outer_mv_ = 3.0 * sum;
+}
+
+double Chain::pulse(double t_ps) const
+{
+    double x = (t_ps - pulse_.t0_ps) / dt_ps_;
+    if (x < 0.0)
+        return 0.0;
+    std::size_t i = std::size_t(x);
+    if (i + 1 >= pulse_.mv.size())
+        return i + 1 == pulse_.mv.size() && x == double(i) ? pulse_.mv[i] : 0.0;
+    double share = x - double(i);
+    return pulse_.mv[i] + share * (pulse_.mv[i + 1] - pulse_.mv[i]);
+}
+
+double Chain::compress(double v_mv) const
+{
+    if (outer_mv_ <= 0.0)
+        return v_mv;
+    double ratio = v_mv / outer_mv_;
+    return v_mv * (1.0 - compression_ * ratio * ratio);
+}
+
+double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode)
+{
+    if (cal_mode)
+        return 0.0;
+    switch (slicer_kind(index)) {
+    case LO: return -2.0 * delta_mv;
+    case HI: return 2.0 * delta_mv;
+    case MON: return 2.0 * delta_mv + double(mon_level) * delta_mv / 16.0;
+    default: return 0.0;
+    }
+}
+
+std::vector<int> prbs7_levels(unsigned seed)
+{
+    source::Prbs7 prbs(seed);
+    std::vector<int> levels;
+    for (int k = 0; k < 127; ++k) {
+        int msb = prbs.next();
+        int lsb = prbs.next();
+        levels.push_back(source::gray_level(msb, lsb));
+    }
+    return levels;
+}
+
+double EyeHeights::smallest() const { return std::min({lo, mid, hi}); }
+
+void EyeAccumulator::add(int level, double v_mv)
+{
+    int slot = (level + 3) / 2;
+    if (slot < 0 || slot > 3)
+        return;
+    low_[slot] = std::min(low_[slot], v_mv);
+    high_[slot] = std::max(high_[slot], v_mv);
+    ++count_[slot];
+    ++samples_;
+}
+
+EyeHeights EyeAccumulator::heights() const
+{
+    EyeHeights eye;
+    double *opening[3] = {&eye.lo, &eye.mid, &eye.hi};
+    eye.valid = true;
+    for (int boundary = 1; boundary <= 3; ++boundary) {
+        double above = 1e300, below = -1e300;
+        for (int slot = boundary; slot < 4; ++slot)
+            if (count_[slot])
+                above = std::min(above, low_[slot]);
+        for (int slot = 0; slot < boundary; ++slot)
+            if (count_[slot])
+                below = std::max(below, high_[slot]);
+        if (above > 1e299 || below < -1e299)
+            eye.valid = false;
+        *opening[boundary - 1] = above - below;
+    }
+    return eye;
+}
+
+} // namespace model

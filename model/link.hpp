@@ -1,0 +1,95 @@
+// Link model: chain pulse, slicers, ring and reference stamp
+#pragma once
+
+#include "params.hpp"
+
+#include <cstdint>
+#include <vector>
+
+namespace model {
+
+constexpr double UI_PS = 62.5;
+constexpr double REF_PERIOD_PS = 8000.0;
+constexpr int STAMP_BITS = 11;
+
+// Slicer index i = 4p + j for data phase p, i = 16 + p for edge slicer p
+enum SlicerKind { LO = 0, MID = 1, HI = 2, MON = 3, EDGE = 4 };
+
+inline int slicer_index(int phase, int kind) { return kind == EDGE ? 16 + phase : 4 * phase + kind; }
+inline int slicer_kind(int index) { return index >= 16 ? EDGE : index % 4; }
+
+inline unsigned gray_encode(unsigned value) { return value ^ (value >> 1); }
+
+inline unsigned gray_decode(unsigned code)
+{
+    unsigned value = 0;
+    for (; code; code >>= 1)
+        value ^= code;
+    return value;
+}
+
+// Time stamp of the reference phase sampler for ring phase phi (cycles)
+unsigned reference_stamp(double phi);
+
+// Ring frequency of a band, linear between the characterised fine codes
+double ring_frequency_hz(const Params &params, int band, int fine);
+
+// Frequency with the proportional step and a fixed DCO offset
+double dco_frequency_hz(const Params &params, int band, int fine, int prop_up, int prop_dn, int prop_big,
+                        double offset_ppm);
+
+// One gain code's pulse, linear between samples and zero outside them
+class Chain {
+public:
+    Chain(const Params &params, int gain);
+
+    double pulse(double t_ps) const;
+    double peak_time_ps() const { return peak_time_ps_; }
+    double outer_level_mv() const { return outer_mv_; }
+    double span_begin_ps() const { return pulse_.t0_ps; }
+    double span_end_ps() const { return pulse_.t0_ps + dt_ps_ * double(pulse_.mv.size() - 1); }
+
+    // Compression applied to the summed waveform at the slicer inputs
+    double compress(double v_mv) const;
+
+private:
+    Pulse pulse_;
+    double dt_ps_;
+    double compression_;
+    double peak_time_ps_ = 0;
+    double outer_mv_ = 0;
+};
+
+// Slicer threshold before offset and trim, mV
+double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode);
+
+inline int trim_code(std::uint64_t bits6)
+{
+    int code = int(bits6 & 0x3f);
+    return code >= 32 ? code - 64 : code;
+}
+
+// PRBS7 Gray-mapped symbols of the far-end source, repeating every 127 symbols
+std::vector<int> prbs7_levels(unsigned seed);
+
+// Sub-eye heights (lo, mid, hi) from noiseless samples tagged with their sent levels
+struct EyeHeights {
+    double lo = 0, mid = 0, hi = 0;
+    bool valid = false;
+    double smallest() const;
+};
+
+class EyeAccumulator {
+public:
+    void add(int level, double v_mv);
+    EyeHeights heights() const;
+    long samples() const { return samples_; }
+
+private:
+    double low_[4] = {1e300, 1e300, 1e300, 1e300};
+    double high_[4] = {-1e300, -1e300, -1e300, -1e300};
+    long count_[4] = {0, 0, 0, 0};
+    long samples_ = 0;
+};
+
+} // namespace model

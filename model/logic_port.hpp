@@ -1,0 +1,73 @@
+// Ports of the training logic as the model drives them
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <memory>
+
+namespace model {
+
+struct LogicInputs {
+    bool clk_word = false;
+    bool ref_clk = false;
+    bool rst_n = false;
+    unsigned reg_addr = 0;
+    unsigned reg_wdata = 0;
+    bool reg_we = false;
+    std::array<std::uint32_t, 3> dout{};
+    unsigned ref_phase = 0;
+};
+
+struct LogicOutputs {
+    unsigned reg_rdata = 0;
+    std::uint64_t word = 0;
+    bool word_valid = false;
+    bool locked = false;
+    bool fail = false;
+    unsigned status = 0;
+    bool dco_en = false;
+    bool div_rst = true;
+    int band = 0;
+    int fine = 0;
+    int prop_up = 0, prop_dn = 0, prop_big = 0;
+    int peak = 0;
+    int gain = 0;
+    int mon_level = 0;
+    std::array<int, 20> trim{};
+    bool cal_mode = false;
+    int state = -1;
+};
+
+class Logic {
+public:
+    virtual ~Logic() = default;
+    virtual void eval(const LogicInputs &inputs, double time_ps) = 0;
+    virtual LogicOutputs outputs() const = 0;
+};
+
+// Sequencer state and status codes of the logic
+struct StateCodes {
+    int fll = -1;
+    int locked = -1;
+};
+
+struct StatusCodes {
+    unsigned offset = 0;
+    unsigned no_clock = 0;
+};
+
+// Registers of the logic's own PRBS checker, cleared when locked rises
+struct CheckerRegisters {
+    unsigned errors = 0;
+    unsigned bits_low = 0;
+    unsigned bits_high = 0;
+};
+
+StateCodes logic_state_codes();
+StatusCodes logic_status_codes();
+CheckerRegisters logic_checker_registers();
+
+// Verilated baize_logic, one instance with its own context
+std::unique_ptr<Logic> make_verilated_logic();
+
+} // namespace model

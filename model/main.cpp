@@ -1,0 +1,576 @@
+// Baize link model
+
+#include "link.hpp"
+#include "logic_port.hpp"
+#include "params.hpp"
+#include "pattern_files.hpp"
+#include "simulator.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+const char *usage =
+    "usage: baize_model COMMAND [options]\n"
+    "\n"
+    "  train --params FILE --ppm X [--seed N] [--rj-ps R] [--noise-mv S] [--ref-phase-ps T]\n"
+    "        [--dco-offset-ppm D] [--slicer-offset-mv I:V]... [--mismatch-mv M] [--ring-stop-after-reset]\n"
+    "        [--words-after-lock N] [--trace FILE]\n"
+    "  eye --params FILE --gain G --levels FILE --ui-ps U --samples FILE\n"
+    "  logic-bench --params FILE [--words-after-lock N]\n"
+    "  jtol --params FILE [--freq-mhz F | --sweep] [--bits N] [--rj-ps R] [--noise-mv S] [--ppm X] [--seed N]\n"
+    "\n"
+    "Figures are printed as 'name = number'. The exit status is non-zero on any failure or missing figure.\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Command-line options as name -> values
+class Options {
+public:
+    Options(int argc, char **argv, const std::vector<std::string> &flags, const std::vector<std::string> &switches)
+    {
+        for (int i = 2; i < argc; ++i) {
+            std::string name = argv[i];
+            if (std::find(switches.begin(), switches.end(), name) != switches.end()) {
+                values_[name].push_back("1");
+                continue;
+            }
+            if (std::find(flags.begin(), flags.end(), name) == flags.end())
+                throw UsageError("unknown option " + name);
+            if (i + 1 >= argc)
+                throw UsageError(name + " needs a value");
+            values_[name].push_back(argv[++i]);
+        }
+    }
+
+    bool has(const std::string &name) const { return values_.count(name) > 0; }
+
+    std::string text(const std::string &name) const
+    {
+        if (!has(name))
+            throw UsageError(name + " is required");
+        if (values_.at(name).size() > 1)
+            throw UsageError(name + " is given twice");
+        return values_.at(name).front();
+    }
+
+    std::vector<std::string> all(const std::string &name) const
+    {
+        return has(name) ? values_.at(name) : std::vector<std::string>{};
+    }
+
+    double number(const std::string &name) const { return parse_number(text(name), name); }
+
+    double number(const std::string &name, double fallback) const { return has(name) ? number(name) : fallback; }
+
+    long integer(const std::string &name, long fallback) const
+    {
+        if (!has(name))
+            return fallback;
+        double value = number(name);
+        if (value != std::floor(value))
+            throw UsageError(name + " must be an integer");
+        return long(value);
+    }
+
+    static double parse_number(const std::string &text, const std::string &what)
+    {
+        char *end = nullptr;
+        errno = 0;
+        double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || errno != 0 || !std::isfinite(value))
+            throw UsageError(what + ": '" + text + "' is not a number");
+        return value;
+    }
+
+private:
+    std::map<std::string, std::vector<std::string>> values_;
+};
+
+void print(const std::string &name, double value, int digits = 4)
+{
+    std::printf("%s = %.*f\n", name.c_str(), digits, value);
+    std::fflush(stdout);
+}
+
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+void say(const std::string &message)
+{
+    std::fprintf(stderr, "baize_model: %s\n", message.c_str());
+    std::fflush(stderr);
+}
+
+// The logic's own checker as read through its registers
+long checker_errors(const RunResult &result)
+{
+    auto found = result.registers.find(logic_checker_registers().errors);
+    return found == result.registers.end() ? -1 : long(found->second);
+}
+
+long checker_bits(const RunResult &result)
+{
+    CheckerRegisters registers = logic_checker_registers();
+    auto low = result.registers.find(registers.bits_low);
+    auto high = result.registers.find(registers.bits_high);
+    if (low == result.registers.end() || high == result.registers.end())
+        return -1;
+    return long(high->second) << 16 | long(low->second);
+}
+
+// Common run options
+RunOptions run_options(const Options &options, const Params &params, bool noise_from_file)
+{
+    RunOptions run;
+    run.ppm = options.number("--ppm", 0.0);
+    run.seed = unsigned(options.integer("--seed", 1));
+    run.rj_ps = options.number("--rj-ps", 0.0);
+    run.noise_mv = options.number("--noise-mv", noise_from_file ? params.slicer_noise_mv_rms : 0.0);
+    run.ring_start_ps = options.number("--ref-phase-ps", 0.0);
+    run.dco_offset_ppm = options.number("--dco-offset-ppm", 0.0);
+    run.mismatch_mv = options.number("--mismatch-mv", 0.0);
+    run.ring_stop_after_reset = options.has("--ring-stop-after-reset");
+    run.words_after_lock = options.integer("--words-after-lock", 100000);
+    if (options.has("--trace"))
+        run.trace_path = options.text("--trace");
+    if (run.rj_ps < 0 || run.noise_mv < 0 || run.mismatch_mv < 0 || run.ring_start_ps < 0)
+        throw UsageError("jitter, noise, mismatch and the reference phase must not be negative");
+    if (run.words_after_lock < 1)
+        throw UsageError("--words-after-lock must be positive");
+
+    for (const std::string &entry : options.all("--slicer-offset-mv")) {
+        auto colon = entry.find(':');
+        if (colon == std::string::npos)
+            throw UsageError("--slicer-offset-mv takes INDEX:MV, not '" + entry + "'");
+        double index = Options::parse_number(entry.substr(0, colon), "--slicer-offset-mv index");
+        if (index != std::floor(index) || index < 0 || index >= SLICERS)
+            throw UsageError("--slicer-offset-mv index must be 0..19");
+        run.offset_extra_mv[std::size_t(index)] += Options::parse_number(entry.substr(colon + 1), "--slicer-offset-mv");
+    }
+    return run;
+}
+
+void print_assumptions(const RunOptions &run)
+{
+    print("seed", run.seed, 0);
+    print("rj_ps_rms", run.rj_ps, 3);
+    print("noise_mv_rms", run.noise_mv, 3);
+    print("mismatch_mv_rms", run.mismatch_mv, 3);
+}
+
+RunResult simulate(const Params &params, const RunOptions &run)
+{
+    auto logic = make_verilated_logic();
+    return run_link(params, run, *logic, logic_state_codes());
+}
+
+// train
+int train(const Options &options)
+{
+    Params params = load_params(options.text("--params"));
+    if (!options.has("--ppm"))
+        throw UsageError("--ppm is required");
+    RunOptions run = run_options(options, params, false);
+    CheckerRegisters checker = logic_checker_registers();
+    run.read_registers = {checker.errors, checker.bits_low, checker.bits_high};
+
+    print("ppm", run.ppm, 1);
+    print_assumptions(run);
+    print("ref_phase_ps", run.ring_start_ps, 2);
+    print("dco_offset_ppm", run.dco_offset_ppm, 1);
+    say("training from reset at " + number_text(run.ppm) + " ppm");
+
+    RunResult result = simulate(params, run);
+    bool complete = true;
+
+    print("locked", result.locked, 0);
+    print("fail", result.fail, 0);
+    print("status", result.status, 0);
+    print("end_us", result.end_ps * 1e-6, 3);
+    if (result.locked_rise_ps)
+        print("locked_rise_us", *result.locked_rise_ps * 1e-6, 4);
+    if (result.lock_time_ps) {
+        print("lock_time_us", *result.lock_time_ps * 1e-6, 4);
+    } else {
+        say("no lock: locked must rise and stay high, fail stay low and the words end in an error-free run");
+        complete = false;
+    }
+
+    // Codes found
+    const LogicOutputs &codes = result.final_codes;
+    if (codes.peak != params.chain_peak)
+        say("the logic ends on peak " + std::to_string(codes.peak) + ", but the chain pulses are for peak " +
+            std::to_string(params.chain_peak));
+    print("band", codes.band, 0);
+    print("fine", codes.fine, 0);
+    print("peak", codes.peak, 0);
+    print("gain", codes.gain, 0);
+    print("mon", codes.mon_level, 0);
+    for (int i = 0; i < SLICERS; ++i)
+        print("trim" + std::to_string(i), codes.trim[std::size_t(i)], 0);
+
+    if (result.fll_residual_ppm) {
+        print("fll_residual_ppm", *result.fll_residual_ppm, 1);
+    } else {
+        say("the frequency loop never exited");
+        complete = false;
+    }
+
+    if (result.word_clock_edges > 0) {
+        print("word_clock_min_mhz", result.word_clock_min_mhz, 2);
+        print("word_clock_max_mhz", result.word_clock_max_mhz, 2);
+    } else {
+        say("no word clock was seen in training");
+        complete = false;
+    }
+
+    // After lock
+    print("words_after_lock", result.words_after_lock, 0);
+    if (result.phase_samples > 0 && result.eye.valid) {
+        print("phase_pp_ui", result.phase_pp_ui, 4);
+        if (result.settled_phase_samples > 0)
+            print("phase_pp_settled_ui", result.settled_phase_pp_ui, 4);
+        print("sub_eye_height_lo_mv", result.eye.lo, 2);
+        print("sub_eye_height_mid_mv", result.eye.mid, 2);
+        print("sub_eye_height_hi_mv", result.eye.hi, 2);
+        print("sub_eye_height_mv", result.eye.smallest(), 2);
+        print("threshold_margin_lo_mv", result.threshold_margin_mv[LO], 2);
+        print("threshold_margin_mid_mv", result.threshold_margin_mv[MID], 2);
+        print("threshold_margin_hi_mv", result.threshold_margin_mv[HI], 2);
+        print("threshold_margin_mv", *std::min_element(result.threshold_margin_mv.begin(),
+                                                        result.threshold_margin_mv.end()), 2);
+        print("decision_errors", result.decision_errors, 0);
+        print("decision_bits", result.decision_bits, 0);
+        print("errors", result.word_errors, 0);
+        print("bits", result.word_bits, 0);
+        print("checker_errors", double(checker_errors(result)), 0);
+        print("checker_bits", double(checker_bits(result)), 0);
+    } else {
+        say("no samples after lock");
+        complete = false;
+    }
+    if (result.words_after_lock < run.words_after_lock) {
+        say("the run ended " + std::to_string(run.words_after_lock - result.words_after_lock) +
+            " words short of the count after lock");
+        complete = false;
+    }
+    return complete ? 0 : 1;
+}
+
+// eye
+int eye(const Options &options)
+{
+    Params params = load_params(options.text("--params"));
+    long gain = options.integer("--gain", -1);
+    if (gain < 0 || gain >= GAIN_CODES)
+        throw UsageError("--gain must be 0..31");
+    double ui_ps = options.number("--ui-ps");
+    if (ui_ps <= 0)
+        throw UsageError("--ui-ps must be positive");
+
+    std::vector<SymbolAt> symbols = read_levels(options.text("--levels"), ui_ps);
+    std::vector<std::pair<long, double>> samples = read_samples(options.text("--samples"));
+
+    EyeHeights heights = pattern_eye(params, int(gain), symbols, samples);
+    if (!heights.valid)
+        throw std::runtime_error("the samples do not hold every level on both sides of each threshold");
+    print("samples", double(samples.size()), 0);
+    print("sub_eye_height_lo_mv", heights.lo, 3);
+    print("sub_eye_height_mid_mv", heights.mid, 3);
+    print("sub_eye_height_hi_mv", heights.hi, 3);
+    print("sub_eye_height_mv", heights.smallest(), 3);
+    return 0;
+}
+
+// logic-bench
+struct Case {
+    std::string name;
+    RunOptions run;
+    std::function<bool(const RunResult &, std::string &)> judge;
+    bool calfail = false;
+};
+
+constexpr double LOCK_LIMIT_PS = 10.0e6;
+constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;
+
+bool locks_cleanly(const RunResult &result, std::string &why)
+{
+    if (!result.lock_time_ps) {
+        why = "no lasting lock";
+        return false;
+    }
+    if (*result.lock_time_ps > LOCK_LIMIT_PS) {
+        why = "lock at " + number_text(*result.lock_time_ps * 1e-6) + " us";
+        return false;
+    }
+    if (result.word_errors > 0 || result.word_bits == 0) {
+        why = std::to_string(result.word_errors) + " word errors in " + std::to_string(result.word_bits) +
+              " bits from locked on";
+        return false;
+    }
+    if (checker_errors(result) != 0 || checker_bits(result) <= 0) {
+        why = "the logic's PRBS checker counted " + std::to_string(checker_errors(result)) + " errors in " +
+              std::to_string(checker_bits(result)) + " bits";
+        return false;
+    }
+    return true;
+}
+
+bool fll_within_limit(const RunResult &result, std::string &why)
+{
+    if (!result.fll_residual_ppm) {
+        why = "the frequency loop never exited";
+        return false;
+    }
+    if (std::fabs(*result.fll_residual_ppm) > FLL_RESIDUAL_LIMIT_PPM) {
+        why = "frequency loop exited " + number_text(*result.fll_residual_ppm) + " ppm off";
+        return false;
+    }
+    return true;
+}
+
+std::function<bool(const RunResult &, std::string &)> ends_in_fail(unsigned status)
+{
+    return [status](const RunResult &result, std::string &why) {
+        if (!result.fail || result.locked) {
+            why = "ended with fail " + std::to_string(result.fail) + " and locked " + std::to_string(result.locked);
+            return false;
+        }
+        if (result.status != status) {
+            why = "ended with status " + std::to_string(result.status) + ", not " + std::to_string(status);
+            return false;
+        }
+        return true;
+    };
+}
+
+int logic_bench(const Options &options)
+{
+    Params params = load_params(options.text("--params"));
+    RunOptions base;
+    base.words_after_lock = options.integer("--words-after-lock", 2000);
+    CheckerRegisters checker = logic_checker_registers();
+    base.read_registers = {checker.errors, checker.bits_low, checker.bits_high};
+    StatusCodes statuses = logic_status_codes();
+
+    std::vector<Case> cases;
+    for (double ppm : {300.0, -300.0}) {
+        Case entry{ppm > 0 ? "lock_plus300" : "lock_minus300", base, {}};
+        entry.run.ppm = ppm;
+        entry.judge = [](const RunResult &result, std::string &why) {
+            return locks_cleanly(result, why) && fll_within_limit(result, why);
+        };
+        cases.push_back(entry);
+    }
+    {
+        Case entry{"dco_offset_1000ppm", base, {}};
+        entry.run.dco_offset_ppm = 1000.0;
+        entry.judge = [](const RunResult &result, std::string &why) {
+            return fll_within_limit(result, why) && locks_cleanly(result, why);
+        };
+        cases.push_back(entry);
+    }
+
+    // Reference phase against the ring: every sixteenth of a 2 ns word, the even ones 8 ps from a ring edge
+    for (int k = 0; k < 16; ++k) {
+        double phase_ps = 125.0 * k + (k % 2 ? 0.0 : (k % 4 ? -8.0 : 8.0));
+        char name[32];
+        std::snprintf(name, sizeof name, "ref_phase_%02d", k);
+        Case entry{name, base, {}};
+        entry.run.ring_start_ps = phase_ps;
+        entry.run.ppm = k % 2 ? 300.0 : -300.0;
+        entry.judge = [](const RunResult &result, std::string &why) {
+            return fll_within_limit(result, why) && locks_cleanly(result, why);
+        };
+        cases.push_back(entry);
+    }
+
+    // Calibration that cannot succeed
+    for (auto [name, index] : {std::pair<const char *, int>{"offset_data_slicer", 5}, {"offset_edge_slicer", 17}}) {
+        Case entry{name, base, ends_in_fail(statuses.offset), true};
+        entry.run.offset_extra_mv[std::size_t(index)] = 120.0;
+        cases.push_back(entry);
+    }
+    {
+        Case entry{"ring_stopped", base, ends_in_fail(statuses.no_clock)};
+        entry.run.ring_stop_after_reset = true;
+        cases.push_back(entry);
+    }
+    {
+        Case entry{"lock_detect_stuck_off", base, {}};
+        entry.run.ppm = 300.0;
+        entry.run.locked_stuck_off = true;
+        entry.judge = [](const RunResult &result, std::string &why) {
+            if (result.lock_time_ps) {
+                why = "a lock time was taken without locked";
+                return false;
+            }
+            return true;
+        };
+        cases.push_back(entry);
+    }
+    {
+        Case entry{"prop_step_at_lock", base, {}};
+        entry.run.ppm = 300.0;
+        entry.judge = [](const RunResult &result, std::string &why) {
+            if (!result.locked_rise_ps) {
+                why = "locked never rose";
+                return false;
+            }
+            if (!result.prop_big_seen_before_lock || result.prop_big_after_lock) {
+                why = std::string("prop_big ") + (result.prop_big_seen_before_lock ? "" : "never high before lock") +
+                      (result.prop_big_after_lock ? "high while locked" : "");
+                return false;
+            }
+            return true;
+        };
+        cases.push_back(entry);
+    }
+
+    int failures = 0, calfail_cases = 0;
+    for (const Case &entry : cases) {
+        say("case " + entry.name);
+        RunResult result = simulate(params, entry.run);
+        std::string why;
+        bool pass = entry.judge(result, why);
+        if (pass && entry.calfail)
+            ++calfail_cases;
+        if (!pass) {
+            ++failures;
+            say("case " + entry.name + " missed: " + why);
+        }
+        print(entry.name + "_pass", pass, 0);
+        if (result.lock_time_ps)
+            print(entry.name + "_lock_time_us", *result.lock_time_ps * 1e-6, 4);
+        if (result.fll_residual_ppm)
+            print(entry.name + "_fll_residual_ppm", *result.fll_residual_ppm, 1);
+        if (result.locked_rise_ps) {
+            print(entry.name + "_checker_errors", double(checker_errors(result)), 0);
+            print(entry.name + "_checker_bits", double(checker_bits(result)), 0);
+        }
+    }
+    print("cases", double(cases.size()), 0);
+    print("failures", failures, 0);
+    print("calfail_cases", calfail_cases, 0);
+    return 0;
+}
+
+// jtol
+bool tolerates(const Params &params, RunOptions run, double uipp, long bits)
+{
+    run.sj_uipp = uipp;
+    run.sj_bits = bits;
+    RunResult result = simulate(params, run);
+    bool pass = result.sj_done && result.sj_errors == 0 && result.word_errors == 0 && result.locked && !result.fail;
+    say("  " + number_text(uipp) + " UIpp: " + (pass ? "no errors" : "errors or loss of lock") + " (" +
+        std::to_string(result.sj_errors) + " in " + std::to_string(result.sj_bits) + " bits)");
+    return pass;
+}
+
+double jitter_limit(const Params &params, const RunOptions &run, long bits)
+{
+    const double coarse = 0.1, fine = 0.01, ceiling = 2.0;
+    double pass = 0.0;
+    double fail = -1.0;
+    for (double amplitude = coarse; amplitude <= ceiling + 1e-9; amplitude += coarse) {
+        if (tolerates(params, run, amplitude, bits)) {
+            pass = amplitude;
+        } else {
+            fail = amplitude;
+            break;
+        }
+    }
+    if (fail < 0)
+        return pass;
+    while (fail - pass > fine + 1e-9) {
+        double middle = 0.5 * (pass + fail);
+        if (tolerates(params, run, middle, bits))
+            pass = middle;
+        else
+            fail = middle;
+    }
+    if (pass == 0.0)
+        say("errors even at " + number_text(fail) + " UIpp, the smallest amplitude tried");
+    return pass;
+}
+
+int jtol(const Options &options)
+{
+    Params params = load_params(options.text("--params"));
+    RunOptions run = run_options(options, params, true);
+    run.words_after_lock = 1;
+    long bits = options.integer("--bits", 200000);
+    if (bits < 1000)
+        throw UsageError("--bits must be at least 1000");
+
+    std::vector<double> frequencies = {options.number("--freq-mhz", 20.0)};
+    if (options.has("--sweep"))
+        frequencies = {1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0};
+
+    print("ppm", run.ppm, 1);
+    print_assumptions(run);
+    print("jtol_bits", double(bits), 0);
+    for (double mhz : frequencies) {
+        run.sj_hz = mhz * 1e6;
+        say("sinusoidal jitter at " + number_text(mhz) + " MHz");
+        double limit = jitter_limit(params, run, bits);
+        char name[48];
+        std::snprintf(name, sizeof name, "jtol_%gmhz_uipp", mhz);
+        print(name, limit, 3);
+    }
+    return 0;
+}
+
+} // namespace
+
+int main(int argc, char **argv)
+{
+    if (argc < 2 || std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h") {
+        std::fputs(usage, argc < 2 ? stderr : stdout);
+        return argc < 2 ? 2 : 0;
+    }
+    std::string command = argv[1];
+    const std::vector<std::string> run_flags = {"--params", "--ppm", "--seed", "--rj-ps", "--noise-mv",
+                                                "--ref-phase-ps", "--dco-offset-ppm", "--slicer-offset-mv",
+                                                "--mismatch-mv", "--words-after-lock", "--trace"};
+    try {
+        if (command == "train")
+            return train(Options(argc, argv, run_flags, {"--ring-stop-after-reset"}));
+        if (command == "eye")
+            return eye(Options(argc, argv, {"--params", "--gain", "--levels", "--ui-ps", "--samples"}, {}));
+        if (command == "logic-bench")
+            return logic_bench(Options(argc, argv, {"--params", "--words-after-lock"}, {}));
+        if (command == "jtol")
+            return jtol(Options(argc, argv,
+                                {"--params", "--freq-mhz", "--bits", "--rj-ps", "--noise-mv", "--ppm", "--seed",
+                                 "--mismatch-mv"},
+                                {"--sweep"}));
+        throw UsageError("unknown command " + command);
+    } catch (const UsageError &error) {
+        say(error.what());
+        std::fputs(usage, stderr);
+        return 2;
+    } catch (const std::exception &error) {
+        say(error.what());
+        return 1;
+    }
+}

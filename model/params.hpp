@@ -1,0 +1,54 @@
+// Model parameter file
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace model {
+
+constexpr int BANDS = 16;
+constexpr int GAIN_CODES = 32;
+constexpr int SLICERS = 20;
+constexpr int PHASES = 8;
+constexpr int FINE_MAX = 1023;
+
+struct ParamError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Pulse {
+    double t0_ps = 0.0;
+    std::vector<double> mv;
+};
+
+struct Params {
+    std::string corner;
+    double vdd_v = 0, temp_c = 0, rscale = 0, cscale = 0, wire_scale = 0;
+
+    std::vector<int> ring_fine_codes;
+    std::array<std::vector<double>, BANDS> ring_band_hz;
+    double ring_prop_big_ppm = 0, ring_prop_small_ppm = 0;
+    double ring_carry_phase_step_ps = 0;
+    std::array<double, PHASES> clock_phase_error_ps{};
+
+    double deser_latency_ps = 0;
+    double delta_mv = 0;
+    int chain_peak = 0;
+    double chain_dt_ps = 0;
+    std::array<Pulse, GAIN_CODES> chain_pulse;
+    std::array<double, GAIN_CODES> chain_compression{};
+
+    double slicer_aperture_offset_ps = 0;
+    double slicer_trim_lsb_mv = 0;
+    std::array<double, SLICERS> slicer_offset_mv{};
+    double slicer_noise_mv_rms = 0;
+    double ref_sampler_delay_ps = 0;
+};
+
+// Throws ParamError naming the line on a missing, repeated, unknown or garbled key
+Params parse_params(const std::string &text, const std::string &origin = "parameters");
+Params load_params(const std::string &path);
+
+} // namespace model

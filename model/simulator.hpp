@@ -1,0 +1,104 @@
+// Closed-loop link simulation around the logic
+#pragma once
+
+#include "checks.hpp"
+#include "link.hpp"
+#include "logic_port.hpp"
+#include "params.hpp"
+
+#include <array>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace model {
+
+struct RunOptions {
+    double ppm = 0.0;
+    unsigned data_seed = 0x55;
+    unsigned seed = 1;
+    double rj_ps = 0.0;
+    double noise_mv = 0.0;
+    double mismatch_mv = 0.0;
+    double ring_start_ps = 0.0;
+    double dco_offset_ppm = 0.0;
+    std::array<double, SLICERS> offset_extra_mv{};
+    bool ring_stop_after_reset = false;
+    double ring_stop_delay_ps = 1.0e6;
+    double reset_ps = 20000.0;
+
+    // Sinusoidal jitter on the data, switched on when locked rises
+    double sj_uipp = 0.0;
+    double sj_hz = 20e6;
+    long sj_bits = 0;
+
+    double max_time_ps = 20.0e6;
+    long words_after_lock = 100000;
+    double time_after_fail_ps = 1.0e6;
+    std::string trace_path;
+
+    // Masks the logic's locked output, as a lock detect stuck off would
+    bool locked_stuck_off = false;
+
+    // Register addresses read in turn on the word clock
+    std::vector<unsigned> read_registers;
+};
+
+struct RunResult {
+    bool locked = false;
+    bool fail = false;
+    unsigned status = 0;
+    std::optional<double> locked_rise_ps;
+    std::optional<double> fail_rise_ps;
+    std::optional<double> lock_time_ps;
+    double end_ps = 0.0;
+
+    LogicOutputs final_codes;
+    std::optional<double> fll_residual_ppm;
+    std::vector<int> states_seen;
+
+    double word_clock_min_mhz = 0.0;
+    double word_clock_max_mhz = 0.0;
+    long word_clock_edges = 0;
+
+    // after locked rises
+    double phase_pp_ui = 0.0;
+    long phase_samples = 0;
+    double settled_phase_pp_ui = 0.0;
+    long settled_phase_samples = 0;
+    EyeHeights eye;
+    std::array<double, 3> threshold_margin_mv{1e300, 1e300, 1e300};
+    long decision_errors = 0;
+    long decision_bits = 0;
+    long word_errors = 0;
+    long word_bits = 0;
+    long words_after_lock = 0;
+
+    // proportional step around locked
+    bool prop_big_seen_before_lock = false;
+    bool prop_big_after_lock = false;
+
+    // last value read from each register
+    std::map<unsigned, unsigned> registers;
+
+    // jitter tolerance window
+    long sj_errors = 0;
+    long sj_bits = 0;
+    bool sj_done = false;
+};
+
+RunResult run_link(const Params &params, const RunOptions &options, Logic &logic, const StateCodes &states);
+
+// Sub-eye heights for a pattern sampled at listed instants (the eye subcommand)
+struct SymbolAt {
+    int level;
+    double start_ps;
+};
+
+double pattern_waveform(const Chain &chain, const std::vector<SymbolAt> &symbols, double t_ps);
+
+EyeHeights pattern_eye(const Params &params, int gain, const std::vector<SymbolAt> &symbols,
+                       const std::vector<std::pair<long, double>> &samples);
+
+} // namespace model

@@ -1,0 +1,488 @@
+// Link model tests
+
+#include "checks.hpp"
+#include "link.hpp"
+#include "logic_port.hpp"
+#include "params.hpp"
+#include "pattern_files.hpp"
+#include "simulator.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+
+using namespace model;
+
+namespace {
+
+const char *SYNTHETIC = "tests/cases/model_params_synthetic.txt";
+
+std::string synthetic_text()
+{
+    std::ifstream file(SYNTHETIC);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+Params synthetic() { return load_params(SYNTHETIC); }
+
+// Drop the line that starts with a key, or replace it
+std::string without_line(const std::string &text, const std::string &start, const std::string &instead = "")
+{
+    std::istringstream stream(text);
+    std::string line, out;
+    bool found = false;
+    while (std::getline(stream, line)) {
+        if (!found && line.rfind(start, 0) == 0) {
+            found = true;
+            if (!instead.empty())
+                out += instead + "\n";
+            continue;
+        }
+        out += line + "\n";
+    }
+    EXPECT_TRUE(found) << start;
+    return out;
+}
+
+// Logic that holds scripted outputs and records what it is given
+class ScriptedLogic : public Logic {
+public:
+    LogicOutputs held;
+    std::function<void(const LogicInputs &, double)> watch;
+
+    void eval(const LogicInputs &inputs, double time_ps) override
+    {
+        if (watch)
+            watch(inputs, time_ps);
+    }
+    LogicOutputs outputs() const override { return held; }
+};
+
+RunOptions short_run(double time_ps)
+{
+    RunOptions run;
+    run.max_time_ps = time_ps;
+    return run;
+}
+
+} // namespace
+
+// Parameter file
+
+TEST(Params, SyntheticFileLoads)
+{
+    Params params = synthetic();
+    EXPECT_EQ(params.corner, "synthetic");
+    EXPECT_EQ(params.ring_fine_codes.size(), 3u);
+    EXPECT_DOUBLE_EQ(params.ring_band_hz[8][0], 4.0e9);
+    EXPECT_DOUBLE_EQ(params.slicer_offset_mv[0], 10.0);
+    EXPECT_EQ(params.chain_pulse[1].mv.size(), 5u);
+}
+
+TEST(Params, MissingKeyFails)
+{
+    std::string text = synthetic_text();
+    EXPECT_THROW(parse_params(without_line(text, "delta_mv")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_band 7 ")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_pulse 31 ")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_compression 0 ")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "corner")), ParamError);
+}
+
+TEST(Params, GarbledKeyFails)
+{
+    std::string text = synthetic_text();
+    EXPECT_THROW(parse_params(without_line(text, "delta_mv", "delta_mv 5o")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "delta_mv", "delta_mv")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "delta_mv", "delta_mv 50 51")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "delta_mv", "delta_mv nan")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "clock_phase_error_ps", "clock_phase_error_ps 0 0 0")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_band 3 ", "ring_band 3 2e9 2.1e9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 600 512 1023")), ParamError);
+    EXPECT_THROW(parse_params(text + "delta_mv 50\n"), ParamError);
+    EXPECT_THROW(parse_params(text + "delta_volts 0.05\n"), ParamError);
+    EXPECT_THROW(parse_params(text + "ring_band 2 2e9 2.1e9 2.2e9\n"), ParamError);
+    EXPECT_NO_THROW(parse_params(text + "# a comment line\n"));
+}
+
+TEST(Params, MissingFileFails) { EXPECT_THROW(load_params("tests/cases/no_such_file.txt"), ParamError); }
+
+// Waveform
+
+TEST(Waveform, SingleSymbolIsThePulse)
+{
+    Params params = synthetic();
+    Chain chain(params, 0);
+    std::vector<SymbolAt> one = {{1, 100.0}};
+    for (double t : {20.0, 30.0, 35.0, 40.0, 47.5, 60.0, 70.0})
+        EXPECT_DOUBLE_EQ(pattern_waveform(chain, one, 100.0 + t), chain.pulse(t)) << t;
+    EXPECT_DOUBLE_EQ(chain.pulse(40.0), 40.0);
+    EXPECT_DOUBLE_EQ(chain.pulse(35.0), 25.0);
+    EXPECT_DOUBLE_EQ(chain.pulse(10.0), 0.0);
+    EXPECT_DOUBLE_EQ(chain.peak_time_ps(), 40.0);
+
+    // Level and sign scale it
+    std::vector<SymbolAt> low = {{-3, 100.0}};
+    EXPECT_DOUBLE_EQ(pattern_waveform(chain, low, 140.0), -120.0);
+
+    // Gain code 1 has twice the pulse
+    Chain doubled(params, 1);
+    EXPECT_DOUBLE_EQ(pattern_waveform(doubled, one, 140.0), 80.0);
+}
+
+TEST(Waveform, SymbolsAddAtTheirOwnTimes)
+{
+    Params params = synthetic();
+    Chain chain(params, 0);
+    std::vector<SymbolAt> two = {{1, 0.0}, {3, 15.0}};
+    EXPECT_DOUBLE_EQ(pattern_waveform(chain, two, 40.0), 40.0 + 3.0 * 5.0);
+    EXPECT_DOUBLE_EQ(pattern_waveform(chain, two, 55.0), 5.0 + 3.0 * 40.0);
+}
+
+TEST(Waveform, CompressionAtTheOuterLevel)
+{
+    Params params = synthetic();
+    Chain chain(params, 2);
+    EXPECT_DOUBLE_EQ(chain.outer_level_mv(), 120.0);
+    EXPECT_NEAR(chain.compress(120.0), 114.0, 1e-9);
+    EXPECT_NEAR(chain.compress(-120.0), -114.0, 1e-9);
+    EXPECT_NEAR(chain.compress(40.0), 40.0 * (1.0 - 0.05 / 9.0), 1e-9);
+}
+
+TEST(Waveform, EyeHeightsOfAKnownPattern)
+{
+    EyeAccumulator eye;
+    eye.add(-3, -150.0);
+    eye.add(-3, -140.0);
+    eye.add(-1, -60.0);
+    eye.add(1, 45.0);
+    eye.add(1, 55.0);
+    eye.add(3, 130.0);
+    EyeHeights heights = eye.heights();
+    ASSERT_TRUE(heights.valid);
+    EXPECT_DOUBLE_EQ(heights.lo, 80.0);
+    EXPECT_DOUBLE_EQ(heights.mid, 105.0);
+    EXPECT_DOUBLE_EQ(heights.hi, 75.0);
+    EXPECT_DOUBLE_EQ(heights.smallest(), 75.0);
+
+    EyeAccumulator partial;
+    partial.add(-3, -150.0);
+    partial.add(-1, -50.0);
+    EXPECT_FALSE(partial.heights().valid);
+}
+
+// Eye command files
+
+std::string scratch_file(const std::string &name, const std::string &text)
+{
+    auto path = std::filesystem::temp_directory_path() / ("baize_model_test_" + name);
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+const char *FOUR_LEVELS = "# symbol level start_s centre_s\n"
+                          "0 -3 1e-09 1.04e-09\n"
+                          "1 -1 1.0625e-09 1.1e-09\n"
+                          "2 1 1.125e-09 1.16e-09\n"
+                          "3 3 1.1875e-09 1.23e-09\n";
+
+TEST(EyeFiles, KnownHeightsAtListedInstants)
+{
+    // Pulse 0 10 40 10 0 from 20 ps, so symbols 62.5 ps apart do not overlap
+    Params params = synthetic();
+    auto symbols = read_levels(scratch_file("levels.txt", FOUR_LEVELS), 62.5);
+    auto samples = read_samples(scratch_file("samples.txt", "0 40\n1 35  # comment\n\n2 40\n3 30\n"));
+    ASSERT_EQ(symbols.size(), 4u);
+    ASSERT_EQ(samples.size(), 4u);
+    EXPECT_DOUBLE_EQ(symbols[2].start_ps, 1125.0);
+
+    EyeHeights heights = pattern_eye(params, 0, symbols, samples);
+    ASSERT_TRUE(heights.valid);
+    EXPECT_NEAR(heights.lo, -25.0 + 120.0, 1e-9);
+    EXPECT_NEAR(heights.mid, 30.0 + 25.0, 1e-9);
+    EXPECT_NEAR(heights.hi, 30.0 - 40.0, 1e-9);
+    EXPECT_NEAR(heights.smallest(), -10.0, 1e-9);
+}
+
+TEST(EyeFiles, GarbledOrMissingFilesFail)
+{
+    EXPECT_THROW(read_levels("tests/cases/no_such_levels.txt", 62.5), std::runtime_error);
+    EXPECT_THROW(read_samples("tests/cases/no_such_samples.txt"), std::runtime_error);
+    EXPECT_THROW(read_levels(scratch_file("bad1.txt", "0 3 abc 1e-9\n"), 62.5), std::runtime_error);
+    EXPECT_THROW(read_levels(scratch_file("bad2.txt", "0 2 1e-9 1e-9\n"), 62.5), std::runtime_error);
+    EXPECT_THROW(read_levels(scratch_file("bad3.txt", "0 3 1e-9 1e-9\n1 3 1.1e-9 1.1e-9\n"), 62.5),
+                 std::runtime_error);
+    EXPECT_THROW(read_levels(scratch_file("bad4.txt", "# header only\n"), 62.5), std::runtime_error);
+    EXPECT_THROW(read_samples(scratch_file("bad5.txt", "5 x\n")), std::runtime_error);
+    EXPECT_THROW(read_samples(scratch_file("bad6.txt", "5 10 11\n")), std::runtime_error);
+    EXPECT_THROW(read_samples(scratch_file("bad7.txt", "5\n")), std::runtime_error);
+
+    Params params = synthetic();
+    auto symbols = read_levels(scratch_file("levels.txt", FOUR_LEVELS), 62.5);
+    EXPECT_THROW(pattern_eye(params, 0, symbols, {{4, 40.0}}), std::runtime_error);
+}
+
+// Reference stamp
+
+TEST(Stamp, GrayCode)
+{
+    EXPECT_EQ(gray_encode(0), 0u);
+    EXPECT_EQ(gray_encode(1), 1u);
+    EXPECT_EQ(gray_encode(2), 3u);
+    EXPECT_EQ(gray_encode(3), 2u);
+    EXPECT_EQ(gray_encode(2047), 1024u);
+    for (unsigned value = 0; value < 2048; ++value) {
+        EXPECT_EQ(gray_decode(gray_encode(value)), value);
+        unsigned next = (value + 1) % 2048;
+        EXPECT_EQ(__builtin_popcount(gray_encode(value) ^ gray_encode(next)), 1) << value;
+    }
+}
+
+TEST(Stamp, CountsEighthsOfARingCycle)
+{
+    EXPECT_EQ(reference_stamp(0.0), gray_encode(0));
+    EXPECT_EQ(reference_stamp(0.124), gray_encode(0));
+    EXPECT_EQ(reference_stamp(0.126), gray_encode(1));
+    EXPECT_EQ(reference_stamp(1.0), gray_encode(8));
+    EXPECT_EQ(reference_stamp(32.0), gray_encode(256));
+    EXPECT_EQ(reference_stamp(255.99), gray_encode(2047));
+    EXPECT_EQ(reference_stamp(256.0), gray_encode(0));
+    EXPECT_EQ(reference_stamp(300.5), gray_encode(356));
+}
+
+// Ring
+
+TEST(Ring, FrequencyBetweenCharacterisedCodes)
+{
+    Params params = synthetic();
+    EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 0), 4.0e9);
+    EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 256), 4.1e9);
+    EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 1023), 4.4e9);
+    EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 1, 0, 1, 0.0), 4.004e9, 1.0);
+    EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 0, 1, 0, 0.0), 3.999e9, 1.0);
+    EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 0, 0, 0, 1000.0), 4.004e9, 1.0);
+}
+
+TEST(Ring, PhaseAfterAKnownTime)
+{
+    // Ring at 4.1 GHz, enabled at time 0 and started 100 ps later
+    Params params = synthetic();
+    ScriptedLogic logic;
+    logic.held.dco_en = true;
+    logic.held.div_rst = true;
+    logic.held.band = 8;
+    logic.held.fine = 256;
+
+    // Read each stamp on the falling reference edge, 4 ns after the rising edge that took it
+    std::vector<std::pair<double, unsigned>> stamps;
+    bool reference_high = false;
+    logic.watch = [&](const LogicInputs &inputs, double time_ps) {
+        if (reference_high && !inputs.ref_clk)
+            stamps.push_back({time_ps - 4000.0, inputs.ref_phase});
+        reference_high = inputs.ref_clk;
+    };
+    RunOptions run = short_run(200000.0);
+    run.ring_start_ps = 100.0;
+    run_link(params, run, logic, StateCodes{});
+
+    ASSERT_GT(stamps.size(), 20u);
+    for (const auto &[edge_ps, stamp] : stamps) {
+        double phi = 4.1e9 * 1e-12 * (edge_ps - 100.0);
+        long expected = long(std::floor(8.0 * phi)) % 2048;
+        EXPECT_EQ(gray_decode(stamp), unsigned(expected)) << edge_ps;
+    }
+}
+
+TEST(Ring, WordClockIsAnEighthOfTheRing)
+{
+    Params params = synthetic();
+    ScriptedLogic logic;
+    logic.held.dco_en = true;
+    logic.held.div_rst = false;
+    logic.held.band = 8;
+    logic.held.fine = 0;
+    std::vector<double> rises;
+    bool last = false;
+    logic.watch = [&](const LogicInputs &inputs, double time_ps) {
+        if (inputs.clk_word && !last)
+            rises.push_back(time_ps);
+        last = inputs.clk_word;
+    };
+    RunResult result = run_link(params, short_run(100000.0), logic, StateCodes{});
+    ASSERT_GT(rises.size(), 10u);
+    EXPECT_NEAR(rises[5] - rises[4], 2000.0, 1e-6);
+    EXPECT_NEAR(result.word_clock_min_mhz, 500.0, 1e-6);
+    EXPECT_NEAR(result.word_clock_max_mhz, 500.0, 1e-6);
+}
+
+// Slicers
+
+TEST(Slicer, Thresholds)
+{
+    const double delta = 50.0;
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(0, LO), delta, 16, false), -100.0);
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(1, MID), delta, 16, false), 0.0);
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(2, HI), delta, 16, false), 100.0);
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(3, MON), delta, 16, false), 150.0);
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(3, MON), delta, 0, false), 100.0);
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(3, MON), delta, 31, false), 100.0 + 31 * 50.0 / 16);
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(2, EDGE), delta, 16, false), 0.0);
+    EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(2, HI), delta, 16, true), 0.0);
+    EXPECT_EQ(slicer_index(3, EDGE), 19);
+    EXPECT_EQ(slicer_index(2, MON), 11);
+    EXPECT_EQ(trim_code(0x3f), -1);
+    EXPECT_EQ(trim_code(0x20), -32);
+    EXPECT_EQ(trim_code(0x1f), 31);
+}
+
+int dout_bit(const LogicInputs &inputs, int bit) { return (inputs.dout[std::size_t(bit / 32)] >> (bit % 32)) & 1u; }
+
+// In calibration mode slicer 0 (10 mV offset, 2.5 mV a trim step) decides 0 > 10 + 2.5 trim
+int calibration_decision(int trim)
+{
+    Params params = synthetic();
+    ScriptedLogic logic;
+    logic.held.dco_en = true;
+    logic.held.div_rst = false;
+    logic.held.band = 8;
+    logic.held.cal_mode = true;
+    logic.held.trim[0] = trim;
+    int ones = 0, words = 0;
+    logic.watch = [&](const LogicInputs &inputs, double time_ps) {
+        if (time_ps < 60000.0)
+            return;
+        ++words;
+        for (int symbol = 0; symbol < 16; symbol += 4)
+            ones += dout_bit(inputs, 5 * symbol);
+    };
+    run_link(params, short_run(100000.0), logic, StateCodes{});
+    EXPECT_GT(words, 10);
+    return ones == 4 * words ? 1 : ones == 0 ? 0 : -1;
+}
+
+TEST(Slicer, TrimMovesTheDecisionAtTheRightCode)
+{
+    EXPECT_EQ(calibration_decision(-5), 1);
+    EXPECT_EQ(calibration_decision(-4), 0);
+    EXPECT_EQ(calibration_decision(-3), 0);
+    EXPECT_EQ(calibration_decision(0), 0);
+    EXPECT_EQ(calibration_decision(-31), 1);
+}
+
+TEST(Deserialiser, EachSlicerLandsOnItsOwnBits)
+{
+    Params params = synthetic();
+    for (int slicer = 0; slicer < SLICERS; ++slicer) {
+        ScriptedLogic logic;
+        logic.held.dco_en = true;
+        logic.held.div_rst = false;
+        logic.held.band = 8;
+        logic.held.cal_mode = true;
+        logic.held.trim.fill(31);
+        logic.held.trim[std::size_t(slicer)] = -31;
+        std::array<std::uint32_t, 3> seen{};
+        logic.watch = [&](const LogicInputs &inputs, double time_ps) {
+            if (time_ps > 60000.0)
+                for (int i = 0; i < 3; ++i)
+                    seen[std::size_t(i)] |= inputs.dout[std::size_t(i)];
+        };
+        run_link(params, short_run(80000.0), logic, StateCodes{});
+
+        int phase = slicer < 16 ? slicer / 4 : slicer - 16;
+        int kind = slicer < 16 ? slicer % 4 : 4;
+        for (int bit = 0; bit < 80; ++bit) {
+            bool set = (seen[std::size_t(bit / 32)] >> (bit % 32)) & 1u;
+            int symbol = bit / 5;
+            bool expected = (bit % 5) == kind && symbol % 4 == phase;
+            EXPECT_EQ(set, expected) << "slicer " << slicer << " bit " << bit;
+        }
+    }
+}
+
+// Word checks and lock time
+
+std::vector<std::uint64_t> prbs_words(int count)
+{
+    unsigned state = 0x55;
+    std::vector<std::uint64_t> words;
+    for (int w = 0; w < count; ++w) {
+        std::uint64_t word = 0;
+        for (int i = 0; i < 64; ++i) {
+            unsigned out = (state >> 6) & 1u;
+            unsigned feedback = ((state >> 6) ^ (state >> 5)) & 1u;
+            state = ((state << 1) | feedback) & 0x7f;
+            word = (word << 1) | out;
+        }
+        words.push_back(word);
+    }
+    return words;
+}
+
+TEST(Checks, RecurrenceFindsAFlippedBit)
+{
+    auto words = prbs_words(6);
+    RecurrenceCheck check;
+    EXPECT_FALSE(check.word(words[0]));
+    EXPECT_TRUE(check.word(words[1]));
+    EXPECT_FALSE(check.word(words[2] ^ (1ull << 2)));
+    EXPECT_FALSE(check.word(words[3]));
+    EXPECT_TRUE(check.word(words[4]));
+}
+
+TEST(Checks, SequenceCountsEachError)
+{
+    auto words = prbs_words(5);
+    SequenceCheck check;
+    check.word(words[0]);
+    check.word(words[1] ^ 0x5ull);
+    check.word(words[2]);
+    EXPECT_EQ(check.errors(), 2);
+    EXPECT_EQ(check.bits(), 3 * 64 - 7);
+}
+
+LockEvidence evidence(double locked_ps, std::vector<WordRecord> words)
+{
+    LockEvidence result;
+    result.locked_rise_ps = locked_ps;
+    result.locked_to_end = true;
+    result.fail_low_to_end = true;
+    result.words = std::move(words);
+    return result;
+}
+
+TEST(LockTime, LaterOfLockedAndTheLastCleanRun)
+{
+    std::vector<WordRecord> words = {{1000, false}, {3000, true}, {5000, false}, {7000, true}, {9000, true}};
+    EXPECT_DOUBLE_EQ(*lock_time_ps(evidence(4000, words)), 7000.0);
+    EXPECT_DOUBLE_EQ(*lock_time_ps(evidence(8000, words)), 8000.0);
+
+    std::vector<WordRecord> clean = {{1000, true}, {3000, true}};
+    EXPECT_DOUBLE_EQ(*lock_time_ps(evidence(2000, clean)), 2000.0);
+    EXPECT_DOUBLE_EQ(*lock_time_ps(evidence(500, clean)), 1000.0);
+}
+
+TEST(LockTime, NoLockWithoutALastingRun)
+{
+    std::vector<WordRecord> truncated = {{1000, true}, {3000, true}, {5000, false}};
+    EXPECT_FALSE(lock_time_ps(evidence(2000, truncated)));
+    EXPECT_FALSE(lock_time_ps(evidence(2000, {})));
+
+    LockEvidence never = evidence(2000, {{1000, true}});
+    never.locked_rise_ps.reset();
+    EXPECT_FALSE(lock_time_ps(never));
+
+    LockEvidence dropped = evidence(2000, {{1000, true}});
+    dropped.locked_to_end = false;
+    EXPECT_FALSE(lock_time_ps(dropped));
+
+    LockEvidence failed = evidence(2000, {{1000, true}});
+    failed.fail_low_to_end = false;
+    EXPECT_FALSE(lock_time_ps(failed));
+}

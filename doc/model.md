@@ -1,0 +1,188 @@
+# Link model
+
+The link model is a bit-by-bit C++ simulation of one Baize lane with the Verilated training logic (`rtl/baize_logic.sv`) in its loop. It takes every analog figure from a parameter file that `benches/characterise.py` writes from block simulations at one corner, so a model result belongs to that corner and to the schematic it was characterised from. You use it for what the transistor lane cannot afford: training from reset, lock time, the sampling phase over 10⁵ words, and a jitter tolerance estimate. It is built as `build/bin/baize_model` by `make build/bin/baize_model`.
+
+## How the link is modelled
+
+### Received waveform
+
+The far-end source sends PRBS7 from seed 0x55, two bits a symbol with the first as MSB, Gray mapped to the levels −3, −1, +1 and +3 (`src/source/prbs.h`). Symbol k starts at t_k = k × UI, where UI is 62.5 ps divided by 1 + ppm × 10⁻⁶, so a positive offset sends the data faster than the reference. The first symbol starts at time 0 and the source never stops.
+
+The differential voltage at the slicer input pairs is the sum over every symbol sent so far of its level times the chain pulse of the present gain code, taken at the time since that symbol's start edge. The pulse is the characterised response to one symbol of level +1 through source, channel, front end and ladder, interpolated linearly between its samples and zero outside them. When `gain` changes, every past symbol is taken through the new pulse at once.
+
+The VGA compression is applied to that sum as v × (1 − c × (v/v3)²), with c from `chain_compression` of the gain code. The model takes v3 as three times the sum of the pulse sampled once a UI at its largest sample, which is the settled level of a long run of +3 at the cursor. The inner levels shrink by c/9 under the same law, which the characterisation accounts for when it derives c.
+
+### Slicers
+
+Each of the 20 slicers decides whether v plus its own noise sample exceeds its threshold. The thresholds are −2D, 0 and +2D for the lo, mid and hi slicers and 2D + mon × D/16 for the monitor slicer, where D is `delta_mv`. The edge slicers use 0. Every slicer adds its own offset, which is the sum of its systematic offset from the file, an optional seeded mismatch and an optional offset given for one run, and it adds trim × `slicer_trim_lsb_mv` for its signed trim code. In calibration mode (`cal_mode` asserted) v is 0 and every threshold is 0 plus offset and trim, as on the (2,2) tap pair. The noise is an independent Gaussian sample for each decision.
+
+### Ring and sampling clocks
+
+The ring phase φ counts ring cycles from the moment the ring starts. Its frequency is the `ring_band` table of the present band, interpolated linearly at the fine code, times 1 + s × 10⁻⁶ × (prop_up − prop_dn), where s is `ring_prop_big_ppm` while `prop_big` is asserted and `ring_prop_small_ppm` otherwise. The frequency changes only when the logic changes a code, so φ is integrated exactly between logic evaluations. Each time `fine` crosses between 511 and 512, every later edge moves by `ring_carry_phase_step_ps` (later for an upward step and earlier for a downward one).
+
+Clock k rises when φ reaches n + k/8, moved by `clock_phase_error_ps[k]` and by a Gaussian random jitter drawn for that edge. A slicer samples `slicer_aperture_offset_ps` after its clock edge. Data phase p uses clock 2p and edge slicer p uses clock 2p + 1. When the model scores a sample it assigns it to the symbol whose centre (start edge plus the time of the pulse's largest sample) is nearest.
+
+The ring runs only while `dco_en` is asserted, and it starts a fixed delay after `dco_en` rises. That delay is the `--ref-phase-ps` option, because it sets where the reference edges fall against the ring phases and the divider carries. With `--ring-stop-after-reset` the ring stops for good 1 µs after `rst_n` is released.
+
+### Deserialiser and clocks to the logic
+
+The dividers start on the first `clk0` rising edge after `div_rst` falls. From there `clk_1g` toggles every two ring cycles, `clk_word` toggles on each rising edge of `clk_1g`, and `dout` changes on each falling edge of `clk_1g`. Every `clk_word` edge therefore sits two ring cycles (500 ps at 4 GHz) from a `dout` change. Each `dout` carries four whole ring cycles of decisions, bit 5s + j holding symbol s (0 to 15 in time order) and slicer j (lo, mid, hi, monitor, and the edge after the symbol). The group is the latest one whose last sampling instant lies `deser_latency_ps` or more before the change. The latency is converted to whole ring cycles at the nominal 250 ps, because the retimers are clocked by the ring, so the delay in time follows the ring frequency during band search.
+
+### Reference phase sampler
+
+`ref_clk` runs at exactly 125 MHz with its first rising edge at 4 ns. At each rising edge the sampler takes gray(floor(8φ) mod 2048). The new stamp appears `ref_sampler_delay_ps` after the edge and is held until the next rising edge. Between the edge and that delay the model presents the old and new stamps XORed together, so that a logic that reads the stamp before it settles sees a wrong value.
+
+### Logic
+
+The logic is evaluated at every edge of `clk_word` and of `ref_clk` and at the release of `rst_n`, in time order, with `dout` and `ref_phase` as they are at that instant. Every output that it changes acts on the model from that instant. Before training the model drives `rst_n` high and then low, so that every flip-flop sees the falling edge of its asynchronous reset, and it releases the reset at 20 ns.
+
+## What the model assumes
+
+The model adds no noise or jitter unless you ask for it. Every figure it assumes is an option and is printed with the results.
+
+| Option | Printed as | Default | Meaning |
+|---|---|---|---|
+| `--rj-ps` | `rj_ps_rms` | 0 | rms random jitter of every clock edge, independent from edge to edge |
+| `--noise-mv` | `noise_mv_rms` | 0 (`train`), `slicer_noise_mv_rms` of the file (`jtol`) | rms input-referred noise of every decision |
+| `--mismatch-mv` | `mismatch_mv_rms` | 0 | rms random offset added to every slicer once a run |
+| `--seed` | `seed` | 1 | seed of the jitter, noise and mismatch draws |
+
+The `model` bench trains without noise or jitter, as the lock time must come from a noiseless run. Its jitter tolerance estimate assumes 0.5 ps rms of edge jitter and the slicer noise of the parameter file, at +300 ppm.
+
+## What the model leaves out
+
+- The CTLE peaking code. Every pulse is characterised at `chain_peak`, and `train` warns when the logic ends on another peak code.
+- Memory of the coupling capacitors. Calibration mode sets v to 0 at once, and the input returns to the full data waveform at once when it ends, so the line level stored during OFFSET_CAL (review D1) is not modelled.
+- Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
+- Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
+- Settling of the DCO current. A code change moves the frequency at once. Only the 511/512 carry gives a phase kick.
+- Slicer dynamics. Each decision is taken on the waveform at one instant, with no hysteresis, metastability or decision time.
+- Baseline wander and any tail of the pulse beyond its last characterised sample.
+- Jitter of the reference and of the far-end source, apart from the sinusoidal jitter of `jtol`.
+
+## Running the model
+
+Every subcommand prints `name = number` lines on stdout and its progress on stderr. It exits with status 1 when a run fails or a figure is missing, and with 2 on a usage error. A parameter file with a missing, repeated, unknown or garbled key is an error.
+
+### train
+
+```
+build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --trace build/model/train.csv
+```
+
+This trains the lane from reset and then runs for `--words-after-lock` words (10⁵ by default) after `locked` rises. Other options are `--seed`, `--rj-ps`, `--noise-mv`, `--mismatch-mv`, `--ref-phase-ps`, `--dco-offset-ppm` (a fixed error of the whole ring table), `--slicer-offset-mv INDEX:MV` (repeatable), `--ring-stop-after-reset` and `--trace`, which writes one CSV line at each reference edge with the time, state, band, fine code, ring frequency error against 32 times the reference, and the last sampling phase.
+
+| Figure | Meaning |
+|---|---|
+| `lock_time_us` | Later of the last rise of `locked` and the first word of the error-free run of words that lasts to the end of the run. It is printed only if `locked` stays high and `fail` stays low to the end. Otherwise the run is a miss and the exit status is 1. |
+| `locked`, `fail`, `status` | Outputs of the logic at the end of the run |
+| `band`, `fine`, `peak`, `gain`, `mon`, `trim0` to `trim19` | Codes at the end of the run |
+| `fll_residual_ppm` | Ring frequency against 32 times the reference, without the proportional step, averaged from the exit of FLL until the end of the next state or 1 µs, because the fine code dithers through its sigma-delta |
+| `word_clock_min_mhz`, `word_clock_max_mhz` | Slowest and fastest `clk_word` period seen from the divider release until `locked` rises |
+| `phase_pp_ui` | Peak-to-peak sampling phase of data phase 0 against the centre of the symbol it samples, over every word after `locked` rises |
+| `phase_pp_settled_ui` | The same after the first 1000 words |
+| `sub_eye_height_lo_mv`, `_mid_mv`, `_hi_mv`, `sub_eye_height_mv` | Sub-eye heights of the noiseless waveform at the data slicers' own sampling instants after lock, and their minimum |
+| `threshold_margin_lo_mv`, `_mid_mv`, `_hi_mv`, `threshold_margin_mv` | Smallest distance of the noiseless samples after lock from each data slicer's own threshold (with its offset and trim), on the side of the symbol sent, and their minimum. A negative margin means decision errors. |
+| `errors`, `bits` | Errors in the logic's `word` output against PRBS7 after `locked` rises, and bits compared |
+| `decision_errors`, `decision_bits` | Errors of the data slicers' own decisions against the symbols sent, after lock |
+| `checker_errors`, `checker_bits` | The logic's own PRBS checker, read through its registers |
+
+A word is error-free when each of its bits equals the XOR of the bits six and seven places before it in the stream of words.
+
+### eye
+
+```
+build/bin/baize_model eye --params FILE --gain G --levels LEVELS --ui-ps U --samples SAMPLES
+```
+
+This gives the model's sub-eye heights for a pattern that `build/bin/prbs_source --levels` wrote. Each line of the samples file holds a symbol index and a time offset in ps from that symbol's start edge at the source. The model evaluates the waveform of the whole pattern at each listed instant through the pulse of gain code G. A sub-eye height is the lowest sample of the symbols above that threshold minus the highest sample of the symbols below it. The symbol spacing in the levels file must match `--ui-ps` within 1%. The command prints `samples`, `sub_eye_height_lo_mv`, `sub_eye_height_mid_mv`, `sub_eye_height_hi_mv` and `sub_eye_height_mv`.
+
+### logic-bench
+
+```
+build/bin/baize_model logic-bench --params tests/cases/model_params_tt.txt
+```
+
+This runs the closed-loop cases below, each from reset and each to 2000 words after `locked` rises (`--words-after-lock` changes that). A case that does not end as expected counts in `failures` and is named on stderr. It prints `NAME_pass` for every case, with its lock time, frequency-loop residual and checker counts where it has them, then `cases`, `failures` and `calfail_cases`.
+
+| Case | Run | Expected end |
+|---|---|---|
+| `lock_plus300`, `lock_minus300` | data at +300 and −300 ppm | lock time at most 10 µs, no errors in the words and in the logic's checker from `locked` on, FLL residual within 100 ppm |
+| `dco_offset_1000ppm` | ring table 1000 ppm fast | FLL residual within 100 ppm and a clean lock within 10 µs |
+| `ref_phase_00` to `ref_phase_15` | ring start delayed by 125 ps × k, minus or plus 8 ps for even k, at ±300 ppm in turn | FLL residual within 100 ppm and a clean lock within 10 µs |
+| `offset_data_slicer` | +120 mV on slicer 5 (`d1_mid`) | `fail` with the offset-saturated status (5), counted in `calfail_cases` |
+| `offset_edge_slicer` | +120 mV on slicer 17 (`e1`) | the same |
+| `ring_stopped` | ring stopped 1 µs after reset | `fail` with the no-clock status (12) |
+| `lock_detect_stuck_off` | +300 ppm with the logic's `locked` held low by the model | no lock time (review V2) |
+| `prop_step_at_lock` | +300 ppm | `prop_big` asserted before lock and never while locked |
+
+The ring start delays cover a 2 ns word, so the reference edges fall at every position of the word cycle, and eight of them fall within 8 ps of a `clk0` edge, next to a divider carry.
+
+### jtol
+
+```
+build/bin/baize_model jtol --params FILE --freq-mhz 20 --rj-ps 0.5 --ppm 300
+```
+
+This estimates the largest sinusoidal jitter on the data that gives no error. Each trial trains from reset, switches the jitter on when `locked` rises, and counts the data decisions and the logic's words over `--bits` bits (2 × 10⁵ by default). A trial passes when no decision and no word is wrong and the lane is still locked. The amplitude rises in steps of 0.1 UIpp until a trial fails and is then bisected to 0.01 UIpp. `--sweep` repeats this at 1, 2, 5, 10, 20, 50 and 100 MHz, and `make model-jtol-sweep` runs that sweep on the tt parameter set. The result is an estimate for the stated jitter, noise and bit count. It proves no error rate.
+
+## Benches
+
+`benches/model.py` characterises every block at the corner through `benches/characterise.py`, trains at +300 and −300 ppm and runs the jitter tolerance estimate. It prints the worse of the two runs for each figure, and fails when the characterisation, a run or a figure fails.
+
+| Figure | Meaning |
+|---|---|
+| `lock_time_us` | larger of the two lock times, with `lock_time_plus300_us` and `lock_time_minus300_us` |
+| `sub_eye_height_mv`, `threshold_margin_mv` | smaller of the two |
+| `fll_residual_ppm` | the residual of larger magnitude |
+| `phase_pp_ui`, `phase_pp_settled_ui` | larger of the two |
+| `word_clock_min_mhz`, `word_clock_max_mhz` | extremes over both runs |
+| `errors_after_lock`, `bits_after_lock` | worst count of word errors and the smaller count of bits |
+| `jtol_20mhz_uipp`, `rj_ps_rms`, `noise_mv_rms`, `jtol_bits`, `jtol_ppm` | jitter tolerance estimate and what it assumes |
+
+You can run it outside signoff with `python3 benches/model.py --corner tt`. For work on the model alone, `--dev-params FILE` skips the characterisation, and such a run belongs to that file, not to a corner.
+
+`benches/logic.py` builds the model, runs `logic-bench` on the committed tt parameter set `tests/cases/model_params_tt.txt` and the Icarus reset test (`make logic-reset`), and prints `cases`, `failures`, `calfail_cases` and `reset_unknown_outputs`.
+
+## Results at tt
+
+These figures come from the model on the committed tt parameter set (`tests/cases/model_params_tt.txt`, characterised from the schematic at tt). Each training run takes about 3.4 CPU s.
+
+| Figure | +300 ppm | −300 ppm |
+|---|---|---|
+| `lock_time_us` | 3.266 | 3.123 |
+| `fll_residual_ppm` | −7.2 | −7.2 |
+| `phase_pp_ui` (settled) | 0.088 (0.063) | 0.072 (0.063) |
+| `sub_eye_height_mv` | 33.50 | 35.08 |
+| `threshold_margin_mv` | 10.50 | 3.60 |
+| `errors`, `bits` | 0 in 6 399 993 | 0 in 6 399 993 |
+| `word_clock_min_mhz`, `_max_mhz` | 309.7, 511.7 | 309.7, 511.7 |
+| band, fine, gain at the end | 9, 269, 7 | 9, 263, 8 |
+
+The jitter tolerance estimate at 20 MHz and +300 ppm is 0.106 UIpp, with 0.5 ps rms of edge jitter, 4.13 mV rms of slicer noise and 2 × 10⁵ bits a trial. The limit is set mostly by that slicer noise against the small threshold margins below, so the trials just above 0.1 UIpp failed on one or two errors.
+
+Data phase 0 samples on average 4 ps after the largest sample of the pulse (121 ps after the source edge at gain 7), where the loop places it from the edge slicers. The `eye` command on the same set at gain 8, with every symbol of a PRBS7 pattern sampled at one fixed delay, gives its largest sub-eye, 68.7 mV, at 106 ps and 35 to 42 mV at 120 to 125 ps, so the loop's sampling point, about 19 ps after the best one, costs about half of the sub-eye. The sub-eyes are open by about 34 mV, but the outer thresholds sit only 3.6 to 10.5 mV inside them. The gain calibration ends on gain 7 in one run and 8 in the other, and a step of the gain code moves the outer level by more than that margin.
+
+`logic-bench` on the same set ran 24 cases with 3 failures and 2 calibration failures counted. `ref_phase_03` ended in FAIL with code 11, because the bang-bang loop with the large step and a loop latency of about 4.5 words swings by about ±0.2 UI in CDR_REACQ, so lock detect never passed within its 0.25 µs time-out. `ref_phase_04` and `ref_phase_06` locked but gave word errors after `locked` rose. In `ref_phase_06` the gain calibration ended on gain 9, where the hi threshold margin is −3.1 mV, so the errors last to the end of the run. `ref_phase_04` entered LOCKED with the sampling phase about 0.15 UI from its settled point.
+
+## Results of the model bench
+
+`python3 benches/model.py --corner tt` and `--corner ss_hot` were run once each outside signoff. Each took about 4.5 CPU minutes, almost all of it in the characterisation. At tt the bench printed the figures above.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| `lock_time_us` | 3.266 | 3.651 |
+| `fll_residual_ppm` | −7.2 | 12.7 |
+| `phase_pp_ui` (settled) | 0.088 (0.063) | 0.085 (0.043) |
+| `sub_eye_height_mv` | 33.50 | 23.96 |
+| `threshold_margin_mv` | 3.60 | 0.65 |
+| `word_clock_min_mhz`, `_max_mhz` | 309.7, 511.7 | 266.5, 501.1 |
+| `errors_after_lock`, `bits_after_lock` | 0, 6 399 993 | 0, 6 399 993 |
+| `jtol_20mhz_uipp` | 0.106 | 0.000 |
+| `noise_mv_rms` | 4.133 | 4.897 |
+
+At ss_hot every jitter trial down to 0.006 UIpp gave errors. A threshold margin of 0.65 mV against 4.9 mV rms of slicer noise makes errors likely without any jitter, and no trial without jitter was run.
+
+## Tests
+
+`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the compression at the outer level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants, the word checks, and the lock time with the two events in both orders and with truncated runs. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused, and so is a garbled or missing levels or samples file.
