@@ -112,6 +112,11 @@ module baize_logic (
     logic [9:0]   fine_loop;
     logic         lock;
     logic         balanced;
+    logic         window_pass;
+    logic         coarse;
+    logic         last_up;
+    logic         voted;
+    logic         reversal;
 
     logic [119:0] trim_found;
     logic         offset_done;
@@ -323,11 +328,13 @@ module baize_logic (
     assign loop_load = state == RESET || state == BAND || fll_load;
     assign loop_value = fll_load ? fll_value : MIDDLE;
 
+    // The frequency is already acquired when CDR_REACQ starts, so it takes the tracking
+    // integral step once the pull-in is over.
     loop_filter filter (
         .clk        (clk_word),
         .rst_n      (word_rst_n),
         .enable     (tracking),
-        .shift      (acquiring ? acquire_shift : track_shift),
+        .shift      (state == CDR_ACQ || (acquiring && coarse) ? acquire_shift : track_shift),
         .prop_up    (vote_up),
         .prop_dn    (vote_dn),
         .load       (loop_load),
@@ -336,17 +343,44 @@ module baize_logic (
         .fine       (fine_loop)
     );
 
+    // Leave the big step in CDR_ACQ after the first lock-detect window that passes with it,
+    // because near half a UI the votes are random and an early reversal can leave the small step
+    // slipping against the whole data offset. CDR_REACQ starts with the frequency acquired and
+    // leaves the big step at the first reversal of the votes, to fit its short time-out.
+    assign reversal = voted && (vote_up || vote_dn) && last_up != vote_up;
+
+    always_ff @(posedge clk_word or negedge word_rst_n)
+        if (!word_rst_n) begin
+            coarse <= 1'b0;
+            last_up <= 1'b0;
+            voted <= 1'b0;
+        end else if (!acquiring || fine_manual) begin
+            coarse <= 1'b1;
+            voted <= 1'b0;
+        end else begin
+            if (state == CDR_ACQ ? window_pass : reversal)
+                coarse <= 1'b0;
+            if (vote_up || vote_dn) begin
+                last_up <= vote_up;
+                voted <= 1'b1;
+            end
+        end
+
+    // restart the windows when CDR_REACQ leaves the big step
     lock_detect lock_detector (
         .clk      (clk_word),
         .rst_n    (word_rst_n),
-        .active   (acquiring),
+        .active   (acquiring && !(state == CDR_REACQ && coarse)),
         .size     (lock_size),
         .prop_up  (vote_up),
         .prop_dn  (vote_dn),
         .integral (integral),
-        .lock     (lock),
+        .lock     (window_pass),
         .balanced (balanced)
     );
+
+    // lock counts only with the small step
+    assign lock = window_pass && !coarse;
 
     assign prop_up = vote_up;
     assign prop_dn = vote_dn;
@@ -389,7 +423,7 @@ module baize_logic (
             mon_level <= mon_set;
             trim <= trim_manual ? trim_set : trim_found;
             cal_mode <= cal_force || calibrating;
-            prop_big <= acquiring;
+            prop_big <= acquiring && coarse;
         end
 
     // state outputs

@@ -58,11 +58,11 @@ The reference is divided in its own domain into a toggle that changes on every s
 | BAND | 1 | band search at fine 512 | FLL | 62 (0.99 µs) | 1 |
 | FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
 | OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
-| CDR_ACQ | 4 | phase acquisition, `prop_big` high | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
+| CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
 | GAIN_CAL | 5 | gain calibration, CDR tracking with the small step | OFFSET_RECAL | 62 (0.99 µs) | 7 |
 | OFFSET_RECAL | 6 | offset trim again, 8-word windows, `cal_mode` high | WAIT | 31 (0.50 µs) | 9 |
 | WAIT | 7 | CDR held, coupling capacitors settle | CDR_REACQ after 8 ticks (112 to 128 ns) | | |
-| CDR_REACQ | 8 | phase acquisition again, `prop_big` high | LOCKED on lock detect | 16 (0.26 µs) | 11 |
+| CDR_REACQ | 8 | phase acquisition again, `prop_big` high until the votes first reverse | LOCKED on lock detect | 16 (0.26 µs) | 11 |
 | LOCKED | 9 | CDR tracking with the small step, PRBS counting | | | |
 | FAIL | 10 | everything held, CDR stopped | | | |
 
@@ -113,11 +113,13 @@ All 20 slicers are trimmed at once in calibration mode. Each slicer gives 8 samp
 
 The captured symbols are decided from the lo/mid/hi thermometer (000 is -3, 001 is -1, 011 is +1, 111 is +3, anything else is no decision). Only the transitions +3 to -3, -3 to +3, +1 to -1 and -1 to +1 vote, using the edge slicer after the old symbol. An edge sample equal to the new symbol's sign means the clock is late (up), and equal to the old symbol's sign means it is early (down). The boundary between words uses the last symbol of the previous word. The majority of the 32 votes drives `prop_up` or `prop_dn` for one word, or neither on a tie.
 
-`prop_big` is high in CDR_ACQ and CDR_REACQ and falls on entry to GAIN_CAL and LOCKED. The integral register has 10 integer and 8 fractional bits. Each vote moves it by 2^CDR_LOOP[3:0] / 256 codes in acquisition (1/16 code by default) and 2^CDR_LOOP[7:4] / 256 codes while tracking (1/64 code). Its integer part drives `fine`, and a first-order sigma-delta on the fraction adds one code in the right share of word cycles. The CDR runs in CDR_ACQ, GAIN_CAL, CDR_REACQ and LOCKED and holds in every other state.
+`prop_big` rises on entry to CDR_ACQ and CDR_REACQ and stays low for the rest of the state once it falls, and in GAIN_CAL and LOCKED. The big step only pulls the phase in. In CDR_ACQ it falls at the end of the first lock-detect window that passes with it, so the integral has taken up the frequency offset of the data before the small step must hold the phase. In CDR_REACQ, which starts with the frequency acquired, it falls at the first word whose vote is opposite to the last untied one, which happens once the phase has crossed the lock point. A reversal is not used in CDR_ACQ because the votes are random while the phase is near half a UI, and an early fall there left the small step slipping against a 300 ppm offset while the windows passed (a false lock). In the model on the tt parameter set (844 ppm big and 188 ppm small step, about 4.5 words of loop latency) the big step swung the phase by about ±0.2 UI around the lock point, and the small step holds it within 0.06 to 0.07 UI peak to peak.
+
+The integral register has 10 integer and 8 fractional bits. Each vote moves it by 2^CDR_LOOP[3:0] / 256 codes in acquisition (1/16 code by default) and 2^CDR_LOOP[7:4] / 256 codes while tracking (1/64 code). CDR_ACQ uses the acquisition step throughout, because the frequency offset of the data is still being taken up after `prop_big` falls. CDR_REACQ uses it only while `prop_big` is high and then the tracking step, because the frequency was acquired before and a larger step would only add wander after the pull-in. The integer part of the register drives `fine`, and a first-order sigma-delta on the fraction adds one code in the right share of word cycles. The CDR runs in CDR_ACQ, GAIN_CAL, CDR_REACQ and LOCKED and holds in every other state.
 
 ### Lock detect
 
-In CDR_ACQ and CDR_REACQ the votes are counted over windows of 16 × 2^CDR_LOOP[9:8] words (32 by default). A window passes when it holds at least 8 votes, the difference between up and down votes is at most a quarter of their sum, and the integral register moved by less than one code. The first passing window ends the state.
+In CDR_ACQ and CDR_REACQ the votes are counted over windows of 16 × 2^CDR_LOOP[9:8] words (32 by default). A window passes when it holds at least 8 votes, the difference between up and down votes is at most a quarter of their sum, and the integral register moved by less than one code. Only a window taken wholly with the small step can end the state, and the first such passing window ends it. In CDR_ACQ the windows run from entry, and the first passing window only drops `prop_big`. In CDR_REACQ the windows restart when `prop_big` falls.
 
 ### Gain calibration
 
@@ -170,4 +172,4 @@ A manual bit replaces the trained value at the output and leaves the sequencer r
 | `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 30 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS and trims within 5 mV in four training cases, and a slicer offset of 100 mV that ends in FAIL with code 5 |
 | `make logic-synth` | Yosys `read_slang` and `synth` | statistics in `build/rtl/synth.log` |
 
-The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.0 to 3.2 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 4.4 to 9.1 ppm from 4 GHz. The closed-loop bench around the C++ model is separate and is not described here.
+The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.1 to 3.4 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 4.4 to 9.1 ppm from 4 GHz. The closed-loop bench around the C++ model is separate and is not described here.
