@@ -1,16 +1,23 @@
 Clock phases and duty at the 4 GHz code
 .include header.sp
+.include circuits/bias_gen.sp
 .include circuits/ring_dco.sp
 .include circuits/clk_buf.sp
+.include benches/fixtures.inc
 
 * Code for 4.0 GHz at tt, from benches/ring_search.py
 .param band=8 fine=553
 
-* Supplies, split to read the ring and buffer currents
+* Supplies, split to read the ring and buffer currents apart from the bias
 Vring vdd_ring 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vhalf half 0 {vdd/2}
-Ibias vdd_ring ibias 20u
+Vbias vdd_bias 0 {vdd}
+Iref vdd_bias iref {20u/rscale}
+Xbias iref ib_ctle ib_vga ib_tap ibias vdd_bias 0 bias_gen
+Xstub_ctle ib_ctle 0 bias_stub
+Xstub_vga ib_vga 0 bias_stub
+Xstub_tap ib_tap 0 bias_stub
 Ven en 0 PWL(0 0 200p 0 220p {vdd})
 
 * Control bits from the codes

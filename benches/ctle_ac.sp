@@ -4,6 +4,7 @@ CTLE gain, peaking and bandwidth over the peak code
 .include circuits/bias_gen.sp
 .include circuits/ctle.sp
 .include circuits/vga.sp
+.include benches/fixtures.inc
 
 * Supplies and host reference
 Vdd vdd 0 {vdd}
@@ -22,13 +23,13 @@ Vgain3 gain3 0 0
 Vgain4 gain4 0 {vdd}
 
 * CTLE driven on its own bias, loaded by the VGA
-Xbias iref ib0 ib1 ib2 ib3 vdd vss bias_gen
-Vib2 ib2 0 0.35
-Vib3 ib3 0 0.35
+Xbias iref ib_ctle ib_vga ib_tap ib_dco vdd vss bias_gen
+Xstub_tap ib_tap vss bias_stub
+Xstub_dco ib_dco vss bias_stub
 Vinp ctlep vcm dc 0 ac 0.5
 Vinn ctlen vcm dc 0 ac -0.5
-Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib0 vdd vss ctle
-Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib1 vdd vss vga
+Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib_ctle vdd vss ctle
+Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib_vga vdd vss vga
 Iladp outp 0 100u
 Iladn outn 0 100u
 Cladp outp 0 30f

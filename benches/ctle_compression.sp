@@ -5,6 +5,7 @@ CTLE level compression at the outer PAM4 input
 .include circuits/ctle.sp
 .include circuits/vga.sp
 .include circuits/tap_ladder.sp
+.include benches/fixtures.inc
 
 * Supplies and host reference
 Vdd vdd 0 {vdd}
@@ -23,23 +24,21 @@ Vgain3 gain3 0 {vdd}
 Vgain4 gain4 0 0
 
 * Slow differential drive around the CTLE input bias
-Xbias iref ib0 ib1 ib2 ib3 vdd vss bias_gen
-Vib2 ib2 0 0.35
-Vib3 ib3 0 0.35
+Xbias iref ib_ctle ib_vga ib_tap ib_dco vdd vss bias_gen
+Xstub_dco ib_dco vss bias_stub
 Vdrive drive 0 0
 Edrivep ctlep vcm drive 0 0.5
 Edriven ctlen vcm drive 0 -0.5
-Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib0 vdd vss ctle
+Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib_ctle vdd vss ctle
 
 * VGA and tap ladder behind the CTLE
-Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib1 vdd vss vga
-Iladder vdd ladder_bias {20u/rscale}
+Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib_vga vdd vss vga
 Vmon0 mon0 0 0
 Vmon1 mon1 0 0
 Vmon2 mon2 0 0
 Vmon3 mon3 0 0
 Vmon4 mon4 0 {vdd}
-Xladder outp outn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ladder_bias vdd vss tap_ladder
+Xladder outp outn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ib_tap vdd vss tap_ladder
 
 .csparam supply = {vdd}
 

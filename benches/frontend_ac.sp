@@ -7,6 +7,7 @@ Termination to VGA output small-signal gain
 .include circuits/bias_gen.sp
 .include circuits/ctle.sp
 .include circuits/vga.sp
+.include benches/fixtures.inc
 
 * Supplies and host reference
 Vdd vdd 0 {vdd}
@@ -33,12 +34,12 @@ Rlinen linen rxn 50
 * Receive chain
 Xpad rxp rxn vdd vss rx_pad
 Xterm rxp rxn vdd vss rx_term
-Xbias iref ib0 ib1 ib2 ib3 vdd vss bias_gen
-Vib2 ib2 0 0.35
-Vib3 ib3 0 0.35
+Xbias iref ib_ctle ib_vga ib_tap ib_dco vdd vss bias_gen
+Xstub_tap ib_tap vss bias_stub
+Xstub_dco ib_dco vss bias_stub
 Xcouple rxp rxn ctlep ctlen vcm vdd vss ac_couple
-Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib0 vdd vss ctle
-Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib1 vdd vss vga
+Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib_ctle vdd vss ctle
+Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib_vga vdd vss vga
 
 * Tap ladder load
 Iladp outp 0 100u

@@ -5,6 +5,7 @@ VGA output common-mode loop step
 .include circuits/ac_couple.sp
 .include circuits/ctle.sp
 .include circuits/vga.sp
+.include benches/fixtures.inc
 
 * Supplies and host reference
 Vdd vdd 0 {vdd}
@@ -26,16 +27,16 @@ Vgain4 gain4 0 {vdd}
 Vcal cal 0 0
 
 * Chain at rest
-Xbias iref ib0 ib1 ib2 ib3 vdd_bias vss bias_gen
-Vib2 ib2 ib2_load 0
-Vib3 ib3 ib3_load 0
-Vload2 ib2_load 0 0.5
-Vload3 ib3_load 0 0.25
+Xbias iref ib_ctle ib_vga ib_tap ib_dco vdd_bias vss bias_gen
+Vib2 ib_tap tap_load 0
+Vib3 ib_dco dco_load 0
+Xstub_tap tap_load vss bias_stub
+Xstub_dco dco_load vss bias_stub
 Vinp rxp 0 0.35
 Vinn rxn 0 0.35
 Xcouple rxp rxn ctlep ctlen vcm vdd vss ac_couple
-Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib0 vdd_ctle vss ctle
-Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib1 vdd_vga vss vga
+Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib_ctle vdd_ctle vss ctle
+Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib_vga vdd_vga vss vga
 
 * Tap ladder load, stepped by 50 uA a side for 3 ns
 Iladp outp 0 pulse(100u 150u 1n 20p 20p 3n 10n)

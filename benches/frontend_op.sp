@@ -5,6 +5,7 @@ Front-end operating point
 .include circuits/ac_couple.sp
 .include circuits/ctle.sp
 .include circuits/vga.sp
+.include benches/fixtures.inc
 
 * Supplies and host reference
 Vdd vdd 0 {vdd}
@@ -26,16 +27,16 @@ Vgain4 gain4 0 {vdd}
 Vcal cal 0 0
 
 * Chain at rest
-Xbias iref ib0 ib1 ib2 ib3 vdd_bias vss bias_gen
-Vib2 ib2 ib2_load 0
-Vib3 ib3 ib3_load 0
-Vload2 ib2_load 0 0.5
-Vload3 ib3_load 0 0.25
+Xbias iref ib_ctle ib_vga ib_tap ib_dco vdd_bias vss bias_gen
+Vib2 ib_tap tap_load 0
+Vib3 ib_dco dco_load 0
+Xstub_tap tap_load vss bias_stub
+Xstub_dco dco_load vss bias_stub
 Vinp rxp 0 0.35
 Vinn rxn 0 0.35
 Xcouple rxp rxn ctlep ctlen vcm vdd vss ac_couple
-Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib0 vdd_ctle vss ctle
-Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib1 vdd_vga vss vga
+Xctle ctlep ctlen eqp eqn vcm peak0 peak1 peak2 cal ib_ctle vdd_ctle vss ctle
+Xvga eqp eqn outp outn gain0 gain1 gain2 gain3 gain4 ib_vga vdd_vga vss vga
 
 * Tap ladder load
 Iladp outp 0 100u
@@ -76,16 +77,16 @@ echo fe_vga3_tail_gate_v = $&tail3_gate
 echo fe_vga2_bleed_margin_v = $&bleed2_vsd
 
 * Bias outputs
-let ib0_v = v(ib0)
-let ib1_v = v(ib1)
+let ib0_v = v(ib_ctle)
+let ib1_v = v(ib_vga)
 let ib2_ua = 1e6 * i(vib2)
 let ib3_ua = 1e6 * i(vib3)
 echo fe_ib0_port_v = $&ib0_v
 echo fe_ib1_port_v = $&ib1_v
 echo fe_ib2_ua = $&ib2_ua
 echo fe_ib3_ua = $&ib3_ua
-let ib2_margin = v(vdd_bias) - v(ib2) - abs(@n.xbias.nout2[vdssat])
-echo fe_ib_margin_at_0v5 = $&ib2_margin
+let ib2_margin = v(xbias.pd2) - v(ib_tap) - abs(@n.xbias.nout2cas[vdssat])
+echo fe_ib2_cascode_margin_v = $&ib2_margin
 
 * Supply current and power
 let ctle_ma = 1e3 * i(vctle_sup)

@@ -1,7 +1,9 @@
 Tap ladder taps and bandwidth
 .include header.sp
+.include circuits/bias_gen.sp
 .include circuits/tap_ladder.sp
 .include circuits/slicer.sp
+.include benches/fixtures.inc
 
 * mode, monitor code, VGA output and test tone
 .param cal=0 m0=0 m1=0 m2=0 m3=0 m4=1
@@ -9,7 +11,11 @@ Tap ladder taps and bandwidth
 
 * supply and bias
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {20u/rscale}
+Iref vdd iref {20u/rscale}
+Xbias iref ib_ctle ib_vga ibias ib_dco vdd 0 bias_gen
+Xstub_ctle ib_ctle 0 bias_stub
+Xstub_vga ib_vga 0 bias_stub
+Xstub_dco ib_dco 0 bias_stub
 
 * VGA outputs as ideal sources
 Vvp vp 0 dc {vcmo} sin({vcmo} {vamp/2} {ftone} 0 0 0)

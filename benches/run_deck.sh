@@ -33,6 +33,7 @@ cat > "$run/header.sp" <<HDR
 HDR
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$run/.spiceinit"
 ln -s "$root/circuits" "$run/circuits"
+ln -s "$root/benches" "$run/benches"
 cp "$root/$deck" "$run/deck.sp"
 
 # simulate

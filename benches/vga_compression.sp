@@ -5,6 +5,7 @@ VGA level compression at the outer PAM4 level
 .include circuits/ctle.sp
 .include circuits/vga.sp
 .include circuits/tap_ladder.sp
+.include benches/fixtures.inc
 
 * Supplies and host reference
 Vdd vdd 0 {vdd}
@@ -23,24 +24,23 @@ Vgain3 gain3 0 0
 Vgain4 gain4 0 0
 
 * Idle CTLE sets the VGA input common mode
-Xbias iref ib0 ib1 ib2 ib3 vdd vss bias_gen
-Vib3 ib3 0 0.35
-Xctle vcm vcm eqp_ref eqn_ref vcm peak0 peak1 peak2 cal ib0 vdd vss ctle
+Xbias iref ib_ctle ib_vga ib_tap ib_dco vdd vss bias_gen
+Xstub_dco ib_dco vss bias_stub
+Xctle vcm vcm eqp_ref eqn_ref vcm peak0 peak1 peak2 cal ib_ctle vdd vss ctle
 
 * Slow differential drive around that common mode
 Vdrive drive 0 0
 Edrivep vgap eqp_ref drive 0 0.5
 Edriven vgan eqp_ref drive 0 -0.5
-Xvga vgap vgan outp outn gain0 gain1 gain2 gain3 gain4 ib2 vdd vss vga
+Xvga vgap vgan outp outn gain0 gain1 gain2 gain3 gain4 ib_vga vdd vss vga
 
 * Tap ladder load at the middle monitor code
-Iladder vdd ladder_bias {20u/rscale}
 Vmon0 mon0 0 0
 Vmon1 mon1 0 0
 Vmon2 mon2 0 0
 Vmon3 mon3 0 0
 Vmon4 mon4 0 {vdd}
-Xladder outp outn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ladder_bias vdd vss tap_ladder
+Xladder outp outn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ib_tap vdd vss tap_ladder
 
 .csparam supply = {vdd}
 
