@@ -18,6 +18,9 @@ all: tools channel
 
 include $(wildcard mk/*.mk)
 
+# lane bench helpers
+UNIT_TESTS += tests/unit/test_lane_bench.py
+
 tools: $(TOOLS)
 
 $(BIN):

@@ -6,17 +6,17 @@ import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BIN = ROOT / "build" / "bin"
+MODEL_WORDS_AFTER_LOCK = 2000
 sys.path.insert(0, str(ROOT / "benches"))
 
+import characterise  # noqa: E402
 import corner_env  # noqa: E402
-import ring_search  # noqa: E402
 
 LANE_CELLS = [
     "rx_pad", "rx_term", "ac_couple", "bias_gen", "ctle", "vga",
@@ -25,8 +25,15 @@ LANE_CELLS = [
     "clk_div", "retimer", "des12_4g", "des12_2g",
 ]
 
-# register defaults and timeline
-DEFAULTS = {"peak": 5, "gain": 8, "mon": 16}
+# slicer order of the trim pins
+SLICERS = [f"d{p}_{kind}" for p in range(4) for kind in ("lo", "mid", "hi", "mon")] + [f"e{p}" for p in range(4)]
+TRIM_BITS = 6
+
+# register defaults
+DEFAULTS = {"peak": 5, "gain": 8, "mon": 16, "trim": [0] * len(SLICERS)}
+
+# timeline
+NOMINAL_UI = 62.5e-12
 T_EN = 50e-12
 T_RST = 0.8e-9
 T_START = 1.0e-9
@@ -36,6 +43,19 @@ FLUSH_NS = 2.0
 PASS1_SYMBOLS = 24
 SEED = 0x55
 MIN_BITS = 254
+
+# Ring period fit over the settled part of the first pass. The divider loads on clk0 repeat every
+# clk_word period, so the fit spans whole groups of 8 ring cycles.
+SETTLE_S = 1.5e-9
+FIT_GROUP = 8
+FIT_GROUPS = 1
+
+# Solver settings. Trapezoidal steps of up to 2 ps give the clock edges and taps of gear at 1 ps within
+# 0.2 ps and 1 mV in about 60% of the time, and gear at 2 ps or more slows the ring numerically. Waveforms
+# are written on a 1 ps grid by interpolation.
+TRAN_STEP = 1e-12
+TRAN_MAX_STEP = 2e-12
+SOLVER_OPTIONS = "method=trap reltol=1e-3"
 
 
 def fail(message):
@@ -87,23 +107,71 @@ def bits_of(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-# Solver settings for the operating point, tried in this order. The first Newton pass from zero can return
-# nan at the cold corners, and the node shunt that cures it there stops tt.
-OP_OPTIONS = ("", "rshunt=1e9", "rshunt=1e9 noopiter")
+def trim_bits(code):
+    if not -(1 << (TRIM_BITS - 1)) <= code < (1 << (TRIM_BITS - 1)):
+        raise ValueError(f"trim code {code} is outside the signed {TRIM_BITS}-bit range")
+    return bits_of(code & ((1 << TRIM_BITS) - 1), TRIM_BITS)
+
+
+def check_codes(codes):
+    for name, width in (("band", 4), ("fine", 10), ("peak", 3), ("gain", 5), ("mon", 5)):
+        if name not in codes:
+            fail(f"no {name} code")
+        if not 0 <= codes[name] < (1 << width):
+            fail(f"{name} code {codes[name]} does not fit {width} bits")
+    trims = codes.get("trim")
+    if not isinstance(trims, (list, tuple)) or len(trims) != len(SLICERS):
+        fail(f"trim must hold {len(SLICERS)} signed codes")
+    for code in trims:
+        try:
+            trim_bits(code)
+        except ValueError as error:
+            fail(str(error))
+
+
+# Solver settings for the operating point, tried in this order. Gmin stepping fails at tt after some minutes
+# before source stepping succeeds, so it is skipped first. The first Newton pass from zero can return nan at
+# the cold corners, and the node shunt that cures it there stops tt.
+OP_OPTIONS = ("gminsteps=0", "", "rshunt=1e9", "rshunt=1e9 noopiter")
 OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", re.IGNORECASE)
 
 
-def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs):
+def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, nodesets=None):
     cpu = 0.0
-    for options in OP_OPTIONS:
-        deck = write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, options)
+    attempts = [("", nodesets)] if nodesets else []
+    attempts += [(options, None) for options in OP_OPTIONS]
+    for options, guess in attempts:
+        deck = write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, options, guess)
         status, spent, text = run_ngspice_once(deck, workdir)
         cpu += spent
         if status == 0 or not OP_FAILED.search(text):
             break
-        say(f"{stem}: operating point failed with '{options or 'default'}' settings, trying the next")
+        start = "the first pass's operating point" if guess else f"'{options or 'default'}' settings"
+        say(f"{stem}: operating point failed from {start}, trying the next")
     check_run(deck, workdir, status, text, outputs, stop)
-    return cpu
+    return cpu, text
+
+
+def operating_point(text):
+    """Node voltages of the initial transient solution that ngspice prints in batch mode."""
+    voltages = {}
+    lines = iter(text.splitlines())
+    for line in lines:
+        if line.strip() == "Initial Transient Solution":
+            break
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 2 or fields[0] in ("Node", "----"):
+            if voltages:
+                break
+            continue
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if "#" not in fields[0]:
+            voltages[fields[0]] = value
+    return voltages
 
 
 def last_time(path):
@@ -169,6 +237,7 @@ def control_sources(codes, vdd, t_rst):
             lines.append(f"V{name}{k} {name}{k} 0 {vdd if bit else 0}")
     for name in ("prop_up", "prop_dn", "prop_big", "cal_mode", "trim_zero"):
         lines.append(f"V{name} {name} 0 0")
+    lines.append(f"Vtrim_one trim_one 0 {vdd}")
 
     # enable and reset with real edges
     lines.append(f"Ven en_src 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {vdd})")
@@ -178,9 +247,14 @@ def control_sources(codes, vdd, t_rst):
     return lines
 
 
-def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_options=""):
+def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_options="", nodesets=None):
     deck = workdir / f"{stem}.sp"
     vdd = env.vdd
+    guess = []
+    if nodesets:
+        start = workdir / f"{stem}_nodeset.sp"
+        start.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodesets.items()))
+        guess = [f".include {start}"]
     lines = [
         f"Baize transistor lane, {stem}",
         f".include {env.header}",
@@ -206,14 +280,15 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_optio
         *control_sources(codes, vdd, t_rst),
         "",
         "* lane",
-        "Xlane " + " ".join(lane_ports()) + " lane",
+        "Xlane " + " ".join(lane_ports(codes)) + " lane",
         "",
         "* capture load on dout",
         *[f"Cdout{k} dout{k} 0 0.5f" for k in range(80)],
         "",
-        ".options method=gear reltol=1e-3",
+        f".options {SOLVER_OPTIONS}",
         f".options {op_options}" if op_options else "* default operating point settings",
-        f".tran 1p {stop:.4e}",
+        *guess,
+        f".tran {TRAN_STEP:.4e} {stop:.4e} 0 {TRAN_MAX_STEP:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -228,32 +303,79 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_optio
     return deck
 
 
-def lane_ports():
+def lane_ports(codes):
     ports = ["vdd", "0", "rxp", "rxn", "iref", "dco_en", "rst"]
     ports += [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(10)]
     ports += ["prop_up", "prop_dn", "prop_big"]
     ports += [f"peak{k}" for k in range(3)] + [f"gain{k}" for k in range(5)] + [f"mon{k}" for k in range(5)]
-    ports += ["trim_zero"] * 120
+    for code in codes["trim"]:
+        ports += ["trim_one" if bit else "trim_zero" for bit in trim_bits(code)]
     ports += ["cal_mode"]
     ports += [f"dout{k}" for k in range(80)]
     ports += ["clk_1g", "clk_word"]
     return ports
 
 
-def clk0_rise_after(wave, vdd, after):
+def rising_crossings(wave, column, level, after=0.0):
+    """Linearly interpolated rising crossings of a level in a wrdata file."""
+    times = []
     with open(wave) as handle:
         names = handle.readline().split()
-        if "v(xlane.clk0)" not in names:
-            fail(f"{wave.name} holds no v(xlane.clk0)")
-        column = names.index("v(xlane.clk0)")
+        if column not in names:
+            fail(f"{Path(wave).name} holds no {column}")
+        index = names.index(column)
         previous = None
         for line in handle:
             fields = line.split()
-            time, value = float(fields[0]), float(fields[column])
-            if previous and time > after and previous[1] < vdd / 2 <= value:
-                return previous[0] + (vdd / 2 - previous[1]) * (time - previous[0]) / (value - previous[1])
+            try:
+                time, value = float(fields[0]), float(fields[index])
+            except (IndexError, ValueError):
+                fail(f"{Path(wave).name} holds a line that is not a sample: {line.strip()[:60]}")
+            if previous and time > after and previous[1] < level <= value:
+                times.append(previous[0] + (level - previous[1]) * (time - previous[0]) / (value - previous[1]))
             previous = (time, value)
-    fail(f"clk0 has no rising edge after {after * 1e9:.2f} ns in {wave.name}")
+    return times
+
+
+def fit_period(times, group=1):
+    """Mean period of edge times over whole groups of cycles, and the rms deviation from that grid.
+
+    Each estimate spans a whole number of groups, so a period wobble that repeats every group cancels, which a
+    least-squares slope over a few groups does not do. The estimates from every starting edge are averaged.
+    """
+    span = (len(times) - 1) // group * group
+    if span < 2:
+        raise ValueError(f"{len(times)} edges are too few for a period over groups of {group}")
+    estimates = [(times[k + span] - times[k]) / span for k in range(len(times) - span)]
+    period = sum(estimates) / len(estimates)
+    if not period > 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("edge times do not increase")
+    mean_index = (len(times) - 1) / 2
+    mean_time = sum(times) / len(times)
+    residual = [t - (mean_time + (k - mean_index) * period) for k, t in enumerate(times)]
+    return period, (sum(r * r for r in residual) / len(times)) ** 0.5
+
+
+def ring_period(wave, vdd, settle):
+    edges = rising_crossings(wave, "v(xlane.clk0)", vdd / 2, settle)
+    if len(edges) < FIT_GROUPS * FIT_GROUP + 1:
+        fail(f"clk0 has {len(edges)} rising edges after {settle * 1e9:.2f} ns, fewer than "
+             f"{FIT_GROUPS * FIT_GROUP + 1}")
+
+    # a skipped or doubled edge would show as a period far from the median
+    steps = sorted(b - a for a, b in zip(edges, edges[1:]))
+    median = steps[len(steps) // 2]
+    if steps[0] < 0.8 * median or steps[-1] > 1.2 * median:
+        fail(f"clk0 periods run from {steps[0] * 1e12:.2f} to {steps[-1] * 1e12:.2f} ps after the ring settles")
+    period, residual = fit_period(edges, FIT_GROUP)
+    return period, residual, (len(edges) - 1) // FIT_GROUP * FIT_GROUP
+
+
+def clk0_rise_after(wave, vdd, after):
+    edges = rising_crossings(wave, "v(xlane.clk0)", vdd / 2, after)
+    if not edges:
+        fail(f"clk0 has no rising edge after {after * 1e9:.2f} ns in {Path(wave).name}")
+    return edges[0]
 
 
 def tap_vectors():
@@ -265,45 +387,65 @@ def clock_vectors():
     return [f"v(xlane.clk{k})" for k in range(8)]
 
 
-def main():
-    parser = argparse.ArgumentParser(description="transistor lane bench")
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--shift", type=float, default=0.0, help="extra pattern shift in UI")
-    parser.add_argument("--seed", type=lambda text: int(text, 0), default=SEED, help="PRBS7 seed, 1 to 127")
-    parser.add_argument("--tag", default="", help="name of the run folder outside signoff")
-    args = parser.parse_args()
-    if not 1 <= args.seed <= 127:
-        fail(f"seed {args.seed} is not a 7-bit non-zero state")
+def parameter(path, key):
+    """One value of the model parameter file."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] == key:
+            if len(fields) != 2:
+                fail(f"{path.name}: {key} holds {len(fields) - 1} values, not one")
+            try:
+                return float(fields[1])
+            except ValueError:
+                fail(f"{path.name}: {key} = {fields[1]} is not a number")
+    fail(f"{path.name} holds no {key}")
 
-    env = corner_env.load(args.corner, LANE_CELLS, "lane" + (f"/{args.tag}" if args.tag else ""))
+
+def trained_codes(params, workdir):
+    """Codes that the logic finds on the model at the corner, with the data at the ring's own rate."""
+    say("training the logic on the model at the corner")
+    trace = workdir / "model_train.csv"
+    found = run_tool([tool("baize_model"), "train", "--params", str(params), "--ppm", "0",
+                      "--words-after-lock", str(MODEL_WORDS_AFTER_LOCK), "--trace", str(trace)],
+                     "baize_model train")
+    if need(found, "locked", "baize_model train") != 1 or need(found, "fail", "baize_model train") != 0:
+        fail(f"the logic did not lock on the model (fail {found.get('fail')}, status {found.get('status')})")
+    codes = {name: int(need(found, name, "baize_model train")) for name in ("band", "fine", "peak", "gain", "mon")}
+    codes["trim"] = [int(need(found, f"trim{k}", "baize_model train")) for k in range(len(SLICERS))]
+    return codes, found
+
+
+def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
+    """Both passes of the lane on the given register codes; returns the figures by name."""
+    check_codes(codes)
     workdir = env.workdir
-    say(f"corner {env.corner}, vdd {env.vdd} V, wire_scale {env.wire_scale}, in {workdir}")
-
-    # ring codes from a search on the ring cells (stand-in for the logic's band search)
-    band, fine, freq_hz = ring_search.search(4.0e9, args.corner)
-    freq = freq_hz / 1e9
-    say(f"ring search: band {band}, fine {fine}, {freq:.4f} GHz")
-    codes = {"band": band, "fine": fine, **DEFAULTS}
+    figures = {}
     cpu_total = 0.0
 
-    # pass 1: ring period and crossing phase
-    ui1 = 0.25e-9 / freq
-    source, bits, levels = write_source(workdir, "pass1", ui1, T_START, 0.0, PASS1_SYMBOLS, args.seed)
-    stop1 = T_START + PASS1_SYMBOLS * ui1 + 0.2e-9
+    # pass 1: ring period and crossing phase, the pattern sent at the nominal rate
+    ui1 = NOMINAL_UI
+    source, bits, levels = write_source(workdir, "pass1", ui1, T_START, 0.0, PASS1_SYMBOLS, seed)
+    # long enough for the fit with a ring 10% slow
+    fit_end = SETTLE_S + (FIT_GROUPS * FIT_GROUP + 1) * 4 * ui1 * 1.1
+    stop1 = max(T_START + PASS1_SYMBOLS * ui1, fit_end) + 0.1e-9
     outputs1 = {"pass1_wave.txt": clock_vectors() + tap_vectors()}
-    say("pass 1: ring period and crossing phase")
-    cpu_total += simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1)
+    say(f"pass 1: ring period and crossing phase, {stop1 * 1e9:.2f} ns")
+    cpu_pass1, text = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1)
+    cpu_total += cpu_pass1
+    start_point = operating_point(text)
+    if not start_point:
+        say("pass 1: no operating point in the log, so pass 2 finds its own")
     wave1 = workdir / "pass1_wave.txt"
-    ring = run_tool([tool("freq_meas"), "--file", str(wave1), "--column", "v(xlane.clk0)",
-                     "--level", f"{env.vdd / 2}", "--cycles", "8"], "freq_meas")
-    period = need(ring, "period_ps", "freq_meas") * 1e-12
+    period, residual, cycles = ring_period(wave1, env.vdd, SETTLE_S)
     ui2 = period / 4
     cross = run_tool([tool("crossing_phase"), "--file", str(wave1), "--pos", "v(xlane.midp)",
                       "--neg", "v(xlane.midn)", "--clock", "v(xlane.clk1)", "--level", f"{env.vdd / 2}",
                       "--levels", str(levels), "--start", f"{T_START:.6e}", "--ui", f"{ui1:.6e}"],
                      "crossing_phase")
-    print(f"ring_period_ps = {period * 1e12:.3f}")
-    print(f"pass1_delay_ps = {need(cross, 'delay_ps', 'crossing_phase'):.2f}")
+    figures["ring_period_ps"] = period * 1e12
+    figures["ring_fit_cycles"] = cycles
+    figures["ring_fit_residual_ps"] = residual * 1e12
+    figures["pass1_delay_ps"] = need(cross, "delay_ps", "crossing_phase")
 
     # pass 2: the pattern at four times the ring frequency, crossings on the edge clocks
     delay = need(cross, "delay_ps", "crossing_phase") * 1e-12
@@ -312,7 +454,7 @@ def main():
     while start < T_START:
         start += ui2
     symbols = LEAD_SYMBOLS + COMPARE_SYMBOLS
-    source, bits, levels = write_source(workdir, "pass2", ui2, start, args.shift, symbols + 64, args.seed)
+    source, bits, levels = write_source(workdir, "pass2", ui2, start, shift, symbols + 64, seed)
     stop2 = start + symbols * ui2 + FLUSH_NS * 1e-9
     # release the deserialiser reset just after a clk0 rising edge, as the retimed release does
     t_rst = clk0_rise_after(wave1, env.vdd, 0.7e-9) + 20e-12
@@ -322,7 +464,7 @@ def main():
     }
     say(f"pass 2: {symbols} symbols at {1e-9 / ui2:.4f} GBd from {start * 1e9:.4f} ns, reset released at "
         f"{t_rst * 1e9:.4f} ns")
-    cpu_pass2 = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2)
+    cpu_pass2, _ = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2, start_point)
     cpu_total += cpu_pass2
     wave2 = workdir / "pass2_wave.txt"
     dout2 = workdir / "pass2_dout.txt"
@@ -339,8 +481,16 @@ def main():
     if compared < MIN_BITS:
         fail(f"only {compared:.0f} bits compared, fewer than {MIN_BITS}")
 
-    # eyes at the slicer inputs
+    # sent symbols that were compared, which must hold the whole window
+    offset = need(check, "offset_bits", "prbs_check")
+    sent_first = need(check, "first_symbol", "prbs_check") - offset / 2
+    sent_last = need(check, "last_symbol", "prbs_check") - offset / 2
     first = LEAD_SYMBOLS
+    if sent_first > first or sent_last < first + COMPARE_SYMBOLS - 1:
+        fail(f"sent symbols {sent_first:g} to {sent_last:g} were compared, short of the window "
+             f"{first} to {first + COMPARE_SYMBOLS - 1}")
+
+    # eyes at the slicer inputs
     eye = run_tool([tool("eye_meas"), "--file", str(wave2),
                     "--upper", "v(xlane.hip)", "v(xlane.hin)",
                     "--middle", "v(xlane.midp)", "v(xlane.midn)",
@@ -348,42 +498,119 @@ def main():
                     "--levels", str(levels), "--start", f"{start:.6e}", "--ui", f"{ui2:.6e}",
                     "--first", str(first), "--count", str(COMPARE_SYMBOLS)], "eye_meas")
 
-    # energy over the compared window
-    t0 = start + first * ui2 + delay
-    t1 = t0 + COMPARE_SYMBOLS * ui2
+    # eyes at the slicers' own sampling instants, about their own thresholds
+    samples = workdir / "pass2_samples.txt"
+    if aperture_ps is None:
+        fail("no slicer aperture offset was given for the eyes at the sampling instants")
+    sampled = run_tool([tool("slicer_eye"), "--file", str(wave2),
+                        "--levels", str(levels), "--start", f"{start:.6e}", "--ui", f"{ui2:.6e}",
+                        "--first", str(first), "--count", str(COMPARE_SYMBOLS), "--delay", f"{delay:.6e}",
+                        "--aperture", f"{aperture_ps:.4f}p", "--level", f"{env.vdd / 2}",
+                        "--samples-out", str(samples)], "slicer_eye")
+    if not samples.is_file():
+        fail("slicer_eye wrote no sample file")
+
+    # energy over the compared symbols at the slicer inputs
+    t0 = start + sent_first * ui2 + delay
+    t1 = start + (sent_last + 1) * ui2 + delay
     energy = run_tool([tool("energy_meas"), "--file", str(wave2), "--column", "vdd#branch",
                        "--source-sign", "--vdd", f"{env.vdd}", "--from", f"{t0:.6e}", "--to", f"{t1:.6e}",
-                       "--bits", str(2 * COMPARE_SYMBOLS)], "energy_meas")
+                       "--bits", f"{compared:.0f}"], "energy_meas")
 
     # crossing phase at the first and last compared symbol
     ends = run_tool([tool("crossing_phase"), "--file", str(wave2), "--pos", "v(xlane.midp)",
                      "--neg", "v(xlane.midn)", "--clock", "v(xlane.clk1)", "--level", f"{env.vdd / 2}",
                      "--levels", str(levels), "--start", f"{start:.6e}", "--ui", f"{ui2:.6e}",
                      "--first", str(first), "--count", str(COMPARE_SYMBOLS)], "crossing_phase")
+    phase_first = signed(need(ends, "first_phase", "crossing_phase"))
+    phase_last = signed(need(ends, "last_phase", "crossing_phase"))
 
-    print(f"errors = {errors:.0f}")
-    print(f"bits = {compared:.0f}")
-    print(f"sub_eye_height_mv = {need(eye, 'sub_eye_height_mv', 'eye_meas'):.3f}")
-    print(f"sub_eye_width_ui = {need(eye, 'sub_eye_width_ui', 'eye_meas'):.4f}")
-    print(f"energy_pj_per_bit = {need(energy, 'energy_pj_per_bit', 'energy_meas'):.4f}")
-    print(f"power_mw = {need(energy, 'power_mw', 'energy_meas'):.3f}")
-    print(f"crossing_phase_first_ui = {signed(need(ends, 'first_phase', 'crossing_phase')):.4f}")
-    print(f"crossing_phase_last_ui = {signed(need(ends, 'last_phase', 'crossing_phase')):.4f}")
-    print(f"dout_setup_ps = {need(capture, 'setup_margin_ps', 'dout_capture'):.2f}")
-    print(f"dout_hold_ps = {need(capture, 'hold_margin_ps', 'dout_capture'):.2f}")
-    print(f"cpu_s_per_bit = {cpu_pass2 / compared:.3f}")
-    print(f"cpu_s_total = {cpu_total:.1f}")
-    print(f"ring_band = {band}")
-    print(f"ring_fine = {fine}")
+    figures.update({
+        "errors": errors,
+        "bits": compared,
+        "sub_eye_height_mv": need(sampled, "sub_eye_height_mv", "slicer_eye"),
+        "sub_eye_width_ui": need(sampled, "sub_eye_width_ui", "slicer_eye"),
+        "threshold_margin_mv": need(sampled, "threshold_margin_mv", "slicer_eye"),
+        "wrong_decisions": need(sampled, "wrong_decisions", "slicer_eye"),
+        **{f"sampling_phase{p}_ui": need(sampled, f"phase{p}_ui", "slicer_eye") for p in range(4)},
+        "best_delay_height_mv": need(eye, "sub_eye_height_mv", "eye_meas"),
+        "best_delay_width_ui": need(eye, "sub_eye_width_ui", "eye_meas"),
+        "energy_pj_per_bit": need(energy, "energy_pj_per_bit", "energy_meas"),
+        "power_mw": need(energy, "power_mw", "energy_meas"),
+        "crossing_phase_first_ui": phase_first,
+        "crossing_phase_last_ui": phase_last,
+        "crossing_drift_ui": signed((phase_last - phase_first) % 1.0),
+        "dout_setup_ps": need(capture, "setup_margin_ps", "dout_capture"),
+        "dout_hold_ps": need(capture, "hold_margin_ps", "dout_capture"),
+        "cpu_s_per_bit": cpu_pass2 / compared,
+        "cpu_s_pass1": cpu_pass1,
+        "cpu_s_total": cpu_total,
+    })
 
-    # record the alignment for the eye plot
+    # alignment for the eye plot
     (workdir / "lane_result.json").write_text(json.dumps({
         "corner": env.corner, "wire_scale": env.wire_scale, "ui_s": ui2, "start_s": start,
         "delay_s": delay, "first": first, "count": COMPARE_SYMBOLS, "levels": str(levels),
-        "wave": str(wave2), "errors": errors, "bits": compared,
-        "sub_eye_height_mv": eye["sub_eye_height_mv"], "sub_eye_width_ui": eye["sub_eye_width_ui"],
+        "wave": str(wave2), "samples": str(samples), "run": workdir.name, "errors": errors, "bits": compared,
+        "sub_eye_height_mv": figures["sub_eye_height_mv"], "sub_eye_width_ui": figures["sub_eye_width_ui"],
     }, indent=1))
+    figures["levels_file"] = levels
+    figures["samples_file"] = samples
+    figures["ui_s"] = ui2
+    return figures
 
+
+FORMATS = [
+    ("ring_period_ps", "{:.3f}"), ("ring_fit_cycles", "{:.0f}"), ("ring_fit_residual_ps", "{:.3f}"),
+    ("pass1_delay_ps", "{:.2f}"), ("errors", "{:.0f}"), ("bits", "{:.0f}"), ("sub_eye_height_mv", "{:.3f}"),
+    ("sub_eye_width_ui", "{:.4f}"), ("threshold_margin_mv", "{:.3f}"), ("wrong_decisions", "{:.0f}"),
+    ("sampling_phase0_ui", "{:.4f}"), ("sampling_phase1_ui", "{:.4f}"), ("sampling_phase2_ui", "{:.4f}"),
+    ("sampling_phase3_ui", "{:.4f}"), ("best_delay_height_mv", "{:.3f}"), ("best_delay_width_ui", "{:.4f}"),
+    ("energy_pj_per_bit", "{:.4f}"), ("power_mw", "{:.3f}"),
+    ("crossing_phase_first_ui", "{:.4f}"), ("crossing_phase_last_ui", "{:.4f}"), ("crossing_drift_ui", "{:.4f}"),
+    ("dout_setup_ps", "{:.2f}"), ("dout_hold_ps", "{:.2f}"), ("cpu_s_per_bit", "{:.3f}"), ("cpu_s_pass1", "{:.1f}"),
+    ("cpu_s_total", "{:.1f}"),
+]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="transistor lane bench")
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--shift", type=float, default=0.0, help="extra pattern shift in UI")
+    parser.add_argument("--seed", type=lambda text: int(text, 0), default=SEED, help="PRBS7 seed, 1 to 127")
+    parser.add_argument("--tag", default="", help="name of the run folder outside signoff")
+    args = parser.parse_args()
+    if not 1 <= args.seed <= 127:
+        fail(f"seed {args.seed} is not a 7-bit non-zero state")
+
+    env = corner_env.load(args.corner, LANE_CELLS, "lane" + (f"/{args.tag}" if args.tag else ""))
+    say(f"corner {env.corner}, vdd {env.vdd} V, wire_scale {env.wire_scale}, in {env.workdir}")
+
+    # characterise the blocks at the corner and train the logic on the model
+    params = characterise.run(env)
+    codes, trained = trained_codes(params, env.workdir)
+    say("model codes: band {band}, fine {fine}, peak {peak}, gain {gain}, mon {mon}, trims ".format(**codes)
+        + " ".join(str(code) for code in codes["trim"]))
+
+    figures = run_lane(env, codes, args.shift, args.seed, parameter(params, "slicer_aperture_offset_ps"))
+
+    # model against transistors on the same pattern, codes and sampling instants
+    model = run_tool([tool("baize_model"), "eye", "--params", str(params), "--gain", str(codes["gain"]),
+                      "--levels", str(figures["levels_file"]), "--ui-ps", f"{figures['ui_s'] * 1e12:.6f}",
+                      "--samples", str(figures["samples_file"])], "baize_model eye")
+    model_height = need(model, "sub_eye_height_mv", "baize_model eye")
+    lane_height = figures["sub_eye_height_mv"]
+    if lane_height == 0:
+        fail("the transistor sub-eye is exactly 0 mV, so no relative error can be formed")
+
+    for name, form in FORMATS:
+        print(f"{name} = {form.format(figures[name])}")
+    print(f"model_sub_eye_height_mv = {model_height:.3f}")
+    print(f"model_height_error_pct = {100 * abs(model_height - lane_height) / abs(lane_height):.2f}")
+    print(f"model_lock_time_us = {need(trained, 'lock_time_us', 'baize_model train'):.4f}")
+    for name in ("band", "fine", "peak", "gain", "mon"):
+        print(f"code_{name} = {codes[name]}")
+    print(f"trim_max_abs = {max(abs(code) for code in codes['trim'])}")
 
 if __name__ == "__main__":
     main()

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who were given only the sp
 They worked concrete cases by hand, and nothing was simulated. Each fault below was fixed in the plan before
 any block was designed, and no limit of the specification was changed. The last column names the bench or
 run that shows the fault is gone. Several of those runs come only with the logic and the C++ model, which are
-not built yet, and say so.
+not built yet, and say so. The figures of the runs named here are in the datasheet's results, which name
+the sign-off run they come from.
 
 Plan review
 -----------
@@ -26,17 +27,18 @@ Plan review
      - costs a limit
      - Two-level step, about 1000 ppm in CDR_ACQ and at most 250 ppm in LOCKED (0.088 UIpp at 5 words).
        Latency target 3 words. Jitter tolerance becomes slew-limited, about 0.07 UIpp at 20 MHz.
-     - Built now: the DCO's two-level step (``prop_big``), measured by the ring bench. Comes with the model
-       and logic (not built): sampling phase peak to peak over 10\ :sup:`5` words after LOCKED at tt and
-       ss_hot, and a logic bench case that the step changes on entry to LOCKED.
+     - The DCO's two-level step (``prop_big``), measured by the characterisation at every corner. The
+       ``model`` bench prints ``phase_pp_ui`` over 10\ :sup:`5` words after LOCKED at every corner, and the
+       ``logic`` bench case ``prop_step_at_lock`` checks that ``prop_big`` falls on entry to LOCKED.
    * - R2
      - Frequency loop resolution. Counting the word clock against the reference resolves 667 ppm in 3 µs,
        so CDR_ACQ can start up to 967 ppm off and pull-in takes up to 9.3 µs.
      - costs a limit
      - Reference phase sampler time-stamps each reference edge with the eight ring phases and the divider
        state (31.25 ps), so the frequency loop exits within 100 ppm in 2 µs.
-     - Comes with the model, logic and phase sampler (not built): frequency-loop residual at exit at every
-       corner, ±300 ppm, 16 reference start phases, and a logic case that starts the DCO 1000 ppm off.
+     - The ``model`` bench prints ``fll_residual_ppm`` at every corner at ±300 ppm, and the ``logic``
+       bench runs 16 ring start phases against the reference and a case that starts the DCO 1000 ppm off.
+       The phase sampler itself is not built, and the model stands in for it with an exact stamp.
    * - R3
      - Band plan. The needed span is 2.32 to 7.79 GHz-equivalent at tt. A top of 7.7 GHz gives 4.35 GHz at
        ss_hot, and eight bands give a 233 ppm fine step.
@@ -49,8 +51,9 @@ Plan review
      - blocks the lane at an extreme corner
      - Band search upward only, logic closed at 1.6 ns, reference divided by two before its synchroniser,
        time-outs in reference edges, and a reference-domain watchdog.
-     - Comes with the logic and flow (not built): a logic case with the ring stopped after reset ends in FAIL
-       with the no-clock status, and the flow closes at 1.6 ns.
+     - The ``logic`` bench case with the ring stopped after reset ends in FAIL with status 12, and the
+       ``model`` bench prints the lowest and highest word clock seen in training. The flow at 1.6 ns is not
+       built yet (``signoff/pending``).
    * - R5
      - Offset calibration at the wrong bias. With the tap current off, slicers are trimmed 100 mV above their
        working common mode, and 16-fin tap sinks leave 6 to 8 mV sigma on the outer thresholds.
@@ -95,8 +98,8 @@ Plan review
 Second review of the plan
 -------------------------
 
-Two more cases were found by reading the plan. Both concern parts that are not built yet, so their rules are
-written into the description of those parts in the datasheet and each case is a row of ``signoff/pending``.
+Two more cases were found by reading the plan. Their rules are written into the description of the logic,
+the model and the phase sampler in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +119,10 @@ written into the description of those parts in the datasheet and each case is a 
      - costs a limit
      - After the second OFFSET_CAL, wait 100 ns and rerun CDR_ACQ before LOCKED. ``lock_time_us`` is taken
        at the first word of an error-free run that lasts to the end of the run.
-     - Not built yet (logic and model): a logic bench case that checks the PRBS checker is error-free from
-       ``locked`` on, and the model's lock time by the new definition.
+     - The logic runs WAIT and CDR_REACQ before LOCKED. Every lock case of the ``logic`` bench checks that
+       the logic's own PRBS checker is error-free from ``locked`` on, and the ``model`` bench takes
+       ``lock_time_us`` by the new definition. The model does not hold the line level stored on the coupling
+       capacitors, so the drift itself is not simulated (datasheet, link model).
    * - D2
      - A reference edge 40 ps after the ring edge that ends a word cycle reads ring phase 1 while the
        dividers still read 7, so the stamp is 250 ps early, or 1.75 ns late (4400 ppm over 400 ns) when the
@@ -126,8 +131,9 @@ written into the description of those parts in the datasheet and each case is a 
      - costs a limit
      - Sample the divider state and word count twice, half a cycle apart, and let the ring phases select the
        settled copy. The model holds the divider and clock-tree delays.
-     - Not built yet (phase sampler, logic and model): the logic bench sweeps the reference phase over 16
-       positions per ring period, including positions within 50 ps of each carry.
+     - Open. The ``logic`` bench runs 16 ring start phases against the reference, one every sixteenth of a
+       word and the even ones 8 ps from a ring edge, but the model's stamp is exact and has no divider
+       delays, so the fault cannot appear there. It needs the phase sampler in transistors (``signoff/pending``).
 
 Review of the changed plan
 --------------------------
@@ -155,8 +161,8 @@ resistances, which the covering tests confirm or refute.
      - costs a limit
      - The rerun of CDR_ACQ has its own 0.25 µs time-out and leaves early on lock detect, so the time-outs
        sum to 7.35 µs.
-     - Not built yet (logic and model): the model bench at +300 and −300 ppm, and a logic case that holds
-       every state to its time-out.
+     - The logic's time-outs sum to 7.36 µs (datasheet, logic). The ``model`` bench trains at +300 and
+       −300 ppm. The logic case that holds every state to its time-out is not built (``signoff/pending``).
    * - V2
      - ``lock_time_us`` taken at the start of the last error-free run can pass a sequence that ended in FAIL
        (clean data at 7.2 µs, lock detect never fires), and one noise error late in a run moves it past the
@@ -165,8 +171,9 @@ resistances, which the covering tests confirm or refute.
      - Report the later of ``locked`` and the start of the last error-free run, from a noiseless model run,
        with ``locked`` high and ``fail`` low to the end. The error rate is reported apart as an estimate. A
        run with no such stretch fails.
-     - Not built yet (model): a logic case with lock detect stuck off must fail the row, and the model's
-       lock-time code has short tests with unequal values in both orders and a truncated run.
+     - The ``logic`` bench case ``lock_detect_stuck_off`` must not report a lock time, and
+       ``build/bin/test_model`` checks the lock-time code with the two events in both orders and with
+       truncated runs.
    * - V3
      - A second copy of the divider state taken half a cycle later only helps if every carry falls in a
        74 ps window at every corner. A 120 ps typical word-count path spreads from 77 to 212 ps across
@@ -175,8 +182,8 @@ resistances, which the covering tests confirm or refute.
      - Latch the dividers on a reference pulse retimed onto the ring, take the second copy on ring phase 4,
        count words from that pulse or Gray-code every sampled count, and widen ``ref_phase`` to hold both
        copies.
-     - Not built yet (phase sampler): a transistor bench of sampler, dividers and counter at ss_hot and
-       ff_cold that steps the reference edge in 1 ps steps through ±70 ps of every carry.
+     - Open, because the phase sampler is not built: a transistor bench of sampler, dividers and counter at
+       ss_hot and ff_cold that steps the reference edge in 1 ps steps through ±70 ps of every carry.
    * - V4
      - If the tap current is a mirror of the fixed 20 µA ``iref``, Δ carries the whole ±15% resistor
        spread (42.5 mV at ss_cold, 57.5 mV at ss_hot, where the outer level exceeds the ±150 mV at which
@@ -203,8 +210,9 @@ resistances, which the covering tests confirm or refute.
      - ``dco_en`` and the divider reset are driven from the reference domain. The release is retimed onto
        the ring clock, and every logic flop has an asynchronous reset. In the lane deck the bench drives
        both, as the logic will.
-     - Not built yet (logic): the Icarus reset test with ``clk_word`` absent until release. Built now: the
-       lane bench starts the ring by ``dco_en`` and releases the reset after it.
+     - ``make logic-reset`` (Icarus) resets the logic with ``clk_word`` absent until ``div_rst`` falls and
+       finds no unknown output. ``dco_en`` and ``div_rst`` come from the logic's reference domain. The lane
+       bench still drives both from the deck, as the logic does.
    * - V7
      - A reset gate in every 4 GHz retimer loop slows clock-to-output at ss_hot against the 40 ps budget.
        Only loops with no data input (the dividers) can hold a stuck point.
@@ -217,3 +225,52 @@ resistances, which the covering tests confirm or refute.
 The review found the 100 ns wait of D1 sound: at ss_hot the coupling time constant is 26.5 ns, and a stored
 ±200 mV symbol leaves 4.6 mV at the input after 100 ns. It found no compliance fault in the bias mirrors at
 0.665 V, and that case is rechecked by ``benches/frontend_op.sp``.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as netlists and runs, and two findings were checked with short
+simulations. Each repair below was made in the logic and model work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - Eye figures at the best delay. At ss_hot the lane printed a 37.5 mV, 0.52 UI sub-eye while 20 of 286
+       bits were wrong, because each eye was taken where it opens most, not where the slicers sample.
+     - costs a limit
+     - Each sub-eye is taken at the slicers' own sampling instants (clock crossing plus the aperture offset
+       from the characterisation), about their own thresholds (``slicer_eye``).
+     - The ``lane`` bench prints ``threshold_margin_mv`` and ``wrong_decisions``, and the model's eye for
+       ``model_height_error_pct`` uses the same instants. ``build/bin/test_meas`` holds the tests of
+       ``slicer_eye``.
+   * - L2
+     - Fine-code carry kick. At tt, band 8, stepping ``fine`` from 511 to 512 moved the ``clk0`` edges 4.9 ps
+       for good, 16 times one LSB, because an off segment's drain floated to ``vdd`` and its charge was
+       dumped into ``nsum`` when it turned on. The proportional step did the same in one direction.
+     - costs a limit
+     - Every off segment is steered to a node held near ``nsum``, and the keeper to ``vdd`` is gone.
+     - The ``ring`` bench prints ``carry_phase_step_ps`` against a held run, and the characterisation
+       gives the model its ``ring_carry_phase_step_ps`` at every corner.
+   * - L3
+     - ``bias_gen`` at ss_cold. With real loads it delivered 10.9% too little to the tap ladder and 7.5 to 8%
+       too little to the CTLE, VGA and DCO, because neither mirror had matched drain voltages. Every block
+       bench fed an ideal bias and hid it.
+     - costs a limit
+     - Both mirrors cascoded with fixed drain voltages. Every block bench and the characterisation are fed
+       through ``bias_gen``.
+     - The ``bias`` bench prints each output's error at every corner.
+   * - L4
+     - Lane cost. 7 CPU s a bit and a 56-run ring search per corner, with benches starting their own pools
+       beside sign-off's, left no room in CI for the model, offset, logic and flow benches.
+     - blocks CI
+     - Trapezoidal steps of at most 2 ps, the second pass started from the first pass's operating point,
+       codes from the model instead of a search, and one simulation at a time inside every bench.
+     - The ``lane`` bench prints ``cpu_s_per_bit`` at every corner and ``.ci/run`` prints its own time.
+       The lane still costs more than 2 CPU s a bit (``signoff/pending``, design notes).

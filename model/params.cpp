@@ -206,8 +206,9 @@ Params parse_params(const std::string &text, const std::string &origin)
         reader.fail("chain_dt_ps must be positive");
     if (params.delta_mv <= 0)
         reader.fail("delta_mv must be positive");
-    if (params.slicer_trim_lsb_mv <= 0)
-        reader.fail("slicer_trim_lsb_mv must be positive");
+    // The sign is the circuit's, so a trim that lowers the threshold is modelled as measured.
+    if (params.slicer_trim_lsb_mv == 0)
+        reader.fail("slicer_trim_lsb_mv must not be zero");
     if (params.deser_latency_ps < 0 || params.ref_sampler_delay_ps < 0 || params.slicer_noise_mv_rms < 0)
         reader.fail("latencies and noise must not be negative");
     if (params.ref_sampler_delay_ps >= 4000)

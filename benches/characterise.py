@@ -1,0 +1,1106 @@
+#!/usr/bin/env python3
+# Block characterisation for the link model
+
+import argparse
+import cmath
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corner_env  # noqa: E402
+import ring  # noqa: E402
+
+CELLS = [
+    "rx_pad", "rx_term", "ac_couple", "bias_gen", "ctle", "vga",
+    "tap_ladder", "slicer",
+    "ring_dco", "clk_buf",
+    "clk_div", "retimer", "des12_4g", "des12_2g",
+]
+CHANNEL = ROOT / "build" / "channel" / "channel_trace.sp"
+CHAR_DIR = ROOT / "benches" / "char"
+
+UI_PS = 62.5
+TARGET_HZ = 4.0e9
+BANDS = 16
+FINE_CODES = (0, 1023)
+GAIN_CODES = range(32)
+PEAK = 5
+MON = 16
+SLICERS = [f"d{p}_{kind}" for p in range(4) for kind in ("lo", "mid", "hi", "mon")] + [f"e{p}" for p in range(4)]
+
+# tap pair of each slicer kind: (p tap, n tap, threshold in units of D)
+PAIRS = {"lo": ("lop", "lon", -2), "mid": ("midp", "midn", 0), "hi": ("hip", "hin", 2),
+         "mon": ("monp", "monn", 3), "edge": ("midp", "midn", 0)}
+
+# ring decks
+# A 4 ps step reads the frequency 0.03% under a 2 ps one at a third less CPU time.
+RING_TMAX_PS = 4.0
+RING_EN_PS = 20.0
+RING_PERIODS = 2.4
+STEP_TMAX_PS = 2.0
+STEP_PERIODS_BEFORE = 2.5
+STEP_SETTLE_PS = 250.0
+STEP_WINDOW_PERIODS = 4
+PROP_REFERENCE_LSB = 16
+
+# The ring's first Newton pass does not converge, so its decks go to a short gmin stepping at once.
+# That stepping returns nan at the cold corners, where the slower dynamic stepping with a node shunt works.
+RING_RETRIES = ("noopiter gminsteps=10", "rshunt=1e9 noopiter", "rshunt=1e9", "")
+
+# chain decks
+CHAIN_DT_PS = UI_PS / 64
+CHAIN_EDGE_PS = 10.0
+CHAIN_SPAN_UI = 14
+CHAIN_TMAX_PS = 2.0
+SOURCE_CM = 0.35
+SOURCE_OUTER = 0.4
+SOURCE_RAMP_PS = 25.0
+SWEEP_UA = 10.0
+SWEEP_STEP_UA = 0.25
+
+# slicer decks
+CLOCK_ROOM_PS = 30.0
+TRIM_CODE = 8
+BISECT_MV = 40.0
+BISECT_STEPS = 11
+APERTURE_OFFSETS_PS = [float(t) for t in range(-8, 15, 2)]
+APERTURE_PULSE_MV = 2.0
+APERTURE_RAMP_PS = 2.0
+APERTURE_CONDITION_MV = 30.0
+APERTURE_READ_PS = (6.0, 10.0, 14.0, 18.0, 22.0, 26.0)
+LINEAR_LIMIT_V = 0.1
+START_OF_EVALUATION = 0.9
+NOISE_FMIN = 1e6
+NOISE_FMAX = 1e12
+
+# Structural bound, in 4 GHz ring periods, from a data-phase sample to the dout change that
+# carries it: rank a at six phase steps (0.75), ranks b and r (1 + 1), the 2 GHz stage in and
+# out (2 + 2), the 1 GHz stage in and out (4 + 4), and 1.25 for the divider insertion and the
+# last clock-to-output delay.
+DESER_BOUND_PERIODS = 0.75 + 1 + 1 + 2 + 2 + 4 + 4 + 1.25
+REF_SAMPLER_BOUND_PS = 2000.0
+
+OP_RETRIES = ("", "rshunt=1e9", "rshunt=1e9 noopiter")
+OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", re.IGNORECASE)
+TIMESTEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
+TRAN_LIMIT = re.compile(r"^\.tran \S+ (\S+) 0 \S+$", re.MULTILINE)
+FALLBACK_TMAX_PS = 1.0
+NGSPICE_ERROR = [r"(?im)^\s*error\b(?!: measure)", r"(?i)simulation interrupted", r"(?i)timestep too small",
+                 r"(?i)aborted", r"(?i)transient solution failed", r"(?im)^.*fatal"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+class CharError(Exception):
+    pass
+
+
+def say(message):
+    print(f"char: {message}", file=sys.stderr, flush=True)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# Waveform and edge tools
+
+def read_columns(path, stop=None):
+    """Return {name: [values]} from a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path.name} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise CharError(f"{path.name} holds {max(0, len(lines) - 1)} samples")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise CharError(f"{path.name} line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise CharError(f"{path.name} line {number} is garbled: {line.strip()[:60]}")
+        if not all(math.isfinite(value) for value in values):
+            raise CharError(f"{path.name} line {number} is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    scale = columns[names[0]]
+    if any(b < a for a, b in zip(scale, scale[1:])):
+        raise CharError(f"{path.name} goes back in its first column")
+    if stop is not None and (not scale or scale[-1] < stop * 0.999):
+        raise CharError(f"{path.name} stops at {scale[-1] if scale else 0:.4g}, short of {stop:.4g}")
+    return columns
+
+
+def column(columns, name, path="wave"):
+    if name not in columns:
+        raise CharError(f"{path} holds no {name}")
+    return columns[name]
+
+
+def crossings(times, values, level, rising=True):
+    """Return the linearly interpolated crossings of level, rising or falling."""
+    found = []
+    for t0, v0, t1, v1 in zip(times, values, times[1:], values[1:]):
+        if (rising and v0 < level <= v1) or (not rising and v0 > level >= v1):
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def settled_period(edges):
+    """Return the mean period of the clocks, skipping each clock's first period.
+
+    edges holds one list of rising edge times for each clock."""
+    periods = [clock[2] - clock[1] for clock in edges if len(clock) >= 3]
+    if len(periods) < max(1, len(edges) // 2):
+        raise CharError(f"only {len(periods)} of {len(edges)} clocks ran two whole periods")
+    period = sum(periods) / len(periods)
+    if not period > 0 or max(periods) - min(periods) > 0.05 * period:
+        raise CharError(f"clock periods disagree: {min(periods):.4g} to {max(periods):.4g}")
+    return period
+
+
+def phase_errors(edges, after):
+    """Return e_k = edge of clock k minus (clk0 edge + k/8 period), averaged over whole periods after a time."""
+    reference = [t for t in edges[0] if t >= after]
+    if len(reference) < 2:
+        raise CharError(f"clk0 has {len(reference)} rising edges after the settle time")
+    sums = [0.0] * len(edges)
+    count = 0
+    for start, end in zip(reference, reference[1:]):
+        period = end - start
+        row = []
+        for k, clock in enumerate(edges):
+            inside = [t for t in clock if start <= t < end]
+            if len(inside) != 1:
+                break
+            row.append(inside[0] - start - k * period / len(edges))
+        else:
+            sums = [total + error for total, error in zip(sums, row)]
+            count += 1
+    if count == 0:
+        raise CharError("no whole clk0 period holds exactly one edge of every clock")
+    return [total / count for total in sums]
+
+
+def interpolate(times, values, t):
+    """Linear interpolation on a sorted grid, refusing to extrapolate."""
+    if not times or t < times[0] or t > times[-1]:
+        raise CharError(f"time {t:.4g} is outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= t:
+            low = middle
+        else:
+            high = middle
+    t0, t1 = times[low], times[high]
+    if t1 == t0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (t - t0) / (t1 - t0)
+
+
+def cubic_at(xs, ys, x):
+    """Four-point Lagrange interpolation on a sorted grid."""
+    if x < xs[0] or x > xs[-1]:
+        raise CharError(f"{x:.4g} is outside the swept range {xs[0]:.4g} to {xs[-1]:.4g}")
+    index = max(1, min(len(xs) - 3, next(i for i in range(len(xs) - 1) if xs[i + 1] >= x)))
+    points = range(index - 1, index + 3)
+    total = 0.0
+    for i in points:
+        weight = 1.0
+        for j in points:
+            if j != i:
+                weight *= (x - xs[j]) / (xs[i] - xs[j])
+        total += weight * ys[i]
+    return total
+
+
+def pulse_from_step(times, step, ui, t0, dt, count):
+    """Return count samples of step(t) - step(t - ui), from t0 at spacing dt, with the step's rest level removed."""
+    rest = step[0]
+    samples = []
+    for n in range(count):
+        t = t0 + n * dt
+        late = interpolate(times, step, t) - rest
+        early = interpolate(times, step, t - ui) - rest if t - ui >= times[0] else 0.0
+        samples.append(late - early)
+    return samples
+
+
+def compression(outer, inner):
+    """Return c of v*(1 - c*(v/v3)^2) that gives the measured outer against three times the inner level."""
+    if inner == 0 or outer == 0 or (outer > 0) != (inner > 0):
+        raise CharError(f"outer {outer:.4g} and inner {inner:.4g} levels do not share a sign")
+    ratio = outer / (3 * inner)
+    return (1 - ratio) / (1 - ratio / 9)
+
+
+def quadratic_slope(points, x):
+    """Slope at x of the parabola through three (x, y) points."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    return (y0 * ((x - x1) + (x - x2)) / ((x0 - x1) * (x0 - x2))
+            + y1 * ((x - x0) + (x - x2)) / ((x1 - x0) * (x1 - x2))
+            + y2 * ((x - x0) + (x - x1)) / ((x2 - x0) * (x2 - x1)))
+
+
+def frequency_at(codes, freqs, code):
+    """Frequency at a fine code, from the parabola (three codes) or line (two codes) through the band's points."""
+    if len(codes) == 2:
+        (c0, c1), (f0, f1) = codes, freqs
+        return f0 + (f1 - f0) * (code - c0) / (c1 - c0)
+    nearest = sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3]
+    xs = sorted(nearest)
+    total = 0.0
+    for i in xs:
+        weight = 1.0
+        for j in xs:
+            if j != i:
+                weight *= (code - codes[j]) / (codes[i] - codes[j])
+        total += weight * freqs[i]
+    return total
+
+
+def fine_slope_ppm(codes, freqs, code):
+    """Frequency change per fine LSB at a code, in ppm of the frequency there."""
+    if len(codes) == 2:
+        slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
+    else:
+        nearest = sorted(sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3])
+        slope = quadratic_slope([(codes[i], freqs[i]) for i in nearest], code)
+    return 1e6 * slope / frequency_at(codes, freqs, code)
+
+
+def code_for(codes, freqs, target):
+    """Fine code whose frequency is nearest target, or None when the band does not hold it."""
+    if not freqs[0] <= target <= freqs[-1]:
+        return None
+    return min(range(codes[0], codes[-1] + 1), key=lambda code: abs(frequency_at(codes, freqs, code) - target))
+
+
+def band_for(table, codes, target):
+    """Band whose span holds target nearest its middle on a log scale."""
+    best = None
+    for band, freqs in table.items():
+        if not freqs[0] <= target <= freqs[-1]:
+            continue
+        distance = abs(math.log(target / math.sqrt(freqs[0] * freqs[-1])))
+        if best is None or distance < best[0]:
+            best = (distance, band)
+    if best is None:
+        raise CharError(f"no band holds {target / 1e9:.3f} GHz")
+    return best[1]
+
+
+def weight_peak(offsets, weights):
+    """Offset of the largest weight, refined by a parabola through it and its neighbours."""
+    if len(offsets) != len(weights) or len(offsets) < 3:
+        raise CharError("the sensitivity sweep needs at least three points")
+    peak = max(range(len(weights)), key=lambda i: weights[i])
+    if weights[peak] <= 0:
+        raise CharError("the slicer shows no positive sensitivity to the input pulse")
+    if peak == 0 or peak == len(weights) - 1:
+        raise CharError(f"the sensitivity peaks at the end of the sweep ({offsets[peak]:g} ps)")
+    w0, w1, w2 = weights[peak - 1], weights[peak], weights[peak + 1]
+    step = offsets[peak + 1] - offsets[peak]
+    curvature = w0 - 2 * w1 + w2
+    shift = 0.0 if curvature == 0 else 0.5 * (w0 - w2) / curvature
+    return offsets[peak] + shift * step
+
+
+def noise_bandwidth_weight(offsets_s, weights):
+    """Return |W(f)/W(0)|^2 from the sampled sensitivity, read as a piecewise linear function.
+
+    The sum of samples repeats at the sampling rate, so the triangle of the linear interpolation
+    (sinc squared) is applied and the weight is zero above half the sampling rate."""
+    total = sum(weights)
+    if total <= 0:
+        raise CharError("the sensitivity has no positive area")
+    step = offsets_s[1] - offsets_s[0] if len(offsets_s) > 1 else 0.0
+
+    def gain(f):
+        if step and f > 0.5 / step:
+            return 0.0
+        spectrum = sum(w * cmath.exp(-2j * math.pi * f * t) for t, w in zip(offsets_s, weights))
+        x = math.pi * f * step
+        hold = 1.0 if x == 0 else (math.sin(x) / x) ** 2
+        return abs(spectrum / total) ** 2 * hold ** 2
+    return gain
+
+
+def integrate_noise(freqs, density, gain):
+    """Integrate a one-sided density (V/sqrt(Hz)) weighted by gain(f) over the sampled band, trapezoid in f."""
+    if len(freqs) < 2 or len(freqs) != len(density):
+        raise CharError("noise spectrum is missing or garbled")
+    total = 0.0
+    previous = None
+    for f, v in zip(freqs, density):
+        value = v * v * gain(f)
+        if previous is not None:
+            total += 0.5 * (value + previous[1]) * (f - previous[0])
+        previous = (f, value)
+    return math.sqrt(total)
+
+
+def parse_subckts(paths):
+    """Return {name: (ports, elements)} from SPICE files, elements as token lists with continuations joined."""
+    subckts = {}
+    for path in paths:
+        lines = []
+        for raw in Path(path).read_text().splitlines():
+            text = raw.split("$")[0].rstrip()
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            elif text and not text.startswith("*"):
+                lines.append(text)
+        current = None
+        for line in lines:
+            tokens = line.split()
+            head = tokens[0].lower()
+            if head == ".subckt":
+                current = (tokens[1], [t for t in tokens[2:] if "=" not in t], [])
+            elif head == ".ends":
+                if current:
+                    subckts[current[0]] = (current[1], current[2])
+                current = None
+            elif current is not None:
+                current[2].append(tokens)
+    return subckts
+
+
+def gate_fins(subckts, top, nets, skip=()):
+    """Return {net: [nmos fins, pmos fins]} of the device gates on the given nets of top, skipping cells."""
+    totals = {net: [0, 0] for net in nets}
+
+    def walk(name, mapping, prefix):
+        ports, elements = subckts[name]
+        for tokens in elements:
+            kind = tokens[0][0].upper()
+            if kind == "N":
+                gate = mapping.get(tokens[2], prefix + tokens[2])
+                if gate in totals:
+                    fins = next((int(t.split("=")[1]) for t in tokens if t.lower().startswith("nfin=")), None)
+                    if fins is None:
+                        raise CharError(f"{tokens[0]} in {name} has no nfin")
+                    totals[gate][0 if tokens[5].startswith("nmos") else 1] += fins
+            elif kind == "X":
+                nodes = [t for t in tokens[1:] if "=" not in t]
+                child = nodes[-1]
+                if child in skip:
+                    continue
+                if child not in subckts:
+                    raise CharError(f"subcircuit {child} of {name} is not defined")
+                child_ports = subckts[child][0]
+                if len(child_ports) != len(nodes) - 1:
+                    raise CharError(f"{tokens[0]} in {name} has {len(nodes) - 1} nodes for {len(child_ports)} ports")
+                inner = {port: mapping.get(node, prefix + node) for port, node in zip(child_ports, nodes[:-1])}
+                walk(child, inner, f"{prefix}{tokens[0]}.")
+
+    walk(top, {}, "")
+    return totals
+
+
+def lane_clock_loads():
+    """Gate fins on clk0..clk7 in the lane, outside the clock buffer."""
+    paths = sorted((ROOT / "circuits").glob("*.sp"))
+    subckts = parse_subckts(paths)
+    if "lane" not in subckts:
+        raise CharError("circuits/lane.sp defines no lane")
+    loads = gate_fins(subckts, "lane", [f"clk{k}" for k in range(8)], skip=("clk_buf",))
+    return [tuple(loads[f"clk{k}"]) for k in range(8)]
+
+
+# Simulation
+
+class Runner:
+    """Runs decks one at a time in the work folder and keeps their CPU time."""
+
+    def __init__(self, env):
+        self.env = env
+        self.workdir = Path(env.workdir)
+        self.cpu = 0.0
+        self.decks = 0
+        self.first_choice = {}
+        self.fine_limit = False
+
+    def run(self, name, body, figures=(), waves=(), stop=None, options="", retries=OP_RETRIES):
+        """Run a deck, retrying a failed operating point, and return its printed figures."""
+        start = child_cpu()
+        # a setting that rescued one deck is tried first on the next
+        if self.fine_limit:
+            body = TRAN_LIMIT.sub(lambda m: f".tran {FALLBACK_TMAX_PS / 2}p {m.group(1)} 0 {FALLBACK_TMAX_PS}p", body)
+        preferred = self.first_choice.get(retries)
+        order = [preferred] + [r for r in retries if r != preferred] if preferred is not None else list(retries)
+        for retry in order:
+            settings = " ".join(part for part in (options, retry) if part)
+            text = body.replace("*OPTIONS*", f".options {settings}" if settings else "* default solver settings")
+            deck = self.workdir / f"{name}.sp"
+            deck.write_text(text)
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, capture_output=True, text=True)
+            output = result.stdout + result.stderr
+            (self.workdir / f"{name}.log").write_text(output)
+            if result.returncode == 0 and not OP_FAILED.search(output):
+                self.first_choice[retries] = retry
+                break
+            if TIMESTEP_FAILED.search(output) and not OP_FAILED.search(output) and TRAN_LIMIT.search(body):
+                # The ring through bias_gen stalls at ff_cold with a 4 ps limit and runs with 1 ps, so a
+                # stalled transient is run once more, and every later deck from the start, with the finer limit.
+                say(f"{name}: transient stalled, running this and later decks with a {FALLBACK_TMAX_PS} ps step limit")
+                self.fine_limit = True
+                body = TRAN_LIMIT.sub(lambda m: f".tran {FALLBACK_TMAX_PS / 2}p {m.group(1)} 0 "
+                                      f"{FALLBACK_TMAX_PS}p", body)
+                text = body.replace("*OPTIONS*", f".options {settings}" if settings else "* default solver settings")
+                deck.write_text(text)
+                result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, capture_output=True,
+                                        text=True)
+                output = result.stdout + result.stderr
+                (self.workdir / f"{name}.log").write_text(output)
+                if result.returncode == 0 and not OP_FAILED.search(output):
+                    break
+            if not OP_FAILED.search(output):
+                break
+            say(f"{name}: operating point failed with '{settings or 'default'}' settings, trying the next")
+        self.cpu += child_cpu() - start
+        self.decks += 1
+        if result.returncode != 0:
+            raise CharError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        for pattern in NGSPICE_ERROR:
+            found = re.search(pattern, output)
+            if found:
+                raise CharError(f"{name}: ngspice reported '{found.group(0).strip()}', see {name}.log")
+        values = {}
+        for key, value in FIGURE.findall(output):
+            try:
+                values[key] = float(value)
+            except ValueError:
+                continue
+        for key in figures:
+            if key not in values:
+                raise CharError(f"{name}: {key} is missing, see {name}.log")
+            if not math.isfinite(values[key]):
+                raise CharError(f"{name}: {key} = {values[key]}")
+        waves_read = {wave: read_columns(self.workdir / wave, stop) for wave in waves}
+        return values, waves_read
+
+
+def includes(env, cells=True):
+    lines = [f".include {env.header}"]
+    if cells:
+        lines.append(f".include {env.netlist}")
+    return lines
+
+
+def bias_lines(consumers):
+    """Host reference into bias_gen, with a stand-in load on each output that the deck leaves open."""
+    lines = ["* host reference through the bias mirrors",
+             "Vbench vbench 0 {vdd}",
+             "Iref vbench iref {20u/rscale}",
+             "Xbias iref ib_ctle ib_vga ib_tap ib_dco vdd 0 bias_gen"]
+    for name in ("ctle", "vga", "tap", "dco"):
+        if name not in consumers:
+            lines.append(f"Rib_{name} ib_{name} 0 {{15k*rscale}}")
+    return lines
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def static_bits(prefix, code, width):
+    return [f"V{prefix}{k} {prefix}{k} 0 {level((code >> k) & 1)}" for k in range(width)]
+
+
+def ring_lines(loads, codes, t_switch=None):
+    """Ring DCO, clock buffers and the lane's clock loads as idle inverters of the same gate fins."""
+    lines = ["* ring enable with a real edge",
+             f"Ven en_drv 0 PWL(0 0 {RING_EN_PS}p 0 {RING_EN_PS + ring.CODE_EDGE_PS}p {{vdd}})",
+             f"Ren en_drv en {ring.CODE_OHMS}",
+             "* ring codes"]
+    for name, (before, after) in codes.items():
+        lines.append(ring.code_source(name, before, after, t_switch).rstrip("\n"))
+    phases = " ".join(f"ph{k}" for k in range(8))
+    clocks = " ".join(f"clk{k}" for k in range(8))
+    fines = " ".join(f"fine{k}" for k in range(10))
+    lines += [f"Xdco en band0 band1 band2 band3 {fines} prop_up prop_dn prop_big ib_dco {phases} vdd 0 ring_dco",
+              f"Xbuf {phases} {clocks} vdd 0 clk_buf",
+              "* lane clock loads"]
+    for k, (nfins, pfins) in enumerate(loads):
+        if nfins:
+            lines.append(f"Nload{k} ld{k} clk{k} 0 0 nmos_lvt l=20n nfin={nfins}")
+        if pfins:
+            lines.append(f"Npload{k} ld{k} clk{k} vdd vdd pmos_lvt l=20n nfin={pfins}")
+        lines.append(f"Cw_ph{k} ph{k} 0 {{0.15f*wire_scale}}")
+        lines.append(f"Cw_clk{k} clk{k} 0 {{0.15f*wire_scale}}")
+    return lines
+
+
+def ring_deck(env, loads, band, fine, stop_ps, tmax_ps, wave, fine_after=None, t_switch=None):
+    codes = ring.code_bits(band, fine, fine_after)
+    lines = [f"ring at band {band} fine {fine}", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
+             *ring_lines(loads, codes, t_switch), "*OPTIONS*",
+             f".tran {tmax_ps / 2}p {stop_ps}p 0 {tmax_ps}p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {wave} " + " ".join(f"v(clk{k})" for k in range(8)),
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def clock_edges(columns, vdd, wave):
+    times = column(columns, "time", wave)
+    return [crossings(times, column(columns, f"v(clk{k})", wave), vdd / 2) for k in range(8)]
+
+
+def ring_frequencies(runner, loads):
+    """Return {band: [frequency at each fine code]}, one deck a code, each from its own operating point."""
+    env = runner.env
+    table = {}
+    previous = None
+    for band in range(BANDS):
+        freqs = []
+        for fine in FINE_CODES:
+            guess = previous[len(freqs)] if previous else (freqs[0] if freqs else ring.slowest_guess(0) * 0.8)
+            period_ps = 1e12 / guess
+            name = f"ring_b{band:02d}_f{fine:04d}"
+            for attempt in (1, 2):
+                stop = RING_EN_PS + RING_PERIODS * attempt * period_ps * 1.15 + 60
+                text = ring_deck(env, loads, band, fine, round(stop), RING_TMAX_PS, f"{name}.txt")
+                _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, retries=RING_RETRIES)
+                try:
+                    period = settled_period(clock_edges(waves[f"{name}.txt"], env.vdd, name))
+                    break
+                except CharError as error:
+                    if attempt == 2:
+                        raise CharError(f"{name}: {error}")
+                    say(f"{name}: {error}, running again twice as long")
+            freqs.append(1.0 / period)
+        if any(b <= a for a, b in zip(freqs, freqs[1:])):
+            raise CharError(f"band {band}: the fine code does not raise the frequency "
+                            + " ".join(f"{f / 1e9:.4f}" for f in freqs))
+        table[band] = freqs
+        previous = freqs
+        say(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz")
+    return table
+
+
+def carry_and_phases(runner, loads, band, code, freq):
+    """Held run at code and a run stepping to code + 1: carry kick on clk0, and the phase errors of the held run."""
+    env = runner.env
+    period_ps = 1e12 / freq
+    t_switch = round(RING_EN_PS + STEP_PERIODS_BEFORE * period_ps)
+    stop = t_switch + STEP_SETTLE_PS + STEP_WINDOW_PERIODS * period_ps
+    results = {}
+    for label, after in (("held", code), ("step", code + 1)):
+        name = f"carry_{label}"
+        text = ring_deck(env, loads, band, code, round(stop), STEP_TMAX_PS, f"{name}.txt", fine_after=after,
+                         t_switch=t_switch)
+        _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options="reltol=1e-4",
+                              retries=RING_RETRIES)
+        results[label] = clock_edges(waves[f"{name}.txt"], env.vdd, name)
+    held, stepped = results["held"][0], results["step"][0]
+    count = min(len(held), len(stepped))
+    offset, ppm = kick_offset(held[:count], stepped[:count], t_switch * 1e-12, STEP_SETTLE_PS * 1e-12)
+    figures = {"offset": offset, "ppm": ppm}
+    errors = phase_errors(results["held"], after=(RING_EN_PS + 1.2 * period_ps) * 1e-12)
+    return figures, errors, results["held"]
+
+
+def kick_offset(held, stepped, t_switch, settle):
+    """Phase step of the stepped clk0 edges against the held ones, taken back to the switch.
+
+    A line fitted to the shifts of the settled edges separates the lasting phase step (its value at
+    the switch, positive is late) from the frequency step (its slope, returned in ppm)."""
+    if len(held) != len(stepped):
+        raise CharError(f"held and stepped runs have {len(held)} and {len(stepped)} clk0 edges")
+    for t_held, t_step in zip(held, stepped):
+        if t_held < t_switch and abs(t_step - t_held) > 0.02e-12:
+            raise CharError(f"held and stepped runs differ by {(t_step - t_held) * 1e12:.3f} ps before the step")
+    window = [(a, b - a) for a, b in zip(held, stepped) if a >= t_switch + settle]
+    if len(window) < 3:
+        raise CharError(f"only {len(window)} clk0 edges after the step settles")
+    mean_t = sum(t for t, _ in window) / len(window)
+    mean_s = sum(s for _, s in window) / len(window)
+    slope = sum((t - mean_t) * (s - mean_s) for t, s in window) / sum((t - mean_t) ** 2 for t, _ in window)
+    return mean_s + slope * (t_switch - mean_t), -1e6 * slope
+
+
+def prop_steps(runner, loads, band, fine, ppm_per_lsb):
+    """Proportional steps in ppm, from the summing node's response to each step against a fine step."""
+    env = runner.env
+    codes = ring.code_bits(band, fine)
+    lines = ["ring summing node", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
+             *ring_lines(loads, codes), "*OPTIONS*", ".control", "set numdgt=12", "op",
+             "let nsum_base = v(xdco.nsum)", "print nsum_base"]
+    steps = [("ref", [(f"fine{k}", ((fine + PROP_REFERENCE_LSB) >> k) & 1) for k in range(10)]),
+             ("small", [("prop_up", 1)]),
+             ("big", [("prop_up", 1), ("prop_big", 1)])]
+    for label, bits in steps:
+        lines.append("reset")
+        for name, bit in bits:
+            lines.append(f"alter V{name} dc = {env.vdd if bit else 0}")
+        lines += ["op", f"let nsum_{label} = v(xdco.nsum)", f"print nsum_{label}"]
+        for name, _ in bits:
+            original = (fine >> int(name[4:])) & 1 if name.startswith("fine") else 0
+            lines.append(f"alter V{name} dc = {env.vdd if original else 0}")
+    lines += [".endc", ".end", ""]
+    keys = ["nsum_base"] + [f"nsum_{label}" for label, _ in steps]
+    values, _ = runner.run("prop_steps", "\n".join(lines), figures=keys, retries=RING_RETRIES)
+    moves = {label: values[f"nsum_{label}"] - values["nsum_base"] for label, _ in steps}
+    if moves["ref"] == 0:
+        raise CharError("prop_steps: a fine step does not move the summing node")
+    per_lsb = moves["ref"] / PROP_REFERENCE_LSB
+    return (moves["big"] / per_lsb * ppm_per_lsb, moves["small"] / per_lsb * ppm_per_lsb)
+
+
+# Chain
+
+def source_lines(level_units):
+    """Far-end source holding 0 V differential through the operating point, then a step of the given level."""
+    unit = SOURCE_OUTER / 3
+    high = level_units * unit / 2
+    edge, ramp = CHAIN_EDGE_PS, SOURCE_RAMP_PS
+    return [f"Vsrcp srcp 0 PWL(0 {SOURCE_CM} {edge}p {SOURCE_CM} {edge + ramp}p {SOURCE_CM + high:.6g})",
+            f"Vsrcn srcn 0 PWL(0 {SOURCE_CM} {edge}p {SOURCE_CM} {edge + ramp}p {SOURCE_CM - high:.6g})",
+            "Rsrcp srcp txp 50", "Rsrcn srcn txn 50", "Ctxp txp 0 150f", "Ctxn txn 0 150f",
+            "Xchannel txp txn rxp rxn channel_trace"]
+
+
+def front_end_lines(gain, slicer_loads):
+    lines = ["* pads, termination and coupling",
+             "Xpad rxp rxn vdd 0 rx_pad",
+             "Xterm rxp rxn vdd 0 rx_term",
+             "Xcouple rxp rxn ctle_inp ctle_inn vcm vdd 0 ac_couple",
+             *bias_lines(("ctle", "vga", "tap")),
+             "* register codes",
+             *static_bits("peak", PEAK, 3), *static_bits("gain", gain, 5), *static_bits("mon", MON, 5),
+             "Vcal cal 0 0",
+             "* gain chain and ladder",
+             "Xctle ctle_inp ctle_inn ctle_outp ctle_outn vcm peak0 peak1 peak2 cal ib_ctle vdd 0 ctle",
+             "Xvga ctle_outp ctle_outn vp vn gain0 gain1 gain2 gain3 gain4 ib_vga vdd 0 vga",
+             "Xladder vp vn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ib_tap vdd 0 tap_ladder"]
+    for net in ("ctle_inp", "ctle_inn", "ctle_outp", "ctle_outn", "vcm", "vp", "vn", "hip", "hin", "midp", "midn",
+                "lop", "lon", "monp", "monn", "ib_ctle", "ib_vga", "ib_tap", "ib_dco"):
+        lines.append(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}")
+    lines += slicer_loads
+    return lines
+
+
+def slicer_input_loads():
+    """Input stages of the 20 slicers, merged by tap pair."""
+    counts = {"lo": 4, "mid": 8, "hi": 4, "mon": 4}
+    lines = [f".include {CHAR_DIR / 'slicer_inputs.sp'}", "* slicer inputs, merged by tap pair"]
+    for kind, count in counts.items():
+        p, n, _ = PAIRS[kind]
+        lines.append(f"Xin_{kind} {p} {n} vdd 0 slicer_inputs count={count}")
+    return lines
+
+
+def real_slicers():
+    lines = ["* the 20 slicers at trim 0, clocks low", "Vclk clk 0 0"]
+    for name in SLICERS:
+        kind = "edge" if name.startswith("e") else name.split("_")[1]
+        p, n, _ = PAIRS[kind]
+        lines.append(f"Xs_{name} {p} {n} clk 0 0 0 0 0 0 q_{name} qb_{name} vdd 0 slicer")
+        lines.append(f"Cq_{name} q_{name} 0 0.5f")
+        lines.append(f"Cqb_{name} qb_{name} 0 0.5f")
+    return lines
+
+
+def chain_deck(env, gain):
+    span = CHAIN_EDGE_PS + (CHAIN_SPAN_UI + 1) * UI_PS
+    lines = [f"chain at gain {gain}", *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
+             *source_lines(1), *front_end_lines(gain, slicer_input_loads()),
+             "* static drive for the level sweep, idle in the transient",
+             "Isweep ctle_inn ctle_inp 0",
+             "*OPTIONS*",
+             f".tran {CHAIN_DT_PS}p {span:.4f}p 0 {CHAIN_TMAX_PS}p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "linearize v(midp) v(midn) v(ctle_inp) v(ctle_inn)",
+             "let vd = v(midp) - v(midn)", "let vx = v(ctle_inp) - v(ctle_inn)",
+             f"wrdata chain_g{gain:02d}_tran.txt vd vx",
+             f"dc Isweep {-SWEEP_UA}u {SWEEP_UA}u {SWEEP_STEP_UA}u",
+             "let vd = v(midp) - v(midn)", "let vx = v(ctle_inp) - v(ctle_inn)",
+             f"wrdata chain_g{gain:02d}_dc.txt vx vd",
+             ".endc", ".end", ""]
+    return "\n".join(lines), span * 1e-12
+
+
+def chain(runner):
+    """Pulse response and outer-level compression at each gain code."""
+    env = runner.env
+    if not CHANNEL.is_file():
+        raise CharError(f"{CHANNEL} is missing; run make channel first")
+    count = int(round(CHAIN_SPAN_UI * UI_PS / CHAIN_DT_PS))
+    pulses, compressions = {}, {}
+    for gain in GAIN_CODES:
+        name = f"chain_g{gain:02d}"
+        text, stop = chain_deck(env, gain)
+        _, waves = runner.run(name, text, waves=[f"{name}_tran.txt"], stop=stop, options="method=gear reltol=1e-3")
+        tran = waves[f"{name}_tran.txt"]
+        times = column(tran, "time", name)
+        step = column(tran, "vd", name)
+        drive = column(tran, "vx", name)
+        shifted = [t - CHAIN_EDGE_PS * 1e-12 for t in times]
+        pulse = pulse_from_step(shifted, step, UI_PS * 1e-12, 0.0, CHAIN_DT_PS * 1e-12, count)
+        pulses[gain] = [1e3 * v for v in pulse]
+
+        # the CTLE input of a held +1 level, taken over the last UI before the sweep
+        tail = [x for t, x in zip(shifted, drive) if t >= (CHAIN_SPAN_UI - 1) * UI_PS * 1e-12]
+        inner_in = sum(tail) / len(tail) - drive[0]
+        sweep = read_columns(runner.workdir / f"{name}_dc.txt")
+        xs = column(sweep, "vx", name)
+        ys = column(sweep, "vd", name)
+        order = sorted(range(len(xs)), key=lambda i: xs[i])
+        xs = [xs[i] for i in order]
+        ys = [ys[i] for i in order]
+        inner = cubic_at(xs, ys, inner_in) - cubic_at(xs, ys, -inner_in)
+        outer = cubic_at(xs, ys, 3 * inner_in) - cubic_at(xs, ys, -3 * inner_in)
+        compressions[gain] = compression(outer, inner)
+        peak = max(pulses[gain])
+        if peak <= 0:
+            raise CharError(f"{name}: the pulse has no positive peak")
+        say(f"gain {gain}: pulse peak {peak:.2f} mV, outer level {outer / 2 * 1e3:.1f} mV, "
+            f"compression {compressions[gain] * 100:.2f}%")
+    return pulses, compressions
+
+
+def ladder_point(runner):
+    """Tap spacing and every tap pair's threshold, from the operating point in the lane's wiring."""
+    env = runner.env
+    lines = ["ladder operating point", *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
+             *source_lines(0), *front_end_lines(8, real_slicers()), "*OPTIONS*", ".control", "op",
+             "let dp = (v(vp) - v(midp))/2", "let dn = (v(vn) - v(midn))/2", "let delta = (dp + dn)/2",
+             'echo "delta = $&delta"']
+    for kind, (p, n, _) in PAIRS.items():
+        lines += [f"let th_{kind} = (v(midp) - v(midn)) - (v({p}) - v({n}))",
+                  f"let cm_{kind} = (v({p}) + v({n}))/2",
+                  f'echo "th_{kind} = $&th_{kind}"', f'echo "cm_{kind} = $&cm_{kind}"']
+    lines += [".endc", ".end", ""]
+    keys = ["delta"] + [f"{prefix}_{kind}" for kind in PAIRS for prefix in ("th", "cm")]
+    values, _ = runner.run("ladder_op", "\n".join(lines), figures=keys)
+    return values
+
+
+# Slicer
+
+def slicer_clock(period_ps, ramp_ps, first_ps):
+    high = period_ps / 2 - ramp_ps
+    return [f"Vclk clk_drv 0 PULSE(0 {{vdd}} {first_ps - ramp_ps / 2:.3f}p {ramp_ps:.3f}p {ramp_ps:.3f}p "
+            f"{high:.3f}p {period_ps:.3f}p)",
+            "Rclk clk_drv clk 100"]
+
+
+def trim_lines(code):
+    bits = code & 0x3F
+    return [f"Vt{k} t{k} 0 {level((bits >> k) & 1)}" for k in range(6)]
+
+
+def slicer_bench(cm, code, ramp_ps, period_ps, extra=()):
+    return ["Vdd vdd 0 {vdd}", *slicer_clock(period_ps, ramp_ps, CLOCK_ROOM_PS),
+            *trim_lines(code),
+            f".param vcm={cm:.6f} vin=0",
+            *extra,
+            "Rtapp tapp inp 1k", "Rtapn tapn inn 1k",
+            "Xs inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
+            "Cq q 0 {1f*cscale}", "Cqb qb 0 {1f*cscale}",
+            "Cw_inp inp 0 {0.15f*wire_scale}", "Cw_inn inn 0 {0.15f*wire_scale}"]
+
+
+def thresholds(runner, cases, ramp_ps, period_ps):
+    """Bisect the DC input at which the slicer flips, for each (label, common mode, trim code)."""
+    env = runner.env
+    stop = CLOCK_ROOM_PS + 0.4 * period_ps
+    results = {}
+    for label, cm, code in cases:
+        extra = ["Vinp tapp 0 {vcm+vin/2}", "Vinn tapn 0 {vcm-vin/2}"]
+        lines = [f"slicer threshold {label}", *includes(env), *slicer_bench(cm, code, ramp_ps, period_ps, extra),
+                 "*OPTIONS*", ".control",
+                 f"let lo = {-BISECT_MV / 1000}", f"let hi = {BISECT_MV / 1000}",
+                 "let bad = 0", "let n = 0",
+                 f"while n < {BISECT_STEPS}",
+                 "  let mid = (lo + hi)/2", "  alterparam vin = $&mid", "  reset",
+                 f"  tran 0.5p {stop:.1f}p",
+                 "  let last = length(time) - 1",
+                 "  let decision = v(xs.op)[last] - v(xs.om)[last]",
+                 f"  if abs(decision) < {0.5 * env.vdd}", "    let bad = 1", "  end",
+                 "  if decision > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
+                 "  destroy", "  let n = n + 1", "end",
+                 "let th = (lo + hi)/2*1000",
+                 f"if (hi > {0.999 * BISECT_MV / 1000}) or (lo < {-0.999 * BISECT_MV / 1000}) or (bad > 0)",
+                 '  echo "threshold outside the range or no decision"', "else", '  echo "threshold = $&th"', "end",
+                 ".endc", ".end", ""]
+        values, _ = runner.run(f"slicer_th_{label}", "\n".join(lines), figures=["threshold"])
+        results[label] = values["threshold"]
+    return results
+
+
+def aperture_pwl(offset_v, pulse_v, period_ps):
+    """Differential input for the aperture runs as (ps, V) corners.
+
+    Even cycles hold a large positive input so that every measured cycle follows the same decision.
+    Odd cycles hold the slicer's threshold and carry one narrow pulse at the next offset."""
+    points = [(0.0, offset_v + APERTURE_CONDITION_MV / 1000)]
+    for k, offset in enumerate(APERTURE_OFFSETS_PS):
+        measured = CLOCK_ROOM_PS + (2 * k + 1) * period_ps
+        conditioned = measured + period_ps
+        change = measured - period_ps / 4
+        points += [(change, offset_v + APERTURE_CONDITION_MV / 1000), (change + APERTURE_RAMP_PS, offset_v)]
+        centre = measured + offset
+        points += [(centre - APERTURE_RAMP_PS, offset_v), (centre, offset_v + pulse_v),
+                   (centre + APERTURE_RAMP_PS, offset_v)]
+        change = conditioned - period_ps / 4
+        points += [(change, offset_v), (change + APERTURE_RAMP_PS, offset_v + APERTURE_CONDITION_MV / 1000)]
+    return points
+
+
+def aperture(runner, cm, offset_v, ramp_ps, period_ps):
+    """Sensitivity to a narrow pulse at each offset from the clock's mid-rail crossing."""
+    env = runner.env
+    count = len(APERTURE_OFFSETS_PS)
+    stop = CLOCK_ROOM_PS + 2 * count * period_ps
+    runs = {}
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        points = aperture_pwl(offset_v, sign * APERTURE_PULSE_MV / 1000, period_ps)
+        extra = [f"Vcm cmsrc 0 {{vcm}}",
+                 f"Vinp tapp cmsrc PWL({' '.join(f'{t:.3f}p {v / 2:.6g}' for t, v in points)})",
+                 f"Vinn tapn cmsrc PWL({' '.join(f'{t:.3f}p {-v / 2:.6g}' for t, v in points)})"]
+        name = f"slicer_aperture_{label}"
+        lines = [f"slicer aperture {label}", *includes(env),
+                 *slicer_bench(cm, 0, ramp_ps, period_ps, extra), "*OPTIONS*",
+                 f".tran 0.5p {stop:.1f}p 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                 "let d = v(xs.op) - v(xs.om)",
+                 f"wrdata {name}.txt d v(clk)", ".endc", ".end", ""]
+        _, waves = runner.run(name, "\n".join(lines), waves=[f"{name}.txt"], stop=stop * 1e-12)
+        runs[label] = waves[f"{name}.txt"]
+
+    # the clock's own mid-rail crossings set the reference instants
+    plus, minus = runs["plus"], runs["minus"]
+    times = column(plus, "time")
+    edges = crossings(times, column(plus, "v(clk)"), env.vdd / 2)
+    if len(edges) < 2 * count:
+        raise CharError(f"slicer aperture: {len(edges)} clock edges for {count} pulses")
+    best = None
+    for read in APERTURE_READ_PS:
+        weights = []
+        largest = 0.0
+        for k in range(count):
+            t = edges[2 * k + 1] + read * 1e-12
+            a = interpolate(times, column(plus, "d"), t)
+            b = interpolate(column(minus, "time"), column(minus, "d"), t)
+            largest = max(largest, abs(a), abs(b))
+            weights.append((a - b) / 2)
+        if largest < LINEAR_LIMIT_V:
+            best = (read, weights)
+    if best is None:
+        raise CharError("slicer aperture: the latch leaves its linear range before the first read instant")
+    read, weights = best
+    peak = weight_peak(APERTURE_OFFSETS_PS, weights)
+    # offsets were placed against the nominal crossing; correct by the measured one
+    shift_ps = (edges[0] - CLOCK_ROOM_PS * 1e-12) * 1e12
+    return peak - shift_ps, [t - shift_ps for t in APERTURE_OFFSETS_PS], weights, read
+
+
+def slicer_noise(runner, cm, offset_v, gain):
+    """Input-referred noise at the start of evaluation, weighted by the sampling function.
+
+    The clock is held at the DC level that lets the outputs fall to 0.9 vdd with the input at the
+    threshold, so the input pair is saturated and the latch has not yet taken over."""
+    env = runner.env
+    start = START_OF_EVALUATION * env.vdd
+    lines = ["slicer noise", *includes(env), "Vdd vdd 0 {vdd}", "Vclk clk 0 0",
+             *trim_lines(0),
+             f"Vin tapp tapn DC {offset_v:.6g} AC 1",
+             f"Vcm tapn 0 {cm:.6f}",
+             "Rtapp tapp inp 1k", "Rtapn tapn inn 1k",
+             "Xs inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
+             "Cq q 0 {1f*cscale}", "Cqb qb 0 {1f*cscale}",
+             "Cw_inp inp 0 {0.15f*wire_scale}", "Cw_inn inn 0 {0.15f*wire_scale}",
+             "*OPTIONS*", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc Vclk 0 {env.vdd} 0.005",
+             "let clk_start = -1",
+             f"meas dc clk_start when v(xs.op)={start:.4f} fall=1",
+             'echo "clk_start = $&clk_start"',
+             "alter Vclk dc = $&clk_start", "op",
+             "let split = v(xs.op) - v(xs.om)", "let outputs = v(xs.op)",
+             'echo "split = $&split"', 'echo "outputs = $&outputs"',
+             f"noise v(xs.op, xs.om) Vin dec 10 {NOISE_FMIN:g} {NOISE_FMAX:g}",
+             "setplot noise1", "wrdata slicer_noise.txt inoise_spectrum", ".endc", ".end", ""]
+    values, waves = runner.run("slicer_noise", "\n".join(lines), figures=["clk_start", "split", "outputs"],
+                               waves=["slicer_noise.txt"], options="sparse")
+    if not 0 < values["clk_start"] < env.vdd:
+        raise CharError(f"slicer noise: the outputs never fall to {start:.3f} V")
+    if abs(values["split"]) > 0.01 or abs(values["outputs"] - start) > 0.05 * env.vdd:
+        raise CharError(f"slicer noise: not at the start of evaluation (op - om {values['split']:.4f} V, "
+                        f"op {values['outputs']:.3f} V)")
+    spectrum = waves["slicer_noise.txt"]
+    freqs = column(spectrum, "frequency", "slicer_noise.txt")
+    density = column(spectrum, "inoise_spectrum", "slicer_noise.txt")
+    say(f"slicer noise density {density[0] * 1e9:.1f} nV/rtHz at {freqs[0]:g} Hz, clock held at "
+        f"{values['clk_start']:.3f} V")
+    return integrate_noise(freqs, density, gain)
+
+
+# Parameter file
+
+def write_parameters(path, env, figures):
+    lines = [f"# Model parameters at {env.corner}, from block simulations of this run (schematic)"]
+    put = lines.append
+    put(f"corner {env.corner}")
+    for key in ("vdd_v", "temp_c", "rscale", "cscale", "wire_scale"):
+        put(f"{key} {figures[key]:g}")
+    put("# ring frequencies in Hz, lane clock loads, one deck a code from its own operating point")
+    put("ring_fine_codes " + " ".join(str(code) for code in FINE_CODES))
+    for band in range(BANDS):
+        put(f"ring_band {band} " + " ".join(f"{f:.6e}" for f in figures["ring"][band]))
+    put("# proportional steps from the summing node against a 16 LSB fine step, at the 4 GHz band")
+    put(f"ring_prop_big_ppm {figures['prop_big']:.2f}")
+    put(f"ring_prop_small_ppm {figures['prop_small']:.2f}")
+    put("# stepped minus held clk0 edges, positive is late")
+    put(f"ring_carry_phase_step_ps {figures['carry']:.4f}")
+    put("clock_phase_error_ps " + " ".join(f"{e:.4f}" for e in figures["phase_errors"]))
+    put(f"# structural bound of {DESER_BOUND_PERIODS:g} periods of a 4 GHz ring, not a simulation")
+    put(f"deser_latency_ps {DESER_BOUND_PERIODS * 1e12 / TARGET_HZ:.1f}")
+    put(f"delta_mv {figures['delta_mv']:.4f}")
+    put(f"chain_peak {PEAK}")
+    put(f"chain_dt_ps {CHAIN_DT_PS:.7g}")
+    for gain in GAIN_CODES:
+        put(f"chain_pulse {gain} 0 " + " ".join(f"{v:.4f}" for v in figures["pulses"][gain]))
+    put("# quasi-static, from a level sweep at the CTLE input")
+    for gain in GAIN_CODES:
+        put(f"chain_compression {gain} {figures['compression'][gain]:.5f}")
+    put(f"slicer_aperture_offset_ps {figures['aperture_ps']:.3f}")
+    put(f"slicer_trim_lsb_mv {figures['trim_lsb_mv']:.4f}")
+    put("# one measurement per pair kind, the same circuit on the same tap pair gives the same offset")
+    put("slicer_offset_mv " + " ".join(f"{o:.4f}" for o in figures["offsets"]))
+    put(f"slicer_noise_mv_rms {figures['noise_mv']:.4f}")
+    put("# planned bound of the reference phase sampler, which is not built yet; not a simulation")
+    put(f"ref_sampler_delay_ps {REF_SAMPLER_BOUND_PS:.1f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def header_value(header, name):
+    """Value of .temp or of a .param in the corner header."""
+    text = Path(header).read_text()
+    if name == "temp":
+        found = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE)
+    else:
+        found = re.search(rf"^\s*\.param\b.*?\b{name}\s*=\s*\{{?([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise CharError(f"the corner header gives no {name}")
+    return float(found.group(1))
+
+
+def run(env, out=None):
+    """Characterise every block at the corner and return the path of the parameter file."""
+    runner = Runner(env)
+    figures = {"vdd_v": header_value(env.header, "vdd"), "temp_c": header_value(env.header, "temp"),
+               "rscale": header_value(env.header, "rscale"), "cscale": header_value(env.header, "cscale"),
+               "wire_scale": header_value(env.header, "wire_scale")}
+
+    # ring
+    loads = lane_clock_loads()
+    say("lane clock loads (nmos, pmos fins): " + " ".join(f"{n}/{p}" for n, p in loads))
+    table = ring_frequencies(runner, loads)
+    figures["ring"] = table
+    say(f"band tops: {table[0][-1] / 1e9:.3f} to {table[BANDS - 1][-1] / 1e9:.3f} GHz, "
+        f"bottoms {table[0][0] / 1e9:.3f} to {table[BANDS - 1][0] / 1e9:.3f} GHz")
+    band = band_for(table, list(FINE_CODES), TARGET_HZ)
+    ppm = fine_slope_ppm(list(FINE_CODES), table[band], 512)
+    big, small = prop_steps(runner, loads, band, 512, ppm)
+    figures["prop_big"], figures["prop_small"] = big, small
+    say(f"band {band} holds 4 GHz, fine step {ppm:.1f} ppm at 512, prop steps {big:.0f} and {small:.0f} ppm")
+    carry, errors, _ = carry_and_phases(runner, loads, band, 511,
+                                           frequency_at(list(FINE_CODES), table[band], 511))
+    figures["carry"] = carry["offset"] * 1e12
+    figures["phase_errors"] = [e * 1e12 for e in errors]
+    say(f"carry kick {figures['carry']:+.3f} ps, phase errors "
+        + " ".join(f"{e:+.2f}" for e in figures["phase_errors"]) + " ps")
+
+    # bench clock for the slicer decks, shaped like the lane's clk0
+    period_ps = 1e12 / frequency_at(list(FINE_CODES), table[band], 511)
+    ramp_ps = clock_ramp_ps(runner, "carry_held.txt", env.vdd)
+
+    # ladder and chain
+    point = ladder_point(runner)
+    figures["delta_mv"] = point["delta"] * 1e3
+    say(f"D = {figures['delta_mv']:.2f} mV")
+    pulses, comp = chain(runner)
+    figures["pulses"], figures["compression"] = pulses, comp
+    say(f"compression {min(comp.values()) * 100:.2f} to {max(comp.values()) * 100:.2f}% over gain 0 to 31")
+
+    # slicer
+    cm_data, cm_mon = point["cm_mid"], point["cm_mon"]
+    th = thresholds(runner, [("data_0", cm_data, 0), ("data_p", cm_data, TRIM_CODE),
+                             ("data_m", cm_data, -TRIM_CODE), ("mon_0", cm_mon, 0)], ramp_ps, period_ps)
+    figures["trim_lsb_mv"] = (th["data_p"] - th["data_m"]) / (2 * TRIM_CODE)
+    if figures["trim_lsb_mv"] <= 0:
+        say("a positive trim code lowers the threshold")
+    offsets = []
+    for name in SLICERS:
+        kind = "edge" if name.startswith("e") else name.split("_")[1]
+        own = th["mon_0"] if kind == "mon" else th["data_0"]
+        ladder_error = point[f"th_{kind}"] * 1e3 - PAIRS[kind][2] * figures["delta_mv"]
+        offsets.append(own + ladder_error)
+    figures["offsets"] = offsets
+    say(f"trim LSB {figures['trim_lsb_mv']:.3f} mV, offsets at trim 0: "
+        + " ".join(f"{kind} {offsets[SLICERS.index(name)]:+.2f}" for kind, name in
+                   (("lo", "d0_lo"), ("mid", "d0_mid"), ("hi", "d0_hi"), ("mon", "d0_mon"), ("edge", "e0")))
+        + " mV")
+    peak, offsets_ps, weights, read = aperture(runner, cm_data, th["data_0"] / 1e3, ramp_ps, period_ps)
+    figures["aperture_ps"] = peak
+    say(f"aperture offset {peak:.2f} ps (read {read:g} ps after the crossing)")
+    gain = noise_bandwidth_weight([t * 1e-12 for t in offsets_ps], weights)
+    figures["noise_mv"] = slicer_noise(runner, cm_data, th["data_0"] / 1e3, gain) * 1e3
+    say(f"noise {figures['noise_mv']:.3f} mV rms, weighted by the sampling function")
+
+    path = Path(out) if out else Path(env.workdir) / f"model_params_{env.corner}.txt"
+    write_parameters(path, env, figures)
+    say(f"{runner.decks} decks, {runner.cpu:.1f} CPU s, parameters in {path}")
+    return path
+
+
+def clock_ramp_ps(runner, wave, vdd):
+    """0-100% ramp of a linear edge with clk0's 20-80% rise time in the held ring run."""
+    columns = read_columns(Path(runner.workdir) / wave)
+    times = column(columns, "time", wave)
+    values = column(columns, "v(clk0)", wave)
+    lows = crossings(times, values, 0.2 * vdd)
+    highs = crossings(times, values, 0.8 * vdd)
+    rises = []
+    for t in lows[1:]:
+        later = [h for h in highs if h > t]
+        if later:
+            rises.append(later[0] - t)
+    if not rises:
+        raise CharError(f"{wave}: no whole rising edge of clk0")
+    return sum(rises) / len(rises) / 0.6 * 1e12
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block characterisation for the link model")
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--out", help="parameter file to write")
+    args = parser.parse_args()
+    env = corner_env.load(args.corner, CELLS, "char")
+    try:
+        path = run(env, args.out)
+    except (CharError, ring.BenchError, OSError) as error:
+        say(f"FAILED: {error}")
+        return 1
+    print(f"char_parameters = 1")
+    say(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+# Characterisation measurement tests
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from types import SimpleNamespace
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import characterise as c  # noqa: E402
+
+
+def ramp_clock(period, delay, count, step=0.1e-12, rise=10e-12, vdd=0.7):
+    """Trapezoid clock sampled at step: (times, values)."""
+    times, values = [], []
+    t = 0.0
+    while t < count * period:
+        phase = (t - delay) % period
+        if phase < rise:
+            v = vdd * phase / rise
+        elif phase < period / 2:
+            v = vdd
+        elif phase < period / 2 + rise:
+            v = vdd * (1 - (phase - period / 2) / rise)
+        else:
+            v = 0.0
+        times.append(t)
+        values.append(v)
+        t += step
+    return times, values
+
+
+class Edges(unittest.TestCase):
+    def test_crossing_of_a_line(self):
+        times = [0.0, 1.0, 2.0]
+        print("test: crossings of a line")
+        self.assertAlmostEqual(c.crossings(times, [0.0, 1.0, 2.0], 0.25)[0], 0.25)
+        self.assertEqual(c.crossings(times, [0.0, 1.0, 2.0], 0.25, rising=False), [])
+        self.assertAlmostEqual(c.crossings(times, [2.0, 1.0, 0.0], 1.5, rising=False)[0], 0.5)
+
+    def test_settled_period(self):
+        print("test: settled period skips the first period")
+        edges = [[10e-12 + k * 1e-12, 300e-12 + k * 1e-12, 550e-12 + k * 1e-12] for k in range(8)]
+        self.assertAlmostEqual(c.settled_period(edges), 250e-12, delta=1e-16)
+        with self.assertRaises(c.CharError):
+            c.settled_period([[1e-12, 2e-12]] * 8)
+        with self.assertRaises(c.CharError):
+            c.settled_period([[0, 250e-12, 500e-12]] * 4 + [[0, 250e-12, 600e-12]] * 4)
+
+    def test_phase_errors_both_orders(self):
+        print("test: phase errors of a late and an early clock")
+        period = 250e-12
+        for late, early in ((3, 5), (5, 3)):
+            edges = []
+            for k in range(8):
+                shift = 2e-12 if k == late else (-1e-12 if k == early else 0.0)
+                edges.append([n * period + k * period / 8 + shift for n in range(6)])
+            errors = c.phase_errors(edges, after=0.0)
+            self.assertAlmostEqual(errors[late] * 1e12, 2.0, places=6)
+            self.assertAlmostEqual(errors[early] * 1e12, -1.0, places=6)
+            self.assertAlmostEqual(errors[0], 0.0, places=15)
+
+    def test_phase_errors_from_waveforms(self):
+        print("test: phase errors from sampled clocks")
+        period = 250e-12
+        edges = []
+        for k in range(8):
+            times, values = ramp_clock(period, k * period / 8 + (1.5e-12 if k == 6 else 0.0), 4)
+            edges.append(c.crossings(times, values, 0.35))
+        errors = c.phase_errors(edges, after=period)
+        self.assertAlmostEqual(errors[6] * 1e12, 1.5, delta=0.01)
+        self.assertAlmostEqual(errors[2] * 1e12, 0.0, delta=0.01)
+
+
+class Chain(unittest.TestCase):
+    def test_pulse_of_a_ramp_step(self):
+        print("test: pulse from a step one UI apart")
+        dt = 1e-12
+        times = [k * dt for k in range(400)]
+        step = [0.01 + 0.05 * min(1.0, max(0.0, (t - 20e-12) / 25e-12)) for t in times]
+        pulse = c.pulse_from_step(times, step, 62.5e-12, 0.0, dt, 300)
+        self.assertAlmostEqual(pulse[60], 0.05, places=9)
+        self.assertAlmostEqual(pulse[10], 0.0, places=12)
+        self.assertAlmostEqual(pulse[200], 0.0, places=9)
+        self.assertAlmostEqual(sum(pulse) * dt, 0.05 * 62.5e-12, delta=1e-15)
+
+    def test_compression(self):
+        print("test: compression of the outer level")
+        self.assertAlmostEqual(c.compression(0.3, 0.1), 0.0, places=12)
+        ratio = 0.97
+        expected = (1 - ratio) / (1 - ratio / 9)
+        self.assertAlmostEqual(c.compression(3 * 0.1 * ratio, 0.1), expected, places=12)
+        # the model's own curve gives back its c
+        v3, cc = 0.15, 0.04
+        outer = v3 * (1 - cc)
+        inner = v3 / 3 * (1 - cc / 9)
+        self.assertAlmostEqual(c.compression(outer, inner), cc, places=12)
+        with self.assertRaises(c.CharError):
+            c.compression(0.3, -0.1)
+        with self.assertRaises(c.CharError):
+            c.compression(0.3, 0.0)
+
+    def test_cubic_interpolation(self):
+        print("test: cubic interpolation of a sweep")
+        xs = [k * 0.1 for k in range(-5, 6)]
+        ys = [x ** 3 - 2 * x for x in xs]
+        self.assertAlmostEqual(c.cubic_at(xs, ys, 0.137), 0.137 ** 3 - 2 * 0.137, places=12)
+        with self.assertRaises(c.CharError):
+            c.cubic_at(xs, ys, 0.6)
+
+
+class Ring(unittest.TestCase):
+    def test_fine_slope_and_code(self):
+        print("test: fine slope, code and band")
+        codes = [0, 1023]
+        freqs = [3.6e9, 4.1e9]
+        self.assertAlmostEqual(c.frequency_at(codes, freqs, 511.5), 3.85e9)
+        self.assertAlmostEqual(c.fine_slope_ppm(codes, freqs, 0), 1e6 * 0.5e9 / 1023 / 3.6e9)
+        self.assertEqual(c.code_for(codes, freqs, 3.6e9), 0)
+        self.assertIsNone(c.code_for(codes, freqs, 4.2e9))
+        three = [0, 512, 1023]
+        quad = [3.6e9 + 1e5 * x + 50 * x * x for x in three]
+        self.assertAlmostEqual(c.fine_slope_ppm(three, quad, 512), 1e6 * (1e5 + 100 * 512) / quad[1], places=6)
+
+    def test_band_for_both_orders(self):
+        print("test: band holding 4 GHz, in both orders")
+        a = {0: [3.5e9, 4.05e9], 1: [3.8e9, 4.3e9], 2: [4.4e9, 5e9]}
+        b = {1: [3.8e9, 4.3e9], 0: [3.5e9, 4.05e9], 2: [4.4e9, 5e9]}
+        self.assertEqual(c.band_for(a, [0, 1023], 4e9), 1)
+        self.assertEqual(c.band_for(b, [0, 1023], 4e9), 1)
+        with self.assertRaises(c.CharError):
+            c.band_for({0: [1e9, 2e9]}, [0, 1023], 4e9)
+
+    def test_carry_kick(self):
+        print("test: carry kick against a frequency step")
+        period, t_switch = 250e-12, 600e-12
+        held = [n * period for n in range(12)]
+        for kick, ppm in ((1.5e-12, 100.0), (-0.7e-12, -300.0)):
+            stepped = [t if t < t_switch else t + kick - ppm * 1e-6 * (t - t_switch) for t in held]
+            offset, fitted = c.kick_offset(held, stepped, t_switch, 250e-12)
+            self.assertAlmostEqual(offset * 1e12, kick * 1e12, places=6)
+            self.assertAlmostEqual(fitted, ppm, places=3)
+        with self.assertRaises(c.CharError):
+            c.kick_offset(held, held[:-1], t_switch, 250e-12)
+        with self.assertRaises(c.CharError):
+            c.kick_offset(held, [t + 1e-12 for t in held], t_switch, 250e-12)
+
+    def test_gate_fins(self):
+        print("test: gate fins on the clocks")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells.sp"
+            path.write_text(
+                ".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt l=20n nfin=3\nNp y a vdd vdd pmos_lvt l=20n\n+ nfin=5\n"
+                ".ends\n.subckt buf a y vdd vss\nXi a y vdd vss inv\n.ends\n"
+                ".subckt top vdd vss\nX1 clk0 o1 vdd vss inv\nX2 clk1 o2 vdd vss inv\nX3 clk1 o3 vdd vss inv\n"
+                "X4 clk0 o4 vdd vss buf\n.ends\n")
+            subckts = c.parse_subckts([path])
+            fins = c.gate_fins(subckts, "top", ["clk0", "clk1"])
+            self.assertEqual(fins["clk0"], [6, 10])
+            self.assertEqual(fins["clk1"], [6, 10])
+            fins = c.gate_fins(subckts, "top", ["clk0", "clk1"], skip=("buf",))
+            self.assertEqual(fins["clk0"], [3, 5])
+
+
+class Slicer(unittest.TestCase):
+    def test_weight_peak(self):
+        print("test: sensitivity peak between samples")
+        offsets = [float(t) for t in range(-8, 15, 2)]
+        weights = [max(0.0, 10 - (t - 2.6) ** 2) for t in offsets]
+        self.assertAlmostEqual(c.weight_peak(offsets, weights), 2.6, delta=0.3)
+        mirrored = [max(0.0, 10 - (t - 1.4) ** 2) for t in offsets]
+        self.assertAlmostEqual(c.weight_peak(offsets, mirrored), 1.4, delta=0.3)
+        with self.assertRaises(c.CharError):
+            c.weight_peak(offsets, [float(k) for k in range(len(offsets))])
+        with self.assertRaises(c.CharError):
+            c.weight_peak(offsets, [-1.0] * len(offsets))
+
+    def test_noise_integral(self):
+        print("test: flat noise over a known band")
+        freqs = [k * 1e9 for k in range(101)]
+        density = [2e-9] * len(freqs)
+        self.assertAlmostEqual(c.integrate_noise(freqs, density, lambda f: 1.0), 2e-9 * math.sqrt(100e9), delta=1e-12)
+        gain = c.noise_bandwidth_weight([0.0], [1.0])
+        self.assertAlmostEqual(gain(1e10), 1.0)
+        with self.assertRaises(c.CharError):
+            c.integrate_noise([1.0], [1.0], lambda f: 1.0)
+
+
+class Files(unittest.TestCase):
+    def test_waveform_checks(self):
+        print("test: missing, garbled, short and nan waveforms")
+        with tempfile.TemporaryDirectory() as folder:
+            good = Path(folder) / "good.txt"
+            good.write_text(" time v(a)\n0 0\n1e-12 1\n2e-12 2\n")
+            self.assertEqual(c.read_columns(good)["v(a)"], [0.0, 1.0, 2.0])
+            with self.assertRaises(c.CharError):
+                c.read_columns(good, stop=3e-12)
+            with self.assertRaises(c.CharError):
+                c.read_columns(Path(folder) / "missing.txt")
+            bad = Path(folder) / "bad.txt"
+            bad.write_text(" time v(a)\n0 0\n1e-12 x\n2e-12 2\n")
+            with self.assertRaises(c.CharError):
+                c.read_columns(bad)
+            bad.write_text(" time v(a)\n0 0\n1e-12 nan\n2e-12 2\n")
+            with self.assertRaises(c.CharError):
+                c.read_columns(bad)
+
+    def test_header_values(self):
+        print("test: corner header values")
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.sp"
+            header.write_text(".temp -40\n.param vdd = 0.665 rscale=1.15\n.param cscale={1.15}\n")
+            self.assertEqual(c.header_value(header, "temp"), -40.0)
+            self.assertEqual(c.header_value(header, "vdd"), 0.665)
+            self.assertEqual(c.header_value(header, "rscale"), 1.15)
+            self.assertEqual(c.header_value(header, "cscale"), 1.15)
+            with self.assertRaises(c.CharError):
+                c.header_value(header, "wire_scale")
+
+    def test_runner_refuses_missing_and_nan(self):
+        print("test: a missing or nan figure fails the deck")
+        with tempfile.TemporaryDirectory() as folder:
+            runner = c.Runner(SimpleNamespace(workdir=folder))
+            deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n*OPTIONS*\n.control\nop\n" \
+                   "let h = v(b)\necho \"half = $&h\"\nBODY\n.endc\n.end\n"
+            values, _ = runner.run("ok", deck.replace("BODY", ""), figures=["half"])
+            self.assertAlmostEqual(values["half"], 0.5)
+            with self.assertRaises(c.CharError):
+                runner.run("missing", deck.replace("BODY", ""), figures=["half", "third"])
+            with self.assertRaises(c.CharError):
+                runner.run("nan", deck.replace("BODY", "echo \"third = nan\""), figures=["third"])
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=1)

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# Lane bench helpers
+
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+
+failures = 0
+
+
+def check(name, condition, detail=""):
+    global failures
+    print(f"test_lane_bench: {'ok  ' if condition else 'FAIL'} {name} {detail}")
+    if not condition:
+        failures += 1
+
+
+def write_wave(path, period, stop, vdd=0.7, chirp_until=0.0, wobble=0.0):
+    """clk0 as a clipped sine sampled every picosecond, slow during the chirp, with a wobble on its phase."""
+    lines = ["time v(xlane.clk0) v(xlane.clk1)"]
+    phase = 0.0
+    step = 1e-12
+    time = 0.0
+    while time <= stop:
+        value = vdd / 2 + 0.6 * vdd * math.sin(2 * math.pi * phase)
+        value = min(vdd, max(0.0, value))
+        lines.append(f"{time:.6e} {value:.6e} 0")
+        slow = 1.1 if time < chirp_until else 1.0
+        phase += step / (period * slow) * (1 + wobble * math.sin(2 * math.pi * time / (8 * period)))
+        time += step
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    work = Path(tempfile.mkdtemp(prefix="test_lane_bench_"))
+    print(f"test_lane_bench: waves in {work}")
+
+    # known period after a slow start
+    wave = work / "chirp.txt"
+    write_wave(wave, 247.3e-12, 4.2e-9, chirp_until=1.2e-9)
+    period, residual, cycles = lane.ring_period(wave, 0.7, 1.5e-9)
+    check("settled period", abs(period - 247.3e-12) < 0.02e-12, f"{period * 1e12:.4f} ps over {cycles} cycles")
+    check("whole groups of 8", cycles % 8 == 0 and cycles >= 8, f"{cycles} cycles")
+
+    # the start-up chirp must be left out
+    everything, _ = lane.fit_period(lane.rising_crossings(wave, "v(xlane.clk0)", 0.35))
+    check("chirp moves a fit over everything", everything > 247.4e-12, f"{everything * 1e12:.4f} ps")
+
+    # twice the period is not mistaken for half
+    slow = work / "slow.txt"
+    write_wave(slow, 494.6e-12, 6.5e-9)
+    period, _, _ = lane.ring_period(slow, 0.7, 1.5e-9)
+    check("doubled period", abs(period - 494.6e-12) < 0.05e-12, f"{period * 1e12:.4f} ps")
+
+    # a wobble that repeats every 8 cycles averages out
+    wobbly = work / "wobble.txt"
+    write_wave(wobbly, 250.0e-12, 4.3e-9, wobble=0.004)
+    period, residual, _ = lane.ring_period(wobbly, 0.7, 1.5e-9)
+    check("wobble averages out", abs(period - 250.0e-12) < 0.03e-12 and residual > 0.05e-12,
+          f"{period * 1e12:.4f} ps, residual {residual * 1e12:.3f} ps")
+
+    # least squares against hand values, in both orders
+    check("fit of exact edges", abs(lane.fit_period([0.0, 2.0, 4.0, 6.0])[0] - 2.0) < 1e-12)
+    for edges in ([3.0, 2.0, 1.0], [1.0, 1.0, 1.0]):
+        try:
+            lane.fit_period(edges)
+            check(f"edges {edges} refused", False)
+        except ValueError:
+            check(f"edges {edges} refused", True)
+    try:
+        lane.fit_period([1.0, 2.0])
+        check("two edges refused", False)
+    except ValueError:
+        check("two edges refused", True)
+
+    # too short a wave and a missing column must fail
+    short = work / "short.txt"
+    write_wave(short, 247.3e-12, 2.5e-9)
+    for name, call in (("too few settled cycles", lambda: lane.ring_period(short, 0.7, 1.5e-9)),
+                       ("missing column", lambda: lane.rising_crossings(short, "v(xlane.clk9)", 0.35))):
+        try:
+            call()
+            check(f"{name} fails", False)
+        except SystemExit:
+            check(f"{name} fails", True)
+
+    # operating point from a batch log
+    log = "\n".join(["Initial Transient Solution", "--------------------------", "",
+                     "Node                                   Voltage",
+                     "----                                   -------",
+                     "vdd                                        0.7",
+                     "xlane.clk1                         9.97937e-07",
+                     "vdd#branch                         -0.00760202", "",
+                     " Reference value :  0.00000e+00"])
+    point = lane.operating_point(log)
+    check("operating point nodes", point == {"vdd": 0.7, "xlane.clk1": 9.97937e-07}, str(point))
+    check("no operating point in a log without one", lane.operating_point("Circuit: x\n") == {})
+
+    # trim codes to pins, bit 0 first, in slicer order
+    check("trim -32", lane.trim_bits(-32) == [0, 0, 0, 0, 0, 1])
+    check("trim +5", lane.trim_bits(5) == [1, 0, 1, 0, 0, 0])
+    check("trim -1", lane.trim_bits(-1) == [1] * 6)
+    for code in (32, -33):
+        try:
+            lane.trim_bits(code)
+            check(f"trim {code} refused", False)
+        except ValueError:
+            check(f"trim {code} refused", True)
+    trims = [0] * 20
+    trims[1], trims[19] = 3, -2
+    ports = lane.lane_ports({"trim": trims})
+    first = ports.index("cal_mode") - 120
+    pins = ports[first:first + 120]
+    check("trim of d0_mid", pins[6:12] == ["trim_one", "trim_one"] + ["trim_zero"] * 4, str(pins[6:12]))
+    check("trim of e3", pins[114:120] == ["trim_zero"] + ["trim_one"] * 5, str(pins[114:120]))
+    check("other trims zero", pins[:6] == ["trim_zero"] * 6 and pins[12:114] == ["trim_zero"] * 102)
+
+    print(f"test_lane_bench: {failures} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,8 +1,10 @@
 # Baize datasheet
 
-Baize is a PAM4 receiver slice for a host die that talks to an optical-engine chiplet across an organic package. It receives 16 GBd (32 Gb/s) from the bump and delivers 80 bits at 1 GHz to the logic, which forms a 64-bit word at 500 MHz. It is designed on ASAP7 low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`) for 0.7 V ±5% from −40 to 125 °C. It is a pre-layout design on predictive models: every figure here comes from the schematic, with ideal resistors and capacitors that carry a ±15% spread and 0.15 fF of estimated wire load on every local net.
+Baize is a PAM4 receiver slice for a host die that talks to an optical-engine chiplet across an organic package. It receives 16 GBd (32 Gb/s) from the bump and delivers 80 bits at 1 GHz to its training logic, which forms a 64-bit word at 500 MHz. It is designed on ASAP7 low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`) for 0.7 V ±5% from −40 to 125 °C. It is a pre-layout design on predictive models. The transistor figures here come from the schematic, with ideal resistors and capacitors that carry a ±15% spread and 0.15 fF of estimated wire load on every local net, and the link model takes its figures from block simulations of that schematic.
 
 The front end is a linear chain that sets the three PAM4 thresholds against a 2-bit flash quantiser, after the receivers of García López, *High-Performance Transceiver Front-Ends in SiGe Technologies for 400 Gb/s Optical Links*, sections 5.3.1 and 5.3.2, and the quarter-rate slicer bank with an eye-monitor slicer of Yu, *Integrated Circuit Design for Silicon Photonics Interconnects*, section 3.2.2.
+
+The analog lane, the training logic and a bit-by-bit link model that runs the logic against the characterised blocks are built. The reference phase sampler is not, and the model stands in for it.
 
 ## Signal path
 
@@ -12,7 +14,7 @@ The VGA drives the tap ladder. On each side a string of 520 Ω resistors carries
 
 Each of the 20 StrongARM slicers is followed by an SR latch and has a signed 6-bit offset trim. The trim pair beside the input pair is driven by two R-2R ladders, one on the code and one on its complement.
 
-The host's `iref` must be a bandgap voltage over a resistor of the tap type, so that it scales as 1/rscale and Δ = I·R holds over the resistor corners. Every bench feeds 20 µA/rscale.
+The host's `iref` must be a bandgap voltage over a resistor of the tap type, so that it scales as 1/rscale and Δ = I·R holds over the resistor corners. `bias_gen` copies it to the CTLE, VGA, tap ladder and DCO through two mirrors, both cascoded with fixed drain voltages. Every block deck that needs a bias, the characterisation and the lane bench feed 20 µA/rscale into the `iref` of `bias_gen` only, so each block is biased as in the lane.
 
 ## Clocking
 
@@ -24,7 +26,102 @@ Data phase p (0 to 3) uses `clk`(2p) for its lo, mid, hi and monitor slicers, an
 
 Static master-slave flops move the 20 slicer outputs onto `clk0` in three ranks. The first 1:2 stage runs at 2 GHz and the second at 1 GHz, built as two 20-bit halves. `clk_2g` comes from the falling edge of `clk0`, `clk_1g` toggles on the falling edge of `clk_2g`, and `clk_word` on the rising edge of `clk_1g`. `dout` changes on the falling edge of `clk_1g`, so each edge of `clk_word` sits about 500 ps from every `dout` change, and the logic captures `dout` on both edges of `clk_word`. Bit 5s + j of `dout` belongs to symbol s (0 to 15, in time order) and slicer j (0 lo, 1 mid, 2 hi, 3 monitor, 4 the edge after symbol s). The reset `rst` clears the dividers, and the data flops are flushed by data within two cycles.
 
-## Ports
+## Logic
+
+The training logic (`rtl/baize_logic.sv`, module `baize_logic`) brings the lane from reset to a locked, calibrated receiver and then delivers the 64-bit word. It is synthesisable SystemVerilog that runs on `clk_word` between 150 and 625 MHz, because the word clock follows the ring band during training. A small reference domain on `ref_clk` starts the ring, releases the dividers, times the states and watches the word clock. The timing at its pins, reset and start-up, and the rules of each training engine are described in `doc/logic.md`.
+
+### Logic ports
+
+| Port | Dir | Clock | Description |
+|---|---|---|---|
+| `clk_word` | in | | word clock, ring / 8, runs only once the dividers are released |
+| `ref_clk` | in | | 125 MHz reference |
+| `rst_n` | in | async | reset, active low |
+| `reg_addr[5:0]`, `reg_wdata[15:0]`, `reg_we` | in | `clk_word` | register write port, written on the rising edge while `reg_we` is high |
+| `reg_rdata[15:0]` | out | `clk_word` | read data of `reg_addr`, one cycle after the address |
+| `dout[79:0]` | in | both `clk_word` edges | 16 symbols of 5 slicer bits from the deserialiser |
+| `ref_phase[10:0]` | in | `ref_clk` | reference time stamp, Gray code of ring eighth-periods modulo 2048 |
+| `word[63:0]`, `word_valid` | out | `clk_word` | decoded word, first symbol in `word[63:62]` |
+| `locked`, `fail`, `status[3:0]` | out | `clk_word` | sequencer state (the watchdog drives `fail` and `status` without a word clock) |
+| `dco_en` | out | `ref_clk` | ring enable |
+| `div_rst` | out | `ref_clk` | divider reset, active high (the lane's `rst`) |
+| `band[3:0]`, `fine[9:0]` | out | `clk_word` | ring band and fine codes |
+| `prop_up`, `prop_dn`, `prop_big` | out | `clk_word` | proportional step of the DCO and its size |
+| `peak[2:0]`, `gain[4:0]`, `mon_level[4:0]` | out | `clk_word` | CTLE peaking, VGA gain, monitor threshold |
+| `trim[119:0]` | out | `clk_word` | signed 6-bit trim of slicer i in `trim[6i+5:6i]` |
+| `cal_mode` | out | `clk_word` | calibration mode (input shorted, every slicer on the (2,2) taps) |
+
+Slicer i is data slicer j of phase p for i = 4p + j (j: 0 lo, 1 mid, 2 hi, 3 monitor) and edge slicer p for i = 16 + p, which is the order of the trim pins of the lane.
+
+### Register map
+
+Every register is 16 bits. Unlisted addresses and bits read 0, and writes to read-only registers are ignored.
+
+| Address | Name | Access | Bits | Default |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain, 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1) | 0 |
+| 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big` | |
+| 0x02 | BAND_SET | rw | 3:0 band in manual mode | 0 |
+| 0x03 | FINE_SET | rw | 9:0 fine code in manual mode | 512 |
+| 0x04 | GAIN_SET | rw | 4:0 gain in manual mode and start of the gain calibration | 8 |
+| 0x05 | PEAK | rw | 2:0 CTLE peaking | 5 |
+| 0x06 | MON | rw | 4:0 monitor threshold | 16 |
+| 0x07 | CDR_LOOP | rw | 3:0 integral step exponent in acquisition, 7:4 integral step exponent while tracking, 9:8 lock-detect window (16 × 2^n words) | 4, 2, 1 |
+| 0x08 | FLL_LOOP | rw | 1:0 frequency-loop gain exponent (codes per quantum), 7:4 tolerance in quanta | 2, 2 |
+| 0x09 | BAND | ro | 3:0 `band` | |
+| 0x0a | FINE | ro | 9:0 `fine` | |
+| 0x0b | GAIN | ro | 4:0 `gain` | |
+| 0x0c | ANALOG | ro | 4:0 `mon_level`, 10:8 `peak`, 12 `cal_mode`, 13 `prop_up`, 14 `prop_dn`, 15 `prop_big` | |
+| 0x0d | INTEGRAL | ro | integral register bits 17:2 (fine code with 6 fractional bits) | |
+| 0x0e | BAND_CYCLES | ro | 7:0 lowest, 15:8 highest word-cycle count in a 16 ns tick seen in band search | |
+| 0x0f | BAND_STAMP_LOW | ro | 10:0 lowest stamp difference seen in band search | |
+| 0x10 | BAND_STAMP_HIGH | ro | 10:0 highest stamp difference seen in band search | |
+| 0x11 | FLL_ERROR | ro | signed sum of the stamp errors over the last 64-tick window of the frequency loop | |
+| 0x12 | PRBS_ERRORS | ro | saturating PRBS error count | |
+| 0x13 | PRBS_BITS_LOW | ro | bits checked, 15:0 | |
+| 0x14 | PRBS_BITS_HIGH | ro | bits checked, 31:16 (saturating) | |
+| 0x20 + i | TRIM_i | rw / ro | 5:0 trim of slicer i in manual mode (rw), 13:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
+
+Writing 1 to CONTROL bit 0 restarts training from RESET at any time, and CONTROL bit 1 holds the sequencer in RESET. A manual bit replaces the trained value at the output and leaves the sequencer running. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
+
+The defaults are the reset values of the logic (peak 5, gain 8, mon 16, trims 0). Peak 5 gave the best sub-eyes through the package channel at tt in a scan of peak and gain on the schematic, and the model is characterised at that code. Gain 8 puts the outer level near 3Δ, so every threshold sits inside its eye, and the gain calibration starts there. Mon 16 sets the monitor threshold to 3Δ, and the trims start untrimmed. The lane bench does not run on these values but on the codes that the logic trains on the model (see How the lane runs).
+
+### Training sequence
+
+After reset the logic trains on its own. It searches the ring band, locks the ring to the reference through the time stamp, trims the offset of all 20 slicers, acquires the data phase, sets the VGA gain on the monitor slicers, trims the offsets again, waits, acquires the phase again and asserts `locked`. Every time-out counts reference ticks of 16 ns.
+
+| State | Code | What it does | Leaves to | Time-out (ticks) | Fail code on time-out |
+|---|---|---|---|---|---|
+| RESET | 0 | loads fine 512, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
+| BAND | 1 | band search at fine 512 | FLL | 62 (0.99 µs) | 1 |
+| FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
+| OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
+| CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
+| GAIN_CAL | 5 | gain calibration, CDR tracking with the small step | OFFSET_RECAL | 62 (0.99 µs) | 7 |
+| OFFSET_RECAL | 6 | offset trim again, 8-word windows, `cal_mode` high | WAIT | 31 (0.50 µs) | 9 |
+| WAIT | 7 | CDR held, coupling capacitors settle | CDR_REACQ after 8 ticks (112 to 128 ns) | | |
+| CDR_REACQ | 8 | phase acquisition again, `prop_big` high until the votes first reverse | LOCKED on lock detect | 16 (0.26 µs) | 11 |
+| LOCKED | 9 | CDR tracking with the small step, PRBS counting | | | |
+| FAIL | 10 | everything held, CDR stopped | | | |
+
+The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the state code, and while `fail` is high it carries the fail code.
+
+| Fail code | Cause |
+|---|---|
+| 1 | band search time-out |
+| 2 | band 15 does not reach the target at fine 512 |
+| 3 | frequency loop time-out |
+| 4 | offset calibration time-out |
+| 5 | offset calibration saturated (a slicer one-sided at trim +31 or -32) |
+| 6 | phase acquisition time-out |
+| 7 | gain calibration time-out |
+| 8 | gain calibration saturated (it would pass gain 0 or 31) |
+| 9 | second offset calibration time-out |
+| 10 | second offset calibration saturated |
+| 11 | second phase acquisition time-out |
+| 12 | word clock stopped (watchdog) |
+
+## Lane ports
 
 | Port | Dir | Description |
 |---|---|---|
@@ -41,32 +138,50 @@ Static master-slave flops move the 20 slicer outputs onto `clk0` in three ranks.
 | `clk_1g`, `clk_word` | out | 1 GHz and 500 MHz clocks to the logic |
 | `vdd`, `vss` | supply | 0.7 V ±5% |
 
-The logic, the reference phase sampler and the C++ model are not built yet. Their ports (`ref_clk`, `reg_*`, `word[63:0]`, `locked`, `fail`, `status[3:0]`, `ref_phase`) are listed in the plan and are not part of this netlist.
+The logic drives the control inputs of the lane. Its `div_rst` is the lane's `rst`, `mon_level` drives `mon`, and `trim[6i+5:6i]` drives the trim pins of slicer i. The logic and the reference phase sampler are not part of this netlist.
+
+## Link model
+
+The link model (`build/bin/baize_model`) is a bit-by-bit simulation of one lane around the Verilated logic. At each corner it is fed by block simulations of that corner, which `benches/characterise.py` runs through the sign-off header and netlist and writes into a parameter file, so a model figure belongs to that corner and to the schematic. Its equations and commands are given in `doc/model.md`.
+
+### What the model assumes
+
+The model adds no noise or jitter unless you ask for it. Every figure it assumes is an option and is printed with the results.
+
+| Option | Printed as | Default | Meaning |
+|---|---|---|---|
+| `--rj-ps` | `rj_ps_rms` | 0 | rms random jitter of every clock edge, independent from edge to edge |
+| `--noise-mv` | `noise_mv_rms` | 0 (`train`), `slicer_noise_mv_rms` of the parameter file (`jtol`) | rms input-referred noise of every decision |
+| `--mismatch-mv` | `mismatch_mv_rms` | 0 | rms random offset added to every slicer once a run |
+| `--seed` | `seed` | 1 | seed of the jitter, noise and mismatch draws |
+
+The `model` bench trains without noise or jitter, because the lock time must come from a noiseless run. Its jitter tolerance estimate assumes 0.5 ps rms of edge jitter and the slicer noise of the parameter file, at +300 ppm.
+
+### What the model leaves out
+
+- The CTLE peaking code. Every pulse is characterised at `chain_peak`, and `train` warns when the logic ends on another peak code.
+- Memory of the coupling capacitors. Calibration mode sets the input to 0 at once, and the input returns to the full data waveform at once when it ends, so the line level stored during OFFSET_CAL (review D1) is not modelled.
+- Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
+- Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
+- Settling of the DCO current. A code change moves the frequency at once. Only the 511/512 carry gives a phase kick.
+- Slicer dynamics. Each decision is taken on the waveform at one instant, with no hysteresis, metastability or decision time.
+- Baseline wander and any tail of the pulse beyond its last characterised sample.
+- Jitter of the reference and of the far-end source, apart from the sinusoidal jitter of `jtol`.
 
 ## Parts not built yet
 
-The logic, the reference phase sampler and the C++ model are planned and not built. These rules from the reviews bind them (`doc/design_review.rst`).
+The reference phase sampler is not built. It must latch the divider state on a reference pulse retimed onto the ring, take a second copy on ring phase 4, and read only Gray-coded or pulse-referenced counts, so that an edge near a carry decodes to the right position (review rows D2 and V3 in `doc/design_review.rst`). The model stands in for it with an exact stamp, the Gray-coded count of ring eighth-periods modulo 2048, valid 2 ns after each `ref_clk` edge. Review rows D2 and V3 therefore stay open.
 
-- The training sequence is RESET, BAND, FLL, OFFSET_CAL, CDR_ACQ, GAIN_CAL, OFFSET_CAL, a 100 ns wait, CDR_ACQ again with its own 0.25 µs time-out and an early exit on lock detect, then LOCKED (D1, V1).
-- `lock_time_us` is the later of `locked` and the start of the last error-free run of words, from a noiseless model run, with `locked` high and `fail` low to the end. The error rate is reported apart, as an estimate (D1, V2).
-- The reference phase sampler latches the divider state on a reference pulse retimed onto the ring, takes a second copy on ring phase 4, and reads only Gray-coded or pulse-referenced counts, so that an edge near a carry decodes to the right position (D2, V3).
-- `dco_en` and the divider reset are driven from the reference domain, the release is retimed onto the ring clock, and every logic flip-flop has an asynchronous reset (V6).
+The retiming of the divider reset release onto the ring clock is not in the lane netlist either (review V6). The lane bench releases `rst` 20 ps after a `clk0` rising edge in its place. The offset bench (ladder, tap sinks, last VGA stage and one phase's slicers under mismatch, 30 seeds) and the stock OpenROAD flow of the logic on the asap7 platform at a 1.6 ns word clock are not built.
 
-## Register defaults
-
-| Register | Default | Reason |
-|---|---|---|
-| `peak` | 5 | best sub-eyes through the package channel at tt in a scan of peak and gain |
-| `gain` | 8 | puts the outer level near 3Δ, so every threshold sits inside its eye |
-| `mon` | 16 | monitor threshold 3Δ |
-| `trim` | 0 | untrimmed |
+The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the second OFFSET_CAL, a wait of at least 100 ns and a second CDR_ACQ with its own 0.25 µs time-out (16 ticks) and an early exit on lock detect (states 6 to 8 above). The `model` bench takes `lock_time_us` as the later of `locked` and the start of the last error-free run, from a noiseless model run (`model.lock_time_us` below). `dco_en` and `div_rst` come from the logic's reference domain, and every flip-flop of the logic has an asynchronous reset (`doc/logic.md`).
 
 ## Blocks
 
 | Cell | File | Devices | Figures at tt (schematic) |
 |---|---|---|---|
 | `rx_pad`, `rx_term`, `ac_couple` | `circuits/rx_pad.sp`, `rx_term.sp`, `ac_couple.sp` | 0 | 150 fF a pin, 2 × 50 Ω with 3 pF, 1 pF into 20 kΩ |
-| `bias_gen` | `circuits/bias_gen.sp` | 7 | four 20 µA outputs |
+| `bias_gen` | `circuits/bias_gen.sp` | 16 and 2 resistors | every output within 0.45% at tt and 1.97% at ss_cold (`benches/bias.py`) |
 | `ctle` | `circuits/ctle.sp` | 17 | DC gain −5.2 dB, peaking 9.7 dB at 8 GHz at code 7 |
 | `vga` | `circuits/vga.sp` | 36 | −5.0 to +18.6 dB, 12.1 GHz at code 31, compression 2.4 to 2.9% (codes 6 to 20) |
 | `tap_ladder` | `circuits/tap_ladder.sp` | 57 | Δ 49.8 mV, −1.8 dB at 12 GHz on the mid pair |
@@ -77,9 +192,11 @@ The logic, the reference phase sampler and the C++ model are planned and not bui
 | `des12_4g`, `des12_2g` | `circuits/des12_4g.sp`, `des12_2g.sp` | 482, 2 × 800 | bit order checked on 320 bits at every corner |
 | `clk_div` | `circuits/clk_div.sp` | 80 | 500, 1000 and 2000 ps periods, 50% duty |
 
-The block figures come from the decks under `benches/`, run with `benches/run_deck.sh benches/DECK.sp CORNER`.
+The block figures come from the decks under `benches/`, run with `benches/run_deck.sh benches/DECK.sp CORNER`. The `bias_gen` figures come from `python3 benches/bias.py --corner CORNER`, which loads each output with the block it biases and prints the error of each output at the corner.
 
 ## Results
+
+Note that the sub-eye figures below were taken at each eye's best delay, which the lane now prints as `lane.best_delay_height_mv` and `lane.best_delay_width_ui`.
 
 The figures below come from the schematic, in the `lane` and `ring` benches of the sign-off run made for this release, at register defaults and with band and fine codes from `benches/ring_search.py`.
 
@@ -118,21 +235,81 @@ These runs were made from the schematic in the same release, each as one lane ru
 
 ## Figures
 
-The lane bench prints these figures. The measurement tools behind them are described in `doc/measurements.md`.
+The benches print these figures. The measurement tools behind the lane figures are described in `doc/measurements.md`.
+
+### Lane bench
 
 | Figure | Definition |
 |---|---|
 | `lane.errors` | Bit errors between the decoded `dout` and the sent PRBS7 after the best alignment, thermometer violations included. |
 | `lane.bits` | Bits compared, at least 254 (127 symbols). |
-| `lane.sub_eye_height_mv` | Smallest of the three sub-eye heights at the slicer inputs. Each eye is taken on its own tap pair (hi, mid, lo) as the lowest sample of the symbols above it minus the highest sample of the symbols below it, at the sampling delay where that opening is largest, over the 127 compared symbols. |
-| `lane.sub_eye_width_ui` | Smallest of the three widths, each the span of sampling delay around the best delay over which that eye is open. |
-| `lane.energy_pj_per_bit` | Energy drawn from `vdd` over the window of the compared symbols at the slicer inputs, divided by the bits compared. Every block of the lane is on `vdd`, the ring and clock buffers included. The host's `iref` is not. |
+| `lane.sub_eye_height_mv` | Smallest of the three sub-eye heights at the slicer inputs, taken at the slicers' own sampling instants over the 127 compared symbols. A sampling instant is the rising mid-rail crossing of the symbol's data clock plus the slicer aperture offset from the characterisation. Each eye is taken on its own tap pair (hi, mid, lo) as the lowest sample of the symbols above it minus the highest sample of the symbols below it. |
+| `lane.sub_eye_width_ui` | Smallest of the three widths, each the span of a common offset added to every sampling instant, around zero, over which every sample stays on the right side of its pair's own threshold. |
+| `lane.threshold_margin_mv` | Smallest distance of any sample from its slicer's threshold, on the side of the symbol sent. It is negative where a decision is wrong. |
+| `lane.wrong_decisions` | Samples on the wrong side of their slicer's threshold, over the three eyes. |
+| `lane.sampling_phase0_ui` to `lane.sampling_phase3_ui` | Mean position of each data phase's sampling instants in the UI after the delayed symbol start. |
+| `lane.best_delay_height_mv`, `lane.best_delay_width_ui` | The same eyes from `eye_meas`, each at the sampling delay where it opens most. These bound what the slicers see from above. |
+| `lane.energy_pj_per_bit` | Energy drawn from `vdd` while the compared symbols pass the slicer inputs, divided by the bits compared. Every block of the lane is on `vdd`, the ring and clock buffers included. The host's `iref` is not. |
+| `lane.power_mw` | Mean power drawn from `vdd` in the same window. |
 | `lane.crossing_phase_first_ui`, `lane.crossing_phase_last_ui` | Phase of the first and last counted (2,2) crossing of the compared window after the rising edge of `clk1`, in UI, from −0.5 to 0.5. |
+| `lane.crossing_drift_ui` | Last minus first crossing phase of the compared window, from −0.5 to 0.5 UI. |
 | `lane.dout_setup_ps`, `lane.dout_hold_ps` | Smallest time from a `dout` change to the next `clk_word` edge, and from a `clk_word` edge to the next `dout` change. |
+| `lane.ring_period_ps` | Ring period measured in the first pass. |
+| `lane.model_sub_eye_height_mv` | The model's smallest sub-eye for the same pattern, gain code and sampling instants, from `baize_model eye` on the samples that `slicer_eye` wrote. |
+| `lane.model_height_error_pct` | \|model − transistors\| / \|transistors\| × 100, from `lane.model_sub_eye_height_mv` and `lane.sub_eye_height_mv`. |
+| `lane.model_lock_time_us` | Lock time of the model run that found the codes (0 ppm, 2000 words after `locked` rises), by the rule of `model.lock_time_us`. |
+| `lane.code_band`, `code_fine`, `code_peak`, `code_gain`, `code_mon`, `trim_max_abs` | Codes that the logic found on the model at the corner with the data at the ring's own rate (0 ppm), and the largest trim magnitude of the 20 slicers. The lane runs on these codes. |
 | `lane.cpu_s_per_bit` | CPU seconds of the second pass divided by the bits compared. |
+| `lane.cpu_s_pass1` | CPU seconds of the first pass. |
+
+### Model bench
+
+`benches/model.py` characterises the blocks at the corner, trains the logic on the model without noise or jitter at +300 and −300 ppm for 10⁵ words after `locked` rises, and runs the jitter tolerance estimate. Each figure is the worse of the two training runs.
+
+| Figure | Definition |
+|---|---|
+| `model.lock_time_us` | The later of the last rise of `locked` and the first word of the error-free run of words that lasts to the end of the run, with `locked` high and `fail` low to the end. A run without such a stretch fails the bench. |
+| `model.sub_eye_height_mv`, `model.threshold_margin_mv` | Smallest sub-eye of the noiseless waveform at the data slicers' own sampling instants after lock, and the smallest distance of those samples from their slicer's threshold (with its offset and trim) on the side of the symbol sent. |
+| `model.fll_residual_ppm` | Ring frequency against 32 times the reference after the frequency loop exits, without the proportional step, the residual of larger magnitude. |
+| `model.phase_pp_ui`, `model.phase_pp_settled_ui` | Peak-to-peak sampling phase of data phase 0 against the centre of its symbol over every word after `locked` rises, and the same after the first 1000 words. |
+| `model.word_clock_min_mhz`, `model.word_clock_max_mhz` | Slowest and fastest `clk_word` seen from the divider release until `locked` rises, over both runs. |
+| `model.errors_after_lock`, `model.bits_after_lock` | Errors in the logic's `word` output against PRBS7 after `locked` rises, and the bits compared. |
+| `model.jtol_20mhz_uipp` | Largest sinusoidal jitter at 20 MHz on data at +300 ppm that gives no wrong decision and no wrong word in 2 × 10⁵ bits a trial. It is an estimate and proves no error rate. |
+| `model.rj_ps_rms`, `model.noise_mv_rms` | Edge jitter and slicer noise that the estimate assumed. |
+
+### Logic bench
+
+`benches/logic.py` runs the closed-loop cases of `baize_model logic-bench` on the tt parameter set `tests/cases/model_params_tt.txt` and the Icarus reset test (`make logic-reset`). The cases are listed in `doc/model.md`.
+
+| Figure | Definition |
+|---|---|
+| `logic.cases` | Closed-loop cases run. |
+| `logic.failures` | Cases that did not end as expected. |
+| `logic.calfail_cases` | Calibration-failure cases that ended in FAIL with the offset-saturated status (5), as they must. |
+| `logic.reset_unknown_outputs` | Output bits that were X or Z at any time after reset was asserted in the reset test. |
+
+### Bias bench
+
+| Figure | Definition |
+|---|---|
+| `bias.ctle_error_pct`, `bias.vga_error_pct`, `bias.tap_error_pct`, `bias.dco_error_pct` | Error of each `bias_gen` output against 20 µA/rscale, in percent, with the output loaded by the block it biases. |
+| `bias.worst_error_pct` | Largest magnitude of the four errors. |
+
+The bench fails when an output does not follow a 10% step of the reference current.
+
+### Ring bench
+
+| Figure | Definition |
+|---|---|
 | `ring.coverage_low_ghz`, `ring.coverage_high_ghz` | Ends of the contiguous frequency range, across bands at their lowest and highest fine codes, that holds 4.0 GHz. |
-| `ring.fine_step_max_ppm` | Largest fine step, measured at the operating code, the 511 to 512 carry and both ends of the band that holds 4 GHz, and at the ends of bands 0 and 15. |
+| `ring.fine_step_max_ppm` | Largest fine step, measured in the band that holds 4 GHz at its operating code and at the 255 to 256 and 511 to 512 carries, at the bottom of band 0 and at the top of band 15. |
 
 ## How the lane runs
 
-The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. The first pass sends 24 symbols at four times the frequency that the ring search found and measures the ring period at `clk0` and the delay from the source to the (2,2) crossings. The second pass sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the crossings sit on the rising edges of `clk1`, as a phase loop would place them. It releases `rst` 20 ps after a `clk0` rising edge. The band and fine codes come from `benches/ring_search.py`, a search on the ring cells at the corner that stands in for the logic's band search until the logic and model exist.
+The lane bench first characterises every block at the corner with `benches/characterise.py`. It then trains the logic on the model at that corner, with the data at the ring's own rate (0 ppm), and runs the transistor lane on the codes that the logic found: band, fine, peak, gain, mon and all 20 trims. `prop_up`, `prop_dn`, `prop_big` and `cal_mode` are held low.
+
+The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps and write their waveforms on a 1 ps grid.
+
+The first pass sends the pattern at 16 GBd from 1 ns and runs to 4.08 ns. It measures the delay from the source to the (2,2) crossings and the ring period at `clk0`. The period is the mean over whole groups of eight rising edges after 1.5 ns, because the divider loads on `clk0` repeat every `clk_word` period.
+
+The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the crossings sit on the rising edges of `clk1`, as a phase loop would place them. It releases `rst` 20 ps after a `clk0` rising edge. After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct`.

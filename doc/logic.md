@@ -4,28 +4,7 @@ The training logic (`rtl/baize_logic.sv`) brings the lane from reset to a locked
 
 After reset the logic trains on its own. It searches the ring band, locks the ring to the reference through the time stamp, trims the offset of all 20 slicers, acquires the data phase, sets the VGA gain on the monitor slicers, trims the offsets again, waits 100 ns, acquires the phase again and asserts `locked`. A time-out or a saturated calibration ends training in FAIL with a status code.
 
-## Ports
-
-| Port | Dir | Clock | Description |
-|---|---|---|---|
-| `clk_word` | in | | word clock, ring / 8, runs only once the dividers are released |
-| `ref_clk` | in | | 125 MHz reference |
-| `rst_n` | in | async | reset, active low |
-| `reg_addr[5:0]`, `reg_wdata[15:0]`, `reg_we` | in | `clk_word` | register write port, written on the rising edge while `reg_we` is high |
-| `reg_rdata[15:0]` | out | `clk_word` | read data of `reg_addr`, one cycle after the address |
-| `dout[79:0]` | in | both `clk_word` edges | 16 symbols of 5 slicer bits from the deserialiser |
-| `ref_phase[10:0]` | in | `ref_clk` | reference time stamp, Gray code of ring eighth-periods modulo 2048 |
-| `word[63:0]`, `word_valid` | out | `clk_word` | decoded word, first symbol in `word[63:62]` |
-| `locked`, `fail`, `status[3:0]` | out | `clk_word` | sequencer state (the watchdog drives `fail` and `status` without a word clock) |
-| `dco_en` | out | `ref_clk` | ring enable |
-| `div_rst` | out | `ref_clk` | divider reset, active high (the lane's `rst`) |
-| `band[3:0]`, `fine[9:0]` | out | `clk_word` | ring band and fine codes |
-| `prop_up`, `prop_dn`, `prop_big` | out | `clk_word` | proportional step of the DCO and its size |
-| `peak[2:0]`, `gain[4:0]`, `mon_level[4:0]` | out | `clk_word` | CTLE peaking, VGA gain, monitor threshold |
-| `trim[119:0]` | out | `clk_word` | signed 6-bit trim of slicer i in `trim[6i+5:6i]` |
-| `cal_mode` | out | `clk_word` | calibration mode (input shorted, every slicer on the (2,2) taps) |
-
-Slicer i is data slicer j of phase p for i = 4p + j (j: 0 lo, 1 mid, 2 hi, 3 monitor) and edge slicer p for i = 16 + p, as in the lane netlist.
+The ports, the register map, and the states with their time-outs and status codes are given in the datasheet (`doc/datasheet.md`, Logic).
 
 ## Timing at the pins
 
@@ -40,7 +19,7 @@ These rules bind a model or bench that drives the logic.
 
 ## Reset and start-up
 
-While `rst_n` is low, `dco_en` is low, `div_rst` is high, and every output holds its reset value (band 0, fine 512, gain 8, peak 5, mon 16, trims 0, everything else 0). After `rst_n` rises, the reference domain leaves reset on the second rising edge of `ref_clk`. `dco_en` rises 4 reference edges later and `div_rst` falls 8 edges after that, 40 to 48 ns and 104 to 112 ns after `rst_n` rises. The lane retimes the release onto the ring clock itself.
+While `rst_n` is low, `dco_en` is low, `div_rst` is high, and every output holds its reset value (band 0, fine 512, gain 8, peak 5, mon 16, trims 0, everything else 0). After `rst_n` rises, the reference domain leaves reset on the second rising edge of `ref_clk`. `dco_en` rises 4 reference edges later and `div_rst` falls 8 edges after that, 40 to 48 ns and 104 to 112 ns after `rst_n` rises. The lane must retime the release onto the ring clock, and that retiming is not built yet (datasheet, Parts not built yet).
 
 The word domain is held in reset until `div_rst` falls, and it is released by a two-stage synchroniser on `clk_word`, so it leaves reset on the second rising edge of the word clock. You can apply `rst_n` with or without a running word clock.
 
@@ -50,40 +29,9 @@ The watchdog counts reference edges in which a word-clock divider (`clk_word` / 
 
 The reference is divided in its own domain into a toggle that changes on every second rising edge of `ref_clk`. The toggle is synchronised to `clk_word` and each change is one reference tick of 16 ns. Every level of the toggle lasts 16 ns, so no tick is lost at a 150 MHz word clock. Every time-out counts ticks, never word cycles, and expires between one tick short of its count and its count.
 
-## Training sequence
+## Training
 
-| State | Code | What it does | Leaves to | Time-out (ticks) | Fail code on time-out |
-|---|---|---|---|---|---|
-| RESET | 0 | loads fine 512, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
-| BAND | 1 | band search at fine 512 | FLL | 62 (0.99 µs) | 1 |
-| FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
-| OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
-| CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
-| GAIN_CAL | 5 | gain calibration, CDR tracking with the small step | OFFSET_RECAL | 62 (0.99 µs) | 7 |
-| OFFSET_RECAL | 6 | offset trim again, 8-word windows, `cal_mode` high | WAIT | 31 (0.50 µs) | 9 |
-| WAIT | 7 | CDR held, coupling capacitors settle | CDR_REACQ after 8 ticks (112 to 128 ns) | | |
-| CDR_REACQ | 8 | phase acquisition again, `prop_big` high until the votes first reverse | LOCKED on lock detect | 16 (0.26 µs) | 11 |
-| LOCKED | 9 | CDR tracking with the small step, PRBS counting | | | |
-| FAIL | 10 | everything held, CDR stopped | | | |
-
-The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the state code. While `fail` is high, it carries the fail code.
-
-| Fail code | Cause |
-|---|---|
-| 1 | band search time-out |
-| 2 | band 15 does not reach the target at fine 512 |
-| 3 | frequency loop time-out |
-| 4 | offset calibration time-out |
-| 5 | offset calibration saturated (a slicer one-sided at trim +31 or -32) |
-| 6 | phase acquisition time-out |
-| 7 | gain calibration time-out |
-| 8 | gain calibration saturated (it would pass gain 0 or 31) |
-| 9 | second offset calibration time-out |
-| 10 | second offset calibration saturated |
-| 11 | second phase acquisition time-out |
-| 12 | word clock stopped (watchdog) |
-
-Writing 1 to CONTROL bit 0 restarts training from RESET at any time. CONTROL bit 1 holds the sequencer in RESET.
+The states run in the order of the datasheet's training sequence, each with its own time-out in ticks. The engines below act in those states.
 
 ### What each state expects of the lane
 
@@ -131,37 +79,6 @@ Among the symbols decided +3, the fraction that the monitor slicer also reads as
 
 The PRBS7 checker predicts every bit from the 6th and 7th bits before it (b[n] = b[n-6] xor b[n-7]), across word boundaries, so it needs no seed. One line error gives three mismatches. The saturating error and bit counters are cleared on entry to LOCKED and count every valid word while `locked` is high. In loopback (CONTROL bit 7) the checker reads the internal PRBS7 generator instead and counts all the time. CONTROL bit 9 flips one bit of the generator's next word, which must add exactly 3 errors.
 
-## Register map
-
-Every register is 16 bits. Unlisted addresses and bits read 0, and writes to read-only registers are ignored.
-
-| Address | Name | Access | Bits | Default |
-|---|---|---|---|---|
-| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain, 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1) | 0 |
-| 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big` | |
-| 0x02 | BAND_SET | rw | 3:0 band in manual mode | 0 |
-| 0x03 | FINE_SET | rw | 9:0 fine code in manual mode | 512 |
-| 0x04 | GAIN_SET | rw | 4:0 gain in manual mode and start of the gain calibration | 8 |
-| 0x05 | PEAK | rw | 2:0 CTLE peaking | 5 |
-| 0x06 | MON | rw | 4:0 monitor threshold | 16 |
-| 0x07 | CDR_LOOP | rw | 3:0 integral step exponent in acquisition, 7:4 integral step exponent while tracking, 9:8 lock-detect window (16 × 2^n words) | 4, 2, 1 |
-| 0x08 | FLL_LOOP | rw | 1:0 frequency-loop gain exponent (codes per quantum), 7:4 tolerance in quanta | 2, 2 |
-| 0x09 | BAND | ro | 3:0 `band` | |
-| 0x0a | FINE | ro | 9:0 `fine` | |
-| 0x0b | GAIN | ro | 4:0 `gain` | |
-| 0x0c | ANALOG | ro | 4:0 `mon_level`, 10:8 `peak`, 12 `cal_mode`, 13 `prop_up`, 14 `prop_dn`, 15 `prop_big` | |
-| 0x0d | INTEGRAL | ro | integral register bits 17:2 (fine code with 6 fractional bits) | |
-| 0x0e | BAND_CYCLES | ro | 7:0 lowest, 15:8 highest word-cycle count in a 16 ns tick seen in band search | |
-| 0x0f | BAND_STAMP_LOW | ro | 10:0 lowest stamp difference seen in band search | |
-| 0x10 | BAND_STAMP_HIGH | ro | 10:0 highest stamp difference seen in band search | |
-| 0x11 | FLL_ERROR | ro | signed sum of the stamp errors over the last 64-tick window of the frequency loop | |
-| 0x12 | PRBS_ERRORS | ro | saturating PRBS error count | |
-| 0x13 | PRBS_BITS_LOW | ro | bits checked, 15:0 | |
-| 0x14 | PRBS_BITS_HIGH | ro | bits checked, 31:16 (saturating) | |
-| 0x20 + i | TRIM_i | rw / ro | 5:0 trim of slicer i in manual mode (rw), 13:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
-
-A manual bit replaces the trained value at the output and leaves the sequencer running. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
-
 ## Checks
 
 | Command | What it runs | Result |
@@ -172,4 +89,4 @@ A manual bit replaces the trained value at the output and leaves the sequencer r
 | `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 30 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS and trims within 5 mV in four training cases, and a slicer offset of 100 mV that ends in FAIL with code 5 |
 | `make logic-synth` | Yosys `read_slang` and `synth` | statistics in `build/rtl/synth.log` |
 
-The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.1 to 3.4 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 4.4 to 9.1 ppm from 4 GHz. The closed-loop bench around the C++ model is separate and is not described here.
+The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.1 to 3.4 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 4.4 to 9.1 ppm from 4 GHz. The closed-loop bench around the C++ model is described in `doc/model.md`.

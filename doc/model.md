@@ -1,6 +1,6 @@
 # Link model
 
-The link model is a bit-by-bit C++ simulation of one Baize lane with the Verilated training logic (`rtl/baize_logic.sv`) in its loop. It takes every analog figure from a parameter file that `benches/characterise.py` writes from block simulations at one corner, so a model result belongs to that corner and to the schematic it was characterised from. You use it for what the transistor lane cannot afford: training from reset, lock time, the sampling phase over 10⁵ words, and a jitter tolerance estimate. It is built as `build/bin/baize_model` by `make build/bin/baize_model`.
+The link model is a bit-by-bit C++ simulation of one Baize lane with the Verilated training logic (`rtl/baize_logic.sv`) in its loop. It takes every analog figure from a parameter file that `benches/characterise.py` writes from block simulations at one corner, so a model result belongs to that corner and to the schematic it was characterised from. You use it for what the transistor lane cannot afford: training from reset, lock time, the sampling phase over 10⁵ words, and a jitter tolerance estimate. It is built as `build/bin/baize_model` by `make build/bin/baize_model`. Its noise and jitter options with their defaults, what its benches assume and what it leaves out are given in the datasheet (`doc/datasheet.md`, Link model).
 
 ## How the link is modelled
 
@@ -35,30 +35,6 @@ The dividers start on the first `clk0` rising edge after `div_rst` falls. From t
 ### Logic
 
 The logic is evaluated at every edge of `clk_word` and of `ref_clk` and at the release of `rst_n`, in time order, with `dout` and `ref_phase` as they are at that instant. Every output that it changes acts on the model from that instant. Before training the model drives `rst_n` high and then low, so that every flip-flop sees the falling edge of its asynchronous reset, and it releases the reset at 20 ns.
-
-## What the model assumes
-
-The model adds no noise or jitter unless you ask for it. Every figure it assumes is an option and is printed with the results.
-
-| Option | Printed as | Default | Meaning |
-|---|---|---|---|
-| `--rj-ps` | `rj_ps_rms` | 0 | rms random jitter of every clock edge, independent from edge to edge |
-| `--noise-mv` | `noise_mv_rms` | 0 (`train`), `slicer_noise_mv_rms` of the file (`jtol`) | rms input-referred noise of every decision |
-| `--mismatch-mv` | `mismatch_mv_rms` | 0 | rms random offset added to every slicer once a run |
-| `--seed` | `seed` | 1 | seed of the jitter, noise and mismatch draws |
-
-The `model` bench trains without noise or jitter, as the lock time must come from a noiseless run. Its jitter tolerance estimate assumes 0.5 ps rms of edge jitter and the slicer noise of the parameter file, at +300 ppm.
-
-## What the model leaves out
-
-- The CTLE peaking code. Every pulse is characterised at `chain_peak`, and `train` warns when the logic ends on another peak code.
-- Memory of the coupling capacitors. Calibration mode sets v to 0 at once, and the input returns to the full data waveform at once when it ends, so the line level stored during OFFSET_CAL (review D1) is not modelled.
-- Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
-- Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
-- Settling of the DCO current. A code change moves the frequency at once. Only the 511/512 carry gives a phase kick.
-- Slicer dynamics. Each decision is taken on the waveform at one instant, with no hysteresis, metastability or decision time.
-- Baseline wander and any tail of the pulse beyond its last characterised sample.
-- Jitter of the reference and of the far-end source, apart from the sinusoidal jitter of `jtol`.
 
 ## Running the model
 
@@ -144,44 +120,7 @@ You can run it outside signoff with `python3 benches/model.py --corner tt`. For 
 
 `benches/logic.py` builds the model, runs `logic-bench` on the committed tt parameter set `tests/cases/model_params_tt.txt` and the Icarus reset test (`make logic-reset`), and prints `cases`, `failures`, `calfail_cases` and `reset_unknown_outputs`.
 
-## Results at tt
-
-These figures come from the model on the committed tt parameter set (`tests/cases/model_params_tt.txt`, characterised from the schematic at tt). Each training run takes about 3.4 CPU s.
-
-| Figure | +300 ppm | −300 ppm |
-|---|---|---|
-| `lock_time_us` | 3.266 | 3.123 |
-| `fll_residual_ppm` | −7.2 | −7.2 |
-| `phase_pp_ui` (settled) | 0.088 (0.063) | 0.072 (0.063) |
-| `sub_eye_height_mv` | 33.50 | 35.08 |
-| `threshold_margin_mv` | 10.50 | 3.60 |
-| `errors`, `bits` | 0 in 6 399 993 | 0 in 6 399 993 |
-| `word_clock_min_mhz`, `_max_mhz` | 309.7, 511.7 | 309.7, 511.7 |
-| band, fine, gain at the end | 9, 269, 7 | 9, 263, 8 |
-
-The jitter tolerance estimate at 20 MHz and +300 ppm is 0.106 UIpp, with 0.5 ps rms of edge jitter, 4.13 mV rms of slicer noise and 2 × 10⁵ bits a trial. The limit is set mostly by that slicer noise against the small threshold margins below, so the trials just above 0.1 UIpp failed on one or two errors.
-
-Data phase 0 samples on average 4 ps after the largest sample of the pulse (121 ps after the source edge at gain 7), where the loop places it from the edge slicers. The `eye` command on the same set at gain 8, with every symbol of a PRBS7 pattern sampled at one fixed delay, gives its largest sub-eye, 68.7 mV, at 106 ps and 35 to 42 mV at 120 to 125 ps, so the loop's sampling point, about 19 ps after the best one, costs about half of the sub-eye. The sub-eyes are open by about 34 mV, but the outer thresholds sit only 3.6 to 10.5 mV inside them. The gain calibration ends on gain 7 in one run and 8 in the other, and a step of the gain code moves the outer level by more than that margin.
-
-`logic-bench` on the same set ran 24 cases with 3 failures and 2 calibration failures counted. `ref_phase_03` ended in FAIL with code 11, because the bang-bang loop with the large step and a loop latency of about 4.5 words swings by about ±0.2 UI in CDR_REACQ, so lock detect never passed within its 0.25 µs time-out. `ref_phase_04` and `ref_phase_06` locked but gave word errors after `locked` rose. In `ref_phase_06` the gain calibration ended on gain 9, where the hi threshold margin is −3.1 mV, so the errors last to the end of the run. `ref_phase_04` entered LOCKED with the sampling phase about 0.15 UI from its settled point.
-
-## Results of the model bench
-
-`python3 benches/model.py --corner tt` and `--corner ss_hot` were run once each outside signoff. Each took about 4.5 CPU minutes, almost all of it in the characterisation. At tt the bench printed the figures above.
-
-| Figure | tt | ss_hot |
-|---|---|---|
-| `lock_time_us` | 3.266 | 3.651 |
-| `fll_residual_ppm` | −7.2 | 12.7 |
-| `phase_pp_ui` (settled) | 0.088 (0.063) | 0.085 (0.043) |
-| `sub_eye_height_mv` | 33.50 | 23.96 |
-| `threshold_margin_mv` | 3.60 | 0.65 |
-| `word_clock_min_mhz`, `_max_mhz` | 309.7, 511.7 | 266.5, 501.1 |
-| `errors_after_lock`, `bits_after_lock` | 0, 6 399 993 | 0, 6 399 993 |
-| `jtol_20mhz_uipp` | 0.106 | 0.000 |
-| `noise_mv_rms` | 4.133 | 4.897 |
-
-At ss_hot every jitter trial down to 0.006 UIpp gave errors. A threshold margin of 0.65 mV against 4.9 mV rms of slicer noise makes errors likely without any jitter, and no trial without jitter was run.
+The lane bench also runs the model. It takes its codes from a training run at 0 ppm and compares the model's sub-eye with the transistors' at the same sampling instants (datasheet, How the lane runs).
 
 ## Tests
 
