@@ -18,8 +18,13 @@ all: tools channel
 
 include $(wildcard mk/*.mk)
 
-# lane bench helpers
+# lane bench helpers and the ring bench's own measurement checks
 UNIT_TESTS += tests/unit/test_lane_bench.py
+CHECKS += check-ring
+
+.PHONY: check-ring
+check-ring:
+	$(PYTHON) benches/ring.py --self-test
 
 tools: $(TOOLS)
 

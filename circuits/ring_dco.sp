@@ -23,6 +23,21 @@ Nn y a vss vss nmos_lvt l=20n nfin=2 $ static control, minimum size
 Np y a vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum size
 .ends
 
+* Skewed inverter for the large DAC switches
+.subckt ring_dco_drv a y vdd vss down=2 up=2
+Nn y a vss vss nmos_lvt l=20n nfin={down} $ set per instance from the edge that must come late
+Np y a vdd vdd pmos_lvt l=20n nfin={up} $ set per instance from the edge that must come late
+.ends
+
+* Control NAND
+.subckt ring_dco_nand a b y vdd vss
+Nn_a y a mid vss nmos_lvt l=20n nfin=2 $ static control, minimum size
+Nn_b mid b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum size
+Np_a y a vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum size
+Np_b y b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum size
+Cw_mid mid vss {0.15f*wire_scale}
+.ends
+
 .subckt ring_dco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + prop_up prop_dn prop_big ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
@@ -30,8 +45,33 @@ Np y a vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum size
 Xinv_en en en_n vdd vss ring_dco_inv
 Xinv_b0 band0 band0_n vdd vss ring_dco_inv
 Xinv_b3 band3 band3_n vdd vss ring_dco_inv
+Xinv_up prop_up prop_up_n vdd vss ring_dco_inv
 Xinv_dn prop_dn prop_dn_n vdd vss ring_dco_inv
-Xinv_big prop_big prop_big_n vdd vss ring_dco_inv
+Xnand_up prop_up prop_big up_big_n vdd vss ring_dco_nand
+Xinv_up_big up_big_n up_big vdd vss ring_dco_inv
+Xnand_dn prop_dn prop_big dn_big_n vdd vss ring_dco_nand
+Xinv_dn_big dn_big_n dn_big vdd vss ring_dco_inv
+Xinv_f0 fine0 fine0_n vdd vss ring_dco_inv
+Xinv_f1 fine1 fine1_n vdd vss ring_dco_inv
+Xinv_f2 fine2 fine2_n vdd vss ring_dco_inv
+Xinv_f3 fine3 fine3_n vdd vss ring_dco_inv
+Xinv_f4 fine4 fine4_n vdd vss ring_dco_inv
+
+* Drivers of the large fine switches
+* A rising bit must open its idle switch while the falling bits open their nsum switches, and close its
+* nsum switch later, so its drain holds the current meanwhile and a carry hands over without a gap or an
+* overlap. The first inverter has a weak pull-down and the second a weak pull-up for that. Bits 0 to 4
+* switch at most 16 LSB and are driven directly.
+Xinv_f5 fine5 fine5_n vdd vss ring_dco_drv down=1 up=2
+Xbuf_f5 fine5_n fine5_p vdd vss ring_dco_drv down=2 up=1
+Xinv_f6 fine6 fine6_n vdd vss ring_dco_drv down=1 up=2
+Xbuf_f6 fine6_n fine6_p vdd vss ring_dco_drv down=2 up=1
+Xinv_f7 fine7 fine7_n vdd vss ring_dco_drv down=1 up=2
+Xbuf_f7 fine7_n fine7_p vdd vss ring_dco_drv down=2 up=1
+Xinv_f8 fine8 fine8_n vdd vss ring_dco_drv down=1 up=2
+Xbuf_f8 fine8_n fine8_p vdd vss ring_dco_drv down=2 up=1
+Xinv_f9 fine9 fine9_n vdd vss ring_dco_drv down=1 up=4
+Xbuf_f9 fine9_n fine9_p vdd vss ring_dco_drv down=4 up=2
 
 * Bias input and references
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=8 $ 2.5 uA per fin at 20 uA, 0.3 V port voltage
@@ -40,6 +80,12 @@ Npfine_ref pfine pfine vdd vdd pmos_lvt l=20n nfin=64 $ 39 nA per fin, one fin i
 Nbase_ref pbase ibias vss vss nmos_lvt l=20n nfin=8 $ 20 uA into the base reference
 Npbase_ref pbase pbase vdd vdd pmos_lvt l=20n nfin=4 $ 5 uA per fin
 Npbase nsum pbase vdd vdd pmos_lvt l=20n nfin=59 $ 295 uA base, 7552 LSB, so the fine span is 1.135:1 and the LSB stays under 130 ppm at band 0
+
+* Replica of nsum for the idle segments
+* An idle segment dumps its current here instead of floating to vdd, so its drain already sits near nsum
+* when its bit turns on and no charge is dumped into the band mirrors.
+Nrep nrep nrep vss vss nmos_lvt l=20n nfin=48 $ half of nsum, at its density with half the fine span idle
+Nprep nrep pbase vdd vdd pmos_lvt l=20n nfin=26 $ 130 uA, with the idle half span it matches nsum at mid code
 
 * Fine DAC, one fin per LSB
 Npfine0 fd0 pfine vdd vdd pmos_lvt l=20n nfin=1 $ binary weight
@@ -52,29 +98,40 @@ Npfine6 fd6 pfine vdd vdd pmos_lvt l=20n nfin=64 $ binary weight
 Npfine7 fd7 pfine vdd vdd pmos_lvt l=20n nfin=128 $ binary weight
 Npfine8 fd8 pfine vdd vdd pmos_lvt l=20n nfin=256 $ binary weight
 Npfine9 fd9 pfine vdd vdd pmos_lvt l=20n nfin=512 $ binary weight
-Nsw_fine0 nsum fine0 fd0 vss nmos_lvt l=20n nfin=1 $ below the common drop, the error is a fraction of an LSB
-Nsw_fine1 nsum fine1 fd1 vss nmos_lvt l=20n nfin=1 $ below the common drop, the error is a fraction of an LSB
-Nsw_fine2 nsum fine2 fd2 vss nmos_lvt l=20n nfin=1 $ one fin per four LSB, so every segment sees the same drop
-Nsw_fine3 nsum fine3 fd3 vss nmos_lvt l=20n nfin=2 $ one fin per four LSB, so every segment sees the same drop
-Nsw_fine4 nsum fine4 fd4 vss nmos_lvt l=20n nfin=4 $ one fin per four LSB, so every segment sees the same drop
-Nsw_fine5 nsum fine5 fd5 vss nmos_lvt l=20n nfin=8 $ one fin per four LSB, so every segment sees the same drop
-Nsw_fine6 nsum fine6 fd6 vss nmos_lvt l=20n nfin=16 $ one fin per four LSB, so every segment sees the same drop
-Nsw_fine7 nsum fine7 fd7 vss nmos_lvt l=20n nfin=32 $ one fin per four LSB, so every segment sees the same drop
-Nsw_fine8 nsum fine8 fd8 vss nmos_lvt l=20n nfin=64 $ one fin per four LSB, so every segment sees the same drop
-Nsw_fine9 nsum fine9 fd9 vss nmos_lvt l=20n nfin=128 $ one fin per four LSB, so every segment sees the same drop
+Nsw_fine0 nsum fine0 fd0 vss nmos_lvt l=20n nfin=1 $ the smallest switch
+Ndump_fine0 nrep fine0_n fd0 vss nmos_lvt l=20n nfin=1 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine1 nsum fine1 fd1 vss nmos_lvt l=20n nfin=1 $ the smallest switch
+Ndump_fine1 nrep fine1_n fd1 vss nmos_lvt l=20n nfin=1 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine2 nsum fine2 fd2 vss nmos_lvt l=20n nfin=1 $ the smallest switch
+Ndump_fine2 nrep fine2_n fd2 vss nmos_lvt l=20n nfin=1 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine3 nsum fine3 fd3 vss nmos_lvt l=20n nfin=1 $ the smallest switch
+Ndump_fine3 nrep fine3_n fd3 vss nmos_lvt l=20n nfin=1 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine4 nsum fine4 fd4 vss nmos_lvt l=20n nfin=1 $ the smallest switch
+Ndump_fine4 nrep fine4_n fd4 vss nmos_lvt l=20n nfin=1 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine5 nsum fine5_p fd5 vss nmos_lvt l=20n nfin=2 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine5 nrep fine5_n fd5 vss nmos_lvt l=20n nfin=2 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine6 nsum fine6_p fd6 vss nmos_lvt l=20n nfin=4 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine6 nrep fine6_n fd6 vss nmos_lvt l=20n nfin=4 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine7 nsum fine7_p fd7 vss nmos_lvt l=20n nfin=8 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine7 nrep fine7_n fd7 vss nmos_lvt l=20n nfin=8 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine8 nsum fine8_p fd8 vss nmos_lvt l=20n nfin=16 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine8 nrep fine8_n fd8 vss nmos_lvt l=20n nfin=16 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine9 nsum fine9_p fd9 vss nmos_lvt l=20n nfin=32 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine9 nrep fine9_n fd9 vss nmos_lvt l=20n nfin=32 $ as its nsum switch, so the drain sees the same drop
 
 * Proportional step
 Npup_small fu1 pfine vdd vdd pmos_lvt l=20n nfin=2 $ 2 LSB, under 250 ppm
 Nsw_up_small nsum prop_up fu1 vss nmos_lvt l=20n nfin=1 $ carries 78 nA
+Ndump_up_small nrep prop_up_n fu1 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 Npup_big fu2 pfine vdd vdd pmos_lvt l=20n nfin=7 $ 7 LSB, with the small step about 1000 ppm
-Nsw_up_big nsum prop_up fu3 vss nmos_lvt l=20n nfin=1 $ series pair gives prop_up and prop_big
-Nsw_up_big2 fu3 prop_big fu2 vss nmos_lvt l=20n nfin=1 $ series pair gives prop_up and prop_big
-Npkeep_up fu3 prop_up vdd vdd pmos_lvt l=20n nfin=1 $ ties the stack node high while prop_up is low, else it floats and the operating point fails
+Nsw_up_big nsum up_big fu2 vss nmos_lvt l=20n nfin=1 $ carries 270 nA
+Ndump_up_big nrep up_big_n fu2 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 Npdn_small fv1 pfine vdd vdd pmos_lvt l=20n nfin=2 $ 2 LSB, removed by prop_dn
 Nsw_dn_small nsum prop_dn_n fv1 vss nmos_lvt l=20n nfin=1 $ on unless prop_dn
+Ndump_dn_small nrep prop_dn fv1 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 Npdn_big fv2 pfine vdd vdd pmos_lvt l=20n nfin=7 $ 7 LSB, removed by prop_dn with prop_big
-Nsw_dn_big nsum prop_dn_n fv2 vss nmos_lvt l=20n nfin=1 $ parallel pair is off only for prop_dn and prop_big
-Nsw_dn_big2 nsum prop_big_n fv2 vss nmos_lvt l=20n nfin=1 $ parallel pair is off only for prop_dn and prop_big
+Nsw_dn_big nsum dn_big_n fv2 vss nmos_lvt l=20n nfin=1 $ on unless prop_dn and prop_big
+Ndump_dn_big nrep dn_big fv2 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 
 * Band mirrors, each bit a fixed current ratio
 Nsum nsum nsum vss vss nmos_lvt l=20n nfin=95 $ low density keeps nsum near 0.35 V
@@ -114,10 +171,30 @@ Cw_en_n en_n vss {0.15f*wire_scale}
 Cw_band0_n band0_n vss {0.15f*wire_scale}
 Cw_band3_n band3_n vss {0.15f*wire_scale}
 Cw_prop_dn_n prop_dn_n vss {0.15f*wire_scale}
-Cw_prop_big_n prop_big_n vss {0.15f*wire_scale}
+Cw_prop_up_n prop_up_n vss {0.15f*wire_scale}
+Cw_up_big up_big vss {0.15f*wire_scale}
+Cw_up_big_n up_big_n vss {0.15f*wire_scale}
+Cw_dn_big dn_big vss {0.15f*wire_scale}
+Cw_dn_big_n dn_big_n vss {0.15f*wire_scale}
+Cw_fine0_n fine0_n vss {0.15f*wire_scale}
+Cw_fine1_n fine1_n vss {0.15f*wire_scale}
+Cw_fine2_n fine2_n vss {0.15f*wire_scale}
+Cw_fine3_n fine3_n vss {0.15f*wire_scale}
+Cw_fine4_n fine4_n vss {0.15f*wire_scale}
+Cw_fine5_n fine5_n vss {0.15f*wire_scale}
+Cw_fine6_n fine6_n vss {0.15f*wire_scale}
+Cw_fine7_n fine7_n vss {0.15f*wire_scale}
+Cw_fine8_n fine8_n vss {0.15f*wire_scale}
+Cw_fine9_n fine9_n vss {0.15f*wire_scale}
+Cw_fine5_p fine5_p vss {0.15f*wire_scale}
+Cw_fine6_p fine6_p vss {0.15f*wire_scale}
+Cw_fine7_p fine7_p vss {0.15f*wire_scale}
+Cw_fine8_p fine8_p vss {0.15f*wire_scale}
+Cw_fine9_p fine9_p vss {0.15f*wire_scale}
 Cw_pfine pfine vss {0.15f*wire_scale}
 Cw_pbase pbase vss {0.15f*wire_scale}
 Cw_nsum nsum vss {0.15f*wire_scale}
+Cw_nrep nrep vss {0.15f*wire_scale}
 Cw_fd0 fd0 vss {0.15f*wire_scale}
 Cw_fd1 fd1 vss {0.15f*wire_scale}
 Cw_fd2 fd2 vss {0.15f*wire_scale}
@@ -130,7 +207,6 @@ Cw_fd8 fd8 vss {0.15f*wire_scale}
 Cw_fd9 fd9 vss {0.15f*wire_scale}
 Cw_fu1 fu1 vss {0.15f*wire_scale}
 Cw_fu2 fu2 vss {0.15f*wire_scale}
-Cw_fu3 fu3 vss {0.15f*wire_scale}
 Cw_fv1 fv1 vss {0.15f*wire_scale}
 Cw_fv2 fv2 vss {0.15f*wire_scale}
 Cw_ns0 ns0 vss {0.15f*wire_scale}
