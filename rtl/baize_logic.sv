@@ -43,7 +43,9 @@ module baize_logic (
     localparam logic [3:0] FAIL = 4'd10;
     localparam logic [3:0] NO_CLOCK = 4'd12;
 
-    localparam logic [17:0] MIDDLE = 18'd512 << 8;
+    // Band search compares at three quarters of the fine range, because adjacent bands overlap by only a
+    // third of a band at the slow corners and a search at mid-range can step past the target.
+    localparam logic [17:0] SEARCH = 18'd768 << 8;
 
     logic         word_rst_n;
     logic [4:0]   beat;
@@ -326,7 +328,7 @@ module baize_logic (
     );
 
     assign loop_load = state == RESET || state == BAND || fll_load;
-    assign loop_value = fll_load ? fll_value : MIDDLE;
+    assign loop_value = fll_load ? fll_value : SEARCH;
 
     // The frequency is already acquired when CDR_REACQ starts, so it takes the tracking
     // integral step once the pull-in is over.

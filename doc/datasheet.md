@@ -92,8 +92,8 @@ After reset the logic trains on its own. It searches the ring band, locks the ri
 
 | State | Code | What it does | Leaves to | Time-out (ticks) | Fail code on time-out |
 |---|---|---|---|---|---|
-| RESET | 0 | loads fine 512, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
-| BAND | 1 | band search at fine 512 | FLL | 62 (0.99 µs) | 1 |
+| RESET | 0 | loads fine 768, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
+| BAND | 1 | band search at fine 768 | FLL | 62 (0.99 µs) | 1 |
 | FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
 | OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
 | CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
@@ -109,7 +109,7 @@ The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the stat
 | Fail code | Cause |
 |---|---|
 | 1 | band search time-out |
-| 2 | band 15 does not reach the target at fine 512 |
+| 2 | band 15 does not reach the target at fine 768 |
 | 3 | frequency loop time-out |
 | 4 | offset calibration time-out |
 | 5 | offset calibration saturated (a slicer one-sided at trim +31 or -32) |

@@ -65,3 +65,124 @@ A rework of `clk_buf` and `ring_dco` was simulated on the ring and clock-phase b
 ## Operating point of the whole lane at the cold corners
 
 Symptom: at ss_cold and ff_cold the whole lane deck finds no operating point. With default settings Newton, gmin stepping, source stepping and the transient operating point all fail (the last after about ten CPU minutes), and the 1 GΩ node shunt and gmin stepping with the shunt fail too. With doubled wire loads ss_cold converged with the default settings. Cause: not found. The ring alone converges at both corners with gmin stepping, so the failure needs the rest of the lane. It is open and listed in `signoff/pending`. A power-up ramp of `vdd` would give a trivial operating point, but the coupling capacitors would then take about 100 ns to reach their bias, so the fix must be found in the circuits or the solver settings.
+
+## Band search resolution
+Symptom: counting word cycles over a window of reference ticks resolves one cycle, about 3% over 64 ns, while the bands are about 5.5% apart at tt (2.34 to 5.77 GHz over 16 bands, fine span near 12%). A band missed by 3% leaves the next band up to 8.6% high, beyond the fine range of about −6%, and a window long enough for 16 bands does not fit the 1 µs budget (64 ns plus a settle tick makes 1.28 µs). Cause: the 2 ns counting quantum. Fix: band search compares the difference of two time stamps 16 ns apart (0.2%) against 512, skipping two stamps after each band change, so 16 bands take 0.77 µs. Word-cycle counts are kept in BAND_CYCLES.
+
+## Reading the time stamp after a synchronised edge
+Symptom, found by analysis of the logic: reading `ref_phase` on `clk_word` two to three cycles after a synchronised reference edge stays inside the 2 to 8 ns stable window only above about 385 MHz, or 500 MHz if the synchroniser resolves a cycle late. Cause: synchroniser latency counted in word cycles against a fixed 6 ns window. Fix: the reference domain captures the stamp on the falling edge of `ref_clk` (4 ns in) on every second edge, in two alternating copies held 32 ns each, and the word domain reads the copy named by the synchronised toggle. This is safe down to a 125 MHz word clock.
+
+## Icarus elaboration of the logic
+Symptom: `iverilog -g2012` rejected variable indices into packed 2-D arrays in `offset_cal` and warned about constant selects inside `always_comb`. Verilator had accepted both forms. Fix: unpacked arrays, and functions in continuous assignments.
+
+## Known-bad reset case
+Symptom: the first run of the reset test on a copy with one reset removed counted 7 unknown bits instead of 16. Cause: the test ran the word clock before the first reset, so the register without reset had already loaded partly known data. Fix: the test starts with the word clock stopped, as in the real start, and the count is 16.
+
+## Eye figures at the best delay
+Symptom: in the sign-off run of the last release at ss_hot the lane printed a 37.5 mV, 0.52 UI sub-eye while 20 of 286 bits were wrong. Cause: `eye_meas` takes each sub-eye at the sampling delay where it opens most, not where the slicers sample, so its figures bound the slicers' view from above. Fix: `slicer_eye` takes each eye at the data clocks' rising mid-rail crossings plus the slicer aperture offset, about each pair's own threshold, and prints the smallest threshold margin and the count of wrong decisions. On 21 symbols of the first pass of a tt lane run (schematic), `eye_meas` gave 68.7 mV and 0.729 UI, and `slicer_eye` gave 39.4 mV, 0.607 UI and a 16.1 mV threshold margin with no wrong decision.
+
+## Data phase 0 samples late in the lane
+Symptom: on the same first pass, `slicer_eye` put data phase 0 at 0.769 UI after the delayed symbol start against 0.639 to 0.657 UI for phases 1 to 3. Cause: the rising edge of `clk0` comes 5.5 to 7.7 ps late against the even phases (`clk2`, `clk4` and `clk6` sit 7.61, 5.51 and 7.66 ps early measured from `clk0`, period 246.84 ps), the uneven phase loading of "Clock phase spacing in the lane". Fix: none yet; it stays open with that entry.
+
+## Frequency-loop residual read at one instant
+Symptom: on a development parameter set the model read the residual at FLL exit as −306 ppm, with `fine` toggling between 124 and 128. Cause: the fine code is driven through a sigma-delta, so a single instant shows one dither code. Fix: the model averages the ring frequency without the proportional step from FLL exit until the next state ends (at most 1 µs). The same run then read −11.3 ppm, and the tt set −7.2 ppm.
+
+## Entry transient in the sampling phase
+Symptom: the sampling phase peak to peak after LOCKED read 0.171 UI on a development set against 0.074 UI after the first 1000 words. Cause: LOCKED begins at an extreme of the large-step limit cycle. Fix: `phase_pp_ui` keeps its definition (every word after LOCKED), and `phase_pp_settled_ui` is printed beside it.
+
+## CDR lock point against the eye
+Symptom: the model's sub-eye at the slicers' own instants is 33.5 mV at tt, while at the best fixed delay it is 68.7 mV. Cause: the edge-slicer loop places data phase 0 about 4 ps after the pulse peak, about 19 ps after the best fixed point, because the edge samples sit half a UI from the data samples and the pulse is not symmetric. With every clock phase error set to zero it was still 29.7 mV, so the phase errors are not the main cause. Fix: not made.
+
+## Asynchronous reset in Verilator
+Symptom: a first stand-in logic left `fine` at 0 instead of 512 in the model. Cause: `rst_n` already low at time 0 gives no falling edge, so `negedge rst_n` never fires. Fix: the model drives `rst_n` high and then low before training.
+
+## Characterisation cost
+Symptom: a ring frequency deck cost 26 CPU s at a 1 ps step, and its operating point alone 2.3 s. Cause: Newton does not converge on the ring and buffers, and ngspice falls back to about 1,180 gmin iterations. A full `.nodeset` from a solved neighbour made it worse (1,586 iterations). Switching codes within one run was tried and rejected, because the fine-DAC bias settles over about 1 ns (0.4% frequency drift after a 0 to 1023 step at band 8). Fix: `noopiter gminsteps=10` (554 iterations), one code a deck, a 4 ps maximum step (0.03% under a 2 ps step), and fine codes 0 and 1023 only. At tt the whole characterisation costs 274 CPU s. At ss_cold that stepping returns nan, and the dynamic stepping with a 1 GΩ shunt raises it to 430 CPU s.
+
+## Slicer noise from .noise
+Symptom: 76 mV rms input-referred noise. Cause: at the clock-high metastable point the input moves op − om with a gain of only 0.025, because the input pair is in triode. With the clock at 0.35 V or above the DC state collapses the same way. Fix: the clock is held where the outputs fall to 0.9 vdd (0.307 V at tt), the density is weighted by the sampling function's |W(f)|², and the weight's repeat above half the sweep's sampling rate is dropped (without that it read 22 mV). Result: 4.1 mV rms at tt. It is still a static stand-in for a clocked circuit.
+
+## Aperture sweep memory
+Symptom: the sensitivity alternated ±33 mV from the fourth cycle on. Cause: each measured cycle followed a different previous decision. Fix: a +30 mV conditioning cycle before every measured cycle. The peak is then 1.26 ps after the mid-rail crossing at tt.
+
+## Clock phase errors with the lane's loads
+With the lane's gate fins on each clock, `clk1` to `clk7` sit −3 to −13 ps from their ideal place at tt, and down to −16 ps at ss_hot (characterisation of the model). This confirms the open clock phase balance entry.
+
+## Second phase acquisition timed out with the big step
+Symptom: in the closed-loop logic bench on the tt parameter set (model), `ref_phase_03` (ring started 375 ps after `dco_en`, +300 ppm) ended in FAIL with code 11. In CDR_REACQ the phase swung between about −0.07 and +0.20 UI and no lock-detect window passed within the 0.25 µs time-out. Cause: `prop_big` stayed high for the whole state, and with an 844 ppm step and about 4.5 words of loop latency the bang-bang limit cycle is about ±0.2 UI. Fix: `prop_big` falls at the first reversal of the votes in CDR_REACQ, after which the loop takes the tracking integral step and the lock-detect windows restart. CDR_REACQ then took 72 to 152 ns in the bench cases, and `ref_phase_03` locked at 3.39 µs with a 10.7 mV smallest threshold margin and no errors (model).
+
+## Lock declared with the phase still moving
+Symptom: `ref_phase_04` (508 ps, −300 ppm, model) ended with 124 word errors after `locked`, and a run at 492 ps showed `locked` rising about 0.15 UI from the settled phase with a lo margin of −1.23 mV. Cause: the lock-detect windows ran with the big step, whose ±0.2 UI swing can leave up and down votes balanced while the phase is far from its settled point. Fix: only a window taken wholly with the small step can end CDR_ACQ or CDR_REACQ. Every bench case then shows a sampling phase of 0.056 to 0.0625 UI peak to peak from lock on.
+
+## Gain calibration ended one code too high
+Symptom: `ref_phase_06` (742 ps, −300 ppm, model) ended gain calibration at gain 9, where the hi threshold margin is −3.12 mV, with 126 decision errors after `locked`. Cause: GAIN_CAL began straight after CDR_ACQ locked with the big step, so the phase was still swinging while the monitor fraction was counted, and off-centre +3 samples read low. Fix: the acquisition change above. With the phase settled, every case reads a monitor fraction of 188/259 at gain 8 and about 141/258 at gain 7, and stops at gain 7. The gain loop was not changed.
+
+## False lock in CDR_ACQ after an early gear shift
+Symptom: a first version dropped `prop_big` at the first vote reversal in CDR_ACQ as well. `ref_phase_08` (1008 ps, −300 ppm, model) then ended in FAIL with code 11, with the integral near the reference frequency while the data ran at −300 ppm. Cause: on entry the phase was near half a UI, where the votes are random, so a reversal came within 16 ns, and the 188 ppm small step cannot hold a 300 ppm offset. Fix: in CDR_ACQ `prop_big` falls only at the end of the first lock-detect window that passes with the big step. The reversal rule is kept for CDR_REACQ only. The logic bench then ended with `failures = 0`.
+
+## Bias mirror at the cold slow corner
+Symptom: with every output on its own input stage, `bias_gen` delivered 10.9% too little to the tap ladder and 7.5 to 8.0% too little to the CTLE, VGA and DCO at ss_cold, and up to 5.0% too much at ff_cold (`benches/bias.py`, schematic). Over crossed corners it was 18.5% high at FF, 0.735 V, 125 °C and R +15%. Δ fell to about 43.7 mV at ss_cold, while the block benches fed ideal currents and hid the error. Cause: neither mirror had matched drain voltages. The NMOS reference diode sat at 0.380 V while the turn-around drain sat at 0.259 V, and the PMOS diode had 0.406 V across it while the tap output had 0.282 V. Fix: both mirrors are cascoded and their mirror devices run at fixed drain voltages. A 5 kΩ·rscale resistor between `iref` and the NMOS mirror gate sets the NMOS devices near 0.1 V, and a separate bias leg with a 6 kΩ·rscale resistor sets the PMOS cascode gate, so the PMOS mirror devices run near 0.15 V whatever the port voltage. The largest error is now 1.97% at ss_cold (tap), 0.55% at ss_hot, 0.45% at tt and 0.56% at ff_cold, and 3.36% over 24 crossed points of process, supply, temperature and R. The cost is 9 more devices, 24 µA more bias current at tt, and an `iref` pin 0.03 V higher at ss_cold.
+
+| Attempt | tt | ss_hot | ss_cold | ff_cold | other |
+|---|---|---|---|---|---|
+| PMOS shift resistor inside the reference leg, 16-fin mirrors | +1.3% | +3.4% | −1.0% | +1.0% | |
+| Same, with a 7.5 kΩ shift | | +3.0% | tap moved only 8.4% for a 10% step | | |
+| Separate PMOS cascode bias leg, 8-fin PMOS mirrors | +1.2% | +2.4% | −1.25% | | crossed worst +4.3% (FF, 0.735 V, 125 °C) |
+| Series resistor in the turn cascode drain, stacked cascodes, or a 6 kΩ shift | | 1.4 to 2.4% | | | crossed worst 3.3 to 4.2% |
+| Final: 4-fin PMOS mirrors with 32-fin cascodes | 0.45% | 0.55% | 1.97% | 0.56% | crossed worst 3.36% |
+
+What is left comes from the cascodes' drain-induced barrier lowering: the reference cascode drains sit on the mirror gates, while the output cascode drains sit at 0.23 to 0.40 V.
+
+## Block benches fed an ideal bias
+Symptom: `ladder_taps` and `clock_phases` fed their block an ideal current (`clock_phases` at 20 µA without 1/rscale), and the compression decks fed the ladder an ideal current, so the mirror error of `bias_gen` never reached a block figure. Fix: every block deck now takes 20 µA/rscale into `bias_gen` only, uses the lane's outputs, and loads each unused output with a 10-fin NMOS diode (`bias_stub` in `benches/fixtures.inc`). With the new mirror, Δ is 49.78 mV at tt and 48.12 mV at ss_cold (49.84 and 49.04 mV with the ideal bias), and VGA compression at ss_cold is 1.64 to 2.16% over codes 6 to 31. The VGA output in `ctle_ac`, `vga_ac`, `frontend_ac`, `frontend_op` and `frontend_cm_step` is still loaded by ideal 100 µA sinks in place of the ladder.
+
+## Bench decks that repeated their fixtures
+Symptom: `benches/retimer_margin.sp` (2,173 lines) and `benches/deser_order.sp` (1,712 lines) wrote the clock driver, data drivers, loads and measurement code out again for every phase, bit and net. Fix: the drivers and loads are subcircuits in `benches/fixtures.inc`, and the measurements are loops over net lists, which leaves 179 and 394 lines. Both decks give the same figures as before, to the last printed digit, at tt and ss_hot. Note that a list value such as `0_lo` in an ngspice `set` list is read as the number 0, so the lists hold whole net names.
+
+## Ring through bias_gen stalls at ff_cold with a 4 ps step limit
+Symptom: the characterisation's first ring deck at ff_cold (band 0, fine 0, ring fed through `bias_gen`) stopped at 0.27 ns with "Timestep too small", with the cascoded `bias_gen` and with the earlier one alike, under several solver settings (node shunt 10 MΩ to 1 GΩ, gmin 1e-10, reltol 1e-4, gear). Cause: not found; it follows the 4 ps step limit, and the same deck runs with a 1 ps limit. Fix: the characterisation runs a stalled transient once more with a 1 ps limit.
+
+## Fine-code carry kick of the ring DCO
+Symptom: at tt, band 8, with the ring bench loads, stepping `fine` from 511 to 512 moved the `clk0` edges by −7.27, −5.58, −4.79 and −4.45 ps against a run held at 511, where one LSB accounts for about −0.03 ps a period. The carry from 255 to 256 moved them −3.81, −3.18, −2.91 and −2.81 ps. A `prop_big` step added −1.04 ps (up) and +0.40 ps (down) beyond its frequency ramp. Cause: an idle fine segment's drain floated to `vdd`, and its charge went into `nsum` when its bit turned on. `fu3`, held at `vdd` by a keeper, and `fv2` did the same on the proportional step. Fix: every idle segment now steers its current into `nrep`, a replica diode of `nsum` (48 fins with 130 µA from `pbase`), and the big proportional steps are gated by NAND gates, so no node floats. Attempts, each the settled step at 511 to 512, tt, band 8:
+
+| Attempt | Settled step |
+|---|---|
+| Idle switches driven by a minimum inverter | +2.0 ps |
+| Inverters sized at one fin per eight switch fins | +1.6 ps |
+| Switches cut to one fin per 16 LSB | +0.79 ps |
+| Idle-switch inverters with a low trip point | +0.73 ps |
+| Two local inverters per bit, first to the idle switch, second to the `nsum` switch | −0.41 ps |
+| The same, first inverter with a weak pull-down, second with a weak pull-up | +0.08 ps |
+
+A probe on the `nsum` switches showed why the first four fell short. The NMOS switches of the falling bits open early in their gate edge, because their source sits near 0.31 V, while the rising bit closes late, and its current went to `nrep` in between, a net −0.41 fC. With the skewed drivers, the rising bit's drain holds its current from the moment the falling bits open. The steps are now 0.00, +0.13, −0.04, −0.14 ps at 511 to 512 and +0.05, −0.05, −0.11, −0.15 ps at 255 to 256, and the proportional kicks are +0.05 ps (up) and −0.05 ps (down). In the ring bench the settled carry step is −0.09 ps at tt, +0.16 ps at ss_hot, +0.26 ps at ss_cold and −0.10 ps at ff_cold, and the first-edge kick ranges from +0.14 to +0.59 ps, depending on where the step falls against the ring edge. The DAC top is 400 to 1600 ppm lower because the narrower switches drop more, and `ring_dco` grew from 101 to 156 devices.
+
+## Fine-step measurement read negative
+Symptom: the ring bench printed a fine step of −10 ppm at ss_hot and −42 ppm with doubled wires, and 58.6 ppm at the tt carry where its neighbours read about 100 ppm. Cause: the measurement, not the DAC. One run compared the frequency before a step with the frequency 1 ns after it, while the kick of the old DAC was still recovering, and `echo` printed the frequency with six digits, a 2.6 ppm quantum. On the old circuit, at ss_hot with doubled wires, band 12, 511 to 512 read −2.7 ppm in the single-run measurement and +91.0 ppm from two held runs. Fix: every fine and proportional step is the ratio of two held runs with the same window (six periods, twelve printed digits). At tt, band 8, 511 to 512, that gave 103.9 ppm, against 103.6 ppm from a 4 ns fit at 0.5 ps steps.
+
+## Cost of the ring bench
+Symptom: the ring bench started four ngspice runs of its own beside sign-off's and took 1762 CPU s at tt. Cause: a 1 ns settle, eight-period windows sized from a guess far below each band, and step runs at 0.25 ps steps. Fix: runs go one at a time, each window starts two periods after `en` (within 1 ppm of settled), sized from the bottom of the band below, band ends are measured over three periods at a 1 ps maximum step (2 ps read the frequency 257 ppm low), and step runs are compared with held runs at 1 ps steps, whose edge shifts agreed with 0.5 ps within 0.005 ps. The bench then took 844 CPU s at tt, 930 at ss_hot, 939 at ss_cold and 820 at ff_cold, on a loaded machine. The ring bench now also takes its bias through `bias_gen`, as the lane does.
+
+## Simulation cost of the lane, second round
+Symptom: the lane cost 7 CPU s a bit at tt, too slow for CI. Cause: a profile of 0.15 ns of the lane spent 68% of its time loading the transistor models (about 20 µs per device per Newton iteration, 3.3 iterations a time point) and 12% in the sparse solver. Each pass also spent about 380 CPU s on its operating point. Fix: trapezoidal integration with steps of at most 2 ps, the second pass started from the first pass's operating point, and the first pass without gmin stepping (122 s against 380 s). Attempts on a 3.5 ns copy of the deck at tt (release circuits, CPU s on a loaded machine):
+
+| Setting | CPU s | Against gear at 1 ps |
+|---|---|---|
+| gear, 1 ps, default operating point | 1103 | reference |
+| gear, 5 ps | failed | "Timestep too small" at node `iref` at 35 ps |
+| gear, 1 ps, KLU | stopped | operating point failed with singular matrices |
+| gear, 2 ps | 870 | clocks moved 4 ps, eye +0.8 mV and −0.014 UI |
+| gear, 3 ps | 778 | clocks moved 8 ps, eye +1.1 mV and −0.023 UI |
+| gear, 1 ps, saved operating point | 724 | identical |
+| the same with abstol 1e-10, vntol 1e-5 | 704 | identical within 0.06 mV |
+| trap, 2 ps, saved operating point | 446 | clocks within 0.2 ps, taps 0.11 mV rms, eye −0.05 mV |
+| trap, 3 ps | 298 | clocks moved 2.5 ps, eye +0.4 mV and −0.008 UI |
+| trap, 4 ps | 283 | clocks moved 5.6 ps, eye +0.85 mV and −0.012 UI |
+| trap, 10 ps, trtol 1 | stopped | 75 ps simulated in 5 minutes |
+
+KLU was 11% faster on the transient but failed the operating point and refuses nodesets. The full tt lane at trap 2 ps gave 0 errors in 286 bits, 63.67 mV, 0.5954 UI (best delay) and 0.1747 pJ a bit at 4.73 CPU s a bit, against 63.55 mV, 0.596 UI and 0.175 pJ at 7.0 s a bit before (release codes, loaded machine). Trap at 3 ps gave 3.56 s a bit with 63.44 mV and 0.5928 UI. Both miss the 2 CPU s a bit of review L4, which stays open. Cheaper flops in the retimer and 1:2 stages (a 6-transistor latch with a weak keeper would remove about 720 of the 3,900 devices, about 18% of the time) were not tried.
+
+## Phase drift of the lane pattern
+Symptom: the crossing phase drifted 0.065 UI over the 127 compared symbols at tt. Cause: the period came from the last eight `clk0` cycles of a 2.7 ns first pass, which still held the ring's start-up (periods 246.6 to 247.4 ps from 0.6 to 1.3 ns). Fix: the period is the mean over whole groups of eight cycles after 1.5 ns (the divider loads repeat every `clk_word` period, which biases a least-squares slope over one group), and the first pass runs to 4.08 ns. The drift fell to −0.043 UI at tt and −0.075 UI at ss_hot (−0.118 before), still over the 0.02 UI asked. What is left comes from the ring slowing during pass 2 (247.10 to 247.27 ps in 8-cycle groups at tt from 0.3 to 8 ns), which a first pass of 4 ns does not see. A first pass to 7 ns, fitting two groups from 2.3 ns, would cost about 450 CPU s more and was not run.
+
+## Band search passed the target at ss_cold
+Symptom: the model bench at ss_cold ended in FAIL with code 3. Band search chose band 12, whose bottom (4.009 GHz) lies above the 4 GHz target, and the frequency loop stopped at fine 0, 2127 ppm fast (model, parameters characterised at ss_cold). Cause: the search kept the first band whose frequency at fine 512 reached the target. Band 11 reaches only 3.96 GHz at fine 512, and with adjacent bands overlapping by a third of a band a search at mid-range can step past the target. Fix: the search compares at fine 768, which is safe for any overlap of at least a quarter of a band. At ss_cold the logic then chose band 11 and fine 622 and locked at 3.42 µs, and at tt, ss_hot and ff_cold it chose bands 9, 13 and 5 with fine codes near 265 to 485.

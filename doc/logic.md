@@ -37,7 +37,7 @@ The states run in the order of the datasheet's training sequence, each with its 
 
 | State | Inputs used | Expected lane behaviour |
 |---|---|---|
-| RESET, BAND | `ref_phase` | ring running on `band` at fine 512, stamps counting up with the ring |
+| RESET, BAND | `ref_phase` | ring running on `band` at fine 768, stamps counting up with the ring |
 | FLL | `ref_phase` | ring frequency follows `fine` within a few nanoseconds |
 | OFFSET_CAL, OFFSET_RECAL | `dout` | input shorted, every slicer on the (2,2) taps, so a trimmed slicer reads 1 half of the time, and `dout` reflects a trim change within 5 words |
 | CDR_ACQ, CDR_REACQ, LOCKED | `dout` | PRBS data, edge slicer p sampling between symbol s and s + 1 for s mod 4 = p |
@@ -45,7 +45,7 @@ The states run in the order of the datasheet's training sequence, each with its 
 
 ### Band search
 
-The search starts at band 0 and steps upward only. After each band change it skips two stamps and then takes the difference between the next two, which lie wholly in the new band down to a 210 MHz word clock. At slower word clocks the difference can still include the previous band, which only makes the search step on. The first band whose difference reaches 512 (a 4 GHz ring, or 8 word cycles per tick) is kept. If band 15 falls short, training fails with code 2. A band takes 3 ticks (48 ns), so all 16 bands take 0.77 µs.
+The search starts at band 0 and steps upward only, with the fine code at 768. Adjacent bands overlap by only a third of a band at the slow corners, so a search at mid-range can pass from a band whose middle is just under the target to one whose bottom is above it. At ss_cold that left the frequency loop at fine 0, 2100 ppm fast, until it timed out (model, parameters characterised at ss_cold). At three quarters of the range the chosen band's bottom is under the target whenever the overlap is at least a quarter of a band. After each band change it skips two stamps and then takes the difference between the next two, which lie wholly in the new band down to a 210 MHz word clock. At slower word clocks the difference can still include the previous band, which only makes the search step on. The first band whose difference reaches 512 (a 4 GHz ring, or 8 word cycles per tick) is kept. If band 15 falls short, training fails with code 2. A band takes 3 ticks (48 ns), so all 16 bands take 0.77 µs.
 
 The stamp difference resolves 0.2% in one tick. Counting word cycles over a tick resolves only one cycle in 8, and a window long enough to tell adjacent bands about 5.5% apart would need more than the 1 µs budget for 16 bands. The word cycles in each measured tick are still counted, and the lowest and highest counts are kept in BAND_CYCLES beside the lowest and highest stamp differences.
 
