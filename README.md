@@ -1,13 +1,14 @@
 # Baize
 
-Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to an 80-bit word at 1 GHz, on ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A linear CTLE and VGA drive a tap ladder that sets the three PAM4 thresholds by resistor ratio against a bank of 20 StrongARM slicers at quarter rate, clocked by eight phases of a 4 GHz ring DCO. Transistor retimers and two 1:2 stages bring the decisions to 1 GHz. The logic that trains the lane, the reference phase sampler and the C++ link model are not built yet. Every block is a hand-written SPICE subcircuit on the kit's transistors with ideal resistors and capacitors, and the whole lane is simulated in ngspice through a model of the package channel.
+Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit word at 500 MHz, on ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A linear CTLE and VGA drive a tap ladder that sets the three PAM4 thresholds by resistor ratio against a bank of 20 StrongARM slicers at quarter rate, clocked by eight phases of a 4 GHz ring DCO. Transistor retimers and two 1:2 stages bring the decisions to 1 GHz, and the training logic in SystemVerilog captures them on both edges of the 500 MHz word clock. The logic searches the ring band, locks the ring to a 125 MHz reference through a time stamp, trims every slicer, acquires the data phase and sets the gain on the monitor slicers. Every analog block is a hand-written SPICE subcircuit on the kit's transistors with ideal resistors and capacitors. A bit-by-bit C++ link model runs the Verilated logic against the blocks as they are characterised at each corner, and the whole transistor lane is then simulated in ngspice through a model of the package channel on the codes that the logic found. The reference phase sampler is not built yet, and the model stands in for it.
 
 ```
  far-end source      package channel        Baize
  PRBS7 PAM4 ─ 50 Ω ─ pad ─ RLGC ladder ─ pad ─ term ─ AC coupling ─ CTLE ─ VGA ─ tap ladder ─┬─ 12 data slicers ─┐
- 400 mVppd   per side 150 fF  6 dB at 8 GHz 150 fF 2 × 50 Ω                                 ├─ 4 monitor slicers├─ retimers ─ 1:2 ─ 1:2 ─ dout[79:0] at 1 GHz
-                                                                                             └─ 4 edge slicers ──┘  (4 GHz)  (2 GHz) (1 GHz)
-                                         ring DCO (8 phases, 4 GHz) ─ clock buffers ─ clk0..clk7 ─ dividers ─ clk_1g, clk_word
+ 400 mVppd   per side 150 fF  6 dB at 8 GHz 150 fF 2 × 50 Ω                                 ├─ 4 monitor slicers├─ retimers ─ 1:2 ─ 1:2 ─ dout[79:0] ─ logic ─ word[63:0]
+                                                                                             └─ 4 edge slicers ──┘  (4 GHz)  (2 GHz) (1 GHz)    at 1 GHz           at 500 MHz
+ 125 MHz reference ─ time stamp (model only) ─────────────────────────────────────────────────────────────────────────────────► logic
+                                         ring DCO (8 phases, 4 GHz) ─ clock buffers ─ clk0..clk7 ─ dividers ─ clk_1g, clk_word ◄── band, fine, prop from the logic
 ```
 
 ## Results
@@ -31,19 +32,22 @@ The lane does not run at ss_cold and ff_cold, because the whole lane finds no op
 On a fresh machine, from the top of the repository:
 
 ```
-make lane     # the transistor lane at the typical corner, printing its figures
+make deps     # Debian packages (GoogleTest, FFTW) and matplotlib for the plots
 make test     # builds everything, runs the unit tests and checks, then signoff run and signoff/pending
+make lane     # characterisation, training on the model and the transistor lane at the typical corner
 ```
 
-`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`). `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make plots` redraws the committed plots (it needs matplotlib, which `make deps` installs).
+`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`). `python3 benches/model.py --corner tt` runs the characterisation and the model alone, and `python3 benches/logic.py` the closed-loop logic bench and the reset test. `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make model-params-tt` regenerates the committed tt parameter set of the logic bench, and `make model-jtol-sweep` sweeps the jitter tolerance of the model. `make plots` redraws the committed plots.
 
 ## Tools
 
-The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT` with its BSIM-CMG OSDI model, g++, make, python3 and the sign-off command `signoff`. `signoff run signoff/baize.toml` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. What is not met yet, with its reason, is listed in `signoff/pending`, and `make test` prints that list after the run.
+The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT` with its BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys, g++, make, python3, GoogleTest and FFTW, and the sign-off command `signoff`. `.ci/run` installs the Debian packages and checks that the rest is on the PATH. `signoff run signoff/baize.toml` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. What is not met yet, with its reason, is listed in `signoff/pending`, and `make test` prints that list after the run.
 
 ## Documents
 
-- `doc/datasheet.md`: ports, blocks, register defaults, results and the definition of every figure.
+- `doc/datasheet.md`: ports, blocks, the logic's registers and training sequence, what the model assumes, results and the definition of every figure.
+- `doc/logic.md`: timing at the logic's pins and the rules of each training engine.
+- `doc/model.md`: the link model's equations, commands and tests.
 - `doc/measurements.md`: the measurement tools of the lane bench.
-- `doc/design_review.rst`: the review of the plan and of its changes, with the run that covers each fault.
+- `doc/design_review.rst`: the reviews of the plan and of the first lane, with the run that covers each fault.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix.
