@@ -61,12 +61,18 @@ def need(figures, name, what):
     return figures[name]
 
 
-def run_model(args, what):
+# exit status of baize_model train for a training that never locks
+NO_LOCK_STATUS = 3
+
+
+def run_model(args, what, no_lock_allowed=False):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run([str(MODEL)] + args, cwd=ROOT, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     sys.stderr.write(result.stderr)
-    if result.returncode != 0:
+    if result.returncode == NO_LOCK_STATUS and no_lock_allowed:
+        say(f"{what}: no lock")
+    elif result.returncode != 0:
         fail(f"{what} exited {result.returncode}")
     say(f"{what}: {after.ru_utime - before.ru_utime:.1f} CPU s")
     return figures_of(result.stdout, what)
@@ -112,7 +118,22 @@ def main():
         say(f"training at {ppm:+.0f} ppm")
         runs[ppm] = run_model(["train", "--params", str(params), "--ppm", f"{ppm}",
                                "--words-after-lock", str(WORDS_AFTER_LOCK),
-                               "--trace", str(env.workdir / f"train_{ppm:+.0f}ppm.csv")], f"train {ppm:+.0f} ppm")
+                               "--trace", str(env.workdir / f"train_{ppm:+.0f}ppm.csv")], f"train {ppm:+.0f} ppm",
+                               no_lock_allowed=True)
+
+    # A training that never locks has no lock time. The model keeps it running to the end of its window,
+    # so the lock time is printed as that end, a bound it cannot beat, and the other figures, which need a
+    # lock, are not printed.
+    unlocked = [ppm for ppm in PPM if "lock_time_us" not in runs[ppm]]
+    if unlocked:
+        for ppm in unlocked:
+            end = need(runs[ppm], "end_us", f"train {ppm:+.0f} ppm")
+            say(f"train {ppm:+.0f} ppm: no lock within {end:.3f} us (fail {runs[ppm].get('fail', float('nan')):.0f}, "
+                f"status {runs[ppm].get('status', float('nan')):.0f})")
+            runs[ppm]["lock_time_us"] = end
+        print(f"lock_time_us = {max(runs[ppm]['lock_time_us'] for ppm in PPM):.4f}")
+        print(f"unlocked_runs = {len(unlocked)}")
+        return
 
     def worst(name, pick):
         return pick(need(runs[ppm], name, f"train {ppm:+.0f} ppm") for ppm in PPM)

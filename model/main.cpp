@@ -32,7 +32,8 @@ const char *usage =
     "  logic-bench --params FILE [--words-after-lock N]\n"
     "  jtol --params FILE [--freq-mhz F | --sweep] [--bits N] [--rj-ps R] [--noise-mv S] [--ppm X] [--seed N]\n"
     "\n"
-    "Figures are printed as 'name = number'. The exit status is non-zero on any failure or missing figure.\n";
+    "Figures are printed as 'name = number'. The exit status is non-zero on any failure or missing figure,\n"
+    "and 3 for a training that never locks.\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -100,6 +101,9 @@ public:
 private:
     std::map<std::string, std::vector<std::string>> values_;
 };
+
+// exit status of a training that ends without lock
+constexpr int NO_LOCK_STATUS = 3;
 
 void print(const std::string &name, double value, int digits = 4)
 {
@@ -197,6 +201,8 @@ int train(const Options &options)
     print_assumptions(run);
     print("ref_phase_ps", run.ring_start_ps, 2);
     print("dco_offset_ppm", run.dco_offset_ppm, 1);
+    // Keep a failed training running to the end of the window, so its end bounds the lock time.
+    run.time_after_fail_ps = run.max_time_ps;
     say("training from reset at " + number_text(run.ppm) + " ppm");
 
     RunResult result = simulate(params, run);
@@ -273,6 +279,9 @@ int train(const Options &options)
             " words short of the count after lock");
         complete = false;
     }
+    // A training that never locks is a result, not a failed run, and has its own status.
+    if (!result.lock_time_ps)
+        return NO_LOCK_STATUS;
     return complete ? 0 : 1;
 }
 
