@@ -50,7 +50,7 @@ This trains the lane from reset and then runs for `--words-after-lock` words (10
 
 | Figure | Meaning |
 |---|---|
-| `lock_time_us` | Later of the last rise of `locked` and the first word of the error-free run of words that lasts to the end of the run. It is printed only if `locked` stays high and `fail` stays low to the end. Otherwise the run is a miss and the exit status is 1. |
+| `lock_time_us` | Later of the last rise of `locked` and the first word of the error-free run of words that lasts to the end of the run. It is printed only if `locked` stays high and `fail` stays low to the end. A training that never locks runs on to the end of the 20 µs window even after FAIL, prints no lock time, and exits with status 3. The `model` bench then prints the end of that run (`end_us`) as `lock_time_us`, a bound the lock time cannot beat, and no other figure. |
 | `locked`, `fail`, `status` | Outputs of the logic at the end of the run |
 | `band`, `fine`, `peak`, `gain`, `mon`, `trim0` to `trim19` | Codes at the end of the run |
 | `fll_residual_ppm` | Ring frequency against 32 times the reference, without the proportional step, averaged from the exit of FLL until the end of the next state or 1 µs, because the fine code dithers through its sigma-delta |
