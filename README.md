@@ -13,19 +13,21 @@ Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit wor
 
 ## Results
 
-All figures come from the schematic (ideal R and C, 0.15 fF of wire load on every net), in the run of `signoff run signoff/baize.toml` made for this release (`lane` and `ring` benches). A short run proves no low error rate: the lane compares 286 bits at each corner where it runs.
+Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on every net) and model figures from the link model on parameters characterised from the schematic at the same corner. The datasheet names the run behind each figure and gives the rest. A short run proves no low error rate: the lane compares 286 bits.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Bit errors (`lane.errors`) | 0 | 20 | not run | not run | 0 |
-| Bits compared (`lane.bits`) | 286 | 286 | not run | not run | at least 254 |
-| Smallest sub-eye height (`lane.sub_eye_height_mv`) | 63.6 mV | 37.5 mV | not run | not run | at least 25 mV at ss |
-| Smallest sub-eye width (`lane.sub_eye_width_ui`) | 0.596 UI | 0.517 UI | not run | not run | at least 0.3 UI at ss |
-| Energy per bit (`lane.energy_pj_per_bit`) | 0.175 pJ | 0.145 pJ | not run | not run | at most 1.0 pJ at tt |
-| Lane CPU time (`lane.cpu_s_per_bit`) | 7.0 s a bit | 5.8 s a bit | | | |
-| Ring coverage (`ring.coverage_low_ghz` to `coverage_high_ghz`) | 2.34 to 5.77 GHz | 2.02 to 4.50 GHz | 2.00 to 5.07 GHz | 2.84 to 7.45 GHz | 3.6 to 4.4 GHz |
+| Bit errors in the transistor lane, on the codes trained on the model | 0 in 286 | sign-off report | no operating point | no operating point | 0 in at least 254 |
+| Smallest sub-eye height at the sampling instants (lane) | 39.7 mV | sign-off report | no operating point | | at least 25 mV at ss |
+| Smallest sub-eye width about the sampling instants (lane) | 0.437 UI | sign-off report | no operating point | | at least 0.3 UI at ss |
+| Model sub-eye height against the lane | 9.9% | sign-off report | | | at most 20% |
+| Energy per bit (lane) | 0.177 pJ | | | | at most 1.0 pJ at tt |
+| Lock time at ±300 ppm (model, noiseless) | 3.46 µs | 4.11 µs | 3.56 µs | 3.42 µs | at most 10 µs |
+| Ring coverage (ring bench) | 2.34 to 5.77 GHz | 2.02 to 4.50 GHz | 2.00 to 5.07 GHz | 2.85 to 7.46 GHz | 3.6 to 4.4 GHz |
+| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.069 UIpp | 0.000 UIpp | 0.144 UIpp | 0.250 UIpp | 0.2 UIpp (stretch) |
+| Logic bench around the model | 0 failures in 24 cases | | | | 0 failures |
 
-The lane does not run at ss_cold and ff_cold, because the whole lane finds no operating point there, and it gives errors at ss_hot, where it is held at the register defaults with no gain loop. Both are open in `signoff/pending`. The CPU time was taken with eleven lanes sharing eight cores.
+The whole lane finds no operating point at ss_cold and ff_cold, so the lane rows there stay open, and so do the slicer offset bench, the phase sampler and the OpenROAD flow of the logic, which are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 4.9 CPU s a compared bit at tt, against the 2 asked of it.
 
 ## Quick start
 

@@ -196,42 +196,74 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Note that the sub-eye figures below were taken at each eye's best delay, which the lane now prints as `lane.best_delay_height_mv` and `lane.best_delay_width_ui`.
+The lane figures come from the schematic and the model figures from the link model on parameters characterised from the schematic at the same corner. Each table names its runs. A short run proves no low error rate: the lane compares 286 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
-The figures below come from the schematic, in the `lane` and `ring` benches of the sign-off run made for this release, at register defaults and with band and fine codes from `benches/ring_search.py`.
+### Transistor lane
+
+`python3 benches/lane.py --corner tt --tag int1` characterised the blocks at tt, trained the logic on the model and ran the lane on the codes it found (band 9, fine 266, peak 5, gain 7, mon 16, trims −1 to 0). The run was made before the band search moved to fine 768, which picks the same band at tt. It took 1983 CPU s in all, 591 s for pass 1 and 4.87 CPU s a compared bit for pass 2, with one to six other simulations on the 8-core machine. The eye plot `doc/img/eye_tt.png` is drawn from this run.
+
+| Figure | tt |
+|---|---|
+| `lane.errors`, `lane.bits` | 0 in 286 |
+| `lane.sub_eye_height_mv` (at the sampling instants) | 39.73 |
+| `lane.sub_eye_width_ui` (about the sampling instants) | 0.437 |
+| `lane.threshold_margin_mv`, `lane.wrong_decisions` | 18.56, 0 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.515, 0.401, 0.428, 0.401 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 60.61, 0.599 |
+| `lane.model_sub_eye_height_mv`, `model_height_error_pct` | 43.67, 9.9% |
+| `lane.energy_pj_per_bit`, `lane.power_mw` | 0.177, 5.67 |
+| `lane.crossing_phase_first_ui`, `_last_ui`, `crossing_drift_ui` | 0.033, 0.000, −0.033 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 495.5, 491.2 |
+| `lane.ring_period_ps` | 249.38 |
+
+Data phase 0 samples 0.11 UI later in the symbol than the other three, because `clk0` carries the heaviest retimer and divider load (`clock_phase_balance` in `signoff/pending`). The lane at ss_cold and ff_cold finds no operating point (`doc/design_notes.md`), so the lane rows at those corners stay open in `signoff/pending`. The ss_hot lane and the lanes with doubled wire loads are in the report of the sign-off run.
+
+### Link model
+
+`python3 benches/model.py --corner CORNER` was run once at each corner outside sign-off, with the logic as released. Lock times come from noiseless runs. The jitter tolerance is an estimate with 0.5 ps rms of random jitter on every clock edge and the slicer noise of the parameter file, over 2 × 10⁵ bits a trial at +300 ppm.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `lane.errors` | 0 | 20 | not run | not run |
-| `lane.bits` | 286 | 286 | not run | not run |
-| `lane.sub_eye_height_mv` | 63.55 | 37.45 | not run | not run |
-| `lane.sub_eye_width_ui` | 0.596 | 0.517 | not run | not run |
-| `lane.energy_pj_per_bit` | 0.175 | 0.145 | not run | not run |
-| lane power (mW) | 5.66 | 4.68 | not run | not run |
-| `lane.crossing_phase_first_ui`, `_last_ui` | 0.030, −0.035 | 0.057, −0.061 | not run | not run |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 491.2, 486.9 | 491.9, 487.9 | not run | not run |
-| ring band and fine code | 8, 788 | 12, 974 | | |
-| ring period in the lane (ps) | 247.13 | 248.19 | | |
-| `ring.coverage_low_ghz` | 2.341 | 2.020 | 1.997 | 2.840 |
-| `ring.coverage_high_ghz` | 5.773 | 4.497 | 5.074 | 7.445 |
-| `ring.fine_step_max_ppm` | 115.3 | 108.9 | 115.2 | 130.3 |
-| Δ from `benches/ladder_taps.sp` (mV) | 49.8 | 49.8 | 49.0 | not run |
+| `model.lock_time_us` (worse of ±300 ppm) | 3.462 | 4.105 | 3.555 | 3.417 |
+| `model.fll_residual_ppm` | −1.1 | 12.7 | 2.8 | −5.8 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.063 | 0.043 | 0.049 | 0.100 |
+| `model.sub_eye_height_mv` | 33.39 | 27.27 | 33.58 | 54.15 |
+| `model.threshold_margin_mv` | 10.50 | 2.56 | 10.84 | 24.07 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 309.7, 523.9 | 266.5, 510.9 | 261.2, 506.4 | 378.6, 527.1 |
+| `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.069 | 0.000 | 0.144 | 0.250 |
+| `model.noise_mv_rms` (slicer noise assumed) | 4.13 | 4.90 | 3.84 | 3.48 |
 
-With every wire load doubled the ring covers 2.26 to 5.58 GHz at tt, 1.95 to 4.35 GHz at ss_hot (under the 4.4 GHz of the stretch row), 1.93 to 4.91 GHz at ss_cold and 2.74 to 7.20 GHz at ff_cold. The lane with doubled wire loads did not converge at ff_cold, and its other figures are in the sign-off report of the run. The largest fine step at ff_cold, 130.3 ppm, is just over the 130 ppm of the plan.
+At ss_hot the outer threshold sits only 2.6 mV inside its eye, so with 4.9 mV rms of slicer noise every jitter trial had errors, and the estimate is 0. The sampling point that the bang-bang loop holds lies about 19 ps after the best fixed delay at tt, which costs about half of the sub-eye (`cdr_lock_point` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from `build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --words-after-lock 2000`, which locked at 3.46 µs on band 9.
 
-The lane at ss_cold and ff_cold finds no operating point (`doc/design_notes.md`), and at ss_hot the outer thresholds sit off the outer levels because the gain is held at its default. Those rows stay open in `signoff/pending`.
+### Logic
 
-### Recorded runs at tt
+`python3 benches/logic.py` ran 24 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, and both calibration-failure cases ended in FAIL with status 5. The Icarus reset test found no unknown output (`logic.reset_unknown_outputs` 0). The lock cases locked in 3.26 to 3.46 µs with frequency-loop residuals within 12.7 ppm.
 
-`make lane-shifts` reruns the lane at tt with the pattern moved by +0.1 UI and by −0.1 UI from the edge clocks, and with the complementary seed (0x2A against 0x55).
+### Ring and bias
+
+The ring bench takes its bias through `bias_gen`. `python3 benches/ring.py --corner CORNER` gave these figures through `bias_gen` at ss_hot and ff_cold, and the tt and ss_cold columns come from the same bench with an ideal 20 µA/rscale bias, before that change.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `ring.coverage_low_ghz` | 2.341 | 2.024 | 1.997 | 2.849 |
+| `ring.coverage_high_ghz` | 5.770 | 4.501 | 5.066 | 7.457 |
+| `ring.band_overlap_min` | 0.383 | 0.333 | 0.334 | 0.407 |
+| `ring.fine_step_max_ppm`, `_min_ppm` | 113.9, 71.2 | 109.0, 58.5 | 113.5, 65.2 | not run |
+| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.09, 0.22 | 0.17, 0.34 | 0.26, 0.59 | not run |
+| `ring.prop_big_ppm`, `prop_small_ppm` | 882.6, 194.4 | 696.7, 154.0 | 780.7, 173.1 | not run |
+
+`benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+
+### Earlier runs at tt
+
+`make lane-shifts` reruns the lane at tt with the pattern moved by +0.1 UI and by −0.1 UI from the edge clocks, and with the complementary seed (0x2A against 0x55). The runs below were made on the previous release, at the register defaults with band and fine codes from a search on the ring cells, with the sub-eyes at their best delay. They have not been repeated on this release.
 
 | Run | `lane.errors` | `lane.bits` | sub-eye height | sub-eye width | first and last crossing phase |
 |---|---|---|---|---|---|
 | pattern +0.1 UI | 0 | 286 | 61.95 mV | 0.594 UI | 0.131, 0.052 UI |
 | pattern −0.1 UI | 0 | 286 | 63.24 mV | 0.599 UI | −0.069, −0.132 UI |
 | seed 0x2A | 0 | 294 | 62.87 mV | 0.595 UI | −0.031, −0.100 UI |
-
-These runs were made from the schematic in the same release, each as one lane run at tt. The crossing phase drifts by 0.06 to 0.08 UI from the first to the last compared symbol in every run (0.065 UI in the sign-off run at tt), more than the 0.05 UI that the review asked for, because the pattern rate comes from a ring period averaged over eight cycles of the first pass. That drift is open in `signoff/pending`.
 
 ## Figures
 
