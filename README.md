@@ -17,17 +17,17 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Bit errors in the transistor lane, on the codes trained on the model | 0 in 286 | sign-off report | no operating point | no operating point | 0 in at least 254 |
-| Smallest sub-eye height at the sampling instants (lane) | 39.7 mV | sign-off report | no operating point | | at least 25 mV at ss |
-| Smallest sub-eye width about the sampling instants (lane) | 0.437 UI | sign-off report | no operating point | | at least 0.3 UI at ss |
-| Model sub-eye height against the lane | 9.9% | sign-off report | | | at most 20% |
-| Energy per bit (lane) | 0.177 pJ | | | | at most 1.0 pJ at tt |
+| Bit errors in the transistor lane, on the codes trained on the model | 0 in 286 | 0 in 286 | 0 in 286 | no operating point | 0 in at least 254 |
+| Smallest sub-eye height at the sampling instants (lane) | 39.7 mV | 35.8 mV | 34.1 mV | | at least 25 mV at ss |
+| Smallest sub-eye width about the sampling instants (lane) | 0.437 UI | 0.357 UI | 0.380 UI | | at least 0.3 UI at ss |
+| Model sub-eye height against the lane | 9.9% | 16.3% | 4.9% | | at most 20% |
+| Energy per bit (lane) | 0.177 pJ | 0.147 pJ | 0.177 pJ | | at most 1.0 pJ at tt |
 | Lock time at ±300 ppm (model, noiseless) | 3.46 µs | 4.11 µs | 3.56 µs | 3.42 µs | at most 10 µs |
-| Ring coverage (ring bench) | 2.34 to 5.77 GHz | 2.02 to 4.50 GHz | 2.00 to 5.07 GHz | 2.85 to 7.46 GHz | 3.6 to 4.4 GHz |
+| Ring coverage (ring bench) | 2.35 to 5.78 GHz | 2.02 to 4.50 GHz | 1.98 to 5.04 GHz | 2.85 to 7.46 GHz | 3.6 to 4.4 GHz |
 | Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.069 UIpp | 0.000 UIpp | 0.144 UIpp | 0.250 UIpp | 0.2 UIpp (stretch) |
 | Logic bench around the model | 0 failures in 24 cases | | | | 0 failures |
 
-The whole lane finds no operating point at ss_cold and ff_cold, so the lane rows there stay open, and so do the slicer offset bench, the phase sampler and the OpenROAD flow of the logic, which are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 4.9 CPU s a compared bit at tt, against the 2 asked of it.
+The figures come from one run of `.ci/run` on a clean clone (datasheet, Results). The whole lane finds no operating point at ff_cold, so the lane rows there stay open, and so do the slicer offset bench, the phase sampler and the OpenROAD flow of the logic, which are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 4.7 to 5.1 CPU s a compared bit, against the 2 asked of it.
 
 ## Quick start
 

@@ -196,35 +196,39 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-The lane figures come from the schematic and the model figures from the link model on parameters characterised from the schematic at the same corner. Each table names its runs. A short run proves no low error rate: the lane compares 286 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 013fef8, whose `signoff run signoff/baize.toml` ran every bench at every corner. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 286 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
-`python3 benches/lane.py --corner tt --tag int1` characterised the blocks at tt, trained the logic on the model and ran the lane on the codes it found (band 9, fine 266, peak 5, gain 7, mon 16, trims −1 to 0). The run was made before the band search moved to fine 768, which picks the same band at tt. It took 1983 CPU s in all, 591 s for pass 1 and 4.87 CPU s a compared bit for pass 2, with one to six other simulations on the 8-core machine. The eye plot `doc/img/eye_tt.png` is drawn from this run.
+Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The eye plot `doc/img/eye_tt.png` is drawn from an earlier run outside sign-off (`python3 benches/lane.py --corner tt --tag int1`) on the same codes, whose figures at tt were the same to the last digit.
 
-| Figure | tt |
-|---|---|
-| `lane.errors`, `lane.bits` | 0 in 286 |
-| `lane.sub_eye_height_mv` (at the sampling instants) | 39.73 |
-| `lane.sub_eye_width_ui` (about the sampling instants) | 0.437 |
-| `lane.threshold_margin_mv`, `lane.wrong_decisions` | 18.56, 0 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.515, 0.401, 0.428, 0.401 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 60.61, 0.599 |
-| `lane.model_sub_eye_height_mv`, `model_height_error_pct` | 43.67, 9.9% |
-| `lane.energy_pj_per_bit`, `lane.power_mw` | 0.177, 5.67 |
-| `lane.crossing_phase_first_ui`, `_last_ui`, `crossing_drift_ui` | 0.033, 0.000, −0.033 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 495.5, 491.2 |
-| `lane.ring_period_ps` | 249.38 |
+| Figure | tt | ss_hot | ss_cold | tt, wires ×2 | ss_hot, wires ×2 |
+|---|---|---|---|---|---|
+| codes: band, fine, gain | 9, 266, 7 | 13, 484, 14 | 11, 619, 7 | 9, 627, 7 | 14, 322, 14 |
+| `lane.errors` in `lane.bits` | 0 in 286 | 0 in 286 | 0 in 286 | 0 in 286 | 0 in 286 |
+| `lane.sub_eye_height_mv` | 39.73 | 35.83 | 34.07 | 40.45 | 38.44 |
+| `lane.sub_eye_width_ui` | 0.437 | 0.357 | 0.380 | 0.430 | 0.342 |
+| `lane.threshold_margin_mv` | 18.56 | 17.17 | 5.51 | 18.13 | 18.35 |
+| `lane.wrong_decisions` | 0 | 0 | 0 | 0 | 0 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.515, 0.401, 0.428, 0.401 | 0.535, 0.382, 0.419, 0.382 | 0.581, 0.464, 0.492, 0.464 | | |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 60.61, 0.599 | 46.38, 0.503 | 56.00, 0.631 | 60.93 | 47.57 |
+| `lane.model_sub_eye_height_mv` | 43.67 | 41.67 | 35.73 | 45.24 | 44.21 |
+| `lane.model_height_error_pct` | 9.9 | 16.3 | 4.9 | 11.8 | 15.0 |
+| `lane.energy_pj_per_bit` | 0.177 | 0.147 | 0.177 | 0.179 | 0.149 |
+| `lane.crossing_drift_ui` | −0.033 | −0.076 | −0.034 | −0.042 | −0.080 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 495.5, 491.2 | 493.6, 489.6 | 494.8, 490.6 | 493.6, 492.4 | 490.6, 491.7 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 5.06, 562 | 4.86, 571 | 4.89, 1678 | 4.69 | 4.50 |
 
-Data phase 0 samples 0.11 UI later in the symbol than the other three, because `clk0` carries the heaviest retimer and divider load (`clock_phase_balance` in `signoff/pending`). The lane at ss_cold and ff_cold finds no operating point (`doc/design_notes.md`), so the lane rows at those corners stay open in `signoff/pending`. The ss_hot lane and the lanes with doubled wire loads are in the report of the sign-off run.
+The whole lane finds no operating point at ff_cold, with single or doubled wire loads, so its rows there stay open in `signoff/pending` (`doc/design_notes.md`). At ss_cold the first pass converged only with gmin stepping and the node shunt, which makes its first pass three times as long. Data phase 0 samples about 0.11 UI later in the symbol than the other three at every corner, because `clk0` carries the heaviest retimer and divider load (`clock_phase_balance` in `signoff/pending`). The CPU figures were taken with eight benches sharing the eight cores.
 
 ### Link model
 
-`python3 benches/model.py --corner CORNER` was run once at each corner outside sign-off, with the logic as released. Lock times come from noiseless runs. The jitter tolerance is an estimate with 0.5 ps rms of random jitter on every clock edge and the slicer noise of the parameter file, over 2 × 10⁵ bits a trial at +300 ppm.
+The `model` bench trains at +300 and −300 ppm without noise or jitter. The jitter tolerance is an estimate with 0.5 ps rms of random jitter on every clock edge and the slicer noise of the parameter file, over 2 × 10⁵ bits a trial at +300 ppm.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | `model.lock_time_us` (worse of ±300 ppm) | 3.462 | 4.105 | 3.555 | 3.417 |
+| the same with wire loads doubled | 3.516 | 4.154 | 3.541 | see the report |
 | `model.fll_residual_ppm` | −1.1 | 12.7 | 2.8 | −5.8 |
 | `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.063 | 0.043 | 0.049 | 0.100 |
 | `model.sub_eye_height_mv` | 33.39 | 27.27 | 33.58 | 54.15 |
@@ -234,26 +238,26 @@ Data phase 0 samples 0.11 UI later in the symbol than the other three, because `
 | `model.jtol_20mhz_uipp` (stretch) | 0.069 | 0.000 | 0.144 | 0.250 |
 | `model.noise_mv_rms` (slicer noise assumed) | 4.13 | 4.90 | 3.84 | 3.48 |
 
-At ss_hot the outer threshold sits only 2.6 mV inside its eye, so with 4.9 mV rms of slicer noise every jitter trial had errors, and the estimate is 0. The sampling point that the bang-bang loop holds lies about 19 ps after the best fixed delay at tt, which costs about half of the sub-eye (`cdr_lock_point` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from `build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --words-after-lock 2000`, which locked at 3.46 µs on band 9.
+The model's own sub-eye after lock is smaller than the lane's, because the model takes it at the instants where its own bang-bang loop holds the phase, dither included, over 10⁵ words, while the lane places the crossings on the edge clocks and holds them there. At ss_hot the outer threshold sits only 2.6 mV inside its eye in the model, so with 4.9 mV rms of slicer noise every jitter trial had errors and the estimate is 0. The sampling point that the loop holds lies about 19 ps after the best fixed delay at tt (`cdr_lock_point` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from `build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --words-after-lock 2000`, which locked at 3.46 µs on band 9.
 
 ### Logic
 
-`python3 benches/logic.py` ran 24 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, and both calibration-failure cases ended in FAIL with status 5. The Icarus reset test found no unknown output (`logic.reset_unknown_outputs` 0). The lock cases locked in 3.26 to 3.46 µs with frequency-loop residuals within 12.7 ppm.
+The `logic` bench ran 24 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, and the Icarus reset test found no unknown output. Run alone on the same set, the lock cases locked in 3.26 to 3.46 µs with frequency-loop residuals within 12.7 ppm.
 
 ### Ring and bias
 
-The ring bench takes its bias through `bias_gen`. `python3 benches/ring.py --corner CORNER` gave these figures through `bias_gen` at ss_hot and ff_cold, and the tt and ss_cold columns come from the same bench with an ideal 20 µA/rscale bias, before that change.
+The ring bench takes its bias through `bias_gen`.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `ring.coverage_low_ghz` | 2.341 | 2.024 | 1.997 | 2.849 |
-| `ring.coverage_high_ghz` | 5.770 | 4.501 | 5.066 | 7.457 |
-| `ring.band_overlap_min` | 0.383 | 0.333 | 0.334 | 0.407 |
-| `ring.fine_step_max_ppm`, `_min_ppm` | 113.9, 71.2 | 109.0, 58.5 | 113.5, 65.2 | not run |
-| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.09, 0.22 | 0.17, 0.34 | 0.26, 0.59 | not run |
-| `ring.prop_big_ppm`, `prop_small_ppm` | 882.6, 194.4 | 696.7, 154.0 | 780.7, 173.1 | not run |
+| `ring.coverage_low_ghz`, `coverage_high_ghz` | 2.346, 5.779 | 2.024, 4.501 | 1.980, 5.037 | 2.849, 7.457 |
+| the same with wire loads doubled | 2.266, 5.589 | 1.958, 4.358 | 1.914, 4.873 | 2.748, 7.208 |
+| `ring.band_overlap_min` | 0.383 | 0.333 | 0.335 | 0.407 |
+| `ring.fine_step_max_ppm`, `_min_ppm` | 114.6, 72.0 | 109.0, 58.5 | 113.2, 65.6 | 126.8, 80.2 |
+| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.09, 0.22 | 0.17, 0.34 | 0.24, 0.58 | −0.09, 0.13 |
+| `ring.prop_big_ppm`, `prop_small_ppm` | 885.8, 195.5 | 696.7, 154.0 | 768.7, 169.3 | 1033.3, 230.1 |
 
-`benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+With doubled wire loads the ring reaches only 4.358 GHz at ss_hot, under the 4.4 GHz of the stretch row. Run outside sign-off, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
 
 ### Earlier runs at tt
 

@@ -186,3 +186,6 @@ Symptom: the crossing phase drifted 0.065 UI over the 127 compared symbols at tt
 
 ## Band search passed the target at ss_cold
 Symptom: the model bench at ss_cold ended in FAIL with code 3. Band search chose band 12, whose bottom (4.009 GHz) lies above the 4 GHz target, and the frequency loop stopped at fine 0, 2127 ppm fast (model, parameters characterised at ss_cold). Cause: the search kept the first band whose frequency at fine 512 reached the target. Band 11 reaches only 3.96 GHz at fine 512, and with adjacent bands overlapping by a third of a band a search at mid-range can step past the target. Fix: the search compares at fine 768, which is safe for any overlap of at least a quarter of a band. At ss_cold the logic then chose band 11 and fine 622 and locked at 3.42 µs, and at tt, ss_hot and ff_cold it chose bands 9, 13 and 5 with fine codes near 265 to 485.
+
+## Operating point of the whole lane at ss_cold on the trained codes
+Symptom: in the sign-off run of `.ci/run` on commit 013fef8, the first pass of the lane at ss_cold failed its operating point with gminsteps 0, with the default settings and with the 1 GΩ node shunt, and converged with gmin stepping and the shunt (`rshunt=1e9 noopiter`). The lane then gave 0 errors in 286 bits. At ff_cold every setting still failed. Cause: not found. The lane now runs on the codes that the logic trains on the model (band 11, fine 619, gain 7 and trims of −1 to 0 at ss_cold) instead of the register defaults and a searched band, and the released lane had failed at ss_cold with every setting. Fix: none for ff_cold, which stays open. The failed attempts make the first pass at ss_cold cost 1678 CPU s against about 570 s at tt and ss_hot.
