@@ -265,7 +265,8 @@ simulations. Each repair below was made in the logic and model work.
      - costs a limit
      - Both mirrors cascoded with fixed drain voltages. Every block bench and the characterisation are fed
        through ``bias_gen``.
-     - The ``bias`` bench prints each output's error at every corner.
+     - ``benches/bias.py`` prints each output's error at a corner. Sign-off holds no row on it, so it
+       runs outside sign-off; the datasheet gives its figures at the four corners.
    * - L4
      - Lane cost. 7 CPU s a bit and a 56-run ring search per corner, with benches starting their own pools
        beside sign-off's, left no room in CI for the model, offset, logic and flow benches.
