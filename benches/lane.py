@@ -135,8 +135,16 @@ def check_codes(codes):
 OP_OPTIONS = ("gminsteps=0", "", "rshunt=1e9", "rshunt=1e9 noopiter")
 OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", re.IGNORECASE)
 
+# Temperatures of the warm start, hottest first. From zero the whole lane converges at 125 C with the TT, SS
+# and FF models, but with the SS models at 25 C and at -40 C it fails or needs gmin stepping for many minutes.
+# Each cooler step starts from the one before as a nodeset, and pass 1 starts from the last, so the point it
+# finds is still a solution of the corner's own deck.
+WARM_TEMPS = (125.0, 25.0)
+WARM_OPTIONS = "gminsteps=0"
+WARM_STOP = 2 * TRAN_STEP
 
-def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, nodesets=None):
+
+def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, nodesets=None, guess_name=None):
     cpu = 0.0
     attempts = [("", nodesets)] if nodesets else []
     attempts += [(options, None) for options in OP_OPTIONS]
@@ -144,12 +152,58 @@ def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, nodesets=N
         deck = write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, options, guess)
         status, spent, text = run_ngspice_once(deck, workdir)
         cpu += spent
+        start = guess_name if guess else f"'{options or 'default'}' settings"
         if status == 0 or not OP_FAILED.search(text):
             break
-        start = "the first pass's operating point" if guess else f"'{options or 'default'}' settings"
         say(f"{stem}: operating point failed from {start}, trying the next")
     check_run(deck, workdir, status, text, outputs, stop)
+    say(f"{stem}: operating point from {start}, {cpu:.1f} CPU s with the transient")
     return cpu, text
+
+
+def analysis_temperature(text):
+    """Temperature that ngspice reports for its analysis, or None."""
+    found = re.findall(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", text)
+    return float(found[-1]) if found else None
+
+
+def corner_temperature(header):
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        fail(f"{Path(header).name} gives no .temp")
+    return float(found[-1])
+
+
+def warm_temperatures(corner_temp):
+    return [temp for temp in WARM_TEMPS if temp > corner_temp + 0.5]
+
+
+def warm_start(workdir, env, codes, source, t_rst, corner_temp):
+    """Node voltages for pass 1, solved at falling temperatures down to the corner's; None if a step fails."""
+    temps = warm_temperatures(corner_temp)
+    guess = None
+    cpu = 0.0
+    for temp in temps:
+        stem = f"warm_{temp:g}c"
+        deck = write_deck(workdir, stem, env, codes, source, WARM_STOP, t_rst, {}, WARM_OPTIONS, guess, temp)
+        status, spent, text = run_ngspice_once(deck, workdir)
+        cpu += spent
+
+        # check that the override took
+        ran_at = analysis_temperature(text)
+        if status == 0 and ran_at is None:
+            fail(f"{deck.name} ran with no analysis temperature in its log")
+        if ran_at is not None and abs(ran_at - temp) > 1e-6:
+            fail(f"{deck.name} ran at {ran_at:g} C instead of {temp:g} C")
+
+        point = operating_point(text)
+        if status != 0 or OP_FAILED.search(text) or not point or any(v != v for v in point.values()):
+            say(f"warm start: no operating point at {temp:g} C after {cpu:.1f} CPU s")
+            return None, cpu, None
+        say(f"warm start: operating point at {temp:g} C, {cpu:.1f} CPU s so far")
+        guess = point
+    name = f"the operating point at {temps[-1]:g} C" if temps else None
+    return guess, cpu, name
 
 
 def operating_point(text):
@@ -247,7 +301,8 @@ def control_sources(codes, vdd, t_rst):
     return lines
 
 
-def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_options="", nodesets=None):
+def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_options="", nodesets=None,
+               temperature=None):
     deck = workdir / f"{stem}.sp"
     vdd = env.vdd
     guess = []
@@ -255,9 +310,12 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_optio
         start = workdir / f"{stem}_nodeset.sp"
         start.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodesets.items()))
         guess = [f".include {start}"]
+    # the last .temp wins, so an override follows the corner header
+    override = [f".temp {temperature:g}"] if temperature is not None else []
     lines = [
         f"Baize transistor lane, {stem}",
         f".include {env.header}",
+        *override,
         f".include {env.netlist}",
         f".include {ROOT / 'circuits' / 'lane.sp'}",
         f".include {ROOT / 'build' / 'channel' / 'channel_trace.sp'}",
@@ -430,8 +488,14 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     stop1 = max(T_START + PASS1_SYMBOLS * ui1, fit_end) + 0.1e-9
     outputs1 = {"pass1_wave.txt": clock_vectors() + tap_vectors()}
     say(f"pass 1: ring period and crossing phase, {stop1 * 1e9:.2f} ns")
-    cpu_pass1, text = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1)
+    corner_temp = corner_temperature(env.header)
+    warm_point, cpu_warm, warm_name = warm_start(workdir, env, codes, source, T_RST, corner_temp)
+    cpu_pass1, text = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1, warm_point, warm_name)
+    cpu_pass1 += cpu_warm
     cpu_total += cpu_pass1
+    ran_at = analysis_temperature(text)
+    if ran_at is None or abs(ran_at - corner_temp) > 1e-6:
+        fail(f"pass 1 ran at {ran_at} C, not at the corner's {corner_temp:g} C")
     start_point = operating_point(text)
     if not start_point:
         say("pass 1: no operating point in the log, so pass 2 finds its own")
@@ -464,7 +528,8 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     }
     say(f"pass 2: {symbols} symbols at {1e-9 / ui2:.4f} GBd from {start * 1e9:.4f} ns, reset released at "
         f"{t_rst * 1e9:.4f} ns")
-    cpu_pass2, _ = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2, start_point)
+    cpu_pass2, _ = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2, start_point,
+                            "the first pass's operating point")
     cpu_total += cpu_pass2
     wave2 = workdir / "pass2_wave.txt"
     dout2 = workdir / "pass2_dout.txt"

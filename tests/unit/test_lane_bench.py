@@ -102,6 +102,84 @@ def main():
     check("operating point nodes", point == {"vdd": 0.7, "xlane.clk1": 9.97937e-07}, str(point))
     check("no operating point in a log without one", lane.operating_point("Circuit: x\n") == {})
 
+    # analysis temperature from a batch log
+    check("analysis at -40 C",
+          lane.analysis_temperature("x\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n") == -40.0)
+    check("no analysis temperature in a log without one", lane.analysis_temperature("Circuit: x\n") is None)
+
+    # corner temperature from the header, the last .temp winning
+    header = work / "header.spice"
+    header.write_text("* ss_cold\n.temp 25\n.TEMP -40\n.param vdd=0.665\n")
+    check("header temperature", lane.corner_temperature(header) == -40.0)
+    bare = work / "bare.spice"
+    bare.write_text("* no temperature\n.param vdd=0.7\n")
+    try:
+        lane.corner_temperature(bare)
+        check("header without .temp fails", False)
+    except SystemExit:
+        check("header without .temp fails", True)
+
+    # warm steps lie above the corner, hottest first
+    for corner_temp, steps in ((-40.0, [125.0, 25.0]), (25.0, [125.0]), (125.0, []), (0.0, [125.0, 25.0])):
+        found = lane.warm_temperatures(corner_temp)
+        check(f"warm steps for {corner_temp:g} C", found == steps, str(found))
+
+    # the override follows the corner header and nothing else moves
+    netlist = work / "cells.spice"
+    netlist.write_text("* cells\n")
+    env = lane.corner_env.CornerEnv("ss_cold", 0.665, 1.0, header, netlist, work)
+    codes = {"band": 11, "fine": 619, "peak": 5, "gain": 7, "mon": 16, "trim": [0] * 20}
+    plain = lane.write_deck(work, "plain", env, codes, work / "source.sp", 2e-12, 0.8e-9, {}).read_text()
+    warm = lane.write_deck(work, "warm", env, codes, work / "source.sp", 2e-12, 0.8e-9, {}, "gminsteps=0",
+                           {"xlane.ib_tap": 0.25}, 25.0).read_text().splitlines()
+    check("override after the header", warm[1:4] == [f".include {header}", ".temp 25", f".include {netlist}"],
+          str(warm[1:4]))
+    check("no override without a temperature", ".temp" not in plain)
+    check("nodeset included", f".include {work / 'warm_nodeset.sp'}" in warm)
+    check("nodeset values", (work / "warm_nodeset.sp").read_text() == ".nodeset v(xlane.ib_tap)=0.25\n")
+
+    # warm start on canned logs: each step seeds the next, a failed step gives no start, a wrong temperature fails
+    def solved(temp, level):
+        return (f"Doing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\nInitial Transient Solution\n"
+                f"Node Voltage\n---- -------\nvdd 0.665\nxlane.ib_tap {level}\n\n")
+
+    def stub(logs):
+        seen = []
+
+        def run(deck, workdir):
+            seen.append(deck.read_text())
+            return logs[len(seen) - 1]
+        return run, seen
+
+    real_run = lane.run_ngspice_once
+    try:
+        lane.run_ngspice_once, seen = stub([(0, 30.0, solved(125, 0.21)), (0, 10.0, solved(25, 0.24))])
+        point, cpu, name = lane.warm_start(work, env, codes, work / "source.sp", 0.8e-9, -40.0)
+        check("warm start ends at 25 C", point == {"vdd": 0.665, "xlane.ib_tap": 0.24} and cpu == 40.0
+              and name == "the operating point at 25 C", f"{point} {cpu} {name}")
+        check("first step from zero", ".temp 125" in seen[0] and ".nodeset" not in seen[0]
+              and "_nodeset.sp" not in seen[0])
+        check("second step seeded by the first", ".temp 25" in seen[1] and "warm_25c_nodeset.sp" in seen[1])
+
+        failed = "Note: Starting source stepping\nWarning: source stepping failed\nError: op failed\n"
+        lane.run_ngspice_once, _ = stub([(0, 30.0, solved(125, 0.21)),
+                                         (1, 90.0, "Doing analysis at TEMP = 25.000000\n" + failed)])
+        point, cpu, name = lane.warm_start(work, env, codes, work / "source.sp", 0.8e-9, -40.0)
+        check("failed step gives no start", point is None and cpu == 120.0, f"{point} {cpu}")
+
+        lane.run_ngspice_once, _ = stub([(0, 30.0, solved(-40, 0.21))])
+        try:
+            lane.warm_start(work, env, codes, work / "source.sp", 0.8e-9, -40.0)
+            check("override that did not take fails", False)
+        except SystemExit:
+            check("override that did not take fails", True)
+
+        lane.run_ngspice_once, seen = stub([])
+        point, cpu, name = lane.warm_start(work, env, codes, work / "source.sp", 0.8e-9, 125.0)
+        check("no warm step at 125 C", point is None and not seen and cpu == 0.0)
+    finally:
+        lane.run_ngspice_once = real_run
+
     # trim codes to pins, bit 0 first, in slicer order
     check("trim -32", lane.trim_bits(-32) == [0, 0, 0, 0, 0, 1])
     check("trim +5", lane.trim_bits(5) == [1, 0, 1, 0, 0, 0])
