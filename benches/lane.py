@@ -140,25 +140,35 @@ OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", r
 # Each cooler step starts from the one before as a nodeset, and pass 1 starts from the last, so the point it
 # finds is still a solution of the corner's own deck.
 WARM_TEMPS = (125.0, 25.0)
-WARM_OPTIONS = "gminsteps=0"
+WARM_FIRST = "gminsteps=0"
 WARM_STOP = 2 * TRAN_STEP
 
+# Newton alone from a warm point, with the transient operating point switched off as well, so a miss costs
+# seconds rather than the ten minutes of source stepping and optran.
+NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 
-def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, nodesets=None, guess_name=None):
+# At -40 C some stack nodes of the dividers and the StrongARM tails float at DC on leakage alone, and on some
+# codes Newton wanders there within tolerance without converging. The node shunt (under 1 nA) gives them a
+# path, and the same shunt then stays on through both passes.
+SHUNT = "rshunt=1e9"
+
+
+def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, starts=()):
+    """Runs the deck from each start in turn, then from zero on OP_OPTIONS; returns CPU s, log and options."""
     cpu = 0.0
-    attempts = [("", nodesets)] if nodesets else []
-    attempts += [(options, None) for options in OP_OPTIONS]
-    for options, guess in attempts:
-        deck = write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, options, guess)
+    attempts = list(starts)
+    attempts += [(options, None, f"'{options or 'default'}' settings", False) for options in OP_OPTIONS]
+    for options, guess, name, newton_only in attempts:
+        deck = write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, options, guess,
+                          newton_only=newton_only)
         status, spent, text = run_ngspice_once(deck, workdir)
         cpu += spent
-        start = guess_name if guess else f"'{options or 'default'}' settings"
         if status == 0 or not OP_FAILED.search(text):
             break
-        say(f"{stem}: operating point failed from {start}, trying the next")
+        say(f"{stem}: operating point failed from {name}, trying the next")
     check_run(deck, workdir, status, text, outputs, stop)
-    say(f"{stem}: operating point from {start}, {cpu:.1f} CPU s with the transient")
-    return cpu, text
+    say(f"{stem}: operating point from {name}, {cpu:.1f} CPU s with the transient")
+    return cpu, text, options
 
 
 def analysis_temperature(text):
@@ -185,7 +195,9 @@ def warm_start(workdir, env, codes, source, t_rst, corner_temp):
     cpu = 0.0
     for temp in temps:
         stem = f"warm_{temp:g}c"
-        deck = write_deck(workdir, stem, env, codes, source, WARM_STOP, t_rst, {}, WARM_OPTIONS, guess, temp)
+        options = "" if guess else WARM_FIRST
+        deck = write_deck(workdir, stem, env, codes, source, WARM_STOP, t_rst, {}, options, guess, temp,
+                          newton_only=guess is not None)
         status, spent, text = run_ngspice_once(deck, workdir)
         cpu += spent
 
@@ -302,7 +314,7 @@ def control_sources(codes, vdd, t_rst):
 
 
 def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_options="", nodesets=None,
-               temperature=None):
+               temperature=None, newton_only=False):
     deck = workdir / f"{stem}.sp"
     vdd = env.vdd
     guess = []
@@ -350,6 +362,7 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_optio
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *([NEWTON_ONLY] if newton_only else []),
         "run",
     ]
     for name, vectors in outputs.items():
@@ -490,7 +503,10 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     say(f"pass 1: ring period and crossing phase, {stop1 * 1e9:.2f} ns")
     corner_temp = corner_temperature(env.header)
     warm_point, cpu_warm, warm_name = warm_start(workdir, env, codes, source, T_RST, corner_temp)
-    cpu_pass1, text = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1, warm_point, warm_name)
+    starts = []
+    if warm_point:
+        starts = [("", warm_point, warm_name, True), (SHUNT, warm_point, f"{warm_name} with the node shunt", True)]
+    cpu_pass1, text, options1 = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1, starts)
     cpu_pass1 += cpu_warm
     cpu_total += cpu_pass1
     ran_at = analysis_temperature(text)
@@ -528,8 +544,8 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     }
     say(f"pass 2: {symbols} symbols at {1e-9 / ui2:.4f} GBd from {start * 1e9:.4f} ns, reset released at "
         f"{t_rst * 1e9:.4f} ns")
-    cpu_pass2, _ = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2, start_point,
-                            "the first pass's operating point")
+    starts = [(options1, start_point, "the first pass's operating point", False)] if start_point else []
+    cpu_pass2, _, _ = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2, starts)
     cpu_total += cpu_pass2
     wave2 = workdir / "pass2_wave.txt"
     dout2 = workdir / "pass2_dout.txt"

@@ -157,9 +157,10 @@ def main():
         point, cpu, name = lane.warm_start(work, env, codes, work / "source.sp", 0.8e-9, -40.0)
         check("warm start ends at 25 C", point == {"vdd": 0.665, "xlane.ib_tap": 0.24} and cpu == 40.0
               and name == "the operating point at 25 C", f"{point} {cpu} {name}")
-        check("first step from zero", ".temp 125" in seen[0] and ".nodeset" not in seen[0]
-              and "_nodeset.sp" not in seen[0])
+        check("first step from zero", ".temp 125" in seen[0] and "_nodeset.sp" not in seen[0]
+              and ".options gminsteps=0" in seen[0] and "optran" not in seen[0])
         check("second step seeded by the first", ".temp 25" in seen[1] and "warm_25c_nodeset.sp" in seen[1])
+        check("second step by Newton alone", f"{lane.NEWTON_ONLY}\nrun" in seen[1])
 
         failed = "Note: Starting source stepping\nWarning: source stepping failed\nError: op failed\n"
         lane.run_ngspice_once, _ = stub([(0, 30.0, solved(125, 0.21)),
