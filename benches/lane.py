@@ -136,7 +136,7 @@ OP_OPTIONS = ("gminsteps=0", "", "rshunt=1e9", "rshunt=1e9 noopiter")
 OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", re.IGNORECASE)
 
 # Temperatures of the warm start, hottest first. From zero the whole lane converges at 125 C with the TT, SS
-# and FF models, but with the SS models at 25 C and at -40 C it fails or needs gmin stepping for many minutes.
+# and FF models, but with the SS and FF models at 25 C and -40 C it fails or needs gmin stepping for many minutes.
 # Each cooler step starts from the one before as a nodeset, and pass 1 starts from the last, so the point it
 # finds is still a solution of the corner's own deck.
 WARM_TEMPS = (125.0, 25.0)
