@@ -189,3 +189,22 @@ Symptom: the model bench at ss_cold ended in FAIL with code 3. Band search chose
 
 ## Operating point of the whole lane at ss_cold on the trained codes
 Symptom: in the sign-off run of `.ci/run` on commit 013fef8, the first pass of the lane at ss_cold failed its operating point with gminsteps 0, with the default settings and with the 1 GΩ node shunt, and converged with gmin stepping and the shunt (`rshunt=1e9 noopiter`). The lane then gave 0 errors in 286 bits. At ff_cold every setting still failed. Cause: not found. The lane now runs on the codes that the logic trains on the model (band 11, fine 619, gain 7 and trims of −1 to 0 at ss_cold) instead of the register defaults and a searched band, and the released lane had failed at ss_cold with every setting. Fix: none for ff_cold, which stays open. The failed attempts make the first pass at ss_cold cost 1678 CPU s against about 570 s at tt and ss_hot.
+
+## Warm start of the lane operating point
+Symptom: the first pass of the whole lane failed every operating-point setting at ff_cold, and at ss_cold it converged only with gmin stepping and the 1 GΩ node shunt after 1678 CPU s of attempts. Solved from zero at 25 °C, the deck with the SS or FF models failed as well. Newton and source stepping failed, and then the transient operating point stopped with "Timestep too small" at `iref` (154 CPU s with SS, 231 with FF). Going straight from a 125 °C point to −40 °C also failed Newton and source stepping. Cause: at low temperature some nodes hold their DC level on leakage alone, and Newton from zero does not settle them. At 125 °C the leakage is large enough. Fix: the lane solves its operating point at 125 °C from zero (`gminsteps=0`, source stepping) and then at 25 °C by Newton from that point. Pass 1 then starts from the 25 °C point at the corner's own temperature. Every step checks in its log that it ran at its own temperature. Operating-point-only decks (2 ps transient), CPU s on a busy machine:
+
+| Corner, wires | Codes (band, fine, gain) | 125 °C | 25 °C | −40 °C | Sum |
+|---|---|---|---|---|---|
+| tt, ×1 | 9, 266, 7 | 38.0 | 13.3 | | 51.3 (68.9 solved directly) |
+| ss_cold, ×1 | 11, 619, 7 | 42.1 | 11.6 | 16.6 | 70.3 |
+| ss_cold, ×2 | 11, 619, 7 | 30.9 | 10.9 | 17.7 | 59.5 |
+| ff_cold, ×1 | 5, 285, 5 | 44.2 | 12.7 | 9.6 | 66.5 |
+| ff_cold, ×2 | 5, 285, 5 | 41.6 | 9.3 | 12.7 | 63.6 |
+
+In the whole lane the first pass now costs 498 CPU s at ss_cold and 560 at ff_cold, of which about 50 s is the warm start. Both lanes gave 0 errors in 286 bits (schematic, `lane.py` outside sign-off at ff_cold). At tt the warm start finds the directly solved point within 0.14 mV on every node, except the decisions held in three slicers and their first retimer latches. The direct solve left those at or near their metastable point, and the first clock edges overwrite them.
+
+## Floating nodes at −40 °C
+Symptom: on the codes trained at ss_cold with doubled wires (band 12, fine 351, gain 8), Newton at −40 °C did not converge from the 25 °C point in 14 CPU s. It also failed with `itl1=400` (29 s), with `pivtol=1e-20` (11 s), and from a −10 °C point that had itself converged from 25 °C (11 s). Default settings from the same point went through dynamic and true gmin stepping without success. In the last iterations the StrongARM tails (0.43 to 0.46 V), the NAND stack nodes of the ring and slicer latches (about 21 mV) and the divider stack nodes `xdiv1.qs` and `xdiv2.qs` (0.64 V) wandered inside their tolerance. Cause: with the 1 GΩ node shunt Newton converged in 11 CPU s, and the tails moved by about 90 mV while `xdiv2.qs` and `xdiv2.mxs` fell to 3 mV. Their conductance to the rest of the deck at −40 °C is therefore far below 1 nS. Newton without the shunt failed again even from the shunted point. Fix: if Newton from the warm point fails, both passes run with the node shunt, which carries under 1 nA at any node. That lane then gave 0 errors in 286 bits, a 38.35 mV and 0.414 UI sub-eye and 479 CPU s for its first pass (schematic, outside sign-off). It is open: a deck without the shunt would need a DC path on those nodes in the circuits, which was not tried.
+
+## Lane at ff_cold with doubled wires
+Symptom: the logic did not lock on the model characterised at ff_cold with doubled wires. At 0 ppm it went FAIL with status 11 after CDR_REACQ at 3.28 µs, on band 5 and fine 605, so the lane has no codes and no transistor run there. Cause: not investigated. Fix: none yet. It is listed as `lane_ff_cold_wire2` in `signoff/pending`.
