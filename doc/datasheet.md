@@ -346,6 +346,8 @@ The lane bench first characterises every block at the corner with `benches/chara
 
 The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps and write their waveforms on a 1 ps grid.
 
+The first pass starts from an operating point solved in steps. The lane deck is solved at 125 °C from zero, then at 25 °C by Newton from that point, and the first pass takes the 25 °C point as its nodeset at the corner's own temperature. At −40 °C some stack and tail nodes hold their level on leakage alone, and Newton from zero does not settle them. Where Newton from the warm point fails, both passes run with a 1 GΩ shunt on every node, and the bench log says which start was used.
+
 The first pass sends the pattern at 16 GBd from 1 ns and runs to 4.08 ns. It measures the delay from the source to the (2,2) crossings and the ring period at `clk0`. The period is the mean over whole groups of eight rising edges after 1.5 ns, because the divider loads on `clk0` repeat every `clk_word` period.
 
 The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the crossings sit on the rising edges of `clk1`, as a phase loop would place them. It releases `rst` 20 ps after a `clk0` rising edge. After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct`.
