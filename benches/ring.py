@@ -26,19 +26,33 @@ HINT_MARGIN = 0.95
 # Decks run one at a time, signoff runs benches and corners side by side
 JOBS = 1
 
-# Frequency decks
-EN_PS = 200
-SETTLE_PERIODS = 2.0
-PERIODS = 3
-PAIR_PERIODS = 6
+# Held runs
+EN_PS = 20
 TMAX_PS = 1.0
+CODE_EDGE_PS = 20
+CODE_OHMS = 100
 
-# Step decks
+# Rising clk0 edges are counted from en. A frequency is taken from the third edge to the fifth, where the
+# ring is within 1 ppm of settled. A step is the ratio of two runs from the second edge to the fifth,
+# because the start-up of the first period is common to both runs and cancels.
+SETTLED_EDGE = 2
+RATIO_EDGE = 1
+LAST_EDGE = 4
+
+# Band sweeps hold the fine code and switch the band bits. After each switch a sweep skips two crossings
+# of clk0 at fine 0 and three at full scale, which settles slower: a period from the first crossing after
+# a switch still read up to 14 ppm off at fine 0 and 65 ppm at full scale (tt). The window then runs one
+# period, so each band gets SWEEP_SLACK periods past the skip, as the window can start up to half a period
+# late. Full scale runs at least 5% above fine 0 in every band (HIGH_HINT).
+SWEEP_SKIP = {0: 2, FINE_MAX: 3}
+SWEEP_SLACK = 1.6
+SWEEP_GUARD_PS = 5
+HIGH_HINT = 1.05
+
+# Step runs
 STEP_SETTLE_PS = 500
 STEP_TMAX_PS = 1.0
 STEP_MATCH_PS = 0.02
-CODE_EDGE_PS = 20
-CODE_OHMS = 100
 
 # Even clocks carry four slicers, odd clocks one, each also eight flops
 SLICER_CLK_F = 2.0
@@ -106,25 +120,25 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def code_source(name, before, after, t_switch=None):
+def code_source(name, levels, times=None):
     """Return a driver for one control bit, through the output resistance of a logic gate.
 
-    With t_switch given the bit gets a PWL even when it holds its level, so a held run takes
-    exactly the time steps of the run that steps it."""
+    levels[0] holds from the start and levels[k] from times[k - 1] ps on. With times given the bit
+    gets a PWL even where it holds its level, so a held run takes exactly the time steps of the run
+    that steps it."""
     lines = [f"R{name} {name}_drv {name} {CODE_OHMS}\n"]
-    if t_switch is None:
-        lines.append(f"V{name} {name}_drv 0 {level(before)}\n")
+    if times is None:
+        lines.append(f"V{name} {name}_drv 0 {level(levels[0])}\n")
     else:
-        start, end = level(before), level(after)
-        lines.append(f"V{name} {name}_drv 0 PWL(0 {start} {t_switch}p {start} "
-                     f"{t_switch + CODE_EDGE_PS}p {end})\n")
+        points = [f"0 {level(levels[0])}"]
+        for t, before, after in zip(times, levels, levels[1:]):
+            points.append(f"{t}p {level(before)} {t + CODE_EDGE_PS}p {level(after)}")
+        lines.append(f"V{name} {name}_drv 0 PWL({' '.join(points)})\n")
     return "".join(lines)
 
 
-def circuit_text(header, netlist, codes):
-    """Return the common part of every deck: supplies, control bits, DCO, buffers and loads.
-
-    codes maps every control bit name to a (before, after) pair."""
+def circuit_text(header, netlist, sources):
+    """Return the common part of every deck: supplies, control bits, DCO, buffers and loads."""
     text = ["ring run\n", f".include {header}\n", f".include {netlist}\n"]
     text.append("Vdd vdd 0 {vdd}\nVhalf half 0 {vdd/2}\n")
     text.append(f"Ven en_drv 0 PWL(0 0 {EN_PS}p 0 {EN_PS + CODE_EDGE_PS}p {{vdd}})\n")
@@ -133,8 +147,7 @@ def circuit_text(header, netlist, codes):
     text.append("Vbench vbench 0 {vdd}\nIref vbench iref {20u/rscale}\n")
     text.append("Xbias iref ib_ctle ib_vga ib_tap ibias vdd 0 bias_gen\n")
     text.append("".join(f"Rib_{name} ib_{name} 0 {{15k*rscale}}\n" for name in ("ctle", "vga", "tap")))
-    for name, (before, after) in codes.items():
-        text.append(code_source(name, before, after))
+    text.append(sources)
     phases = " ".join(f"ph{k}" for k in range(8))
     clocks = " ".join(f"clk{k}" for k in range(8))
     fines = " ".join(f"fine{k}" for k in range(10))
@@ -152,72 +165,99 @@ def circuit_text(header, netlist, codes):
     return "".join(text)
 
 
-def code_bits(band, fine, fine_after=None, prop=(0, 0, 0), prop_after=None):
-    """Return {bit name: (before, after)} for a code, or for a step between two codes."""
-    fine_after = fine if fine_after is None else fine_after
-    prop_after = prop if prop_after is None else prop_after
+def code_bits(band, fine, prop=(0, 0, 0)):
+    """Return {bit name: level} for a code."""
     bits = {}
     for bit in range(4):
-        bits[f"band{bit}"] = ((band >> bit) & 1, (band >> bit) & 1)
+        bits[f"band{bit}"] = (band >> bit) & 1
     for bit in range(10):
-        bits[f"fine{bit}"] = ((fine >> bit) & 1, (fine_after >> bit) & 1)
-    for name, before, after in zip(("prop_up", "prop_dn", "prop_big"), prop, prop_after):
-        bits[name] = (before, after)
+        bits[f"fine{bit}"] = (fine >> bit) & 1
+    for name, value in zip(("prop_up", "prop_dn", "prop_big"), prop):
+        bits[name] = value
     return bits
 
 
-def settle_ps(freq_hint):
-    """Return the start of the frequency window: the ring settles within 1 ppm two periods after en."""
-    slowest = MIN_FREQ_HZ if freq_hint is None else freq_hint
-    return EN_PS + CODE_EDGE_PS + round(1e12 * SETTLE_PERIODS / slowest)
-
-
-def deck_text(header, netlist, band, fine, periods=PERIODS, freq_hint=None, prop=(0, 0, 0)):
-    """Return a deck that runs the ring on one code and prints its frequency as freq_a.
-
-    freq_hint must not exceed the ring frequency, or the window holds too few periods."""
-    slowest = MIN_FREQ_HZ if freq_hint is None else freq_hint
-    t_settle = settle_ps(freq_hint)
-    t_stop = t_settle + round(1e12 * (periods + 1.2) / slowest)
-    text = [circuit_text(header, netlist, code_bits(band, fine, prop=prop))]
-    text.append(f".tran {TMAX_PS / 2}p {t_stop}p 0 {TMAX_PS}p\n")
-    text.append(".control\nrun\n")
-    text.append(f"meas tran t0a when v(clk0)=v(half) rise=1 from={t_settle}p\n")
-    text.append(f"meas tran t1a when v(clk0)=v(half) rise={periods + 1} from={t_settle}p\n")
-    text.append(f"let freq_a = {periods}/(t1a-t0a)\n")
-
-    # Print twelve digits: the six of echo quantise the frequency in steps of about 2.6 ppm.
-    text.append("set numdgt=12\nprint freq_a\n")
-    text.append(f"meas tran vlow min v(clk0) from={t_settle}p\n")
-    text.append(f"meas tran vhigh max v(clk0) from={t_settle}p\n")
+def wave_control(name, swing_from):
+    """Return the control block that writes clk0 to name.data and checks its swing."""
+    text = [".control\nrun\n", "let d = v(clk0) - v(half)\n", f"wrdata {name}.data d\n"]
+    text.append(f"meas tran vlow min v(clk0) from={swing_from}p\n")
+    text.append(f"meas tran vhigh max v(clk0) from={swing_from}p\n")
     text.append("echo \"swing = $&vlow $&vhigh\"\n")
     text.append(".endc\n.end\n")
     return "".join(text)
 
 
+def held_stop_ps(hint):
+    """Return the end of a held run, half a period past its last edge when the ring runs at hint."""
+    return EN_PS + CODE_EDGE_PS + round(1e12 * (LAST_EDGE + 0.5) / hint)
+
+
+def deck_text(header, netlist, band, fine, name, hint, prop=(0, 0, 0)):
+    """Return a deck that holds one code and writes clk0 to name.data.
+
+    hint must not exceed the ring frequency, or the run ends before its last edge."""
+    sources = "".join(code_source(key, (value,)) for key, value in code_bits(band, fine, prop).items())
+    text = [circuit_text(header, netlist, sources)]
+    text.append(f".tran {TMAX_PS / 2}p {held_stop_ps(hint)}p 0 {TMAX_PS}p\n")
+    text.append(wave_control(name, EN_PS + CODE_EDGE_PS + round(1e12 / hint)))
+    return "".join(text)
+
+
+def sweep_times(fine, hints):
+    """Return (band switch times, end of the run) in ps for a sweep sized from hints, one a band."""
+    switches = []
+    t = held_stop_ps(hints[0])
+    for hint in hints[1:]:
+        switches.append(t)
+        t += CODE_EDGE_PS + round(1e12 * (SWEEP_SKIP[fine] / 2 + SWEEP_SLACK) / hint) + SWEEP_GUARD_PS
+    return switches, t
+
+
+def sweep_deck_text(header, netlist, fine, bands, hints, name):
+    """Return a deck that holds fine, runs each band in turn and writes clk0 to name.data.
+
+    The first band starts with en and has the edges of a held run; every later band has its
+    settle and one period of clk0 before the next switch when it runs at or above its hint."""
+    switches, t_stop = sweep_times(fine, hints)
+    codes = [code_bits(band, fine) for band in bands]
+    sources = []
+    for key in codes[0]:
+        levels = [bits[key] for bits in codes]
+        sources.append(code_source(key, levels, switches if len(set(levels)) > 1 else None))
+    text = [circuit_text(header, netlist, "".join(sources))]
+    text.append(f".tran {TMAX_PS / 2}p {t_stop}p 0 {TMAX_PS}p\n")
+    text.append(wave_control(name, EN_PS + CODE_EDGE_PS + round(1e12 / hints[0])))
+    return "".join(text)
+
+
+def settle_ps(freq_hint):
+    """Return the time of the step in a step run: two periods after en at freq_hint."""
+    slowest = MIN_FREQ_HZ if freq_hint is None else freq_hint
+    return EN_PS + CODE_EDGE_PS + round(1e12 * 2.0 / slowest)
+
+
 def step_deck_text(header, netlist, band, fine, fine_after, prop=(0, 0, 0), prop_after=None,
-                   name="step", freq_hint=None):
+                   name="step", freq_hint=None, stop_ps=None):
     """Return a deck that steps the code once the ring has settled and writes clk0 to name.data.
 
-    A held run is the same deck with fine_after equal to fine and prop_after equal to prop."""
+    A held run is the same deck with fine_after equal to fine and prop_after equal to prop. stop_ps
+    ends a held run early, which leaves its time steps up to there unchanged."""
     slowest = MIN_FREQ_HZ if freq_hint is None else freq_hint
+    prop_after = prop if prop_after is None else prop_after
     t_switch = settle_ps(freq_hint)
-    bits = code_bits(band, fine, fine_after, prop, prop_after)
-    stepped = {key: value for key, value in bits.items() if key.startswith(("fine", "prop"))}
-    static = {key: value for key, value in bits.items() if key not in stepped}
-    text = [circuit_text(header, netlist, static)]
-    for key, (before, after) in stepped.items():
-        text.append(code_source(key, before, after, t_switch))
-    t_stop = t_switch + STEP_SETTLE_PS + round(1e12 * 1.5 / slowest)
+    before = code_bits(band, fine, prop)
+    after = code_bits(band, fine_after, prop_after)
+    sources = []
+    for key in before:
+        if key.startswith(("fine", "prop")):
+            sources.append(code_source(key, (before[key], after[key]), (t_switch,)))
+        else:
+            sources.append(code_source(key, (before[key],)))
+    text = [circuit_text(header, netlist, "".join(sources))]
+    t_stop = t_switch + STEP_SETTLE_PS + round(1e12 * 1.5 / slowest) if stop_ps is None else stop_ps
     text.append(".options reltol=1e-4\n")
     text.append(f".tran {STEP_TMAX_PS / 2}p {t_stop}p 0 {STEP_TMAX_PS}p\n")
-    text.append(".control\nrun\n")
-    text.append("let d = v(clk0) - v(half)\n")
-    text.append(f"wrdata {name}.data d\n")
-    text.append(f"meas tran vlow min v(clk0) from={t_switch}p\n")
-    text.append(f"meas tran vhigh max v(clk0) from={t_switch}p\n")
-    text.append("echo \"swing = $&vlow $&vhigh\"\n")
-    text.append(".endc\n.end\n")
+    text.append(wave_control(name, t_switch))
     return "".join(text)
 
 
@@ -229,13 +269,48 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_ngspice(workdir, name, text):
-    """Run one deck, retrying a failed operating point, and return its output."""
+def operating_point(output):
+    """Return {node: volts} from the initial transient solution that ngspice prints in batch mode."""
+    voltages = {}
+    lines = iter(output.splitlines())
+    for line in lines:
+        if line.strip() == "Initial Transient Solution":
+            break
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 2 or fields[0] in ("Node", "----"):
+            if voltages:
+                break
+            continue
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if "#" not in fields[0]:
+            voltages[fields[0]] = value
+    return voltages
+
+
+def run_ngspice(workdir, name, text, nodeset=None):
+    """Run one deck, retrying a failed operating point, and return its output.
+
+    nodeset holds the node voltages of a run whose circuit is the same until its first step. The
+    operating point then starts with Newton from them, which converges at once where gmin stepping
+    takes about 2.8 CPU s. A nodeset from a neighbouring code does not converge and costs more."""
     path = os.path.join(workdir, f"{name}.sp")
+    attempts = [(option, None) for option in OP_OPTIONS]
+    if nodeset:
+        guess = os.path.join(workdir, f"{name}_nodeset.sp")
+        with open(guess, "w") as stream:
+            stream.write("".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodeset.items()))
+        attempts.insert(0, ("rshunt=1e9", guess))
     start = child_cpu()
-    for options in OP_OPTIONS:
+    for options, guess in attempts:
+        deck = text.replace(".options rshunt=1e9 noopiter\n", f".options {options}\n")
+        if guess:
+            deck = deck.replace(".tran ", f".include {guess}\n.tran ", 1)
         with open(path, "w") as stream:
-            stream.write(text.replace(".options rshunt=1e9 noopiter\n", f".options {options}\n"))
+            stream.write(deck)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
                                 capture_output=True, text=True, timeout=3600)
         output = result.stdout + result.stderr
@@ -243,7 +318,8 @@ def run_ngspice(workdir, name, text):
             stream.write(output)
         if result.returncode == 0 or not OP_FAILED.search(output):
             break
-        log(f"{name}: operating point failed with '{options}', trying the next settings")
+        start_from = "the held run's operating point" if guess else f"'{options}'"
+        log(f"{name}: operating point failed from {start_from}, trying the next settings")
     CPU["seconds"] += child_cpu() - start
     CPU["decks"] += 1
     if result.returncode != 0:
@@ -262,43 +338,65 @@ def run_ngspice(workdir, name, text):
 FOUND = {}
 
 
-def run_deck(workdir, name, text):
-    """Run one frequency deck and return its figures, raising BenchError on any failure.
+def run_wave(workdir, name, text, nodeset=None):
+    """Run one deck and return (clk0 samples, ngspice output), raising BenchError on any failure.
 
     A deck identical to one already run in this bench is not run again."""
     if (workdir, text) in FOUND:
         log(f"{name}: same deck as {FOUND[workdir, text][0]}, not run again")
-        return dict(FOUND[workdir, text][1])
-    output = run_ngspice(workdir, name, text)
-    figures = {}
-    for key, value in re.findall(r"^(freq_[ab]) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE):
-        figures[key] = float(value)
-    if "freq_a" not in figures:
-        raise BenchError(f"{name}: frequency measure missing, the window holds too few periods "
-                         f"or the ring does not oscillate (see {name}.log)")
-    for key, value in figures.items():
-        if not (value > 0 and math.isfinite(value)):
-            raise BenchError(f"{name}: {key} = {value} is not a frequency")
-    FOUND[workdir, text] = (name, dict(figures))
-    return figures
+        return FOUND[workdir, text][1:]
+    output = run_ngspice(workdir, name, text, nodeset)
+    samples = read_wave(os.path.join(workdir, f"{name}.data"))
+    FOUND[workdir, text] = (name, samples, output)
+    return samples, output
 
 
-def run_many(workdir, jobs):
-    """Run (name, text) frequency decks one after another and return their figures by name."""
-    results = {}
-    for name, text in jobs:
-        results[name] = run_deck(workdir, name, text)
-        log(f"{name} done")
-    return results
+def cubic_root(points, t0, t1):
+    """Return the zero in [t0, t1] of the cubic through four (t, v) points, by bisection."""
+    def value(t):
+        total = 0.0
+        for j, (tj, vj) in enumerate(points):
+            term = vj
+            for k, (tk, _) in enumerate(points):
+                if k != j:
+                    term *= (t - tk) / (tj - tk)
+            total += term
+        return total
+
+    low, high = t0, t1
+    rising = value(t1) > value(t0)
+    for _ in range(48):
+        middle = 0.5 * (low + high)
+        if (value(middle) < 0) == rising:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def crossings(samples):
+    """Return [(t, rising)] for the zero crossings of [(t, v)].
+
+    Each crossing lies on the cubic through the two samples either side of it, which removes most
+    of the error of a straight line through a curved edge on a 1 ps grid. The first and last
+    intervals fall back to a straight line."""
+    found = []
+    for i in range(len(samples) - 1):
+        (t0, v0), (t1, v1) = samples[i], samples[i + 1]
+        rising = v0 < 0 <= v1
+        if not (rising or v0 >= 0 > v1) or t1 <= t0:
+            continue
+        if 0 < i < len(samples) - 2:
+            t = cubic_root(samples[i - 1:i + 3], t0, t1)
+        else:
+            t = t0 + (t1 - t0) * (-v0) / (v1 - v0)
+        found.append((t, rising))
+    return found
 
 
 def rising_edges(samples):
-    """Return the rising zero crossings of [(t, v)], interpolated linearly."""
-    edges = []
-    for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
-        if v0 < 0 <= v1 and t1 > t0:
-            edges.append(t0 + (t1 - t0) * (-v0) / (v1 - v0))
-    return edges
+    """Return the rising zero crossings of [(t, v)]."""
+    return [t for t, rising in crossings(samples) if rising]
 
 
 def read_wave(path):
@@ -325,6 +423,49 @@ def read_wave(path):
     return samples
 
 
+def settled_edges(edges, name, before=None):
+    """Return the rising clk0 edges after en, raising BenchError when they end before LAST_EDGE.
+
+    before, in seconds, drops the edges from then on."""
+    t_en = (EN_PS + CODE_EDGE_PS) * 1e-12
+    edges = [t for t in edges if t > t_en and (before is None or t < before)]
+    if len(edges) <= LAST_EDGE:
+        raise BenchError(f"{name}: {len(edges)} rising clk0 edges after en, where {LAST_EDGE + 1} are needed")
+    return edges
+
+
+def frequency(edges):
+    """Return the settled frequency of a held run from its rising edges after en."""
+    return (LAST_EDGE - SETTLED_EDGE) / (edges[LAST_EDGE] - edges[SETTLED_EDGE])
+
+
+def ratio_ppm(base, other):
+    """Return the frequency of one held run against another in ppm, from their rising edges after en."""
+    return 1e6 * ((base[LAST_EDGE] - base[RATIO_EDGE]) / (other[LAST_EDGE] - other[RATIO_EDGE]) - 1)
+
+
+def sweep_frequencies(samples, fine, bands, switches, t_stop):
+    """Return {band: frequency} from a sweep, leaving out a band whose window closes too late.
+
+    switches and t_stop are in ps. The window of a later band starts SWEEP_SKIP crossings of clk0
+    after its switch has ended and closes at the next crossing in the same direction."""
+    found = {}
+    marks = crossings(samples)
+    try:
+        rising = [t for t, up in marks if up]
+        found[bands[0]] = frequency(settled_edges(rising, "sweep", switches[0] * 1e-12 if switches else None))
+    except BenchError:
+        pass
+    marks = [t for t, _ in marks]
+    ends = switches[1:] + [t_stop]
+    skip = SWEEP_SKIP[fine]
+    for band, t_switch, t_end in zip(bands[1:], switches, ends):
+        after = [t for t in marks if t > (t_switch + CODE_EDGE_PS) * 1e-12]
+        if len(after) > skip + 2 and after[skip + 2] < (t_end - SWEEP_GUARD_PS) * 1e-12:
+            found[band] = 1 / (after[skip + 2] - after[skip])
+    return found
+
+
 def step_figures(held, stepped, t_switch, settle=STEP_SETTLE_PS * 1e-12, match=STEP_MATCH_PS * 1e-12):
     """Compare the clk0 edges of a stepped run with a held one.
 
@@ -348,92 +489,72 @@ def step_figures(held, stepped, t_switch, settle=STEP_SETTLE_PS * 1e-12, match=S
             "after": nearest[0] - t_switch}
 
 
-def step_runs(header, netlist, workdir, band, fine, steps, prop=(0, 0, 0), freq_hint=None):
-    """Run one held deck and one deck for each step, and return their figures by label.
+def held_run(header, netlist, workdir, band, fine, hint, prop=(0, 0, 0)):
+    """Run one code held and return its rising clk0 edges after en.
 
-    Every step starts from band, fine and prop; steps is [(label, fine_after, prop_after)]."""
-    freq_hint = slowest_guess(band) if freq_hint is None else freq_hint
-    tag = f"b{band:02d}_f{fine:04d}_p{''.join(str(bit) for bit in prop)}"
-    held_name = f"held_{tag}"
-    run_ngspice(workdir, held_name, step_deck_text(header, netlist, band, fine, fine, prop, prop,
-                                                   name=held_name, freq_hint=freq_hint))
-    held = rising_edges(read_wave(os.path.join(workdir, f"{held_name}.data")))
-    t_switch = settle_ps(freq_hint) * 1e-12
-    results = {}
-    for label, fine_after, prop_after in steps:
-        name = f"step_{tag}_{label}"
-        run_ngspice(workdir, name, step_deck_text(header, netlist, band, fine, fine_after, prop,
-                                                  prop_after, name=name, freq_hint=freq_hint))
-        stepped = rising_edges(read_wave(os.path.join(workdir, f"{name}.data")))
-        results[label] = step_figures(held, stepped, t_switch)
-        shifts = " ".join(f"{shift * 1e12:+.2f}" for _, shift in results[label]["edges"])
-        log(f"band {band} fine {fine} prop {prop}, {label}: clk0 edge shifts {shifts} ps")
-    return results
+    A run that ends before its last edge, because hint was above the ring, is repeated with the
+    long window."""
+    name = f"held_b{band:02d}_f{fine:04d}_p{''.join(str(bit) for bit in prop)}"
+    try:
+        samples, _ = run_wave(workdir, name, deck_text(header, netlist, band, fine, name, hint, prop))
+        return settled_edges(rising_edges(samples), name)
+    except BenchError as error:
+        if hint <= MIN_FREQ_HZ:
+            raise
+        log(f"{error}; running {name} again with the long window")
+    name += "_long"
+    samples, _ = run_wave(workdir, name, deck_text(header, netlist, band, fine, name, MIN_FREQ_HZ, prop))
+    return settled_edges(rising_edges(samples), name)
 
 
-def carry_phase_step(header, netlist, workdir, band, code, freq_hint=None):
-    """Return the clk0 edge figures of step_figures when fine steps from code to code + 1.
+def sweep(header, netlist, workdir, fine, hints):
+    """Return {band: frequency} at one fine code for the bands of hints, which map band to hint.
 
-    freq_hint, a frequency at or below the band's, sizes the runs."""
-    if not 0 <= code < FINE_MAX:
-        raise BenchError(f"carry code {code} is outside 0 to {FINE_MAX - 1}")
-    return step_runs(header, netlist, workdir, band, code, [("up", code + 1, (0, 0, 0))],
-                     freq_hint=freq_hint)["up"]
-
-
-def frequency_steps(header, netlist, workdir, band, fine, prop, steps, freq_hint):
-    """Return {label: ppm} for codes held against a base code, each run on its own.
-
-    Every run has the same window, so the time step error of the window cancels in the ratio."""
-    runs = [("base", fine, prop)] + list(steps)
-    found = {}
-    for label, run_fine, run_prop in runs:
-        name = f"freq_b{band:02d}_f{run_fine:04d}_p{''.join(str(bit) for bit in run_prop)}"
-        figures = run_deck(workdir, name, deck_text(header, netlist, band, run_fine,
-                                                    periods=PAIR_PERIODS, freq_hint=freq_hint,
-                                                    prop=run_prop))
-        found[label] = figures["freq_a"]
-    ppm = {label: 1e6 * (found[label] / found["base"] - 1) for label, _, _ in steps}
-    for label, value in ppm.items():
-        log(f"band {band} fine {fine} prop {prop}, {label}: {value:+.1f} ppm")
-    return ppm
-
-
-def larger(values):
-    """Return the value of larger magnitude, keeping its sign."""
-    if not values:
-        raise BenchError("no value to compare")
-    return max(values, key=abs)
+    Bands whose window closed too late run again in a second sweep, sized from slowest_guess."""
+    bands = list(hints)
+    name = f"sweep_f{fine:04d}_b{bands[0]:02d}"
+    switches, t_stop = sweep_times(fine, [hints[band] for band in bands])
+    samples, _ = run_wave(workdir, name, sweep_deck_text(header, netlist, fine, bands,
+                                                         [hints[band] for band in bands], name))
+    found = sweep_frequencies(samples, fine, bands, switches, t_stop)
+    missing = [band for band in bands if band not in found]
+    if missing:
+        log(f"{name}: no settled window for bands {missing}, sweeping them again with the long windows")
+        slow = [slowest_guess(band) for band in missing]
+        name += "_long"
+        switches, t_stop = sweep_times(fine, slow)
+        samples, _ = run_wave(workdir, name, sweep_deck_text(header, netlist, fine, missing, slow, name))
+        found.update(sweep_frequencies(samples, fine, missing, switches, t_stop))
+    for band in bands:
+        if band not in found:
+            raise BenchError(f"band {band} at fine {fine}: no settled period of clk0 in {name}")
+        if not (found[band] > 0 and math.isfinite(found[band])):
+            raise BenchError(f"band {band} at fine {fine}: {found[band]} is not a frequency")
+    return {band: found[band] for band in bands}
 
 
 def band_ends(header, netlist, workdir):
     """Return {band: (f_low, f_high)} in Hz, fine at 0 and at full scale.
 
-    Bands run upward, and each run is sized from the band bottom below it. A run whose window
-    proved too short is repeated with the long window."""
+    Band 0 at fine 0 and band 15 at full scale run held, as the fine steps there reuse them. The
+    other ends come from sweeps over the bands: one at fine 0, sized from band 0, and two at full
+    scale, sized from the band bottoms, one over the odd bands and one over the even bands, so that
+    band0 and with it nsum hold still."""
+    low = {0: frequency(held_run(header, netlist, workdir, 0, 0, slowest_guess(0)))}
+    scale = HINT_MARGIN * low[0] / slowest_guess(0)
+    low.update(sweep(header, netlist, workdir, 0,
+                     {band: scale * slowest_guess(band) for band in range(1, BANDS)}))
+    top = BANDS - 1
+    high = {top: frequency(held_run(header, netlist, workdir, top, FINE_MAX, HIGH_HINT * low[top]))}
+    for parity in (1, 0):
+        bands = [band for band in range(top) if band % 2 == parity]
+        high.update(sweep(header, netlist, workdir, FINE_MAX, {band: HIGH_HINT * low[band] for band in bands}))
     ends = {}
-    hint = slowest_guess(0)
     for band in range(BANDS):
-        found = []
-        for fine in (0, FINE_MAX):
-            name = f"band{band:02d}_fine{fine:04d}"
-
-            # The fine step runs at the bottom of band 0 and the top of band 15 reuse these two.
-            periods = PAIR_PERIODS if (band, fine) in ((0, 0), (BANDS - 1, FINE_MAX)) else PERIODS
-            try:
-                figures = run_deck(workdir, name, deck_text(header, netlist, band, fine, periods,
-                                                            freq_hint=hint))
-            except BenchError as error:
-                log(f"{error}; running {name} again with the long window")
-                figures = run_deck(workdir, name + "_long", deck_text(header, netlist, band, fine))
-            found.append(figures["freq_a"])
-            hint = found[0]
-        low, high = found
-        if high <= low:
+        if high[band] <= low[band]:
             raise BenchError(f"band {band}: fine code does not raise the frequency "
-                             f"({low / 1e9:.4f} to {high / 1e9:.4f} GHz)")
-        ends[band] = (low, high)
-        hint = low * HINT_MARGIN
+                             f"({low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz)")
+        ends[band] = (low[band], high[band])
     return ends
 
 
@@ -472,26 +593,87 @@ def operating_code(ends, band, target):
     return min(max(code, 0), FINE_MAX - 1)
 
 
+def code_hint(ends, band, fine):
+    """Return a frequency below the ring at a code, from the band ends."""
+    low, high = ends[band]
+    return HINT_MARGIN * (low + (high - low) * fine / FINE_MAX)
+
+
+def frequency_steps(header, netlist, workdir, band, fine, prop, steps, hint, base_hint=None):
+    """Return {label: ppm} for codes held against a base code, each run on its own.
+
+    steps is [(label, fine, prop)]. Every run has the same edges, so the time step error of the
+    window cancels in the ratio. base_hint, when given, sizes the base run."""
+    base = held_run(header, netlist, workdir, band, fine, base_hint or hint, prop)
+    ppm = {}
+    for label, run_fine, run_prop in steps:
+        ppm[label] = ratio_ppm(base, held_run(header, netlist, workdir, band, run_fine, hint, run_prop))
+        log(f"band {band} fine {fine} prop {prop}, {label}: {ppm[label]:+.1f} ppm")
+    return ppm
+
+
+def carry_steps(header, netlist, workdir, band, code, hint):
+    """Return (ppm, phase figures) for fine stepping from code to code + 1 in one band.
+
+    The phase figures compare a run stepped at settle_ps(hint) with a run held at code. The
+    frequency step is the held run against one held at code + 1 with the same PWL drivers and
+    tolerance, so the held run serves both."""
+    if not 0 <= code < FINE_MAX:
+        raise BenchError(f"carry code {code} is outside 0 to {FINE_MAX - 1}")
+    tag = f"b{band:02d}_f{code:04d}_p000"
+    t_switch = settle_ps(hint)
+    held_name = f"held_{tag}"
+    samples, output = run_wave(workdir, held_name, step_deck_text(header, netlist, band, code, code,
+                                                                  name=held_name, freq_hint=hint))
+    held = rising_edges(samples)
+    nodeset = operating_point(output)
+    if not nodeset:
+        log(f"{held_name}: no operating point in the log, so the stepped run finds its own")
+    name = f"step_{tag}_up"
+    samples, _ = run_wave(workdir, name, step_deck_text(header, netlist, band, code, code + 1,
+                                                        name=name, freq_hint=hint), nodeset)
+    phase = step_figures(held, rising_edges(samples), t_switch * 1e-12)
+    shifts = " ".join(f"{shift * 1e12:+.2f}" for _, shift in phase["edges"])
+    log(f"band {band} fine {code}, up: clk0 edge shifts {shifts} ps")
+
+    above_name = f"held_b{band:02d}_f{code + 1:04d}_p000"
+    samples, _ = run_wave(workdir, above_name,
+                          step_deck_text(header, netlist, band, code + 1, code + 1, name=above_name,
+                                         freq_hint=hint, stop_ps=held_stop_ps(hint)))
+    ppm = ratio_ppm(settled_edges(held, held_name), settled_edges(rising_edges(samples), above_name))
+    log(f"band {band} fine {code}, fine_carry_{code}: {ppm:+.1f} ppm")
+    return ppm, phase
+
+
+def larger(values):
+    """Return the value of larger magnitude, keeping its sign."""
+    if not values:
+        raise BenchError("no value to compare")
+    return max(values, key=abs)
+
+
 def run_steps(header, netlist, workdir, ends, target):
     """Return (ppm by label, phase figures by label) for the steps of the bench."""
     band = target_band(ends, target)
     code = operating_code(ends, band, target)
-    hint = ends[band][0]
     off, up_big, dn_big = (0, 0, 0), (1, 0, 1), (0, 1, 1)
     ppm = {}
     ppm.update(frequency_steps(header, netlist, workdir, band, code, off,
                                [("fine_operating", code + 1, off), ("prop_big_up", code, up_big),
                                 ("prop_big_dn", code, dn_big), ("prop_small_up", code, (1, 0, 0)),
-                                ("prop_small_dn", code, (0, 1, 0))], hint))
-    for step_band, fine, label, step_hint in (
-            (band, 511, "fine_carry_511", hint), (band, 255, "fine_carry_255", hint),
-            (0, 0, "fine_band0_bottom", slowest_guess(0)),
-            (BANDS - 1, FINE_MAX - 1, "fine_band15_top", ends[BANDS - 1][0])):
-        ppm.update(frequency_steps(header, netlist, workdir, step_band, fine, off,
-                                   [(label, fine + 1, off)], step_hint))
+                                ("prop_small_dn", code, (0, 1, 0))], code_hint(ends, band, code)))
+    log(f"operating code done, {CPU['decks']} decks, {CPU['seconds']:.0f} CPU s")
     phase = {}
-    for fine, label in ((511, "carry_511"), (255, "carry_255")):
-        phase[label] = carry_phase_step(header, netlist, workdir, band, fine, hint)
+    for fine in (511, 255):
+        ppm[f"fine_carry_{fine}"], phase[f"carry_{fine}"] = carry_steps(header, netlist, workdir, band,
+                                                                        fine, ends[band][0])
+    log(f"carries done, {CPU['decks']} decks, {CPU['seconds']:.0f} CPU s")
+    top = BANDS - 1
+    ppm.update(frequency_steps(header, netlist, workdir, 0, 0, off, [("fine_band0_bottom", 1, off)],
+                               code_hint(ends, 0, 1), base_hint=slowest_guess(0)))
+    ppm.update(frequency_steps(header, netlist, workdir, top, FINE_MAX - 1, off,
+                               [("fine_band15_top", FINE_MAX, off)], HIGH_HINT * ends[top][0],
+                               base_hint=code_hint(ends, top, FINE_MAX - 1)))
     return ppm, phase
 
 
@@ -516,6 +698,27 @@ def step_summary(ppm, phase):
         "prop_small_ppm": ppm["prop_small_up"],
         "prop_small_dn_ppm": ppm["prop_small_dn"],
     }
+
+
+def sweep_wave(fine, bands, freqs, hints, disturb_periods=0.9, disturb=0.03, step_ps=1.0):
+    """Return (samples, switches, t_stop) of a sine clk0 for a sweep, with each band switch first
+    running disturb fast for disturb_periods of the new band."""
+    switches, t_stop = sweep_times(fine, hints)
+    t_en = (EN_PS + CODE_EDGE_PS) * 1e-12
+    samples = []
+    phase, t_last, band = -0.5 * math.pi, t_en, 0
+    for n in range(int(t_stop / step_ps) + 1):
+        t = n * step_ps * 1e-12
+        if t > t_en:
+            while band + 1 < len(bands) and t > (switches[band] + CODE_EDGE_PS) * 1e-12:
+                band += 1
+            f = freqs[band]
+            if band > 0 and t - (switches[band - 1] + CODE_EDGE_PS) * 1e-12 < disturb_periods / f:
+                f *= 1 + disturb
+            phase += 2 * math.pi * f * (t - t_last)
+            t_last = t
+        samples.append((t, math.sin(phase)))
+    return samples, switches, t_stop
 
 
 def self_test():
@@ -547,7 +750,64 @@ def self_test():
     check("first rising edge (ps)", edges[0] * 1e12, 62.5, 1e-6)
     check("edge spacing (ps)", (edges[1] - edges[0]) * 1e12, 250.0, 1e-6)
 
+    # crossings of a curved edge on a 1 ps grid, where a straight line is 1 fs off
+    period = 250.3e-12
+    samples = [(n * 1e-12, math.sin(2 * math.pi * n * 1e-12 / period) - 0.3) for n in range(2000)]
+    marks = crossings(samples)
+    first = math.asin(0.3) / (2 * math.pi)
+    want = sorted([(k + first) * period for k in range(8)] + [(k + 0.5 - first) * period for k in range(8)])
+    check("crossing count", len(marks), 16, 0)
+    check("crossings alternate", sum(a[1] != b[1] for a, b in zip(marks, marks[1:])), 15, 0)
+    check("worst crossing error (fs)", 1e15 * max(abs(t - w) for (t, _), w in zip(marks, want)), 0.0, 0.05)
+    check("first crossing rises", float(marks[0][1]), 1.0, 0)
+
+    # frequency from the third to the fourth edge after en, step ratio from the second
+    t_en = (EN_PS + CODE_EDGE_PS) * 1e-12
+    base = [t_en + 0.3 * period] + [t_en + (k + 0.2) * period for k in range(1, 6)]
+    fast = [t_en + 0.3 * period] + [t_en + (k + 0.2) * period / (1 + 100e-6) for k in range(1, 6)]
+    check("held frequency (GHz)", frequency(settled_edges(base, "base")) / 1e9, 1e3 / 250.3, 1e-9)
+    check("step of 100 ppm", ratio_ppm(base, fast), 100.0, 1e-6)
+    check("step swapped", ratio_ppm(fast, base), 1e6 / (1 + 100e-6) - 1e6, 1e-6)
+    expect_error("edges end before the window", settled_edges, base[:LAST_EDGE], "short")
+    expect_error("edges before en left out", settled_edges, [10e-12, 30e-12] + base[:LAST_EDGE], "early")
+    expect_error("edges after a switch dropped", settled_edges, base, "cut", base[2] + 1e-12)
+
+    # sweeps: each band after its switch, with a fast first period the skip must drop
+    freqs = [3.0e9, 3.2e9, 3.4e9, 3.1e9]
+    for fine in (0, FINE_MAX):
+        hints = [0.97 * f for f in freqs]
+        samples, switches, t_stop = sweep_wave(fine, [0, 1, 2, 3], freqs, hints,
+                                               disturb_periods=SWEEP_SKIP[fine] / 2 - 0.1)
+        found = sweep_frequencies(samples, fine, [0, 1, 2, 3], switches, t_stop)
+        check(f"sweep at fine {fine} bands found", len(found), 4, 0)
+        check(f"sweep at fine {fine} worst error (ppm)",
+              max(abs(1e6 * (found[k] / freqs[k] - 1)) for k in found), 0.0, 0.05)
+    hints = [0.97 * freqs[0], 0.97 * freqs[1], 1.6 * freqs[2], 0.97 * freqs[3]]
+    samples, switches, t_stop = sweep_wave(0, [0, 1, 2, 3], freqs, hints)
+    found = sweep_frequencies(samples, 0, [0, 1, 2, 3], switches, t_stop)
+    check("sweep leaves out a band sized too fast", float(2 in found), 0.0, 0)
+    check("sweep keeps the others", len(found), 3, 0)
+    hints = [1.6 * freqs[0]] + [0.97 * f for f in freqs[1:]]
+    samples, switches, t_stop = sweep_wave(0, [0, 1, 2, 3], freqs, hints)
+    check("sweep leaves out a first band sized too fast",
+          float(0 in sweep_frequencies(samples, 0, [0, 1, 2, 3], switches, t_stop)), 0.0, 0)
+
+    # band drivers
+    check("sweep driver", float(code_source("band1", (0, 1, 0), (100, 300)).endswith(
+        "PWL(0 0 100p 0 120p {vdd} 300p {vdd} 320p 0)\n")), 1.0, 0)
+    check("held driver keeps its PWL", float("PWL(0 {vdd} 50p {vdd} 70p {vdd})" in
+                                             code_source("fine0", (1, 1), (50,))), 1.0, 0)
+
+    # operating point from a log, branch currents and internal nodes left out
+    text = ("Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\n"
+            "vdd  0.7\nxdco.nsum  0.351\nn.xdco.nsum#di  0.2\nvdd#branch  -1e-4\n\nNo. of Data Rows : 1\n")
+    point = operating_point(text)
+    check("operating point nodes", len(point), 2, 0)
+    check("operating point value", point.get("xdco.nsum", 0.0), 0.351, 0)
+    check("no operating point", len(operating_point("ring run\n")), 0, 0)
+
     # a step that delays the edges by 3 ps, settles to 1 ps and then runs 100 ppm fast
+    period = 250e-12
     held = [k * period for k in range(40)]
     t_switch = 1.01e-9
     stepped = []
@@ -631,7 +891,7 @@ def main():
         ends = band_ends(header, netlist, workdir)
         for band in range(BANDS):
             low, high = ends[band]
-            log(f"band {band:2d}: {low / 1e9:.4f} .. {high / 1e9:.4f} GHz")
+            log(f"band {band:2d}: {low / 1e9:.6f} .. {high / 1e9:.6f} GHz")
         log(f"{CPU['decks']} band decks, {CPU['seconds']:.0f} CPU s")
         target = TARGET_GHZ * 1e9
         span = coverage(ends, target)
