@@ -527,8 +527,9 @@ def ring_lines(loads, codes, t_switch=None):
              f"Ven en_drv 0 PWL(0 0 {RING_EN_PS}p 0 {RING_EN_PS + ring.CODE_EDGE_PS}p {{vdd}})",
              f"Ren en_drv en {ring.CODE_OHMS}",
              "* ring codes"]
-    for name, (before, after) in codes.items():
-        lines.append(ring.code_source(name, before, after, t_switch).rstrip("\n"))
+    for name, levels in codes.items():
+        times = None if t_switch is None else [t_switch]
+        lines.append(ring.code_source(name, levels, times).rstrip("\n"))
     phases = " ".join(f"ph{k}" for k in range(8))
     clocks = " ".join(f"clk{k}" for k in range(8))
     fines = " ".join(f"fine{k}" for k in range(10))
@@ -545,8 +546,15 @@ def ring_lines(loads, codes, t_switch=None):
     return lines
 
 
+def code_steps(band, fine, fine_after=None):
+    """Return {bit name: (before, after)} for a ring code, or for a step between two fine codes."""
+    before = ring.code_bits(band, fine)
+    after = ring.code_bits(band, fine if fine_after is None else fine_after)
+    return {name: (before[name], after[name]) for name in before}
+
+
 def ring_deck(env, loads, band, fine, stop_ps, tmax_ps, wave, fine_after=None, t_switch=None):
-    codes = ring.code_bits(band, fine, fine_after)
+    codes = code_steps(band, fine, fine_after)
     lines = [f"ring at band {band} fine {fine}", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
              *ring_lines(loads, codes, t_switch), "*OPTIONS*",
              f".tran {tmax_ps / 2}p {stop_ps}p 0 {tmax_ps}p",
@@ -637,7 +645,7 @@ def kick_offset(held, stepped, t_switch, settle):
 def prop_steps(runner, loads, band, fine, ppm_per_lsb):
     """Proportional steps in ppm, from the summing node's response to each step against a fine step."""
     env = runner.env
-    codes = ring.code_bits(band, fine)
+    codes = code_steps(band, fine)
     lines = ["ring summing node", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
              *ring_lines(loads, codes), "*OPTIONS*", ".control", "set numdgt=12", "op",
              "let nsum_base = v(xdco.nsum)", "print nsum_base"]
