@@ -219,7 +219,7 @@ Each lane characterised the blocks at its corner, trained the logic on the model
 | `lane.dout_setup_ps`, `dout_hold_ps` | 495.5, 491.2 | 493.6, 489.6 | 494.8, 490.6 | 493.6, 492.4 | 490.6, 491.7 |
 | `lane.cpu_s_per_bit`, `cpu_s_pass1` | 5.06, 562 | 4.86, 571 | 4.89, 1678 | 4.69 | 4.50 |
 
-The table above is from the earlier sign-off run. The lane has since started from an operating point solved at 125 °C and 25 °C. In the sign-off run of a clean-clone `.ci/run` on commit 0c8fb3f it gave 0 errors in 286 bits at tt, ss_hot and ss_cold, with sub-eyes of 39.72 mV and 0.437 UI, 35.83 mV and 0.357 UI, and 34.23 mV and 0.373 UI, model errors of 9.91%, 16.29% and 2.41%, and 5.68, 5.51 and 5.73 CPU s a bit (first pass 640, 612 and 600 CPU s) on a fully loaded machine. At ff_cold, run outside sign-off with `python3 benches/lane.py --corner ff_cold`, it gave 0 errors in 286 bits, 48.33 mV and 0.519 UI, 20.25 mV of threshold margin, 19.02% model error and 0.224 pJ a bit. With doubled wire loads at ff_cold the logic does not lock on the model (FAIL with status 11), and at ss_cold the doubled-wire lane runs on the 1 GΩ node shunt (`doc/design_notes.md`). Data phase 0 samples about 0.11 UI later in the symbol than the other three at every corner, because `clk0` carries the heaviest retimer and divider load (`clock_phase_balance` in `signoff/pending`). The CPU figures were taken with eight benches sharing the eight cores.
+The table above is from the earlier sign-off run. The lane has since started from an operating point solved at 125 °C and 25 °C. In the sign-off run of a clean-clone `.ci/run` on commit 0c8fb3f it gave 0 errors in 286 bits at tt, ss_hot and ss_cold, with sub-eyes of 39.72 mV and 0.437 UI, 35.83 mV and 0.357 UI, and 34.23 mV and 0.373 UI, model errors of 9.91%, 16.29% and 2.41%, and 5.68, 5.51 and 5.73 CPU s a bit (first pass 640, 612 and 600 CPU s) on a fully loaded machine. At ff_cold the same sign-off run gave 0 errors in 286 bits, 48.33 mV and 0.519 UI, 19.02% model error and 5.91 CPU s a bit, as a run outside sign-off had (20.25 mV of threshold margin, 0.224 pJ a bit). With doubled wire loads at ff_cold the logic does not lock on the model (FAIL with status 11), and at ss_cold the doubled-wire lane runs on the 1 GΩ node shunt (`doc/design_notes.md`). Data phase 0 samples about 0.11 UI later in the symbol than the other three at every corner, because `clk0` carries the heaviest retimer and divider load (`clock_phase_balance` in `signoff/pending`). The CPU figures were taken with eight benches sharing the eight cores.
 
 ### Link model
 
