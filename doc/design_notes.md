@@ -213,4 +213,4 @@ Symptom: the logic did not lock on the model characterised at ff_cold with doubl
 Symptom: the lane still cost about 4.9 CPU s a compared bit at tt (`signoff sim` of the lane at tt, with its doubled-wire run and three other simulations on the machine: 4.915 s a bit, 559 s for the first pass, 1965 s in all). Cause: the cost is close to proportional to the devices evaluated at each time point, and 2,898 of the lane's 3,992 devices are in the retimer and the 1:2 stages. Attempt: the 52 static flops of the 4 GHz retimer (16 devices each) were replaced by dynamic master-slave flops (a transmission gate and an inverter twice, 8 devices), which the plan allows at 4 GHz, with lighter local clock inverters. The lane fell to 3,592 devices. At tt it still gave 0 errors in 286 bits, with a 41.87 mV and 0.488 UI sub-eye at the sampling instants (39.73 mV and 0.437 UI before, because `clk0` and `clk6` carry less load), 18.39 mV of threshold margin, 0.1755 pJ a bit and 10.6% model error. It cost 5.92 CPU s a bit and 538 s for the first pass, on a machine with four to six other simulations. Why it failed: the cost did not fall with the device count. The time points and Newton iterations of the two runs were not compared, so which of them grew is not known, and the machine's load differed between the runs. The dynamic retimer was not taken, and review L4's 2 CPU s a bit stays open in `signoff/pending` after three recorded attempts (solver and step settings, the saved operating point, fewer devices).
 
 ## Cost of the ring bench, second round
-Symptom: the ring bench took about 1055 CPU s at tt, and sign-off runs it 12 times (4 corners, wire loads single and doubled, and the planted band fault at 4 corners). Cause: one held deck for each end of each of the 16 bands, each with its own operating point and settle. Fix: band 0 at fine 0 and band 15 at full scale still run held, and the other band ends come from three sweeps that hold the fine code and switch the band bits. Edges are found on a cubic through four samples and counted from `en`, which now rises at 20 ps. The stepped carry runs start from the held run's operating point, and the carry frequency steps reuse the held carry runs. Outside sign-off the bench then took 352 to 455 CPU s at tt and 500 s at ss_cold. Coverage, overlap and the carry step were unchanged in the printed digits at both corners, the fine steps moved by up to 0.7% and the proportional steps by up to 1.2% (tt: fine step 113.8 and 72.1 ppm against 114.6 and 72.0, prop steps 887.8 and 196.0 ppm against 885.8 and 195.5). In the sign-off run of `.ci/run` it took 481 to 569 CPU s a corner on a fully loaded machine.
+Symptom: the ring bench took about 850 CPU s a corner (1049 s at tt beside another run on a loaded machine), and sign-off runs it twelve times, at four corners with single and doubled wire loads and with the planted fault `ring_band_msb_stuck`. Cause: a profile of a tt run (931 CPU s, 48 decks, 111 ns simulated at a 1 ps step) gave 34% to the three-period windows of the 32 band decks and their slack, 20% to the settle after `en`, 19% to the six-period windows of the 12 frequency-step decks, 14% to 48 operating points of about 2.8 CPU s of gmin stepping each, 8% to the 200 ps before `en` and 6% to the four carry runs. Fix: `en` rises at 20 ps instead of 200 ps. Band 0 at fine 0 and band 15 at full scale still run held. The other 30 band ends come from three sweeps that hold the fine code and switch the band bits: one at fine 0 over bands 1 to 15, and two at full scale over the odd and over the even bands, so that `band0` and with it `nsum` hold still. Every deck writes `clk0`, and each crossing is placed on a cubic through the four samples around it. The stepped carry runs start from their held run's operating point, and the carry frequency steps reuse the held carry runs. The version in the sign-off run of commit 0c8fb3f took 481 to 569 CPU s a corner on a fully loaded machine. Coverage, overlap and the carry figures kept every printed digit at tt, ss_cold and tt with doubled wires, and the steps moved by at most 2 ppm, against an assumed noise of ±2 ppm for steps and ±5 ppm for band ends. A later version, which takes frequencies over one period and caches held runs, took 389 CPU s at tt in `signoff sim` and is not merged, because it came after that CI run.
