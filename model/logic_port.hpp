@@ -54,6 +54,27 @@ struct StateCodes {
 struct StatusCodes {
     unsigned offset = 0;
     unsigned no_clock = 0;
+    unsigned band_short = 0;
+    unsigned fll_timeout = 0;
+    unsigned offset_timeout = 0;
+    unsigned cdr_timeout = 0;
+    unsigned gain_timeout = 0;
+    unsigned gain_saturated = 0;
+    unsigned recal_timeout = 0;
+    unsigned reacq_timeout = 0;
+    unsigned touch_timeout = 0;
+};
+
+// Control registers and their bits
+struct ControlRegisters {
+    unsigned control = 0;
+    unsigned status = 0;
+    unsigned gain_set = 0;
+    unsigned peak = 0;
+    unsigned trained = 0;
+    unsigned start = 0;
+    unsigned peak_manual = 0;
+    unsigned peak_at_end = 0;
 };
 
 // Registers of the logic's own PRBS checker, cleared when locked rises
@@ -66,6 +87,7 @@ struct CheckerRegisters {
 StateCodes logic_state_codes();
 StatusCodes logic_status_codes();
 CheckerRegisters logic_checker_registers();
+ControlRegisters logic_control_registers();
 
 // Verilated baize_logic, one instance with its own context
 std::unique_ptr<Logic> make_verilated_logic();

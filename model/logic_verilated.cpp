@@ -14,10 +14,27 @@ namespace {
 constexpr int FLL_STATE = 2;
 constexpr int LOCKED_STATE = 9;
 constexpr int FAIL_STATE = 10;
+constexpr unsigned BAND_SHORT = 2;
+constexpr unsigned FLL_TIMEOUT = 3;
+constexpr unsigned OFFSET_TIMEOUT = 4;
 constexpr unsigned OFFSET_SATURATED = 5;
+constexpr unsigned CDR_TIMEOUT = 6;
+constexpr unsigned GAIN_TIMEOUT = 7;
+constexpr unsigned GAIN_SATURATED = 8;
+constexpr unsigned RECAL_TIMEOUT = 9;
+constexpr unsigned REACQ_TIMEOUT = 11;
 constexpr unsigned NO_CLOCK = 12;
+constexpr unsigned TOUCH_TIMEOUT = 13;
 
-// rtl/register_file.sv
+// rtl/register_file.sv and the status word of rtl/baize_logic.sv
+constexpr unsigned CONTROL = 0x00;
+constexpr unsigned STATUS = 0x01;
+constexpr unsigned GAIN_SET = 0x04;
+constexpr unsigned PEAK = 0x05;
+constexpr unsigned TRAINED = 0x15;
+constexpr unsigned START_BIT = 1u << 0;
+constexpr unsigned PEAK_MANUAL_BIT = 1u << 10;
+constexpr unsigned PEAK_AT_END_BIT = 1u << 13;
 constexpr unsigned PRBS_ERRORS = 0x12;
 constexpr unsigned PRBS_BITS_LOW = 0x13;
 constexpr unsigned PRBS_BITS_HIGH = 0x14;
@@ -92,9 +109,18 @@ private:
 
 StateCodes logic_state_codes() { return {FLL_STATE, LOCKED_STATE}; }
 
-StatusCodes logic_status_codes() { return {OFFSET_SATURATED, NO_CLOCK}; }
+StatusCodes logic_status_codes()
+{
+    return {OFFSET_SATURATED, NO_CLOCK, BAND_SHORT, FLL_TIMEOUT, OFFSET_TIMEOUT, CDR_TIMEOUT,
+            GAIN_TIMEOUT, GAIN_SATURATED, RECAL_TIMEOUT, REACQ_TIMEOUT, TOUCH_TIMEOUT};
+}
 
 CheckerRegisters logic_checker_registers() { return {PRBS_ERRORS, PRBS_BITS_LOW, PRBS_BITS_HIGH}; }
+
+ControlRegisters logic_control_registers()
+{
+    return {CONTROL, STATUS, GAIN_SET, PEAK, TRAINED, START_BIT, PEAK_MANUAL_BIT, PEAK_AT_END_BIT};
+}
 
 std::unique_ptr<Logic> make_verilated_logic() { return std::make_unique<VerilatedLogic>(); }
 

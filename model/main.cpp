@@ -319,6 +319,12 @@ struct Case {
 };
 
 constexpr double LOCK_LIMIT_PS = 10.0e6;
+
+// Post-cursor that leaves h1 > 0 at every peaking code, and a reference so slow that band 0 at fine 768
+// is above its target already
+constexpr double PINNING_POST_CURSOR = 0.25;
+constexpr double FAR_SLOW_REF_PPM = -5.0e5;
+constexpr double FAST_REF_PPM = 2.0e6;
 constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;
 
 bool locks_cleanly(const RunResult &result, std::string &why)
@@ -372,6 +378,19 @@ std::function<bool(const RunResult &, std::string &)> ends_in_fail(unsigned stat
     };
 }
 
+bool locks_with_fll(const RunResult &result, std::string &why)
+{
+    return fll_within_limit(result, why) && locks_cleanly(result, why);
+}
+
+// State codes of the logic that the cases name
+constexpr int OFFSET_CAL_STATE = 3;
+constexpr int CDR_ACQ_STATE = 4;
+constexpr int GAIN_CAL_STATE = 5;
+constexpr int OFFSET_RECAL_STATE = 6;
+constexpr int CDR_REACQ_STATE = 8;
+constexpr int GAIN_TOUCH_STATE = 11;
+
 int logic_bench(const Options &options)
 {
     Params params = load_params(options.text("--params"));
@@ -380,6 +399,7 @@ int logic_bench(const Options &options)
     CheckerRegisters checker = logic_checker_registers();
     base.read_registers = {checker.errors, checker.bits_low, checker.bits_high};
     StatusCodes statuses = logic_status_codes();
+    ControlRegisters control = logic_control_registers();
 
     std::vector<Case> cases;
     for (double ppm : {300.0, -300.0}) {
@@ -455,12 +475,137 @@ int logic_bench(const Options &options)
         cases.push_back(entry);
     }
 
+    // Gain started at either end through GAIN_SET and a restart, to train within a code of the gain from reset
+    std::map<std::string, std::string> same_gain;
+    for (unsigned start : {0u, 31u}) {
+        Case entry{"gain_start_" + std::to_string(start), base, locks_with_fll};
+        entry.run.ppm = 300.0;
+        entry.run.register_writes = {{control.gain_set, start}, {control.control, control.start}};
+        same_gain[entry.name] = "lock_plus300";
+        cases.push_back(entry);
+    }
+
+    // An extra post-cursor that no peaking code takes out holds the code at 7
+    {
+        Case entry{"peak_pinned", base, {}};
+        entry.run.ppm = 300.0;
+        entry.run.post_cursor = PINNING_POST_CURSOR;
+        entry.run.read_registers.push_back(control.status);
+        entry.judge = [control](const RunResult &result, std::string &why) {
+            if (!locks_with_fll(result, why))
+                return false;
+            auto status = result.registers.find(control.status);
+            if (status == result.registers.end() || !(status->second & control.peak_at_end)) {
+                why = "the status register does not show the peaking code held at an end";
+                return false;
+            }
+            if (result.final_codes.peak != 7) {
+                why = "peaking code " + std::to_string(result.final_codes.peak) + ", not 7";
+                return false;
+            }
+            return true;
+        };
+        cases.push_back(entry);
+    }
+
+    // Manual peaking code
+    {
+        Case entry{"peak_manual", base, {}};
+        entry.run.ppm = -300.0;
+        entry.run.register_writes = {{control.peak, 3}, {control.control, control.start | control.peak_manual}};
+        entry.run.read_registers.push_back(control.trained);
+        entry.judge = [control](const RunResult &result, std::string &why) {
+            if (!locks_with_fll(result, why))
+                return false;
+            if (result.final_codes.peak != 3) {
+                why = "peaking code " + std::to_string(result.final_codes.peak) + " under a manual 3";
+                return false;
+            }
+            auto trained = result.registers.find(control.trained);
+            if (trained == result.registers.end() || int(trained->second & 0x1f) != result.final_codes.gain) {
+                why = "TRAINED does not read back the gain found";
+                return false;
+            }
+            return true;
+        };
+        cases.push_back(entry);
+    }
+
+    // Every state held to its time-out by its environment. A reference three times too fast from a state on
+    // expires the time-outs of the states that count words.
+    auto environment = [&base](const char *name, unsigned status, int state) {
+        Case entry{name, base, ends_in_fail(status)};
+        entry.run.environment_state = state;
+        return entry;
+    };
+    {
+        Case entry = environment("band_short", statuses.band_short, -1);
+        entry.run.ref_ppm = 1.0e6;
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("fll_timeout", statuses.fll_timeout, -1);
+        entry.run.ref_ppm = FAR_SLOW_REF_PPM;
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("offset_timeout", statuses.offset_timeout, OFFSET_CAL_STATE);
+        entry.run.ref_ppm = FAST_REF_PPM;
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("cdr_timeout", statuses.cdr_timeout, CDR_ACQ_STATE);
+        entry.run.quiet = true;
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("gain_timeout", statuses.gain_timeout, GAIN_CAL_STATE);
+        entry.run.ref_ppm = FAST_REF_PPM;
+        entry.run.monitor_share = 0.2;
+        entry.run.register_writes = {{control.gain_set, 31}, {control.control, control.start}};
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("gain_saturated", statuses.gain_saturated, GAIN_CAL_STATE);
+        entry.run.monitor_share = 0.0;
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("recal_timeout", statuses.recal_timeout, OFFSET_RECAL_STATE);
+        entry.run.ref_ppm = FAST_REF_PPM;
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("reacq_timeout", statuses.reacq_timeout, CDR_REACQ_STATE);
+        entry.run.quiet = true;
+        cases.push_back(entry);
+    }
+    {
+        Case entry = environment("touch_timeout", statuses.touch_timeout, GAIN_TOUCH_STATE);
+        entry.run.ref_ppm = FAST_REF_PPM;
+        entry.run.monitor_share = 0.0;
+        cases.push_back(entry);
+    }
+
     int failures = 0, calfail_cases = 0;
+    std::map<std::string, int> gains;
     for (const Case &entry : cases) {
         say("case " + entry.name);
         RunResult result = simulate(params, entry.run);
         std::string why;
         bool pass = entry.judge(result, why);
+        gains[entry.name] = result.final_codes.gain;
+        if (pass && same_gain.count(entry.name)) {
+            auto reference = gains.find(same_gain[entry.name]);
+            if (reference == gains.end()) {
+                pass = false;
+                why = "case " + same_gain[entry.name] + " has not run";
+            } else if (std::abs(result.final_codes.gain - reference->second) > 1) {
+                pass = false;
+                why = "gain " + std::to_string(result.final_codes.gain) + " against " +
+                      std::to_string(reference->second) + " from reset";
+            }
+        }
         if (pass && entry.calfail)
             ++calfail_cases;
         if (!pass) {
@@ -468,6 +613,9 @@ int logic_bench(const Options &options)
             say("case " + entry.name + " missed: " + why);
         }
         print(entry.name + "_pass", pass, 0);
+        print(entry.name + "_status", result.status, 0);
+        print(entry.name + "_gain", result.final_codes.gain, 0);
+        print(entry.name + "_peak", result.final_codes.peak, 0);
         if (result.lock_time_ps)
             print(entry.name + "_lock_time_us", *result.lock_time_ps * 1e-6, 4);
         if (result.fll_residual_ppm)

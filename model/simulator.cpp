@@ -32,7 +32,7 @@ class LinkRun {
 public:
     LinkRun(const Params &params, const RunOptions &options, Logic &logic, const StateCodes &states)
         : params_(params), options_(options), logic_(logic), states_(states), levels_(prbs7_levels(options.data_seed)),
-          jitter_rng_(options.seed * 3 + 1), noise_rng_(options.seed * 3 + 2)
+          jitter_rng_(options.seed * 3 + 1), noise_rng_(options.seed * 3 + 2), monitor_rng_(options.seed * 3 + 4)
     {
         for (int gain = 0; gain < GAIN_CODES; ++gain)
             chains_.emplace_back(params, gain);
@@ -60,7 +60,9 @@ public:
 
     RunResult run()
     {
-        next_ref_ps_ = REF_PERIOD_PS / 2;
+        if (options_.environment_state < 0)
+            start_environment();
+        next_ref_ps_ = ref_period_ps_ / 2;
         if (!options_.read_registers.empty())
             inputs_.reg_addr = options_.read_registers.front();
         double ring_stop_ps = options_.ring_stop_after_reset ? options_.reset_ps + options_.ring_stop_delay_ps : NEVER;
@@ -166,8 +168,11 @@ private:
         long first = std::max(0L, long(std::ceil((t - chain.span_end_ps() - slack) / ui_ps_)));
         long last = long(std::floor((t - chain.span_begin_ps() + slack) / ui_ps_));
         double sum = 0.0;
-        for (long k = first; k <= last; ++k)
-            sum += level(k) * chain.pulse(t - symbol_time(k));
+        for (long k = first; k <= last; ++k) {
+            if (quiet_ps_ && symbol_time(k) >= *quiet_ps_)
+                break;
+            sum += (level(k) + options_.post_cursor * level(k - 1)) * chain.pulse(t - symbol_time(k));
+        }
         return chain.compress(sum);
     }
 
@@ -212,9 +217,13 @@ private:
         double v = outputs_.cal_mode ? 0.0 : waveform(instant);
         if (clock % 2 == 0) {
             int phase = clock / 2;
-            for (int kind = LO; kind <= MON; ++kind)
-                if (decide(slicer_index(phase, kind), v))
+            for (int kind = LO; kind <= MON; ++kind) {
+                bool bit = kind == MON && environment_on_ && options_.monitor_share >= 0 && !outputs_.cal_mode
+                               ? uniform_(monitor_rng_) < options_.monitor_share
+                               : decide(slicer_index(phase, kind), v);
+                if (bit)
                     cycle_bits_[slot] |= 1u << slicer_index(phase, kind);
+            }
             score_data(phase, instant, v, cycle_bits_[slot] >> (4 * phase));
         } else {
             int phase = clock / 2;
@@ -336,11 +345,22 @@ private:
         }
         last_word_rise_ps_ = t_;
 
-        // Register reads in turn, each answered on the next rising edge
-        if (!options_.read_registers.empty()) {
-            result_.registers[inputs_.reg_addr] = outputs_.reg_rdata;
-            register_turn_ = (register_turn_ + 1) % options_.read_registers.size();
-            inputs_.reg_addr = options_.read_registers[register_turn_];
+        // Register writes, then reads in turn, each answered on the next rising edge
+        if (write_turn_ < options_.register_writes.size() && t_ >= options_.register_write_ps) {
+            inputs_.reg_we = true;
+            inputs_.reg_addr = options_.register_writes[write_turn_].first;
+            inputs_.reg_wdata = options_.register_writes[write_turn_].second;
+            ++write_turn_;
+            reading_ = false;
+        } else {
+            inputs_.reg_we = false;
+            if (!options_.read_registers.empty()) {
+                if (reading_)
+                    result_.registers[inputs_.reg_addr] = outputs_.reg_rdata;
+                register_turn_ = (register_turn_ + 1) % options_.read_registers.size();
+                inputs_.reg_addr = options_.read_registers[register_turn_];
+                reading_ = true;
+            }
         }
 
         // Received words
@@ -360,7 +380,7 @@ private:
     void reference_edge()
     {
         inputs_.ref_clk = !inputs_.ref_clk;
-        next_ref_ps_ += REF_PERIOD_PS / 2;
+        next_ref_ps_ += ref_period_ps_ / 2;
         if (inputs_.ref_clk) {
             stamp_old_ = visible_stamp();
             stamp_new_ = reference_stamp(phi_);
@@ -393,6 +413,14 @@ private:
         std::snprintf(line, sizeof line, "%.4f,%d,%d,%d,%.1f,%.4f\n", t_ * 1e-6, out.state, out.band, out.fine,
                       error_ppm, last_phase_);
         trace_ << line;
+    }
+
+    void start_environment()
+    {
+        environment_on_ = true;
+        ref_period_ps_ = REF_PERIOD_PS / (1.0 + options_.ref_ppm * 1e-6);
+        if (options_.quiet)
+            quiet_ps_ = t_;
     }
 
     // The logic at this instant
@@ -449,6 +477,8 @@ private:
         if (fll_window_ && fll_ps_ >= FLL_WINDOW_PS)
             close_fll_window();
         if (next.state != previous.state) {
+            if (next.state == options_.environment_state && !environment_on_)
+                start_environment();
             if (fll_window_)
                 close_fll_window();
             if (previous.state == states_.fll && states_.fll >= 0 && !next.fail && !fll_seen_exit_ && ring_on_) {
@@ -512,6 +542,13 @@ private:
     std::array<double, SLICERS> offset_mv_{};
     std::mt19937_64 jitter_rng_, noise_rng_;
     std::normal_distribution<double> normal_{0.0, 1.0};
+    std::mt19937_64 monitor_rng_;
+    std::uniform_real_distribution<double> uniform_{0.0, 1.0};
+    bool environment_on_ = false;
+    std::optional<double> quiet_ps_;
+    double ref_period_ps_ = REF_PERIOD_PS;
+    std::size_t write_turn_ = 0;
+    bool reading_ = true;
     long deser_lag_ = 0;
 
     double t_ = 0.0;

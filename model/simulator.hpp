@@ -41,6 +41,20 @@ struct RunOptions {
     // Masks the logic's locked output, as a lock detect stuck off would
     bool locked_stuck_off = false;
 
+    // Bench environment of the logic, from the start or from the first entry to a state: a reference offset,
+    // data that stops, and monitor slicers that fire at random on a share of their samples (0 never fires,
+    // negative leaves them on the waveform). The extra post-cursor, a share of the pulse one UI late,
+    // holds throughout.
+    int environment_state = -1;
+    double ref_ppm = 0.0;
+    bool quiet = false;
+    double monitor_share = -1.0;
+    double post_cursor = 0.0;
+
+    // Register writes (address, data), one a word from the first word-clock edge after the given time
+    std::vector<std::pair<unsigned, unsigned>> register_writes;
+    double register_write_ps = 0.5e6;
+
     // Register addresses read in turn on the word clock
     std::vector<unsigned> read_registers;
 };

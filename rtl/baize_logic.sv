@@ -41,6 +41,7 @@ module baize_logic (
     localparam logic [3:0] CDR_REACQ = 4'd8;
     localparam logic [3:0] LOCKED = 4'd9;
     localparam logic [3:0] FAIL = 4'd10;
+    localparam logic [3:0] GAIN_TOUCH = 4'd11;
     localparam logic [3:0] NO_CLOCK = 4'd12;
 
     // Band search compares at three quarters of the fine range, because adjacent bands overlap by only a
@@ -76,6 +77,7 @@ module baize_logic (
     logic         band_manual;
     logic         fine_manual;
     logic         gain_manual;
+    logic         peak_manual;
     logic         trim_manual;
     logic         cal_force;
     logic         loopback;
@@ -124,6 +126,8 @@ module baize_logic (
     logic         offset_done;
     logic         offset_fail;
     logic [4:0]   gain_found;
+    logic [2:0]   peak_found;
+    logic         peak_at_end;
     logic         gain_done;
     logic         gain_fail;
 
@@ -205,6 +209,7 @@ module baize_logic (
         .band_manual    (band_manual),
         .fine_manual    (fine_manual),
         .gain_manual    (gain_manual),
+        .peak_manual    (peak_manual),
         .trim_manual    (trim_manual),
         .cal_force      (cal_force),
         .loopback       (loopback),
@@ -221,10 +226,12 @@ module baize_logic (
         .fll_gain_shift (fll_gain_shift),
         .fll_tolerance  (fll_tolerance),
         .trim_set       (trim_set),
-        .status         ({3'd0, prop_big, balanced, no_clock_sync, locked, state == FAIL, fail_code, state}),
+        .status         ({2'd0, peak_at_end, prop_big, balanced, no_clock_sync, locked, state == FAIL, fail_code,
+                          state}),
         .band           (band),
         .fine           (fine),
         .gain           (gain),
+        .trained        ({3'd0, peak_at_end, 1'b0, peak_found, 3'd0, gain_found}),
         .analog         ({prop_big, prop_dn, prop_up, cal_mode, 1'b0, peak, 3'd0, mon_level}),
         .integral       (integral[17:2]),
         .cycles_low     (cycles_low),
@@ -257,7 +264,7 @@ module baize_logic (
     );
 
     assign acquiring = state == CDR_ACQ || state == CDR_REACQ;
-    assign tracking = (acquiring || state == GAIN_CAL || state == LOCKED) && !fine_manual;
+    assign tracking = (acquiring || state == GAIN_CAL || state == GAIN_TOUCH || state == LOCKED) && !fine_manual;
     assign calibrating = state == OFFSET_CAL || state == OFFSET_RECAL;
 
     // training engines
@@ -306,15 +313,19 @@ module baize_logic (
     );
 
     gain_cal gains (
-        .clk        (clk_word),
-        .rst_n      (word_rst_n),
-        .preset     (state == RESET),
-        .start_gain (gain_set),
-        .active     (state == GAIN_CAL),
-        .symbols    (symbols),
-        .gain       (gain_found),
-        .done       (gain_done),
-        .fail       (gain_fail)
+        .clk         (clk_word),
+        .rst_n       (word_rst_n),
+        .preset      (state == RESET),
+        .start_gain  (gain_set),
+        .start_peak  (peak_set),
+        .active      (state == GAIN_CAL),
+        .touch_up    (state == GAIN_TOUCH),
+        .symbols     (symbols),
+        .gain        (gain_found),
+        .peak        (peak_found),
+        .peak_at_end (peak_at_end),
+        .done        (gain_done),
+        .fail        (gain_fail)
     );
 
     // CDR
@@ -421,7 +432,7 @@ module baize_logic (
             band <= band_manual ? band_set : band_found;
             fine <= fine_manual ? fine_set : fine_loop;
             gain <= gain_manual ? gain_set : gain_found;
-            peak <= peak_set;
+            peak <= peak_manual ? peak_set : peak_found;
             mon_level <= mon_set;
             trim <= trim_manual ? trim_set : trim_found;
             cal_mode <= cal_force || calibrating;

@@ -1,135 +1,308 @@
-// Gain calibration on the monitor slicers
+// Gain and peaking calibration on the monitor slicers
 
 module gain_cal (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         preset,
     input  logic [4:0]   start_gain,
+    input  logic [2:0]   start_peak,
     input  logic         active,
+    input  logic         touch_up,
+    // The edge bits take no part in either loop.
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [159:0] symbols,
+    /* verilator lint_on UNUSEDSIGNAL */
     output logic [4:0]   gain,
+    output logic [2:0]   peak,
+    output logic         peak_at_end,
     output logic         done,
     output logic         fail
 );
 
     localparam logic [4:0]  SETTLE_WORDS = 5'd7;
-    localparam logic [4:0]  COUNT_WORDS = 5'd31;
-    localparam logic [10:0] FEW_OUTER = 11'd64;
+    localparam logic [10:0] TARGET = 11'd128;
+    localparam logic [10:0] BAND = 11'd16;
+    localparam logic [10:0] FEW = 11'd96;
+    localparam logic [10:0] MANY = 11'd160;
 
     typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, HOLD} phase_t;
+    typedef enum logic [2:0] {COARSE, GAIN_ONLY, ALTERNATE, LAST_GAIN, TOUCH} stage_t;
 
     phase_t             phase;
+    stage_t             stage;
     logic [4:0]         words;
-    logic [5:0]         word_outer;
+    logic [4:0]         last_word;
+    logic               short_window;
+    logic               long_window;
+    logic               peak_turn;
+    logic               second;
+
+    logic [2:0]         last_code;
+    logic [31:0]        monitor;
+    logic [31:0]        follows_outer;
+    logic [31:0]        agrees;
     logic [5:0]         word_over;
-    logic [10:0]        outer;
+    logic [5:0]         word_counted;
+    logic [5:0]         word_agree;
     logic [10:0]        over;
-    logic [11:0]        twice;
-    logic [11:0]        size;
-    logic [11:0]        margin;
+    logic [10:0]        counted;
+    logic [10:0]        agree;
+
+    logic [10:0]        scaled;
+    logic [10:0]        size;
+    logic               coarse_low;
+    logic               coarse_high;
     logic               low;
     logic               high;
+    logic               gain_reversal;
+    logic               gain_saturated;
+    logic [4:0]         gain_next;
     logic               have_previous;
     logic               previous_up;
     logic [4:0]         previous_gain;
-    logic [11:0]        previous_size;
+    logic [10:0]        previous_size;
 
-    // +3 decisions and those above the monitor threshold in this word
+    logic signed [12:0] sum;
+    logic [10:0]        magnitude;
+    logic [21:0]        square;
+    logic [21:0]        guard;
+    logic [21:0]        weighed;
+    logic [21:0]        previous_weighed;
+    logic               peak_up;
+    logic               peak_quiet;
+    logic               peak_reversal;
+    logic               peak_pinned;
+    logic               have_peak_previous;
+    logic               previous_peak_up;
+    logic [2:0]         previous_peak;
+    logic [10:0]        previous_magnitude;
+    logic [10:0]        previous_counted;
+
+    // Peaking votes of the +3 decisions that follow a +-3 decision. The first symbol of the word
+    // follows the last one of the word before.
+    for (genvar s = 0; s < 32; s++) begin : symbol
+        logic [2:0] prior;
+        logic [2:0] code;
+        if (s == 0) begin : first
+            assign prior = last_code;
+        end else begin : later
+            assign prior = symbols[5*s-5 +: 3];
+        end
+        assign code = symbols[5*s +: 3];
+        assign monitor[s] = symbols[5*s+3];
+        assign follows_outer[s] = code == 3'b111 && (prior == 3'b111 || prior == 3'b000);
+        assign agrees[s] = follows_outer[s] && monitor[s] == prior[2];
+    end
+
+    // counts of this word
     always_comb begin
-        word_outer = '0;
         word_over = '0;
+        word_counted = '0;
+        word_agree = '0;
         for (int s = 0; s < 32; s++) begin
-            word_outer = word_outer + {5'd0, &symbols[5*s +: 3]};
-            word_over = word_over + {5'd0, &symbols[5*s +: 4]};
+            word_over = word_over + {5'd0, monitor[s]};
+            word_counted = word_counted + {5'd0, follows_outer[s]};
+            word_agree = word_agree + {5'd0, agrees[s]};
         end
     end
 
-    // The monitor fraction among +3 symbols is one half when the outer level sits on the
-    // monitor threshold. Too few +3 symbols means too little gain.
-    assign twice = {over, 1'b0};
-    assign size = twice > {1'b0, outer} ? twice - {1'b0, outer} : {1'b0, outer} - twice;
-    assign margin = {4'd0, outer[10:3]};
-    assign low = outer < FEW_OUTER || (twice < {1'b0, outer} && size > margin);
-    assign high = !low && twice > {1'b0, outer} && size > margin;
+    // Coarse windows count 4 words, peaking windows and the last two gain windows 32, the others 16.
+    assign short_window = stage == COARSE;
+    assign long_window = (stage == ALTERNATE && peak_turn) || stage == LAST_GAIN;
+    assign last_word = short_window ? 5'd3 : long_window ? 5'd31 : 5'd15;
+
+    // monitor hits scaled to a 1024-symbol window
+    assign scaled = short_window ? {over[7:0], 3'd0} : long_window ? over : {over[9:0], 1'b0};
+
+    // One eighth of all symbols lie above +3 Delta when the outer level sits on the monitor threshold.
+    assign size = scaled > TARGET ? scaled - TARGET : TARGET - scaled;
+    assign low = scaled < TARGET - BAND;
+    assign high = scaled > TARGET + BAND;
+    assign coarse_low = scaled < FEW;
+    assign coarse_high = scaled > MANY;
+
+    // gain step, or the better of the last two codes at a reversal
+    assign gain_reversal = have_previous && (low || high) && low != previous_up;
+    assign gain_saturated = (low && gain == 5'd31) || (high && gain == 5'd0);
+    always_comb
+        if (!low && !high)
+            gain_next = gain;
+        else if (gain_reversal)
+            gain_next = previous_size < size ? previous_gain : gain;
+        else
+            gain_next = low ? gain + 5'd1 : gain - 5'd1;
+
+    // A positive sum means h1 > 0 at the sampling instant, too little peaking.
+    assign sum = $signed({1'b0, agree, 1'b0}) - $signed({2'b0, counted});
+    assign magnitude = sum < 0 ? 11'(-sum) : 11'(sum);
+    assign square = 22'(magnitude) * 22'(magnitude);
+    assign guard = {9'd0, counted, 2'd0};
+    assign weighed = 22'(magnitude) * 22'(previous_counted);
+    assign previous_weighed = 22'(previous_magnitude) * 22'(counted);
+    assign peak_up = sum > 0;
+
+    // The dead band of 2 sqrt(N) is a noise guard only. The sum weighs 3 h1 against the spread of
+    // the other ISI, so its size does not measure h1, and the code settles on the sign reversal.
+    assign peak_quiet = square <= guard;
+    assign peak_reversal = have_peak_previous && peak_up != previous_peak_up;
+    assign peak_pinned = (peak_up && peak == 3'd7) || (!peak_up && peak == 3'd0);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phase <= IDLE;
+            stage <= COARSE;
             words <= '0;
-            outer <= '0;
+            peak_turn <= 1'b0;
+            second <= 1'b0;
+            last_code <= '0;
             over <= '0;
+            counted <= '0;
+            agree <= '0;
             gain <= 5'd8;
             have_previous <= 1'b0;
             previous_up <= 1'b0;
             previous_gain <= '0;
             previous_size <= '0;
-            done <= 1'b0;
-            fail <= 1'b0;
-        end else if (preset) begin
-            phase <= IDLE;
-            gain <= start_gain;
-            done <= 1'b0;
-            fail <= 1'b0;
-        end else if (!active) begin
-            phase <= IDLE;
+            peak <= 3'd5;
+            peak_at_end <= 1'b0;
+            have_peak_previous <= 1'b0;
+            previous_peak_up <= 1'b0;
+            previous_peak <= '0;
+            previous_magnitude <= '0;
+            previous_counted <= '0;
             done <= 1'b0;
             fail <= 1'b0;
         end else begin
+            last_code <= symbols[157:155];
             done <= 1'b0;
             fail <= 1'b0;
-            case (phase)
-                IDLE: begin
-                    phase <= SETTLE;
-                    words <= '0;
-                    have_previous <= 1'b0;
-                end
 
-                SETTLE: begin
-                    words <= words + 5'd1;
-                    if (words == SETTLE_WORDS) begin
-                        phase <= COUNT;
+            if (preset) begin
+                phase <= IDLE;
+                gain <= start_gain;
+                peak <= start_peak;
+                peak_at_end <= 1'b0;
+            end else if (!active && !touch_up) begin
+                phase <= IDLE;
+            end else begin
+                case (phase)
+                    IDLE: begin
+                        phase <= SETTLE;
+                        if (touch_up)
+                            stage <= TOUCH;
+                        else
+                            stage <= COARSE;
                         words <= '0;
-                        outer <= '0;
-                        over <= '0;
+                        peak_turn <= 1'b0;
+                        second <= 1'b0;
+                        have_previous <= 1'b0;
+                        have_peak_previous <= 1'b0;
                     end
-                end
 
-                COUNT: begin
-                    words <= words + 5'd1;
-                    outer <= outer + {5'd0, word_outer};
-                    over <= over + {5'd0, word_over};
-                    if (words == COUNT_WORDS)
-                        phase <= DECIDE;
-                end
-
-                // one step a window, and stop at balance or at the first reversal
-                DECIDE: begin
-                    phase <= SETTLE;
-                    words <= '0;
-                    if (!low && !high) begin
-                        done <= 1'b1;
-                        phase <= HOLD;
-                    end else if (have_previous && low != previous_up) begin
-                        if (previous_size < size)
-                            gain <= previous_gain;
-                        done <= 1'b1;
-                        phase <= HOLD;
-                    end else if ((low && gain == 5'd31) || (high && gain == 5'd0)) begin
-                        fail <= 1'b1;
-                        phase <= HOLD;
-                    end else begin
-                        gain <= low ? gain + 5'd1 : gain - 5'd1;
-                        have_previous <= 1'b1;
-                        previous_up <= low;
-                        previous_gain <= gain;
-                        previous_size <= size;
+                    SETTLE: begin
+                        words <= words + 5'd1;
+                        if (words == SETTLE_WORDS) begin
+                            phase <= COUNT;
+                            words <= '0;
+                            over <= '0;
+                            counted <= '0;
+                            agree <= '0;
+                        end
                     end
-                end
 
-                HOLD: phase <= HOLD;
+                    COUNT: begin
+                        words <= words + 5'd1;
+                        over <= over + {5'd0, word_over};
+                        counted <= counted + {5'd0, word_counted};
+                        agree <= agree + {5'd0, word_agree};
+                        if (words == last_word)
+                            phase <= DECIDE;
+                    end
 
-                default: phase <= IDLE;
-            endcase
+                    DECIDE: begin
+                        phase <= SETTLE;
+                        words <= '0;
+
+                        if (stage == COARSE) begin
+                            // one code a short window while the fraction is more than 1/32 from one eighth
+                            if (!coarse_low && !coarse_high) begin
+                                stage <= GAIN_ONLY;
+                            end else if ((coarse_low && gain == 5'd31) || (coarse_high && gain == 5'd0)) begin
+                                fail <= 1'b1;
+                                phase <= HOLD;
+                            end else begin
+                                gain <= coarse_low ? gain + 5'd1 : gain - 5'd1;
+                            end
+
+                        end else if (stage == ALTERNATE && peak_turn) begin
+                            peak_turn <= 1'b0;
+                            if (peak_quiet) begin
+                                stage <= LAST_GAIN;
+                            end else if (peak_reversal) begin
+                                if (previous_weighed < weighed)
+                                    peak <= previous_peak;
+                                stage <= LAST_GAIN;
+                            end else if (peak_pinned) begin
+                                peak_at_end <= 1'b1;
+                                stage <= LAST_GAIN;
+                            end else begin
+                                peak <= peak_up ? peak + 3'd1 : peak - 3'd1;
+                                have_peak_previous <= 1'b1;
+                                previous_peak_up <= peak_up;
+                                previous_peak <= peak;
+                                previous_magnitude <= magnitude;
+                                previous_counted <= counted;
+                                have_previous <= 1'b0;
+                            end
+
+                        // gain windows: step, or settle at balance or at a reversal
+                        end else if ((low || high) && !gain_reversal && gain_saturated) begin
+                            fail <= 1'b1;
+                            phase <= HOLD;
+                        end else begin
+                            gain <= gain_next;
+                            if (!low && !high || gain_reversal) begin
+                                have_previous <= 1'b0;
+                            end else begin
+                                have_previous <= 1'b1;
+                                previous_up <= low;
+                                previous_gain <= gain;
+                                previous_size <= size;
+                            end
+
+                            case (stage)
+                                GAIN_ONLY:
+                                    if (!low && !high || gain_reversal) begin
+                                        stage <= ALTERNATE;
+                                        peak_turn <= 1'b1;
+                                    end
+                                ALTERNATE:
+                                    peak_turn <= 1'b1;
+                                LAST_GAIN: begin
+                                    second <= 1'b1;
+                                    if (second) begin
+                                        done <= 1'b1;
+                                        phase <= HOLD;
+                                    end
+                                end
+                                // at most two codes: stop at balance, a reversal or the second step
+                                TOUCH: begin
+                                    second <= second || low || high;
+                                    if (!low && !high || gain_reversal || second) begin
+                                        done <= 1'b1;
+                                        phase <= HOLD;
+                                    end
+                                end
+                                default: ;
+                            endcase
+                        end
+                    end
+
+                    HOLD: phase <= HOLD;
+
+                    default: phase <= IDLE;
+                endcase
+            end
         end
 
 endmodule

@@ -14,6 +14,7 @@ module register_file (
     output logic         band_manual,
     output logic         fine_manual,
     output logic         gain_manual,
+    output logic         peak_manual,
     output logic         trim_manual,
     output logic         cal_force,
     output logic         loopback,
@@ -38,6 +39,7 @@ module register_file (
     input  logic [3:0]   band,
     input  logic [9:0]   fine,
     input  logic [4:0]   gain,
+    input  logic [15:0]  trained,
     input  logic [15:0]  analog,
     input  logic [15:0]  integral,
     input  logic [7:0]   cycles_low,
@@ -73,6 +75,7 @@ module register_file (
     localparam logic [5:0] PRBS_ERRORS = 6'h12;
     localparam logic [5:0] PRBS_BITS_LOW = 6'h13;
     localparam logic [5:0] PRBS_BITS_HIGH = 6'h14;
+    localparam logic [5:0] TRAINED = 6'h15;
     localparam logic [5:0] TRIM_FIRST = 6'h20;
     localparam logic [5:0] TRIM_LAST = 6'h33;
 
@@ -83,12 +86,13 @@ module register_file (
 
     assign {loopback, cal_force, trim_manual, gain_manual, fine_manual, band_manual, halt} = control;
     assign trim_index = reg_addr[4:0];
-    assign unused = ^reg_wdata[15:10];
+    assign unused = ^reg_wdata[15:11];
 
     // writes
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             control <= '0;
+            peak_manual <= 1'b0;
             start <= 1'b0;
             clear <= 1'b0;
             inject <= 1'b0;
@@ -109,7 +113,7 @@ module register_file (
             inject <= reg_we && reg_addr == CONTROL && reg_wdata[9];
             if (reg_we)
                 case (reg_addr)
-                    CONTROL:  control <= reg_wdata[7:1];
+                    CONTROL:  {peak_manual, control} <= {reg_wdata[10], reg_wdata[7:1]};
                     BAND_SET: band_set <= reg_wdata[3:0];
                     FINE_SET: fine_set <= reg_wdata[9:0];
                     GAIN_SET: gain_set <= reg_wdata[4:0];
@@ -127,7 +131,7 @@ module register_file (
     always_comb begin
         read_value = '0;
         case (reg_addr)
-            CONTROL:         read_value = {8'd0, control, 1'b0};
+            CONTROL:         read_value = {5'd0, peak_manual, 2'd0, control, 1'b0};
             STATUS:          read_value = status;
             BAND_SET:        read_value = {12'd0, band_set};
             FINE_SET:        read_value = {6'd0, fine_set};
@@ -148,6 +152,7 @@ module register_file (
             PRBS_ERRORS:     read_value = prbs_errors;
             PRBS_BITS_LOW:   read_value = prbs_bits_low;
             PRBS_BITS_HIGH:  read_value = prbs_bits_high;
+            TRAINED:         read_value = trained;
             default:
                 if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
                     read_value = {2'd0, trim[6*trim_index +: 6], 2'd0, trim_set[6*trim_index +: 6]};

@@ -30,6 +30,7 @@ module sequencer (
     localparam logic [3:0] CDR_REACQ = 4'd8;
     localparam logic [3:0] LOCKED = 4'd9;
     localparam logic [3:0] FAIL = 4'd10;
+    localparam logic [3:0] GAIN_TOUCH = 4'd11;
 
     // fail codes
     localparam logic [3:0] BAND_TIMEOUT = 4'd1;
@@ -43,6 +44,8 @@ module sequencer (
     localparam logic [3:0] RECAL_TIMEOUT = 4'd9;
     localparam logic [3:0] RECAL_SATURATED = 4'd10;
     localparam logic [3:0] REACQ_TIMEOUT = 4'd11;
+    localparam logic [3:0] TOUCH_TIMEOUT = 4'd13;
+    localparam logic [3:0] TOUCH_SATURATED = 4'd14;
 
     // limits in reference ticks of 16 ns
     localparam logic [7:0] READY_TICKS = 8'd2;
@@ -50,9 +53,10 @@ module sequencer (
     localparam logic [7:0] FLL_TICKS = 8'd125;
     localparam logic [7:0] OFFSET_TICKS = 8'd31;
     localparam logic [7:0] CDR_TICKS = 8'd125;
-    localparam logic [7:0] GAIN_TICKS = 8'd62;
+    localparam logic [7:0] GAIN_TICKS = 8'd125;
     localparam logic [7:0] WAIT_TICKS = 8'd8;
     localparam logic [7:0] REACQ_TICKS = 8'd16;
+    localparam logic [7:0] TOUCH_TICKS = 8'd13;
 
     logic [7:0] elapsed;
     logic [7:0] limit;
@@ -72,6 +76,7 @@ module sequencer (
             OFFSET_RECAL: limit = OFFSET_TICKS;
             WAIT:         limit = WAIT_TICKS;
             CDR_REACQ:    limit = REACQ_TICKS;
+            GAIN_TOUCH:   limit = TOUCH_TICKS;
             default:      limit = 8'hff;
         endcase
 
@@ -127,9 +132,16 @@ module sequencer (
                     next_state = CDR_REACQ;
             CDR_REACQ:
                 if (lock)
-                    next_state = LOCKED;
+                    next_state = GAIN_TOUCH;
                 else if (expired)
                     {next_state, next_code} = {FAIL, REACQ_TIMEOUT};
+            GAIN_TOUCH:
+                if (gain_done)
+                    next_state = LOCKED;
+                else if (gain_fail)
+                    {next_state, next_code} = {FAIL, TOUCH_SATURATED};
+                else if (expired)
+                    {next_state, next_code} = {FAIL, TOUCH_TIMEOUT};
             LOCKED, FAIL:
                 next_state = state;
             default:
