@@ -66,6 +66,24 @@ SOURCE_RAMP_PS = 25.0
 SWEEP_UA = 7.0
 SWEEP_STEP_UA = 0.25
 
+# peaking decks
+PEAK_CODES = range(8)
+PEAKING_GAIN = 8
+# The ratio of two peaking codes is sampled every 1 GHz, so its impulse response lives on a 1 ns circle of
+# 1024 points of the pulse grid. Its slowest part is the code 5 zero near 2 GHz (80 ps), which has decayed
+# to e^-12 around the circle.
+PEAKING_POINTS = 1024
+PEAKING_STEP_HZ = 1e12 / (PEAKING_POINTS * CHAIN_DT_PS)
+# The ratio's departure from 1 is rolled off by a raised cosine from 64 to 128 GHz. The chain is 47 dB
+# down at 64 GHz, so the roll-off only keeps the taps compact.
+PEAKING_ROLL_HZ = 64e9
+PEAKING_TOP_HZ = 128e9
+# The coupling capacitors block DC, so the ratio at 0 Hz is taken at 10 MHz, where the CTLE is flat.
+PEAKING_LOW_HZ = 10e6
+# taps kept from 31 ps before to 750 ps after the source edge
+PEAKING_FIRST_TAP = -32
+PEAKING_TAPS = 800
+
 # slicer decks
 CLOCK_ROOM_PS = 30.0
 TRIM_CODE = 8
@@ -611,6 +629,8 @@ def deck_kind(name):
     """Kind of a deck for its cost, from its name (chain_g07_sweep is chain_sweep, slicer_th_data_p is slicer_th)."""
     words = name.split("_")
     if words[0] == "chain":
+        if words[1] == "peaking":
+            return "chain_peaking"
         return "chain_sweep" if words[-1] == "sweep" else "chain"
     if words[0] == "slicer":
         return "_".join(words[:2])
@@ -833,25 +853,31 @@ def prop_steps(runner, loads, band, fine, ppm_per_lsb):
 
 # Chain
 
-def source_lines(level_units):
-    """Far-end source holding 0 V differential through the operating point, then a step of the given level."""
+def source_lines(level_units, ac=False):
+    """Far-end source holding 0 V differential through the operating point, then a step of the given level.
+
+    With ac the source holds its common mode and carries 1 V differential for a small-signal analysis."""
     unit = SOURCE_OUTER / 3
     high = level_units * unit / 2
     edge, ramp = CHAIN_EDGE_PS, SOURCE_RAMP_PS
-    return [f"Vsrcp srcp 0 PWL(0 {SOURCE_CM} {edge}p {SOURCE_CM} {edge + ramp}p {SOURCE_CM + high:.6g})",
-            f"Vsrcn srcn 0 PWL(0 {SOURCE_CM} {edge}p {SOURCE_CM} {edge + ramp}p {SOURCE_CM - high:.6g})",
+    if ac:
+        drive = [f"Vsrcp srcp 0 DC {SOURCE_CM} AC 0.5", f"Vsrcn srcn 0 DC {SOURCE_CM} AC 0.5 180"]
+    else:
+        drive = [f"Vsrcp srcp 0 PWL(0 {SOURCE_CM} {edge}p {SOURCE_CM} {edge + ramp}p {SOURCE_CM + high:.6g})",
+                 f"Vsrcn srcn 0 PWL(0 {SOURCE_CM} {edge}p {SOURCE_CM} {edge + ramp}p {SOURCE_CM - high:.6g})"]
+    return [*drive,
             "Rsrcp srcp txp 50", "Rsrcn srcn txn 50", "Ctxp txp 0 150f", "Ctxn txn 0 150f",
             "Xchannel txp txn rxp rxn channel_trace"]
 
 
-def front_end_lines(gain, slicer_loads):
+def front_end_lines(gain, slicer_loads, peak=PEAK):
     lines = ["* pads, termination and coupling",
              "Xpad rxp rxn vdd 0 rx_pad",
              "Xterm rxp rxn vdd 0 rx_term",
              "Xcouple rxp rxn ctle_inp ctle_inn vcm vdd 0 ac_couple",
              *bias_lines(("ctle", "vga", "tap")),
              "* register codes",
-             *static_bits("peak", PEAK, 3), *static_bits("gain", gain, 5), *static_bits("mon", MON, 5),
+             *static_bits("peak", peak, 3), *static_bits("gain", gain, 5), *static_bits("mon", MON, 5),
              "Vcal cal 0 0",
              "* gain chain and ladder",
              "Xctle ctle_inp ctle_inn ctle_outp ctle_outn vcm peak0 peak1 peak2 cal ib_ctle vdd 0 ctle",
@@ -885,11 +911,13 @@ def real_slicers():
     return lines
 
 
-def chain_deck(env, gain):
+def chain_deck(env, gain, peak=PEAK, name=None):
     """Step response deck and level sweep deck of the chain at a gain code."""
+    name = name or f"chain_g{gain:02d}"
     span = CHAIN_EDGE_PS + (CHAIN_SPAN_UI + 1) * UI_PS
-    circuit = [f"chain at gain {gain}", *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
-               *source_lines(1), *front_end_lines(gain, slicer_input_loads()),
+    title = f"chain at gain {gain}" if peak == PEAK else f"chain at gain {gain} peak {peak}"
+    circuit = [title, *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
+               *source_lines(1), *front_end_lines(gain, slicer_input_loads(), peak),
                "* static drive for the level sweep, idle in the transient",
                "Isweep ctle_inn ctle_inp 0",
                "*OPTIONS*"]
@@ -898,15 +926,106 @@ def chain_deck(env, gain):
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             "linearize v(midp) v(midn) v(ctle_inp) v(ctle_inn)",
             "let vd = v(midp) - v(midn)", "let vx = v(ctle_inp) - v(ctle_inn)",
-            f"wrdata chain_g{gain:02d}_tran.txt vd vx",
+            f"wrdata {name}_tran.txt vd vx",
             ".endc", ".end", ""]
     sweep = [*circuit,
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc Isweep {-SWEEP_UA}u {SWEEP_UA}u {SWEEP_STEP_UA}u",
              "let vd = v(midp) - v(midn)", "let vx = v(ctle_inp) - v(ctle_inn)",
-             f"wrdata chain_g{gain:02d}_dc.txt vx vd",
+             f"wrdata {name}_dc.txt vx vd",
              ".endc", ".end", ""]
     return "\n".join(step), "\n".join(sweep), span * 1e-12
+
+
+def peaking_deck(env, gain):
+    """Small-signal deck of the whole chain at a gain code, stepping the peaking code through every value."""
+    lines = [f"chain peaking at gain {gain}", *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
+             *source_lines(0, ac=True), *front_end_lines(gain, slicer_input_loads(), PEAK_CODES[0]),
+             "*OPTIONS*", ".control", "set wr_singlescale", "set wr_vecnames"]
+    count = int(round(PEAKING_TOP_HZ / PEAKING_STEP_HZ))
+    for peak in PEAK_CODES:
+        lines += [f"alter vpeak{k} dc = {env.vdd if (peak >> k) & 1 else 0}" for k in range(3)]
+        # three points, because a one-line file reads as a failed run
+        for label, sweep in (("low", f"ac lin 3 {PEAKING_LOW_HZ:g} {3 * PEAKING_LOW_HZ:g}"),
+                             ("band", f"ac lin {count} {PEAKING_STEP_HZ:.9g} {count * PEAKING_STEP_HZ:.9g}")):
+            lines += [sweep, "let hd = v(midp) - v(midn)", "let re = real(hd)", "let im = imag(hd)",
+                      f"wrdata chain_peaking_p{peak}_{label}.txt re im"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), count
+
+
+def response(columns, name, count=None):
+    """Complex response from a wrdata file of re and im columns."""
+    re_part, im_part = column(columns, "re", name), column(columns, "im", name)
+    if count is not None and len(re_part) != count:
+        raise CharError(f"{name} holds {len(re_part)} frequencies, not {count}")
+    return [complex(a, b) for a, b in zip(re_part, im_part)]
+
+
+def peaking_fir(ratio, points=PEAKING_POINTS, step_hz=PEAKING_STEP_HZ, roll_hz=PEAKING_ROLL_HZ,
+                first=PEAKING_FIRST_TAP, taps=PEAKING_TAPS):
+    """Impulse response on the pulse grid of a ratio given at every bin from 0 Hz up, as (taps, dropped).
+
+    The ratio is 1 above its last bin. dropped is the sum of the magnitudes of the samples on the circle
+    outside the kept taps, which bounds the pulse error of the truncation relative to the pulse's peak."""
+    top = len(ratio) - 1
+    if top < 1 or 2 * top >= points:
+        raise CharError(f"a ratio of {len(ratio)} bins does not fit a {points}-point circle")
+    if not all(math.isfinite(r.real) and math.isfinite(r.imag) for r in ratio):
+        raise CharError("the peaking ratio is not finite")
+    roll = roll_hz / step_hz
+    excess = []
+    for m, r in enumerate(ratio):
+        weight = 1.0 if m <= roll else 0.5 * (1 + math.cos(math.pi * (m - roll) / (top - roll)))
+        excess.append(weight * (r - 1))
+    turns = [cmath.exp(2j * math.pi * k / points) for k in range(points)]
+    full = []
+    for n in range(points):
+        total = excess[0].real + 2 * sum((excess[m] * turns[(m * n) % points]).real for m in range(1, top + 1))
+        full.append(total / points + (1.0 if n == 0 else 0.0))
+    kept = [full[n % points] for n in range(first, first + taps)]
+    dropped = sum(abs(full[n % points]) for n in range(first + taps, first + points))
+    return kept, dropped
+
+
+def apply_fir(pulse, first, taps):
+    """pulse[n] through a filter whose tap k sits at sample first + k, on the pulse's own samples."""
+    out = []
+    for n in range(len(pulse)):
+        total = 0.0
+        for k, h in enumerate(taps):
+            source = n - first - k
+            if 0 <= source < len(pulse):
+                total += h * pulse[source]
+        out.append(total)
+    return out
+
+
+def peaking(runner, gain=PEAKING_GAIN):
+    """Filter from the chain pulse at PEAK to each peaking code, from the AC ratio of the whole chain."""
+    nodeset = f"chain_g{gain:02d}_nodeset.sp"
+    text, count = peaking_deck(runner.env, gain)
+    files = [f"chain_peaking_p{peak}_{label}.txt" for peak in PEAK_CODES for label in ("low", "band")]
+    _, waves = runner.run(f"chain_peaking_g{gain:02d}", text, waves=files, options="method=gear reltol=1e-3",
+                          source_first=True, nodeset=nodeset if (runner.workdir / nodeset).is_file() else None)
+    responses = {}
+    for peak in PEAK_CODES:
+        low = response(waves[f"chain_peaking_p{peak}_low.txt"], f"chain_peaking_p{peak}_low.txt")
+        band = response(waves[f"chain_peaking_p{peak}_band.txt"], f"chain_peaking_p{peak}_band.txt", count)
+        responses[peak] = low[:1] + band
+    reference = responses[PEAK]
+    if any(abs(h) == 0 for h in reference):
+        raise CharError(f"chain_peaking: the response at peak {PEAK} is zero at some frequency")
+    firs = {PEAK: (0, [1.0])}
+    for peak in PEAK_CODES:
+        if peak == PEAK:
+            continue
+        ratio = [h / r for h, r in zip(responses[peak], reference)]
+        taps, dropped = peaking_fir(ratio)
+        firs[peak] = (PEAKING_FIRST_TAP, taps)
+        say(f"peak {peak}: ratio to peak {PEAK} {abs(ratio[0]):.4f} at {PEAKING_LOW_HZ / 1e6:g} MHz, "
+            f"{abs(ratio[8]):.3f} at 8 GHz, taps sum {sum(taps):.4f}, dropped {dropped:.2e}")
+    return firs
 
 
 def chain(runner):
@@ -1158,6 +1277,11 @@ def write_parameters(path, env, figures):
     put("# quasi-static, from a level sweep at the CTLE input")
     for gain in GAIN_CODES:
         put(f"chain_compression {gain} {figures['compression'][gain]:.5f}")
+    put(f"# peaking code P against chain_peak as taps on the chain_dt_ps grid from sample K0, from the AC ratio "
+        f"at gain {PEAKING_GAIN}")
+    for peak in PEAK_CODES:
+        first, taps = figures["peaking"][peak]
+        put(f"chain_peaking_fir {peak} {first} " + " ".join(f"{h:.6g}" for h in taps))
     put(f"slicer_aperture_offset_ps {figures['aperture_ps']:.3f}")
     put(f"slicer_trim_lsb_mv {figures['trim_lsb_mv']:.4f}")
     put("# one measurement per pair kind, the same circuit on the same tap pair gives the same offset")
@@ -1217,6 +1341,7 @@ def run(env, out=None):
     pulses, comp = chain(runner)
     figures["pulses"], figures["compression"] = pulses, comp
     say(f"compression {min(comp.values()) * 100:.2f} to {max(comp.values()) * 100:.2f}% over gain 0 to 31")
+    figures["peaking"] = peaking(runner)
 
     # slicer
     cm_data, cm_mon = point["cm_mid"], point["cm_mon"]

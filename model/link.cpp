@@ -39,10 +39,31 @@ double dco_frequency_hz(const Params &params, int band, int fine, int prop_up, i
     return ring_frequency_hz(params, band, fine) * prop * (1.0 + offset_ppm * 1e-6);
 }
 
-Chain::Chain(const Params &params, int gain)
+std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir)
+{
+    long size = long(mv.size());
+    std::vector<double> out(mv.size(), 0.0);
+    for (long n = 0; n < size; ++n) {
+        double sum = 0.0;
+        for (long k = 0; k < long(fir.taps.size()); ++k) {
+            long source = n - fir.first - k;
+            if (source >= 0 && source < size)
+                sum += fir.taps[std::size_t(k)] * mv[std::size_t(source)];
+        }
+        out[std::size_t(n)] = sum;
+    }
+    return out;
+}
+
+Chain::Chain(const Params &params, int peak_code, int gain)
     : pulse_(params.chain_pulse[std::clamp(gain, 0, GAIN_CODES - 1)]), dt_ps_(params.chain_dt_ps),
       compression_(params.chain_compression[std::clamp(gain, 0, GAIN_CODES - 1)])
 {
+    // Pulse at this peaking code
+    peak_code = std::clamp(peak_code, 0, PEAK_CODES - 1);
+    if (peak_code != params.chain_peak)
+        pulse_.mv = filtered_pulse(pulse_.mv, params.chain_peaking_fir[std::size_t(peak_code)]);
+
     // Cursor at the largest sample
     std::size_t peak = 0;
     for (std::size_t i = 1; i < pulse_.mv.size(); ++i)

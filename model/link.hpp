@@ -38,10 +38,10 @@ double ring_frequency_hz(const Params &params, int band, int fine);
 double dco_frequency_hz(const Params &params, int band, int fine, int prop_up, int prop_dn, int prop_big,
                         double offset_ppm);
 
-// One gain code's pulse, linear between samples and zero outside them
+// Pulse at one peaking and gain code, linear between samples and zero outside them
 class Chain {
 public:
-    Chain(const Params &params, int gain);
+    Chain(const Params &params, int peak, int gain);
 
     double pulse(double t_ps) const;
     double peak_time_ps() const { return peak_time_ps_; }
@@ -52,6 +52,8 @@ public:
     // Compression applied to the summed waveform at the slicer inputs
     double compress(double v_mv) const;
 
+    const std::vector<double> &samples_mv() const { return pulse_.mv; }
+
 private:
     Pulse pulse_;
     double dt_ps_;
@@ -59,6 +61,9 @@ private:
     double peak_time_ps_ = 0;
     double outer_mv_ = 0;
 };
+
+// Samples of a pulse through a filter, on the pulse's own grid
+std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir);
 
 // Slicer threshold before offset and trim, mV
 double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode);

@@ -14,6 +14,7 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -28,7 +29,7 @@ const char *usage =
     "  train --params FILE --ppm X [--seed N] [--rj-ps R] [--noise-mv S] [--ref-phase-ps T]\n"
     "        [--dco-offset-ppm D] [--slicer-offset-mv I:V]... [--mismatch-mv M] [--ring-stop-after-reset]\n"
     "        [--words-after-lock N] [--trace FILE]\n"
-    "  eye --params FILE --gain G --levels FILE --ui-ps U --samples FILE\n"
+    "  eye --params FILE --gain G [--peak P] --levels FILE --ui-ps U --samples FILE\n"
     "  logic-bench --params FILE [--words-after-lock N]\n"
     "  jtol --params FILE [--freq-mhz F | --sweep] [--bits N] [--rj-ps R] [--noise-mv S] [--ppm X] [--seed N]\n"
     "\n"
@@ -223,9 +224,6 @@ int train(const Options &options)
 
     // Codes found
     const LogicOutputs &codes = result.final_codes;
-    if (codes.peak != params.chain_peak)
-        say("the logic ends on peak " + std::to_string(codes.peak) + ", but the chain pulses are for peak " +
-            std::to_string(params.chain_peak));
     print("band", codes.band, 0);
     print("fine", codes.fine, 0);
     print("peak", codes.peak, 0);
@@ -270,6 +268,23 @@ int train(const Options &options)
         print("bits", result.word_bits, 0);
         print("checker_errors", double(checker_errors(result)), 0);
         print("checker_bits", double(checker_bits(result)), 0);
+
+        // Pulse at the final codes, at the loop's own instants and at the best fixed delay
+        std::vector<std::pair<const char *, std::optional<double>>> figures = {
+            {"h1_pct", result.h1_pct},
+            {"best_delay_height_mv", result.best_delay_height_mv},
+            {"best_delay_ps", result.best_delay_ps},
+            {"monitor_fraction", result.monitor_fraction},
+            {"data_phase0_ps", result.data_phase0_ps},
+        };
+        for (const auto &[name, value] : figures) {
+            if (value) {
+                print(name, *value, std::string(name) == "monitor_fraction" ? 5 : 3);
+            } else {
+                say(std::string("no ") + name + " after lock");
+                complete = false;
+            }
+        }
     } else {
         say("no samples after lock");
         complete = false;
@@ -292,6 +307,9 @@ int eye(const Options &options)
     long gain = options.integer("--gain", -1);
     if (gain < 0 || gain >= GAIN_CODES)
         throw UsageError("--gain must be 0..31");
+    long peak = options.integer("--peak", params.chain_peak);
+    if (peak < 0 || peak >= PEAK_CODES)
+        throw UsageError("--peak must be 0..7");
     double ui_ps = options.number("--ui-ps");
     if (ui_ps <= 0)
         throw UsageError("--ui-ps must be positive");
@@ -299,7 +317,7 @@ int eye(const Options &options)
     std::vector<SymbolAt> symbols = read_levels(options.text("--levels"), ui_ps);
     std::vector<std::pair<long, double>> samples = read_samples(options.text("--samples"));
 
-    EyeHeights heights = pattern_eye(params, int(gain), symbols, samples);
+    EyeHeights heights = pattern_eye(params, int(peak), int(gain), symbols, samples);
     if (!heights.valid)
         throw std::runtime_error("the samples do not hold every level on both sides of each threshold");
     print("samples", double(samples.size()), 0);
@@ -565,7 +583,7 @@ int main(int argc, char **argv)
         if (command == "train")
             return train(Options(argc, argv, run_flags, {"--ring-stop-after-reset"}));
         if (command == "eye")
-            return eye(Options(argc, argv, {"--params", "--gain", "--levels", "--ui-ps", "--samples"}, {}));
+            return eye(Options(argc, argv, {"--params", "--gain", "--peak", "--levels", "--ui-ps", "--samples"}, {}));
         if (command == "logic-bench")
             return logic_bench(Options(argc, argv, {"--params", "--words-after-lock"}, {}));
         if (command == "jtol")

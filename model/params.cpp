@@ -15,6 +15,9 @@ namespace model {
 
 namespace {
 
+// a filter offset beyond the longest pulse span a file holds is garbled
+constexpr int MAX_FIR_OFFSET = 100000;
+
 struct Line {
     int number;
     std::vector<std::string> fields;
@@ -110,11 +113,13 @@ Params parse_params(const std::string &text, const std::string &origin)
     };
 
     std::set<std::string> seen;
-    std::set<int> bands, pulses, compressions;
+    std::map<int, Line> peaking_lines;
+    std::set<int> bands, pulses, compressions, peakings;
 
     for (const Line &line : lines) {
         const std::string &key = line.fields[0];
-        bool indexed = key == "ring_band" || key == "chain_pulse" || key == "chain_compression";
+        bool indexed = key == "ring_band" || key == "chain_pulse" || key == "chain_compression" ||
+                       key == "chain_peaking_fir";
         if (!indexed && !seen.insert(key).second)
             reader.fail(line, key + " is given twice");
 
@@ -174,6 +179,17 @@ Params parse_params(const std::string &text, const std::string &origin)
             if (!compressions.insert(gain).second)
                 reader.fail(line, "chain_compression " + std::to_string(gain) + " is given twice");
             params.chain_compression[gain] = reader.number(line, 2);
+        } else if (key == "chain_peaking_fir") {
+            int peak = reader.integer(line, 1, 0, PEAK_CODES - 1);
+            if (!peakings.insert(peak).second)
+                reader.fail(line, "chain_peaking_fir " + std::to_string(peak) + " is given twice");
+            if (line.fields.size() < 4)
+                reader.fail(line, "chain_peaking_fir needs K0 and at least one tap");
+            Fir &fir = params.chain_peaking_fir[peak];
+            fir.first = reader.integer(line, 2, -MAX_FIR_OFFSET, MAX_FIR_OFFSET);
+            for (std::size_t i = 3; i < line.fields.size(); ++i)
+                fir.taps.push_back(reader.number(line, i));
+            peaking_lines[peak] = line;
         } else {
             reader.fail(line, "unknown key " + key);
         }
@@ -194,12 +210,21 @@ Params parse_params(const std::string &text, const std::string &origin)
                         std::to_string(params.ring_band_hz[band].size()) + " frequencies for " +
                         std::to_string(params.ring_fine_codes.size()) + " fine codes");
     }
+    for (int peak = 0; peak < PEAK_CODES; ++peak)
+        if (!peakings.count(peak))
+            reader.fail("missing chain_peaking_fir " + std::to_string(peak));
     for (int gain = 0; gain < GAIN_CODES; ++gain) {
         if (!pulses.count(gain))
             reader.fail("missing chain_pulse " + std::to_string(gain));
         if (!compressions.count(gain))
             reader.fail("missing chain_compression " + std::to_string(gain));
     }
+
+    // The pulses are those of chain_peak, so its own filter passes them unchanged
+    const Fir &own = params.chain_peaking_fir[params.chain_peak];
+    if (own.first != 0 || own.taps.size() != 1 || own.taps[0] != 1.0)
+        reader.fail(peaking_lines[params.chain_peak], "chain_peaking_fir " + std::to_string(params.chain_peak) +
+                                                          " is the chain_peak code and must be '0 1'");
 
     // Values that would break the model
     if (params.chain_dt_ps <= 0)

@@ -10,6 +10,7 @@ namespace model {
 
 constexpr int BANDS = 16;
 constexpr int GAIN_CODES = 32;
+constexpr int PEAK_CODES = 8;
 constexpr int SLICERS = 20;
 constexpr int PHASES = 8;
 constexpr int FINE_MAX = 1023;
@@ -21,6 +22,12 @@ struct ParamError : std::runtime_error {
 struct Pulse {
     double t0_ps = 0.0;
     std::vector<double> mv;
+};
+
+// Taps on the chain_dt_ps grid, tap k at sample first + k
+struct Fir {
+    int first = 0;
+    std::vector<double> taps;
 };
 
 struct Params {
@@ -39,6 +46,7 @@ struct Params {
     double chain_dt_ps = 0;
     std::array<Pulse, GAIN_CODES> chain_pulse;
     std::array<double, GAIN_CODES> chain_compression{};
+    std::array<Fir, PEAK_CODES> chain_peaking_fir;
 
     double slicer_aperture_offset_ps = 0;
     double slicer_trim_lsb_mv = 0;

@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <fstream>
 #include <limits>
+#include <memory>
 #include <random>
 #include <stdexcept>
 
@@ -34,8 +35,6 @@ public:
         : params_(params), options_(options), logic_(logic), states_(states), levels_(prbs7_levels(options.data_seed)),
           jitter_rng_(options.seed * 3 + 1), noise_rng_(options.seed * 3 + 2)
     {
-        for (int gain = 0; gain < GAIN_CODES; ++gain)
-            chains_.emplace_back(params, gain);
         ui_ps_ = UI_PS / (1.0 + options.ppm * 1e-6);
 
         // Slicer offsets: systematic, seeded mismatch and the case's own
@@ -158,10 +157,23 @@ private:
 
     int level(long k) const { return k < 0 ? 0 : levels_[std::size_t(k % 127)]; }
 
+    // Chain at a peaking and gain code, built when the logic first sets them
+    const Chain &chain_at(int peak, int gain)
+    {
+        peak = std::clamp(peak, 0, PEAK_CODES - 1);
+        gain = std::clamp(gain, 0, GAIN_CODES - 1);
+        auto &slot = chains_[std::size_t(peak * GAIN_CODES + gain)];
+        if (!slot)
+            slot = std::make_unique<Chain>(params_, peak, gain);
+        return *slot;
+    }
+
+    const Chain &chain() { return chain_at(outputs_.peak, outputs_.gain); }
+
     // Waveform at the slicer input pairs
     double waveform(double t)
     {
-        const Chain &chain = chains_[std::clamp(outputs_.gain, 0, GAIN_CODES - 1)];
+        const Chain &chain = this->chain();
         double slack = sj_start_ps_ ? options_.sj_uipp * ui_ps_ : 0.0;
         long first = std::max(0L, long(std::ceil((t - chain.span_end_ps() - slack) / ui_ps_)));
         long last = long(std::floor((t - chain.span_begin_ps() + slack) / ui_ps_));
@@ -181,7 +193,7 @@ private:
     // Symbol whose centre at the slicers is nearest to a sampling instant
     long nearest_symbol(double ts, double &phase_ui)
     {
-        double peak = chains_[std::clamp(outputs_.gain, 0, GAIN_CODES - 1)].peak_time_ps();
+        double peak = chain().peak_time_ps();
         long guess = std::lround((ts - peak) / ui_ps_);
         long best = guess;
         double best_gap = NEVER;
@@ -240,6 +252,12 @@ private:
             return;
 
         eye_.add(sent, v);
+        offset_sum_ps_[std::size_t(phase)] += instant - symbol_time(symbol);
+        ++offset_count_[std::size_t(phase)];
+        if (outputs_.locked) {
+            monitor_above_ += (bits >> MON) & 1u;
+            ++monitor_symbols_;
+        }
 
         // Margin of each data slicer against its own threshold
         for (int kind = LO; kind <= HI; ++kind) {
@@ -495,6 +513,8 @@ private:
         result_.word_bits = sequence_.bits();
         result_.sj_done = options_.sj_uipp > 0 && result_.sj_bits >= options_.sj_bits;
 
+        after_lock_figures();
+
         evidence_.locked_rise_ps = result_.locked_rise_ps;
         evidence_.locked_to_end = outputs_.locked && !locked_fell_;
         evidence_.fail_low_to_end = !result_.fail_rise_ps && !outputs_.fail;
@@ -502,11 +522,42 @@ private:
         return result_;
     }
 
+    // Cursor and first post-cursor of the final chain at each data phase's mean instant, the mean instant of
+    // phase 0 after its symbol's start, the monitor count and the eye at the best fixed delay
+    void after_lock_figures()
+    {
+        const Chain &last = chain_at(outputs_.peak, outputs_.gain);
+        double cursor = 0.0, post = 0.0;
+        int phases = 0;
+        for (int phase = 0; phase < 4; ++phase) {
+            long count = offset_count_[std::size_t(phase)];
+            if (count == 0)
+                continue;
+            double offset = offset_sum_ps_[std::size_t(phase)] / double(count);
+            cursor += last.pulse(offset);
+            post += last.pulse(offset + ui_ps_);
+            ++phases;
+            if (phase == 0)
+                result_.data_phase0_ps = offset;
+        }
+        if (phases == 4 && cursor != 0.0)
+            result_.h1_pct = 100.0 * post / cursor;
+        if (monitor_symbols_ > 0)
+            result_.monitor_fraction = double(monitor_above_) / double(monitor_symbols_);
+        if (result_.locked_rise_ps) {
+            FixedDelayEye best = best_delay_eye(last, levels_, ui_ps_, params_.chain_dt_ps);
+            if (best.valid) {
+                result_.best_delay_height_mv = best.height_mv;
+                result_.best_delay_ps = best.delay_ps;
+            }
+        }
+    }
+
     const Params &params_;
     const RunOptions &options_;
     Logic &logic_;
     StateCodes states_;
-    std::vector<Chain> chains_;
+    std::array<std::unique_ptr<Chain>, PEAK_CODES * GAIN_CODES> chains_;
     std::vector<int> levels_;
     double ui_ps_ = UI_PS;
     std::array<double, SLICERS> offset_mv_{};
@@ -549,6 +600,9 @@ private:
     double unwrapped_ = 0.0, last_phase_ = 0.0;
     double phase_min_ = NEVER, phase_max_ = -NEVER;
     double settled_min_ = NEVER, settled_max_ = -NEVER;
+    std::array<double, 4> offset_sum_ps_{};
+    std::array<long, 4> offset_count_{};
+    long monitor_above_ = 0, monitor_symbols_ = 0;
     std::ofstream trace_;
 };
 
@@ -571,10 +625,10 @@ double pattern_waveform(const Chain &chain, const std::vector<SymbolAt> &symbols
     return chain.compress(sum);
 }
 
-EyeHeights pattern_eye(const Params &params, int gain, const std::vector<SymbolAt> &symbols,
+EyeHeights pattern_eye(const Params &params, int peak, int gain, const std::vector<SymbolAt> &symbols,
                        const std::vector<std::pair<long, double>> &samples)
 {
-    Chain chain(params, gain);
+    Chain chain(params, peak, gain);
     EyeAccumulator eye;
     for (const auto &[index, offset_ps] : samples) {
         if (index < 0 || std::size_t(index) >= symbols.size())
@@ -583,6 +637,33 @@ EyeHeights pattern_eye(const Params &params, int gain, const std::vector<SymbolA
         eye.add(symbol.level, pattern_waveform(chain, symbols, symbol.start_ps + offset_ps));
     }
     return eye.heights();
+}
+
+FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps)
+{
+    FixedDelayEye best;
+    long period = long(levels.size());
+    if (period == 0 || ui_ps <= 0 || step_ps <= 0)
+        return best;
+    int half = int(std::floor(0.5 * ui_ps / step_ps));
+    for (int step = -half; step <= half; ++step) {
+        double delay = chain.peak_time_ps() + step * step_ps;
+
+        // Every symbol of the repeating pattern at this delay, with the symbols around it
+        long first = long(std::ceil((chain.span_begin_ps() - delay) / ui_ps));
+        long last = long(std::floor((chain.span_end_ps() - delay) / ui_ps));
+        EyeAccumulator eye;
+        for (long k = 0; k < period; ++k) {
+            double sum = 0.0;
+            for (long j = first; j <= last; ++j)
+                sum += levels[std::size_t(((k - j) % period + period) % period)] * chain.pulse(delay + double(j) * ui_ps);
+            eye.add(levels[std::size_t(k)], chain.compress(sum));
+        }
+        EyeHeights heights = eye.heights();
+        if (heights.valid && (!best.valid || heights.smallest() > best.height_mv))
+            best = {true, heights.smallest(), delay};
+    }
+    return best;
 }
 
 } // namespace model

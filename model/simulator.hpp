@@ -86,6 +86,13 @@ struct RunResult {
     long sj_errors = 0;
     long sj_bits = 0;
     bool sj_done = false;
+
+    // pulse at the final codes against the loop's own sampling instants, after locked rises
+    std::optional<double> h1_pct;
+    std::optional<double> data_phase0_ps;
+    std::optional<double> monitor_fraction;
+    std::optional<double> best_delay_height_mv;
+    std::optional<double> best_delay_ps;
 };
 
 RunResult run_link(const Params &params, const RunOptions &options, Logic &logic, const StateCodes &states);
@@ -98,7 +105,17 @@ struct SymbolAt {
 
 double pattern_waveform(const Chain &chain, const std::vector<SymbolAt> &symbols, double t_ps);
 
-EyeHeights pattern_eye(const Params &params, int gain, const std::vector<SymbolAt> &symbols,
+EyeHeights pattern_eye(const Params &params, int peak, int gain, const std::vector<SymbolAt> &symbols,
                        const std::vector<std::pair<long, double>> &samples);
+
+// Smallest sub-eye of a repeating pattern sampled at one delay after every symbol's start, at the delay
+// within half a UI of the pulse's largest sample that opens it most
+struct FixedDelayEye {
+    bool valid = false;
+    double height_mv = 0.0;
+    double delay_ps = 0.0;
+};
+
+FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps);
 
 } // namespace model

@@ -9,6 +9,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -112,6 +113,40 @@ TEST(Params, GarbledKeyFails)
     EXPECT_NO_THROW(parse_params(text + "# a comment line\n"));
 }
 
+TEST(Params, PeakingFilters)
+{
+    std::string text = synthetic_text();
+    Params params = parse_params(text);
+    EXPECT_EQ(params.chain_peaking_fir[7].first, -1);
+    ASSERT_EQ(params.chain_peaking_fir[7].taps.size(), 2u);
+    EXPECT_DOUBLE_EQ(params.chain_peaking_fir[7].taps[1], -0.25);
+
+    // Missing, repeated, garbled and out of range
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 3 ")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 0 ")), ParamError);
+    EXPECT_THROW(parse_params(text + "chain_peaking_fir 3 0 1\n"), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 3 ", "chain_peaking_fir 3 0 l")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 3 ", "chain_peaking_fir 3 0.5 1")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 3 ", "chain_peaking_fir 3 0")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 3 ", "chain_peaking_fir 3 0 inf")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 3 ", "chain_peaking_fir 8 0 1")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 3 ", "chain_peaking_fir -1 0 1")), ParamError);
+
+    // The line of chain_peak passes the pulses unchanged
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 5 ", "chain_peaking_fir 5 0 1.1")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 5 ", "chain_peaking_fir 5 1 1")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_peaking_fir 5 ", "chain_peaking_fir 5 0 1 0")), ParamError);
+
+    // The error names the line
+    try {
+        parse_params(without_line(text, "chain_peaking_fir 3 ", "chain_peaking_fir 3 0 x"), "case");
+        FAIL() << "no error";
+    } catch (const ParamError &error) {
+        EXPECT_NE(std::string(error.what()).find("case:"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("'x'"), std::string::npos) << error.what();
+    }
+}
+
 TEST(Params, MissingFileFails) { EXPECT_THROW(load_params("tests/cases/no_such_file.txt"), ParamError); }
 
 // Waveform
@@ -119,7 +154,7 @@ TEST(Params, MissingFileFails) { EXPECT_THROW(load_params("tests/cases/no_such_f
 TEST(Waveform, SingleSymbolIsThePulse)
 {
     Params params = synthetic();
-    Chain chain(params, 0);
+    Chain chain(params, 5, 0);
     std::vector<SymbolAt> one = {{1, 100.0}};
     for (double t : {20.0, 30.0, 35.0, 40.0, 47.5, 60.0, 70.0})
         EXPECT_DOUBLE_EQ(pattern_waveform(chain, one, 100.0 + t), chain.pulse(t)) << t;
@@ -133,14 +168,40 @@ TEST(Waveform, SingleSymbolIsThePulse)
     EXPECT_DOUBLE_EQ(pattern_waveform(chain, low, 140.0), -120.0);
 
     // Gain code 1 has twice the pulse
-    Chain doubled(params, 1);
+    Chain doubled(params, 5, 1);
     EXPECT_DOUBLE_EQ(pattern_waveform(doubled, one, 140.0), 80.0);
+}
+
+TEST(Waveform, PulseAtEachPeakingCode)
+{
+    // Pulse 0 10 40 10 0 from 20 ps, 10 ps a sample
+    Params params = synthetic();
+    Chain own(params, 5, 0), half(params, 0, 0), later(params, 6, 0), sharper(params, 7, 0);
+    for (double t : {30.0, 35.0, 40.0, 50.0})
+        EXPECT_DOUBLE_EQ(half.pulse(t), 0.5 * own.pulse(t)) << t;
+    EXPECT_DOUBLE_EQ(later.pulse(50.0), 40.0);
+    EXPECT_DOUBLE_EQ(later.peak_time_ps(), 50.0);
+
+    // h[n] = p[n + 1] - p[n] / 4 is 10 37.5 0 -2.5 0 on the same grid
+    EXPECT_DOUBLE_EQ(sharper.pulse(20.0), 10.0);
+    EXPECT_DOUBLE_EQ(sharper.pulse(30.0), 37.5);
+    EXPECT_DOUBLE_EQ(sharper.pulse(40.0), 0.0);
+    EXPECT_DOUBLE_EQ(sharper.pulse(50.0), -2.5);
+    EXPECT_DOUBLE_EQ(sharper.peak_time_ps(), 30.0);
+
+    // A longer filter is cut to the pulse's span
+    Fir smooth{-2, {0.25, 0.5, 0.25, 0.0, 1.0}};
+    std::vector<double> out = filtered_pulse({0.0, 4.0, 8.0, 4.0, 0.0}, smooth);
+    std::vector<double> expected = {4.0, 6.0, 4.0, 5.0, 8.0};
+    ASSERT_EQ(out.size(), expected.size());
+    for (std::size_t n = 0; n < out.size(); ++n)
+        EXPECT_DOUBLE_EQ(out[n], expected[n]) << n;
 }
 
 TEST(Waveform, SymbolsAddAtTheirOwnTimes)
 {
     Params params = synthetic();
-    Chain chain(params, 0);
+    Chain chain(params, 5, 0);
     std::vector<SymbolAt> two = {{1, 0.0}, {3, 15.0}};
     EXPECT_DOUBLE_EQ(pattern_waveform(chain, two, 40.0), 40.0 + 3.0 * 5.0);
     EXPECT_DOUBLE_EQ(pattern_waveform(chain, two, 55.0), 5.0 + 3.0 * 40.0);
@@ -149,7 +210,7 @@ TEST(Waveform, SymbolsAddAtTheirOwnTimes)
 TEST(Waveform, CompressionAtTheOuterLevel)
 {
     Params params = synthetic();
-    Chain chain(params, 2);
+    Chain chain(params, 5, 2);
     EXPECT_DOUBLE_EQ(chain.outer_level_mv(), 120.0);
     EXPECT_NEAR(chain.compress(120.0), 114.0, 1e-9);
     EXPECT_NEAR(chain.compress(-120.0), -114.0, 1e-9);
@@ -203,7 +264,7 @@ TEST(EyeFiles, KnownHeightsAtListedInstants)
     ASSERT_EQ(samples.size(), 4u);
     EXPECT_DOUBLE_EQ(symbols[2].start_ps, 1125.0);
 
-    EyeHeights heights = pattern_eye(params, 0, symbols, samples);
+    EyeHeights heights = pattern_eye(params, 5, 0, symbols, samples);
     ASSERT_TRUE(heights.valid);
     EXPECT_NEAR(heights.lo, -25.0 + 120.0, 1e-9);
     EXPECT_NEAR(heights.mid, 30.0 + 25.0, 1e-9);
@@ -226,7 +287,7 @@ TEST(EyeFiles, GarbledOrMissingFilesFail)
 
     Params params = synthetic();
     auto symbols = read_levels(scratch_file("levels.txt", FOUR_LEVELS), 62.5);
-    EXPECT_THROW(pattern_eye(params, 0, symbols, {{4, 40.0}}), std::runtime_error);
+    EXPECT_THROW(pattern_eye(params, 5, 0, symbols, {{4, 40.0}}), std::runtime_error);
 }
 
 // Reference stamp
@@ -404,6 +465,79 @@ TEST(Deserialiser, EachSlicerLandsOnItsOwnBits)
             EXPECT_EQ(set, expected) << "slicer " << slicer << " bit " << bit;
         }
     }
+}
+
+// Figures after lock
+
+// Locked from the start, with the ring at 4 GHz so that every data phase samples 20 ps after its symbol's
+// start, on a pulse of cursor 40 mV at 20 ps and -4 mV one UI later
+RunResult locked_run(int peak, std::vector<double> pulse_mv = {0, 20, 40, 20, 0, 0, -4, -4, -4, -4, 0})
+{
+    Params params = synthetic();
+    params.chain_pulse[0] = {0.0, pulse_mv};
+    ScriptedLogic logic;
+    logic.held.dco_en = true;
+    logic.held.div_rst = false;
+    logic.held.band = 8;
+    logic.held.locked = true;
+    logic.held.peak = peak;
+    RunOptions run = short_run(200000.0);
+    run.ring_start_ps = 15.0;
+    return run_link(params, run, logic, StateCodes{});
+}
+
+TEST(AfterLock, PulseAtTheLoopsInstants)
+{
+    RunResult own = locked_run(5);
+    ASSERT_TRUE(own.data_phase0_ps && own.h1_pct && own.monitor_fraction && own.best_delay_height_mv);
+    EXPECT_NEAR(*own.data_phase0_ps, 20.0, 1e-6);
+    EXPECT_NEAR(*own.h1_pct, -10.0, 1e-6);
+
+    // At the best fixed delay v = 40 a[k] - 4 a[k-1], so every sub-eye is 2 (40 - 12)
+    EXPECT_NEAR(*own.best_delay_height_mv, 56.0, 1e-6);
+    EXPECT_NEAR(*own.best_delay_ps, 20.0, 1e-6);
+    EXPECT_NEAR(own.eye.smallest(), 56.0, 1e-6);
+
+    // A positive post-cursor gives a positive h1
+    RunResult positive = locked_run(5, {0, 20, 40, 20, 0, 0, 6, 6, 6, 6, 0});
+    ASSERT_TRUE(positive.h1_pct);
+    EXPECT_NEAR(*positive.h1_pct, 15.0, 1e-6);
+
+    // Every +3 symbol clears the 100 mV monitor threshold (mon 0)
+    std::vector<int> levels = prbs7_levels(0x55);
+    double threes = double(std::count(levels.begin(), levels.end(), 3)) / double(levels.size());
+    EXPECT_NEAR(*own.monitor_fraction, threes, 0.01);
+    EXPECT_GT(*own.monitor_fraction, 0.2);
+
+    // Peaking code 0 halves the pulse, so no symbol reaches the monitor threshold
+    RunResult half = locked_run(0);
+    ASSERT_TRUE(half.monitor_fraction && half.h1_pct && half.best_delay_height_mv);
+    EXPECT_DOUBLE_EQ(*half.monitor_fraction, 0.0);
+    EXPECT_NEAR(*half.h1_pct, -10.0, 1e-6);
+    EXPECT_NEAR(*half.best_delay_height_mv, 28.0, 1e-6);
+    EXPECT_NEAR(half.eye.smallest(), 28.0, 1e-6);
+}
+
+TEST(AfterLock, BestDelayOfAKnownPulse)
+{
+    std::vector<int> levels = prbs7_levels(0x55);
+    Params params = synthetic();
+
+    // A post-cursor of -20 mV at 90 ps moves the best delay 2.5 ps before the pulse's largest sample
+    params.chain_pulse[0] = {0.0, {0, 30, 40, 30, 0, 0, 0, 0, 0, -20, 0}};
+    FixedDelayEye early = best_delay_eye(Chain(params, 5, 0), levels, UI_PS, 1.25);
+    ASSERT_TRUE(early.valid);
+    EXPECT_NEAR(early.delay_ps, 17.5, 1e-9);
+    EXPECT_NEAR(early.height_mv, 75.0, 1e-9);
+
+    // A pre-cursor of -20 mV at 10 ps moves it 2.5 ps after
+    params.chain_pulse[0] = {0.0, {0, -20, 0, 0, 0, 0, 0, 30, 40, 30, 0}};
+    FixedDelayEye late = best_delay_eye(Chain(params, 5, 0), levels, UI_PS, 1.25);
+    ASSERT_TRUE(late.valid);
+    EXPECT_NEAR(late.delay_ps, 82.5, 1e-9);
+    EXPECT_NEAR(late.height_mv, 75.0, 1e-9);
+
+    EXPECT_FALSE(best_delay_eye(Chain(params, 5, 0), {}, UI_PS, 1.25).valid);
 }
 
 // Word checks and lock time
