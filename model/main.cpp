@@ -338,9 +338,9 @@ struct Case {
 
 constexpr double LOCK_LIMIT_PS = 10.0e6;
 
-// Post-cursor that leaves h1 > 0 at every peaking code, and a reference so slow that band 0 at fine 768
-// is above its target already
-constexpr double PINNING_POST_CURSOR = 0.25;
+// Post-cursor that leaves h1 > 0 at every peaking code (its eye is small, so that case runs without noise),
+// and a reference so slow that band 0 at fine 768 is above its target already
+constexpr double PINNING_POST_CURSOR = 0.235;
 constexpr double FAR_SLOW_REF_PPM = -5.0e5;
 constexpr double FAST_REF_PPM = 2.0e6;
 constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;
@@ -414,6 +414,9 @@ int logic_bench(const Options &options)
     Params params = load_params(options.text("--params"));
     RunOptions base;
     base.words_after_lock = options.integer("--words-after-lock", 2000);
+    // Without slicer noise the peaking sums saturate on the few ISI values of PRBS7, and the choice between
+    // the last two codes at a reversal becomes a tie.
+    base.noise_mv = params.slicer_noise_mv_rms;
     CheckerRegisters checker = logic_checker_registers();
     base.read_registers = {checker.errors, checker.bits_low, checker.bits_high};
     StatusCodes statuses = logic_status_codes();
@@ -508,6 +511,7 @@ int logic_bench(const Options &options)
         Case entry{"peak_pinned", base, {}};
         entry.run.ppm = 300.0;
         entry.run.post_cursor = PINNING_POST_CURSOR;
+        entry.run.noise_mv = 0.0;
         entry.run.read_registers.push_back(control.status);
         entry.judge = [control](const RunResult &result, std::string &why) {
             if (!locks_with_fll(result, why))
@@ -574,6 +578,7 @@ int logic_bench(const Options &options)
     {
         Case entry = environment("cdr_timeout", statuses.cdr_timeout, CDR_ACQ_STATE);
         entry.run.quiet = true;
+        entry.run.noise_mv = 0.0;
         cases.push_back(entry);
     }
     {
@@ -596,6 +601,7 @@ int logic_bench(const Options &options)
     {
         Case entry = environment("reacq_timeout", statuses.reacq_timeout, CDR_REACQ_STATE);
         entry.run.quiet = true;
+        entry.run.noise_mv = 0.0;
         cases.push_back(entry);
     }
     {
@@ -634,6 +640,8 @@ int logic_bench(const Options &options)
         print(entry.name + "_status", result.status, 0);
         print(entry.name + "_gain", result.final_codes.gain, 0);
         print(entry.name + "_peak", result.final_codes.peak, 0);
+        if (result.h1_pct)
+            print(entry.name + "_h1_pct", *result.h1_pct, 2);
         if (result.lock_time_ps)
             print(entry.name + "_lock_time_us", *result.lock_time_ps * 1e-6, 4);
         if (result.fll_residual_ppm)

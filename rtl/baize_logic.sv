@@ -385,6 +385,7 @@ module baize_logic (
         .rst_n    (word_rst_n),
         .active   (acquiring && !(state == CDR_REACQ && coarse)),
         .size     (lock_size),
+        .pairs    (state == CDR_REACQ),
         .prop_up  (vote_up),
         .prop_dn  (vote_dn),
         .integral (integral),

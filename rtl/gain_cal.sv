@@ -35,6 +35,7 @@ module gain_cal (
     logic               short_window;
     logic               long_window;
     logic               peak_turn;
+    logic [1:0]         gain_windows;
     logic               second;
 
     logic [2:0]         last_code;
@@ -153,6 +154,7 @@ module gain_cal (
             stage <= COARSE;
             words <= '0;
             peak_turn <= 1'b0;
+            gain_windows <= '0;
             second <= 1'b0;
             last_code <= '0;
             over <= '0;
@@ -194,6 +196,7 @@ module gain_cal (
                             stage <= COARSE;
                         words <= '0;
                         peak_turn <= 1'b0;
+                        gain_windows <= '0;
                         second <= 1'b0;
                         have_previous <= 1'b0;
                         have_peak_previous <= 1'b0;
@@ -253,6 +256,7 @@ module gain_cal (
                                 previous_magnitude <= magnitude;
                                 previous_counted <= counted;
                                 have_previous <= 1'b0;
+                                gain_windows <= '0;
                             end
 
                         // gain windows: step, or settle at balance or at a reversal
@@ -276,8 +280,13 @@ module gain_cal (
                                         stage <= ALTERNATE;
                                         peak_turn <= 1'b1;
                                     end
-                                ALTERNATE:
-                                    peak_turn <= 1'b1;
+                                // A peaking step moves the cursor by up to two gain codes, so the gain
+                                // settles, in at most three windows, before the next peaking decision.
+                                ALTERNATE: begin
+                                    gain_windows <= gain_windows + 2'd1;
+                                    if (!low && !high || gain_reversal || gain_windows == 2'd2)
+                                        peak_turn <= 1'b1;
+                                end
                                 LAST_GAIN: begin
                                     second <= 1'b1;
                                     if (second) begin
