@@ -224,6 +224,10 @@ module selfcheck;
         read_register(6'h13, value);
         expect_value("prbs_bits_low", value, 1, 65535);
         expect_value("gain", gain, 9, 10);
+        read_register(6'h15, value);
+        expect_value("trained_gain", value[4:0], gain, gain);
+        expect_value("trained_peak", value[10:8], peak, peak);
+        $display("selfcheck: peaking held at an end %0b", value[12]);
         for (int i = 0; i < 20; i++) begin
             int residual;
             residual = int'(1000.0 * (offset[i] + $signed(trim[6*i +: 6]) * TRIM_LSB));

@@ -2,7 +2,7 @@
 
 The training logic (`rtl/baize_logic.sv`) brings the lane from reset to a locked, calibrated receiver and then delivers the 64-bit word. It is synthesisable SystemVerilog with one module a file under `rtl/`. The main logic runs on `clk_word` and is built for any word clock from 150 to 625 MHz, because the word clock follows the ring band during training. A small reference domain on `ref_clk` starts the ring, releases the dividers, divides the reference for the time-outs, takes the reference time stamp and watches the word clock. Every flip-flop has an asynchronous reset.
 
-After reset the logic trains on its own. It searches the ring band, locks the ring to the reference through the time stamp, trims the offset of all 20 slicers, acquires the data phase, sets the VGA gain on the monitor slicers, trims the offsets again, waits 100 ns, acquires the phase again and asserts `locked`. A time-out or a saturated calibration ends training in FAIL with a status code.
+After reset the logic trains on its own. It searches the ring band, locks the ring to the reference through the time stamp, trims the offset of all 20 slicers, acquires the data phase, sets the VGA gain and the CTLE peaking on the monitor slicers, trims the offsets again, waits 100 ns, acquires the phase again, touches the gain up and asserts `locked`. A time-out or a saturated calibration ends training in FAIL with a status code.
 
 The ports, the register map, and the states with their time-outs and status codes are given in the datasheet (`doc/datasheet.md`, Logic).
 
@@ -16,6 +16,7 @@ These rules bind a model or bench that drives the logic.
 - All outputs except `dco_en`, `div_rst`, `fail` and `status` change on the rising edge of `clk_word`. `dco_en` and `div_rst` change on the rising edge of `ref_clk`. `fail` and `status` are also forced by the reference-domain watchdog.
 - The decision on `prop_up` and `prop_dn` appears 2 word cycles after the rising-edge capture of the data it comes from (2.5 cycles after the falling-edge capture) and lasts one word.
 - A register write takes effect on the rising edge where `reg_we` is high. Read data for an address shows on `reg_rdata` after the next rising edge.
+- After a change of `gain` or `peak`, `dout` must show the new setting within 6 words. The gain and peaking windows start counting 8 words after each change.
 
 ## Reset and start-up
 
@@ -41,7 +42,7 @@ The states run in the order of the datasheet's training sequence, each with its 
 | FLL | `ref_phase` | ring frequency follows `fine` within a few nanoseconds |
 | OFFSET_CAL, OFFSET_RECAL | `dout` | input shorted, every slicer on the (2,2) taps, so a trimmed slicer reads 1 half of the time, and `dout` reflects a trim change within 5 words |
 | CDR_ACQ, CDR_REACQ, LOCKED | `dout` | PRBS data, edge slicer p sampling between symbol s and s + 1 for s mod 4 = p |
-| GAIN_CAL | `dout` | PRBS data, `dout` reflects a gain change within 6 words |
+| GAIN_CAL, GAIN_TOUCH | `dout` | PRBS data, `dout` reflects a gain or peaking change within 6 words, the monitor slicers at 2Δ + mon × Δ/16 |
 
 ### Band search
 
@@ -61,17 +62,39 @@ All 20 slicers are trimmed at once in calibration mode. Each slicer gives 8 samp
 
 The captured symbols are decided from the lo/mid/hi thermometer (000 is -3, 001 is -1, 011 is +1, 111 is +3, anything else is no decision). Only the transitions +3 to -3, -3 to +3, +1 to -1 and -1 to +1 vote, using the edge slicer after the old symbol. An edge sample equal to the new symbol's sign means the clock is late (up), and equal to the old symbol's sign means it is early (down). The boundary between words uses the last symbol of the previous word. The majority of the 32 votes drives `prop_up` or `prop_dn` for one word, or neither on a tie.
 
-`prop_big` rises on entry to CDR_ACQ and CDR_REACQ and stays low for the rest of the state once it falls, and in GAIN_CAL and LOCKED. The big step only pulls the phase in. In CDR_ACQ it falls at the end of the first lock-detect window that passes with it, so the integral has taken up the frequency offset of the data before the small step must hold the phase. In CDR_REACQ, which starts with the frequency acquired, it falls at the first word whose vote is opposite to the last untied one, which happens once the phase has crossed the lock point. A reversal is not used in CDR_ACQ because the votes are random while the phase is near half a UI, and an early fall there left the small step slipping against a 300 ppm offset while the windows passed (a false lock). In the model on the tt parameter set (844 ppm big and 188 ppm small step, about 4.5 words of loop latency) the big step swung the phase by about ±0.2 UI around the lock point, and the small step holds it within 0.06 to 0.07 UI peak to peak.
+`prop_big` rises on entry to CDR_ACQ and CDR_REACQ and stays low for the rest of the state once it falls, and in GAIN_CAL, GAIN_TOUCH and LOCKED. The big step only pulls the phase in. In CDR_ACQ it falls at the end of the first lock-detect window that passes with it, so the integral has taken up the frequency offset of the data before the small step must hold the phase. In CDR_REACQ, which starts with the frequency acquired, it falls at the first word whose vote is opposite to the last untied one, which happens once the phase has crossed the lock point. A reversal is not used in CDR_ACQ because the votes are random while the phase is near half a UI, and an early fall there left the small step slipping against a 300 ppm offset while the windows passed (a false lock). In the model on the tt parameter set (844 ppm big and 188 ppm small step, about 4.5 words of loop latency) the big step swung the phase by about ±0.2 UI around the lock point, and the small step holds it within 0.06 to 0.07 UI peak to peak.
 
-The integral register has 10 integer and 8 fractional bits. Each vote moves it by 2^CDR_LOOP[3:0] / 256 codes in acquisition (1/16 code by default) and 2^CDR_LOOP[7:4] / 256 codes while tracking (1/64 code). CDR_ACQ uses the acquisition step throughout, because the frequency offset of the data is still being taken up after `prop_big` falls. CDR_REACQ uses it only while `prop_big` is high and then the tracking step, because the frequency was acquired before and a larger step would only add wander after the pull-in. The integer part of the register drives `fine`, and a first-order sigma-delta on the fraction adds one code in the right share of word cycles. The CDR runs in CDR_ACQ, GAIN_CAL, CDR_REACQ and LOCKED and holds in every other state.
+The integral register has 10 integer and 8 fractional bits. Each vote moves it by 2^CDR_LOOP[3:0] / 256 codes in acquisition (1/16 code by default) and 2^CDR_LOOP[7:4] / 256 codes while tracking (1/64 code). CDR_ACQ uses the acquisition step throughout, because the frequency offset of the data is still being taken up after `prop_big` falls. CDR_REACQ uses it only while `prop_big` is high and then the tracking step, because the frequency was acquired before and a larger step would only add wander after the pull-in. The integer part of the register drives `fine`, and a first-order sigma-delta on the fraction adds one code in the right share of word cycles. The CDR runs in CDR_ACQ, GAIN_CAL, CDR_REACQ, GAIN_TOUCH and LOCKED and holds in every other state.
 
 ### Lock detect
 
-In CDR_ACQ and CDR_REACQ the votes are counted over windows of 16 × 2^CDR_LOOP[9:8] words (32 by default). A window passes when it holds at least 8 votes, the difference between up and down votes is at most a quarter of their sum, and the integral register moved by less than one code. Only a window taken wholly with the small step can end the state, and the first such passing window ends it. In CDR_ACQ the windows run from entry, and the first passing window only drops `prop_big`. In CDR_REACQ the windows restart when `prop_big` falls.
+In CDR_ACQ and CDR_REACQ the votes are counted over windows of 16 × 2^CDR_LOOP[9:8] words (32 by default). A window passes when it holds at least 8 votes, the difference between up and down votes is at most a quarter of their sum, and the integral register moved by less than one code. In CDR_REACQ a window also passes when it and the window before it, taken together, hold at least 16 votes balanced within a quarter, and the integral moved by less than one code in each. Only a window taken wholly with the small step can end the state, and the first such passing window ends it. In CDR_ACQ the windows run from entry, and the first passing window only drops `prop_big`. In CDR_REACQ the windows restart when `prop_big` falls.
 
-### Gain calibration
+The pair of windows is needed because the small step's limit cycle can last about as long as one window. With the peaking adapted (code 3, gain 10 on the tt parameter set of the model) the phase at −300 ppm swung between 0.04 and 0.09 UI with a period of about 21 words, and single windows read 20/9, 19/10, 11/20 and 18/10 up and down votes in turn. No single window passed, and CDR_REACQ failed with code 11 even with a 0.5 µs time-out (model, `logic-bench` case `ref_phase_04`). The pair passed in the third window.
 
-Among the symbols decided +3, the fraction that the monitor slicer also reads as 1 is one half when the outer level sits on the monitor threshold (2D + mon × D/16, 3D at mon 16). The calibration waits 8 words and counts 32 words. A fraction below one half (by more than 1/16), or fewer than 64 symbols at +3, raises the gain by one step, and a fraction above it lowers the gain. It stops when the fraction is within 1/16 of one half or at the first change of direction, where it keeps whichever of the last two codes was closer to balance. It starts from GAIN_SET and fails with code 8 if it would pass 0 or 31.
+### Gain and peaking calibration
+
+GAIN_CAL sets the VGA gain and the CTLE peaking code at the sampling instant that the CDR holds, with the monitor slicers as error slicers. The CDR keeps tracking with the small step, so the instant follows the pulse as the codes change. Each window waits 8 words after the last change and then counts. A symbol is +3 when the lo, mid and hi slicers all read 1, and its monitor bit m is 1 when it lies above the monitor threshold (2Δ + mon × Δ/16, 3Δ at mon 16).
+
+The gain loop counts the monitor bits of all symbols. When the outer level sits on the monitor threshold, half of the +3 symbols and one eighth of all symbols lie above it. That fraction rises with the gain from any start, so the loop has a single balance point, and ±1 symbols taken for ±3 cannot balance it. A window steps the gain by one code toward balance. Gain windows that settle the gain end at balance (the fraction within 1/64 of one eighth) or at the first change of direction, where they keep whichever of the last two codes was nearer balance. The gain fails with code 8 if it would pass 0 or 31.
+
+The peaking loop takes the +3 symbols whose previous symbol (the one before in the word, or the last of the previous word) is +3 or −3. It sums (2m − 1) · sgn(d₋₁) over them, where d₋₁ is the previous symbol. A positive sum means h1 > 0 at the sampling instant (too little peaking), so the code goes up, and a negative sum takes it down. Because the sum weighs 3·h1 against the spread of the other ISI, its size does not measure h1 across codes. The code therefore steps by one with the sign of the sum until the sign reverses, keeps whichever of the last two codes gave the smaller sum (each divided by its count of symbols), and freezes. A sum within 2√N of zero over N counted symbols also freezes the code. If the sum asks to go past 0 or 7, the code freezes at that end, and STATUS bit 13 and TRAINED bit 12 are set. This does not fail training.
+
+GAIN_CAL runs these windows in turn:
+
+| Stage | Window (words counted) | Rule | Ends |
+|---|---|---|---|
+| coarse gain | 4 | one gain code a window while the fraction is outside 3/32 to 5/32 | when the fraction is inside |
+| gain | 16 | gain loop | at balance or at a reversal |
+| peaking | 32 | peaking loop | when the code freezes |
+| gain between peaking steps | 16 | gain loop | at balance, at a reversal or after 3 windows, then the next peaking window |
+| last gain | 32 | gain loop | after 2 windows, with `done` |
+
+One peaking code moves the cursor by up to two gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2), so the gain settles before the next peaking decision. In the model's `logic-bench` on the tt set at ±300 ppm, GAIN_CAL took 1.0 µs from gain 8 and peaking 5 and froze at code 3. From gain 0 it took 1.2 µs and from gain 31 1.6 µs, against a time-out of 2.0 µs.
+
+The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUCH therefore runs after CDR_REACQ with the gain loop alone, in windows of 16 words. It stops at balance, at a reversal or after its second step, so the gain moves by at most two codes, and fails with code 14 if the gain would pass 0 or 31.
+
+Both codes start from GAIN_SET and PEAK whenever the sequencer is in RESET. CONTROL bit 4 puts GAIN_SET on `gain` and bit 10 puts PEAK on `peak` while training continues. TRAINED reads the codes that the calibration found whether or not a manual bit is set.
 
 ### Word and PRBS
 
@@ -83,10 +106,10 @@ The PRBS7 checker predicts every bit from the 6th and 7th bits before it (b[n] =
 
 | Command | What it runs | Result |
 |---|---|---|
-| `make logic-lint` | `verilator --lint-only -Wall` and `iverilog -g2012` on `rtl/` | no warnings, one waiver (the monitor bits are unused in the phase detector) |
+| `make logic-lint` | `verilator --lint-only -Wall` and `iverilog -g2012` on `rtl/` | no warnings, two waivers (the monitor bits are unused in the phase detector, and the edge bits in the gain calibration) |
 | `make logic-reset` | Icarus reset test: reset from power-up with the word clock stopped until `div_rst` falls, reset with both clocks running, and reset with a word clock that never starts | `reset_unknown_outputs = 0`, and `fail` with status 12 when the word clock never starts |
 | `make logic-reset-bad` | the same test on a copy of `rtl/` whose read-data register has lost its reset (`tests/logic/reset_bad.patch`) | `reset_unknown_outputs = 16`, so the test fails as it must |
-| `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 30 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS and trims within 5 mV in four training cases, and a slicer offset of 100 mV that ends in FAIL with code 5 |
+| `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 30 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS, trims within 5 mV and TRAINED equal to the codes on the pins in four training cases, and a slicer offset of 100 mV that ends in FAIL with code 5 |
 | `make logic-synth` | Yosys `read_slang` and `synth` | statistics in `build/rtl/synth.log` |
 
-The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.1 to 3.4 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 4.4 to 9.1 ppm from 4 GHz. The closed-loop bench around the C++ model is described in `doc/model.md`.
+The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.6 to 4.2 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 6.6 to 9.7 ppm from 4 GHz. The behavioural lane has no peaking, and its peaking sum stayed within the noise guard, so the code stayed at 5 and TRAINED read back the gain and peaking codes on the pins. The closed-loop bench around the C++ model is described in `doc/model.md`.
