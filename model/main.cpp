@@ -340,7 +340,7 @@ constexpr double LOCK_LIMIT_PS = 10.0e6;
 
 // Post-cursor that leaves h1 > 0 at every peaking code (its eye is small, so that case runs without noise),
 // and a reference so slow that band 0 at fine 768 is above its target already
-constexpr double PINNING_POST_CURSOR = 0.235;
+constexpr double PINNING_POST_CURSOR = 0.24;
 constexpr double FAR_SLOW_REF_PPM = -5.0e5;
 constexpr double FAST_REF_PPM = 2.0e6;
 constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;

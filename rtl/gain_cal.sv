@@ -25,7 +25,7 @@ module gain_cal (
     localparam logic [10:0] FEW = 11'd96;
     localparam logic [10:0] MANY = 11'd160;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, HOLD} phase_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, WEIGH, DECIDE, HOLD} phase_t;
     typedef enum logic [2:0] {COARSE, GAIN_ONLY, ALTERNATE, LAST_GAIN, TOUCH} stage_t;
 
     phase_t             phase;
@@ -37,6 +37,7 @@ module gain_cal (
     logic               peak_turn;
     logic [1:0]         gain_windows;
     logic               second;
+    logic               closing;
 
     logic [2:0]         last_code;
     logic [31:0]        monitor;
@@ -69,6 +70,9 @@ module gain_cal (
     logic [21:0]        guard;
     logic [21:0]        weighed;
     logic [21:0]        previous_weighed;
+    logic [21:0]        square_held;
+    logic [21:0]        weighed_held;
+    logic [21:0]        previous_weighed_held;
     logic               peak_up;
     logic               peak_quiet;
     logic               peak_reversal;
@@ -144,7 +148,7 @@ module gain_cal (
 
     // The dead band of 2 sqrt(N) is a noise guard only. The sum weighs 3 h1 against the spread of
     // the other ISI, so its size does not measure h1, and the code settles on the sign reversal.
-    assign peak_quiet = square <= guard;
+    assign peak_quiet = square_held <= guard;
     assign peak_reversal = have_peak_previous && peak_up != previous_peak_up;
     assign peak_pinned = (peak_up && peak == 3'd7) || (!peak_up && peak == 3'd0);
 
@@ -156,6 +160,7 @@ module gain_cal (
             peak_turn <= 1'b0;
             gain_windows <= '0;
             second <= 1'b0;
+            closing <= 1'b0;
             last_code <= '0;
             over <= '0;
             counted <= '0;
@@ -172,6 +177,9 @@ module gain_cal (
             previous_peak <= '0;
             previous_magnitude <= '0;
             previous_counted <= '0;
+            square_held <= '0;
+            weighed_held <= '0;
+            previous_weighed_held <= '0;
             done <= 1'b0;
             fail <= 1'b0;
         end else begin
@@ -198,13 +206,17 @@ module gain_cal (
                         peak_turn <= 1'b0;
                         gain_windows <= '0;
                         second <= 1'b0;
+                        closing <= 1'b0;
                         have_previous <= 1'b0;
                         have_peak_previous <= 1'b0;
                     end
 
                     SETTLE: begin
                         words <= words + 5'd1;
-                        if (words == SETTLE_WORDS) begin
+                        if (words == SETTLE_WORDS && closing) begin
+                            done <= 1'b1;
+                            phase <= HOLD;
+                        end else if (words == SETTLE_WORDS) begin
                             phase <= COUNT;
                             words <= '0;
                             over <= '0;
@@ -219,7 +231,15 @@ module gain_cal (
                         counted <= counted + {5'd0, word_counted};
                         agree <= agree + {5'd0, word_agree};
                         if (words == last_word)
-                            phase <= DECIDE;
+                            phase <= WEIGH;
+                    end
+
+                    // The products take a word of their own to keep them off the decision path.
+                    WEIGH: begin
+                        phase <= DECIDE;
+                        square_held <= square;
+                        weighed_held <= weighed;
+                        previous_weighed_held <= previous_weighed;
                     end
 
                     DECIDE: begin
@@ -242,7 +262,7 @@ module gain_cal (
                             if (peak_quiet) begin
                                 stage <= LAST_GAIN;
                             end else if (peak_reversal) begin
-                                if (previous_weighed < weighed)
+                                if (previous_weighed_held < weighed_held)
                                     peak <= previous_peak;
                                 stage <= LAST_GAIN;
                             end else if (peak_pinned) begin
@@ -295,11 +315,17 @@ module gain_cal (
                                     end
                                 end
                                 // at most two codes: stop at balance, a reversal or the second step
+                                // The last change settles before LOCKED, so that the first locked words
+                                // already come from the final gain.
                                 TOUCH: begin
                                     second <= second || low || high;
                                     if (!low && !high || gain_reversal || second) begin
-                                        done <= 1'b1;
-                                        phase <= HOLD;
+                                        if (gain_next == gain) begin
+                                            done <= 1'b1;
+                                            phase <= HOLD;
+                                        end else begin
+                                            closing <= 1'b1;
+                                        end
                                     end
                                 end
                                 default: ;
