@@ -20,6 +20,7 @@ module gain_cal (
 );
 
     localparam logic [4:0]  SETTLE_WORDS = 5'd7;
+    localparam logic [4:0]  COARSE_SETTLE_WORDS = 5'd5;
     localparam logic [10:0] TARGET = 11'd128;
     localparam logic [10:0] BAND = 11'd16;
     localparam logic [10:0] FEW = 11'd96;
@@ -32,6 +33,7 @@ module gain_cal (
     stage_t             stage;
     logic [4:0]         words;
     logic [4:0]         last_word;
+    logic [4:0]         settle_end;
     logic               short_window;
     logic               long_window;
     logic               peak_turn;
@@ -115,6 +117,10 @@ module gain_cal (
     assign short_window = stage == COARSE;
     assign long_window = (stage == ALTERNATE && peak_turn) || stage == LAST_GAIN;
     assign last_word = short_window ? 5'd3 : long_window ? 5'd31 : 5'd15;
+
+    // A coarse window may take a word from the previous code, which only delays the next step, because
+    // every coarse step goes the same way.
+    assign settle_end = short_window ? COARSE_SETTLE_WORDS : SETTLE_WORDS;
 
     // monitor hits scaled to a 1024-symbol window
     assign scaled = short_window ? {over[7:0], 3'd0} : long_window ? over : {over[9:0], 1'b0};
@@ -213,10 +219,10 @@ module gain_cal (
 
                     SETTLE: begin
                         words <= words + 5'd1;
-                        if (words == SETTLE_WORDS && closing) begin
+                        if (words == settle_end && closing) begin
                             done <= 1'b1;
                             phase <= HOLD;
-                        end else if (words == SETTLE_WORDS) begin
+                        end else if (words == settle_end) begin
                             phase <= COUNT;
                             words <= '0;
                             over <= '0;
@@ -230,8 +236,10 @@ module gain_cal (
                         over <= over + {5'd0, word_over};
                         counted <= counted + {5'd0, word_counted};
                         agree <= agree + {5'd0, word_agree};
-                        if (words == last_word)
+                        if (words == last_word && long_window && stage == ALTERNATE)
                             phase <= WEIGH;
+                        else if (words == last_word)
+                            phase <= DECIDE;
                     end
 
                     // The products take a word of their own to keep them off the decision path.
