@@ -74,7 +74,7 @@ The pair of windows is needed because the small step's limit cycle can last abou
 
 ### Gain and peaking calibration
 
-GAIN_CAL sets the VGA gain and the CTLE peaking code at the sampling instant that the CDR holds, with the monitor slicers as error slicers. The CDR keeps tracking with the small step, so the instant follows the pulse as the codes change. Each window waits 8 words after the last change and then counts. A symbol is +3 when the lo, mid and hi slicers all read 1, and its monitor bit m is 1 when it lies above the monitor threshold (2Δ + mon × Δ/16, 3Δ at mon 16).
+GAIN_CAL sets the VGA gain and the CTLE peaking code at the sampling instant that the CDR holds, with the monitor slicers as error slicers. The CDR keeps tracking with the small step, so the instant follows the pulse as the codes change. Each window waits 8 words after the last change (6 in the coarse gain windows) and then counts. A peaking window takes one more word to form its products before it decides. A symbol is +3 when the lo, mid and hi slicers all read 1, and its monitor bit m is 1 when it lies above the monitor threshold (2Δ + mon × Δ/16, 3Δ at mon 16).
 
 The gain loop counts the monitor bits of all symbols. When the outer level sits on the monitor threshold, half of the +3 symbols and one eighth of all symbols lie above it. That fraction rises with the gain from any start, so the loop has a single balance point, and ±1 symbols taken for ±3 cannot balance it. A window steps the gain by one code toward balance. Gain windows that settle the gain end at balance (the fraction within 1/64 of one eighth) or at the first change of direction, where they keep whichever of the last two codes was nearer balance. The gain fails with code 8 if it would pass 0 or 31.
 
@@ -90,9 +90,9 @@ GAIN_CAL runs these windows in turn:
 | gain between peaking steps | 16 | gain loop | at balance, at a reversal or after 3 windows, then the next peaking window |
 | last gain | 32 | gain loop | after 2 windows, with `done` |
 
-One peaking code moves the cursor by up to two gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2), so the gain settles before the next peaking decision. In the model's `logic-bench` on the tt set at ±300 ppm, GAIN_CAL took 1.0 µs from gain 8 and peaking 5 and froze at code 3. From gain 0 it took 1.2 µs and from gain 31 1.6 µs, against a time-out of 2.0 µs.
+One peaking code moves the cursor by up to two gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2), so the gain settles before the next peaking decision. In the model's `logic-bench` on the tt set at ±300 ppm, GAIN_CAL took 1.0 µs from gain 8 and peaking 5 and froze at code 3. From gain 0 it took 1.18 µs and from gain 31 1.50 µs, against a time-out of 2.0 µs. The coarse windows may count a word taken at the previous code, which only delays the next step, because every coarse step goes the same way.
 
-The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUCH therefore runs after CDR_REACQ with the gain loop alone, in windows of 16 words. It stops at balance, at a reversal or after its second step, so the gain moves by at most two codes, and fails with code 14 if the gain would pass 0 or 31.
+The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUCH therefore runs after CDR_REACQ with the gain loop alone, in windows of 16 words. It stops at balance, at a reversal or after its second step, so the gain moves by at most two codes, and fails with code 14 if the gain would pass 0 or 31. When its last window changes the gain, it waits 8 more words before it ends, so that the first words after `locked` rises already come from the final gain. Without that wait a step on the last window gave one word error after lock (model, `logic-bench` case `peak_pinned`, whose eye is small). GAIN_TOUCH takes at most 62 words (124 ns at 500 MHz) against its time-out of 13 ticks.
 
 Both codes start from GAIN_SET and PEAK whenever the sequencer is in RESET. CONTROL bit 4 puts GAIN_SET on `gain` and bit 10 puts PEAK on `peak` while training continues. TRAINED reads the codes that the calibration found whether or not a manual bit is set.
 
