@@ -1028,6 +1028,13 @@ def peaking(runner, gain=PEAKING_GAIN):
     return firs
 
 
+def chain_pulse(tran, name, count):
+    """Pulse in mV on the chain grid from a chain deck's step response, time 0 at the source edge."""
+    shifted = [t - CHAIN_EDGE_PS * 1e-12 for t in column(tran, "time", name)]
+    pulse = pulse_from_step(shifted, column(tran, "vd", name), UI_PS * 1e-12, 0.0, CHAIN_DT_PS * 1e-12, count)
+    return [1e3 * v for v in pulse]
+
+
 def chain(runner):
     """Pulse response and outer-level compression at each gain code."""
     env = runner.env
@@ -1048,12 +1055,9 @@ def chain(runner):
         _, sweeps = runner.run(f"{name}_sweep", sweep_text, waves=[f"{name}_dc.txt"], options="method=gear reltol=1e-3",
                                nodeset=nodeset)
         tran = waves[f"{name}_tran.txt"]
-        times = column(tran, "time", name)
-        step = column(tran, "vd", name)
         drive = column(tran, "vx", name)
-        shifted = [t - CHAIN_EDGE_PS * 1e-12 for t in times]
-        pulse = pulse_from_step(shifted, step, UI_PS * 1e-12, 0.0, CHAIN_DT_PS * 1e-12, count)
-        pulses[gain] = [1e3 * v for v in pulse]
+        shifted = [t - CHAIN_EDGE_PS * 1e-12 for t in column(tran, "time", name)]
+        pulses[gain] = chain_pulse(tran, name, count)
 
         # the CTLE input of a held +1 level, taken over the last UI before the sweep
         tail = [x for t, x in zip(shifted, drive) if t >= (CHAIN_SPAN_UI - 1) * UI_PS * 1e-12]
@@ -1071,6 +1075,55 @@ def chain(runner):
         say(f"gain {gain}: pulse peak {peak:.2f} mV, outer level {outer / 2 * 1e3:.1f} mV, "
             f"compression {compressions[gain] * 100:.2f}%")
     return pulses, compressions
+
+
+def sample_at(pulse, t_ps):
+    """Pulse on the chain grid at a time, linear between samples."""
+    x = t_ps / CHAIN_DT_PS
+    index = int(math.floor(x))
+    if index < 0 or index + 1 >= len(pulse):
+        raise CharError(f"{t_ps:.2f} ps is outside the pulse")
+    return pulse[index] + (x - index) * (pulse[index + 1] - pulse[index])
+
+
+def pulse_difference(cascade, direct, late_ps=4.0):
+    """Largest difference of two pulses and the differences of cursor and h1 at the direct pulse's peak and
+    late_ps after it, all in mV, with the direct pulse's own cursor and h1 at its peak."""
+    if len(cascade) != len(direct):
+        raise CharError(f"pulses of {len(cascade)} and {len(direct)} samples")
+    peak_ps = max(range(len(direct)), key=lambda n: direct[n]) * CHAIN_DT_PS
+    figures = {"max_diff_mv": max(abs(a - b) for a, b in zip(cascade, direct)),
+               "cursor_mv": sample_at(direct, peak_ps), "h1_mv": sample_at(direct, peak_ps + UI_PS)}
+    for label, t in (("", peak_ps), ("_late", peak_ps + late_ps)):
+        figures[f"cursor_diff{label}_mv"] = sample_at(cascade, t) - sample_at(direct, t)
+        figures[f"h1_diff{label}_mv"] = sample_at(cascade, t + UI_PS) - sample_at(direct, t + UI_PS)
+    return figures
+
+
+def peaking_check(runner, gain=7, peaks=(0, 3, 7)):
+    """Pulses of the cascade against transient chain decks at other peaking codes, as printed figures."""
+    env = runner.env
+    if not CHANNEL.is_file():
+        raise CharError(f"{CHANNEL} is missing; run make channel first")
+    count = int(round(CHAIN_SPAN_UI * UI_PS / CHAIN_DT_PS))
+    direct = {}
+    nodeset = None
+    for peak in (PEAK, *peaks):
+        name = f"chain_check_g{gain:02d}_p{peak}"
+        text, _, stop = chain_deck(env, gain, peak, name)
+        _, waves = runner.run(name, text, waves=[f"{name}_tran.txt"], stop=stop, options="method=gear reltol=1e-3",
+                              source_first=True, nodeset=nodeset)
+        nodeset = write_nodeset(runner.workdir, name)
+        direct[peak] = chain_pulse(waves[f"{name}_tran.txt"], name, count)
+        say(f"peak {peak}: transient pulse peak {max(direct[peak]):.2f} mV")
+    firs = peaking(runner)
+    figures = {}
+    for peak in peaks:
+        first, taps = firs[peak]
+        cascade = apply_fir(direct[PEAK], first, taps)
+        for key, value in pulse_difference(cascade, direct[peak]).items():
+            figures[f"p{peak}_{key}"] = value
+    return figures
 
 
 def ladder_point(runner):
@@ -1403,7 +1456,21 @@ def main():
     parser = argparse.ArgumentParser(description="block characterisation for the link model")
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="parameter file to write")
+    parser.add_argument("--peaking-check", action="store_true",
+                        help="compare the peaking filters with transient chain decks at gain 7 instead")
     args = parser.parse_args()
+    if args.peaking_check:
+        env = corner_env.load(args.corner, CELLS, "peaking_check")
+        runner = Runner(env)
+        try:
+            figures = peaking_check(runner)
+        except (CharError, OSError) as error:
+            say(f"FAILED: {error}")
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+        say("CPU s by deck kind: " + ", ".join(f"{kind} {cpu:.1f}" for kind, cpu in runner.cpu_by_kind.items()))
+        return 0
     env = corner_env.load(args.corner, CELLS, "char")
     try:
         path = run(env, args.out)

@@ -129,6 +129,72 @@ class Chain(unittest.TestCase):
             c.cubic_at(xs, ys, 0.6)
 
 
+class Peaking(unittest.TestCase):
+    def test_known_pulse_through_a_filter(self):
+        print("test: a pulse through a filter with lead taps")
+        out = c.apply_fir([0.0, 4.0, 8.0, 4.0, 0.0], -2, [0.25, 0.5, 0.25, 0.0, 1.0])
+        self.assertEqual(out, [4.0, 6.0, 4.0, 5.0, 8.0])
+        self.assertEqual(c.apply_fir([1.0, 2.0, 3.0], 1, [2.0]), [0.0, 2.0, 4.0])
+        self.assertEqual(c.apply_fir([1.0, 2.0, 3.0], -1, [2.0]), [4.0, 6.0, 0.0])
+
+    def first_order(self, pole, zero):
+        bins = int(round(c.PEAKING_TOP_HZ / c.PEAKING_STEP_HZ))
+        return [(1 + 1j * m * c.PEAKING_STEP_HZ / zero) / (1 + 1j * m * c.PEAKING_STEP_HZ / pole)
+                for m in range(bins + 1)]
+
+    def test_first_order_ratio(self):
+        print("test: filter of a first-order ratio against its exponential tail, both ways round")
+        dt = c.CHAIN_DT_PS * 1e-12
+        for pole, zero in ((2e9, 4e9), (4e9, 2e9)):
+            taps, dropped = c.peaking_fir(self.first_order(pole, zero))
+            self.assertEqual(len(taps), c.PEAKING_TAPS)
+            self.assertLess(dropped, 5e-3)
+            self.assertAlmostEqual(sum(taps), 1.0, delta=2e-3)
+            # the roll-off above 64 GHz blurs the first 50 ps of the tail by a few percent
+            for n, within in ((50, 0.03), (100, 0.01), (200, 0.01)):
+                tail = (1 - pole / zero) * 2 * math.pi * pole * dt * math.exp(-2 * math.pi * pole * n * dt)
+                self.assertAlmostEqual(taps[n - c.PEAKING_FIRST_TAP], tail, delta=within * abs(tail))
+
+    def test_unit_ratio_is_a_unit_tap(self):
+        print("test: a unit ratio gives a unit tap at the source edge")
+        taps, dropped = c.peaking_fir([1.0 + 0j] * 129)
+        self.assertEqual(taps[-c.PEAKING_FIRST_TAP], 1.0)
+        self.assertEqual(sum(abs(h) for h in taps), 1.0)
+        self.assertEqual(dropped, 0.0)
+
+    def test_bad_ratio_fails(self):
+        print("test: a ratio that is not finite or too long fails")
+        with self.assertRaises(c.CharError):
+            c.peaking_fir([1.0 + 0j, complex(float("nan"), 0.0), 1.0 + 0j])
+        with self.assertRaises(c.CharError):
+            c.peaking_fir([1.0 + 0j] * (c.PEAKING_POINTS // 2 + 1))
+        with self.assertRaises(c.CharError):
+            c.response({"re": [1.0, 2.0], "im": [0.0, 0.0]}, "wave", 3)
+        with self.assertRaises(c.CharError):
+            c.response({"re": [1.0, 2.0]}, "wave")
+
+    def test_pulse_difference_both_ways(self):
+        print("test: cursor and h1 differences at the peak and 4 ps after it")
+        direct = [max(0.0, 30.0 - abs(n - 100) * 0.5) for n in range(400)]
+        later = list(direct)
+        later[164] += 1.0
+        found = c.pulse_difference(later, direct)
+        self.assertAlmostEqual(found["max_diff_mv"], 1.0)
+        self.assertAlmostEqual(found["cursor_mv"], 30.0)
+        self.assertAlmostEqual(found["cursor_diff_mv"], 0.0)
+        self.assertAlmostEqual(found["h1_diff_mv"], 1.0)
+        self.assertAlmostEqual(found["h1_diff_late_mv"], 0.0)
+        found = c.pulse_difference(direct, later)
+        self.assertAlmostEqual(found["h1_diff_mv"], -1.0)
+        # a pulse one sample later is lower at the peak and higher 4 ps after it
+        shifted = [max(0.0, 30.0 - abs(n - 101) * 0.5) for n in range(400)]
+        found = c.pulse_difference(shifted, direct)
+        self.assertAlmostEqual(found["cursor_diff_mv"], -0.5)
+        self.assertAlmostEqual(found["cursor_diff_late_mv"], 0.5)
+        with self.assertRaises(c.CharError):
+            c.pulse_difference(direct[:-1], direct)
+
+
 class Ring(unittest.TestCase):
     def test_fine_slope_and_code(self):
         print("test: fine slope, code and band")
