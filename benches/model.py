@@ -24,6 +24,9 @@ CELLS = [
 PPM = (300.0, -300.0)
 WORDS_AFTER_LOCK = 100000
 
+# The gain loop drives the fraction of all symbols above +3 Delta to this.
+MONITOR_TARGET = 1 / 8
+
 # Random jitter of every clock edge assumed by the jitter tolerance estimate. The slicer noise comes from
 # the parameter file.
 RJ_PS_RMS = 0.5
@@ -152,6 +155,19 @@ def main():
         ("word_clock_max_mhz", worst("word_clock_max_mhz", max), "{:.2f}"),
         ("errors_after_lock", worst("errors", max), "{:.0f}"),
         ("bits_after_lock", worst("bits", min), "{:.0f}"),
+    ]
+
+    # Pulse at the final codes against the loop's own instants
+    h1 = [need(runs[ppm], "h1_pct", f"train {ppm:+.0f} ppm") for ppm in PPM]
+    monitor = [need(runs[ppm], "monitor_fraction", f"train {ppm:+.0f} ppm") for ppm in PPM]
+    phase0 = {ppm: need(runs[ppm], "data_phase0_ps", f"train {ppm:+.0f} ppm") for ppm in PPM}
+    figures += [
+        ("h1_pct", max(h1, key=abs), "{:.3f}"),
+        ("best_delay_height_mv", worst("best_delay_height_mv", min), "{:.3f}"),
+        ("monitor_fraction", max(monitor, key=lambda value: abs(value - MONITOR_TARGET)), "{:.5f}"),
+        ("data_phase0_ps", sum(phase0.values()) / len(phase0), "{:.3f}"),
+        ("data_phase0_plus300_ps", phase0[300.0], "{:.3f}"),
+        ("data_phase0_minus300_ps", phase0[-300.0], "{:.3f}"),
     ]
 
     # Jitter tolerance estimate

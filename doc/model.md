@@ -8,7 +8,36 @@ The link model is a bit-by-bit C++ simulation of one Baize lane with the Verilat
 
 The far-end source sends PRBS7 from seed 0x55, two bits a symbol with the first as MSB, Gray mapped to the levels −3, −1, +1 and +3 (`src/source/prbs.h`). Symbol k starts at t_k = k × UI, where UI is 62.5 ps divided by 1 + ppm × 10⁻⁶, so a positive offset sends the data faster than the reference. The first symbol starts at time 0 and the source never stops.
 
-The differential voltage at the slicer input pairs is the sum over every symbol sent so far of its level times the chain pulse of the present gain code, taken at the time since that symbol's start edge. The pulse is the characterised response to one symbol of level +1 through source, channel, front end and ladder, interpolated linearly between its samples and zero outside them. When `gain` changes, every past symbol is taken through the new pulse at once.
+The differential voltage at the slicer input pairs is the sum over every symbol sent so far of its level times the chain pulse of the present peaking and gain codes, taken at the time since that symbol's start edge. The pulse is the characterised response to one symbol of level +1 through source, channel, front end and ladder, interpolated linearly between its samples and zero outside them. When `peak` or `gain` changes, every past symbol is taken through the new pulse at once.
+
+The start edge of symbol k is the instant t_k at which the far-end source begins to leave the previous level. The pulse's time origin is that instant. In the chain deck the source holds its level until `CHAIN_EDGE_PS` (10 ps) and then ramps linearly to the new level over `SOURCE_RAMP_PS` (25 ps, 0 to 100%, which is the 15 ps 20-80% edge of the far-end source). The characterisation subtracts `CHAIN_EDGE_PS` from the deck's time, so t = 0 of the pulse is the start of that ramp at the source voltage behind its 50 Ω, and the ramp's midpoint is at 12.5 ps. The channel delay is part of the pulse.
+
+### Pulse at each peaking code
+
+The characterisation gives the pulse of every gain code 0 to 31 at one peaking code, `chain_peak` (5), from transient decks of the whole chain. It also runs one small-signal deck of the same chain at gain code 8 that steps the peaking code through 0 to 7. The ratio R_p(f) = H_p(f)/H_5(f) of the differential response at the mid taps is the change that the CTLE makes from code 5 to code p. Its impulse response on the pulse grid is written as one line a code,
+
+`chain_peaking_fir P K0 h0 h1 ... hN`
+
+with unitless taps on the `chain_dt_ps` grid, the first of which has the integer index K0 (negative for taps before the source edge). Every code 0 to 7 must have its line, and the line of `chain_peak` is `chain_peaking_fir 5 0 1`. The model forms the pulse of peaking code P and gain code g as
+
+pulse_(P,g)[n] = Σ_k h_k · pulse_g[n − K0 − k]
+
+on the samples of `pulse_g`. The chain is built when the logic first sets a pair of codes and is kept for the rest of the run.
+
+The ratio is taken every 1 GHz up to 128 GHz, with its 0 Hz value at 10 MHz, because the coupling capacitors block DC. The 1 GHz step puts the impulse response on a 1 ns circle of 1024 samples. Its slowest part, the pole that the code 5 zero near 2 GHz leaves in the ratio (80 ps), has decayed by e⁻¹² around that circle. The departure of the ratio from 1 is rolled off by a raised cosine from 64 to 128 GHz and is zero above, where the chain is more than 47 dB down at tt. The taps from 32 samples (31 ps) before to 767 samples (750 ps) after the source edge are kept, 800 a code. The sum of the magnitudes of the samples dropped from the circle bounds the truncation error as a fraction of the pulse's peak. At tt it is 0.65% at code 0 and 0.06 to 0.4% at the other codes, and the characterisation log prints it for each code.
+
+The cascade was checked against transient chain decks at gain code 7 with `python3 benches/characterise.py --corner CORNER --peaking-check`. It prints, in mV, the largest difference of the pulses and the difference of the cursor and of h1 at the transient pulse's peak and 4 ps after it.
+
+| Corner | Code | Largest difference | Cursor (at peak, +4 ps) | h1 (at peak, +4 ps) | Transient cursor, h1 |
+|---|---|---|---|---|---|
+| tt | 0 | 0.40 | +0.38, +0.37 | −0.32, −0.32 | 30.9, 7.39 |
+| tt | 3 | 0.30 | +0.30, +0.29 | −0.19, −0.19 | 42.7, −2.00 |
+| tt | 7 | 0.27 | −0.27, −0.27 | +0.20, +0.21 | 60.2, −12.42 |
+| ss_hot | 0 | 0.08 | +0.01, +0.01 | −0.08, −0.08 | 20.8, 5.35 |
+| ss_hot | 3 | 0.03 | +0.03, +0.03 | −0.02, −0.02 | 30.3, −1.42 |
+| ss_hot | 7 | 0.04 | +0.00, +0.00 | +0.03, +0.03 | 40.8, −5.21 |
+
+Filters taken at gain code 7 give the same differences at tt within 0.001 mV, so the ratio does not depend on the gain code, and the truncation is the same at both corners. The larger difference at tt therefore lies between the small-signal ratio and the transient decks, whose +1 step is a large signal for the CTLE at tt. It is about 1% of the cursor, against a cursor change of 6 to 9% a peaking code.
 
 The VGA compression is applied to that sum as v × (1 − c × (v/v3)²), with c from `chain_compression` of the gain code. The model takes v3 as three times the sum of the pulse sampled once a UI at its largest sample, which is the settled level of a long run of +3 at the cursor. The inner levels shrink by c/9 under the same law, which the characterisation accounts for when it derives c.
 
@@ -62,16 +91,20 @@ This trains the lane from reset and then runs for `--words-after-lock` words (10
 | `errors`, `bits` | Errors in the logic's `word` output against PRBS7 after `locked` rises, and bits compared |
 | `decision_errors`, `decision_bits` | Errors of the data slicers' own decisions against the symbols sent, after lock |
 | `checker_errors`, `checker_bits` | The logic's own PRBS checker, read through its registers |
+| `h1_pct` | First post-cursor as a signed percentage of the cursor at the loop's own instants. Each data phase's sampling instant is averaged over the samples after lock, as an offset from the start edge of the symbol it decides. The pulse at the final peaking and gain codes is sampled there (cursor) and one UI later (h1), both are averaged over the four phases, and the figure is 100 × h1 / cursor. |
+| `best_delay_height_mv`, `best_delay_ps` | Smallest sub-eye of the noiseless waveform at the best fixed delay, and that delay from each symbol's start edge. The final pulse, with its compression, is sampled at one delay after the start of every symbol of the repeating PRBS7 pattern (127 symbols, the pattern of `sub_eye_height_mv`). The delay steps by `chain_dt_ps` over half a UI either side of the pulse's largest sample, and the delay that gives the largest smallest sub-eye is taken. |
+| `monitor_fraction` | Fraction of all data samples in LOCKED whose monitor slicer decided above its threshold (+3 Δ at `mon` 16), from the slicers' own decisions with offset, trim and noise |
+| `data_phase0_ps` | Mean over the samples after lock of the instant at which data phase 0 samples (the rising edge of `clk0` with its phase error and jitter, plus `slicer_aperture_offset_ps`) minus the start edge of the symbol that it decides (see Received waveform) |
 
 A word is error-free when each of its bits equals the XOR of the bits six and seven places before it in the stream of words.
 
 ### eye
 
 ```
-build/bin/baize_model eye --params FILE --gain G --levels LEVELS --ui-ps U --samples SAMPLES
+build/bin/baize_model eye --params FILE --gain G --peak P --levels LEVELS --ui-ps U --samples SAMPLES
 ```
 
-This gives the model's sub-eye heights for a pattern that `build/bin/prbs_source --levels` wrote. Each line of the samples file holds a symbol index and a time offset in ps from that symbol's start edge at the source. The model evaluates the waveform of the whole pattern at each listed instant through the pulse of gain code G. A sub-eye height is the lowest sample of the symbols above that threshold minus the highest sample of the symbols below it. The symbol spacing in the levels file must match `--ui-ps` within 1%. The command prints `samples`, `sub_eye_height_lo_mv`, `sub_eye_height_mid_mv`, `sub_eye_height_hi_mv` and `sub_eye_height_mv`.
+This gives the model's sub-eye heights for a pattern that `build/bin/prbs_source --levels` wrote. Each line of the samples file holds a symbol index and a time offset in ps from that symbol's start edge at the source. The model evaluates the waveform of the whole pattern at each listed instant through the pulse of peaking code P (`chain_peak` by default) and gain code G. A sub-eye height is the lowest sample of the symbols above that threshold minus the highest sample of the symbols below it. The symbol spacing in the levels file must match `--ui-ps` within 1%. The command prints `samples`, `sub_eye_height_lo_mv`, `sub_eye_height_mid_mv`, `sub_eye_height_hi_mv` and `sub_eye_height_mv`.
 
 ### logic-bench
 
@@ -114,6 +147,10 @@ This estimates the largest sinusoidal jitter on the data that gives no error. Ea
 | `phase_pp_ui`, `phase_pp_settled_ui` | larger of the two |
 | `word_clock_min_mhz`, `word_clock_max_mhz` | extremes over both runs |
 | `errors_after_lock`, `bits_after_lock` | worst count of word errors and the smaller count of bits |
+| `h1_pct` | the value of larger magnitude |
+| `best_delay_height_mv` | smaller of the two |
+| `monitor_fraction` | the value farther from one eighth, where the gain loop puts it |
+| `data_phase0_ps` | mean of the two, with `data_phase0_plus300_ps` and `data_phase0_minus300_ps` |
 | `jtol_20mhz_uipp`, `rj_ps_rms`, `noise_mv_rms`, `jtol_bits`, `jtol_ppm` | jitter tolerance estimate and what it assumes |
 
 You can run it outside signoff with `python3 benches/model.py --corner tt`. For work on the model alone, `--dev-params FILE` skips the characterisation, and such a run belongs to that file, not to a corner.
@@ -124,4 +161,6 @@ The lane bench also runs the model. It takes its codes from a training run at 0 
 
 ## Tests
 
-`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the compression at the outer level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants, the word checks, and the lock time with the two events in both orders and with truncated runs. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused, and so is a garbled or missing levels or samples file.
+`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`), and so is a garbled or missing levels or samples file.
+
+`tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails.
