@@ -954,11 +954,14 @@ def peaking_deck(env, gain):
     return "\n".join(lines), count
 
 
-def response(columns, name, count=None):
-    """Complex response from a wrdata file of re and im columns."""
+def response(columns, name, first_hz, step_hz, count=None):
+    """Complex response from a wrdata file of re and im columns, at first_hz and every step_hz after it."""
     re_part, im_part = column(columns, "re", name), column(columns, "im", name)
     if count is not None and len(re_part) != count:
         raise CharError(f"{name} holds {len(re_part)} frequencies, not {count}")
+    for m, hz in enumerate(column(columns, "frequency", name)):
+        if abs(hz - (first_hz + m * step_hz)) > 1e-6 * (first_hz + m * step_hz):
+            raise CharError(f"{name} holds {hz:.6g} Hz where {first_hz + m * step_hz:.6g} Hz belongs")
     return [complex(a, b) for a, b in zip(re_part, im_part)]
 
 
@@ -1010,8 +1013,10 @@ def peaking(runner, gain=PEAKING_GAIN):
                           source_first=True, nodeset=nodeset if (runner.workdir / nodeset).is_file() else None)
     responses = {}
     for peak in PEAK_CODES:
-        low = response(waves[f"chain_peaking_p{peak}_low.txt"], f"chain_peaking_p{peak}_low.txt")
-        band = response(waves[f"chain_peaking_p{peak}_band.txt"], f"chain_peaking_p{peak}_band.txt", count)
+        low = response(waves[f"chain_peaking_p{peak}_low.txt"], f"chain_peaking_p{peak}_low.txt",
+                       PEAKING_LOW_HZ, PEAKING_LOW_HZ)
+        band = response(waves[f"chain_peaking_p{peak}_band.txt"], f"chain_peaking_p{peak}_band.txt",
+                        PEAKING_STEP_HZ, PEAKING_STEP_HZ, count)
         responses[peak] = low[:1] + band
     reference = responses[PEAK]
     if any(abs(h) == 0 for h in reference):

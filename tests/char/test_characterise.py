@@ -168,10 +168,29 @@ class Peaking(unittest.TestCase):
             c.peaking_fir([1.0 + 0j, complex(float("nan"), 0.0), 1.0 + 0j])
         with self.assertRaises(c.CharError):
             c.peaking_fir([1.0 + 0j] * (c.PEAKING_POINTS // 2 + 1))
+        wave = {"frequency": [1e9, 2e9], "re": [1.0, 2.0], "im": [0.5, 0.0]}
+        self.assertEqual(c.response(wave, "wave", 1e9, 1e9, 2), [1.0 + 0.5j, 2.0 + 0j])
         with self.assertRaises(c.CharError):
-            c.response({"re": [1.0, 2.0], "im": [0.0, 0.0]}, "wave", 3)
+            c.response(wave, "wave", 1e9, 1e9, 3)
         with self.assertRaises(c.CharError):
-            c.response({"re": [1.0, 2.0]}, "wave")
+            c.response(wave, "wave", 1e9, 2e9)
+        with self.assertRaises(c.CharError):
+            c.response({"frequency": [1e9, 2e9], "re": [1.0, 2.0]}, "wave", 1e9, 1e9)
+
+    def test_peaking_deck_codes(self):
+        print("test: the peaking deck sets each code's bits, least significant first")
+        env = SimpleNamespace(vdd=0.7, header="header.sp", netlist="cells.sp")
+        text, count = c.peaking_deck(env, 8)
+        self.assertEqual(count, 128)
+        blocks = text.split("alter vpeak0")[1:]
+        self.assertEqual(len(blocks), 8)
+        for code, block in enumerate(blocks):
+            bits = [float(line.split("=")[1]) for line in ("alter vpeak0" + block).splitlines() if "alter" in line]
+            self.assertEqual(bits, [0.7 if (code >> k) & 1 else 0.0 for k in range(3)])
+            self.assertIn(f"wrdata chain_peaking_p{code}_band.txt re im", block)
+        self.assertIn("ac lin 128 1e+09 1.28e+11", text)
+        self.assertIn("Vsrcn srcn 0 DC 0.35 AC 0.5 180", text)
+        self.assertIn("peak0 peak1 peak2", text)
 
     def test_pulse_difference_both_ways(self):
         print("test: cursor and h1 differences at the peak and 4 ps after it")
