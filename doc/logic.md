@@ -112,4 +112,4 @@ The PRBS7 checker predicts every bit from the 6th and 7th bits before it (b[n] =
 | `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 30 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS, trims within 5 mV and TRAINED equal to the codes on the pins in four training cases, and a slicer offset of 100 mV that ends in FAIL with code 5 |
 | `make logic-synth` | Yosys `read_slang` and `synth` | statistics in `build/rtl/synth.log` |
 
-The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.6 to 4.2 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 6.6 to 9.7 ppm from 4 GHz. The behavioural lane has no peaking, and its peaking sum stayed within the noise guard, so the code stayed at 5 and TRAINED read back the gain and peaking codes on the pins. The closed-loop bench around the C++ model is described in `doc/model.md`.
+The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.5 to 4.7 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 6.6 to 9.7 ppm from 4 GHz. The behavioural lane has no peaking, and its peaking sum stayed within the noise guard, so the code stayed at 5 and TRAINED read back the gain and peaking codes on the pins. The closed-loop bench around the C++ model is described in `doc/model.md`.
