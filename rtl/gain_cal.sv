@@ -322,9 +322,8 @@ module gain_cal (
                                         phase <= HOLD;
                                     end
                                 end
-                                // at most two codes: stop at balance, a reversal or the second step
-                                // The last change settles before LOCKED, so that the first locked words
-                                // already come from the final gain.
+                                // At most two codes. A change in the last window settles for 8 more words,
+                                // so that the first words after LOCKED come from the final gain.
                                 TOUCH: begin
                                     second <= second || low || high;
                                     if (!low && !high || gain_reversal || second) begin
