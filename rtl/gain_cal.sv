@@ -308,11 +308,11 @@ module gain_cal (
                                         stage <= ALTERNATE;
                                         peak_turn <= 1'b1;
                                     end
-                                // A peaking step moves the cursor by up to two gain codes, so the gain
-                                // settles, in at most three windows, before the next peaking decision.
+                                // Allow four windows, because a peaking step can move the balance by two
+                                // gain codes and the gain may then end on a reversal one code beyond.
                                 ALTERNATE: begin
                                     gain_windows <= gain_windows + 2'd1;
-                                    if (!low && !high || gain_reversal || gain_windows == 2'd2)
+                                    if (!low && !high || gain_reversal || gain_windows == 2'd3)
                                         peak_turn <= 1'b1;
                                 end
                                 LAST_GAIN: begin

@@ -78,6 +78,8 @@ GAIN_CAL sets the VGA gain and the CTLE peaking code at the sampling instant tha
 
 The gain loop counts the monitor bits of all symbols. When the outer level sits on the monitor threshold, half of the +3 symbols and one eighth of all symbols lie above it. That fraction rises with the gain from any start, so the loop has a single balance point, and ±1 symbols taken for ±3 cannot balance it. A window steps the gain by one code toward balance. Gain windows that settle the gain end at balance (the fraction within 1/64 of one eighth) or at the first change of direction, where they keep whichever of the last two codes was nearer balance. The gain fails with code 8 if it would pass 0 or 31.
 
+One gain code can carry the fraction across the whole balance band, because most +3 symbols of PRBS7 lie closer together than one gain step. The gain then ends on the nearer of two codes, and the fraction in LOCKED stays well away from one eighth. On the model's ff_cold set at peaking code 3, gain 7 put 49 of 1024 symbols above the monitor and gain 8 put 221, so training kept gain 7 and LOCKED read a fraction of 0.047 (noise-free). At the loop's mean sampling instant and without noise, the median +3 sample lies 3 mV under the 150 mV monitor threshold at gain 7 and 8 mV over it at gain 8, so gain 7 is also the nearer code in millivolts.
+
 The peaking loop takes the +3 symbols whose previous symbol (the one before in the word, or the last of the previous word) is +3 or −3. It sums (2m − 1) · sgn(d₋₁) over them, where d₋₁ is the previous symbol. A positive sum means h1 > 0 at the sampling instant (too little peaking), so the code goes up, and a negative sum takes it down. Because the sum weighs 3·h1 against the spread of the other ISI, its size does not measure h1 across codes. The code therefore steps by one with the sign of the sum until the sign reverses, keeps whichever of the last two codes gave the smaller sum (each divided by its count of symbols), and freezes. A sum within 2√N of zero over N counted symbols also freezes the code. If the sum asks to go past 0 or 7, the code freezes at that end, and STATUS bit 13 and TRAINED bit 12 are set. This does not fail training.
 
 GAIN_CAL runs these windows in turn:
@@ -87,10 +89,10 @@ GAIN_CAL runs these windows in turn:
 | coarse gain | 4 | one gain code a window while the fraction is outside 3/32 to 5/32 | when the fraction is inside |
 | gain | 16 | gain loop | at balance or at a reversal |
 | peaking | 32 | peaking loop | when the code freezes |
-| gain between peaking steps | 16 | gain loop | at balance, at a reversal or after 3 windows, then the next peaking window |
+| gain between peaking steps | 16 | gain loop | at balance, at a reversal or after 4 windows, then the next peaking window |
 | last gain | 32 | gain loop | after 2 windows, with `done` |
 
-One peaking code moves the cursor by up to two gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2), so the gain settles before the next peaking decision. In the model's `logic-bench` on the tt set at ±300 ppm, GAIN_CAL took 1.0 µs from gain 8 and peaking 5 and froze at code 3. From gain 0 it took 1.18 µs and from gain 31 1.50 µs, against a time-out of 2.0 µs. The coarse windows may count a word taken at the previous code, which only delays the next step, because every coarse step goes the same way.
+One peaking code moves the balance by up to two gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2, and the ss_hot set 15 at code 4 and 17 at code 3), so the gain settles before the next peaking decision. A move of two codes that ends on a reversal takes four windows: one at the old gain, one at each new code and one beyond. With a cap of three windows, the ss_hot set took its peaking window at code 3 on gain 18, which no window had judged and which put 208 of 1024 symbols above the monitor. The sum read +38 of 128 there, and training kept code 4 with a sub-eye of 42.6 mV, against 52.3 mV at code 3 (model, noise-free, 0 ppm). In the model's `logic-bench` on the tt set at ±300 ppm, GAIN_CAL took 1.0 µs from gain 8 and peaking 5 and froze at code 3. From gain 0 it took 1.18 µs and from gain 31 1.50 µs, against a time-out of 2.0 µs. The coarse windows may count a word taken at the previous code, which only delays the next step, because every coarse step goes the same way.
 
 The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUCH therefore runs after CDR_REACQ with the gain loop alone, in windows of 16 words. It stops at balance, at a reversal or after its second step, so the gain moves by at most two codes, and fails with code 14 if the gain would pass 0 or 31. When its last window changes the gain, it waits 8 more words before it ends, so that the first words after `locked` rises already come from the final gain. Without that wait a step on the last window gave one word error after lock (model, `logic-bench` case `peak_pinned`, whose eye is small). GAIN_TOUCH takes at most 62 words (124 ns at 500 MHz) against its time-out of 13 ticks.
 
