@@ -82,7 +82,7 @@ One gain code can carry the fraction across the whole balance band, because most
 
 The peaking loop takes the +3 symbols whose previous symbol (the one before in the word, or the last of the previous word) is +3 or −3. It sums (2m − 1) · sgn(d₋₁) over them, where d₋₁ is the previous symbol. A positive sum means h1 > 0 at the sampling instant (too little peaking), so the code goes up, and a negative sum takes it down. Because the sum weighs 3·h1 against the spread of the other ISI, its size does not measure h1 across codes. The code therefore steps by one with the sign of the sum until the sign reverses, keeps whichever of the last two codes gave the smaller sum (each divided by its count of symbols), and freezes. A sum within 2√N of zero over N counted symbols also freezes the code. If the sum asks to go past 0 or 7, the code freezes at that end, and STATUS bit 13 and TRAINED bit 12 are set. This does not fail training.
 
-With slicer noise the sums of two neighbouring codes can be of similar size even when one code opens the eye clearly more, and the comparison at the reversal then picks either code. On the model's ss_hot set with its characterised 4.9 mV rms of slicer noise, training froze at code 4 in 11 of 30 runs (0 and ±300 ppm, seeds 1 to 10). Those runs locked with a sub-eye near 40 mV against 50 mV at code 3, and 9 of them had bit errors after lock (1 to 21 in 5000 words). Two of the 11 froze on the noise guard before code 3 was tried. Noise-free training picks code 3 on that set at 0 and ±300 ppm.
+With slicer noise the sums of two neighbouring codes can be of similar size even when one code opens the eye clearly more, and the comparison at the reversal then picks either code. On the model's ss_hot set with its characterised 4.9 mV rms of slicer noise, training froze at code 4 in 11 of 30 runs (0 and ±300 ppm, seeds 1 to 10). Those runs locked with a sub-eye near 40 mV against 50 mV at code 3, and 9 of them had bit errors after lock (1 to 21 in 5000 words). Eight of the 11 froze on the noise guard, with code-4 sums of −17 to −20 over about 129 symbols, before code 3 was tried. The other three kept code 4 at the reversal. Noise-free training picks code 3 on that set at 0 and ±300 ppm.
 
 GAIN_CAL runs these windows in turn:
 
