@@ -1,4 +1,4 @@
-Tap ladder taps and bandwidth
+Tap ladder taps, bandwidth and delays
 .include header.sp
 .include circuits/bias_gen.sp
 .include circuits/tap_ladder.sp
@@ -21,6 +21,10 @@ Xstub_dco ib_dco 0 bias_stub
 Vvp vp 0 dc {vcmo} sin({vcmo} {vamp/2} {ftone} 0 0 0)
 Vvn vn 0 dc {vcmo} sin({vcmo} {-vamp/2} {ftone} 0 0 0)
 
+* reference RC for the delay measurement
+Rcheck vp check 1k
+Ccheck check 0 5f
+
 * controls
 Vcal calin 0 {vdd*cal}
 Vm0 mon0 0 {vdd*m0}
@@ -31,15 +35,8 @@ Vm4 mon4 0 {vdd*m4}
 
 Xladder vp vn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 calin ibias vdd 0 tap_ladder
 
-* eight clock phases 31.25 ps apart
-Vc0 clk0 0 pulse(0 {vdd} 100p 10p 10p 115p 250p)
-Vc1 clk1 0 pulse(0 {vdd} 131.25p 10p 10p 115p 250p)
-Vc2 clk2 0 pulse(0 {vdd} 162.5p 10p 10p 115p 250p)
-Vc3 clk3 0 pulse(0 {vdd} 193.75p 10p 10p 115p 250p)
-Vc4 clk4 0 pulse(0 {vdd} 225p 10p 10p 115p 250p)
-Vc5 clk5 0 pulse(0 {vdd} 256.25p 10p 10p 115p 250p)
-Vc6 clk6 0 pulse(0 {vdd} 287.5p 10p 10p 115p 250p)
-Vc7 clk7 0 pulse(0 {vdd} 318.75p 10p 10p 115p 250p)
+* ring phases behind their drivers
+Xclocks clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vdd 0 ring_phases
 
 * twenty slicers, trim code 0, 1 fF retimer load on each output
 .subckt slicer_loaded inp inn clk vdd vss
@@ -69,7 +66,8 @@ Xmon3 monp monn clk6 vdd 0 slicer_loaded
 Xedge3 midp midn clk7 vdd 0 slicer_loaded
 
 .options interp
-.save vp vn hip hin midp midn lop lon monp monn vdd ibias vvp#branch vvn#branch
+.save vp vn hip hin midp midn lop lon monp monn vdd ibias vvp#branch vvn#branch check
+.save xladder.tp1 xladder.tp3 xladder.tn1 xladder.tn3 xladder.mtap
 
 .control
 * operating mode at monitor code 16
@@ -145,6 +143,7 @@ destroy
 * The kickback of the clocked slicers is the same in both runs, so the
 * difference of their 12 GHz DFT bins over 24 cycles is the tone alone.
 alterparam cal = 0
+set nodes = ( vp vn check tp1 tp2 tp3 tn1 tn2 tn3 mtap hip hin midp midn lop lon monp monn )
 let run = 0
 while run < 2
   if run = 0
@@ -158,50 +157,112 @@ while run < 2
   let tw = time[2000,9999]
   let cw = cos(2*pi*12e9*tw)
   let sw = sin(2*pi*12e9*tw)
-  let s_in = v(vp)[2000,9999] - v(vn)[2000,9999]
-  let s_hi = v(hip)[2000,9999] - v(hin)[2000,9999]
-  let s_mid = v(midp)[2000,9999] - v(midn)[2000,9999]
-  let s_lo = v(lop)[2000,9999] - v(lon)[2000,9999]
-  let s_mon = v(monp)[2000,9999] - v(monn)[2000,9999]
-  let x = mean(s_in*cw)
-  let y = mean(s_in*sw)
-  set in_c$&run = "$&x"
-  set in_s$&run = "$&y"
-  let x = mean(s_hi*cw)
-  let y = mean(s_hi*sw)
-  set hi_c$&run = "$&x"
-  set hi_s$&run = "$&y"
-  let x = mean(s_mid*cw)
-  let y = mean(s_mid*sw)
-  set mid_c$&run = "$&x"
-  set mid_s$&run = "$&y"
-  let x = mean(s_lo*cw)
-  let y = mean(s_lo*sw)
-  set lo_c$&run = "$&x"
-  set lo_s$&run = "$&y"
-  let x = mean(s_mon*cw)
-  let y = mean(s_mon*sw)
-  set mon_c$&run = "$&x"
-  set mon_s$&run = "$&y"
+  let tp1 = v(xladder.tp1)
+  let tp2 = v(midp)
+  let tp3 = v(xladder.tp3)
+  let tn1 = v(xladder.tn1)
+  let tn2 = v(midn)
+  let tn3 = v(xladder.tn3)
+  let mtap = v(xladder.mtap)
+  foreach node $nodes
+    let c_$node = mean({$node}[2000,9999]*cw)
+    let s_$node = mean({$node}[2000,9999]*sw)
+  end
   set npts$&run = "$&npts"
+  set plot$&run = $curplot
   let run = run + 1
 end
 
-if $npts0 <> 10001
-  echo "ladder_taps: the tone run does not hold the expected time points"
+* check the tone runs
+if $npts0 <> 10001 or $npts1 <> 10001
+  echo "ladder_taps: a tone run does not hold the expected time points"
   echo "ladder_taps_fail = 1"
-else
-  let ain = 2*sqrt(($in_c0 - $in_c1)^2 + ($in_s0 - $in_s1)^2)
-  let ahi = 20*log10(2*sqrt(($hi_c0 - $hi_c1)^2 + ($hi_s0 - $hi_s1)^2)/ain)
-  let amid = 20*log10(2*sqrt(($mid_c0 - $mid_c1)^2 + ($mid_s0 - $mid_s1)^2)/ain)
-  let alo = 20*log10(2*sqrt(($lo_c0 - $lo_c1)^2 + ($lo_s0 - $lo_s1)^2)/ain)
-  let amon = 20*log10(2*sqrt(($mon_c0 - $mon_c1)^2 + ($mon_s0 - $mon_s1)^2)/ain)
-  let ainmv = ain*1000
-  echo "ladder_tone_in_mv = $&ainmv"
-  echo "ladder_gain_12g_hi_db = $&ahi"
-  echo "ladder_gain_12g_mid_db = $&amid"
-  echo "ladder_gain_12g_lo_db = $&alo"
-  echo "ladder_gain_12g_mon_db = $&amon"
+  quit 1
 end
+
+* tone phasors
+* A node's phasor is its tone-run bin less its quiet-run bin, as c - j s, so
+* that a lagging node has a negative phase.
+let w = 2*pi*12e9
+foreach node $nodes
+  let p_$node = ({$plot0}.c_$node - {$plot1}.c_$node) - j({$plot0}.s_$node - {$plot1}.s_$node)
+end
+
+* check the delay measurement on the reference RC
+* 1 kohm and 5 fF delay a 12 GHz tone by atan(w RC)/w = 4.780 ps.
+let d_check = -ph(p_check/p_vp)/w*1e12
+let d_check_ref = atan(w*5e-12)/w*1e12
+echo "ladder_delay_check_ps = $&d_check"
+if abs(d_check/d_check_ref - 1) > 0.02
+  echo "ladder_taps: the delay of the reference RC is off by more than 2%"
+  echo "ladder_taps_fail = 1"
+  quit 1
+end
+
+* gain at 12 GHz, VGA output to slicer inputs
+let p_in = p_vp - p_vn
+let ain = 2*mag(p_in)
+let ainmv = ain*1000
+let ahi = db((p_hip - p_hin)/p_in)
+let amid = db((p_midp - p_midn)/p_in)
+let alo = db((p_lop - p_lon)/p_in)
+let amon = db((p_monp - p_monn)/p_in)
+echo "ladder_tone_in_mv = $&ainmv"
+echo "ladder_gain_12g_hi_db = $&ahi"
+echo "ladder_gain_12g_mid_db = $&amid"
+echo "ladder_gain_12g_lo_db = $&alo"
+echo "ladder_gain_12g_mon_db = $&amon"
+
+* tap to slicer delay of each side at 12 GHz
+let d_hip = -ph(p_hip/p_tp3)/w*1e12
+let d_hin = -ph(p_hin/p_tn1)/w*1e12
+let d_midp = -ph(p_midp/p_tp2)/w*1e12
+let d_midn = -ph(p_midn/p_tn2)/w*1e12
+let d_lop = -ph(p_lop/p_tp1)/w*1e12
+let d_lon = -ph(p_lon/p_tn3)/w*1e12
+let d_monp = -ph(p_monp/p_mtap)/w*1e12
+let d_monn = -ph(p_monn/p_tn1)/w*1e12
+echo "ladder_delay_hip_ps = $&d_hip"
+echo "ladder_delay_hin_ps = $&d_hin"
+echo "ladder_delay_midp_ps = $&d_midp"
+echo "ladder_delay_midn_ps = $&d_midn"
+echo "ladder_delay_lop_ps = $&d_lop"
+echo "ladder_delay_lon_ps = $&d_lon"
+echo "ladder_delay_monp_ps = $&d_monp"
+echo "ladder_delay_monn_ps = $&d_monn"
+
+* tap pair to slicer pair delay and its spread
+let d_hi = -ph((p_hip - p_hin)/(p_tp3 - p_tn1))/w*1e12
+let d_mid = -ph((p_midp - p_midn)/(p_tp2 - p_tn2))/w*1e12
+let d_lo = -ph((p_lop - p_lon)/(p_tp1 - p_tn3))/w*1e12
+let d_mon = -ph((p_monp - p_monn)/(p_mtap - p_tn1))/w*1e12
+let d_pairs = vector(4)
+let d_pairs[0] = d_hi
+let d_pairs[1] = d_mid
+let d_pairs[2] = d_lo
+let d_pairs[3] = d_mon
+let d_spread = vecmax(d_pairs) - vecmin(d_pairs)
+echo "ladder_delay_hi_ps = $&d_hi"
+echo "ladder_delay_mid_ps = $&d_mid"
+echo "ladder_delay_lo_ps = $&d_lo"
+echo "ladder_delay_mon_ps = $&d_mon"
+echo "ladder_delay_spread_ps = $&d_spread"
+
+* VGA output to slicer pair delay and its spread
+let e_hi = -ph((p_hip - p_hin)/p_in)/w*1e12
+let e_mid = -ph((p_midp - p_midn)/p_in)/w*1e12
+let e_lo = -ph((p_lop - p_lon)/p_in)/w*1e12
+let e_mon = -ph((p_monp - p_monn)/p_in)/w*1e12
+let e_pairs = vector(4)
+let e_pairs[0] = e_hi
+let e_pairs[1] = e_mid
+let e_pairs[2] = e_lo
+let e_pairs[3] = e_mon
+let e_spread = vecmax(e_pairs) - vecmin(e_pairs)
+echo "ladder_path_delay_hi_ps = $&e_hi"
+echo "ladder_path_delay_mid_ps = $&e_mid"
+echo "ladder_path_delay_lo_ps = $&e_lo"
+echo "ladder_path_delay_mon_ps = $&e_mon"
+echo "ladder_path_delay_spread_ps = $&e_spread"
 .endc
 .end
