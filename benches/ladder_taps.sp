@@ -7,7 +7,7 @@ Tap ladder taps, bandwidth and delays
 
 * mode, monitor code, VGA output and test tone
 .param cal=0 m0=0 m1=0 m2=0 m3=0 m4=1
-.param vcmo=0.58 vamp=0 ftone=12g
+.param vcmo=0.58 vdiff=0 vamp=0 ftone=12g
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -18,8 +18,8 @@ Xstub_vga ib_vga 0 bias_stub
 Xstub_dco ib_dco 0 bias_stub
 
 * VGA outputs as ideal sources
-Vvp vp 0 dc {vcmo} sin({vcmo} {vamp/2} {ftone} 0 0 0)
-Vvn vn 0 dc {vcmo} sin({vcmo} {-vamp/2} {ftone} 0 0 0)
+Vvp vp 0 dc {vcmo+vdiff/2} sin({vcmo+vdiff/2} {vamp/2} {ftone} 0 0 0)
+Vvn vn 0 dc {vcmo-vdiff/2} sin({vcmo-vdiff/2} {-vamp/2} {ftone} 0 0 0)
 
 * reference RC for the delay measurement
 Rcheck vp check 1k
@@ -97,7 +97,24 @@ echo "ladder_vp_current_ua = $&ivp"
 echo "ladder_vn_current_ua = $&ivn"
 echo "ladder_power_uw = $&power"
 echo "ladder_ibias_v = $&vbias"
+set opplot = $curplot
+
+* DC gain of each pair for a 10 mV step at the VGA output
+alterparam vdiff = 0.01
+reset
+op
+let ghi = db(({$opplot}.hi - (v(hin) - v(hip))*1000)/10)
+let gmid = db(({$opplot}.mid - (v(midn) - v(midp))*1000)/10)
+let glo = db(({$opplot}.lo - (v(lon) - v(lop))*1000)/10)
+let gmon = db(({$opplot}.mon16 - (v(monn) - v(monp))*1000)/10)
+echo "ladder_gain_dc_hi_db = $&ghi"
+echo "ladder_gain_dc_mid_db = $&gmid"
+echo "ladder_gain_dc_lo_db = $&glo"
+echo "ladder_gain_dc_mon_db = $&gmon"
 destroy
+setplot $opplot
+destroy
+alterparam vdiff = 0
 
 * monitor code 0 and 31
 alterparam m4 = 0
