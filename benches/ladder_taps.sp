@@ -67,7 +67,7 @@ Xedge3 midp midn clk7 vdd 0 slicer_loaded
 
 .options interp
 .save vp vn hip hin midp midn lop lon monp monn vdd ibias vvp#branch vvn#branch check
-.save xladder.tp1 xladder.tp2 xladder.tp3 xladder.tn1 xladder.tn2 xladder.tn3 xladder.mtap
+.save xladder.tp1 xladder.tp3 xladder.tn1 xladder.tn3 xladder.mtap
 
 .control
 * operating mode at monitor code 16
@@ -175,10 +175,10 @@ while run < 2
   let cw = cos(2*pi*12e9*tw)
   let sw = sin(2*pi*12e9*tw)
   let tp1 = v(xladder.tp1)
-  let tp2 = v(xladder.tp2)
+  let tp2 = v(midp)
   let tp3 = v(xladder.tp3)
   let tn1 = v(xladder.tn1)
-  let tn2 = v(xladder.tn2)
+  let tn2 = v(midn)
   let tn3 = v(xladder.tn3)
   let mtap = v(xladder.mtap)
   foreach node $nodes

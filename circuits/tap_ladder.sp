@@ -13,11 +13,11 @@ Cref ibias vss {100f*cscale}
 * tap strings
 * 520 ohm at 96 uA gives Delta = 50 mV
 Rp1 vp tp1 {520*rscale}
-Rp2 tp1 tp2 {520*rscale}
-Rp3 tp2 tp3 {520*rscale}
+Rp2 tp1 midp {520*rscale}
+Rp3 midp tp3 {520*rscale}
 Rn1 vn tn1 {520*rscale}
-Rn2 tn1 tn2 {520*rscale}
-Rn3 tn2 tn3 {520*rscale}
+Rn2 tn1 midn {520*rscale}
+Rn3 midn tn3 {520*rscale}
 
 * n tap sink
 * 96 fins with 100 mV degeneration: sigma(epsilon) 1.4%. More fins would add
@@ -106,41 +106,24 @@ Npmonn tn1 cal monn vdd pmos_lvt l=20n nfin=16
 
 * calibration taps to the outputs
 * 2 + 2 fins: carry only the slicer trim bias (about 50 nA a slicer), alike on both sides
-Nchip tp2 cal hip vss nmos_lvt l=20n nfin=2
-Npchip tp2 calb hip vdd pmos_lvt l=20n nfin=2
-Nchin tn2 cal hin vss nmos_lvt l=20n nfin=2
-Npchin tn2 calb hin vdd pmos_lvt l=20n nfin=2
-Nclop tp2 cal lop vss nmos_lvt l=20n nfin=2
-Npclop tp2 calb lop vdd pmos_lvt l=20n nfin=2
-Nclon tn2 cal lon vss nmos_lvt l=20n nfin=2
-Npclon tn2 calb lon vdd pmos_lvt l=20n nfin=2
-Ncmonp tp2 cal monp vss nmos_lvt l=20n nfin=2
-Npcmonp tp2 calb monp vdd pmos_lvt l=20n nfin=2
-Ncmonn tn2 cal monn vss nmos_lvt l=20n nfin=2
-Npcmonn tn2 calb monn vdd pmos_lvt l=20n nfin=2
-
-* mid taps to the outputs
-* Held on in both modes, so the mid and edge slicers are trimmed through the gate
-* they sample through.
-* 8 + 32 fins: twice the operating gate for the eight slicers on each line, which
-* matches the tap-to-slicer delay of the other pairs
-Nmidp tp2 vdd midp vss nmos_lvt l=20n nfin=8
-Npmidp tp2 vss midp vdd pmos_lvt l=20n nfin=32
-Nmidn tn2 vdd midn vss nmos_lvt l=20n nfin=8
-Npmidn tn2 vss midn vdd pmos_lvt l=20n nfin=32
-* 4 + 4 fins, held off: twice the calibration gate load of the other lines
-Ncmidp tp2 vss midp vss nmos_lvt l=20n nfin=4
-Npcmidp tp2 vdd midp vdd pmos_lvt l=20n nfin=4
-Ncmidn tn2 vss midn vss nmos_lvt l=20n nfin=4
-Npcmidn tn2 vdd midn vdd pmos_lvt l=20n nfin=4
+Nchip midp cal hip vss nmos_lvt l=20n nfin=2
+Npchip midp calb hip vdd pmos_lvt l=20n nfin=2
+Nchin midn cal hin vss nmos_lvt l=20n nfin=2
+Npchin midn calb hin vdd pmos_lvt l=20n nfin=2
+Nclop midp cal lop vss nmos_lvt l=20n nfin=2
+Npclop midp calb lop vdd pmos_lvt l=20n nfin=2
+Nclon midn cal lon vss nmos_lvt l=20n nfin=2
+Npclon midn calb lon vdd pmos_lvt l=20n nfin=2
+Ncmonp midp cal monp vss nmos_lvt l=20n nfin=2
+Npcmonp midp calb monp vdd pmos_lvt l=20n nfin=2
+Ncmonn midn cal monn vss nmos_lvt l=20n nfin=2
+Npcmonn midn calb monn vdd pmos_lvt l=20n nfin=2
 
 * wire loads
 Cw_sref sref vss {0.15f*wire_scale}
 Cw_tp1 tp1 vss {0.15f*wire_scale}
-Cw_tp2 tp2 vss {0.15f*wire_scale}
 Cw_tp3 tp3 vss {0.15f*wire_scale}
 Cw_tn1 tn1 vss {0.15f*wire_scale}
-Cw_tn2 tn2 vss {0.15f*wire_scale}
 Cw_tn3 tn3 vss {0.15f*wire_scale}
 Cw_sn sn vss {0.15f*wire_scale}
 Cw_sp sp vss {0.15f*wire_scale}
