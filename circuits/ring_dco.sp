@@ -134,17 +134,19 @@ Nsw_dn_big nsum dn_big_n fv2 vss nmos_lvt l=20n nfin=1 $ on unless prop_dn and p
 Ndump_dn_big nrep dn_big fv2 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 
 * Band mirrors, each bit a fixed current ratio
+* Nmir_b2 scales with Nmir. A band2 ratio 1% under 1.44 leaves band 7 to 8 less than a third of a band
+* of overlap at ss_hot, and about 1% over does the same to band 3 to 4 at ss_cold.
 Nsum nsum nsum vss vss nmos_lvt l=20n nfin=95 $ low density keeps nsum near 0.35 V
-Nsum_b0 ns0 nsum vss vss nmos_lvt l=20n nfin=9 $ adds 9/95 to the diode, band0 step 1.095
-Nsw_b0 nsum band0_n ns0 vss nmos_lvt l=20n nfin=4 $ 25 uA with a small drop
-Nmir nr nsum vss vss nmos_lvt l=20n nfin=30 $ band gain, about 25 uA ring current at band 0
-Nmir_b2 nm2 nsum vss vss nmos_lvt l=20n nfin=13 $ band2 step 1.43
-Nsw_b2 nr band2 nm2 vss nmos_lvt l=20n nfin=8 $ 50 uA with a small drop
+Nsum_b0 ns0 nsum vss vss nmos_lvt l=20n nfin=10 $ adds 10/95 to the diode, band0 step 1.105
+Nsw_b0 nsum band0_n ns0 vss nmos_lvt l=20n nfin=4 $ 28 uA with a small drop
+Nmir nr nsum vss vss nmos_lvt l=20n nfin=36 $ band gain, 37 uA ring current at band 0, top band 4.68 GHz at ss_hot with doubled wires
+Nmir_b2 nm2 nsum vss vss nmos_lvt l=20n nfin=16 $ band2 step 1.44
+Nsw_b2 nr band2 nm2 vss nmos_lvt l=20n nfin=8 $ 60 uA with a small drop
 Npref nr nr vdd vdd pmos_lvt l=20n nfin=60 $ diode for band1 = 1
 Npref_b1 pr1 nr vdd vdd pmos_lvt l=20n nfin=12 $ adds 1/5 to the diode, band1 step 1.2
 Npsw_b1 nr band1 pr1 vdd pmos_lvt l=20n nfin=8 $ 40 uA with a small drop
 Nphead vrp nr vdd vdd pmos_lvt l=20n nfin=23 $ low density keeps the header saturated at the top band
-Nphead_b3 ph3d nr vdd vdd pmos_lvt l=20n nfin=22 $ band3 step 1.95, trimmed 5% under 1.095^8 because the header output resistance favours low bands
+Nphead_b3 ph3d nr vdd vdd pmos_lvt l=20n nfin=22 $ band3 step 1.96, 12% under 1.105^8 because the header output resistance favours low bands
 Npsw_b3 vrp band3_n ph3d vdd pmos_lvt l=20n nfin=32 $ 200 uA with vrp as low as 0.35 V
 
 * Ring, ph_k leads ph_k+1 by 45 degrees
