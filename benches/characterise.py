@@ -81,11 +81,26 @@ START_OF_EVALUATION = 0.9
 NOISE_FMIN = 1e6
 NOISE_FMAX = 1e12
 
-# Structural bound, in 4 GHz ring periods, from a data-phase sample to the dout change that
-# carries it: rank a at six phase steps (0.75), ranks b and r (1 + 1), the 2 GHz stage in and
-# out (2 + 2), the 1 GHz stage in and out (4 + 4), and 1.25 for the divider insertion and the
-# last clock-to-output delay.
-DESER_BOUND_PERIODS = 0.75 + 1 + 1 + 2 + 2 + 4 + 4 + 1.25
+# lane clock deck
+# The ring, clock buffers, slicers, retimers, dividers and 1:2 stages are taken from the lane's own
+# netlist, and the slicers decide a PRBS7 at four symbols a ring period on every tap pair.
+# A 4 ps step puts the clocks within 0.5 ps of a 2 ps run at 60% of its CPU time.
+LANE_CLOCK_CELLS = ("ring_dco", "clk_buf", "slicer", "clk_div", "retimer", "des12_4g", "des12_2g")
+TAP_PAIRS = (("hip", "hin"), ("midp", "midn"), ("lop", "lon"), ("monp", "monn"))
+DATA_SWING_V = 0.1
+DATA_EDGE_PS = 15.0
+RESET_LAG_PS = 20.0
+LANE_CLOCK_TMAX_PS = 4.0
+LANE_CLOCK_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
+# Without the node shunt, source and gmin stepping both failed at tt and ss_cold on the many latches that
+# hold their state at DC. The shunt moves the clock edges by about 0.2 ps.
+LANE_CLOCK_RETRIES = ("rshunt=1e9 noopiter", "rshunt=1e9", "noopiter gminsteps=10", "")
+PHASE_SETTLE_PS = 200.0
+PHASE_WORDS = 1
+WORD_CYCLES = 8
+DOUT_WIDTH = 80
+DOUT_KINDS = ("lo", "mid", "hi", "mon", "edge")
+NOMINAL_RING_PS = 250.0
 REF_SAMPLER_BOUND_PS = 2000.0
 
 OP_RETRIES = ("", "rshunt=1e9", "rshunt=1e9 noopiter")
@@ -185,9 +200,11 @@ def settled_period(edges):
     return period
 
 
-def phase_errors(edges, after):
-    """Return e_k = edge of clock k minus (clk0 edge + k/8 period), averaged over whole periods after a time."""
-    reference = [t for t in edges[0] if t >= after]
+def phase_errors(edges, after, until=math.inf):
+    """Return e_k = edge of clock k minus (clk0 edge + k/8 period), averaged over whole periods after a time.
+
+    With until, only the clk0 periods that end by then are taken."""
+    reference = [t for t in edges[0] if after <= t <= until]
     if len(reference) < 2:
         raise CharError(f"clk0 has {len(reference)} rising edges after the settle time")
     sums = [0.0] * len(edges)
@@ -758,8 +775,8 @@ def ring_frequencies(runner, loads):
     return table
 
 
-def carry_and_phases(runner, loads, band, code, freq):
-    """Held run at code and a run stepping to code + 1: carry kick on clk0, and the phase errors of the held run."""
+def carry_kick(runner, loads, band, code, freq):
+    """Held run at code and a run stepping to code + 1: carry kick on clk0, and the held run's clk0 edges."""
     env = runner.env
     period_ps = 1e12 / freq
     t_switch = round(RING_EN_PS + STEP_PERIODS_BEFORE * period_ps)
@@ -779,9 +796,7 @@ def carry_and_phases(runner, loads, band, code, freq):
     held, stepped = results["held"][0], results["step"][0]
     count = min(len(held), len(stepped))
     offset, ppm = kick_offset(held[:count], stepped[:count], t_switch * 1e-12, STEP_SETTLE_PS * 1e-12)
-    figures = {"offset": offset, "ppm": ppm}
-    errors = phase_errors(results["held"], after=(RING_EN_PS + 1.2 * period_ps) * 1e-12)
-    return figures, errors, results["held"]
+    return {"offset": offset, "ppm": ppm}, held
 
 
 def kick_offset(held, stepped, t_switch, settle):
@@ -829,6 +844,250 @@ def prop_steps(runner, loads, band, fine, ppm_per_lsb):
         raise CharError("prop_steps: a fine step does not move the summing node")
     per_lsb = moves["ref"] / PROP_REFERENCE_LSB
     return (moves["big"] / per_lsb * ppm_per_lsb, moves["small"] / per_lsb * ppm_per_lsb)
+
+
+# Lane clocks and deserialiser
+
+def prbs7(seed, count):
+    """PRBS7 bits (x^7 + x^6 + 1) from a non-zero 7-bit state."""
+    state = seed & 0x7F
+    if state == 0:
+        raise CharError("a PRBS7 seed must be a non-zero 7-bit state")
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def data_lines(name, p, n, cm, ui_ps, stop_ps, seed):
+    """Differential PRBS7 on one tap pair with real edges, through about the ladder's own resistance."""
+    bits = prbs7(seed, int(stop_ps / ui_ps) + 2)
+    half = DATA_SWING_V / 2
+    sides = {p: [(0.0, bits[0])], n: [(0.0, bits[0])]}
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            for points in sides.values():
+                points += [(k * ui_ps, bits[k - 1]), (k * ui_ps + DATA_EDGE_PS, bits[k])]
+    lines = []
+    for net, sign in ((p, 1), (n, -1)):
+        corners = " ".join(f"{t:.3f}p {cm + sign * (half if bit else -half) / 2:.6f}" for t, bit in sides[net])
+        lines += [f"V{name}_{net} {net}_drv 0 PWL({corners})", f"R{name}_{net} {net}_drv {net} {{1k*rscale}}"]
+    return lines
+
+
+def lane_clock_circuit():
+    """Lines of the lane's clock, slicer and deserialiser instances and their wire loads, at top level.
+
+    The trim pins are tied to one net at code 0, and vss becomes the ground node."""
+    subckts = parse_subckts([ROOT / "circuits" / "lane.sp"])
+    if "lane" not in subckts:
+        raise CharError("circuits/lane.sp defines no lane")
+    _, elements = subckts["lane"]
+    kept, nets, found = [], set(), set()
+    for tokens in elements:
+        if tokens[0][0].upper() != "X":
+            continue
+        nodes = [t for t in tokens[1:] if "=" not in t]
+        if nodes[-1] in LANE_CLOCK_CELLS:
+            kept.append(tokens)
+            nets.update(nodes[:-1])
+            found.add(nodes[-1])
+    if found != set(LANE_CLOCK_CELLS):
+        raise CharError("the lane holds no " + ", ".join(sorted(set(LANE_CLOCK_CELLS) - found)))
+    kept += [tokens for tokens in elements if tokens[0][0].upper() == "C" and tokens[1] in nets]
+
+    def rename(token):
+        if token == "vss":
+            return "0"
+        return "trim_zero" if token.startswith("trim_") else token
+    return [" ".join(rename(token) for token in tokens) for tokens in kept]
+
+
+def lane_clock_deck(env, band, fine, cm, period_ps, t_rst_ps, stop_ps, tmax_ps, wave):
+    codes = code_steps(band, fine)
+    lines = [f"lane clocks at band {band} fine {fine}", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
+             "* ring enable and divider reset with real edges",
+             f"Ven en_drv 0 PWL(0 0 {RING_EN_PS}p 0 {RING_EN_PS + ring.CODE_EDGE_PS}p {{vdd}})",
+             f"Ren en_drv dco_en {ring.CODE_OHMS}",
+             f"Vrst rst_drv 0 PWL(0 {{vdd}} {t_rst_ps:.3f}p {{vdd}} {t_rst_ps + ring.CODE_EDGE_PS:.3f}p 0)",
+             f"Rrst rst_drv rst {ring.CODE_OHMS}",
+             "* ring codes and slicer trims"]
+    for name, levels in codes.items():
+        lines.append(ring.code_source(name, levels).rstrip("\n"))
+    lines += ["Vtrim trim_zero 0 0", "* tap pairs"]
+    for k, (p, n) in enumerate(TAP_PAIRS):
+        lines += data_lines(f"tap{k}", p, n, cm, period_ps / 4, stop_ps, 0x55 + 17 * k)
+    lines += ["* lane clocks, slicers and deserialiser", *lane_clock_circuit(),
+              "* capture load on dout", *[f"Cdout{k} dout{k} 0 0.5f" for k in range(DOUT_WIDTH)]]
+    vectors = ([f"v(clk{k})" for k in range(8)] + [f"v(q_{name})" for name in SLICERS]
+               + [f"v(dout{k})" for k in range(DOUT_WIDTH)] + ["v(clk_1g)", "v(clk_word)"])
+    lines += ["*OPTIONS*", f".tran {tmax_ps / 2}p {stop_ps:.0f}p 0 {tmax_ps}p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {wave} " + " ".join(vectors), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def word_window(clk0, after, words):
+    """First and last clk0 rising edge of the first whole clk_word periods after a time."""
+    index = next((i for i, t in enumerate(clk0) if t >= after), None)
+    if index is None or index + words * WORD_CYCLES >= len(clk0):
+        raise CharError(f"clk0 holds no {words} whole clk_word periods after {after * 1e12:.0f} ps")
+    return clk0[index], clk0[index + words * WORD_CYCLES]
+
+
+def cycle_edges(edges, period, after):
+    """Sampling edge of every clock in every whole clk0 cycle after a time, as rows of eight times.
+
+    Clock k belongs to the cycle of the clk0 edge that it follows by less than a period, with a
+    sixteenth of a period of slack for clocks that run early."""
+    rows = []
+    slack = period / 16
+    starts = [t for t in edges[0] if t >= after]
+    for start, end in zip(starts, starts[1:]):
+        row = [start]
+        for k, clock in enumerate(edges[1:], 1):
+            inside = [t for t in clock if start - slack <= t < end - slack]
+            if len(inside) != 1:
+                raise CharError(f"clk{k} has {len(inside)} rising edges in the clk0 cycle at {start * 1e12:.0f} ps")
+            row.append(inside[0])
+        rows.append(row)
+    if not rows:
+        raise CharError(f"clk0 has no whole cycle after {after * 1e12:.0f} ps")
+    return rows
+
+
+def sampling_clock(name):
+    """Clock index of a slicer: 2p for data phase p and 2p + 1 for its edge slicer."""
+    if name.startswith("e"):
+        return 2 * int(name[1]) + 1
+    return 2 * int(name[1])
+
+
+def decisions(times, outputs, rows, vdd, period):
+    """Decision of every slicer in every cycle, read from its latch output half a period after its clock."""
+    table = []
+    for row in rows:
+        bits = {}
+        for name, values in outputs.items():
+            t = row[sampling_clock(name)] + period / 2
+            if t > times[-1]:
+                return table
+            bits[name] = int(interpolate(times, values, t) > vdd / 2)
+        table.append(bits)
+    return table
+
+
+def dout_words(times, bits, clk_1g, vdd, period, after):
+    """dout after each falling clk_1g edge, with the mean crossing time of the bits that changed.
+
+    The word is read one ring period after the falling edge."""
+    falls = [t for t in crossings(times, clk_1g, vdd / 2, rising=False) if t > after]
+    words = []
+    previous = None
+    for fall in falls:
+        read = fall + period
+        if read > times[-1]:
+            break
+        word = [int(interpolate(times, values, read) > vdd / 2) for values in bits]
+        changes = []
+        if previous is not None:
+            for k, values in enumerate(bits):
+                if word[k] != previous[k]:
+                    found = [t for t in crossings(times, values, vdd / 2, rising=bool(word[k]))
+                             if fall - period / 2 < t <= read]
+                    if len(found) != 1:
+                        raise CharError(f"dout{k} crosses {len(found)} times after the clk_1g fall at "
+                                        f"{fall * 1e12:.0f} ps")
+                    changes.append(found[0])
+        words.append({"fall": fall, "word": word, "change": sum(changes) / len(changes) if changes else None})
+        previous = word
+    return words
+
+
+def dout_slicer(bit):
+    """Slicer and symbol of a dout bit: bit 5s + kind holds slicer kind of symbol s (phase s mod 4)."""
+    symbol, kind = divmod(bit, len(DOUT_KINDS))
+    phase = symbol % 4
+    name = f"e{phase}" if DOUT_KINDS[kind] == "edge" else f"d{phase}_{DOUT_KINDS[kind]}"
+    return name, symbol // 4
+
+
+def match_word(word, table):
+    """Cycle of the first of the four cycles that a dout word carries, or None when no cycle fits alone.
+
+    One wrong bit is accepted, for a slicer that resolved late, if every other start is 16 bits off."""
+    scores = []
+    for first in range(len(table) - 3):
+        wrong = 0
+        for bit, value in enumerate(word):
+            name, cycle = dout_slicer(bit)
+            wrong += table[first + cycle][name] != value
+        scores.append((wrong, first))
+    if not scores:
+        return None
+    scores.sort()
+    if scores[0][0] > 1 or (len(scores) > 1 and scores[1][0] < 16):
+        return None
+    return scores[0][1]
+
+
+def deser_latency(rows, table, words, period):
+    """Delay from the last sampling instant of the four cycles that a dout word carries to its change.
+
+    Returns the mean delay over the matched words, their count and the delay from the last data-phase
+    instant. Every matched word must carry cycles a whole number of words apart."""
+    found = []
+    for entry in words:
+        if entry["change"] is None:
+            continue
+        first = match_word(entry["word"], table)
+        if first is None:
+            continue
+        last = rows[first + 3]
+        found.append((first, entry["change"] - last[7], entry["change"] - last[6], entry["change"]))
+    if not found:
+        raise CharError("no dout word carries the decisions of four whole cycles")
+    for (first_a, _, _, change_a), (first_b, _, _, change_b) in zip(found, found[1:]):
+        cycles = round((change_b - change_a) / period)
+        if first_b - first_a != cycles:
+            raise CharError(f"dout words {cycles} cycles apart carry cycles {first_b - first_a} apart")
+    count = len(found)
+    return sum(f[1] for f in found) / count, count, sum(f[2] for f in found) / count
+
+
+def lane_clocks(runner, band, fine, freq, cm, held_clk0):
+    """Clock phase errors over whole clk_word periods and the deserialiser latency, in s, from one lane clock deck.
+
+    held_clk0 holds the clk0 rising edges of the held carry run, which place the divider reset."""
+    env = runner.env
+    period_ps = 1e12 / freq
+
+    # release the dividers just after the first clk0 rising edge, as the retimed release does
+    t_rst = held_clk0[0] * 1e12 + RESET_LAG_PS
+    stop = t_rst + PHASE_SETTLE_PS + (PHASE_WORDS * WORD_CYCLES + 1.25) * period_ps
+    name = "clocks_lane"
+    text = lane_clock_deck(env, band, fine, cm, period_ps, t_rst, stop, LANE_CLOCK_TMAX_PS, f"{name}.txt")
+    _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS,
+                          retries=LANE_CLOCK_RETRIES, source_first=True)
+    columns = waves[f"{name}.txt"]
+    times = column(columns, "time", name)
+    edges = clock_edges(columns, env.vdd, name)
+
+    # phases over whole clk_word periods after the dividers settle
+    start, end = word_window(edges[0], (t_rst + PHASE_SETTLE_PS) * 1e-12, PHASE_WORDS)
+    errors = phase_errors(edges, start, end)
+    period = (end - start) / (PHASE_WORDS * WORD_CYCLES)
+
+    # decisions against the dout words that carry them
+    rows = cycle_edges(edges, period, t_rst * 1e-12)
+    outputs = {slicer: column(columns, f"v(q_{slicer})", name) for slicer in SLICERS}
+    table = decisions(times, outputs, rows, env.vdd, period)
+    bits = [column(columns, f"v(dout{k})", name) for k in range(DOUT_WIDTH)]
+    words = dout_words(times, bits, column(columns, "v(clk_1g)", name), env.vdd, period, t_rst * 1e-12)
+    latency, count, data_latency = deser_latency(rows, table, words, period)
+    return errors, {"latency": latency, "words": count, "data_latency": data_latency, "period": period}
 
 
 # Chain
@@ -1147,9 +1406,11 @@ def write_parameters(path, env, figures):
     put(f"ring_prop_small_ppm {figures['prop_small']:.2f}")
     put("# stepped minus held clk0 edges, positive is late")
     put(f"ring_carry_phase_step_ps {figures['carry']:.4f}")
+    put("# clocks_lane deck: ring, buffers, slicers, retimers, dividers and 1:2 stages of the lane, switching")
+    put("# clk k edge minus (clk0 edge + k/8 period), over whole clk_word periods")
     put("clock_phase_error_ps " + " ".join(f"{e:.4f}" for e in figures["phase_errors"]))
-    put(f"# structural bound of {DESER_BOUND_PERIODS:g} periods of a 4 GHz ring, not a simulation")
-    put(f"deser_latency_ps {DESER_BOUND_PERIODS * 1e12 / TARGET_HZ:.1f}")
+    put("# clocks_lane deck: last sampling instant of a dout word to its change")
+    put(f"deser_latency_ps {figures['deser_latency']:.1f}")
     put(f"delta_mv {figures['delta_mv']:.4f}")
     put(f"chain_peak {PEAK}")
     put(f"chain_dt_ps {CHAIN_DT_PS:.7g}")
@@ -1199,12 +1460,9 @@ def run(env, out=None):
     big, small = prop_steps(runner, loads, band, 512, ppm)
     figures["prop_big"], figures["prop_small"] = big, small
     say(f"band {band} holds 4 GHz, fine step {ppm:.1f} ppm at 512, prop steps {big:.0f} and {small:.0f} ppm")
-    carry, errors, _ = carry_and_phases(runner, loads, band, 511,
-                                           frequency_at(list(FINE_CODES), table[band], 511))
+    carry, held_clk0 = carry_kick(runner, loads, band, 511, frequency_at(list(FINE_CODES), table[band], 511))
     figures["carry"] = carry["offset"] * 1e12
-    figures["phase_errors"] = [e * 1e12 for e in errors]
-    say(f"carry kick {figures['carry']:+.3f} ps, phase errors "
-        + " ".join(f"{e:+.2f}" for e in figures["phase_errors"]) + " ps")
+    say(f"carry kick {figures['carry']:+.3f} ps")
 
     # bench clock for the slicer decks, shaped like the lane's clk0
     period_ps = 1e12 / frequency_at(list(FINE_CODES), table[band], 511)
@@ -1217,6 +1475,20 @@ def run(env, out=None):
     pulses, comp = chain(runner)
     figures["pulses"], figures["compression"] = pulses, comp
     say(f"compression {min(comp.values()) * 100:.2f} to {max(comp.values()) * 100:.2f}% over gain 0 to 31")
+
+    # lane clocks and deserialiser at the code that holds 4 GHz
+    fine = code_for(list(FINE_CODES), table[band], TARGET_HZ)
+    errors, deser = lane_clocks(runner, band, fine, frequency_at(list(FINE_CODES), table[band], fine),
+                                point["cm_mid"], held_clk0)
+    figures["phase_errors"] = [e * 1e12 for e in errors]
+    figures["deser_latency"] = deser["latency"] * 1e12
+    say(f"lane clocks at band {band} fine {fine}: phase errors "
+        + " ".join(f"{e:+.2f}" for e in figures["phase_errors"]) + " ps")
+    cycles = figures["deser_latency"] / NOMINAL_RING_PS - 1 / 8
+    say(f"deserialiser latency {figures['deser_latency']:.1f} ps from the last sampling instant of a word "
+        f"({deser['data_latency'] * 1e12:.1f} ps from the last data phase, {deser['words']} words), "
+        f"{math.ceil(cycles)} ring cycles in the model, {(math.ceil(cycles) - cycles) * NOMINAL_RING_PS:.0f} ps "
+        f"inside that count")
 
     # slicer
     cm_data, cm_mon = point["cm_mid"], point["cm_mon"]

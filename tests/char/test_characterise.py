@@ -182,6 +182,160 @@ class Ring(unittest.TestCase):
             self.assertEqual(fins["clk0"], [3, 5])
 
 
+def step_wave(times, transitions, vdd=0.7, edge=10e-12):
+    """Logic level through the (time, level) transitions, with linear edges, sampled at times."""
+    values = []
+    for t in times:
+        level = 0.0
+        for start, bit in transitions:
+            if t >= start + edge:
+                level = vdd * bit
+            elif t > start:
+                before = level
+                level = before + (vdd * bit - before) * (t - start) / edge
+                break
+            else:
+                break
+        values.append(level)
+    return values
+
+
+def ideal_rows(period, count, start=100e-12, shifts=None):
+    shifts = shifts or [0.0] * 8
+    return [[start + n * period + k * period / 8 + shifts[k] for k in range(8)] for n in range(count)]
+
+
+def dout_for(table, first):
+    return [table[first + c.dout_slicer(bit)[1]][c.dout_slicer(bit)[0]] for bit in range(c.DOUT_WIDTH)]
+
+
+class LaneClocks(unittest.TestCase):
+    def setUp(self):
+        bits = c.prbs7(0x2B, 20 * 40)
+        self.table = [{name: bits[(20 * n + k) % len(bits)] for k, name in enumerate(c.SLICERS)} for n in range(40)]
+
+    def test_prbs7(self):
+        print("test: PRBS7 repeats after 127 bits and refuses a zero seed")
+        bits = c.prbs7(0x55, 254)
+        self.assertEqual(bits[:127], bits[127:])
+        self.assertEqual(sum(bits[:127]), 64)
+        with self.assertRaises(c.CharError):
+            c.prbs7(0, 10)
+
+    def test_dout_bit_order(self):
+        print("test: dout bit 5s + kind holds slicer kind of symbol s")
+        self.assertEqual(c.dout_slicer(0), ("d0_lo", 0))
+        self.assertEqual(c.dout_slicer(6), ("d1_mid", 0))
+        self.assertEqual(c.dout_slicer(24), ("e0", 1))
+        self.assertEqual(c.dout_slicer(79), ("e3", 3))
+
+    def test_word_window(self):
+        print("test: whole clk_word periods after a time")
+        clk0 = [n * 250e-12 for n in range(20)]
+        self.assertEqual(c.word_window(clk0, 260e-12, 1), (500e-12, 2500e-12))
+        with self.assertRaises(c.CharError):
+            c.word_window(clk0, 3000e-12, 1)
+
+    def test_phase_errors_until(self):
+        print("test: phase errors over a window leave out the periods after it")
+        period = 250e-12
+        edges = [[n * period + k * period / 8 + (2e-12 if k == 3 and n >= 8 else 0.0) for n in range(16)]
+                 for k in range(8)]
+        errors = c.phase_errors(edges, 0.0, 8 * period)
+        self.assertAlmostEqual(errors[3], 0.0, places=15)
+        errors = c.phase_errors(edges, 8 * period, 15 * period)
+        self.assertAlmostEqual(errors[3] * 1e12, 2.0, places=6)
+
+    def test_cycle_edges(self):
+        print("test: sampling edges by cycle, an early clock kept in its own cycle, a missing edge refused")
+        period = 250e-12
+        rows = ideal_rows(period, 6, shifts=[0, 0, 0, 0, 0, 0, 0, 0])
+        edges = [[row[k] for row in rows] for k in range(8)]
+        edges[1] = [t - 12e-12 for t in edges[1]]
+        found = c.cycle_edges(edges, period, 0.0)
+        self.assertEqual(len(found), 5)
+        self.assertAlmostEqual(found[2][1], rows[2][1] - 12e-12)
+        edges[5] = edges[5][:3] + edges[5][4:]
+        with self.assertRaises(c.CharError):
+            c.cycle_edges(edges, period, 0.0)
+
+    def test_decisions_from_waves(self):
+        print("test: decisions read half a period after each slicer's own clock")
+        period = 250e-12
+        rows = ideal_rows(period, 4)
+        times = [k * 1e-12 for k in range(1200)]
+        outputs = {}
+        for name in c.SLICERS:
+            clock = c.sampling_clock(name)
+            bits = [self.table[n][name] for n in range(4)]
+            outputs[name] = step_wave(times, [(rows[n][clock] + 30e-12, bits[n]) for n in range(4)])
+        table = c.decisions(times, outputs, rows, 0.7, period)
+        self.assertEqual(table, self.table[:4])
+
+        # a latch that follows the clock of the next phase is read wrong
+        late = {name: step_wave(times, [(rows[n][c.sampling_clock(name)] + 160e-12, self.table[n][name])
+                                       for n in range(4)]) for name in c.SLICERS}
+        self.assertNotEqual(c.decisions(times, late, rows, 0.7, period), self.table[:4])
+
+    def test_latency_known_answer(self):
+        print("test: latency from the last sampling instant, in words with a known lag")
+        period = 250e-12
+        for shift7, lag in ((0.0, 2), (3e-12, 5), (-2e-12, 3)):
+            rows = ideal_rows(period, 40, shifts=[0, 0, 0, 0, 0, 0, 0, shift7])
+            words = []
+            for first in (4, 8, 12):
+                change = rows[first + 3][0] + (lag + 1) * period + 20e-12
+                words.append({"fall": change - 20e-12, "word": dout_for(self.table, first), "change": change})
+            latency, count, data = c.deser_latency(rows, self.table, words, period)
+            expected = lag * period + period / 8 + 20e-12 - shift7
+            self.assertAlmostEqual(latency * 1e12, expected * 1e12, places=6)
+            self.assertAlmostEqual((data - latency) * 1e12, (period / 8 + shift7) * 1e12, places=6)
+            self.assertEqual(count, 3)
+
+    def test_latency_refuses_swapped_bits(self):
+        print("test: a word with two slicers swapped, or out of step with its neighbours, is refused")
+        period = 250e-12
+        rows = ideal_rows(period, 40)
+        word = dout_for(self.table, 6)
+        self.assertEqual(c.match_word(word, self.table), 6)
+        for a in (1, 4):
+            b = next(k for k in range(a + 1, c.DOUT_WIDTH) if word[k] != word[a])
+            swapped = list(word)
+            swapped[a], swapped[b] = swapped[b], swapped[a]
+            self.assertIsNone(c.match_word(swapped, self.table))
+        with self.assertRaises(c.CharError):
+            c.deser_latency(rows, self.table, [{"fall": 0.0, "word": [1 - x for x in word], "change": 3e-9}], period)
+        words = [{"fall": 0.0, "word": dout_for(self.table, 4), "change": 3e-9},
+                 {"fall": 0.0, "word": dout_for(self.table, 9), "change": 4e-9}]
+        with self.assertRaises(c.CharError):
+            c.deser_latency(rows, self.table, words, period)
+
+    def test_dout_words(self):
+        print("test: dout words after falling clk_1g edges, and a bit that crosses twice")
+        period = 250e-12
+        times = [k * 1e-12 for k in range(3000)]
+        clk_1g = step_wave(times, [(0.0, 1), (500e-12, 0), (1000e-12, 1), (1500e-12, 0), (2000e-12, 1)])
+        bits = [step_wave(times, [(0.0, 0), (520e-12, 1)]), step_wave(times, [(0.0, 1), (1530e-12, 0)]),
+                step_wave(times, [(0.0, 1)])]
+        words = c.dout_words(times, bits, clk_1g, 0.7, period, 100e-12)
+        self.assertEqual([w["word"] for w in words], [[1, 1, 1], [1, 0, 1]])
+        self.assertIsNone(words[0]["change"])
+        self.assertAlmostEqual(words[1]["change"] * 1e12, 1535.0, places=6)
+        bits[1] = step_wave(times, [(0.0, 1), (1530e-12, 0), (1560e-12, 1), (1600e-12, 0)])
+        with self.assertRaises(c.CharError):
+            c.dout_words(times, bits, clk_1g, 0.7, period, 100e-12)
+
+    def test_lane_clock_circuit(self):
+        print("test: the lane clock deck holds every clock and deserialiser cell of the lane and no chain cell")
+        lines = c.lane_clock_circuit()
+        cells = {line.split()[-1] for line in lines if line.startswith("X")}
+        self.assertEqual(cells, set(c.LANE_CLOCK_CELLS))
+        self.assertEqual(sum(line.split()[-1] == "slicer" for line in lines if line.startswith("X")), 20)
+        self.assertFalse(any(" vss " in f" {line} " or "trim_d" in line for line in lines))
+        self.assertFalse(any(line.split()[1] in ("vp", "vn", "ctle_outp", "ib_tap") for line in lines
+                             if line.startswith("C")))
+
+
 class Slicer(unittest.TestCase):
     def test_weight_peak(self):
         print("test: sensitivity peak between samples")
