@@ -1071,21 +1071,25 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
     text = lane_clock_deck(env, band, fine, cm, period_ps, t_rst, stop, LANE_CLOCK_TMAX_PS, f"{name}.txt")
     _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS,
                           retries=LANE_CLOCK_RETRIES, source_first=True)
-    columns = waves[f"{name}.txt"]
+    return lane_clock_figures(waves[f"{name}.txt"], env.vdd, t_rst * 1e-12, name)
+
+
+def lane_clock_figures(columns, vdd, t_rst, name):
+    """Phase errors and deserialiser latency, in s, from the waves of a lane clock deck."""
     times = column(columns, "time", name)
-    edges = clock_edges(columns, env.vdd, name)
+    edges = clock_edges(columns, vdd, name)
 
     # phases over whole clk_word periods after the dividers settle
-    start, end = word_window(edges[0], (t_rst + PHASE_SETTLE_PS) * 1e-12, PHASE_WORDS)
+    start, end = word_window(edges[0], t_rst + PHASE_SETTLE_PS * 1e-12, PHASE_WORDS)
     errors = phase_errors(edges, start, end)
     period = (end - start) / (PHASE_WORDS * WORD_CYCLES)
 
     # decisions against the dout words that carry them
-    rows = cycle_edges(edges, period, t_rst * 1e-12)
+    rows = cycle_edges(edges, period, t_rst)
     outputs = {slicer: column(columns, f"v(q_{slicer})", name) for slicer in SLICERS}
-    table = decisions(times, outputs, rows, env.vdd, period)
+    table = decisions(times, outputs, rows, vdd, period)
     bits = [column(columns, f"v(dout{k})", name) for k in range(DOUT_WIDTH)]
-    words = dout_words(times, bits, column(columns, "v(clk_1g)", name), env.vdd, period, t_rst * 1e-12)
+    words = dout_words(times, bits, column(columns, "v(clk_1g)", name), vdd, period, t_rst)
     latency, count, data_latency = deser_latency(rows, table, words, period)
     return errors, {"latency": latency, "words": count, "data_latency": data_latency, "period": period}
 

@@ -336,6 +336,92 @@ class LaneClocks(unittest.TestCase):
                              if line.startswith("C")))
 
 
+def logic_wave(times, transitions, vdd=0.7, edge=10e-12):
+    """Logic level through sorted (time, bit) transitions, with linear edges, on a uniform grid."""
+    values = []
+    index, level, start, target = 0, vdd * transitions[0][1], None, None
+    for t in times:
+        while index + 1 < len(transitions) and transitions[index + 1][0] <= t:
+            index += 1
+            start, target = transitions[index][0], vdd * transitions[index][1]
+            begin = level
+        if start is not None and t < start + edge:
+            level = begin + (target - begin) * (t - start) / edge
+        elif start is not None:
+            level = target
+        values.append(level)
+    return values
+
+
+def lane_clock_waves(table, shifts, period=250e-12, first_edge=50e-12, stop=3000e-12):
+    """Waves of a lane clock deck whose second dout word carries cycles 2 to 5 and changes 20 ps after clk_1g falls."""
+    times = [k * 1e-12 for k in range(int(stop / 1e-12) + 1)]
+    cycles = int(stop / period) + 1
+    edges = [[first_edge + n * period + k * period / 8 + shifts[k] for n in range(cycles)] for k in range(8)]
+    columns = {"time": times}
+    for k in range(8):
+        columns[f"v(clk{k})"] = logic_wave(times, [(0.0, 0)] + [x for t in edges[k] for x in ((t, 1), (t + period / 2, 0))])
+    for name in c.SLICERS:
+        clock = edges[c.sampling_clock(name)]
+        columns[f"v(q_{name})"] = logic_wave(times, [(0.0, 0)] + [(clock[n] + 30e-12, table[n][name])
+                                                                  for n in range(min(cycles, len(table)))])
+    falls = [1040e-12, 2040e-12]
+    columns["v(clk_1g)"] = logic_wave(times, [(0.0, 1), (falls[0], 0), (falls[0] + 500e-12, 1), (falls[1], 0),
+                                              (falls[1] + 500e-12, 1)])
+    early = [1 - x for x in dout_for(table, 0)]
+    late = dout_for(table, 2)
+    for bit in range(c.DOUT_WIDTH):
+        columns[f"v(dout{bit})"] = logic_wave(times, [(0.0, 0), (falls[0] + 20e-12, early[bit]),
+                                                      (falls[1] + 20e-12, late[bit])])
+    return columns
+
+
+class LaneClockWaves(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        bits = c.prbs7(0x3A, 20 * 16)
+        cls.table = [{name: bits[(20 * n + k) % len(bits)] for k, name in enumerate(c.SLICERS)} for n in range(16)]
+        cls.shifts = [0.0, 0.0, 0.0, 2e-12, 0.0, 0.0, -1.5e-12, 0.5e-12]
+        cls.columns = lane_clock_waves(cls.table, cls.shifts)
+
+    def test_known_answer(self):
+        print("test: phases and latency of a synthetic lane clock deck")
+        errors, deser = c.lane_clock_figures(self.columns, 0.7, 60e-12, "synthetic")
+        for k in range(8):
+            self.assertAlmostEqual(errors[k] * 1e12, self.shifts[k] * 1e12, delta=0.01)
+        # change at 2065 ps, clk7 of cycle 5 crosses at 1523.75 ps plus its shift
+        self.assertAlmostEqual(deser["latency"] * 1e12, 2065.0 - 1523.75 - 0.5, delta=0.05)
+        self.assertAlmostEqual((deser["data_latency"] - deser["latency"]) * 1e12, 31.25 + 2.0, delta=0.05)
+        self.assertEqual(deser["words"], 1)
+
+    def test_swapped_dout_bits(self):
+        print("test: two dout bits swapped leave no word that carries whole cycles")
+        columns = dict(self.columns)
+        word = dout_for(self.table, 2)
+        other = next(k for k in range(2, c.DOUT_WIDTH) if word[k] != word[1])
+        columns["v(dout1)"], columns[f"v(dout{other})"] = self.columns[f"v(dout{other})"], self.columns["v(dout1)"]
+        with self.assertRaises(c.CharError):
+            c.lane_clock_figures(columns, 0.7, 60e-12, "synthetic")
+
+    def test_missing_and_garbled_waves(self):
+        print("test: a missing column, a short wave and a glitching dout bit fail")
+        columns = dict(self.columns)
+        del columns["v(dout17)"]
+        with self.assertRaises(c.CharError):
+            c.lane_clock_figures(columns, 0.7, 60e-12, "synthetic")
+        short = {name: values[:1800] for name, values in self.columns.items()}
+        with self.assertRaises(c.CharError):
+            c.lane_clock_figures(short, 0.7, 60e-12, "synthetic")
+        columns = dict(self.columns)
+        word = dout_for(self.table, 2)
+        bit = next(k for k in range(c.DOUT_WIDTH) if word[k] == 1)
+        times = self.columns["time"]
+        columns[f"v(dout{bit})"] = logic_wave(times, [(0.0, 0), (1060e-12, 0), (2060e-12, 1), (2100e-12, 0),
+                                                      (2140e-12, 1)])
+        with self.assertRaises(c.CharError):
+            c.lane_clock_figures(columns, 0.7, 60e-12, "synthetic")
+
+
 class Slicer(unittest.TestCase):
     def test_weight_peak(self):
         print("test: sensitivity peak between samples")
