@@ -1489,10 +1489,10 @@ def run(env, out=None):
     say(f"lane clocks at band {band} fine {fine}: phase errors "
         + " ".join(f"{e:+.2f}" for e in figures["phase_errors"]) + " ps")
     cycles = figures["deser_latency"] / NOMINAL_RING_PS - 1 / 8
-    say(f"deserialiser latency {figures['deser_latency']:.1f} ps from the last sampling instant of a word "
-        f"({deser['data_latency'] * 1e12:.1f} ps from the last data phase, {deser['words']} words), "
-        f"{math.ceil(cycles)} ring cycles in the model, {(math.ceil(cycles) - cycles) * NOMINAL_RING_PS:.0f} ps "
-        f"inside that count")
+    say(f"deserialiser latency {figures['deser_latency']:.1f} ps from the last sampling instant of a dout word, "
+        f"{deser['data_latency'] * 1e12:.1f} ps from its last data phase (dout words matched: {deser['words']}), "
+        f"which the model counts as {math.ceil(cycles)} ring cycles with "
+        f"{(math.ceil(cycles) - cycles) * NOMINAL_RING_PS:.0f} ps to spare")
 
     # slicer
     cm_data, cm_mon = point["cm_mid"], point["cm_mon"]
