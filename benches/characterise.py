@@ -92,9 +92,12 @@ DATA_EDGE_PS = 15.0
 RESET_LAG_PS = 20.0
 LANE_CLOCK_TMAX_PS = 4.0
 LANE_CLOCK_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
-# Without the node shunt, source and gmin stepping both failed at tt and ss_cold on the many latches that
-# hold their state at DC. The shunt moves the clock edges by about 0.2 ps.
-LANE_CLOCK_RETRIES = ("rshunt=1e9 noopiter", "rshunt=1e9", "noopiter gminsteps=10", "")
+# Source and gmin stepping from zero failed at tt and ss_cold on the many latches that hold their state at
+# DC, and at ff_cold they failed with the node shunt as well. As in the lane, the point is found at 125 C
+# first, where Newton and source stepping take about 460 iterations, and walked down from there.
+LANE_CLOCK_RETRIES = ("gminsteps=0", "rshunt=1e9 noopiter", "rshunt=1e9", "noopiter gminsteps=10")
+WARM_TEMPS_C = (125.0, 25.0)
+WARM_STOP_PS = 2.0
 PHASE_SETTLE_PS = 200.0
 PHASE_WORDS = 1
 WORD_CYCLES = 8
@@ -905,9 +908,14 @@ def lane_clock_circuit():
     return [" ".join(rename(token) for token in tokens) for tokens in kept]
 
 
-def lane_clock_deck(env, band, fine, cm, period_ps, t_rst_ps, stop_ps, tmax_ps, wave):
+def lane_clock_deck(env, band, fine, cm, period_ps, t_rst_ps, stop_ps, tmax_ps, wave, temperature=None):
     codes = code_steps(band, fine)
-    lines = [f"lane clocks at band {band} fine {fine}", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
+    # the last .temp wins, so an override follows the corner header
+    override = [f".temp {temperature:g}"] if temperature is not None else []
+    # The title starts with the ring's, so the deck takes the step limit at which the ring decks ran.
+    lines = [f"ring with the lane's clock loads at band {band} fine {fine}", *includes(env), *override,
+             "Vdd vdd 0 {vdd}",
+             *bias_lines(("dco",)),
              "* ring enable and divider reset with real edges",
              f"Ven en_drv 0 PWL(0 0 {RING_EN_PS}p 0 {RING_EN_PS + ring.CODE_EDGE_PS}p {{vdd}})",
              f"Ren en_drv dco_en {ring.CODE_OHMS}",
@@ -1067,10 +1075,21 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
     # release the dividers just after the first clk0 rising edge, as the retimed release does
     t_rst = held_clk0[0] * 1e12 + RESET_LAG_PS
     stop = t_rst + PHASE_SETTLE_PS + (PHASE_WORDS * WORD_CYCLES + 1.25) * period_ps
+    # walk the operating point down from the hot end, as the lane does
+    nodeset = None
+    for temp in [t for t in WARM_TEMPS_C if t > header_value(env.header, "temp") + 0.5]:
+        warm = f"clocks_warm_{temp:g}c"
+        text = lane_clock_deck(env, band, fine, cm, period_ps, t_rst, WARM_STOP_PS, LANE_CLOCK_TMAX_PS,
+                               f"{warm}.txt", temperature=temp)
+        runner.run(warm, text, options=LANE_CLOCK_OPTIONS, retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
+        nodeset = write_nodeset(runner.workdir, warm)
+        if nodeset is None:
+            raise CharError(f"{warm}: the log holds no operating point")
+
     name = "clocks_lane"
     text = lane_clock_deck(env, band, fine, cm, period_ps, t_rst, stop, LANE_CLOCK_TMAX_PS, f"{name}.txt")
     _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS,
-                          retries=LANE_CLOCK_RETRIES, source_first=True)
+                          retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
     return lane_clock_figures(waves[f"{name}.txt"], env.vdd, t_rst * 1e-12, name)
 
 
