@@ -84,7 +84,8 @@ NOISE_FMAX = 1e12
 # lane clock deck
 # The ring, clock buffers, slicers, retimers, dividers and 1:2 stages are taken from the lane's own
 # netlist, and the slicers decide a PRBS7 at four symbols a ring period on every tap pair.
-# A 4 ps step puts the clocks within 0.5 ps of a 2 ps run at 60% of its CPU time.
+# A 4 ps step puts the clocks within 0.5 ps of a 2 ps run at 60% of its CPU time. Where the ring decks
+# stalled at 4 ps (ff_cold), the deck runs at their 2 ps.
 LANE_CLOCK_CELLS = ("ring_dco", "clk_buf", "slicer", "clk_div", "retimer", "des12_4g", "des12_2g")
 TAP_PAIRS = (("hip", "hin"), ("midp", "midn"), ("lop", "lon"), ("monp", "monn"))
 DATA_SWING_V = 0.1
@@ -1075,6 +1076,7 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
     # release the dividers just after the first clk0 rising edge, as the retimed release does
     t_rst = held_clk0[0] * 1e12 + RESET_LAG_PS
     stop = t_rst + PHASE_SETTLE_PS + (PHASE_WORDS * WORD_CYCLES + 1.25) * period_ps
+
     # walk the operating point down from the hot end, as the lane does
     nodeset = None
     for temp in [t for t in WARM_TEMPS_C if t > header_value(env.header, "temp") + 0.5]:
