@@ -314,7 +314,7 @@ def control_sources(codes, vdd, t_rst):
     lines.append(f"Ven en_src 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {vdd})")
     lines.append("Ren en_src dco_en 100")
     lines.append(f"Vrst rst_src 0 PWL(0 {vdd} {t_rst:.4e} {vdd} {t_rst + 20e-12:.4e} 0)")
-    lines.append("Rrst rst_src rst 100")
+    lines.append("Rrst rst_src div_rst 100")
     return lines
 
 
@@ -380,7 +380,7 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_optio
 
 
 def lane_ports(codes):
-    ports = ["vdd", "0", "rxp", "rxn", "iref", "dco_en", "rst"]
+    ports = ["vdd", "0", "rxp", "rxn", "iref", "dco_en", "div_rst"]
     ports += [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(10)]
     ports += ["prop_up", "prop_dn", "prop_big"]
     ports += [f"peak{k}" for k in range(3)] + [f"gain{k}" for k in range(5)] + [f"mon{k}" for k in range(5)]
@@ -445,13 +445,6 @@ def ring_period(wave, vdd, settle):
         fail(f"clk0 periods run from {steps[0] * 1e12:.2f} to {steps[-1] * 1e12:.2f} ps after the ring settles")
     period, residual = fit_period(edges, FIT_GROUP)
     return period, residual, (len(edges) - 1) // FIT_GROUP * FIT_GROUP
-
-
-def clk0_rise_after(wave, vdd, after):
-    edges = rising_crossings(wave, "v(xlane.clk0)", vdd / 2, after)
-    if not edges:
-        fail(f"clk0 has no rising edge after {after * 1e9:.2f} ns in {Path(wave).name}")
-    return edges[0]
 
 
 def tap_vectors():
@@ -541,8 +534,8 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     symbols = LEAD_SYMBOLS + COMPARE_SYMBOLS
     source, bits, levels = write_source(workdir, "pass2", ui2, start, shift, symbols + 64, seed)
     stop2 = start + symbols * ui2 + FLUSH_NS * 1e-9
-    # release the deserialiser reset just after a clk0 rising edge, as the retimed release does
-    t_rst = clk0_rise_after(wave1, env.vdd, 0.7e-9) + 20e-12
+    # release the divider reset at a fixed instant, which the dividers' own synchroniser retimes onto clk0
+    t_rst = T_RST
     outputs2 = {
         "pass2_wave.txt": clock_vectors() + tap_vectors() + ["vdd#branch"],
         "pass2_dout.txt": [f"v(dout{k})" for k in range(80)] + ["v(clk_word)", "v(clk_1g)"],

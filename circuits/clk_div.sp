@@ -54,13 +54,88 @@ Cw_mx mx vss {0.15f*wire_scale}
 Cw_s s vss {0.15f*wire_scale}
 .ends clk_div_toggle
 
-.subckt clk_div clk rst clk_2g clk_1g clk_1g_b clk_word vdd vss
+* Static D flop with asynchronous clear, takes d on the rising edge of c, q low while clr is high
+.subckt clk_div_sync_flop c cb d clr q qb vdd vss
+
+* master pass gate, open while c is low
+* 1 fin: only a flop's own wire and one inverter to write, a half period to do it
+Nmin d cb m vss nmos_lvt l=20n nfin=1
+* 1 fin: pairs the NMOS
+Npmin d c m vdd pmos_lvt l=20n nfin=1
+
+* master loop
+* 1 fin: drives the slave gate and the NOR only
+Nman mb m vss vss nmos_lvt l=20n nfin=1
+* 1 fin: matches the NMOS
+Npman mb m vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: NOR pull-downs, clear pulls the feedback node low
+Nmxa mx mb vss vss nmos_lvt l=20n nfin=1
+Nmxb mx clr vss vss nmos_lvt l=20n nfin=1
+* 2 fins: two PMOS in series, twice the width to match the pull-down
+Npmxa mxs clr vdd vdd pmos_lvt l=20n nfin=2
+Npmxb mx mb mxs vdd pmos_lvt l=20n nfin=2
+* 1 fin: feedback gate holds the node while c is high
+Nmfb mx c m vss nmos_lvt l=20n nfin=1
+* 1 fin: pairs the NMOS
+Npmfb mx cb m vdd pmos_lvt l=20n nfin=1
+
+* slave pass gate, open while c is high
+* 1 fin: writes one NOR input and the feedback gate
+Nsin mb c s vss nmos_lvt l=20n nfin=1
+* 1 fin: pairs the NMOS
+Npsin mb cb s vdd pmos_lvt l=20n nfin=1
+
+* slave loop
+* 1 fin: NOR pull-downs, clear holds q low without a clock
+Nsqa q s vss vss nmos_lvt l=20n nfin=1
+Nsqb q clr vss vss nmos_lvt l=20n nfin=1
+* 2 fins: two PMOS in series, twice the width to match the pull-down
+Npsqa qs clr vdd vdd pmos_lvt l=20n nfin=2
+Npsqb q s qs vdd pmos_lvt l=20n nfin=2
+* 1 fin: qb feeds the feedback gate and one 2-fin inverter
+Nsbn qb q vss vss nmos_lvt l=20n nfin=1
+* 1 fin: matches the NMOS
+Npsbn qb q vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: feedback gate holds the node while c is low
+Nsfb qb cb s vss nmos_lvt l=20n nfin=1
+* 1 fin: pairs the NMOS
+Npsfb qb c s vdd pmos_lvt l=20n nfin=1
+
+* wire loads
+Cw_m m vss {0.15f*wire_scale}
+Cw_mb mb vss {0.15f*wire_scale}
+Cw_mx mx vss {0.15f*wire_scale}
+Cw_s s vss {0.15f*wire_scale}
+.ends clk_div_sync_flop
+
+.subckt clk_div clk div_rst clk_2g clk_1g clk_1g_b clk_word vdd vss
 
 * The first divider advances on the falling edge of clk (clk0 in the lane), so clk_2g moves
 * half a 4 GHz period after the last retiming rank launches on the rising edge.
 * Every divider leaves reset with its output low and first toggles on its clock edge
 * after rst falls. rst must not fall in the 40 ps before a falling edge of clk, or the
 * first clk_2g pulse can be short.
+
+* reset synchroniser
+* div_rst comes from the reference domain at any instant. Two flops on the rising edge of clk
+* release rst half a period before the falling edge that first moves a divider, and the second
+* flop gives the first a whole period to settle when div_rst falls close to a clock edge.
+* Assertion is asynchronous, because the dividers must also clear while the ring is stopped
+* (dco_en low) and clk has no edge to clock a synchronous reset in.
+* 2 fins: local clock complement, loads clk with 4 fins as clk_n does
+Nscbn sync_cb clk vss vss nmos_lvt l=20n nfin=2
+Npscbn sync_cb clk vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: true clock for both flops, fanout 2
+Nscn sync_c sync_cb vss vss nmos_lvt l=20n nfin=2
+Npscn sync_c sync_cb vdd vdd pmos_lvt l=20n nfin=2
+Xsync1 sync_c sync_cb vdd div_rst sync1 sync1_b vdd vss clk_div_sync_flop
+Xsync2 sync_c sync_cb sync1 div_rst sync2 sync2_b vdd vss clk_div_sync_flop
+* 2 fins: predriver, fanout 3 into the reset driver
+Nrstbn rst_b sync2_b vss vss nmos_lvt l=20n nfin=2
+Nprstbn rst_b sync2_b vdd vdd pmos_lvt l=20n nfin=2
+* 6 fins: three toggles load rst with 36 fins of gate
+Nrstn rst rst_b vss vss nmos_lvt l=20n nfin=6
+Nprstn rst rst_b vdd vdd pmos_lvt l=20n nfin=6
 
 * input complement
 * 2 fins: loads the ring phase with 4 fins only
@@ -102,6 +177,14 @@ Nwo clk_word word_n vss vss nmos_lvt l=20n nfin=6
 Npwo clk_word word_n vdd vdd pmos_lvt l=20n nfin=6
 
 * wire loads
+Cw_sync_c sync_c vss {0.15f*wire_scale}
+Cw_sync_cb sync_cb vss {0.15f*wire_scale}
+Cw_sync1 sync1 vss {0.15f*wire_scale}
+Cw_sync1_b sync1_b vss {0.15f*wire_scale}
+Cw_sync2 sync2 vss {0.15f*wire_scale}
+Cw_sync2_b sync2_b vss {0.15f*wire_scale}
+Cw_rst_b rst_b vss {0.15f*wire_scale}
+Cw_rst rst vss {0.15f*wire_scale}
 Cw_clk_n clk_n vss {0.15f*wire_scale}
 Cw_half half vss {0.15f*wire_scale}
 Cw_half_b half_b vss {0.15f*wire_scale}

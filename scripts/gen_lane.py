@@ -23,7 +23,7 @@ def trims():
 def ports():
     # Supplies lead the list, because ngspice 45 renames a node that matches a .param name (vdd)
     # when it stands past the 100th node of a line.
-    return (["vdd", "vss", "rxp", "rxn", "iref", "dco_en", "rst"] + bus("band", 4) + bus("fine", 10)
+    return (["vdd", "vss", "rxp", "rxn", "iref", "dco_en", "div_rst"] + bus("band", 4) + bus("fine", 10)
             + ["prop_up", "prop_dn", "prop_big"] + bus("peak", 3) + bus("gain", 5) + bus("mon", 5)
             + trims() + ["cal_mode"] + bus("dout", 80) + ["clk_1g", "clk_word"])
 
@@ -78,9 +78,9 @@ def main():
         inst(f"Xs_{name}", [f"{pair}p", f"{pair}n", clock] + [f"trim_{name}{k}" for k in range(6)]
              + [f"q_{name}", f"qb_{name}", "vdd", "vss"], "slicer")
     body.append("")
-    inst("Xdiv", ["clk0", "rst", "clk_2g", "clk_1g", "clk_1g_b", "clk_word", "vdd", "vss"], "clk_div",
+    inst("Xdiv", ["clk0", "div_rst", "clk_2g", "clk_1g", "clk_1g_b", "clk_word", "vdd", "vss"], "clk_div",
          "retimers, 1:2 stages and dividers")
-    inst("Xretimer", [f"q_{name}" for name, _, _ in SLICERS] + bus("clk", 8) + ["rst"]
+    inst("Xretimer", [f"q_{name}" for name, _, _ in SLICERS] + bus("clk", 8) + ["div_rst"]
          + [f"r_{name}" for name, _, _ in SLICERS] + ["vdd", "vss"], "retimer")
 
     # first 1:2 takes bit 5p+j of data phase p, slicers lo, mid, hi, mon and edge
