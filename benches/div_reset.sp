@@ -9,7 +9,8 @@ Vss vss 0 0
 Vph0 ph0 0 PULSE(0 {vdd} 0p 10p 10p 115p 250p)
 
 * One divider released at trel from a reference-domain driver, with clk0 behind its own two-inverter
-* driver and the gate load of both 1:2 stages
+* driver and the gate load of both 1:2 stages. Each load is an idle inverter, because fifteen MOS
+* capacitors with drain, source and body on one rail left the operating point singular at ss_cold.
 .subckt div_case ph0 vdd vss trel=1n
 Vrel rel_src 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Rrel rel_src div_rst 100
@@ -18,14 +19,17 @@ Nck0ap ck0a ph0 vdd vdd pmos_lvt l=20n nfin=4
 Nck0bn clk0 ck0a vss vss nmos_lvt l=20n nfin=16
 Nck0bp clk0 ck0a vdd vdd pmos_lvt l=20n nfin=16
 Xdiv clk0 div_rst clk_2g clk_1g clk_1g_b clk_word vdd vss clk_div
-Nl2n vss clk_2g vss vss nmos_lvt l=20n nfin=65
-Nl2p vdd clk_2g vdd vdd pmos_lvt l=20n nfin=65
-Nl1n vss clk_1g vss vss nmos_lvt l=20n nfin=200
-Nl1p vdd clk_1g vdd vdd pmos_lvt l=20n nfin=200
-Nl1bn vss clk_1g_b vss vss nmos_lvt l=20n nfin=200
-Nl1bp vdd clk_1g_b vdd vdd pmos_lvt l=20n nfin=200
+Nl2n dmy2 clk_2g vss vss nmos_lvt l=20n nfin=65
+Nl2p dmy2 clk_2g vdd vdd pmos_lvt l=20n nfin=65
+Nl1n dmy1 clk_1g vss vss nmos_lvt l=20n nfin=200
+Nl1p dmy1 clk_1g vdd vdd pmos_lvt l=20n nfin=200
+Nl1bn dmy1b clk_1g_b vss vss nmos_lvt l=20n nfin=200
+Nl1bp dmy1b clk_1g_b vdd vdd pmos_lvt l=20n nfin=200
 Cl_word clk_word vss 1f
 Cw_ck0a ck0a vss {0.15f*wire_scale}
+Cw_dmy2 dmy2 vss {0.15f*wire_scale}
+Cw_dmy1 dmy1 vss {0.15f*wire_scale}
+Cw_dmy1b dmy1b vss {0.15f*wire_scale}
 Cw_clk0 clk0 vss {0.15f*wire_scale}
 Cw_div_rst div_rst vss {0.15f*wire_scale}
 Cw_clk_2g clk_2g vss {0.15f*wire_scale}
@@ -59,8 +63,8 @@ run
 meas tran vddv find v(vdd) at=10p
 let vh = vddv / 2
 set vhs = "$&vh"
-let fails = 0
 let cases = 0
+let passes = 0
 let launch_min = 1
 let launch_max = 0
 let start_min = 100
@@ -113,8 +117,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let width = t2f - t2r
   let to_word = tword - trel
   let ok = found * (start ge 1) * (start le 3) * (before_fall ge 40e-12) * (abs(width - period) lt 0.1 * period)
-  let fails = fails + 1 - ok
   let cases = cases + 1
+  let passes = passes + ok
   if launch lt launch_min
     let launch_min = launch
   end
@@ -146,7 +150,7 @@ end
 
 let spread = (launch_max - launch_min) * 1e12
 let start_span = start_max - start_min
-let fails = fails + (spread gt 1) + (start_span ge 1)
+let fails = 15 - passes + (spread lt 0) + (spread gt 1) + (start_span lt 0) + (start_span ge 1)
 echo div_reset_cases = $&cases
 echo div_reset_launch_spread_ps = $&spread
 echo div_reset_start_min_cycles = $&start_min
