@@ -10,7 +10,9 @@ Deserialiser bit order and dout timing
 * supplies and reset
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vrst rst 0 PWL(0 {vdd} 555p {vdd} 565p 0)
+* Release two clk0 periods early, because the dividers' synchroniser takes two rising edges
+* and the pattern expects the dividers to start on the clk0 falling edge near 640 ps.
+Vrst rst 0 PWL(0 {vdd} 55p {vdd} 65p 0)
 
 * ring phases
 Xphases clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vdd vss ring_phases
