@@ -122,10 +122,14 @@ Cw_s s vss {0.15f*wire_scale}
 * flop gives the first a whole period to settle when div_rst falls close to a clock edge.
 * Assertion is asynchronous, because the dividers must also clear while the ring is stopped
 * (dco_en low) and clk has no edge to clock a synchronous reset in.
-* The flops share clk_n with the first divider. A local clock pair of their own left the lane's
-* operating point without a solution by source stepping at 125 C.
-Xsync1 clk clk_n vdd div_rst sync1 sync1_b vdd vss clk_div_sync_flop
-Xsync2 clk clk_n sync1 div_rst sync2 sync2_b vdd vss clk_div_sync_flop
+* 2 fins: local clock complement, loads clk with 4 fins as clk_n does
+Nscbn sync_cb clk vss vss nmos_lvt l=20n nfin=2
+Npscbn sync_cb clk vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: true clock for both flops, fanout 2
+Nscn sync_c sync_cb vss vss nmos_lvt l=20n nfin=2
+Npscn sync_c sync_cb vdd vdd pmos_lvt l=20n nfin=2
+Xsync1 sync_c sync_cb vdd div_rst sync1 sync1_b vdd vss clk_div_sync_flop
+Xsync2 sync_c sync_cb sync1 div_rst sync2 sync2_b vdd vss clk_div_sync_flop
 * 2 fins: predriver, fanout 3 into the reset driver
 Nrstbn rst_b sync2_b vss vss nmos_lvt l=20n nfin=2
 Nprstbn rst_b sync2_b vdd vdd pmos_lvt l=20n nfin=2
@@ -134,7 +138,7 @@ Nrstn rst rst_b vss vss nmos_lvt l=20n nfin=6
 Nprstn rst rst_b vdd vdd pmos_lvt l=20n nfin=6
 
 * input complement
-* 2 fins: loads the ring phase with 4 fins only, fanout 3.5 into the first divider and both flops
+* 2 fins: loads the ring phase with 4 fins only
 Ncin clk_n clk vss vss nmos_lvt l=20n nfin=2
 Npcin clk_n clk vdd vdd pmos_lvt l=20n nfin=2
 
@@ -173,6 +177,8 @@ Nwo clk_word word_n vss vss nmos_lvt l=20n nfin=6
 Npwo clk_word word_n vdd vdd pmos_lvt l=20n nfin=6
 
 * wire loads
+Cw_sync_c sync_c vss {0.15f*wire_scale}
+Cw_sync_cb sync_cb vss {0.15f*wire_scale}
 Cw_sync1 sync1 vss {0.15f*wire_scale}
 Cw_sync1_b sync1_b vss {0.15f*wire_scale}
 Cw_sync2 sync2 vss {0.15f*wire_scale}
