@@ -55,7 +55,9 @@ Xcase12 ph0 vdd vss div_case trel=565p
 Xcase13 ph0 vdd vss div_case trel=628p
 Xcase14 ph0 vdd vss div_case trel=690p
 
-.options method=gear reltol=1e-3
+* At -40 C the stack nodes of fifteen dividers float at DC on leakage alone, and no stepping finds
+* the operating point without a path for them. The shunt stays under 1 nA.
+.options method=gear reltol=1e-3 rshunt=1e9
 .tran 0.5p 2.1n
 
 .control
