@@ -2,6 +2,7 @@
 # Transistor lane bench
 
 import argparse
+import bisect
 import json
 import os
 import re
@@ -40,9 +41,21 @@ T_START = 1.0e-9
 LEAD_SYMBOLS = 8
 COMPARE_SYMBOLS = 127
 FLUSH_NS = 2.0
-PASS1_SYMBOLS = 24
+PASS1_SYMBOLS = 20
 SEED = 0x55
 MIN_BITS = 254
+
+# Lock point from the edge slicers. After its PRBS symbols, pass 1 sends alternating +3 and -3, so every
+# boundary is a symmetric transition, 3% slower than four times the model's ring frequency (the logic trains
+# the model's ring to 4 GHz), so the crossings sweep past the edge clocks by about 2.6 ps a symbol. The lane's
+# ring runs 1.2% fast of the model at tt, so the dense part sweeps about one UI over its 28 boundaries.
+LOCK_OFFSET = 0.03
+PASS1_EXTRA_S = 0.2e-9
+LOCK_WINDOW_UI = 0.25
+LOCK_MIN_VOTES = 4
+LOCK_MAX_MISSES = 0.1
+LOCK_MAX_RESOLUTION_PS = 2.0
+LOCK_READ_PERIODS = 0.75
 
 # Ring period fit over the settled part of the first pass. The divider loads on clk0 repeat every
 # clk_word period, so the fit spans whole groups of 8 ring cycles.
@@ -463,6 +476,263 @@ def clock_vectors():
     return [f"v(xlane.clk{k})" for k in range(8)]
 
 
+def decision_vectors():
+    data = [f"v(xlane.q_d{p}_{kind})" for p in range(4) for kind in ("lo", "mid", "hi")]
+    return data + [f"v(xlane.q_e{p})" for p in range(4)]
+
+
+def read_columns(wave, columns):
+    """Time and the named columns of a wrdata file, refusing a garbled row, nan or time going back."""
+    with open(wave) as handle:
+        names = handle.readline().split()
+        for column in columns:
+            if column not in names:
+                fail(f"{Path(wave).name} holds no {column}")
+        index = [names.index(column) for column in columns]
+        times = []
+        values = [[] for _ in columns]
+        for line in handle:
+            fields = line.split()
+            try:
+                time = float(fields[0])
+                row = [float(fields[k]) for k in index]
+            except (IndexError, ValueError):
+                fail(f"{Path(wave).name} holds a line that is not a sample: {line.strip()[:60]}")
+            if time != time or any(value != value for value in row):
+                fail(f"{Path(wave).name} holds nan at {fields[0]}")
+            if times and time <= times[-1]:
+                fail(f"{Path(wave).name}: time does not increase at {fields[0]}")
+            times.append(time)
+            for column, value in zip(values, row):
+                column.append(value)
+    if len(times) < 2:
+        fail(f"{Path(wave).name} holds fewer than two samples")
+    return times, dict(zip(columns, values))
+
+
+def crossings_of(times, values, level, rising=True, falling=False, after=-1.0):
+    found = []
+    for k in range(1, len(times)):
+        low, high = values[k - 1], values[k]
+        if times[k] <= after:
+            continue
+        if (rising and low < level <= high) or (falling and low >= level > high):
+            found.append(times[k - 1] + (level - low) * (times[k] - times[k - 1]) / (high - low))
+    return found
+
+
+def value_at(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise ValueError(f"{time:.4e} s lies outside the waveform")
+    k = bisect.bisect_left(times, time)
+    if times[k] == time:
+        return values[k]
+    share = (time - times[k - 1]) / (times[k] - times[k - 1])
+    return values[k - 1] + share * (values[k] - values[k - 1])
+
+
+def slicer_decisions(times, columns, vdd, period, after):
+    """Data codes (lo, mid, hi) and edge bits in time order, each latch read where the retimer takes it."""
+    events = []
+    for p in range(4):
+        for kind, clock in (("data", 2 * p), ("edge", 2 * p + 1)):
+            for edge in crossings_of(times, columns[f"v(xlane.clk{clock})"], vdd / 2, after=after):
+                read = edge + LOCK_READ_PERIODS * period
+                if read > times[-1]:
+                    break
+                if kind == "data":
+                    names = [f"v(xlane.q_d{p}_{level})" for level in ("lo", "mid", "hi")]
+                    decision = tuple(int(value_at(times, columns[name], read) > vdd / 2) for name in names)
+                else:
+                    decision = int(value_at(times, columns[f"v(xlane.q_e{p})"], read) > vdd / 2)
+                events.append((edge, kind, p, decision))
+    events.sort()
+    return events
+
+
+def outer(code):
+    return code in ((0, 0, 0), (1, 1, 1))
+
+
+def inner(code):
+    return code in ((1, 0, 0), (1, 1, 0))
+
+
+def phase_vote(previous, edge, current):
+    """Vote of rtl/phase_detector.sv on codes (lo, mid, hi) and the edge bit between them, or None."""
+    for code in (previous, current):
+        if len(code) != 3 or any(bit not in (0, 1) for bit in code):
+            raise ValueError(f"code {code} is not three bits")
+    if edge not in (0, 1):
+        raise ValueError(f"edge bit {edge} is not a bit")
+    symmetric = previous[1] != current[1] and (
+        (outer(previous) and outer(current)) or (inner(previous) and inner(current)))
+    if not symmetric:
+        return None
+    return "late" if edge == current[1] else "early"
+
+
+def lock_votes(events, times, difference):
+    """Votes of the edge slicers, each with its crossing time minus its edge clock's mid-rail rise."""
+    votes = []
+    mismatched = 0
+    for previous, edge, current in zip(events, events[1:], events[2:]):
+        if edge[1] != "edge":
+            continue
+
+        # every edge slicer sits between its data phase and the next
+        if previous[1] != "data" or current[1] != "data" or previous[2] != edge[2] or current[2] != (edge[2] + 1) % 4:
+            raise ValueError(f"slicer order broken at {edge[0] * 1e9:.4f} ns: {previous[1:3]} {edge[1:3]} "
+                             f"{current[1:3]}")
+        vote = phase_vote(previous[3], edge[3], current[3])
+        if vote is None:
+            continue
+
+        # crossing between the two data samples nearest the edge clock
+        k0 = bisect.bisect_left(times, previous[0])
+        k1 = bisect.bisect_right(times, current[0])
+        inside = crossings_of(times[k0:k1], difference[k0:k1], 0.0, rising=True, falling=True)
+        if not inside:
+            mismatched += 1
+            continue
+        crossing = min(inside, key=lambda t: abs(t - edge[0]))
+        votes.append((crossing - edge[0], vote == "late", edge[2]))
+    return votes, mismatched
+
+
+def balance_point(votes, window):
+    """Edge sampling instant after the clock at which early and late votes balance.
+
+    A vote is late when the slicer samples after the crossing, that is when the crossing comes less than the
+    instant after the clock. The instant is the middle of the span that misclassifies fewest votes, and the
+    resolution is half that span. Returns instant, resolution, early, late and misclassified votes.
+    """
+    near = sorted((offset, late) for offset, late, _ in votes if abs(offset) < window)
+    late_count = sum(1 for _, late in near if late)
+    early_count = len(near) - late_count
+    if late_count < LOCK_MIN_VOTES or early_count < LOCK_MIN_VOTES:
+        raise ValueError(f"{early_count} early and {late_count} late votes near the edge clocks, fewer than "
+                         f"{LOCK_MIN_VOTES} of each")
+
+    # misclassified votes in each gap, gap g lying just above vote g - 1
+    misses = [late_count]
+    for _, late in near:
+        misses.append(misses[-1] - 1 if late else misses[-1] + 1)
+    fewest = min(misses)
+    gaps = [g for g, count in enumerate(misses) if count == fewest]
+    if gaps[0] == 0 or gaps[-1] == len(near):
+        raise ValueError("the votes do not turn from late to early across the edge clocks; "
+                         "they are one-sided or swapped")
+    if fewest > LOCK_MAX_MISSES * len(near):
+        raise ValueError(f"{fewest} of {len(near)} votes disagree with the best balance point")
+    low = near[gaps[0] - 1][0]
+    high = near[gaps[-1]][0]
+    return (low + high) / 2, (high - low) / 2, early_count, late_count, fewest
+
+
+def lock_point(wave, vdd, period, after, ui):
+    """Balance point of the edge slicers' votes in pass 1, in seconds after their clocks' mid-rail rise."""
+    names = clock_vectors() + decision_vectors() + ["v(xlane.midp)", "v(xlane.midn)"]
+    times, columns = read_columns(wave, names)
+    difference = [p - n for p, n in zip(columns["v(xlane.midp)"], columns["v(xlane.midn)"])]
+    events = slicer_decisions(times, columns, vdd, period, after)
+    try:
+        votes, mismatched = lock_votes(events, times, difference)
+        instant, resolution, early, late, misses = balance_point(votes, LOCK_WINDOW_UI * ui)
+    except ValueError as error:
+        fail(f"lock point: {error}")
+    if resolution > LOCK_MAX_RESOLUTION_PS * 1e-12:
+        fail(f"lock point found only to {resolution * 1e12:.2f} ps")
+    return {"instant": instant, "resolution": resolution, "early": early, "late": late, "misses": misses,
+            "votes": len(votes), "mismatched": mismatched}
+
+
+def word_votes(words, first, last):
+    """Early and late votes of the phase detector over received symbols first to last of the captured words."""
+    codes, edges = [], []
+    for number, word in enumerate(words):
+        if len(word) != 80 or set(word) - {"0", "1"}:
+            raise ValueError(f"word {number} is not 80 bits")
+        for slot in range(16):
+            bits = [int(c) for c in word[5 * slot:5 * slot + 5]]
+            codes.append(tuple(bits[:3]))
+            edges.append(bits[4])
+    if not 0 <= first < last < len(codes):
+        raise ValueError(f"symbols {first} to {last} lie outside the {len(codes)} received")
+    early = late = 0
+    for s in range(first + 1, last + 1):
+        vote = phase_vote(codes[s - 1], edges[s - 1], codes[s])
+        early += vote == "early"
+        late += vote == "late"
+    return early, late
+
+
+def vote_balance(early, late):
+    if early + late == 0:
+        raise ValueError("no votes")
+    return (early - late) / (early + late)
+
+
+def edge_offsets(errors):
+    """Mean offset of the edge clocks from the quarter grid on clk1, from the clock phase errors."""
+    return sum(errors[2 * p + 1] - errors[1] for p in range(4)) / 4
+
+
+def parameter_list(path, key, count):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] == key:
+            if len(fields) != count + 1:
+                fail(f"{Path(path).name}: {key} holds {len(fields) - 1} values, not {count}")
+            try:
+                values = [float(field) for field in fields[1:]]
+            except ValueError:
+                fail(f"{Path(path).name}: {key} holds a value that is not a number")
+            if any(value != value for value in values):
+                fail(f"{Path(path).name}: {key} holds nan")
+            return values
+    fail(f"{Path(path).name} holds no {key}")
+
+
+def worst_phase_difference(lane_errors, model_errors):
+    """Largest absolute difference over clk1 to clk7, in the unit given."""
+    if len(lane_errors) != 8 or len(model_errors) != 8:
+        raise ValueError("eight clock phases are needed")
+    return max(abs(lane_errors[k] - model_errors[k]) for k in range(1, 8))
+
+
+def write_sweep_source(workdir, stem, ui, start, prbs_levels, symbols):
+    """Pass-1 source: the PRBS symbols, then alternating +3 and -3, with the edges of prbs_source."""
+    levels = list(prbs_levels)
+    sign = -1 if levels[-1] > 0 else 1
+    while len(levels) < symbols:
+        levels.append(3 * sign)
+        sign = -sign
+    common, outer_volts, ramp = 0.35, 0.4, 25e-12
+    positive = [(0.0, common)]
+    negative = [(0.0, common)]
+    previous = 0.0
+    rows = ["# symbol level start_s centre_s"]
+    for k, level in enumerate(levels):
+        now = outer_volts * level / 3
+        t = start + k * ui
+        positive += [(t, common + previous / 2), (t + ramp, common + now / 2)]
+        negative += [(t, common - previous / 2), (t + ramp, common - now / 2)]
+        previous = now
+        rows.append(f"{k} {level} {t:.12g} {t + ramp / 2 + ui / 2:.12g}")
+
+    pwl = workdir / f"{stem}_source.sp"
+    text = [f"* pass-1 source, {len(prbs_levels)} PRBS7 symbols then alternating outer levels, UI {ui:.6e} s"]
+    for name, node, points in (("Vsrcp", "srcp", positive), ("Vsrcn", "srcn", negative)):
+        corners = [f"{t:.12g} {v:.6g}" for t, v in points]
+        lines = ["+ " + " ".join(corners[k:k + 4]) for k in range(0, len(corners), 4)]
+        text += [f"{name} {node} 0 PWL(", *lines[:-1], lines[-1] + ")"]
+    pwl.write_text("\n".join(text) + "\n")
+    level_file = workdir / f"{stem}_levels.txt"
+    level_file.write_text("\n".join(rows) + "\n")
+    return pwl, level_file
+
+
 def parameter(path, key):
     """One value of the model parameter file."""
     for line in Path(path).read_text().splitlines():
@@ -491,6 +761,20 @@ def trained_codes(params, workdir):
     return codes, found
 
 
+def pass1_source(workdir, seed):
+    """Pass-1 source swept against the model's ring, its symbol file and its stop time."""
+    ui = NOMINAL_UI * (1 + LOCK_OFFSET)
+    # long enough for the fit with a ring 10% slow
+    fit_end = SETTLE_S + (FIT_GROUPS * FIT_GROUP + 1) * 4 * NOMINAL_UI * 1.1
+    stop = max(T_START + PASS1_SYMBOLS * ui, fit_end) + 0.1e-9 + PASS1_EXTRA_S
+    _, _, prbs = write_source(workdir, "pass1_prbs", ui, T_START, 0.0, PASS1_SYMBOLS, seed)
+    prbs_levels = [int(line.split()[1]) for line in prbs.read_text().splitlines()
+                   if line.strip() and not line.startswith("#")][:PASS1_SYMBOLS]
+    symbols = int((stop - T_START) / ui) + 1
+    source, levels = write_sweep_source(workdir, "pass1", ui, T_START, prbs_levels, symbols)
+    return source, levels, ui, stop
+
+
 def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     """Both passes of the lane on the given register codes; returns the figures by name."""
     check_codes(codes)
@@ -498,14 +782,10 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     figures = {}
     cpu_total = 0.0
 
-    # pass 1: ring period and crossing phase, the pattern sent at the nominal rate
-    ui1 = NOMINAL_UI
-    source, bits, levels = write_source(workdir, "pass1", ui1, T_START, 0.0, PASS1_SYMBOLS, seed)
-    # long enough for the fit with a ring 10% slow
-    fit_end = SETTLE_S + (FIT_GROUPS * FIT_GROUP + 1) * 4 * ui1 * 1.1
-    stop1 = max(T_START + PASS1_SYMBOLS * ui1, fit_end) + 0.1e-9
-    outputs1 = {"pass1_wave.txt": clock_vectors() + tap_vectors()}
-    say(f"pass 1: ring period and crossing phase, {stop1 * 1e9:.2f} ns")
+    # pass 1: ring period, crossing delay and the edge slicers' votes on a swept pattern
+    source, levels, ui1, stop1 = pass1_source(workdir, seed)
+    outputs1 = {"pass1_wave.txt": clock_vectors() + tap_vectors() + decision_vectors()}
+    say(f"pass 1: ring period, crossing delay and lock point, {stop1 * 1e9:.2f} ns at {ui1 * 1e12:.3f} ps a symbol")
     corner_temp = corner_temperature(env.header)
     warm_point, cpu_warm, warm_name = warm_start(workdir, env, codes, source, T_RST, corner_temp)
     starts = []
@@ -525,17 +805,37 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     ui2 = period / 4
     cross = run_tool([tool("crossing_phase"), "--file", str(wave1), "--pos", "v(xlane.midp)",
                       "--neg", "v(xlane.midn)", "--clock", "v(xlane.clk1)", "--level", f"{env.vdd / 2}",
-                      "--levels", str(levels), "--start", f"{T_START:.6e}", "--ui", f"{ui1:.6e}"],
-                     "crossing_phase")
+                      "--levels", str(levels), "--start", f"{T_START:.6e}", "--ui", f"{ui1:.6e}",
+                      "--first", "0", "--count", str(PASS1_SYMBOLS)], "crossing_phase")
     figures["ring_period_ps"] = period * 1e12
     figures["ring_fit_cycles"] = cycles
     figures["ring_fit_residual_ps"] = residual * 1e12
     figures["pass1_delay_ps"] = need(cross, "delay_ps", "crossing_phase")
 
-    # pass 2: the pattern at four times the ring frequency, crossings on the edge clocks
+    # clock phases against the model's
+    try:
+        edges = [rising_crossings(wave1, name, env.vdd / 2) for name in clock_vectors()]
+        phases = characterise.phase_errors(edges, SETTLE_S)
+    except characterise.CharError as error:
+        fail(f"pass 1 clock phases: {error}")
+    figures["clock_phases_ps"] = [e * 1e12 for e in phases]
+
+    # edge slicers' balance point, and the quarter grid on clk1 moved to the mean edge instant
+    lock = lock_point(wave1, env.vdd, period, T_START, ui1)
+    placement = lock["instant"] + edge_offsets(phases)
+    figures.update({
+        "lock_instant_ps": lock["instant"] * 1e12, "lock_resolution_ps": lock["resolution"] * 1e12,
+        "lock_votes_early": lock["early"], "lock_votes_late": lock["late"], "lock_votes_missed": lock["misses"],
+        "lock_placement_ps": placement * 1e12,
+    })
+    say(f"pass 1: edge votes balance {lock['instant'] * 1e12:.2f} +- {lock['resolution'] * 1e12:.2f} ps after "
+        f"their clocks ({lock['early']} early, {lock['late']} late, {lock['misses']} off, "
+        f"{lock['mismatched']} without a crossing)")
+
+    # pass 2: the pattern at four times the ring frequency, mean crossings at the edge slicers' balance point
     delay = need(cross, "delay_ps", "crossing_phase") * 1e-12
     edge = need(cross, "clock_edge_ps", "crossing_phase") * 1e-12
-    start = edge - delay
+    start = edge - delay + placement
     while start < T_START:
         start += ui2
     symbols = LEAD_SYMBOLS + COMPARE_SYMBOLS
@@ -566,6 +866,14 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     compared = need(check, "bits", "prbs_check")
     if compared < MIN_BITS:
         fail(f"only {compared:.0f} bits compared, fewer than {MIN_BITS}")
+
+    # edge votes over the compared window, counted as the phase detector counts them
+    try:
+        early, late = word_votes(words.read_text().split(), int(need(check, "first_symbol", "prbs_check")),
+                                 int(need(check, "last_symbol", "prbs_check")))
+        balance = vote_balance(early, late)
+    except ValueError as error:
+        fail(f"edge votes of pass 2: {error}")
 
     # sent symbols that were compared, which must hold the whole window
     offset = need(check, "offset_bits", "prbs_check")
@@ -623,6 +931,10 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
         "best_delay_width_ui": need(eye, "sub_eye_width_ui", "eye_meas"),
         "energy_pj_per_bit": need(energy, "energy_pj_per_bit", "energy_meas"),
         "power_mw": need(energy, "power_mw", "energy_meas"),
+        "edge_vote_balance": balance,
+        "edge_votes_early": early,
+        "edge_votes_late": late,
+        "data_phase0_ps": (need(sampled, "phase0_ui", "slicer_eye") * ui2 + delay - shift * ui2) * 1e12,
         "crossing_phase_first_ui": phase_first,
         "crossing_phase_last_ui": phase_last,
         "crossing_drift_ui": signed((phase_last - phase_first) % 1.0),
@@ -656,6 +968,10 @@ FORMATS = [
     ("crossing_phase_first_ui", "{:.4f}"), ("crossing_phase_last_ui", "{:.4f}"), ("crossing_drift_ui", "{:.4f}"),
     ("dout_setup_ps", "{:.2f}"), ("dout_hold_ps", "{:.2f}"), ("cpu_s_per_bit", "{:.3f}"), ("cpu_s_pass1", "{:.1f}"),
     ("cpu_s_total", "{:.1f}"),
+    ("lock_instant_ps", "{:.2f}"), ("lock_resolution_ps", "{:.2f}"), ("lock_votes_early", "{:.0f}"),
+    ("lock_votes_late", "{:.0f}"), ("lock_votes_missed", "{:.0f}"), ("lock_placement_ps", "{:.2f}"),
+    ("edge_vote_balance", "{:.4f}"), ("edge_votes_early", "{:.0f}"), ("edge_votes_late", "{:.0f}"),
+    ("data_phase0_ps", "{:.2f}"),
 ]
 
 
@@ -677,6 +993,8 @@ def main():
     codes, trained = trained_codes(params, env.workdir)
     say("model codes: band {band}, fine {fine}, peak {peak}, gain {gain}, mon {mon}, trims ".format(**codes)
         + " ".join(str(code) for code in codes["trim"]))
+    model_phase0 = need(trained, "data_phase0_ps", "baize_model train")
+    model_phases = parameter_list(params, "clock_phase_error_ps", 8)
 
     figures = run_lane(env, codes, args.shift, args.seed, parameter(params, "slicer_aperture_offset_ps"))
 
@@ -694,6 +1012,12 @@ def main():
     print(f"model_sub_eye_height_mv = {model_height:.3f}")
     print(f"model_height_error_pct = {100 * abs(model_height - lane_height) / abs(lane_height):.2f}")
     print(f"model_lock_time_us = {need(trained, 'lock_time_us', 'baize_model train'):.4f}")
+    print(f"model_data_phase0_ps = {model_phase0:.2f}")
+    print(f"lock_phase_error_ps = {figures['data_phase0_ps'] - model_phase0:.2f}")
+    lane_phases = figures["clock_phases_ps"]
+    print("clock_phase_model_error_ps = {:.2f}".format(worst_phase_difference(lane_phases, model_phases)))
+    for k in range(1, 8):
+        print(f"clock_phase{k}_ps = {lane_phases[k]:.2f}")
     for name in ("band", "fine", "peak", "gain", "mon"):
         print(f"code_{name} = {codes[name]}")
     print(f"trim_max_abs = {max(abs(code) for code in codes['trim'])}")

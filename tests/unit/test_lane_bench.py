@@ -36,6 +36,191 @@ def write_wave(path, period, stop, vdd=0.7, chirp_until=0.0, wobble=0.0):
         time += step
     path.write_text("\n".join(lines) + "\n")
 
+def write_lane_wave(path, instant, swap=False, stop=5.0e-9, clock_errors=None):
+    """Clocks, slicer inputs and latch outputs of a lane whose edge slicers decide `instant` after their clock.
+
+    The data alternate between +3 and -3 with crossings 4% slower than a quarter ring period, so they sweep
+    past the edge clocks. With swap the edge latches hold the complement.
+    """
+    period = 247e-12
+    ui = period / 4 * 1.04
+    first = 0.4e-9
+    errors = clock_errors or [0.0] * 8
+    step = 1e-12
+    vdd = 0.7
+
+    def rises(k):
+        return [0.1e-9 + k * period / 8 + errors[k] + n * period for n in range(int(stop / period) + 2)]
+
+    def clock(k, t):
+        for edge in rises(k):
+            if edge - 5e-12 <= t < edge + period / 2 + 5e-12:
+                up = min(1.0, (t - edge + 5e-12) / 10e-12)
+                down = min(1.0, (edge + period / 2 + 5e-12 - t) / 10e-12)
+                return vdd * min(up, down)
+        return 0.0
+
+    def difference(t):
+        if t < first:
+            return -0.1
+        b = int((t - first) / ui + 0.5)
+        crossing = first + b * ui
+        sign_after = 1 if b % 2 == 0 else -1
+        return max(-0.1, min(0.1, sign_after * 0.01e12 * (t - crossing))) if abs(t - crossing) < ui / 2 else \
+            (0.1 * sign_after if t > crossing else -0.1 * sign_after)
+
+    def latch(k, t, complement):
+        held = 0
+        for edge in rises(k):
+            if edge + 15e-12 > t:
+                break
+            held = int(difference(edge + instant) > 0)
+        return vdd * (held ^ complement)
+
+    names = ["time"] + lane.clock_vectors() + lane.decision_vectors() + ["v(xlane.midp)", "v(xlane.midn)"]
+    lines = [" ".join(names)]
+    t = 0.0
+    while t <= stop:
+        row = [clock(k, t) for k in range(8)]
+        for p in range(4):
+            row += [latch(2 * p, t, 0)] * 3
+        for p in range(4):
+            row.append(latch(2 * p + 1, t, int(swap)))
+        d = difference(t)
+        row += [0.35 + d / 2, 0.35 - d / 2]
+        lines.append(f"{t:.6e} " + " ".join(f"{v:.6e}" for v in row))
+        t += step
+    path.write_text("\n".join(lines) + "\n")
+    return period, ui
+
+
+def lock_tests(work):
+    # votes of the phase detector on hand codes
+    plus3, minus3, plus1, minus1 = (1, 1, 1), (0, 0, 0), (1, 1, 0), (1, 0, 0)
+    cases = [((plus3, 0, minus3), "late"), ((plus3, 1, minus3), "early"), ((minus1, 1, plus1), "late"),
+             ((plus1, 1, minus1), "early"), ((plus3, 0, minus1), None), ((plus1, 1, plus3), None),
+             ((minus3, 1, minus3), None)]
+    for (previous, edge, current), expected in cases:
+        found = lane.phase_vote(previous, edge, current)
+        check(f"vote {previous} {edge} {current}", found == expected, str(found))
+    for bad in (((1, 2, 1), 0, minus3), (plus3, 2, minus3), ((1, 1), 0, minus3)):
+        try:
+            lane.phase_vote(*bad)
+            check(f"garbled vote {bad} fails", False)
+        except ValueError:
+            check(f"garbled vote {bad} fails", True)
+
+    # votes over captured words: 32 alternating outer symbols, the first 10 boundaries late, then early
+    slots = []
+    for s in range(32):
+        code = plus3 if s % 2 == 0 else minus3
+        after = minus3 if s % 2 == 0 else plus3
+        edge = after[1] if s < 10 else code[1]
+        slots.append("".join(str(b) for b in code) + "0" + str(edge))
+    words = ["".join(slots[:16]), "".join(slots[16:])]
+    early, late = lane.word_votes(words, 0, 31)
+    check("word votes", (early, late) == (21, 10), f"{early} early, {late} late")
+    check("vote balance", abs(lane.vote_balance(early, late) - 11 / 31) < 1e-12)
+    early, late = lane.word_votes(words, 5, 20)
+    check("word votes in a window", (early, late) == (10, 5), f"{early} early, {late} late")
+    for name, call in (("short word", lambda: lane.word_votes([words[0][:79], words[1]], 0, 31)),
+                       ("garbled word", lambda: lane.word_votes([words[0][:40] + "x" + words[0][41:]], 0, 15)),
+                       ("window past the words", lambda: lane.word_votes(words, 0, 32)),
+                       ("no votes", lambda: lane.vote_balance(0, 0))):
+        try:
+            call()
+            check(f"{name} fails", False)
+        except ValueError:
+            check(f"{name} fails", True)
+
+    # balance point on votes with a known boundary
+    votes = [((u - 15) * 1e-12, u - 15 < 3.4, u % 4) for u in range(31)]
+    instant, resolution, early, late, misses = lane.balance_point(votes, 20e-12)
+    check("balance point", abs(instant - 3.5e-12) < 1e-15 and abs(resolution - 0.5e-12) < 1e-15,
+          f"{instant * 1e12:.3f} +- {resolution * 1e12:.3f} ps")
+    check("balance counts", (early, late, misses) == (12, 19, 0), f"{early} {late} {misses}")
+    noisy = [(u, not late if abs(u - 10e-12) < 1e-15 else late, p) for u, late, p in votes]
+    instant, _, _, _, misses = lane.balance_point(noisy, 20e-12)
+    check("one stray vote", misses == 1 and abs(instant - 3.5e-12) < 1e-15, f"{instant * 1e12:.3f} ps")
+    swapped = [(u, not late, p) for u, late, p in votes]
+    few = [v for v in votes if v[0] > 0]
+    late_only = [(u, True, p) for u, _, p in votes]
+    for name, bad in (("swapped votes", swapped), ("too few early votes", few), ("one-sided votes", late_only)):
+        try:
+            lane.balance_point(bad, 20e-12)
+            check(f"{name} fail", False)
+        except ValueError:
+            check(f"{name} fail", True)
+
+    # lock point from transistor-like waves, two instants and uneven clocks
+    for instant, errors in ((4.3e-12, None), (-2.2e-12, [0, 1.5e-12, -3e-12, -1e-12, 2e-12, 0.5e-12, 0, 1.2e-12])):
+        wave = work / "lock.txt"
+        period, ui = write_lane_wave(wave, instant, clock_errors=errors)
+        found = lane.lock_point(wave, 0.7, period, 0.3e-9, ui)
+        check(f"lock instant {instant * 1e12:g} ps",
+              abs(found["instant"] - instant) <= found["resolution"] + 0.05e-12 and found["resolution"] < 1.5e-12
+              and found["misses"] == 0, f"{found['instant'] * 1e12:.3f} +- {found['resolution'] * 1e12:.3f} ps, "
+              f"{found['early']} early, {found['late']} late")
+    wave = work / "lock_swapped.txt"
+    period, ui = write_lane_wave(wave, 4.3e-12, swap=True)
+    try:
+        lane.lock_point(wave, 0.7, period, 0.3e-9, ui)
+        check("complement edge latches fail", False)
+    except SystemExit:
+        check("complement edge latches fail", True)
+    lines = wave.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xlane.q_e2)", "v(xlane.q_x2)")
+    wave.write_text("\n".join(lines) + "\n")
+    try:
+        lane.lock_point(wave, 0.7, period, 0.3e-9, ui)
+        check("missing edge latch fails", False)
+    except SystemExit:
+        check("missing edge latch fails", True)
+
+    # mean edge clock offset on the grid of clk1
+    errors = [0.0, 1.0, -6.0, 2.0, -5.0, 3.0, -7.0, 6.0]
+    check("edge offsets", abs(lane.edge_offsets(errors) - 2.0) < 1e-12, str(lane.edge_offsets(errors)))
+
+    # largest clock phase difference, the worst early and late, in both orders
+    model = [0.0, -3.0, -5.0, -6.0, -8.0, -9.0, -11.0, -13.0]
+    for worst, lane_phases in ((4.5, [0.0, -3.0, -0.5, -6.0, -8.0, -9.0, -11.0, -13.0]),
+                               (4.5, [0.0, -3.0, -5.0, -6.0, -8.0, -9.0, -11.0, -8.5]),
+                               (2.0, [0.0, -5.0, -5.0, -6.0, -8.0, -9.0, -11.0, -12.0]),
+                               (2.0, [0.0, -2.0, -5.0, -6.0, -8.0, -9.0, -13.0, -13.0])):
+        found = lane.worst_phase_difference(lane_phases, model)
+        check(f"clock phase difference {worst}", abs(found - worst) < 1e-12, f"{found}")
+    check("clk0 left out", lane.worst_phase_difference([9.0] + model[1:], model) == 0.0)
+    try:
+        lane.worst_phase_difference(model[:7], model)
+        check("seven phases fail", False)
+    except ValueError:
+        check("seven phases fail", True)
+
+    # clock phases from the parameter file
+    params = work / "params.txt"
+    params.write_text("corner tt\nclock_phase_error_ps 0 -3.1 -5 -6 -8 -9 -11 -13\n")
+    check("phase list", lane.parameter_list(params, "clock_phase_error_ps", 8)[1] == -3.1)
+    for name, text in (("missing phase list", "corner tt\n"),
+                       ("short phase list", "clock_phase_error_ps 0 -3 -5 -6 -8 -9 -11\n"),
+                       ("garbled phase list", "clock_phase_error_ps 0 -3 x -6 -8 -9 -11 -13\n"),
+                       ("nan phase", "clock_phase_error_ps 0 -3 nan -6 -8 -9 -11 -13\n")):
+        params.write_text(text)
+        try:
+            lane.parameter_list(params, "clock_phase_error_ps", 8)
+            check(f"{name} fails", False)
+        except SystemExit:
+            check(f"{name} fails", True)
+
+    # pass-1 source: PRBS symbols, then alternating outer levels from the opposite sign
+    source, levels = lane.write_sweep_source(work, "sweep", 64e-12, 1e-9, [3, 1, -1, 1], 9)
+    rows = [line.split() for line in levels.read_text().splitlines() if not line.startswith("#")]
+    check("sweep levels", [int(row[1]) for row in rows] == [3, 1, -1, 1, -3, 3, -3, 3, -3], str(rows))
+    check("sweep starts", abs(float(rows[5][2]) - (1e-9 + 5 * 64e-12)) < 1e-18)
+    positive, negative = source.read_text().split("Vsrcn")
+    check("sweep source", "Vsrcp srcp 0 PWL(" in positive and negative.startswith(" srcn 0 PWL(")
+          and "1.345e-09 0.55" in positive and "1.345e-09 0.15" in negative
+          and "1.281e-09 0.15" in positive and "1.281e-09 0.55" in negative)
+
 
 def main():
     work = Path(tempfile.mkdtemp(prefix="test_lane_bench_"))
@@ -199,6 +384,8 @@ def main():
     check("trim of d0_mid", pins[6:12] == ["trim_one", "trim_one"] + ["trim_zero"] * 4, str(pins[6:12]))
     check("trim of e3", pins[114:120] == ["trim_zero"] + ["trim_one"] * 5, str(pins[114:120]))
     check("other trims zero", pins[:6] == ["trim_zero"] * 6 and pins[12:114] == ["trim_zero"] * 102)
+
+    lock_tests(work)
 
     print(f"test_lane_bench: {failures} failures")
     return 1 if failures else 0
