@@ -1000,6 +1000,7 @@ def main():
 
     # model against transistors on the same pattern, codes and sampling instants
     model = run_tool([tool("baize_model"), "eye", "--params", str(params), "--gain", str(codes["gain"]),
+                      "--peak", str(codes["peak"]),
                       "--levels", str(figures["levels_file"]), "--ui-ps", f"{figures['ui_s'] * 1e12:.6f}",
                       "--samples", str(figures["samples_file"])], "baize_model eye")
     model_height = need(model, "sub_eye_height_mv", "baize_model eye")
