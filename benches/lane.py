@@ -600,14 +600,14 @@ def lock_votes(events, times, difference):
     return votes, mismatched
 
 
-def balance_point(votes, window):
+def balance_point(votes, window, center=0.0):
     """Edge sampling instant after the clock at which early and late votes balance.
 
     A vote is late when the slicer samples after the crossing, that is when the crossing comes less than the
     instant after the clock. The instant is the middle of the span that misclassifies fewest votes, and the
     resolution is half that span. Returns instant, resolution, early, late and misclassified votes.
     """
-    near = sorted((offset, late) for offset, late, _ in votes if abs(offset) < window)
+    near = sorted((offset, late) for offset, late, _ in votes if abs(offset - center) < window)
     late_count = sum(1 for _, late in near if late)
     early_count = len(near) - late_count
     if late_count < LOCK_MIN_VOTES or early_count < LOCK_MIN_VOTES:
@@ -630,15 +630,19 @@ def balance_point(votes, window):
     return (low + high) / 2, (high - low) / 2, early_count, late_count, fewest
 
 
-def lock_point(wave, vdd, period, after, ui):
-    """Balance point of the edge slicers' votes in pass 1, in seconds after their clocks' mid-rail rise."""
+def lock_point(wave, vdd, period, after, ui, center=0.0):
+    """Balance point of the edge slicers' votes in pass 1, in seconds after their clocks' mid-rail rise.
+
+    Only crossings within a quarter UI of the expected instant (the characterised aperture offset) count, which
+    keeps out the votes taken where the data slicers sample near a crossing.
+    """
     names = clock_vectors() + decision_vectors() + ["v(xlane.midp)", "v(xlane.midn)"]
     times, columns = read_columns(wave, names)
     difference = [p - n for p, n in zip(columns["v(xlane.midp)"], columns["v(xlane.midn)"])]
     events = slicer_decisions(times, columns, vdd, period, after)
     try:
         votes, mismatched = lock_votes(events, times, difference)
-        instant, resolution, early, late, misses = balance_point(votes, LOCK_WINDOW_UI * ui)
+        instant, resolution, early, late, misses = balance_point(votes, LOCK_WINDOW_UI * ui, center)
     except ValueError as error:
         fail(f"lock point: {error}")
     if resolution > LOCK_MAX_RESOLUTION_PS * 1e-12:
@@ -778,6 +782,8 @@ def pass1_source(workdir, seed):
 def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     """Both passes of the lane on the given register codes; returns the figures by name."""
     check_codes(codes)
+    if aperture_ps is None:
+        fail("no slicer aperture offset was given for the lock point and the sampling instants")
     workdir = env.workdir
     figures = {}
     cpu_total = 0.0
@@ -821,7 +827,7 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     figures["clock_phases_ps"] = [e * 1e12 for e in phases]
 
     # edge slicers' balance point, and the quarter grid on clk1 moved to the mean edge instant
-    lock = lock_point(wave1, env.vdd, period, T_START, ui1)
+    lock = lock_point(wave1, env.vdd, period, T_START, ui1, aperture_ps * 1e-12)
     placement = lock["instant"] + edge_offsets(phases)
     figures.update({
         "lock_instant_ps": lock["instant"] * 1e12, "lock_resolution_ps": lock["resolution"] * 1e12,
@@ -894,8 +900,6 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
 
     # eyes at the slicers' own sampling instants, about their own thresholds
     samples = workdir / "pass2_samples.txt"
-    if aperture_ps is None:
-        fail("no slicer aperture offset was given for the eyes at the sampling instants")
     sampled = run_tool([tool("slicer_eye"), "--file", str(wave2),
                         "--levels", str(levels), "--start", f"{start:.6e}", "--ui", f"{ui2:.6e}",
                         "--first", str(first), "--count", str(COMPARE_SYMBOLS), "--delay", f"{delay:.6e}",

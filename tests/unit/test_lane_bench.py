@@ -142,6 +142,14 @@ def lock_tests(work):
     noisy = [(u, not late if abs(u - 10e-12) < 1e-15 else late, p) for u, late, p in votes]
     instant, _, _, _, misses = lane.balance_point(noisy, 20e-12)
     check("one stray vote", misses == 1 and abs(instant - 3.5e-12) < 1e-15, f"{instant * 1e12:.3f} ps")
+    shifted = [((u - 5) * 1e-12, u - 5 < 20.4, u % 4) for u in range(41)]
+    instant, _, _, _, _ = lane.balance_point(shifted, 16e-12, 18e-12)
+    check("window about the expected instant", abs(instant - 20.5e-12) < 1e-15, f"{instant * 1e12:.3f} ps")
+    try:
+        lane.balance_point(shifted, 16e-12)
+        check("window about zero misses a late instant", False)
+    except ValueError:
+        check("window about zero misses a late instant", True)
     swapped = [(u, not late, p) for u, late, p in votes]
     few = [v for v in votes if v[0] > 0]
     late_only = [(u, True, p) for u, _, p in votes]
