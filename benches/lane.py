@@ -56,6 +56,8 @@ LOCK_MIN_VOTES = 4
 LOCK_MAX_MISSES = 0.1
 LOCK_MAX_RESOLUTION_PS = 2.0
 LOCK_READ_PERIODS = 0.75
+# a quarter of the boundaries vote, so the 127-symbol window holds about 30 votes
+PASS2_MIN_VOTES = 16
 
 # Ring period fit over the settled part of the first pass. The divider loads on clk0 repeat every
 # clk_word period, so the fit spans whole groups of 8 ring cycles.
@@ -671,9 +673,9 @@ def word_votes(words, first, last):
     return early, late
 
 
-def vote_balance(early, late):
-    if early + late == 0:
-        raise ValueError("no votes")
+def vote_balance(early, late, least=1):
+    if early < 0 or late < 0 or early + late < max(least, 1):
+        raise ValueError(f"{early} early and {late} late votes, fewer than {max(least, 1)}")
     return (early - late) / (early + late)
 
 
@@ -877,7 +879,7 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     try:
         early, late = word_votes(words.read_text().split(), int(need(check, "first_symbol", "prbs_check")),
                                  int(need(check, "last_symbol", "prbs_check")))
-        balance = vote_balance(early, late)
+        balance = vote_balance(early, late, PASS2_MIN_VOTES)
     except ValueError as error:
         fail(f"edge votes of pass 2: {error}")
 

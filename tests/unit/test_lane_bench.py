@@ -126,7 +126,8 @@ def lock_tests(work):
     for name, call in (("short word", lambda: lane.word_votes([words[0][:79], words[1]], 0, 31)),
                        ("garbled word", lambda: lane.word_votes([words[0][:40] + "x" + words[0][41:]], 0, 15)),
                        ("window past the words", lambda: lane.word_votes(words, 0, 32)),
-                       ("no votes", lambda: lane.vote_balance(0, 0))):
+                       ("no votes", lambda: lane.vote_balance(0, 0)),
+                       ("too few votes", lambda: lane.vote_balance(9, 6, 16))):
         try:
             call()
             check(f"{name} fails", False)

@@ -117,6 +117,35 @@ The phase of a crossing is its time after the last rising clock edge (the clock 
 | `clock_edge_ps` | Rising clock edge before the first counted crossing. |
 | `delay_ps` | Delay from the symbol boundary at the source to the symmetric crossings (with a symbol file). |
 
+## Lock point of the lane
+
+The lane bench places its second pass where a bang-bang loop with the lane's own edge slicers would hold it. It finds that point from the decisions of the transistor edge slicers in the first pass, so a delay from clock pin to sampling instant that the model gets wrong does not move the lane's samples.
+
+The first pass sends 20 PRBS7 symbols and then alternating +3 and -3 until it stops at 4.28 ns, with a UI 3% longer than 62.5 ps. Because the logic trains the model's ring to 4 GHz, 62.5 ps is four times the ring frequency that the model predicts, and the crossings therefore move against the edge clocks by 3% of a UI a symbol plus the lane ring's own error. Every boundary of the alternating part is a symmetric transition, so each one gives a vote. `crossing_phase` takes the path delay from the symmetric crossings of the PRBS7 symbols only (`--first 0 --count 20`), because the alternating symbols cross later or earlier than the symmetric transitions of a random pattern.
+
+The deck writes the latch outputs of every slicer (`q_d`p`_lo`, `_mid`, `_hi` and `q_e`p). Each decision is read 0.75 ring periods after its clock's mid-rail rise, where the retimer's first rank takes it. Data phase p belongs to `clk`(2p) and edge slicer p to `clk`(2p+1), so in time order the decisions run D0, E0, D1, E1, ..., and the bench fails when that order breaks. Each edge decision between two data codes is counted as `rtl/phase_detector.sv` counts it: only +-3 to -+3 and +-1 to -+1 vote, and the vote is late when the edge bit equals the new symbol's mid bit.
+
+For every vote the bench finds the zero crossing of the mid pair difference between the two data clock rises, nearest the edge clock, and takes the offset u from the edge clock's mid-rail rise to that crossing. A slicer that samples a time a after its clock votes late exactly when u < a. Among the votes with u within a quarter UI of the characterised aperture offset (`slicer_aperture_offset_ps`), the bench takes the span of a that misclassifies fewest votes. The balance instant is the middle of that span and the resolution is half its length. The alternating part moves about 2.6 ps a symbol at tt, so the resolution is about 1.3 ps, and the run prints its own. The bench fails when fewer than 4 votes of either kind lie in the window, when the best span reaches either end of the votes (one-sided votes, or early and late swapped), when more than 10% of the votes disagree with the best span, or when the resolution is above 2 ps.
+
+The second pass then places the mean symmetric crossing, with the delay from the first pass, at the rise of `clk1` plus the balance instant plus the mean offset of the four edge clocks from the quarter grid on `clk1`. That offset is the mean of e(2p+1) − e(1) over p, with e(k) the clock phase errors of the first pass (edge k minus the `clk0` edge minus k/8 of the period, averaged over whole periods after 1.5 ns).
+
+| Figure | Definition |
+|---|---|
+| `lock_instant_ps` | Balance instant of the edge votes after the edge clock's mid-rail rise, first pass. |
+| `lock_resolution_ps` | Half the span of instants that misclassify fewest votes. |
+| `lock_votes_early`, `lock_votes_late` | Votes in the window of the first pass. |
+| `lock_votes_missed` | Votes on the wrong side of the balance instant. |
+| `lock_placement_ps` | Mean symmetric crossing of the second pass after the `clk1` rise. |
+| `edge_vote_balance` | (early − late) / (early + late) of the edge votes over the compared window of the second pass, from the edge bits of the captured words. It is positive when the edge slicers sample early. |
+| `edge_votes_early`, `edge_votes_late` | The two counts. |
+| `data_phase0_ps` | Mean over the compared window of the sampling instant of data phase 0 (the mid-rail rise of `clk0` plus `slicer_aperture_offset_ps`) minus the start of the far-end source's edge of the symbol it decides, from `slicer_eye`'s `phase0_ui`, the path delay and the pattern shift. |
+| `model_data_phase0_ps` | The same instant from `baize_model train` (see `doc/model.md`). The bench fails when the model does not print it. |
+| `lock_phase_error_ps` | `data_phase0_ps` − `model_data_phase0_ps`. |
+| `clock_phase1_ps` to `clock_phase7_ps` | Clock phase errors e(k) of the first pass. |
+| `clock_phase_model_error_ps` | Largest absolute difference over `clk1` to `clk7` between e(k) and `clock_phase_error_ps` of the parameter file. |
+
+In the second pass the edge votes are counted over the boundaries between the first and the last compared symbol (`first_symbol` and `last_symbol` of `prbs_check`), with the edge bit of a symbol's slot taken as the edge after it. A word that is not 80 bits of 0 and 1 or a window outside the captured words fails, and so does a window with fewer than 16 votes (a 127-symbol window holds about 30).
+
 ## Frequency
 
 `freq_meas` finds the rising crossings of `--level` in one column and averages the period over the last K cycles (`--cycles`), that is the time from crossing n−K to the last crossing n, divided by K. It fails when fewer than K+1 crossings exist. It prints `period_ps`, `freq_ghz` and `cycles`.
@@ -209,9 +238,12 @@ Both scripts need matplotlib.
 | `test_meas` | 26 | waveform and symbol files, `eye_meas`, `slicer_eye`, `crossing_phase`, `freq_meas`, `energy_meas`, `dout_capture`, `prbs_check` and number parsing |
 | `test_source` | 6 | PRBS7 period and first bits, Gray map, source pattern and PWL, `prbs_source` files and arguments |
 | `test_channel` | 5 | line model against closed forms, loss branches, the designed trace, `channel_gen` output, tool arguments |
+| `test_lane_bench.py` | 85 | ring period fit, operating point and temperature logs, warm start, trim pins, phase detector votes on codes and captured words, the balance point on known votes and on synthetic lane waves, clock phase differences and the pass-1 source |
 
 The measurement tests build PAM4, clock, bus and supply waveforms whose figures have closed-form answers, write them in the `wrdata` format, and check both the library and the tool binaries against those answers, including the failures on a missing file, a missing column and a garbled row. They also read `tests/fixtures/wrdata_rc.txt`, a file written by ngspice, to confirm the format.
 
 The `slicer_eye` tests repeat a 17-symbol cycle that holds every ordered pair of levels. Because 17 is prime to 4, every data phase meets every transition, so with the four phases sampling at different known positions the heights, margins, widths and phases have closed forms. The tests take unequal eyes in both orders, sample on a ramp where `eye_meas` still reports an open eye, reverse a pair, change the aperture and the clock level, give a complement clock and clocks out of order, and stop the clocks inside the window.
+
+The lock-point tests count votes on hand codes and on two captured words whose early and late counts are known, find a boundary placed between two votes to the middle of that gap, and catch swapped, one-sided and too few votes. They also build lane waves whose edge latches decide a known time after uneven clocks, on a pattern that sweeps past them, and find that time within the printed resolution, while complemented edge latches and a missing latch column fail. The clock phase difference is checked with the worst phase early and late, at both ends of the list.
 
 `make checks` runs `channel_check`, which simulates the channel in ngspice and compares its pulse response with an inverse FFT of the line-equation S21. The transform uses FFTW (package `libfftw3-dev`).
