@@ -45,12 +45,15 @@ PASS1_SYMBOLS = 20
 SEED = 0x55
 MIN_BITS = 254
 
-# Lock point from the edge slicers. After its PRBS symbols, pass 1 sends alternating +3 and -3, so every
-# boundary is a symmetric transition, 3% slower than four times the model's ring frequency (the logic trains
-# the model's ring to 4 GHz), so the crossings sweep past the edge clocks by about 2.6 ps a symbol. The lane's
-# ring runs 1.2% fast of the model at tt, so the dense part sweeps about one UI over its 28 boundaries.
-LOCK_OFFSET = 0.03
+# Lock point from the edge slicers. Pass 1 sends alternating +3 and -3 from 0.4 ns, so every boundary is a
+# symmetric transition, and then its PRBS symbols, which end 0.2 ns before the stop so that their crossings
+# are in the wave. The UI is 3.5% longer than four times the model's ring frequency (the logic trains the
+# model's ring to 4 GHz), so the crossings sweep past the edge clocks by about 2.3 ps a symbol and cover a
+# UI within the 36 alternating symbols while the lane's ring runs within 0.8% of the model's.
+LOCK_OFFSET = 0.035
+T_SWEEP = 0.4e-9
 PASS1_EXTRA_S = 0.2e-9
+PASS1_TAIL_S = 0.2e-9
 LOCK_WINDOW_UI = 0.25
 LOCK_MIN_VOTES = 4
 LOCK_MAX_MISSES = 0.1
@@ -707,13 +710,12 @@ def worst_phase_difference(lane_errors, model_errors):
     return max(abs(lane_errors[k] - model_errors[k]) for k in range(1, 8))
 
 
-def write_sweep_source(workdir, stem, ui, start, prbs_levels, symbols):
-    """Pass-1 source: the PRBS symbols, then alternating +3 and -3, with the edges of prbs_source."""
-    levels = list(prbs_levels)
-    sign = -1 if levels[-1] > 0 else 1
-    while len(levels) < symbols:
-        levels.append(3 * sign)
-        sign = -sign
+def sweep_levels(alternating, prbs_levels):
+    return [3 if k % 2 == 0 else -3 for k in range(alternating)] + list(prbs_levels)
+
+
+def write_sweep_source(workdir, stem, ui, start, levels):
+    """Pass-1 source on the given levels, with the edges and levels of prbs_source."""
     common, outer_volts, ramp = 0.35, 0.4, 25e-12
     positive = [(0.0, common)]
     negative = [(0.0, common)]
@@ -728,7 +730,7 @@ def write_sweep_source(workdir, stem, ui, start, prbs_levels, symbols):
         rows.append(f"{k} {level} {t:.12g} {t + ramp / 2 + ui / 2:.12g}")
 
     pwl = workdir / f"{stem}_source.sp"
-    text = [f"* pass-1 source, {len(prbs_levels)} PRBS7 symbols then alternating outer levels, UI {ui:.6e} s"]
+    text = [f"* pass-1 source, {len(levels)} symbols, UI {ui:.6e} s"]
     for name, node, points in (("Vsrcp", "srcp", positive), ("Vsrcn", "srcn", negative)):
         corners = [f"{t:.12g} {v:.6g}" for t, v in points]
         lines = ["+ " + " ".join(corners[k:k + 4]) for k in range(0, len(corners), 4)]
@@ -772,13 +774,13 @@ def pass1_source(workdir, seed):
     ui = NOMINAL_UI * (1 + LOCK_OFFSET)
     # long enough for the fit with a ring 10% slow
     fit_end = SETTLE_S + (FIT_GROUPS * FIT_GROUP + 1) * 4 * NOMINAL_UI * 1.1
-    stop = max(T_START + PASS1_SYMBOLS * ui, fit_end) + 0.1e-9 + PASS1_EXTRA_S
-    _, _, prbs = write_source(workdir, "pass1_prbs", ui, T_START, 0.0, PASS1_SYMBOLS, seed)
+    stop = fit_end + 0.1e-9 + PASS1_EXTRA_S
+    _, _, prbs = write_source(workdir, "pass1_prbs", ui, T_SWEEP, 0.0, PASS1_SYMBOLS, seed)
     prbs_levels = [int(line.split()[1]) for line in prbs.read_text().splitlines()
                    if line.strip() and not line.startswith("#")][:PASS1_SYMBOLS]
-    symbols = int((stop - T_START) / ui) + 1
-    source, levels = write_sweep_source(workdir, "pass1", ui, T_START, prbs_levels, symbols)
-    return source, levels, ui, stop
+    alternating = int((stop - PASS1_TAIL_S - PASS1_SYMBOLS * ui - T_SWEEP) / ui)
+    source, levels = write_sweep_source(workdir, "pass1", ui, T_SWEEP, sweep_levels(alternating, prbs_levels))
+    return source, levels, ui, stop, alternating
 
 
 def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
@@ -791,7 +793,7 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     cpu_total = 0.0
 
     # pass 1: ring period, crossing delay and the edge slicers' votes on a swept pattern
-    source, levels, ui1, stop1 = pass1_source(workdir, seed)
+    source, levels, ui1, stop1, alternating = pass1_source(workdir, seed)
     outputs1 = {"pass1_wave.txt": clock_vectors() + tap_vectors() + decision_vectors()}
     say(f"pass 1: ring period, crossing delay and lock point, {stop1 * 1e9:.2f} ns at {ui1 * 1e12:.3f} ps a symbol")
     corner_temp = corner_temperature(env.header)
@@ -813,8 +815,8 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     ui2 = period / 4
     cross = run_tool([tool("crossing_phase"), "--file", str(wave1), "--pos", "v(xlane.midp)",
                       "--neg", "v(xlane.midn)", "--clock", "v(xlane.clk1)", "--level", f"{env.vdd / 2}",
-                      "--levels", str(levels), "--start", f"{T_START:.6e}", "--ui", f"{ui1:.6e}",
-                      "--first", "0", "--count", str(PASS1_SYMBOLS)], "crossing_phase")
+                      "--levels", str(levels), "--start", f"{T_SWEEP:.6e}", "--ui", f"{ui1:.6e}",
+                      "--first", str(alternating), "--count", str(PASS1_SYMBOLS)], "crossing_phase")
     figures["ring_period_ps"] = period * 1e12
     figures["ring_fit_cycles"] = cycles
     figures["ring_fit_residual_ps"] = residual * 1e12
@@ -829,7 +831,7 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     figures["clock_phases_ps"] = [e * 1e12 for e in phases]
 
     # edge slicers' balance point, and the quarter grid on clk1 moved to the mean edge instant
-    lock = lock_point(wave1, env.vdd, period, T_START, ui1, aperture_ps * 1e-12)
+    lock = lock_point(wave1, env.vdd, period, T_SWEEP, ui1, aperture_ps * 1e-12)
     placement = lock["instant"] + edge_offsets(phases)
     figures.update({
         "lock_instant_ps": lock["instant"] * 1e12, "lock_resolution_ps": lock["resolution"] * 1e12,
@@ -843,9 +845,8 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     # pass 2: the pattern at four times the ring frequency, mean crossings at the edge slicers' balance point
     delay = need(cross, "delay_ps", "crossing_phase") * 1e-12
     edge = need(cross, "clock_edge_ps", "crossing_phase") * 1e-12
-    start = edge - delay + placement
-    while start < T_START:
-        start += ui2
+    # the first-pass edge lies late in the pass, so whole UIs are taken off to start at T_START
+    start = T_START + (edge - delay + placement - T_START) % ui2
     symbols = LEAD_SYMBOLS + COMPARE_SYMBOLS
     source, bits, levels = write_source(workdir, "pass2", ui2, start, shift, symbols + 64, seed)
     stop2 = start + symbols * ui2 + FLUSH_NS * 1e-9

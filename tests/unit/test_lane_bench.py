@@ -220,10 +220,11 @@ def lock_tests(work):
         except SystemExit:
             check(f"{name} fails", True)
 
-    # pass-1 source: PRBS symbols, then alternating outer levels from the opposite sign
-    source, levels = lane.write_sweep_source(work, "sweep", 64e-12, 1e-9, [3, 1, -1, 1], 9)
+    # pass-1 source: alternating outer levels, then the PRBS symbols
+    check("sweep levels", lane.sweep_levels(5, [3, 1, -1, 1]) == [3, -3, 3, -3, 3, 3, 1, -1, 1])
+    source, levels = lane.write_sweep_source(work, "sweep", 64e-12, 1e-9, [3, 1, -1, 1, -3, 3, -3, 3, -3])
     rows = [line.split() for line in levels.read_text().splitlines() if not line.startswith("#")]
-    check("sweep levels", [int(row[1]) for row in rows] == [3, 1, -1, 1, -3, 3, -3, 3, -3], str(rows))
+    check("sweep level file", [int(row[1]) for row in rows] == [3, 1, -1, 1, -3, 3, -3, 3, -3], str(rows))
     check("sweep starts", abs(float(rows[5][2]) - (1e-9 + 5 * 64e-12)) < 1e-18)
     positive, negative = source.read_text().split("Vsrcn")
     check("sweep source", "Vsrcp srcp 0 PWL(" in positive and negative.startswith(" srcn 0 PWL(")
