@@ -121,11 +121,11 @@ The phase of a crossing is its time after the last rising clock edge (the clock 
 
 The lane bench places its second pass where a bang-bang loop with the lane's own edge slicers would hold it. It finds that point from the decisions of the transistor edge slicers in the first pass, so a delay from clock pin to sampling instant that the model gets wrong does not move the lane's samples.
 
-The first pass sends 20 PRBS7 symbols and then alternating +3 and -3 until it stops at 4.28 ns, with a UI 3% longer than 62.5 ps. Because the logic trains the model's ring to 4 GHz, 62.5 ps is four times the ring frequency that the model predicts, and the crossings therefore move against the edge clocks by 3% of a UI a symbol plus the lane ring's own error. Every boundary of the alternating part is a symmetric transition, so each one gives a vote. `crossing_phase` takes the path delay from the symmetric crossings of the PRBS7 symbols only (`--first 0 --count 20`), because the alternating symbols cross later or earlier than the symmetric transitions of a random pattern.
+The first pass sends alternating +3 and -3 from 0.4 ns and then 20 PRBS7 symbols, which end 0.2 ns before the pass stops at 4.28 ns, with a UI 3.5% longer than 62.5 ps. Because the logic trains the model's ring to 4 GHz, 62.5 ps is four times the ring frequency that the model predicts, and the crossings therefore move against the edge clocks by 3.5% of a UI a symbol plus the lane ring's own error. Every boundary of the alternating part is a symmetric transition, so each one gives a vote, and its 36 symbols sweep more than a UI while the lane's ring runs within 0.8% of the model's. `crossing_phase` takes the path delay from the symmetric crossings of the PRBS7 symbols only (`--first 36 --count 20`), because the alternating symbols cross at other times than the symmetric transitions of a random pattern.
 
 The deck writes the latch outputs of every slicer (`q_d`p`_lo`, `_mid`, `_hi` and `q_e`p). Each decision is read 0.75 ring periods after its clock's mid-rail rise, where the retimer's first rank takes it. Data phase p belongs to `clk`(2p) and edge slicer p to `clk`(2p+1), so in time order the decisions run D0, E0, D1, E1, ..., and the bench fails when that order breaks. Each edge decision between two data codes is counted as `rtl/phase_detector.sv` counts it: only +-3 to -+3 and +-1 to -+1 vote, and the vote is late when the edge bit equals the new symbol's mid bit.
 
-For every vote the bench finds the zero crossing of the mid pair difference between the two data clock rises, nearest the edge clock, and takes the offset u from the edge clock's mid-rail rise to that crossing. A slicer that samples a time a after its clock votes late exactly when u < a. Among the votes with u within a quarter UI of the characterised aperture offset (`slicer_aperture_offset_ps`), the bench takes the span of a that misclassifies fewest votes. The balance instant is the middle of that span and the resolution is half its length. The alternating part moves about 2.6 ps a symbol at tt, so the resolution is about 1.3 ps, and the run prints its own. The bench fails when fewer than 4 votes of either kind lie in the window, when the best span reaches either end of the votes (one-sided votes, or early and late swapped), when more than 10% of the votes disagree with the best span, or when the resolution is above 2 ps.
+For every vote the bench finds the zero crossing of the mid pair difference between the two data clock rises, nearest the edge clock, and takes the offset u from the edge clock's mid-rail rise to that crossing. A slicer that samples a time a after its clock votes late exactly when u < a. Among the votes with u within a quarter UI of the characterised aperture offset (`slicer_aperture_offset_ps`), the bench takes the span of a that misclassifies fewest votes. The balance instant is the middle of that span and the resolution is half its length. The alternating part moves about 2.3 ps a symbol at tt, so the resolution is about 1.2 ps, and the run prints its own. The bench fails when fewer than 4 votes of either kind lie in the window, when the best span reaches either end of the votes (one-sided votes, or early and late swapped), when more than 10% of the votes disagree with the best span, or when the resolution is above 2 ps.
 
 The second pass then places the mean symmetric crossing, with the delay from the first pass, at the rise of `clk1` plus the balance instant plus the mean offset of the four edge clocks from the quarter grid on `clk1`. That offset is the mean of e(2p+1) − e(1) over p, with e(k) the clock phase errors of the first pass (edge k minus the `clk0` edge minus k/8 of the period, averaged over whole periods after 1.5 ns).
 
