@@ -54,6 +54,7 @@ LOCK_OFFSET = 0.035
 T_SWEEP = 0.4e-9
 PASS1_EXTRA_S = 0.2e-9
 PASS1_TAIL_S = 0.2e-9
+PASS1_MIN_CROSSINGS = 8
 LOCK_WINDOW_UI = 0.25
 LOCK_MIN_VOTES = 4
 LOCK_MAX_MISSES = 0.1
@@ -710,8 +711,42 @@ def worst_phase_difference(lane_errors, model_errors):
     return max(abs(lane_errors[k] - model_errors[k]) for k in range(1, 8))
 
 
-def sweep_levels(alternating, prbs_levels):
-    return [3 if k % 2 == 0 else -3 for k in range(alternating)] + list(prbs_levels)
+def sweep_levels(alternating, prbs_levels, count):
+    """Alternating outer levels, then pairs of a PRBS7 level and its negative.
+
+    Every pair is a symmetric transition between random neighbours, so the pairs give the path delay of the
+    symmetric transitions of a random pattern from many more crossings than PRBS7 symbols would.
+    """
+    pairs = [level * sign for level in prbs_levels for sign in (1, -1)][:count]
+    if len(pairs) < count:
+        raise ValueError(f"{len(prbs_levels)} PRBS7 levels make fewer than {count} symbols")
+    return [3 if k % 2 == 0 else -3 for k in range(alternating)] + pairs
+
+
+def median_delay(wave, levels, start, ui, first, count, delay):
+    """Median delay from the source boundary to the crossing over the symmetric transitions of a window.
+
+    Each boundary takes the zero crossing of the mid pair nearest its expected time with the mean delay.
+    """
+    times, columns = read_columns(wave, ["v(xlane.midp)", "v(xlane.midn)"])
+    difference = [p - n for p, n in zip(columns["v(xlane.midp)"], columns["v(xlane.midn)"])]
+    delays = []
+    for k in range(first, first + count - 1):
+        if levels[k] != -levels[k + 1]:
+            continue
+        boundary = start + (k + 1) * ui
+        expected = boundary + delay
+        k0 = bisect.bisect_left(times, expected - ui / 2)
+        k1 = bisect.bisect_right(times, expected + ui / 2)
+        found = crossings_of(times[k0:k1], difference[k0:k1], 0.0, rising=True, falling=True)
+        if not found:
+            raise ValueError(f"no crossing within half a UI of {expected * 1e9:.4f} ns")
+        delays.append(min(found, key=lambda t: abs(t - expected)) - boundary)
+    if len(delays) < PASS1_MIN_CROSSINGS:
+        raise ValueError(f"{len(delays)} symmetric crossings, fewer than {PASS1_MIN_CROSSINGS}")
+    delays.sort()
+    middle = len(delays) // 2
+    return delays[middle] if len(delays) % 2 else (delays[middle - 1] + delays[middle]) / 2, len(delays)
 
 
 def write_sweep_source(workdir, stem, ui, start, levels):
@@ -777,9 +812,13 @@ def pass1_source(workdir, seed):
     stop = fit_end + 0.1e-9 + PASS1_EXTRA_S
     _, _, prbs = write_source(workdir, "pass1_prbs", ui, T_SWEEP, 0.0, PASS1_SYMBOLS, seed)
     prbs_levels = [int(line.split()[1]) for line in prbs.read_text().splitlines()
-                   if line.strip() and not line.startswith("#")][:PASS1_SYMBOLS]
+                   if line.strip() and not line.startswith("#")]
     alternating = int((stop - PASS1_TAIL_S - PASS1_SYMBOLS * ui - T_SWEEP) / ui)
-    source, levels = write_sweep_source(workdir, "pass1", ui, T_SWEEP, sweep_levels(alternating, prbs_levels))
+    try:
+        levels = sweep_levels(alternating, prbs_levels, PASS1_SYMBOLS)
+    except ValueError as error:
+        fail(f"pass-1 source: {error}")
+    source, levels = write_sweep_source(workdir, "pass1", ui, T_SWEEP, levels)
     return source, levels, ui, stop, alternating
 
 
@@ -842,11 +881,20 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
         f"their clocks ({lock['early']} early, {lock['late']} late, {lock['misses']} off, "
         f"{lock['mismatched']} without a crossing)")
 
-    # pass 2: the pattern at four times the ring frequency, mean crossings at the edge slicers' balance point
+    # median crossing of the symmetric transitions, which is where the votes of a random pattern balance
     delay = need(cross, "delay_ps", "crossing_phase") * 1e-12
+    sent = [int(line.split()[1]) for line in levels.read_text().splitlines() if not line.startswith("#")]
+    try:
+        median, crossings = median_delay(wave1, sent, T_SWEEP, ui1, alternating, PASS1_SYMBOLS, delay)
+    except ValueError as error:
+        fail(f"pass 1 median delay: {error}")
+    figures["pass1_median_delay_ps"] = median * 1e12
+    figures["pass1_crossings"] = crossings
+
+    # pass 2: the pattern at four times the ring frequency, median crossings at the edge slicers' balance point
     edge = need(cross, "clock_edge_ps", "crossing_phase") * 1e-12
     # the first-pass edge lies late in the pass, so whole UIs are taken off to start at T_START
-    start = T_START + (edge - delay + placement - T_START) % ui2
+    start = T_START + (edge - median + placement - T_START) % ui2
     symbols = LEAD_SYMBOLS + COMPARE_SYMBOLS
     source, bits, levels = write_source(workdir, "pass2", ui2, start, shift, symbols + 64, seed)
     stop2 = start + symbols * ui2 + FLUSH_NS * 1e-9
@@ -977,6 +1025,7 @@ FORMATS = [
     ("cpu_s_total", "{:.1f}"),
     ("lock_instant_ps", "{:.2f}"), ("lock_resolution_ps", "{:.2f}"), ("lock_votes_early", "{:.0f}"),
     ("lock_votes_late", "{:.0f}"), ("lock_votes_missed", "{:.0f}"), ("lock_placement_ps", "{:.2f}"),
+    ("pass1_median_delay_ps", "{:.2f}"), ("pass1_crossings", "{:.0f}"),
     ("edge_vote_balance", "{:.4f}"), ("edge_votes_early", "{:.0f}"), ("edge_votes_late", "{:.0f}"),
     ("data_phase0_ps", "{:.2f}"),
 ]

@@ -170,6 +170,27 @@ def lock_tests(work):
               abs(found["instant"] - instant) <= found["resolution"] + 0.05e-12 and found["resolution"] < 1.5e-12
               and found["misses"] == 0, f"{found['instant'] * 1e12:.3f} +- {found['resolution'] * 1e12:.3f} ps, "
               f"{found['early']} early, {found['late']} late")
+    # median delay of the symmetric crossings: symbol 0 is -3 and boundary b crosses at 0.4 ns + b UI
+    wave = work / "lock.txt"
+    period, ui = write_lane_wave(wave, 1e-12)
+    levels = [-3 if k % 2 == 0 else 3 for k in range(60)]
+    for true_delay in (50e-12, 71.3e-12):
+        start = 0.4e-9 - ui - true_delay
+        found, count = lane.median_delay(wave, levels, start, ui, 20, 20, true_delay + 8e-12)
+        check(f"median delay {true_delay * 1e12:g} ps", abs(found - true_delay) < 0.01e-12 and count == 19,
+              f"{found * 1e12:.3f} ps from {count}")
+    uneven = [level if k % 4 else -level for k, level in enumerate(levels)]
+    try:
+        lane.median_delay(wave, uneven, 0.4e-9 - ui - 50e-12, ui, 20, 12, 50e-12)
+        check("too few symmetric crossings fail", False)
+    except ValueError:
+        check("too few symmetric crossings fail", True)
+    try:
+        lane.median_delay(work / "chirp.txt", levels, 0.4e-9 - ui - 50e-12, ui, 20, 20, 50e-12)
+        check("median delay without the mid pair fails", False)
+    except SystemExit:
+        check("median delay without the mid pair fails", True)
+
     wave = work / "lock_swapped.txt"
     period, ui = write_lane_wave(wave, 4.3e-12, swap=True)
     try:
@@ -221,7 +242,12 @@ def lock_tests(work):
             check(f"{name} fails", True)
 
     # pass-1 source: alternating outer levels, then the PRBS symbols
-    check("sweep levels", lane.sweep_levels(5, [3, 1, -1, 1]) == [3, -3, 3, -3, 3, 3, 1, -1, 1])
+    check("sweep levels", lane.sweep_levels(5, [3, 1, -1, 1], 7) == [3, -3, 3, -3, 3, 3, -3, 1, -1, -1, 1, 1])
+    try:
+        lane.sweep_levels(5, [3, 1], 5)
+        check("too few PRBS levels fail", False)
+    except ValueError:
+        check("too few PRBS levels fail", True)
     source, levels = lane.write_sweep_source(work, "sweep", 64e-12, 1e-9, [3, 1, -1, 1, -3, 3, -3, 3, -3])
     rows = [line.split() for line in levels.read_text().splitlines() if not line.startswith("#")]
     check("sweep level file", [int(row[1]) for row in rows] == [3, 1, -1, 1, -3, 3, -3, 3, -3], str(rows))
