@@ -55,6 +55,7 @@ T_SWEEP = 0.4e-9
 PASS1_EXTRA_S = 0.2e-9
 PASS1_TAIL_S = 0.2e-9
 PASS1_MIN_CROSSINGS = 8
+PAIR_SKIP = 10
 LOCK_WINDOW_UI = 0.25
 LOCK_MIN_VOTES = 4
 LOCK_MAX_MISSES = 0.1
@@ -810,9 +811,10 @@ def pass1_source(workdir, seed):
     # long enough for the fit with a ring 10% slow
     fit_end = SETTLE_S + (FIT_GROUPS * FIT_GROUP + 1) * 4 * NOMINAL_UI * 1.1
     stop = fit_end + 0.1e-9 + PASS1_EXTRA_S
-    _, _, prbs = write_source(workdir, "pass1_prbs", ui, T_SWEEP, 0.0, PASS1_SYMBOLS, seed)
+    # the pairs skip the PRBS7 start, whose runs of one level would repeat the alternating contexts
+    _, _, prbs = write_source(workdir, "pass1_prbs", ui, T_SWEEP, 0.0, PAIR_SKIP + PASS1_SYMBOLS // 2, seed)
     prbs_levels = [int(line.split()[1]) for line in prbs.read_text().splitlines()
-                   if line.strip() and not line.startswith("#")]
+                   if line.strip() and not line.startswith("#")][PAIR_SKIP:]
     alternating = int((stop - PASS1_TAIL_S - PASS1_SYMBOLS * ui - T_SWEEP) / ui)
     try:
         levels = sweep_levels(alternating, prbs_levels, PASS1_SYMBOLS)
