@@ -46,8 +46,8 @@ SEED = 0x55
 MIN_BITS = 254
 
 # Lock point from the edge slicers. Pass 1 sends alternating +3 and -3 from 0.4 ns, so every boundary is a
-# symmetric transition, and then its PRBS symbols, which end 0.2 ns before the stop so that their crossings
-# are in the wave. The UI is 3.5% longer than four times the model's ring frequency (the logic trains the
+# symmetric transition, and then pairs of a PRBS7 level and its negative for the path delay, which end 0.2 ns
+# before the stop so that their crossings are in the wave. The UI is 3.5% longer than four times the model's ring frequency (the logic trains the
 # model's ring to 4 GHz), so the crossings sweep past the edge clocks by about 2.3 ps a symbol and cover a
 # UI within the 36 alternating symbols while the lane's ring runs within 0.8% of the model's.
 LOCK_OFFSET = 0.035

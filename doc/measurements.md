@@ -121,13 +121,13 @@ The phase of a crossing is its time after the last rising clock edge (the clock 
 
 The lane bench places its second pass where a bang-bang loop with the lane's own edge slicers would hold it. It finds that point from the decisions of the transistor edge slicers in the first pass, so a delay from clock pin to sampling instant that the model gets wrong does not move the lane's samples.
 
-The first pass sends alternating +3 and -3 from 0.4 ns and then 20 PRBS7 symbols, which end 0.2 ns before the pass stops at 4.28 ns, with a UI 3.5% longer than 62.5 ps. Because the logic trains the model's ring to 4 GHz, 62.5 ps is four times the ring frequency that the model predicts, and the crossings therefore move against the edge clocks by 3.5% of a UI a symbol plus the lane ring's own error. Every boundary of the alternating part is a symmetric transition, so each one gives a vote, and its 36 symbols sweep more than a UI while the lane's ring runs within 0.8% of the model's. `crossing_phase` takes the path delay from the symmetric crossings of the PRBS7 symbols only (`--first 36 --count 20`), because the alternating symbols cross at other times than the symmetric transitions of a random pattern.
+The first pass sends alternating +3 and -3 from 0.4 ns and then 20 symbols in pairs, each a PRBS7 level followed by its negative (levels 10 to 19 of the pattern, past the runs at its start). The pairs end 0.2 ns before the pass stops at 4.28 ns, and the UI is 3.5% longer than 62.5 ps. Because the logic trains the model's ring to 4 GHz, 62.5 ps is four times the ring frequency that the model predicts, and the crossings therefore move against the edge clocks by 3.5% of a UI a symbol plus the lane ring's own error. Every boundary of the alternating part is a symmetric transition, so each one gives a vote, and its 36 symbols sweep more than a UI while the lane's ring runs within 0.8% of the model's. Every pair is a symmetric transition between random neighbours, like the symmetric transitions of the PRBS7 pattern, and the 20 pair symbols hold about 12 of them where 20 PRBS7 symbols hold 3. The bench takes the path delay from those crossings only (`crossing_phase --first 36 --count 20` for the mean, and the median below), because the alternating symbols cross at other times than the symmetric transitions of a random pattern.
 
 The deck writes the latch outputs of every slicer (`q_d`p`_lo`, `_mid`, `_hi` and `q_e`p). Each decision is read 0.75 ring periods after its clock's mid-rail rise, where the retimer's first rank takes it. Data phase p belongs to `clk`(2p) and edge slicer p to `clk`(2p+1), so in time order the decisions run D0, E0, D1, E1, ..., and the bench fails when that order breaks. Each edge decision between two data codes is counted as `rtl/phase_detector.sv` counts it: only +-3 to -+3 and +-1 to -+1 vote, and the vote is late when the edge bit equals the new symbol's mid bit.
 
 For every vote the bench finds the zero crossing of the mid pair difference between the two data clock rises, nearest the edge clock, and takes the offset u from the edge clock's mid-rail rise to that crossing. A slicer that samples a time a after its clock votes late exactly when u < a. Among the votes with u within a quarter UI of the characterised aperture offset (`slicer_aperture_offset_ps`), the bench takes the span of a that misclassifies fewest votes. The balance instant is the middle of that span and the resolution is half its length. The alternating part moves about 2.3 ps a symbol at tt, so the resolution is about 1.2 ps, and the run prints its own. The bench fails when fewer than 4 votes of either kind lie in the window, when the best span reaches either end of the votes (one-sided votes, or early and late swapped), when more than 10% of the votes disagree with the best span, or when the resolution is above 2 ps.
 
-The second pass then places the mean symmetric crossing, with the delay from the first pass, at the rise of `clk1` plus the balance instant plus the mean offset of the four edge clocks from the quarter grid on `clk1`. That offset is the mean of e(2p+1) − e(1) over p, with e(k) the clock phase errors of the first pass (edge k minus the `clk0` edge minus k/8 of the period, averaged over whole periods after 1.5 ns).
+For the placement the bench takes the median delay of the pair crossings: each symmetric boundary takes the zero crossing of the mid pair nearest its time with the mean delay, and at least 8 crossings are needed. The median is used because a loop balances its counts of early and late votes, not the mean of the crossing times. The second pass then places the median symmetric crossing at the rise of `clk1` plus the balance instant plus the mean offset of the four edge clocks from the quarter grid on `clk1`. That offset is the mean of e(2p+1) − e(1) over p, with e(k) the clock phase errors of the first pass (edge k minus the `clk0` edge minus k/8 of the period, averaged over whole periods after 1.5 ns).
 
 | Figure | Definition |
 |---|---|
@@ -135,7 +135,9 @@ The second pass then places the mean symmetric crossing, with the delay from the
 | `lock_resolution_ps` | Half the span of instants that misclassify fewest votes. |
 | `lock_votes_early`, `lock_votes_late` | Votes in the window of the first pass. |
 | `lock_votes_missed` | Votes on the wrong side of the balance instant. |
-| `lock_placement_ps` | Mean symmetric crossing of the second pass after the `clk1` rise. |
+| `lock_placement_ps` | Median symmetric crossing of the second pass after the `clk1` rise. |
+| `pass1_delay_ps`, `pass1_median_delay_ps` | Mean and median delay from the source boundary to the symmetric pair crossings. |
+| `pass1_crossings` | Symmetric pair crossings in the median. |
 | `edge_vote_balance` | (early − late) / (early + late) of the edge votes over the compared window of the second pass, from the edge bits of the captured words. It is positive when the edge slicers sample early. |
 | `edge_votes_early`, `edge_votes_late` | The two counts. |
 | `data_phase0_ps` | Mean over the compared window of the sampling instant of data phase 0 (the mid-rail rise of `clk0` plus `slicer_aperture_offset_ps`) minus the start of the far-end source's edge of the symbol it decides, from `slicer_eye`'s `phase0_ui`, the path delay and the pattern shift. |
@@ -238,7 +240,7 @@ Both scripts need matplotlib.
 | `test_meas` | 26 | waveform and symbol files, `eye_meas`, `slicer_eye`, `crossing_phase`, `freq_meas`, `energy_meas`, `dout_capture`, `prbs_check` and number parsing |
 | `test_source` | 6 | PRBS7 period and first bits, Gray map, source pattern and PWL, `prbs_source` files and arguments |
 | `test_channel` | 5 | line model against closed forms, loss branches, the designed trace, `channel_gen` output, tool arguments |
-| `test_lane_bench.py` | 85 | ring period fit, operating point and temperature logs, warm start, trim pins, phase detector votes on codes and captured words, the balance point on known votes and on synthetic lane waves, clock phase differences and the pass-1 source |
+| `test_lane_bench.py` | 91 | ring period fit, operating point and temperature logs, warm start, trim pins, phase detector votes on codes and captured words, the balance point on known votes and on synthetic lane waves, the median delay, clock phase differences and the pass-1 source |
 
 The measurement tests build PAM4, clock, bus and supply waveforms whose figures have closed-form answers, write them in the `wrdata` format, and check both the library and the tool binaries against those answers, including the failures on a missing file, a missing column and a garbled row. They also read `tests/fixtures/wrdata_rc.txt`, a file written by ngspice, to confirm the format.
 
