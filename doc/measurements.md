@@ -125,7 +125,7 @@ The first pass sends alternating +3 and -3 from 0.4 ns and then 20 symbols in pa
 
 The deck writes the latch outputs of every slicer (`q_d`p`_lo`, `_mid`, `_hi` and `q_e`p). Each decision is read 0.75 ring periods after its clock's mid-rail rise, where the retimer's first rank takes it. Data phase p belongs to `clk`(2p) and edge slicer p to `clk`(2p+1), so in time order the decisions run D0, E0, D1, E1, ..., and the bench fails when that order breaks. Each edge decision between two data codes is counted as `rtl/phase_detector.sv` counts it: only +-3 to -+3 and +-1 to -+1 vote, and the vote is late when the edge bit equals the new symbol's mid bit.
 
-For every vote the bench finds the zero crossing of the mid pair difference between the two data clock rises, nearest the edge clock, and takes the offset u from the edge clock's mid-rail rise to that crossing. A slicer that samples a time a after its clock votes late exactly when u < a. Among the votes with u within a quarter UI of the characterised aperture offset (`slicer_aperture_offset_ps`), the bench takes the span of a that misclassifies fewest votes. The balance instant is the middle of that span and the resolution is half its length. The alternating part moves about 2.3 ps a symbol at tt, so the resolution is about 1.2 ps, and the run prints its own. The bench fails when fewer than 4 votes of either kind lie in the window, when the best span reaches either end of the votes (one-sided votes, or early and late swapped), when more than 10% of the votes disagree with the best span, or when the resolution is above 2 ps.
+For every vote the bench finds the zero crossing of the mid pair difference between the two data clock rises, nearest the edge clock, and takes the offset u from the edge clock's mid-rail rise to that crossing. A slicer that samples a time a after its clock votes late exactly when u < a. Among the votes with u within a quarter UI of the characterised aperture offset (`slicer_aperture_offset_ps`), the bench takes the span of a that misclassifies fewest votes. The balance instant is the middle of that span and the resolution is half its length. The alternating part moves about 2.3 ps a symbol at tt, and because the four edge clocks sit at different offsets the votes do not fall on one even grid, so the resolution comes to about 1.5 ps. The run prints its own. The bench fails when fewer than 4 votes of either kind lie in the window, when the best span reaches either end of the votes (one-sided votes, or early and late swapped), when more than 10% of the votes disagree with the best span, or when the resolution is above 2 ps.
 
 For the placement the bench takes the median delay of the pair crossings: each symmetric boundary takes the zero crossing of the mid pair nearest its time with the mean delay, and at least 8 crossings are needed. The median is used because a loop balances its counts of early and late votes, not the mean of the crossing times. The second pass then places the median symmetric crossing at the rise of `clk1` plus the balance instant plus the mean offset of the four edge clocks from the quarter grid on `clk1`. That offset is the mean of e(2p+1) − e(1) over p, with e(k) the clock phase errors of the first pass (edge k minus the `clk0` edge minus k/8 of the period, averaged over whole periods after 1.5 ns).
 
