@@ -929,7 +929,7 @@ def lane_clock_circuit():
     return [" ".join(rename(token) for token in tokens) for tokens in kept]
 
 
-def lane_clock_deck(env, band, fine, cm, period_ps, t_rst_ps, stop_ps, tmax_ps, wave, temperature=None):
+def lane_clock_deck(env, band, fine, cm, period_ps, t_release_ps, stop_ps, tmax_ps, wave, temperature=None):
     codes = code_steps(band, fine)
     # the last .temp wins, so an override follows the corner header
     override = [f".temp {temperature:g}"] if temperature is not None else []
@@ -940,8 +940,8 @@ def lane_clock_deck(env, band, fine, cm, period_ps, t_rst_ps, stop_ps, tmax_ps, 
              "* ring enable and divider reset with real edges",
              f"Ven en_drv 0 PWL(0 0 {RING_EN_PS}p 0 {RING_EN_PS + ring.CODE_EDGE_PS}p {{vdd}})",
              f"Ren en_drv dco_en {ring.CODE_OHMS}",
-             f"Vrst rst_drv 0 PWL(0 {{vdd}} {t_rst_ps:.3f}p {{vdd}} {t_rst_ps + ring.CODE_EDGE_PS:.3f}p 0)",
-             f"Rrst rst_drv rst {ring.CODE_OHMS}",
+             f"Vrst rst_drv 0 PWL(0 {{vdd}} {t_release_ps:.3f}p {{vdd}} {t_release_ps + ring.CODE_EDGE_PS:.3f}p 0)",
+             f"Rrst rst_drv div_rst {ring.CODE_OHMS}",
              "* ring codes and slicer trims"]
     for name, levels in codes.items():
         lines.append(ring.code_source(name, levels).rstrip("\n"))
@@ -1093,15 +1093,19 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
     env = runner.env
     period_ps = 1e12 / freq
 
-    # release the dividers just after the first clk0 rising edge, as the retimed release does
-    t_rst = held_clk0[0] * 1e12 + RESET_LAG_PS
+    # Drop div_rst with the ring enable. The synchroniser in clk_div takes it on the first clk0 rise and
+    # releases the dividers just after the second, which is where the figures count from.
+    if len(held_clk0) < 2:
+        raise CharError("the held carry run has fewer than two clk0 rising edges")
+    t_release = RING_EN_PS
+    t_rst = held_clk0[1] * 1e12 + RESET_LAG_PS
     stop = t_rst + PHASE_SETTLE_PS + (PHASE_WORDS * WORD_CYCLES + 1.25) * period_ps
 
     # walk the operating point down from the hot end, as the lane does
     nodeset = None
     for temp in [t for t in WARM_TEMPS_C if t > header_value(env.header, "temp") + 0.5]:
         warm = f"clocks_warm_{temp:g}c"
-        text = lane_clock_deck(env, band, fine, cm, period_ps, t_rst, WARM_STOP_PS, LANE_CLOCK_TMAX_PS,
+        text = lane_clock_deck(env, band, fine, cm, period_ps, t_release, WARM_STOP_PS, LANE_CLOCK_TMAX_PS,
                                f"{warm}.txt", temperature=temp)
         runner.run(warm, text, options=LANE_CLOCK_OPTIONS, retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
         nodeset = write_nodeset(runner.workdir, warm)
@@ -1109,7 +1113,7 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
             raise CharError(f"{warm}: the log holds no operating point")
 
     name = "clocks_lane"
-    text = lane_clock_deck(env, band, fine, cm, period_ps, t_rst, stop, LANE_CLOCK_TMAX_PS, f"{name}.txt")
+    text = lane_clock_deck(env, band, fine, cm, period_ps, t_release, stop, LANE_CLOCK_TMAX_PS, f"{name}.txt")
     _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS,
                           retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
     return lane_clock_figures(waves[f"{name}.txt"], env.vdd, t_rst * 1e-12, name)

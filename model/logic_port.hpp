@@ -49,6 +49,7 @@ public:
 struct StateCodes {
     int fll = -1;
     int locked = -1;
+    int after_fll = -1;
 };
 
 struct StatusCodes {

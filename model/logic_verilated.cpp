@@ -13,6 +13,7 @@ namespace {
 // carries the state.
 constexpr int FLL_STATE = 2;
 constexpr int LOCKED_STATE = 9;
+constexpr int OFFSET_CAL_STATE = 3;
 constexpr int FAIL_STATE = 10;
 constexpr unsigned BAND_SHORT = 2;
 constexpr unsigned FLL_TIMEOUT = 3;
@@ -107,7 +108,7 @@ private:
 
 } // namespace
 
-StateCodes logic_state_codes() { return {FLL_STATE, LOCKED_STATE}; }
+StateCodes logic_state_codes() { return {FLL_STATE, LOCKED_STATE, OFFSET_CAL_STATE}; }
 
 StatusCodes logic_status_codes()
 {

@@ -499,7 +499,10 @@ private:
                 start_environment();
             if (fll_window_)
                 close_fll_window();
-            if (previous.state == states_.fll && states_.fll >= 0 && !next.fail && !fll_seen_exit_ && ring_on_) {
+            // A restart leaves FLL for RESET with the band search ahead of it, which is no exit of the loop.
+            bool into_training = states_.after_fll < 0 || next.state == states_.after_fll;
+            if (previous.state == states_.fll && states_.fll >= 0 && !next.fail && into_training && !fll_seen_exit_ &&
+                ring_on_) {
                 fll_seen_exit_ = true;
                 fll_window_ = true;
             }

@@ -361,6 +361,39 @@ TEST(Ring, PhaseAfterAKnownTime)
     }
 }
 
+// A restart out of FLL is no exit of the frequency loop, so the residual comes from the later exit
+TEST(Ring, RestartOutOfFllIsNoExit)
+{
+    Params params = synthetic();
+    const int fll = 2, after_fll = 3, reset = 0, next_state = 4;
+    for (bool restart : {false, true}) {
+        ScriptedLogic logic;
+        logic.held.dco_en = true;
+        logic.held.div_rst = false;
+        logic.held.band = 8;
+        logic.held.fine = 256;
+        logic.held.state = fll;
+        logic.watch = [&](const LogicInputs &, double time_ps) {
+            if (time_ps >= 100000.0) {
+                logic.held.state = next_state;
+            } else if (time_ps >= 60000.0) {
+                logic.held.state = after_fll;
+                logic.held.band = 8;
+            } else if (restart && time_ps >= 20000.0 && time_ps < 40000.0) {
+                logic.held.state = reset;
+                logic.held.band = 0;
+            } else if (time_ps >= 40000.0) {
+                logic.held.state = fll;
+                logic.held.band = 8;
+            }
+        };
+        RunResult result = run_link(params, short_run(150000.0), logic, StateCodes{fll, 9, after_fll});
+        ASSERT_TRUE(result.fll_residual_ppm.has_value()) << restart;
+        double expected = (dco_frequency_hz(params, 8, 256, 0, 0, 0, 0.0) / (32.0 * 125e6) - 1.0) * 1e6;
+        EXPECT_NEAR(*result.fll_residual_ppm, expected, 1.0) << restart;
+    }
+}
+
 TEST(Ring, WordClockIsAnEighthOfTheRing)
 {
     Params params = synthetic();
