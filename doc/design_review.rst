@@ -161,8 +161,11 @@ resistances, which the covering tests confirm or refute.
      - costs a limit
      - The rerun of CDR_ACQ has its own 0.25 µs time-out and leaves early on lock detect, so the time-outs
        sum to 7.35 µs.
-     - The logic's time-outs sum to 7.36 µs (datasheet, logic). The ``model`` bench trains at +300 and
-       −300 ppm. The logic case that holds every state to its time-out is not built (``signoff/pending``).
+     - The ``model`` bench trains at +300 and −300 ppm. The ``logic`` bench holds every state that has a
+       time-out to it from the model's environment and checks its fail code (cases ``fll_timeout``,
+       ``offset_timeout``, ``cdr_timeout``, ``gain_timeout``, ``recal_timeout``, ``reacq_timeout`` and
+       ``touch_timeout``). BAND cannot reach its time-out from any environment, because the search counts the
+       same reference ticks and ends within 49 of its 62, so ``band_short`` checks its other exit.
    * - V2
      - ``lock_time_us`` taken at the start of the last error-free run can pass a sequence that ended in FAIL
        (clean data at 7.2 µs, lock detect never fires), and one noise error late in a run moves it past the
@@ -198,11 +201,13 @@ resistances, which the covering tests confirm or refute.
        and edge lines do not, so the outer thresholds sample later by the switch resistance times about
        6.65 fF (6.25 ps at 940 Ω). The width measured at the slicer inputs does not see it.
      - costs a limit
-     - Matched always-on dummy switches in the mid lines, so that every pair sees the same series
-       resistance. Not built yet, and listed in ``signoff/pending``. The switches are 760 Ω at tt, and
-       ``benches/ladder_taps.sp`` measured −2.16, −1.78 and −1.50 dB at 12 GHz on the hi, mid and lo
-       pairs.
-     - A print of the tap-to-slicer delay of each pair in ``benches/ladder_taps.sp`` (not built yet).
+     - Matched always-on gates in the mid lines were built and measured, and not taken. The ladder bench
+       measured only 0.85 to 0.88 ps of tap-to-slicer skew without them at tt, because a slicer input is
+       about 0.2 fF, while the gates cost every pair 0.63 to 0.69 dB at 12 GHz and put the monitor pair at
+       −3.39 dB (design notes, "Matched gates in the mid tap lines, not taken").
+     - ``benches/ladder_taps.sp`` prints every pair's tap-to-slicer delay, its delay from the VGA output and
+       its DC gain at the corner: a spread of 0.878 ps at tt, with −2.16, −1.78, −1.49 and −2.72 dB at
+       12 GHz on the hi, mid, lo and monitor pairs.
    * - V6
      - The release of ``dco_en`` and the divider reset cannot come from logic that runs on ``clk_word``,
        which the held dividers no longer produce.
@@ -212,7 +217,8 @@ resistances, which the covering tests confirm or refute.
        both, as the logic will.
      - ``make logic-reset`` (Icarus) resets the logic with ``clk_word`` absent until ``div_rst`` falls and
        finds no unknown output. ``dco_en`` and ``div_rst`` come from the logic's reference domain. The lane
-       bench still drives both from the deck, as the logic does.
+       bench drives both from the deck, as the logic does, and two flip-flops in ``clk_div`` retime the release
+       of ``div_rst`` onto ``clk0`` (T5 below).
    * - V7
      - A reset gate in every 4 GHz retimer loop slows clock-to-output at ss_hot against the 40 ps budget.
        Only loops with no data input (the dividers) can hold a stuck point.
@@ -277,3 +283,108 @@ simulations. Each repair below was made in the logic and model work.
      - The ``lane`` bench prints ``cpu_s_per_bit`` at every corner and ``.ci/run`` prints its own time:
        55 minutes on commit 4d76fdb, with 3.6 to 4.3 CPU s a bit. The lane still costs more than 2 CPU s a
        bit (``signoff/pending``, design notes).
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read as netlists, waveforms and model runs: the tt lane and model of a clean-clone
+sign-off run on commit 4d76fdb, and model runs on the committed tt parameter set. Rows P1 to P4 come from a
+review of the plan change that answers T1. That reviewer was given only the specification and the changed
+plan and worked the cases by hand and with a rough pulse model of its own. The repairs were made in the logic,
+the model, the characterisation, the circuits and the lane bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - Lock point against the eye. Trained at 0 ppm on the tt set, the model's sub-eye at the loop's own
+       instants was 34.5 mV against about 60 mV at the best fixed delay 15 ps earlier, because the first
+       post-cursor there was −7.7 mV against a 52 mV cursor (peaking 5, gain 7). At ss_hot the outer
+       threshold sat 2.6 mV inside its eye, and the jitter tolerance estimate was 0 at ss_hot and ss_cold.
+     - costs margin
+     - GAIN_CAL adapts the CTLE peaking at the loop's own instant, with the monitor slicers as error slicers
+       (P1 to P3). The model holds the chain's pulse at every peaking code.
+     - The ``model`` bench prints ``h1_pct``, ``sub_eye_height_mv``, ``best_delay_height_mv`` and
+       ``jtol_20mhz_uipp`` at every corner. The sub-eye at the loop's instants is still more than 15% under
+       the best fixed delay's (``sampling_point`` in ``signoff/pending``).
+   * - T2
+     - Lane phase chosen by the bench. The second pass put the (2,2) tap crossings on the mid-rail crossing of
+       ``clk1``, while a loop balances the votes of all four edge slicers at their own instants.
+     - costs a limit
+     - The first pass sweeps alternating ±3 symbols past the edge clocks and reads the transistor edge
+       slicers' decisions, counted as the phase detector counts them. The second pass is placed at their
+       balance instant (P4).
+     - The ``lane`` bench prints ``lock_instant_ps`` with its resolution, ``edge_vote_balance`` over the
+       compared window, ``data_phase0_ps`` beside the model's and ``lock_phase_error_ps``. Its tests place a
+       boundary between known votes and catch swapped or one-sided votes.
+   * - T3
+     - Model clock phases. The characterisation put ``clk1`` to ``clk7`` 3.2 to 13.0 ps early against
+       ``clk0`` at tt, while the lane's first pass put them between −7.0 and +2.6 ps, because the clock
+       buffers drove static gate loads.
+     - costs a limit
+     - The clock phases come from a deck of the lane's own ring, buffers, slicers, retimer, dividers and 1:2
+       stages, switching on data (``clocks_lane``). It costs 130 to 220 CPU s a corner.
+     - The ``lane`` bench prints ``clock_phase_model_error_ps``, the largest difference between its first
+       pass and the parameter file.
+   * - T4
+     - Deserialiser latency typed in as 16 ring periods.
+     - costs a limit
+     - ``clocks_lane`` carries each slicer decision to ``dout`` and gives the latency at the corner (498 ps at
+       tt, 2 ring cycles in the model).
+     - The parameter file names the deck, and ``tests/char/test_characterise.py`` checks the estimator on a
+       synthetic deck with a known latency.
+   * - T5
+     - Divider reset placed by the bench 20 ps after a ``clk0`` edge.
+     - blocks the lane (no real start)
+     - Two static flip-flops on ``clk0`` in ``clk_div`` release the dividers' reset. Assertion stays
+       asynchronous, so the dividers also clear while the ring is stopped.
+     - The lane releases ``div_rst`` at a fixed 0.8 ns through 100 Ω with a 20 ps edge. ``benches/div_reset.sp``
+       sweeps the release across a ``clk0`` period, near the first flop's decision point included, and
+       checks that every start lies within one period.
+   * - T6
+     - Ring top at ss_hot. The top band reached 4.501 GHz at ss_hot and 4.358 GHz with doubled wire loads.
+     - costs margin
+     - Every band carries about 20% more ring current (band mirror 30 to 36 fins, with the band2 ratio kept).
+     - The ``ring`` bench at every corner with single and doubled wire loads (``wire2_ring_high``).
+   * - T7
+     - Rows V1 (every state held to its time-out) and V5 (matched dummy switches in the mid tap lines) were
+       never built.
+     - costs margin
+     - V1 built in the ``logic`` bench. V5 built, measured and not taken, because the skew it removes is
+       under 0.9 ps and the gates cost 0.65 dB at 12 GHz (row V5 above).
+     - ``logic`` bench cases ``*_timeout``. ``benches/ladder_taps.sp`` prints every pair's delay.
+   * - P1
+     - Gain loop on decided +3 samples only. 6 to 9.5 dB high, true ±1 symbols are decided ±3 and the count
+       balances with every ±1 wrong, and 4.5 dB low nothing moves.
+     - blocks the lane from a far start
+     - The gain loop drives the fraction of all symbols above +3Δ to one eighth, which rises with gain from
+       any start, with coarse 4-word windows outside 3/32 to 5/32.
+     - ``logic`` bench cases ``gain_start_0`` and ``gain_start_31`` (GAIN_SET and a restart) must lock at the
+       gain of the reset start within one code.
+   * - P2
+     - Peaking dead band. A dead band that holds h1 within 5% at tt lets the slow corner stop at 15%, and one
+       that serves the slow corner limit-cycles at tt.
+     - costs a limit
+     - Step with the sign of the sum until it reverses, keep the code of the smaller sum, freeze. The dead band
+       (2√N) is a noise guard only.
+     - The ``model`` bench prints ``h1_pct`` at every corner. ``logic`` bench case ``peak_pinned`` locks with
+       STATUS bit 13 set.
+   * - P3
+     - LOCKED not at the trained gain, because the second offset pass retrims the monitor and a last peaking
+       step leaves a cursor change untaken.
+     - costs margin
+     - GAIN_CAL ends on two gain windows and lets the gain settle between peaking steps, and GAIN_TOUCH moves
+       the gain by at most two codes after CDR_REACQ.
+     - The ``model`` bench prints ``monitor_fraction`` in LOCKED at every corner.
+   * - P4
+     - Lane at the model's phase. Any model error in the delay from clock pin to sampling instant moves the
+       lane's sample by the same amount.
+     - costs a limit
+     - The lock point is found from the lane's own edge decisions, and the model's phase is printed beside it.
+     - As T2.

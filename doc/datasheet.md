@@ -59,12 +59,12 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 
 | Address | Name | Access | Bits | Default |
 |---|---|---|---|---|
-| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain, 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1) | 0 |
-| 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big` | |
+| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain, 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1), 10 manual peaking | 0 |
+| 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big`, 13 peaking code held at an end of its range | |
 | 0x02 | BAND_SET | rw | 3:0 band in manual mode | 0 |
 | 0x03 | FINE_SET | rw | 9:0 fine code in manual mode | 512 |
 | 0x04 | GAIN_SET | rw | 4:0 gain in manual mode and start of the gain calibration | 8 |
-| 0x05 | PEAK | rw | 2:0 CTLE peaking | 5 |
+| 0x05 | PEAK | rw | 2:0 CTLE peaking in manual mode and start of the peaking adaptation | 5 |
 | 0x06 | MON | rw | 4:0 monitor threshold | 16 |
 | 0x07 | CDR_LOOP | rw | 3:0 integral step exponent in acquisition, 7:4 integral step exponent while tracking, 9:8 lock-detect window (16 × 2^n words) | 4, 2, 1 |
 | 0x08 | FLL_LOOP | rw | 1:0 frequency-loop gain exponent (codes per quantum), 7:4 tolerance in quanta | 2, 2 |
@@ -80,15 +80,16 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 | 0x12 | PRBS_ERRORS | ro | saturating PRBS error count | |
 | 0x13 | PRBS_BITS_LOW | ro | bits checked, 15:0 | |
 | 0x14 | PRBS_BITS_HIGH | ro | bits checked, 31:16 (saturating) | |
+| 0x15 | TRAINED | ro | 4:0 gain found by the calibration, 10:8 peaking code found, 12 peaking code held at an end of its range | |
 | 0x20 + i | TRIM_i | rw / ro | 5:0 trim of slicer i in manual mode (rw), 13:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
 
 Writing 1 to CONTROL bit 0 restarts training from RESET at any time, and CONTROL bit 1 holds the sequencer in RESET. A manual bit replaces the trained value at the output and leaves the sequencer running. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
 
-The defaults are the reset values of the logic (peak 5, gain 8, mon 16, trims 0). Peak 5 gave the best sub-eyes through the package channel at tt in a scan of peak and gain on the schematic, and the model is characterised at that code. Gain 8 puts the outer level near 3Δ, so every threshold sits inside its eye, and the gain calibration starts there. Mon 16 sets the monitor threshold to 3Δ, and the trims start untrimmed. The lane bench does not run on these values but on the codes that the logic trains on the model (see How the lane runs).
+The defaults are the reset values of the logic (peak 5, gain 8, mon 16, trims 0). Peak 5 gave the best sub-eyes at the best fixed delay through the package channel at tt in a scan of peak and gain on the schematic, and the peaking adaptation starts there. Gain 8 puts the outer level near 3Δ, so every threshold sits inside its eye, and the gain calibration starts there. Mon 16 sets the monitor threshold to 3Δ, and the trims start untrimmed. The lane bench does not run on these values but on the codes that the logic trains on the model (see How the lane runs).
 
 ### Training sequence
 
-After reset the logic trains on its own. It searches the ring band, locks the ring to the reference through the time stamp, trims the offset of all 20 slicers, acquires the data phase, sets the VGA gain on the monitor slicers, trims the offsets again, waits, acquires the phase again and asserts `locked`. Every time-out counts reference ticks of 16 ns.
+After reset the logic trains on its own. It searches the ring band, locks the ring to the reference through the time stamp, trims the offset of all 20 slicers, acquires the data phase, sets the VGA gain and the CTLE peaking on the monitor slicers, trims the offsets again, waits, acquires the phase again, touches the gain up and asserts `locked`. Every time-out counts reference ticks of 16 ns.
 
 | State | Code | What it does | Leaves to | Time-out (ticks) | Fail code on time-out |
 |---|---|---|---|---|---|
@@ -97,14 +98,15 @@ After reset the logic trains on its own. It searches the ring band, locks the ri
 | FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
 | OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
 | CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
-| GAIN_CAL | 5 | gain calibration, CDR tracking with the small step | OFFSET_RECAL | 62 (0.99 µs) | 7 |
+| GAIN_CAL | 5 | gain and CTLE peaking calibration on the monitor slicers, CDR tracking with the small step | OFFSET_RECAL | 125 (2.0 µs) | 7 |
 | OFFSET_RECAL | 6 | offset trim again, 8-word windows, `cal_mode` high | WAIT | 31 (0.50 µs) | 9 |
 | WAIT | 7 | CDR held, coupling capacitors settle | CDR_REACQ after 8 ticks (112 to 128 ns) | | |
-| CDR_REACQ | 8 | phase acquisition again, `prop_big` high until the votes first reverse | LOCKED on lock detect | 16 (0.26 µs) | 11 |
+| CDR_REACQ | 8 | phase acquisition again, `prop_big` high until the votes first reverse | GAIN_TOUCH on lock detect | 16 (0.26 µs) | 11 |
+| GAIN_TOUCH | 11 | gain touch-up of at most two codes, CDR tracking with the small step | LOCKED | 13 (0.21 µs) | 13 |
 | LOCKED | 9 | CDR tracking with the small step, PRBS counting | | | |
 | FAIL | 10 | everything held, CDR stopped | | | |
 
-The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the state code, and while `fail` is high it carries the fail code.
+The time-outs add up to 8.58 µs (536 ticks). While `fail` is low, `status` carries the state code, and while `fail` is high it carries the fail code.
 
 | Fail code | Cause |
 |---|---|
@@ -114,12 +116,16 @@ The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the stat
 | 4 | offset calibration time-out |
 | 5 | offset calibration saturated (a slicer one-sided at trim +31 or -32) |
 | 6 | phase acquisition time-out |
-| 7 | gain calibration time-out |
+| 7 | gain and peaking calibration time-out |
 | 8 | gain calibration saturated (it would pass gain 0 or 31) |
 | 9 | second offset calibration time-out |
 | 10 | second offset calibration saturated |
 | 11 | second phase acquisition time-out |
 | 12 | word clock stopped (watchdog) |
+| 13 | gain touch-up time-out |
+| 14 | gain touch-up saturated (it would pass gain 0 or 31) |
+
+GAIN_CAL sets the gain and the peaking at the sampling instant that the phase loop holds. The gain loop steps the VGA one code a window until one eighth of all symbols lie above the monitor threshold (+3Δ), which is where the outer level sits on that threshold, and keeps the nearer of two codes at a reversal. The monitor slicers then serve as error slicers. Over the symbols decided +3 whose previous symbol was ±3, the peaking loop sums the sign of the monitor error times the sign of the previous symbol, which is the sign of the first post-cursor h1 at the loop's instant. The peaking code steps with that sign until the sign reverses, keeps the code of the smaller sum and freezes, and the gain loop settles between peaking steps. GAIN_CAL ends on two gain windows, and GAIN_TOUCH moves the gain by at most two codes after the last phase acquisition. A peaking code held at 0 or 7 sets STATUS bit 13 and does not fail training. One gain code moves the outer level by about 7%, which is more than the spread of the +3 samples of PRBS7 at some corners, so the fraction in LOCKED can stay away from one eighth (0.047 at ff_cold, `doc/logic.md`).
 
 ## Lane ports
 
@@ -128,7 +134,7 @@ The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the stat
 | `rxp`, `rxn` | in | line inputs, bump side of the pad |
 | `iref` | in | 20 µA reference current from the host bias block, bandgap over a tap-type resistor |
 | `dco_en` | in | ring enable from the logic, started by its rising edge |
-| `rst` | in | divider reset, active high, released just after a `clk0` rising edge |
+| `div_rst` | in | divider reset from the reference domain, active high, asynchronous; its release is retimed onto `clk0` by two flip-flops in `clk_div` |
 | `band[3:0]`, `fine[9:0]` | in | ring band and fine codes |
 | `prop_up`, `prop_dn`, `prop_big` | in | proportional step of the phase loop, about 950 ppm with `prop_big` and 210 to 240 ppm without |
 | `peak[2:0]`, `gain[4:0]`, `mon[4:0]` | in | CTLE peaking, VGA gain and monitor threshold codes |
@@ -138,11 +144,13 @@ The time-outs add up to 7.36 µs. While `fail` is low, `status` carries the stat
 | `clk_1g`, `clk_word` | out | 1 GHz and 500 MHz clocks to the logic |
 | `vdd`, `vss` | supply | 0.7 V ±5% |
 
-The logic drives the control inputs of the lane. Its `div_rst` is the lane's `rst`, `mon_level` drives `mon`, and `trim[6i+5:6i]` drives the trim pins of slicer i. The logic and the reference phase sampler are not part of this netlist.
+The logic drives the control inputs of the lane. Its `div_rst` drives the lane's `div_rst`, `mon_level` drives `mon`, and `trim[6i+5:6i]` drives the trim pins of slicer i. The logic and the reference phase sampler are not part of this netlist.
 
 ## Link model
 
 The link model (`build/bin/baize_model`) is a bit-by-bit simulation of one lane around the Verilated logic. At each corner it is fed by block simulations of that corner, which `benches/characterise.py` runs through the sign-off header and netlist and writes into a parameter file, so a model figure belongs to that corner and to the schematic. Its equations and commands are given in `doc/model.md`.
+
+The chain's pulse is taken in transient decks at every gain code at peaking code 5. A small-signal deck of the whole chain gives the ratio of every other peaking code's response to code 5, which becomes a filter on the pulse grid, so the model holds the pulse at every peaking and gain code. Against transient decks at peaking 0, 3 and 7 (gain 7) that cascade differs by at most 0.40 mV at tt and 0.08 mV at ss_hot, about 1% of the cursor (`python3 benches/characterise.py --corner tt --peaking-check`, schematic). The clock phase errors and the deserialiser latency come from one deck that holds the ring, clock buffers, 20 slicers, retimer, dividers and both 1:2 stages of the lane netlist, switching on a PRBS7 at each tap pair (`clocks_lane`). Its phases lie within 0.43 ps of the lane's first pass at every corner (runs on commit f40d23f, schematic), where the earlier static gate loads put them up to 7.3 ps off.
 
 ### What the model assumes
 
@@ -159,7 +167,6 @@ The `model` bench trains without noise or jitter, because the lock time must com
 
 ### What the model leaves out
 
-- The CTLE peaking code. Every pulse is characterised at `chain_peak`, and `train` warns when the logic ends on another peak code.
 - Memory of the coupling capacitors. Calibration mode sets the input to 0 at once, and the input returns to the full data waveform at once when it ends, so the line level stored during OFFSET_CAL (review D1) is not modelled.
 - Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
 - Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
@@ -172,7 +179,7 @@ The `model` bench trains without noise or jitter, because the lock time must com
 
 The reference phase sampler is not built. It must latch the divider state on a reference pulse retimed onto the ring, take a second copy on ring phase 4, and read only Gray-coded or pulse-referenced counts, so that an edge near a carry decodes to the right position (review rows D2 and V3 in `doc/design_review.rst`). The model stands in for it with an exact stamp, the Gray-coded count of ring eighth-periods modulo 2048, valid 2 ns after each `ref_clk` edge. Review rows D2 and V3 therefore stay open.
 
-The retiming of the divider reset release onto the ring clock is not in the lane netlist either (review V6). The lane bench releases `rst` 20 ps after a `clk0` rising edge in its place. The offset bench (ladder, tap sinks, last VGA stage and one phase's slicers under mismatch, 30 seeds) and the stock OpenROAD flow of the logic on the asap7 platform at a 1.6 ns word clock are not built.
+The offset bench (ladder, tap sinks, last VGA stage and one phase's slicers under mismatch, 30 seeds) and the stock OpenROAD flow of the logic on the asap7 platform at a 1.6 ns word clock are not built.
 
 The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the second OFFSET_CAL, a wait of at least 100 ns and a second CDR_ACQ with its own 0.25 µs time-out (16 ticks) and an early exit on lock detect (states 6 to 8 above). The `model` bench takes `lock_time_us` as the later of `locked` and the start of the last error-free run, from a noiseless model run (`model.lock_time_us` below). `dco_en` and `div_rst` come from the logic's reference domain, and every flip-flop of the logic has an asynchronous reset (`doc/logic.md`).
 

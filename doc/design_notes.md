@@ -287,3 +287,244 @@ Symptom: the lane still cost about 5 CPU s a compared bit at tt, and the Newton 
 | minbreak 30 ps | 1522 (−9.6%) | not counted | 369 | 0.18 ps | 0.78 / 0.16 mV, and the run aborted at its stop time |
 
 The supply current's mean moved by at most 0.025%. Fix: the lane runs at reltol 3e-3, abstol 1e-10 and vntol 1e-5. The whole tt pass 2 of the earlier 11.7 ns timeline (both settings side by side) took 25,582 iterations against 26,803 (−4.6%) and 1184 CPU s against 1259 (4.14 against 4.40 s a bit). The clock edges stayed within 0.010 ps and the slicer inputs within 0.039 mV. Both runs gave 0 errors in 286 bits, and the sub-eye at the sampling instants went from 39.716 to 39.723 mV at 0.4371 UI, with 0.1766 pJ a bit in both. The warm start and the pass-1 Newton converged at tt, ss_cold, ff_cold and ss_hot, within 0.72 mV of the earlier point at the cold corners. At tt two retimer flops settled the other way, which moved the first 0.6 ns of clock edges by up to 0.10 ps and the pass-1 ring period by 0.0003 ps. Reltol 5e-3 was not taken, because it moved the ring's fine bias by 2 mV at ff_cold. At ss_cold, on the codes of that run, the second pass at reltol 1e-3 failed its operating point from the first pass's point (354 CPU s) and from zero with every fallback (120 to 451 s each), and with the new tolerances Newton converged in 4 iterations. That lane gave 0 errors in 286 bits, a 36.58 mV and 0.431 UI sub-eye and 4.62 CPU s a bit for its second pass. Review L4's 2 CPU s a bit stays open. The tolerances cannot reach it, and the remaining levers are fewer time points (16 of every 56 source corners join flat segments at the same level, about 3% of the points) or fewer devices. Doubled wires and the second pass at ss_hot and ff_cold were not run with the new setting before the sign-off run. In the sign-off run on commit 4d76fdb every lane, at four corners with single and doubled wires, gave 0 errors in 286 bits at 3.6 to 4.3 CPU s a bit, with sub-eyes within 0.6 mV of the run on commit 0c8fb3f at tt, ss_hot and tt and ss_hot with doubled wires.
+
+## One-point AC sweep reads as a failed run
+
+Symptom: the first run of the peaking deck (`chain_peaking_g08`, tt, commit 54e4504) failed with "chain_peaking_p0_low.txt holds 1 samples". Cause: the 0 Hz stand-in was swept as `ac lin 2 10meg 20meg`, and ngspice wrote only its first point, while `read_columns` refuses a file of fewer than two samples, as it must for a crashed run. Fix: the stand-in is swept as `ac lin 3 10meg 30meg` and only its first point (10 MHz) is used. `response()` now checks every frequency of both files against the grid it expects.
+
+## Peaking filter smeared before the source edge with a 64 GHz band
+
+Symptom: with the ratio H_p/H_5 taken to 64 GHz and its departure from 1 rolled off from 32 GHz, the code 0 filter at tt had taps of up to 0.059 in the 32 samples before the source edge, and the samples dropped outside -32..767 summed to 1.5% in magnitude (ad-hoc script on build/peaktest/tt, tt). Cause: at code 0 the ratio is still 0.33 at 32 to 64 GHz (the degeneration is not bypassed), so the roll-off cut a large step out of the spectrum, and its ringing spread over tens of samples both ways. Fix: the AC sweep runs to 128 GHz (128 points a code, 0.3 s more) and the roll-off starts at 64 GHz, where the chain is 47 dB down. The dropped sum is then 0.65% at code 0 and 0.06 to 0.4% at the other codes. A whole-band ratio to 512 GHz without roll-off was also tried: it gave no better truncation (5.3% dropped at code 0), because the ratio stays far from 1 up to Nyquist.
+
+## Slow tail of the peaking switch nodes on the 1 ns circle
+
+Symptom: the samples of the code 0 filter far from the edge (512 to 768 and -256 to -64) sit at a nearly constant -2.7e-5 a sample instead of decaying (tt). Cause: the 20 kΩ resistors that give the floating switch nodes of the peaking capacitors a DC path add a pole and zero below 1 GHz, whose time constant (about 0.5 ns) folds around the 1 ns circle of the 1 GHz frequency step. Fix: none needed. Its effect on a pulse is under 0.02 mV (2.7e-5 times the sum of the pulse samples), and the error study below includes it.
+
+## Cascade against transient chain decks is 1% of the cursor at tt
+
+Symptom: `python3 benches/characterise.py --corner tt --peaking-check` (gain 7, commit 54e4504) gives a largest pulse difference of 0.40, 0.30 and 0.27 mV at peaking codes 0, 3 and 7, with cursor differences of +0.38, +0.30 and -0.27 mV against transient cursors of 30.9, 42.7 and 60.2 mV. At ss_hot the same figures are 0.08, 0.03 and 0.04 mV. Cause: not the truncation and not the gain code. Filters taken from an AC deck at gain 7 give the same differences within 0.001 mV, and the truncation is the same at both corners. What remains is the difference between the small-signal ratio and the transient decks, whose +1 step (133 mV at the source) is a larger signal for the CTLE at tt, where its gain is highest. Fix: none. The difference is a tenth of the cursor change of one peaking code (6 to 9%).
+
+## Each ac command solves its own operating point
+
+Symptom: the first peaking deck without a nodeset took 6.4 CPU s, 7604 operating point iterations for 16 `ac` commands (tt). Cause: ngspice solves a new operating point for every `ac`, and the deck then started from the default settings. Fix: the deck runs with the chain decks' settings and the source stepping trial, from the operating point of the gain 8 transient deck (`chain_g08_nodeset.sp`). In the characterisation it then takes 80 iterations and 0.8 CPU s; standalone, without the nodeset, 1.1 to 1.7 CPU s.
+
+## Coarse gain band stopped on the plateau at one quarter
+
+Symptom: from GAIN_SET 31 the first gain loop with a coarse band of 1/16 to 1/4 of all symbols left its coarse windows at gain 21 and walked down from there one 16-word window a code. GAIN_CAL took 1.97 µs against its 2.0 µs time-out (model `logic-bench` case `gain_start_31`, tt set of commit 3be926d, peaking not yet in the model). Cause: between gain 21 and 31 every +3 symbol lies above +3Δ and no ±1 symbol does yet, so the fraction of all symbols above the monitor sits at one quarter over ten codes. Fix: the coarse band is 3/32 to 5/32. From gain 31, GAIN_CAL then took 1.50 µs (same case, tt set of commit 54e4504).
+
+## One gain window between peaking steps left the gain two codes short
+
+Symptom: with one gain window between peaking windows, training on the tt set of commit 54e4504 ended on peaking 2, gain 12, h1_pct +7.0 at 0 and −300 ppm, against h1_pct −2.6 and a sub-eye of 64.9 mV at code 3 (peaking forced through the PEAK override, model, `logic-bench`). Cause: one peaking code moves the cursor by two gain codes there (gain 8 at code 4, 10 at code 3, 12 at code 2), and a gain window moves one code. The peaking decision at code 3 was taken with the gain still one code low, where the monitor threshold is not at the median of the +3 symbols. Fix: between peaking windows the gain loop runs until balance or a reversal, at most three 16-word windows.
+
+## Noise-free peaking sums saturate on PRBS7
+
+Symptom: noise-free at −300 ppm training still froze at code 2 (h1_pct +7.0) while 0 ppm froze at code 3 (h1_pct −2.6). The peaking sums were −130/130, −125/131, −108/130 and +110/128 at codes 5, 4, 3 and 2 (0 ppm) and −113/129 against +112/128 at codes 3 and 2 (−300 ppm), so the choice of the smaller magnitude was a tie decided by one or two symbols (model, `train`, tt set of commit 54e4504, `$display` added to a scratch copy of `gain_cal.sv`). Cause: without noise the other ISI of PRBS7 at the +3 level takes few values, all within 3·|h1| of the threshold at codes 2 and 3, so both sums are nearly ±N. Fix: the logic bench runs with the characterised slicer noise (4.1 mV rms). In 90 `train` runs (0 and ±300 ppm, seeds 1 to 5, reference phases 0, 500 and 1250 ps, noise 0 and 4.1 mV) training froze at code 3 every time after the later changes. Note that `train` takes the codes for the lane without noise, so at another corner a tie can still pick the neighbouring code. Dithering the monitor threshold in the peaking windows would break the tie in the logic and was not tried.
+
+## CDR_REACQ failed on a limit cycle as long as a window
+
+Symptom: with the peaking adapted (code 3, gain 10), `logic-bench` cases `ref_phase_04` and `ref_phase_11` ended in FAIL with code 11. Their lock-detect windows read 20/9, 19/10, 11/20, 18/10, 9/18, 19/10 and 10/18 up and down votes, the integral moving 28 to 60 LSB of its 256 limit, while the phase swung between 0.04 and 0.09 UI with a period of about 21 words (model, −300 ppm). With a 0.5 µs time-out `ref_phase_04` still failed. Cause: a 32-word window takes one and a half cycles of the limit cycle, so each window reads a third out of balance while the phase holds. Fix: in CDR_REACQ a window also passes when it and the window before it together hold at least 16 votes balanced within a quarter, with the integral quiet in both. The time-out stays at 16 ticks. All 37 cases pass.
+
+## Last touch-up step gave a word error after lock
+
+Symptom: with an extra post-cursor of 0.225, 0.235 and 0.25 of the pulse (sub-eye about 12 to 22 mV), `peak_pinned` ended with 1 word error after lock, while 0.22, 0.23, 0.24 and 0.26 had none (model, noise-free, +300 ppm). Cause: when the touch-up's last window changed the gain, `done` rose in the same word and LOCKED began while the words in flight still came from the old gain. Fix: a touch-up that ends on a change waits 8 words before `done`. All of 0.22 to 0.26 then pass.
+
+## Pinned peaking case has a narrow window
+
+Symptom: the case that holds the peaking code at 7 needs an extra post-cursor of at least 0.22 of the pulse, while with the characterised noise a post-cursor of 0.22 already gave 2 word errors and 0.24 gave 24 (sub-eye 14.6 mV). Cause: code 7 over-equalises the tt chain (h1_pct −17.7 at gain 5), so the post-cursor must exceed that and leaves a small eye. Fix: the case runs noise-free at a post-cursor of 0.24, which passes with margin from 0.22 to 0.26.
+
+## Gain time-out out of reach with short windows
+
+Symptom: once the gain windows were shortened to 4 and 16 words, the case that held GAIN_CAL to its time-out (monitor firing on 20% of the samples at random, from GAIN_SET 31) ended in FAIL with code 8 instead of 7, after 31 windows in 1.55 µs. Cause: every stage of GAIN_CAL ends within a bounded number of words, under the time-out at a locked word clock. Fix: the offset, gain, second offset and touch-up time-out cases run with the reference three times too fast from the entry to their state, so the ticks outrun the words, which is a reference far off as the logic sees it. The band search counts ticks itself, so its time-out stays out of reach from any environment (it ends after at most 49 ticks against 62).
+
+## Monitor fraction at ff_cold stays at 0.047 after the touch-up
+
+Symptom: on the ff_cold set the lane locked at peaking 3, gain 7 with `monitor_fraction = 0.0467` in LOCKED, far outside the 1/64 dead band around one eighth (model, `train --ppm 0 --words-after-lock 20000`, noise-free, ff_cold set characterised on commit c1ae096). With the characterised noise (3.48 mV rms, seeds 1 to 3, 0 and ±300 ppm) it read 0.061 to 0.088.
+
+Cause: not a logic fault. One gain code carries the fraction across the whole band. A `$display` in a scratch copy of `gain_cal.sv` and `baize_logic.sv` gave these window counts (monitor bits per 1024 symbols) at peaking 3:
+
+| Window | gain 7 | gain 8 |
+|---|---|---|
+| last gain (GAIN_CAL, 32 words) | 46, 49 | 221 |
+| GAIN_TOUCH (16 words, scaled) | 44 | 224 |
+
+Both stages stepped to 8, saw the reversal and kept 7, the nearer code (|49 − 128| = 79 against |221 − 128| = 93). The fraction in LOCKED equals the logic's own count, so the model figure and the logic count the same bits. The monitor trims stayed at 0 through OFFSET_RECAL (all four monitors), and the chain compression at gains 7 and 8 is +0.013 and +0.039, which is too small to matter. A scratch program on `model/link.cpp` gave the noise-free +3 samples at the loop's mean instant of phase 0 (122.2 ps): median 147.3 mV at gain 7 and 157.8 mV at gain 8 against the 150.1 mV monitor threshold, and 19% and 88% of the +3 symbols above it. One gain code is about 10 mV (7%) there, more than the spread of most +3 samples of PRBS7, so no code can reach the dead band. Gain 7 is also the nearer code in millivolts (2.8 against 7.7 mV). The same holds at ss_hot (gain 17 reads 0.105, gain 18 reads 0.20). Fix: none in the logic or the figure. doc/logic.md now says that the fraction in LOCKED can stay away from one eighth for this reason.
+
+## Peaking window taken on a gain that no window had judged
+
+Symptom: noise-free, ss_hot trained peaking 4, gain 15 at 0 and +300 ppm (sub-eye 42.6 mV, h1_pct −2.4) but peaking 3, gain 17 at −300 ppm (sub-eye 52.7 mV, h1_pct +0.7) (model, `train`, ss_hot set, commit c1ae096). With the characterised noise (4.9 mV rms) most code-4 runs showed errors after lock (up to 21 in 5000 words).
+
+Cause: after the step from code 4 to code 3, the gain windows read 4, 22 and 106 of 1024 at gains 15, 16 and 17 and stepped to 18 in the third window. That was the cap of three windows, so the peaking window ran at gain 18, which no window had judged and which put 208 of 1024 symbols above the monitor. Its sum read +38 of 128 against −34 of 130 at code 4, and the reversal kept code 4. At −300 ppm, gain 17 read 112 (inside the band), so the peaking window ran there and kept code 3. A move of two gain codes that ends on a reversal needs four windows: one at the old gain, one at each new code, and one beyond.
+
+Fix: four gain windows between peaking steps (commit b0d1422, `rtl/gain_cal.sv`). Noise-free ss_hot then trains peaking 3, gain 17 at 0 and ±300 ppm (sub-eye 52.3 to 52.7 mV). tt, ss_cold and ff_cold train the same codes as before. The cap is not reached on the tt set, so the GAIN_CAL times of the logic bench are unchanged (499 to 752 words). `python3 benches/logic.py`: 37 cases, failures = 0, reset_unknown_outputs = 0. `make logic-lint` clean, `make logic-selfcheck` failures = 0. tests/faults/logic_edge_bit_index.patch still applies and gives failures = 24.
+
+## With noise, ss_hot training still picks code 4 in a third of the runs
+
+Symptom: with the characterised noise (4.8968 mV rms), 0 and ±300 ppm and seeds 1 to 10 (30 runs, `train --words-after-lock 5000`), training froze at code 4 in 10 runs before the fix and 11 runs after it. Nine of the 11 code-4 runs ended with errors after lock (the model's `errors` figure, 1 to 21 in 5000 words). Every code-3 run was error-free. The other three corners trained the same code with and without noise (below).
+
+Cause: two mechanisms, from the scratch `$display` (model, ss_hot, after b0d1422).
+
+- The noise guard freezes code 4 (8 of the 11 code-4 runs: 0 ppm seeds 1 and 4, +300 ppm seeds 1, 4, 7 and 9, −300 ppm seeds 6 and 10). The code-4 window summed −17 to −20 of about 129, inside 2√N (22.7), so the code never tried 3. Noise-free the same window summed −34.
+- The magnitude comparison at the reversal is a coin toss (the other 3 runs). With noise the code-4 sums read −18 to −30 of about 130 and the code-3 sums +12 to +37 of about 128. At −300 ppm seed 3 the sums were −25/133 and +26/128 and the reversal kept code 4. At 0 ppm seed 2 and +300 ppm seed 2 the gain at code 3 ended on 18 by a reversal (154 against 88 at 17), the peaking window then read 163 to 179 and +30 to +37, and code 4 was kept.
+
+The sum weighs h1 against the spread of the other ISI and the noise, so with noise the two codes give sums of similar size although code 3 opens the sub-eye by 10 mV. Dithering the monitor threshold would only make the noise-free training behave like the noisy one, which here picks the worse code more often, so it was not built.
+
+A narrower guard or longer peaking windows would only move runs from the first mechanism to the second, because with noise the expected sums of the two codes are of similar size (about −20 and +20 of 129). Proposed fix, not built: at a reversal, compare the two codes by an eye measure instead of the sum. Move the monitor to just above the hi threshold (for example mon 4, 2.25Δ) for one window at each code and count the +3 decisions whose monitor bit is 0, which are the +3 symbols within Δ/4 of the hi slicer. The code with fewer of them has the larger upper sub-eye. That needs the gain calibration to drive the monitor level, a second pair of windows after each reversal (about 80 words) and its own bench cases, so it was not attempted in this block.
+
+## Peaking code with and without noise
+
+`train`, 0 and ±300 ppm, noise-free and with the parameter file's slicer_noise_mv_rms at seeds 1 to 3, after b0d1422 (model):
+
+| Corner | noise-free | with noise (9 runs) |
+|---|---|---|
+| tt | 3 at every rate | 3 in 9 |
+| ss_hot | 3 at every rate | 3 in 4, 4 in 5 |
+| ss_cold | 2 at every rate | 2 in 9 |
+| ff_cold | 3 at every rate | 3 in 9 |
+
+Before b0d1422 the noise-free ss_hot runs gave 4 at 0 and +300 ppm and 3 at −300 ppm.
+
+ss_cold freezes at code 2 with h1_pct +4.1. Its noise-free sums were −129/129 at code 3 (saturated) and +96/130 at code 2, so the reversal kept code 2. Whether code 3 opens a larger sub-eye there was not checked.
+
+## GAIN_CAL time after b0d1422
+
+From the entry to GAIN_CAL to OFFSET_RECAL, counted in word cycles by the scratch `$display` (model, noise-free, 0 and ±300 ppm): tt 499, ss_hot 462 to 501, ss_cold 538, ff_cold 404. That is at most 1.1 µs at a 500 MHz word clock against the 2.0 µs time-out. On the tt set of the logic bench the cap of four is never reached, so every case takes the same number of words as before (499 to 752).
+
+## Lane lock point from a PRBS-first sweep, not taken
+
+Symptom: the first version of the lock-point pass 1 sent its 20 PRBS7 symbols from 1.0 ns and alternating +3 and -3 after them, at a UI 3% longer than 62.5 ps, and at tt (schematic, `benches/lane.py --corner tt --tag lock` on commit 4dfbf7f, outside sign-off) it failed with 3 early and 11 late edge votes within a quarter UI of the edge clocks. Cause: the crossings arrive only 86 ps after the source (pass-1 `delay_ps`), but the alternating part began at 2.29 ns and the last readable decision lies 0.75 ring periods before the 4.28 ns stop, so only 16 alternating votes were taken. The lane's ring ran at 249.40 ps on the trained codes (band 9, fine 266), 0.24% fast of the model's 250 ps, so those votes swept from −35 to +3 ps about their clocks, 0.6 UI, and the balance instant near +2 ps sat at the end of the sweep. Fix: the alternating part starts at 0.4 ns and the PRBS7 symbols follow it, ending 0.2 ns before the stop, and the UI is 3.5% long. The 36 alternating symbols then sweep about 1.0 UI at tt (votes from −35.7 to +26.2 ps), which gave a balance instant of 3.14 ± 1.62 ps from 8 early and 13 late votes in the window, with no vote on the wrong side (commit d77c9c2).
+
+## Lane placed on a delay from three PRBS crossings
+
+Symptom: with the lock instant from the edge votes (3.14 ± 1.62 ps at tt, schematic, `benches/lane.py --corner tt --tag lock` on commit d77c9c2, outside sign-off), the second pass counted 26 early and 9 late edge votes over its compared window (`edge_vote_balance` 0.486), so the edge slicers sampled before most crossings. Cause: the placement used the mean delay of the first pass's 20 PRBS7 symbols, which hold only 3 symmetric transitions (`crossing_phase` `crossings = 3`). Over the 32 symmetric transitions of the second pass, taken from its waveform, the crossings came a mean 1.5 ps and a median 2.4 ps later than that delay put them (spread −5.0 to +7.7 ps). With the edge instant of the first pass, those crossings predict 22 early and 10 late votes, close to the 26 and 9 counted from `dout`, so the edge instant was right and the delay was not. Fix: the 20 delay symbols became pairs of a PRBS7 level and its negative (levels 10 to 19), which give about 12 symmetric transitions between random neighbours, and the placement takes their median delay, because a loop balances counts and not mean times.
+
+## Lane lock point leaves the edge votes a little late
+
+Symptom: with the placement on the median delay of the pair crossings, the second pass counted 14 early and 21 late edge votes at tt (`edge_vote_balance` −0.200) and 13 early and 22 late at ss_hot (−0.257), schematic, `benches/lane.py --corner tt --tag lock2` and `--corner ss_hot --tag lock2` on commit ab5378c, outside sign-off. The pass-1 balance instants were 3.14 ± 1.62 ps at tt and 3.67 ± 0.73 ps at ss_hot, with no vote on the wrong side. Cause: not found. About 3.5 surplus late votes of 35 at a vote density of about 2.5 a ps over the pass-2 crossing spread put the placement about 1.4 ps early, within the tt resolution but twice the ss_hot one. Candidates are the pass-1 UI, 3.7% longer than the pass-2 UI, which changes the spread of the pair crossings, the 12 pair crossings against the 32 of the compared window, and the slope of the ±1 crossings against the alternating ±3 ones that set the balance instant. Fix: none yet. A second figure from the pass-2 latch outputs (the same vote offsets taken on the compared window) would show which.
+
+## Model agreement at ss_hot on the lane's own lock point
+
+Symptom: at ss_hot (commit ab5378c, schematic, outside sign-off) the lane's sub-eye at the sampling instants was 30.35 mV and 0.354 UI with 0 errors in 294 bits, and the model's at the same instants 36.46 mV, so `model_height_error_pct` read 20.12% against the 20% of `model_agreement`. Before the lock point the crossings sat on `clk1`. The lock point puts them 4.07 ps after the `clk1` rise, so every data phase samples about 4 ps earlier in its eye (`sampling_phase0_ui` 0.449). Cause: the earlier samples. The old placement with the same characterisation, codes (band 13, fine 483, peak 5, gain 14) and model, run from a copy of commit ab5378c with the lane bench of commit 3be926d, gave 35.96 mV, 0.357 UI and 17.18 mV of threshold margin against the model's 41.68 mV (15.93%), with data phase 0 at 0.535 UI after the delayed symbol start against 0.449 UI. So at ss_hot the loop's own lock point costs 5.6 mV of sub-eye and 7.3 mV of threshold margin, while the model's eye loses 5.2 mV, so the relative error grows because the lane's eye is smaller. At tt the same change gained 1.3 mV (41.06 against 39.72 mV). Fix: none. Review row T1 (adapting the peaking at the loop's instant) is the planned answer, and `model_agreement` stays open at ss_hot.
+
+## Clock phases from static gate loads
+
+Symptom: the characterisation put `clk1` to `clk7` 3.2 to 13.0 ps early against `clk0` at tt (held carry deck, `clock_phase_error_ps 0 -5.96 -13.03 -3.23 -10.03 -5.99 -13.01 -6.07`), while the first pass of the transistor lane at tt put them at 0, +1.13, -7.09, +2.50, -5.37, +1.16, -7.09, +1.07 ps (pass 1 only, band 9 fine 266 from the committed tt set, averaged over the clk_word period from 1584 to 3579 ps). At ss_cold the held carry deck gave 0, -5.48, -12.32, -2.99, -9.69, -5.47, -12.31, -5.49 ps and the lane's first pass 0, +0.29, -7.36, +1.85, -5.49, +0.31, -7.29, +0.33 ps (band 11 fine 618, 1602 to 3596 ps). Cause: the held deck loads each clock buffer with one idle inverter holding all the gate fins of that clock (`lane_clock_loads()`, 105/89 fins on `clk0`). An idle inverter's output swings with the clock, so its Miller charge and its share between NMOS and PMOS do not match the StrongARM tails and precharge devices, the retimers' pass gates and local complements and the divider's input stage. The data that the slicers see is not the cause: over the same pass, a clk_word period with data at the slicers and one with the pattern ended moved the phases by at most 0.14 ps. Fix: a new deck (`lane_clocks`) takes the ring, clock buffers, the 20 slicers, the retimer, the divider and both 1:2 stages from the lane's own netlist and drives them as in the lane, with a PRBS7 on each tap pair and the dividers released just after the first `clk0` edge. At tt with a 2 ps step limit it puts every phase within 0.13 ps of the lane's first pass. As committed (4 ps, the operating point walked down from 125 C) it puts them within 0.43 ps at tt and 0.37 ps at ss_cold, and within 0.12 ps at ff_cold, where it runs at 2 ps (lane's first pass at band 5 fine 287: 0, +1.47, -5.40, +2.48, -4.13, +1.48, -5.43, +1.36 ps). At ss_hot it puts them within 0.24 ps (lane's first pass at band 13 fine 483: 0, +0.84, -9.62, +2.84, -7.23, +0.87, -9.56, +0.90 ps).
+
+## Slicer clock pins as gate loads
+
+Symptom: with the slicers replaced by idle inverters of their clock-pin fins and the retimer inputs driven by sources, the deck put the odd clocks 1.5 to 1.7 ps earlier than the deck with real slicers (tt, 4 ps step, 61 CPU s for 2.8 ns against 143 CPU s). Cause: the same idle-inverter load, now only on the slicer pins. Fix: none; the deck keeps the 20 real slicers, which the latency needs anyway to mark the sampling instants.
+
+## Step limit of the lane clock deck
+
+Symptom: a 4 ps step limit moved the phases by up to 0.49 ps against a 2 ps run of the same deck (tt), and the node shunt that the operating point needed at tt moved them by another 0.2 ps. Cause: the ring and buffer edges are integrated with fewer points. Fix: the deck stays at 4 ps, which costs about 60% of a 2 ps run. Without the shunt it lies 0.43 ps or less from the lane at tt (characterisation run on commit f40d23f).
+
+## Deserialiser latency was a structural bound
+
+Symptom: `deser_latency_ps` was typed in as 16 ring periods (4000 ps), so the model put each dout word 16 ring cycles after its last sample. Cause: no deck carried a sample through the retimers and 1:2 stages. Fix: the lane clock deck reads every slicer's decision half a period after its own clock, finds the four whole cycles that each dout word carries, and takes the time from the last sampling instant of those cycles (`clk7` of the last cycle) to the mean crossing of the dout bits that changed. At tt it is 498.3 ps (537.9 ps from the last data-phase instant), so the model takes 2 whole ring cycles instead of 16. The model converts the latency at the nominal 250 ps and rounds up after taking away an eighth of a period, so 498 ps lies 33 ps inside the count of 2 cycles. With the tt set of `tests/cases/model_params_tt.txt` edited to these phases and this latency, `baize_model train --ppm 300` locked at 3.33 µs (3.46 µs before) with a 40.2 mV sub-eye (34.7 mV before) and no errors, and `logic-bench` ran 24 cases with no failure.
+
+## Operating point of the lane clock deck
+
+Symptom: at tt, source stepping without the node shunt found the deck's operating point in one run (a trial deck) and failed in the characterisation run on a deck that differed by 1 uV of tap common mode, and gmin stepping failed after it. The two failed attempts cost about 90 CPU s at tt before dynamic gmin stepping with the node shunt converged (417 CPU s for the deck in all). At ss_hot source stepping with the shunt failed and dynamic gmin stepping with it converged, and at ff_cold both failed with the shunt. Cause: several hundred latches, flops and SR latches hold a state at DC while the ring is stopped, so the operating point is one of many and Newton wanders. Fix: as in the lane, the deck first finds its point at 125 C with Newton and source stepping (gminsteps=0, 334 iterations and 19 CPU s with the TT models, 463 iterations with the FF models), walks it down through 25 C below that, and starts the corner's deck from it as a nodeset (11 Newton iterations at tt). At ss_hot, which is at 125 C already, Newton and source stepping found the point in 416 iterations. The node shunt is no longer needed at any corner, and at tt it had moved the clock edges by about 0.2 ps.
+
+## Step limit of the lane clock deck at ff_cold
+
+Symptom: at ff_cold the deck stalled with a 4 ps step limit and ran again at 2 ps, 482 CPU s in all. Cause: the ring decks stall at 4 ps at ff_cold for the same reason (Newton at iref). Fix: the deck's title starts with the ring's, so it takes the 2 ps limit that the ring decks settled on and pays no stalled run.
+
+## Cost of the lane clock deck
+
+Symptom: in the characterisation runs on commit f40d23f the deck costs 131.6 CPU s at tt (19.2 s of it the operating point at 125 C), 183.2 CPU s at ss_cold, 164.5 CPU s at ss_hot and 219.3 CPU s at ff_cold (2 ps step limit). The whole characterisation went from 130.9 to 270.8 CPU s at tt and from 220.8 to 413.2 CPU s at ss_cold, where 15% was allowed (eight benches shared the eight cores, and the other deck kinds moved by up to 50% between runs of the same code). Cause: the deck holds 3866 transistors (retimer 816, 1:2 stages 482 and 2 x 800, slicers 660, ring and buffers 228, dividers 80) for 2.6 ns. Device evaluation takes 82% of the time, at about 4 Newton iterations a time point. The length is set twice over: the phases need one whole clk_word period (8 ring cycles) after the dividers start, and the first dout word that carries real decisions is the second one after the release, about 2.25 ns after it. Dropping the 1:2 stages would leave no dout word, and slicers replaced by their clock-pin gate fins moved the odd clocks by 1.5 to 1.7 ps. Fix: not found. The 4 ps step, the release of the dividers at the first clk0 edge and the warm operating point took the deck from 385 CPU s (5 ns at 2 ps) to 132 CPU s at tt. The cost stays open.
+
+## Model latency close to a whole cycle at ss_hot
+
+Symptom: the deserialiser latency is 498.3 ps at tt, 512.7 ps at ss_cold, 481.7 ps at ff_cold and 523.7 ps at ss_hot, and the model rounds it to whole ring cycles at the nominal 250 ps after taking away an eighth of a period, so the count of 2 cycles changes to 3 above 531.25 ps. At ss_hot the latency lies 8 ps inside the count. Cause: the real dout changes about 20 ps after the falling edge of clk_1g, which itself comes half a ring period after a clk0 rising edge plus the divider delay, while the model changes dout on a clk0 rising edge. Fix: none in the characterisation. The characterisation prints how far inside its count the latency lies.
+
+## Divider reset synchroniser and the lane's warm start
+
+Symptom: with the two synchroniser flops of `clk_div` clocked by a local clock pair of their own (a 2-fin inverter from `clk0` and a 2-fin inverter back), the whole-lane warm start at 125 °C failed at tt (codes band 9, fine 266, gain 7): source stepping failed after 137.6 CPU s and every node came out nan. Pass 1 then found its own point from zero at 25 °C by source stepping, so it cost 557.5 CPU s against 480 in the sign-off run on commit 4d76fdb (`python3 benches/lane.py --corner tt` on commit d5299cf). Cause: not found. The operating point itself is well defined (in that pass 1 every synchroniser node sits within a few µV of a rail, apart from the stack nodes between two off PMOS), so the trouble is in the path of the source stepping. The same 125 °C warm-start deck converged in 49.6 CPU s with the divider before the change. It still failed with the toggles' reset tied straight to `div_rst` (flops and clock pair kept), and with the flops removed and the clock pair kept. With the flops on `clk` and the divider's own `clk_n` and no clock pair it converged in 43.9 CPU s. Dropped attempt: the flops on `clk` and `clk_n` (commit 309fc82). With that circuit the logic trained to fine 265 at tt, the warm start at 125 °C failed again (119.7 CPU s) and pass 1 from zero failed its source stepping as well, so the lane was stopped in gmin stepping and the change reverted (commit 2ef6247). At ss_cold the same circuit found the warm start at 125 °C and 25 °C in 32.4 CPU s. Not fixed: the lane at tt finds pass 1 from zero, about 80 CPU s more than the warm start would cost, and the warm start at 125 °C is fragile to small changes of circuit and codes.
+
+## Edge count of the reset bench near the decision point
+
+Symptom: the first version of `benches/div_reset.sp` counted the `clk0` rising edges from the release of `div_rst` to the edge that launches the dividers' reset, and read one edge instead of two for releases 0 to 11 ps after the `clk0` crossing at tt. Cause: the first flop samples on its own clock, which trails the `clk0` crossing by an inverter and the time its pass gates take to close, so a release up to about 12 ps after the crossing is still taken by that edge. Fix: the bench prints the start of the dividers (the first `clk_2g` rise) in `clk0` periods after the release and the launch delay of the reset from its `clk0` edge. Every case must start 1 to 3 periods after its release, all fifteen starts must lie within one period (a lost or extra cycle spans more), and every launch delay must agree within 1 ps.
+
+## Operating point of the reset bench at ss_cold
+
+Symptom: the reset bench, with fifteen dividers each loaded by the gate load of both 1:2 stages as MOS capacitors (drain, source and body on one rail, as `benches/div_check.sp` does), found no operating point at ss_cold: dynamic gmin, true gmin and source stepping all failed, with singular-matrix warnings on the load devices. With each load made an idle inverter the warnings moved to a clock driver node and the operating point still failed. Cause: at -40 °C the stack nodes between two off PMOS in the toggles and synchroniser flops float at DC on leakage alone, as in the lane (`lane_operating_point`), and fifteen dividers hold 150 of them. Fix: idle-inverter loads and `rshunt=1e9` (under 1 nA a node). Dynamic gmin stepping then found the point, and the bench gave 0 fails at ss_cold (commit f6f2dc5).
+
+## Hierarchical names in an ngspice loop
+
+Symptom: in a `foreach k` loop, `v(xcase$k.clk0)` expanded to `v(xcase)` and `echo release$k_ok` to `release`. Cause: ngspice reads the dot and the underscore as part of the variable's name. Fix: `{$k}`, as in `v(xcase{$k}.clk0)`.
+
+## Deserialiser bench after the synchroniser
+
+Symptom: `benches/deser_order.sp` releases `rst` at 555 to 565 ps and expects the dividers to start on the `clk0` falling edge near 640 ps, which the synchroniser delays by two `clk0` periods. Fix: the bench releases at 55 to 65 ps. With the first version of the synchroniser it gave 0 errors in 320 bits from symbol 0, `dout` setup and hold of 498.88 and 491.88 ps (`benches/run_deck.sh benches/deser_order.sp tt`).
+
+## Threshold margin of the lane at ss_cold after the synchroniser
+
+Symptom: the lane at ss_cold with the synchroniser (`python3 benches/lane.py --corner ss_cold` on commit f6f2dc5) gave 0 errors in 294 bits, but a 34.06 mV and 0.364 UI sub-eye and a 5.29 mV threshold margin, against 36.59 mV, 0.431 UI and 12.46 mV in the sign-off run on commit 4d76fdb. Cause: not separated. The logic trained gain 7 on the model where the sign-off run trained gain 8 (band 11 and fine 618 in both), and the synchroniser adds 4 + 4 fins of gate to `clk0`, which moves the characterised clock phases. The gain code at ss_cold already flipped between 7 and 8 from run to run (`jtol_20mhz_stretch`). Fix: none yet. A lane at ss_cold on gain 8 with the synchroniser would tell the two apart.
+
+## Top of the ring band plan at ss_hot
+
+Symptom: the top band of the ring reached 4.501 GHz at ss_hot and 4.358 GHz with every wire load doubled (sign-off run on commit 4d76fdb), against 4.4 GHz for `ring_high` and `wire2_ring_high`, with `band_overlap_min` at 0.333 there. Cause: the ring runs out of frequency, not the mirrors out of headroom. At ss_hot with doubled wires (held runs of the ring bench deck with a 0 V probe in the header, schematic) the header carried 28.0 µA at band 0, fine 0 and 97.5 µA at band 15, fine 1023 (3.48:1, against 4.18:1 from the fin ratios), while the frequency rose only from 1.958 to 4.358 GHz (2.23:1). `vrp` rose from 0.320 to 0.469 V over that range and I/(f·vrp) stayed at 45 to 48 fF, so each cycle takes more charge as the ring speeds up. The header kept 0.2 V of drain voltage at the top band. The band steps shrink toward the top as the fine span does, so every overlap but one had room: about 0.50 at the band0 steps, 0.41 to 0.44 at the band1 and band2 steps and 0.333 at band 7 to 8. Fix: every band gets more ring current. `Nmir` went from 30 to 36 fins and `Nmir_b2` from 13 to 16 with it (band2 ratio 1.433 to 1.444), and the band0 step from 1.095 to 1.105 (`Nsum_b0` 9 to 10 fins). The ring then spans 2.64 to 6.35 GHz at tt, 2.25 to 4.83 GHz at ss_hot (2.18 to 4.68 GHz with doubled wires), 2.25 to 5.51 GHz at ss_cold and 3.23 to 8.26 GHz at ff_cold (ring bench, schematic, commit 6203199), with band overlaps of at least 0.419, 0.374, 0.356 and 0.439. At tt the header carries 36.8 µA at band 0, fine 0 and 134.7 µA at band 15, fine 1023, against 31.5 and 115.7 µA before (held runs with a header probe, schematic).
+
+The band2 ratio has a window of about 1%. A lower ratio brings band 7 down against band 8 at ss_hot, and a higher one widens the band2 steps (bands 3 to 4 and 11 to 12) at ss_cold. With `Nmir` at 35 and `Nmir_b2` at 15 (ratio 1.429) the overlap at band 7 to 8 read 0.324 at ss_hot with single and with doubled wires (ring bench, schematic), against 0.380 with 34 and 15 fins (ratio 1.441, band runs of the ring bench only). Note that `Nmir` alone must never change, because it sets the band2 ratio with `Nmir_b2`. A first try with `Nmir` at 34 and `Nmir_b2` still at 13 (ratio 1.382) gave 0.283 at band 7 to 8 and 0.70 at bands 3 to 4 at ff_cold (band runs of the ring bench only).
+
+Attempt, not taken: spread the overlap evenly by raising every band bit (`Nsum_b0` 11, `Npref` 64 with `Npref_b1` 14, `Nmir` 32 with `Nmir_b2` 16, `Nphead_b3` 25). In the band runs of the ring bench with doubled wires at ss_hot the top rose to 4.556 GHz with every overlap at least 0.351, but at ss_cold the band2 steps overlapped by only 0.267 and 0.271 and the band0 steps by 0.317 to 0.330. Why it failed: the band steps do not scale with the fine span in the same way at every corner. For the same 106/95 ratio the band0 step read 1.062 at ss_hot with doubled wires and 1.075 at ss_cold and ff_cold, while the fine span of band 0 read 1.108, 1.113 and 1.127. ss_cold therefore bounds band bits 0 to 2 and ss_hot bounds band bit 3, and the earlier ratios were already close to both bounds.
+
+## Proportional step at the operating code
+
+Symptom: after the band change the proportional steps at the ring bench's operating code read 676.0 ppm (big) and 149.6 ppm (small) at ss_hot with doubled wires and 681.5 and 150.9 ppm with single wires, under the 697.4 and 154.4 ppm of the sign-off run on commit 4d76fdb, with `Nmir` at 35 fins. Cause: the step is 9 or 2 fine LSB against 7552 LSB of base plus the fine code, times the ring's frequency-to-current slope at 4 GHz, which is about 0.61 at ss_hot. The slope belongs to the ring at that frequency and did not change, so the operating code moved the step most (band 12, fine 510 and band 11, fine 583 against band 13, fine 466 before, where the same bench read 697.4 ppm). Across the fine range the big step at ss_hot runs from about 730 to 640 ppm. Fix: with `Nmir` at 36 the operating code at ss_hot fell to 409 in band 11, and the steps read 703.4 and 155.7 ppm. At ff_cold they read 1043.0 and 230.9 ppm on fine 236 in band 3, against 1034.0 and 228.8 ppm before. The ratio of the largest to the smallest step over the four corners stays 1.48, so a band plan can move both ends of that range together but cannot narrow it.
+
+## Operating points of the ring decks at the cold corners
+
+Symptom: at ff_cold the ring bench on the new sizes logged `held_b03_f0237_p000: operating point failed from 'rshunt=1e9 noopiter'` with single and with doubled wires, and a held run at band 0, fine 0 with the earlier sizes did the same (exploration deck built from the ring bench's functions). At ss_cold every deck of both ring bench runs found its operating point with the first setting, and at ss_hot the characterisation's ring decks found theirs from a neighbouring deck (63 converged, 0 failed). Cause: the one described under "Operating point of the ring at the cold and slow corners", which the band change did not touch. Fix: none needed. The next setting converged each time, at a cost of a few CPU seconds.
+
+## Steps read against a held run on another operating point
+
+Symptom: at tt with doubled wires the ring bench read the steps at band 7, fine 540 as +795.4 and −855.5 ppm (big) and +153.1 and −212.3 ppm (small), and the fine step there as 60.7 ppm, where the carries at 511 and 255 in the same band read 99.9 and 103.3 ppm. An earlier run at tt with `Nmir` at 35 fins did the same at band 7, fine 422 (+827.1 and −877.2, +164.6 and −213.0 ppm). Cause: the held run at the operating code failed dynamic gmin stepping and took true gmin stepping (2710 operating-point iterations against about 1100 for the other held runs), and ended with `xbias.pgate` 0.16 mV and `xdco.pbase` 0.14 mV under the points of the other runs. Every step is read against that run, so each one carries the same offset of −30 to −38 ppm, and the mean magnitudes of the up and down steps (825 and 183 ppm) are the steps. Fix: none yet. A held step run could start from the base run's operating point, as the carry runs do, but a nodeset from a neighbouring code did not converge in an earlier attempt, so that was not tried here. `ring.prop_small_ppm` printed 153.1 ppm in that run.
+
+## Tap-to-slicer delay of the mid pair
+
+Symptom: review row V5 expected the outer pairs to sample about 6.25 ps later than the mid pair, because their
+operating transmission gates (16-fin PMOS, 4-fin NMOS, about 760 Ω at tt) and calibration loads sit in their
+lines and the mid line had none. Measured with the ladder bench on the committed circuit (commit 255e578 bench,
+`benches/run_deck.sh benches/ladder_taps.sp tt`, schematic), the tap-to-slicer delay of the hi, lo and monitor
+pairs is only 0.85 to 0.88 ps at tt (1.08 to 1.10 ps at ss_hot, 0.87 to 0.96 ps at ss_cold) and that of the mid
+pair 0. The delay from the VGA output to the slicer inputs, which sets where each pair samples, is 6.90 ps (hi),
+6.01 ps (mid), 6.10 ps (lo) and 8.29 ps (monitor) at tt. Cause: a 4-fin StrongARM input is about 0.2 fF, so a
+gate's own channel and junction capacitance is most of its load, and the string positions and tap loads (the
+p cascode and Rmon branch on tp3, two operating gates on tn1) set the pair delays more than the gate does.
+Fix: matched gates in the mid lines (8-fin NMOS and 32-fin PMOS always on, twice the operating gate for the
+eight slicers on each line, with a held-off 4 + 4-fin calibration load), and the calibration taps moved to the
+internal string node. The tap-to-slicer delays of the four pairs then agree within 0.026 ps at tt, 0.046 ps
+at ss_hot and 0.110 ps at ss_cold (commit dd38c8d), with every threshold within 0.01 mV of its old value and
+Δ, read through the mid slicer inputs, 0.07 to 0.10 mV higher because of the gate's drop under the slicers'
+input leakage.
+
+## Tap bandwidth after the mid dummy gates
+
+Symptom: with the mid dummy gates (commit dd38c8d), the 12 GHz gain from the VGA output fell by 0.63 to 0.69 dB
+on every pair at tt (hi −2.16 to −2.79 dB, mid −1.78 to −2.47 dB, lo −1.49 to −2.14 dB, monitor −2.72 to
+−3.39 dB), and the monitor pair no longer meets 12 GHz at tt and ss_hot (−3.42 dB). Against its own DC gain
+(−0.29 dB at tt, −0.32 dB at ss_hot, from the DC print added in commit 0616ef0) the monitor pair is −3.10 dB at
+12 GHz at tt and −3.11 dB at ss_hot. The chain pulse of the characterisation at tt (peaking 5,
+`python3 benches/characterise.py --corner tt`) lost 2.8% of its peak (52.31 to 50.87 mV at gain 7, 56.78 to
+55.22 mV at gain 8) and peaks 3.9 ps later. The VGA-to-slicer delays rose by 1.1 to 2.7 ps, so the mid pair,
+which holds the edge slicers, now samples 0.69 ps after the hi pair and 1.38 ps after the lo pair, where before
+it sampled 0.89 ps before the hi pair and 0.09 ps before the lo pair. Cause: the 40-fin gate's channel
+capacitance sits on the string's middle node, and every tap hangs from the same string. Fix: none taken. AC
+runs of the tap ladder with its 20 slicers (clocks held low, not committed) showed that a monitor cascode of
+16 fins instead of 32 wins back 0.32 dB on the monitor pair and 8 fins 0.50 dB, and 1 + 1-fin calibration
+gates 0.06 dB. The 16-fin cascode was dropped, because the operating points of the ladder bench showed the
+monitor threshold at code 31 fall by 1.9 mV at tt and 5.0 mV at ss_hot and ss_cold, and the threshold at code
+16 by 0.5 to 1 mV, as the cascode runs out of headroom.
+
+## Dummy gate of the operating size
+
+Symptom: a mid dummy of the operating gate's own size (4 + 16 fins, 2 + 2-fin calibration load) gave a mid
+tap-to-slicer delay of 0.89 ps against 0.57 to 0.80 ps on the other sides with the clocks held low, and 1.69 ps
+against 0.96 to 1.22 ps with them held high (AC runs, not committed), and still cost 0.3 dB of 12 GHz gain on
+every pair. Cause: the mid lines carry eight slicers each and the other lines four, so the same gate is not
+matched. Dropped in favour of the double gate.
+
+## Matched gates in the mid tap lines, not taken
+
+Symptom: the matched mid-line gates above (commit dd38c8d) brought the four pairs' tap-to-slicer delays within 0.03 ps at tt, but took 0.63 to 0.69 dB of 12 GHz gain from every pair and left the monitor pair at −3.39 dB at tt and −3.42 dB at ss_hot against the 12 GHz budget, while the mid pair, which holds the edge slicers, moved from 0.89 ps before the hi pair to 0.69 ps after it in the delay from the VGA output. Cause: review row V5 had estimated 6.25 ps of tap-to-slicer skew, and the ladder bench measured 0.85 to 0.88 ps without the gates (1.08 to 1.10 ps at ss_hot, 0.87 to 0.96 ps at ss_cold), because a 4-fin StrongARM input is only about 0.2 fF and the string positions and tap loads set the pair delays more than the operating gates do. Fix: the gates were reverted, and the ladder bench keeps the print of every pair's tap-to-slicer delay, its VGA-to-slicer delay and its DC gain (`benches/run_deck.sh benches/ladder_taps.sp tt`: tap-to-slicer spread 0.878 ps, VGA-to-slicer delays 6.90, 6.01, 6.10 and 8.29 ps on the hi, mid, lo and monitor pairs).
