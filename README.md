@@ -1,6 +1,6 @@
 # Baize
 
-Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit word at 500 MHz, on ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A linear CTLE and VGA drive a tap ladder that sets the three PAM4 thresholds by resistor ratio against a bank of 20 StrongARM slicers at quarter rate, clocked by eight phases of a 4 GHz ring DCO. Transistor retimers and two 1:2 stages bring the decisions to 1 GHz, and the training logic in SystemVerilog captures them on both edges of the 500 MHz word clock. The logic searches the ring band, locks the ring to a 125 MHz reference through a time stamp, trims every slicer, acquires the data phase and sets the gain on the monitor slicers. Every analog block is a hand-written SPICE subcircuit on the kit's transistors with ideal resistors and capacitors. A bit-by-bit C++ link model runs the Verilated logic against the blocks as they are characterised at each corner, and the whole transistor lane is then simulated in ngspice through a model of the package channel on the codes that the logic found. The reference phase sampler is not built yet, and the model stands in for it.
+Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit word at 500 MHz, on ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A linear CTLE and VGA drive a tap ladder that sets the three PAM4 thresholds by resistor ratio against a bank of 20 StrongARM slicers at quarter rate, clocked by eight phases of a 4 GHz ring DCO. Transistor retimers and two 1:2 stages bring the decisions to 1 GHz, and the training logic in SystemVerilog captures them on both edges of the 500 MHz word clock. The logic searches the ring band, locks the ring to a 125 MHz reference through a time stamp, trims every slicer, acquires the data phase, and sets the gain and the CTLE peaking on the monitor slicers at the sampling instant that its own phase loop holds. Every analog block is a hand-written SPICE subcircuit on the kit's transistors with ideal resistors and capacitors. A bit-by-bit C++ link model runs the Verilated logic against the blocks as they are characterised at each corner, and the whole transistor lane is then simulated in ngspice through a model of the package channel on the codes that the logic found, placed where its own edge slicers balance their early and late votes. The reference phase sampler is not built yet, and the model stands in for it.
 
 ```
  far-end source      package channel        Baize

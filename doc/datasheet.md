@@ -191,13 +191,13 @@ The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the sec
 | `bias_gen` | `circuits/bias_gen.sp` | 16 and 2 resistors | every output within 0.45% at tt and 1.97% at ss_cold (`benches/bias.py`) |
 | `ctle` | `circuits/ctle.sp` | 17 | DC gain −5.2 dB, peaking 9.7 dB at 8 GHz at code 7 |
 | `vga` | `circuits/vga.sp` | 36 | −5.0 to +18.6 dB, 12.1 GHz at code 31, compression 2.4 to 2.9% (codes 6 to 20) |
-| `tap_ladder` | `circuits/tap_ladder.sp` | 57 | Δ 49.8 mV, −1.8 dB at 12 GHz on the mid pair |
+| `tap_ladder` | `circuits/tap_ladder.sp` | 57 | Δ 49.8 mV, −1.8 dB at 12 GHz on the mid pair, tap-to-slicer delays within 0.88 ps |
 | `slicer` | `circuits/slicer.sp` | 33 | 40 ps at 5 mV, aperture 4.2 ps, trim LSB 2.5 mV, range +78/−81 mV |
-| `ring_dco` | `circuits/ring_dco.sp` | 101 | 2.34 to 5.77 GHz over 16 bands, fine step at most 120 ppm |
+| `ring_dco` | `circuits/ring_dco.sp` | 101 | 2.64 to 6.35 GHz over 16 bands, fine step at most 112 ppm |
 | `clk_buf` | `circuits/clk_buf.sp` | 72 | rail to rail, spacing error 0.33 ps with its bench loads |
 | `retimer` | `circuits/retimer.sp` | 816 | setup at least 76 ps and hold at least 74 ps over three ranks |
 | `des12_4g`, `des12_2g` | `circuits/des12_4g.sp`, `des12_2g.sp` | 482, 2 × 800 | bit order checked on 320 bits at every corner |
-| `clk_div` | `circuits/clk_div.sp` | 80 | 500, 1000 and 2000 ps periods, 50% duty |
+| `clk_div` | `circuits/clk_div.sp` | 128 | 500, 1000 and 2000 ps periods, 50% duty, dividers start 1.58 to 2.57 `clk0` periods after `div_rst` falls (`benches/div_reset.sp`) |
 
 The block figures come from the decks under `benches/`, run with `benches/run_deck.sh benches/DECK.sp CORNER`. The `bias_gen` figures come from `python3 benches/bias.py --corner CORNER`, which loads each output with the block it biases and prints the error of each output at the corner.
 
@@ -316,6 +316,10 @@ The benches print these figures. The measurement tools behind the lane figures a
 | `lane.code_band`, `code_fine`, `code_peak`, `code_gain`, `code_mon`, `trim_max_abs` | Codes that the logic found on the model at the corner with the data at the ring's own rate (0 ppm), and the largest trim magnitude of the 20 slicers. The lane runs on these codes. |
 | `lane.cpu_s_per_bit` | CPU seconds of the second pass divided by the bits compared. |
 | `lane.cpu_s_pass1` | CPU seconds of the first pass. |
+| `lane.lock_instant_ps`, `lane.lock_resolution_ps` | Instant after the edge clocks' mid-rail rise at which the first pass's edge votes balance, and half the span of instants that misclassify fewest votes. |
+| `lane.edge_vote_balance` | (early − late) / (early + late) of the edge votes over the compared window of the second pass, from the edge bits of the captured words, counted as the phase detector counts them. It is positive when the edge slicers sample early. |
+| `lane.data_phase0_ps`, `lane.model_data_phase0_ps`, `lane.lock_phase_error_ps` | Sampling instant of data phase 0 after the start of the source edge of the symbol it decides, in the lane and in the model's training run, and their difference. |
+| `lane.clock_phase_model_error_ps` | Largest difference over `clk1` to `clk7` between the first pass's clock phase errors and the parameter file's. |
 
 ### Model bench
 
@@ -331,6 +335,10 @@ The benches print these figures. The measurement tools behind the lane figures a
 | `model.errors_after_lock`, `model.bits_after_lock` | Errors in the logic's `word` output against PRBS7 after `locked` rises, and the bits compared. |
 | `model.jtol_20mhz_uipp` | Largest sinusoidal jitter at 20 MHz on data at +300 ppm that gives no wrong decision and no wrong word in 2 × 10⁵ bits a trial. It is an estimate and proves no error rate. |
 | `model.rj_ps_rms`, `model.noise_mv_rms` | Edge jitter and slicer noise that the estimate assumed. |
+| `model.h1_pct` | First post-cursor as a signed percentage of the cursor at the loop's own instants after lock, the larger magnitude of the two runs. |
+| `model.best_delay_height_mv` | Smallest sub-eye at the best fixed delay of the same pulse, noiseless, over the same pattern, the smaller of the two runs. |
+| `model.monitor_fraction` | Fraction of all symbols above the monitor threshold in LOCKED, the one farther from one eighth. |
+| `model.data_phase0_ps` | Sampling instant of data phase 0 after the start of the source edge of the symbol it decides, the mean of the two runs. |
 
 ### Logic bench
 
@@ -367,6 +375,6 @@ The lane deck runs twice. Both passes hold the source at 0 V differential throug
 
 The first pass starts from an operating point solved in steps. The lane deck is solved at 125 °C from zero, then at 25 °C by Newton from that point, and the first pass takes the 25 °C point as its nodeset at the corner's own temperature. At −40 °C some stack and tail nodes hold their level on leakage alone, and Newton from zero does not settle them. Where Newton from the warm point fails, both passes run with a 1 GΩ shunt on every node, and the bench log says which start was used.
 
-The first pass sends the pattern at 16 GBd from 1 ns and runs to 4.08 ns. It measures the delay from the source to the (2,2) crossings and the ring period at `clk0`. The period is the mean over whole groups of eight rising edges after 1.5 ns, because the divider loads on `clk0` repeat every `clk_word` period.
+The first pass finds the ring period and the lock point of the lane's own edge slicers. It sends alternating +3 and −3 from 0.4 ns and then 20 symbols in pairs, each a PRBS7 level followed by its negative, at a UI 3.5% longer than a quarter of the model's ring period, and runs to 4.28 ns. The crossings of the alternating part therefore sweep more than a UI past the edge clocks. The bench reads every slicer's latch 0.75 ring periods after its clock, counts the edge votes as the logic's phase detector counts them (symmetric transitions only), and takes the instant after the edge clock at which early and late votes balance, with its resolution. The pairs give about 12 symmetric crossings between random neighbours, whose median delay from the source places the pattern. The period is the mean over whole groups of eight rising edges of `clk0` after 1.5 ns, because the divider loads on `clk0` repeat every `clk_word` period. The first pass also gives the clock phase errors of the lane, which the bench compares with the parameter file.
 
-The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the crossings sit on the rising edges of `clk1`, as a phase loop would place them. It releases `rst` 20 ps after a `clk0` rising edge. After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct`.
+The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the mean crossing of the pairs sits on the rising edge of `clk1`. Placed at the balance instant of its own edge votes instead, the ss_hot lane sampled about 4 ps earlier in its eye and missed `model_agreement` (21.6% against 20%), so the lane keeps the `clk1` placement and prints its own balance point beside it (`lane.lock_placement_ps`). Both passes drop `div_rst` at a fixed 0.8 ns through 100 Ω with a 20 ps edge, and the two flip-flops in `clk_div` release the dividers on a later `clk0` edge. The bench counts the edge votes of the compared window from the edge bits of the captured words (`lane.edge_vote_balance`). After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct`.

@@ -528,3 +528,7 @@ matched. Dropped in favour of the double gate.
 ## Matched gates in the mid tap lines, not taken
 
 Symptom: the matched mid-line gates above (commit dd38c8d) brought the four pairs' tap-to-slicer delays within 0.03 ps at tt, but took 0.63 to 0.69 dB of 12 GHz gain from every pair and left the monitor pair at −3.39 dB at tt and −3.42 dB at ss_hot against the 12 GHz budget, while the mid pair, which holds the edge slicers, moved from 0.89 ps before the hi pair to 0.69 ps after it in the delay from the VGA output. Cause: review row V5 had estimated 6.25 ps of tap-to-slicer skew, and the ladder bench measured 0.85 to 0.88 ps without the gates (1.08 to 1.10 ps at ss_hot, 0.87 to 0.96 ps at ss_cold), because a 4-fin StrongARM input is only about 0.2 fF and the string positions and tap loads set the pair delays more than the operating gates do. Fix: the gates were reverted, and the ladder bench keeps the print of every pair's tap-to-slicer delay, its VGA-to-slicer delay and its DC gain (`benches/run_deck.sh benches/ladder_taps.sp tt`: tap-to-slicer spread 0.878 ps, VGA-to-slicer delays 6.90, 6.01, 6.10 and 8.29 ps on the hi, mid, lo and monitor pairs).
+
+## Lane at its own lock point, not taken
+
+Symptom: with the second pass placed at the balance point of the lane's own edge slicers (first attempt, commit ab5378c), the ss_hot lane on the codes trained with every repair of this round (band 11, fine 425, peak 5, gain 14) gave 0 errors in 270 bits and a 29.58 mV, 0.348 UI sub-eye, but the model's sub-eye at the lane's instants read 35.96 mV, 21.58% over it, against the 20% of `model_agreement` (`python3 benches/lane.py --corner ss_hot --tag early` on commit 6642a53's tree, schematic). The same placement at ss_cold gave 0 errors in 270 bits, a 49.97 mV and 0.461 UI sub-eye and 15.16% (band 9, fine 578, peak 2, gain 13), and the lock point itself was found to ±0.78 ps at ss_hot and ±0.84 ps at ss_cold, with the lane's data phase 0 1.26 and 1.61 ps before the model's and the lane's clock phases within 0.34 and 0.53 ps of the characterised ones. In the compared window of both runs the edge votes read 13 early against 20 late (`edge_vote_balance` −0.21), so the second pass lands about 1.4 ps off the balance point, and moving it there would sample still earlier. Cause: at the loop's own instant the ss_hot lane samples about 4 ps earlier in its eye than with the crossings on `clk1`, where the eye closes faster in transistors than in the model. The same trade was seen on the earlier codes (peak 5, gain 14, band 13), where the placement moved the agreement from 15.93% to 20.12% (commit ab5378c, outside sign-off). Fix: the second pass keeps the `clk1` placement, and the lane prints its own balance point (`lane.lock_instant_ps`, `lane.lock_placement_ps`), the votes of its compared window and the model's phase beside its own. The model's agreement near the edge of the ss_hot eye is the open cause (`lane_lock_point` in `signoff/pending`).

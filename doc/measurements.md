@@ -127,7 +127,9 @@ The deck writes the latch outputs of every slicer (`q_d`p`_lo`, `_mid`, `_hi` an
 
 For every vote the bench finds the zero crossing of the mid pair difference between the two data clock rises, nearest the edge clock, and takes the offset u from the edge clock's mid-rail rise to that crossing. A slicer that samples a time a after its clock votes late exactly when u < a. Among the votes with u within a quarter UI of the characterised aperture offset (`slicer_aperture_offset_ps`), the bench takes the span of a that misclassifies fewest votes. The balance instant is the middle of that span and the resolution is half its length. The alternating part moves about 2.3 ps a symbol at tt, and because the four edge clocks sit at different offsets the votes do not fall on one even grid, so the resolution comes to about 1.5 ps. The run prints its own. The bench fails when fewer than 4 votes of either kind lie in the window, when the best span reaches either end of the votes (one-sided votes, or early and late swapped), when more than 10% of the votes disagree with the best span, or when the resolution is above 2 ps.
 
-For the placement the bench takes the median delay of the pair crossings: each symmetric boundary takes the zero crossing of the mid pair nearest its time with the mean delay, and at least 8 crossings are needed. The median is used because a loop balances its counts of early and late votes, not the mean of the crossing times. The second pass then places the median symmetric crossing at the rise of `clk1` plus the balance instant plus the mean offset of the four edge clocks from the quarter grid on `clk1`. That offset is the mean of e(2p+1) − e(1) over p, with e(k) the clock phase errors of the first pass (edge k minus the `clk0` edge minus k/8 of the period, averaged over whole periods after 1.5 ns).
+The bench also takes the median delay of the pair crossings: each symmetric boundary takes the zero crossing of the mid pair nearest its time with the mean delay, and at least 8 crossings are needed. A loop balances its counts of early and late votes, not the mean of the crossing times, so the lock point of the edge slicers would put the median symmetric crossing at the rise of `clk1` plus the balance instant plus the mean offset of the four edge clocks from the quarter grid on `clk1` (`lock_placement_ps`). That offset is the mean of e(2p+1) − e(1) over p, with e(k) the clock phase errors of the first pass (edge k minus the `clk0` edge minus k/8 of the period, averaged over whole periods after 1.5 ns).
+
+The second pass does not sample there yet. Placed at that point, the ss_hot lane sampled about 4 ps earlier in its eye than with the mean pair crossing on the rise of `clk1`, and the model's sub-eye at the lane's instants read 21.6% over the lane's, against the 20% of `model_agreement` (design notes, "Lane at its own lock point, not taken"). The second pass therefore places the mean delay of the pair crossings on the rise of `clk1`, and the bench prints the balance point, the votes of the compared window and the model's phase beside it.
 
 | Figure | Definition |
 |---|---|
@@ -135,7 +137,7 @@ For the placement the bench takes the median delay of the pair crossings: each s
 | `lock_resolution_ps` | Half the span of instants that misclassify fewest votes. |
 | `lock_votes_early`, `lock_votes_late` | Votes in the window of the first pass. |
 | `lock_votes_missed` | Votes on the wrong side of the balance instant. |
-| `lock_placement_ps` | Median symmetric crossing of the second pass after the `clk1` rise. |
+| `lock_placement_ps` | Instant after the `clk1` rise at which the edge slicers' balance point would place the median symmetric crossing. The second pass places the mean pair crossing at 0. |
 | `pass1_delay_ps`, `pass1_median_delay_ps` | Mean and median delay from the source boundary to the symmetric pair crossings. |
 | `pass1_crossings` | Symmetric pair crossings in the median. |
 | `edge_vote_balance` | (early − late) / (early + late) of the edge votes over the compared window of the second pass, from the edge bits of the captured words. It is positive when the edge slicers sample early. |
