@@ -318,8 +318,10 @@ the model, the characterisation, the circuits and the lane bench.
        ``clk1``, while a loop balances the votes of all four edge slicers at their own instants.
      - costs a limit
      - The first pass sweeps alternating ±3 symbols past the edge clocks and reads the transistor edge
-       slicers' decisions, counted as the phase detector counts them. The second pass is placed at their
-       balance instant (P4).
+       slicers' decisions, counted as the phase detector counts them, and finds their balance instant. Placed
+       there, the ss_hot lane missed ``model_agreement`` (21.58% against 20%), so the second pass keeps the
+       ``clk1`` placement for now and prints the balance point beside it (``lane_lock_point`` in
+       ``signoff/pending``).
      - The ``lane`` bench prints ``lock_instant_ps`` with its resolution, ``edge_vote_balance`` over the
        compared window, ``data_phase0_ps`` beside the model's and ``lock_phase_error_ps``. Its tests place a
        boundary between known votes and catch swapped or one-sided votes.
@@ -387,4 +389,5 @@ the model, the characterisation, the circuits and the lane bench.
        lane's sample by the same amount.
      - costs a limit
      - The lock point is found from the lane's own edge decisions, and the model's phase is printed beside it.
+       The second pass is not yet placed there (T2).
      - As T2.

@@ -13,22 +13,24 @@ Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit wor
 
 ## Results
 
-Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on every net) and model figures from the link model on parameters characterised from the schematic at the same corner. The datasheet names the run behind each figure and gives the rest. A short run proves no low error rate: the lane compares 286 bits.
+Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on every net) and model figures from the link model on parameters characterised from the schematic at the same corner. The datasheet names the run behind each figure and gives the rest. A short run proves no low error rate: the lane compares 270 bits.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Bit errors in the transistor lane, on the codes trained on the model | 0 in 286 | 0 in 286 | 0 in 286 | 0 in 286 | 0 in at least 254 |
-| The same with every wire load doubled | 0 in 286 | 0 in 286 | 0 in 286 | 0 in 286 | printed |
-| Smallest sub-eye height at the sampling instants (lane) | 39.7 mV | 36.0 mV | 36.6 mV | 48.5 mV | at least 25 mV at ss |
-| Smallest sub-eye width about the sampling instants (lane) | 0.437 UI | 0.357 UI | 0.431 UI | 0.518 UI | at least 0.3 UI at ss |
-| Model sub-eye height against the lane | 9.9% | 15.9% | 3.0% | 16.3% | at most 20% |
-| Energy per bit (lane) | 0.177 pJ | 0.147 pJ | 0.177 pJ | 0.224 pJ | at most 1.0 pJ at tt |
-| Lock time at ±300 ppm (model, noiseless) | 3.46 µs | 4.11 µs | 3.51 µs | 3.49 µs | at most 10 µs |
-| Ring coverage (ring bench) | 2.35 to 5.78 GHz | 2.02 to 4.50 GHz | 1.98 to 5.04 GHz | 2.85 to 7.46 GHz | 3.6 to 4.4 GHz |
-| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.069 UIpp | 0.000 UIpp | 0.000 UIpp | 0.231 UIpp | 0.2 UIpp (stretch) |
-| Logic bench around the model | 0 failures in 24 cases | | | | 0 failures |
+| Bit errors in the transistor lane, on the codes trained on the model | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | 0 in at least 254 |
+| The same with every wire load doubled | 0 in 270 | 0 in 270 | 0 in 270 | no operating point | printed |
+| Codes trained on the model: peaking, gain | 3, 10 | 5, 14 | 2, 13 | 3, 7 | |
+| Smallest sub-eye height at the sampling instants (lane) | 72.5 mV | 38.7 mV | 62.0 mV | 64.6 mV | at least 25 mV at ss |
+| Smallest sub-eye width about the sampling instants (lane) | 0.478 UI | 0.359 UI | 0.456 UI | 0.492 UI | at least 0.3 UI at ss |
+| Model sub-eye height against the lane | 11.3% | 13.4% | 13.8% | 12.1% | at most 20% |
+| Energy per bit (lane) | 0.178 pJ | 0.147 pJ | 0.178 pJ | 0.223 pJ | at most 1.0 pJ at tt |
+| Lock time at ±300 ppm (model, noiseless) | 3.93 µs | 4.02 µs | 4.29 µs | 3.80 µs | at most 10 µs |
+| First post-cursor at the loop's instants, of the cursor (model) | −1.6% | −1.5% | +5.0% | +1.8% | within 5% (plan) |
+| Ring coverage (ring bench) | 2.64 to 6.35 GHz | 2.25 to 4.83 GHz | 2.25 to 5.51 GHz | 3.23 to 8.26 GHz | 3.6 to 4.4 GHz |
+| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.206 UIpp | 0.000 UIpp | 0.175 UIpp | 0.231 UIpp | 0.2 UIpp (stretch) |
+| Logic bench around the model | 0 failures in 37 cases | | | | 0 failures |
 
-Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit 4d76fdb, which took 55 minutes on eight cores and ended SIGNOFF OPEN with all three planted faults caught. With doubled wire loads at ff_cold the model bench does not lock at −300 ppm, although the lane's own training at 0 ppm does. The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 3.6 to 4.3 CPU s a compared bit in that run, with eight benches on eight cores, against the 2 asked of it.
+Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit ba54c34 , which took 65 minutes on eight cores (the spec group 44 minutes, the planted faults 19 minutes while two other lane simulations shared the machine) and ended SIGNOFF OPEN with all three planted faults caught. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, which raised the lane's smallest sub-eye at tt from 39.7 to 72.5 mV against the previous release. The lane finds the balance point of its own edge slicers in its first pass but still samples with the crossings on `clk1`, because at its own lock point the ss_hot lane missed the model agreement row (21.6% against 20%). The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 3.2 to 3.6 CPU s a compared bit in that run, with eight benches on eight cores, against the 2 asked of it.
 
 ## Quick start
 

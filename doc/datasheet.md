@@ -203,42 +203,45 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4d76fdb, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 286 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ba54c34, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
-Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The eye plot `doc/img/eye_tt.png` is drawn from an earlier run outside sign-off (`python3 benches/lane.py --corner tt --tag int1`) on the same codes, whose figures at tt were the same to the last digit.
+Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the mean crossing of the first pass's symmetric pairs on the rising edge of `clk1`. The lane's own lock point, from the first pass's edge votes, is printed beside it.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, gain | 9, 266, 7 | 13, 483, 14 | 11, 618, 8 | 5, 287, 5 |
-| `lane.errors` in `lane.bits` | 0 in 286 | 0 in 286 | 0 in 286 | 0 in 286 |
-| `lane.sub_eye_height_mv` | 39.72 | 35.96 | 36.59 | 48.48 |
-| `lane.sub_eye_width_ui` | 0.437 | 0.357 | 0.431 | 0.518 |
-| `lane.threshold_margin_mv` | 18.56 | 17.18 | 12.46 | 20.24 |
-| `lane.wrong_decisions` | 0 | 0 | 0 | 0 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.515, 0.402, 0.429, 0.401 | 0.535, 0.382, 0.419, 0.382 | 0.600, 0.483, 0.510, 0.483 | 0.499, 0.411, 0.432, 0.411 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 60.60, 0.599 | 46.40, 0.503 | 61.22, 0.631 | 73.08, 0.693 |
-| `lane.model_sub_eye_height_mv` | 43.65 | 41.68 | 37.70 | 56.37 |
-| `lane.model_height_error_pct` | 9.90 | 15.93 | 3.04 | 16.27 |
-| `lane.energy_pj_per_bit` | 0.177 | 0.147 | 0.177 | 0.224 |
-| `lane.crossing_drift_ui` | −0.032 | −0.076 | −0.052 | −0.019 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 495.5, 491.2 | 493.7, 489.6 | 495.0, 490.4 | 497.2, 492.6 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 4.16, 480 | 3.99, 449 | 4.17, 478 | 4.35, 454 |
+| codes: band, fine, peak, gain | 6, 772, 3, 10 | 11, 425, 5, 14 | 9, 578, 2, 13 | 3, 238, 3, 7 |
+| `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
+| `lane.sub_eye_height_mv` | 72.52 | 38.66 | 61.99 | 64.61 |
+| `lane.sub_eye_width_ui` | 0.478 | 0.359 | 0.456 | 0.492 |
+| `lane.threshold_margin_mv` | 35.63 | 16.19 | 26.59 | 28.63 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.504, 0.386, 0.413, 0.385 | 0.518, 0.358, 0.395, 0.358 | 0.580, 0.458, 0.486, 0.457 | 0.484, 0.393, 0.413, 0.392 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 78.80, 0.665 | 49.04, 0.504 | 67.09, 0.628 | 73.37, 0.666 |
+| `lane.model_sub_eye_height_mv` | 80.70 | 43.84 | 70.55 | 72.42 |
+| `lane.model_height_error_pct` | 11.29 | 13.41 | 13.81 | 12.08 |
+| `lane.energy_pj_per_bit` | 0.178 | 0.147 | 0.178 | 0.223 |
+| `lane.crossing_drift_ui` | 0.023 | −0.040 | 0.030 | 0.037 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 495.9, 491.5 | 494.0, 489.4 | 494.4, 490.3 | 497.2, 492.6 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 2.88 ± 0.88 | 3.58 ± 0.78 | 6.61 ± 0.84 | −0.16 ± 1.82 |
+| `lane.lock_placement_ps` | 3.18 | 3.98 | 6.95 | 0.07 |
+| `lane.edge_vote_balance` (early, late) | −0.94 (1, 32) | −0.76 (4, 29) | −1.00 (0, 33) | −0.52 (8, 25) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 120.32, 119.60 | 125.94, 123.41 | 123.93, 119.58 | 116.11, 116.94 |
+| `lane.lock_phase_error_ps` | 0.72 | 2.53 | 4.36 | −0.82 |
+| `lane.clock_phase_model_error_ps` | 0.14 | 0.34 | 0.53 | 0.20 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 3.42, 629 | 3.18, 340 | 3.39, 379 | 3.60, 455 |
 
 With every wire load doubled (`at = {wire_scale = 2.0}`) the same run gave:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, gain | 9, 627, 7 | 14, 322, 14 | 12, 351, 8 | 5, 604, 5 |
-| `lane.errors` in `lane.bits` | 0 in 286 | 0 in 286 | 0 in 286 | 0 in 286 |
-| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 40.41, 0.430 | 38.42, 0.342 | 38.31, 0.414 | 50.23, 0.512 |
-| `lane.threshold_margin_mv` | 18.11 | 18.34 | 12.41 | 20.29 |
-| `lane.model_height_error_pct` | 11.87 | 15.06 | 0.00 | 15.64 |
-| `lane.energy_pj_per_bit` | 0.179 | 0.149 | 0.180 | 0.226 |
-| `lane.cpu_s_per_bit` | 3.85 | 3.60 | 3.69 | 3.64 |
+| codes: band, fine, peak, gain | 7, 552, 3, 10 | 12, 293, 5, 14 | 10, 356, 3, 11 | 3, 555, 3, 8 |
+| `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | no run |
+| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 73.55, 0.466 | 40.19, 0.344 | 64.45, 0.464 | |
+| `lane.model_height_error_pct` | 10.45 | 15.27 | 4.84 | |
+| `lane.energy_pj_per_bit` | 0.181 | 0.149 | 0.179 | |
 
-Every lane found its operating point from the warm start at 125 °C and 25 °C without the 1 GΩ node shunt, ss_cold with doubled wires included, because the lane's Newton tolerances are now reltol 3e-3, abstol 1e-10 and vntol 1e-5 (`doc/design_notes.md`). At ss_hot the model is 16% optimistic. A window of the same length that starts three symbols later, tried on the way (design notes, "Second pass of the lane on whole words, not taken"), read 34.94 mV in transistors against 42.21 mV in the model there, 20.8%, so that agreement is marginal. Data phase 0 samples about 0.1 UI later in the symbol than the other three at every corner, because `clk0` carries the heaviest retimer and divider load (`clock_phase_balance` in `signoff/pending`). The CPU figures were taken with eight benches sharing the eight cores.
+At ff_cold with doubled wires the warm start at 125 °C and every operating-point setting of the first pass failed, so that lane gave no figures (WIRE2_NOTE). The edge votes of every compared window lean late (`lane.edge_vote_balance` −0.52 to −1.00), so with the crossings on `clk1` the edge slicers sample after most crossings, and a loop on the lane's own edge slicers would hold the data 0.1 to 7.0 ps later against the clocks (`lane.lock_placement_ps`), which moves every sampling instant that much earlier in its symbol. The model's data phase 0 lies within 4.4 ps of the lane's, and its clock phases within 0.53 ps. The CPU figures were taken with eight benches sharing the eight cores.
 
 ### Link model
 
@@ -246,22 +249,25 @@ The `model` bench trains at +300 and −300 ppm without noise or jitter. The jit
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `model.lock_time_us` (worse of ±300 ppm) | 3.462 | 4.105 | 3.507 | 3.493 |
-| the same with wire loads doubled | 3.516 | 4.154 | 3.543 | 23.28, no lock at −300 ppm |
-| `model.fll_residual_ppm` | −1.1 | 12.7 | −5.0 | 1.7 |
-| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.063 | 0.043 | 0.051 | 0.101 |
-| `model.sub_eye_height_mv` | 33.39 | 27.27 | 33.61 | 51.18 |
-| `model.threshold_margin_mv` | 10.50 | 2.56 | 10.94 | 22.54 |
-| `model.word_clock_min_mhz`, `_max_mhz` | 309.7, 523.9 | 266.5, 510.9 | 261.2, 506.4 | 378.5, 527.0 |
+| `model.lock_time_us` (worse of ±300 ppm) | 3.929 | 4.017 | 4.293 | 3.799 |
+| the same with wire loads doubled | 4.217 | 4.192 | 4.280 | 3.722 |
+| `model.fll_residual_ppm` | −10.9 | 0.4 | −2.2 | 3.4 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.067 | 0.040 | 0.061 | 0.080 |
+| `model.sub_eye_height_mv` (at the loop's instants) | 73.27 | 31.34 | 56.25 | 69.61 |
+| `model.best_delay_height_mv` | 84.62 | 55.90 | 73.80 | 76.85 |
+| `model.h1_pct` | −1.62 | −1.47 | +4.95 | +1.83 |
+| `model.monitor_fraction` in LOCKED | 0.110 | 0.131 | 0.125 | 0.209 |
+| `model.threshold_margin_mv` | 32.47 | 11.22 | 27.58 | 30.86 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 347.6, 500.6 | 296.0, 513.0 | 295.9, 508.1 | 428.2, 529.9 |
 | `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
-| `model.jtol_20mhz_uipp` (stretch) | 0.069 | 0.000 | 0.000 | 0.231 |
-| `model.noise_mv_rms` (slicer noise assumed) | 4.13 | 4.90 | 3.84 | 3.48 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.206 | 0.000 | 0.175 | 0.231 |
+| `model.noise_mv_rms` (slicer noise assumed) | 4.11 | 4.87 | 3.82 | 3.46 |
 
-The model's own sub-eye after lock is smaller than the lane's, because the model takes it at the instants where its own bang-bang loop holds the phase, dither included, over 10⁵ words, while the lane places the crossings on the edge clocks and holds them there. At ss_hot the outer threshold sits only 2.6 mV inside its eye in the model, so with 4.9 mV rms of slicer noise every jitter trial had errors and the estimate is 0. The sampling point that the loop holds lies about 19 ps after the best fixed delay at tt (`cdr_lock_point` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from `build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --words-after-lock 2000`, which locked at 3.46 µs on band 9.
+The peaking adapted at the loop's own instant holds the first post-cursor within −1.6% and +5.0% of the cursor at every corner, and the model's sub-eye at the loop's instants rose from 33.4 to 73.3 mV at tt against the previous release. It still lies 13% under the best fixed delay's at tt, 44% at ss_hot, 24% at ss_cold and 9% at ff_cold, against the 15% of the plan's sampling-point budget (`sampling_point` in `signoff/pending`). At ss_hot the logic trained peaking 5 and gain 14 on this run, where a noise-free training on the ss_hot set of commit b0d1422 chose peaking 3 and gain 17 with a 52.3 mV sub-eye, so the peaking choice there depends on small changes of the characterised pulse. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
 
 ### Logic
 
-The `logic` bench ran 24 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, and the Icarus reset test found no unknown output. Run alone on the same set, the lock cases locked in 3.26 to 3.46 µs with frequency-loop residuals within 12.7 ppm.
+The `logic` bench ran 37 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from gain 0 and 31 trained to the gain of the reset start.
 
 ### Ring and bias
 
@@ -269,14 +275,14 @@ The ring bench takes its bias through `bias_gen`.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `ring.coverage_low_ghz`, `coverage_high_ghz` | 2.346, 5.779 | 2.024, 4.501 | 1.980, 5.037 | 2.849, 7.457 |
-| the same with wire loads doubled | 2.266, 5.589 | 1.958, 4.358 | 1.914, 4.873 | 2.748, 7.208 |
-| `ring.band_overlap_min` | 0.383 | 0.333 | 0.335 | 0.407 |
-| `ring.fine_step_max_ppm`, `_min_ppm` | 113.8, 72.0 | 108.3, 59.0 | 113.4, 66.0 | 127.9, 80.4 |
-| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.09, 0.22 | 0.17, 0.34 | 0.24, 0.58 | −0.09, 0.13 |
-| `ring.prop_big_ppm`, `prop_small_ppm` | 886.7, 196.6 | 697.4, 154.4 | 769.8, 170.9 | 1034.0, 228.8 |
+| `ring.coverage_low_ghz`, `coverage_high_ghz` | 2.636, 6.347 | 2.252, 4.835 | 2.245, 5.507 | 3.226, 8.262 |
+| the same with wire loads doubled | 2.546, 6.140 | 2.178, 4.681 | 2.171, 5.329 | 3.112, 7.989 |
+| `ring.band_overlap_min` | 0.419 | 0.374 | 0.356 | 0.439 |
+| `ring.fine_step_max_ppm`, `_min_ppm` | 112.2, 47.9 | 106.1, 50.4 | 111.3, 58.5 | 126.0, 72.9 |
+| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.13, 0.16 | 0.17, 0.34 | 0.25, 0.58 | −0.09, 0.14 |
+| `ring.prop_big_ppm`, `prop_small_ppm` | 809.4, 179.1 | 703.4, 155.7 | 780.5, 173.2 | 1043.0, 230.9 |
 
-With doubled wire loads the ring reaches only 4.358 GHz at ss_hot, under the 4.4 GHz of the stretch row. Run outside sign-off, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 GHz of the stretch row. At tt with doubled wires the held run at the operating code found a slightly different bias point, which offset every step read against it by −30 to −38 ppm (`prop_small_ppm` 153.1, design notes). Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
 
 ### Earlier runs at tt
 
