@@ -30,7 +30,7 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 | Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.206 UIpp | 0.000 UIpp | 0.175 UIpp | 0.231 UIpp | 0.2 UIpp (stretch) |
 | Logic bench around the model | 0 failures in 37 cases | | | | 0 failures |
 
-Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit ba54c34 , which took 65 minutes on eight cores (the spec group 44 minutes, the planted faults 19 minutes while two other lane simulations shared the machine) and ended SIGNOFF OPEN with all three planted faults caught. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, which raised the lane's smallest sub-eye at tt from 39.7 to 72.5 mV against the previous release. The lane finds the balance point of its own edge slicers in its first pass but still samples with the crossings on `clk1`, because at its own lock point the ss_hot lane missed the model agreement row (21.6% against 20%). The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 3.2 to 3.6 CPU s a compared bit in that run, with eight benches on eight cores, against the 2 asked of it.
+Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit ba54c34, which took 65 minutes on eight cores (the spec group 44 minutes, the planted faults 19 minutes while two other lane simulations shared the machine) and ended SIGNOFF OPEN with all three planted faults caught. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, which raised the lane's smallest sub-eye at tt from 39.7 to 72.5 mV against the previous release. The lane finds the balance point of its own edge slicers in its first pass but still samples with the crossings on `clk1`, because at its own lock point the ss_hot lane missed the model agreement row (21.6% against 20%). The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 3.2 to 3.6 CPU s a compared bit in that run, with eight benches on eight cores, against the 2 asked of it.
 
 ## Quick start
 
