@@ -532,3 +532,15 @@ Symptom: the matched mid-line gates above (commit dd38c8d) brought the four pair
 ## Lane at its own lock point, not taken
 
 Symptom: with the second pass placed at the balance point of the lane's own edge slicers (first attempt, commit ab5378c), the ss_hot lane on the codes trained with every repair of this round (band 11, fine 425, peak 5, gain 14) gave 0 errors in 270 bits and a 29.58 mV, 0.348 UI sub-eye, but the model's sub-eye at the lane's instants read 35.96 mV, 21.58% over it, against the 20% of `model_agreement` (`python3 benches/lane.py --corner ss_hot --tag early` on commit 6642a53's tree, schematic). The same placement at ss_cold gave 0 errors in 270 bits, a 49.97 mV and 0.461 UI sub-eye and 15.16% (band 9, fine 578, peak 2, gain 13), and the lock point itself was found to ±0.78 ps at ss_hot and ±0.84 ps at ss_cold, with the lane's data phase 0 1.26 and 1.61 ps before the model's and the lane's clock phases within 0.34 and 0.53 ps of the characterised ones. In the compared window of both runs the edge votes read 13 early against 20 late (`edge_vote_balance` −0.21), so the second pass lands about 1.4 ps off the balance point, and moving it there would sample still earlier. Cause: at the loop's own instant the ss_hot lane samples about 4 ps earlier in its eye than with the crossings on `clk1`, where the eye closes faster in transistors than in the model. The same trade was seen on the earlier codes (peak 5, gain 14, band 13), where the placement moved the agreement from 15.93% to 20.12% (commit ab5378c, outside sign-off). Fix: the second pass keeps the `clk1` placement, and the lane prints its own balance point (`lane.lock_instant_ps`, `lane.lock_placement_ps`), the votes of its compared window and the model's phase beside its own. The model's agreement near the edge of the ss_hot eye is the open cause (`lane_lock_point` in `signoff/pending`).
+
+## Lane clock deck drove the old reset port
+
+Symptom: after the divider reset synchroniser was merged, every characterisation stopped with "no dout word carries the decisions of four whole cycles" (tt, ss_hot, ss_cold and ff_cold, `python3 benches/lane.py` outside sign-off). Cause: the lane clock deck drove a net `rst`, while the lane netlist it copies had renamed the divider's reset port to `div_rst`, so the dividers never left reset. Fix: the deck drops `div_rst` with the ring enable and counts from the second `clk0` rise, where the synchroniser releases the dividers. The tt characterisation then gave phase errors within 0.14 ps of the lane's first pass and a latency of 497.1 ps (sign-off run on commit ba54c34).
+
+## Frequency-loop residual taken at a restart
+
+Symptom: on the tt set characterised with the raised band current, the logic bench cases `gain_start_0`, `gain_start_31` and `peak_manual` failed with "frequency loop exited -265609 ppm off". Cause: those cases restart training through CONTROL bit 0 at 0.5 µs. With the 4 GHz band now band 6 instead of 9, the band search ends earlier and the restart fell in FLL, and the model took the move from FLL to RESET as the loop's exit and averaged the ring at band 0. Fix: only a move from FLL into OFFSET_CAL opens the residual window. A model test runs the same script with and without a restart out of FLL and checks the residual against the band 8 frequency; it fails on the earlier rule. The logic bench then ended with 37 cases and no failure.
+
+## Warm start of the lane after the reset synchroniser
+
+Symptom: in the sign-off run on commit ba54c34 the lane at ff_cold with doubled wires found no warm start at 125 °C (source stepping failed after 168 CPU s), and its first pass then failed every operating-point setting at −40 °C, so that lane gave no figures. At tt the warm start had failed the same way since the synchroniser was added, and the first pass found its point from zero at 25 °C for about 200 CPU s more. Cause: the source stepping from zero at 125 °C does not get through the synchroniser's flops, as in "Divider reset synchroniser and the lane's warm start". Attempts on the same ff_cold codes (band 3, fine 555, peak 3, gain 8, warm-start decks only): `gminsteps=0` failed after 165.5 CPU s, `rshunt=1e9` converged at 125 °C and 25 °C in 190.2 CPU s, and `rshunt=1e9 gminsteps=0` in 47.8 CPU s. Fix: the warm start at 125 °C tries the shunted source stepping when the plain one fails. The shunt only shapes the guess, because the first pass solves its own point at the corner's temperature without it first.
