@@ -165,7 +165,9 @@ OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", r
 # Each cooler step starts from the one before as a nodeset, and pass 1 starts from the last, so the point it
 # finds is still a solution of the corner's own deck.
 WARM_TEMPS = (125.0, 25.0)
-WARM_FIRST = "gminsteps=0"
+# Source stepping from zero at 125 C, then the same with the node shunt. With the divider reset synchroniser
+# the plain stepping fails at tt and at ff_cold with doubled wires, where the shunted one converges in about 40 CPU s.
+WARM_FIRST = ("gminsteps=0", "rshunt=1e9 gminsteps=0")
 WARM_STOP = 2 * TRAN_STEP
 
 # Newton alone from a warm point, with the transient operating point switched off as well, so a miss costs
@@ -220,11 +222,16 @@ def warm_start(workdir, env, codes, source, t_rst, corner_temp):
     cpu = 0.0
     for temp in temps:
         stem = f"warm_{temp:g}c"
-        options = "" if guess else WARM_FIRST
-        deck = write_deck(workdir, stem, env, codes, source, WARM_STOP, t_rst, {}, options, guess, temp,
-                          newton_only=guess is not None)
-        status, spent, text = run_ngspice_once(deck, workdir)
-        cpu += spent
+        for options in (("",) if guess else WARM_FIRST):
+            deck = write_deck(workdir, stem, env, codes, source, WARM_STOP, t_rst, {}, options, guess, temp,
+                              newton_only=guess is not None)
+            status, spent, text = run_ngspice_once(deck, workdir)
+            cpu += spent
+            found = operating_point(text)
+            if status == 0 and not OP_FAILED.search(text) and found and all(v == v for v in found.values()):
+                break
+            if not guess and options != WARM_FIRST[-1]:
+                say(f"warm start: no operating point at {temp:g} C from '{options}', trying the next")
 
         # check that the override took
         ran_at = analysis_temperature(text)

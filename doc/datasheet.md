@@ -241,7 +241,7 @@ With every wire load doubled (`at = {wire_scale = 2.0}`) the same run gave:
 | `lane.model_height_error_pct` | 10.45 | 15.27 | 4.84 | |
 | `lane.energy_pj_per_bit` | 0.181 | 0.149 | 0.179 | |
 
-At ff_cold with doubled wires the warm start at 125 °C and every operating-point setting of the first pass failed, so that lane gave no figures (WIRE2_NOTE). The edge votes of every compared window lean late (`lane.edge_vote_balance` −0.52 to −1.00), so with the crossings on `clk1` the edge slicers sample after most crossings, and a loop on the lane's own edge slicers would hold the data 0.1 to 7.0 ps later against the clocks (`lane.lock_placement_ps`), which moves every sampling instant that much earlier in its symbol. The model's data phase 0 lies within 4.4 ps of the lane's, and its clock phases within 0.53 ps. The CPU figures were taken with eight benches sharing the eight cores.
+At ff_cold with doubled wires the warm start at 125 °C and every operating-point setting of the first pass failed, so that lane gave no figures. The warm start now tries source stepping with the 1 GΩ node shunt when the plain one fails, and with it that lane gave 0 errors in 270 bits, a 67.69 mV and 0.519 UI sub-eye and 9.52% model error on band 3, fine 555, peak 3, gain 8 (`WIRE_SCALE=2 python3 benches/lane.py --corner ff_cold` on commit ba54c34 with that change, schematic, outside sign-off). The tt lane with the same change gave the figures of the table within 0.04 mV. The edge votes of every compared window lean late (`lane.edge_vote_balance` −0.52 to −1.00), so with the crossings on `clk1` the edge slicers sample after most crossings, and a loop on the lane's own edge slicers would hold the data 0.1 to 7.0 ps later against the clocks (`lane.lock_placement_ps`), which moves every sampling instant that much earlier in its symbol. The model's data phase 0 lies within 4.4 ps of the lane's, and its clock phases within 0.53 ps. The CPU figures were taken with eight benches sharing the eight cores.
 
 ### Link model
 

@@ -543,4 +543,4 @@ Symptom: on the tt set characterised with the raised band current, the logic ben
 
 ## Warm start of the lane after the reset synchroniser
 
-Symptom: in the sign-off run on commit ba54c34 the lane at ff_cold with doubled wires found no warm start at 125 °C (source stepping failed after 168 CPU s), and its first pass then failed every operating-point setting at −40 °C, so that lane gave no figures. At tt the warm start had failed the same way since the synchroniser was added, and the first pass found its point from zero at 25 °C for about 200 CPU s more. Cause: the source stepping from zero at 125 °C does not get through the synchroniser's flops, as in "Divider reset synchroniser and the lane's warm start". Attempts on the same ff_cold codes (band 3, fine 555, peak 3, gain 8, warm-start decks only): `gminsteps=0` failed after 165.5 CPU s, `rshunt=1e9` converged at 125 °C and 25 °C in 190.2 CPU s, and `rshunt=1e9 gminsteps=0` in 47.8 CPU s. Fix: the warm start at 125 °C tries the shunted source stepping when the plain one fails. The shunt only shapes the guess, because the first pass solves its own point at the corner's temperature without it first.
+Symptom: in the sign-off run on commit ba54c34 the lane at ff_cold with doubled wires found no warm start at 125 °C (source stepping failed after 168 CPU s), and its first pass then failed every operating-point setting at −40 °C, so that lane gave no figures. At tt the warm start had failed the same way since the synchroniser was added, and the first pass found its point from zero at 25 °C for about 200 CPU s more. Cause: the source stepping from zero at 125 °C does not get through the synchroniser's flops, as in "Divider reset synchroniser and the lane's warm start". Attempts on the same ff_cold codes (band 3, fine 555, peak 3, gain 8, warm-start decks only): `gminsteps=0` failed after 165.5 CPU s, `rshunt=1e9` converged at 125 °C and 25 °C in 190.2 CPU s, and `rshunt=1e9 gminsteps=0` in 47.8 CPU s. Fix: the warm start at 125 °C tries the shunted source stepping when the plain one fails. The shunt only shapes the guess, because the first pass solves its own point at the corner's temperature without it first. With it, the lane at ff_cold with doubled wires gave 0 errors in 270 bits, a 67.69 mV and 0.519 UI sub-eye and 9.52% model error, and the tt lane 0 errors in 270 bits and a 72.53 mV sub-eye, within 0.04 mV of the sign-off run, with 160.8 CPU s of warm start against about 420 s for a first pass from zero (`python3 benches/lane.py` outside sign-off, schematic).
