@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who were given only the specification and the plan.
 They worked concrete cases by hand, and nothing was simulated. Each fault below was fixed in the plan before
 any block was designed, and no limit of the specification was changed. The last column names the bench or
-run that shows the fault is gone. Several of those runs come only with the logic and the C++ model, which are
-not built yet, and say so. The figures of the runs named here are in the datasheet's results, which name
-the sign-off run they come from.
+run that shows the fault is gone, and says so where that run is not built yet. The figures of the runs named
+here are in the datasheet's results, which name the sign-off run they come from. The later sections hold the
+reviews of the first lane and of the trained lane, with the repairs that followed them.
 
 Plan review
 -----------
