@@ -16,6 +16,7 @@ BIN = ROOT / "build" / "bin"
 MODEL_WORDS_AFTER_LOCK = 2000
 sys.path.insert(0, str(ROOT / "benches"))
 
+import char_share  # noqa: E402
 import characterise  # noqa: E402
 import corner_env  # noqa: E402
 
@@ -1050,7 +1051,10 @@ def main():
     say(f"corner {env.corner}, vdd {env.vdd} V, wire_scale {env.wire_scale}, in {env.workdir}")
 
     # characterise the blocks at the corner and train the logic on the model
-    params = characterise.run(env)
+    try:
+        params = char_share.parameters(env, characterise.run, say)
+    except Exception as error:  # noqa: BLE001
+        fail(f"characterisation failed: {error}")
     codes, trained = trained_codes(params, env.workdir)
     say("model codes: band {band}, fine {fine}, peak {peak}, gain {gain}, mon {mon}, trims ".format(**codes)
         + " ".join(str(code) for code in codes["trim"]))

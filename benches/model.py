@@ -88,9 +88,10 @@ def parameters(env, development):
         if not path.is_file():
             fail(f"{path} is missing")
         return path
+    import char_share  # noqa: E402
     import characterise  # noqa: E402
     try:
-        path = Path(characterise.run(env))
+        path = Path(char_share.parameters(env, characterise.run, say))
     except Exception as error:  # noqa: BLE001
         fail(f"characterisation failed: {error}")
     if not path.is_file():
