@@ -110,6 +110,10 @@ DATA_SWING_V = 0.1
 DATA_EDGE_PS = 15.0
 RESET_LAG_PS = 20.0
 LANE_CLOCK_TMAX_PS = 4.0
+# At tt the 4 ps run stalls on iref 0.36 ns in, after a minute of CPU, and is run again at 2 ps, so the
+# deck takes 2 ps from the start there. The stall detection still covers any other corner.
+LANE_CLOCK_STALLS = {("tt", 1.0)}
+LANE_CLOCK_STALL_TMAX_PS = 2.0
 LANE_CLOCK_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
 # Source and gmin stepping from zero failed at tt and ss_cold on the many latches that hold their state at
 # DC, and at ff_cold they failed with the node shunt as well. As in the lane, the point is found at 125 C
@@ -549,12 +553,13 @@ class Runner:
         (self.workdir / f"{deck.stem}.log").write_text(output)
         return code, output
 
-    def run_finer(self, name, deck, body, settings, circuit, code, output):
+    def run_finer(self, name, deck, body, settings, circuit, code, output, start_from=None):
         """Run a stalled deck again at half its step limit, down to 1 ps, and return the last run.
 
         Newton fails at iref, which holds no capacitance but gate charge, when the ring decks take
         4 ps steps at ff_cold, while 2 ps runs. The limit that ran is kept for the later decks of the
-        same circuit (ring and carry decks share one), so each of them pays no stalled run."""
+        same circuit (ring and carry decks share one), so each of them pays no stalled run. A deck that
+        started from a nodeset starts from it again, so the rerun pays no operating point from zero."""
         found = TRAN_LIMIT.search(body)
         limit = float(found.group(2)) if found else FINEST_TMAX_PS
         while limit > FINEST_TMAX_PS:
@@ -562,8 +567,10 @@ class Runner:
             say(f"{name}: transient stalled, running it and the later {circuit} decks with a {limit:g} ps step limit")
             self.limits[circuit] = limit
             body = with_limit(body, limit)
-            deck.write_text(with_counts(body.replace("*OPTIONS*", f".options {settings}" if settings
-                                                     else "* default solver settings")))
+            text = body.replace("*OPTIONS*", f".options {settings}" if settings else "* default solver settings")
+            if start_from:
+                text = text.replace("\n.control", f"\n.include {start_from}\n.control", 1)
+            deck.write_text(with_counts(text))
             code, output = self.ngspice(deck, stop_at_fallback=False)
             if not TIMESTEP_FAILED.search(output) or OP_FAILED.search(output):
                 break
@@ -608,7 +615,7 @@ class Runner:
                     self.first_choice[retries] = retry
                 break
             if TIMESTEP_FAILED.search(output) and not op_failed:
-                code, output = self.run_finer(name, deck, body, settings, circuit, code, output)
+                code, output = self.run_finer(name, deck, body, settings, circuit, code, output, start_from)
                 break
             if not op_failed:
                 break
@@ -1113,7 +1120,8 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
             raise CharError(f"{warm}: the log holds no operating point")
 
     name = "clocks_lane"
-    text = lane_clock_deck(env, band, fine, cm, period_ps, t_release, stop, LANE_CLOCK_TMAX_PS, f"{name}.txt")
+    tmax = LANE_CLOCK_STALL_TMAX_PS if (env.corner, env.wire_scale) in LANE_CLOCK_STALLS else LANE_CLOCK_TMAX_PS
+    text = lane_clock_deck(env, band, fine, cm, period_ps, t_release, stop, tmax, f"{name}.txt")
     _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS,
                           retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
     return lane_clock_figures(waves[f"{name}.txt"], env.vdd, t_rst * 1e-12, name)
