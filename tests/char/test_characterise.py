@@ -682,6 +682,24 @@ class Files(unittest.TestCase):
         self.assertEqual(tried, [("ring_b00_f0000", 4.0), ("ring_b00_f0000", 2.0), ("ring_b00_f1023", 2.0),
                                  ("carry_held", 2.0), ("chain_g03", 2.0), ("chain_g03", 1.0)])
 
+    def test_stalled_deck_keeps_its_nodeset(self):
+        print("test: a stalled deck that started from a nodeset starts from it again at the finer step")
+        tried = []
+
+        def fake_ngspice(deck, stop_at_fallback):
+            text = deck.read_text()
+            limit = float(c.TRAN_LIMIT.search(text).group(2))
+            tried.append((limit, ".include warm_nodeset.sp\n.control" in text))
+            if limit > 2.0:
+                return 1, "doAnalyses: TRAN:  Timestep too small; time = 3.6e-10: trouble with node \"iref\"\n"
+            return 0, "x = 1\n"
+        with tempfile.TemporaryDirectory() as folder:
+            runner = c.Runner(SimpleNamespace(workdir=folder))
+            runner.ngspice = fake_ngspice
+            deck = "ring with the lane's clock loads\n*OPTIONS*\n.tran 2.0p 2858p 0 4.0p\n.control\nrun\n.endc\n.end\n"
+            runner.run("clocks_lane", deck, figures=["x"], retries=("gminsteps=0",), nodeset="warm_nodeset.sp")
+        self.assertEqual(tried, [(4.0, True), (2.0, True)])
+
     def test_step_limit_and_kind(self):
         print("test: step limit of a .tran line and the cost kind of a deck")
         self.assertEqual(c.with_limit(".tran 2.0p 1049p 0 4.0p\nrun\n", 2.0), ".tran 1p 1049p 0 2p\nrun\n")
