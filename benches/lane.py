@@ -166,8 +166,10 @@ OP_FAILED = re.compile(r"solution failed|operating point could not|op failed", r
 # Each cooler step starts from the one before as a nodeset, and pass 1 starts from the last, so the point it
 # finds is still a solution of the corner's own deck.
 WARM_TEMPS = (125.0, 25.0)
-# Source stepping from zero at 125 C, then the same with the node shunt. With the divider reset synchroniser
-# the plain stepping fails at tt and at ff_cold with doubled wires, where the shunted one converges in about 40 CPU s.
+# Source stepping from zero at 125 C, then the same with the node shunt. Which of them converges depends on
+# the corner and on the trained codes (at tt the plain one failed on fine code 772 and worked on 773), and
+# every failure went on to the transient fallback and failed there too, so a setting that is not the last is
+# stopped at that fallback.
 WARM_FIRST = ("gminsteps=0", "rshunt=1e9 gminsteps=0")
 WARM_STOP = 2 * TRAN_STEP
 
@@ -223,16 +225,19 @@ def warm_start(workdir, env, codes, source, t_rst, corner_temp):
     cpu = 0.0
     for temp in temps:
         stem = f"warm_{temp:g}c"
-        for options in (("",) if guess else WARM_FIRST):
+        settings = ("",) if guess else WARM_FIRST
+        for index, options in enumerate(settings):
             deck = write_deck(workdir, stem, env, codes, source, WARM_STOP, t_rst, {}, options, guess, temp,
                               newton_only=guess is not None)
-            status, spent, text = run_ngspice_once(deck, workdir)
+            last = index == len(settings) - 1
+            status, spent, text = run_ngspice_once(deck, workdir, stop_at_fallback=not last)
             cpu += spent
             found = operating_point(text)
             if status == 0 and not OP_FAILED.search(text) and found and all(v == v for v in found.values()):
                 break
-            if not guess and options != WARM_FIRST[-1]:
-                say(f"warm start: no operating point at {temp:g} C from '{options}', trying the next")
+            if not last:
+                say(f"warm start: no operating point at {temp:g} C from '{options}' after {spent:.1f} CPU s, "
+                    "trying the next")
 
         # check that the override took
         ran_at = analysis_temperature(text)
@@ -284,12 +289,27 @@ def last_time(path):
         fail(f"{path.name} ends in a line that is not a sample")
 
 
-def run_ngspice_once(deck, workdir):
+def run_ngspice_once(deck, workdir, stop_at_fallback=False):
+    """Runs a deck and returns its status, CPU s and log.
+
+    With stop_at_fallback the run is ended where ngspice gives up its stepping and falls back to a
+    transient from zero, which in the lane has only ever failed, after minutes."""
     log = workdir / (deck.stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                                stdout=out, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.PIPE,
+                                   text=True, errors="replace")
+        errors = []
+        for line in process.stderr:
+            errors.append(line)
+            if stop_at_fallback and characterise.OP_FALLBACK.search(line):
+                process.kill()
+                errors.append("lane: stopped at the transient fallback, the operating point could not be found\n")
+                break
+        process.stderr.close()
+        status = process.wait()
+    with open(log, "a") as out:
+        out.write("".join(errors))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return status, cpu, log.read_text(errors="replace")

@@ -364,11 +364,15 @@ def main():
         return (f"Doing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\nInitial Transient Solution\n"
                 f"Node Voltage\n---- -------\nvdd 0.665\nxlane.ib_tap {level}\n\n")
 
+    stops = []
+
     def stub(logs):
         seen = []
+        stops.clear()
 
-        def run(deck, workdir):
+        def run(deck, workdir, stop_at_fallback=False):
             seen.append(deck.read_text())
+            stops.append(stop_at_fallback)
             return logs[len(seen) - 1]
         return run, seen
 
@@ -382,6 +386,17 @@ def main():
               and ".options gminsteps=0" in seen[0] and "optran" not in seen[0])
         check("second step seeded by the first", ".temp 25" in seen[1] and "warm_25c_nodeset.sp" in seen[1])
         check("second step by Newton alone", f"{lane.NEWTON_ONLY}\nrun" in seen[1])
+        check("the plain setting stops at the fallback, the Newton step does not", stops == [True, False], str(stops))
+
+        # the plain stepping fails, so the shunted one follows and runs to its end
+        stopped = "Note: Transient op started\nlane: stopped at the transient fallback\n"
+        lane.run_ngspice_once, seen = stub([(-9, 40.0, "Doing analysis at TEMP = 125.000000\n" + stopped),
+                                            (0, 30.0, solved(125, 0.22)), (0, 10.0, solved(25, 0.25))])
+        point, cpu, name = lane.warm_start(work, env, codes, work / "source.sp", 0.8e-9, -40.0)
+        check("shunted setting after a stopped plain one", point == {"vdd": 0.665, "xlane.ib_tap": 0.25}
+              and cpu == 80.0 and ".options gminsteps=0" in seen[0]
+              and ".options rshunt=1e9 gminsteps=0" in seen[1], f"{point} {cpu}")
+        check("only the first setting stops at the fallback", stops == [True, False, False], str(stops))
 
         failed = "Note: Starting source stepping\nWarning: source stepping failed\nError: op failed\n"
         lane.run_ngspice_once, _ = stub([(0, 30.0, solved(125, 0.21)),
@@ -401,6 +416,23 @@ def main():
         check("no warm step at 125 C", point is None and not seen and cpu == 0.0)
     finally:
         lane.run_ngspice_once = real_run
+
+    # a run that falls back to the transient operating point is ended there
+    tools = work / "fake_bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Circuit: fake'\necho 'Note: Transient op started' >&2\nexec sleep 30\n")
+    fake.chmod(0o755)
+    deck = work / "fallback.sp"
+    deck.write_text("fallback\n.end\n")
+    path = lane.os.environ["PATH"]
+    lane.os.environ["PATH"] = f"{tools}:{path}"
+    try:
+        status, cpu, text = lane.run_ngspice_once(deck, work, stop_at_fallback=True)
+    finally:
+        lane.os.environ["PATH"] = path
+    check("run stopped at the fallback", status != 0 and "stopped at the transient fallback" in text
+          and "Circuit: fake" in text and cpu < 5.0, f"status {status}")
 
     # trim codes to pins, bit 0 first, in slicer order
     check("trim -32", lane.trim_bits(-32) == [0, 0, 0, 0, 0, 1])
