@@ -150,8 +150,8 @@ def parameters(env, characterise, say, root=None):
             shutil.copyfile(folder / record["params"], own)
             if file_digest(own) != record["sha256"]:
                 raise OSError(f"{own} differs from {folder / record['params']}")
-            say(f"characterisation: taken from the run in {record['folder']} ({record['cpu_s']} CPU s there), "
-                f"shared in {folder}")
+            say(f"characterisation: taken from the run in {record.get('folder', 'another folder')} "
+                f"({record.get('cpu_s', 'unknown')} CPU s there), shared in {folder}")
             return own
 
         say(f"characterisation: running it here ({reason} in {folder})")
