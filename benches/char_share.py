@@ -60,7 +60,8 @@ def inputs(env):
 
 
 def key(env):
-    """Hash of the corner and of every input of the characterisation, or None when one cannot be read."""
+    """(hash of the corner and of every input of the characterisation, None), or (None, reason) when an input
+    cannot be read."""
     digest = hashlib.sha256()
     digest.update(f"corner {env.corner} vdd {env.vdd!r} wire_scale {env.wire_scale!r}\n".encode())
     try:
