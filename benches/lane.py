@@ -914,13 +914,10 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     figures["pass1_median_delay_ps"] = median * 1e12
     figures["pass1_crossings"] = crossings
 
-    # pass 2: the pattern at four times the ring frequency, mean pair crossings on the rising edge of clk1
-    # Placed at the edge slicers' own balance point instead, the ss_hot lane sampled about 4 ps earlier in its eye
-    # and the model's sub-eye there read 21.6% over the lane's, against the 20% of model_agreement, so the second
-    # pass keeps the clk1 placement and prints the balance point and the votes beside it.
+    # pass 2: the pattern at four times the ring frequency, median crossings at the edge slicers' balance point
     edge = need(cross, "clock_edge_ps", "crossing_phase") * 1e-12
     # the first-pass edge lies late in the pass, so whole UIs are taken off to start at T_START
-    start = T_START + (edge - delay - T_START) % ui2
+    start = T_START + (edge - median + placement - T_START) % ui2
     symbols = LEAD_SYMBOLS + COMPARE_SYMBOLS
     source, bits, levels = write_source(workdir, "pass2", ui2, start, shift, symbols + 64, seed)
     stop2 = start + symbols * ui2 + FLUSH_NS * 1e-9
