@@ -116,20 +116,23 @@ Cw_s s vss {0.15f*wire_scale}
 * after rst falls. rst must not fall in the 40 ps before a falling edge of clk, or the
 * first clk_2g pulse can be short.
 
+* input buffer
+* The input stage is the only gate on clk, and clk_buf puts the same inverter on the other phases.
+* 2 fins: fanout 4 into the toggle, the synchroniser and the second stage
+Ncin clk_n clk vss vss nmos_lvt l=20n nfin=2
+Npcin clk_n clk vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: true clock for the toggle and the synchroniser, fanout 3
+Nctn clk_t clk_n vss vss nmos_lvt l=20n nfin=2
+Npctn clk_t clk_n vdd vdd pmos_lvt l=20n nfin=2
+
 * reset synchroniser
 * div_rst comes from the reference domain at any instant. Two flops on the rising edge of clk
 * release rst half a period before the falling edge that first moves a divider, and the second
 * flop gives the first a whole period to settle when div_rst falls close to a clock edge.
 * Assertion is asynchronous, because the dividers must also clear while the ring is stopped
 * (dco_en low) and clk has no edge to clock a synchronous reset in.
-* 2 fins: local clock complement, loads clk with 4 fins as clk_n does
-Nscbn sync_cb clk vss vss nmos_lvt l=20n nfin=2
-Npscbn sync_cb clk vdd vdd pmos_lvt l=20n nfin=2
-* 2 fins: true clock for both flops, fanout 2
-Nscn sync_c sync_cb vss vss nmos_lvt l=20n nfin=2
-Npscn sync_c sync_cb vdd vdd pmos_lvt l=20n nfin=2
-Xsync1 sync_c sync_cb vdd div_rst sync1 sync1_b vdd vss clk_div_sync_flop
-Xsync2 sync_c sync_cb sync1 div_rst sync2 sync2_b vdd vss clk_div_sync_flop
+Xsync1 clk_t clk_n vdd div_rst sync1 sync1_b vdd vss clk_div_sync_flop
+Xsync2 clk_t clk_n sync1 div_rst sync2 sync2_b vdd vss clk_div_sync_flop
 * 2 fins: predriver, fanout 3 into the reset driver
 Nrstbn rst_b sync2_b vss vss nmos_lvt l=20n nfin=2
 Nprstbn rst_b sync2_b vdd vdd pmos_lvt l=20n nfin=2
@@ -137,13 +140,8 @@ Nprstbn rst_b sync2_b vdd vdd pmos_lvt l=20n nfin=2
 Nrstn rst rst_b vss vss nmos_lvt l=20n nfin=6
 Nprstn rst rst_b vdd vdd pmos_lvt l=20n nfin=6
 
-* input complement
-* 2 fins: loads the ring phase with 4 fins only
-Ncin clk_n clk vss vss nmos_lvt l=20n nfin=2
-Npcin clk_n clk vdd vdd pmos_lvt l=20n nfin=2
-
 * 2 GHz
-Xdiv2 clk_n clk rst half half_b vdd vss clk_div_toggle
+Xdiv2 clk_n clk_t rst half half_b vdd vss clk_div_toggle
 * 3 fins: predriver, fanout about 3 into the output stage
 Nh2n half_n half vss vss nmos_lvt l=20n nfin=3
 Nph2n half_n half vdd vdd pmos_lvt l=20n nfin=3
@@ -177,8 +175,7 @@ Nwo clk_word word_n vss vss nmos_lvt l=20n nfin=6
 Npwo clk_word word_n vdd vdd pmos_lvt l=20n nfin=6
 
 * wire loads
-Cw_sync_c sync_c vss {0.15f*wire_scale}
-Cw_sync_cb sync_cb vss {0.15f*wire_scale}
+Cw_clk_t clk_t vss {0.15f*wire_scale}
 Cw_sync1 sync1 vss {0.15f*wire_scale}
 Cw_sync1_b sync1_b vss {0.15f*wire_scale}
 Cw_sync2 sync2 vss {0.15f*wire_scale}
