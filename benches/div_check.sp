@@ -14,17 +14,23 @@ Nck0an ck0a ph0 vss vss nmos_lvt l=20n nfin=4
 Nck0ap ck0a ph0 vdd vdd pmos_lvt l=20n nfin=4
 Nck0bn clk0 ck0a vss vss nmos_lvt l=20n nfin=16
 Nck0bp clk0 ck0a vdd vdd pmos_lvt l=20n nfin=16
+Cw_ck0a ck0a vss {0.15f*wire_scale}
 Cw_clk0 clk0 vss {0.15f*wire_scale}
 
 * divider with the gate load of both 1:2 stages
 Xdiv clk0 rst clk_2g clk_1g clk_1g_b clk_word vdd vss clk_div
 * stage 1: 130 fins on clk_2g, stage 2: 400 fins on each 1 GHz phase
-Nl2n vss clk_2g vss vss nmos_lvt l=20n nfin=65
-Nl2p vdd clk_2g vdd vdd pmos_lvt l=20n nfin=65
-Nl1n vss clk_1g vss vss nmos_lvt l=20n nfin=200
-Nl1p vdd clk_1g vdd vdd pmos_lvt l=20n nfin=200
-Nl1bn vss clk_1g_b vss vss nmos_lvt l=20n nfin=200
-Nl1bp vdd clk_1g_b vdd vdd pmos_lvt l=20n nfin=200
+* Idle inverters carry the gates, because MOS capacitors with drain, source and body on one rail
+* left the operating point singular at the cold corners.
+Nl2n dmy2 clk_2g vss vss nmos_lvt l=20n nfin=65
+Nl2p dmy2 clk_2g vdd vdd pmos_lvt l=20n nfin=65
+Nl1n dmy1 clk_1g vss vss nmos_lvt l=20n nfin=200
+Nl1p dmy1 clk_1g vdd vdd pmos_lvt l=20n nfin=200
+Nl1bn dmy1b clk_1g_b vss vss nmos_lvt l=20n nfin=200
+Nl1bp dmy1b clk_1g_b vdd vdd pmos_lvt l=20n nfin=200
+Cw_dmy2 dmy2 vss {0.15f*wire_scale}
+Cw_dmy1 dmy1 vss {0.15f*wire_scale}
+Cw_dmy1b dmy1b vss {0.15f*wire_scale}
 Cl_word clk_word vss 1f
 Cw_clk_2g clk_2g vss {0.15f*wire_scale}
 Cw_clk_1g clk_1g vss {0.15f*wire_scale}

@@ -134,7 +134,8 @@ while s <= 20
       while e < 14
         let tstart = (e * 250 + 31.25 * $ck - 20) * 1e-12
         let tc = -1
-        meas tran tc when v(clk$ck)=$vhs rise=1 td=$&tstart
+        * take the edge at the flops' own clock, behind the retimer's local buffer
+        meas tran tc when v(x1.ck$ck)=$vhs rise=1 td=$&tstart
         let tlo = tc - 249e-12
         let td1 = -1
         meas tran td1 when v($net)=$vhs cross=1 td=$&tlo
