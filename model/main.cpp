@@ -518,7 +518,9 @@ int logic_bench(const Options &options)
                 return false;
             auto status = result.registers.find(control.status);
             if (status == result.registers.end() || !(status->second & control.peak_at_end)) {
-                why = "the status register does not show the peaking code held at an end";
+                why = "the status register does not show the peaking code held at an end (peaking code " +
+                      std::to_string(result.final_codes.peak) + ", gain " + std::to_string(result.final_codes.gain) +
+                      ")";
                 return false;
             }
             if (result.final_codes.peak != 7) {
@@ -612,13 +614,14 @@ int logic_bench(const Options &options)
     }
 
     int failures = 0, calfail_cases = 0;
-    std::map<std::string, int> gains;
+    std::map<std::string, int> gains, peaks;
     for (const Case &entry : cases) {
         say("case " + entry.name);
         RunResult result = simulate(params, entry.run);
         std::string why;
         bool pass = entry.judge(result, why);
         gains[entry.name] = result.final_codes.gain;
+        peaks[entry.name] = result.final_codes.peak;
         if (pass && same_gain.count(entry.name)) {
             auto reference = gains.find(same_gain[entry.name]);
             if (reference == gains.end()) {
@@ -626,8 +629,9 @@ int logic_bench(const Options &options)
                 why = "case " + same_gain[entry.name] + " has not run";
             } else if (std::abs(result.final_codes.gain - reference->second) > 1) {
                 pass = false;
-                why = "gain " + std::to_string(result.final_codes.gain) + " against " +
-                      std::to_string(reference->second) + " from reset";
+                why = "gain " + std::to_string(result.final_codes.gain) + " at peaking " +
+                      std::to_string(result.final_codes.peak) + " against " + std::to_string(reference->second) +
+                      " at peaking " + std::to_string(peaks[same_gain[entry.name]]) + " from reset";
             }
         }
         if (pass && entry.calfail)

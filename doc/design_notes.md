@@ -544,3 +544,7 @@ Symptom: on the tt set characterised with the raised band current, the logic ben
 ## Warm start of the lane after the reset synchroniser
 
 Symptom: in the sign-off run on commit ba54c34 the lane at ff_cold with doubled wires found no warm start at 125 °C (source stepping failed after 168 CPU s), and its first pass then failed every operating-point setting at −40 °C, so that lane gave no figures. At tt the warm start had failed the same way since the synchroniser was added, and the first pass found its point from zero at 25 °C for about 200 CPU s more. Cause: the source stepping from zero at 125 °C does not get through the synchroniser's flops, as in "Divider reset synchroniser and the lane's warm start". Attempts on the same ff_cold codes (band 3, fine 555, peak 3, gain 8, warm-start decks only): `gminsteps=0` failed after 165.5 CPU s, `rshunt=1e9` converged at 125 °C and 25 °C in 190.2 CPU s, and `rshunt=1e9 gminsteps=0` in 47.8 CPU s. Fix: the warm start at 125 °C tries the shunted source stepping when the plain one fails. The shunt only shapes the guess, because the first pass solves its own point at the corner's temperature without it first. With it, the lane at ff_cold with doubled wires gave 0 errors in 270 bits, a 67.69 mV and 0.519 UI sub-eye and 9.52% model error, and the tt lane 0 errors in 270 bits and a 72.53 mV sub-eye, within 0.04 mV of the sign-off run, with 160.8 CPU s of warm start against about 420 s for a first pass from zero (`python3 benches/lane.py` outside sign-off, schematic).
+
+## Time of a clean-clone CI run
+
+Symptom: the clean-clone `.ci/run` on commit ba54c34 took 65 min 17 s on eight cores, against the 60 minutes the project keeps (spec group 2653 s, planted faults 1168 s). The spec group is bound by CPU: eight benches ran on eight cores, the lanes for 1446 to 2038 s, the model benches for 283 to 615 s and the ring benches for 166 to 252 s. Cause: three costs that bought nothing. The model and lane benches of one corner each ran the same characterisation, so every corner and wire scale paid it twice (243 to 522 CPU s each time). At tt the lane clock deck stalled at its 4 ps step limit and ran again at 2 ps from a cold operating point (412.6 CPU s for the deck). And the tt lane's warm start at 125 °C spent about 90 CPU s in ngspice's transient fallback of the plain source stepping before the shunted setting, which finds the point, was tried. Fix: `benches/char_share.py` lets the benches of one corner and wire scale share one characterisation: the first takes a file lock and writes it into a folder named by a hash of the circuits, benches, model sources and corner, and the others wait on the lock and read it (tested by `tests/unit/test_char_share.py`). The lane clock deck runs at 2 ps from the start at tt, as it does at ff_cold, and a stalled deck that runs again keeps its nodeset (tt: 243.5 against 412.6 CPU s, with every phase within 0.054 ps of the stalled run). The warm start leaves a setting once ngspice reports its transient fallback, when another setting is left to try (tt warm start 106 against 195 CPU s). All figures are from `python3 benches/model.py` and `python3 benches/lane.py` at tt outside sign-off on the commits named in `git log`. The saving in a whole CI run was estimated at 3300 to 3600 of about 20000 CPU s and is measured by the next sign-off run.
