@@ -548,3 +548,7 @@ Symptom: in the sign-off run on commit ba54c34 the lane at ff_cold with doubled 
 ## Time of a clean-clone CI run
 
 Symptom: the clean-clone `.ci/run` on commit ba54c34 took 65 min 17 s on eight cores, against the 60 minutes the project keeps (spec group 2653 s, planted faults 1168 s). The spec group is bound by CPU: eight benches ran on eight cores, the lanes for 1446 to 2038 s, the model benches for 283 to 615 s and the ring benches for 166 to 252 s. Cause: three costs that bought nothing. The model and lane benches of one corner each ran the same characterisation, so every corner and wire scale paid it twice (243 to 522 CPU s each time). At tt the lane clock deck stalled at its 4 ps step limit and ran again at 2 ps from a cold operating point (412.6 CPU s for the deck). And the tt lane's warm start at 125 °C spent about 90 CPU s in ngspice's transient fallback of the plain source stepping before the shunted setting, which finds the point, was tried. Fix: `benches/char_share.py` lets the benches of one corner and wire scale share one characterisation: the first takes a file lock and writes it into a folder named by a hash of the circuits, benches, model sources and corner, and the others wait on the lock and read it (tested by `tests/unit/test_char_share.py`). The lane clock deck runs at 2 ps from the start at tt, as it does at ff_cold, and a stalled deck that runs again keeps its nodeset (tt: 243.5 against 412.6 CPU s, with every phase within 0.054 ps of the stalled run). The warm start leaves a setting once ngspice reports its transient fallback, when another setting is left to try (tt warm start 106 against 195 CPU s). All figures are from `python3 benches/model.py` and `python3 benches/lane.py` at tt outside sign-off on the commits named in `git log`. The saving in a whole CI run was estimated at 3300 to 3600 of about 20000 CPU s and is measured by the next sign-off run.
+
+## Clock phases with the retimer and divider on the phases
+
+Symptom: in the first pass of the lane (sign-off run on commit ba54c34) `clk1` to `clk7` sat −7.3 to +2.2 ps from their ideal place at tt and −10.0 to +2.3 ps at ss_hot, against the 1.5 ps of the plan. The model took the same phases from the lane clock deck, so it agreed with the lane, but at ss_hot its sub-eye at the loop's own instants was 31.3 mV against 55.9 mV at the best fixed delay. With the same ss_hot parameter set edited to put every phase error at zero, `baize_model train` gave 71.7 mV against 79.9 mV, so the uneven phases, and not the peaking or the loop, cost most of that eye. Cause: the retimer flops and the divider hung directly on the phases. `clk0` carried 24 flops, a 12-fin local complement and the divider input, `clk2` and `clk6` four flops each, and the odd phases one flop and a 66-fin balance inverter sized for the slicer pins alone. Fix: every phase now drives one 4-fin input stage of a local clock buffer in the retimer, whose second stage is sized for the flops behind it and whose third stage makes their complement. The divider's synchroniser and toggles take their clock from a 2-fin input buffer in `clk_div`, and `clk_buf` puts the same 2-fin inverter, idle, on the seven other phases. The odd balance loads drop to 20 fin pairs, set with the lane clock deck at tt, because the retimer no longer differs between phases. The lane clock deck of the characterisation now puts every phase within 0.16 ps of its ideal place at all four corners (`python3 benches/model.py --corner C` on commit 8d6151a, schematic), and the lanes' first passes put them within 0.14 ps at tt, ss_cold and ff_cold and within 0.33 ps at ss_hot (`python3 benches/lane.py --corner C`, same commit). The retimer's setup margin at tt fell from 76.7 to 66.1 ps because its flops now clock one buffer later, with 85.2 ps of hold (`benches/run_deck.sh benches/retimer_margin.sp tt`, which now takes the capture edge at the flops' own clock). The deserialiser latency grew by about 10 ps (507.5 ps at tt, 537.4 ps at ss_hot), so the model now counts 3 ring cycles at ss_hot.
