@@ -75,6 +75,10 @@ module gain_cal (
     logic [21:0]        square_held;
     logic [21:0]        weighed_held;
     logic [21:0]        previous_weighed_held;
+    logic [10:0]        spread;
+    logic [21:0]        spread_square;
+    logic [21:0]        tie_guard;
+    logic               peak_tie;
     logic               peak_up;
     logic               peak_quiet;
     logic               peak_reversal;
@@ -152,6 +156,11 @@ module gain_cal (
     assign previous_weighed = 22'(previous_magnitude) * 22'(counted);
     assign peak_up = sum > 0;
 
+    // Two sums of N1 and N2 votes differ by up to 2 sqrt(N1 + N2) on noise alone.
+    assign spread = magnitude > previous_magnitude ? magnitude - previous_magnitude : previous_magnitude - magnitude;
+    assign spread_square = 22'(spread) * 22'(spread);
+    assign tie_guard = {8'd0, 12'(counted) + 12'(previous_counted), 2'd0};
+
     // The dead band of 2 sqrt(N) is a noise guard only. The sum weighs 3 h1 against the spread of
     // the other ISI, so its size does not measure h1, and the code settles on the sign reversal.
     assign peak_quiet = square_held <= guard;
@@ -186,6 +195,7 @@ module gain_cal (
             square_held <= '0;
             weighed_held <= '0;
             previous_weighed_held <= '0;
+            peak_tie <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
         end else begin
@@ -248,6 +258,7 @@ module gain_cal (
                         square_held <= square;
                         weighed_held <= weighed;
                         previous_weighed_held <= previous_weighed;
+                        peak_tie <= spread_square <= tie_guard;
                     end
 
                     DECIDE: begin
@@ -270,7 +281,8 @@ module gain_cal (
                             if (peak_quiet) begin
                                 stage <= LAST_GAIN;
                             end else if (peak_reversal) begin
-                                if (previous_weighed_held < weighed_held)
+                                // Keep the code of negative sum when the two sums tie within the noise.
+                                if (peak_tie ? peak_up : previous_weighed_held < weighed_held)
                                     peak <= previous_peak;
                                 stage <= LAST_GAIN;
                             end else if (peak_pinned) begin

@@ -80,7 +80,7 @@ The gain loop counts the monitor bits of all symbols. When the outer level sits 
 
 One gain code can carry the fraction across the whole balance band, because most +3 symbols of PRBS7 lie closer together than one gain step. The gain then ends on the nearer of two codes, and the fraction in LOCKED stays well away from one eighth. On the model's ff_cold set at peaking code 3, gain 7 put 49 of 1024 symbols above the monitor and gain 8 put 221, so training kept gain 7 and LOCKED read a fraction of 0.047 (noise-free). At the loop's mean sampling instant and without noise, the median +3 sample lies 3 mV under the 150 mV monitor threshold at gain 7 and 8 mV over it at gain 8, so gain 7 is also the nearer code in millivolts.
 
-The peaking loop takes the +3 symbols whose previous symbol (the one before in the word, or the last of the previous word) is +3 or −3. It sums (2m − 1) · sgn(d₋₁) over them, where d₋₁ is the previous symbol. A positive sum means h1 > 0 at the sampling instant (too little peaking), so the code goes up, and a negative sum takes it down. Because the sum weighs 3·h1 against the spread of the other ISI, its size does not measure h1 across codes. The code therefore steps by one with the sign of the sum until the sign reverses, keeps whichever of the last two codes gave the smaller sum (each divided by its count of symbols), and freezes. A sum within 2√N of zero over N counted symbols also freezes the code. If the sum asks to go past 0 or 7, the code freezes at that end, and STATUS bit 13 and TRAINED bit 12 are set. This does not fail training.
+The peaking loop takes the +3 symbols whose previous symbol (the one before in the word, or the last of the previous word) is +3 or −3. It sums (2m − 1) · sgn(d₋₁) over them, where d₋₁ is the previous symbol. A positive sum means h1 > 0 at the sampling instant (too little peaking), so the code goes up, and a negative sum takes it down. Because the sum weighs 3·h1 against the spread of the other ISI, its size does not measure h1 across codes. The code therefore steps by one with the sign of the sum until the sign reverses, keeps whichever of the last two codes gave the smaller sum (each divided by its count of symbols), and freezes. When the two sizes differ by no more than 2√(N₁ + N₂), which noise alone can give, the code of the negative sum (the higher code) is kept instead. Near the zero of h1 the two sums are of similar size, and on the model's tt set the comparison alone kept code 2 in 15 and code 3 in 15 of 30 runs with the slicer noise (`train --ppm 300`, seeds 1 to 30, commit 8d6151a), 3 gain codes apart. A sum within 2√N of zero over N counted symbols also freezes the code. If the sum asks to go past 0 or 7, the code freezes at that end, and STATUS bit 13 and TRAINED bit 12 are set. This does not fail training.
 
 With slicer noise the sums of two neighbouring codes can be of similar size even when one code opens the eye clearly more, and the comparison at the reversal then picks either code. On the model's ss_hot set with its characterised 4.9 mV rms of slicer noise, training froze at code 4 in 11 of 30 runs (0 and ±300 ppm, seeds 1 to 10). Those runs locked with a sub-eye near 40 mV against 50 mV at code 3, and 9 of them had bit errors after lock (1 to 21 in 5000 words). Eight of the 11 froze on the noise guard, with code-4 sums of −17 to −20 over about 129 symbols, before code 3 was tried. The other three kept code 4 at the reversal. Noise-free training picks code 3 on that set at 0 and ±300 ppm.
 
