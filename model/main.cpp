@@ -338,9 +338,11 @@ struct Case {
 
 constexpr double LOCK_LIMIT_PS = 10.0e6;
 
-// Post-cursor that leaves h1 > 0 at every peaking code (its eye is small, so that case runs without noise),
-// and a reference so slow that band 0 at fine 768 is above its target already
-constexpr double PINNING_POST_CURSOR = 0.24;
+// h1 that the extra post-cursor leaves at peaking code 7, as a share of the cursor. It puts the peaking sum
+// well outside the noise guard and still leaves an eye, which is small, so that case runs without noise.
+constexpr double PINNING_H1 = 0.08;
+
+// reference so slow that band 0 at fine 768 is above its target already
 constexpr double FAR_SLOW_REF_PPM = -5.0e5;
 constexpr double FAST_REF_PPM = 2.0e6;
 constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;
@@ -399,6 +401,20 @@ std::function<bool(const RunResult &, std::string &)> ends_in_fail(unsigned stat
 bool locks_with_fll(const RunResult &result, std::string &why)
 {
     return fll_within_limit(result, why) && locks_cleanly(result, why);
+}
+
+// Post-cursor that leaves h1 at PINNING_H1 at peaking code 7 on any parameter set. A noise-free training
+// held at code 7 gives the set's own h1 at the loop's instants there, and the post-cursor adds the rest.
+double pinning_post_cursor(const Params &params, RunOptions run, const ControlRegisters &control, double &held_h1_pct)
+{
+    run.ppm = 300.0;
+    run.noise_mv = 0.0;
+    run.register_writes = {{control.peak, 7}, {control.control, control.start | control.peak_manual}};
+    RunResult held = simulate(params, run);
+    if (!held.h1_pct || held.final_codes.peak != 7)
+        throw std::runtime_error("the training held at peaking code 7 gave no h1 there");
+    held_h1_pct = *held.h1_pct;
+    return std::max(0.0, PINNING_H1 - held_h1_pct / 100.0);
 }
 
 // State codes of the logic that the cases name
@@ -508,9 +524,13 @@ int logic_bench(const Options &options)
 
     // An extra post-cursor that no peaking code takes out holds the code at 7
     {
+        say("post-cursor for peak_pinned from a training held at peaking code 7");
+        double held_h1_pct = 0.0;
         Case entry{"peak_pinned", base, {}};
         entry.run.ppm = 300.0;
-        entry.run.post_cursor = PINNING_POST_CURSOR;
+        entry.run.post_cursor = pinning_post_cursor(params, base, control, held_h1_pct);
+        print("peak_pinned_held_h1_pct", held_h1_pct, 2);
+        print("peak_pinned_post_cursor", entry.run.post_cursor, 4);
         entry.run.noise_mv = 0.0;
         entry.run.read_registers.push_back(control.status);
         entry.judge = [control](const RunResult &result, std::string &why) {

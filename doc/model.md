@@ -125,7 +125,7 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `lock_detect_stuck_off` | +300 ppm with the logic's `locked` held low by the model | no lock time (review V2) |
 | `prop_step_at_lock` | +300 ppm | `prop_big` asserted before lock and never while locked |
 | `gain_start_0`, `gain_start_31` | GAIN_SET written to 0 or 31, then a restart through CONTROL bit 0 | a clean lock at the gain of `lock_plus300` within one code |
-| `peak_pinned` | a copy of the pulse one UI late at 0.24 of its size, without noise | a clean lock with peaking code 7 and STATUS bit 13 set |
+| `peak_pinned` | a copy of the pulse one UI late, without noise, sized to leave h1 at 8% of the cursor at peaking 7 from the h1 of a noise-free training held at peaking 7 (`peak_pinned_held_h1_pct`, `peak_pinned_post_cursor`) | a clean lock with peaking code 7 and STATUS bit 13 set |
 | `peak_manual` | PEAK written to 3 with the manual peaking bit | a clean lock at peaking 3, with TRAINED reading the code that training found |
 | `band_short` | reference twice too fast from reset | `fail` with status 2 |
 | `fll_timeout` | reference 50% slow from reset | `fail` with status 3 |
