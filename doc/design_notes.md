@@ -551,4 +551,48 @@ Symptom: the clean-clone `.ci/run` on commit ba54c34 took 65 min 17 s on eight c
 
 ## Clock phases with the retimer and divider on the phases
 
-Symptom: in the first pass of the lane (sign-off run on commit ba54c34) `clk1` to `clk7` sat −7.3 to +2.2 ps from their ideal place at tt and −10.0 to +2.3 ps at ss_hot, against the 1.5 ps of the plan. The model took the same phases from the lane clock deck, so it agreed with the lane, but at ss_hot its sub-eye at the loop's own instants was 31.3 mV against 55.9 mV at the best fixed delay. With the same ss_hot parameter set edited to put every phase error at zero, `baize_model train` gave 71.7 mV against 79.9 mV, so the uneven phases, and not the peaking or the loop, cost most of that eye. Cause: the retimer flops and the divider hung directly on the phases. `clk0` carried 24 flops, a 12-fin local complement and the divider input, `clk2` and `clk6` four flops each, and the odd phases one flop and a 66-fin balance inverter sized for the slicer pins alone. Fix: every phase now drives one 4-fin input stage of a local clock buffer in the retimer, whose second stage is sized for the flops behind it and whose third stage makes their complement. The divider's synchroniser and toggles take their clock from a 2-fin input buffer in `clk_div`, and `clk_buf` puts the same 2-fin inverter, idle, on the seven other phases. The odd balance loads drop to 20 fin pairs, set with the lane clock deck at tt, because the retimer no longer differs between phases. The lane clock deck of the characterisation now puts every phase within 0.16 ps of its ideal place at all four corners (`python3 benches/model.py --corner C` on commit 8d6151a, schematic), and the lanes' first passes put them within 0.14 ps at tt, ss_cold and ff_cold and within 0.33 ps at ss_hot (`python3 benches/lane.py --corner C`, same commit). The retimer's setup margin at tt fell from 76.7 to 66.1 ps because its flops now clock one buffer later, with 85.2 ps of hold (`benches/run_deck.sh benches/retimer_margin.sp tt`, which now takes the capture edge at the flops' own clock). The deserialiser latency grew by about 10 ps (507.5 ps at tt, 537.4 ps at ss_hot), so the model now counts 3 ring cycles at ss_hot.
+Symptom: in the first pass of the lane (sign-off run on commit ba54c34) `clk1` to `clk7` sat −7.3 to +2.2 ps from their ideal place at tt and −10.0 to +2.3 ps at ss_hot, against the 1.5 ps of the plan. The model took the same phases from the lane clock deck, so it agreed with the lane, but at ss_hot its sub-eye at the loop's own instants was 31.3 mV against 55.9 mV at the best fixed delay. With the same ss_hot parameter set edited to put every phase error at zero, `baize_model train` gave 71.7 mV against 79.9 mV, so the uneven phases, and not the peaking or the loop, cost most of that eye. Cause: the retimer flops and the divider hung directly on the phases. `clk0` carried 24 flops, a 12-fin local complement and the divider input, `clk2` and `clk6` four flops each, and the odd phases one flop and a 66-fin balance inverter sized for the slicer pins alone. Fix: every phase now drives one 4-fin input stage of a local clock buffer in the retimer, whose second stage is sized for the flops behind it and whose third stage makes their complement. The divider's synchroniser and toggles take their clock from a 2-fin input buffer in `clk_div`, and `clk_buf` puts the same 2-fin inverter, idle, on the seven other phases. The odd balance loads drop to 20 fin pairs, set with the lane clock deck at tt, because the retimer no longer differs between phases. The lane clock deck of the characterisation now puts every phase within 0.16 ps of its ideal place at all four corners (`python3 benches/model.py --corner C` on commit 8d6151a, schematic), and the lanes' first passes put them within 0.14 ps at tt, ss_cold and ff_cold and within 0.33 ps at ss_hot (`python3 benches/lane.py --corner C`, same commit). The retimer's flops now clock two stages after the phase, and at tt its smallest setup margin over the three ranks is 74.2 ps (83.8, 74.2 and 77.1 ps) and its smallest hold margin 74.2 ps (91.3, 108.9 and 74.2 ps) over 400 transfers (`benches/run_deck.sh benches/retimer_margin.sp tt` on commit 839bd22, which now takes the capture edge at the flops' own clock). The deserialiser latency grew by about 10 ps (507.5 ps at tt, 537.4 ps at ss_hot), so the model now counts 3 ring cycles at ss_hot.
+
+## Peaking choice between codes 2 and 3 at tt decided by the noise
+
+Symptom: `python3 benches/logic.py` on 8d6151a gave failures = 3. `gain_start_0` and `gain_start_31` trained peaking 3, gain 9, against peaking 2, gain 12 in `lock_plus300`. In 30 noisy `train` runs on the tt set (`baize_model train --params build/model/tt/model_params_tt.txt --ppm 300 --seed 1..30 --noise-mv 5.0269`), training kept code 2 in 15 runs and code 3 in 15.
+
+Cause: every one of these runs stepped 5, 4, 3, 2 and stopped on a reversal, with no quiet stop and no pin. The last two peaking windows (sum of N votes, from a trace print in a scratch copy of `rtl/gain_cal.sv` that was not committed) were as follows.
+
+| Case | code 3 (gain) | code 2 (gain) | kept |
+|---|---|---|---|
+| lock_plus300 | −100/128 (10) | +77/131 (11) | 2 |
+| lock_minus300 | −84/130 (10) | +64/128 (11) | 2 |
+| gain_start_0 | −77/131 (10) | +76/128 (11) | 3 |
+| gain_start_31 | −75/129 (9) | +82/128 (11) | 3 |
+
+At 30 train seeds the code-3 sums read −74 to −100 and the code-2 sums +76 to +98. The two sizes differ by less than 2√(N₁ + N₂) ≈ 32, which the noise of the votes alone can give, so the comparison of the weighed magnitudes is a coin toss. h1 itself is −4.7% of the cursor at code 3 and +4.9% at code 2, which is a tie as well. One peaking code moves the balanced gain by 2 to 3 codes, so the gain_start cases missed by 3 codes. Longer windows would not settle this, because the expected sizes of the two sums are this close. The GAIN_CAL time-out of 2.0 µs also leaves little room (1.50 µs from gain 31 before).
+
+Fix (commit 66af326, `rtl/gain_cal.sv`): in the WEIGH word the loop also forms (|s₁| − |s₂|)² and compares it with 4 (N₁ + N₂). When the sizes differ by no more than that, a reversal keeps the code of the negative sum (the higher of the two codes). Otherwise it keeps the smaller weighed magnitude as before. The step rule, quiet stop, pin, STATUS bit 13, the two last gain windows and the touch-up are unchanged, and no window was added.
+
+The side of the tie was chosen by measurement. A scratch build that kept the lower code instead gave code 2 in 30 of 30 tt runs (mean sub-eye 66.1 mV) and 27 code 2 against 3 code 3 at ss_hot with 4 runs with errors after lock. Keeping the code of the negative sum gave code 3 in 30 of 30 tt runs (mean sub-eye 71.3 mV) and 30 of 30 at ss_hot with one error run (below). ss_cold (code 2) and ff_cold (code 3) trained the same code in 30 of 30 runs with either side.
+
+## Pinned peaking fixture no longer pins on the new tt set
+
+Symptom: `peak_pinned` reached code 7, gain 5 but STATUS bit 13 stayed low.
+
+Cause: the premise of the fixture holds only barely. The chain's own h1 at code 7 at the loop's instants is −20.34% of the cursor on the new set (−17.7% on the old one), so the post-cursor of 0.24 leaves h1 at about +3.7%. The code-7 window summed +15 of 129 (noise-free), inside the 2√N guard of 22.7, so the quiet stop froze code 7 before the pin rule was reached. The logic is right, because a sum inside the guard does not ask for a code past 7. A fixed post-cursor cannot serve every set: at ss_hot code 7 has h1 −11.9%, and 0.24 there gave 1022 word errors after lock, while at tt 0.24 is too small and 0.34 gave 186 word errors (logic-bench with the post-cursor taken from an environment variable in a scratch build of 8d6151a: tt passes from 0.26 to 0.32).
+
+Fix (commit 6140ab5, `model/main.cpp`): the logic bench first runs a noise-free training held at peaking 7 through PEAK and the manual peaking bit, takes its h1, and sets the post-cursor to 0.08 minus that h1, so the case leaves h1 at about 8% of the cursor at code 7 on any set. The bench prints `peak_pinned_held_h1_pct` and `peak_pinned_post_cursor`. The judge is unchanged. Derived values and results (logic-bench on each set): tt −19.61% held, 0.2761, pass (code-7 sum +46/128, pin); ss_hot −11.09%, 0.1909, pass; ss_cold −19.70%, 0.2770, pass; ff_cold −21.07%, 0.2907, pass.
+
+## Peaking at ss_hot with the characterised noise
+
+Symptom: training at ss_hot with the characterised slicer noise froze at peaking code 4 in 11 of 30 model runs, 9 of them with errors after lock (an earlier ss_hot set, design notes above). Cause: see "With noise, ss_hot training still picks code 4 in a third of the runs". Result on the balanced clocks and the tie rule: `baize_model train --params build/model/ss_hot/model_params_ss_hot.txt --ppm 300 --seed N --noise-mv 6.295` for seeds 1 to 30 (commit 6140ab5, model) kept code 3 in 30 of 30 runs. One run (seed 18) made one decision error 116 us after lock in 6.4 million bits on the settled codes (peak 3, gain 17), with a 25.9 mV hi threshold margin against 6.29 mV rms of noise (4.1 sigma). That is an estimate of the model with that noise and no jitter, not a training fault. The open item `peaking_noise_ss_hot` is closed.
+
+## Lane at its own lock point on the balanced clocks
+
+Symptom: before the clock buffers were balanced, the ss_hot lane placed at the balance point of its own edge slicers read 21.58% of `model_agreement` ("Lane at its own lock point, not taken"). Result: with every phase within 0.33 ps of its place, the second pass is placed at the balance point of the lane's edge slicers (commit 1d7244c), and the lanes at the four corners gave the figures below (`python3 benches/lane.py --corner C` on commit 8d6151a, schematic, outside sign-off, 270 compared bits each). The tt codes came from the training before the tie rule (peak 2, gain 11).
+
+| Corner | errors | sub-eye mV / UI | model error % | lock phase error ps | clock phase model error ps | edge votes early / late |
+|---|---|---|---|---|---|---|
+| tt | 0 | 56.28 / 0.491 | 16.18 | −2.45 | 0.03 | 20 / 13 |
+| ss_hot | 0 | 67.48 / 0.538 | 13.85 | −1.65 | 0.46 | 15 / 18 |
+| ss_cold | 0 | 64.07 / 0.548 | 14.88 | −1.55 | 0.07 | 14 / 19 |
+| ff_cold | 0 | 69.09 / 0.539 | 11.31 | −2.02 | 0.05 | 19 / 14 |
+
+The ss_hot sub-eye went from 35.96 mV (crossings on `clk1`, unbalanced clocks) to 67.48 mV. Every lane's data phase 0 lies 1.5 to 2.5 ps before the model loop's, inside the ±3 ps of the plan.
