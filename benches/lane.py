@@ -440,8 +440,8 @@ def lane_ports(codes):
     return ports
 
 
-def rising_crossings(wave, column, level, after=0.0):
-    """Linearly interpolated rising crossings of a level in a wrdata file."""
+def rising_crossings(wave, column, level, after=0.0, falling=False):
+    """Linearly interpolated rising (or falling) crossings of a level in a wrdata file."""
     times = []
     with open(wave) as handle:
         names = handle.readline().split()
@@ -455,7 +455,9 @@ def rising_crossings(wave, column, level, after=0.0):
                 time, value = float(fields[0]), float(fields[index])
             except (IndexError, ValueError):
                 fail(f"{Path(wave).name} holds a line that is not a sample: {line.strip()[:60]}")
-            if previous and time > after and previous[1] < level <= value:
+            crossed = previous[1] > level >= value if falling and previous else \
+                previous and previous[1] < level <= value
+            if previous and time > after and crossed:
                 times.append(previous[0] + (level - previous[1]) * (time - previous[0]) / (value - previous[1]))
             previous = (time, value)
     return times
@@ -726,6 +728,35 @@ def parameter_list(path, key, count):
     fail(f"{Path(path).name} holds no {key}")
 
 
+def largest_magnitude(values):
+    """Largest absolute value of a non-empty list."""
+    if not values:
+        raise ValueError("no value to compare")
+    return max(abs(value) for value in values)
+
+
+def duty_errors(rises, falls, after):
+    """High time minus half the period of each clock, averaged over its whole periods after a time.
+
+    rises and falls hold one list of edge times a clock."""
+    errors = []
+    for index, (up, down) in enumerate(zip(rises, falls)):
+        up = [t for t in up if t >= after]
+        total, count = 0.0, 0
+        for start, end in zip(up, up[1:]):
+            inside = [t for t in down if start < t < end]
+            if len(inside) != 1:
+                raise ValueError(f"clock {index} has {len(inside)} falling edges in a period")
+            total += inside[0] - start - (end - start) / 2
+            count += 1
+        if count == 0:
+            raise ValueError(f"clock {index} has no whole period after {after * 1e12:.0f} ps")
+        errors.append(total / count)
+    if len(errors) != len(rises) or len(rises) != len(falls) or not errors:
+        raise ValueError("every clock needs its rising and falling edges")
+    return errors
+
+
 def worst_phase_difference(lane_errors, model_errors):
     """Largest absolute difference over clk1 to clk7, in the unit given."""
     if len(lane_errors) != 8 or len(model_errors) != 8:
@@ -888,9 +919,13 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     try:
         edges = [rising_crossings(wave1, name, env.vdd / 2) for name in clock_vectors()]
         phases = characterise.phase_errors(edges, SETTLE_S)
-    except characterise.CharError as error:
+        falls = [rising_crossings(wave1, name, env.vdd / 2, falling=True) for name in clock_vectors()]
+        duty = duty_errors(edges, falls, SETTLE_S)
+    except (characterise.CharError, ValueError) as error:
         fail(f"pass 1 clock phases: {error}")
     figures["clock_phases_ps"] = [e * 1e12 for e in phases]
+    figures["phase_spacing_error_ps"] = largest_magnitude(phases[1:]) * 1e12
+    figures["duty_error_ps"] = largest_magnitude(duty) * 1e12
 
     # edge slicers' balance point, and the quarter grid on clk1 moved to the mean edge instant
     lock = lock_point(wave1, env.vdd, period, T_SWEEP, ui1, aperture_ps * 1e-12)
@@ -1050,7 +1085,7 @@ FORMATS = [
     ("lock_votes_late", "{:.0f}"), ("lock_votes_missed", "{:.0f}"), ("lock_placement_ps", "{:.2f}"),
     ("pass1_median_delay_ps", "{:.2f}"), ("pass1_crossings", "{:.0f}"),
     ("edge_vote_balance", "{:.4f}"), ("edge_votes_early", "{:.0f}"), ("edge_votes_late", "{:.0f}"),
-    ("data_phase0_ps", "{:.2f}"),
+    ("data_phase0_ps", "{:.2f}"), ("phase_spacing_error_ps", "{:.2f}"), ("duty_error_ps", "{:.2f}"),
 ]
 
 

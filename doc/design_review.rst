@@ -309,19 +309,22 @@ the model, the characterisation, the circuits and the lane bench.
        threshold sat 2.6 mV inside its eye, and the jitter tolerance estimate was 0 at ss_hot and ss_cold.
      - costs margin
      - GAIN_CAL adapts the CTLE peaking at the loop's own instant, with the monitor slicers as error slicers
-       (P1 to P3). The model holds the chain's pulse at every peaking code.
+       (P1 to P3). The model holds the chain's pulse at every peaking code. Most of the remaining gap came
+       from the uneven clock phases, so every phase now drives equal local buffers in the retimer and the
+       divider (design notes, Clock phases with the retimer and divider on the phases).
      - The ``model`` bench prints ``h1_pct``, ``sub_eye_height_mv``, ``best_delay_height_mv`` and
-       ``jtol_20mhz_uipp`` at every corner. The sub-eye at the loop's instants is still more than 15% under
-       the best fixed delay's (``sampling_point`` in ``signoff/pending``).
+       ``jtol_20mhz_uipp`` at every corner. On commit 6140ab5 (model, outside sign-off) the sub-eye at the
+       loop's instants lies 12.2% under the best fixed delay's at tt, 10.4% at ss_hot, 0.7% at ss_cold and
+       0.7% at ff_cold.
    * - T2
      - Lane phase chosen by the bench. The second pass put the (2,2) tap crossings on the mid-rail crossing of
        ``clk1``, while a loop balances the votes of all four edge slicers at their own instants.
      - costs a limit
      - The first pass sweeps alternating ±3 symbols past the edge clocks and reads the transistor edge
-       slicers' decisions, counted as the phase detector counts them, and finds their balance instant. Placed
-       there, the ss_hot lane missed ``model_agreement`` (21.58% against 20%), so the second pass keeps the
-       ``clk1`` placement for now and prints the balance point beside it (``lane_lock_point`` in
-       ``signoff/pending``).
+       slicers' decisions, counted as the phase detector counts them, and finds their balance instant. The
+       second pass is placed there. On the unbalanced clocks the ss_hot lane then missed ``model_agreement``
+       (21.58% against 20%). On the balanced clocks the four lanes read 11.3 to 16.2% (design notes, Lane
+       at its own lock point on the balanced clocks).
      - The ``lane`` bench prints ``lock_instant_ps`` with its resolution, ``edge_vote_balance`` over the
        compared window, ``data_phase0_ps`` beside the model's and ``lock_phase_error_ps``. Its tests place a
        boundary between known votes and catch swapped or one-sided votes.
@@ -331,7 +334,9 @@ the model, the characterisation, the circuits and the lane bench.
        buffers drove static gate loads.
      - costs a limit
      - The clock phases come from a deck of the lane's own ring, buffers, slicers, retimer, dividers and 1:2
-       stages, switching on data (``clocks_lane``). It costs 130 to 220 CPU s a corner.
+       stages, switching on data (``clocks_lane``). It costs 224 to 375 CPU s a corner (characterisation runs on
+       commit 8d6151a, outside sign-off). With the retimer
+       and divider behind equal local buffers the phases lie within 0.16 ps of their place at every corner.
      - The ``lane`` bench prints ``clock_phase_model_error_ps``, the largest difference between its first
        pass and the parameter file.
    * - T4
@@ -388,6 +393,6 @@ the model, the characterisation, the circuits and the lane bench.
      - Lane at the model's phase. Any model error in the delay from clock pin to sampling instant moves the
        lane's sample by the same amount.
      - costs a limit
-     - The lock point is found from the lane's own edge decisions, and the model's phase is printed beside it.
-       The second pass is not yet placed there (T2).
+     - The lock point is found from the lane's own edge decisions, the second pass is placed there, and the
+       model's phase is printed beside it (T2).
      - As T2.

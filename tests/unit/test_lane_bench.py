@@ -226,6 +226,42 @@ def lock_tests(work):
     except ValueError:
         check("seven phases fail", True)
 
+    # duty errors, long and short high times, the worst in both orders
+    period = 250e-12
+    rises = [[k * period for k in range(6)], [k * period + 31e-12 for k in range(6)]]
+    falls = [[k * period + 130e-12 for k in range(6)], [k * period + 31e-12 + 120e-12 for k in range(6)]]
+    found = lane.duty_errors(rises, falls, 0.0)
+    check("duty errors", abs(found[0] - 5e-12) < 1e-18 and abs(found[1] + 5e-12) < 1e-18, str(found))
+    swapped = lane.duty_errors(falls, rises, 0.0)
+    check("swapped edges turn the sign", abs(swapped[0] + 5e-12) < 1e-18, str(swapped))
+    for values in ((5.0, -7.0), (-7.0, 5.0), (7.0, -5.0), (-5.0, 7.0)):
+        check(f"largest magnitude of {values}", lane.largest_magnitude(list(values)) == 7.0)
+    try:
+        lane.largest_magnitude([])
+        check("largest magnitude of nothing fails", False)
+    except ValueError:
+        check("largest magnitude of nothing fails", True)
+    late = lane.duty_errors([rises[0]], [falls[0]], 2.6 * period)
+    check("duty after a time", abs(late[0] - 5e-12) < 1e-18, str(late))
+    for name, up, down in (("no falls fail", rises, [[], []]), ("no rises fail", [[], []], falls),
+                           ("missing clock fails", rises, falls[:1]), ("two falls fail", rises[:1],
+                            [sorted(falls[0] + [k * period + 200e-12 for k in range(6)])])):
+        try:
+            lane.duty_errors(up, down, 0.0)
+            check(name, False)
+        except ValueError:
+            check(name, True)
+
+    # falling crossings of a sampled clock
+    wave = work / "duty.txt"
+    write_wave(wave, 250e-12, 2e-9)
+    ups = lane.rising_crossings(wave, "v(xlane.clk0)", 0.35)
+    downs = lane.rising_crossings(wave, "v(xlane.clk0)", 0.35, falling=True)
+    duty = lane.duty_errors([ups], [downs], 0.0)
+    check("sine clock duty near zero", abs(duty[0]) < 0.5e-12, str(duty))
+    check("falls sit half a period after rises", abs(downs[0] - ups[0] - 125e-12) < 1e-12 or
+          abs(ups[0] - downs[0] - 125e-12) < 1e-12, f"{ups[0]} {downs[0]}")
+
     # clock phases from the parameter file
     params = work / "params.txt"
     params.write_text("corner tt\nclock_phase_error_ps 0 -3.1 -5 -6 -8 -9 -11 -13\n")
