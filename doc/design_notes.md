@@ -596,3 +596,11 @@ Symptom: before the clock buffers were balanced, the ss_hot lane placed at the b
 | ff_cold | 0 | 69.09 / 0.539 | 11.31 | −2.02 | 0.05 | 19 / 14 |
 
 The ss_hot sub-eye went from 35.96 mV (crossings on `clk1`, unbalanced clocks) to 67.48 mV. Every lane's data phase 0 lies 1.5 to 2.5 ps before the model loop's, inside the ±3 ps of the plan.
+
+## Duty cycle of the lane clocks
+
+Symptom: with the phases balanced, every clock in the lane's first pass is high longer than half a period, by 1.9 to 2.7 ps at ss_hot and ss_cold and by 5.5 to 6.2 ps at ff_cold (`lane.duty_error_ps`, read again from the pass-1 waveforms of `python3 benches/lane.py --corner C` on commit 8d6151a). Cause: not found yet. The even and odd phases differ by about 0.6 ps, so the slicer and balance loads are not the cause, and the error grows at the fast corner, where the edges are fastest. Fix: none yet. The data slicers and retimers use only the rising edges, and the row stays in `signoff/pending` (`clock_phase_balance`).
+
+## Warm start of the lane at tt on the balanced clocks
+
+Symptom: since the divider reset synchroniser, the plain source stepping of the lane's warm start at 125 °C failed at tt, and the shunted setting after it found the point. Result: with the divider's own input buffer (commit a7b5e51) the plain setting finds the point at tt in 46.1 CPU s, and the first pass starts from it (`python3 benches/lane.py --corner tt` on commit 8d6151a, outside sign-off). The cause of the earlier failure was not isolated, and the shunted setting stays behind it for the other corners and wire scales.
