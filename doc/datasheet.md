@@ -207,7 +207,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit ba
 
 ### Transistor lane
 
-Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the mean crossing of the first pass's symmetric pairs on the rising edge of `clk1`. The lane's own lock point, from the first pass's edge votes, is printed beside it.
+Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the pattern at the lock point of the lane's own edge slicers, found from the first pass's edge votes, so every row is judged where a loop on the lane's own edge slicers would sample.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -326,6 +326,8 @@ The benches print these figures. The measurement tools behind the lane figures a
 | `lane.edge_vote_balance` | (early − late) / (early + late) of the edge votes over the compared window of the second pass, from the edge bits of the captured words, counted as the phase detector counts them. It is positive when the edge slicers sample early. |
 | `lane.data_phase0_ps`, `lane.model_data_phase0_ps`, `lane.lock_phase_error_ps` | Sampling instant of data phase 0 after the start of the source edge of the symbol it decides, in the lane and in the model's training run, and their difference. |
 | `lane.clock_phase_model_error_ps` | Largest difference over `clk1` to `clk7` between the first pass's clock phase errors and the parameter file's. |
+| `lane.phase_spacing_error_ps` | Largest distance of `clk1` to `clk7` from their place `clk0` + k/8 of a period, averaged over the first pass's whole `clk0` periods after 1.5 ns. |
+| `lane.duty_error_ps` | Largest mean high time minus half a period over the eight clocks, over the same periods. |
 
 ### Model bench
 
@@ -383,4 +385,4 @@ The first pass starts from an operating point solved in steps. The lane deck is 
 
 The first pass finds the ring period and the lock point of the lane's own edge slicers. It sends alternating +3 and −3 from 0.4 ns and then 20 symbols in pairs, each a PRBS7 level followed by its negative, at a UI 3.5% longer than a quarter of the model's ring period, and runs to 4.28 ns. The crossings of the alternating part therefore sweep more than a UI past the edge clocks. The bench reads every slicer's latch 0.75 ring periods after its clock, counts the edge votes as the logic's phase detector counts them (symmetric transitions only), and takes the instant after the edge clock at which early and late votes balance, with its resolution. The pairs give about 12 symmetric crossings between random neighbours, whose median delay from the source places the pattern. The period is the mean over whole groups of eight rising edges of `clk0` after 1.5 ns, because the divider loads on `clk0` repeat every `clk_word` period. The first pass also gives the clock phase errors of the lane, which the bench compares with the parameter file.
 
-The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the mean crossing of the pairs sits on the rising edge of `clk1`. Placed at the balance instant of its own edge votes instead, the ss_hot lane sampled about 4 ps earlier in its eye and missed `model_agreement` (21.6% against 20%), so the lane keeps the `clk1` placement and prints its own balance point beside it (`lane.lock_placement_ps`). Both passes drop `div_rst` at a fixed 0.8 ns through 100 Ω with a 20 ps edge, and the two flip-flops in `clk_div` release the dividers on a later `clk0` edge. The bench counts the edge votes of the compared window from the edge bits of the captured words (`lane.edge_vote_balance`). After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct`.
+The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the median crossing of the pairs sits at the balance instant of the edge votes (`lane.lock_placement_ps` after the mean edge clock). Both passes drop `div_rst` at a fixed 0.8 ns through 100 Ω with a 20 ps edge, and the two flip-flops in `clk_div` release the dividers on a later `clk0` edge. The bench counts the edge votes of the compared window from the edge bits of the captured words (`lane.edge_vote_balance`). After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct`.
