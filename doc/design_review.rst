@@ -396,3 +396,74 @@ the model, the characterisation, the circuits and the lane bench.
      - The lock point is found from the lane's own edge decisions, the second pass is placed there, and the
        model's phase is printed beside it (T2).
      - As T2.
+
+Review of the peaking tie rule and the clock distribution
+----------------------------------------------------------
+
+The peaking tie rule and the local clock buffers were reviewed after they were built. The reviewer was given
+only the specification, the plan and a description of the two changes, and worked the cases by hand and with a
+Gaussian model of the votes of its own. The figures in the last column name the run that covers each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - Uneven straddle. With h1 at +3.6% of the cursor on the lower code and −6.0% on the higher, the expected
+       sums (+83 and −113 of 128 at 6 mV of noise) differ by less than 2√(N₁ + N₂), so the tie keeps the
+       code outside the ±5% of the h1 budget.
+     - costs margin
+     - Not taken. The band could take the votes' own variance, N − s²/N, instead of N, or both codes could
+       be measured again over a longer window. On the current sets the straddles are even.
+     - ``model.h1_pct`` at every corner: −4.70% at tt, −3.30% at ss_hot, +2.56% at ss_cold and +0.37% at
+       ff_cold (``benches/model.py --dev-params`` on commit 6140ab5, model).
+   * - C2
+     - The coin toss moves to the edge of the tie band, at a lower-code h1 near +3.5%.
+     - costs margin
+     - Not taken, as C1.
+     - 30 seeds with the characterised noise at every corner ended on one code each (tt and ss_hot code 3,
+       ss_cold code 2, ff_cold code 3; ``baize_model train --seed 1..30 --noise-mv`` on commit 6140ab5, model).
+       Doubled wire loads were not run.
+   * - C3
+     - A tie taken on the way down steps back one code after the gain was balanced on the lower code, which
+       needs 2 to 3 gain codes.
+     - costs margin
+     - GAIN_CAL already ends on two gain windows, and the touch-up moves the gain by up to two codes more.
+     - ``model.monitor_fraction`` in LOCKED reads 0.173 at tt, up from 0.092 before the tie rule, against one
+       eighth (``gain_step`` in ``signoff/pending``). The tt lane on the new codes gives the margin (design
+       notes).
+   * - C4
+     - Each peaking sum is taken 1 to 2 gain codes from balance, which shrinks it into the dead band.
+     - costs margin
+     - Between peaking windows the gain runs until it balances or reverses, for up to four windows, as built
+       before this change.
+     - The same noisy runs as C2, which reverse at every corner (no quiet stop at tt, trace of the logic bench
+       in the design notes).
+   * - C5
+     - The deserialiser latency at ss_hot (537.4 ps) passes the model's rounding point, so the model counts
+       3 ring cycles where it counted 2. A capture that close to a ring edge would break the 40 ps rule.
+     - costs margin
+     - None needed in the circuit. The count is the model's rounding, and the lane's captures keep their
+       margins. The model's loop latency stays a whole number of cycles (design notes, Model latency close
+       to a whole cycle at ss_hot).
+     - Retimer bench over 400 transfers: smallest setup 74.2 ps and hold 74.2 ps at tt, 66.6 and 79.1 ps at
+       ss_hot, 72.8 and 75.5 ps at ff_cold with doubled wires (``benches/run_deck.sh
+       benches/retimer_margin.sp C`` on commit 839bd22, schematic). The lanes at four corners gave 0 errors.
+   * - C6
+     - The local retimer clocks of a 1-flop and a 24-flop phase differ by a gate delay or more, which takes
+       setup from cross-phase transfers.
+     - costs margin
+     - None needed. The retimer bench takes the capture edge at the flops' own clock, so the skew is in its
+       figures.
+     - As C5.
+   * - C7
+     - The balance inverters toggle at 4 GHz and load the ring phases.
+     - cosmetic
+     - The balance load went down from 66 to 20 fin pairs. The idle divider inverters add 2 fins a phase.
+     - ``lane.energy_pj_per_bit`` at tt (0.176 pJ, lane on commit 8d6151a) and the ``ring`` bench's
+       ``wire2_ring_high`` row in the sign-off run.
