@@ -418,8 +418,10 @@ Gaussian model of the votes of its own. The figures in the last column name the 
        sums (+83 and −113 of 128 at 6 mV of noise) differ by less than 2√(N₁ + N₂), so the tie keeps the
        code outside the ±5% of the h1 budget.
      - costs margin
-     - Not taken. The band could take the votes' own variance, N − s²/N, instead of N, or both codes could
-       be measured again over a longer window. On the current sets the straddles are even.
+     - Not taken. With the votes' own variance, N − s²/N, in place of N, the tt straddle of the logic bench
+       (−100 of 128 against +77 of 131) lies at the edge of the band (23 against 23.3 counts), which would
+       bring the coin toss back at tt. A second, longer measurement of both codes would serve, at about
+       0.26 µs of training. On the current sets the straddles are even.
      - ``model.h1_pct`` at every corner: −4.70% at tt, −3.30% at ss_hot, +2.56% at ss_cold and +0.37% at
        ff_cold (``benches/model.py --dev-params`` on commit 6140ab5, model).
    * - C2
