@@ -595,7 +595,7 @@ Symptom: before the clock buffers were balanced, the ss_hot lane placed at the b
 | ss_cold | 0 | 64.07 / 0.548 | 14.88 | −1.55 | 0.07 | 14 / 19 |
 | ff_cold | 0 | 69.09 / 0.539 | 11.31 | −2.02 | 0.05 | 19 / 14 |
 
-With the tie rule the tt training moved to peak 3, gain 10, and the tt lane on those codes gave 0 errors in 270 bits, a 69.37 mV and 0.576 UI sub-eye, 33.51 mV of threshold margin, 12.18% model error, a lock phase error of −2.76 ps and a clock phase model error of 0.02 ps (`python3 benches/lane.py --corner tt` on commit 4ca93a4, schematic, outside sign-off). Its compared window counted 28 early against 5 late edge votes (`edge_vote_balance` 0.697), against −0.15 to +0.21 at the other corners, so at tt on peak 3 the second pass lies about 2 ps after the balance point of its own window. The cause is not found. The first pass's balance instant (4.41 ± 1.10 ps) comes from alternating ±3 symbols, whose crossings differ from those of the PRBS7 window when the peaking changes the pulse. The ss_hot sub-eye went from 35.96 mV (crossings on `clk1`, unbalanced clocks) to 67.48 mV. Every lane's data phase 0 lies 1.5 to 2.5 ps before the model loop's, inside the ±3 ps of the plan.
+With the tie rule the tt training moved to peak 3, gain 10, and the tt lane on those codes gave 0 errors in 270 bits, a 69.37 mV and 0.576 UI sub-eye, 33.51 mV of threshold margin, 12.18% model error, a lock phase error of −2.76 ps and a clock phase model error of 0.02 ps (`python3 benches/lane.py --corner tt` on commit 4ca93a4, schematic, outside sign-off). Its compared window counted 28 early against 5 late edge votes (`edge_vote_balance` 0.697), against −0.15 to +0.21 at the other corners, so at tt on peak 3 the edge clocks of the second pass sample before most crossings of its own window. The cause is not found. The first pass's balance instant (4.41 ± 1.10 ps) comes from alternating ±3 symbols, whose crossings differ from those of the PRBS7 window when the peaking changes the pulse. The ss_hot sub-eye went from 35.96 mV (crossings on `clk1`, unbalanced clocks) to 67.48 mV. Every lane's data phase 0 lies 1.5 to 2.5 ps before the model loop's, inside the ±3 ps of the plan.
 
 ## Duty cycle of the lane clocks
 
