@@ -17,6 +17,11 @@ CORNERS = {
     "ss_hot": ("SS", 0.665, 125, 1.15, 1.15),
     "ss_cold": ("SS", 0.665, -40, 0.85, 1.15),
     "ff_cold": ("FF", 0.735, -40, 0.85, 0.85),
+    # crossed corners, outside sign-off
+    "ff_hot_lv": ("FF", 0.665, 125, 1.00, 1.00),
+    "ss_hot_rc_low": ("SS", 0.665, 125, 0.85, 0.85),
+    "ss_cold_rc_low": ("SS", 0.665, -40, 0.85, 0.85),
+    "ff_cold_rc_high": ("FF", 0.735, -40, 1.15, 1.15),
 }
 BANDS = 16
 FINE_MAX = 1023

@@ -14,6 +14,10 @@ case $corner in
   ss_hot)  process=SS; vdd=0.665; temp=125; rscale=1.15; cscale=1.15 ;;
   ss_cold) process=SS; vdd=0.665; temp=-40; rscale=0.85; cscale=1.15 ;;
   ff_cold) process=FF; vdd=0.735; temp=-40; rscale=0.85; cscale=0.85 ;;
+  ff_hot_lv)       process=FF; vdd=0.665; temp=125; rscale=1.00; cscale=1.00 ;;
+  ss_hot_rc_low)   process=SS; vdd=0.665; temp=125; rscale=0.85; cscale=0.85 ;;
+  ss_cold_rc_low)  process=SS; vdd=0.665; temp=-40; rscale=0.85; cscale=0.85 ;;
+  ff_cold_rc_high) process=FF; vdd=0.735; temp=-40; rscale=1.15; cscale=1.15 ;;
   *) echo "run_deck: unknown corner $corner" >&2; exit 2 ;;
 esac
 wire_scale=${WIRE_SCALE:-1.0}
