@@ -12,6 +12,7 @@ CROSSED_RUNS := $(foreach c,$(CROSSED_CORNERS),$(foreach d,$(CROSSED_DECKS),buil
 
 # run with make -j to use the cores; a failed deck is recorded and the others go on
 crossed-corners: $(CROSSED_RUNS)
+	$(PYTHON) scripts/crossed_summary.py --self-test
 	$(PYTHON) scripts/crossed_summary.py $(CROSSED_RUNS)
 
 build/crossed/%.txt:
@@ -23,9 +24,3 @@ build/crossed/%.txt:
 	    benches/run_deck.sh benches/$$deck.sp $$corner > $@.tmp 2> $@.log; status=$$?; \
 	  fi; \
 	  echo "status = $$status" >> $@.tmp; mv $@.tmp $@
-
-CHECKS += check-crossed-summary
-
-.PHONY: check-crossed-summary
-check-crossed-summary:
-	$(PYTHON) scripts/crossed_summary.py --self-test

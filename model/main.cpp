@@ -528,12 +528,25 @@ int logic_bench(const Options &options)
         double held_h1_pct = 0.0;
         Case entry{"peak_pinned", base, {}};
         entry.run.ppm = 300.0;
-        entry.run.post_cursor = pinning_post_cursor(params, base, control, held_h1_pct);
-        print("peak_pinned_held_h1_pct", held_h1_pct, 2);
-        print("peak_pinned_post_cursor", entry.run.post_cursor, 4);
+
+        // A held training that never locks fails this case, not the bench, so a broken logic still
+        // counts as failed cases.
+        std::string held_error;
+        try {
+            entry.run.post_cursor = pinning_post_cursor(params, base, control, held_h1_pct);
+            print("peak_pinned_held_h1_pct", held_h1_pct, 2);
+            print("peak_pinned_post_cursor", entry.run.post_cursor, 4);
+        } catch (const std::runtime_error &error) {
+            held_error = error.what();
+            say(held_error);
+        }
         entry.run.noise_mv = 0.0;
         entry.run.read_registers.push_back(control.status);
-        entry.judge = [control](const RunResult &result, std::string &why) {
+        entry.judge = [control, held_error](const RunResult &result, std::string &why) {
+            if (!held_error.empty()) {
+                why = held_error;
+                return false;
+            }
             if (!locks_with_fll(result, why))
                 return false;
             auto status = result.registers.find(control.status);

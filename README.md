@@ -18,19 +18,21 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Bit errors in the transistor lane, on the codes trained on the model | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | 0 in at least 254 |
-| The same with every wire load doubled | 0 in 270 | 0 in 270 | 0 in 270 | no operating point | printed |
-| Codes trained on the model: peaking, gain | 3, 10 | 5, 14 | 2, 13 | 3, 7 | |
-| Smallest sub-eye height at the sampling instants (lane) | 72.5 mV | 38.7 mV | 62.0 mV | 64.6 mV | at least 25 mV at ss |
-| Smallest sub-eye width about the sampling instants (lane) | 0.478 UI | 0.359 UI | 0.456 UI | 0.492 UI | at least 0.3 UI at ss |
-| Model sub-eye height against the lane | 11.3% | 13.4% | 13.8% | 12.1% | at most 20% |
-| Energy per bit (lane) | 0.178 pJ | 0.147 pJ | 0.178 pJ | 0.223 pJ | at most 1.0 pJ at tt |
-| Lock time at ±300 ppm (model, noiseless) | 3.93 µs | 4.02 µs | 4.29 µs | 3.80 µs | at most 10 µs |
-| First post-cursor at the loop's instants, of the cursor (model) | −1.6% | −1.5% | +5.0% | +1.8% | within 5% (plan) |
+| The same with every wire load doubled | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | printed |
+| Codes trained on the model: peaking, gain | 3, 10 | 3, 17 | 2, 13 | 3, 7 | |
+| Smallest sub-eye height at the sampling instants (lane) | 69.4 mV | 67.5 mV | 64.1 mV | 69.1 mV | at least 25 mV at ss |
+| Smallest sub-eye width about the sampling instants (lane) | 0.576 UI | 0.538 UI | 0.548 UI | 0.539 UI | at least 0.3 UI at ss |
+| Model sub-eye height against the lane | 12.2% | 13.9% | 14.9% | 11.3% | at most 20% |
+| Lane's data phase against the model loop's | −2.76 ps | −1.65 ps | −1.55 ps | −2.02 ps | within ±3 ps (plan) |
+| Energy per bit (lane) | 0.176 pJ | 0.144 pJ | 0.177 pJ | 0.221 pJ | at most 1.0 pJ at tt |
+| Lock time at ±300 ppm (model, noiseless) | 3.96 µs | 4.70 µs | 4.34 µs | 3.74 µs | at most 10 µs |
+| First post-cursor at the loop's instants, of the cursor (model) | −4.7% | −3.3% | +2.6% | +0.4% | within 5% (plan) |
+| Sub-eye at the loop's instants under the best fixed delay's (model) | 12.2% | 10.4% | 0.7% | 0.7% | within 15% (plan) |
 | Ring coverage (ring bench) | 2.64 to 6.35 GHz | 2.25 to 4.83 GHz | 2.25 to 5.51 GHz | 3.23 to 8.26 GHz | 3.6 to 4.4 GHz |
-| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.206 UIpp | 0.000 UIpp | 0.175 UIpp | 0.231 UIpp | 0.2 UIpp (stretch) |
+| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.425 UIpp | 0.369 UIpp | 0.413 UIpp | 0.363 UIpp | 0.2 UIpp (stretch) |
 | Logic bench around the model | 0 failures in 37 cases | | | | 0 failures |
 
-Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit ba54c34, which took 65 minutes on eight cores (the spec group 44 minutes, the planted faults 19 minutes while two other lane simulations shared the machine) and ended SIGNOFF OPEN with all three planted faults caught. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, which raised the lane's smallest sub-eye at tt from 39.7 to 72.5 mV against the previous release. The lane finds the balance point of its own edge slicers in its first pass but still samples with the crossings on `clk1`, because at its own lock point the ss_hot lane missed the model agreement row (21.6% against 20%). The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason. The lane costs 3.2 to 3.6 CPU s a compared bit in that run, with eight benches on eight cores, against the 2 asked of it.
+Every figure above comes from the spec group of the sign-off run of a clean-clone `.ci/run` on commit b7d52e2 (3536 s on eight cores). In that run the planted fault `logic_edge_bit_index` made the logic bench stop with an error instead of failing its cases, so the fault was not counted as caught; the bench now counts that as a failed case (design notes), and the other two faults were caught. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, and the lane is placed where its own edge slicers balance their early and late votes, so every lane row is judged where a loop on the lane's own slicers samples. The retimer and the divider sit behind equal local clock buffers on every phase, which put the eight clocks within 0.33 ps of their places and raised the ss_hot lane's sub-eye from 38.7 to 67.5 mV against the previous release. The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Quick start
 

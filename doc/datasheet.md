@@ -203,7 +203,7 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ba54c34, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b7d52e2, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
@@ -211,37 +211,40 @@ Each lane characterised the blocks at its corner, trained the logic on the model
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 6, 772, 3, 10 | 11, 425, 5, 14 | 9, 578, 2, 13 | 3, 238, 3, 7 |
+| codes: band, fine, peak, gain | 6, 761, 3, 10 | 11, 433, 3, 17 | 9, 566, 2, 13 | 3, 236, 3, 7 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 72.52 | 38.66 | 61.99 | 64.61 |
-| `lane.sub_eye_width_ui` | 0.478 | 0.359 | 0.456 | 0.492 |
-| `lane.threshold_margin_mv` | 35.63 | 16.19 | 26.59 | 28.63 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.504, 0.386, 0.413, 0.385 | 0.518, 0.358, 0.395, 0.358 | 0.580, 0.458, 0.486, 0.457 | 0.484, 0.393, 0.413, 0.392 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 78.80, 0.665 | 49.04, 0.504 | 67.09, 0.628 | 73.37, 0.666 |
-| `lane.model_sub_eye_height_mv` | 80.70 | 43.84 | 70.55 | 72.42 |
-| `lane.model_height_error_pct` | 11.29 | 13.41 | 13.81 | 12.08 |
-| `lane.energy_pj_per_bit` | 0.178 | 0.147 | 0.178 | 0.223 |
-| `lane.crossing_drift_ui` | 0.023 | −0.040 | 0.030 | 0.037 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 495.9, 491.5 | 494.0, 489.4 | 494.4, 490.3 | 497.2, 492.6 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 2.88 ± 0.88 | 3.58 ± 0.78 | 6.61 ± 0.84 | −0.16 ± 1.82 |
-| `lane.lock_placement_ps` | 3.18 | 3.98 | 6.95 | 0.07 |
-| `lane.edge_vote_balance` (early, late) | −0.94 (1, 32) | −0.76 (4, 29) | −1.00 (0, 33) | −0.52 (8, 25) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 120.32, 119.60 | 125.94, 123.41 | 123.93, 119.58 | 116.11, 116.94 |
-| `lane.lock_phase_error_ps` | 0.72 | 2.53 | 4.36 | −0.82 |
-| `lane.clock_phase_model_error_ps` | 0.14 | 0.34 | 0.53 | 0.20 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 3.42, 629 | 3.18, 340 | 3.39, 379 | 3.60, 455 |
+| `lane.sub_eye_height_mv` | 69.37 | 67.48 | 64.07 | 69.09 |
+| `lane.sub_eye_width_ui` | 0.576 | 0.538 | 0.548 | 0.539 |
+| `lane.threshold_margin_mv` | 33.51 | 33.17 | 27.67 | 30.71 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.467, 0.467, 0.468, 0.467 | 0.477, 0.478, 0.478, 0.477 | 0.496, 0.495, 0.496, 0.495 | 0.487, 0.487, 0.488, 0.487 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 79.95, 0.668 | 73.51, 0.596 | 69.02, 0.629 | 72.85, 0.664 |
+| `lane.model_sub_eye_height_mv` | 77.82 | 76.83 | 73.61 | 76.90 |
+| `lane.model_height_error_pct` | 12.18 | 13.85 | 14.88 | 11.31 |
+| `lane.energy_pj_per_bit` | 0.176 | 0.144 | 0.177 | 0.221 |
+| `lane.crossing_drift_ui` | 0.022 | 0.010 | 0.040 | 0.041 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 496.5, 492.1 | 493.4, 489.4 | 495.2, 491.1 | 497.4, 493.1 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 4.41 ± 1.10 | 4.30 ± 1.41 | 4.59 ± 1.43 | 1.97 ± 0.72 |
+| `lane.lock_placement_ps` | 4.37 | 4.25 | 4.55 | 1.93 |
+| `lane.edge_vote_balance` (early, late) | 0.70 (28, 5) | −0.09 (15, 18) | −0.15 (14, 19) | 0.15 (19, 14) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 118.03, 120.78 | 122.97, 124.62 | 118.72, 120.27 | 116.25, 118.27 |
+| `lane.lock_phase_error_ps` | −2.76 | −1.65 | −1.55 | −2.02 |
+| `lane.clock_phase_model_error_ps` | 0.02 | 0.46 | 0.07 | 0.05 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 3.99 | 0.33, 2.46 | 0.14, 2.72 | 0.05, 6.22 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 5.11, 521 | 4.63, 486 | 5.23, 545 | 5.43, 537 |
 
 With every wire load doubled (`at = {wire_scale = 2.0}`) the same run gave:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 7, 552, 3, 10 | 12, 293, 5, 14 | 10, 356, 3, 11 | 3, 555, 3, 8 |
-| `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | no run |
-| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 73.55, 0.466 | 40.19, 0.344 | 64.45, 0.464 | |
-| `lane.model_height_error_pct` | 10.45 | 15.27 | 4.84 | |
-| `lane.energy_pj_per_bit` | 0.181 | 0.149 | 0.179 | |
+| codes: band, fine, peak, gain | 7, 542, 3, 10 | 12, 289, 3, 17 | 10, 350, 3, 11 | 3, 556, 3, 7 |
+| `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
+| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 71.53, 0.555 | 66.29, 0.516 | 66.24, 0.569 | 66.63, 0.518 |
+| `lane.model_height_error_pct` | 11.99 | 19.76 | 7.68 | 13.70 |
+| `lane.lock_phase_error_ps` | −2.33 | −2.99 | −3.17 | −2.67 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.14, 4.25 | 0.26, 2.74 | 0.21, 2.84 | 0.07, 6.31 |
+| `lane.energy_pj_per_bit` | 0.179 | 0.147 | 0.178 | 0.224 |
 
-At ff_cold with doubled wires the warm start at 125 °C and every operating-point setting of the first pass failed, so that lane gave no figures. The warm start now tries source stepping with the 1 GΩ node shunt when the plain one fails, and with it that lane gave 0 errors in 270 bits, a 67.69 mV and 0.519 UI sub-eye and 9.52% model error on band 3, fine 555, peak 3, gain 8 (`WIRE_SCALE=2 python3 benches/lane.py --corner ff_cold` on commit ba54c34 with that change, schematic, outside sign-off). The tt lane with the same change gave the figures of the table within 0.04 mV. The edge votes of every compared window lean late (`lane.edge_vote_balance` −0.52 to −1.00), so with the crossings on `clk1` the edge slicers sample after most crossings, and a loop on the lane's own edge slicers would hold the data 0.1 to 7.0 ps later against the clocks (`lane.lock_placement_ps`), which moves every sampling instant that much earlier in its symbol. The model's data phase 0 lies within 4.4 ps of the lane's, and its clock phases within 0.53 ps. The CPU figures were taken with eight benches sharing the eight cores.
+Every lane, ff_cold with doubled wires included, found its operating point and gave 0 errors in 270 bits. The clocks lie within 0.33 ps of their places, but each is high 2.5 to 6.3 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see. The lane's data phase 0 lies 1.55 to 2.76 ps before the model loop's at the four corners, and 3.17 ps before it at ss_cold with doubled wires. At tt the compared window counted 28 early against 5 late edge votes, so there the pattern lies after the balance point of the PRBS7 crossings (design notes, Lane at its own lock point on the balanced clocks). The CPU figures were taken with eight benches sharing the eight cores.
 
 ### Link model
 
@@ -249,25 +252,27 @@ The `model` bench trains at +300 and −300 ppm without noise or jitter. The jit
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `model.lock_time_us` (worse of ±300 ppm) | 3.929 | 4.017 | 4.293 | 3.799 |
-| the same with wire loads doubled | 4.217 | 4.192 | 4.280 | 3.722 |
-| `model.fll_residual_ppm` | −10.9 | 0.4 | −2.2 | 3.4 |
-| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.067 | 0.040 | 0.061 | 0.080 |
-| `model.sub_eye_height_mv` (at the loop's instants) | 73.27 | 31.34 | 56.25 | 69.61 |
-| `model.best_delay_height_mv` | 84.62 | 55.90 | 73.80 | 76.85 |
-| `model.h1_pct` | −1.62 | −1.47 | +4.95 | +1.83 |
-| `model.monitor_fraction` in LOCKED | 0.110 | 0.131 | 0.125 | 0.209 |
-| `model.threshold_margin_mv` | 32.47 | 11.22 | 27.58 | 30.86 |
-| `model.word_clock_min_mhz`, `_max_mhz` | 347.6, 500.6 | 296.0, 513.0 | 295.9, 508.1 | 428.2, 529.9 |
+| `model.lock_time_us` (worse of ±300 ppm) | 3.959 | 4.698 | 4.336 | 3.736 |
+| the same with wire loads doubled | 4.234 | 4.791 | 4.522 | 3.602 |
+| `model.fll_residual_ppm` | −4.0 | 6.7 | −9.0 | 8.8 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.059 | 0.047 | 0.058 | 0.073 |
+| `model.sub_eye_height_mv` (at the loop's instants) | 74.29 | 71.59 | 73.25 | 76.32 |
+| `model.best_delay_height_mv` | 84.62 | 79.86 | 73.80 | 76.83 |
+| `model.h1_pct` | −4.70 | −3.30 | +2.56 | +0.37 |
+| the same with wire loads doubled | −3.52 | −1.91 | −5.57 | +1.29 |
+| `model.monitor_fraction` in LOCKED | 0.173 | 0.181 | 0.175 | 0.051 |
+| `model.threshold_margin_mv` | 31.76 | 28.63 | 32.22 | 37.69 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 347.8, 500.6 | 296.0, 512.9 | 295.8, 508.7 | 428.2, 529.9 |
 | `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
-| `model.jtol_20mhz_uipp` (stretch) | 0.206 | 0.000 | 0.175 | 0.231 |
-| `model.noise_mv_rms` (slicer noise assumed) | 4.11 | 4.87 | 3.82 | 3.46 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.425 | 0.369 | 0.413 | 0.363 |
+| the same with wire loads doubled | 0.431 | 0.263 | 0.419 | 0.413 |
+| `model.noise_mv_rms` (slicer noise assumed) | 5.03 | 6.30 | 4.48 | 4.00 |
 
-The peaking adapted at the loop's own instant holds the first post-cursor within −1.6% and +5.0% of the cursor at every corner, and the model's sub-eye at the loop's instants rose from 33.4 to 73.3 mV at tt against the previous release. It still lies 13% under the best fixed delay's at tt, 44% at ss_hot, 24% at ss_cold and 9% at ff_cold, against the 15% of the plan's sampling-point budget (`sampling_point` in `signoff/pending`). At ss_hot the logic trained peaking 5 and gain 14 on this run, where a noise-free training on the ss_hot set of commit b0d1422 chose peaking 3 and gain 17 with a 52.3 mV sub-eye, so the peaking choice there depends on small changes of the characterised pulse. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
+The model's sub-eye at the loop's instants lies 12.2% under the best fixed delay's at tt, 10.4% at ss_hot, 0.7% at ss_cold and 0.7% at ff_cold, inside the 15% of the plan's sampling-point budget, and the first post-cursor lies within −4.7% and +2.6% of the cursor. Most of the gain over the previous release came from the balanced clock phases (design notes, Clock phases with the retimer and divider on the phases). At ss_cold with doubled wires the first post-cursor reads −5.6%, outside the plan's 5%. The noisy training runs in the design notes (30 seeds at every corner, commit 6140ab5) ended on one peaking code a corner. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
 
 ### Logic
 
-The `logic` bench ran 37 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from gain 0 and 31 trained to the gain of the reset start.
+The `logic` bench ran 37 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from gain 0 and 31 trained to gain 9, within a code of the reset start's 10, on the peaking code of the reset start, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7.
 
 ### Ring and bias
 
@@ -278,9 +283,9 @@ The ring bench takes its bias through `bias_gen`.
 | `ring.coverage_low_ghz`, `coverage_high_ghz` | 2.636, 6.347 | 2.252, 4.835 | 2.245, 5.507 | 3.226, 8.262 |
 | the same with wire loads doubled | 2.546, 6.140 | 2.178, 4.681 | 2.171, 5.329 | 3.112, 7.989 |
 | `ring.band_overlap_min` | 0.419 | 0.374 | 0.356 | 0.439 |
-| `ring.fine_step_max_ppm`, `_min_ppm` | 112.2, 47.9 | 106.1, 50.4 | 111.3, 58.5 | 126.0, 72.9 |
+| `ring.fine_step_max_ppm`, `_min_ppm` | 112.2, 65.9 | 106.1, 50.4 | 111.2, 58.5 | 126.0, 73.0 |
 | `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.13, 0.16 | 0.17, 0.34 | 0.25, 0.58 | −0.09, 0.14 |
-| `ring.prop_big_ppm`, `prop_small_ppm` | 809.4, 179.1 | 703.4, 155.7 | 780.5, 173.2 | 1043.0, 230.9 |
+| `ring.prop_big_ppm`, `prop_small_ppm` | 809.6, 179.4 | 703.4, 155.7 | 778.6, 171.4 | 1043.0, 230.7 |
 
 With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 GHz of the stretch row. At tt with doubled wires the held run at the operating code found a slightly different bias point, which offset every step read against it by −30 to −38 ppm (`prop_small_ppm` 153.1, design notes). Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
 

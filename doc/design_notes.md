@@ -604,3 +604,7 @@ Symptom: with the phases balanced, every clock in the lane's first pass is high 
 ## Warm start of the lane at tt on the balanced clocks
 
 Symptom: since the divider reset synchroniser, the plain source stepping of the lane's warm start at 125 °C failed at tt, and the shunted setting after it found the point. Result: with the divider's own input buffer (commit a7b5e51) the plain setting finds the point at tt in 46.1 CPU s, and the first pass starts from it (`python3 benches/lane.py --corner tt` on commit 8d6151a, outside sign-off). The cause of the earlier failure was not isolated, and the shunted setting stays behind it for the other corners and wire scales.
+
+## Logic bench stopped by a broken logic
+
+Symptom: in the clean-clone `.ci/run` on commit b7d52e2 the planted fault `logic_edge_bit_index` was not caught. With the fault, `baize_model logic-bench` stopped with "the training held at peaking code 7 gave no h1 there" and exited 1, so the logic bench gave no figure and sign-off counted an error, not a row that went from pass to fail. Cause: the post-cursor of the pinned peaking case is sized from a training held at peaking code 7 before the cases run, and with the edge bits taken from the wrong index that training never locks. Fix: a held training that gives no h1 now fails the `peak_pinned` case with that reason, and the other cases run. On a copy with the fault's patch, `python3 benches/logic.py` then counted 22 failures in 37 cases, and without it 0.
