@@ -323,8 +323,8 @@ the model, the characterisation, the circuits and the lane bench.
      - The first pass sweeps alternating ±3 symbols past the edge clocks and reads the transistor edge
        slicers' decisions, counted as the phase detector counts them, and finds their balance instant. The
        second pass is placed there. On the unbalanced clocks the ss_hot lane then missed ``model_agreement``
-       (21.58% against 20%). On the balanced clocks the four lanes read 11.3 to 16.2% (design notes, Lane
-       at its own lock point on the balanced clocks).
+       (21.58% against 20%). On the balanced clocks the four lanes read 11.3 to 14.9%, and 7.7 to 19.8% with
+       doubled wires (sign-off run on commit b7d52e2).
      - The ``lane`` bench prints ``lock_instant_ps`` with its resolution, ``edge_vote_balance`` over the
        compared window, ``data_phase0_ps`` beside the model's and ``lock_phase_error_ps``. Its tests place a
        boundary between known votes and catch swapped or one-sided votes.
