@@ -547,7 +547,7 @@ Symptom: in the sign-off run on commit ba54c34 the lane at ff_cold with doubled 
 
 ## Time of a clean-clone CI run
 
-Symptom: the clean-clone `.ci/run` on commit ba54c34 took 65 min 17 s on eight cores, against the 60 minutes the project keeps (spec group 2653 s, planted faults 1168 s). The spec group is bound by CPU: eight benches ran on eight cores, the lanes for 1446 to 2038 s, the model benches for 283 to 615 s and the ring benches for 166 to 252 s. Cause: three costs that bought nothing. The model and lane benches of one corner each ran the same characterisation, so every corner and wire scale paid it twice (243 to 522 CPU s each time). At tt the lane clock deck stalled at its 4 ps step limit and ran again at 2 ps from a cold operating point (412.6 CPU s for the deck). And the tt lane's warm start at 125 °C spent about 90 CPU s in ngspice's transient fallback of the plain source stepping before the shunted setting, which finds the point, was tried. Fix: `benches/char_share.py` lets the benches of one corner and wire scale share one characterisation: the first takes a file lock and writes it into a folder named by a hash of the circuits, benches, model sources and corner, and the others wait on the lock and read it (tested by `tests/unit/test_char_share.py`). The lane clock deck runs at 2 ps from the start at tt, as it does at ff_cold, and a stalled deck that runs again keeps its nodeset (tt: 243.5 against 412.6 CPU s, with every phase within 0.054 ps of the stalled run). The warm start leaves a setting once ngspice reports its transient fallback, when another setting is left to try (tt warm start 106 against 195 CPU s). All figures are from `python3 benches/model.py` and `python3 benches/lane.py` at tt outside sign-off on the commits named in `git log`. The saving in a whole CI run was estimated at 3300 to 3600 of about 20000 CPU s and is measured by the next sign-off run.
+Symptom: the clean-clone `.ci/run` on commit ba54c34 took 65 min 17 s on eight cores, against the 60 minutes the project keeps (spec group 2653 s, planted faults 1168 s). The spec group is bound by CPU: eight benches ran on eight cores, the lanes for 1446 to 2038 s, the model benches for 283 to 615 s and the ring benches for 166 to 252 s. Cause: three costs that bought nothing. The model and lane benches of one corner each ran the same characterisation, so every corner and wire scale paid it twice (243 to 522 CPU s each time). At tt the lane clock deck stalled at its 4 ps step limit and ran again at 2 ps from a cold operating point (412.6 CPU s for the deck). And the tt lane's warm start at 125 °C spent about 90 CPU s in ngspice's transient fallback of the plain source stepping before the shunted setting, which finds the point, was tried. Fix: `benches/char_share.py` lets the benches of one corner and wire scale share one characterisation: the first takes a file lock and writes it into a folder named by a hash of the circuits, benches, model sources and corner, and the others wait on the lock and read it (tested by `tests/unit/test_char_share.py`). The lane clock deck runs at 2 ps from the start at tt, as it does at ff_cold, and a stalled deck that runs again keeps its nodeset (tt: 243.5 against 412.6 CPU s, with every phase within 0.054 ps of the stalled run). The warm start leaves a setting once ngspice reports its transient fallback, when another setting is left to try (tt warm start 106 against 195 CPU s). All figures are from `python3 benches/model.py` and `python3 benches/lane.py` at tt outside sign-off on the commits named in `git log`. The saving in a whole CI run was estimated at 3300 to 3600 of about 20000 CPU s. The clean-clone run on commit b7d52e2 then took 85 min 29 s (spec group 3536 s, faults 1435 s) on a machine where the lane clock deck at tt ran 356 s of transient, against 243.5 CPU s for the whole deck on the machine of the ba54c34 run, and where the same deck on the circuits before the clock rework also ran 355 s, so the two runs were not made on machines of the same speed and the saving is not shown by them.
 
 ## Clock phases with the retimer and divider on the phases
 
