@@ -244,7 +244,7 @@ With every wire load doubled (`at = {wire_scale = 2.0}`) the same run gave:
 | `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.14, 4.25 | 0.26, 2.74 | 0.21, 2.84 | 0.07, 6.31 |
 | `lane.energy_pj_per_bit` | 0.179 | 0.147 | 0.178 | 0.224 |
 
-Every lane, ff_cold with doubled wires included, found its operating point and gave 0 errors in 270 bits. The clocks lie within 0.33 ps of their places, but each is high 2.5 to 6.3 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see. The lane's data phase 0 lies 1.55 to 2.76 ps before the model loop's at the four corners, and 3.17 ps before it at ss_cold with doubled wires. At tt the compared window counted 28 early against 5 late edge votes, so there the pattern lies after the balance point of the PRBS7 crossings (design notes, Lane at its own lock point on the balanced clocks). The CPU figures were taken with eight benches sharing the eight cores.
+Every lane, ff_cold with doubled wires included, found its operating point and gave 0 errors in 270 bits. The clocks lie within 0.33 ps of their places, but each is high 2.5 to 6.3 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see. The lane's data phase 0 lies 1.55 to 2.76 ps before the model loop's at the four corners, and 3.17 ps before it at ss_cold with doubled wires. At tt the compared window counted 28 early against 5 late edge votes, so there the pattern lies after the balance point of the PRBS7 crossings (design notes, Lane at its own lock point on the balanced clocks). The CPU figures were taken with eight benches sharing the eight cores. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367, whose lanes repeated these figures, drawn by `scripts/plot_eye.py --run` on its run folder.
 
 ### Link model
 
