@@ -32,7 +32,7 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 | Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.425 UIpp | 0.369 UIpp | 0.413 UIpp | 0.363 UIpp | 0.2 UIpp (stretch) |
 | Logic bench around the model | 0 failures in 37 cases | | | | 0 failures |
 
-Every figure above comes from the spec group of the sign-off run of a clean-clone `.ci/run` on commit b7d52e2 (3536 s on eight cores). In that run the planted fault `logic_edge_bit_index` made the logic bench stop with an error instead of failing its cases, so the fault was not counted as caught; the bench now counts that as a failed case (design notes), and the other two faults were caught. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, and the lane is placed where its own edge slicers balance their early and late votes, so every lane row is judged where a loop on the lane's own slicers samples. The retimer and the divider sit behind equal local clock buffers on every phase, which put the eight clocks within 0.33 ps of their places and raised the ss_hot lane's sub-eye from 38.7 to 67.5 mV against the previous release. The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
+Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit b7d52e2, and the run on commit 5721367 repeated them. The run on 5721367 ended SIGNOFF OPEN with all three planted faults caught and took 91 minutes on this eight-core machine (spec group 3616 s, faults 1688 s), against the 60 minutes the project keeps (`ci_time` in `signoff/pending`). The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, and the lane is placed where its own edge slicers balance their early and late votes, so every lane row is judged where a loop on the lane's own slicers samples. The retimer and the divider sit behind equal local clock buffers on every phase, which put the eight clocks within 0.33 ps of their places and raised the ss_hot lane's sub-eye from 38.7 to 67.5 mV against the previous release. The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Quick start
 
