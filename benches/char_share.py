@@ -18,6 +18,13 @@ MARKER = "done.json"
 LOCK = "lock"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
+# The configuration runs every corner at single and at doubled wire loads, and signoff starts the doubled-wire runs
+# after the single-wire model runs. A bench at single wire loads that finds its characterisation held by another
+# bench therefore runs the doubled-wire one of its corner meanwhile, in a folder of its own.
+DOUBLED_WIRE_SCALE = 2.0
+DOUBLED_FOLDER = "wire2_char"
+WIRE_PARAM = re.compile(r"^(\s*\.param\s+wire_scale\s*=\s*)(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
+
 
 class NoKey(Exception):
     pass
@@ -41,7 +48,7 @@ def inputs(env):
     """(label, path, kind) of every file the characterisation reads, kind 'spice' or 'bytes'."""
     benches = ROOT / "benches"
     found = [("header", Path(env.header), "spice"), ("netlist", Path(env.netlist), "spice")]
-    for name in ("characterise.py", "ring.py", "corner_env.py", "char_share.py"):
+    for name in ("characterise.py", "ring.py", "corner_env.py", "char_share.py", "deck_cache.py"):
         found.append((f"benches/{name}", benches / name, "bytes"))
     for path in sorted((benches / "char").glob("*.sp")) + sorted((ROOT / "circuits").glob("*.sp")):
         found.append((str(path.relative_to(ROOT)), path, "bytes"))
@@ -81,6 +88,56 @@ def shared_root(env):
     if signoff_dir and Path(signoff_dir).resolve() == Path(env.workdir).resolve():
         return Path(signoff_dir).resolve().parent.parent / "_char"
     return ROOT / "build" / "_char"
+
+
+def doubled_env(env):
+    """The bench's corner at doubled wire loads, with its header and netlist in a folder of its own, or None.
+
+    Only a bench of a sign-off run at single wire loads has one, and only when its header sets wire_scale once."""
+    if not os.environ.get("SIGNOFF_DIR") or env.wire_scale != 1.0:
+        return None
+    text = Path(env.header).read_text()
+    found = WIRE_PARAM.findall(text)
+    if len(found) != 1 or float(found[0][1]) != 1.0:
+        return None
+    workdir = Path(env.workdir) / DOUBLED_FOLDER
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / Path(env.header).name
+    header.write_text(WIRE_PARAM.sub(lambda match: f"{match.group(1)}{DOUBLED_WIRE_SCALE!r}", text))
+    netlist = workdir / Path(env.netlist).name
+    shutil.copyfile(env.netlist, netlist)
+    corner_env.write_spiceinit(workdir)
+    return corner_env.CornerEnv(env.corner, env.vdd, DOUBLED_WIRE_SCALE, header, netlist, workdir)
+
+
+def run_if_free(env, characterise, say, root):
+    """Characterise env and share it, unless it is finished or another bench holds it; True if it ran here."""
+    found, reason = key(env)
+    if found is None:
+        say(f"characterisation at wire scale {env.wire_scale:g}: no key ({reason}), not run ahead")
+        return False
+    folder = root / found
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        lock = open(folder / LOCK, "a")
+    except OSError as error:
+        say(f"characterisation at wire scale {env.wire_scale:g}: {folder} cannot be opened ({error}), not run ahead")
+        return False
+    with lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return False
+        if read_marker(folder, found)[0] is not None:
+            return False
+        say(f"characterisation at wire scale {env.wire_scale:g}: running it ahead in {env.workdir}")
+        before = os.times()
+        params = Path(characterise(env))
+        after = os.times()
+        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        publish(folder, found, params, env.workdir, cpu)
+        say(f"characterisation at wire scale {env.wire_scale:g}: shared in {folder}")
+        return True
 
 
 def read_marker(folder, expected_key):
@@ -143,6 +200,14 @@ def parameters(env, characterise, say, root=None):
         try:
             fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
+            doubled = doubled_env(env)
+            if doubled is not None:
+                say(f"characterisation: another bench holds {folder}, so the doubled-wire one runs first")
+                try:
+                    run_if_free(doubled, characterise, say, root or shared_root(env))
+                except Exception as error:  # noqa: BLE001
+                    # the doubled-wire bench runs it again and fails on its own
+                    say(f"characterisation at wire scale {doubled.wire_scale:g} failed ahead: {error}")
             say(f"characterisation: another bench holds {folder}, waiting for it")
             fcntl.flock(lock, fcntl.LOCK_EX)
         record, reason = read_marker(folder, found)

@@ -6,6 +6,7 @@ import cmath
 import math
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner_env  # noqa: E402
+import deck_cache  # noqa: E402
 import ring  # noqa: E402
 
 CELLS = [
@@ -24,6 +26,8 @@ CELLS = [
     "clk_div", "retimer", "des12_4g", "des12_2g",
 ]
 CHANNEL = ROOT / "build" / "channel" / "channel_trace.sp"
+# finished deck runs by the hash of what they read (benches/deck_cache.py)
+DECK_CACHE = ROOT / "build" / "_decks"
 CHAR_DIR = ROOT / "benches" / "char"
 
 UI_PS = 62.5
@@ -103,17 +107,18 @@ NOISE_FMAX = 1e12
 # The ring, clock buffers, slicers, retimers, dividers and 1:2 stages are taken from the lane's own
 # netlist, and the slicers decide a PRBS7 at four symbols a ring period on every tap pair.
 # A 4 ps step puts the clocks within 0.5 ps of a 2 ps run at 60% of its CPU time. Where the ring decks
-# stalled at 4 ps (ff_cold), the deck runs at their 2 ps.
+# stalled at 4 ps, the deck runs at the limit at which they ran.
 LANE_CLOCK_CELLS = ("ring_dco", "clk_buf", "slicer", "clk_div", "retimer", "des12_4g", "des12_2g")
 TAP_PAIRS = (("hip", "hin"), ("midp", "midn"), ("lop", "lon"), ("monp", "monn"))
 DATA_SWING_V = 0.1
 DATA_EDGE_PS = 15.0
 RESET_LAG_PS = 20.0
 LANE_CLOCK_TMAX_PS = 4.0
-# At tt the 4 ps run stalls on iref 0.36 ns in, after a minute of CPU, and is run again at 2 ps, so the
-# deck takes 2 ps from the start there. The stall detection still covers any other corner.
+# At tt the 4 ps run stalls 0.35 ns in, after a minute and a half of CPU, and runs at 3 ps (212 against 304 CPU s
+# at 2 ps, phases within 0.09 ps and the period within 0.1 ps of the 2 ps run), so the deck takes 3 ps from the
+# start there. The stall detection still covers any other corner.
 LANE_CLOCK_STALLS = {("tt", 1.0)}
-LANE_CLOCK_STALL_TMAX_PS = 2.0
+LANE_CLOCK_STALL_TMAX_PS = 3.0
 LANE_CLOCK_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
 # Source and gmin stepping from zero failed at tt and ss_cold on the many latches that hold their state at
 # DC, and at ff_cold they failed with the node shunt as well. As in the lane, the point is found at 125 C
@@ -142,6 +147,9 @@ OP_FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
 TIMESTEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
 TRAN_LIMIT = re.compile(r"^\.tran \S+ (\S+) 0 ([0-9.]+)p$", re.MULTILINE)
 FINEST_TMAX_PS = 1.0
+# step limits that a stalled deck tries in turn: at tt and ss_cold the 4 ps ring decks and the lane clock deck stall,
+# and 3 ps runs them in about 70% of the CPU time of 2 ps, with the clock phases within 0.1 ps of it
+FINER_TMAX_PS = (3.0, 2.0, 1.0)
 NGSPICE_ERROR = [r"(?im)^\s*error\b(?!: measure)", r"(?i)simulation interrupted", r"(?i)timestep too small",
                  r"(?i)aborted", r"(?i)transient solution failed", r"(?im)^.*fatal"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -512,6 +520,8 @@ class Runner:
         self.setting = None
         self.limits = {}
         self.warm = {"converged": 0, "failed": 0}
+        self.kept = 0
+        self._tools = None
 
     def attempts(self, retries, source_first):
         """Settings in the order to try them, each marked when it is the source stepping trial.
@@ -536,6 +546,20 @@ class Runner:
         When the operating point methods have failed, ngspice falls back to a transient from zero
         that can run for minutes and fail all the same, so with stop_at_fallback the run is ended
         there and the next setting is tried."""
+        text = deck.read_text()
+        try:
+            found = deck_cache.key(text, self.workdir, self.env.netlist, self.tools(), stop_at_fallback)
+        except (deck_cache.NoKey, OSError) as error:
+            say(f"{deck.stem}: not kept ({error})")
+            found = None
+        kept = deck_cache.fetch(DECK_CACHE, found, text, self.workdir) if found else None
+        if kept is not None:
+            code, output = kept
+            self.kept += 1
+            (self.workdir / f"{deck.stem}.log").write_text(output)
+            return code, output
+
+        stopped = False
         with tempfile.TemporaryFile("w+", errors="replace") as stream:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=stream,
                                        stderr=subprocess.PIPE, text=True, errors="replace")
@@ -544,6 +568,7 @@ class Runner:
                 errors.append(line)
                 if stop_at_fallback and OP_FALLBACK.search(line):
                     process.kill()
+                    stopped = True
                     errors.append("char: operating point could not be found before the transient fallback\n")
                     break
             process.stderr.close()
@@ -551,19 +576,30 @@ class Runner:
             stream.seek(0)
             output = stream.read() + "".join(errors)
         (self.workdir / f"{deck.stem}.log").write_text(output)
+        if found and not stopped:
+            deck_cache.keep(DECK_CACHE, found, text, self.workdir, code, output)
         return code, output
 
-    def run_finer(self, name, deck, body, settings, circuit, code, output, start_from=None):
-        """Run a stalled deck again at half its step limit, down to 1 ps, and return the last run.
+    def tools(self):
+        """Simulator files that decks do not name: the ngspice binary and the compiled BSIM-CMG."""
+        if self._tools is None:
+            simulator = shutil.which("ngspice")
+            if simulator is None:
+                raise deck_cache.NoKey("ngspice is not on the path")
+            self._tools = [Path(simulator).resolve(), Path(corner_env.pdk_root()) / corner_env.OSDI]
+        return self._tools
 
-        Newton fails at iref, which holds no capacitance but gate charge, when the ring decks take
-        4 ps steps at ff_cold, while 2 ps runs. The limit that ran is kept for the later decks of the
+    def run_finer(self, name, deck, body, settings, circuit, code, output, start_from=None):
+        """Run a stalled deck again at the next step limit of FINER_TMAX_PS, down to 1 ps, and return the last run.
+
+        Newton fails on the ring's edges at 4 ps steps at some corners ("trouble with node" iref or
+        dco_en, and no load on either node cures it), while 3 ps runs. The limit that ran is kept for the later decks of the
         same circuit (ring and carry decks share one), so each of them pays no stalled run. A deck that
         started from a nodeset starts from it again, so the rerun pays no operating point from zero."""
         found = TRAN_LIMIT.search(body)
         limit = float(found.group(2)) if found else FINEST_TMAX_PS
         while limit > FINEST_TMAX_PS:
-            limit = max(FINEST_TMAX_PS, limit / 2)
+            limit = next(finer for finer in FINER_TMAX_PS if finer < limit)
             say(f"{name}: transient stalled, running it and the later {circuit} decks with a {limit:g} ps step limit")
             self.limits[circuit] = limit
             body = with_limit(body, limit)
@@ -1745,7 +1781,8 @@ def run(env, out=None):
     if any(runner.warm.values()):
         say(f"operating points from a neighbouring deck: {runner.warm['converged']} converged, "
             f"{runner.warm['failed']} failed")
-    say(f"{runner.decks} decks, {runner.cpu:.1f} CPU s, parameters in {path}")
+    say(f"{runner.decks} decks, {runner.cpu:.1f} CPU s, {runner.kept} simulator runs taken from {DECK_CACHE}, "
+        f"parameters in {path}")
     return path
 
 

@@ -73,14 +73,19 @@ FIT_GROUPS = 1
 
 # Solver settings. Trapezoidal steps of up to 2 ps give the clock edges and taps of gear at 1 ps within
 # 0.2 ps and 1 mV in about 60% of the time, and gear at 2 ps or more slows the ring numerically. Waveforms
-# are written on a 1 ps grid by interpolation. The 2 ps cap sets nearly every step, so the truncation
+# are written on a 1 ps grid by interpolation. The step cap sets nearly every step, so the truncation
 # tolerances change nothing. The looser Newton tolerances save about 5% of the iterations and move the clock
 # edges by 0.01 ps and the slicer inputs by 0.04 mV. They also let Newton settle the second pass's operating
 # point at ss_cold, which failed at reltol 1e-3. Note that at tt they settle two retimer flops of the
 # operating point the other way, which the first clock edges overwrite. Reltol 5e-3 moved the ring's fine
 # bias by 2 mV at ff_cold.
+# Trapezoidal steps of up to 3 ps cost 26% less than 2 ps (tt, 1186 against 1593 CPU s for the whole bench on the
+# same codes and machine, outside sign-off) and moved the sub-eye by -0.6 mV and -0.007 UI, the lane's lock point by
+# -0.15 ps and its clock phases by at most 0.09 ps. A pass that stalls at 3 ps runs again at 2 ps.
 TRAN_STEP = 1e-12
-TRAN_MAX_STEP = 2e-12
+TRAN_MAX_STEP = 3e-12
+FALLBACK_MAX_STEP = 2e-12
+TIMESTEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
 SOLVER_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
 
 
@@ -183,21 +188,31 @@ NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 SHUNT = "rshunt=1e9"
 
 
-def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, starts=()):
-    """Runs the deck from each start in turn, then from zero on OP_OPTIONS; returns CPU s, log and options."""
+def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, starts=(), max_step=TRAN_MAX_STEP):
+    """Runs the deck from each start in turn, then from zero on OP_OPTIONS; returns CPU s, log and options.
+
+    A transient that stalls runs again from the same start at FALLBACK_MAX_STEP."""
     cpu = 0.0
     attempts = list(starts)
     attempts += [(options, None, f"'{options or 'default'}' settings", False) for options in OP_OPTIONS]
-    for options, guess, name, newton_only in attempts:
+    for attempt in attempts:
+        options, guess, name, newton_only = attempt
         deck = write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, options, guess,
-                          newton_only=newton_only)
+                          newton_only=newton_only, max_step=max_step)
         status, spent, text = run_ngspice_once(deck, workdir)
         cpu += spent
         if status == 0 or not OP_FAILED.search(text):
             break
         say(f"{stem}: operating point failed from {name}, trying the next")
+    if TIMESTEP_FAILED.search(text) and not OP_FAILED.search(text) and max_step > FALLBACK_MAX_STEP:
+        say(f"{stem}: the transient stalled at a {max_step * 1e12:g} ps step limit after {cpu:.1f} CPU s, "
+            f"running it again at {FALLBACK_MAX_STEP * 1e12:g} ps")
+        more, text, options = simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, [attempt],
+                                       FALLBACK_MAX_STEP)
+        return cpu + more, text, options
     check_run(deck, workdir, status, text, outputs, stop)
-    say(f"{stem}: operating point from {name}, {cpu:.1f} CPU s with the transient")
+    say(f"{stem}: operating point from {name}, {cpu:.1f} CPU s with the transient at a {max_step * 1e12:g} ps "
+        "step limit")
     return cpu, text, options
 
 
@@ -367,7 +382,7 @@ def control_sources(codes, vdd, t_rst):
 
 
 def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_options="", nodesets=None,
-               temperature=None, newton_only=False):
+               temperature=None, newton_only=False, max_step=TRAN_MAX_STEP):
     deck = workdir / f"{stem}.sp"
     vdd = env.vdd
     guess = []
@@ -411,7 +426,7 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_optio
         f".options {SOLVER_OPTIONS}",
         f".options {op_options}" if op_options else "* default operating point settings",
         *guess,
-        f".tran {TRAN_STEP:.4e} {stop:.4e} 0 {TRAN_MAX_STEP:.4e}",
+        f".tran {TRAN_STEP:.4e} {stop:.4e} 0 {max_step:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -175,12 +175,89 @@ def test_lock(folder):
           f"{work.runs} runs, {taken.read_text().strip()!r}")
 
 
+def test_doubled_ahead(folder):
+    root = folder / "_char"
+    header = "* tt\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param wire_scale=1.0\n"
+    cells = CELLS.replace("nfin=2", "nfin=6")
+    single = make_env(folder, cells, header, name="ahead_model")
+    previous = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = str(single.workdir)
+    try:
+        doubled = char_share.doubled_env(single)
+        check("doubled env sets wire_scale 2.0 and nothing else",
+              doubled is not None and doubled.wire_scale == 2.0
+              and doubled.header.read_text() == header.replace("wire_scale=1.0", "wire_scale=2.0"))
+        check("doubled env has the bench's netlist", doubled.netlist.read_text() == cells)
+
+        # the key equals the one of a bench whose header says wire_scale 2.0 itself
+        own = make_env(folder, cells, header.replace("wire_scale=1.0", "wire_scale=2.0"), name="ahead_lane2")
+        own.wire_scale = 2.0
+        check("doubled env keys as the doubled-wire bench", char_share.key(doubled)[0] == char_share.key(own)[0])
+
+        doubled_env = single.wire_scale
+        single.wire_scale = 2.0
+        check("a doubled-wire bench runs nothing ahead", char_share.doubled_env(single) is None)
+        single.wire_scale = doubled_env
+        twice = make_env(folder, cells, header + ".param wire_scale=1.0\n", name="ahead_twice")
+        check("a header that sets wire_scale twice runs nothing ahead", char_share.doubled_env(twice) is None)
+        os.environ.pop("SIGNOFF_DIR")
+        check("outside sign-off nothing runs ahead", char_share.doubled_env(single) is None)
+        os.environ["SIGNOFF_DIR"] = str(single.workdir)
+
+        # a bench that waits on its own lock runs the doubled one first, which a doubled bench then takes
+        lane = make_env(folder, cells, header, name="ahead_lane")
+        read, write = os.pipe()
+        done_read, done_write = os.pipe()
+        child = os.fork()
+        if child == 0:
+            os.close(read)
+            os.close(done_write)
+
+            def slow(env):
+                os.write(write, b"x")
+                os.close(write)
+                os.read(done_read, 1)
+                path = Path(env.workdir) / "model_params_tt.txt"
+                path.write_text("single\n")
+                return path
+            char_share.parameters(lane, slow, lambda message: None, root)
+            os._exit(0)
+        os.close(write)
+        os.close(done_read)
+        os.read(read, 1)
+        os.close(read)
+        seen = []
+
+        def counted(env):
+            seen.append(env.wire_scale)
+            if env.wire_scale == 2.0:
+                os.write(done_write, b"x")
+                os.close(done_write)
+            path = Path(env.workdir) / "model_params_tt.txt"
+            path.write_text(f"wire {env.wire_scale:g}\n")
+            return path
+        taken = char_share.parameters(single, counted, quiet, root)
+        _, status = os.waitpid(child, 0)
+        check("waiting bench ran the doubled one and took its own from the other bench",
+              status == 0 and seen == [2.0] and taken.read_text() == "single\n", f"{seen} {taken.read_text()!r}")
+        work = FakeCharacterisation()
+        second = char_share.parameters(own, work, quiet, root)
+        check("doubled-wire bench takes the result run ahead", work.runs == 0 and second.read_text() == "wire 2\n",
+              f"{work.runs} runs, {second.read_text()!r}")
+    finally:
+        if previous is None:
+            os.environ.pop("SIGNOFF_DIR", None)
+        else:
+            os.environ["SIGNOFF_DIR"] = previous
+
+
 def main():
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         test_key(folder)
         test_sharing(folder)
         test_lock(folder)
+        test_doubled_ahead(folder)
     if failures:
         print(f"test_char_share: {failures} failed")
         return 1

@@ -2,6 +2,7 @@
 # Lane bench helpers
 
 import math
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -450,6 +451,31 @@ def main():
         lane.run_ngspice_once, seen = stub([])
         point, cpu, name = lane.warm_start(work, env, codes, work / "source.sp", 0.8e-9, 125.0)
         check("no warm step at 125 C", point is None and not seen and cpu == 0.0)
+
+        # a pass that stalls at the step limit runs again from the same start at the fallback limit
+        real_check = lane.check_run
+        lane.check_run = lambda *args: None
+        try:
+            stalled = solved(-40, 0.21) + "doAnalyses: TRAN:  Timestep too small; trouble with node \"dco_en\"\n"
+            lane.run_ngspice_once, seen = stub([(1, 50.0, stalled), (0, 70.0, solved(-40, 0.21))])
+            start = [("rshunt=1e9", {"xlane.ib_tap": 0.21}, "the warm point", True)]
+            cpu, _, options = lane.simulate(work, "pass1", env, codes, work / "source.sp", 2e-9, 0.8e-9, {}, start)
+            limits = [re.search(r"^\.tran \S+ \S+ 0 (\S+)$", deck, re.MULTILINE).group(1) for deck in seen]
+            check("stalled pass runs again at the fallback limit",
+                  limits == [f"{lane.TRAN_MAX_STEP:.4e}", f"{lane.FALLBACK_MAX_STEP:.4e}"]
+                  and lane.FALLBACK_MAX_STEP < lane.TRAN_MAX_STEP and cpu == 120.0, f"{limits} {cpu}")
+            check("the rerun keeps its start", options == "rshunt=1e9" and all(
+                  "pass1_nodeset.sp" in deck and ".options rshunt=1e9" in deck for deck in seen))
+
+            lane.run_ngspice_once, seen = stub([(1, 50.0, stalled), (1, 60.0, stalled)])
+            try:
+                lane.check_run = real_check
+                lane.simulate(work, "pass1", env, codes, work / "source.sp", 2e-9, 0.8e-9, {}, start)
+                check("a stall at the fallback limit fails", False)
+            except SystemExit:
+                check("a stall at the fallback limit fails", len(seen) == 2, f"{len(seen)} runs")
+        finally:
+            lane.check_run = real_check
     finally:
         lane.run_ngspice_once = real_run
 
