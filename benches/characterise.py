@@ -593,9 +593,10 @@ class Runner:
         """Run a stalled deck again at the next step limit of FINER_TMAX_PS, down to 1 ps, and return the last run.
 
         Newton fails on the ring's edges at 4 ps steps at some corners ("trouble with node" iref or
-        dco_en, and no load on either node cures it), while 3 ps runs. The limit that ran is kept for the later decks of the
-        same circuit (ring and carry decks share one), so each of them pays no stalled run. A deck that
-        started from a nodeset starts from it again, so the rerun pays no operating point from zero."""
+        dco_en, and no load on either node cures it), while 3 ps runs, and at ff_cold only 2 ps runs.
+        The limit that ran is kept for the later decks of the same circuit (ring and carry decks share
+        one), so each of them pays no stalled run. A deck that started from a nodeset starts from it
+        again, so the rerun pays no operating point from zero."""
         found = TRAN_LIMIT.search(body)
         limit = float(found.group(2)) if found else FINEST_TMAX_PS
         while limit > FINEST_TMAX_PS:

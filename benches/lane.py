@@ -85,6 +85,9 @@ FIT_GROUPS = 1
 TRAN_STEP = 1e-12
 TRAN_MAX_STEP = 3e-12
 FALLBACK_MAX_STEP = 2e-12
+# At ff_cold the first pass stalled at 3 ps 0.11 ns in (Newton on ib_dco), as the ring and clock decks of the
+# characterisation do, so the lane takes 2 ps from the start there.
+STALL_CORNERS = ("ff_cold",)
 TIMESTEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
 SOLVER_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
 
@@ -189,7 +192,8 @@ SHUNT = "rshunt=1e9"
 
 
 def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, starts=(), max_step=TRAN_MAX_STEP):
-    """Runs the deck from each start in turn, then from zero on OP_OPTIONS; returns CPU s, log and options.
+    """Runs the deck from each start in turn, then from zero on OP_OPTIONS; returns CPU s, log, options and the
+    step limit that ran.
 
     A transient that stalls runs again from the same start at FALLBACK_MAX_STEP."""
     cpu = 0.0
@@ -207,13 +211,13 @@ def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, starts=(),
     if TIMESTEP_FAILED.search(text) and not OP_FAILED.search(text) and max_step > FALLBACK_MAX_STEP:
         say(f"{stem}: the transient stalled at a {max_step * 1e12:g} ps step limit after {cpu:.1f} CPU s, "
             f"running it again at {FALLBACK_MAX_STEP * 1e12:g} ps")
-        more, text, options = simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, [attempt],
-                                       FALLBACK_MAX_STEP)
-        return cpu + more, text, options
+        more, text, options, ran = simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, [attempt],
+                                            FALLBACK_MAX_STEP)
+        return cpu + more, text, options, ran
     check_run(deck, workdir, status, text, outputs, stop)
     say(f"{stem}: operating point from {name}, {cpu:.1f} CPU s with the transient at a {max_step * 1e12:g} ps "
         "step limit")
-    return cpu, text, options
+    return cpu, text, options, max_step
 
 
 def analysis_temperature(text):
@@ -909,7 +913,9 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     starts = []
     if warm_point:
         starts = [("", warm_point, warm_name, True), (SHUNT, warm_point, f"{warm_name} with the node shunt", True)]
-    cpu_pass1, text, options1 = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1, starts)
+    step1 = FALLBACK_MAX_STEP if env.corner in STALL_CORNERS else TRAN_MAX_STEP
+    cpu_pass1, text, options1, step1 = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1,
+                                                starts, step1)
     cpu_pass1 += cpu_warm
     cpu_total += cpu_pass1
     ran_at = analysis_temperature(text)
@@ -980,7 +986,8 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     say(f"pass 2: {symbols} symbols at {1e-9 / ui2:.4f} GBd from {start * 1e9:.4f} ns, reset released at "
         f"{t_rst * 1e9:.4f} ns")
     starts = [(options1, start_point, "the first pass's operating point", False)] if start_point else []
-    cpu_pass2, _, _ = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2, starts)
+    # at the step limit at which the first pass ran, so a stall is paid once
+    cpu_pass2, _, _, _ = simulate(workdir, "pass2", env, codes, source, stop2, t_rst, outputs2, starts, step1)
     cpu_total += cpu_pass2
     wave2 = workdir / "pass2_wave.txt"
     dout2 = workdir / "pass2_dout.txt"

@@ -459,11 +459,13 @@ def main():
             stalled = solved(-40, 0.21) + "doAnalyses: TRAN:  Timestep too small; trouble with node \"dco_en\"\n"
             lane.run_ngspice_once, seen = stub([(1, 50.0, stalled), (0, 70.0, solved(-40, 0.21))])
             start = [("rshunt=1e9", {"xlane.ib_tap": 0.21}, "the warm point", True)]
-            cpu, _, options = lane.simulate(work, "pass1", env, codes, work / "source.sp", 2e-9, 0.8e-9, {}, start)
+            cpu, _, options, ran = lane.simulate(work, "pass1", env, codes, work / "source.sp", 2e-9, 0.8e-9, {},
+                                                 start)
             limits = [re.search(r"^\.tran \S+ \S+ 0 (\S+)$", deck, re.MULTILINE).group(1) for deck in seen]
             check("stalled pass runs again at the fallback limit",
                   limits == [f"{lane.TRAN_MAX_STEP:.4e}", f"{lane.FALLBACK_MAX_STEP:.4e}"]
-                  and lane.FALLBACK_MAX_STEP < lane.TRAN_MAX_STEP and cpu == 120.0, f"{limits} {cpu}")
+                  and lane.FALLBACK_MAX_STEP < lane.TRAN_MAX_STEP and cpu == 120.0
+                  and ran == lane.FALLBACK_MAX_STEP, f"{limits} {cpu} {ran}")
             check("the rerun keeps its start", options == "rshunt=1e9" and all(
                   "pass1_nodeset.sp" in deck and ".options rshunt=1e9" in deck for deck in seen))
 
