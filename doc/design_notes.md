@@ -549,6 +549,15 @@ Symptom: in the sign-off run on commit ba54c34 the lane at ff_cold with doubled 
 
 Symptom: the clean-clone `.ci/run` on commit ba54c34 took 65 min 17 s on eight cores, against the 60 minutes the project keeps (spec group 2653 s, planted faults 1168 s). The spec group is bound by CPU: eight benches ran on eight cores, the lanes for 1446 to 2038 s, the model benches for 283 to 615 s and the ring benches for 166 to 252 s. Cause: three costs that bought nothing. The model and lane benches of one corner each ran the same characterisation, so every corner and wire scale paid it twice (243 to 522 CPU s each time). At tt the lane clock deck stalled at its 4 ps step limit and ran again at 2 ps from a cold operating point (412.6 CPU s for the deck). And the tt lane's warm start at 125 °C spent about 90 CPU s in ngspice's transient fallback of the plain source stepping before the shunted setting, which finds the point, was tried. Fix: `benches/char_share.py` lets the benches of one corner and wire scale share one characterisation: the first takes a file lock and writes it into a folder named by a hash of the circuits, benches, model sources and corner, and the others wait on the lock and read it (tested by `tests/unit/test_char_share.py`). The lane clock deck runs at 2 ps from the start at tt, as it does at ff_cold, and a stalled deck that runs again keeps its nodeset (tt: 243.5 against 412.6 CPU s, with every phase within 0.054 ps of the stalled run). The warm start leaves a setting once ngspice reports its transient fallback, when another setting is left to try (tt warm start 106 against 195 CPU s). All figures are from `python3 benches/model.py` and `python3 benches/lane.py` at tt outside sign-off on the commits named in `git log`. The saving in a whole CI run was estimated at 3300 to 3600 of about 20000 CPU s. The clean-clone run on commit b7d52e2 then took 85 min 29 s (spec group 3536 s, faults 1435 s) on a machine where the lane clock deck at tt ran 356 s of transient, against 243.5 CPU s for the whole deck on the machine of the ba54c34 run, and where the same deck on the circuits before the clock rework also ran 355 s, so the two runs were not made on machines of the same speed and the saving is not shown by them.
 
+## Time of a clean-clone CI run, second round
+
+Symptom: the clean-clone `.ci/run` of commit 20dedb0 on the machine that lands the work took 5877 s, and on this machine 91 min 1 s for commit 5721367 (spec group 3616 s, planted faults 1688 s), against 60 minutes. Cause, read from signoff's run order (`/opt/signoff/signoff/checks/spec.py` starts the runs of the rows in the order of the rows, eight at a time) and from the bench logs: the single-wire lanes and the ring benches take the eight cores first; the single-wire model benches follow and wait on the characterisation that the lanes hold; the doubled-wire lanes start only after them and each then characterised its corner before its two passes, so the spec group was ring bench + characterisation + characterisation + lane, about 250 + 650 + 650 + 2000 s at ff_cold. In the faults group each planted fault gets two of the eight cores (`/opt/signoff/signoff/checks/project.py`, `_check_in`), and the slicer fault runs the model bench at four corners two at a time, each a whole characterisation, because the cache key covered every circuit. Fix, in four parts:
+
+- A single-wire bench of a sign-off run that finds its characterisation held by another bench runs the doubled-wire one of its corner meanwhile (`char_share.doubled_env`: the same header with `wire_scale` 2.0, in a folder of its own, published under the key that the doubled-wire bench computes). Tested by `tests/unit/test_char_share.py`.
+- `benches/deck_cache.py` keeps every deck run of the characterisation that ngspice ends by itself, under a hash of the deck text, the files it includes, the subcircuits it instantiates (and those they instantiate), the start-up file, the ngspice binary and the compiled BSIM-CMG. A change to one cell reruns only the decks that hold it. With the slicer fault's patch on a copy of the tree and the cache of an unpatched run, the tt characterisation took 101 of its 110 simulator runs from the cache and cost 269 CPU s (the lane clock deck, which holds the slicers as clock loads, 249 s of it), and lock_time failed as before (21.998 us). Tested by `tests/unit/test_deck_cache.py`, with a resistor divider simulated, kept, taken back and simulated again after a cell change.
+- Ring and lane clock decks that stall at 4 ps now try 3 ps before 2 ps. At tt the clock deck took 212 CPU s at 3 ps against 304 at 2 ps, with the phase errors within 0.09 ps and the period within 0.1 ps of the 2 ps run; the tt and ss_cold ring decks run at 3 ps. At ff_cold the ring decks and the clock deck stall at 3 ps as well (clock deck after 153 CPU s) and stay at 2 ps. Tried on the ff_cold ring deck at 3 ps, all stalled: `xmu` 0.3, 0.2 and 0.1, `trtol=1`, gear, and a 1 GOhm shunt (already on); `chgtol=1e-16` ran (947 time points against 1133 at 2 ps) but did not stop the lane's stall. Against the characterisation at 2 ps the tt band table moved by at most 0.17% (mean 0.055%), the clock phases by at most 0.08 ps and the deserialiser latency by 0.8 ps, and training at tt moved from gain 10 to gain 9 (monitor fraction 0.173 to 0.075, model sub-eye 74.3 to 70.9 mV, jtol estimate 0.425 to 0.281 UIpp), the sensitivity listed as `gain_step`.
+- The lane steps at up to 3 ps (trapezoidal), and a pass that stalls runs again at 2 ps, the second pass at the step at which the first ran. At tt on the same codes and machine the whole bench took 1186 CPU s against 1593 at 2 ps, with 0 errors in 270 bits in both, the sub-eye 68.77 mV and 0.569 UI against 69.37 mV and 0.576 UI, the lane's lock point -0.15 ps from the 2 ps run (lock_phase_error -2.91 against -2.76 ps), the model error 12.38 against 12.18% and the clock phases within 0.09 ps (`benches/lane.py --corner tt` with the step limit set, outside sign-off, commit 20dedb0 circuits). The ff_cold lane stalled at 3 ps (on `ib_dco`, 0.11 ns in) and starts at 2 ps.
+
 ## Clock phases with the retimer and divider on the phases
 
 Symptom: in the first pass of the lane (sign-off run on commit ba54c34) `clk1` to `clk7` sat −7.3 to +2.2 ps from their ideal place at tt and −10.0 to +2.3 ps at ss_hot, against the 1.5 ps of the plan. The model took the same phases from the lane clock deck, so it agreed with the lane, but at ss_hot its sub-eye at the loop's own instants was 31.3 mV against 55.9 mV at the best fixed delay. With the same ss_hot parameter set edited to put every phase error at zero, `baize_model train` gave 71.7 mV against 79.9 mV, so the uneven phases, and not the peaking or the loop, cost most of that eye. Cause: the retimer flops and the divider hung directly on the phases. `clk0` carried 24 flops, a 12-fin local complement and the divider input, `clk2` and `clk6` four flops each, and the odd phases one flop and a 66-fin balance inverter sized for the slicer pins alone. Fix: every phase now drives one 4-fin input stage of a local clock buffer in the retimer, whose second stage is sized for the flops behind it and whose third stage makes their complement. The divider's synchroniser and toggles take their clock from a 2-fin input buffer in `clk_div`, and `clk_buf` puts the same 2-fin inverter, idle, on the seven other phases. The odd balance loads drop to 20 fin pairs, set with the lane clock deck at tt, because the retimer no longer differs between phases. The lane clock deck of the characterisation now puts every phase within 0.16 ps of its ideal place at all four corners (`python3 benches/model.py --corner C` on commit 8d6151a, schematic), and the lanes' first passes put them within 0.14 ps at tt, ss_cold and ff_cold and within 0.33 ps at ss_hot (`python3 benches/lane.py --corner C`, same commit). The retimer's flops now clock two stages after the phase, and at tt its smallest setup margin over the three ranks is 74.2 ps (83.8, 74.2 and 77.1 ps) and its smallest hold margin 74.2 ps (91.3, 108.9 and 74.2 ps) over 400 transfers (`benches/run_deck.sh benches/retimer_margin.sp tt` on commit 839bd22, which now takes the capture edge at the flops' own clock). The deserialiser latency grew by about 10 ps (507.5 ps at tt, 537.4 ps at ss_hot), so the model now counts 3 ring cycles at ss_hot.
