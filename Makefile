@@ -20,11 +20,13 @@ include $(wildcard mk/*.mk)
 
 # lane bench helpers, the shared characterisation, the kept deck runs and the ring bench's own measurement checks
 UNIT_TESTS += tests/unit/test_lane_bench.py tests/unit/test_char_share.py tests/unit/test_deck_cache.py
-CHECKS += check-ring
+CHECKS += check-ring check-margin
 
-.PHONY: check-ring
+.PHONY: check-ring check-margin
 check-ring:
 	$(PYTHON) benches/ring.py --self-test
+check-margin:
+	$(PYTHON) scripts/plot_margin.py --self-test
 
 tools: $(TOOLS)
 
@@ -73,9 +75,10 @@ lane-shifts: all
 benches:
 	@set -e; for deck in benches/*.sp; do benches/run_deck.sh $$deck $(CORNER); done
 
-# committed plots, each from its generator
+# committed plots, each from its generator; they read the lane runs of make lane CORNER=tt and CORNER=ss_hot
 plots: all
 	$(PYTHON) scripts/plot_eye.py --corner tt
+	$(PYTHON) scripts/plot_margin.py --run build/lane/ss_hot
 
 clean:
 	rm -rf build

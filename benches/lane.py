@@ -1086,6 +1086,7 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
         "delay_s": delay, "first": first, "count": COMPARE_SYMBOLS, "levels": str(levels),
         "wave": str(wave2), "samples": str(samples), "run": workdir.name, "errors": errors, "bits": compared,
         "sub_eye_height_mv": figures["sub_eye_height_mv"], "sub_eye_width_ui": figures["sub_eye_width_ui"],
+        "aperture_ps": aperture_ps, "gain": codes["gain"], "peak": codes["peak"], "vdd": env.vdd,
     }, indent=1))
     figures["levels_file"] = levels
     figures["samples_file"] = samples
