@@ -548,7 +548,10 @@ class Runner:
         there and the next setting is tried."""
         text = deck.read_text()
         try:
-            found = deck_cache.key(text, self.workdir, self.env.netlist, self.tools(), stop_at_fallback)
+            netlist = getattr(self.env, "netlist", None)
+            if netlist is None:
+                raise deck_cache.NoKey("the runner has no cell netlist")
+            found = deck_cache.key(text, self.workdir, netlist, self.tools(), stop_at_fallback)
         except (deck_cache.NoKey, OSError) as error:
             say(f"{deck.stem}: not kept ({error})")
             found = None

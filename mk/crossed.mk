@@ -2,9 +2,9 @@
 
 .PHONY: crossed-corners
 
-# Fast transistors hot at low supply, and the passives against the transistors, beside tt. The slow corners at
-# -40 and 125 C are the locked ss_cold and ss_hot, which sign-off runs anyway.
-CROSSED_CORNERS := tt ff_hot_lv ss_hot_rc_low ss_cold_rc_low ff_cold_rc_high
+# Fast transistors hot at low supply, and the passives against the transistors, beside tt and the slow corners at
+# -40 and 125 C (the locked ss_cold and ss_hot, whose block decks sign-off does not run).
+CROSSED_CORNERS := tt ss_hot ss_cold ff_hot_lv ss_hot_rc_low ss_cold_rc_low ff_cold_rc_high
 CROSSED_DECKS := frontend_op frontend_cm_step ctle_ac vga_ac vga_compression ladder_taps slicer_timing \
   slicer_trim div_check div_reset retimer_margin deser_order clock_phases
 CROSSED_RUNS := $(foreach c,$(CROSSED_CORNERS),$(foreach d,$(CROSSED_DECKS),build/crossed/$(c)/$(d).txt)) \

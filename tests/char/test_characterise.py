@@ -657,7 +657,7 @@ class Files(unittest.TestCase):
         self.assertEqual(tried, [("chain_g01", True, False), ("chain_g02", True, False), ("chain_g02", False, True)])
 
     def test_runner_refines_a_stalled_transient(self):
-        print("test: a stalled deck runs again at half its step, and later decks of its circuit start there")
+        print("test: a stalled deck runs again at the next finer step, and later decks of its circuit start there")
         stall_above = {"ring": 2.0, "chain": 0.5}
         tried = []
 
@@ -679,8 +679,9 @@ class Files(unittest.TestCase):
             runner.run("carry_held", carry, figures=["x"], retries=("",))
             with self.assertRaises(c.CharError):
                 runner.run("chain_g03", chain, figures=["x"], retries=("",))
-        self.assertEqual(tried, [("ring_b00_f0000", 4.0), ("ring_b00_f0000", 2.0), ("ring_b00_f1023", 2.0),
-                                 ("carry_held", 2.0), ("chain_g03", 2.0), ("chain_g03", 1.0)])
+        self.assertEqual(tried, [("ring_b00_f0000", 4.0), ("ring_b00_f0000", 3.0), ("ring_b00_f0000", 2.0),
+                                 ("ring_b00_f1023", 2.0), ("carry_held", 2.0), ("chain_g03", 2.0),
+                                 ("chain_g03", 1.0)])
 
     def test_stalled_deck_keeps_its_nodeset(self):
         print("test: a stalled deck that started from a nodeset starts from it again at the finer step")
@@ -690,7 +691,7 @@ class Files(unittest.TestCase):
             text = deck.read_text()
             limit = float(c.TRAN_LIMIT.search(text).group(2))
             tried.append((limit, ".include warm_nodeset.sp\n.control" in text))
-            if limit > 2.0:
+            if limit > 3.0:
                 return 1, "doAnalyses: TRAN:  Timestep too small; time = 3.6e-10: trouble with node \"iref\"\n"
             return 0, "x = 1\n"
         with tempfile.TemporaryDirectory() as folder:
@@ -698,7 +699,7 @@ class Files(unittest.TestCase):
             runner.ngspice = fake_ngspice
             deck = "ring with the lane's clock loads\n*OPTIONS*\n.tran 2.0p 2858p 0 4.0p\n.control\nrun\n.endc\n.end\n"
             runner.run("clocks_lane", deck, figures=["x"], retries=("gminsteps=0",), nodeset="warm_nodeset.sp")
-        self.assertEqual(tried, [(4.0, True), (2.0, True)])
+        self.assertEqual(tried, [(4.0, True), (3.0, True)])
 
     def test_step_limit_and_kind(self):
         print("test: step limit of a .tran line and the cost kind of a deck")
