@@ -80,14 +80,17 @@ FIT_GROUPS = 1
 # operating point the other way, which the first clock edges overwrite. Reltol 5e-3 moved the ring's fine
 # bias by 2 mV at ff_cold.
 # Trapezoidal steps of up to 3 ps cost 26% less than 2 ps (tt, 1186 against 1593 CPU s for the whole bench on the
-# same codes and machine, outside sign-off) and moved the sub-eye by -0.6 mV and -0.007 UI, the lane's lock point by
-# -0.15 ps and its clock phases by at most 0.09 ps. A pass that stalls at 3 ps runs again at 2 ps.
+# same codes and machine, outside sign-off) and moved the sub-eye by -0.6 mV and -0.007 UI and the clock phases by
+# at most 0.09 ps. The lane's lock point moved by -0.15 ps on the gain-10 codes and by -1.5 ps on the gain-9 codes
+# at tt, about one resolution of the vote balance. A pass that stalls at 3 ps runs again at 2 ps.
 TRAN_STEP = 1e-12
 TRAN_MAX_STEP = 3e-12
 FALLBACK_MAX_STEP = 2e-12
-# At ff_cold the first pass stalled at 3 ps 0.11 ns in (Newton on ib_dco), as the ring and clock decks of the
-# characterisation do, so the lane takes 2 ps from the start there.
-STALL_CORNERS = ("ff_cold",)
+# Corners whose lane takes 2 ps from the start. At ff_cold the first pass stalled at 3 ps 0.11 ns in (Newton on
+# ib_dco), as the ring and clock decks of the characterisation do, and the doubled-wire ff_cold lane is the longest
+# run of a CI. The tt lanes end minutes before it at 2 ps as well, so tt keeps the finer step; the slow corners
+# take 3 ps, which leaves the machine freer while the ff_cold lanes run.
+TWO_PS_CORNERS = ("ff_cold", "tt")
 TIMESTEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
 SOLVER_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
 
@@ -913,7 +916,7 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     starts = []
     if warm_point:
         starts = [("", warm_point, warm_name, True), (SHUNT, warm_point, f"{warm_name} with the node shunt", True)]
-    step1 = FALLBACK_MAX_STEP if env.corner in STALL_CORNERS else TRAN_MAX_STEP
+    step1 = FALLBACK_MAX_STEP if env.corner in TWO_PS_CORNERS else TRAN_MAX_STEP
     cpu_pass1, text, options1, step1 = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1,
                                                 starts, step1)
     cpu_pass1 += cpu_warm
