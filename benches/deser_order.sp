@@ -154,7 +154,9 @@ Xpins dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 
 + dout57 dout58 dout59 dout60 dout61 dout62 dout63 dout64 dout65 dout66 dout67 dout68 dout69 dout70
 + dout71 dout72 dout73 dout74 dout75 dout76 dout77 dout78 dout79 clk_1g clk_word vss logic_pins
 
-.options method=gear reltol=1e-3
+* At -40 C stack and latch nodes float at DC on leakage alone, and the operating point failed at ss_cold
+* (crossed-corner run); the 1 GOhm node shunt gives them a path and carries under 1 nA.
+.options method=gear reltol=1e-3 rshunt=1e9
 .tran 1p 5.1n
 
 .control

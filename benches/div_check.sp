@@ -37,7 +37,9 @@ Cw_clk_1g clk_1g vss {0.15f*wire_scale}
 Cw_clk_1g_b clk_1g_b vss {0.15f*wire_scale}
 Cw_clk_word clk_word vss {0.15f*wire_scale}
 
-.options method=gear reltol=1e-3
+* At -40 C stack and latch nodes float at DC on leakage alone, and the operating point failed at ss_cold
+* (crossed-corner run); the 1 GOhm node shunt gives them a path and carries under 1 nA.
+.options method=gear reltol=1e-3 rshunt=1e9
 .tran 0.5p 5.2n
 
 .control

@@ -6,7 +6,12 @@ deck=$1
 corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=$(basename "$deck" .sp)
-run=$root/build/benches/$corner/$name
+wire_scale=${WIRE_SCALE:-1.0}
+# a run at another wire scale gets a folder of its own, so both can run side by side
+case $wire_scale in
+  1|1.0) run=$root/build/benches/$corner/$name ;;
+  *) run=$root/build/benches/${corner}_wire$wire_scale/$name ;;
+esac
 
 # corner table
 case $corner in
@@ -20,7 +25,6 @@ case $corner in
   ff_cold_rc_high) process=FF; vdd=0.735; temp=-40; rscale=1.15; cscale=1.15 ;;
   *) echo "run_deck: unknown corner $corner" >&2; exit 2 ;;
 esac
-wire_scale=${WIRE_SCALE:-1.0}
 
 # run folder
 rm -rf "$run"

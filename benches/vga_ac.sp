@@ -39,6 +39,10 @@ Cladn outn 0 30f
 
 .csparam supply = {vdd}
 
+* At ff_cold with R and C 15% high the operating point failed with singular matrices at the CTLE's calibration
+* switch (crossed-corner run); the 1 GOhm node shunt carries under 1 nA.
+.options rshunt=1e9
+
 .control
 set noaskquit
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31

@@ -123,6 +123,7 @@ def main():
     parser = argparse.ArgumentParser(description="sampling-phase margin scan of a lane run")
     parser.add_argument("--run", help="lane run folder that holds lane_result.json")
     parser.add_argument("--out", help="image to write (default doc/img/margin_CORNER.png)")
+    parser.add_argument("--name", help="name of the run in the title (default: the run folder's)")
     parser.add_argument("--self-test", action="store_true", help="test the scan's own steps and exit")
     args = parser.parse_args()
     if args.self_test:
@@ -167,7 +168,7 @@ def main():
     axis.set_xlabel("offset of every slicer sampling instant from the lane's own, ps")
     axis.set_ylabel("smallest sub-eye height, mV")
     wire = f", wire_scale {result['wire_scale']:g}" if result.get("wire_scale", 1.0) != 1.0 else ""
-    axis.set_title(f"Margin scan at {result['corner']}{wire}, run {result.get('run', run.name)}: "
+    axis.set_title(f"Margin scan at {result['corner']}{wire}, run {args.name or result.get('run', run.name)}: "
                    f"{result['bits']:.0f} bits, {result['errors']:.0f} errors", fontsize=9)
     axis.legend(fontsize=7, loc="lower center")
     figure.tight_layout()

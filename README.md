@@ -19,20 +19,20 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 |---|---|---|---|---|---|
 | Bit errors in the transistor lane, on the codes trained on the model | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | 0 in at least 254 |
 | The same with every wire load doubled | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | printed |
-| Codes trained on the model: peaking, gain | 3, 10 | 3, 17 | 2, 13 | 3, 7 | |
-| Smallest sub-eye height at the sampling instants (lane) | 69.4 mV | 67.5 mV | 64.1 mV | 69.1 mV | at least 25 mV at ss |
-| Smallest sub-eye width about the sampling instants (lane) | 0.576 UI | 0.538 UI | 0.548 UI | 0.539 UI | at least 0.3 UI at ss |
-| Model sub-eye height against the lane | 12.2% | 13.9% | 14.9% | 11.3% | at most 20% |
-| Lane's data phase against the model loop's | −2.76 ps | −1.65 ps | −1.55 ps | −2.02 ps | within ±3 ps (plan) |
+| Codes trained on the model: peaking, gain | 3, 9 | 3, 17 | 2, 13 | 3, 7 | |
+| Smallest sub-eye height at the sampling instants (lane) | 65.4 mV | 66.7 mV | 64.0 mV | 69.1 mV | at least 25 mV at ss |
+| Smallest sub-eye width about the sampling instants (lane) | 0.542 UI | 0.525 UI | 0.539 UI | 0.539 UI | at least 0.3 UI at ss |
+| Model sub-eye height against the lane | 11.6% | 13.9% | 14.5% | 11.3% | at most 20% |
+| Lane's data phase against the model loop's | −1.55 ps | −1.61 ps | −1.62 ps | −2.02 ps | within ±3 ps (plan) |
 | Energy per bit (lane) | 0.176 pJ | 0.144 pJ | 0.177 pJ | 0.221 pJ | at most 1.0 pJ at tt |
-| Lock time at ±300 ppm (model, noiseless) | 3.96 µs | 4.70 µs | 4.34 µs | 3.74 µs | at most 10 µs |
+| Lock time at ±300 ppm (model, noiseless) | 4.04 µs | 4.70 µs | 4.47 µs | 3.74 µs | at most 10 µs |
 | First post-cursor at the loop's instants, of the cursor (model) | −4.7% | −3.3% | +2.6% | +0.4% | within 5% (plan) |
-| Sub-eye at the loop's instants under the best fixed delay's (model) | 12.2% | 10.4% | 0.7% | 0.7% | within 15% (plan) |
+| Sub-eye at the loop's instants under the best fixed delay's (model) | 12.1% | 10.4% | 0.7% | 0.7% | within 15% (plan) |
 | Ring coverage (ring bench) | 2.64 to 6.35 GHz | 2.25 to 4.83 GHz | 2.25 to 5.51 GHz | 3.23 to 8.26 GHz | 3.6 to 4.4 GHz |
-| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.425 UIpp | 0.369 UIpp | 0.413 UIpp | 0.363 UIpp | 0.2 UIpp (stretch) |
+| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.281 UIpp | 0.369 UIpp | 0.431 UIpp | 0.363 UIpp | 0.2 UIpp (stretch) |
 | Logic bench around the model | 0 failures in 37 cases | | | | 0 failures |
 
-Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit b7d52e2, and the run on commit 5721367 repeated them. The run on 5721367 ended SIGNOFF OPEN with all three planted faults caught and took 91 minutes on this eight-core machine (spec group 3616 s, faults 1688 s), against the 60 minutes the project keeps (`ci_time` in `signoff/pending`). The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, and the lane is placed where its own edge slicers balance their early and late votes, so every lane row is judged where a loop on the lane's own slicers samples. The retimer and the divider sit behind equal local clock buffers on every phase, which put the eight clocks within 0.33 ps of their places and raised the ss_hot lane's sub-eye from 38.7 to 67.5 mV against the previous release. The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
+Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit 9976297, which ended SIGNOFF OPEN with all three planted faults caught. The clean-clone run on commit 74d53bf, the same but for the tt lanes, which stepped at 3 ps there, took 53 min 22 s on this eight-core machine with nothing else running (spec group 2475 s, faults 615 s), against 91 minutes for the release before; the run on 9976297 shared the machine with the crossed-corner runs and took 72 min 56 s. The characterisation at doubled wire loads runs ahead while a single-wire bench waits for its own, a planted fault reruns only the decks of the cells it changes, and the slow corners' lanes step at 3 ps (design notes, Time of a clean-clone CI run, second round). The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, and the lane is placed where its own edge slicers balance their early and late votes, so every lane row is judged where a loop on the lane's own slicers samples. The block decks were run at the crossed corners of the specification's ranges (datasheet, Crossed corners). The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Quick start
 

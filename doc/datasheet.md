@@ -203,48 +203,52 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b7d52e2, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9976297, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. The ring, model and logic figures and every lane figure but the tt lanes' are the same in the clean-clone run on commit 74d53bf. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
-Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the pattern at the lock point of the lane's own edge slicers, found from the first pass's edge votes, so every row is judged where a loop on the lane's own edge slicers would sample.
+Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the pattern at the lock point of the lane's own edge slicers, found from the first pass's edge votes, so every row is judged where a loop on the lane's own edge slicers would sample. The tt and ff_cold lanes step at up to 2 ps, the ss_hot and ss_cold lanes at up to 3 ps (How the lane runs).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 6, 761, 3, 10 | 11, 433, 3, 17 | 9, 566, 2, 13 | 3, 236, 3, 7 |
+| codes: band, fine, peak, gain | 6, 763, 3, 9 | 11, 433, 3, 17 | 9, 568, 2, 13 | 3, 236, 3, 7 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 69.37 | 67.48 | 64.07 | 69.09 |
-| `lane.sub_eye_width_ui` | 0.576 | 0.538 | 0.548 | 0.539 |
-| `lane.threshold_margin_mv` | 33.51 | 33.17 | 27.67 | 30.71 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.467, 0.467, 0.468, 0.467 | 0.477, 0.478, 0.478, 0.477 | 0.496, 0.495, 0.496, 0.495 | 0.487, 0.487, 0.488, 0.487 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 79.95, 0.668 | 73.51, 0.596 | 69.02, 0.629 | 72.85, 0.664 |
-| `lane.model_sub_eye_height_mv` | 77.82 | 76.83 | 73.61 | 76.90 |
-| `lane.model_height_error_pct` | 12.18 | 13.85 | 14.88 | 11.31 |
+| `lane.sub_eye_height_mv` | 65.42 | 66.66 | 63.98 | 69.09 |
+| `lane.sub_eye_width_ui` | 0.542 | 0.525 | 0.539 | 0.539 |
+| `lane.threshold_margin_mv` | 25.69 | 33.21 | 27.75 | 30.70 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.487, 0.487, 0.488, 0.487 | 0.476, 0.476, 0.476, 0.475 | 0.489, 0.489, 0.489, 0.488 | 0.487, 0.487, 0.488, 0.487 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 77.28, 0.670 | 73.15, 0.595 | 69.28, 0.631 | 72.84, 0.664 |
+| `lane.model_sub_eye_height_mv` | 72.98 | 75.91 | 73.28 | 76.90 |
+| `lane.model_height_error_pct` | 11.55 | 13.87 | 14.54 | 11.31 |
 | `lane.energy_pj_per_bit` | 0.176 | 0.144 | 0.177 | 0.221 |
-| `lane.crossing_drift_ui` | 0.022 | 0.010 | 0.040 | 0.041 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 496.5, 492.1 | 493.4, 489.4 | 495.2, 491.1 | 497.4, 493.1 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 4.41 ± 1.10 | 4.30 ± 1.41 | 4.59 ± 1.43 | 1.97 ± 0.72 |
-| `lane.lock_placement_ps` | 4.37 | 4.25 | 4.55 | 1.93 |
-| `lane.edge_vote_balance` (early, late) | 0.70 (28, 5) | −0.09 (15, 18) | −0.15 (14, 19) | 0.15 (19, 14) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 118.03, 120.78 | 122.97, 124.62 | 118.72, 120.27 | 116.25, 118.27 |
-| `lane.lock_phase_error_ps` | −2.76 | −1.65 | −1.55 | −2.02 |
-| `lane.clock_phase_model_error_ps` | 0.02 | 0.46 | 0.07 | 0.05 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 3.99 | 0.33, 2.46 | 0.14, 2.72 | 0.05, 6.22 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 5.11, 521 | 4.63, 486 | 5.23, 545 | 5.43, 537 |
+| `lane.crossing_drift_ui` | 0.023 | 0.032 | 0.059 | 0.041 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 496.4, 492.2 | 493.6, 489.6 | 495.3, 490.9 | 497.4, 493.1 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.05 ± 0.56 | 3.46 ± 1.28 | 4.22 ± 1.33 | 1.97 ± 0.72 |
+| `lane.lock_placement_ps` | 3.00 | 3.43 | 4.14 | 1.93 |
+| `lane.edge_vote_balance` (early, late) | −0.27 (12, 21) | +0.09 (18, 15) | +0.09 (18, 15) | +0.15 (19, 14) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 119.17, 120.72 | 123.01, 124.62 | 118.43, 120.05 | 116.25, 118.27 |
+| `lane.lock_phase_error_ps` | −1.55 | −1.61 | −1.62 | −2.02 |
+| `lane.clock_phase_model_error_ps` | 0.08 | 0.40 | 0.33 | 0.05 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 4.00 | 0.28, 2.48 | 0.20, 2.68 | 0.05, 6.22 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 4.09, 566 | 2.96, 396 | 3.17, 406 | 4.27, 448 |
 
 With every wire load doubled (`at = {wire_scale = 2.0}`) the same run gave:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 7, 542, 3, 10 | 12, 289, 3, 17 | 10, 350, 3, 11 | 3, 556, 3, 7 |
+| codes: band, fine, peak, gain | 7, 546, 3, 10 | 12, 289, 3, 17 | 10, 355, 3, 11 | 3, 556, 3, 7 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 71.53, 0.555 | 66.29, 0.516 | 66.24, 0.569 | 66.63, 0.518 |
-| `lane.model_height_error_pct` | 11.99 | 19.76 | 7.68 | 13.70 |
-| `lane.lock_phase_error_ps` | −2.33 | −2.99 | −3.17 | −2.67 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.14, 4.25 | 0.26, 2.74 | 0.21, 2.84 | 0.07, 6.31 |
-| `lane.energy_pj_per_bit` | 0.179 | 0.147 | 0.178 | 0.224 |
+| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 72.11, 0.554 | 67.38, 0.515 | 65.86, 0.569 | 66.63, 0.518 |
+| `lane.threshold_margin_mv` | 34.04 | 31.38 | 26.39 | 26.97 |
+| `lane.model_height_error_pct` | 12.14 | 18.70 | 7.99 | 13.70 |
+| `lane.lock_phase_error_ps` | −2.99 | −2.33 | −2.40 | −2.67 |
+| `lane.clock_phase_model_error_ps` | 0.06 | 0.30 | 0.20 | 0.07 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 4.25 | 0.26, 2.75 | 0.23, 2.79 | 0.07, 6.31 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 494.1, 493.0 | 491.0, 492.0 | 493.3, 492.7 | 496.0, 493.7 |
+| `lane.energy_pj_per_bit` | 0.178 | 0.147 | 0.178 | 0.224 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 3.93, 430 | 2.94, 315 | 3.12, 320 | 4.16, 460 |
 
-Every lane, ff_cold with doubled wires included, found its operating point and gave 0 errors in 270 bits. The clocks lie within 0.33 ps of their places, but each is high 2.5 to 6.3 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see. The lane's data phase 0 lies 1.55 to 2.76 ps before the model loop's at the four corners, and 3.17 ps before it at ss_cold with doubled wires. At tt the compared window counted 28 early against 5 late edge votes, so there the pattern lies after the balance point of the PRBS7 crossings (design notes, Lane at its own lock point on the balanced clocks). The CPU figures were taken with eight benches sharing the eight cores. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367, whose lanes repeated these figures, drawn by `scripts/plot_eye.py --run` on its run folder.
+Every lane, ff_cold with doubled wires included, found its operating point and gave 0 errors in 270 bits. The clocks lie within 0.28 ps of their places, but each is high 2.5 to 6.3 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see. The lane's data phase 0 lies 1.55 to 2.02 ps before the model loop's at the four corners, and 2.33 to 2.99 ps before it with doubled wires. In the clean-clone run on commit 74d53bf, identical but for the tt lanes at 3 ps, the tt lane gave −3.03 ps with 30 early against 3 late votes, the lock point moving by about one resolution of the vote balance with the step (design notes, Time of a clean-clone CI run, second round). The training at tt chose gain 9 on the characterisation at 3 ps where it chose 10 at 2 ps (`gain_step`), which lowered the tt sub-eye from 69.4 to 65.4 mV. The CPU figures were taken with the crossed-corner runs sharing the machine. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of this run's ss_hot lane: `scripts/plot_margin.py` moves every slicer's sampling instant by a common offset from −30 to +30 ps and gives the model's smallest sub-eye (parameters of the same corner and run) and the transistor one from the same second-pass waveform.
 
 ### Link model
 
@@ -252,23 +256,23 @@ The `model` bench trains at +300 and −300 ppm without noise or jitter. The jit
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `model.lock_time_us` (worse of ±300 ppm) | 3.959 | 4.698 | 4.336 | 3.736 |
-| the same with wire loads doubled | 4.234 | 4.791 | 4.522 | 3.602 |
-| `model.fll_residual_ppm` | −4.0 | 6.7 | −9.0 | 8.8 |
-| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.059 | 0.047 | 0.058 | 0.073 |
-| `model.sub_eye_height_mv` (at the loop's instants) | 74.29 | 71.59 | 73.25 | 76.32 |
-| `model.best_delay_height_mv` | 84.62 | 79.86 | 73.80 | 76.83 |
-| `model.h1_pct` | −4.70 | −3.30 | +2.56 | +0.37 |
-| the same with wire loads doubled | −3.52 | −1.91 | −5.57 | +1.29 |
-| `model.monitor_fraction` in LOCKED | 0.173 | 0.181 | 0.175 | 0.051 |
-| `model.threshold_margin_mv` | 31.76 | 28.63 | 32.22 | 37.69 |
-| `model.word_clock_min_mhz`, `_max_mhz` | 347.8, 500.6 | 296.0, 512.9 | 295.8, 508.7 | 428.2, 529.9 |
+| `model.lock_time_us` (worse of ±300 ppm) | 4.039 | 4.698 | 4.472 | 3.736 |
+| the same with wire loads doubled | 4.361 | 4.791 | 4.521 | 3.602 |
+| `model.fll_residual_ppm` | +1.5 | +6.7 | +1.2 | +8.8 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.058 | 0.047 | 0.057 | 0.073 |
+| `model.sub_eye_height_mv` (at the loop's instants) | 70.85 | 71.59 | 73.26 | 76.32 |
+| `model.best_delay_height_mv` | 80.63 | 79.86 | 73.80 | 76.83 |
+| `model.h1_pct` | −4.74 | −3.30 | +2.60 | +0.37 |
+| the same with wire loads doubled | −3.53 | −1.91 | −5.54 | +1.29 |
+| `model.monitor_fraction` in LOCKED | 0.075 | 0.181 | 0.174 | 0.051 |
+| `model.threshold_margin_mv` | 31.66 | 28.63 | 32.28 | 37.69 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 347.7, 500.6 | 296.0, 512.9 | 295.8, 508.6 | 428.2, 529.9 |
 | `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
-| `model.jtol_20mhz_uipp` (stretch) | 0.425 | 0.369 | 0.413 | 0.363 |
-| the same with wire loads doubled | 0.431 | 0.263 | 0.419 | 0.413 |
-| `model.noise_mv_rms` (slicer noise assumed) | 5.03 | 6.30 | 4.48 | 4.00 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.281 | 0.369 | 0.431 | 0.363 |
+| the same with wire loads doubled | 0.388 | 0.263 | 0.406 | 0.413 |
+| `model.noise_mv_rms` (slicer noise assumed) | 5.03 | 6.29 | 4.48 | 4.00 |
 
-The model's sub-eye at the loop's instants lies 12.2% under the best fixed delay's at tt, 10.4% at ss_hot, 0.7% at ss_cold and 0.7% at ff_cold, inside the 15% of the plan's sampling-point budget, and the first post-cursor lies within −4.7% and +2.6% of the cursor. Most of the gain over the previous release came from the balanced clock phases (design notes, Clock phases with the retimer and divider on the phases). At ss_cold with doubled wires the first post-cursor reads −5.6%, outside the plan's 5%. The noisy training runs in the design notes (30 seeds at every corner, commit 6140ab5) ended on one peaking code a corner. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
+The model's sub-eye at the loop's instants lies 12.1% under the best fixed delay's at tt, 10.4% at ss_hot, 0.7% at ss_cold and 0.7% at ff_cold (13.5% at most with doubled wires), inside the 15% of the plan's sampling-point budget, and the first post-cursor lies within −4.74% and +2.60% of the cursor. At ss_cold with doubled wires the first post-cursor reads −5.54%, outside the plan's 5% (`h1_wire2`). The noisy training runs in the design notes (30 seeds at every corner, commit 6140ab5) ended on one peaking code a corner. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
 
 ### Logic
 
@@ -288,6 +292,20 @@ The ring bench takes its bias through `bias_gen`.
 | `ring.prop_big_ppm`, `prop_small_ppm` | 809.6, 179.4 | 703.4, 155.7 | 778.6, 171.4 | 1043.0, 230.7 |
 
 With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 GHz of the stretch row. At tt with doubled wires the held run at the operating code found a slightly different bias point, which offset every step read against it by −30 to −38 ppm (`prop_small_ppm` 153.1, design notes). Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+
+### Crossed corners
+
+`make -j6 crossed-corners` runs every block deck under `benches/` and the ring bench at tt, at the two slow corners, and at the crossings that the specification's ranges allow: fast transistors at 0.665 V and 125 °C (`ff_hot_lv`), slow transistors at 125 °C and at −40 °C with R and C 15% low (`ss_hot_rc_low`, `ss_cold_rc_low`), and fast transistors at −40 °C with R and C 15% high (`ff_cold_rc_high`), outside CI. The table gives the figures that bear on the plan's budgets, from the schematic; `scripts/crossed_summary.py` prints every figure. The first run (commit 74d53bf) stopped 7 of its 98 runs on operating points at −40 °C (design notes, Block decks at the crossed corners); the four decks concerned take a 1 GΩ node shunt now and their rows below come from the run after that change.
+
+CROSSED_TABLE
+
+The locked corners stay as they are. What misses a budget at a crossing, none of it mended: the VGA's level compression (9.5 to 11.2% at `ff_hot_lv` and 8.9 to 17.8% at `ss_hot_rc_low`, against 5% at ±150 mV; 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), the front end's smallest saturation margin (0.8 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), the ring's band overlap (0.257 of a band at `ss_hot_rc_low` against a third) and the largest fine step (130.4 ppm at `ff_cold_rc_high` against 130 ppm). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's (0.05 to 0.33 ps, `lane.phase_spacing_error_ps`). The lane itself was not run at the crossings. All of it is listed as `crossed_corners` in `signoff/pending`.
+
+### Margins at single and doubled wire loads
+
+With every local wire load doubled (`wire_scale` 2.0), which stands in for layout on this kit, the margins move as below. Lane, model and ring figures come from the sign-off run of commit 9976297 (`at = {wire_scale = 2.0}` rows), and the slicer and retimer figures from `make wire2-margins` (block decks at both wire scales, schematic, outside CI). Each cell gives single / doubled. The trimmed offset has no figure, because the offset bench is not built.
+
+WIRE2_TABLE
 
 ### Earlier runs at tt
 
@@ -384,7 +402,7 @@ The bench fails when an output does not follow a 10% step of the reference curre
 
 The lane bench first characterises every block at the corner with `benches/characterise.py`. It then trains the logic on the model at that corner, with the data at the ring's own rate (0 ppm), and runs the transistor lane on the codes that the logic found: band, fine, peak, gain, mon and all 20 trims. `prop_up`, `prop_dn`, `prop_big` and `cal_mode` are held low.
 
-The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps and write their waveforms on a 1 ps grid.
+The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps at tt and ff_cold and 3 ps at the other corners, and write their waveforms on a 1 ps grid. A pass that stalls at 3 ps runs again at 2 ps, and the second pass takes the step at which the first ran. At ff_cold 3 ps stalls; at tt the 3 ps step moved the lane's lock point by about one resolution of the vote balance, and the tt lanes end well before the doubled-wire ff_cold lane, the longest run of a CI (design notes, Time of a clean-clone CI run, second round).
 
 The first pass starts from an operating point solved in steps. The lane deck is solved at 125 °C from zero, then at 25 °C by Newton from that point, and the first pass takes the 25 °C point as its nodeset at the corner's own temperature. At −40 °C some stack and tail nodes hold their level on leakage alone, and Newton from zero does not settle them. Where Newton from the warm point fails, both passes run with a 1 GΩ shunt on every node, and the bench log says which start was used.
 

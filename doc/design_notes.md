@@ -560,6 +560,12 @@ Symptom: the clean-clone `.ci/run` of commit 20dedb0 on the machine that lands t
 
 Result: the clean-clone `.ci/run` on commit 74d53bf took 53 min 22 s on this machine with nothing else running (spec group 2475 s, planted faults 615 s), against 91 min 1 s for commit 5721367. Every doubled-wire lane took its characterisation from the single-wire model bench of its corner, and the slicer fault took 100 or 101 of its 109 to 111 simulator runs a corner from the deck cache. The longest chain was the ff_cold ring bench (286 s), the doubled-wire ff_cold characterisation run ahead (632 CPU s) and the doubled-wire ff_cold lane at 2 ps (1526 CPU s). In that run the tt lane, at 3 ps on the gain-9 codes, put its data phase 0 3.03 ps before the model loop's, against the ±3 ps of the plan, with 30 early against 3 late edge votes in the compared window; the same lane on the same codes at 2 ps gave −1.55 ps (12 early, 21 late), 65.42 against 65.59 mV and 0.542 against 0.535 UI (`benches/lane.py --corner tt` with the step limit set and that run's parameter file, outside sign-off). The lock point therefore moves by about one resolution of the vote balance (0.6 to 1.4 ps) with the step. The tt lanes end minutes before the doubled-wire ff_cold lane at either step, so tt keeps 2 ps and only the slow corners take 3 ps.
 
+## Block decks at the crossed corners
+
+Symptom: the first run of `make crossed-corners` (every block deck and the ring bench at tt, ss_hot, ss_cold, FF at 0.665 V and 125 °C, SS at 125 °C and −40 °C with R and C 15% low, and FF at −40 °C with R and C 15% high, on commit 74d53bf) ended 7 of 98 runs with ngspice errors: `clock_phases`, `deser_order` and `div_check` at ss_cold and at SS, −40 °C with R and C low, where dynamic gmin, true gmin and source stepping all failed with singular matrices on the clock buffer and divider nodes, and `vga_ac` at FF, −40 °C with R and C high, where the operating point failed with singular matrices at the CTLE's calibration switch. Cause: as in the lane and the reset bench, stack and latch nodes hold their level on leakage alone at −40 °C, and these decks had no path for them; the lane itself runs at ss_cold from its warm start. Fix: the four decks take `.options rshunt=1e9` (under 1 nA a node), as `div_reset` does, and were run again at all seven corners. `benches/run_deck.sh` now gives a run at another wire scale a folder of its own, so that both wire scales of one deck can run side by side.
+
+The block figures at the crossings are in the datasheet (Crossed corners). Against the plan's budgets, the VGA compresses 9.5 to 11.2% at FF, 0.665 V, 125 °C and 8.9 to 17.8% at SS, 125 °C with R and C low (8.6 to 10.3% at ss_hot, `vga_compression_ss_hot`), the VGA's second-stage bleed device keeps 0.8 mV of saturation margin at SS, 125 °C with R and C low, the ring's band overlap falls to 0.257 of a band there against a third, and the largest fine step is 130.4 ppm at FF, −40 °C with R and C high against 130 ppm. None of them was mended; they are listed in `signoff/pending` (`crossed_corners`).
+
 ## Clock phases with the retimer and divider on the phases
 
 Symptom: in the first pass of the lane (sign-off run on commit ba54c34) `clk1` to `clk7` sat −7.3 to +2.2 ps from their ideal place at tt and −10.0 to +2.3 ps at ss_hot, against the 1.5 ps of the plan. The model took the same phases from the lane clock deck, so it agreed with the lane, but at ss_hot its sub-eye at the loop's own instants was 31.3 mV against 55.9 mV at the best fixed delay. With the same ss_hot parameter set edited to put every phase error at zero, `baize_model train` gave 71.7 mV against 79.9 mV, so the uneven phases, and not the peaking or the loop, cost most of that eye. Cause: the retimer flops and the divider hung directly on the phases. `clk0` carried 24 flops, a 12-fin local complement and the divider input, `clk2` and `clk6` four flops each, and the odd phases one flop and a 66-fin balance inverter sized for the slicer pins alone. Fix: every phase now drives one 4-fin input stage of a local clock buffer in the retimer, whose second stage is sized for the flops behind it and whose third stage makes their complement. The divider's synchroniser and toggles take their clock from a 2-fin input buffer in `clk_div`, and `clk_buf` puts the same 2-fin inverter, idle, on the seven other phases. The odd balance loads drop to 20 fin pairs, set with the lane clock deck at tt, because the retimer no longer differs between phases. The lane clock deck of the characterisation now puts every phase within 0.16 ps of its ideal place at all four corners (`python3 benches/model.py --corner C` on commit 8d6151a, schematic), and the lanes' first passes put them within 0.14 ps at tt, ss_cold and ff_cold and within 0.33 ps at ss_hot (`python3 benches/lane.py --corner C`, same commit). The retimer's flops now clock two stages after the phase, and at tt its smallest setup margin over the three ranks is 74.2 ps (83.8, 74.2 and 77.1 ps) and its smallest hold margin 74.2 ps (91.3, 108.9 and 74.2 ps) over 400 transfers (`benches/run_deck.sh benches/retimer_margin.sp tt` on commit 839bd22, which now takes the capture edge at the flops' own clock). The deserialiser latency grew by about 10 ps (507.5 ps at tt, 537.4 ps at ss_hot), so the model now counts 3 ring cycles at ss_hot.
