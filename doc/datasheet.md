@@ -299,13 +299,31 @@ With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 G
 
 CROSSED_TABLE
 
-The locked corners stay as they are. What misses a budget at a crossing, none of it mended: the VGA's level compression (9.5 to 11.2% at `ff_hot_lv` and 8.9 to 17.8% at `ss_hot_rc_low`, against 5% at ±150 mV; 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), the front end's smallest saturation margin (0.8 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), the ring's band overlap (0.257 of a band at `ss_hot_rc_low` against a third) and the largest fine step (130.4 ppm at `ff_cold_rc_high` against 130 ppm). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's (0.05 to 0.33 ps, `lane.phase_spacing_error_ps`). The lane itself was not run at the crossings. All of it is listed as `crossed_corners` in `signoff/pending`.
+The locked corners stay as they are. What misses a budget at a crossing, none of it mended: the VGA's level compression (9.5 to 11.2% at `ff_hot_lv` and 8.9 to 17.8% at `ss_hot_rc_low`, against 5% at ±150 mV; 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), the VGA's top gain (9.6 dB at code 31 at `ss_hot_rc_low`, against the plan's +12 dB) and its bandwidth (9.4 GHz at code 31 at `ff_cold_rc_high`, against 12 GHz), the front end's smallest saturation margin (0.8 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), the ring's band overlap (0.257 of a band at `ss_hot_rc_low` against a third) and the largest fine step (130.4 ppm at `ff_cold_rc_high` against 130 ppm). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's (0.05 to 0.33 ps, `lane.phase_spacing_error_ps`). The lane itself was not run at the crossings. All of it is listed as `crossed_corners` in `signoff/pending`.
 
 ### Margins at single and doubled wire loads
 
 With every local wire load doubled (`wire_scale` 2.0), which stands in for layout on this kit, the margins move as below. Lane, model and ring figures come from the sign-off run of commit 9976297 (`at = {wire_scale = 2.0}` rows), and the slicer and retimer figures from `make wire2-margins` (block decks at both wire scales, schematic, outside CI). Each cell gives single / doubled. The trimmed offset has no figure, because the offset bench is not built.
 
-WIRE2_TABLE
+| Margin, single / doubled wire loads | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Smallest sub-eye height at the sampling instants (mV, lane) | 65.4 / 72.1 | 66.7 / 67.4 | 64.0 / 65.9 | 69.1 / 66.6 |
+| Smallest sub-eye width (UI, lane) | 0.542 / 0.554 | 0.525 / 0.515 | 0.539 / 0.569 | 0.539 / 0.518 |
+| Threshold margin (mV, lane) | 25.7 / 34.0 | 33.2 / 31.4 | 27.7 / 26.4 | 30.7 / 27.0 |
+| Ring coverage, low end (GHz, ring bench) | 2.64 / 2.55 | 2.25 / 2.18 | 2.25 / 2.17 | 3.23 / 3.11 |
+| Ring coverage, high end (GHz, ring bench) | 6.35 / 6.14 | 4.83 / 4.68 | 5.51 / 5.33 | 8.26 / 7.99 |
+| Largest fine step (ppm, ring bench) | 112.2 / 112.3 | 106.1 / 106.3 | 111.2 / 111.4 | 126.0 / 126.6 |
+| Clock phase spacing error (ps, lane) | 0.15 / 0.15 | 0.28 / 0.26 | 0.20 / 0.23 | 0.05 / 0.07 |
+| Clock duty error (ps, lane) | 4.00 / 4.25 | 2.48 / 2.75 | 2.68 / 2.79 | 6.22 / 6.31 |
+| Slicer resolution time at 5 mV (ps, slicer deck) | 40.1 / 44.1 | 57.8 / 63.5 | 51.5 / 56.5 | 28.5 / 31.4 |
+| Retimer smallest setup (ps, retimer deck) | 74.2 / 64.7 | 66.6 / 52.7 | 70.2 / 57.9 | 79.3 / 72.8 |
+| Retimer smallest hold (ps, retimer deck) | 74.2 / 80.8 | 79.1 / 87.9 | 76.7 / 85.1 | 70.9 / 75.5 |
+| `dout` setup to `clk_word` (ps, lane) | 496.4 / 494.1 | 493.6 / 491.0 | 495.3 / 493.3 | 497.4 / 496.0 |
+| `dout` hold after `clk_word` (ps, lane) | 492.2 / 493.0 | 489.6 / 492.0 | 490.9 / 492.7 | 493.1 / 493.7 |
+| Lock time at ±300 ppm (µs, model) | 4.04 / 4.36 | 4.70 / 4.79 | 4.47 / 4.52 | 3.74 / 3.60 |
+| Energy per bit (pJ, lane) | 0.176 / 0.178 | 0.144 / 0.147 | 0.177 / 0.178 | 0.221 / 0.224 |
+
+With doubled wires every lane still gave 0 errors, the sub-eyes moved by −2.5 to +6.7 mV and −0.021 to +0.030 UI (the trained codes moved as well), the ring's range shrank by 3 to 4%, the retimer's smallest setup fell by 6.5 to 13.9 ps, to 52.7 ps at ss_hot, still over the 40 ps of the plan, and the slicer resolution time rose by 10%. No `wire2_*` row is missed; `wire2_offset_trimmed` has no figure.
 
 ### Earlier runs at tt
 

@@ -564,7 +564,7 @@ Result: the clean-clone `.ci/run` on commit 74d53bf took 53 min 22 s on this mac
 
 Symptom: the first run of `make crossed-corners` (every block deck and the ring bench at tt, ss_hot, ss_cold, FF at 0.665 V and 125 °C, SS at 125 °C and −40 °C with R and C 15% low, and FF at −40 °C with R and C 15% high, on commit 74d53bf) ended 7 of 98 runs with ngspice errors: `clock_phases`, `deser_order` and `div_check` at ss_cold and at SS, −40 °C with R and C low, where dynamic gmin, true gmin and source stepping all failed with singular matrices on the clock buffer and divider nodes, and `vga_ac` at FF, −40 °C with R and C high, where the operating point failed with singular matrices at the CTLE's calibration switch. Cause: as in the lane and the reset bench, stack and latch nodes hold their level on leakage alone at −40 °C, and these decks had no path for them; the lane itself runs at ss_cold from its warm start. Fix: the four decks take `.options rshunt=1e9` (under 1 nA a node), as `div_reset` does, and were run again at all seven corners. `benches/run_deck.sh` now gives a run at another wire scale a folder of its own, so that both wire scales of one deck can run side by side.
 
-The block figures at the crossings are in the datasheet (Crossed corners). Against the plan's budgets, the VGA compresses 9.5 to 11.2% at FF, 0.665 V, 125 °C and 8.9 to 17.8% at SS, 125 °C with R and C low (8.6 to 10.3% at ss_hot, `vga_compression_ss_hot`), the VGA's second-stage bleed device keeps 0.8 mV of saturation margin at SS, 125 °C with R and C low, the ring's band overlap falls to 0.257 of a band there against a third, and the largest fine step is 130.4 ppm at FF, −40 °C with R and C high against 130 ppm. None of them was mended; they are listed in `signoff/pending` (`crossed_corners`).
+The block figures at the crossings are in the datasheet (Crossed corners). Against the plan's budgets, the VGA compresses 9.5 to 11.2% at FF, 0.665 V, 125 °C and 8.9 to 17.8% at SS, 125 °C with R and C low (8.6 to 10.3% at ss_hot, `vga_compression_ss_hot`), the VGA reaches only 9.6 dB at code 31 there (plan: +12 dB) and has 9.4 GHz of bandwidth at code 31 at FF, −40 °C with R and C high (plan: 12 GHz), the VGA's second-stage bleed device keeps 0.8 mV of saturation margin at SS, 125 °C with R and C low, the ring's band overlap falls to 0.257 of a band there against a third, and the largest fine step is 130.4 ppm at FF, −40 °C with R and C high against 130 ppm. None of them was mended; they are listed in `signoff/pending` (`crossed_corners`).
 
 ## Clock phases with the retimer and divider on the phases
 
