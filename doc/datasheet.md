@@ -297,7 +297,27 @@ With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 G
 
 `make -j6 crossed-corners` runs every block deck under `benches/` and the ring bench at tt, at the two slow corners, and at the crossings that the specification's ranges allow: fast transistors at 0.665 V and 125 °C (`ff_hot_lv`), slow transistors at 125 °C and at −40 °C with R and C 15% low (`ss_hot_rc_low`, `ss_cold_rc_low`), and fast transistors at −40 °C with R and C 15% high (`ff_cold_rc_high`), outside CI. The table gives the figures that bear on the plan's budgets, from the schematic; `scripts/crossed_summary.py` prints every figure. The first run (commit 74d53bf) stopped 7 of its 98 runs on operating points at −40 °C (design notes, Block decks at the crossed corners); the four decks concerned take a 1 GΩ node shunt now and their rows below come from the run after that change.
 
-CROSSED_TABLE
+| Block figure | tt | ss_hot | ss_cold | ff_hot_lv | ss_hot_rc_low | ss_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|
+| Front end: smallest tail, bleed and cascode margin (mV) | 75.5 | 19.7 | 43.2 | 48.7 | 0.8 | 43.2 | 121.1 |
+| Front end: VGA output common mode (V) | 0.567 | 0.532 | 0.540 | 0.532 | 0.533 | 0.540 | 0.596 |
+| CTLE: DC gain, peaking at code 7 (dB) | −5.3, 9.7 | −6.0, 9.2 | −5.2, 8.8 | −5.7, 9.4 | −6.4, 6.9 | −5.2, 7.9 | −4.2, 11.9 |
+| VGA: gain at codes 0 and 31 (dB) | −5.1, 18.6 | −7.3, 13.5 | −4.8, 16.7 | −6.9, 16.2 | −8.6, 9.6 | −4.8, 16.7 | −2.5, 24.7 |
+| VGA: −3 dB bandwidth at code 31 (GHz) | 12.1 | 12.2 | 14.5 | 12.6 | 16.9 | 14.5 | 9.4 |
+| VGA: level compression, smallest and largest over codes (%) | 1.9 to 3.1 | 8.6 to 10.3 | −1.9 to 2.2 | 9.5 to 11.2 | 8.9 to 17.8 | −1.9 to 2.2 | −3.2 to -2.6 |
+| Tap ladder: Δ (mV), tap-to-slicer delay spread (ps) | 49.8, 0.88 | 49.7, 1.10 | 48.1, 0.96 | 51.1, 0.89 | 48.2, 1.10 | 48.1, 0.96 | 50.3, 0.73 |
+| Slicer: resolution time at 5 mV (ps) | 40.1 | 57.8 | 51.5 | 38.1 | 50.9 | 45.6 | 31.8 |
+| Slicer: trim LSB (mV), trim range (mV) | 2.53, +78/−81 | 2.43, +76/−78 | 2.31, +72/−74 | 2.44, +75/−78 | 2.41, +75/−77 | 2.27, +71/−73 | 2.71, +84/−87 |
+| Retimer: smallest setup, hold over three ranks (ps) | 74.2, 74.2 | 66.6, 79.1 | 70.2, 76.7 | 75.2, 73.6 | 66.6, 79.1 | 70.2, 76.7 | 79.3, 70.9 |
+| Dividers: 2 GHz and 1 GHz periods (ps), reset state | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held |
+| Divider reset: failures in 15 release instants | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Deserialiser: bit errors in bits checked, smallest setup and hold of the 1:2 stages (ps) | 0 in 320, 128, 114 | 0 in 320, 129, 110 | 0 in 320, 127, 113 | 0 in 320, 128, 114 | 0 in 320, 129, 110 | 0 in 320, 127, 113 | 0 in 320, 127, 117 |
+| Clock buffers with the deck's own loads: spacing, duty error (ps) | 6.64, 1.22 | 10.48, 2.84 | 8.90, 0.82 | 5.29, 1.55 | 10.05, 5.00 | 8.85, 1.19 | 4.06, 3.92 |
+| Ring: coverage (GHz) | 2.64 to 6.35 | 2.25 to 4.83 | 2.25 to 5.51 | 3.16 to 6.92 | 2.99 to 5.98 | 2.62 to 6.39 | 2.34 to 6.30 |
+| Ring: smallest band overlap (of a band), largest fine step (ppm) | 0.419, 112.2 | 0.374, 106.1 | 0.356, 111.2 | 0.431, 113.2 | 0.257, 101.2 | 0.357, 110.6 | 0.443, 130.4 |
+| Ring: proportional steps, big and small (ppm) | 810, 179 | 703, 156 | 779, 171 | 910, 202 | 712, 158 | 791, 175 | 1000, 222 |
+
+With the shunt every one of the 98 runs ended without error (`crossed_summary: 98 runs read, 0 failed`).
 
 The locked corners stay as they are. What misses a budget at a crossing, none of it mended: the VGA's level compression (9.5 to 11.2% at `ff_hot_lv` and 8.9 to 17.8% at `ss_hot_rc_low`, against 5% at ±150 mV; 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), the VGA's top gain (9.6 dB at code 31 at `ss_hot_rc_low`, against the plan's +12 dB) and its bandwidth (9.4 GHz at code 31 at `ff_cold_rc_high`, against 12 GHz), the front end's smallest saturation margin (0.8 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), the ring's band overlap (0.257 of a band at `ss_hot_rc_low` against a third) and the largest fine step (130.4 ppm at `ff_cold_rc_high` against 130 ppm). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's (0.05 to 0.33 ps, `lane.phase_spacing_error_ps`). The lane itself was not run at the crossings. All of it is listed as `crossed_corners` in `signoff/pending`.
 
