@@ -92,8 +92,10 @@ Plan review
      - costs a limit
      - Design target 0.40 UI at the slow corners, aperture at most 5 ps, phase spacing and duty error at
        most 1.5 ps each.
-     - ``benches/slicer_aperture.sp`` and ``benches/clock_phases.sp``. The rerun of the lane at the slow
-       corners with the data 5 ps early and late is not built yet.
+     - ``benches/slicer_aperture.sp`` and ``benches/clock_phases.sp``. ``make -j4 lane-r9`` reruns the
+       lane at ss_hot and ss_cold with the data 5 ps early and late; its run on commit afe239c gave 0 errors
+       in 270 bits in each of the four lanes, with sub-eyes of 58.8 to 65.8 mV (datasheet, Data moved 5 ps
+       at the slow corners). The duty error of 2.5 to 6.3 ps stays open (``clock_phase_balance``).
 
 Second review of the plan
 -------------------------

@@ -345,6 +345,19 @@ With every local wire load doubled (`wire_scale` 2.0), which stands in for layou
 
 With doubled wires every lane still gave 0 errors, the sub-eyes moved by −2.5 to +6.7 mV and −0.021 to +0.030 UI (the trained codes moved as well), the ring's range shrank by 3 to 4%, the retimer's smallest setup fell by 6.5 to 13.9 ps, to 52.7 ps at ss_hot, still over the 40 ps of the plan, and the slicer resolution time rose by 10%. No `wire2_*` row is missed; `wire2_offset_trimmed` has no figure.
 
+### Data moved 5 ps at the slow corners
+
+`make -j4 lane-r9` reruns the lane at ss_hot and ss_cold with the pattern moved 5 ps (0.08 UI) early and late from the lock point of the lane's own edge slicers, on the codes trained at the corner (review R9). Its run on commit afe239c (schematic, outside CI, 3 ps steps) gave:
+
+| Run | status | `lane.errors` in `lane.bits` | sub-eye height | sub-eye width | threshold margin |
+|---|---|---|---|---|---|
+| ss_hot, data 5 ps early | 0 | 0 in 270 | 58.76 mV | 0.531 UI | 28.22 mV |
+| ss_hot, data 5 ps late | 0 | 0 in 270 | 64.21 mV | 0.537 UI | 29.18 mV |
+| ss_cold, data 5 ps early | 0 | 0 in 270 | 65.79 mV | 0.541 UI | 29.12 mV |
+| ss_cold, data 5 ps late | 0 | 0 in 270 | 59.09 mV | 0.556 UI | 25.73 mV |
+
+Every run gave 0 errors in 270 bits, the smallest sub-eye at least 58.8 mV and 0.531 UI and the threshold margin at least 25.7 mV. A 270-bit run proves no low error rate.
+
 ### Earlier runs at tt
 
 `make lane-shifts` reruns the lane at tt with the pattern moved by +0.1 UI and by −0.1 UI from the edge clocks, and with the complementary seed (0x2A against 0x55). The runs below were made on the previous release, at the register defaults with band and fine codes from a search on the ring cells, with the sub-eyes at their best delay. They have not been repeated on this release.
