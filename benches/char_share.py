@@ -110,6 +110,16 @@ def doubled_env(env):
     return corner_env.CornerEnv(env.corner, env.vdd, DOUBLED_WIRE_SCALE, header, netlist, workdir)
 
 
+def characterise_and_publish(env, characterise, folder, found):
+    """Run the characterisation in env.workdir, publish it under the key and return its parameter file."""
+    before = os.times()
+    params = Path(characterise(env))
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    publish(folder, found, params, env.workdir, cpu)
+    return params
+
+
 def run_if_free(env, characterise, say, root):
     """Characterise env and share it, unless it is finished or another bench holds it; True if it ran here."""
     found, reason = key(env)
@@ -131,11 +141,7 @@ def run_if_free(env, characterise, say, root):
         if read_marker(folder, found)[0] is not None:
             return False
         say(f"characterisation at wire scale {env.wire_scale:g}: running it ahead in {env.workdir}")
-        before = os.times()
-        params = Path(characterise(env))
-        after = os.times()
-        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        publish(folder, found, params, env.workdir, cpu)
+        characterise_and_publish(env, characterise, folder, found)
         say(f"characterisation at wire scale {env.wire_scale:g}: shared in {folder}")
         return True
 
@@ -221,10 +227,6 @@ def parameters(env, characterise, say, root=None):
             return own
 
         say(f"characterisation: running it here ({reason} in {folder})")
-        before = os.times()
-        params = Path(characterise(env))
-        after = os.times()
-        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        publish(folder, found, params, workdir, cpu)
+        params = characterise_and_publish(env, characterise, folder, found)
         say(f"characterisation: ran here in {workdir}, shared in {folder}")
         return params
