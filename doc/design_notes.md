@@ -556,7 +556,7 @@ Symptom: the clean-clone `.ci/run` of commit 20dedb0 on the machine that lands t
 - A single-wire bench of a sign-off run that finds its characterisation held by another bench runs the doubled-wire one of its corner meanwhile (`char_share.doubled_env`: the same header with `wire_scale` 2.0, in a folder of its own, published under the key that the doubled-wire bench computes). Tested by `tests/unit/test_char_share.py`.
 - `benches/deck_cache.py` keeps every deck run of the characterisation that ngspice ends by itself, under a hash of the deck text, the files it includes, the subcircuits it instantiates (and those they instantiate), the start-up file, the ngspice binary and the compiled BSIM-CMG. A change to one cell reruns only the decks that hold it. With the slicer fault's patch on a copy of the tree and the cache of an unpatched run, the tt characterisation took 101 of its 110 simulator runs from the cache and cost 269 CPU s (the lane clock deck, which holds the slicers as clock loads, 249 s of it), and lock_time failed as before (21.998 us). Tested by `tests/unit/test_deck_cache.py`, with a resistor divider simulated, kept, taken back and simulated again after a cell change.
 - Ring and lane clock decks that stall at 4 ps now try 3 ps before 2 ps. At tt the clock deck took 212 CPU s at 3 ps against 304 at 2 ps, with the phase errors within 0.09 ps and the period within 0.1 ps of the 2 ps run; the tt and ss_cold ring decks run at 3 ps. At ff_cold the ring decks and the clock deck stall at 3 ps as well (clock deck after 153 CPU s) and stay at 2 ps. Tried on the ff_cold ring deck at 3 ps, all stalled: `xmu` 0.3, 0.2 and 0.1, `trtol=1`, gear, and a 1 GOhm shunt (already on); `chgtol=1e-16` ran (947 time points against 1133 at 2 ps) but did not stop the lane's stall. Against the characterisation at 2 ps the tt band table moved by at most 0.17% (mean 0.055%), the clock phases by at most 0.08 ps and the deserialiser latency by 0.8 ps, and training at tt moved from gain 10 to gain 9 (monitor fraction 0.173 to 0.075, model sub-eye 74.3 to 70.9 mV, jtol estimate 0.425 to 0.281 UIpp), the sensitivity listed as `gain_step`.
-- The lane steps at up to 3 ps (trapezoidal), and a pass that stalls runs again at 2 ps, the second pass at the step at which the first ran. At tt on the same codes and machine the whole bench took 1186 CPU s against 1593 at 2 ps, with 0 errors in 270 bits in both, the sub-eye 68.77 mV and 0.569 UI against 69.37 mV and 0.576 UI, the lane's lock point -0.15 ps from the 2 ps run (lock_phase_error -2.91 against -2.76 ps), the model error 12.38 against 12.18% and the clock phases within 0.09 ps (`benches/lane.py --corner tt` with the step limit set, outside sign-off, commit 20dedb0 circuits). The first clean-clone run of these changes (commit 493fbb4 and its docs) stopped after 1 min 55 s in `check-char`: `tests/char/test_characterise.py` still expected a stalled deck to halve its step (4 to 2 ps, not 4 to 3 to 2), and one test built a runner with no cell netlist, which the deck cache read. Fix: the tests follow the step ladder, and a runner without a netlist keeps no deck run (commit 74d53bf). The ff_cold lane stalled at 3 ps (on `ib_dco`, 0.11 ns in) and starts at 2 ps. A 0.6 ns copy of the ff_cold first pass stalled at 3 ps with gear, `xmu=0.3`, a 1 GOhm node shunt, 100 fF or 1 MOhm on `iref` and a 200 ps enable ramp, each reporting trouble at `iref`, and ran at 2.5 ps in 59 CPU s against 61 s at 2 ps, so ff_cold stays at 2 ps.
+- The lane steps at up to 3 ps (trapezoidal), and a pass that stalls runs again at 2 ps, the second pass at the step at which the first ran. At tt on the same codes and machine the whole bench took 1186 CPU s against 1593 at 2 ps, with 0 errors in 270 bits in both, the sub-eye 68.77 mV and 0.569 UI against 69.37 mV and 0.576 UI, the lane's lock point -0.15 ps from the 2 ps run (lock_phase_error -2.91 against -2.76 ps), the model error 12.38 against 12.18% and the clock phases within 0.09 ps (`benches/lane.py --corner tt` with the step limit set, outside sign-off, commit 20dedb0 circuits). The first clean-clone run of these changes (commit 48c7f42) stopped after 1 min 55 s in `check-char`: `tests/char/test_characterise.py` still expected a stalled deck to halve its step (4 to 2 ps, not 4 to 3 to 2), and one test built a runner with no cell netlist, which the deck cache read. Fix: the tests follow the step ladder, and a runner without a netlist keeps no deck run (commit 74d53bf). The ff_cold lane stalled at 3 ps (on `ib_dco`, 0.11 ns in) and starts at 2 ps. A 0.6 ns copy of the ff_cold first pass stalled at 3 ps with gear, `xmu=0.3`, a 1 GOhm node shunt, 100 fF or 1 MOhm on `iref` and a 200 ps enable ramp, each reporting trouble at `iref`, and ran at 2.5 ps in 59 CPU s against 61 s at 2 ps, so ff_cold stays at 2 ps.
 
 Result: the clean-clone `.ci/run` on commit 74d53bf took 53 min 22 s on this machine with nothing else running (spec group 2475 s, planted faults 615 s), against 91 min 1 s for commit 5721367. Every doubled-wire lane took its characterisation from the single-wire model bench of its corner, and the slicer fault took 100 or 101 of its 109 to 111 simulator runs a corner from the deck cache. The longest chain was the ff_cold ring bench (286 s), the doubled-wire ff_cold characterisation run ahead (632 CPU s) and the doubled-wire ff_cold lane at 2 ps (1526 CPU s). In that run the tt lane, at 3 ps on the gain-9 codes, put its data phase 0 3.03 ps before the model loop's, against the ±3 ps of the plan, with 30 early against 3 late edge votes in the compared window; the same lane on the same codes at 2 ps gave −1.55 ps (12 early, 21 late), 65.42 against 65.59 mV and 0.542 against 0.535 UI (`benches/lane.py --corner tt` with the step limit set and that run's parameter file, outside sign-off). The lock point therefore moves by about one resolution of the vote balance (0.6 to 1.4 ps) with the step. The tt lanes end minutes before the doubled-wire ff_cold lane at either step, so tt keeps 2 ps and only the slow corners take 3 ps.
 
