@@ -18,8 +18,8 @@ all: tools channel
 
 include $(wildcard mk/*.mk)
 
-# lane bench helpers, the shared characterisation, the kept deck runs and the ring bench's own measurement checks
-UNIT_TESTS += tests/unit/test_lane_bench.py tests/unit/test_char_share.py tests/unit/test_deck_cache.py
+# lane bench helpers and the ring bench's own measurement checks
+UNIT_TESTS += tests/unit/test_lane_bench.py
 CHECKS += check-ring check-margin
 
 .PHONY: check-ring check-margin

@@ -6,7 +6,6 @@ import cmath
 import math
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -16,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner_env  # noqa: E402
-import deck_cache  # noqa: E402
 import ring  # noqa: E402
 
 CELLS = [
@@ -26,8 +24,6 @@ CELLS = [
     "clk_div", "retimer", "des12_4g", "des12_2g",
 ]
 CHANNEL = ROOT / "build" / "channel" / "channel_trace.sp"
-# finished deck runs by the hash of what they read (benches/deck_cache.py)
-DECK_CACHE = ROOT / "build" / "_decks"
 CHAR_DIR = ROOT / "benches" / "char"
 
 UI_PS = 62.5
@@ -520,8 +516,6 @@ class Runner:
         self.setting = None
         self.limits = {}
         self.warm = {"converged": 0, "failed": 0}
-        self.kept = 0
-        self._tools = None
 
     def attempts(self, retries, source_first):
         """Settings in the order to try them, each marked when it is the source stepping trial.
@@ -546,23 +540,6 @@ class Runner:
         When the operating point methods have failed, ngspice falls back to a transient from zero
         that can run for minutes and fail all the same, so with stop_at_fallback the run is ended
         there and the next setting is tried."""
-        text = deck.read_text()
-        try:
-            netlist = getattr(self.env, "netlist", None)
-            if netlist is None:
-                raise deck_cache.NoKey("the runner has no cell netlist")
-            found = deck_cache.key(text, self.workdir, netlist, self.tools(), stop_at_fallback)
-        except (deck_cache.NoKey, OSError) as error:
-            say(f"{deck.stem}: not kept ({error})")
-            found = None
-        kept = deck_cache.fetch(DECK_CACHE, found, text, self.workdir) if found else None
-        if kept is not None:
-            code, output = kept
-            self.kept += 1
-            (self.workdir / f"{deck.stem}.log").write_text(output)
-            return code, output
-
-        stopped = False
         with tempfile.TemporaryFile("w+", errors="replace") as stream:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=stream,
                                        stderr=subprocess.PIPE, text=True, errors="replace")
@@ -571,7 +548,6 @@ class Runner:
                 errors.append(line)
                 if stop_at_fallback and OP_FALLBACK.search(line):
                     process.kill()
-                    stopped = True
                     errors.append("char: operating point could not be found before the transient fallback\n")
                     break
             process.stderr.close()
@@ -579,18 +555,7 @@ class Runner:
             stream.seek(0)
             output = stream.read() + "".join(errors)
         (self.workdir / f"{deck.stem}.log").write_text(output)
-        if found and not stopped:
-            deck_cache.keep(DECK_CACHE, found, text, self.workdir, code, output)
         return code, output
-
-    def tools(self):
-        """Simulator files that decks do not name: the ngspice binary and the compiled BSIM-CMG."""
-        if self._tools is None:
-            simulator = shutil.which("ngspice")
-            if simulator is None:
-                raise deck_cache.NoKey("ngspice is not on the path")
-            self._tools = [Path(simulator).resolve(), Path(corner_env.pdk_root()) / corner_env.OSDI]
-        return self._tools
 
     def run_finer(self, name, deck, body, settings, circuit, code, output, start_from=None):
         """Run a stalled deck again at the next step limit of FINER_TMAX_PS, down to 1 ps, and return the last run.
@@ -1785,9 +1750,20 @@ def run(env, out=None):
     if any(runner.warm.values()):
         say(f"operating points from a neighbouring deck: {runner.warm['converged']} converged, "
             f"{runner.warm['failed']} failed")
-    say(f"{runner.decks} decks, {runner.cpu:.1f} CPU s, {runner.kept} simulator runs taken from {DECK_CACHE}, "
-        f"parameters in {path}")
+    say(f"{runner.decks} decks, {runner.cpu:.1f} CPU s, parameters in {path}")
     return path
+
+
+def run_in_own_folder(env):
+    """Characterise in the bench's own folder and return the parameter file and the CPU seconds it took.
+
+    The time counts the simulator runs and the Python that reads their waves."""
+    before_self = resource.getrusage(resource.RUSAGE_SELF)
+    before = child_cpu()
+    path = run(env)
+    after_self = resource.getrusage(resource.RUSAGE_SELF)
+    own = (after_self.ru_utime - before_self.ru_utime) + (after_self.ru_stime - before_self.ru_stime)
+    return Path(path), child_cpu() - before + own
 
 
 def clock_ramp_ps(runner, wave, vdd):

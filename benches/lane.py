@@ -16,9 +16,9 @@ BIN = ROOT / "build" / "bin"
 MODEL_WORDS_AFTER_LOCK = 2000
 sys.path.insert(0, str(ROOT / "benches"))
 
-import char_share  # noqa: E402
 import characterise  # noqa: E402
 import corner_env  # noqa: E402
+import model as model_bench  # noqa: E402
 
 LANE_CELLS = [
     "rx_pad", "rx_term", "ac_couple", "bias_gen", "ctle", "vga",
@@ -879,6 +879,29 @@ def trained_codes(params, workdir):
     return codes, found
 
 
+def offset_lock_time(params, workdir):
+    """Later lock time of the model bench's trainings at both signs of the data offset, in us.
+
+    A training that never locks counts as the end of its window, a bound it cannot beat."""
+    times = []
+    for ppm in model_bench.PPM:
+        say(f"training the logic on the model at {ppm:+.0f} ppm")
+        result = subprocess.run([tool("baize_model"), "train", "--params", str(params), "--ppm", f"{ppm}",
+                                 "--words-after-lock", str(model_bench.WORDS_AFTER_LOCK),
+                                 "--trace", str(workdir / f"model_train_{ppm:+.0f}ppm.csv")],
+                                capture_output=True, text=True)
+        what = f"baize_model train {ppm:+.0f} ppm"
+        if result.returncode not in (0, model_bench.NO_LOCK_STATUS):
+            fail(f"{what} failed: {result.stderr.strip() or result.stdout.strip()}")
+        found = parse_figures(result.stdout, what)
+        if result.returncode == model_bench.NO_LOCK_STATUS:
+            say(f"{what}: no lock within {need(found, 'end_us', what):.3f} us")
+            times.append(need(found, "end_us", what))
+        else:
+            times.append(need(found, "lock_time_us", what))
+    return max(times)
+
+
 def pass1_source(workdir, seed):
     """Pass-1 source swept against the model's ring, its symbol file and its stop time."""
     ui = NOMINAL_UI * (1 + LOCK_OFFSET)
@@ -1130,10 +1153,12 @@ def main():
 
     # characterise the blocks at the corner and train the logic on the model
     try:
-        params = char_share.parameters(env, characterise.run, say)
+        params, char_cpu = characterise.run_in_own_folder(env)
     except Exception as error:  # noqa: BLE001
         fail(f"characterisation failed: {error}")
+    say(f"characterisation: {char_cpu:.1f} CPU s")
     codes, trained = trained_codes(params, env.workdir)
+    lock_time = offset_lock_time(params, env.workdir)
     say("model codes: band {band}, fine {fine}, peak {peak}, gain {gain}, mon {mon}, trims ".format(**codes)
         + " ".join(str(code) for code in codes["trim"]))
     model_phase0 = need(trained, "data_phase0_ps", "baize_model train")
@@ -1155,7 +1180,10 @@ def main():
         print(f"{name} = {form.format(figures[name])}")
     print(f"model_sub_eye_height_mv = {model_height:.3f}")
     print(f"model_height_error_pct = {100 * abs(model_height - lane_height) / abs(lane_height):.2f}")
-    print(f"model_lock_time_us = {need(trained, 'lock_time_us', 'baize_model train'):.4f}")
+    print(f"model_height_bias_pct = {100 * (model_height - lane_height) / abs(lane_height):.2f}")
+    print(f"model_lock_time_us = {lock_time:.4f}")
+    print(f"model_train_time_us = {need(trained, 'lock_time_us', 'baize_model train'):.4f}")
+    print(f"char_cpu_s = {char_cpu:.1f}")
     print(f"model_data_phase0_ps = {model_phase0:.2f}")
     print(f"lock_phase_error_ps = {figures['data_phase0_ps'] - model_phase0:.2f}")
     lane_phases = figures["clock_phases_ps"]

@@ -82,21 +82,22 @@ def run_model(args, what, no_lock_allowed=False):
 
 
 def parameters(env, development):
+    """Parameter file of the corner and the CPU seconds of its characterisation (None for a development run)."""
     if development:
         path = Path(development).resolve()
         say(f"development run on {path}, not characterised at the corner")
         if not path.is_file():
             fail(f"{path} is missing")
-        return path
-    import char_share  # noqa: E402
+        return path, None
     import characterise  # noqa: E402
     try:
-        path = Path(char_share.parameters(env, characterise.run, say))
+        path, cpu = characterise.run_in_own_folder(env)
     except Exception as error:  # noqa: BLE001
         fail(f"characterisation failed: {error}")
     if not path.is_file():
         fail(f"the characterisation wrote no parameter file at {path}")
-    return path
+    say(f"characterisation: {cpu:.1f} CPU s")
+    return path, cpu
 
 
 def main():
@@ -108,8 +109,10 @@ def main():
 
     env = corner_env.load(args.corner, CELLS, "model")
     say(f"corner {env.corner}, vdd {env.vdd} V, wire_scale {env.wire_scale}, in {env.workdir}")
-    params = parameters(env, args.dev_params)
+    params, char_cpu = parameters(env, args.dev_params)
     say(f"parameters from {params}")
+    if char_cpu is not None:
+        print(f"char_cpu_s = {char_cpu:.1f}")
 
     if not MODEL.is_file():
         say("building the model")
