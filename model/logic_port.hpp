@@ -74,6 +74,7 @@ struct ControlRegisters {
     unsigned peak = 0;
     unsigned trained = 0;
     unsigned start = 0;
+    unsigned gain_manual = 0;
     unsigned peak_manual = 0;
     unsigned peak_at_end = 0;
 };

@@ -34,6 +34,7 @@ constexpr unsigned GAIN_SET = 0x04;
 constexpr unsigned PEAK = 0x05;
 constexpr unsigned TRAINED = 0x15;
 constexpr unsigned START_BIT = 1u << 0;
+constexpr unsigned GAIN_MANUAL_BIT = 1u << 4;
 constexpr unsigned PEAK_MANUAL_BIT = 1u << 10;
 constexpr unsigned PEAK_AT_END_BIT = 1u << 13;
 constexpr unsigned PRBS_ERRORS = 0x12;
@@ -120,7 +121,7 @@ CheckerRegisters logic_checker_registers() { return {PRBS_ERRORS, PRBS_BITS_LOW,
 
 ControlRegisters logic_control_registers()
 {
-    return {CONTROL, STATUS, GAIN_SET, PEAK, TRAINED, START_BIT, PEAK_MANUAL_BIT, PEAK_AT_END_BIT};
+    return {CONTROL, STATUS, GAIN_SET, PEAK, TRAINED, START_BIT, GAIN_MANUAL_BIT, PEAK_MANUAL_BIT, PEAK_AT_END_BIT};
 }
 
 std::unique_ptr<Logic> make_verilated_logic() { return std::make_unique<VerilatedLogic>(); }

@@ -14,6 +14,7 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <memory>
 #include <optional>
 #include <sstream>
 #include <string>
@@ -28,7 +29,7 @@ const char *usage =
     "\n"
     "  train --params FILE --ppm X [--seed N] [--rj-ps R] [--noise-mv S] [--ref-phase-ps T]\n"
     "        [--dco-offset-ppm D] [--slicer-offset-mv I:V]... [--mismatch-mv M] [--ring-stop-after-reset]\n"
-    "        [--words-after-lock N] [--trace FILE]\n"
+    "        [--words-after-lock N] [--write ADDR:VALUE]... [--trace FILE]\n"
     "  eye --params FILE --gain G [--peak P] --levels FILE --ui-ps U --samples FILE\n"
     "  logic-bench --params FILE [--words-after-lock N]\n"
     "  jtol --params FILE [--freq-mhz F | --sweep] [--bits N] [--rj-ps R] [--noise-mv S] [--ppm X] [--seed N]\n"
@@ -142,6 +143,22 @@ long checker_bits(const RunResult &result)
     return long(high->second) << 16 | long(low->second);
 }
 
+// Fields of TRAINED
+struct Trained {
+    int gain = 0;
+    int peak = 0;
+    bool peak_at_end = false;
+};
+
+std::optional<Trained> trained_codes(const RunResult &result)
+{
+    auto found = result.registers.find(logic_control_registers().trained);
+    if (found == result.registers.end())
+        return std::nullopt;
+    unsigned value = found->second;
+    return Trained{int(value & 0x1f), int(value >> 8 & 0x7), bool(value >> 12 & 1)};
+}
+
 // Common run options
 RunOptions run_options(const Options &options, const Params &params, bool noise_from_file)
 {
@@ -161,6 +178,19 @@ RunOptions run_options(const Options &options, const Params &params, bool noise_
         throw UsageError("jitter, noise, mismatch and the reference phase must not be negative");
     if (run.words_after_lock < 1)
         throw UsageError("--words-after-lock must be positive");
+
+    for (const std::string &entry : options.all("--write")) {
+        auto colon = entry.find(':');
+        if (colon == std::string::npos)
+            throw UsageError("--write takes ADDR:VALUE, not '" + entry + "'");
+        double address = Options::parse_number(entry.substr(0, colon), "--write address");
+        double value = Options::parse_number(entry.substr(colon + 1), "--write value");
+        if (address != std::floor(address) || address < 0 || address > 0x3f)
+            throw UsageError("--write address must be 0..0x3f");
+        if (value != std::floor(value) || value < 0 || value > 0xffff)
+            throw UsageError("--write value must be 0..0xffff");
+        run.register_writes.push_back({unsigned(address), unsigned(value)});
+    }
 
     for (const std::string &entry : options.all("--slicer-offset-mv")) {
         auto colon = entry.find(':');
@@ -182,10 +212,81 @@ void print_assumptions(const RunOptions &run)
     print("mismatch_mv_rms", run.mismatch_mv, 3);
 }
 
-RunResult simulate(const Params &params, const RunOptions &run)
+// State codes of the logic that the cases name
+constexpr int OFFSET_CAL_STATE = 3;
+constexpr int CDR_ACQ_STATE = 4;
+constexpr int GAIN_CAL_STATE = 5;
+constexpr int OFFSET_RECAL_STATE = 6;
+constexpr int CDR_REACQ_STATE = 8;
+constexpr int GAIN_TOUCH_STATE = 11;
+
+// Time and word-clock cycles of the last visit to one state, read from the status the logic drives
+class StateTimer : public Logic {
+public:
+    StateTimer(std::unique_ptr<Logic> inner, int state) : inner_(std::move(inner)), state_(state) {}
+
+    void eval(const LogicInputs &inputs, double time_ps) override
+    {
+        inner_->eval(inputs, time_ps);
+        outputs_ = inner_->outputs();
+        bool inside = outputs_.state == state_;
+        if (inside && !inside_) {
+            entry_ps_ = time_ps;
+            exit_ps_.reset();
+            cycles_ = 0;
+        }
+        if (!inside && inside_)
+            exit_ps_ = time_ps;
+        if (inside && inputs.clk_word && !clock_)
+            ++cycles_;
+        clock_ = inputs.clk_word;
+        inside_ = inside;
+        last_ps_ = time_ps;
+    }
+
+    LogicOutputs outputs() const override { return outputs_; }
+
+    std::optional<double> span_ps() const
+    {
+        if (!entry_ps_)
+            return std::nullopt;
+        return (exit_ps_ ? *exit_ps_ : last_ps_) - *entry_ps_;
+    }
+
+    long cycles() const { return cycles_; }
+
+private:
+    std::unique_ptr<Logic> inner_;
+    int state_;
+    LogicOutputs outputs_;
+    bool inside_ = false;
+    bool clock_ = false;
+    long cycles_ = 0;
+    double last_ps_ = 0.0;
+    std::optional<double> entry_ps_;
+    std::optional<double> exit_ps_;
+};
+
+struct GainCalTime {
+    std::optional<double> span_ps;
+    long words = 0;
+};
+
+RunResult simulate(const Params &params, const RunOptions &run, GainCalTime *gain_cal = nullptr)
 {
-    auto logic = make_verilated_logic();
-    return run_link(params, run, *logic, logic_state_codes());
+    StateTimer logic(make_verilated_logic(), GAIN_CAL_STATE);
+    RunResult result = run_link(params, run, logic, logic_state_codes());
+    if (gain_cal)
+        *gain_cal = {logic.span_ps(), logic.cycles()};
+    return result;
+}
+
+void print_gain_cal(const std::string &prefix, const GainCalTime &gain_cal)
+{
+    if (!gain_cal.span_ps)
+        return;
+    print(prefix + "gain_cal_us", *gain_cal.span_ps * 1e-6, 4);
+    print(prefix + "gain_cal_words", double(gain_cal.words), 0);
 }
 
 // train
@@ -196,7 +297,7 @@ int train(const Options &options)
         throw UsageError("--ppm is required");
     RunOptions run = run_options(options, params, false);
     CheckerRegisters checker = logic_checker_registers();
-    run.read_registers = {checker.errors, checker.bits_low, checker.bits_high};
+    run.read_registers = {checker.errors, checker.bits_low, checker.bits_high, logic_control_registers().trained};
 
     print("ppm", run.ppm, 1);
     print_assumptions(run);
@@ -206,7 +307,12 @@ int train(const Options &options)
     run.time_after_fail_ps = run.max_time_ps;
     say("training from reset at " + number_text(run.ppm) + " ppm");
 
-    RunResult result = simulate(params, run);
+    for (const auto &[address, value] : run.register_writes)
+        say("register " + number_text(address) + " written with " + number_text(value) + " at " +
+            number_text(run.register_write_ps * 1e-6) + " us");
+
+    GainCalTime gain_cal;
+    RunResult result = simulate(params, run, &gain_cal);
     bool complete = true;
 
     print("locked", result.locked, 0);
@@ -229,6 +335,12 @@ int train(const Options &options)
     print("peak", codes.peak, 0);
     print("gain", codes.gain, 0);
     print("mon", codes.mon_level, 0);
+    print_gain_cal("", gain_cal);
+    if (auto trained = trained_codes(result)) {
+        print("trained_gain", trained->gain, 0);
+        print("trained_peak", trained->peak, 0);
+        print("trained_peak_at_end", trained->peak_at_end, 0);
+    }
     for (int i = 0; i < SLICERS; ++i)
         print("trim" + std::to_string(i), codes.trim[std::size_t(i)], 0);
 
@@ -416,14 +528,6 @@ double pinning_post_cursor(const Params &params, RunOptions run, const ControlRe
     held_h1_pct = *held.h1_pct;
     return std::max(0.0, PINNING_H1 - held_h1_pct / 100.0);
 }
-
-// State codes of the logic that the cases name
-constexpr int OFFSET_CAL_STATE = 3;
-constexpr int CDR_ACQ_STATE = 4;
-constexpr int GAIN_CAL_STATE = 5;
-constexpr int OFFSET_RECAL_STATE = 6;
-constexpr int CDR_REACQ_STATE = 8;
-constexpr int GAIN_TOUCH_STATE = 11;
 
 int logic_bench(const Options &options)
 {
@@ -650,7 +754,8 @@ int logic_bench(const Options &options)
     std::map<std::string, int> gains, peaks;
     for (const Case &entry : cases) {
         say("case " + entry.name);
-        RunResult result = simulate(params, entry.run);
+        GainCalTime gain_cal;
+        RunResult result = simulate(params, entry.run, &gain_cal);
         std::string why;
         bool pass = entry.judge(result, why);
         gains[entry.name] = result.final_codes.gain;
@@ -683,6 +788,7 @@ int logic_bench(const Options &options)
             print(entry.name + "_lock_time_us", *result.lock_time_ps * 1e-6, 4);
         if (result.fll_residual_ppm)
             print(entry.name + "_fll_residual_ppm", *result.fll_residual_ppm, 1);
+        print_gain_cal(entry.name + "_", gain_cal);
         if (result.locked_rise_ps) {
             print(entry.name + "_checker_errors", double(checker_errors(result)), 0);
             print(entry.name + "_checker_bits", double(checker_bits(result)), 0);
@@ -771,7 +877,7 @@ int main(int argc, char **argv)
     std::string command = argv[1];
     const std::vector<std::string> run_flags = {"--params", "--ppm", "--seed", "--rj-ps", "--noise-mv",
                                                 "--ref-phase-ps", "--dco-offset-ppm", "--slicer-offset-mv",
-                                                "--mismatch-mv", "--words-after-lock", "--trace"};
+                                                "--mismatch-mv", "--words-after-lock", "--write", "--trace"};
     try {
         if (command == "train")
             return train(Options(argc, argv, run_flags, {"--ring-stop-after-reset"}));

@@ -75,13 +75,15 @@ Every subcommand prints `name = number` lines on stdout and its progress on stde
 build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --trace build/model/train.csv
 ```
 
-This trains the lane from reset and then runs for `--words-after-lock` words (10⁵ by default) after `locked` rises. Other options are `--seed`, `--rj-ps`, `--noise-mv`, `--mismatch-mv`, `--ref-phase-ps`, `--dco-offset-ppm` (a fixed error of the whole ring table), `--slicer-offset-mv INDEX:MV` (repeatable), `--ring-stop-after-reset` and `--trace`, which writes one CSV line at each reference edge with the time, state, band, fine code, ring frequency error against 32 times the reference, and the last sampling phase.
+This trains the lane from reset and then runs for `--words-after-lock` words (10⁵ by default) after `locked` rises. Other options are `--seed`, `--rj-ps`, `--noise-mv`, `--mismatch-mv`, `--ref-phase-ps`, `--dco-offset-ppm` (a fixed error of the whole ring table), `--slicer-offset-mv INDEX:MV` (repeatable), `--write ADDR:VALUE` (repeatable, register writes one a word from 0.5 µs on, in the order given), `--ring-stop-after-reset` and `--trace`, which writes one CSV line at each reference edge with the time, state, band, fine code, ring frequency error against 32 times the reference, and the last sampling phase.
 
 | Figure | Meaning |
 |---|---|
 | `lock_time_us` | Later of the last rise of `locked` and the first word of the error-free run of words that lasts to the end of the run. It is printed only if `locked` stays high and `fail` stays low to the end. A training that never locks runs on to the end of the 20 µs window even after FAIL, prints no lock time, and exits with status 3. The `model` bench then prints the end of that run (`end_us`) as `lock_time_us`, a bound the lock time cannot beat, and no other figure. |
 | `locked`, `fail`, `status` | Outputs of the logic at the end of the run |
 | `band`, `fine`, `peak`, `gain`, `mon`, `trim0` to `trim19` | Codes at the end of the run |
+| `gain_cal_us`, `gain_cal_words` | Time and word-clock cycles of the last visit to GAIN_CAL, from the status the logic drives, up to the next state or FAIL |
+| `trained_gain`, `trained_peak`, `trained_peak_at_end` | TRAINED as last read through the register port (bits 4:0, 10:8 and 12) |
 | `fll_residual_ppm` | Ring frequency against 32 times the reference, without the proportional step, averaged from the exit of FLL until the end of the next state or 1 µs, because the fine code dithers through its sigma-delta |
 | `word_clock_min_mhz`, `word_clock_max_mhz` | Slowest and fastest `clk_word` period seen from the divider release until `locked` rises |
 | `phase_pp_ui` | Peak-to-peak sampling phase of data phase 0 against the centre of the symbol it samples, over every word after `locked` rises |
@@ -112,7 +114,7 @@ This gives the model's sub-eye heights for a pattern that `build/bin/prbs_source
 build/bin/baize_model logic-bench --params tests/cases/model_params_tt.txt
 ```
 
-This runs the closed-loop cases below, each from reset and each to 2000 words after `locked` rises (`--words-after-lock` changes that). A case that does not end as expected counts in `failures` and is named on stderr. It prints `NAME_pass` for every case, with its lock time, frequency-loop residual and checker counts where it has them, then `cases`, `failures` and `calfail_cases`.
+This runs the closed-loop cases below, each from reset and each to 2000 words after `locked` rises (`--words-after-lock` changes that). A case that does not end as expected counts in `failures` and is named on stderr. It prints `NAME_pass` for every case, with its lock time, frequency-loop residual, time in GAIN_CAL (`NAME_gain_cal_us`, `NAME_gain_cal_words`) and checker counts where it has them, then `cases`, `failures` and `calfail_cases`.
 
 | Case | Run | Expected end |
 |---|---|---|
