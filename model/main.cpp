@@ -446,6 +446,8 @@ struct Case {
     RunOptions run;
     std::function<bool(const RunResult &, std::string &)> judge;
     bool calfail = false;
+    // case whose trained gain is written to GAIN_SET with the manual gain bit
+    std::string manual_gain_from = "";
 };
 
 constexpr double LOCK_LIMIT_PS = 10.0e6;
@@ -543,6 +545,7 @@ int logic_bench(const Options &options)
     ControlRegisters control = logic_control_registers();
 
     std::vector<Case> cases;
+    std::map<std::string, int> gains, peaks;
     for (double ppm : {300.0, -300.0}) {
         Case entry{ppm > 0 ? "lock_plus300" : "lock_minus300", base, {}};
         entry.run.ppm = ppm;
@@ -626,6 +629,14 @@ int logic_bench(const Options &options)
         cases.push_back(entry);
     }
 
+    // Gain from 31 with the peaking started at either end, the longest walks of GAIN_CAL
+    for (unsigned peak : {7u, 0u}) {
+        Case entry{"peak_" + std::to_string(peak) + "_gain_31", base, locks_with_fll};
+        entry.run.ppm = 300.0;
+        entry.run.register_writes = {{control.gain_set, 31}, {control.peak, peak}, {control.control, control.start}};
+        cases.push_back(entry);
+    }
+
     // An extra post-cursor that no peaking code takes out holds the code at 7
     {
         say("post-cursor for peak_pinned from a training held at peaking code 7");
@@ -682,9 +693,38 @@ int logic_bench(const Options &options)
                 why = "peaking code " + std::to_string(result.final_codes.peak) + " under a manual 3";
                 return false;
             }
-            auto trained = result.registers.find(control.trained);
-            if (trained == result.registers.end() || int(trained->second & 0x1f) != result.final_codes.gain) {
+            auto trained = trained_codes(result);
+            if (!trained || trained->gain != result.final_codes.gain) {
                 why = "TRAINED does not read back the gain found";
+                return false;
+            }
+            if (trained->peak != 3 || trained->peak_at_end) {
+                why = "TRAINED reads peaking code " + std::to_string(trained->peak) +
+                      (trained->peak_at_end ? " held at an end" : "") + " under a manual 3";
+                return false;
+            }
+            return true;
+        };
+        cases.push_back(entry);
+    }
+
+    // Manual gain at the code that lock_minus300 trained
+    {
+        Case entry{"gain_manual", base, {}};
+        entry.run.ppm = -300.0;
+        entry.manual_gain_from = "lock_minus300";
+        entry.run.read_registers.push_back(control.trained);
+        entry.judge = [&gains](const RunResult &result, std::string &why) {
+            if (!locks_with_fll(result, why))
+                return false;
+            int manual = gains["lock_minus300"];
+            if (result.final_codes.gain != manual) {
+                why = "gain " + std::to_string(result.final_codes.gain) + " under a manual " + std::to_string(manual);
+                return false;
+            }
+            auto trained = trained_codes(result);
+            if (!trained || trained->gain != manual) {
+                why = "TRAINED does not read back the manual gain";
                 return false;
             }
             return true;
@@ -751,11 +791,16 @@ int logic_bench(const Options &options)
     }
 
     int failures = 0, calfail_cases = 0;
-    std::map<std::string, int> gains, peaks;
     for (const Case &entry : cases) {
         say("case " + entry.name);
+        RunOptions run = entry.run;
+        if (!entry.manual_gain_from.empty()) {
+            unsigned gain = unsigned(gains.count(entry.manual_gain_from) ? gains[entry.manual_gain_from] : 0);
+            run.register_writes = {{control.gain_set, gain}, {control.control, control.start | control.gain_manual}};
+            print(entry.name + "_set", gain, 0);
+        }
         GainCalTime gain_cal;
-        RunResult result = simulate(params, entry.run, &gain_cal);
+        RunResult result = simulate(params, run, &gain_cal);
         std::string why;
         bool pass = entry.judge(result, why);
         gains[entry.name] = result.final_codes.gain;

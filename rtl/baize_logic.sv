@@ -320,6 +320,8 @@ module baize_logic (
         .start_peak  (peak_set),
         .active      (state == GAIN_CAL),
         .touch_up    (state == GAIN_TOUCH),
+        .gain_manual (gain_manual),
+        .peak_manual (peak_manual),
         .symbols     (symbols),
         .gain        (gain_found),
         .peak        (peak_found),

@@ -8,6 +8,8 @@ module gain_cal (
     input  logic [2:0]   start_peak,
     input  logic         active,
     input  logic         touch_up,
+    input  logic         gain_manual,
+    input  logic         peak_manual,
     // The edge bits take no part in either loop.
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [159:0] symbols,
@@ -130,11 +132,12 @@ module gain_cal (
     assign scaled = short_window ? {over[7:0], 3'd0} : long_window ? over : {over[9:0], 1'b0};
 
     // One eighth of all symbols lie above +3 Delta when the outer level sits on the monitor threshold.
+    // Under manual gain every window counts as balanced.
     assign size = scaled > TARGET ? scaled - TARGET : TARGET - scaled;
-    assign low = scaled < TARGET - BAND;
-    assign high = scaled > TARGET + BAND;
-    assign coarse_low = scaled < FEW;
-    assign coarse_high = scaled > MANY;
+    assign low = !gain_manual && scaled < TARGET - BAND;
+    assign high = !gain_manual && scaled > TARGET + BAND;
+    assign coarse_low = !gain_manual && scaled < FEW;
+    assign coarse_high = !gain_manual && scaled > MANY;
 
     // gain step, or the better of the last two codes at a reversal
     assign gain_reversal = have_previous && (low || high) && low != previous_up;
@@ -163,7 +166,7 @@ module gain_cal (
 
     // The dead band of 2 sqrt(N) is a noise guard only. The sum weighs 3 h1 against the spread of
     // the other ISI, so its size does not measure h1, and the code settles on the sign reversal.
-    assign peak_quiet = square_held <= guard;
+    assign peak_quiet = peak_manual || square_held <= guard;
     assign peak_reversal = have_peak_previous && peak_up != previous_peak_up;
     assign peak_pinned = (peak_up && peak == 3'd7) || (!peak_up && peak == 3'd0);
 
@@ -356,6 +359,14 @@ module gain_cal (
 
                     default: phase <= IDLE;
                 endcase
+            end
+
+            // A manual bit holds the code at its register, so TRAINED reads the code applied.
+            if (gain_manual)
+                gain <= start_gain;
+            if (peak_manual) begin
+                peak <= start_peak;
+                peak_at_end <= 1'b0;
             end
         end
 
