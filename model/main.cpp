@@ -5,6 +5,7 @@
 #include "params.hpp"
 #include "pattern_files.hpp"
 #include "simulator.hpp"
+#include "state_timer.hpp"
 
 #include <algorithm>
 #include <cerrno>
@@ -219,53 +220,6 @@ constexpr int GAIN_CAL_STATE = 5;
 constexpr int OFFSET_RECAL_STATE = 6;
 constexpr int CDR_REACQ_STATE = 8;
 constexpr int GAIN_TOUCH_STATE = 11;
-
-// Time and word-clock cycles of the last visit to one state, read from the status the logic drives
-class StateTimer : public Logic {
-public:
-    StateTimer(std::unique_ptr<Logic> inner, int state) : inner_(std::move(inner)), state_(state) {}
-
-    void eval(const LogicInputs &inputs, double time_ps) override
-    {
-        inner_->eval(inputs, time_ps);
-        outputs_ = inner_->outputs();
-        bool inside = outputs_.state == state_;
-        if (inside && !inside_) {
-            entry_ps_ = time_ps;
-            exit_ps_.reset();
-            cycles_ = 0;
-        }
-        if (!inside && inside_)
-            exit_ps_ = time_ps;
-        if (inside && inputs.clk_word && !clock_)
-            ++cycles_;
-        clock_ = inputs.clk_word;
-        inside_ = inside;
-        last_ps_ = time_ps;
-    }
-
-    LogicOutputs outputs() const override { return outputs_; }
-
-    std::optional<double> span_ps() const
-    {
-        if (!entry_ps_)
-            return std::nullopt;
-        return (exit_ps_ ? *exit_ps_ : last_ps_) - *entry_ps_;
-    }
-
-    long cycles() const { return cycles_; }
-
-private:
-    std::unique_ptr<Logic> inner_;
-    int state_;
-    LogicOutputs outputs_;
-    bool inside_ = false;
-    bool clock_ = false;
-    long cycles_ = 0;
-    double last_ps_ = 0.0;
-    std::optional<double> entry_ps_;
-    std::optional<double> exit_ps_;
-};
 
 struct GainCalTime {
     std::optional<double> span_ps;

@@ -6,6 +6,7 @@
 #include "params.hpp"
 #include "pattern_files.hpp"
 #include "simulator.hpp"
+#include "state_timer.hpp"
 
 #include <gtest/gtest.h>
 
@@ -15,6 +16,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <memory>
 #include <sstream>
 
 using namespace model;
@@ -652,4 +654,53 @@ TEST(LockTime, NoLockWithoutALastingRun)
     LockEvidence failed = evidence(2000, {{1000, true}});
     failed.fail_low_to_end = false;
     EXPECT_FALSE(lock_time_ps(failed));
+}
+
+// Time in a state
+
+namespace {
+
+// Word clock of 2 ns evaluated every 1 ns, with the state scripted by time
+double visit(const std::function<int(double)> &state_at, double end_ps, long &cycles)
+{
+    auto scripted = std::make_unique<ScriptedLogic>();
+    ScriptedLogic *logic = scripted.get();
+    StateTimer timer(std::move(scripted), 5);
+    LogicInputs inputs;
+    for (long k = 0; k * 1000.0 <= end_ps; ++k) {
+        double time_ps = double(k) * 1000.0;
+        inputs.clk_word = k % 2 == 0;
+        logic->held.state = state_at(time_ps);
+        timer.eval(inputs, time_ps);
+        EXPECT_EQ(timer.outputs().state, logic->held.state);
+    }
+    cycles = timer.cycles();
+    return timer.span_ps().value_or(-1.0);
+}
+
+} // namespace
+
+TEST(StateTimer, LastVisitOnly)
+{
+    long cycles = 0;
+    double span = visit(
+        [](double t) { return t >= 10000.0 && t < 30000.0 ? 5 : t >= 50000.0 && t < 60000.0 ? 5 : 6; }, 80000.0,
+        cycles);
+    EXPECT_DOUBLE_EQ(span, 10000.0);
+    EXPECT_EQ(cycles, 5);
+}
+
+TEST(StateTimer, VisitThatLastsToTheEnd)
+{
+    long cycles = 0;
+    double span = visit([](double t) { return t >= 21000.0 ? 5 : 4; }, 40000.0, cycles);
+    EXPECT_DOUBLE_EQ(span, 19000.0);
+    EXPECT_EQ(cycles, 10);
+}
+
+TEST(StateTimer, NoVisit)
+{
+    long cycles = 0;
+    EXPECT_DOUBLE_EQ(visit([](double) { return 4; }, 40000.0, cycles), -1.0);
+    EXPECT_EQ(cycles, 0);
 }
