@@ -714,11 +714,11 @@ int logic_bench(const Options &options)
         entry.run.noise_mv = 0.0;
         cases.push_back(entry);
     }
+    // GAIN_CAL ends within its bound on any monitor, so the case takes the longest start of peak_7_gain_31.
     {
         Case entry = environment("gain_timeout", statuses.gain_timeout, GAIN_CAL_STATE);
         entry.run.ref_ppm = FAST_REF_PPM;
-        entry.run.monitor_share = 0.2;
-        entry.run.register_writes = {{control.gain_set, 31}, {control.control, control.start}};
+        entry.run.register_writes = {{control.gain_set, 31}, {control.peak, 7}, {control.control, control.start}};
         cases.push_back(entry);
     }
     {

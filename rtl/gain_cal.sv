@@ -27,9 +27,13 @@ module gain_cal (
     localparam logic [10:0] BAND = 11'd16;
     localparam logic [10:0] FEW = 11'd96;
     localparam logic [10:0] MANY = 11'd160;
+    localparam logic [10:0] FEWEST = 11'd32;
+    localparam logic [10:0] MOST = 11'd256;
+    localparam logic [1:0]  LAST_GAIN_WINDOW = 2'd2;
+    localparam logic [1:0]  LAST_COARSE_WINDOW = 2'd1;
 
     typedef enum logic [2:0] {IDLE, SETTLE, COUNT, WEIGH, DECIDE, HOLD} phase_t;
-    typedef enum logic [2:0] {COARSE, GAIN_ONLY, ALTERNATE, LAST_GAIN, TOUCH} stage_t;
+    typedef enum logic [2:0] {COARSE, GAIN, PEAKING, LAST_GAIN, TOUCH} stage_t;
 
     phase_t             phase;
     stage_t             stage;
@@ -38,8 +42,12 @@ module gain_cal (
     logic [4:0]         settle_end;
     logic               short_window;
     logic               long_window;
-    logic               peak_turn;
     logic [1:0]         gain_windows;
+    logic [1:0]         coarse_windows;
+    logic               coarse_capped;
+    logic               have_coarse;
+    logic               coarse_up;
+    logic               peak_moved;
     logic               second;
     logic               closing;
 
@@ -58,10 +66,14 @@ module gain_cal (
     logic [10:0]        size;
     logic               coarse_low;
     logic               coarse_high;
+    logic               coarse_reversal;
+    logic               coarse_saturated;
+    logic [4:0]         coarse_next;
     logic               low;
     logic               high;
     logic               gain_reversal;
     logic               gain_saturated;
+    logic               gain_capped;
     logic [4:0]         gain_next;
     logic               have_previous;
     logic               previous_up;
@@ -88,6 +100,7 @@ module gain_cal (
     logic               have_peak_previous;
     logic               previous_peak_up;
     logic [2:0]         previous_peak;
+    logic [4:0]         previous_peak_gain;
     logic [10:0]        previous_magnitude;
     logic [10:0]        previous_counted;
 
@@ -121,12 +134,13 @@ module gain_cal (
 
     // Coarse windows count 4 words, peaking windows and the last two gain windows 32, the others 16.
     assign short_window = stage == COARSE;
-    assign long_window = (stage == ALTERNATE && peak_turn) || stage == LAST_GAIN;
+    assign long_window = stage == PEAKING || stage == LAST_GAIN;
     assign last_word = short_window ? 5'd3 : long_window ? 5'd31 : 5'd15;
 
-    // A coarse window may take a word from the previous code, which only delays the next step, because
-    // every coarse step goes the same way.
-    assign settle_end = short_window ? COARSE_SETTLE_WORDS : SETTLE_WORDS;
+    // A coarse window may take a word from the previous gain, which only delays the next step, because
+    // every step of a pass goes the same way. A word from the previous peaking code could end the pass
+    // early, so the first window after a peaking step settles for the full 8 words.
+    assign settle_end = short_window && !peak_moved ? COARSE_SETTLE_WORDS : SETTLE_WORDS;
 
     // monitor hits scaled to a 1024-symbol window
     assign scaled = short_window ? {over[7:0], 3'd0} : long_window ? over : {over[9:0], 1'b0};
@@ -139,9 +153,23 @@ module gain_cal (
     assign coarse_low = !gain_manual && scaled < FEW;
     assign coarse_high = !gain_manual && scaled > MANY;
 
+    // Coarse step of two codes below 1/32 and from 1/4 on, where every +3 symbol lies above the monitor
+    // and the fraction no longer moves with the gain. The step stops at either end of the range.
+    assign coarse_reversal = have_coarse && (coarse_low || coarse_high) && coarse_low != coarse_up;
+    assign coarse_saturated = (coarse_low && gain == 5'd31) || (coarse_high && gain == 5'd0);
+    always_comb
+        if (coarse_low)
+            coarse_next = scaled < FEWEST && gain != 5'd30 ? gain + 5'd2 : gain + 5'd1;
+        else
+            coarse_next = scaled >= MOST && gain != 5'd1 ? gain - 5'd2 : gain - 5'd1;
+
     // gain step, or the better of the last two codes at a reversal
     assign gain_reversal = have_previous && (low || high) && low != previous_up;
     assign gain_saturated = (low && gain == 5'd31) || (high && gain == 5'd0);
+
+    // At most three gain windows before a peaking window. The last one keeps its code rather than step to
+    // one that no window has judged, because the peaking window follows at that gain.
+    assign gain_capped = stage == GAIN && gain_windows == LAST_GAIN_WINDOW;
     always_comb
         if (!low && !high)
             gain_next = gain;
@@ -175,8 +203,12 @@ module gain_cal (
             phase <= IDLE;
             stage <= COARSE;
             words <= '0;
-            peak_turn <= 1'b0;
             gain_windows <= '0;
+            coarse_windows <= '0;
+            coarse_capped <= 1'b0;
+            have_coarse <= 1'b0;
+            coarse_up <= 1'b0;
+            peak_moved <= 1'b0;
             second <= 1'b0;
             closing <= 1'b0;
             last_code <= '0;
@@ -193,6 +225,7 @@ module gain_cal (
             have_peak_previous <= 1'b0;
             previous_peak_up <= 1'b0;
             previous_peak <= '0;
+            previous_peak_gain <= '0;
             previous_magnitude <= '0;
             previous_counted <= '0;
             square_held <= '0;
@@ -222,8 +255,11 @@ module gain_cal (
                         else
                             stage <= COARSE;
                         words <= '0;
-                        peak_turn <= 1'b0;
                         gain_windows <= '0;
+                        coarse_windows <= '0;
+                        coarse_capped <= 1'b0;
+                        have_coarse <= 1'b0;
+                        peak_moved <= 1'b0;
                         second <= 1'b0;
                         closing <= 1'b0;
                         have_previous <= 1'b0;
@@ -241,6 +277,7 @@ module gain_cal (
                             over <= '0;
                             counted <= '0;
                             agree <= '0;
+                            peak_moved <= 1'b0;
                         end
                     end
 
@@ -249,7 +286,7 @@ module gain_cal (
                         over <= over + {5'd0, word_over};
                         counted <= counted + {5'd0, word_counted};
                         agree <= agree + {5'd0, word_agree};
-                        if (words == last_word && long_window && stage == ALTERNATE)
+                        if (words == last_word && stage == PEAKING)
                             phase <= WEIGH;
                         else if (words == last_word)
                             phase <= DECIDE;
@@ -268,91 +305,110 @@ module gain_cal (
                         phase <= SETTLE;
                         words <= '0;
 
-                        if (stage == COARSE) begin
-                            // one code a short window while the fraction is more than 1/32 from one eighth
-                            if (!coarse_low && !coarse_high) begin
-                                stage <= GAIN_ONLY;
-                            end else if ((coarse_low && gain == 5'd31) || (coarse_high && gain == 5'd0)) begin
-                                fail <= 1'b1;
-                                phase <= HOLD;
-                            end else begin
-                                gain <= coarse_low ? gain + 5'd1 : gain - 5'd1;
+                        case (stage)
+                            // Short windows while the fraction lies outside 3/32 to 5/32. A pass ends inside,
+                            // at its first change of direction, or after two windows when it follows a
+                            // peaking step, and the gain windows take over.
+                            COARSE: begin
+                                coarse_windows <= coarse_windows + 2'd1;
+                                if (!coarse_low && !coarse_high || coarse_reversal) begin
+                                    stage <= GAIN;
+                                    gain_windows <= '0;
+                                    have_previous <= 1'b0;
+                                end else if (coarse_saturated) begin
+                                    fail <= 1'b1;
+                                    phase <= HOLD;
+                                end else begin
+                                    gain <= coarse_next;
+                                    have_coarse <= 1'b1;
+                                    coarse_up <= coarse_low;
+                                    if (coarse_capped && coarse_windows == LAST_COARSE_WINDOW) begin
+                                        stage <= GAIN;
+                                        gain_windows <= '0;
+                                        have_previous <= 1'b0;
+                                    end
+                                end
                             end
 
-                        end else if (stage == ALTERNATE && peak_turn) begin
-                            peak_turn <= 1'b0;
-                            if (peak_quiet) begin
-                                stage <= LAST_GAIN;
-                            end else if (peak_reversal) begin
-                                // Keep the code of negative sum when the two sums tie within the noise.
-                                if (peak_tie ? peak_up : previous_weighed_held < weighed_held)
-                                    peak <= previous_peak;
-                                stage <= LAST_GAIN;
-                            end else if (peak_pinned) begin
-                                peak_at_end <= 1'b1;
-                                stage <= LAST_GAIN;
-                            end else begin
-                                peak <= peak_up ? peak + 3'd1 : peak - 3'd1;
-                                have_peak_previous <= 1'b1;
-                                previous_peak_up <= peak_up;
-                                previous_peak <= peak;
-                                previous_magnitude <= magnitude;
-                                previous_counted <= counted;
-                                have_previous <= 1'b0;
-                                gain_windows <= '0;
+                            PEAKING: begin
+                                if (peak_quiet) begin
+                                    stage <= LAST_GAIN;
+                                end else if (peak_reversal) begin
+                                    // Keep the code of negative sum when the two sums tie within the noise.
+                                    // Going back to the previous code also takes back the gain its window
+                                    // was judged at.
+                                    if (peak_tie ? peak_up : previous_weighed_held < weighed_held) begin
+                                        peak <= previous_peak;
+                                        gain <= previous_peak_gain;
+                                        have_previous <= 1'b0;
+                                    end
+                                    stage <= LAST_GAIN;
+                                end else if (peak_pinned) begin
+                                    peak_at_end <= 1'b1;
+                                    stage <= LAST_GAIN;
+                                end else begin
+                                    peak <= peak_up ? peak + 3'd1 : peak - 3'd1;
+                                    have_peak_previous <= 1'b1;
+                                    previous_peak_up <= peak_up;
+                                    previous_peak <= peak;
+                                    previous_peak_gain <= gain;
+                                    previous_magnitude <= magnitude;
+                                    previous_counted <= counted;
+                                    stage <= COARSE;
+                                    coarse_windows <= '0;
+                                    coarse_capped <= 1'b1;
+                                    have_coarse <= 1'b0;
+                                    peak_moved <= 1'b1;
+                                end
                             end
 
-                        // gain windows: step, or settle at balance or at a reversal
-                        end else if ((low || high) && !gain_reversal && gain_saturated) begin
-                            fail <= 1'b1;
-                            phase <= HOLD;
-                        end else begin
-                            gain <= gain_next;
-                            if (!low && !high || gain_reversal) begin
-                                have_previous <= 1'b0;
-                            end else begin
-                                have_previous <= 1'b1;
-                                previous_up <= low;
-                                previous_gain <= gain;
-                                previous_size <= size;
-                            end
-
-                            case (stage)
-                                GAIN_ONLY:
+                            // gain windows: step, or settle at balance or at a reversal
+                            default:
+                                if ((low || high) && !gain_reversal && gain_saturated) begin
+                                    fail <= 1'b1;
+                                    phase <= HOLD;
+                                end else begin
                                     if (!low && !high || gain_reversal) begin
-                                        stage <= ALTERNATE;
-                                        peak_turn <= 1'b1;
+                                        gain <= gain_next;
+                                        have_previous <= 1'b0;
+                                    end else if (!gain_capped) begin
+                                        gain <= gain_next;
+                                        have_previous <= 1'b1;
+                                        previous_up <= low;
+                                        previous_gain <= gain;
+                                        previous_size <= size;
                                     end
-                                // Allow four windows, because a peaking step can move the balance by two
-                                // gain codes and the gain may then end on a reversal one code beyond.
-                                ALTERNATE: begin
-                                    gain_windows <= gain_windows + 2'd1;
-                                    if (!low && !high || gain_reversal || gain_windows == 2'd3)
-                                        peak_turn <= 1'b1;
-                                end
-                                LAST_GAIN: begin
-                                    second <= 1'b1;
-                                    if (second) begin
-                                        done <= 1'b1;
-                                        phase <= HOLD;
-                                    end
-                                end
-                                // At most two codes. A change in the last window settles for 8 more words,
-                                // so that the first words after LOCKED come from the final gain.
-                                TOUCH: begin
-                                    second <= second || low || high;
-                                    if (!low && !high || gain_reversal || second) begin
-                                        if (gain_next == gain) begin
-                                            done <= 1'b1;
-                                            phase <= HOLD;
-                                        end else begin
-                                            closing <= 1'b1;
+
+                                    case (stage)
+                                        GAIN: begin
+                                            gain_windows <= gain_windows + 2'd1;
+                                            if (!low && !high || gain_reversal || gain_capped)
+                                                stage <= PEAKING;
                                         end
-                                    end
+                                        LAST_GAIN: begin
+                                            second <= 1'b1;
+                                            if (second) begin
+                                                done <= 1'b1;
+                                                phase <= HOLD;
+                                            end
+                                        end
+                                        // At most two codes. A change in the last window settles for 8 more
+                                        // words, so that the first words after LOCKED come from the final gain.
+                                        TOUCH: begin
+                                            second <= second || low || high;
+                                            if (!low && !high || gain_reversal || second) begin
+                                                if (gain_next == gain) begin
+                                                    done <= 1'b1;
+                                                    phase <= HOLD;
+                                                end else begin
+                                                    closing <= 1'b1;
+                                                end
+                                            end
+                                        end
+                                        default: ;
+                                    endcase
                                 end
-                                default: ;
-                            endcase
-                        end
+                        endcase
                     end
 
                     HOLD: phase <= HOLD;

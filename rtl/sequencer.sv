@@ -53,7 +53,8 @@ module sequencer (
     localparam logic [7:0] FLL_TICKS = 8'd125;
     localparam logic [7:0] OFFSET_TICKS = 8'd31;
     localparam logic [7:0] CDR_TICKS = 8'd125;
-    localparam logic [7:0] GAIN_TICKS = 8'd125;
+    // GAIN_CAL ends within 1540 words from any start, 3.08 us at -300 ppm.
+    localparam logic [7:0] GAIN_TICKS = 8'd196;
     localparam logic [7:0] WAIT_TICKS = 8'd8;
     localparam logic [7:0] REACQ_TICKS = 8'd16;
     localparam logic [7:0] TOUCH_TICKS = 8'd13;

@@ -88,13 +88,41 @@ GAIN_CAL runs these windows in turn:
 
 | Stage | Window (words counted) | Rule | Ends |
 |---|---|---|---|
-| coarse gain | 4 | one gain code a window while the fraction is outside 3/32 to 5/32 | when the fraction is inside |
-| gain | 16 | gain loop | at balance or at a reversal |
-| peaking | 32 | peaking loop | when the code freezes |
-| gain between peaking steps | 16 | gain loop | at balance, at a reversal or after 4 windows, then the next peaking window |
+| coarse gain | 4 | one gain code a window while the fraction is outside 3/32 to 5/32, two codes below 1/32 and from 1/4 on | when the fraction is inside, at the first change of direction, or after 2 windows in a pass that follows a peaking step |
+| gain | 16 | gain loop | at balance, at a reversal or after 3 windows |
+| peaking | 32 | peaking loop | when the code freezes, or with a peaking step and another coarse pass |
 | last gain | 32 | gain loop | after 2 windows, with `done` |
 
-One peaking code moves the balance by up to two gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2, and the ss_hot set 15 at code 4 and 17 at code 3), so the gain settles before the next peaking decision. A move of two codes that ends on a reversal takes four windows: one at the old gain, one at each new code and one beyond. With a cap of three windows, the ss_hot set took its peaking window at code 3 on gain 18, which no window had judged and which put 208 of 1024 symbols above the monitor. The sum read +38 of 128 there, and training kept code 4 with a sub-eye of 42.6 mV, against 52.3 mV at code 3 (model, noise-free, 0 ppm). In the model's `logic-bench` on the tt set at ±300 ppm, GAIN_CAL took 1.0 µs from gain 8 and peaking 5 and froze at code 3. From gain 0 it took 1.18 µs and from gain 31 1.50 µs, against a time-out of 2.0 µs. The coarse windows may count a word taken at the previous code, which only delays the next step, because every coarse step goes the same way.
+One peaking code moves the balance by two to three gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2, and the ss_hot set 15 at code 4 and 17 at code 3), so the gain settles before the next peaking decision. After each peaking step a coarse pass takes most of that move in short windows, and the gain windows then settle the last code. From 1/4 on every +3 symbol lies above the monitor and the fraction no longer follows the gain (at peaking 7 on the tt set it read 208 to 288 of 1024 from gain 31 down to 8), so the coarse pass takes two codes a window wherever it reads 1/4 or more. The last gain window before a peaking window keeps its code instead of stepping, because the peaking window must run on a gain that a window has judged. A peaking window on an unjudged gain put 208 of 1024 symbols above the monitor on the ss_hot set, and training kept code 4 with a sub-eye of 42.6 mV, against 52.3 mV at code 3 (model, noise-free, 0 ppm). When the reversal goes back to the previous peaking code, the gain goes back to the code at which that peaking window was taken.
+
+A coarse window may count a word taken at the previous gain, which only delays the next step, because every step of a pass goes the same way. The first coarse window after a peaking step waits the full 8 words, because a word from the previous peaking code lies near balance and could end the pass early. A coarse pass also ends at its first change of direction, because one gain code can carry the fraction across the whole band from 3/32 to 5/32 (49 and 221 of 1024 at gains 7 and 8 on the ff_cold set), and the pass would otherwise step between the two codes for ever.
+
+### Time bound of GAIN_CAL
+
+Every stage of GAIN_CAL ends after a bounded number of windows, so the state ends within a bound from any start and any monitor. A coarse pass steps one way only, so the first pass takes at most 31 steps and a last window. The peaking code steps one way until it freezes, so at most 7 steps and 8 windows. The window lengths in word cycles are the settling wait, the count, one word for the products of a peaking window and one for the decision.
+
+| Window | Words |
+|---|---|
+| coarse | 6 + 4 + 1 = 11, or 13 for the first window after a peaking step |
+| gain | 8 + 16 + 1 = 25 |
+| peaking | 8 + 32 + 1 + 1 = 42 |
+| last gain | 8 + 32 + 1 = 41 |
+
+The longest path starts at one end of the gain range and one end of the peaking range.
+
+| Part | Windows | Words |
+|---|---|---|
+| first coarse pass | 32 | 352 |
+| gain windows | 3 | 75 |
+| peaking windows | 8 | 336 |
+| after each of 7 peaking steps, 2 coarse and 3 gain windows | 35 | 693 |
+| last gain windows | 2 | 82 |
+| entry and `done` | | 2 |
+| total | 80 | 1540 |
+
+At −300 ppm a word lasts 2.0006 ns, so 1540 words take 3.081 µs. The time-out of 196 ticks expires no earlier than 195 ticks (3.120 µs), which leaves 1.3% for the word clock. The time-outs of all states then add up to 607 ticks (9.71 µs).
+
+Before this bound the first gain stage had no cap, a coarse pass could step between two codes without end, and up to four gain windows followed each peaking step, against a time-out of 125 ticks. From GAIN_SET 31 and PEAK 7 training then ended with code 7 after 2.0 µs (model, tt set, +300 ppm, 5.03 mV noise, seeds 2 and 3). In the model's `logic-bench` on the tt set, GAIN_CAL now takes 1.07 to 1.11 µs from gain 8 and peaking 5 at ±300 ppm, 1.04 µs from gain 0, 1.36 µs from gain 31, and 1.80 and 1.22 µs from gain 31 with peaking 7 and 0. Over every start of GAIN_SET and PEAK (256 starts at ±300 ppm and seeds 1 and 3) it took at most 962 words, and every start locked on peaking code 3.
 
 The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUCH therefore runs after CDR_REACQ with the gain loop alone, in windows of 16 words. It stops at balance, at a reversal or after its second step, so the gain moves by at most two codes, and fails with code 14 if the gain would pass 0 or 31. When its last window changes the gain, it waits 8 more words before it ends, so that the first words after `locked` rises already come from the final gain. Without that wait a step on the last window gave one word error after lock (model, `logic-bench` case `peak_pinned`, whose eye is small). GAIN_TOUCH takes at most 62 words (124 ns at 500 MHz) against its time-out of 13 ticks.
 
