@@ -122,7 +122,7 @@ The longest path starts at one end of the gain range and one end of the peaking 
 
 At −300 ppm a word lasts 2.0006 ns, so 1540 words take 3.081 µs. The time-out of 196 ticks expires no earlier than 195 ticks (3.120 µs), which leaves 1.3% for the word clock. The time-outs of all states then add up to 607 ticks (9.71 µs).
 
-Before this bound the first gain stage had no cap, a coarse pass could step between two codes without end, and up to four gain windows followed each peaking step, against a time-out of 125 ticks. From GAIN_SET 31 and PEAK 7 training then ended with code 7 after 2.0 µs (model, tt set, +300 ppm, 5.03 mV noise, seeds 2 and 3). In the model's `logic-bench` on the tt set, GAIN_CAL now takes 1.07 to 1.11 µs from gain 8 and peaking 5 at ±300 ppm, 1.04 µs from gain 0, 1.36 µs from gain 31, and 1.80 and 1.22 µs from gain 31 with peaking 7 and 0. Over every start of GAIN_SET and PEAK (256 starts at ±300 ppm and seeds 1 and 3) it took at most 962 words, and every start locked on peaking code 3.
+Before this bound the first gain stage had no cap, a coarse pass could step between two codes without end, and up to four gain windows followed each peaking step, against a time-out of 125 ticks. From GAIN_SET 31 and PEAK 7 training then ended with code 7 after 2.0 µs (model, tt set, +300 ppm, 5.03 mV noise, seeds 2 and 3). In the model's `logic-bench` on the tt set, GAIN_CAL now takes 1.07 to 1.11 µs from gain 8 and peaking 5 at ±300 ppm, 1.04 µs from gain 0, 1.36 µs from gain 31, and 1.80 and 1.22 µs from gain 31 with peaking 7 and 0. Over all 256 starts of GAIN_SET and PEAK, each at +300 ppm with seeds 1 and 2 and at −300 ppm with seeds 1 and 3 (5.03 mV noise), it took at most 962 words, and all 1024 runs locked on peaking code 3 with gain 9 or 10.
 
 The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUCH therefore runs after CDR_REACQ with the gain loop alone, in windows of 16 words. It stops at balance, at a reversal or after its second step, so the gain moves by at most two codes, and fails with code 14 if the gain would pass 0 or 31. When its last window changes the gain, it waits 8 more words before it ends, so that the first words after `locked` rises already come from the final gain. Without that wait a step on the last window gave one word error after lock (model, `logic-bench` case `peak_pinned`, whose eye is small). GAIN_TOUCH takes at most 62 words (124 ns at 500 MHz) against its time-out of 13 ticks.
 
