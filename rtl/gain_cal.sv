@@ -29,8 +29,8 @@ module gain_cal (
     localparam logic [10:0] MANY = 11'd160;
     localparam logic [10:0] FEWEST = 11'd32;
     localparam logic [10:0] MOST = 11'd256;
-    localparam logic [1:0]  LAST_GAIN_WINDOW = 2'd2;
-    localparam logic [1:0]  LAST_COARSE_WINDOW = 2'd1;
+    localparam logic [1:0]  FINAL_GAIN_WINDOW = 2'd2;
+    localparam logic [1:0]  FINAL_COARSE_WINDOW = 2'd1;
 
     typedef enum logic [2:0] {IDLE, SETTLE, COUNT, WEIGH, DECIDE, HOLD} phase_t;
     typedef enum logic [2:0] {COARSE, GAIN, PEAKING, LAST_GAIN, TOUCH} stage_t;
@@ -169,7 +169,7 @@ module gain_cal (
 
     // At most three gain windows before a peaking window. The last one keeps its code rather than step to
     // one that no window has judged, because the peaking window follows at that gain.
-    assign gain_capped = stage == GAIN && gain_windows == LAST_GAIN_WINDOW;
+    assign gain_capped = stage == GAIN && gain_windows == FINAL_GAIN_WINDOW;
     always_comb
         if (!low && !high)
             gain_next = gain;
@@ -322,7 +322,7 @@ module gain_cal (
                                     gain <= coarse_next;
                                     have_coarse <= 1'b1;
                                     coarse_up <= coarse_low;
-                                    if (coarse_capped && coarse_windows == LAST_COARSE_WINDOW) begin
+                                    if (coarse_capped && coarse_windows == FINAL_COARSE_WINDOW) begin
                                         stage <= GAIN;
                                         gain_windows <= '0;
                                         have_previous <= 1'b0;
