@@ -76,7 +76,7 @@ The pair of windows is needed because the small step's limit cycle can last abou
 
 GAIN_CAL sets the VGA gain and the CTLE peaking code at the sampling instant that the CDR holds, with the monitor slicers as error slicers. The CDR keeps tracking with the small step, so the instant follows the pulse as the codes change. Each window waits 8 words after the last change (6 in the coarse gain windows) and then counts. A peaking window takes one more word to form its products before it decides. A symbol is +3 when the lo, mid and hi slicers all read 1, and its monitor bit m is 1 when it lies above the monitor threshold (2Δ + mon × Δ/16, 3Δ at mon 16).
 
-The gain loop counts the monitor bits of all symbols. When the outer level sits on the monitor threshold, half of the +3 symbols and one eighth of all symbols lie above it. That fraction rises with the gain from any start, so the loop has a single balance point, and ±1 symbols taken for ±3 cannot balance it. A window steps the gain by one code toward balance. Gain windows that settle the gain end at balance (the fraction within 1/64 of one eighth) or at the first change of direction, where they keep whichever of the last two codes was nearer balance. The gain fails with code 8 if it would pass 0 or 31.
+The gain loop counts the monitor bits of all symbols. When the outer level sits on the monitor threshold, half of the +3 symbols and one eighth of all symbols lie above it. That fraction rises with the gain from any start, so the loop has a single balance point, and ±1 symbols taken for ±3 cannot balance it. A gain window steps the gain by one code toward balance. Gain windows that settle the gain end at balance (the fraction within 1/64 of one eighth) or at the first change of direction, where they keep whichever of the last two codes was nearer balance. The gain fails with code 8 if it would pass 0 or 31.
 
 One gain code can carry the fraction across the whole balance band, because most +3 symbols of PRBS7 lie closer together than one gain step. The gain then ends on the nearer of two codes, and the fraction in LOCKED stays well away from one eighth. On the model's ff_cold set at peaking code 3, gain 7 put 49 of 1024 symbols above the monitor and gain 8 put 221, so training kept gain 7 and LOCKED read a fraction of 0.047 (noise-free). At the loop's mean sampling instant and without noise, the median +3 sample lies 3 mV under the 150 mV monitor threshold at gain 7 and 8 mV over it at gain 8, so gain 7 is also the nearer code in millivolts.
 
