@@ -75,13 +75,15 @@ Every subcommand prints `name = number` lines on stdout and its progress on stde
 build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --trace build/model/train.csv
 ```
 
-This trains the lane from reset and then runs for `--words-after-lock` words (10⁵ by default) after `locked` rises. Other options are `--seed`, `--rj-ps`, `--noise-mv`, `--mismatch-mv`, `--ref-phase-ps`, `--dco-offset-ppm` (a fixed error of the whole ring table), `--slicer-offset-mv INDEX:MV` (repeatable), `--ring-stop-after-reset` and `--trace`, which writes one CSV line at each reference edge with the time, state, band, fine code, ring frequency error against 32 times the reference, and the last sampling phase.
+This trains the lane from reset and then runs for `--words-after-lock` words (10⁵ by default) after `locked` rises. Other options are `--seed`, `--rj-ps`, `--noise-mv`, `--mismatch-mv`, `--ref-phase-ps`, `--dco-offset-ppm` (a fixed error of the whole ring table), `--slicer-offset-mv INDEX:MV` (repeatable), `--write ADDR:VALUE` (repeatable, register writes one a word from 0.5 µs on, in the order given), `--ring-stop-after-reset` and `--trace`, which writes one CSV line at each reference edge with the time, state, band, fine code, ring frequency error against 32 times the reference, and the last sampling phase.
 
 | Figure | Meaning |
 |---|---|
 | `lock_time_us` | Later of the last rise of `locked` and the first word of the error-free run of words that lasts to the end of the run. It is printed only if `locked` stays high and `fail` stays low to the end. A training that never locks runs on to the end of the 20 µs window even after FAIL, prints no lock time, and exits with status 3. The `model` bench then prints the end of that run (`end_us`) as `lock_time_us`, a bound the lock time cannot beat, and no other figure. |
 | `locked`, `fail`, `status` | Outputs of the logic at the end of the run |
 | `band`, `fine`, `peak`, `gain`, `mon`, `trim0` to `trim19` | Codes at the end of the run |
+| `gain_cal_us`, `gain_cal_words` | Time and word-clock cycles of the last visit to GAIN_CAL, from the status the logic drives, up to the next state or FAIL |
+| `trained_gain`, `trained_peak`, `trained_peak_at_end` | TRAINED as last read through the register port (bits 4:0, 10:8 and 12) |
 | `fll_residual_ppm` | Ring frequency against 32 times the reference, without the proportional step, averaged from the exit of FLL until the end of the next state or 1 µs, because the fine code dithers through its sigma-delta |
 | `word_clock_min_mhz`, `word_clock_max_mhz` | Slowest and fastest `clk_word` period seen from the divider release until `locked` rises |
 | `phase_pp_ui` | Peak-to-peak sampling phase of data phase 0 against the centre of the symbol it samples, over every word after `locked` rises |
@@ -112,7 +114,7 @@ This gives the model's sub-eye heights for a pattern that `build/bin/prbs_source
 build/bin/baize_model logic-bench --params tests/cases/model_params_tt.txt
 ```
 
-This runs the closed-loop cases below, each from reset and each to 2000 words after `locked` rises (`--words-after-lock` changes that). A case that does not end as expected counts in `failures` and is named on stderr. It prints `NAME_pass` for every case, with its lock time, frequency-loop residual and checker counts where it has them, then `cases`, `failures` and `calfail_cases`.
+This runs the closed-loop cases below, each from reset and each to 2000 words after `locked` rises (`--words-after-lock` changes that). A case that does not end as expected counts in `failures` and is named on stderr. It prints `NAME_pass` for every case, with its lock time, frequency-loop residual, time in GAIN_CAL (`NAME_gain_cal_us`, `NAME_gain_cal_words`) and checker counts where it has them, then `cases`, `failures` and `calfail_cases`.
 
 | Case | Run | Expected end |
 |---|---|---|
@@ -126,12 +128,14 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `prop_step_at_lock` | +300 ppm | `prop_big` asserted before lock and never while locked |
 | `gain_start_0`, `gain_start_31` | GAIN_SET written to 0 or 31, then a restart through CONTROL bit 0 | a clean lock at the gain of `lock_plus300` within one code |
 | `peak_pinned` | a copy of the pulse one UI late, without noise, sized to leave h1 at 8% of the cursor at peaking 7 from the h1 of a noise-free training held at peaking 7 (`peak_pinned_held_h1_pct`, `peak_pinned_post_cursor`) | a clean lock with peaking code 7 and STATUS bit 13 set |
-| `peak_manual` | PEAK written to 3 with the manual peaking bit | a clean lock at peaking 3, with TRAINED reading the code that training found |
+| `peak_7_gain_31`, `peak_0_gain_31` | GAIN_SET written to 31 and PEAK to 7 or 0, then a restart, at +300 ppm | a clean lock, with the time in GAIN_CAL printed |
+| `peak_manual` | PEAK written to 3 with the manual peaking bit | a clean lock at peaking 3, with TRAINED reading the gain on the pins, peaking code 3 and bit 12 clear |
+| `gain_manual` | GAIN_SET written to the gain that `lock_minus300` trained (`gain_manual_set`) with the manual gain bit, at −300 ppm | a clean lock at that gain, with TRAINED reading it |
 | `band_short` | reference twice too fast from reset | `fail` with status 2 |
 | `fll_timeout` | reference 50% slow from reset | `fail` with status 3 |
 | `offset_timeout`, `recal_timeout`, `touch_timeout` | reference three times too fast from the entry to OFFSET_CAL, OFFSET_RECAL or GAIN_TOUCH (with a dead monitor in GAIN_TOUCH) | `fail` with status 4, 9 or 13 |
 | `cdr_timeout`, `reacq_timeout` | data stops at the entry to CDR_ACQ or CDR_REACQ | `fail` with status 6 or 11 |
-| `gain_timeout` | reference three times too fast and the monitor firing on a random 20% of samples from GAIN_CAL, from GAIN_SET 31 | `fail` with status 7 |
+| `gain_timeout` | reference three times too fast from GAIN_CAL, from GAIN_SET 31 and PEAK 7, the longest start of the tt set | `fail` with status 7 |
 | `gain_saturated` | the monitor never fires from GAIN_CAL | `fail` with status 8 |
 
 Every case runs with the characterised slicer noise (`slicer_noise_mv_rms`) unless the table says otherwise, because without noise the peaking sums of PRBS7 can tie between two neighbouring codes. A reference far off stands for a state held to its time-out, because every training engine ends within a bounded number of words at a locked word clock while the time-outs count reference ticks. BAND cannot reach its time-out from any environment, because the search counts the same ticks and ends within 49 of its 62. The ring start delays cover a 2 ns word, so the reference edges fall at every position of the word cycle, and eight of them fall within 8 ps of a `clk0` edge, next to a divider carry.
