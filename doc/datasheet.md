@@ -59,7 +59,7 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 
 | Address | Name | Access | Bits | Default |
 |---|---|---|---|---|
-| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain, 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1), 10 manual peaking | 0 |
+| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain (the gain calibration holds its code at GAIN_SET and takes no gain step), 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1), 10 manual peaking (the peaking loop holds its code at PEAK and ends each peaking window, and STATUS bit 13 stays clear) | 0 |
 | 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big`, 13 peaking code held at an end of its range | |
 | 0x02 | BAND_SET | rw | 3:0 band in manual mode | 0 |
 | 0x03 | FINE_SET | rw | 9:0 fine code in manual mode | 512 |
@@ -80,10 +80,10 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 | 0x12 | PRBS_ERRORS | ro | saturating PRBS error count | |
 | 0x13 | PRBS_BITS_LOW | ro | bits checked, 15:0 | |
 | 0x14 | PRBS_BITS_HIGH | ro | bits checked, 31:16 (saturating) | |
-| 0x15 | TRAINED | ro | 4:0 gain found by the calibration, 10:8 peaking code found, 12 peaking code held at an end of its range | |
+| 0x15 | TRAINED | ro | 4:0 gain, 10:8 peaking code, 12 peaking code held at an end of its range. These are the codes the calibration found, or the register's code while its manual bit is set. | |
 | 0x20 + i | TRIM_i | rw / ro | 5:0 trim of slicer i in manual mode (rw), 13:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
 
-Writing 1 to CONTROL bit 0 restarts training from RESET at any time, and CONTROL bit 1 holds the sequencer in RESET. A manual bit replaces the trained value at the output and leaves the sequencer running. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
+Writing 1 to CONTROL bit 0 restarts training from RESET at any time, and CONTROL bit 1 holds the sequencer in RESET. A manual bit replaces the trained value at the output and leaves the sequencer running. Under manual gain or peaking the calibration holds its own code at the register, so TRAINED reads the code applied. The peaking loop still runs under manual gain alone, with its sums taken at the fixed gain, so set the manual peaking bit with it. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
 
 The defaults are the reset values of the logic (peak 5, gain 8, mon 16, trims 0). Peak 5 gave the best sub-eyes at the best fixed delay through the package channel at tt in a scan of peak and gain on the schematic, and the peaking adaptation starts there. Gain 8 puts the outer level near 3Δ, so every threshold sits inside its eye, and the gain calibration starts there. Mon 16 sets the monitor threshold to 3Δ, and the trims start untrimmed. The lane bench does not run on these values but on the codes that the logic trains on the model (see How the lane runs).
 
@@ -98,7 +98,7 @@ After reset the logic trains on its own. It searches the ring band, locks the ri
 | FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
 | OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
 | CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
-| GAIN_CAL | 5 | gain and CTLE peaking calibration on the monitor slicers, CDR tracking with the small step | OFFSET_RECAL | 125 (2.0 µs) | 7 |
+| GAIN_CAL | 5 | gain and CTLE peaking calibration on the monitor slicers, CDR tracking with the small step | OFFSET_RECAL | 196 (3.14 µs) | 7 |
 | OFFSET_RECAL | 6 | offset trim again, 8-word windows, `cal_mode` high | WAIT | 31 (0.50 µs) | 9 |
 | WAIT | 7 | CDR held, coupling capacitors settle | CDR_REACQ after 8 ticks (112 to 128 ns) | | |
 | CDR_REACQ | 8 | phase acquisition again, `prop_big` high until the votes first reverse | GAIN_TOUCH on lock detect | 16 (0.26 µs) | 11 |
@@ -106,7 +106,7 @@ After reset the logic trains on its own. It searches the ring band, locks the ri
 | LOCKED | 9 | CDR tracking with the small step, PRBS counting | | | |
 | FAIL | 10 | everything held, CDR stopped | | | |
 
-The time-outs add up to 8.58 µs (536 ticks). While `fail` is low, `status` carries the state code, and while `fail` is high it carries the fail code.
+The time-outs add up to 9.71 µs (607 ticks). While `fail` is low, `status` carries the state code, and while `fail` is high it carries the fail code.
 
 | Fail code | Cause |
 |---|---|
@@ -125,7 +125,7 @@ The time-outs add up to 8.58 µs (536 ticks). While `fail` is low, `status` carr
 | 13 | gain touch-up time-out |
 | 14 | gain touch-up saturated (it would pass gain 0 or 31) |
 
-GAIN_CAL sets the gain and the peaking at the sampling instant that the phase loop holds. The gain loop steps the VGA one code a window until one eighth of all symbols lie above the monitor threshold (+3Δ), which is where the outer level sits on that threshold, and keeps the nearer of two codes at a reversal. The monitor slicers then serve as error slicers. Over the symbols decided +3 whose previous symbol was ±3, the peaking loop sums the sign of the monitor error times the sign of the previous symbol, which is the sign of the first post-cursor h1 at the loop's instant. The peaking code steps with that sign until the sign reverses, keeps the code of the smaller sum (the higher code when the two sums lie within the noise of each other) and freezes, and the gain loop settles between peaking steps. GAIN_CAL ends on two gain windows, and GAIN_TOUCH moves the gain by at most two codes after the last phase acquisition. A peaking code held at 0 or 7 sets STATUS bit 13 and does not fail training. One gain code moves the outer level by about 7%, which is more than the spread of the +3 samples of PRBS7 at some corners, so the fraction in LOCKED can stay away from one eighth (0.047 at ff_cold, `doc/logic.md`).
+GAIN_CAL sets the gain and the peaking at the sampling instant that the phase loop holds. The gain loop steps the VGA one code a window until one eighth of all symbols lie above the monitor threshold (+3Δ), which is where the outer level sits on that threshold, and keeps the nearer of two codes at a reversal. The monitor slicers then serve as error slicers. Over the symbols decided +3 whose previous symbol was ±3, the peaking loop sums the sign of the monitor error times the sign of the previous symbol, which is the sign of the first post-cursor h1 at the loop's instant. The peaking code steps with that sign until the sign reverses, keeps the code of the smaller sum (the higher code when the two sums lie within the noise of each other) and freezes. After each peaking step the gain settles again in short coarse windows and at most three gain windows, and a reversal back to the previous code restores the gain at which that code was judged, so GAIN_CAL ends within 1540 words from any start (`doc/logic.md`, Time bound of GAIN_CAL). GAIN_CAL ends on two gain windows, and GAIN_TOUCH moves the gain by at most two codes after the last phase acquisition. A peaking code held at 0 or 7 sets STATUS bit 13 and does not fail training. One gain code moves the outer level by about 7%, which is more than the spread of the +3 samples of PRBS7 at some corners, so the fraction in LOCKED can stay away from one eighth (0.047 at ff_cold, `doc/logic.md`).
 
 ## Lane ports
 
@@ -392,7 +392,10 @@ The benches print these figures. The measurement tools behind the lane figures a
 | `lane.ring_period_ps` | Ring period measured in the first pass. |
 | `lane.model_sub_eye_height_mv` | The model's smallest sub-eye for the same pattern, gain code and sampling instants, from `baize_model eye` on the samples that `slicer_eye` wrote. |
 | `lane.model_height_error_pct` | \|model − transistors\| / \|transistors\| × 100, from `lane.model_sub_eye_height_mv` and `lane.sub_eye_height_mv`. |
-| `lane.model_lock_time_us` | Lock time of the model run that found the codes (0 ppm, 2000 words after `locked` rises), by the rule of `model.lock_time_us`. |
+| `lane.model_height_bias_pct` | (model − transistors) / \|transistors\| × 100, the signed form of `lane.model_height_error_pct`. It is positive when the model is optimistic. |
+| `lane.model_lock_time_us` | The later lock time of the model bench's two trainings (+300 and −300 ppm, noiseless, 10⁵ words after `locked` rises) on the lane bench's own characterisation, by the rule of `model.lock_time_us`. A training that never locks counts as the end of its window. |
+| `lane.model_train_time_us` | Lock time of the model run that found the codes (0 ppm, 2000 words after `locked` rises). |
+| `lane.char_cpu_s` | CPU seconds of the bench's own characterisation, simulator runs and wave reading included. |
 | `lane.code_band`, `code_fine`, `code_peak`, `code_gain`, `code_mon`, `trim_max_abs` | Codes that the logic found on the model at the corner with the data at the ring's own rate (0 ppm), and the largest trim magnitude of the 20 slicers. The lane runs on these codes. |
 | `lane.cpu_s_per_bit` | CPU seconds of the second pass divided by the bits compared. |
 | `lane.cpu_s_pass1` | CPU seconds of the first pass. |
@@ -421,6 +424,7 @@ The benches print these figures. The measurement tools behind the lane figures a
 | `model.best_delay_height_mv` | Smallest sub-eye at the best fixed delay of the same pulse, noiseless, over the same pattern, the smaller of the two runs. |
 | `model.monitor_fraction` | Fraction of all symbols above the monitor threshold in LOCKED, the one farther from one eighth. |
 | `model.data_phase0_ps` | Sampling instant of data phase 0 after the start of the source edge of the symbol it decides, the mean of the two runs. |
+| `model.char_cpu_s` | CPU seconds of the bench's own characterisation, simulator runs and wave reading included. |
 
 ### Logic bench
 

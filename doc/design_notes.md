@@ -625,3 +625,37 @@ Symptom: since the divider reset synchroniser, the plain source stepping of the 
 ## Logic bench stopped by a broken logic
 
 Symptom: in the clean-clone `.ci/run` on commit b7d52e2 the planted fault `logic_edge_bit_index` was not caught. With the fault, `baize_model logic-bench` stopped with "the training held at peaking code 7 gave no h1 there" and exited 1, so the logic bench gave no figure and sign-off counted an error, not a row that went from pass to fail. Cause: the post-cursor of the pinned peaking case is sized from a training held at peaking code 7 before the cases run, and with the edge bits taken from the wrong index that training never locks. Fix: a held training that gives no h1 now fails the `peak_pinned` case with that reason, and the other cases run. On a copy with the fault's patch, `python3 benches/logic.py` then counted 22 failures in 37 cases, and without it 0.
+
+## GAIN_CAL past its time-out from GAIN_SET 31 and PEAK 7
+
+Symptom: with GAIN_SET 31 and PEAK 7 written and training restarted, training ended in FAIL with status 7 after `gain_cal_us = 1.9994` (1000 words) at seeds 2 and 3 (`baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --seed N --noise-mv 5.03 --write 5:7 --write 4:31 --write 0:1`, the RTL of commit dbf9c8c in the model of commit 428d15b). Over seeds 1 to 10, 7 runs failed this way and 3 locked after 933 to 997 words. Over all 256 starts of GAIN_SET and PEAK (`--write 4:G --write 5:P --write 0:1`, +300 ppm seeds 1 and 2, −300 ppm seeds 1 and 3, 1024 runs), the RTL of dbf9c8c failed with status 7 at (31, 7) +300 ppm seed 2 and (30, 7) −300 ppm seed 1, and 4 runs locked on peaking 2 at gain 11.
+
+Cause: GAIN_CAL had no bound below its time-out. The first gain stage after the coarse windows had no cap, a coarse pass had no exit at a change of direction (one gain code carries the fraction from 49 to 221 of 1024 at ff_cold, so a coarse pass there would step between two codes without end), and up to four 25-word gain windows followed each of up to 7 peaking steps. A `$display` of every decision in a scratch copy of the `rtl/gain_cal.sv` of dbf9c8c (not committed, seed 2 of the command above) showed the path: at peaking 7 the 4-word windows read 208 to 304 of 1024 from gain 31 down to 7, because every +3 symbol lies above the monitor there, so the coarse stage walked 31 → 5 one code per 11-word window (27 windows, 297 words). Two gain windows followed, then peaking 7 → 6 → 5 → 4 → 3 → 2 with 2, 2, 3, 3 and 4 gain windows after the steps, the reversal back to code 3 at gain 11 (two codes above that code's balance, LAST_GAIN's first window read 247), and the time-out came in the last gain windows.
+
+Fix (8b406cc): after every peaking step a coarse pass of at most two 4-word windows, the first of which settles 8 words; two-code coarse steps below 1/32 and from 1/4 on; every coarse pass ends at its first change of direction; at most three gain windows before each peaking window, the last of which keeps its code instead of stepping onto a gain no window has judged; a reversal back to the previous peaking code also restores the gain at which that code's window was taken. The bound is 1540 words (80 windows), 3.081 µs at −300 ppm, and GAIN_TICKS is 196 (expires no earlier than 3.120 µs). The derivation is in `doc/logic.md`, "Time bound of GAIN_CAL". The time-outs add up to 607 ticks, 9.71 µs.
+
+Results (commit 8b406cc, model): the same command locks at seeds 2 and 3 after `gain_cal_words` 929 and 915 (1.857 and 1.830 µs), lock times 5.143 and 5.273 µs, peak 3, gain 10 and 9, 0 errors in 100000 words. Seeds 1 to 10 all lock, 890 to 979 words in GAIN_CAL, lock 5.08 to 5.29 µs. The start scan (same 1024 runs, `--words-after-lock 2000`) locked every run on peaking 3 at gain 9 or 10, with at most 962 words in GAIN_CAL and a lock time of at most 5.27 µs. A scratch build whose `gain_cal.sv` printed every decision confirmed the window lengths (11, 13, 25, 42 and 41 words). The `gain_saturated` case gives the entry and exit overhead: 13 coarse windows and 145 words, so 2 words.
+
+## Manual gain failed with GAIN_SATURATED
+
+Symptom: with GAIN_SET 9 and CONTROL 0x11, training ended in FAIL with status 8 after `gain_cal_us = 0.2239` (`train --ppm 300 --seed 1 --noise-mv 5.03 --write 4:9 --write 0:0x11`, RTL of dbf9c8c). The logic-bench case `gain_manual` on the RTL of dbf9c8c missed with "no lasting lock", status 8 after 0.2241 µs (`baize_model logic-bench`, model of 81d669f with the RTL of dbf9c8c).
+
+Cause: `gain_cal` had no input for CONTROL bit 4, so it stepped its own gain against a fraction that the fixed analog gain could not move, down to 0.
+
+Fix (81d669f): under manual gain every gain and coarse window counts as balanced, and the calibration holds its own gain at GAIN_SET. The same command then locked (lock time 154.16 µs by the model's rule, see the next entry). `logic-bench` case `gain_manual` (−300 ppm, GAIN_SET from `lock_minus300`, 9) passes: lock 3.9746 µs, gain 9, TRAINED gain 9 (8b406cc).
+
+## Manual peaking reported a code never applied
+
+Symptom: with PEAK 3 and CONTROL 0x401 training locked, but TRAINED read `trained_peak = 0` with `trained_peak_at_end = 1` (`train --ppm 300 --seed 1 --noise-mv 5.03 --write 5:3 --write 0:0x401 --words-after-lock 2000`, model of 428d15b with the RTL of dbf9c8c). Cause: the peaking loop walked its own code to 0 against sums that the fixed analog code could not change, and pinned there. Fix (81d669f): under manual peaking every peaking window ends quiet, the calibration holds its own code at PEAK and the end bit is held clear. Result: `trained_peak = 3`, `trained_peak_at_end = 0`, lock 3.8017 µs, 0 errors in 100000 words (same command with 100000 words, binary of 81d669f). The `peak_manual` case now checks TRAINED's peaking field and bit 12, and passes (lock 3.5745 µs, 198 words in GAIN_CAL, 8b406cc).
+
+## Manual gain leaves the peaking loop judging at a fixed gain
+
+Symptom: with GAIN_SET 9 and CONTROL 0x11, training kept peaking code 2 in 10 of 10 runs (±300 ppm, seeds 1 to 5, `--words-after-lock 20000`, binary of 81d669f), sub-eye 59.9 to 60.3 mV against 70 mV at code 3, and 5 of the 10 runs had 1 to 3 word errors after lock (lock time by the model's rule up to 43.6 µs). With PEAK 3 and CONTROL 0x411 the same runs locked on code 3, 70.2 to 70.6 mV, 0 errors, lock 3.43 to 3.56 µs.
+
+Cause: the peaking sums are taken with the monitor at 3Δ, which sits at the median of the +3 samples only at the gain that balances each code. Gain 9 balances code 3 on the tt set, so the walk 5 → 4 → 3 → 2 saw code 2's sum at a gain two codes short, and the magnitude comparison kept code 2.
+
+Fix: none in the logic. `doc/logic.md` and the datasheet tell you to set the manual peaking bit with the manual gain bit. The case stays open in `signoff/pending` (`manual_gain_peaking`).
+
+## gain_timeout case no longer reached its time-out
+
+Symptom: with GAIN_TICKS at 196, the old `gain_timeout` case (reference three times too fast from GAIN_CAL, monitor firing on a random 20%, GAIN_SET 31) missed with "ended with status 9, not 7": GAIN_CAL ended with `done` after 388 words and OFFSET_RECAL then timed out (scratch build of the RTL of 8b406cc with the model of f87fd5d, `baize_model logic-bench`). Cause: with the gain windows capped, a random monitor ends GAIN_CAL within a few hundred words (any 4-word window inside 3/32 to 5/32 ends the coarse pass), well inside 196 ticks at a threefold reference. Fix (8b406cc): the case starts from GAIN_SET 31 and PEAK 7, the longest real start (901 words), with the reference three times too fast. It ends in FAIL with status 7 after 526 words.
