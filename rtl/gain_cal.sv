@@ -29,6 +29,7 @@ module gain_cal (
     localparam logic [10:0] MANY = 11'd160;
     localparam logic [10:0] FEWEST = 11'd32;
     localparam logic [10:0] MOST = 11'd256;
+    localparam logic [10:0] CROWDED = 11'd192;
     localparam logic [1:0]  FINAL_GAIN_WINDOW = 2'd2;
     localparam logic [1:0]  FINAL_COARSE_WINDOW = 2'd1;
 
@@ -63,6 +64,8 @@ module gain_cal (
     logic [10:0]        agree;
 
     logic [10:0]        scaled;
+    logic [10:0]        outer_scaled;
+    logic               overdriven;
     logic [10:0]        size;
     logic               coarse_low;
     logic               coarse_high;
@@ -145,13 +148,21 @@ module gain_cal (
     // monitor hits scaled to a 1024-symbol window
     assign scaled = short_window ? {over[7:0], 3'd0} : long_window ? over : {over[9:0], 1'b0};
 
+    // +3 decisions after a +-3 decision, scaled like the monitor hits
+    assign outer_scaled = short_window ? {counted[7:0], 3'd0} : long_window ? counted : {counted[9:0], 1'b0};
+
     // One eighth of all symbols lie above +3 Delta when the outer level sits on the monitor threshold.
     // Under manual gain every window counts as balanced.
-    assign size = scaled > TARGET ? scaled - TARGET : TARGET - scaled;
-    assign low = !gain_manual && scaled < TARGET - BAND;
-    assign high = !gain_manual && scaled > TARGET + BAND;
-    assign coarse_low = !gain_manual && scaled < FEW;
-    assign coarse_high = !gain_manual && scaled > MANY;
+    // When more than 3/16 of the symbols are +3 after +-3, against 1/8 in PRBS7, the +1 level has crossed
+    // the upper data slicer and the gain is too high, even where the monitor reads near 1/8. At high
+    // peaking and high gain the compressed outer level falls back toward the monitor threshold. A monitor
+    // under 3/32 is not overruled, so that a dead monitor still runs the gain to its end and fails.
+    assign overdriven = outer_scaled > CROWDED && scaled >= FEW;
+    assign size = overdriven ? '1 : scaled > TARGET ? scaled - TARGET : TARGET - scaled;
+    assign low = !gain_manual && !overdriven && scaled < TARGET - BAND;
+    assign high = !gain_manual && (overdriven || scaled > TARGET + BAND);
+    assign coarse_low = !gain_manual && !overdriven && scaled < FEW;
+    assign coarse_high = !gain_manual && (overdriven || scaled > MANY);
 
     // Coarse step of two codes below 1/32 and from 1/4 on, where every +3 symbol lies above the monitor
     // and the fraction no longer moves with the gain. The step stops at either end of the range.
@@ -161,7 +172,7 @@ module gain_cal (
         if (coarse_low)
             coarse_next = scaled < FEWEST && gain != 5'd30 ? gain + 5'd2 : gain + 5'd1;
         else
-            coarse_next = scaled >= MOST && gain != 5'd1 ? gain - 5'd2 : gain - 5'd1;
+            coarse_next = (scaled >= MOST || overdriven) && gain != 5'd1 ? gain - 5'd2 : gain - 5'd1;
 
     // gain step, or the better of the last two codes at a reversal
     assign gain_reversal = have_previous && (low || high) && low != previous_up;
