@@ -415,6 +415,10 @@ constexpr double FAR_SLOW_REF_PPM = -5.0e5;
 constexpr double FAST_REF_PPM = 2.0e6;
 constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;
 
+// Highest gain that monitor_balanced may end on. On the tt set more than 3/16 of the symbols are +3 after
+// +-3 from gain 18 up at every peaking code.
+constexpr int MONITOR_BALANCED_GAIN_LIMIT = 17;
+
 bool locks_cleanly(const RunResult &result, std::string &why)
 {
     if (!result.lock_time_ps) {
@@ -724,6 +728,28 @@ int logic_bench(const Options &options)
     {
         Case entry = environment("gain_saturated", statuses.gain_saturated, GAIN_CAL_STATE);
         entry.run.monitor_share = 0.0;
+        cases.push_back(entry);
+    }
+    // A monitor that reads one eighth at any gain, as the compressed outer level did at high peaking on the
+    // ss_hot set, must not hold the gain at 31 while the data slicers take +1 symbols for +3.
+    {
+        Case entry{"monitor_balanced", base, {}};
+        entry.run.ppm = 300.0;
+        entry.run.environment_state = GAIN_CAL_STATE;
+        entry.run.monitor_share = 0.125;
+        entry.run.register_writes = {{control.gain_set, 31}, {control.control, control.start}};
+        entry.judge = [](const RunResult &result, std::string &why) {
+            if (result.fail) {
+                why = "ended in fail with status " + std::to_string(result.status);
+                return false;
+            }
+            if (result.final_codes.gain > MONITOR_BALANCED_GAIN_LIMIT) {
+                why = "gain " + std::to_string(result.final_codes.gain) + " above " +
+                      std::to_string(MONITOR_BALANCED_GAIN_LIMIT);
+                return false;
+            }
+            return true;
+        };
         cases.push_back(entry);
     }
     {

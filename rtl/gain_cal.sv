@@ -156,8 +156,8 @@ module gain_cal (
     // When more than 3/16 of the symbols are +3 after +-3, against 1/8 in PRBS7, the +1 level has crossed
     // the upper data slicer and the gain is too high, even where the monitor reads near 1/8. At high
     // peaking and high gain the compressed outer level falls back toward the monitor threshold. A monitor
-    // under 3/32 is not overruled, so that a dead monitor still runs the gain to its end and fails.
-    assign overdriven = outer_scaled > CROWDED && scaled >= FEW;
+    // under 1/32 is not overruled, so that a dead monitor still runs the gain to its end and fails.
+    assign overdriven = outer_scaled > CROWDED && scaled >= FEWEST;
     assign size = overdriven ? '1 : scaled > TARGET ? scaled - TARGET : TARGET - scaled;
     assign low = !gain_manual && !overdriven && scaled < TARGET - BAND;
     assign high = !gain_manual && (overdriven || scaled > TARGET + BAND);

@@ -137,6 +137,7 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `cdr_timeout`, `reacq_timeout` | data stops at the entry to CDR_ACQ or CDR_REACQ | `fail` with status 6 or 11 |
 | `gain_timeout` | reference three times too fast from GAIN_CAL, from GAIN_SET 31 and PEAK 7, the longest start of the tt set | `fail` with status 7 |
 | `gain_saturated` | the monitor never fires from GAIN_CAL | `fail` with status 8 |
+| `monitor_balanced` | from GAIN_SET 31, a monitor that fires on a random eighth of the symbols from GAIN_CAL on, at +300 ppm | no `fail` and a gain of at most 17, because from gain 18 up more than 3/16 of the symbols are +3 after ±3 at every peaking code |
 
 Every case runs with the characterised slicer noise (`slicer_noise_mv_rms`) unless the table says otherwise, because without noise the peaking sums of PRBS7 can tie between two neighbouring codes. A reference far off stands for a state held to its time-out, because every training engine ends within a bounded number of words at a locked word clock while the time-outs count reference ticks. BAND cannot reach its time-out from any environment, because the search counts the same ticks and ends within 49 of its 62. The ring start delays cover a 2 ns word, so the reference edges fall at every position of the word cycle, and eight of them fall within 8 ps of a `clk0` edge, next to a divider carry.
 
