@@ -151,21 +151,23 @@ module gain_cal (
     // +3 decisions after a +-3 decision, scaled like the monitor hits
     assign outer_scaled = short_window ? {counted[7:0], 3'd0} : long_window ? counted : {counted[9:0], 1'b0};
 
+    // More than 3/16 of the symbols +3 after +-3, against 1/8 in PRBS7, means that the +1 level has crossed
+    // the upper data slicer. The gain then counts as too high even where the monitor reads near 1/8, as it
+    // does when the compressed outer level falls back at high peaking and high gain. A monitor under 1/32
+    // is not overruled, so that a dead monitor still runs the gain to its end and fails.
+    assign overdriven = outer_scaled > CROWDED && scaled >= FEWEST;
+
     // One eighth of all symbols lie above +3 Delta when the outer level sits on the monitor threshold.
     // Under manual gain every window counts as balanced.
-    // When more than 3/16 of the symbols are +3 after +-3, against 1/8 in PRBS7, the +1 level has crossed
-    // the upper data slicer and the gain is too high, even where the monitor reads near 1/8. At high
-    // peaking and high gain the compressed outer level falls back toward the monitor threshold. A monitor
-    // under 1/32 is not overruled, so that a dead monitor still runs the gain to its end and fails.
-    assign overdriven = outer_scaled > CROWDED && scaled >= FEWEST;
     assign size = overdriven ? '1 : scaled > TARGET ? scaled - TARGET : TARGET - scaled;
     assign low = !gain_manual && !overdriven && scaled < TARGET - BAND;
     assign high = !gain_manual && (overdriven || scaled > TARGET + BAND);
     assign coarse_low = !gain_manual && !overdriven && scaled < FEW;
     assign coarse_high = !gain_manual && (overdriven || scaled > MANY);
 
-    // Coarse step of two codes below 1/32 and from 1/4 on, where every +3 symbol lies above the monitor
-    // and the fraction no longer moves with the gain. The step stops at either end of the range.
+    // Coarse step of two codes below 1/32, from 1/4 on, where every +3 symbol lies above the monitor and
+    // the fraction no longer moves with the gain, and while overdriven. The step stops at either end of
+    // the range.
     assign coarse_reversal = have_coarse && (coarse_low || coarse_high) && coarse_low != coarse_up;
     assign coarse_saturated = (coarse_low && gain == 5'd31) || (coarse_high && gain == 5'd0);
     always_comb

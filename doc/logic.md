@@ -76,7 +76,7 @@ The pair of windows is needed because the small step's limit cycle can last abou
 
 GAIN_CAL sets the VGA gain and the CTLE peaking code at the sampling instant that the CDR holds, with the monitor slicers as error slicers. The CDR keeps tracking with the small step, so the instant follows the pulse as the codes change. Each window waits 8 words after the last change (6 in the coarse gain windows) and then counts. A peaking window takes one more word to form its products before it decides. A symbol is +3 when the lo, mid and hi slicers all read 1, and its monitor bit m is 1 when it lies above the monitor threshold (2Δ + mon × Δ/16, 3Δ at mon 16).
 
-The gain loop counts the monitor bits of all symbols. When the outer level sits on the monitor threshold, half of the +3 symbols and one eighth of all symbols lie above it. That fraction rises with the gain from any start, so the loop has a single balance point, and ±1 symbols taken for ±3 cannot balance it. A gain window steps the gain by one code toward balance. Gain windows that settle the gain end at balance (the fraction within 1/64 of one eighth) or at the first change of direction, where they keep whichever of the last two codes was nearer balance. The gain fails with code 8 if it would pass 0 or 31.
+The gain loop counts the monitor bits of all symbols. When the outer level sits on the monitor threshold, half of the +3 symbols and one eighth of all symbols lie above it. That fraction rises with the gain until the +1 level passes the upper data slicer, and ±1 symbols taken for ±3 cannot balance it. Above that gain the VGA compresses, and at high peaking the outer level can fall back toward the monitor threshold. On the model's ss_hot set at peaking 7 the fraction read 151 to 170 of 1024 from gain 25 to 29, against a balance at gain 11 (manual codes, +300 ppm, 6 mV noise). Every window therefore also counts the +3 symbols that follow a ±3 symbol, which are 1/8 of all symbols in PRBS7 when the decisions are right. When they exceed 3/16, the window counts as too high whatever the monitor reads. Wherever the fraction lay within 1/64 of one eighth, on every characterised set and at every peaking code, they stayed under 1.3 × 1/8 (at most 165 of 1024, at ss_hot and peaking 0), and in the false balance at ss_hot they read 212 to 279. A monitor that reads under 1/32 is not overruled, so that a dead monitor still takes the gain to 31 and fails. A gain window steps the gain by one code toward balance. Gain windows that settle the gain end at balance (the fraction within 1/64 of one eighth) or at the first change of direction, where they keep whichever of the last two codes was nearer balance. The gain fails with code 8 if it would pass 0 or 31.
 
 One gain code can carry the fraction across the whole balance band, because most +3 symbols of PRBS7 lie closer together than one gain step. The gain then ends on the nearer of two codes, and the fraction in LOCKED stays well away from one eighth. On the model's ff_cold set at peaking code 3, gain 7 put 49 of 1024 symbols above the monitor and gain 8 put 221, so training kept gain 7 and LOCKED read a fraction of 0.047 (noise-free). At the loop's mean sampling instant and without noise, the median +3 sample lies 3 mV under the 150 mV monitor threshold at gain 7 and 8 mV over it at gain 8, so gain 7 is also the nearer code in millivolts.
 
@@ -88,18 +88,18 @@ GAIN_CAL runs these windows in turn:
 
 | Stage | Window (words counted) | Rule | Ends |
 |---|---|---|---|
-| coarse gain | 4 | one gain code a window while the fraction is outside 3/32 to 5/32, two codes below 1/32 and from 1/4 on | when the fraction is inside, at the first change of direction, or after 2 windows in a pass that follows a peaking step |
+| coarse gain | 4 | one gain code a window while the fraction is outside 3/32 to 5/32 or the +3 symbols after ±3 exceed 3/16, two codes below 1/32, from 1/4 on and while the +3 symbols after ±3 exceed 3/16 | when the fraction is inside, at the first change of direction, or after 2 windows in a pass that follows a peaking step |
 | gain | 16 | gain loop | at balance, at a reversal or after 3 windows |
 | peaking | 32 | peaking loop | when the code freezes, or with a peaking step and another coarse pass |
 | last gain | 32 | gain loop | after 2 windows, with `done` |
 
-One peaking code moves the balance by two to three gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2, and the ss_hot set 15 at code 4 and 17 at code 3), so the gain settles before the next peaking decision. After each peaking step a coarse pass takes most of that move in short windows, and the gain windows then settle the last code. From 1/4 on every +3 symbol lies above the monitor and the fraction no longer follows the gain (at peaking 7 on the tt set it read 208 to 288 of 1024 from gain 31 down to 8), so the coarse pass takes two codes a window wherever it reads 1/4 or more. The last gain window before a peaking window keeps its code instead of stepping, because the peaking window must run on a gain that a window has judged. A peaking window on an unjudged gain put 208 of 1024 symbols above the monitor on the ss_hot set, and training kept code 4 with a sub-eye of 42.6 mV, against 52.3 mV at code 3 (model, noise-free, 0 ppm). When the reversal goes back to the previous peaking code, the gain goes back to the code at which that peaking window was taken.
+One peaking code moves the balance by two to three gain codes (the model's tt set trained gain 8 at code 4, 10 at code 3 and 12 at code 2, and the ss_hot set 15 at code 4 and 17 at code 3), so the gain settles before the next peaking decision. After each peaking step a coarse pass takes most of that move in short windows, and the gain windows then settle the last code. From 1/4 on every +3 symbol lies above the monitor and the fraction no longer follows the gain (at peaking 7 on the tt set it read 208 to 288 of 1024 from gain 31 down to 8), so the coarse pass takes two codes a window wherever it reads 1/4 or more, and wherever the +3 symbols after ±3 exceed 3/16. The last gain window before a peaking window keeps its code instead of stepping, because the peaking window must run on a gain that a window has judged. A peaking window on an unjudged gain put 208 of 1024 symbols above the monitor on the ss_hot set, and training kept code 4 with a sub-eye of 42.6 mV, against 52.3 mV at code 3 (model, noise-free, 0 ppm). When the reversal goes back to the previous peaking code, the gain goes back to the code at which that peaking window was taken.
 
 A coarse window may count a word taken at the previous gain, which only delays the next step, because every step of a pass goes the same way. The first coarse window after a peaking step waits the full 8 words, because a word from the previous peaking code lies near balance and could end the pass early. A coarse pass also ends at its first change of direction, because one gain code can carry the fraction across the whole band from 3/32 to 5/32 (49 and 221 of 1024 at gains 7 and 8 on the ff_cold set), and the pass would otherwise step between the two codes for ever.
 
 ### Time bound of GAIN_CAL
 
-Every stage of GAIN_CAL ends after a bounded number of windows, so the state ends within a bound from any start and any monitor. A coarse pass steps one way only, so the first pass takes at most 31 steps and a last window. The peaking code steps one way until it freezes, so at most 7 steps and 8 windows. The window lengths in word cycles are the settling wait, the count, one word for the products of a peaking window and one for the decision.
+Every stage of GAIN_CAL ends after a bounded number of windows, so the state ends within a bound from any start and any monitor. A coarse pass steps one way only, so the first pass takes at most 31 steps and a last window. A window with too many +3 symbols after ±3 counts as too high, which is a direction like any other, so the count of windows does not change with that rule. The peaking code steps one way until it freezes, so at most 7 steps and 8 windows. The window lengths in word cycles are the settling wait, the count, one word for the products of a peaking window and one for the decision.
 
 | Window | Words |
 |---|---|
@@ -122,7 +122,9 @@ The longest path starts at one end of the gain range and one end of the peaking 
 
 At −300 ppm a word lasts 2.0006 ns, so 1540 words take 3.081 µs. The time-out of 196 ticks expires no earlier than 195 ticks (3.120 µs), which leaves 1.3% for the word clock. The time-outs of all states then add up to 607 ticks (9.71 µs).
 
-Before this bound the first gain stage had no cap, a coarse pass could step between two codes without end, and up to four gain windows followed each peaking step, against a time-out of 125 ticks. From GAIN_SET 31 and PEAK 7 training then ended with code 7 after 2.0 µs (model, tt set, +300 ppm, 5.03 mV noise, seeds 2 and 3). In the model's `logic-bench` on the tt set, GAIN_CAL now takes 1.07 to 1.11 µs from gain 8 and peaking 5 at ±300 ppm, 1.04 µs from gain 0, 1.36 µs from gain 31, and 1.80 and 1.22 µs from gain 31 with peaking 7 and 0. Over all 256 starts of GAIN_SET and PEAK, each at +300 ppm with seeds 1 and 2 and at −300 ppm with seeds 1 and 3 (5.03 mV noise), it took at most 962 words, and all 1024 runs locked on peaking code 3 with gain 9 or 10.
+Before this bound the first gain stage had no cap, a coarse pass could step between two codes without end, and up to four gain windows followed each peaking step, against a time-out of 125 ticks. From GAIN_SET 31 and PEAK 7 training then ended with code 7 after 2.0 µs (model, tt set, +300 ppm, 5.03 mV noise, seeds 2 and 3). In the model's `logic-bench` on the tt set, GAIN_CAL now takes 1.07 to 1.11 µs from gain 8 and peaking 5 at ±300 ppm, 1.04 µs from gain 0, 1.36 µs from gain 31, and 1.75 and 1.15 µs from gain 31 with peaking 7 and 0. Over all 256 starts of GAIN_SET and PEAK, each at +300 ppm with seeds 1 and 2 and at −300 ppm with seeds 1 and 3 (5.03 mV noise), it took at most 896 words, and all 1024 runs locked on peaking code 3 with gain 9 or 10. The same scan with 6 mV of noise locked every run without errors on the ss_hot, ss_cold, ff_cold doubled-wire and tt doubled-wire sets, with at most 899 words in GAIN_CAL. Every run ended within two gain codes of the codes trained from reset, except 41 runs at ss_cold that kept peaking code 3 (gain 10 or 11) instead of 2. Training from reset keeps code 3 in a similar share there (2 of 40 runs, seeds 1 to 20 at ±300 ppm), because the sums of codes 2 and 3 lie within the noise of each other and the tie rule keeps the code of negative sum.
+
+Before the count of +3 symbols took part, training from GAIN_SET 25 to 31 with PEAK 7 on the ss_hot set ended in 26 of those 1024 runs on peaking 7 at gain 19 to 23, one more run did so from PEAK 6, and all 27 had bit errors after lock. In a traced run (GAIN_SET 31, PEAK 7, +300 ppm, seed 2) the coarse pass ended at gain 29 on 160 of 1024, and the peaking window at gain 27 read 155 of 1024 above the monitor and a sum of −5 over 251 symbols taken for +3 after ±3, where PRBS7 has 128. The sum lay within its noise guard, so the code froze at 7.
 
 The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUCH therefore runs after CDR_REACQ with the gain loop alone, in windows of 16 words. It stops at balance, at a reversal or after its second step, so the gain moves by at most two codes, and fails with code 14 if the gain would pass 0 or 31. When its last window changes the gain, it waits 8 more words before it ends, so that the first words after `locked` rises already come from the final gain. Without that wait a step on the last window gave one word error after lock (model, `logic-bench` case `peak_pinned`, whose eye is small). GAIN_TOUCH takes at most 62 words (124 ns at 500 MHz) against its time-out of 13 ticks.
 
