@@ -125,7 +125,7 @@ The time-outs add up to 9.71 µs (607 ticks). While `fail` is low, `status` carr
 | 13 | gain touch-up time-out |
 | 14 | gain touch-up saturated (it would pass gain 0 or 31) |
 
-GAIN_CAL sets the gain and the peaking at the sampling instant that the phase loop holds. The gain loop steps the VGA one code a window until one eighth of all symbols lie above the monitor threshold (+3Δ), which is where the outer level sits on that threshold, and keeps the nearer of two codes at a reversal. The monitor slicers then serve as error slicers. Over the symbols decided +3 whose previous symbol was ±3, the peaking loop sums the sign of the monitor error times the sign of the previous symbol, which is the sign of the first post-cursor h1 at the loop's instant. The peaking code steps with that sign until the sign reverses, keeps the code of the smaller sum (the higher code when the two sums lie within the noise of each other) and freezes. After each peaking step the gain settles again in short coarse windows and at most three gain windows, and a reversal back to the previous code restores the gain at which that code was judged, so GAIN_CAL ends within 1540 words from any start (`doc/logic.md`, Time bound of GAIN_CAL). GAIN_CAL ends on two gain windows, and GAIN_TOUCH moves the gain by at most two codes after the last phase acquisition. A peaking code held at 0 or 7 sets STATUS bit 13 and does not fail training. One gain code moves the outer level by about 7%, which is more than the spread of the +3 samples of PRBS7 at some corners, so the fraction in LOCKED can stay away from one eighth (0.047 at ff_cold, `doc/logic.md`).
+GAIN_CAL sets the gain and the peaking at the sampling instant that the phase loop holds. The gain loop steps the VGA one code a window until one eighth of all symbols lie above the monitor threshold (+3Δ), which is where the outer level sits on that threshold, and keeps the nearer of two codes at a reversal. A window in which more than 3/16 of all symbols are decided +3 after a ±3 symbol counts as too high whatever the monitor reads, unless the monitor reads under 1/32, because at high peaking and high gain the VGA compresses and the fraction above the monitor can fall back near one eighth far above balance while the +1 level already crosses the upper data slicer. The monitor slicers then serve as error slicers. Over the symbols decided +3 whose previous symbol was ±3, the peaking loop sums the sign of the monitor error times the sign of the previous symbol, which is the sign of the first post-cursor h1 at the loop's instant. The peaking code steps with that sign until the sign reverses, keeps the code of the smaller sum (the higher code when the two sums lie within the noise of each other) and freezes. After each peaking step the gain settles again in short coarse windows and at most three gain windows, and a reversal back to the previous code restores the gain at which that code was judged, so GAIN_CAL ends within 1540 words from any start (`doc/logic.md`, Time bound of GAIN_CAL). GAIN_CAL ends on two gain windows, and GAIN_TOUCH moves the gain by at most two codes after the last phase acquisition. A peaking code held at 0 or 7 sets STATUS bit 13 and does not fail training. One gain code moves the outer level by about 7%, which is more than the spread of the +3 samples of PRBS7 at some corners, so the fraction in LOCKED can stay away from one eighth (0.047 at ff_cold, `doc/logic.md`).
 
 ## Lane ports
 

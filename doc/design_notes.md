@@ -659,3 +659,36 @@ Fix: none in the logic. `doc/logic.md` and the datasheet tell you to set the man
 ## gain_timeout case no longer reached its time-out
 
 Symptom: with GAIN_TICKS at 196, the old `gain_timeout` case (reference three times too fast from GAIN_CAL, monitor firing on a random 20%, GAIN_SET 31) missed with "ended with status 9, not 7": GAIN_CAL ended with `done` after 388 words and OFFSET_RECAL then timed out (scratch build of the RTL of 8b406cc with the model of f87fd5d, `baize_model logic-bench`). Cause: with the gain windows capped, a random monitor ends GAIN_CAL within a few hundred words (any 4-word window inside 3/32 to 5/32 ends the coarse pass), well inside 196 ticks at a threefold reference. Fix (8b406cc): the case starts from GAIN_SET 31 and PEAK 7, the longest real start (901 words), with the reference three times too fast. It ends in FAIL with status 7 after 526 words.
+
+## GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot
+
+Symptom: from GAIN_SET 31 and PEAK 7 on the ss_hot set, training ended GAIN_CAL after 234 to 245 words on peaking code 7 with gain 22 or 23, `trained_peak_at_end = 0`, h1 of −10.4 to −10.8% of the cursor, and 15,966 to 64,322 bit errors in the 2000 words after lock (`baize_model train --params model_params_ss_hot.txt` (the ss_hot parameter file of `python3 benches/characterise.py --corner ss_hot` on commit 6d3b600), ` --ppm ±300 --seed 1|2 --noise-mv 6.0 --write 5:7 --write 4:31 --write 0:1 --words-after-lock 2000`, RTL of 6d3b600). Training from reset on the same set locks on peaking 3 with gain 17. Over all 256 starts of GAIN_SET and PEAK on that set (+300 ppm seeds 1 and 2, −300 ppm seeds 1 and 3, 1024 runs), 27 runs ended this way, on peaking 7 at gain 19 to 23: every run from GAIN_SET 25 to 31 with PEAK 7 but two (26 runs), and one from GAIN_SET 30 with PEAK 6.
+
+Cause: the monitor fraction does not rise with the gain over the whole range at high peaking. With both codes held by the manual bits (CONTROL 0x411, +300 ppm, seed 2, 6 mV, scratch build of 6d3b600 printing the first peaking window), the ss_hot set at peaking 7 read these counts of 1024 symbols:
+
+| Gain | 11 | 15 | 20 | 23 | 25 | 27 | 29 | 31 |
+|---|---|---|---|---|---|---|---|---|
+| above the monitor | 145 | 238 | 260 | 218 | 170 | 151 | 160 | 200 |
+| +3 after ±3 | 135 | 160 | 243 | 302 | 279 | 245 | 234 | 223 |
+
+The fraction reaches 1/4 at gain 17 and then falls back to 151 to 170 from gain 25 to 29 as the VGA compresses, while the +3 decisions after ±3 grow to twice the 128 of PRBS7 because the +1 level crosses the upper data slicer. The trace of the failing run (seed 2, +300 ppm, scratch build of 6d3b600) showed the path: the coarse pass read 184 and 192 at gains 31 and 30 and ended at gain 29 on 160, inside 3/32 to 5/32. The three gain windows read 166, 164 and 146 at gains 29, 28 and 27, and the last kept gain 27 at its cap. The peaking window at gain 27 read 155 of 1024 above the monitor and a sum of −5 over 251 symbols, inside the noise guard (25 against 1004), so the code froze at 7 as a quiet stop. The two last gain windows and the touch-up then took the gain down to 23, too little to leave the false balance.
+
+The rule "take a peaking window only after a gain window inside 3/32 to 5/32 or a reversal" would not have caught this, because the windows before the peaking window read 160 and 146 and the peaking window itself 155, all inside 3/32 to 5/32. After the fix below, a scratch build that printed every gain stage that ended at its cap while still stepping one way found none in the 420 runs of the start scan.
+
+Fix (7d0f22a, 305448d): every gain window (coarse, gain, last gain, touch-up) also scales the count of +3 decisions that follow a ±3 decision, which the peaking loop already kept, to 1024 symbols. Above 192 (3/16 of all symbols) the window counts as too high whatever the monitor reads, the coarse pass steps two codes, and at a reversal that code is never kept. The count overrules the monitor only while the monitor reads 32 or more (1/32), so that a dead monitor still takes the gain to 31 and fails with code 8 (`gain_saturated`). At 7d0f22a the gate was 3/32, and `monitor_balanced` then showed that one noisy 4-word window under 3/32 ended the coarse pass at gain 27 and left the gain at 21. Where the fraction lay within 1/64 of one eighth, on every set and every peaking code of the manual-code grid above, the count stayed at or under 165 of 1024 (ss_hot, peaking 0), and in the false balance (gains 25 to 29 at peaking 7) it read 212 to 279. The window counts do not change, so the bound stays at 1540 words and the GAIN_CAL time-out at 196 ticks. The time-outs still add up to 607 ticks (9.71 µs).
+
+Results (commit 5858cfa, model): the command of the symptom locks at seed 2, +300 ppm, on peaking 3 and gain 17 after 827 words in GAIN_CAL with 0 errors. Seeds 1 and 2 at ±300 ppm lock on peaking 3, gain 17, after 813 to 838 words. The 1024-run scan of all 256 starts locks every run without errors at every set:
+
+| Set | Noise (mV) | Clean locks | Codes (peak/gain, runs) | Largest `gain_cal_words` | Latest `locked_rise_us` |
+|---|---|---|---|---|---|
+| tt | 5.03 | 1024 | 3/9 800, 3/10 224 | 896 | 5.16 |
+| ss_hot | 6.0 | 1024 | 3/16 262, 3/17 762 | 877 | 5.70 |
+| ss_cold | 6.0 | 1024 | 2/12 161, 2/13 822, 3/10 21, 3/11 20 | 899 | 5.50 |
+| ff_cold, doubled wires | 6.0 | 1024 | 3/7 1012, 3/8 12 | 780 | 4.86 |
+| tt, doubled wires | 6.0 | 1024 | 3/9 97, 3/10 927 | 863 | 5.59 |
+
+Before, the ss_hot set gave 997 clean locks of 1024 with at most 852 words. Noise-free, the 21 starts of the scan below at ±300 ppm seed 1 lock without errors within one gain code of the reset codes at every set after the fix, and before it the start (31, 7) at ss_hot ended on peaking 7, gain 22 with 15,681 and 63,998 errors.
+
+The `logic-bench` case `monitor_balanced` (tt set, +300 ppm) starts from GAIN_SET 31 with a monitor that fires on a random eighth of the symbols from GAIN_CAL on, and must end without `fail` at a gain of at most 17. It passes after the fix with gain 9 and peaking 6 after 363 words in GAIN_CAL, and with the `gain_cal.sv` of 6d3b600 it ends in FAIL with status 8 at gain 31. Every other case prints the same figures as before except `peak_7_gain_31` (874 words in GAIN_CAL against 901) and `peak_0_gain_31` (573 against 609, gain 9 against 10). `python3 benches/logic.py` gives 41 cases and 0 failures, `make -s unit checks`, `make logic-reset` and `make logic-lint` pass, and a copy with `tests/faults/logic_edge_bit_index.patch` gives 24 failures.
+
+The corner sets are the parameter files of `python3 benches/characterise.py --corner ss_hot` and `--corner ss_cold` on commit 6d3b600 and of `make wire2-lanes` (tt and ff_cold with doubled wires) on commit dbf9c8c, run with 6.0 mV of slicer noise; none of them is committed. At ss_cold the choice between peaking codes 2 and 3 follows the noise in about 4% of runs from any start, reset included (2 of 40 reset runs, 41 of the 1024-run scan), by the tie rule, and every such run locks without errors with a sub-eye of 64.1 to 67.0 mV against 73.0 to 73.3 mV at code 2.
