@@ -662,7 +662,7 @@ Symptom: with GAIN_TICKS at 196, the old `gain_timeout` case (reference three ti
 
 ## GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot
 
-Symptom: from GAIN_SET 31 and PEAK 7 on the ss_hot set, training ended GAIN_CAL after 234 to 245 words on peaking code 7 with gain 22 or 23, `trained_peak_at_end = 0`, h1 of −10.4 to −10.8% of the cursor, and 15,966 to 64,322 bit errors in the 2000 words after lock (`baize_model train --params model_params_ss_hot.txt` (the ss_hot parameter file of `python3 benches/characterise.py --corner ss_hot` on commit 6d3b600), ` --ppm ±300 --seed 1|2 --noise-mv 6.0 --write 5:7 --write 4:31 --write 0:1 --words-after-lock 2000`, RTL of 6d3b600). Training from reset on the same set locks on peaking 3 with gain 17. Over all 256 starts of GAIN_SET and PEAK on that set (+300 ppm seeds 1 and 2, −300 ppm seeds 1 and 3, 1024 runs), 27 runs ended this way, on peaking 7 at gain 19 to 23: every run from GAIN_SET 25 to 31 with PEAK 7 but two (26 runs), and one from GAIN_SET 30 with PEAK 6.
+Symptom: from GAIN_SET 31 and PEAK 7 on the ss_hot set, training ended GAIN_CAL after 234 to 245 words on peaking code 7 with gain 22 or 23, `trained_peak_at_end = 0`, h1 of −10.4 to −10.8% of the cursor, and 15,966 to 64,322 bit errors in the 2000 words after lock (`baize_model train --params model_params_ss_hot.txt --ppm ±300 --seed 1|2 --noise-mv 6.0 --write 5:7 --write 4:31 --write 0:1 --words-after-lock 2000`, RTL of 6d3b600, on the ss_hot parameter file of `python3 benches/characterise.py --corner ss_hot` on commit 6d3b600). Training from reset on the same set locks on peaking 3 with gain 17. Over all 256 starts of GAIN_SET and PEAK on that set (+300 ppm seeds 1 and 2, −300 ppm seeds 1 and 3, 1024 runs), 27 runs ended this way, on peaking 7 at gain 19 to 23: every run from GAIN_SET 25 to 31 with PEAK 7 but two (26 runs), and one from GAIN_SET 30 with PEAK 6.
 
 Cause: the monitor fraction does not rise with the gain over the whole range at high peaking. With both codes held by the manual bits (CONTROL 0x411, +300 ppm, seed 2, 6 mV, scratch build of 6d3b600 printing the first peaking window), the ss_hot set at peaking 7 read these counts of 1024 symbols:
 
