@@ -879,11 +879,27 @@ def trained_codes(params, workdir):
     return codes, found
 
 
-def offset_lock_time(params, workdir):
-    """Later lock time of the model bench's trainings at both signs of the data offset, in us.
+def later_lock_time(runs):
+    """Later lock time over {ppm: (exit status, figures)} of the offset trainings, in us.
 
     A training that never locks counts as the end of its window, a bound it cannot beat."""
+    if not runs:
+        raise ValueError("no training to read")
     times = []
+    for ppm, (status, found) in runs.items():
+        what = f"baize_model train {ppm:+.0f} ppm"
+        key = "end_us" if status == model_bench.NO_LOCK_STATUS else "lock_time_us"
+        if status not in (0, model_bench.NO_LOCK_STATUS):
+            raise ValueError(f"{what} exited {status}")
+        if key not in found:
+            raise ValueError(f"{what} printed no {key}")
+        times.append(found[key])
+    return max(times)
+
+
+def offset_lock_time(params, workdir):
+    """Later lock time of the model bench's trainings at both signs of the data offset, in us."""
+    runs = {}
     for ppm in model_bench.PPM:
         say(f"training the logic on the model at {ppm:+.0f} ppm")
         result = subprocess.run([tool("baize_model"), "train", "--params", str(params), "--ppm", f"{ppm}",
@@ -893,13 +909,20 @@ def offset_lock_time(params, workdir):
         what = f"baize_model train {ppm:+.0f} ppm"
         if result.returncode not in (0, model_bench.NO_LOCK_STATUS):
             fail(f"{what} failed: {result.stderr.strip() or result.stdout.strip()}")
-        found = parse_figures(result.stdout, what)
+        runs[ppm] = (result.returncode, parse_figures(result.stdout, what))
         if result.returncode == model_bench.NO_LOCK_STATUS:
-            say(f"{what}: no lock within {need(found, 'end_us', what):.3f} us")
-            times.append(need(found, "end_us", what))
-        else:
-            times.append(need(found, "lock_time_us", what))
-    return max(times)
+            say(f"{what}: no lock")
+    try:
+        return later_lock_time(runs)
+    except ValueError as error:
+        fail(str(error))
+
+
+def signed_error_pct(model, lane):
+    """(model - lane) / |lane| in percent, positive where the model is optimistic."""
+    if lane == 0:
+        raise ValueError("the transistor figure is exactly 0, so no relative error can be formed")
+    return 100 * (model - lane) / abs(lane)
 
 
 def pass1_source(workdir, seed):
@@ -1179,8 +1202,9 @@ def main():
     for name, form in FORMATS:
         print(f"{name} = {form.format(figures[name])}")
     print(f"model_sub_eye_height_mv = {model_height:.3f}")
-    print(f"model_height_error_pct = {100 * abs(model_height - lane_height) / abs(lane_height):.2f}")
-    print(f"model_height_bias_pct = {100 * (model_height - lane_height) / abs(lane_height):.2f}")
+    bias = signed_error_pct(model_height, lane_height)
+    print(f"model_height_error_pct = {abs(bias):.2f}")
+    print(f"model_height_bias_pct = {bias:.2f}")
     print(f"model_lock_time_us = {lock_time:.4f}")
     print(f"model_train_time_us = {need(trained, 'lock_time_us', 'baize_model train'):.4f}")
     print(f"char_cpu_s = {char_cpu:.1f}")

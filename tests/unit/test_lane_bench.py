@@ -499,6 +499,34 @@ def main():
           and "Circuit: fake" in text and cpu < 5.0, f"status {status}")
 
     # trim codes to pins, bit 0 first, in slicer order
+    # later lock time of the offset trainings
+    no_lock = lane.model_bench.NO_LOCK_STATUS
+    one_way = {300.0: (0, {"lock_time_us": 4.2}), -300.0: (0, {"lock_time_us": 3.9})}
+    other_way = {300.0: (0, {"lock_time_us": 3.9}), -300.0: (0, {"lock_time_us": 4.2})}
+    check("later lock time, +300 ppm later", lane.later_lock_time(one_way) == 4.2)
+    check("later lock time, -300 ppm later", lane.later_lock_time(other_way) == 4.2)
+    unlocked = {300.0: (no_lock, {"end_us": 204.0, "lock_time_us": 1.0}), -300.0: (0, {"lock_time_us": 3.9})}
+    check("a training without lock counts as its end", lane.later_lock_time(unlocked) == 204.0)
+    for name, runs in (("no lock time", {300.0: (0, {"locked": 1.0})}),
+                       ("no end of a run without lock", {300.0: (no_lock, {"lock_time_us": 3.0})}),
+                       ("a crashed training", {300.0: (1, {"lock_time_us": 3.0})}),
+                       ("no training", {})):
+        try:
+            lane.later_lock_time(runs)
+            check(f"{name} refused", False)
+        except ValueError as error:
+            check(f"{name} refused", True, str(error))
+
+    # signed model error
+    check("optimistic model is positive", abs(lane.signed_error_pct(72.0, 64.0) - 12.5) < 1e-9)
+    check("pessimistic model is negative", abs(lane.signed_error_pct(56.0, 64.0) + 12.5) < 1e-9)
+    check("error against a negative eye", abs(lane.signed_error_pct(-2.0, -4.0) - 50.0) < 1e-9)
+    try:
+        lane.signed_error_pct(1.0, 0.0)
+        check("zero transistor figure refused", False)
+    except ValueError:
+        check("zero transistor figure refused", True)
+
     check("trim -32", lane.trim_bits(-32) == [0, 0, 0, 0, 0, 1])
     check("trim +5", lane.trim_bits(5) == [1, 0, 1, 0, 0, 0])
     check("trim -1", lane.trim_bits(-1) == [1] * 6)
