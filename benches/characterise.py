@@ -130,6 +130,32 @@ DOUT_KINDS = ("lo", "mid", "hi", "mon", "edge")
 NOMINAL_RING_PS = 250.0
 REF_SAMPLER_BOUND_PS = 2000.0
 
+# split clock decks
+# The phases come from the ring, the clock buffers, the slicers, the divider held in reset and the retimer's
+# local clock buffers, over the clk_word period from the third clk0 edge, as in the whole deck. Over four
+# periods they moved by up to 0.15 ps at ss_hot with the data at the slicers, in both decks alike.
+PHASE_CELLS = ("ring_dco", "clk_buf", "slicer", "clk_div")
+PHASE_FIRST_EDGE = 2
+PHASE_CYCLES = WORD_CYCLES
+FLOP_INPUT_F = "0.5f"
+# The latency deck's first clk0 edge comes 5/16 of a period in, where every clock is at a rail at time 0.
+# div_rst falls before it, so the dividers start after the second edge, the second dout word carries cycles
+# 3 to 6, and the deck stops a period after that word's clk_1g fall with about 100 ps to spare.
+LATENCY_CELLS = ("clk_div", "retimer", "des12_4g", "des12_2g")
+LATENCY_FIRST_EDGE = 5 / 16
+LATENCY_RELEASE_PS = 2.0
+LATENCY_SETUP_PS = 30.0
+LATENCY_CYCLES = 10.25
+# Newton and source stepping find the latency deck's point from zero at 25 C and above but not at -40 C.
+LATENCY_WARM_TEMPS_C = (25.0,)
+LATENCY_TMAX_PS = 4.0
+# output resistance of the clock drivers and slicer latches that the latency deck's sources stand for
+CLOCK_SOURCE_OHMS = 100
+SLICER_OHMS = 1000
+# agreement with the whole deck that clock-deck-check asks of the split decks
+CHECK_PHASE_PS = 0.3
+CHECK_LATENCY_PS = 2.0
+
 OP_RETRIES = ("", "rshunt=1e9", "rshunt=1e9 noopiter")
 # Source stepping alone finds the ring and chain points in a half to a sixth of the iterations of the
 # settings above, so those decks try it first, with the node shunt only when the setting they would
@@ -144,8 +170,9 @@ TIMESTEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
 TRAN_LIMIT = re.compile(r"^\.tran \S+ (\S+) 0 ([0-9.]+)p$", re.MULTILINE)
 FINEST_TMAX_PS = 1.0
 # step limits that a stalled deck tries in turn: at tt and ss_cold the 4 ps ring decks and the lane clock deck stall,
-# and 3 ps runs them in about 70% of the CPU time of 2 ps, with the clock phases within 0.1 ps of it
-FINER_TMAX_PS = (3.0, 2.0, 1.0)
+# and 3 ps runs them in about 70% of the CPU time of 2 ps, with the clock phases within 0.1 ps of it. At ff_cold
+# the phases deck stalls at 2 ps 70 ps in ("trouble with node iref"), and 1.5 ps runs it in 39 CPU s against 57.
+FINER_TMAX_PS = (3.0, 2.0, 1.5, 1.0)
 NGSPICE_ERROR = [r"(?im)^\s*error\b(?!: measure)", r"(?i)simulation interrupted", r"(?i)timestep too small",
                  r"(?i)aborted", r"(?i)transient solution failed", r"(?im)^.*fatal"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -510,6 +537,7 @@ class Runner:
         self.cpu = 0.0
         self.decks = 0
         self.cpu_by_kind = {}
+        self.cpu_by_deck = {}
         self.counts_by_kind = {}
         self.first_choice = {}
         self.trials = {}
@@ -631,6 +659,7 @@ class Runner:
         self.decks += 1
         kind = deck_kind(name)
         self.cpu_by_kind[kind] = self.cpu_by_kind.get(kind, 0.0) + spent
+        self.cpu_by_deck[name] = self.cpu_by_deck.get(name, 0.0) + spent
         counts = solver_counts(output)
         totals = self.counts_by_kind.setdefault(kind, dict.fromkeys(COUNTS, 0))
         for key, value in counts.items():
@@ -913,8 +942,8 @@ def data_lines(name, p, n, cm, ui_ps, stop_ps, seed):
     return lines
 
 
-def lane_clock_circuit():
-    """Lines of the lane's clock, slicer and deserialiser instances and their wire loads, at top level.
+def lane_clock_circuit(cells=LANE_CLOCK_CELLS):
+    """Lines of the lane's instances of the given cells and their wire loads, at top level.
 
     The trim pins are tied to one net at code 0, and vss becomes the ground node."""
     subckts = parse_subckts([ROOT / "circuits" / "lane.sp"])
@@ -926,12 +955,12 @@ def lane_clock_circuit():
         if tokens[0][0].upper() != "X":
             continue
         nodes = [t for t in tokens[1:] if "=" not in t]
-        if nodes[-1] in LANE_CLOCK_CELLS:
+        if nodes[-1] in cells:
             kept.append(tokens)
             nets.update(nodes[:-1])
             found.add(nodes[-1])
-    if found != set(LANE_CLOCK_CELLS):
-        raise CharError("the lane holds no " + ", ".join(sorted(set(LANE_CLOCK_CELLS) - found)))
+    if found != set(cells):
+        raise CharError("the lane holds no " + ", ".join(sorted(set(cells) - found)))
     kept += [tokens for tokens in elements if tokens[0][0].upper() == "C" and tokens[1] in nets]
 
     def rename(token):
@@ -1021,9 +1050,10 @@ def decisions(times, outputs, rows, vdd, period):
 
 
 def dout_words(times, bits, clk_1g, vdd, period, after):
-    """dout after each falling clk_1g edge, with the mean crossing time of the bits that changed.
+    """dout after each falling clk_1g edge, with the change time of the bits that changed.
 
-    The word is read one ring period after the falling edge."""
+    The word is read one ring period after the falling edge. The change time is the mean of the rising
+    bits' mean crossing and the falling bits' mean crossing, so the share of each does not move it."""
     falls = [t for t in crossings(times, clk_1g, vdd / 2, rising=False) if t > after]
     words = []
     previous = None
@@ -1032,7 +1062,7 @@ def dout_words(times, bits, clk_1g, vdd, period, after):
         if read > times[-1]:
             break
         word = [int(interpolate(times, values, read) > vdd / 2) for values in bits]
-        changes = []
+        changes = {0: [], 1: []}
         if previous is not None:
             for k, values in enumerate(bits):
                 if word[k] != previous[k]:
@@ -1041,8 +1071,9 @@ def dout_words(times, bits, clk_1g, vdd, period, after):
                     if len(found) != 1:
                         raise CharError(f"dout{k} crosses {len(found)} times after the clk_1g fall at "
                                         f"{fall * 1e12:.0f} ps")
-                    changes.append(found[0])
-        words.append({"fall": fall, "word": word, "change": sum(changes) / len(changes) if changes else None})
+                    changes[word[k]].append(found[0])
+        means = [sum(found) / len(found) for found in changes.values() if found]
+        words.append({"fall": fall, "word": word, "change": sum(means) / len(means) if means else None})
         previous = word
     return words
 
@@ -1113,16 +1144,8 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
     t_rst = held_clk0[1] * 1e12 + RESET_LAG_PS
     stop = t_rst + PHASE_SETTLE_PS + (PHASE_WORDS * WORD_CYCLES + 1.25) * period_ps
 
-    # walk the operating point down from the hot end, as the lane does
-    nodeset = None
-    for temp in [t for t in WARM_TEMPS_C if t > header_value(env.header, "temp") + 0.5]:
-        warm = f"clocks_warm_{temp:g}c"
-        text = lane_clock_deck(env, band, fine, cm, period_ps, t_release, WARM_STOP_PS, LANE_CLOCK_TMAX_PS,
-                               f"{warm}.txt", temperature=temp)
-        runner.run(warm, text, options=LANE_CLOCK_OPTIONS, retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
-        nodeset = write_nodeset(runner.workdir, warm)
-        if nodeset is None:
-            raise CharError(f"{warm}: the log holds no operating point")
+    nodeset = warm_start(runner, "clocks", lambda temp, stop, wave: lane_clock_deck(
+        env, band, fine, cm, period_ps, t_release, stop, LANE_CLOCK_TMAX_PS, wave, temperature=temp))
 
     name = "clocks_lane"
     tmax = LANE_CLOCK_STALL_TMAX_PS if (env.corner, env.wire_scale) in LANE_CLOCK_STALLS else LANE_CLOCK_TMAX_PS
@@ -1130,6 +1153,20 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
     _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS,
                           retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
     return lane_clock_figures(waves[f"{name}.txt"], env.vdd, t_rst * 1e-12, name)
+
+
+def warm_start(runner, prefix, deck, temps=WARM_TEMPS_C):
+    """Nodeset file for a clock deck at the corner, its operating point walked down from the hot end as the
+    lane's is, or None at the hot end. deck(temperature, stop in ps, wave) gives the deck's text."""
+    nodeset = None
+    for temp in [t for t in temps if t > header_value(runner.env.header, "temp") + 0.5]:
+        warm = f"{prefix}_warm_{temp:g}c"
+        runner.run(warm, deck(temp, WARM_STOP_PS, f"{warm}.txt"), options=LANE_CLOCK_OPTIONS,
+                   retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
+        nodeset = write_nodeset(runner.workdir, warm)
+        if nodeset is None:
+            raise CharError(f"{warm}: the log holds no operating point")
+    return nodeset
 
 
 def lane_clock_figures(columns, vdd, t_rst, name):
@@ -1142,15 +1179,249 @@ def lane_clock_figures(columns, vdd, t_rst, name):
     errors = phase_errors(edges, start, end)
     period = (end - start) / (PHASE_WORDS * WORD_CYCLES)
 
-    # decisions against the dout words that carry them
-    rows = cycle_edges(edges, period, t_rst)
+    return errors, latency_figures(columns, vdd, edges, period, t_rst, name)
+
+
+def latency_figures(columns, vdd, edges, period, after, name):
+    """Deserialiser latency, in s, from the decisions of every whole cycle after a time and the dout words."""
+    times = column(columns, "time", name)
+    rows = cycle_edges(edges, period, after)
     outputs = {slicer: column(columns, f"v(q_{slicer})", name) for slicer in SLICERS}
     table = decisions(times, outputs, rows, vdd, period)
     bits = [column(columns, f"v(dout{k})", name) for k in range(DOUT_WIDTH)]
-    words = dout_words(times, bits, column(columns, "v(clk_1g)", name), vdd, period, t_rst)
+    words = dout_words(times, bits, column(columns, "v(clk_1g)", name), vdd, period, after)
     latency, count, data_latency = deser_latency(rows, table, words, period)
-    return errors, {"latency": latency, "words": count, "data_latency": data_latency, "period": period}
+    return {"latency": latency, "words": count, "data_latency": data_latency, "period": period}
 
+
+# Split clock decks
+
+def clock_front(subckts, cell, clocks):
+    """Subcircuit of the devices of a cell whose gates sit on its clock ports, and of the devices they drive.
+
+    Returns the subcircuit's name and lines. Devices are taken from the top of the cell only, with the
+    wire loads on their nets, so a local clock buffer comes with its second stage as its load."""
+    if cell not in subckts:
+        raise CharError(f"subcircuit {cell} is not defined")
+    ports, elements = subckts[cell]
+    missing = [clock for clock in clocks if clock not in ports]
+    if missing:
+        raise CharError(f"{cell} has no port " + ", ".join(missing))
+    devices = [tokens for tokens in elements if tokens[0][0].upper() == "N"]
+    first = [tokens for tokens in devices if tokens[2] in clocks]
+    if len(first) < 2 * len(clocks):
+        raise CharError(f"{cell} has {len(first)} devices on {len(clocks)} clock ports")
+    outputs = {net for tokens in first for net in (tokens[1], tokens[3])} - {"vdd", "vss", *clocks}
+    second = [tokens for tokens in devices if tokens[2] in outputs]
+    nets = {net for tokens in first + second for net in tokens[1:4]}
+    loads = [tokens for tokens in elements if tokens[0][0].upper() == "C" and tokens[1] in nets - set(clocks)]
+    name = f"{cell}_clock_front"
+    lines = [f".subckt {name} {' '.join(clocks)} vdd vss",
+             *(" ".join(tokens) for tokens in first + second + loads), f".ends {name}"]
+    return name, lines
+
+
+def phase_deck(env, band, fine, cm, period_ps, stop_ps, tmax_ps, wave, temperature=None):
+    """Ring, clock buffers, the 20 slicers, the divider and the retimer's local clock buffers of the lane."""
+    codes = code_steps(band, fine)
+    override = [f".temp {temperature:g}"] if temperature is not None else []
+    front, front_lines = clock_front(parse_subckts([ROOT / "circuits" / "retimer.sp"]), "retimer",
+                                     [f"clk{k}" for k in range(8)])
+    clocks = " ".join(f"clk{k}" for k in range(8))
+    # The title starts with the ring's, so the deck takes the step limit at which the ring decks ran.
+    lines = [f"ring with the lane's clock pins at band {band} fine {fine}", *includes(env), *override,
+             "Vdd vdd 0 {vdd}",
+             *bias_lines(("dco",)),
+             "* ring enable with a real edge, dividers held in reset",
+             f"Ven en_drv 0 PWL(0 0 {RING_EN_PS}p 0 {RING_EN_PS + ring.CODE_EDGE_PS}p {{vdd}})",
+             f"Ren en_drv dco_en {ring.CODE_OHMS}",
+             "Vrst rst_drv 0 {vdd}",
+             f"Rrst rst_drv div_rst {ring.CODE_OHMS}",
+             "* ring codes and slicer trims"]
+    for name, levels in codes.items():
+        lines.append(ring.code_source(name, levels).rstrip("\n"))
+    lines += ["Vtrim trim_zero 0 0", "* tap pairs"]
+    for k, (p, n) in enumerate(TAP_PAIRS):
+        lines += data_lines(f"tap{k}", p, n, cm, period_ps / 4, stop_ps, 0x55 + 17 * k)
+    lines += ["* lane clocks, slicers and divider", *lane_clock_circuit(PHASE_CELLS),
+              "* retimer local clock buffers", *front_lines, f"Xretimer_clocks {clocks} vdd 0 {front}",
+              "* retimer inputs on the slicer outputs",
+              *[f"Cflop_{name} q_{name} 0 {FLOP_INPUT_F}" for name in SLICERS]]
+    vectors = [f"v(clk{k})" for k in range(8)] + [f"v(q_{name})" for name in SLICERS]
+    lines += ["*OPTIONS*", f".tran {tmax_ps / 2}p {stop_ps:.0f}p 0 {tmax_ps}p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {wave} " + " ".join(vectors), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def clock_outlines(columns, vdd, start, period, name):
+    """Rising and falling edge of every clock in the period from start, as linear ramps.
+
+    Each clock gives {"rise": (mid-rail time from start, 0-100% ramp), "fall": (the same), "low": V,
+    "high": V}, the ramps taken from the 20-80% times and the levels from the period's extremes."""
+    times = column(columns, "time", name)
+    if times[-1] < start + period or times[0] > start:
+        raise CharError(f"{name} does not cover the period from {start * 1e12:.0f} ps")
+    outlines = []
+    for k in range(8):
+        values = column(columns, f"v(clk{k})", name)
+        inside = [(t, v) for t, v in zip(times, values) if start <= t <= start + period]
+        ts, vs = [t for t, _ in inside], [v for _, v in inside]
+        outline = {"low": min(vs), "high": max(vs)}
+        for label, rising in (("rise", True), ("fall", False)):
+            mids = crossings(ts, vs, vdd / 2, rising)
+            if len(mids) != 1:
+                raise CharError(f"clk{k} has {len(mids)} {label} edges in the period from {start * 1e12:.0f} ps")
+            low = [t for t in crossings(ts, vs, 0.2 * vdd, rising) if abs(t - mids[0]) < period / 4]
+            high = [t for t in crossings(ts, vs, 0.8 * vdd, rising) if abs(t - mids[0]) < period / 4]
+            if len(low) != 1 or len(high) != 1:
+                raise CharError(f"clk{k} {label} edge from {start * 1e12:.0f} ps is not whole in the period")
+            outline[label] = (mids[0] - start, abs(high[0] - low[0]) / 0.6)
+        outlines.append(outline)
+    return outlines
+
+
+def smooth_step(t, mid, ramp):
+    """Expression of a tanh step through 0.5 at mid whose 20-80% time is that of a linear 0-100% ramp."""
+    tau = 0.6 * ramp / (2 * math.atanh(0.6))
+    return f"0.5*(1+tanh(({t}-({mid:.6e}))/{tau:.6e}))"
+
+
+def clock_expression(outline, period, start):
+    """Expression in time of a clock that repeats an outline every period from start, with smooth edges.
+
+    Every PWL corner would be a time point, and a deck with the sampled edges as PWL sources ran four
+    times slower, so the edges are tanh steps of the outline's ramps, summed over the neighbouring
+    periods so that the clock is continuous where the phase wraps."""
+    phase = f"(time-{start:.6e}-{period:.6e}*floor((time-{start:.6e})/{period:.6e}))"
+    (rise, rise_ramp), (fall, fall_ramp) = outline["rise"], outline["fall"]
+    terms = []
+    for m in (-1, 0, 1):
+        terms.append("+" + smooth_step(phase, rise + m * period, rise_ramp))
+        terms.append("-" + smooth_step(phase, fall + m * period, fall_ramp))
+    base = "1" if rise > fall else "0"
+    return f"{outline['low']:.6g}+{outline['high'] - outline['low']:.6g}*({base}{''.join(terms)})"
+
+
+def output_timing(times, outputs, vdd):
+    """Mean delay of the outputs' rising and of their falling mid-rail crossings after the last edge of their
+    clocks, and their mean 0-100% ramp, from (values, clock edges) pairs."""
+    delays = {True: [], False: []}
+    ramps = []
+    for values, clock in outputs:
+        for rising in (True, False):
+            low, high = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+            starts = crossings(times, values, low, rising)
+            ends = crossings(times, values, high, rising)
+            for t in crossings(times, values, vdd / 2, rising):
+                before = [edge for edge in clock if edge < t]
+                if before:
+                    delays[rising].append(t - before[-1])
+                begin = [x for x in starts if x < t]
+                finish = [x for x in ends if x > t]
+                if begin and finish:
+                    ramps.append((finish[0] - begin[-1]) / 0.6)
+    if not delays[True] or not delays[False] or not ramps:
+        raise CharError("the slicer outputs do not both rise and fall after a clock edge")
+    return (sum(delays[True]) / len(delays[True]), sum(delays[False]) / len(delays[False]),
+            sum(ramps) / len(ramps))
+
+
+def decision_expression(instants, bits, rise, fall, ramp):
+    """Expression in time, in units of vdd, of a latch output that takes bit n a delay after instant n."""
+    terms = [str(bits[0])]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            step = smooth_step("time", instants[n] + (rise if bits[n] else fall), ramp)
+            terms.append(("+" if bits[n] else "-") + step)
+    return "".join(terms)
+
+
+def latency_deck(env, clocks, outputs, t_release, stop, tmax_ps, wave, temperature=None):
+    """Retimer, divider and 1:2 stages of the lane, driven by the lane's clock shapes and slicer decisions."""
+    override = [f".temp {temperature:g}"] if temperature is not None else []
+    lines = ["deserialiser latency from the lane's clocks", *includes(env), *override, "Vdd vdd 0 {vdd}",
+             "* divider reset with a real edge",
+             f"Vrst rst_drv 0 PWL(0 {{vdd}} {t_release * 1e12:.3f}p {{vdd}} "
+             f"{t_release * 1e12 + ring.CODE_EDGE_PS:.3f}p 0)",
+             f"Rrst rst_drv div_rst {ring.CODE_OHMS}",
+             "* lane clocks as the phases deck gave them, through the clock driver's output resistance"]
+    for k, expression in enumerate(clocks):
+        lines += [f"Bclk{k} clk{k}_drv 0 V = {expression}", f"Rclk{k} clk{k}_drv clk{k} {CLOCK_SOURCE_OHMS}"]
+    lines.append("* slicer decisions with the slicers' own delay and edges")
+    for name, expression in outputs.items():
+        lines += [f"Bq_{name} q_{name}_drv 0 V = {env.vdd:g}*({expression})",
+                  f"Rq_{name} q_{name}_drv q_{name} {SLICER_OHMS}"]
+    lines += ["* retimer, dividers and 1:2 stages", *lane_clock_circuit(LATENCY_CELLS),
+              "* capture load on dout", *[f"Cdout{k} dout{k} 0 0.5f" for k in range(DOUT_WIDTH)]]
+    vectors = ([f"v(clk{k})" for k in range(8)] + [f"v(q_{name})" for name in SLICERS]
+               + [f"v(dout{k})" for k in range(DOUT_WIDTH)] + ["v(clk_1g)"])
+    lines += ["*OPTIONS*", f".tran {tmax_ps / 2}p {stop * 1e12:.0f}p 0 {tmax_ps}p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {wave} " + " ".join(vectors), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def split_clocks(runner, band, fine, freq, cm, held_clk0):
+    """Clock phase errors from the phases deck and the deserialiser latency from the latency deck, in s."""
+    env = runner.env
+    period_ps = 1e12 / freq
+
+    # phases over whole clk0 periods once the ring has settled
+    if len(held_clk0) < 2:
+        raise CharError("the held carry run has fewer than two clk0 rising edges")
+    last = PHASE_FIRST_EDGE + PHASE_CYCLES
+    stop = held_clk0[1] * 1e12 + (last - 0.5) * period_ps
+    name = "clocks_phases"
+    nodeset = warm_start(runner, name, lambda temp, stop_ps, wave: phase_deck(
+        env, band, fine, cm, period_ps, stop_ps, LANE_CLOCK_TMAX_PS, wave, temperature=temp))
+    text = phase_deck(env, band, fine, cm, period_ps, stop, LANE_CLOCK_TMAX_PS, f"{name}.txt")
+    _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS,
+                          retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
+    columns = waves[f"{name}.txt"]
+    edges = clock_edges(columns, env.vdd, name)
+    if len(edges[0]) <= last:
+        raise CharError(f"{name}: clk0 has {len(edges[0])} rising edges, not {last + 1}")
+    start, end = edges[0][PHASE_FIRST_EDGE], edges[0][last]
+    errors = phase_errors(edges, start, end)
+    period = (end - start) / PHASE_CYCLES
+
+    # Clock edges of the last whole period, from midway between the clk7 and clk0 edges. The latency deck
+    # takes them as linear ramps, because every PWL corner is a time point and the sampled edges made
+    # the deck four times slower.
+    outlines = clock_outlines(columns, env.vdd, edges[0][last - 1] - period / 16, period, name)
+    times = column(columns, "time", name)
+    rise, fall, ramp = output_timing(times, [(column(columns, f"v(q_{slicer})", name), edges[sampling_clock(slicer)])
+                                             for slicer in SLICERS], env.vdd)
+
+    # Latency deck. The clocks run from the start with clk0's first edge where the others are at their rails,
+    # and div_rst falls before that edge, so the dividers start after the second edge as in the lane. The
+    # second dout word is then the first with a word before it to change from.
+    first = LATENCY_FIRST_EDGE * period
+    cycles = math.ceil(LATENCY_CYCLES) + 1
+    clocks = [clock_expression(outline, period, first - period / 16) for outline in outlines]
+    rising = [first - period / 16 + outline["rise"][0] for outline in outlines]
+    outputs = {}
+    for index, slicer in enumerate(SLICERS):
+        bits = prbs7(index + 1, cycles)
+        instants = [rising[sampling_clock(slicer)] + n * period for n in range(cycles)]
+        outputs[slicer] = decision_expression(instants, bits, rise, fall, ramp)
+    t_release = LATENCY_RELEASE_PS * 1e-12
+    if t_release + ring.CODE_EDGE_PS * 1e-12 > rising[0] - LATENCY_SETUP_PS * 1e-12:
+        raise CharError("div_rst would fall too close to the first clk0 edge of the latency deck")
+    stop = rising[0] + LATENCY_CYCLES * period
+    name = "clocks_latency"
+    nodeset = warm_start(runner, name, lambda temp, stop_ps, wave: latency_deck(
+        env, clocks, outputs, t_release, stop_ps * 1e-12, LATENCY_TMAX_PS, wave, temperature=temp),
+        temps=LATENCY_WARM_TEMPS_C)
+    text = latency_deck(env, clocks, outputs, t_release, stop, LATENCY_TMAX_PS, f"{name}.txt")
+    _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop, options=LANE_CLOCK_OPTIONS,
+                          retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
+    columns = waves[f"{name}.txt"]
+    deser = latency_figures(columns, env.vdd, clock_edges(columns, env.vdd, name), period, 0.0, name)
+    say(f"phases deck: slicer outputs {rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling after their "
+        f"clocks, {ramp * 1e12:.1f} ps ramps; latency deck released at {t_release * 1e12:.0f} ps")
+    return errors, deser
 
 # Chain
 
@@ -1625,10 +1896,10 @@ def write_parameters(path, env, figures):
     put(f"ring_prop_small_ppm {figures['prop_small']:.2f}")
     put("# stepped minus held clk0 edges, positive is late")
     put(f"ring_carry_phase_step_ps {figures['carry']:.4f}")
-    put("# clocks_lane deck: ring, buffers, slicers, retimers, dividers and 1:2 stages of the lane, switching")
+    put("# clocks_phases deck: ring, buffers, slicers, divider and retimer clock buffers of the lane, switching")
     put("# clk k edge minus (clk0 edge + k/8 period), over whole clk_word periods")
     put("clock_phase_error_ps " + " ".join(f"{e:.4f}" for e in figures["phase_errors"]))
-    put("# clocks_lane deck: last sampling instant of a dout word to its change")
+    put("# clocks_latency deck: last sampling instant of a dout word to the mean of its rising and falling bits")
     put(f"deser_latency_ps {figures['deser_latency']:.1f}")
     put(f"delta_mv {figures['delta_mv']:.4f}")
     put(f"chain_peak {PEAK}")
@@ -1703,8 +1974,8 @@ def run(env, out=None):
 
     # lane clocks and deserialiser at the code that holds 4 GHz
     fine = code_for(list(FINE_CODES), table[band], TARGET_HZ)
-    errors, deser = lane_clocks(runner, band, fine, frequency_at(list(FINE_CODES), table[band], fine),
-                                point["cm_mid"], held_clk0)
+    errors, deser = split_clocks(runner, band, fine, frequency_at(list(FINE_CODES), table[band], fine),
+                                 point["cm_mid"], held_clk0)
     figures["phase_errors"] = [e * 1e12 for e in errors]
     figures["deser_latency"] = deser["latency"] * 1e12
     say(f"lane clocks at band {band} fine {fine}: phase errors "
@@ -1783,13 +2054,64 @@ def clock_ramp_ps(runner, wave, vdd):
     return sum(rises) / len(rises) / 0.6 * 1e12
 
 
+
+def clock_deck_check(runner):
+    """Phase errors, latency and CPU seconds of the whole lane clock deck and of the split decks, as figures."""
+    env = runner.env
+    loads = lane_clock_loads()
+    table = ring_frequencies(runner, loads)
+    band = band_for(table, list(FINE_CODES), TARGET_HZ)
+    _, held_clk0 = carry_kick(runner, loads, band, 511, frequency_at(list(FINE_CODES), table[band], 511))
+    point = ladder_point(runner)
+    fine = code_for(list(FINE_CODES), table[band], TARGET_HZ)
+    freq = frequency_at(list(FINE_CODES), table[band], fine)
+
+    results = {}
+    for label, measure in (("whole", lane_clocks), ("split", split_clocks)):
+        errors, deser = measure(runner, band, fine, freq, point["cm_mid"], held_clk0)
+        results[label] = ([e * 1e12 for e in errors], deser["latency"] * 1e12)
+        say(f"{label}: phase errors " + " ".join(f"{e:+.3f}" for e in results[label][0])
+            + f" ps, latency {results[label][1]:.2f} ps")
+
+    figures = {"band": band, "fine": fine}
+    for k in range(8):
+        figures[f"phase_diff_ps_{k}"] = results["split"][0][k] - results["whole"][0][k]
+    figures["latency_diff_ps"] = results["split"][1] - results["whole"][1]
+    figures["whole_latency_ps"] = results["whole"][1]
+    figures["cpu_whole_s"] = sum(cpu for name, cpu in runner.cpu_by_deck.items()
+                                 if name == "clocks_lane" or name.startswith("clocks_warm"))
+    figures["cpu_phases_s"] = sum(cpu for name, cpu in runner.cpu_by_deck.items() if name.startswith("clocks_phases"))
+    figures["cpu_latency_s"] = runner.cpu_by_deck["clocks_latency"]
+    worst = max(abs(figures[f"phase_diff_ps_{k}"]) for k in range(8))
+    figures["clock_check_pass"] = int(worst <= CHECK_PHASE_PS and abs(figures["latency_diff_ps"]) <= CHECK_LATENCY_PS)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="block characterisation for the link model")
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="parameter file to write")
     parser.add_argument("--peaking-check", action="store_true",
                         help="compare the peaking filters with transient chain decks at gain 7 instead")
+    parser.add_argument("--clock-deck-check", action="store_true",
+                        help="compare the split clock decks with the whole lane clock deck instead")
     args = parser.parse_args()
+    if args.clock_deck_check:
+        env = corner_env.load(args.corner, CELLS, "clock_check")
+        (Path(env.workdir) / "char_cost.txt").unlink(missing_ok=True)
+        runner = Runner(env)
+        try:
+            figures = clock_deck_check(runner)
+        except (CharError, ring.BenchError, OSError) as error:
+            say(f"FAILED: {error}")
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        if not figures["clock_check_pass"]:
+            say(f"FAILED: the split decks are more than {CHECK_PHASE_PS} ps in a phase or {CHECK_LATENCY_PS} ps "
+                "in latency from the whole deck")
+            return 1
+        return 0
     if args.peaking_check:
         env = corner_env.load(args.corner, CELLS, "peaking_check")
         runner = Runner(env)

@@ -507,6 +507,162 @@ class LaneClockWaves(unittest.TestCase):
             c.lane_clock_figures(columns, 0.7, 60e-12, "synthetic")
 
 
+def evaluate(expression, t):
+    """Value of a B-source expression in time, as ngspice reads it."""
+    return eval(expression.replace("tanh", "math.tanh").replace("floor", "math.floor"), {"math": math, "time": t})
+
+
+def trapezoid(times, rise_mid, fall_mid, rise_ramp, fall_ramp, period, vdd=0.7):
+    """Clock of linear 0-100% ramps through mid-rail at rise_mid and fall_mid of every period."""
+    values = []
+    for t in times:
+        to_rise = (t - rise_mid + period / 2) % period - period / 2
+        to_fall = (t - fall_mid + period / 2) % period - period / 2
+        if abs(to_rise) < rise_ramp / 2:
+            level = 0.5 + to_rise / rise_ramp
+        elif abs(to_fall) < fall_ramp / 2:
+            level = 0.5 - to_fall / fall_ramp
+        else:
+            level = float((t - rise_mid) % period < (fall_mid - rise_mid) % period)
+        values.append(vdd * level)
+    return values
+
+
+class SplitClocks(unittest.TestCase):
+    period = 250e-12
+
+    def clock_columns(self, shifts, rise_ramp=16e-12, fall_ramp=12e-12, stop=1000e-12):
+        times = [k * 0.25e-12 for k in range(int(stop / 0.25e-12) + 1)]
+        columns = {"time": times}
+        for k in range(8):
+            rise = (k * self.period / 8 + shifts[k]) % self.period
+            columns[f"v(clk{k})"] = trapezoid(times, rise, (rise + self.period / 2) % self.period, rise_ramp,
+                                              fall_ramp, self.period)
+        return columns
+
+    def test_clock_front_of_the_retimer(self):
+        print("test: the retimer's clock front holds its local buffers' first two stages and no flop")
+        subckts = c.parse_subckts([c.ROOT / "circuits" / "retimer.sp"])
+        clocks = [f"clk{k}" for k in range(8)]
+        name, lines = c.clock_front(subckts, "retimer", clocks)
+        self.assertEqual(name, "retimer_clock_front")
+        self.assertEqual(lines[0], ".subckt retimer_clock_front " + " ".join(clocks) + " vdd vss")
+        devices = [line.split() for line in lines if line.startswith("N")]
+        self.assertEqual(len(devices), 32)
+        self.assertEqual(sorted(d[2] for d in devices if d[2].startswith("clk")), sorted(clocks * 2))
+        self.assertEqual(sorted(d[2] for d in devices if not d[2].startswith("clk")),
+                         sorted([f"ckn{k}" for k in range(8)] * 2))
+        self.assertFalse(any(line.startswith("X") for line in lines))
+        self.assertIn("Cw_ckn0 ckn0 vss {0.15f*wire_scale}", lines)
+        fins = {d[0]: d[-1] for d in devices}
+        self.assertEqual((fins["Nbin3"], fins["Nbck0"], fins["Nbck1"]), ("nfin=4", "nfin=15", "nfin=1"))
+        with self.assertRaises(c.CharError):
+            c.clock_front(subckts, "retimer", ["clk0", "clk8"])
+        with self.assertRaises(c.CharError):
+            c.clock_front(subckts, "retimer", ["d0_lo"])
+        with self.assertRaises(c.CharError):
+            c.clock_front(subckts, "no_such_cell", clocks)
+
+    def test_clock_outlines(self):
+        print("test: clock outlines give each edge's place and ramp, and refuse a clock without both edges")
+        shifts = [0.0, 1e-12, 0.0, -2e-12, 0.0, 0.0, 0.5e-12, 0.0]
+        columns = self.clock_columns(shifts)
+        start = 2 * self.period - self.period / 16
+        outlines = c.clock_outlines(columns, 0.7, start, self.period, "synthetic")
+        for k, outline in enumerate(outlines):
+            rise = (k * self.period / 8 + shifts[k] - start) % self.period
+            self.assertAlmostEqual(outline["rise"][0] * 1e12, rise * 1e12, delta=0.01)
+            self.assertAlmostEqual(outline["fall"][0] * 1e12, ((rise + self.period / 2) % self.period) * 1e12,
+                                   delta=0.01)
+            self.assertAlmostEqual(outline["rise"][1] * 1e12, 16.0, delta=0.05)
+            self.assertAlmostEqual(outline["fall"][1] * 1e12, 12.0, delta=0.05)
+            self.assertAlmostEqual(outline["high"], 0.7)
+            self.assertAlmostEqual(outline["low"], 0.0)
+        stuck = dict(columns)
+        stuck["v(clk5)"] = [0.7] * len(columns["time"])
+        with self.assertRaises(c.CharError):
+            c.clock_outlines(stuck, 0.7, start, self.period, "synthetic")
+        with self.assertRaises(c.CharError):
+            c.clock_outlines(columns, 0.7, 900e-12, self.period, "synthetic")
+        missing = dict(columns)
+        del missing["v(clk2)"]
+        with self.assertRaises(c.CharError):
+            c.clock_outlines(missing, 0.7, start, self.period, "synthetic")
+
+    def test_clock_expression(self):
+        print("test: a smooth clock crosses mid-rail where its outline puts it, in every period, either way up")
+        start = 40e-12
+        for rise, fall in ((30e-12, 155e-12), (150e-12, 25e-12)):
+            outline = {"rise": (rise, 16e-12), "fall": (fall, 12e-12), "low": 0.0, "high": 0.7}
+            expression = c.clock_expression(outline, self.period, start)
+            times = [k * 0.1e-12 for k in range(12000)]
+            values = [evaluate(expression, t) for t in times]
+            ups = c.crossings(times, values, 0.35)
+            downs = c.crossings(times, values, 0.35, rising=False)
+            self.assertEqual((len(ups), len(downs)), (5, 5))
+            for edges, mid in ((ups, rise), (downs, fall)):
+                for t in edges:
+                    cycles = (t - start - mid) / self.period
+                    self.assertAlmostEqual((cycles - round(cycles)) * self.period * 1e12, 0.0, delta=0.01)
+            # the 20-80% time of a tanh edge is that of the linear ramp
+            lows = c.crossings(times, values, 0.14)
+            highs = c.crossings(times, values, 0.56)
+            self.assertAlmostEqual((highs[1] - lows[1]) * 1e12, 0.6 * 16.0, delta=0.02)
+            self.assertAlmostEqual(max(values), 0.7, delta=1e-6)
+            self.assertAlmostEqual(min(values), 0.0, delta=1e-6)
+            jumps = max(abs(b - a) for a, b in zip(values, values[1:]))
+            self.assertLess(jumps, 0.7 * 0.1e-12 / (0.6 * 12e-12))
+
+    def test_decision_expression(self):
+        print("test: a smooth latch output takes each bit its own delay after its instant")
+        instants = [100e-12 + n * self.period for n in range(6)]
+        bits = [1, 0, 0, 1, 1, 0]
+        expression = c.decision_expression(instants, bits, 20e-12, 30e-12, 15e-12)
+        times = [k * 0.1e-12 for k in range(16000)]
+        values = [evaluate(expression, t) for t in times]
+        self.assertAlmostEqual(values[0], 1.0, places=6)
+        ups = c.crossings(times, values, 0.5)
+        downs = c.crossings(times, values, 0.5, rising=False)
+        self.assertEqual([round(t * 1e12, 2) for t in ups], [round((instants[3] + 20e-12) * 1e12, 2)])
+        self.assertEqual([round(t * 1e12, 2) for t in downs],
+                         [round((instants[1] + 30e-12) * 1e12, 2), round((instants[5] + 30e-12) * 1e12, 2)])
+        for n, bit in enumerate(bits):
+            self.assertAlmostEqual(evaluate(expression, instants[n] + 100e-12), bit, places=3)
+
+    def test_output_timing(self):
+        print("test: slicer output delays after their clocks, rising and falling apart, and no toggle fails")
+        times = [k * 0.25e-12 for k in range(4001)]
+        clock = [50e-12 + n * self.period for n in range(4)]
+        transitions = [(0.0, 0), (clock[0] + 20e-12 - 5e-12, 1), (clock[2] + 28e-12 - 5e-12, 0)]
+        q = logic_wave(times, transitions, edge=10e-12)
+        other = logic_wave(times, [(0.0, 1), (clock[1] + 28e-12 - 5e-12, 0), (clock[3] + 20e-12 - 5e-12, 1)],
+                           edge=10e-12)
+        rise, fall, ramp = c.output_timing(times, [(q, clock), (other, clock)], 0.7)
+        self.assertAlmostEqual(rise * 1e12, 20.0, delta=0.01)
+        self.assertAlmostEqual(fall * 1e12, 28.0, delta=0.01)
+        self.assertAlmostEqual(ramp * 1e12, 10.0, delta=0.05)
+        with self.assertRaises(c.CharError):
+            c.output_timing(times, [(q[:1500] + [0.7] * 2501, clock)], 0.7)
+        with self.assertRaises(c.CharError):
+            c.output_timing(times, [([0.0] * len(times), clock)], 0.7)
+
+    def test_balanced_change_time(self):
+        print("test: a dout word changes at the mean of its rising and its falling bits, whatever their share")
+        period = 250e-12
+        times = [k * 1e-12 for k in range(2000)]
+        clk_1g = step_wave(times, [(0.0, 1), (500e-12, 0), (1000e-12, 1)])
+        rising = [step_wave(times, [(0.0, 0), (520e-12, 1)])]
+        falling = [step_wave(times, [(0.0, 1), (528e-12, 0)]) for _ in range(3)]
+        words = c.dout_words(times, rising + falling, clk_1g, 0.7, period, 0.0)
+        self.assertEqual(len(words), 1)
+        self.assertIsNone(words[0]["change"])
+        clk_1g = step_wave(times, [(0.0, 1), (200e-12, 0), (400e-12, 1), (500e-12, 0), (1000e-12, 1)])
+        words = c.dout_words(times, rising + falling, clk_1g, 0.7, period, 0.0)
+        self.assertAlmostEqual(words[1]["change"] * 1e12, 529.0, places=6)
+        words = c.dout_words(times, rising * 3 + falling[:1], clk_1g, 0.7, period, 0.0)
+        self.assertAlmostEqual(words[1]["change"] * 1e12, 529.0, places=6)
+
+
 class Slicer(unittest.TestCase):
     def test_weight_peak(self):
         print("test: sensitivity peak between samples")
@@ -681,7 +837,7 @@ class Files(unittest.TestCase):
                 runner.run("chain_g03", chain, figures=["x"], retries=("",))
         self.assertEqual(tried, [("ring_b00_f0000", 4.0), ("ring_b00_f0000", 3.0), ("ring_b00_f0000", 2.0),
                                  ("ring_b00_f1023", 2.0), ("carry_held", 2.0), ("chain_g03", 2.0),
-                                 ("chain_g03", 1.0)])
+                                 ("chain_g03", 1.5), ("chain_g03", 1.0)])
 
     def test_stalled_deck_keeps_its_nodeset(self):
         print("test: a stalled deck that started from a nodeset starts from it again at the finer step")
