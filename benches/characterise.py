@@ -50,6 +50,10 @@ STEP_SETTLE_PS = 250.0
 STEP_WINDOW_PERIODS = 4
 PROP_REFERENCE_LSB = 16
 
+# The first ring deck of every run stalled at 4 ps at tt and ss_cold and at 4 and 3 ps at ff_cold, so the ring
+# decks start at the limit at which they ran there. A deck that stalls all the same still runs finer.
+RING_CORNER_TMAX_PS = {"tt": 3.0, "ss_cold": 3.0, "ff_cold": 2.0}
+
 # The ring's first Newton pass does not converge, so its decks go to a short gmin stepping at once.
 # That stepping returns nan at the cold corners, where the slower dynamic stepping with a node shunt works.
 RING_RETRIES = ("noopiter gminsteps=10", "rshunt=1e9 noopiter", "rshunt=1e9", "")
@@ -542,7 +546,8 @@ class Runner:
         self.first_choice = {}
         self.trials = {}
         self.setting = None
-        self.limits = {}
+        corner = getattr(env, "corner", None)
+        self.limits = {"ring": RING_CORNER_TMAX_PS[corner]} if corner in RING_CORNER_TMAX_PS else {}
         self.warm = {"converged": 0, "failed": 0}
 
     def attempts(self, retries, source_first):

@@ -857,6 +857,24 @@ class Files(unittest.TestCase):
             runner.run("clocks_lane", deck, figures=["x"], retries=("gminsteps=0",), nodeset="warm_nodeset.sp")
         self.assertEqual(tried, [(4.0, True), (3.0, True)])
 
+    def test_corner_step_limit(self):
+        print("test: ring decks start at the corner's step limit, other circuits at their own")
+        tried = []
+
+        def fake_ngspice(deck, stop_at_fallback):
+            tried.append((deck.stem, float(c.TRAN_LIMIT.search(deck.read_text()).group(2))))
+            return 0, "x = 1\n"
+        ring = "ring at band 0\n*OPTIONS*\n.tran 2.0p 900p 0 4.0p\n.control\nrun\n.endc\n.end\n"
+        latency = ring.replace("ring at band 0", "deserialiser latency")
+        for corner, limit in (("ff_cold", 2.0), ("tt", 3.0), ("ss_hot", 4.0)):
+            tried.clear()
+            with tempfile.TemporaryDirectory() as folder:
+                runner = c.Runner(SimpleNamespace(workdir=folder, corner=corner))
+                runner.ngspice = fake_ngspice
+                runner.run("ring_b00_f0000", ring, figures=["x"], retries=("",))
+                runner.run("clocks_latency", latency, figures=["x"], retries=("",))
+            self.assertEqual(tried, [("ring_b00_f0000", limit), ("clocks_latency", 4.0)])
+
     def test_step_limit_and_kind(self):
         print("test: step limit of a .tran line and the cost kind of a deck")
         self.assertEqual(c.with_limit(".tran 2.0p 1049p 0 4.0p\nrun\n", 2.0), ".tran 1p 1049p 0 2p\nrun\n")
