@@ -50,9 +50,11 @@ STEP_SETTLE_PS = 250.0
 STEP_WINDOW_PERIODS = 4
 PROP_REFERENCE_LSB = 16
 
-# The first ring deck of every run stalled at 4 ps at tt and ss_cold and at 4 and 3 ps at ff_cold, so the ring
-# decks start at the limit at which they ran there. A deck that stalls all the same still runs finer.
-RING_CORNER_TMAX_PS = {"tt": 3.0, "ss_cold": 3.0, "ff_cold": 2.0}
+# Step limits at which each circuit ran where it stalled with a coarser one in every run. The first ring deck
+# stalled at 4 ps at tt and ss_cold and at 4 and 3 ps at ff_cold. At ff_cold the latency deck stalled 0.36 ns
+# in at 4 ps with either integration method and either reltol, and at 3 ps, and ran at 2.5 ps within 0.5 ps of
+# its latency at 2 ps. A deck that stalls all the same still runs finer.
+CORNER_TMAX_PS = {"tt": {"ring": 3.0}, "ss_cold": {"ring": 3.0}, "ff_cold": {"ring": 2.0, "deserialiser": 2.5}}
 
 # The ring's first Newton pass does not converge, so its decks go to a short gmin stepping at once.
 # That stepping returns nan at the cold corners, where the slower dynamic stepping with a node shunt works.
@@ -547,7 +549,7 @@ class Runner:
         self.trials = {}
         self.setting = None
         corner = getattr(env, "corner", None)
-        self.limits = {"ring": RING_CORNER_TMAX_PS[corner]} if corner in RING_CORNER_TMAX_PS else {}
+        self.limits = dict(CORNER_TMAX_PS.get(corner, {}))
         self.warm = {"converged": 0, "failed": 0}
 
     def attempts(self, retries, source_first):

@@ -866,14 +866,14 @@ class Files(unittest.TestCase):
             return 0, "x = 1\n"
         ring = "ring at band 0\n*OPTIONS*\n.tran 2.0p 900p 0 4.0p\n.control\nrun\n.endc\n.end\n"
         latency = ring.replace("ring at band 0", "deserialiser latency")
-        for corner, limit in (("ff_cold", 2.0), ("tt", 3.0), ("ss_hot", 4.0)):
+        for corner, limit, latency_limit in (("ff_cold", 2.0, 2.5), ("tt", 3.0, 4.0), ("ss_hot", 4.0, 4.0)):
             tried.clear()
             with tempfile.TemporaryDirectory() as folder:
                 runner = c.Runner(SimpleNamespace(workdir=folder, corner=corner))
                 runner.ngspice = fake_ngspice
                 runner.run("ring_b00_f0000", ring, figures=["x"], retries=("",))
                 runner.run("clocks_latency", latency, figures=["x"], retries=("",))
-            self.assertEqual(tried, [("ring_b00_f0000", limit), ("clocks_latency", 4.0)])
+            self.assertEqual(tried, [("ring_b00_f0000", limit), ("clocks_latency", latency_limit)])
 
     def test_step_limit_and_kind(self):
         print("test: step limit of a .tran line and the cost kind of a deck")
