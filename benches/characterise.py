@@ -56,6 +56,14 @@ PROP_REFERENCE_LSB = 16
 # its latency at 2 ps. A deck that stalls all the same still runs finer.
 CORNER_TMAX_PS = {"tt": {"ring": 3.0}, "ss_cold": {"ring": 3.0}, "ff_cold": {"ring": 2.0, "deserialiser": 2.5}}
 
+# Below 25 C the ring and carry decks start from an operating point walked down from 125 C through 25 C, as
+# the lane's is, which takes about 250 Newton iterations in three short decks where gmin stepping at -40 C
+# took about 2000. The walk and the deck keep the node shunt that the cold corners needed. The two routes
+# leave xdco.pfine apart by up to a few hundred microvolts, within reltol, which moves the ring frequency by
+# up to a few hundred ppm. The proportional step deck stays as it was, because its later codes did not
+# converge from the walked point at ff_cold.
+RING_WARM_BELOW_C = 0.0
+
 # The ring's first Newton pass does not converge, so its decks go to a short gmin stepping at once.
 # That stepping returns nan at the cold corners, where the slower dynamic stepping with a node shunt works.
 RING_RETRIES = ("noopiter gminsteps=10", "rshunt=1e9 noopiter", "rshunt=1e9", "")
@@ -798,15 +806,26 @@ def code_steps(band, fine, fine_after=None):
     return {name: (before[name], after[name]) for name in before}
 
 
-def ring_deck(env, loads, band, fine, stop_ps, tmax_ps, wave, fine_after=None, t_switch=None):
+def ring_deck(env, loads, band, fine, stop_ps, tmax_ps, wave, fine_after=None, t_switch=None, temperature=None):
     codes = code_steps(band, fine, fine_after)
-    lines = [f"ring at band {band} fine {fine}", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
+    override = [f".temp {temperature:g}"] if temperature is not None else []
+    lines = [f"ring at band {band} fine {fine}", *includes(env), *override, "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
              *ring_lines(loads, codes, t_switch), "*OPTIONS*",
              f".tran {tmax_ps / 2}p {stop_ps}p 0 {tmax_ps}p",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {wave} " + " ".join(f"v(clk{k})" for k in range(8)),
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def ring_start(runner, loads, band, fine, name):
+    """Nodeset for a ring deck below 25 C, its operating point walked down from 125 C through 25 C with the
+    node shunt, or None at 25 C and above."""
+    if header_value(runner.env.header, "temp") > RING_WARM_BELOW_C:
+        return None
+    return warm_start(runner, name, lambda temp, stop, wave: ring_deck(
+        runner.env, loads, band, fine, stop, RING_TMAX_PS, wave, temperature=temp),
+        options=SHUNT, retries=RING_RETRIES, source_first=True)
 
 
 def clock_edges(columns, vdd, wave):
@@ -825,11 +844,12 @@ def ring_frequencies(runner, loads):
             guess = previous[len(freqs)] if previous else (freqs[0] if freqs else ring.slowest_guess(0) * 0.8)
             period_ps = 1e12 / guess
             name = f"ring_b{band:02d}_f{fine:04d}"
+            nodeset = ring_start(runner, loads, band, fine, name)
             for attempt in (1, 2):
                 stop = RING_EN_PS + RING_PERIODS * attempt * period_ps * 1.15 + 60
                 text = ring_deck(env, loads, band, fine, round(stop), RING_TMAX_PS, f"{name}.txt")
                 _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, retries=RING_RETRIES,
-                                      source_first=True)
+                                      source_first=True, nodeset=nodeset, options=SHUNT if nodeset else "")
                 try:
                     period = settled_period(clock_edges(waves[f"{name}.txt"], env.vdd, name))
                     break
@@ -855,12 +875,14 @@ def carry_kick(runner, loads, band, code, freq):
     stop = t_switch + STEP_SETTLE_PS + STEP_WINDOW_PERIODS * period_ps
     results = {}
     retries, source_first = RING_RETRIES, True
+    nodeset = ring_start(runner, loads, band, code, "carry")
+    options = "reltol=1e-4" + (f" {SHUNT}" if nodeset else "")
     for label, after in (("held", code), ("step", code + 1)):
         name = f"carry_{label}"
         text = ring_deck(env, loads, band, code, round(stop), STEP_TMAX_PS, f"{name}.txt", fine_after=after,
                          t_switch=t_switch)
-        _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options="reltol=1e-4",
-                              retries=retries, source_first=source_first)
+        _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=options,
+                              retries=retries, source_first=source_first, nodeset=nodeset)
         results[label] = clock_edges(waves[f"{name}.txt"], env.vdd, name)
 
         # the stepped run takes the held run's setting, so both start from the same operating point
@@ -1162,14 +1184,15 @@ def lane_clocks(runner, band, fine, freq, cm, held_clk0):
     return lane_clock_figures(waves[f"{name}.txt"], env.vdd, t_rst * 1e-12, name)
 
 
-def warm_start(runner, prefix, deck, temps=WARM_TEMPS_C):
-    """Nodeset file for a clock deck at the corner, its operating point walked down from the hot end as the
-    lane's is, or None at the hot end. deck(temperature, stop in ps, wave) gives the deck's text."""
+def warm_start(runner, prefix, deck, temps=WARM_TEMPS_C, options=LANE_CLOCK_OPTIONS, retries=LANE_CLOCK_RETRIES,
+               source_first=False):
+    """Nodeset file for a deck at the corner, its operating point walked down from the hot end as the lane's
+    is, or None at the hot end. deck(temperature, stop in ps, wave) gives the deck's text."""
     nodeset = None
     for temp in [t for t in temps if t > header_value(runner.env.header, "temp") + 0.5]:
         warm = f"{prefix}_warm_{temp:g}c"
-        runner.run(warm, deck(temp, WARM_STOP_PS, f"{warm}.txt"), options=LANE_CLOCK_OPTIONS,
-                   retries=LANE_CLOCK_RETRIES, nodeset=nodeset)
+        runner.run(warm, deck(temp, WARM_STOP_PS, f"{warm}.txt"), options=options, retries=retries,
+                   source_first=source_first and nodeset is None, nodeset=nodeset)
         nodeset = write_nodeset(runner.workdir, warm)
         if nodeset is None:
             raise CharError(f"{warm}: the log holds no operating point")
