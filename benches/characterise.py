@@ -56,12 +56,12 @@ PROP_REFERENCE_LSB = 16
 # its latency at 2 ps. A deck that stalls all the same still runs finer.
 CORNER_TMAX_PS = {"tt": {"ring": 3.0}, "ss_cold": {"ring": 3.0}, "ff_cold": {"ring": 2.0, "deserialiser": 2.5}}
 
-# Below 25 C the ring and carry decks start from an operating point walked down from 125 C through 25 C, as
-# the lane's is, which takes about 250 Newton iterations in three short decks where gmin stepping at -40 C
-# took about 2000. The walk and the deck keep the node shunt that the cold corners needed. The two routes
-# leave xdco.pfine apart by up to a few hundred microvolts, within reltol, which moves the ring frequency by
-# up to a few hundred ppm. The proportional step deck stays as it was, because its later codes did not
-# converge from the walked point at ff_cold.
+# Below 25 C the ring, carry and proportional step decks start from an operating point walked down from
+# 125 C through 25 C, as the lane's is, which takes about 250 Newton iterations in three short decks where
+# gmin stepping at -40 C took about 2000. The walk and the deck keep the node shunt that the cold corners
+# needed. The two routes leave xdco.pfine apart by up to a few hundred microvolts, within reltol, which
+# moves the ring frequency by up to a few hundred ppm. Each proportional step code walks on its own,
+# because the later codes of one deck did not converge from the first code's walked point at ff_cold.
 RING_WARM_BELOW_C = 0.0
 
 # The ring's first Newton pass does not converge, so its decks go to a short gmin stepping at once.
@@ -799,15 +799,16 @@ def ring_lines(loads, codes, t_switch=None):
     return lines
 
 
-def code_steps(band, fine, fine_after=None):
+def code_steps(band, fine, fine_after=None, prop=(0, 0, 0)):
     """Return {bit name: (before, after)} for a ring code, or for a step between two fine codes."""
-    before = ring.code_bits(band, fine)
-    after = ring.code_bits(band, fine if fine_after is None else fine_after)
+    before = ring.code_bits(band, fine, prop)
+    after = ring.code_bits(band, fine if fine_after is None else fine_after, prop)
     return {name: (before[name], after[name]) for name in before}
 
 
-def ring_deck(env, loads, band, fine, stop_ps, tmax_ps, wave, fine_after=None, t_switch=None, temperature=None):
-    codes = code_steps(band, fine, fine_after)
+def ring_deck(env, loads, band, fine, stop_ps, tmax_ps, wave, fine_after=None, t_switch=None, temperature=None,
+              prop=(0, 0, 0)):
+    codes = code_steps(band, fine, fine_after, prop)
     override = [f".temp {temperature:g}"] if temperature is not None else []
     lines = [f"ring at band {band} fine {fine}", *includes(env), *override, "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
              *ring_lines(loads, codes, t_switch), "*OPTIONS*",
@@ -818,13 +819,13 @@ def ring_deck(env, loads, band, fine, stop_ps, tmax_ps, wave, fine_after=None, t
     return "\n".join(lines)
 
 
-def ring_start(runner, loads, band, fine, name):
+def ring_start(runner, loads, band, fine, name, prop=(0, 0, 0)):
     """Nodeset for a ring deck below 25 C, its operating point walked down from 125 C through 25 C with the
     node shunt, or None at 25 C and above."""
     if header_value(runner.env.header, "temp") > RING_WARM_BELOW_C:
         return None
     return warm_start(runner, name, lambda temp, stop, wave: ring_deck(
-        runner.env, loads, band, fine, stop, RING_TMAX_PS, wave, temperature=temp),
+        runner.env, loads, band, fine, stop, RING_TMAX_PS, wave, temperature=temp, prop=prop),
         options=SHUNT, retries=RING_RETRIES, source_first=True)
 
 
@@ -913,27 +914,23 @@ def kick_offset(held, stepped, t_switch, settle):
 
 
 def prop_steps(runner, loads, band, fine, ppm_per_lsb):
-    """Proportional steps in ppm, from the summing node's response to each step against a fine step."""
+    """Proportional steps in ppm, from the summing node's response to each step against a fine step.
+
+    Each code is an operating point deck of its own, so that below 25 C each starts from its own walked point."""
     env = runner.env
-    codes = code_steps(band, fine)
-    lines = ["ring summing node", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
-             *ring_lines(loads, codes), "*OPTIONS*", ".control", "set numdgt=12", "op",
-             "let nsum_base = v(xdco.nsum)", "print nsum_base"]
-    steps = [("ref", [(f"fine{k}", ((fine + PROP_REFERENCE_LSB) >> k) & 1) for k in range(10)]),
-             ("small", [("prop_up", 1)]),
-             ("big", [("prop_up", 1), ("prop_big", 1)])]
-    for label, bits in steps:
-        lines.append("reset")
-        for name, bit in bits:
-            lines.append(f"alter V{name} dc = {env.vdd if bit else 0}")
-        lines += ["op", f"let nsum_{label} = v(xdco.nsum)", f"print nsum_{label}"]
-        for name, _ in bits:
-            original = (fine >> int(name[4:])) & 1 if name.startswith("fine") else 0
-            lines.append(f"alter V{name} dc = {env.vdd if original else 0}")
-    lines += [".endc", ".end", ""]
-    keys = ["nsum_base"] + [f"nsum_{label}" for label, _ in steps]
-    values, _ = runner.run("prop_steps", "\n".join(lines), figures=keys, retries=RING_RETRIES)
-    moves = {label: values[f"nsum_{label}"] - values["nsum_base"] for label, _ in steps}
+    codes = [("base", fine, (0, 0, 0)), ("ref", fine + PROP_REFERENCE_LSB, (0, 0, 0)),
+             ("small", fine, (1, 0, 0)), ("big", fine, (1, 0, 1))]
+    nsum = {}
+    for label, code, prop in codes:
+        name = f"prop_{label}"
+        lines = ["ring summing node", *includes(env), "Vdd vdd 0 {vdd}", *bias_lines(("dco",)),
+                 *ring_lines(loads, code_steps(band, code, prop=prop)), "*OPTIONS*", ".control", "set numdgt=12",
+                 "op", "let nsum = v(xdco.nsum)", "print nsum", ".endc", ".end", ""]
+        nodeset = ring_start(runner, loads, band, code, name, prop)
+        values, _ = runner.run(name, "\n".join(lines), figures=["nsum"], retries=RING_RETRIES, nodeset=nodeset,
+                               options=SHUNT if nodeset else "")
+        nsum[label] = values["nsum"]
+    moves = {label: nsum[label] - nsum["base"] for label in nsum}
     if moves["ref"] == 0:
         raise CharError("prop_steps: a fine step does not move the summing node")
     per_lsb = moves["ref"] / PROP_REFERENCE_LSB
