@@ -2101,17 +2101,29 @@ def clock_deck_check(runner):
             + f" ps, latency {results[label][1]:.2f} ps")
 
     figures = {"band": band, "fine": fine}
-    for k in range(8):
-        figures[f"phase_diff_ps_{k}"] = results["split"][0][k] - results["whole"][0][k]
-    figures["latency_diff_ps"] = results["split"][1] - results["whole"][1]
+    differences, worst, latency_diff, agree = split_agreement(results["whole"], results["split"])
+    for k, difference in enumerate(differences):
+        figures[f"phase_diff_ps_{k}"] = difference
+    figures["worst_phase_diff_ps"] = worst
+    figures["latency_diff_ps"] = latency_diff
     figures["whole_latency_ps"] = results["whole"][1]
     figures["cpu_whole_s"] = sum(cpu for name, cpu in runner.cpu_by_deck.items()
                                  if name == "clocks_lane" or name.startswith("clocks_warm"))
     figures["cpu_phases_s"] = sum(cpu for name, cpu in runner.cpu_by_deck.items() if name.startswith("clocks_phases"))
     figures["cpu_latency_s"] = runner.cpu_by_deck["clocks_latency"]
-    worst = max(abs(figures[f"phase_diff_ps_{k}"]) for k in range(8))
-    figures["clock_check_pass"] = int(worst <= CHECK_PHASE_PS and abs(figures["latency_diff_ps"]) <= CHECK_LATENCY_PS)
+    figures["clock_check_pass"] = int(agree)
     return figures
+
+
+def split_agreement(whole, split):
+    """Phase differences, the largest of them by size, and the latency difference of the split decks against
+    the whole deck, each given as (phase errors in ps, latency in ps), and whether they agree."""
+    if len(whole[0]) != 8 or len(split[0]) != 8:
+        raise CharError("a clock deck gave no phase error for some clock")
+    differences = [b - a for a, b in zip(whole[0], split[0])]
+    worst = max(differences, key=abs)
+    latency = split[1] - whole[1]
+    return differences, worst, latency, abs(worst) <= CHECK_PHASE_PS and abs(latency) <= CHECK_LATENCY_PS
 
 
 def main():

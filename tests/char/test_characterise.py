@@ -663,6 +663,46 @@ class SplitClocks(unittest.TestCase):
         self.assertAlmostEqual(words[1]["change"] * 1e12, 529.0, places=6)
 
 
+class SplitDecks(unittest.TestCase):
+    def test_split_agreement_both_ways(self):
+        print("test: the split decks agree within 0.3 ps and 2 ps, the worst phase kept with its sign")
+        whole = ([0.0, -0.12, -0.02, -0.23, 0.04, -0.13, -0.02, -0.19], 507.65)
+        for shift, expected in ((0.25, True), (-0.25, True), (0.35, False), (-0.35, False)):
+            split = (list(whole[0]), 507.0)
+            split[0][5] += shift
+            split[0][2] -= shift / 2
+            differences, worst, latency, agree = c.split_agreement(whole, split)
+            self.assertAlmostEqual(worst, shift, places=9)
+            self.assertAlmostEqual(differences[2], -shift / 2, places=9)
+            self.assertAlmostEqual(latency, -0.65, places=9)
+            self.assertEqual(agree, expected)
+        for latency, expected in ((509.6, True), (505.7, True), (509.7, False), (505.6, False)):
+            self.assertEqual(c.split_agreement(whole, (whole[0], latency))[3], expected)
+        with self.assertRaises(c.CharError):
+            c.split_agreement(whole, (whole[0][:7], 507.0))
+
+    def test_deck_contents(self):
+        print("test: the phases deck holds the clock pins and no 1:2 stage, the latency deck no ring or slicer")
+        env = SimpleNamespace(header="h.spice", netlist="n.spice", vdd=0.7)
+        phases = c.phase_deck(env, 6, 762, 0.467, 250.0, 2500.0, 4.0, "p.txt")
+        cells = [line.split()[-1] for line in phases.splitlines() if line.startswith("X")]
+        self.assertEqual(cells.count("slicer"), 20)
+        self.assertEqual(sorted(set(cells)), ["bias_gen", "clk_buf", "clk_div", "retimer_clock_front", "ring_dco",
+                                              "slicer"])
+        self.assertTrue(phases.startswith("ring with"))
+        self.assertIn("Vrst rst_drv 0 {vdd}", phases)
+        outline = {"rise": (30e-12, 16e-12), "fall": (155e-12, 12e-12), "low": 0.0, "high": 0.7}
+        clocks = [c.clock_expression(outline, 250e-12, 0.0)] * 8
+        outputs = {name: "1" for name in c.SLICERS}
+        latency = c.latency_deck(env, clocks, outputs, 2e-12, 2.6e-9, 4.0, "l.txt", temperature=25.0)
+        cells = [line.split()[-1] for line in latency.splitlines() if line.startswith("X")]
+        self.assertEqual(sorted(cells), ["clk_div", "des12_2g", "des12_2g", "des12_4g", "retimer"])
+        self.assertEqual(sum(line.startswith("Bclk") for line in latency.splitlines()), 8)
+        self.assertEqual(sum(line.startswith("Bq_") for line in latency.splitlines()), 20)
+        self.assertIn(".temp 25", latency)
+        self.assertIn(".tran 2.0p 2600p 0 4.0p", latency)
+
+
 class Slicer(unittest.TestCase):
     def test_weight_peak(self):
         print("test: sensitivity peak between samples")
