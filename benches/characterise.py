@@ -63,6 +63,10 @@ CORNER_TMAX_PS = {"tt": {"ring": 3.0}, "ss_cold": {"ring": 3.0}, "ff_cold": {"ri
 # moves the ring frequency by up to a few hundred ppm. Each proportional step code walks on its own,
 # because the later codes of one deck did not converge from the first code's walked point at ff_cold.
 RING_WARM_BELOW_C = 0.0
+# The small proportional step moves the summing node by about 15 uV at ff_cold, and Newton from a walked point
+# stopped 1.2 uV from the gmin-stepped point at the default reltol, which moved that step by 16 ppm. At 1e-5
+# it takes 12 iterations and lands within 3 nV of it.
+PROP_RELTOL = "reltol=1e-5"
 
 # The ring's first Newton pass does not converge, so its decks go to a short gmin stepping at once.
 # That stepping returns nan at the cold corners, where the slower dynamic stepping with a node shunt works.
@@ -928,7 +932,7 @@ def prop_steps(runner, loads, band, fine, ppm_per_lsb):
                  "op", "let nsum = v(xdco.nsum)", "print nsum", ".endc", ".end", ""]
         nodeset = ring_start(runner, loads, band, code, name, prop)
         values, _ = runner.run(name, "\n".join(lines), figures=["nsum"], retries=RING_RETRIES, nodeset=nodeset,
-                               options=SHUNT if nodeset else "")
+                               options=f"{SHUNT} {PROP_RELTOL}" if nodeset else "")
         nsum[label] = values["nsum"]
     moves = {label: nsum[label] - nsum["base"] for label in nsum}
     if moves["ref"] == 0:
