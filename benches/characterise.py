@@ -50,11 +50,14 @@ STEP_SETTLE_PS = 250.0
 STEP_WINDOW_PERIODS = 4
 PROP_REFERENCE_LSB = 16
 
-# Step limits at which each circuit ran where it stalled with a coarser one in every run. The first ring deck
-# stalled at 4 ps at tt and ss_cold and at 4 and 3 ps at ff_cold. At ff_cold the latency deck stalled 0.36 ns
-# in at 4 ps with either integration method and either reltol, and at 3 ps, and ran at 2.5 ps within 0.5 ps of
-# its latency at 2 ps. A deck that stalls all the same still runs finer.
-CORNER_TMAX_PS = {"tt": {"ring": 3.0}, "ss_cold": {"ring": 3.0}, "ff_cold": {"ring": 2.0, "deserialiser": 2.5}}
+# Step limits at which each circuit, named by the first word of its deck's title, ran where it stalled with a
+# coarser one in every run. The first ring deck stalled at 4 ps at tt and ss_cold and at 4 and 3 ps at ff_cold,
+# and the phases deck runs at the ring's limit there, except at ff_cold, where it stalled 70 ps in at 2 ps.
+# At ff_cold the latency deck stalled 0.36 ns in at 4 ps with either integration method and either reltol,
+# and at 3 ps, and ran at 2.5 ps within 0.5 ps of its latency at 2 ps. A deck that stalls all the same still
+# runs finer.
+CORNER_TMAX_PS = {"tt": {"ring": 3.0, "phases": 3.0}, "ss_cold": {"ring": 3.0, "phases": 3.0},
+                  "ff_cold": {"ring": 2.0, "phases": 1.5, "deserialiser": 2.5}}
 
 # Below 25 C the ring, carry and proportional step decks start from an operating point walked down from
 # 125 C through 25 C, as the lane's is, which takes about 250 Newton iterations in three short decks where
@@ -189,7 +192,7 @@ TRAN_LIMIT = re.compile(r"^\.tran \S+ (\S+) 0 ([0-9.]+)p$", re.MULTILINE)
 FINEST_TMAX_PS = 1.0
 # step limits that a stalled deck tries in turn: at tt and ss_cold the 4 ps ring decks and the lane clock deck stall,
 # and 3 ps runs them in about 70% of the CPU time of 2 ps, with the clock phases within 0.1 ps of it. At ff_cold
-# the phases deck stalls at 2 ps 70 ps in ("trouble with node iref"), and 1.5 ps runs it in 39 CPU s against 57.
+# the phases deck stalled at 2 ps 70 ps in ("trouble with node iref"), and 1.5 ps ran it in 39 CPU s against 57.
 FINER_TMAX_PS = (3.0, 2.0, 1.5, 1.0)
 NGSPICE_ERROR = [r"(?im)^\s*error\b(?!: measure)", r"(?i)simulation interrupted", r"(?i)timestep too small",
                  r"(?i)aborted", r"(?i)transient solution failed", r"(?im)^.*fatal"]
@@ -1259,8 +1262,7 @@ def phase_deck(env, band, fine, cm, period_ps, stop_ps, tmax_ps, wave, temperatu
     front, front_lines = clock_front(parse_subckts([ROOT / "circuits" / "retimer.sp"]), "retimer",
                                      [f"clk{k}" for k in range(8)])
     clocks = " ".join(f"clk{k}" for k in range(8))
-    # The title starts with the ring's, so the deck takes the step limit at which the ring decks ran.
-    lines = [f"ring with the lane's clock pins at band {band} fine {fine}", *includes(env), *override,
+    lines = [f"phases of the ring with the lane's clock pins at band {band} fine {fine}", *includes(env), *override,
              "Vdd vdd 0 {vdd}",
              *bias_lines(("dco",)),
              "* ring enable with a real edge, dividers held in reset",

@@ -689,7 +689,7 @@ class SplitDecks(unittest.TestCase):
         self.assertEqual(cells.count("slicer"), 20)
         self.assertEqual(sorted(set(cells)), ["bias_gen", "clk_buf", "clk_div", "retimer_clock_front", "ring_dco",
                                               "slicer"])
-        self.assertTrue(phases.startswith("ring with"))
+        self.assertTrue(phases.startswith("phases of the ring"))
         self.assertIn("Vrst rst_drv 0 {vdd}", phases)
         outline = {"rise": (30e-12, 16e-12), "fall": (155e-12, 12e-12), "low": 0.0, "high": 0.7}
         clocks = [c.clock_expression(outline, 250e-12, 0.0)] * 8
