@@ -1419,9 +1419,7 @@ def split_clocks(runner, band, fine, freq, cm, held_clk0):
     errors = phase_errors(edges, start, end)
     period = (end - start) / PHASE_CYCLES
 
-    # Clock edges of the last whole period, from midway between the clk7 and clk0 edges. The latency deck
-    # takes them as linear ramps, because every PWL corner is a time point and the sampled edges made
-    # the deck four times slower.
+    # clock edges of the last whole period, from midway between the clk7 and clk0 edges, and slicer delays
     outlines = clock_outlines(columns, env.vdd, edges[0][last - 1] - period / 16, period, name)
     times = column(columns, "time", name)
     rise, fall, ramp = output_timing(times, [(column(columns, f"v(q_{slicer})", name), edges[sampling_clock(slicer)])
@@ -1455,6 +1453,7 @@ def split_clocks(runner, band, fine, freq, cm, held_clk0):
     say(f"phases deck: slicer outputs {rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling after their "
         f"clocks, {ramp * 1e12:.1f} ps ramps; latency deck released at {t_release * 1e12:.0f} ps")
     return errors, deser
+
 
 # Chain
 
