@@ -507,6 +507,202 @@ class LaneClockWaves(unittest.TestCase):
             c.lane_clock_figures(columns, 0.7, 60e-12, "synthetic")
 
 
+def evaluate(expression, t):
+    """Value of a B-source expression in time, as ngspice reads it."""
+    return eval(expression.replace("tanh", "math.tanh").replace("floor", "math.floor"), {"math": math, "time": t})
+
+
+def trapezoid(times, rise_mid, fall_mid, rise_ramp, fall_ramp, period, vdd=0.7):
+    """Clock of linear 0-100% ramps through mid-rail at rise_mid and fall_mid of every period."""
+    values = []
+    for t in times:
+        to_rise = (t - rise_mid + period / 2) % period - period / 2
+        to_fall = (t - fall_mid + period / 2) % period - period / 2
+        if abs(to_rise) < rise_ramp / 2:
+            level = 0.5 + to_rise / rise_ramp
+        elif abs(to_fall) < fall_ramp / 2:
+            level = 0.5 - to_fall / fall_ramp
+        else:
+            level = float((t - rise_mid) % period < (fall_mid - rise_mid) % period)
+        values.append(vdd * level)
+    return values
+
+
+class SplitClocks(unittest.TestCase):
+    period = 250e-12
+
+    def clock_columns(self, shifts, rise_ramp=16e-12, fall_ramp=12e-12, stop=1000e-12):
+        times = [k * 0.25e-12 for k in range(int(stop / 0.25e-12) + 1)]
+        columns = {"time": times}
+        for k in range(8):
+            rise = (k * self.period / 8 + shifts[k]) % self.period
+            columns[f"v(clk{k})"] = trapezoid(times, rise, (rise + self.period / 2) % self.period, rise_ramp,
+                                              fall_ramp, self.period)
+        return columns
+
+    def test_clock_front_of_the_retimer(self):
+        print("test: the retimer's clock front holds its local buffers' first two stages and no flop")
+        subckts = c.parse_subckts([c.ROOT / "circuits" / "retimer.sp"])
+        clocks = [f"clk{k}" for k in range(8)]
+        name, lines = c.clock_front(subckts, "retimer", clocks)
+        self.assertEqual(name, "retimer_clock_front")
+        self.assertEqual(lines[0], ".subckt retimer_clock_front " + " ".join(clocks) + " vdd vss")
+        devices = [line.split() for line in lines if line.startswith("N")]
+        self.assertEqual(len(devices), 32)
+        self.assertEqual(sorted(d[2] for d in devices if d[2].startswith("clk")), sorted(clocks * 2))
+        self.assertEqual(sorted(d[2] for d in devices if not d[2].startswith("clk")),
+                         sorted([f"ckn{k}" for k in range(8)] * 2))
+        self.assertFalse(any(line.startswith("X") for line in lines))
+        self.assertIn("Cw_ckn0 ckn0 vss {0.15f*wire_scale}", lines)
+        fins = {d[0]: d[-1] for d in devices}
+        self.assertEqual((fins["Nbin3"], fins["Nbck0"], fins["Nbck1"]), ("nfin=4", "nfin=15", "nfin=1"))
+        with self.assertRaises(c.CharError):
+            c.clock_front(subckts, "retimer", ["clk0", "clk8"])
+        with self.assertRaises(c.CharError):
+            c.clock_front(subckts, "retimer", ["d0_lo"])
+        with self.assertRaises(c.CharError):
+            c.clock_front(subckts, "no_such_cell", clocks)
+
+    def test_clock_outlines(self):
+        print("test: clock outlines give each edge's place and ramp, and refuse a clock without both edges")
+        shifts = [0.0, 1e-12, 0.0, -2e-12, 0.0, 0.0, 0.5e-12, 0.0]
+        columns = self.clock_columns(shifts)
+        start = 2 * self.period - self.period / 16
+        outlines = c.clock_outlines(columns, 0.7, start, self.period, "synthetic")
+        for k, outline in enumerate(outlines):
+            rise = (k * self.period / 8 + shifts[k] - start) % self.period
+            self.assertAlmostEqual(outline["rise"][0] * 1e12, rise * 1e12, delta=0.01)
+            self.assertAlmostEqual(outline["fall"][0] * 1e12, ((rise + self.period / 2) % self.period) * 1e12,
+                                   delta=0.01)
+            self.assertAlmostEqual(outline["rise"][1] * 1e12, 16.0, delta=0.05)
+            self.assertAlmostEqual(outline["fall"][1] * 1e12, 12.0, delta=0.05)
+            self.assertAlmostEqual(outline["high"], 0.7)
+            self.assertAlmostEqual(outline["low"], 0.0)
+        stuck = dict(columns)
+        stuck["v(clk5)"] = [0.7] * len(columns["time"])
+        with self.assertRaises(c.CharError):
+            c.clock_outlines(stuck, 0.7, start, self.period, "synthetic")
+        with self.assertRaises(c.CharError):
+            c.clock_outlines(columns, 0.7, 900e-12, self.period, "synthetic")
+        missing = dict(columns)
+        del missing["v(clk2)"]
+        with self.assertRaises(c.CharError):
+            c.clock_outlines(missing, 0.7, start, self.period, "synthetic")
+
+    def test_clock_expression(self):
+        print("test: a smooth clock crosses mid-rail where its outline puts it, in every period, either way up")
+        start = 40e-12
+        for rise, fall in ((30e-12, 155e-12), (150e-12, 25e-12)):
+            outline = {"rise": (rise, 16e-12), "fall": (fall, 12e-12), "low": 0.0, "high": 0.7}
+            expression = c.clock_expression(outline, self.period, start)
+            times = [k * 0.1e-12 for k in range(12000)]
+            values = [evaluate(expression, t) for t in times]
+            ups = c.crossings(times, values, 0.35)
+            downs = c.crossings(times, values, 0.35, rising=False)
+            self.assertEqual((len(ups), len(downs)), (5, 5))
+            for edges, mid in ((ups, rise), (downs, fall)):
+                for t in edges:
+                    cycles = (t - start - mid) / self.period
+                    self.assertAlmostEqual((cycles - round(cycles)) * self.period * 1e12, 0.0, delta=0.01)
+            # the 20-80% time of a tanh edge is that of the linear ramp
+            lows = c.crossings(times, values, 0.14)
+            highs = c.crossings(times, values, 0.56)
+            self.assertAlmostEqual((highs[1] - lows[1]) * 1e12, 0.6 * 16.0, delta=0.02)
+            self.assertAlmostEqual(max(values), 0.7, delta=1e-6)
+            self.assertAlmostEqual(min(values), 0.0, delta=1e-6)
+            jumps = max(abs(b - a) for a, b in zip(values, values[1:]))
+            self.assertLess(jumps, 0.7 * 0.1e-12 / (0.6 * 12e-12))
+
+    def test_decision_expression(self):
+        print("test: a smooth latch output takes each bit its own delay after its instant")
+        instants = [100e-12 + n * self.period for n in range(6)]
+        bits = [1, 0, 0, 1, 1, 0]
+        expression = c.decision_expression(instants, bits, 20e-12, 30e-12, 15e-12)
+        times = [k * 0.1e-12 for k in range(16000)]
+        values = [evaluate(expression, t) for t in times]
+        self.assertAlmostEqual(values[0], 1.0, places=6)
+        ups = c.crossings(times, values, 0.5)
+        downs = c.crossings(times, values, 0.5, rising=False)
+        self.assertEqual([round(t * 1e12, 2) for t in ups], [round((instants[3] + 20e-12) * 1e12, 2)])
+        self.assertEqual([round(t * 1e12, 2) for t in downs],
+                         [round((instants[1] + 30e-12) * 1e12, 2), round((instants[5] + 30e-12) * 1e12, 2)])
+        for n, bit in enumerate(bits):
+            self.assertAlmostEqual(evaluate(expression, instants[n] + 100e-12), bit, places=3)
+
+    def test_output_timing(self):
+        print("test: slicer output delays after their clocks, rising and falling apart, and no toggle fails")
+        times = [k * 0.25e-12 for k in range(4001)]
+        clock = [50e-12 + n * self.period for n in range(4)]
+        transitions = [(0.0, 0), (clock[0] + 20e-12 - 5e-12, 1), (clock[2] + 28e-12 - 5e-12, 0)]
+        q = logic_wave(times, transitions, edge=10e-12)
+        other = logic_wave(times, [(0.0, 1), (clock[1] + 28e-12 - 5e-12, 0), (clock[3] + 20e-12 - 5e-12, 1)],
+                           edge=10e-12)
+        rise, fall, ramp = c.output_timing(times, [(q, clock), (other, clock)], 0.7)
+        self.assertAlmostEqual(rise * 1e12, 20.0, delta=0.01)
+        self.assertAlmostEqual(fall * 1e12, 28.0, delta=0.01)
+        self.assertAlmostEqual(ramp * 1e12, 10.0, delta=0.05)
+        with self.assertRaises(c.CharError):
+            c.output_timing(times, [(q[:1500] + [0.7] * 2501, clock)], 0.7)
+        with self.assertRaises(c.CharError):
+            c.output_timing(times, [([0.0] * len(times), clock)], 0.7)
+
+    def test_balanced_change_time(self):
+        print("test: a dout word changes at the mean of its rising and its falling bits, whatever their share")
+        period = 250e-12
+        times = [k * 1e-12 for k in range(2000)]
+        clk_1g = step_wave(times, [(0.0, 1), (500e-12, 0), (1000e-12, 1)])
+        rising = [step_wave(times, [(0.0, 0), (520e-12, 1)])]
+        falling = [step_wave(times, [(0.0, 1), (528e-12, 0)]) for _ in range(3)]
+        words = c.dout_words(times, rising + falling, clk_1g, 0.7, period, 0.0)
+        self.assertEqual(len(words), 1)
+        self.assertIsNone(words[0]["change"])
+        clk_1g = step_wave(times, [(0.0, 1), (200e-12, 0), (400e-12, 1), (500e-12, 0), (1000e-12, 1)])
+        words = c.dout_words(times, rising + falling, clk_1g, 0.7, period, 0.0)
+        self.assertAlmostEqual(words[1]["change"] * 1e12, 529.0, places=6)
+        words = c.dout_words(times, rising * 3 + falling[:1], clk_1g, 0.7, period, 0.0)
+        self.assertAlmostEqual(words[1]["change"] * 1e12, 529.0, places=6)
+
+
+class SplitDecks(unittest.TestCase):
+    def test_split_agreement_both_ways(self):
+        print("test: the split decks agree within 0.3 ps and 2 ps, the worst phase kept with its sign")
+        whole = ([0.0, -0.12, -0.02, -0.23, 0.04, -0.13, -0.02, -0.19], 507.65)
+        for shift, expected in ((0.25, True), (-0.25, True), (0.35, False), (-0.35, False)):
+            split = (list(whole[0]), 507.0)
+            split[0][5] += shift
+            split[0][2] -= shift / 2
+            differences, worst, latency, agree = c.split_agreement(whole, split)
+            self.assertAlmostEqual(worst, shift, places=9)
+            self.assertAlmostEqual(differences[2], -shift / 2, places=9)
+            self.assertAlmostEqual(latency, -0.65, places=9)
+            self.assertEqual(agree, expected)
+        for latency, expected in ((509.6, True), (505.7, True), (509.7, False), (505.6, False)):
+            self.assertEqual(c.split_agreement(whole, (whole[0], latency))[3], expected)
+        with self.assertRaises(c.CharError):
+            c.split_agreement(whole, (whole[0][:7], 507.0))
+
+    def test_deck_contents(self):
+        print("test: the phases deck holds the clock pins and no 1:2 stage, the latency deck no ring or slicer")
+        env = SimpleNamespace(header="h.spice", netlist="n.spice", vdd=0.7)
+        phases = c.phase_deck(env, 6, 762, 0.467, 250.0, 2500.0, 4.0, "p.txt")
+        cells = [line.split()[-1] for line in phases.splitlines() if line.startswith("X")]
+        self.assertEqual(cells.count("slicer"), 20)
+        self.assertEqual(sorted(set(cells)), ["bias_gen", "clk_buf", "clk_div", "retimer_clock_front", "ring_dco",
+                                              "slicer"])
+        self.assertTrue(phases.startswith("phases of the ring"))
+        self.assertIn("Vrst rst_drv 0 {vdd}", phases)
+        outline = {"rise": (30e-12, 16e-12), "fall": (155e-12, 12e-12), "low": 0.0, "high": 0.7}
+        clocks = [c.clock_expression(outline, 250e-12, 0.0)] * 8
+        outputs = {name: "1" for name in c.SLICERS}
+        latency = c.latency_deck(env, clocks, outputs, 2e-12, 2.6e-9, 4.0, "l.txt", temperature=25.0)
+        cells = [line.split()[-1] for line in latency.splitlines() if line.startswith("X")]
+        self.assertEqual(sorted(cells), ["clk_div", "des12_2g", "des12_2g", "des12_4g", "retimer"])
+        self.assertEqual(sum(line.startswith("Bclk") for line in latency.splitlines()), 8)
+        self.assertEqual(sum(line.startswith("Bq_") for line in latency.splitlines()), 20)
+        self.assertIn(".temp 25", latency)
+        self.assertIn(".tran 2.0p 2600p 0 4.0p", latency)
+
+
 class Slicer(unittest.TestCase):
     def test_weight_peak(self):
         print("test: sensitivity peak between samples")
@@ -681,7 +877,7 @@ class Files(unittest.TestCase):
                 runner.run("chain_g03", chain, figures=["x"], retries=("",))
         self.assertEqual(tried, [("ring_b00_f0000", 4.0), ("ring_b00_f0000", 3.0), ("ring_b00_f0000", 2.0),
                                  ("ring_b00_f1023", 2.0), ("carry_held", 2.0), ("chain_g03", 2.0),
-                                 ("chain_g03", 1.0)])
+                                 ("chain_g03", 1.5), ("chain_g03", 1.0)])
 
     def test_stalled_deck_keeps_its_nodeset(self):
         print("test: a stalled deck that started from a nodeset starts from it again at the finer step")
@@ -700,6 +896,24 @@ class Files(unittest.TestCase):
             deck = "ring with the lane's clock loads\n*OPTIONS*\n.tran 2.0p 2858p 0 4.0p\n.control\nrun\n.endc\n.end\n"
             runner.run("clocks_lane", deck, figures=["x"], retries=("gminsteps=0",), nodeset="warm_nodeset.sp")
         self.assertEqual(tried, [(4.0, True), (3.0, True)])
+
+    def test_corner_step_limit(self):
+        print("test: ring decks start at the corner's step limit, other circuits at their own")
+        tried = []
+
+        def fake_ngspice(deck, stop_at_fallback):
+            tried.append((deck.stem, float(c.TRAN_LIMIT.search(deck.read_text()).group(2))))
+            return 0, "x = 1\n"
+        ring = "ring at band 0\n*OPTIONS*\n.tran 2.0p 900p 0 4.0p\n.control\nrun\n.endc\n.end\n"
+        latency = ring.replace("ring at band 0", "deserialiser latency")
+        for corner, limit, latency_limit in (("ff_cold", 2.0, 2.5), ("tt", 3.0, 4.0), ("ss_hot", 4.0, 4.0)):
+            tried.clear()
+            with tempfile.TemporaryDirectory() as folder:
+                runner = c.Runner(SimpleNamespace(workdir=folder, corner=corner))
+                runner.ngspice = fake_ngspice
+                runner.run("ring_b00_f0000", ring, figures=["x"], retries=("",))
+                runner.run("clocks_latency", latency, figures=["x"], retries=("",))
+            self.assertEqual(tried, [("ring_b00_f0000", limit), ("clocks_latency", latency_limit)])
 
     def test_step_limit_and_kind(self):
         print("test: step limit of a .tran line and the cost kind of a deck")
