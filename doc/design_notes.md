@@ -692,3 +692,140 @@ Before, the ss_hot set gave 997 clean locks of 1024 with at most 852 words. Nois
 The `logic-bench` case `monitor_balanced` (tt set, +300 ppm) starts from GAIN_SET 31 with a monitor that fires on a random eighth of the symbols from GAIN_CAL on, and must end without `fail` at a gain of at most 17. It passes after the fix with gain 9 and peaking 6 after 363 words in GAIN_CAL, and with the `gain_cal.sv` of 6d3b600 it ends in FAIL with status 8 at gain 31. Every other case prints the same figures as before except `peak_7_gain_31` (874 words in GAIN_CAL against 901) and `peak_0_gain_31` (573 against 609, gain 9 against 10). `python3 benches/logic.py` gives 41 cases and 0 failures, `make -s unit checks`, `make logic-reset` and `make logic-lint` pass, and a copy with `tests/faults/logic_edge_bit_index.patch` gives 24 failures.
 
 The corner sets are the parameter files of `python3 benches/characterise.py --corner ss_hot` and `--corner ss_cold` on commit 6d3b600 and of `make wire2-lanes` (tt and ff_cold with doubled wires) on commit dbf9c8c, run with 6.0 mV of slicer noise; none of them is committed. At ss_cold the choice between peaking codes 2 and 3 follows the noise in about 4% of runs from any start, reset included (2 of 40 reset runs, 41 of the 1024-run scan), by the tie rule, and every such run locks without errors with a sub-eye of 64.1 to 67.0 mV against 73.0 to 73.3 mV at code 2.
+
+## Cost of the characterisation, third round
+
+Symptom: with every model and lane bench characterising its own corner in its own folder, the characterisation runs about 14 times in a CI run, and it cost 223 to 395 CPU s a corner (`python3 benches/characterise.py --corner C` on commit dbf9c8c), against the 250 CPU s that the CI budget leaves it. The whole lane clock deck took 122 to 189 CPU s of that. Cause: the deck holds 3866 transistors for 2.6 ns, and the phases need only the ring, the clock buffers and what loads them, while the latency needs only the retimer and the 1:2 stages. Fix: the phases and the latency come from two smaller decks, the ring decks start at the step limit at which they ran, and at the cold corners the ring, carry and proportional step decks walk their operating points down from 125 °C. The whole deck stays in `benches/characterise.py` for `make clock-deck-check`, which runs both at the four corners and fails when a phase differs by more than 0.3 ps or the latency by more than 2 ps. The figures below are from runs made four at a time on a machine shared with lane runs, so a deck's CPU time moves by about 10% from run to run.
+
+### CPU seconds of the whole characterisation
+
+| Corner | wire scale | before (dbf9c8c) | split decks (586ace0, fdbd993) | ring walk (see below) | final |
+|---|---|---|---|---|---|
+| tt | 1.0 | 271.5 | 196.6 | | 194.1 |
+| ss_hot | 1.0 | 223.0 | 183.4 | | 183.2 |
+| ss_cold | 1.0 | 318.6 | 214.7 | 204.1 | 211.0 |
+| ff_cold | 1.0 | 394.5 | 295.1 | 258.1 | 248.9 |
+| ss_hot | 2.0 | 216.8 | 171.1 | | 167.9 |
+| ss_cold | 2.0 | 302.0 | 212.8 | | 193.6 |
+
+Before: an export of commit dbf9c8c in `/tmp/clock_base`, `python3 benches/characterise.py --corner C` (and `WIRE_SCALE=2.0` for the doubled wires). Split decks: the worktree at 586ace0 for tt and ss_hot, and at fdbd993 for the rest (fdbd993 only adds the ff_cold step limit of the latency deck). Ring walk: the working tree of 51a3c4c with the proportional step deck still walked as one deck, run from a copy in `/tmp/clock_walk`. Final: commit a20e2e8 in the worktree (the last commit, 8a18005, changes a comment only), the four corners side by side and then the two doubled-wire runs side by side. The same runs under `/usr/bin/time -v` took 195.2, 184.3, 212.4 and 250.4 s of user and system time at tt, ss_hot, ss_cold and ff_cold, and 169.1 and 195.1 s with doubled wires.
+
+The figures move by about 10% with the load on the machine. At ff_cold the latency deck took 71.5 s in one run and 82.0 s in the next with the same 4416 Newton iterations, and ss_hot took 165.4 s on commit 86b84b9 against 183.2 s on a20e2e8 with the same decks. ff_cold therefore meets 250 s with no margin against that spread, and the attempts to widen the margin are recorded below.
+
+The CPU seconds by deck kind before were (clocks is the whole lane clock deck and its warm start):
+
+| Corner | ring | prop | carry | chain | chain_sweep | clocks | other |
+|---|---|---|---|---|---|---|---|
+| tt | 57.9 | 2.2 | 12.0 | 26.1 | 6.3 | 154.1 | 13.0 |
+| ss_hot | 45.0 | 1.5 | 8.8 | 28.6 | 4.5 | 121.8 | 12.5 |
+| ss_cold | 83.9 | 7.2 | 13.4 | 27.3 | 8.0 | 166.0 | 12.9 |
+| ff_cold | 124.9 | 18.1 | 12.8 | 27.4 | 10.4 | 189.3 | 11.4 |
+
+and in the final runs (clocks is now the phases and latency decks and their warm starts):
+
+| Corner | ring | prop | carry | chain | chain_sweep | clocks | other |
+|---|---|---|---|---|---|---|---|
+| tt | 55.6 | 2.4 | 9.0 | 21.3 | 5.2 | 88.7 | 11.9 |
+| ss_hot | 52.0 | 1.6 | 10.0 | 21.7 | 3.6 | 82.1 | 12.3 |
+| ss_cold | 66.6 | 1.5 | 9.0 | 22.2 | 7.0 | 92.6 | 12.1 |
+| ff_cold | 67.2 | 1.8 | 8.7 | 21.0 | 7.3 | 131.9 | 11.0 |
+
+The ss_hot ring and carry decks, which no change touched, took 52.0 and 10.0 s against 45.0 and 8.8 s before, which shows the spread from the load.
+
+### Split clock decks
+
+The phases deck (`clocks_phases`) holds the ring, the clock buffers, the 20 slicers with a PRBS7 on every tap pair, `clk_div` held in reset and the first two stages of each of the retimer's local clock buffers (`clock_front()`, 32 devices), with a 0.5 fF flop input on every slicer output. It measures the phases over the clk_word period from the third clk0 edge, as the whole deck does. The latency deck (`clocks_latency`) holds the retimer, `clk_div` and both 1:2 stages with their lane wire loads. Its clocks are B sources with tanh edges that repeat the rising and falling edge of every clock from the last period of the phases deck (place, 20-80% time and levels), through 100 Ω. Its slicer decisions are B sources with the slicers' own delays and ramps from the phases deck, through 1 kΩ. Both decks find their operating point as the whole deck does (walked down from 125 °C), except that the latency deck starts at 25 °C, where Newton and source stepping find its point from zero.
+
+#### Comparison with the whole deck
+
+`make -j4 clock-deck-check` on commit 51a3c4c (`python3 benches/characterise.py --corner C --clock-deck-check` at each corner, run side by side). Differences are split minus whole. The check fails if a phase differs by more than 0.3 ps or the latency by more than 2 ps.
+
+| Corner | band, fine | clk1 to clk7, split minus whole (ps) | latency, whole (ps) | latency difference (ps) | whole deck CPU s | phases deck CPU s | latency deck CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 6, 762 | −0.001, −0.000, −0.001, −0.000, −0.001, −0.001, −0.001 | 507.65 | +0.10 | 145.2 | 26.2 | 61.2 |
+| ss_hot | 11, 433 | −0.002, +0.002, −0.006, +0.001, +0.001, +0.002, −0.006 | 536.50 | +0.07 | 109.6 | 20.2 | 62.8 |
+| ss_cold | 9, 569 | −0.019, −0.016, −0.018, −0.008, −0.022, −0.013, −0.009 | 519.26 | −0.01 | 152.1 | 26.3 | 55.8 |
+| ff_cold | 3, 236 | +0.004, −0.000, −0.044, +0.013, −0.011, +0.004, −0.019 | 488.32 | −0.13 | 177.7 | 46.4 | 86.5 |
+
+clk0 is the reference and differs by 0 at every corner. The CPU seconds include each deck's warm start. The whole deck's CPU covers its 125 °C (and 25 °C) operating point decks, and at ff_cold the phases deck's figure includes a stalled start at 2 ps, which commit a20e2e8 no longer pays. All four corners pass (`clock_check_pass = 1`, make exit 0). The figures are in `build/clock-deck-check/C.txt` of the worktree.
+
+### Design-notes entries
+
+#### Sampled clock edges as PWL sources
+
+Symptom: the first latency deck, with every clock replayed as a PWL of the phases deck's own samples, cost 218.6 CPU s at tt for 1.85 ns (4013 time points), against 129.5 s for 2.84 ns of the whole deck. Cause: every PWL corner is a breakpoint, and ngspice restarts at first order with a step a tenth of the gap after each one. Fix: linear ramps cut it to 112.4 s (1769 points), and smooth tanh steps in B sources, which set no breakpoints, to 61.3 s (679 points). Command: `/tmp/dev_split.py tt` (development driver on the ring figures of the before run, outside the repo), working tree between dbf9c8c and 5d8a268.
+
+#### First dout word changed from the operating point
+
+Symptom: with the dividers released after clk0 edge 2, the first dout word carried cycles 0 to 3 and was matched, but its latency read 505.1 ps at tt against 508.3 ps from the whole deck. Cause: the operating point left every dout bit at 0 in the latency deck (and at 1 in the whole deck), so all 27 changed bits rose. A rising dout bit crosses 20.0 ps after the clk_1g fall and a falling one 23.8 ps after it at tt, so the latency depends on the share of each, and the whole deck's figure (15 rising, 30 falling bits) carries that dependence too. Fix: a word's change time is now the mean of its rising bits' mean crossing and its falling bits' mean crossing, in both decks, and the latency deck measures the second dout word, which changes from the first. This moves the whole deck's latency by −0.65 ps at tt, −0.90 ps at ss_hot, −0.84 ps at ss_cold and −0.48 ps at ff_cold (the before runs' waves read again with `lane_clock_figures()`). Commit 5d8a268.
+
+#### Four-period phase window
+
+Symptom: over four clk0 periods the phases deck put `clk5` 0.15 ps from the whole deck's phase at ss_hot. Cause: the window, not the deck. The whole deck's own waves over the same four periods gave the same phases within 0.01 ps; cycle to cycle the data at the slicers moves the phases by up to about 0.2 ps. Fix: the phases deck measures the same clk_word period (8 periods) as the whole deck. Command: `/tmp/dev_split.py ss_hot` and `/tmp/phase_windows.py` on the before run's waves.
+
+#### Phases deck stalls at 2 ps at ff_cold
+
+Symptom: at ff_cold the phases deck stopped 70 ps in at a 2 ps step limit ("trouble with node iref"), with the default reltol as well. Cause: the ring's Newton trouble at its enable edge, as in the ring decks. Fix: `FINER_TMAX_PS` gains 1.5 ps, which runs the deck in 38.8 s (2010 time points) against 57.9 s at 1 ps, with the phases within 0.045 ps of the whole deck (commit 5d8a268). Since commit a20e2e8 the deck has a step limit of its own in `CORNER_TMAX_PS` and starts at 1.5 ps at ff_cold, so it no longer pays the stalled start (about 2 s).
+
+#### Latency deck stalls at 4 and 3 ps at ff_cold
+
+Symptom: at ff_cold the latency deck stopped at 362.03 ps at a 4 ps step limit ("trouble with node div_rst", timestep 5e-24) with trap and with gear, with reltol 3e-3 and 1e-3, and with or without the node shunt, and also stalled at 3 ps. Cause: not found. The time is just after the synchroniser releases the dividers. Fix: the deck starts at 2.5 ps at ff_cold (`CORNER_TMAX_PS`), where it ran in 83.4 s with its latency 0.45 ps from the 2 ps run and 0.14 ps from the whole deck. Note that the whole deck also stalled at 4 ps at ff_cold, which the design notes put down to the ring. Commit fdbd993.
+
+#### Ring decks start at their corner's step limit
+
+Symptom: the first ring deck of every run stalled at 4 ps at tt and ss_cold and at 4 and 3 ps at ff_cold before the ring decks went on at 3 ps (2 ps at ff_cold), which cost 5 to 12 CPU s a run. Fix: `CORNER_TMAX_PS` starts them there. At ss_cold the first deck to stall had been `ring_b00_f1023`, so `ring_b00_f0000` ran at 4 ps before and runs at 3 ps now, which moves its frequency by +875 ppm (2.242884 to 2.244847 GHz, band 0, far from the 4 GHz band). No other ring entry moved at tt, ss_hot or ss_cold in the runs on 586ace0 and fdbd993. Commit 586ace0.
+
+#### Ring operating points walked down from 125 °C
+
+Symptom: at ff_cold every ring deck spent about 2000 Newton iterations in dynamic gmin stepping with the node shunt (58,010 operating-point iterations, about half of the ring's 124.9 s), and a nodeset from the neighbouring fine code failed and fell back to gmin stepping (2116 iterations for `ring_b05_f1023`). Fix: below 25 °C each ring, carry and proportional step deck finds its point at 125 °C with source stepping (about 230 iterations), at 25 °C from that (12), and at the corner from that (11), with the node shunt throughout, as the cold corners used before. The ring took 57.2 s at ff_cold and 55.7 s at ss_cold. The frequencies move because the two routes leave `xdco.pfine` (a high-impedance node of the fine DAC) apart by up to a few hundred microvolts, inside reltol: 84 µV and +68 ppm for `ring_b05_f1023` at ff_cold. Commit 51a3c4c, and dd7e338 and 5164a93 for the proportional steps.
+
+Against the before runs, the final ring tables moved as follows (`/tmp/cmp_params.py`, outside the repo, on the parameter files of the before and final runs). No chosen band or fine code changed (tt band 6 fine 762, ss_hot 11/433, ss_cold 9/569, ff_cold 3/236).
+
+| Corner | band 0 fine 0 | band 0 fine 1023 | other entries | cause |
+|---|---|---|---|---|
+| tt, ss_hot | 0 | 0 | 0 | no change of route |
+| ss_cold | +876 ppm | 0 | −1 to +51 ppm (mean size 4.6) | 3 ps instead of 4 ps for b00_f0000, walked points |
+| ff_cold | 0 | −285 ppm | −6 to +97 ppm (mean size 38.8), fine 1023 entries +43 to +97 | b00_f1023 now shunted as every other deck, walked points |
+| ss_cold, wire 2.0 | 0 | 0 | up to 39 ppm | walked points |
+
+The fine step at ff_cold is 109 ppm a code at 512, so every moved entry except band 0 stays within one code.
+
+#### Proportional steps from one walked point
+
+Symptom: with the four codes of `prop_steps` in one deck, starting from the walked point of the base code, the operating point failed at ff_cold and the deck went back to the usual settings (20.9 s against 18.1 s before). Cause: after `reset` and `alter`, the later codes start from the base code's nodeset, and the op did not converge. Fix: each code is an operating-point deck of its own with its own walk. With the default reltol the small step then read 203 ppm at ff_cold against 219 ppm before (commit dd7e338), because Newton from a walked point stops about 1.2 µV from the gmin-stepped point and the small step moves the summing node by only 15 µV. At reltol 1e-5 (commit 5164a93) Newton takes 12 iterations and lands within 3 nV of the gmin-stepped point, and the final runs give 985 and 219 ppm at ff_cold and 795 and 177 ppm at ss_cold, as before (within 0.15 ppm). The proportional steps cost 1.8 s at ff_cold against 18.1 s.
+
+#### Chain step limit, not taken
+
+A 4 ps step limit in the chain decks moved the pulses by up to 5.78 mV (peak 1.41 mV) at tt, and 3 ps by up to 2.83 mV (peak 0.74 mV), against 2 ps. The chain took 13.0 and 17.6 CPU s against 25.4 s. Both were rejected, because the pulses feed every eye of the model. Command: `CHAIN_TMAX=4 SWEEP_STEP=0.5 python3 /tmp/dev_chain.py tt` and `CHAIN_TMAX=3`, working tree of fdbd993.
+
+#### Level sweep step, not taken
+
+A 0.5 µA step in the chain's level sweep (29 points against 57) moved the compression by up to 0.0026 (0.26 points of percent) at tt and saved 1.0 CPU s. Rejected. Command: `SWEEP_STEP=0.5 python3 /tmp/dev_chain.py tt`.
+
+#### Latency deck at 8 ps, not taken
+
+At tt the latency deck at an 8 ps step limit stalled and ran again at 3 ps, 100.2 CPU s against 61.3 s at 4 ps. Command: `LATENCY_TMAX=8 python3 /tmp/dev_split.py tt` (a temporary hook, not committed).
+
+### Parameter changes, before against final
+
+Largest change of each parameter that moved (`/tmp/cmp_params.py`). Every other parameter (delta, pulses, compression, peaking filters, trim LSB, offsets, carry kick) is unchanged to the printed digits.
+
+| Corner | clock_phase_error_ps | deser_latency_ps | prop steps (ppm) | aperture (ps) | noise (mV) | ring table |
+|---|---|---|---|---|---|---|
+| tt | 0.001 | −0.6 | 0 | 0 | 0 | 0 |
+| ss_hot | 0.006 | −0.8 | 0 | 0 | 0 | 0 |
+| ss_cold | 0.022 | −0.9 | 0.01 | 0.002 | 0.0008 | see above |
+| ff_cold | 0.044 | −0.6 | 0.15 | 0.008 | 0.0014 | see above |
+| ss_hot, wire 2.0 | 0.005 | −1.1 | 0 | 0 | 0 | 0 |
+| ss_cold, wire 2.0 | 0.001 | −1.3 | 1.88 (big step) | 0.006 | 0.0009 | up to 39 ppm |
+
+The latency changes are mostly the balanced change time. On the before runs' waves the whole deck reads 507.65, 536.50, 519.26 and 488.32 ps with it at the four corners, and 560.04 and 539.46 ps at ss_hot and ss_cold with doubled wires, against final split figures of 507.7, 536.6, 519.2, 488.2, 559.9 and 539.1 ps. At ff_cold the carry kick moved by 0.0001 ps. The aperture and noise move with the slicer clock, whose period and ramp come from the walked carry run.
+
+### Attempts to widen the margin at ff_cold
+
+- Chain step limit of 4 ps and 3 ps: pulses moved by up to 5.78 and 2.83 mV (above). Rejected.
+- Level sweep at 0.5 µA: compression moved by 0.0026 (above). Rejected.
+- Latency deck at 4 ps at ff_cold with gear, with reltol 1e-3, with the node shunt, and with trap and `xmu=0.4`: every one stalled, at 362.03 ps (298 ps with `xmu=0.4`), and a stalled start costs about 35 s. The deck stays at 2.5 ps (83 s). Command: `ngspice -b` on copies of the ff_cold deck in `/tmp/scr_lat` and `/tmp/scr_lat2`.
+- Phases deck at 2 ps at ff_cold with gear: stalled 69.5 ps in ("trouble with node dco_en"), as trap did. It stays at 1.5 ps. Command: `ngspice -b` in `/tmp/scr_ph`.
+- Ring decks at 3 ps at ff_cold from the walked point: `ring_b00_f0000` stalled at 137.5 ps and `ring_b05_f1023` at 122.5 ps, and with `xmu=0.4` at 365.5 ps. They stay at 2 ps. Command: `ngspice -b` in `/tmp/scr_r3`.
+- Ring deck from the neighbouring fine code's operating point as a nodeset, with the shunt: Newton failed and dynamic gmin stepping took 2116 iterations, no fewer than from zero. Command: `ngspice -b` in `/tmp/scr_ring`.
