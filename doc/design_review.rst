@@ -471,3 +471,66 @@ Gaussian model of the votes of its own. The figures in the last column name the 
      - The balance load went down from 66 to 20 fin pairs. The idle divider inverters add 2 fins a phase.
      - ``lane.energy_pj_per_bit`` at tt (0.176 pJ, lane on commit 8d6151a) and the ``ring`` bench's
        ``wire2_ring_high`` row in the sign-off run.
+
+Review of the adapted lane
+--------------------------
+
+The lane with its peaking adapted at the loop's own lock point was read as netlists, logs and model runs: a
+clean-clone sign-off run and model runs on the committed tt parameter set with register writes through the
+logic's own port. Rows U3 and U4 use channels built from the tt pulse p(t) as (1 − a)·p(t) + a·p(t − 62.5 ps),
+which keeps the DC gain and sets the loss at 8 GHz to 4 or 8 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U1
+     - GAIN_CAL past its time-out from a documented start. With PEAK = 7 and GAIN_SET = 31 written and
+       training restarted, GAIN_CAL ended in FAIL with status 7 after 2.0 µs at tt (+300 ppm, 5.03 mV of
+       noise, seeds 2 and 3). The first gain stage had no cap and a coarse pass no exit at a change of
+       direction, so no finite bound existed.
+     - blocks the lane from a register start
+     - GAIN_CAL is bounded by construction. A coarse pass of at most two 4-word windows runs after each
+       peaking step, coarse steps take two codes below 1/32 and from 1/4 on, a coarse pass ends at its first
+       change of direction, at most three gain windows precede each peaking window, and a reversal back to
+       the previous peaking code restores that code's gain. A window with more than 3/16 of all symbols
+       decided +3 after ±3 counts as too high, which ends a false balance of the compressed chain at high
+       peaking (found at ss_hot from the same start). The worst path is 1540 words (3.08 µs at −300 ppm),
+       the GAIN_CAL time-out is 196 ticks, and the time-outs add up to 9.71 µs.
+     - ``logic`` bench cases ``peak_7_gain_31`` and ``peak_0_gain_31`` (each prints its time in GAIN_CAL),
+       ``gain_timeout`` from the same start with a threefold reference, and ``monitor_balanced``. The
+       reviewer's runs lock after 1.86 and 1.83 µs in GAIN_CAL, and a scan of all 256 starts of GAIN_SET and
+       PEAK at ±300 ppm (1024 runs a set) locks every run without error on the tt, ss_hot and ss_cold sets
+       and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (``baize_model
+       train --write``, commit 5858cfa, model, design notes).
+   * - U2
+     - Manual gain and peaking left their loops running. With GAIN_SET = 9 and CONTROL = 0x11 training ended
+       in FAIL with status 8 after 0.22 µs, and with PEAK = 3 and CONTROL = 0x401 TRAINED reported peaking
+       code 0, which was never applied.
+     - blocks the lane in a documented mode
+     - ``gain_cal`` takes CONTROL bits 4 and 10. Under manual gain every gain window counts as balanced and
+       the gain is held at GAIN_SET. Under manual peaking every peaking window ends quiet, the code is held at
+       PEAK and the end bit stays clear. Under manual gain alone the peaking loop still judges its codes at
+       the fixed gain, so the datasheet advises setting both bits (``manual_gain_peaking`` in
+       ``signoff/pending``).
+     - ``logic`` bench cases ``gain_manual`` (locks, TRAINED gain 9) and ``peak_manual`` (locks, TRAINED
+       peaking 3, bit 12 clear), commit 5858cfa, model.
+   * - U3
+     - Peaking step too coarse on a 4 dB channel. Held at each code, h1 reads +5.29% of the cursor at code 1
+       and −6.28% at code 2, and training ends on code 2 in 13 of 16 runs with the sub-eye at the loop's
+       instants 16.5% under the best fixed delay's.
+     - costs margin off the specification's channel
+     - A finer peaking step at the low end of the range, once the specification stands.
+     - Not built. ``review_u3`` in ``signoff/pending``.
+   * - U4
+     - Tie rule on an uneven straddle. On an 8 dB channel h1 is +0.70% at code 4 and −3.96% at code 5, and the
+       tie kept code 5 in 4 of 48 trainings, giving away 13.6 mV.
+     - costs margin
+     - On a tie, both codes measured again with longer windows, inside the time bound of U1, once the
+       specification stands.
+     - Not built. ``review_u4`` in ``signoff/pending``.
