@@ -44,7 +44,7 @@ make test     # builds everything, runs the unit tests and checks, then signoff 
 make lane     # characterisation, training on the model and the transistor lane at the typical corner
 ```
 
-`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`). `python3 benches/model.py --corner tt` runs the characterisation and the model alone, and `python3 benches/logic.py` the closed-loop logic bench and the reset test. `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make model-params-tt` regenerates the committed tt parameter set of the logic bench, and `make model-jtol-sweep` sweeps the jitter tolerance of the model. `make plots` redraws the committed plots.
+`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`), and `make -j2 wire2-lanes` runs the lane with every wire load doubled at tt and ff_cold, the two corners where sign-off does not. `python3 benches/model.py --corner tt` runs the characterisation and the model alone, and `python3 benches/logic.py` the closed-loop logic bench and the reset test. `make -j4 clock-deck-check` compares the characterisation's split clock decks with the whole lane clock deck at the four corners. `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make model-params-tt` regenerates the committed tt parameter set of the logic bench, and `make model-jtol-sweep` sweeps the jitter tolerance of the model. `make plots` redraws the committed plots.
 
 ## Tools
 
