@@ -99,6 +99,17 @@ START_OF_EVALUATION = 0.9
 NOISE_FMIN = 1e6
 NOISE_FMAX = 1e12
 
+# slicer kickback deck
+# The chain at one gain code drives the ladder once with the 20 slicers switching on bench clocks and once
+# with the held input loads of the chain decks, and each tap pair is read at the data slicers' instants.
+# The two 16-symbol decks cost about 15 CPU s at tt. The step limit and solver settings are the lane's,
+# whose taps the gains must match.
+KICK_GAIN = PEAKING_GAIN
+KICK_SYMBOLS = 16
+KICK_SEED = 0x55
+KICK_MIN_SAMPLES = 8
+KICK_TMAX_PS = 2.0
+
 # lane clock deck
 # The ring, clock buffers, slicers, retimers, dividers and 1:2 stages are taken from the lane's own
 # netlist, and the slicers decide a PRBS7 at four symbols a ring period on every tap pair.
@@ -1608,6 +1619,121 @@ def slicer_noise(runner, cm, offset_v, gain):
     return integrate_noise(freqs, density, gain)
 
 
+# Slicer kickback
+
+def gray_levels(bits):
+    """PAM4 levels of bit pairs, first bit as MSB, Gray mapped as the far-end source maps them."""
+    table = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
+    return [table[(bits[2 * k], bits[2 * k + 1])] for k in range(len(bits) // 2)]
+
+
+def pattern_source_lines(levels):
+    """Far-end source sending the levels one UI each from CHAIN_EDGE_PS, then back to 0 V differential."""
+    unit = SOURCE_OUTER / 3
+    corners = {1: [(0.0, 0)], -1: [(0.0, 0)]}
+    previous = 0
+    for k, level in enumerate([*levels, 0]):
+        t = CHAIN_EDGE_PS + k * UI_PS
+        for sign, points in corners.items():
+            points += [(t, sign * previous), (t + SOURCE_RAMP_PS, sign * level)]
+        previous = level
+    drive = []
+    for name, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{t:.3f}p {SOURCE_CM + units * unit / 2:.6f}" for t, units in corners[sign])
+        drive.append(f"Vsrc{name} src{name} 0 PWL({text})")
+    return [*drive, "Rsrcp srcp txp 50", "Rsrcn srcn txn 50", "Ctxp txp 0 150f", "Ctxn txn 0 150f",
+            "Xchannel txp txn rxp rxn channel_trace"]
+
+
+def clocked_slicers(first_ps, ramp_ps):
+    """The 20 slicers at trim 0 on the lane's eight clock phases, from bench clocks shaped like clk0."""
+    period = 4 * UI_PS
+    high = period / 2 - ramp_ps
+    lines = ["* bench clocks, phase k an eighth of a period after phase k - 1"]
+    for k in range(8):
+        start = first_ps + k * period / 8 - ramp_ps / 2
+        lines += [f"Vclk{k} clk{k}_drv 0 PULSE(0 {{vdd}} {start:.3f}p {ramp_ps:.3f}p {ramp_ps:.3f}p {high:.3f}p "
+                  f"{period:.3f}p)", f"Rclk{k} clk{k}_drv clk{k} 100"]
+    lines.append("* the 20 slicers at trim 0, data phase p on clk(2p) and edge p on clk(2p + 1)")
+    for name in SLICERS:
+        kind = "edge" if name.startswith("e") else name.split("_")[1]
+        p, n, _ = PAIRS[kind]
+        clock = 2 * int(name[1]) + (1 if kind == "edge" else 0)
+        lines += [f"Xs_{name} {p} {n} clk{clock} 0 0 0 0 0 0 q_{name} qb_{name} vdd 0 slicer",
+                  f"Cq_{name} q_{name} 0 0.5f", f"Cqb_{name} qb_{name} 0 0.5f"]
+    return lines
+
+
+def kick_deck(env, gain, levels, loads, stop_ps, wave):
+    vectors = [f"v({net})" for pair in TAP_PAIRS[:3] for net in pair]
+    if any(line.startswith("Vclk") for line in loads):
+        vectors += [f"v(clk{k})" for k in range(0, 8, 2)]
+    lines = [f"chain with slicer loads at gain {gain}", *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
+             *pattern_source_lines(levels), *front_end_lines(gain, loads),
+             "*OPTIONS*", f".tran {KICK_TMAX_PS / 2:g}p {stop_ps:.1f}p 0 {KICK_TMAX_PS:g}p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "linearize " + " ".join(vectors), f"wrdata {wave} " + " ".join(vectors),
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sample_gain(pair_mv, reference_mv, min_samples=KICK_MIN_SAMPLES):
+    """Least-squares slope of a tap pair's samples against reference samples at the same instants.
+
+    The offset is fitted as well and dropped, because it moves the threshold and not the eye."""
+    if len(pair_mv) != len(reference_mv):
+        raise CharError(f"{len(pair_mv)} pair samples against {len(reference_mv)} reference samples")
+    if len(pair_mv) < min_samples:
+        raise CharError(f"{len(pair_mv)} samples, fewer than {min_samples}")
+    if not all(math.isfinite(v) for v in (*pair_mv, *reference_mv)):
+        raise CharError("a sample is not finite")
+    count = len(pair_mv)
+    mean_x = sum(reference_mv) / count
+    mean_y = sum(pair_mv) / count
+    spread = sum((x - mean_x) ** 2 for x in reference_mv)
+    if spread <= 0:
+        raise CharError("the reference samples do not vary")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(reference_mv, pair_mv)) / spread
+
+
+def pair_samples(wave, name, p, n, instants):
+    times = column(wave, "time", name)
+    pos, neg = column(wave, f"v({p})", name), column(wave, f"v({n})", name)
+    return [1e3 * (interpolate(times, pos, t) - interpolate(times, neg, t)) for t in instants]
+
+
+def slicer_kick(runner, peak_ps, aperture_ps, ramp_ps):
+    """Gain of the lo, mid and hi tap pairs at the data slicers' instants with the 20 slicers switching,
+    against the same pattern under the held slicer input loads with which the chain pulse is taken."""
+    env = runner.env
+    levels = gray_levels(prbs7(KICK_SEED, 2 * KICK_SYMBOLS))
+
+    # data phase 0 decides symbol 0 at the pulse's largest sample
+    first = CHAIN_EDGE_PS + peak_ps - aperture_ps
+    stop = first + KICK_SYMBOLS * UI_PS
+    waves = {}
+    for name, loads in (("slicer_kick", clocked_slicers(first, ramp_ps)), ("slicer_kick_held", slicer_input_loads())):
+        _, read = runner.run(name, kick_deck(env, KICK_GAIN, levels, loads, stop, f"{name}.txt"),
+                             waves=[f"{name}.txt"], stop=stop * 1e-12, options=LANE_CLOCK_OPTIONS)
+        waves[name] = read[f"{name}.txt"]
+
+    # instants of the switching deck's data clocks, one a symbol
+    clocked = waves["slicer_kick"]
+    times = column(clocked, "time", "slicer_kick.txt")
+    edges = sorted(t for k in range(0, 8, 2)
+                   for t in crossings(times, column(clocked, f"v(clk{k})", "slicer_kick.txt"), env.vdd / 2))
+    instants = [t + aperture_ps * 1e-12 for t in edges if t + aperture_ps * 1e-12 < (stop - UI_PS / 2) * 1e-12]
+    if len(instants) != KICK_SYMBOLS:
+        raise CharError(f"slicer_kick: {len(instants)} data clock edges for {KICK_SYMBOLS} symbols")
+
+    gains = []
+    for p, n in TAP_PAIRS[2::-1]:
+        switching = pair_samples(clocked, "slicer_kick.txt", p, n, instants)
+        held = pair_samples(waves["slicer_kick_held"], "slicer_kick_held.txt", p, n, instants)
+        gains.append(sample_gain(switching, held))
+    return gains
+
+
 # Parameter file
 
 def write_parameters(path, env, figures):
@@ -1648,6 +1774,8 @@ def write_parameters(path, env, figures):
     put("# one measurement per pair kind, the same circuit on the same tap pair gives the same offset")
     put("slicer_offset_mv " + " ".join(f"{o:.4f}" for o in figures["offsets"]))
     put(f"slicer_noise_mv_rms {figures['noise_mv']:.4f}")
+    put(f"# lo, mid and hi pairs at the data slicers' instants, 20 slicers switching against held, gain {KICK_GAIN}")
+    put("slicer_sample_gain " + " ".join(f"{g:.4f}" for g in figures["sample_gains"]))
     put("# planned bound of the reference phase sampler, which is not built yet; not a simulation")
     put(f"ref_sampler_delay_ps {REF_SAMPLER_BOUND_PS:.1f}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -1736,6 +1864,11 @@ def run(env, out=None):
     peak, offsets_ps, weights, read = aperture(runner, cm_data, th["data_0"] / 1e3, ramp_ps, period_ps)
     figures["aperture_ps"] = peak
     say(f"aperture offset {peak:.2f} ps (read {read:g} ps after the crossing)")
+    pulse = pulses[KICK_GAIN]
+    figures["sample_gains"] = slicer_kick(runner, max(range(len(pulse)), key=lambda n: abs(pulse[n])) * CHAIN_DT_PS,
+                                          peak, ramp_ps)
+    say("tap pairs at the slicers' instants, switching against held: gain "
+        + " ".join(f"{kind} {g:.4f}" for kind, g in zip(("lo", "mid", "hi"), figures["sample_gains"])))
     gain = noise_bandwidth_weight([t * 1e-12 for t in offsets_ps], weights)
     figures["noise_mv"] = slicer_noise(runner, cm_data, th["data_0"] / 1e3, gain) * 1e3
     say(f"noise {figures['noise_mv']:.3f} mV rms, weighted by the sampling function")

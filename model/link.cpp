@@ -112,6 +112,16 @@ double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_m
     }
 }
 
+double slicer_sample_gain(const Params &params, int index)
+{
+    switch (slicer_kind(index)) {
+    case LO: return params.slicer_sample_gain[0];
+    case HI:
+    case MON: return params.slicer_sample_gain[2];
+    default: return params.slicer_sample_gain[1];
+    }
+}
+
 std::vector<int> prbs7_levels(unsigned seed)
 {
     source::Prbs7 prbs(seed);
@@ -137,7 +147,7 @@ void EyeAccumulator::add(int level, double v_mv)
     ++samples_;
 }
 
-EyeHeights EyeAccumulator::heights() const
+EyeHeights EyeAccumulator::heights(const PairGains &gains) const
 {
     EyeHeights eye;
     double *opening[3] = {&eye.lo, &eye.mid, &eye.hi};
@@ -152,7 +162,7 @@ EyeHeights EyeAccumulator::heights() const
                 below = std::max(below, high_[slot]);
         if (above > 1e299 || below < -1e299)
             eye.valid = false;
-        *opening[boundary - 1] = above - below;
+        *opening[boundary - 1] = gains[std::size_t(boundary - 1)] * (above - below);
     }
     return eye;
 }

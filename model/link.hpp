@@ -3,6 +3,7 @@
 
 #include "params.hpp"
 
+#include <array>
 #include <cstdint>
 #include <vector>
 
@@ -68,6 +69,10 @@ std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir
 // Slicer threshold before offset and trim, mV
 double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode);
 
+// Gain of a slicer's own tap pair at its sampling instant. The monitor shares the hi pair's taps and the
+// edge slicers sit on the mid pair.
+double slicer_sample_gain(const Params &params, int index);
+
 inline int trim_code(std::uint64_t bits6)
 {
     int code = int(bits6 & 0x3f);
@@ -84,10 +89,14 @@ struct EyeHeights {
     double smallest() const;
 };
 
+using PairGains = std::array<double, 3>;
+constexpr PairGains UNIT_GAINS = {1.0, 1.0, 1.0};
+
 class EyeAccumulator {
 public:
     void add(int level, double v_mv);
-    EyeHeights heights() const;
+    // Each sub-eye of the waveform through its own pair's gain
+    EyeHeights heights(const PairGains &gains = UNIT_GAINS) const;
     long samples() const { return samples_; }
 
 private:

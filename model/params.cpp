@@ -163,6 +163,13 @@ Params parse_params(const std::string &text, const std::string &origin)
             reader.count(line, SLICERS);
             for (int i = 0; i < SLICERS; ++i)
                 params.slicer_offset_mv[i] = reader.number(line, i + 1);
+        } else if (key == "slicer_sample_gain") {
+            reader.count(line, 3);
+            for (int i = 0; i < 3; ++i) {
+                params.slicer_sample_gain[std::size_t(i)] = reader.number(line, i + 1);
+                if (params.slicer_sample_gain[std::size_t(i)] <= 0)
+                    reader.fail(line, "slicer_sample_gain must be positive");
+            }
         } else if (key == "chain_pulse") {
             int gain = reader.integer(line, 1, 0, GAIN_CODES - 1);
             if (!pulses.insert(gain).second)
@@ -199,7 +206,8 @@ Params parse_params(const std::string &text, const std::string &origin)
     for (const auto &entry : scalars)
         if (!seen.count(entry.first))
             reader.fail("missing key " + entry.first);
-    for (const char *key : {"corner", "chain_peak", "ring_fine_codes", "clock_phase_error_ps", "slicer_offset_mv"})
+    for (const char *key : {"corner", "chain_peak", "ring_fine_codes", "clock_phase_error_ps", "slicer_offset_mv",
+                            "slicer_sample_gain"})
         if (!seen.count(key))
             reader.fail(std::string("missing key ") + key);
     for (int band = 0; band < BANDS; ++band) {

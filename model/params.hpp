@@ -52,6 +52,8 @@ struct Params {
     double slicer_trim_lsb_mv = 0;
     std::array<double, SLICERS> slicer_offset_mv{};
     double slicer_noise_mv_rms = 0;
+    // lo, mid and hi pair at their slicers' instants over the chain waveform
+    std::array<double, 3> slicer_sample_gain{};
     double ref_sampler_delay_ps = 0;
 };
 

@@ -192,7 +192,7 @@ private:
     {
         double threshold = slicer_threshold_mv(index, params_.delta_mv, outputs_.mon_level, outputs_.cal_mode) +
                            offset_mv_[index] + outputs_.trim[index] * params_.slicer_trim_lsb_mv;
-        return v_mv + noise() > threshold;
+        return slicer_sample_gain(params_, index) * v_mv + noise() > threshold;
     }
 
     // Symbol whose centre at the slicers is nearest to a sampling instant
@@ -274,7 +274,8 @@ private:
             double threshold = slicer_threshold_mv(index, params_.delta_mv, outputs_.mon_level, false) +
                                offset_mv_[index] + outputs_.trim[index] * params_.slicer_trim_lsb_mv;
             int boundary = 2 * kind - 2;
-            double margin = sent > boundary ? v - threshold : threshold - v;
+            double sampled = slicer_sample_gain(params_, index) * v;
+            double margin = sent > boundary ? sampled - threshold : threshold - sampled;
             result_.threshold_margin_mv[kind] = std::min(result_.threshold_margin_mv[kind], margin);
         }
         int count = int(bits & 1u) + int((bits >> 1) & 1u) + int((bits >> 2) & 1u);
@@ -539,7 +540,7 @@ private:
         result_.fail = outputs_.fail;
         result_.status = outputs_.status;
         result_.final_codes = outputs_;
-        result_.eye = eye_.heights();
+        result_.eye = eye_.heights(params_.slicer_sample_gain);
         result_.phase_pp_ui = result_.phase_samples ? phase_max_ - phase_min_ : 0.0;
         result_.settled_phase_pp_ui = result_.settled_phase_samples ? settled_max_ - settled_min_ : 0.0;
         result_.word_errors = sequence_.errors();
@@ -578,7 +579,8 @@ private:
         if (monitor_symbols_ > 0)
             result_.monitor_fraction = double(monitor_above_) / double(monitor_symbols_);
         if (result_.locked_rise_ps) {
-            FixedDelayEye best = best_delay_eye(last, levels_, ui_ps_, params_.chain_dt_ps);
+            FixedDelayEye best = best_delay_eye(last, levels_, ui_ps_, params_.chain_dt_ps,
+                                                params_.slicer_sample_gain);
             if (best.valid) {
                 result_.best_delay_height_mv = best.height_mv;
                 result_.best_delay_ps = best.delay_ps;
@@ -676,10 +678,11 @@ EyeHeights pattern_eye(const Params &params, int peak, int gain, const std::vect
         const SymbolAt &symbol = symbols[std::size_t(index)];
         eye.add(symbol.level, pattern_waveform(chain, symbols, symbol.start_ps + offset_ps));
     }
-    return eye.heights();
+    return eye.heights(params.slicer_sample_gain);
 }
 
-FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps)
+FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps,
+                             const PairGains &gains)
 {
     FixedDelayEye best;
     long period = long(levels.size());
@@ -699,7 +702,7 @@ FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels,
                 sum += levels[std::size_t(((k - j) % period + period) % period)] * chain.pulse(delay + double(j) * ui_ps);
             eye.add(levels[std::size_t(k)], chain.compress(sum));
         }
-        EyeHeights heights = eye.heights();
+        EyeHeights heights = eye.heights(gains);
         if (heights.valid && (!best.valid || heights.smallest() > best.height_mv))
             best = {true, heights.smallest(), delay};
     }

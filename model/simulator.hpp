@@ -130,6 +130,7 @@ struct FixedDelayEye {
     double delay_ps = 0.0;
 };
 
-FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps);
+FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps,
+                             const PairGains &gains = UNIT_GAINS);
 
 } // namespace model

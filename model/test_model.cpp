@@ -95,6 +95,7 @@ TEST(Params, MissingKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "chain_pulse 31 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_compression 0 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "corner")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain")), ParamError);
 }
 
 TEST(Params, GarbledKeyFails)
@@ -110,6 +111,10 @@ TEST(Params, GarbledKeyFails)
     EXPECT_THROW(parse_params(text + "delta_mv 50\n"), ParamError);
     EXPECT_THROW(parse_params(text + "delta_volts 0.05\n"), ParamError);
     EXPECT_THROW(parse_params(text + "ring_band 2 2e9 2.1e9 2.2e9\n"), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0 0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9 -0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 x 0.9")), ParamError);
     EXPECT_NO_THROW(parse_params(text + "# a comment line\n"));
 }
 
@@ -270,6 +275,14 @@ TEST(EyeFiles, KnownHeightsAtListedInstants)
     EXPECT_NEAR(heights.mid, 30.0 + 25.0, 1e-9);
     EXPECT_NEAR(heights.hi, 30.0 - 40.0, 1e-9);
     EXPECT_NEAR(heights.smallest(), -10.0, 1e-9);
+
+    // each sub-eye through its own pair's gain
+    params.slicer_sample_gain = {0.5, 2.0, 0.8};
+    EyeHeights scaled = pattern_eye(params, 5, 0, symbols, samples);
+    ASSERT_TRUE(scaled.valid);
+    EXPECT_NEAR(scaled.lo, 0.5 * 95.0, 1e-9);
+    EXPECT_NEAR(scaled.mid, 2.0 * 55.0, 1e-9);
+    EXPECT_NEAR(scaled.hi, 0.8 * -10.0, 1e-9);
 }
 
 TEST(EyeFiles, GarbledOrMissingFilesFail)
@@ -434,6 +447,20 @@ TEST(Slicer, Thresholds)
     EXPECT_EQ(trim_code(0x3f), -1);
     EXPECT_EQ(trim_code(0x20), -32);
     EXPECT_EQ(trim_code(0x1f), 31);
+}
+
+TEST(Slicer, EachKindTakesItsOwnPairsGain)
+{
+    Params params = synthetic();
+    EXPECT_DOUBLE_EQ(params.slicer_sample_gain[0], 1.0);
+    params.slicer_sample_gain = {0.9, 0.8, 0.7};
+    for (int phase = 0; phase < 4; ++phase) {
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, LO)), 0.9);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, MID)), 0.8);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, HI)), 0.7);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, MON)), 0.7);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, EDGE)), 0.8);
+    }
 }
 
 int dout_bit(const LogicInputs &inputs, int bit) { return (inputs.dout[std::size_t(bit / 32)] >> (bit % 32)) & 1u; }

@@ -531,6 +531,56 @@ class Slicer(unittest.TestCase):
             c.integrate_noise([1.0], [1.0], lambda f: 1.0)
 
 
+class SlicerKick(unittest.TestCase):
+    def test_gain_of_a_known_line(self):
+        print("test: gain of a pair against its reference, both signs")
+        reference = [150.0, -50.0, 40.0, -140.0, 60.0, -160.0, 130.0, 20.0, -30.0, 145.0]
+        self.assertAlmostEqual(c.sample_gain([0.93 * x + 4.0 for x in reference], reference), 0.93, places=9)
+        self.assertAlmostEqual(c.sample_gain([-0.5 * x - 2.0 for x in reference], reference), -0.5, places=9)
+        self.assertAlmostEqual(c.sample_gain(reference, [x / 2 for x in reference]), 2.0, places=9)
+
+    def test_gain_refuses_bad_samples(self):
+        print("test: short, unequal, flat and nan samples fail")
+        reference = [float(k * k % 7) for k in range(10)]
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference[:5], reference[:5])
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference, reference[:-1])
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference, [3.0] * len(reference))
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference[:-1] + [math.nan], reference)
+
+    def test_pair_samples(self):
+        print("test: pair difference in mV between wave samples")
+        wave = {"time": [0.0, 1e-12, 2e-12], "v(hip)": [0.50, 0.52, 0.56], "v(hin)": [0.50, 0.49, 0.47]}
+        self.assertEqual([round(v, 9) for v in c.pair_samples(wave, "w", "hip", "hin", [0.5e-12, 2e-12])],
+                         [15.0, 90.0])
+        with self.assertRaises(c.CharError):
+            c.pair_samples(wave, "w", "lop", "lon", [1e-12])
+
+    def test_gray_levels(self):
+        print("test: Gray levels with the first bit as MSB")
+        self.assertEqual(c.gray_levels([0, 0, 0, 1, 1, 1, 1, 0]), [-3, -1, 1, 3])
+        self.assertEqual(c.gray_levels([1, 0, 0, 1]), [3, -1])
+
+    def test_pattern_source(self):
+        print("test: pattern source levels, edges and return to zero")
+        lines = c.pattern_source_lines([3, -1])
+        p = lines[0].split("PWL(")[1].rstrip(")").split()
+        n = lines[1].split("PWL(")[1].rstrip(")").split()
+        corners = [(float(t.rstrip("p")), float(v)) for t, v in zip(p[0::2], p[1::2])]
+        unit = c.SOURCE_OUTER / 3
+        edge, ramp = c.CHAIN_EDGE_PS, c.SOURCE_RAMP_PS
+        self.assertEqual(corners[1], (edge, c.SOURCE_CM))
+        self.assertAlmostEqual(corners[2][0], edge + ramp)
+        self.assertAlmostEqual(corners[2][1], c.SOURCE_CM + 1.5 * unit, places=6)
+        self.assertAlmostEqual(corners[4][0], edge + c.UI_PS + ramp)
+        self.assertAlmostEqual(corners[4][1], c.SOURCE_CM - 0.5 * unit, places=6)
+        self.assertAlmostEqual(corners[-1][1], c.SOURCE_CM, places=6)
+        self.assertAlmostEqual(float(n[5]), c.SOURCE_CM - 1.5 * unit, places=6)
+
+
 class Files(unittest.TestCase):
     def test_waveform_checks(self):
         print("test: missing, garbled, short and nan waveforms")
