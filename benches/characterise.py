@@ -336,6 +336,18 @@ def sweep_compression(xs, ys, inner_in):
     return compression(outer, inner), outer
 
 
+def sweep_even_order(xs, ys, inner_in):
+    """Return e of v*(1 - c*(v/v3)^2) + e*v3*(v/v3)^2 from a DC level sweep at the inner input level inner_in.
+
+    The even part at three levels, (y(3x) + y(-3x))/2 - y(0), is e times the uncompressed outer level v3."""
+    compression_c, outer = sweep_compression(xs, ys, inner_in)
+    order = sorted(range(len(xs)), key=lambda i: xs[i])
+    xs = [xs[i] for i in order]
+    ys = [ys[i] for i in order]
+    even = (cubic_at(xs, ys, 3 * inner_in) + cubic_at(xs, ys, -3 * inner_in)) / 2 - cubic_at(xs, ys, 0.0)
+    return even * (1 - compression_c) / (outer / 2)
+
+
 def quadratic_slope(points, x):
     """Slope at x of the parabola through three (x, y) points."""
     (x0, y0), (x1, y1), (x2, y2) = points
@@ -1353,12 +1365,12 @@ def chain_pulse(tran, name, count):
 
 
 def chain(runner):
-    """Pulse response and outer-level compression at each gain code."""
+    """Pulse response, outer-level compression and even order at each gain code."""
     env = runner.env
     if not CHANNEL.is_file():
         raise CharError(f"{CHANNEL} is missing; run make channel first")
     count = int(round(CHAIN_SPAN_UI * UI_PS / CHAIN_DT_PS))
-    pulses, compressions = {}, {}
+    pulses, compressions, evens = {}, {}, {}
     nodeset = None
     for gain in GAIN_CODES:
         name = f"chain_g{gain:02d}"
@@ -1384,14 +1396,15 @@ def chain(runner):
         ys = column(sweep, "vd", name)
         try:
             compressions[gain], outer = sweep_compression(xs, ys, inner_in)
+            evens[gain] = sweep_even_order(xs, ys, inner_in)
         except CharError as error:
             raise CharError(f"{name}: {error}")
         peak = max(pulses[gain])
         if peak <= 0:
             raise CharError(f"{name}: the pulse has no positive peak")
         say(f"gain {gain}: pulse peak {peak:.2f} mV, outer level {outer / 2 * 1e3:.1f} mV, "
-            f"compression {compressions[gain] * 100:.2f}%")
-    return pulses, compressions
+            f"compression {compressions[gain] * 100:.2f}%, even order {evens[gain] * 100:+.2f}%")
+    return pulses, compressions, evens
 
 
 def sample_at(pulse, t_ps):
@@ -1764,6 +1777,9 @@ def write_parameters(path, env, figures):
     put("# quasi-static, from a level sweep at the CTLE input")
     for gain in GAIN_CODES:
         put(f"chain_compression {gain} {figures['compression'][gain]:.5f}")
+    put("# even part at three levels over the uncompressed outer level, from the same sweep")
+    for gain in GAIN_CODES:
+        put(f"chain_even_order {gain} {figures['even_order'][gain]:.5f}")
     put(f"# peaking code P against chain_peak as taps on the chain_dt_ps grid from sample K0, from the AC ratio "
         f"at gain {PEAKING_GAIN}")
     for peak in PEAK_CODES:
@@ -1824,8 +1840,8 @@ def run(env, out=None):
     point = ladder_point(runner)
     figures["delta_mv"] = point["delta"] * 1e3
     say(f"D = {figures['delta_mv']:.2f} mV")
-    pulses, comp = chain(runner)
-    figures["pulses"], figures["compression"] = pulses, comp
+    pulses, comp, even = chain(runner)
+    figures["pulses"], figures["compression"], figures["even_order"] = pulses, comp, even
     say(f"compression {min(comp.values()) * 100:.2f} to {max(comp.values()) * 100:.2f}% over gain 0 to 31")
     figures["peaking"] = peaking(runner)
 

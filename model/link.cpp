@@ -57,7 +57,8 @@ std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir
 
 Chain::Chain(const Params &params, int peak_code, int gain)
     : pulse_(params.chain_pulse[std::clamp(gain, 0, GAIN_CODES - 1)]), dt_ps_(params.chain_dt_ps),
-      compression_(params.chain_compression[std::clamp(gain, 0, GAIN_CODES - 1)])
+      compression_(params.chain_compression[std::clamp(gain, 0, GAIN_CODES - 1)]),
+      even_order_(params.chain_even_order[std::clamp(gain, 0, GAIN_CODES - 1)])
 {
     // Pulse at this peaking code
     peak_code = std::clamp(peak_code, 0, PEAK_CODES - 1);
@@ -97,7 +98,7 @@ double Chain::compress(double v_mv) const
     if (outer_mv_ <= 0.0)
         return v_mv;
     double ratio = v_mv / outer_mv_;
-    return v_mv * (1.0 - compression_ * ratio * ratio);
+    return v_mv * (1.0 - compression_ * ratio * ratio) + even_order_ * outer_mv_ * ratio * ratio;
 }
 
 double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode)

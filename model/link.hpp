@@ -50,7 +50,7 @@ public:
     double span_begin_ps() const { return pulse_.t0_ps; }
     double span_end_ps() const { return pulse_.t0_ps + dt_ps_ * double(pulse_.mv.size() - 1); }
 
-    // Compression applied to the summed waveform at the slicer inputs
+    // Compression and even order applied to the summed waveform at the slicer inputs
     double compress(double v_mv) const;
 
     const std::vector<double> &samples_mv() const { return pulse_.mv; }
@@ -59,6 +59,7 @@ private:
     Pulse pulse_;
     double dt_ps_;
     double compression_;
+    double even_order_;
     double peak_time_ps_ = 0;
     double outer_mv_ = 0;
 };

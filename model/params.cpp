@@ -114,12 +114,12 @@ Params parse_params(const std::string &text, const std::string &origin)
 
     std::set<std::string> seen;
     std::map<int, Line> peaking_lines;
-    std::set<int> bands, pulses, compressions, peakings;
+    std::set<int> bands, pulses, compressions, evens, peakings;
 
     for (const Line &line : lines) {
         const std::string &key = line.fields[0];
         bool indexed = key == "ring_band" || key == "chain_pulse" || key == "chain_compression" ||
-                       key == "chain_peaking_fir";
+                       key == "chain_even_order" || key == "chain_peaking_fir";
         if (!indexed && !seen.insert(key).second)
             reader.fail(line, key + " is given twice");
 
@@ -186,6 +186,12 @@ Params parse_params(const std::string &text, const std::string &origin)
             if (!compressions.insert(gain).second)
                 reader.fail(line, "chain_compression " + std::to_string(gain) + " is given twice");
             params.chain_compression[gain] = reader.number(line, 2);
+        } else if (key == "chain_even_order") {
+            reader.count(line, 2);
+            int gain = reader.integer(line, 1, 0, GAIN_CODES - 1);
+            if (!evens.insert(gain).second)
+                reader.fail(line, "chain_even_order " + std::to_string(gain) + " is given twice");
+            params.chain_even_order[gain] = reader.number(line, 2);
         } else if (key == "chain_peaking_fir") {
             int peak = reader.integer(line, 1, 0, PEAK_CODES - 1);
             if (!peakings.insert(peak).second)
@@ -226,6 +232,8 @@ Params parse_params(const std::string &text, const std::string &origin)
             reader.fail("missing chain_pulse " + std::to_string(gain));
         if (!compressions.count(gain))
             reader.fail("missing chain_compression " + std::to_string(gain));
+        if (!evens.count(gain))
+            reader.fail("missing chain_even_order " + std::to_string(gain));
     }
 
     // The pulses are those of chain_peak, so its own filter passes them unchanged

@@ -46,6 +46,7 @@ struct Params {
     double chain_dt_ps = 0;
     std::array<Pulse, GAIN_CODES> chain_pulse;
     std::array<double, GAIN_CODES> chain_compression{};
+    std::array<double, GAIN_CODES> chain_even_order{};
     std::array<Fir, PEAK_CODES> chain_peaking_fir;
 
     double slicer_aperture_offset_ps = 0;

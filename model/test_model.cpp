@@ -96,6 +96,7 @@ TEST(Params, MissingKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "chain_compression 0 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "corner")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_even_order 31 ")), ParamError);
 }
 
 TEST(Params, GarbledKeyFails)
@@ -112,6 +113,8 @@ TEST(Params, GarbledKeyFails)
     EXPECT_THROW(parse_params(text + "delta_volts 0.05\n"), ParamError);
     EXPECT_THROW(parse_params(text + "ring_band 2 2e9 2.1e9 2.2e9\n"), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_even_order 4 ", "chain_even_order 4 0.01 0.02")), ParamError);
+    EXPECT_THROW(parse_params(text + "chain_even_order 4 0.01\n"), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0 0.9")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9 -0.9")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 x 0.9")), ParamError);
@@ -220,6 +223,13 @@ TEST(Waveform, CompressionAtTheOuterLevel)
     EXPECT_NEAR(chain.compress(120.0), 114.0, 1e-9);
     EXPECT_NEAR(chain.compress(-120.0), -114.0, 1e-9);
     EXPECT_NEAR(chain.compress(40.0), 40.0 * (1.0 - 0.05 / 9.0), 1e-9);
+
+    // even order of 2% lifts both outer levels by 2.4 mV and each inner one by a ninth of that
+    Chain even(params, 5, 3);
+    EXPECT_DOUBLE_EQ(even.outer_level_mv(), 120.0);
+    EXPECT_NEAR(even.compress(120.0), 122.4, 1e-9);
+    EXPECT_NEAR(even.compress(-120.0), -117.6, 1e-9);
+    EXPECT_NEAR(even.compress(-40.0), -40.0 + 2.4 / 9.0, 1e-9);
 }
 
 TEST(Waveform, EyeHeightsOfAKnownPattern)

@@ -120,6 +120,21 @@ class Chain(unittest.TestCase):
         with self.assertRaises(c.CharError):
             c.sweep_compression(xs[:4], ys[:4], 0.001)
 
+    def test_sweep_even_order(self):
+        print("test: even order from a level sweep, both signs and sweep directions")
+        v3, cc = 0.15, 0.04
+        xs = [k * 0.01 for k in range(-28, 29)]
+        for even in (0.02, -0.01):
+            ys = [0.3 + (x / 0.2) * v3 * (1 - cc * (x / 0.2) ** 2) + even * v3 * (x / 0.2) ** 2 for x in xs]
+            for order in (1, -1):
+                self.assertAlmostEqual(c.sweep_even_order(xs[::order], ys[::order], 0.2 / 3), even, places=9)
+        ys = [(x / 0.2) * v3 for x in xs]
+        self.assertAlmostEqual(c.sweep_even_order(xs, ys, 0.2 / 3), 0.0, places=12)
+        with self.assertRaises(c.CharError):
+            c.sweep_even_order(xs[9:-9], ys[9:-9], 0.2 / 3)
+        with self.assertRaises(c.CharError):
+            c.sweep_even_order(xs[:4], ys[:4], 0.001)
+
     def test_cubic_interpolation(self):
         print("test: cubic interpolation of a sweep")
         xs = [k * 0.1 for k in range(-5, 6)]
