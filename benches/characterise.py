@@ -1709,6 +1709,39 @@ def sample_gain(pair_mv, reference_mv, min_samples=KICK_MIN_SAMPLES):
     return sum((x - mean_x) * (y - mean_y) for x, y in zip(reference_mv, pair_mv)) / spread
 
 
+def pair_fit(pair_mv, now_mv, earlier_mv, min_samples=KICK_MIN_SAMPLES):
+    """Return (a, d) of the least-squares fit pair = a*(now + d*earlier) + offset.
+
+    now and earlier are the mid pair's samples at the same instants and one UI before them, so d is the
+    share of the waveform one UI earlier that the pair adds to the mid pair's."""
+    rows = list(zip(now_mv, earlier_mv, pair_mv))
+    if not len(pair_mv) == len(now_mv) == len(earlier_mv):
+        raise CharError(f"{len(pair_mv)}, {len(now_mv)} and {len(earlier_mv)} samples do not match")
+    if len(rows) < min_samples:
+        raise CharError(f"{len(rows)} samples, fewer than {min_samples}")
+    if not all(math.isfinite(v) for row in rows for v in row):
+        raise CharError("a sample is not finite")
+
+    # normal equations of y = b0*now + b1*earlier + b2, solved by elimination with pivoting
+    columns = [[row[0] for row in rows], [row[1] for row in rows], [1.0] * len(rows)]
+    ys = [row[2] for row in rows]
+    matrix = [[sum(u * v for u, v in zip(ci, cj)) for cj in columns] + [sum(u * y for u, y in zip(ci, ys))]
+              for ci in columns]
+    for k in range(3):
+        pivot = max(range(k, 3), key=lambda i: abs(matrix[i][k]))
+        if abs(matrix[pivot][k]) < 1e-12 * max(1.0, abs(matrix[0][0])):
+            raise CharError("the mid pair's samples do not separate the two terms")
+        matrix[k], matrix[pivot] = matrix[pivot], matrix[k]
+        for i in range(3):
+            if i != k:
+                factor = matrix[i][k] / matrix[k][k]
+                matrix[i] = [a - factor * b for a, b in zip(matrix[i], matrix[k])]
+    b0, b1 = matrix[0][3] / matrix[0][0], matrix[1][3] / matrix[1][1]
+    if b0 == 0:
+        raise CharError("the pair does not follow the mid pair")
+    return b0, b1 / b0
+
+
 def pair_samples(wave, name, p, n, instants):
     times = column(wave, "time", name)
     pos, neg = column(wave, f"v({p})", name), column(wave, f"v({n})", name)
@@ -1716,8 +1749,11 @@ def pair_samples(wave, name, p, n, instants):
 
 
 def slicer_kick(runner, peak_ps, aperture_ps, ramp_ps):
-    """Gain of the lo, mid and hi tap pairs at the data slicers' instants with the 20 slicers switching,
-    against the same pattern under the held slicer input loads with which the chain pulse is taken."""
+    """Gain and post-cursor share of the lo, mid and hi tap pairs at the data slicers' instants.
+
+    The gain is the pair with the 20 slicers switching against the same pair under the held slicer input
+    loads, times the held pair against the held mid pair, on which the chain pulse is taken. The share is
+    that of the held mid pair one UI earlier in the held pair."""
     env = runner.env
     levels = gray_levels(prbs7(KICK_SEED, 2 * KICK_SYMBOLS))
 
@@ -1739,12 +1775,17 @@ def slicer_kick(runner, peak_ps, aperture_ps, ramp_ps):
     if len(instants) != KICK_SYMBOLS:
         raise CharError(f"slicer_kick: {len(instants)} data clock edges for {KICK_SYMBOLS} symbols")
 
-    gains = []
+    held_wave = waves["slicer_kick_held"]
+    now = pair_samples(held_wave, "slicer_kick_held.txt", "midp", "midn", instants)
+    earlier = pair_samples(held_wave, "slicer_kick_held.txt", "midp", "midn", [t - UI_PS * 1e-12 for t in instants])
+    gains, shares = [], []
     for p, n in TAP_PAIRS[2::-1]:
         switching = pair_samples(clocked, "slicer_kick.txt", p, n, instants)
-        held = pair_samples(waves["slicer_kick_held"], "slicer_kick_held.txt", p, n, instants)
-        gains.append(sample_gain(switching, held))
-    return gains
+        held = pair_samples(held_wave, "slicer_kick_held.txt", p, n, instants)
+        static, share = pair_fit(held, now, earlier)
+        gains.append(sample_gain(switching, held) * static)
+        shares.append(share)
+    return gains, shares
 
 
 # Parameter file
@@ -1790,8 +1831,10 @@ def write_parameters(path, env, figures):
     put("# one measurement per pair kind, the same circuit on the same tap pair gives the same offset")
     put("slicer_offset_mv " + " ".join(f"{o:.4f}" for o in figures["offsets"]))
     put(f"slicer_noise_mv_rms {figures['noise_mv']:.4f}")
-    put(f"# lo, mid and hi pairs at the data slicers' instants, 20 slicers switching against held, gain {KICK_GAIN}")
+    put(f"# lo, mid and hi pairs at the data slicers' instants against the held mid pair, 20 slicers switching, "
+        f"gain {KICK_GAIN}")
     put("slicer_sample_gain " + " ".join(f"{g:.4f}" for g in figures["sample_gains"]))
+    put("slicer_pair_post_cursor " + " ".join(f"{d:.5f}" for d in figures["pair_post_cursors"]))
     put("# planned bound of the reference phase sampler, which is not built yet; not a simulation")
     put(f"ref_sampler_delay_ps {REF_SAMPLER_BOUND_PS:.1f}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -1881,10 +1924,11 @@ def run(env, out=None):
     figures["aperture_ps"] = peak
     say(f"aperture offset {peak:.2f} ps (read {read:g} ps after the crossing)")
     pulse = pulses[KICK_GAIN]
-    figures["sample_gains"] = slicer_kick(runner, max(range(len(pulse)), key=lambda n: abs(pulse[n])) * CHAIN_DT_PS,
-                                          peak, ramp_ps)
-    say("tap pairs at the slicers' instants, switching against held: gain "
-        + " ".join(f"{kind} {g:.4f}" for kind, g in zip(("lo", "mid", "hi"), figures["sample_gains"])))
+    figures["sample_gains"], figures["pair_post_cursors"] = slicer_kick(
+        runner, max(range(len(pulse)), key=lambda n: abs(pulse[n])) * CHAIN_DT_PS, peak, ramp_ps)
+    say("tap pairs at the slicers' instants against the held mid pair: "
+        + ", ".join(f"{kind} gain {g:.4f} post-cursor {d:+.4f}" for kind, g, d in
+                    zip(("lo", "mid", "hi"), figures["sample_gains"], figures["pair_post_cursors"])))
     gain = noise_bandwidth_weight([t * 1e-12 for t in offsets_ps], weights)
     figures["noise_mv"] = slicer_noise(runner, cm_data, th["data_0"] / 1e3, gain) * 1e3
     say(f"noise {figures['noise_mv']:.3f} mV rms, weighted by the sampling function")

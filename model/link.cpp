@@ -113,14 +113,27 @@ double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_m
     }
 }
 
-double slicer_sample_gain(const Params &params, int index)
+int slicer_pair(int index)
 {
     switch (slicer_kind(index)) {
-    case LO: return params.slicer_sample_gain[0];
+    case LO: return 0;
     case HI:
-    case MON: return params.slicer_sample_gain[2];
-    default: return params.slicer_sample_gain[1];
+    case MON: return 2;
+    default: return 1;
     }
+}
+
+double slicer_sample_gain(const Params &params, int index)
+{
+    return params.slicer_sample_gain[std::size_t(slicer_pair(index))];
+}
+
+PairValues pair_values(const Chain &chain, const Params &params, double now_mv, double earlier_mv)
+{
+    PairValues v;
+    for (std::size_t k = 0; k < 3; ++k)
+        v[k] = chain.compress(now_mv + params.slicer_pair_post_cursor[k] * earlier_mv);
+    return v;
 }
 
 std::vector<int> prbs7_levels(unsigned seed)
@@ -137,13 +150,15 @@ std::vector<int> prbs7_levels(unsigned seed)
 
 double EyeHeights::smallest() const { return std::min({lo, mid, hi}); }
 
-void EyeAccumulator::add(int level, double v_mv)
+void EyeAccumulator::add(int level, const PairValues &v_mv)
 {
     int slot = (level + 3) / 2;
     if (slot < 0 || slot > 3)
         return;
-    low_[slot] = std::min(low_[slot], v_mv);
-    high_[slot] = std::max(high_[slot], v_mv);
+    for (std::size_t pair = 0; pair < 3; ++pair) {
+        low_[pair][slot] = std::min(low_[pair][slot], v_mv[pair]);
+        high_[pair][slot] = std::max(high_[pair][slot], v_mv[pair]);
+    }
     ++count_[slot];
     ++samples_;
 }
@@ -155,12 +170,13 @@ EyeHeights EyeAccumulator::heights(const PairGains &gains) const
     eye.valid = true;
     for (int boundary = 1; boundary <= 3; ++boundary) {
         double above = 1e300, below = -1e300;
+        const std::size_t pair = std::size_t(boundary - 1);
         for (int slot = boundary; slot < 4; ++slot)
             if (count_[slot])
-                above = std::min(above, low_[slot]);
+                above = std::min(above, low_[pair][slot]);
         for (int slot = 0; slot < boundary; ++slot)
             if (count_[slot])
-                below = std::max(below, high_[slot]);
+                below = std::max(below, high_[pair][slot]);
         if (above > 1e299 || below < -1e299)
             eye.valid = false;
         *opening[boundary - 1] = gains[std::size_t(boundary - 1)] * (above - below);

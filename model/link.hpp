@@ -70,8 +70,9 @@ std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir
 // Slicer threshold before offset and trim, mV
 double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode);
 
-// Gain of a slicer's own tap pair at its sampling instant. The monitor shares the hi pair's taps and the
-// edge slicers sit on the mid pair.
+// Tap pair of a slicer (0 lo, 1 mid, 2 hi) and that pair's gain at its sampling instant. The monitor shares
+// the hi pair's taps and the edge slicers sit on the mid pair.
+int slicer_pair(int index);
 double slicer_sample_gain(const Params &params, int index);
 
 inline int trim_code(std::uint64_t bits6)
@@ -91,18 +92,25 @@ struct EyeHeights {
 };
 
 using PairGains = std::array<double, 3>;
+using PairValues = std::array<double, 3>;
 constexpr PairGains UNIT_GAINS = {1.0, 1.0, 1.0};
+
+// Lo, mid and hi pair waveforms, compressed, from the summed waveform now and one UI_PS earlier
+PairValues pair_values(const Chain &chain, const Params &params, double now_mv, double earlier_mv);
 
 class EyeAccumulator {
 public:
-    void add(int level, double v_mv);
-    // Each sub-eye of the waveform through its own pair's gain
+    // Each boundary takes the samples of its own pair (lo, mid, hi)
+    void add(int level, const PairValues &v_mv);
+    void add(int level, double v_mv) { add(level, PairValues{v_mv, v_mv, v_mv}); }
+    // Each sub-eye through its own pair's gain
     EyeHeights heights(const PairGains &gains = UNIT_GAINS) const;
     long samples() const { return samples_; }
 
 private:
-    double low_[4] = {1e300, 1e300, 1e300, 1e300};
-    double high_[4] = {-1e300, -1e300, -1e300, -1e300};
+    double low_[3][4] = {{1e300, 1e300, 1e300, 1e300}, {1e300, 1e300, 1e300, 1e300}, {1e300, 1e300, 1e300, 1e300}};
+    double high_[3][4] = {{-1e300, -1e300, -1e300, -1e300}, {-1e300, -1e300, -1e300, -1e300},
+                          {-1e300, -1e300, -1e300, -1e300}};
     long count_[4] = {0, 0, 0, 0};
     long samples_ = 0;
 };

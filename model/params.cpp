@@ -170,6 +170,13 @@ Params parse_params(const std::string &text, const std::string &origin)
                 if (params.slicer_sample_gain[std::size_t(i)] <= 0)
                     reader.fail(line, "slicer_sample_gain must be positive");
             }
+        } else if (key == "slicer_pair_post_cursor") {
+            reader.count(line, 3);
+            for (int i = 0; i < 3; ++i) {
+                params.slicer_pair_post_cursor[std::size_t(i)] = reader.number(line, i + 1);
+                if (std::fabs(params.slicer_pair_post_cursor[std::size_t(i)]) >= 0.5)
+                    reader.fail(line, "slicer_pair_post_cursor must lie within +-0.5");
+            }
         } else if (key == "chain_pulse") {
             int gain = reader.integer(line, 1, 0, GAIN_CODES - 1);
             if (!pulses.insert(gain).second)
@@ -213,7 +220,7 @@ Params parse_params(const std::string &text, const std::string &origin)
         if (!seen.count(entry.first))
             reader.fail("missing key " + entry.first);
     for (const char *key : {"corner", "chain_peak", "ring_fine_codes", "clock_phase_error_ps", "slicer_offset_mv",
-                            "slicer_sample_gain"})
+                            "slicer_sample_gain", "slicer_pair_post_cursor"})
         if (!seen.count(key))
             reader.fail(std::string("missing key ") + key);
     for (int band = 0; band < BANDS; ++band) {

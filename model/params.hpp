@@ -55,6 +55,8 @@ struct Params {
     double slicer_noise_mv_rms = 0;
     // lo, mid and hi pair at their slicers' instants over the chain waveform
     std::array<double, 3> slicer_sample_gain{};
+    // share of the waveform one UI earlier that each pair adds to the mid pair's waveform
+    std::array<double, 3> slicer_pair_post_cursor{};
     double ref_sampler_delay_ps = 0;
 };
 

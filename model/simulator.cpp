@@ -33,7 +33,9 @@ class LinkRun {
 public:
     LinkRun(const Params &params, const RunOptions &options, Logic &logic, const StateCodes &states)
         : params_(params), options_(options), logic_(logic), states_(states), levels_(prbs7_levels(options.data_seed)),
-          jitter_rng_(options.seed * 3 + 1), noise_rng_(options.seed * 3 + 2), monitor_rng_(options.seed * 3 + 4)
+          jitter_rng_(options.seed * 3 + 1), noise_rng_(options.seed * 3 + 2), monitor_rng_(options.seed * 3 + 4),
+          has_pair_post_cursor_(params.slicer_pair_post_cursor[0] != 0.0 || params.slicer_pair_post_cursor[1] != 0.0 ||
+                                params.slicer_pair_post_cursor[2] != 0.0)
     {
         ui_ps_ = UI_PS / (1.0 + options.ppm * 1e-6);
 
@@ -172,8 +174,8 @@ private:
 
     const Chain &chain() { return chain_at(outputs_.peak, outputs_.gain); }
 
-    // Waveform at the slicer input pairs
-    double waveform(double t)
+    // Summed waveform at the slicer inputs before compression
+    double raw_waveform(double t)
     {
         const Chain &chain = this->chain();
         double slack = sj_start_ps_ ? options_.sj_uipp * ui_ps_ : 0.0;
@@ -185,7 +187,16 @@ private:
                 break;
             sum += (level(k) + options_.post_cursor * level(k - 1)) * chain.pulse(t - symbol_time(k));
         }
-        return chain.compress(sum);
+        return sum;
+    }
+
+    // Waveform of each tap pair
+    PairValues pair_waveforms(double t)
+    {
+        if (outputs_.cal_mode)
+            return {0.0, 0.0, 0.0};
+        double earlier = has_pair_post_cursor_ ? raw_waveform(t - UI_PS) : 0.0;
+        return pair_values(chain(), params_, raw_waveform(t), earlier);
     }
 
     bool decide(int index, double v_mv)
@@ -226,20 +237,21 @@ private:
 
         // Slicers on this clock
         double instant = t_ + params_.clock_phase_error_ps[clock] + jitter() + params_.slicer_aperture_offset_ps;
-        double v = outputs_.cal_mode ? 0.0 : waveform(instant);
+        PairValues v = pair_waveforms(instant);
         if (clock % 2 == 0) {
             int phase = clock / 2;
             for (int kind = LO; kind <= MON; ++kind) {
+                int index = slicer_index(phase, kind);
                 bool bit = kind == MON && environment_on_ && options_.monitor_share >= 0 && !outputs_.cal_mode
                                ? uniform_(monitor_rng_) < options_.monitor_share
-                               : decide(slicer_index(phase, kind), v);
+                               : decide(index, v[std::size_t(slicer_pair(index))]);
                 if (bit)
-                    cycle_bits_[slot] |= 1u << slicer_index(phase, kind);
+                    cycle_bits_[slot] |= 1u << index;
             }
             score_data(phase, instant, v, cycle_bits_[slot] >> (4 * phase));
         } else {
             int phase = clock / 2;
-            if (decide(slicer_index(phase, EDGE), v))
+            if (decide(slicer_index(phase, EDGE), v[1]))
                 cycle_bits_[slot] |= 1u << slicer_index(phase, EDGE);
         }
 
@@ -248,7 +260,7 @@ private:
     }
 
     // Statistics of the data samples after locked rises
-    void score_data(int phase, double instant, double v, unsigned bits)
+    void score_data(int phase, double instant, const PairValues &v, unsigned bits)
     {
         if (outputs_.cal_mode)
             return;
@@ -274,7 +286,7 @@ private:
             double threshold = slicer_threshold_mv(index, params_.delta_mv, outputs_.mon_level, false) +
                                offset_mv_[index] + outputs_.trim[index] * params_.slicer_trim_lsb_mv;
             int boundary = 2 * kind - 2;
-            double sampled = slicer_sample_gain(params_, index) * v;
+            double sampled = slicer_sample_gain(params_, index) * v[std::size_t(kind)];
             double margin = sent > boundary ? sampled - threshold : threshold - sampled;
             result_.threshold_margin_mv[kind] = std::min(result_.threshold_margin_mv[kind], margin);
         }
@@ -580,7 +592,7 @@ private:
             result_.monitor_fraction = double(monitor_above_) / double(monitor_symbols_);
         if (result_.locked_rise_ps) {
             FixedDelayEye best = best_delay_eye(last, levels_, ui_ps_, params_.chain_dt_ps,
-                                                params_.slicer_sample_gain);
+                                                params_.slicer_sample_gain, params_.slicer_pair_post_cursor);
             if (best.valid) {
                 result_.best_delay_height_mv = best.height_mv;
                 result_.best_delay_ps = best.delay_ps;
@@ -636,6 +648,7 @@ private:
 
     RunResult result_;
     EyeAccumulator eye_;
+    bool has_pair_post_cursor_;
     RecurrenceCheck recurrence_;
     SequenceCheck sequence_;
     LockEvidence evidence_;
@@ -656,7 +669,9 @@ RunResult run_link(const Params &params, const RunOptions &options, Logic &logic
     return run.run();
 }
 
-double pattern_waveform(const Chain &chain, const std::vector<SymbolAt> &symbols, double t_ps)
+namespace {
+
+double pattern_sum(const Chain &chain, const std::vector<SymbolAt> &symbols, double t_ps)
 {
     double sum = 0.0;
     for (const SymbolAt &symbol : symbols) {
@@ -664,7 +679,14 @@ double pattern_waveform(const Chain &chain, const std::vector<SymbolAt> &symbols
         if (age >= chain.span_begin_ps() && age <= chain.span_end_ps())
             sum += symbol.level * chain.pulse(age);
     }
-    return chain.compress(sum);
+    return sum;
+}
+
+} // namespace
+
+double pattern_waveform(const Chain &chain, const std::vector<SymbolAt> &symbols, double t_ps)
+{
+    return chain.compress(pattern_sum(chain, symbols, t_ps));
 }
 
 EyeHeights pattern_eye(const Params &params, int peak, int gain, const std::vector<SymbolAt> &symbols,
@@ -676,13 +698,15 @@ EyeHeights pattern_eye(const Params &params, int peak, int gain, const std::vect
         if (index < 0 || std::size_t(index) >= symbols.size())
             throw std::runtime_error("sample of symbol " + std::to_string(index) + " is outside the pattern");
         const SymbolAt &symbol = symbols[std::size_t(index)];
-        eye.add(symbol.level, pattern_waveform(chain, symbols, symbol.start_ps + offset_ps));
+        double t = symbol.start_ps + offset_ps;
+        eye.add(symbol.level,
+                pair_values(chain, params, pattern_sum(chain, symbols, t), pattern_sum(chain, symbols, t - UI_PS)));
     }
     return eye.heights(params.slicer_sample_gain);
 }
 
 FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps,
-                             const PairGains &gains)
+                             const PairGains &gains, const PairValues &post_cursor)
 {
     FixedDelayEye best;
     long period = long(levels.size());
@@ -697,10 +721,16 @@ FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels,
         long last = long(std::floor((chain.span_end_ps() - delay) / ui_ps));
         EyeAccumulator eye;
         for (long k = 0; k < period; ++k) {
-            double sum = 0.0;
-            for (long j = first; j <= last; ++j)
-                sum += levels[std::size_t(((k - j) % period + period) % period)] * chain.pulse(delay + double(j) * ui_ps);
-            eye.add(levels[std::size_t(k)], chain.compress(sum));
+            double sum = 0.0, earlier = 0.0;
+            for (long j = first - 2; j <= last + 2; ++j) {
+                int level = levels[std::size_t(((k - j) % period + period) % period)];
+                sum += level * chain.pulse(delay + double(j) * ui_ps);
+                earlier += level * chain.pulse(delay - UI_PS + double(j) * ui_ps);
+            }
+            PairValues v;
+            for (std::size_t pair = 0; pair < 3; ++pair)
+                v[pair] = chain.compress(sum + post_cursor[pair] * earlier);
+            eye.add(levels[std::size_t(k)], v);
         }
         EyeHeights heights = eye.heights(gains);
         if (heights.valid && (!best.valid || heights.smallest() > best.height_mv))

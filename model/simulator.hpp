@@ -131,6 +131,6 @@ struct FixedDelayEye {
 };
 
 FixedDelayEye best_delay_eye(const Chain &chain, const std::vector<int> &levels, double ui_ps, double step_ps,
-                             const PairGains &gains = UNIT_GAINS);
+                             const PairGains &gains = UNIT_GAINS, const PairValues &post_cursor = {0.0, 0.0, 0.0});
 
 } // namespace model

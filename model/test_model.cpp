@@ -96,6 +96,7 @@ TEST(Params, MissingKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "chain_compression 0 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "corner")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_even_order 31 ")), ParamError);
 }
 
@@ -118,6 +119,11 @@ TEST(Params, GarbledKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0 0.9")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9 -0.9")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 x 0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor 0 0")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor 0 0 0.6")),
+                 ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor -0.5 0 0")),
+                 ParamError);
     EXPECT_NO_THROW(parse_params(text + "# a comment line\n"));
 }
 
@@ -457,6 +463,34 @@ TEST(Slicer, Thresholds)
     EXPECT_EQ(trim_code(0x3f), -1);
     EXPECT_EQ(trim_code(0x20), -32);
     EXPECT_EQ(trim_code(0x1f), 31);
+}
+
+TEST(Slicer, EachBoundaryTakesItsOwnPair)
+{
+    EyeAccumulator eye;
+    eye.add(-3, PairValues{-140.0, -150.0, -170.0});
+    eye.add(-1, PairValues{-45.0, -50.0, -60.0});
+    eye.add(1, PairValues{60.0, 52.0, 40.0});
+    eye.add(3, PairValues{160.0, 150.0, 130.0});
+    EyeHeights heights = eye.heights({1.0, 1.0, 0.5});
+    ASSERT_TRUE(heights.valid);
+    EXPECT_DOUBLE_EQ(heights.lo, 95.0);
+    EXPECT_DOUBLE_EQ(heights.mid, 102.0);
+    EXPECT_DOUBLE_EQ(heights.hi, 45.0);
+}
+
+TEST(Slicer, PairPostCursorAddsTheEarlierWaveform)
+{
+    Params params = synthetic();
+    params.slicer_pair_post_cursor = {-0.1, 0.0, 0.2};
+    Chain chain(params, 5, 0);
+    PairValues v = pair_values(chain, params, 40.0, 10.0);
+    EXPECT_DOUBLE_EQ(v[0], 39.0);
+    EXPECT_DOUBLE_EQ(v[1], 40.0);
+    EXPECT_DOUBLE_EQ(v[2], 42.0);
+    EXPECT_EQ(slicer_pair(slicer_index(1, LO)), 0);
+    EXPECT_EQ(slicer_pair(slicer_index(1, MON)), 2);
+    EXPECT_EQ(slicer_pair(slicer_index(1, EDGE)), 1);
 }
 
 TEST(Slicer, EachKindTakesItsOwnPairsGain)

@@ -566,6 +566,30 @@ class SlicerKick(unittest.TestCase):
         with self.assertRaises(c.CharError):
             c.sample_gain(reference[:-1] + [math.nan], reference)
 
+    def test_pair_fit(self):
+        print("test: pair against the mid pair now and one UI earlier, both signs")
+        now = [150.0, -50.0, 40.0, -140.0, 60.0, -160.0, 130.0, 20.0, -30.0, 145.0]
+        earlier = [-20.0] + now[:-1]
+        for gain, share in ((0.98, 0.025), (1.02, -0.01)):
+            pair = [gain * (x + share * e) - 96.0 for x, e in zip(now, earlier)]
+            found_gain, found_share = c.pair_fit(pair, now, earlier)
+            self.assertAlmostEqual(found_gain, gain, places=9)
+            self.assertAlmostEqual(found_share, share, places=9)
+        self.assertEqual([round(v, 12) for v in c.pair_fit(now, now, earlier)], [1.0, 0.0])
+
+    def test_pair_fit_refuses_bad_samples(self):
+        print("test: short, unequal, nan and inseparable samples fail")
+        now = [float(k * k % 7) for k in range(10)]
+        earlier = [float(k % 3) for k in range(10)]
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now[:5], now[:5], earlier[:5])
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now, now, earlier[:-1])
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now[:-1] + [math.nan], now, earlier)
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now, now, [2 * x for x in now])
+
     def test_pair_samples(self):
         print("test: pair difference in mV between wave samples")
         wave = {"time": [0.0, 1e-12, 2e-12], "v(hip)": [0.50, 0.52, 0.56], "v(hin)": [0.50, 0.49, 0.47]}

@@ -43,9 +43,9 @@ The VGA compression is applied to that sum as v × (1 − c × (v/v3)²), with c
 
 ### Slicers
 
-Each of the 20 slicers decides whether g × v plus its own noise sample exceeds its threshold, where g is the gain of its own tap pair at its sampling instant (`slicer_sample_gain`, one value each for the lo, mid and hi pairs). The monitor slicers take the hi pair's gain, because they share its taps, and the edge slicers take the mid pair's. The thresholds are −2D, 0 and +2D for the lo, mid and hi slicers and 2D + mon × D/16 for the monitor slicer, where D is `delta_mv`. The edge slicers use 0. Every slicer adds its own offset, which is the sum of its systematic offset from the file, an optional seeded mismatch and an optional offset given for one run, and it adds trim × `slicer_trim_lsb_mv` for its signed trim code. In calibration mode (`cal_mode` asserted) v is 0 and every threshold is 0 plus offset and trim, as on the (2,2) tap pair. The noise is an independent Gaussian sample for each decision.
+Each of the 20 slicers decides on the waveform of its own tap pair. The pulse is taken on the mid pair, and the lo and hi pairs hang at other depths of the ladder's strings, so each pair k sees v_k = compress(s(t) + d_k × s(t − 62.5 ps)), where s is the sum of the pulses before compression and d_k is the pair's share of the waveform one UI earlier (`slicer_pair_post_cursor`, 0 for the mid pair). A slicer decides whether g_k × v_k plus its own noise sample exceeds its threshold, where g_k is its pair's gain at the sampling instant (`slicer_sample_gain`). The monitor slicers take the hi pair, because they share its taps, and the edge slicers take the mid pair. The thresholds are −2D, 0 and +2D for the lo, mid and hi slicers and 2D + mon × D/16 for the monitor slicer, where D is `delta_mv`. The edge slicers use 0. Every slicer adds its own offset, which is the sum of its systematic offset from the file, an optional seeded mismatch and an optional offset given for one run, and it adds trim × `slicer_trim_lsb_mv` for its signed trim code. In calibration mode (`cal_mode` asserted) every pair's waveform is 0 and every threshold is 0 plus offset and trim, as on the (2,2) tap pair. The noise is an independent Gaussian sample for each decision.
 
-The gain is below 1 because the slicers disturb their own taps. When a clock rises, the input pairs of its four data slicers start to draw current and pull their taps toward each other (kickback), and the ladder has not recovered by the aperture offset. The chain pulse is taken with the slicer inputs held, so it does not contain this. The characterisation therefore runs the chain at gain code 8 with 16 PRBS7 symbols twice, once with the 20 slicers switching on eight bench clocks shaped like `clk0` and once with the held input loads of the chain decks. The clocks place every data slicer's instant (the clock's mid-rail rise plus `slicer_aperture_offset_ps`) at the pulse's largest sample. Each gain is the least-squares slope of the switching deck's pair difference against the held deck's at those instants, and the fitted offset is dropped. At tt the three gains are 0.93 to 0.94 and the fit leaves about 1 mV rms, so the disturbance is a scale on the pair's own difference.
+The gains are below 1 because the slicers disturb their own taps. When a clock rises, the input pairs of its four data slicers start to draw current and pull the two taps of each pair toward each other (kickback), and the ladder has not recovered by the aperture offset. The chain pulse is taken with the slicer inputs held, so it does not contain this. The characterisation therefore runs the chain at gain code 8 with 16 PRBS7 symbols twice, once with the 20 slicers switching on eight bench clocks shaped like `clk0` and once with the held input loads of the chain decks. The clocks place every data slicer's instant (the clock's mid-rail rise plus `slicer_aperture_offset_ps`) at the pulse's largest sample. At those instants the held deck gives each pair's fit to the held mid pair, a_k × (mid(t) + d_k × mid(t − 62.5 ps)) plus an offset, and the switching deck gives the least-squares slope of the pair against its own held samples. The gain g_k is that slope times a_k, and every offset is dropped. At tt the switching decks scale every pair by 0.93 to 0.94 with about 1 mV rms left, the hi pair adds 1.6% and the lo pair takes away 1.1% of the waveform one UI earlier, and with doubled wires at ss_hot the hi pair's share grows to 2.5%.
 
 ### Ring and sampling clocks
 
@@ -88,13 +88,13 @@ This trains the lane from reset and then runs for `--words-after-lock` words (10
 | `word_clock_min_mhz`, `word_clock_max_mhz` | Slowest and fastest `clk_word` period seen from the divider release until `locked` rises |
 | `phase_pp_ui` | Peak-to-peak sampling phase of data phase 0 against the centre of the symbol it samples, over every word after `locked` rises |
 | `phase_pp_settled_ui` | The same after the first 1000 words |
-| `sub_eye_height_lo_mv`, `_mid_mv`, `_hi_mv`, `sub_eye_height_mv` | Sub-eye heights of the noiseless waveform at the data slicers' own sampling instants after lock, each through its own pair's gain, and their minimum |
-| `threshold_margin_lo_mv`, `_mid_mv`, `_hi_mv`, `threshold_margin_mv` | Smallest distance of the noiseless samples after lock, through the slicer's pair gain, from each data slicer's own threshold (with its offset and trim), on the side of the symbol sent, and their minimum. A negative margin means decision errors. |
+| `sub_eye_height_lo_mv`, `_mid_mv`, `_hi_mv`, `sub_eye_height_mv` | Sub-eye heights of the noiseless waveform at the data slicers' own sampling instants after lock, each on its own pair's waveform and through its gain, and their minimum |
+| `threshold_margin_lo_mv`, `_mid_mv`, `_hi_mv`, `threshold_margin_mv` | Smallest distance of the noiseless samples of each slicer's own pair after lock, through the pair's gain, from each data slicer's own threshold (with its offset and trim), on the side of the symbol sent, and their minimum. A negative margin means decision errors. |
 | `errors`, `bits` | Errors in the logic's `word` output against PRBS7 after `locked` rises, and bits compared |
 | `decision_errors`, `decision_bits` | Errors of the data slicers' own decisions against the symbols sent, after lock |
 | `checker_errors`, `checker_bits` | The logic's own PRBS checker, read through its registers |
 | `h1_pct` | First post-cursor as a signed percentage of the cursor at the loop's own instants. Each data phase's sampling instant is averaged over the samples after lock, as an offset from the start edge of the symbol it decides. The pulse at the final peaking and gain codes is sampled there (cursor) and one UI later (h1), both are averaged over the four phases, and the figure is 100 × h1 / cursor. |
-| `best_delay_height_mv`, `best_delay_ps` | Smallest sub-eye of the noiseless waveform at the best fixed delay, and that delay from each symbol's start edge. The final pulse, with its compression, is sampled at one delay after the start of every symbol of the repeating PRBS7 pattern (127 symbols, the pattern of `sub_eye_height_mv`). The delay steps by `chain_dt_ps` over half a UI either side of the pulse's largest sample, and the delay that gives the largest smallest sub-eye, each sub-eye through its own pair's gain, is taken. |
+| `best_delay_height_mv`, `best_delay_ps` | Smallest sub-eye of the noiseless waveform at the best fixed delay, and that delay from each symbol's start edge. The final pulse, with its compression, is sampled at one delay after the start of every symbol of the repeating PRBS7 pattern (127 symbols, the pattern of `sub_eye_height_mv`). The delay steps by `chain_dt_ps` over half a UI either side of the pulse's largest sample, and the delay that gives the largest smallest sub-eye, each sub-eye on its own pair's waveform and through its gain, is taken. |
 | `monitor_fraction` | Fraction of all data samples in LOCKED whose monitor slicer decided above its threshold (+3 Δ at `mon` 16), from the slicers' own decisions with offset, trim and noise |
 | `data_phase0_ps` | Mean over the samples after lock of the instant at which data phase 0 samples (the rising edge of `clk0` with its phase error and jitter, plus `slicer_aperture_offset_ps`) minus the start edge of the symbol that it decides (see Received waveform) |
 
@@ -106,7 +106,7 @@ A word is error-free when each of its bits equals the XOR of the bits six and se
 build/bin/baize_model eye --params FILE --gain G --peak P --levels LEVELS --ui-ps U --samples SAMPLES
 ```
 
-This gives the model's sub-eye heights for a pattern that `build/bin/prbs_source --levels` wrote. Each line of the samples file holds a symbol index and a time offset in ps from that symbol's start edge at the source. The model evaluates the waveform of the whole pattern at each listed instant through the pulse of peaking code P (`chain_peak` by default) and gain code G. A sub-eye height is the lowest sample of the symbols above that threshold minus the highest sample of the symbols below it, times the gain of that sub-eye's own tap pair (`slicer_sample_gain`). The symbol spacing in the levels file must match `--ui-ps` within 1%. The command prints `samples`, `sub_eye_height_lo_mv`, `sub_eye_height_mid_mv`, `sub_eye_height_hi_mv` and `sub_eye_height_mv`.
+This gives the model's sub-eye heights for a pattern that `build/bin/prbs_source --levels` wrote. Each line of the samples file holds a symbol index and a time offset in ps from that symbol's start edge at the source. The model evaluates the waveform of the whole pattern at each listed instant through the pulse of peaking code P (`chain_peak` by default) and gain code G. A sub-eye height is taken on the waveform of that sub-eye's own tap pair (see Slicers): the lowest sample of the symbols above that threshold minus the highest sample of the symbols below it, times the pair's gain. The symbol spacing in the levels file must match `--ui-ps` within 1%. The command prints `samples`, `sub_eye_height_lo_mv`, `sub_eye_height_mid_mv`, `sub_eye_height_hi_mv` and `sub_eye_height_mv`.
 
 ### logic-bench
 
@@ -172,6 +172,6 @@ The lane bench also runs the model. It takes its codes from a training run at 0 
 
 ## Tests
 
-`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair gain that each slicer kind takes, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`), and so is a garbled or missing levels or samples file.
+`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`), and so is a garbled or missing levels or samples file.
 
-`tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail.
+`tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the fit of a pair to the mid pair now and one UI earlier with shares of either sign, and that short, unequal, nan or inseparable samples fail for it, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail.
