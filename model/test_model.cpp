@@ -119,7 +119,8 @@ TEST(Params, GarbledKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0 0.9")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9 -0.9")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 x 0.9")), ParamError);
-    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor 0 0")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor 0 0")),
+                 ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor 0 0 0.6")),
                  ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor -0.5 0 0")),
