@@ -57,7 +57,8 @@ std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir
 
 Chain::Chain(const Params &params, int peak_code, int gain)
     : pulse_(params.chain_pulse[std::clamp(gain, 0, GAIN_CODES - 1)]), dt_ps_(params.chain_dt_ps),
-      compression_(params.chain_compression[std::clamp(gain, 0, GAIN_CODES - 1)])
+      compression_(params.chain_compression[std::clamp(gain, 0, GAIN_CODES - 1)]),
+      even_order_(params.chain_even_order[std::clamp(gain, 0, GAIN_CODES - 1)])
 {
     // Pulse at this peaking code
     peak_code = std::clamp(peak_code, 0, PEAK_CODES - 1);
@@ -97,7 +98,7 @@ double Chain::compress(double v_mv) const
     if (outer_mv_ <= 0.0)
         return v_mv;
     double ratio = v_mv / outer_mv_;
-    return v_mv * (1.0 - compression_ * ratio * ratio);
+    return v_mv * (1.0 - compression_ * ratio * ratio) + even_order_ * outer_mv_ * ratio * ratio;
 }
 
 double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode)
@@ -110,6 +111,29 @@ double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_m
     case MON: return 2.0 * delta_mv + double(mon_level) * delta_mv / 16.0;
     default: return 0.0;
     }
+}
+
+int slicer_pair(int index)
+{
+    switch (slicer_kind(index)) {
+    case LO: return 0;
+    case HI:
+    case MON: return 2;
+    default: return 1;
+    }
+}
+
+double slicer_sample_gain(const Params &params, int index)
+{
+    return params.slicer_sample_gain[std::size_t(slicer_pair(index))];
+}
+
+PairValues pair_values(const Chain &chain, const Params &params, double now_mv, double earlier_mv)
+{
+    PairValues v;
+    for (std::size_t k = 0; k < 3; ++k)
+        v[k] = chain.compress(now_mv + params.slicer_pair_post_cursor[k] * earlier_mv);
+    return v;
 }
 
 std::vector<int> prbs7_levels(unsigned seed)
@@ -126,33 +150,36 @@ std::vector<int> prbs7_levels(unsigned seed)
 
 double EyeHeights::smallest() const { return std::min({lo, mid, hi}); }
 
-void EyeAccumulator::add(int level, double v_mv)
+void EyeAccumulator::add(int level, const PairValues &v_mv)
 {
     int slot = (level + 3) / 2;
     if (slot < 0 || slot > 3)
         return;
-    low_[slot] = std::min(low_[slot], v_mv);
-    high_[slot] = std::max(high_[slot], v_mv);
+    for (std::size_t pair = 0; pair < 3; ++pair) {
+        low_[pair][slot] = std::min(low_[pair][slot], v_mv[pair]);
+        high_[pair][slot] = std::max(high_[pair][slot], v_mv[pair]);
+    }
     ++count_[slot];
     ++samples_;
 }
 
-EyeHeights EyeAccumulator::heights() const
+EyeHeights EyeAccumulator::heights(const PairGains &gains) const
 {
     EyeHeights eye;
     double *opening[3] = {&eye.lo, &eye.mid, &eye.hi};
     eye.valid = true;
     for (int boundary = 1; boundary <= 3; ++boundary) {
         double above = 1e300, below = -1e300;
+        const std::size_t pair = std::size_t(boundary - 1);
         for (int slot = boundary; slot < 4; ++slot)
             if (count_[slot])
-                above = std::min(above, low_[slot]);
+                above = std::min(above, low_[pair][slot]);
         for (int slot = 0; slot < boundary; ++slot)
             if (count_[slot])
-                below = std::max(below, high_[slot]);
+                below = std::max(below, high_[pair][slot]);
         if (above > 1e299 || below < -1e299)
             eye.valid = false;
-        *opening[boundary - 1] = above - below;
+        *opening[boundary - 1] = gains[std::size_t(boundary - 1)] * (above - below);
     }
     return eye;
 }

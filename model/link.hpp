@@ -3,6 +3,7 @@
 
 #include "params.hpp"
 
+#include <array>
 #include <cstdint>
 #include <vector>
 
@@ -49,7 +50,7 @@ public:
     double span_begin_ps() const { return pulse_.t0_ps; }
     double span_end_ps() const { return pulse_.t0_ps + dt_ps_ * double(pulse_.mv.size() - 1); }
 
-    // Compression applied to the summed waveform at the slicer inputs
+    // Compression and even order applied to the summed waveform at the slicer inputs
     double compress(double v_mv) const;
 
     const std::vector<double> &samples_mv() const { return pulse_.mv; }
@@ -58,6 +59,7 @@ private:
     Pulse pulse_;
     double dt_ps_;
     double compression_;
+    double even_order_;
     double peak_time_ps_ = 0;
     double outer_mv_ = 0;
 };
@@ -67,6 +69,11 @@ std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir
 
 // Slicer threshold before offset and trim, mV
 double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_mode);
+
+// Tap pair of a slicer (0 lo, 1 mid, 2 hi) and that pair's gain at its sampling instant. The monitor shares
+// the hi pair's taps and the edge slicers sit on the mid pair.
+int slicer_pair(int index);
+double slicer_sample_gain(const Params &params, int index);
 
 inline int trim_code(std::uint64_t bits6)
 {
@@ -84,15 +91,26 @@ struct EyeHeights {
     double smallest() const;
 };
 
+using PairGains = std::array<double, 3>;
+using PairValues = std::array<double, 3>;
+constexpr PairGains UNIT_GAINS = {1.0, 1.0, 1.0};
+
+// Lo, mid and hi pair waveforms, compressed, from the summed waveform now and one UI_PS earlier
+PairValues pair_values(const Chain &chain, const Params &params, double now_mv, double earlier_mv);
+
 class EyeAccumulator {
 public:
-    void add(int level, double v_mv);
-    EyeHeights heights() const;
+    // Each boundary takes the samples of its own pair (lo, mid, hi)
+    void add(int level, const PairValues &v_mv);
+    void add(int level, double v_mv) { add(level, PairValues{v_mv, v_mv, v_mv}); }
+    // Each sub-eye through its own pair's gain
+    EyeHeights heights(const PairGains &gains = UNIT_GAINS) const;
     long samples() const { return samples_; }
 
 private:
-    double low_[4] = {1e300, 1e300, 1e300, 1e300};
-    double high_[4] = {-1e300, -1e300, -1e300, -1e300};
+    double low_[3][4] = {{1e300, 1e300, 1e300, 1e300}, {1e300, 1e300, 1e300, 1e300}, {1e300, 1e300, 1e300, 1e300}};
+    double high_[3][4] = {{-1e300, -1e300, -1e300, -1e300}, {-1e300, -1e300, -1e300, -1e300},
+                          {-1e300, -1e300, -1e300, -1e300}};
     long count_[4] = {0, 0, 0, 0};
     long samples_ = 0;
 };

@@ -114,12 +114,12 @@ Params parse_params(const std::string &text, const std::string &origin)
 
     std::set<std::string> seen;
     std::map<int, Line> peaking_lines;
-    std::set<int> bands, pulses, compressions, peakings;
+    std::set<int> bands, pulses, compressions, evens, peakings;
 
     for (const Line &line : lines) {
         const std::string &key = line.fields[0];
         bool indexed = key == "ring_band" || key == "chain_pulse" || key == "chain_compression" ||
-                       key == "chain_peaking_fir";
+                       key == "chain_even_order" || key == "chain_peaking_fir";
         if (!indexed && !seen.insert(key).second)
             reader.fail(line, key + " is given twice");
 
@@ -163,6 +163,20 @@ Params parse_params(const std::string &text, const std::string &origin)
             reader.count(line, SLICERS);
             for (int i = 0; i < SLICERS; ++i)
                 params.slicer_offset_mv[i] = reader.number(line, i + 1);
+        } else if (key == "slicer_sample_gain") {
+            reader.count(line, 3);
+            for (int i = 0; i < 3; ++i) {
+                params.slicer_sample_gain[std::size_t(i)] = reader.number(line, i + 1);
+                if (params.slicer_sample_gain[std::size_t(i)] <= 0)
+                    reader.fail(line, "slicer_sample_gain must be positive");
+            }
+        } else if (key == "slicer_pair_post_cursor") {
+            reader.count(line, 3);
+            for (int i = 0; i < 3; ++i) {
+                params.slicer_pair_post_cursor[std::size_t(i)] = reader.number(line, i + 1);
+                if (std::fabs(params.slicer_pair_post_cursor[std::size_t(i)]) >= 0.5)
+                    reader.fail(line, "slicer_pair_post_cursor must lie within +-0.5");
+            }
         } else if (key == "chain_pulse") {
             int gain = reader.integer(line, 1, 0, GAIN_CODES - 1);
             if (!pulses.insert(gain).second)
@@ -179,6 +193,12 @@ Params parse_params(const std::string &text, const std::string &origin)
             if (!compressions.insert(gain).second)
                 reader.fail(line, "chain_compression " + std::to_string(gain) + " is given twice");
             params.chain_compression[gain] = reader.number(line, 2);
+        } else if (key == "chain_even_order") {
+            reader.count(line, 2);
+            int gain = reader.integer(line, 1, 0, GAIN_CODES - 1);
+            if (!evens.insert(gain).second)
+                reader.fail(line, "chain_even_order " + std::to_string(gain) + " is given twice");
+            params.chain_even_order[gain] = reader.number(line, 2);
         } else if (key == "chain_peaking_fir") {
             int peak = reader.integer(line, 1, 0, PEAK_CODES - 1);
             if (!peakings.insert(peak).second)
@@ -199,7 +219,8 @@ Params parse_params(const std::string &text, const std::string &origin)
     for (const auto &entry : scalars)
         if (!seen.count(entry.first))
             reader.fail("missing key " + entry.first);
-    for (const char *key : {"corner", "chain_peak", "ring_fine_codes", "clock_phase_error_ps", "slicer_offset_mv"})
+    for (const char *key : {"corner", "chain_peak", "ring_fine_codes", "clock_phase_error_ps", "slicer_offset_mv",
+                            "slicer_sample_gain", "slicer_pair_post_cursor"})
         if (!seen.count(key))
             reader.fail(std::string("missing key ") + key);
     for (int band = 0; band < BANDS; ++band) {
@@ -218,6 +239,8 @@ Params parse_params(const std::string &text, const std::string &origin)
             reader.fail("missing chain_pulse " + std::to_string(gain));
         if (!compressions.count(gain))
             reader.fail("missing chain_compression " + std::to_string(gain));
+        if (!evens.count(gain))
+            reader.fail("missing chain_even_order " + std::to_string(gain));
     }
 
     // The pulses are those of chain_peak, so its own filter passes them unchanged

@@ -46,12 +46,17 @@ struct Params {
     double chain_dt_ps = 0;
     std::array<Pulse, GAIN_CODES> chain_pulse;
     std::array<double, GAIN_CODES> chain_compression{};
+    std::array<double, GAIN_CODES> chain_even_order{};
     std::array<Fir, PEAK_CODES> chain_peaking_fir;
 
     double slicer_aperture_offset_ps = 0;
     double slicer_trim_lsb_mv = 0;
     std::array<double, SLICERS> slicer_offset_mv{};
     double slicer_noise_mv_rms = 0;
+    // lo, mid and hi pair at their slicers' instants over the chain waveform
+    std::array<double, 3> slicer_sample_gain{};
+    // share of the waveform one UI earlier that each pair adds to the mid pair's waveform
+    std::array<double, 3> slicer_pair_post_cursor{};
     double ref_sampler_delay_ps = 0;
 };
 

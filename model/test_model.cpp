@@ -97,6 +97,9 @@ TEST(Params, MissingKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "chain_pulse 31 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_compression 0 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "corner")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_even_order 31 ")), ParamError);
 }
 
 TEST(Params, GarbledKeyFails)
@@ -112,6 +115,18 @@ TEST(Params, GarbledKeyFails)
     EXPECT_THROW(parse_params(text + "delta_mv 50\n"), ParamError);
     EXPECT_THROW(parse_params(text + "delta_volts 0.05\n"), ParamError);
     EXPECT_THROW(parse_params(text + "ring_band 2 2e9 2.1e9 2.2e9\n"), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_even_order 4 ", "chain_even_order 4 0.01 0.02")), ParamError);
+    EXPECT_THROW(parse_params(text + "chain_even_order 4 0.01\n"), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0 0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 0.9 -0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain", "slicer_sample_gain 0.9 x 0.9")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor 0 0")),
+                 ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor 0 0 0.6")),
+                 ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor", "slicer_pair_post_cursor -0.5 0 0")),
+                 ParamError);
     EXPECT_NO_THROW(parse_params(text + "# a comment line\n"));
 }
 
@@ -217,6 +232,13 @@ TEST(Waveform, CompressionAtTheOuterLevel)
     EXPECT_NEAR(chain.compress(120.0), 114.0, 1e-9);
     EXPECT_NEAR(chain.compress(-120.0), -114.0, 1e-9);
     EXPECT_NEAR(chain.compress(40.0), 40.0 * (1.0 - 0.05 / 9.0), 1e-9);
+
+    // even order of 2% lifts both outer levels by 2.4 mV and each inner one by a ninth of that
+    Chain even(params, 5, 3);
+    EXPECT_DOUBLE_EQ(even.outer_level_mv(), 120.0);
+    EXPECT_NEAR(even.compress(120.0), 122.4, 1e-9);
+    EXPECT_NEAR(even.compress(-120.0), -117.6, 1e-9);
+    EXPECT_NEAR(even.compress(-40.0), -40.0 + 2.4 / 9.0, 1e-9);
 }
 
 TEST(Waveform, EyeHeightsOfAKnownPattern)
@@ -272,6 +294,14 @@ TEST(EyeFiles, KnownHeightsAtListedInstants)
     EXPECT_NEAR(heights.mid, 30.0 + 25.0, 1e-9);
     EXPECT_NEAR(heights.hi, 30.0 - 40.0, 1e-9);
     EXPECT_NEAR(heights.smallest(), -10.0, 1e-9);
+
+    // each sub-eye through its own pair's gain
+    params.slicer_sample_gain = {0.5, 2.0, 0.8};
+    EyeHeights scaled = pattern_eye(params, 5, 0, symbols, samples);
+    ASSERT_TRUE(scaled.valid);
+    EXPECT_NEAR(scaled.lo, 0.5 * 95.0, 1e-9);
+    EXPECT_NEAR(scaled.mid, 2.0 * 55.0, 1e-9);
+    EXPECT_NEAR(scaled.hi, 0.8 * -10.0, 1e-9);
 }
 
 TEST(EyeFiles, GarbledOrMissingFilesFail)
@@ -436,6 +466,48 @@ TEST(Slicer, Thresholds)
     EXPECT_EQ(trim_code(0x3f), -1);
     EXPECT_EQ(trim_code(0x20), -32);
     EXPECT_EQ(trim_code(0x1f), 31);
+}
+
+TEST(Slicer, EachBoundaryTakesItsOwnPair)
+{
+    EyeAccumulator eye;
+    eye.add(-3, PairValues{-140.0, -150.0, -170.0});
+    eye.add(-1, PairValues{-45.0, -50.0, -60.0});
+    eye.add(1, PairValues{60.0, 52.0, 40.0});
+    eye.add(3, PairValues{160.0, 150.0, 130.0});
+    EyeHeights heights = eye.heights({1.0, 1.0, 0.5});
+    ASSERT_TRUE(heights.valid);
+    EXPECT_DOUBLE_EQ(heights.lo, 95.0);
+    EXPECT_DOUBLE_EQ(heights.mid, 102.0);
+    EXPECT_DOUBLE_EQ(heights.hi, 45.0);
+}
+
+TEST(Slicer, PairPostCursorAddsTheEarlierWaveform)
+{
+    Params params = synthetic();
+    params.slicer_pair_post_cursor = {-0.1, 0.0, 0.2};
+    Chain chain(params, 5, 0);
+    PairValues v = pair_values(chain, params, 40.0, 10.0);
+    EXPECT_DOUBLE_EQ(v[0], 39.0);
+    EXPECT_DOUBLE_EQ(v[1], 40.0);
+    EXPECT_DOUBLE_EQ(v[2], 42.0);
+    EXPECT_EQ(slicer_pair(slicer_index(1, LO)), 0);
+    EXPECT_EQ(slicer_pair(slicer_index(1, MON)), 2);
+    EXPECT_EQ(slicer_pair(slicer_index(1, EDGE)), 1);
+}
+
+TEST(Slicer, EachKindTakesItsOwnPairsGain)
+{
+    Params params = synthetic();
+    EXPECT_DOUBLE_EQ(params.slicer_sample_gain[0], 1.0);
+    params.slicer_sample_gain = {0.9, 0.8, 0.7};
+    for (int phase = 0; phase < 4; ++phase) {
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, LO)), 0.9);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, MID)), 0.8);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, HI)), 0.7);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, MON)), 0.7);
+        EXPECT_DOUBLE_EQ(slicer_sample_gain(params, slicer_index(phase, EDGE)), 0.8);
+    }
 }
 
 int dout_bit(const LogicInputs &inputs, int bit) { return (inputs.dout[std::size_t(bit / 32)] >> (bit % 32)) & 1u; }

@@ -120,6 +120,21 @@ class Chain(unittest.TestCase):
         with self.assertRaises(c.CharError):
             c.sweep_compression(xs[:4], ys[:4], 0.001)
 
+    def test_sweep_even_order(self):
+        print("test: even order from a level sweep, both signs and sweep directions")
+        v3, cc = 0.15, 0.04
+        xs = [k * 0.01 for k in range(-28, 29)]
+        for even in (0.02, -0.01):
+            ys = [0.3 + (x / 0.2) * v3 * (1 - cc * (x / 0.2) ** 2) + even * v3 * (x / 0.2) ** 2 for x in xs]
+            for order in (1, -1):
+                self.assertAlmostEqual(c.sweep_even_order(xs[::order], ys[::order], 0.2 / 3), even, places=9)
+        ys = [(x / 0.2) * v3 for x in xs]
+        self.assertAlmostEqual(c.sweep_even_order(xs, ys, 0.2 / 3), 0.0, places=12)
+        with self.assertRaises(c.CharError):
+            c.sweep_even_order(xs[9:-9], ys[9:-9], 0.2 / 3)
+        with self.assertRaises(c.CharError):
+            c.sweep_even_order(xs[:4], ys[:4], 0.001)
+
     def test_cubic_interpolation(self):
         print("test: cubic interpolation of a sweep")
         xs = [k * 0.1 for k in range(-5, 6)]
@@ -725,6 +740,80 @@ class Slicer(unittest.TestCase):
         self.assertAlmostEqual(gain(1e10), 1.0)
         with self.assertRaises(c.CharError):
             c.integrate_noise([1.0], [1.0], lambda f: 1.0)
+
+
+class SlicerKick(unittest.TestCase):
+    def test_gain_of_a_known_line(self):
+        print("test: gain of a pair against its reference, both signs")
+        reference = [150.0, -50.0, 40.0, -140.0, 60.0, -160.0, 130.0, 20.0, -30.0, 145.0]
+        self.assertAlmostEqual(c.sample_gain([0.93 * x + 4.0 for x in reference], reference), 0.93, places=9)
+        self.assertAlmostEqual(c.sample_gain([-0.5 * x - 2.0 for x in reference], reference), -0.5, places=9)
+        self.assertAlmostEqual(c.sample_gain(reference, [x / 2 for x in reference]), 2.0, places=9)
+
+    def test_gain_refuses_bad_samples(self):
+        print("test: short, unequal, flat and nan samples fail")
+        reference = [float(k * k % 7) for k in range(10)]
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference[:5], reference[:5])
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference, reference[:-1])
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference, [3.0] * len(reference))
+        with self.assertRaises(c.CharError):
+            c.sample_gain(reference[:-1] + [math.nan], reference)
+
+    def test_pair_fit(self):
+        print("test: pair against the mid pair now and one UI earlier, both signs")
+        now = [150.0, -50.0, 40.0, -140.0, 60.0, -160.0, 130.0, 20.0, -30.0, 145.0]
+        earlier = [-20.0] + now[:-1]
+        for gain, share in ((0.98, 0.025), (1.02, -0.01)):
+            pair = [gain * (x + share * e) - 96.0 for x, e in zip(now, earlier)]
+            found_gain, found_share = c.pair_fit(pair, now, earlier)
+            self.assertAlmostEqual(found_gain, gain, places=9)
+            self.assertAlmostEqual(found_share, share, places=9)
+        self.assertEqual([round(v, 12) for v in c.pair_fit(now, now, earlier)], [1.0, 0.0])
+
+    def test_pair_fit_refuses_bad_samples(self):
+        print("test: short, unequal, nan and inseparable samples fail")
+        now = [float(k * k % 7) for k in range(10)]
+        earlier = [float(k % 3) for k in range(10)]
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now[:5], now[:5], earlier[:5])
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now, now, earlier[:-1])
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now[:-1] + [math.nan], now, earlier)
+        with self.assertRaises(c.CharError):
+            c.pair_fit(now, now, [2 * x for x in now])
+
+    def test_pair_samples(self):
+        print("test: pair difference in mV between wave samples")
+        wave = {"time": [0.0, 1e-12, 2e-12], "v(hip)": [0.50, 0.52, 0.56], "v(hin)": [0.50, 0.49, 0.47]}
+        self.assertEqual([round(v, 9) for v in c.pair_samples(wave, "w", "hip", "hin", [0.5e-12, 2e-12])],
+                         [15.0, 90.0])
+        with self.assertRaises(c.CharError):
+            c.pair_samples(wave, "w", "lop", "lon", [1e-12])
+
+    def test_gray_levels(self):
+        print("test: Gray levels with the first bit as MSB")
+        self.assertEqual(c.gray_levels([0, 0, 0, 1, 1, 1, 1, 0]), [-3, -1, 1, 3])
+        self.assertEqual(c.gray_levels([1, 0, 0, 1]), [3, -1])
+
+    def test_pattern_source(self):
+        print("test: pattern source levels, edges and return to zero")
+        lines = c.pattern_source_lines([3, -1])
+        p = lines[0].split("PWL(")[1].rstrip(")").split()
+        n = lines[1].split("PWL(")[1].rstrip(")").split()
+        corners = [(float(t.rstrip("p")), float(v)) for t, v in zip(p[0::2], p[1::2])]
+        unit = c.SOURCE_OUTER / 3
+        edge, ramp = c.CHAIN_EDGE_PS, c.SOURCE_RAMP_PS
+        self.assertEqual(corners[1], (edge, c.SOURCE_CM))
+        self.assertAlmostEqual(corners[2][0], edge + ramp)
+        self.assertAlmostEqual(corners[2][1], c.SOURCE_CM + 1.5 * unit, places=6)
+        self.assertAlmostEqual(corners[4][0], edge + c.UI_PS + ramp)
+        self.assertAlmostEqual(corners[4][1], c.SOURCE_CM - 0.5 * unit, places=6)
+        self.assertAlmostEqual(corners[-1][1], c.SOURCE_CM, places=6)
+        self.assertAlmostEqual(float(n[5]), c.SOURCE_CM - 1.5 * unit, places=6)
 
 
 class Files(unittest.TestCase):
