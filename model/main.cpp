@@ -666,23 +666,26 @@ int logic_bench(const Options &options)
         cases.push_back(entry);
     }
 
-    // Manual gain at the code that lock_minus300 trained
+    // Manual gain at the codes that lock_minus300 trained. Manual gain also holds the peaking code at PEAK.
     {
         Case entry{"gain_manual", base, {}};
         entry.run.ppm = -300.0;
         entry.manual_gain_from = "lock_minus300";
         entry.run.read_registers.push_back(control.trained);
-        entry.judge = [&gains](const RunResult &result, std::string &why) {
+        entry.judge = [&gains, &peaks](const RunResult &result, std::string &why) {
             if (!locks_with_fll(result, why))
                 return false;
             int manual = gains["lock_minus300"];
-            if (result.final_codes.gain != manual) {
-                why = "gain " + std::to_string(result.final_codes.gain) + " under a manual " + std::to_string(manual);
+            int held = peaks["lock_minus300"];
+            if (result.final_codes.gain != manual || result.final_codes.peak != held) {
+                why = "gain " + std::to_string(result.final_codes.gain) + ", peaking " +
+                      std::to_string(result.final_codes.peak) + " under a manual gain " + std::to_string(manual) +
+                      " and PEAK " + std::to_string(held);
                 return false;
             }
             auto trained = trained_codes(result);
-            if (!trained || trained->gain != manual) {
-                why = "TRAINED does not read back the manual gain";
+            if (!trained || trained->gain != manual || trained->peak != held || trained->peak_at_end) {
+                why = "TRAINED does not read back the manual gain and the held peaking code";
                 return false;
             }
             return true;
@@ -776,8 +779,11 @@ int logic_bench(const Options &options)
         RunOptions run = entry.run;
         if (!entry.manual_gain_from.empty()) {
             unsigned gain = unsigned(gains.count(entry.manual_gain_from) ? gains[entry.manual_gain_from] : 0);
-            run.register_writes = {{control.gain_set, gain}, {control.control, control.start | control.gain_manual}};
+            unsigned peak = unsigned(peaks.count(entry.manual_gain_from) ? peaks[entry.manual_gain_from] : 0);
+            run.register_writes = {{control.gain_set, gain}, {control.peak, peak},
+                                   {control.control, control.start | control.gain_manual}};
             print(entry.name + "_set", gain, 0);
+            print(entry.name + "_peak_set", peak, 0);
         }
         GainCalTime gain_cal;
         RunResult result = simulate(params, run, &gain_cal);

@@ -207,7 +207,8 @@ module gain_cal (
 
     // The dead band of 2 sqrt(N) is a noise guard only. The sum weighs 3 h1 against the spread of
     // the other ISI, so its size does not measure h1, and the code settles on the sign reversal.
-    assign peak_quiet = peak_manual || square_held <= guard;
+    // Peaking sums need the gain loop's balance, so manual gain holds the peaking code as well.
+    assign peak_quiet = peak_manual || gain_manual || square_held <= guard;
     assign peak_reversal = have_peak_previous && peak_up != previous_peak_up;
     assign peak_pinned = (peak_up && peak == 3'd7) || (!peak_up && peak == 3'd0);
 
@@ -433,7 +434,7 @@ module gain_cal (
             // A manual bit holds the code at its register, so TRAINED reads the code applied.
             if (gain_manual)
                 gain <= start_gain;
-            if (peak_manual) begin
+            if (peak_manual || gain_manual) begin
                 peak <= start_peak;
                 peak_at_end <= 1'b0;
             end

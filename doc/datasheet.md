@@ -59,7 +59,7 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 
 | Address | Name | Access | Bits | Default |
 |---|---|---|---|---|
-| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain (the gain calibration holds its code at GAIN_SET and takes no gain step), 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1), 10 manual peaking (the peaking loop holds its code at PEAK and ends each peaking window, and STATUS bit 13 stays clear) | 0 |
+| 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain (the gain calibration holds its code at GAIN_SET and takes no gain step, and the peaking loop holds its code at PEAK), 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1), 10 manual peaking (the peaking loop holds its code at PEAK and ends each peaking window, and STATUS bit 13 stays clear) | 0 |
 | 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big`, 13 peaking code held at an end of its range | |
 | 0x02 | BAND_SET | rw | 3:0 band in manual mode | 0 |
 | 0x03 | FINE_SET | rw | 9:0 fine code in manual mode | 512 |
@@ -83,7 +83,7 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 | 0x15 | TRAINED | ro | 4:0 gain, 10:8 peaking code, 12 peaking code held at an end of its range. These are the codes the calibration found, or the register's code while its manual bit is set. | |
 | 0x20 + i | TRIM_i | rw / ro | 5:0 trim of slicer i in manual mode (rw), 13:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
 
-Writing 1 to CONTROL bit 0 restarts training from RESET at any time, and CONTROL bit 1 holds the sequencer in RESET. A manual bit replaces the trained value at the output and leaves the sequencer running. Under manual gain or peaking the calibration holds its own code at the register, so TRAINED reads the code applied. The peaking loop still runs under manual gain alone, with its sums taken at the fixed gain, so set the manual peaking bit with it. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
+Writing 1 to CONTROL bit 0 restarts training from RESET at any time, and CONTROL bit 1 holds the sequencer in RESET. A manual bit replaces the trained value at the output and leaves the sequencer running. Under manual gain or peaking the calibration holds its own code at the register, so TRAINED reads the code applied. The peaking sums need the gain loop's balance, so manual gain holds the peaking code at PEAK as well, and you write PEAK with GAIN_SET. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
 
 The defaults are the reset values of the logic (peak 5, gain 8, mon 16, trims 0). Peak 5 gave the best sub-eyes at the best fixed delay through the package channel at tt in a scan of peak and gain on the schematic, and the peaking adaptation starts there. Gain 8 puts the outer level near 3Δ, so every threshold sits inside its eye, and the gain calibration starts there. Mon 16 sets the monitor threshold to 3Δ, and the trims start untrimmed. The lane bench does not run on these values but on the codes that the logic trains on the model (see How the lane runs).
 

@@ -130,7 +130,7 @@ The second offset pass moves the monitor's trim after the gain is set. GAIN_TOUC
 
 Both codes start from GAIN_SET and PEAK whenever the sequencer is in RESET. CONTROL bit 4 puts GAIN_SET on `gain` and bit 10 puts PEAK on `peak` while training continues. Under manual gain every gain window counts as balanced and the calibration holds its own gain at GAIN_SET, so GAIN_CAL and GAIN_TOUCH end without a gain step. Under manual peaking every peaking window ends as quiet, the calibration holds its own code at PEAK, and STATUS bit 13 and TRAINED bit 12 stay clear. TRAINED therefore reads the codes on the pins while a manual bit is set and the codes that the calibration found otherwise. Before the calibration read the manual bits, its gain loop stepped against a fraction that the fixed gain could not move and failed with code 8 (model, GAIN_SET 9 and CONTROL 0x11, tt set), and under manual peaking TRAINED read a code that was never applied.
 
-The peaking loop still runs under manual gain, but its sums are taken at the fixed gain, which is balanced only at one peaking code. On the model's tt set with GAIN_SET 9 it kept code 2 instead of 3 in 10 of 10 runs (±300 ppm, seeds 1 to 5, 5.03 mV noise), with a sub-eye of 60 mV against 70 mV and word errors after lock in 5 of the 10 runs. With PEAK 3 and both manual bits (CONTROL 0x411) the same runs locked on code 3 without errors. If you fix the gain, fix the peaking code as well.
+Manual gain also holds the peaking code at PEAK, as manual peaking does, because the peaking sums are taken with the monitor at 3Δ, which sits at the median of the +3 samples only at the gain that balances each code. With the peaking loop left running at a fixed gain, the model's tt set with GAIN_SET 9 kept code 2 instead of 3 in 10 of 10 runs (±300 ppm, seeds 1 to 5, 5.03 mV noise, commit 81d669f), with a sub-eye of 60 mV against 70 mV and word errors after lock in 5 of the 10 runs. Write PEAK with GAIN_SET when you set the manual gain bit.
 
 ### Word and PRBS
 

@@ -132,7 +132,7 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `peak_pinned` | a copy of the pulse one UI late, without noise, sized to leave h1 at 8% of the cursor at peaking 7 from the h1 of a noise-free training held at peaking 7 (`peak_pinned_held_h1_pct`, `peak_pinned_post_cursor`) | a clean lock with peaking code 7 and STATUS bit 13 set |
 | `peak_7_gain_31`, `peak_0_gain_31` | GAIN_SET written to 31 and PEAK to 7 or 0, then a restart, at +300 ppm | a clean lock, with the time in GAIN_CAL printed |
 | `peak_manual` | PEAK written to 3 with the manual peaking bit | a clean lock at peaking 3, with TRAINED reading the gain on the pins, peaking code 3 and bit 12 clear |
-| `gain_manual` | GAIN_SET written to the gain that `lock_minus300` trained (`gain_manual_set`) with the manual gain bit, at −300 ppm | a clean lock at that gain, with TRAINED reading it |
+| `gain_manual` | GAIN_SET and PEAK written to the codes that `lock_minus300` trained (`gain_manual_set`, `gain_manual_peak_set`) with the manual gain bit, at −300 ppm | a clean lock on those codes, with TRAINED reading them and bit 12 clear |
 | `band_short` | reference twice too fast from reset | `fail` with status 2 |
 | `fll_timeout` | reference 50% slow from reset | `fail` with status 3 |
 | `offset_timeout`, `recal_timeout`, `touch_timeout` | reference three times too fast from the entry to OFFSET_CAL, OFFSET_RECAL or GAIN_TOUCH (with a dead monitor in GAIN_TOUCH) | `fail` with status 4, 9 or 13 |
