@@ -654,7 +654,7 @@ Symptom: with GAIN_SET 9 and CONTROL 0x11, training kept peaking code 2 in 10 of
 
 Cause: the peaking sums are taken with the monitor at 3Δ, which sits at the median of the +3 samples only at the gain that balances each code. Gain 9 balances code 3 on the tt set, so the walk 5 → 4 → 3 → 2 saw code 2's sum at a gain two codes short, and the magnitude comparison kept code 2.
 
-Fix: manual gain holds the peaking code at PEAK as well, as manual peaking does. The committed tt set regenerated on the pair gains of the model trains gain 11, and on it the `gain_manual` case, with GAIN_SET 11 and the manual gain bit alone, missed with 1762 word errors in 127993 bits after lock before this change, and locks on peaking 3 and gain 11 without errors after it, with PEAK written to 3 (`python3 benches/logic.py`, commit after c400771).
+Fix: manual gain holds the peaking code at PEAK as well, as manual peaking does. The committed tt set regenerated on the pair gains of the model trains gain 11, and on it the `gain_manual` case, with GAIN_SET 11 and the manual gain bit alone, missed with 1762 word errors in 127993 bits after lock before this change, and locks on peaking 3 and gain 11 without errors after it, with PEAK written to 3 (`python3 benches/logic.py`, commit 1f6366f).
 
 ## gain_timeout case no longer reached its time-out
 
