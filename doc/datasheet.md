@@ -150,7 +150,7 @@ The logic drives the control inputs of the lane. Its `div_rst` drives the lane's
 
 The link model (`build/bin/baize_model`) is a bit-by-bit simulation of one lane around the Verilated logic. At each corner it is fed by block simulations of that corner, which `benches/characterise.py` runs through the sign-off header and netlist and writes into a parameter file, so a model figure belongs to that corner and to the schematic. Its equations and commands are given in `doc/model.md`.
 
-The chain's pulse is taken in transient decks at every gain code at peaking code 5. A small-signal deck of the whole chain gives the ratio of every other peaking code's response to code 5, which becomes a filter on the pulse grid, so the model holds the pulse at every peaking and gain code. Against transient decks at peaking 0, 3 and 7 (gain 7) that cascade differs by at most 0.40 mV at tt and 0.08 mV at ss_hot, about 1% of the cursor (`python3 benches/characterise.py --corner tt --peaking-check`, schematic). The clock phase errors and the deserialiser latency come from one deck that holds the ring, clock buffers, 20 slicers, retimer, dividers and both 1:2 stages of the lane netlist, switching on a PRBS7 at each tap pair (`clocks_lane`). Its phases lie within 0.43 ps of the lane's first pass at every corner (runs on commit f40d23f, schematic), where the earlier static gate loads put them up to 7.3 ps off.
+The chain's pulse is taken in transient decks at every gain code at peaking code 5. A small-signal deck of the whole chain gives the ratio of every other peaking code's response to code 5, which becomes a filter on the pulse grid, so the model holds the pulse at every peaking and gain code. Against transient decks at peaking 0, 3 and 7 (gain 7) that cascade differs by at most 0.40 mV at tt and 0.08 mV at ss_hot, about 1% of the cursor (`python3 benches/characterise.py --corner tt --peaking-check`, schematic). The clock phase errors come from a deck that holds the ring, the clock buffers, the 20 slicers switching on a PRBS7 at each tap pair, the divider held in reset and the input stages of the retimer's local clock buffers (`clocks_phases`), and the deserialiser latency from a deck of the retimer, divider and both 1:2 stages driven by clocks and decisions shaped like those of the first deck (`clocks_latency`). Against one deck that holds all of these (`make clock-deck-check`, commit 51a3c4c, schematic) the phases agree within 0.044 ps and the latency within 0.13 ps at the four corners, at about half the CPU time. Two decks of the chain and ladder at gain 8, one with the 20 slicers switching on bench clocks and one with their inputs held, give each tap pair its gain at the slicers' instants against the held mid pair (0.92 to 0.96, the kickback of the slicers onto their taps) and its own share of the previous symbol (`slicer_sample_gain`, `slicer_pair_post_cursor`), and the model takes every decision and sub-eye on its own pair.
 
 ### What the model assumes
 
@@ -171,7 +171,8 @@ The `model` bench trains without noise or jitter, because the lock time must com
 - Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
 - Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
 - Settling of the DCO current. A code change moves the frequency at once. Only the 511/512 carry gives a phase kick.
-- Slicer dynamics. Each decision is taken on the waveform at one instant, with no hysteresis, metastability or decision time.
+- Slicer dynamics. Each decision is taken on its pair's waveform at one instant, with no hysteresis, metastability or decision time. The kickback onto the taps enters as one gain a pair at the sampling instant, and its offset part (+6.7 mV on lo, +2.0 on mid and −3.2 mV on hi against the held deck at tt) is left out.
+- Dynamic compression of large transitions. The compression is quasi-static, from a level sweep, and a +3 after a −3 reads about 10% under it in transient at tt.
 - Baseline wander and any tail of the pulse beyond its last characterised sample.
 - Jitter of the reference and of the far-end source, apart from the sinusoidal jitter of `jtol`.
 

@@ -829,3 +829,189 @@ The latency changes are mostly the balanced change time. On the before runs' wav
 - Phases deck at 2 ps at ff_cold with gear: stalled 69.5 ps in ("trouble with node dco_en"), as trap did. It stays at 1.5 ps. Command: `ngspice -b` in `/tmp/scr_ph`.
 - Ring decks at 3 ps at ff_cold from the walked point: `ring_b00_f0000` stalled at 137.5 ps and `ring_b05_f1023` at 122.5 ps, and with `xmu=0.4` at 365.5 ps. They stay at 2 ps. Command: `ngspice -b` in `/tmp/scr_r3`.
 - Ring deck from the neighbouring fine code's operating point as a nodeset, with the shunt: Newton failed and dynamic gmin stepping took 2116 iterations, no fewer than from zero. Command: `ngspice -b` in `/tmp/scr_ring`.
+
+## Model sub-eye one-sided against the lane
+
+Symptom: at the lane's own instants the model's sub-eye was larger than the lane's at all eight lanes of the sign-off run on commit 9976297, by 8.0 to 18.7%, never smaller. Cause: three effects of the slicers and the ladder that the chain pulse, taken with the slicer inputs held and on the mid pair, does not carry: the kickback of the switching slicers onto their own taps just after the clock edge, a different share of the previous symbol on the hi and lo pairs than on the mid pair, and an even-order part of the chain's compression. Fix: two kickback decks in the characterisation give each pair its gain at the slicers' instants and its share of the previous symbol, the level sweep gives the even order, and the model takes every decision and sub-eye on its own pair (`doc/model.md`). The lane prints the signed error as `lane.model_height_bias_pct`. The three attempts follow, each with its figures; lane figures are from the schematic and model figures from `baize_model eye` at the lane's own instants on the parameter file that the same lane run characterised.
+
+### Baseline
+
+Command: `python3 benches/lane.py --corner tt` on commit dbf9c8c .
+Codes band 6, fine 763, peak 3, gain 9. The lane gave 0 errors in 270 bits and a 65.423 mV sub-eye
+(schematic), the same as the sign-off figure. The model step of that run failed, because `baize_model` was rebuilt with a new required key while the run
+was in its second pass. The model figure was therefore taken with the same `eye` call on the run's own parameter file with `slicer_sample_gain 1 1 1` appended,
+which is the unchanged model: 72.982 mV, bias +11.55% (the datasheet's tt figure is 11.55% too).
+
+Per eye (lane from the pass-2 waveform at the instants of `pass2_samples.txt`, model from `eye`):
+
+| Eye | Lane, own pair (mV) | Lane, mid pair (mV) | Model (mV) |
+|---|---|---|---|
+| lo | 65.42 | 67.59 | 72.98 |
+| mid | 76.46 | 76.46 | 80.82 |
+| hi | 72.41 | 70.80 | 74.70 |
+
+What the waveforms of that run show (development scripts outside the repository, not benches):
+
+- Slope of each pair's samples at the pass-2 instants against the model's waveform at the same instants:
+  lo 0.931, mid 0.919, hi 0.902. Taken 4 to 6 ps before the clock edge instead, the slopes are 0.978,
+  0.965, 0.941, so most of the deficit appears between the data clock's edge and the aperture offset
+  (2.44 ps).
+- Pass 1 (clock sweeping past the data): the slope of the mid pair against the model, binned by the time
+  since the last data-clock rise, is 0.92 from 2 to 6 ps after the rise, 0.977 at 14 ps and about 0.96
+  from 40 ps on, with a second dip to 0.934 at 32 to 34 ps, where the edge clocks rise. The slicers
+  therefore shrink their own taps' difference as they start to evaluate (kickback).
+- The residuals at the instants have an even-order shape on all three pairs (+0.9, −1.0, −0.6, +0.8 mV at
+  −3, −1, +1, +3), which lowers the lo eye and raises the hi eye against the model. The chain's own DC
+  level sweep at gain 9 has an even part of +0.21 mV at 49 mV and +1.25 mV at 123 mV of odd output, which
+  the model's cubic compression leaves out.
+
+### Attempt 1, gain of each tap pair at its slicers' instants
+
+Symptom: the model's sub-eye is 11.6% over the lane's at tt, and the pair slopes at the instants are 0.90
+to 0.93.
+
+Cause: kickback of the switching slicers onto the ladder taps. The chain pulse is taken with the slicer
+inputs held (`slicer_input_loads`), so the model cannot see it.
+
+Fix: a new deck pair in `benches/characterise.py` (`slicer_kick`, kind `slicer_kick`). The chain at gain
+code 8 sends 16 PRBS7 symbols through the ladder twice, once with the 20 slicers switching on eight bench
+clocks shaped like `clk0` (the 0-100% ramp of the held ring run, 23.9 ps at tt) and once with the held input
+loads. Every data slicer's instant is the clock's mid-rail rise plus the aperture offset, placed at the
+pulse's largest sample. The gain of each pair is the least-squares slope of the switching deck's samples
+against the held deck's, with the offset fitted and dropped. The model multiplies v by its pair's gain in
+every decision, in the sub-eye heights, in the threshold margins and in the best-delay eye (new key
+`slicer_sample_gain LO MID HI`; the monitor takes the hi gain and the edge slicers the mid gain).
+
+A first version fitted the switching deck against the model's own waveform of the same pattern. That gave
+0.880, 0.870, 0.852 at tt with 5 to 8 mV of residual, because the held chain itself compresses the large
+transitions (+3 after −3 reads 173 mV against the model's 192 mV) while its settled levels agree within 2%.
+Those samples are not at the eye's edges, so a slope against the model overstates the eye's loss. Against
+the held deck the fit leaves 0.8 to 1.1 mV rms: 0.9323, 0.9354, 0.9316 at tt, 0.9344, 0.9402, 0.9321 at
+ss_hot. The two decks cost 14.7 CPU s at tt (`make model-params-tt`, characterisation log).
+
+Figures:
+
+- Offline on the baseline run (same waveform, codes and instants, parameter file with the tt gains):
+  model 68.041 mV (lo 68.04, mid 75.60, hi 69.59) against 65.423 mV, bias +4.00%.
+- `python3 benches/lane.py --corner tt` on commit ff2c555 (folder kept as build/lane/tt_a1): the model now
+  trains gain 11 instead of 9 (band 6, fine 763, peak 3), because its monitor sees the same 7% less signal.
+  Lane 71.995 mV, 0 errors in 270 bits (schematic), model 74.577 mV at the lane's instants, bias +3.59%.
+  Per eye, lane (own pair) against model: lo 71.99 / 74.58, mid 88.43 / 87.80, hi 79.81 / 76.50.
+- `python3 benches/lane.py --corner ss_hot` on commit ff2c555: codes band 11,
+  fine 433, peak 3, gain 18 (17 at sign-off). Lane 68.686 mV, 0 errors in 270 bits (schematic), model
+  73.211 mV, bias +6.59% (+13.87% at sign-off on gain 17). Per eye, lane against model: lo 68.69 / 73.21,
+  mid 91.04 / 91.08, hi 72.87 / 74.43.
+
+Why it is not the whole answer: the mid eye now agrees within 1% at both corners, but the lo eye stays 3.6
+to 6.6% over the lane's, and it is the smallest eye in every run. The lane's lo eye is also 1.3 to 2.5 mV
+smaller on its own pair than on the mid pair at the same instants, while the hi eye is 1.6 to 1.7 mV larger
+on its own pair at tt and 1.3 mV smaller at ss_hot.
+
+Commit: ff2c555 (model, characterisation, tests, regenerated `tests/cases/model_params_tt.txt`).
+
+### Attempt 2, even order of the chain
+
+Symptom: after attempt 1 the lo eye, the smallest in every run, is still 3.6% (tt) and 6.6% (ss_hot) over
+the lane's, while the mid eye agrees within 1%. The residuals of all three pairs at the instants have an
+even-order shape, and the lo eye on the lo pair is smaller than on the mid pair.
+
+Cause: the chain is not symmetric. Its DC level sweep (the chain decks' own `chain_gNN_sweep`) has an even
+part of 1.1% of the outer level at gain 8 and 9 at tt, falling below 0.1% from gain 22. The model's
+compression is odd only, so it misses a term that lifts both outer levels and narrows the lo eye while it
+widens the hi eye.
+
+Fix: `sweep_even_order` in `benches/characterise.py` takes e from the same sweep, (y(3x) + y(−3x))/2 − y(0)
+over the uncompressed outer level, and writes `chain_even_order G e` for every gain code. The model adds
+e × v3 × (v/v3)² after the compression. No new deck, so no CPU.
+
+Figures:
+
+- Offline on the three earlier runs' own waveforms, codes and instants (attempt 2 binary, parameter files
+  of those runs with `chain_even_order` computed from their own sweep files), model against lane:
+  baseline run 67.050 against 65.423 mV (+2.49%; lo 67.05, mid 75.62, hi 70.58),
+  tt_a1 73.559 against 71.995 mV (+2.17%; lo 73.56, mid 87.82, hi 77.52),
+  ss_hot_a1 72.022 against 68.686 mV (+4.86%; lo 72.02, mid 91.09, hi 75.64).
+  Even order alone, without the pair gains, gives 71.919 mV on the baseline run (+9.93%).
+- `python3 benches/lane.py --corner tt` on commit e33334e: the same codes and
+  lane as attempt 1 (gain 11, 71.995 mV, 0 errors in 270 bits, schematic), model 73.559 mV, bias +2.17%.
+- `WIRE_SCALE=2.0 python3 benches/lane.py --corner ss_hot` on commit e33334e:
+  codes band 12, fine 290, peak 3, gain 18. Lane 68.024 mV, 0 errors in 270 bits (schematic), model
+  76.071 mV, bias +11.83% (+18.70% at sign-off). Per eye, lane against model: lo 72.10 / 76.07, mid
+  95.29 / 95.19, hi 68.02 / 79.51. This fails the ±10% target.
+
+Why it failed: with doubled wires the hi eye is the lane's smallest, 5.2 mV smaller on the hi pair than on
+the mid pair at the same instants, and the even-order term widens the model's hi eye, so here it costs
+1.6% (on the same run's waveforms a development script gives +6.38% with the pair gains and
+post-cursors of attempt 3 below but without the even order, against +8.03% with it). The even order helps
+wherever the lo eye is the smallest.
+
+Commit: e33334e (model, characterisation, tests, regenerated `tests/cases/model_params_tt.txt`, model guide).
+
+### Attempt 3, each pair's own post-cursor
+
+Symptom: at the lane's instants the hi and lo pairs do not follow the mid pair with one scale. Fitted as
+pair = a × mid + offset + c × (previous symbol's level), the hi pair has c = +0.72 mV a level unit in the
+baseline run, +0.79 in tt_a1, +1.02 in ss_hot_a1 and +1.27 in ss_hot_wire2, and the lo pair −0.45 to −0.54.
+The next symbol's coefficient is below 0.05 mV. The held kick deck, with no slicer switching, gives the
+same signs and sizes (hi +0.76 to +0.91, lo −0.32 to −0.55 at gain 8), so it is the ladder's own response.
+
+Cause: the hi pair is taken from `tp3`, three resistors down the p string and loaded by the monitor tap
+through `Rmon`, against `tn1`, which carries both the hi and the monitor slicers. The lo pair is the mirror
+image without the monitor load. Each pair therefore keeps a different share of the previous symbol than the
+mid pair, on which the model's pulse is taken.
+
+Fix: the held kick deck's pairs are fitted as a × (mid(t) + d × mid(t − 62.5 ps)) + offset at the data
+slicers' instants (`pair_fit`, least squares with three terms). `slicer_pair_post_cursor LO MID HI` holds d,
+and `slicer_sample_gain` becomes the switching-against-held slope times a. The model forms each pair's
+waveform as compress(s(t) + d × s(t − 62.5 ps)) from the uncompressed sum s, so every decision, sub-eye and
+margin is taken on its own pair. No new deck. Values at tt: gains 0.9439, 0.9354, 0.9188 and d −0.0106, 0,
++0.0158; at ss_hot with doubled wires 0.9585, 0.9474, 0.9211 and −0.0105, 0, +0.0254.
+
+Figures:
+
+- Offline on the earlier runs' waveforms, codes and instants (attempt 3 binary, each run's own parameter
+  file with the gains and shares from its own kick decks, even order from its own sweeps), model against
+  lane: ss_hot_wire2 73.492 against 68.024 mV (+8.04%; lo 76.34, mid 95.19, hi 73.49), tt_a1 71.525
+  against 71.995 mV (−0.65%), ss_hot_a1 70.810 against 68.686 mV (+3.09%).
+- `WIRE_SCALE=2.0 python3 benches/lane.py --corner ss_hot` on commit 49a9f9c:
+  the model now trains gain 19 (band 12, fine 289, peak 3). Lane 68.503 mV, 0 errors in 270 bits
+  (schematic), model 74.991 mV, bias +9.47%. Per eye, lane against model: lo 72.77 / 78.44, mid
+  101.08 / 101.01, hi 68.50 / 74.99. The same `eye` call with every `chain_even_order` set to 0 gives
+  73.888 mV (+7.86%), so at this lane the even order still costs 1.6%.
+- `python3 benches/lane.py --corner tt` on commit 49a9f9c: codes band 6, fine 762,
+  peak 3, gain 11. Lane 71.823 mV, 0 errors in 270 bits (schematic), model 71.380 mV, bias −0.62%. Per
+  eye, lane against model: lo 71.82 / 71.38, mid 88.29 / 87.60, hi 79.76 / 80.01. The characterisation took
+  250.2 CPU s, 12.2 of them in the two kickback decks.
+
+- `python3 benches/lane.py --corner ss_hot` on commit 1bdb94b, whose model and characterisation are those of
+  49a9f9c: codes band 11, fine 433, peak 3, gain 19. Lane 70.337 mV, 0 errors
+  in 270 bits (schematic), model 72.828 mV, bias +3.54%. Per eye, lane against model: lo 70.34 / 72.83,
+  mid 96.78 / 97.06, hi 73.72 / 80.38.
+- `python3 benches/lane.py --corner ss_cold` on commit 1bdb94b: codes band 9,
+  fine 569, peak 3, gain 12. Lane 66.558 mV, 0 errors in 270 bits (schematic), model 64.644 mV, bias
+  −2.88%. Per eye, lane against model: lo 66.56 / 64.64, mid 76.64 / 75.15, hi 71.70 / 71.48. Its
+  characterisation took 318.3 CPU s.
+
+- `python3 benches/lane.py --corner ff_cold` on commit 1bdb94b: codes band 3,
+  fine 236, peak 3, gain 8. Lane 73.869 mV, 0 errors in 270 bits (schematic), model 75.793 mV, bias
+  +2.60%. Per eye, lane against model: lo 81.51 / 80.03, mid 75.41 / 84.27, hi 73.87 / 75.79. Its
+  characterisation took 435.4 CPU s.
+- `WIRE_SCALE=2.0 python3 benches/lane.py --corner tt` on commit 1bdb94b: codes
+  band 7, fine 545, peak 3, gain 11. Lane 75.183 mV, 0 errors in 270 bits (schematic), model 75.662 mV,
+  bias +0.64%. Per eye, lane against model: lo 75.18 / 75.66, mid 92.40 / 92.65, hi 78.49 / 83.18.
+
+Commit: 49a9f9c (model, characterisation, tests, regenerated `tests/cases/model_params_tt.txt`, model guide),
+and 1bdb94b (a test line wrapped, nothing else).
+
+Summary of `model_height_bias_pct` (model minus lane over lane, %). "Sign-off" is the run on commit 9976297, every other figure from a run named above.
+
+| Lane | Before | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| tt | +11.55 (baseline run) | +3.59 | +2.17 | −0.62 |
+| ss_hot | +13.87 (sign-off) | +6.59 | +4.86 (offline) | +3.54 |
+| ss_hot, doubled wires | +18.70 (sign-off) | not run | +11.83 | +9.47 |
+| ss_cold | +14.54 (sign-off) | not run | not run | −2.88 |
+| ff_cold | +11.31 (sign-off) | not run | not run | +2.60 |
+| tt, doubled wires | +12.14 (sign-off) | not run | not run | +0.64 |
+
+Every lane run on attempt 3 lies within ±10%, and the bias now takes both signs, but ss_hot with doubled wires sits at +9.47%. There the error lies in the mid pair's large samples: on the mid pair alone at the same instants the lane's lo and hi sub-eyes are 71.28 and 73.98 mV against the model's 78.25 and 82.16 mV, while the mid sub-eye agrees (101.08 against 101.01 mV). At gain 19 the chain compresses its ±3 samples in motion more than the quasi-static compression of the DC sweep says. A compression taken from a transient of large transitions, at the gain codes that the loop reaches, is the next step. The even order costs 1.6% at that lane and gains 1.4% at tt, because it narrows the lo eye and widens the hi eye. The kickback decks also move each pair's offset at the instants (+6.7 mV on lo, +2.0 on mid and −3.2 on hi against the held deck at tt), which the model leaves out.
