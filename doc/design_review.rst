@@ -534,3 +534,39 @@ which keeps the DC gain and sets the loss at 8 GHz to 4 or 8 dB.
      - On a tie, both codes measured again with longer windows, inside the time bound of U1, once the
        specification stands.
      - Not built. ``review_u4`` in ``signoff/pending``.
+   * - U5
+     - Benches shared results and kept deck runs. The model and lane benches of a corner took one
+       characterisation from a folder outside their own, a bench that waited on it ran another bench's
+       doubled-wire characterisation meanwhile, and every characterisation deck run was kept by a hash of its
+       inputs and taken back by later benches and by the planted faults' runs.
+     - blocks CI (project rule)
+     - Every bench characterises in its own run folder and keeps nothing for a later run. The time went back
+       into cheaper decks: the clock phases and the deserialiser latency from two smaller decks, ring decks
+       started at their step limit and walked down from 125 °C at the cold corners, rows ordered longest
+       bench first, and the doubled-wire lock time read from the lane bench at the slow corners, so the
+       model bench runs at single wire loads only.
+     - Clean-clone ``.ci/run`` on commit 18e9a14: 34 min 24 s and 11,052 CPU s on eight cores, SIGNOFF OPEN,
+       three planted faults caught. ``char_cpu_s`` reads 209 to 250 CPU s at tt, ss_hot and ss_cold and 282
+       to 317 at ff_cold (``char_cpu`` and ``ci_cpu`` in ``signoff/pending``).
+   * - U6
+     - Model one-sided. At the lane's own instants the model's sub-eye was larger than the lane's at all
+       eight lanes of a sign-off run, by 8.0 to 18.7%, never smaller. Read from the lane's waveform, the
+       ladder's pair differences shrink just after each clock edge and follow the symbol being sampled.
+     - costs a limit (model agreement) and the margin of every model estimate
+     - Two kickback decks in the characterisation give each tap pair its gain at the slicers' instants
+       (0.92 to 0.96, the slicers' kickback onto their taps) and its own share of the previous symbol, the
+       level sweep gives the chain's even order, and the model takes every decision and sub-eye on its own
+       pair. Three attempts are recorded in the design notes. The dynamic compression of large transitions is
+       not modelled yet.
+     - The lane prints ``model_height_bias_pct``: −0.62% at tt, +3.54% at ss_hot, −2.93% at ss_cold, +2.61%
+       at ff_cold, +9.47% and +1.19% at ss_hot and ss_cold with doubled wires (clean-clone sign-off run on
+       commit 18e9a14, model against schematic).
+   * - U7
+     - Lane placement leans early. The second pass is placed at the balance point of the edge votes on
+       alternating ±3 symbols, and in the compared PRBS window the votes lean early at most lanes, so a loop
+       on the lane's own slicers would sit about 2 ps later than the lane is judged.
+     - cosmetic for the rows
+     - None needed before the specification stands. The datasheet states the bias with each lane's vote
+       balance.
+     - ``lane.edge_vote_balance`` +0.03 to +0.52 at five lanes and −0.33 at tt, and ``lane.lock_phase_error_ps``
+       −1.67 to −2.53 ps (clean-clone sign-off run on commit 18e9a14, schematic).

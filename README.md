@@ -13,26 +13,29 @@ Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit wor
 
 ## Results
 
-Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on every net) and model figures from the link model on parameters characterised from the schematic at the same corner. The datasheet names the run behind each figure and gives the rest. A short run proves no low error rate: the lane compares 270 bits.
+Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on every net) and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. The datasheet names the run behind each figure and gives the rest. A short run proves no low error rate: the lane compares 270 bits.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Bit errors in the transistor lane, on the codes trained on the model | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | 0 in at least 254 |
-| The same with every wire load doubled | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | printed |
-| Codes trained on the model: peaking, gain | 3, 9 | 3, 17 | 2, 13 | 3, 7 | |
-| Smallest sub-eye height at the sampling instants (lane) | 65.4 mV | 66.7 mV | 64.0 mV | 69.1 mV | at least 25 mV at ss |
-| Smallest sub-eye width about the sampling instants (lane) | 0.542 UI | 0.525 UI | 0.539 UI | 0.539 UI | at least 0.3 UI at ss |
-| Model sub-eye height against the lane | 11.6% | 13.9% | 14.5% | 11.3% | at most 20% |
-| Lane's data phase against the model loop's | −1.55 ps | −1.61 ps | −1.62 ps | −2.02 ps | within ±3 ps (plan) |
+| The same with every wire load doubled | 0 in 270 (a) | 0 in 270 | 0 in 270 | 0 in 270 (a) | printed |
+| Codes trained on the model: peaking, gain | 3, 11 | 3, 19 | 3, 12 | 3, 8 | |
+| Smallest sub-eye height at the sampling instants (lane) | 71.8 mV | 70.3 mV | 66.5 mV | 73.9 mV | at least 25 mV at ss |
+| Smallest sub-eye width about the sampling instants (lane) | 0.607 UI | 0.520 UI | 0.613 UI | 0.581 UI | at least 0.3 UI at ss |
+| Model sub-eye height against the lane, signed | −0.62% | +3.54% | −2.93% | +2.61% | within 20% |
+| The same with every wire load doubled | | +9.47% | +1.19% | | printed |
+| Lane's data phase against the model loop's | −1.67 ps | −1.79 ps | −2.43 ps | −2.07 ps | within ±3 ps (plan) |
 | Energy per bit (lane) | 0.176 pJ | 0.144 pJ | 0.177 pJ | 0.221 pJ | at most 1.0 pJ at tt |
-| Lock time at ±300 ppm (model, noiseless) | 4.04 µs | 4.70 µs | 4.47 µs | 3.74 µs | at most 10 µs |
-| First post-cursor at the loop's instants, of the cursor (model) | −4.7% | −3.3% | +2.6% | +0.4% | within 5% (plan) |
-| Sub-eye at the loop's instants under the best fixed delay's (model) | 12.1% | 10.4% | 0.7% | 0.7% | within 15% (plan) |
+| Lock time at ±300 ppm (model, noiseless) | 3.86 µs | 4.66 µs | 4.26 µs | 3.83 µs | at most 10 µs |
+| First post-cursor at the loop's instants, of the cursor (model) | −4.7% | −3.1% | −6.2% | +0.4% | within 5% (plan) |
 | Ring coverage (ring bench) | 2.64 to 6.35 GHz | 2.25 to 4.83 GHz | 2.25 to 5.51 GHz | 3.23 to 8.26 GHz | 3.6 to 4.4 GHz |
-| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.281 UIpp | 0.369 UIpp | 0.431 UIpp | 0.363 UIpp | 0.2 UIpp (stretch) |
-| Logic bench around the model | 0 failures in 37 cases | | | | 0 failures |
+| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.419 UIpp | 0.306 UIpp | 0.431 UIpp | 0.413 UIpp | 0.2 UIpp (stretch) |
+| Characterisation CPU of one bench | 227 to 236 s | 209 to 223 s | 242 to 250 s | 282 to 317 s | 250 s (CI budget) |
+| Logic bench around the model | 0 failures in 41 cases | | | | 0 failures |
 
-Every figure above comes from the sign-off run of a clean-clone `.ci/run` on commit 9976297, which ended SIGNOFF OPEN with all three planted faults caught. The clean-clone run on commit 74d53bf, the same but for the tt lanes, which stepped at 3 ps there, took 53 min 22 s on this eight-core machine with nothing else running (spec group 2475 s, faults 615 s), against 91 minutes for the release before; the run on 9976297 shared the machine with the crossed-corner runs and took 72 min 56 s. The characterisation at doubled wire loads runs ahead while a single-wire bench waits for its own, a planted fault reruns only the decks of the cells it changes, and the slow corners' lanes step at 3 ps (design notes, Time of a clean-clone CI run, second round). The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, and the lane is placed where its own edge slicers balance their early and late votes, so every lane row is judged where a loop on the lane's own slicers samples. The block decks were run at the crossed corners of the specification's ranges (datasheet, Crossed corners). The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
+(a) Sign-off runs the doubled-wire lane at the slow corners only. The tt and ff_cold figures come from `make wire2-lanes` (datasheet, Margins at single and doubled wire loads).
+
+Every other figure above comes from the sign-off run of a clean-clone `.ci/run` on commit 18e9a14, which ended SIGNOFF OPEN with all three planted faults caught. It took 34 min 24 s and 11,052 CPU s on this eight-core machine with nothing else running (spec group 1371 s, faults 592 s). Every bench characterises the blocks in its own run folder and reads nothing that another bench or an earlier run wrote. The characterisation takes the clock phases and the deserialiser latency from two smaller decks, and the model takes each tap pair's gain at the slicers' instants, with the kickback of the 20 slicers, and its own share of the previous symbol, so that its sub-eye now lies on both sides of the lane's. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, its gain calibration is bounded from every start, and the lane is placed where its own edge slicers balance their early and late votes. The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Quick start
 

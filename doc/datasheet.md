@@ -204,80 +204,85 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9976297, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. The ring, model and logic figures and every lane figure but the tt lanes' are the same in the clean-clone run on commit 74d53bf. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 18e9a14, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Every bench characterised the blocks in its own run folder. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
-Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the pattern at the lock point of the lane's own edge slicers, found from the first pass's edge votes, so every row is judged where a loop on the lane's own edge slicers would sample. The tt and ff_cold lanes step at up to 2 ps, the ss_hot and ss_cold lanes at up to 3 ps (How the lane runs).
+Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the pattern at the lock point of the lane's own edge slicers, found from the first pass's edge votes with alternating ±3 symbols. The tt and ff_cold lanes step at up to 2 ps, the ss_hot and ss_cold lanes at up to 3 ps (How the lane runs).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 6, 763, 3, 9 | 11, 433, 3, 17 | 9, 568, 2, 13 | 3, 236, 3, 7 |
+| codes: band, fine, peak, gain | 6, 762, 3, 11 | 11, 433, 3, 19 | 9, 568, 3, 12 | 3, 236, 3, 8 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 65.42 | 66.66 | 63.98 | 69.09 |
-| `lane.sub_eye_width_ui` | 0.542 | 0.525 | 0.539 | 0.539 |
-| `lane.threshold_margin_mv` | 25.69 | 33.21 | 27.75 | 30.70 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.487, 0.487, 0.488, 0.487 | 0.476, 0.476, 0.476, 0.475 | 0.489, 0.489, 0.489, 0.488 | 0.487, 0.487, 0.488, 0.487 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 77.28, 0.670 | 73.15, 0.595 | 69.28, 0.631 | 72.84, 0.664 |
-| `lane.model_sub_eye_height_mv` | 72.98 | 75.91 | 73.28 | 76.90 |
-| `lane.model_height_error_pct` | 11.55 | 13.87 | 14.54 | 11.31 |
+| `lane.sub_eye_height_mv` | 71.82 | 70.34 | 66.51 | 73.88 |
+| `lane.sub_eye_width_ui` | 0.607 | 0.520 | 0.613 | 0.581 |
+| `lane.threshold_margin_mv` | 30.61 | 25.27 | 32.54 | 33.90 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.486, 0.486, 0.487, 0.486 | 0.473, 0.474, 0.474, 0.473 | 0.469, 0.469, 0.469, 0.468 | 0.486, 0.486, 0.486, 0.485 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 83.48, 0.665 | 75.52, 0.591 | 79.66, 0.684 | 79.50, 0.662 |
+| `lane.model_sub_eye_height_mv` | 71.38 | 72.83 | 64.56 | 75.80 |
+| `lane.model_height_bias_pct` | −0.62 | +3.54 | −2.93 | +2.61 |
 | `lane.energy_pj_per_bit` | 0.176 | 0.144 | 0.177 | 0.221 |
-| `lane.crossing_drift_ui` | 0.023 | 0.032 | 0.059 | 0.041 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 496.4, 492.2 | 493.6, 489.6 | 495.3, 490.9 | 497.4, 493.1 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.05 ± 0.56 | 3.46 ± 1.28 | 4.22 ± 1.33 | 1.97 ± 0.72 |
-| `lane.lock_placement_ps` | 3.00 | 3.43 | 4.14 | 1.93 |
-| `lane.edge_vote_balance` (early, late) | −0.27 (12, 21) | +0.09 (18, 15) | +0.09 (18, 15) | +0.15 (19, 14) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 119.17, 120.72 | 123.01, 124.62 | 118.43, 120.05 | 116.25, 118.27 |
-| `lane.lock_phase_error_ps` | −1.55 | −1.61 | −1.62 | −2.02 |
-| `lane.clock_phase_model_error_ps` | 0.08 | 0.40 | 0.33 | 0.05 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 4.00 | 0.28, 2.48 | 0.20, 2.68 | 0.05, 6.22 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 4.09, 566 | 2.96, 396 | 3.17, 406 | 4.27, 448 |
+| `lane.crossing_drift_ui` | 0.022 | 0.032 | 0.027 | 0.040 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 496.4, 492.2 | 493.5, 489.6 | 495.4, 491.2 | 497.4, 493.0 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.08 ± 0.49 | 3.59 ± 1.25 | 6.10 ± 0.70 | 2.05 ± 0.72 |
+| `lane.lock_placement_ps` | 3.04 | 3.56 | 6.02 | 2.01 |
+| `lane.edge_vote_balance` (early, late) | −0.33 (11, 22) | +0.15 (19, 14) | +0.52 (25, 8) | +0.15 (19, 14) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 119.31, 120.98 | 123.09, 124.89 | 116.30, 118.73 | 116.27, 118.34 |
+| `lane.lock_phase_error_ps` | −1.67 | −1.79 | −2.43 | −2.07 |
+| `lane.clock_phase_model_error_ps` | 0.09 | 0.40 | 0.31 | 0.06 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 3.99 | 0.28, 2.48 | 0.20, 2.68 | 0.05, 6.22 |
+| `lane.model_lock_time_us`, `model_train_time_us` | 3.861, 3.670 | 4.664, 4.345 | 4.262, 4.009 | 3.832, 3.698 |
+| `lane.char_cpu_s` | 236.2 | 208.9 | 249.2 | 316.7 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 2.63, 360 | 1.99, 245 | 2.06, 234 | 2.71, 311 |
 
-With every wire load doubled (`at = {wire_scale = 2.0}`) the same run gave:
+Sign-off runs the lane with every wire load doubled (`at = {wire_scale = 2.0}`) at the slow corners, where the margin rows stand. The same run gave:
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| codes: band, fine, peak, gain | 7, 546, 3, 10 | 12, 289, 3, 17 | 10, 355, 3, 11 | 3, 556, 3, 7 |
-| `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 72.11, 0.554 | 67.38, 0.515 | 65.86, 0.569 | 66.63, 0.518 |
-| `lane.threshold_margin_mv` | 34.04 | 31.38 | 26.39 | 26.97 |
-| `lane.model_height_error_pct` | 12.14 | 18.70 | 7.99 | 13.70 |
-| `lane.lock_phase_error_ps` | −2.99 | −2.33 | −2.40 | −2.67 |
-| `lane.clock_phase_model_error_ps` | 0.06 | 0.30 | 0.20 | 0.07 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 4.25 | 0.26, 2.75 | 0.23, 2.79 | 0.07, 6.31 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 494.1, 493.0 | 491.0, 492.0 | 493.3, 492.7 | 496.0, 493.7 |
-| `lane.energy_pj_per_bit` | 0.178 | 0.147 | 0.178 | 0.224 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 3.93, 430 | 2.94, 315 | 3.12, 320 | 4.16, 460 |
+| Figure | ss_hot | ss_cold |
+|---|---|---|
+| codes: band, fine, peak, gain | 12, 289, 3, 19 | 10, 356, 2, 15 |
+| `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 |
+| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 68.50, 0.537 | 65.45, 0.593 |
+| `lane.threshold_margin_mv` | 28.56 | 23.98 |
+| `lane.model_height_bias_pct` | +9.47 | +1.19 |
+| `lane.model_lock_time_us` | 4.538 | 4.240 |
+| `lane.edge_vote_balance` (early, late) | +0.27 (21, 12) | +0.03 (17, 16) |
+| `lane.lock_phase_error_ps` | −2.53 | −2.49 |
+| `lane.clock_phase_model_error_ps` | 0.30 | 0.19 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.26, 2.74 | 0.22, 2.81 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 490.9, 492.0 | 492.8, 492.6 |
+| `lane.energy_pj_per_bit` | 0.147 | 0.179 |
+| `lane.char_cpu_s` | 222.0 | 249.5 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 1.95, 219 | 1.98, 225 |
 
-Every lane, ff_cold with doubled wires included, found its operating point and gave 0 errors in 270 bits. The clocks lie within 0.28 ps of their places, but each is high 2.5 to 6.3 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see. The lane's data phase 0 lies 1.55 to 2.02 ps before the model loop's at the four corners, and 2.33 to 2.99 ps before it with doubled wires. In the clean-clone run on commit 74d53bf, identical but for the tt lanes at 3 ps, the tt lane gave −3.03 ps with 30 early against 3 late votes, the lock point moving by about one resolution of the vote balance with the step (design notes, Time of a clean-clone CI run, second round). The training at tt chose gain 9 on the characterisation at 3 ps where it chose 10 at 2 ps (`gain_step`), which lowered the tt sub-eye from 69.4 to 65.4 mV. The CPU figures were taken with the crossed-corner runs sharing the machine. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of this run's ss_hot lane: `scripts/plot_margin.py` moves every slicer's sampling instant by a common offset from −30 to +30 ps and gives the model's smallest sub-eye (parameters of the same corner and run) and the transistor one from the same second-pass waveform.
+Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.93% and +9.47% of the lane's, on both sides, where it was 8.0 to 18.7% over it at every lane before the model took each tap pair's gain with the kickback of the slicers and its own share of the previous symbol (design notes, Model sub-eye one-sided against the lane). The doubled-wire lane at ss_hot is the closest to the ±10% aimed at, because at gain 19 the chain compresses its outer samples in motion more than its quasi-static compression says. The clocks lie within 0.28 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
+
+The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 1.67 to 2.53 ps before the model loop's at every lane (`lane.lock_phase_error_ps`). Over the PRBS window that the lane compares, the edge votes lean early at five of the six lanes (`lane.edge_vote_balance` +0.03 to +0.52) and late at tt (−0.33, 11 early against 22 late), so a loop on the lane's own slicers would sit about 2 ps later than the lane is judged, within the ±3 ps of the plan and well inside the sub-eye widths of 0.52 to 0.61 UI (review U7). `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
 
 ### Link model
 
-The `model` bench trains at +300 and −300 ppm without noise or jitter. The jitter tolerance is an estimate with 0.5 ps rms of random jitter on every clock edge and the slicer noise of the parameter file, over 2 × 10⁵ bits a trial at +300 ppm.
+The `model` bench trains at +300 and −300 ppm without noise or jitter, at single wire loads. The lane benches print the same lock time on their own characterisation, doubled wires included (`lane.model_lock_time_us`). The jitter tolerance is an estimate with 0.5 ps rms of random jitter on every clock edge and the slicer noise of the parameter file, over 2 × 10⁵ bits a trial at +300 ppm.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `model.lock_time_us` (worse of ±300 ppm) | 4.039 | 4.698 | 4.472 | 3.736 |
-| the same with wire loads doubled | 4.361 | 4.791 | 4.521 | 3.602 |
-| `model.fll_residual_ppm` | +1.5 | +6.7 | +1.2 | +8.8 |
-| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.058 | 0.047 | 0.057 | 0.073 |
-| `model.sub_eye_height_mv` (at the loop's instants) | 70.85 | 71.59 | 73.26 | 76.32 |
-| `model.best_delay_height_mv` | 80.63 | 79.86 | 73.80 | 76.83 |
-| `model.h1_pct` | −4.74 | −3.30 | +2.60 | +0.37 |
-| the same with wire loads doubled | −3.53 | −1.91 | −5.54 | +1.29 |
-| `model.monitor_fraction` in LOCKED | 0.075 | 0.181 | 0.174 | 0.051 |
-| `model.threshold_margin_mv` | 31.66 | 28.63 | 32.28 | 37.69 |
-| `model.word_clock_min_mhz`, `_max_mhz` | 347.7, 500.6 | 296.0, 512.9 | 295.8, 508.6 | 428.2, 529.9 |
+| `model.lock_time_us` (worse of ±300 ppm) | 3.861 | 4.664 | 4.262 | 3.832 |
+| `model.fll_residual_ppm` | +1.5 | +6.7 | +1.9 | +12.9 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.058 | 0.047 | 0.054 | 0.072 |
+| `model.sub_eye_height_mv` (at the loop's instants) | 68.88 | 68.27 | 62.96 | 75.19 |
+| `model.best_delay_height_mv` | 80.79 | 77.46 | 69.46 | 75.73 |
+| `model.h1_pct` | −4.67 | −3.08 | −6.24 | +0.37 |
+| `model.monitor_fraction` in LOCKED | 0.134 | 0.205 | 0.094 | 0.052 |
+| `model.threshold_margin_mv` | 29.71 | 25.79 | 31.30 | 37.42 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 347.7, 500.6 | 296.0, 512.9 | 295.9, 508.6 | 428.1, 529.9 |
 | `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
-| `model.jtol_20mhz_uipp` (stretch) | 0.281 | 0.369 | 0.431 | 0.363 |
-| the same with wire loads doubled | 0.388 | 0.263 | 0.406 | 0.413 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.419 | 0.306 | 0.431 | 0.413 |
 | `model.noise_mv_rms` (slicer noise assumed) | 5.03 | 6.29 | 4.48 | 4.00 |
+| `model.char_cpu_s` | 226.7 | 222.6 | 242.0 | 282.2 |
 
-The model's sub-eye at the loop's instants lies 12.1% under the best fixed delay's at tt, 10.4% at ss_hot, 0.7% at ss_cold and 0.7% at ff_cold (13.5% at most with doubled wires), inside the 15% of the plan's sampling-point budget, and the first post-cursor lies within −4.74% and +2.60% of the cursor. At ss_cold with doubled wires the first post-cursor reads −5.54%, outside the plan's 5% (`h1_wire2`). The noisy training runs in the design notes (30 seeds at every corner, commit 6140ab5) ended on one peaking code a corner. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
+The model's sub-eye at the loop's instants lies 14.7% under the best fixed delay's at tt, 11.9% at ss_hot, 9.4% at ss_cold and 0.7% at ff_cold, inside the 15% of the plan's sampling-point budget. The first post-cursor lies within −4.67% and +0.37% of the cursor at tt, ss_hot and ff_cold, and reads −6.24% at ss_cold, outside the plan's 5%, where the noiseless training now keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 66.5 mV sub-eye. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
 
 ### Logic
 
-The `logic` bench ran 37 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from gain 0 and 31 trained to gain 9, within a code of the reset start's 10, on the peaking code of the reset start, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7.
+The `logic` bench ran 41 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
 
 ### Ring and bias
 
@@ -292,7 +297,7 @@ The ring bench takes its bias through `bias_gen`.
 | `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.13, 0.16 | 0.17, 0.34 | 0.25, 0.58 | −0.09, 0.14 |
 | `ring.prop_big_ppm`, `prop_small_ppm` | 809.6, 179.4 | 703.4, 155.7 | 778.6, 171.4 | 1043.0, 230.7 |
 
-With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 GHz of the stretch row. At tt with doubled wires the held run at the operating code found a slightly different bias point, which offset every step read against it by −30 to −38 ppm (`prop_small_ppm` 153.1, design notes). Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 GHz of the stretch row. Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
 
 ### Crossed corners
 

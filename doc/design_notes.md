@@ -1015,3 +1015,7 @@ Summary of `model_height_bias_pct` (model minus lane over lane, %). "Sign-off" i
 | tt, doubled wires | +12.14 (sign-off) | not run | not run | +0.64 |
 
 Every lane run on attempt 3 lies within ±10%, and the bias now takes both signs, but ss_hot with doubled wires sits at +9.47%. There the error lies in the mid pair's large samples: on the mid pair alone at the same instants the lane's lo and hi sub-eyes are 71.28 and 73.98 mV against the model's 78.25 and 82.16 mV, while the mid sub-eye agrees (101.08 against 101.01 mV). At gain 19 the chain compresses its ±3 samples in motion more than the quasi-static compression of the DC sweep says. A compression taken from a transient of large transitions, at the gain codes that the loop reaches, is the next step. The even order costs 1.6% at that lane and gains 1.4% at tt, because it narrows the lo eye and widens the hi eye. The kickback decks also move each pair's offset at the instants (+6.7 mV on lo, +2.0 on mid and −3.2 on hi against the held deck at tt), which the model leaves out.
+
+## Benches that shared a characterisation
+
+Symptom: the model and lane benches of a corner took one characterisation from a folder outside their own run folder, a bench that waited on it ran the doubled-wire characterisation of its corner for another bench, and every characterisation deck run was kept by a hash of its inputs and taken back by later benches and by the planted faults' runs. The slicer fault took 100 of its 110 deck runs a corner from the spec group's runs, so no row of a planted fault came from its own simulations. Cause: the sharing was built to bring a clean-clone CI run under 60 minutes when each corner was characterised at 330 to 630 CPU s. Fix: the shared folder, its file lock and the deck cache were removed with their tests. Every bench characterises in its own run folder and prints the CPU time of it (`char_cpu_s`), and the doubled-wire lock time comes from the lane bench's own ±300 ppm trainings (`lane.model_lock_time_us`), so the model bench runs at single wire loads only. The time went back into cheaper decks (Cost of the characterisation, third round). Result: the clean-clone `.ci/run` on commit 18e9a14 took 34 min 24 s and 11,052 CPU s on this eight-core machine with nothing else running (spec group 1371 s, faults 592 s), against 11,000 CPU s aimed at. It ran 14 characterisations (the four model benches, the six lanes and the slicer fault's model benches at tt and ss_hot before it was caught), at 209 to 250 CPU s at tt, ss_hot and ss_cold and 282 to 317 CPU s at ff_cold. The ff_cold characterisation took 249 CPU s with four characterisations on the machine (`python3 benches/characterise.py --corner ff_cold` on commit a20e2e8), so its figure follows the load of eight benches at once.
