@@ -877,8 +877,9 @@ def ring_frequencies(runner, loads):
             name = f"ring_b{band:02d}_f{fine:04d}"
             nodeset = ring_start(runner, loads, band, fine, name)
             for attempt in (1, 2):
-                stop = RING_EN_PS + RING_PERIODS * attempt * period_ps * 1.15 + 60
-                text = ring_deck(env, loads, band, fine, round(stop), RING_TMAX_PS, f"{name}.txt")
+                # The deck stops on a whole picosecond, and its wave is read to that same stop.
+                stop = round(RING_EN_PS + RING_PERIODS * attempt * period_ps * 1.15 + 60)
+                text = ring_deck(env, loads, band, fine, stop, RING_TMAX_PS, f"{name}.txt")
                 _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, retries=RING_RETRIES,
                                       source_first=True, nodeset=nodeset, options=SHUNT if nodeset else "")
                 try:
@@ -903,14 +904,14 @@ def carry_kick(runner, loads, band, code, freq):
     env = runner.env
     period_ps = 1e12 / freq
     t_switch = round(RING_EN_PS + STEP_PERIODS_BEFORE * period_ps)
-    stop = t_switch + STEP_SETTLE_PS + STEP_WINDOW_PERIODS * period_ps
+    stop = round(t_switch + STEP_SETTLE_PS + STEP_WINDOW_PERIODS * period_ps)
     results = {}
     retries, source_first = RING_RETRIES, True
     nodeset = ring_start(runner, loads, band, code, "carry")
     options = "reltol=1e-4" + (f" {SHUNT}" if nodeset else "")
     for label, after in (("held", code), ("step", code + 1)):
         name = f"carry_{label}"
-        text = ring_deck(env, loads, band, code, round(stop), STEP_TMAX_PS, f"{name}.txt", fine_after=after,
+        text = ring_deck(env, loads, band, code, stop, STEP_TMAX_PS, f"{name}.txt", fine_after=after,
                          t_switch=t_switch)
         _, waves = runner.run(name, text, waves=[f"{name}.txt"], stop=stop * 1e-12, options=options,
                               retries=retries, source_first=source_first, nodeset=nodeset)

@@ -1019,3 +1019,7 @@ Every lane run on attempt 3 lies within ±10%, and the bias now takes both signs
 ## Benches that shared a characterisation
 
 Symptom: the model and lane benches of a corner took one characterisation from a folder outside their own run folder, a bench that waited on it ran the doubled-wire characterisation of its corner for another bench, and every characterisation deck run was kept by a hash of its inputs and taken back by later benches and by the planted faults' runs. The slicer fault took 100 of its 110 deck runs a corner from the spec group's runs, so no row of a planted fault came from its own simulations. Cause: the sharing was built to bring a clean-clone CI run under 60 minutes when each corner was characterised at 330 to 630 CPU s. Fix: the shared folder, its file lock and the deck cache were removed with their tests. Every bench characterises in its own run folder and prints the CPU time of it (`char_cpu_s`), and the doubled-wire lock time comes from the lane bench's own ±300 ppm trainings (`lane.model_lock_time_us`), so the model bench runs at single wire loads only. The time went back into cheaper decks (Cost of the characterisation, third round). Result: the clean-clone `.ci/run` on commit 18e9a14 took 34 min 24 s and 11,052 CPU s on this eight-core machine with nothing else running (spec group 1371 s, faults 592 s), against 11,000 CPU s aimed at. It ran 14 characterisations (the four model benches, the six lanes and the slicer fault's four model benches), at 209 to 257 CPU s at tt, ss_hot and ss_cold and 282 to 317 CPU s at ff_cold in the spec group, and 297 and 332 CPU s at ss_cold and ff_cold in the faults group. The ff_cold characterisation took 249 CPU s with four characterisations on the machine (`python3 benches/characterise.py --corner ff_cold` on commit a20e2e8), so its figure follows the load of eight benches at once.
+
+## Ring deck read short of its own stop
+
+Symptom: the doubled-wire lane at ff_cold of `make wire2-lanes` on commit 18e9a14 stopped in its characterisation with "ring_b13_f1023.txt stops at 4.8e-10, short of 4.805e-10". Cause: the ring and carry decks wrote their `.tran` stop rounded to a whole picosecond, but the wave was read against the unrounded stop, so a stop that rounded down by more than a thousandth of the run was taken for a run that ended early. The deck ran to its end. Fix: the stop is rounded once, and the deck and the read use the same value. The deck text does not change, so no figure moves.
