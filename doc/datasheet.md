@@ -463,10 +463,10 @@ The bench fails when an output does not follow a 10% step of the reference curre
 
 The lane bench first characterises every block at the corner with `benches/characterise.py`. It then trains the logic on the model at that corner, with the data at the ring's own rate (0 ppm), and runs the transistor lane on the codes that the logic found: band, fine, peak, gain, mon and all 20 trims. `prop_up`, `prop_dn`, `prop_big` and `cal_mode` are held low.
 
-The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps at tt and ff_cold and 3 ps at the other corners, and write their waveforms on a 1 ps grid. A pass that stalls at 3 ps runs again at 2 ps, and the second pass takes the step at which the first ran. At ff_cold 3 ps stalls; at tt the 3 ps step moved the lane's lock point by about one resolution of the vote balance, and the tt lanes end well before the doubled-wire ff_cold lane, the longest run of a CI (design notes, Time of a clean-clone CI run, second round).
+The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps at tt and ff_cold and 3 ps at the other corners, and write their waveforms on a 1 ps grid. A pass that stalls at 3 ps runs again at 2 ps, and the second pass takes the step at which the first ran. At ff_cold 3 ps stalls, and at tt the 3 ps step moved the lane's lock point by about one resolution of the vote balance (design notes, Time of a clean-clone CI run, second round).
 
 The first pass starts from an operating point solved in steps. The lane deck is solved at 125 °C from zero, then at 25 °C by Newton from that point, and the first pass takes the 25 °C point as its nodeset at the corner's own temperature. At −40 °C some stack and tail nodes hold their level on leakage alone, and Newton from zero does not settle them. Where Newton from the warm point fails, both passes run with a 1 GΩ shunt on every node, and the bench log says which start was used.
 
 The first pass finds the ring period and the lock point of the lane's own edge slicers. It sends alternating +3 and −3 from 0.4 ns and then 20 symbols in pairs, each a PRBS7 level followed by its negative, at a UI 3.5% longer than a quarter of the model's ring period, and runs to 4.28 ns. The crossings of the alternating part therefore sweep more than a UI past the edge clocks. The bench reads every slicer's latch 0.75 ring periods after its clock, counts the edge votes as the logic's phase detector counts them (symmetric transitions only), and takes the instant after the edge clock at which early and late votes balance, with its resolution. The pairs give about 12 symmetric crossings between random neighbours, whose median delay from the source places the pattern. The period is the mean over whole groups of eight rising edges of `clk0` after 1.5 ns, because the divider loads on `clk0` repeat every `clk_word` period. The first pass also gives the clock phase errors of the lane, which the bench compares with the parameter file.
 
-The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the median crossing of the pairs sits at the balance instant of the edge votes (`lane.lock_placement_ps` after the mean edge clock). Both passes drop `div_rst` at a fixed 0.8 ns through 100 Ω with a 20 ps edge, and the two flip-flops in `clk_div` release the dividers on a later `clk0` edge. The bench counts the edge votes of the compared window from the edge bits of the captured words (`lane.edge_vote_balance`). After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct`.
+The second pass starts from the first pass's operating point. It sends 8 lead-in symbols, the 127 compared symbols and more, at four times the measured ring frequency, shifted so that the median crossing of the pairs sits at the balance instant of the edge votes (`lane.lock_placement_ps` after the mean edge clock). Both passes drop `div_rst` at a fixed 0.8 ns through 100 Ω with a 20 ps edge, and the two flip-flops in `clk_div` release the dividers on a later `clk0` edge. The bench counts the edge votes of the compared window from the edge bits of the captured words (`lane.edge_vote_balance`). After the second pass the bench runs `baize_model eye` on the sampling instants that `slicer_eye` wrote, which gives the model's sub-eye for `lane.model_height_error_pct` and `lane.model_height_bias_pct`. Before the first pass the bench also trains the logic on the model at +300 and −300 ppm, as the model bench does, for `lane.model_lock_time_us`.
