@@ -329,27 +329,29 @@ The locked corners stay as they are. What misses a budget at a crossing, none of
 
 ### Margins at single and doubled wire loads
 
-With every local wire load doubled (`wire_scale` 2.0), which stands in for layout on this kit, the margins move as below. Lane, model and ring figures come from the sign-off run of commit 9976297 (`at = {wire_scale = 2.0}` rows), and the slicer and retimer figures from `make wire2-margins` (block decks at both wire scales, schematic, outside CI). Each cell gives single / doubled. The trimmed offset has no figure, because the offset bench is not built.
+With every local wire load doubled (`wire_scale` 2.0), which stands in for layout on this kit, the margins move as below. Each cell gives single / doubled. The single-wire figures and the doubled-wire ones at ss_hot and ss_cold come from the sign-off run on commit 18e9a14, and the ring figures of both wire scales from the same run. The doubled-wire lanes at tt and ff_cold come from `make wire2-lanes`, outside CI, on commit 18e9a14 (tt) and on commit 1ffa361 (ff_cold), which differs from it only in the read check of the ring waves (design notes, Ring deck read short of its own stop). The slicer and retimer figures come from `make wire2-margins` (block decks at both wire scales, schematic, outside CI, on the circuits of this release). The trimmed offset has no figure, because the offset bench is not built.
 
 | Margin, single / doubled wire loads | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Smallest sub-eye height at the sampling instants (mV, lane) | 65.4 / 72.1 | 66.7 / 67.4 | 64.0 / 65.9 | 69.1 / 66.6 |
-| Smallest sub-eye width (UI, lane) | 0.542 / 0.554 | 0.525 / 0.515 | 0.539 / 0.569 | 0.539 / 0.518 |
-| Threshold margin (mV, lane) | 25.7 / 34.0 | 33.2 / 31.4 | 27.7 / 26.4 | 30.7 / 27.0 |
+| Bit errors in 270 (lane) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Smallest sub-eye height at the sampling instants (mV, lane) | 71.8 / 75.2 | 70.3 / 68.5 | 66.5 / 65.5 | 73.9 / 74.9 |
+| Smallest sub-eye width (UI, lane) | 0.607 / 0.585 | 0.520 / 0.537 | 0.613 / 0.593 | 0.581 / 0.598 |
+| Threshold margin (mV, lane) | 30.6 / 33.4 | 25.3 / 28.6 | 32.5 / 24.0 | 33.9 / 30.3 |
+| Model sub-eye against the lane (%, signed) | −0.62 / +0.64 | +3.54 / +9.47 | −2.93 / +1.19 | +2.61 / +2.99 |
 | Ring coverage, low end (GHz, ring bench) | 2.64 / 2.55 | 2.25 / 2.18 | 2.25 / 2.17 | 3.23 / 3.11 |
 | Ring coverage, high end (GHz, ring bench) | 6.35 / 6.14 | 4.83 / 4.68 | 5.51 / 5.33 | 8.26 / 7.99 |
 | Largest fine step (ppm, ring bench) | 112.2 / 112.3 | 106.1 / 106.3 | 111.2 / 111.4 | 126.0 / 126.6 |
-| Clock phase spacing error (ps, lane) | 0.15 / 0.15 | 0.28 / 0.26 | 0.20 / 0.23 | 0.05 / 0.07 |
-| Clock duty error (ps, lane) | 4.00 / 4.25 | 2.48 / 2.75 | 2.68 / 2.79 | 6.22 / 6.31 |
+| Clock phase spacing error (ps, lane) | 0.15 / 0.15 | 0.28 / 0.26 | 0.20 / 0.22 | 0.05 / 0.07 |
+| Clock duty error (ps, lane) | 3.99 / 4.24 | 2.48 / 2.74 | 2.68 / 2.81 | 6.22 / 6.31 |
 | Slicer resolution time at 5 mV (ps, slicer deck) | 40.1 / 44.1 | 57.8 / 63.5 | 51.5 / 56.5 | 28.5 / 31.4 |
 | Retimer smallest setup (ps, retimer deck) | 74.2 / 64.7 | 66.6 / 52.7 | 70.2 / 57.9 | 79.3 / 72.8 |
 | Retimer smallest hold (ps, retimer deck) | 74.2 / 80.8 | 79.1 / 87.9 | 76.7 / 85.1 | 70.9 / 75.5 |
-| `dout` setup to `clk_word` (ps, lane) | 496.4 / 494.1 | 493.6 / 491.0 | 495.3 / 493.3 | 497.4 / 496.0 |
-| `dout` hold after `clk_word` (ps, lane) | 492.2 / 493.0 | 489.6 / 492.0 | 490.9 / 492.7 | 493.1 / 493.7 |
-| Lock time at ±300 ppm (µs, model) | 4.04 / 4.36 | 4.70 / 4.79 | 4.47 / 4.52 | 3.74 / 3.60 |
-| Energy per bit (pJ, lane) | 0.176 / 0.178 | 0.144 / 0.147 | 0.177 / 0.178 | 0.221 / 0.224 |
+| `dout` setup to `clk_word` (ps, lane) | 496.4 / 494.1 | 493.5 / 491.0 | 495.4 / 492.8 | 497.4 / 496.1 |
+| `dout` hold after `clk_word` (ps, lane) | 492.2 / 493.0 | 489.6 / 492.0 | 491.3 / 492.6 | 493.0 / 493.7 |
+| Lock time at ±300 ppm (µs, model on the bench's own characterisation) | 3.86 / 4.28 | 4.66 / 4.54 | 4.26 / 4.24 | 3.83 / 3.77 |
+| Energy per bit (pJ, lane) | 0.176 / 0.179 | 0.144 / 0.147 | 0.177 / 0.179 | 0.221 / 0.224 |
 
-With doubled wires every lane still gave 0 errors, the sub-eyes moved by −2.5 to +6.7 mV and −0.021 to +0.030 UI (the trained codes moved as well), the ring's range shrank by 3 to 4%, the retimer's smallest setup fell by 6.5 to 13.9 ps, to 52.7 ps at ss_hot, still over the 40 ps of the plan, and the slicer resolution time rose by 10%. No `wire2_*` row is missed; `wire2_offset_trimmed` has no figure.
+With doubled wires every lane still gave 0 errors, the sub-eyes moved by −1.8 to +3.4 mV and −0.022 to +0.017 UI (the trained codes moved as well: gain 11 at tt, 19 and 15 at ss_hot and ss_cold, 9 at ff_cold), the ring's range shrank by 3 to 4%, the retimer's smallest setup fell by 6.5 to 13.9 ps, to 52.7 ps at ss_hot, still over the 40 ps of the plan, and the slicer resolution time rose by 10%. The energy per bit at tt with doubled wires is 0.179 pJ. No `wire2_*` row is missed; `wire2_offset_trimmed` has no figure.
 
 ### Data moved 5 ps at the slow corners
 
