@@ -23,7 +23,7 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 | Smallest sub-eye height at the sampling instants (lane) | 71.8 mV | 70.3 mV | 66.5 mV | 73.9 mV | at least 25 mV at ss |
 | Smallest sub-eye width about the sampling instants (lane) | 0.607 UI | 0.520 UI | 0.613 UI | 0.581 UI | at least 0.3 UI at ss |
 | Model sub-eye height against the lane, signed | −0.62% | +3.54% | −2.93% | +2.61% | within 20% |
-| The same with every wire load doubled | | +9.47% | +1.19% | | printed |
+| The same with every wire load doubled | +0.64% (a) | +9.47% | +1.19% | +2.99% (a) | printed |
 | Lane's data phase against the model loop's | −1.67 ps | −1.79 ps | −2.43 ps | −2.07 ps | within ±3 ps (plan) |
 | Energy per bit (lane) | 0.176 pJ | 0.144 pJ | 0.177 pJ | 0.221 pJ | at most 1.0 pJ at tt |
 | Lock time at ±300 ppm (model, noiseless) | 3.86 µs | 4.66 µs | 4.26 µs | 3.83 µs | at most 10 µs |
@@ -33,7 +33,7 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 | Characterisation CPU of one bench | 227 to 236 s | 209 to 223 s | 242 to 250 s | 282 to 317 s | 250 s (CI budget) |
 | Logic bench around the model | 0 failures in 41 cases | | | | 0 failures |
 
-(a) Sign-off runs the doubled-wire lane at the slow corners only. The tt and ff_cold figures come from `make wire2-lanes` (datasheet, Margins at single and doubled wire loads).
+(a) Sign-off runs the doubled-wire lane at the slow corners only. The tt and ff_cold figures come from `make wire2-lanes` on commits 18e9a14 and 1ffa361 (datasheet, Margins at single and doubled wire loads).
 
 Every other figure above comes from the sign-off run of a clean-clone `.ci/run` on commit 18e9a14, which ended SIGNOFF OPEN with all three planted faults caught. It took 34 min 24 s and 11,052 CPU s on this eight-core machine with nothing else running (spec group 1371 s, faults 592 s). Every bench characterises the blocks in its own run folder and reads nothing that another bench or an earlier run wrote. The characterisation takes the clock phases and the deserialiser latency from two smaller decks, and the model takes each tap pair's gain at the slicers' instants, with the kickback of the 20 slicers, and its own share of the previous symbol, so that its sub-eye now lies on both sides of the lane's. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, its gain calibration is bounded from every start, and the lane is placed where its own edge slicers balance their early and late votes. The slicer offset bench, the phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
 
