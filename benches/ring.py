@@ -59,6 +59,10 @@ LONG_SCALE = 0.8
 # reads up to 14 ppm low 1.5 periods after it and 5 ppm after 2.5 (band 7 to 9, tt).
 SETTLE_LOW = 1.0
 SETTLE_HIGH = 1.75
+# A chain only places the band ends, which the coverage rows hold with hundreds of MHz to spare, so it runs
+# at 2 ps. Against 1 ps that reads the lowest band end 30 to 90 ppm low and the highest 400 to 1250 ppm low
+# at half the chain's CPU time. The held and step runs, which read steps of tens of ppm, keep TMAX_PS.
+CHAIN_TMAX_PS = 2.0
 
 # Full scale runs at least 5% above fine 0 in every band
 HIGH_HINT = 1.05
@@ -240,7 +244,7 @@ def chain_deck_text(header, netlist, segments, name, reltol=None):
     text = [circuit_text(header, netlist, "".join(sources))]
     if reltol is not None:
         text.append(f".options reltol={reltol}\n")
-    text.append(f".tran {TMAX_PS / 2}p {t_stop}p 0 {TMAX_PS}p\n")
+    text.append(f".tran {CHAIN_TMAX_PS / 2}p {t_stop}p 0 {CHAIN_TMAX_PS}p\n")
     text.append(wave_control(name, EN_PS + CODE_EDGE_PS + round(1e12 / segments[0].hint)))
     return "".join(text)
 

@@ -1023,3 +1023,7 @@ Symptom: the model and lane benches of a corner took one characterisation from a
 ## Ring deck read short of its own stop
 
 Symptom: the doubled-wire lane at ff_cold of `make wire2-lanes` on commit 18e9a14 stopped in its characterisation with "ring_b13_f1023.txt stops at 4.8e-10, short of 4.805e-10". Cause: the ring and carry decks wrote their `.tran` stop rounded to a whole picosecond, but the wave was read against the unrounded stop, so a stop that rounded down by more than a thousandth of the run was taken for a run that ended early. The deck ran to its end. Fix: the stop is rounded once, and the deck and the read use the same value. The deck text does not change, so no figure moves.
+
+## Cost of the ring bench chains
+
+Symptom: each ring bench took 150 to 200 CPU s, and the twelve ring runs of a clean-clone CI run (eight in the spec group, four in the ring fault) about 2,050 of its 11,052 to 11,564 CPU s. Cause: the three chain decks, which switch through every band at fine 0 and full scale, took 90 to 110 CPU s of it at the 1 ps step limit of the held runs, although they only place the band ends, which the coverage rows hold with hundreds of MHz to spare. Fix: the chains run at a 2 ps step limit (`CHAIN_TMAX_PS`), and the held and step runs keep 1 ps. Result (`signoff sim signoff/baize.toml ring --corner C`, schematic, one corner at a time on commit 78fa77f with the change, against the clean-clone CI run on commit 78fa77f): the bench takes 114 to 139 CPU s against 153 to 199, the lowest band end reads 32 to 92 ppm lower and the highest 406 to 1,235 ppm lower (1,235 ppm at 8.25 GHz at ff_cold), and the band overlap moves by at most 0.001. The fine code that holds 4 GHz moves by up to 3 codes with the band table, so the held-run figures at that code move with it (at tt the large proportional step reads +791.5 and −822.2 ppm against +809.6 and −809.4, and the smallest fine step 71.8 against 65.9 ppm). No row moves past a limit.
