@@ -15,7 +15,7 @@ Vinn tapn 0 pwl(0 {vcm-(vb-va)/2} {tclk+ts-1p} {vcm-(vb-va)/2} {tclk+ts+1p} {vcm
 Rtapp tapp inp 1k
 Rtapn tapn inn 1k
 
-Xslicer inp inn clk 0 0 0 0 0 0 q qb vdd 0 slicer
+Xslicer inp inn clk 0 0 0 0 0 0 0 q qb vdd 0 slicer
 Cq q 0 {1f*cscale}
 Cqb qb 0 {1f*cscale}
 

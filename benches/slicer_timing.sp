@@ -19,7 +19,7 @@ Binp 0 inp I={v(d)/2k}
 Binn 0 inn I={-v(d)/2k}
 
 * slicer with a retimer input and wire on each output
-Xslicer inp inn clk 0 0 0 0 0 0 q qb vdd 0 slicer
+Xslicer inp inn clk 0 0 0 0 0 0 0 q qb vdd 0 slicer
 Cq q 0 {1f*cscale}
 Cqb qb 0 {1f*cscale}
 

@@ -1,18 +1,20 @@
 * StrongARM slicer with offset trim
 
-.subckt slicer inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
+.subckt slicer inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd vss
 
 * clocked tail and input pair
 * 10 fins: the tail turns on early in the clock edge, which holds the aperture under 5 ps at ss
 Ntail tail clk vss vss nmos_lvt l=20n nfin=10
-* 4 fins: 14 mV sigma pair offset, 5 sigma inside the trim range, and a light tap load
+* 4 fins: a light tap load. With the trim pair and cross devices the slicer's own offset
+* is 21.6 mV sigma at tt, against a trim range of about +-150 mV.
 Ninp xp inp tail vss nmos_lvt l=20n nfin=4
 Ninn xn inn tail vss nmos_lvt l=20n nfin=4
 
 * trim pair
-* 2 fins: half the input transconductance, so a 6.1 mV gate step moves the threshold 2.5 mV
-Ntrimn xn tga tail vss nmos_lvt l=20n nfin=2
-Ntrimp xp tgb tail vss nmos_lvt l=20n nfin=2
+* 4 fins: 0.85 of the input pair's gain, so a 3.0 mV gate step of the 7-bit ladders moves the
+* threshold 2.4 mV and the codes reach +-152 mV at tt, where 2 fins reached only +-80 mV
+Ntrimn xn tga tail vss nmos_lvt l=20n nfin=4
+Ntrimp xp tgb tail vss nmos_lvt l=20n nfin=4
 
 * regenerative pairs
 * 4 fins: cross NMOS passes the pair current without a large drop
@@ -60,6 +62,8 @@ Ninv4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=1
 Npinv4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=1
 Ninv5 trimb5 trim5 vss vss nmos_lvt l=20n nfin=1
 Npinv5 trimb5 trim5 vdd vdd pmos_lvt l=20n nfin=1
+Ninv6 trimb6 trim6 vss vss nmos_lvt l=20n nfin=1
+Npinv6 trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1
 
 * R-2R ladders for the trim pair gates
 * Ladder a takes the code in offset binary and ladder b its complement, so the
@@ -75,7 +79,9 @@ Ra7 trim3 la3 {480k*rscale}
 Ra8 la3 la4 {240k*rscale}
 Ra9 trim4 la4 {480k*rscale}
 Ra10 la4 la5 {240k*rscale}
-Ra11 trimb5 la5 {480k*rscale}
+Ra11 trim5 la5 {480k*rscale}
+Ra12 la5 la6 {240k*rscale}
+Ra13 trimb6 la6 {480k*rscale}
 Rb0 vss lb0 {480k*rscale}
 Rb1 trimb0 lb0 {480k*rscale}
 Rb2 lb0 lb1 {240k*rscale}
@@ -87,16 +93,18 @@ Rb7 trimb3 lb3 {480k*rscale}
 Rb8 lb3 lb4 {240k*rscale}
 Rb9 trimb4 lb4 {480k*rscale}
 Rb10 lb4 lb5 {240k*rscale}
-Rb11 trim5 lb5 {480k*rscale}
+Rb11 trimb5 lb5 {480k*rscale}
+Rb12 lb5 lb6 {240k*rscale}
+Rb13 trim6 lb6 {480k*rscale}
 
 * attenuate and centre on the input common mode
 * The gates take 72% of their bias from the inputs through 1.54 Mohm pairs, so the
 * trim pair follows the input common mode instead of vdd. Each input gives up
 * about 50 nA, equal on both sides.
-Rsa la5 tga {1.76meg*rscale}
+Rsa la6 tga {1.76meg*rscale}
 Rpa inp tga {1.54meg*rscale}
 Rna inn tga {1.54meg*rscale}
-Rsb lb5 tgb {1.76meg*rscale}
+Rsb lb6 tgb {1.76meg*rscale}
 Rpb inp tgb {1.54meg*rscale}
 Rnb inn tgb {1.54meg*rscale}
 
@@ -119,18 +127,21 @@ Cw_la1 la1 vss {0.15f*wire_scale}
 Cw_la2 la2 vss {0.15f*wire_scale}
 Cw_la3 la3 vss {0.15f*wire_scale}
 Cw_la4 la4 vss {0.15f*wire_scale}
+Cw_la5 la5 vss {0.15f*wire_scale}
+Cw_la6 la6 vss {0.15f*wire_scale}
 Cw_lb0 lb0 vss {0.15f*wire_scale}
 Cw_lb1 lb1 vss {0.15f*wire_scale}
 Cw_lb2 lb2 vss {0.15f*wire_scale}
 Cw_lb3 lb3 vss {0.15f*wire_scale}
 Cw_lb4 lb4 vss {0.15f*wire_scale}
-Cw_la5 la5 vss {0.15f*wire_scale}
 Cw_lb5 lb5 vss {0.15f*wire_scale}
+Cw_lb6 lb6 vss {0.15f*wire_scale}
 Cw_trimb0 trimb0 vss {0.15f*wire_scale}
 Cw_trimb1 trimb1 vss {0.15f*wire_scale}
 Cw_trimb2 trimb2 vss {0.15f*wire_scale}
 Cw_trimb3 trimb3 vss {0.15f*wire_scale}
 Cw_trimb4 trimb4 vss {0.15f*wire_scale}
 Cw_trimb5 trimb5 vss {0.15f*wire_scale}
+Cw_trimb6 trimb6 vss {0.15f*wire_scale}
 
 .ends slicer
