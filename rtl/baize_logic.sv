@@ -25,7 +25,7 @@ module baize_logic (
     output logic [2:0]   peak,
     output logic [4:0]   gain,
     output logic [4:0]   mon_level,
-    output logic [119:0] trim,
+    output logic [139:0] trim,
     output logic         cal_mode
 );
 
@@ -93,7 +93,7 @@ module baize_logic (
     logic [1:0]   lock_size;
     logic [1:0]   fll_gain_shift;
     logic [3:0]   fll_tolerance;
-    logic [119:0] trim_set;
+    logic [139:0] trim_set;
 
     logic [3:0]   band_found;
     logic         band_done;
@@ -122,7 +122,7 @@ module baize_logic (
     logic         voted;
     logic         reversal;
 
-    logic [119:0] trim_found;
+    logic [139:0] trim_found;
     logic         offset_done;
     logic         offset_fail;
     logic [4:0]   gain_found;

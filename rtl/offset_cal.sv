@@ -7,21 +7,21 @@ module offset_cal (
     input  logic         active,
     input  logic         long_window,
     input  logic [159:0] symbols,
-    output logic [119:0] trim,
+    output logic [139:0] trim,
     output logic         done,
     output logic         fail
 );
 
     localparam logic [4:0] ENTRY_WORDS = 5'd15;
     localparam logic [4:0] SETTLE_WORDS = 5'd6;
-    localparam logic [5:0] ZERO_TRIM = 6'd32;
+    localparam logic [6:0] ZERO_TRIM = 7'd64;
 
     typedef enum logic [1:0] {IDLE, ENTRY, SETTLE, COUNT} phase_t;
 
     phase_t      phase;
     logic [4:0]  words;
-    logic [2:0]  step;
-    logic [5:0]  code [20];
+    logic [3:0]  step;
+    logic [6:0]  code [20];
     logic [7:0]  ones [20];
     logic [3:0]  sample_ones [20];
     logic [4:0]  window_end;
@@ -49,9 +49,9 @@ module offset_cal (
     for (genvar i = 0; i < 20; i++) begin : slicer
         assign sample_ones[i] = count_ones(symbols, i < 16 ? i / 4 : i - 16, i < 16 ? i % 4 : 4);
         assign mostly_one[i] = ones[i] > half;
-        assign saturated[i] = (code[i] == 6'd63 && ones[i] > high_edge) ||
-                              (code[i] == 6'd0 && ones[i] < low_edge);
-        assign trim[6*i +: 6] = {!code[i][5], code[i][4:0]};
+        assign saturated[i] = (code[i] == 7'd127 && ones[i] > high_edge) ||
+                              (code[i] == 7'd0 && ones[i] < low_edge);
+        assign trim[7*i +: 7] = {!code[i][6], code[i][5:0]};
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -79,14 +79,14 @@ module offset_cal (
                 IDLE: begin
                     phase <= ENTRY;
                     words <= '0;
-                    step <= 3'd5;
+                    step <= 4'd6;
                     for (int i = 0; i < 20; i++)
                         code[i] <= ZERO_TRIM;
                 end
 
                 // let the shorted input and the trims settle
                 ENTRY, SETTLE: begin
-                    if (step != 3'd7)
+                    if (step != 4'd8)
                         words <= words + 5'd1;
                     if (words == (phase == ENTRY ? ENTRY_WORDS : SETTLE_WORDS)) begin
                         phase <= COUNT;
@@ -110,21 +110,21 @@ module offset_cal (
             endcase
 
             // decide one bit a window, then check the result once
-            if (phase == SETTLE && words == '0 && step != 3'd7) begin
-                if (step == 3'd6) begin
+            if (phase == SETTLE && words == '0 && step != 4'd8) begin
+                if (step == 4'd7) begin
                     if (|saturated)
                         fail <= 1'b1;
                     else
                         done <= 1'b1;
-                    step <= 3'd7;
+                    step <= 4'd8;
                 end else begin
                     for (int i = 0; i < 20; i++) begin
                         if (!mostly_one[i])
-                            code[i][step] <= 1'b0;
-                        if (step != 3'd0)
-                            code[i][step-3'd1] <= 1'b1;
+                            code[i][step[2:0]] <= 1'b0;
+                        if (step != 4'd0)
+                            code[i][step[2:0]-3'd1] <= 1'b1;
                     end
-                    step <= step == 3'd0 ? 3'd6 : step - 3'd1;
+                    step <= step == 4'd0 ? 4'd7 : step - 4'd1;
                 end
             end
         end

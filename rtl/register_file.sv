@@ -32,7 +32,7 @@ module register_file (
     output logic [1:0]   lock_size,
     output logic [1:0]   fll_gain_shift,
     output logic [3:0]   fll_tolerance,
-    output logic [119:0] trim_set,
+    output logic [139:0] trim_set,
 
     // read-back
     input  logic [15:0]  status,
@@ -50,7 +50,7 @@ module register_file (
     input  logic [15:0]  prbs_errors,
     input  logic [15:0]  prbs_bits_low,
     input  logic [15:0]  prbs_bits_high,
-    input  logic [119:0] trim
+    input  logic [139:0] trim
 );
 
     // addresses
@@ -123,7 +123,7 @@ module register_file (
                     FLL_LOOP: {fll_tolerance, fll_gain_shift} <= {reg_wdata[7:4], reg_wdata[1:0]};
                     default:
                         if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
-                            trim_set[6*trim_index +: 6] <= reg_wdata[5:0];
+                            trim_set[7*trim_index +: 7] <= reg_wdata[6:0];
                 endcase
         end
 
@@ -155,7 +155,7 @@ module register_file (
             TRAINED:         read_value = trained;
             default:
                 if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
-                    read_value = {2'd0, trim[6*trim_index +: 6], 2'd0, trim_set[6*trim_index +: 6]};
+                    read_value = {1'd0, trim[7*trim_index +: 7], 1'd0, trim_set[7*trim_index +: 7]};
         endcase
     end
 

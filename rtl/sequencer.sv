@@ -51,6 +51,8 @@ module sequencer (
     localparam logic [7:0] READY_TICKS = 8'd2;
     localparam logic [7:0] BAND_TICKS = 8'd62;
     localparam logic [7:0] FLL_TICKS = 8'd125;
+    // The 7-bit search ends 195 words after entry with 16-word windows and 131 with 8-word
+    // windows, and 31 ticks expire 240 words after entry at the earliest.
     localparam logic [7:0] OFFSET_TICKS = 8'd31;
     localparam logic [7:0] CDR_TICKS = 8'd125;
     // GAIN_CAL ends within 1540 words from any start, 3.08 us at -300 ppm.

@@ -4,7 +4,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 240;
+    localparam int OUTPUT_BITS = 260;
 
     logic         clk_word = 1'b0;
     logic         ref_clk = 1'b0;
@@ -33,7 +33,7 @@ module reset_test;
     logic [2:0]   peak;
     logic [4:0]   gain;
     logic [4:0]   mon_level;
-    logic [119:0] trim;
+    logic [139:0] trim;
     logic         cal_mode;
 
     logic                   armed = 1'b0;

@@ -33,7 +33,7 @@ module selfcheck;
     logic [2:0]   peak;
     logic [4:0]   gain;
     logic [4:0]   mon_level;
-    logic [119:0] trim;
+    logic [139:0] trim;
     logic         cal_mode;
 
     baize_logic dut (.*);
@@ -107,7 +107,7 @@ module selfcheck;
 
     function automatic bit slicer(input int index, input real input_level, input real threshold);
         real code;
-        code = $itor($signed(trim[6*index +: 6]));
+        code = $itor($signed(trim[7*index +: 7]));
         return input_level + noise() > threshold + offset[index] + code * TRIM_LSB;
     endfunction
 
@@ -230,9 +230,9 @@ module selfcheck;
         $display("selfcheck: peaking held at an end %0b", value[12]);
         for (int i = 0; i < 20; i++) begin
             int residual;
-            residual = int'(1000.0 * (offset[i] + $signed(trim[6*i +: 6]) * TRIM_LSB));
+            residual = int'(1000.0 * (offset[i] + $signed(trim[7*i +: 7]) * TRIM_LSB));
             if (residual > 100 || residual < -100) begin
-                $display("selfcheck: FAIL slicer %0d offset %.3f trim %0d", i, offset[i], $signed(trim[6*i +: 6]));
+                $display("selfcheck: FAIL slicer %0d offset %.3f trim %0d", i, offset[i], $signed(trim[7*i +: 7]));
                 failures++;
             end
         end
@@ -247,8 +247,9 @@ module selfcheck;
     initial begin
         logic [15:0] value;
 
+        // Offsets reach 2.4 D (120 mV), past the old 6-bit range of 1.6 D, so the seventh bit is exercised.
         for (int i = 0; i < 20; i++)
-            offset[i] = ($itor($random(seed) % 1000) / 1000.0) * 0.6;
+            offset[i] = ($itor($random(seed) % 1000) / 1000.0) * 2.4;
 
         // PRBS loopback and error injection
         $display("selfcheck: PRBS loopback");
@@ -279,13 +280,22 @@ module selfcheck;
         band_base_ghz = 2.3;
         band_ratio = 1.055;
 
-        // a slicer beyond the trim range
-        $display("selfcheck: calibration failure");
-        offset[5] = 2.0;
+        // a slicer beyond each end of the trim range, +-64 codes of 0.05 D
+        $display("selfcheck: calibration failure at the lowest code");
+        offset[5] = 3.4;
         start_lane();
         wait (locked || fail);
-        expect_value("calfail_fail", fail, 1, 1);
-        expect_value("calfail_status", status, 5, 5);
+        expect_value("calfail_low_fail", fail, 1, 1);
+        expect_value("calfail_low_status", status, 5, 5);
+        expect_value("calfail_low_trim", $signed(trim[7*5 +: 7]), -64, -64);
+        offset[5] = 0.0;
+        $display("selfcheck: calibration failure at the highest code");
+        offset[17] = -3.4;
+        start_lane();
+        wait (locked || fail);
+        expect_value("calfail_high_fail", fail, 1, 1);
+        expect_value("calfail_high_status", status, 5, 5);
+        expect_value("calfail_high_trim", $signed(trim[7*17 +: 7]), 63, 63);
 
         $display("selfcheck failures = %0d", failures);
         if (failures != 0)
