@@ -29,7 +29,7 @@ LANE_CELLS = [
 
 # slicer order of the trim pins
 SLICERS = [f"d{p}_{kind}" for p in range(4) for kind in ("lo", "mid", "hi", "mon")] + [f"e{p}" for p in range(4)]
-TRIM_BITS = 6
+TRIM_BITS = 7
 
 # register defaults
 DEFAULTS = {"peak": 5, "gain": 8, "mon": 16, "trim": [0] * len(SLICERS)}

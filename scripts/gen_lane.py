@@ -10,6 +10,7 @@ OUT = ROOT / "circuits" / "lane.sp"
 SLICERS = [(f"d{p}_{kind}", pair, f"clk{2 * p}") for p in range(4)
            for kind, pair in (("lo", "lo"), ("mid", "mid"), ("hi", "hi"), ("mon", "mon"))]
 SLICERS += [(f"e{p}", "mid", f"clk{2 * p + 1}") for p in range(4)]
+TRIM_BITS = 7
 
 
 def bus(name, width):
@@ -17,7 +18,7 @@ def bus(name, width):
 
 
 def trims():
-    return [f"trim_{name}{k}" for name, _, _ in SLICERS for k in range(6)]
+    return [f"trim_{name}{k}" for name, _, _ in SLICERS for k in range(TRIM_BITS)]
 
 
 def ports():
@@ -75,7 +76,7 @@ def main():
     body.append("")
     body.append("* slicers")
     for name, pair, clock in SLICERS:
-        inst(f"Xs_{name}", [f"{pair}p", f"{pair}n", clock] + [f"trim_{name}{k}" for k in range(6)]
+        inst(f"Xs_{name}", [f"{pair}p", f"{pair}n", clock] + [f"trim_{name}{k}" for k in range(TRIM_BITS)]
              + [f"q_{name}", f"qb_{name}", "vdd", "vss"], "slicer")
     body.append("")
     inst("Xdiv", ["clk0", "div_rst", "clk_2g", "clk_1g", "clk_1g_b", "clk_word", "vdd", "vss"], "clk_div",

@@ -527,10 +527,11 @@ def main():
     except ValueError:
         check("zero transistor figure refused", True)
 
-    check("trim -32", lane.trim_bits(-32) == [0, 0, 0, 0, 0, 1])
-    check("trim +5", lane.trim_bits(5) == [1, 0, 1, 0, 0, 0])
-    check("trim -1", lane.trim_bits(-1) == [1] * 6)
-    for code in (32, -33):
+    check("trim -64", lane.trim_bits(-64) == [0, 0, 0, 0, 0, 0, 1])
+    check("trim +63", lane.trim_bits(63) == [1, 1, 1, 1, 1, 1, 0])
+    check("trim +5", lane.trim_bits(5) == [1, 0, 1, 0, 0, 0, 0])
+    check("trim -1", lane.trim_bits(-1) == [1] * 7)
+    for code in (64, -65):
         try:
             lane.trim_bits(code)
             check(f"trim {code} refused", False)
@@ -539,11 +540,11 @@ def main():
     trims = [0] * 20
     trims[1], trims[19] = 3, -2
     ports = lane.lane_ports({"trim": trims})
-    first = ports.index("cal_mode") - 120
-    pins = ports[first:first + 120]
-    check("trim of d0_mid", pins[6:12] == ["trim_one", "trim_one"] + ["trim_zero"] * 4, str(pins[6:12]))
-    check("trim of e3", pins[114:120] == ["trim_zero"] + ["trim_one"] * 5, str(pins[114:120]))
-    check("other trims zero", pins[:6] == ["trim_zero"] * 6 and pins[12:114] == ["trim_zero"] * 102)
+    first = ports.index("cal_mode") - 140
+    pins = ports[first:first + 140]
+    check("trim of d0_mid", pins[7:14] == ["trim_one", "trim_one"] + ["trim_zero"] * 5, str(pins[7:14]))
+    check("trim of e3", pins[133:140] == ["trim_zero"] + ["trim_one"] * 6, str(pins[133:140]))
+    check("other trims zero", pins[:7] == ["trim_zero"] * 7 and pins[14:133] == ["trim_zero"] * 119)
 
     lock_tests(work)
 
