@@ -107,9 +107,15 @@ PEAKING_TAPS = 800
 
 # slicer decks
 CLOCK_ROOM_PS = 30.0
+TRIM_BITS = 7
 TRIM_CODE = 8
+TRIM_TOP = (1 << (TRIM_BITS - 1)) - 1
+TRIM_BOTTOM = -(1 << (TRIM_BITS - 1))
 BISECT_MV = 40.0
 BISECT_STEPS = 11
+# the end codes reach about +-150 mV
+RANGE_BISECT_MV = 250.0
+RANGE_BISECT_STEPS = 13
 APERTURE_OFFSETS_PS = [float(t) for t in range(-8, 15, 2)]
 APERTURE_PULSE_MV = 2.0
 APERTURE_RAMP_PS = 2.0
@@ -1533,7 +1539,7 @@ def real_slicers():
     for name in SLICERS:
         kind = "edge" if name.startswith("e") else name.split("_")[1]
         p, n, _ = PAIRS[kind]
-        lines.append(f"Xs_{name} {p} {n} clk 0 0 0 0 0 0 q_{name} qb_{name} vdd 0 slicer")
+        lines.append(f"Xs_{name} {p} {n} clk {tied_trim()} q_{name} qb_{name} vdd 0 slicer")
         lines.append(f"Cq_{name} q_{name} 0 0.5f")
         lines.append(f"Cqb_{name} qb_{name} 0 0.5f")
     return lines
@@ -1787,8 +1793,18 @@ def slicer_clock(period_ps, ramp_ps, first_ps):
 
 
 def trim_lines(code):
-    bits = code & 0x3F
-    return [f"Vt{k} t{k} 0 {level((bits >> k) & 1)}" for k in range(6)]
+    if not TRIM_BOTTOM <= code <= TRIM_TOP:
+        raise CharError(f"trim code {code} is outside the signed {TRIM_BITS}-bit range")
+    bits = code & ((1 << TRIM_BITS) - 1)
+    return [f"Vt{k} t{k} 0 {level((bits >> k) & 1)}" for k in range(TRIM_BITS)]
+
+
+def trim_pins():
+    return " ".join(f"t{k}" for k in range(TRIM_BITS))
+
+
+def tied_trim():
+    return " ".join(["0"] * TRIM_BITS)
 
 
 def slicer_bench(cm, code, ramp_ps, period_ps, extra=()):
@@ -1797,7 +1813,7 @@ def slicer_bench(cm, code, ramp_ps, period_ps, extra=()):
             f".param vcm={cm:.6f} vin=0",
             *extra,
             "Rtapp tapp inp 1k", "Rtapn tapn inn 1k",
-            "Xs inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
+            f"Xs inp inn clk {trim_pins()} q qb vdd 0 slicer",
             "Cq q 0 {1f*cscale}", "Cqb qb 0 {1f*cscale}",
             "Cw_inp inp 0 {0.15f*wire_scale}", "Cw_inn inn 0 {0.15f*wire_scale}"]
 
@@ -1808,12 +1824,13 @@ def thresholds(runner, cases, ramp_ps, period_ps):
     stop = CLOCK_ROOM_PS + 0.4 * period_ps
     results = {}
     for label, cm, code in cases:
+        span, steps = (BISECT_MV, BISECT_STEPS) if abs(code) <= TRIM_CODE else (RANGE_BISECT_MV, RANGE_BISECT_STEPS)
         extra = ["Vinp tapp 0 {vcm+vin/2}", "Vinn tapn 0 {vcm-vin/2}"]
         lines = [f"slicer threshold {label}", *includes(env), *slicer_bench(cm, code, ramp_ps, period_ps, extra),
                  "*OPTIONS*", ".control",
-                 f"let lo = {-BISECT_MV / 1000}", f"let hi = {BISECT_MV / 1000}",
+                 f"let lo = {-span / 1000}", f"let hi = {span / 1000}",
                  "let bad = 0", "let n = 0",
-                 f"while n < {BISECT_STEPS}",
+                 f"while n < {steps}",
                  "  let mid = (lo + hi)/2", "  alterparam vin = $&mid", "  reset",
                  f"  tran 0.5p {stop:.1f}p",
                  "  let last = length(time) - 1",
@@ -1822,12 +1839,32 @@ def thresholds(runner, cases, ramp_ps, period_ps):
                  "  if decision > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
                  "  destroy", "  let n = n + 1", "end",
                  "let th = (lo + hi)/2*1000",
-                 f"if (hi > {0.999 * BISECT_MV / 1000}) or (lo < {-0.999 * BISECT_MV / 1000}) or (bad > 0)",
+                 f"if (hi > {0.999 * span / 1000}) or (lo < {-0.999 * span / 1000}) or (bad > 0)",
                  '  echo "threshold outside the range or no decision"', "else", '  echo "threshold = $&th"', "end",
                  ".endc", ".end", ""]
         values, _ = runner.run(f"slicer_th_{label}", "\n".join(lines), figures=["threshold"])
         results[label] = values["threshold"]
     return results
+
+
+def trim_figures(th):
+    """Trim LSB between codes -TRIM_CODE and +TRIM_CODE, and the shifts at the end codes about code 0.
+
+    The sign is kept as measured, so a trim that lowers the threshold reaches the model. The ends must
+    still lie on the sides that the LSB gives, beyond the codes that measured it."""
+    names = ("data_0", "data_p", "data_m", "data_top", "data_bottom")
+    if any(name not in th for name in names):
+        raise CharError("the trim needs the thresholds " + ", ".join(name for name in names if name not in th))
+    if any(not math.isfinite(th[name]) for name in names):
+        raise CharError("a trim threshold is not a number")
+    lsb = (th["data_p"] - th["data_m"]) / (2 * TRIM_CODE)
+    top = th["data_top"] - th["data_0"]
+    bottom = th["data_bottom"] - th["data_0"]
+    if lsb == 0:
+        raise CharError("the trim does not move the threshold")
+    if not (top / lsb > TRIM_CODE and bottom / lsb < -TRIM_CODE):
+        raise CharError(f"the trim ends ({bottom:+.2f}, {top:+.2f} mV) do not follow its LSB ({lsb:+.3f} mV)")
+    return {"trim_lsb_mv": lsb, "trim_top_mv": top, "trim_bottom_mv": bottom}
 
 
 def aperture_pwl(offset_v, pulse_v, period_ps):
@@ -1908,7 +1945,7 @@ def slicer_noise(runner, cm, offset_v, gain):
              f"Vin tapp tapn DC {offset_v:.6g} AC 1",
              f"Vcm tapn 0 {cm:.6f}",
              "Rtapp tapp inp 1k", "Rtapn tapn inn 1k",
-             "Xs inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
+             f"Xs inp inn clk {trim_pins()} q qb vdd 0 slicer",
              "Cq q 0 {1f*cscale}", "Cqb qb 0 {1f*cscale}",
              "Cw_inp inp 0 {0.15f*wire_scale}", "Cw_inn inn 0 {0.15f*wire_scale}",
              "*OPTIONS*", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -1976,7 +2013,7 @@ def clocked_slicers(first_ps, ramp_ps):
         kind = "edge" if name.startswith("e") else name.split("_")[1]
         p, n, _ = PAIRS[kind]
         clock = 2 * int(name[1]) + (1 if kind == "edge" else 0)
-        lines += [f"Xs_{name} {p} {n} clk{clock} 0 0 0 0 0 0 q_{name} qb_{name} vdd 0 slicer",
+        lines += [f"Xs_{name} {p} {n} clk{clock} {tied_trim()} q_{name} qb_{name} vdd 0 slicer",
                   f"Cq_{name} q_{name} 0 0.5f", f"Cqb_{name} qb_{name} 0 0.5f"]
     return lines
 
@@ -2131,7 +2168,10 @@ def write_parameters(path, env, figures):
         first, taps = figures["peaking"][peak]
         put(f"chain_peaking_fir {peak} {first} " + " ".join(f"{h:.6g}" for h in taps))
     put(f"slicer_aperture_offset_ps {figures['aperture_ps']:.3f}")
+    put(f"# trim LSB between codes {-TRIM_CODE} and {TRIM_CODE}, and the shifts at codes {TRIM_BOTTOM} and {TRIM_TOP}")
     put(f"slicer_trim_lsb_mv {figures['trim_lsb_mv']:.4f}")
+    put(f"slicer_trim_bottom_mv {figures['trim_bottom_mv']:.3f}")
+    put(f"slicer_trim_top_mv {figures['trim_top_mv']:.3f}")
     put("# one measurement per pair kind, the same circuit on the same tap pair gives the same offset")
     put("slicer_offset_mv " + " ".join(f"{o:.4f}" for o in figures["offsets"]))
     put(f"slicer_noise_mv_rms {figures['noise_mv']:.4f}")
@@ -2209,10 +2249,13 @@ def run(env, out=None):
     # slicer
     cm_data, cm_mon = point["cm_mid"], point["cm_mon"]
     th = thresholds(runner, [("data_0", cm_data, 0), ("data_p", cm_data, TRIM_CODE),
-                             ("data_m", cm_data, -TRIM_CODE), ("mon_0", cm_mon, 0)], ramp_ps, period_ps)
-    figures["trim_lsb_mv"] = (th["data_p"] - th["data_m"]) / (2 * TRIM_CODE)
+                             ("data_m", cm_data, -TRIM_CODE), ("data_top", cm_data, TRIM_TOP),
+                             ("data_bottom", cm_data, TRIM_BOTTOM), ("mon_0", cm_mon, 0)], ramp_ps, period_ps)
+    figures.update(trim_figures(th))
     if figures["trim_lsb_mv"] <= 0:
         say("a positive trim code lowers the threshold")
+    say(f"trim range {figures['trim_bottom_mv']:+.2f} to {figures['trim_top_mv']:+.2f} mV about code 0, "
+        f"LSB {figures['trim_lsb_mv']:.3f} mV between codes {-TRIM_CODE} and {TRIM_CODE}")
     offsets = []
     for name in SLICERS:
         kind = "edge" if name.startswith("e") else name.split("_")[1]

@@ -742,6 +742,54 @@ class Slicer(unittest.TestCase):
             c.integrate_noise([1.0], [1.0], lambda f: 1.0)
 
 
+class Trim(unittest.TestCase):
+    # thresholds of a trim with a 2.5 mV LSB about a 1.5 mV offset, compressed at the ends
+    KNOWN = {"data_0": 1.5, "data_p": 21.5, "data_m": -18.5, "data_top": 151.5, "data_bottom": -153.5}
+
+    def test_known_answer(self):
+        print("test: trim LSB and ends of a known trim")
+        figures = c.trim_figures(self.KNOWN)
+        self.assertAlmostEqual(figures["trim_lsb_mv"], 2.5)
+        self.assertAlmostEqual(figures["trim_top_mv"], 150.0)
+        self.assertAlmostEqual(figures["trim_bottom_mv"], -155.0)
+
+    def test_reversed_trim_keeps_its_sign(self):
+        print("test: a trim that lowers the threshold keeps its sign, ends swapped with it")
+        swapped = {"data_0": 1.5, "data_p": -18.5, "data_m": 21.5, "data_top": -153.5, "data_bottom": 151.5}
+        figures = c.trim_figures(swapped)
+        self.assertAlmostEqual(figures["trim_lsb_mv"], -2.5)
+        self.assertAlmostEqual(figures["trim_top_mv"], -155.0)
+        self.assertAlmostEqual(figures["trim_bottom_mv"], 150.0)
+
+    def test_ends_against_the_lsb_fail(self):
+        print("test: ends on the wrong sides or short of the LSB codes fail")
+        for top, bottom in ((-153.5, 151.5), (151.5, 151.5), (15.0, -153.5), (151.5, -15.0)):
+            with self.subTest(top=top, bottom=bottom), self.assertRaises(c.CharError):
+                c.trim_figures({**self.KNOWN, "data_top": top, "data_bottom": bottom})
+
+    def test_missing_and_garbled_thresholds_fail(self):
+        print("test: missing, nan and flat trim thresholds fail")
+        for name in self.KNOWN:
+            with self.subTest(missing=name), self.assertRaises(c.CharError):
+                c.trim_figures({k: v for k, v in self.KNOWN.items() if k != name})
+        with self.assertRaises(c.CharError):
+            c.trim_figures({**self.KNOWN, "data_top": float("nan")})
+        with self.assertRaises(c.CharError):
+            c.trim_figures({**self.KNOWN, "data_p": 1.5, "data_m": 1.5})
+
+    def test_trim_pins(self):
+        print("test: trim codes as seven two's complement bits")
+        self.assertEqual(c.trim_lines(-64), [f"Vt{k} t{k} 0 {c.level(k == 6)}" for k in range(7)])
+        self.assertEqual(c.trim_lines(63), [f"Vt{k} t{k} 0 {c.level(k != 6)}" for k in range(7)])
+        self.assertEqual(c.trim_lines(-1), [f"Vt{k} t{k} 0 {c.level(1)}" for k in range(7)])
+        for code in (64, -65):
+            with self.assertRaises(c.CharError):
+                c.trim_lines(code)
+        instance = [line for line in c.slicer_bench(0.48, 8, 10.0, 250.0) if line.startswith("Xs ")][0]
+        self.assertEqual(instance.split()[4:11], [f"t{k}" for k in range(7)])
+        self.assertEqual(instance.split()[11], "q")
+
+
 class SlicerKick(unittest.TestCase):
     def test_gain_of_a_known_line(self):
         print("test: gain of a pair against its reference, both signs")
