@@ -113,6 +113,18 @@ double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_m
     }
 }
 
+double trim_shift_mv(const Params &params, int code)
+{
+    double lsb = params.slicer_trim_lsb_mv;
+    if (std::abs(code) <= TRIM_LSB_CODE)
+        return code * lsb;
+    if (code > 0)
+        return TRIM_LSB_CODE * lsb + (code - TRIM_LSB_CODE) * (params.slicer_trim_top_mv - TRIM_LSB_CODE * lsb) /
+                                         (TRIM_TOP - TRIM_LSB_CODE);
+    return -TRIM_LSB_CODE * lsb + (code + TRIM_LSB_CODE) *
+                                      (params.slicer_trim_bottom_mv + TRIM_LSB_CODE * lsb) / (TRIM_BOTTOM + TRIM_LSB_CODE);
+}
+
 int slicer_pair(int index)
 {
     switch (slicer_kind(index)) {

@@ -75,11 +75,15 @@ double slicer_threshold_mv(int index, double delta_mv, int mon_level, bool cal_m
 int slicer_pair(int index);
 double slicer_sample_gain(const Params &params, int index);
 
-inline int trim_code(std::uint64_t bits6)
+inline int trim_code(std::uint64_t bits7)
 {
-    int code = int(bits6 & 0x3f);
-    return code >= 32 ? code - 64 : code;
+    int code = int(bits7 & 0x7f);
+    return code >= TRIM_TOP + 1 ? code - 2 * (TRIM_TOP + 1) : code;
 }
+
+// Threshold shift of a trim code, mV. The LSB holds within +-TRIM_LSB_CODE, and the shift runs
+// straight from there to the measured ends, where the trim pair compresses.
+double trim_shift_mv(const Params &params, int code);
 
 // PRBS7 Gray-mapped symbols of the far-end source, repeating every 127 symbols
 std::vector<int> prbs7_levels(unsigned seed);

@@ -1,5 +1,6 @@
 // Verilated training logic
 
+#include "link.hpp"
 #include "logic_port.hpp"
 
 #include "Vbaize_logic.h"
@@ -86,23 +87,17 @@ public:
         out.mon_level = top_->mon_level;
         out.cal_mode = top_->cal_mode;
         for (int i = 0; i < 20; ++i) {
-            int bit = 6 * i;
+            int bit = TRIM_BITS * i;
             std::uint64_t low = top_->trim[bit / 32] >> (bit % 32);
-            if (bit % 32 > 26)
+            if (bit % 32 > 32 - TRIM_BITS)
                 low |= std::uint64_t(top_->trim[bit / 32 + 1]) << (32 - bit % 32);
-            out.trim[std::size_t(i)] = trim_code_of(low);
+            out.trim[std::size_t(i)] = trim_code(low);
         }
         out.state = out.fail ? FAIL_STATE : int(out.status);
         return out;
     }
 
 private:
-    static int trim_code_of(std::uint64_t bits)
-    {
-        int code = int(bits & 0x3f);
-        return code >= 32 ? code - 64 : code;
-    }
-
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vbaize_logic> top_;
 };

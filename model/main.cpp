@@ -19,6 +19,7 @@
 #include <optional>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 using namespace model;
@@ -535,10 +536,48 @@ int logic_bench(const Options &options)
         cases.push_back(entry);
     }
 
-    // Calibration that cannot succeed
-    for (auto [name, index] : {std::pair<const char *, int>{"offset_data_slicer", 5}, {"offset_edge_slicer", 17}}) {
-        Case entry{name, base, ends_in_fail(statuses.offset), true};
-        entry.run.offset_extra_mv[std::size_t(index)] = 120.0;
+    // Offsets past the old 6-bit range of +-32 codes, one each way, trimmed within two LSB
+    double reach_mv = std::min(std::fabs(params.slicer_trim_top_mv), std::fabs(params.slicer_trim_bottom_mv));
+    {
+        Case entry{"offset_wide_trimmed", base, {}};
+        entry.run.ppm = 300.0;
+        entry.run.offset_extra_mv[5] = 0.75 * reach_mv;
+        entry.run.offset_extra_mv[17] = -0.75 * reach_mv;
+        entry.judge = [params, reach_mv](const RunResult &result, std::string &why) {
+            if (!locks_cleanly(result, why))
+                return false;
+            for (auto [index, extra] : {std::pair<int, double>{5, 0.75 * reach_mv}, {17, -0.75 * reach_mv}}) {
+                int code = result.final_codes.trim[std::size_t(index)];
+                double residual = params.slicer_offset_mv[std::size_t(index)] + extra + trim_shift_mv(params, code);
+                if (std::abs(code) <= 32 || std::fabs(residual) > 2.0 * std::fabs(params.slicer_trim_lsb_mv)) {
+                    why = "slicer " + std::to_string(index) + " ended at trim " + std::to_string(code) + ", " +
+                          number_text(residual) + " mV off";
+                    return false;
+                }
+            }
+            return true;
+        };
+        cases.push_back(entry);
+    }
+
+    // Calibration that cannot succeed, past the lowest code on a data slicer and the highest on an edge slicer
+    for (auto [name, index, sign] : {std::tuple<const char *, int, double>{"offset_data_slicer", 5, 1.0},
+                                     {"offset_edge_slicer", 17, -1.0}}) {
+        Case entry{name, base, {}, true};
+        entry.run.offset_extra_mv[std::size_t(index)] = sign * 1.5 * std::max(std::fabs(params.slicer_trim_top_mv),
+                                                                               std::fabs(params.slicer_trim_bottom_mv));
+        int end = (sign > 0) == (params.slicer_trim_lsb_mv > 0) ? TRIM_BOTTOM : TRIM_TOP;
+        entry.judge = [fails = ends_in_fail(statuses.offset), index = index, end](const RunResult &result,
+                                                                                   std::string &why) {
+            if (!fails(result, why))
+                return false;
+            if (result.final_codes.trim[std::size_t(index)] != end) {
+                why = "slicer " + std::to_string(index) + " saturated at trim " +
+                      std::to_string(result.final_codes.trim[std::size_t(index)]) + ", not " + std::to_string(end);
+                return false;
+            }
+            return true;
+        };
         cases.push_back(entry);
     }
     {

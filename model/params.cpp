@@ -108,6 +108,8 @@ Params parse_params(const std::string &text, const std::string &origin)
         {"chain_dt_ps", &params.chain_dt_ps},
         {"slicer_aperture_offset_ps", &params.slicer_aperture_offset_ps},
         {"slicer_trim_lsb_mv", &params.slicer_trim_lsb_mv},
+        {"slicer_trim_bottom_mv", &params.slicer_trim_bottom_mv},
+        {"slicer_trim_top_mv", &params.slicer_trim_top_mv},
         {"slicer_noise_mv_rms", &params.slicer_noise_mv_rms},
         {"ref_sampler_delay_ps", &params.ref_sampler_delay_ps},
     };
@@ -257,6 +259,12 @@ Params parse_params(const std::string &text, const std::string &origin)
     // The sign is the circuit's, so a trim that lowers the threshold is modelled as measured.
     if (params.slicer_trim_lsb_mv == 0)
         reader.fail("slicer_trim_lsb_mv must not be zero");
+    if (params.slicer_trim_top_mv * params.slicer_trim_lsb_mv <= 0 ||
+        params.slicer_trim_bottom_mv * params.slicer_trim_lsb_mv >= 0)
+        reader.fail("slicer_trim_top_mv must have the sign of slicer_trim_lsb_mv and slicer_trim_bottom_mv the other");
+    if (std::fabs(params.slicer_trim_top_mv) < TRIM_LSB_CODE * std::fabs(params.slicer_trim_lsb_mv) ||
+        std::fabs(params.slicer_trim_bottom_mv) < TRIM_LSB_CODE * std::fabs(params.slicer_trim_lsb_mv))
+        reader.fail("the trim ends must lie beyond the codes that give slicer_trim_lsb_mv");
     if (params.deser_latency_ps < 0 || params.ref_sampler_delay_ps < 0 || params.slicer_noise_mv_rms < 0)
         reader.fail("latencies and noise must not be negative");
     if (params.ref_sampler_delay_ps >= 4000)

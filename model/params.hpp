@@ -13,6 +13,11 @@ constexpr int GAIN_CODES = 32;
 constexpr int PEAK_CODES = 8;
 constexpr int SLICERS = 20;
 constexpr int PHASES = 8;
+// signed slicer trim, and the codes either side of 0 that the LSB is measured between
+constexpr int TRIM_BITS = 7;
+constexpr int TRIM_TOP = (1 << (TRIM_BITS - 1)) - 1;
+constexpr int TRIM_BOTTOM = -(1 << (TRIM_BITS - 1));
+constexpr int TRIM_LSB_CODE = 8;
 constexpr int FINE_MAX = 1023;
 
 struct ParamError : std::runtime_error {
@@ -50,7 +55,10 @@ struct Params {
     std::array<Fir, PEAK_CODES> chain_peaking_fir;
 
     double slicer_aperture_offset_ps = 0;
+    // threshold step at the centre of the trim, and the shifts at the lowest and highest codes
     double slicer_trim_lsb_mv = 0;
+    double slicer_trim_bottom_mv = 0;
+    double slicer_trim_top_mv = 0;
     std::array<double, SLICERS> slicer_offset_mv{};
     double slicer_noise_mv_rms = 0;
     // lo, mid and hi pair at their slicers' instants over the chain waveform

@@ -202,7 +202,7 @@ private:
     bool decide(int index, double v_mv)
     {
         double threshold = slicer_threshold_mv(index, params_.delta_mv, outputs_.mon_level, outputs_.cal_mode) +
-                           offset_mv_[index] + outputs_.trim[index] * params_.slicer_trim_lsb_mv;
+                           offset_mv_[index] + trim_shift_mv(params_, outputs_.trim[index]);
         return slicer_sample_gain(params_, index) * v_mv + noise() > threshold;
     }
 
@@ -284,7 +284,7 @@ private:
         for (int kind = LO; kind <= HI; ++kind) {
             int index = slicer_index(phase, kind);
             double threshold = slicer_threshold_mv(index, params_.delta_mv, outputs_.mon_level, false) +
-                               offset_mv_[index] + outputs_.trim[index] * params_.slicer_trim_lsb_mv;
+                               offset_mv_[index] + trim_shift_mv(params_, outputs_.trim[index]);
             int boundary = 2 * kind - 2;
             double sampled = slicer_sample_gain(params_, index) * v[std::size_t(kind)];
             double margin = sent > boundary ? sampled - threshold : threshold - sampled;

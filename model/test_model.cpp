@@ -100,6 +100,25 @@ TEST(Params, MissingKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "slicer_sample_gain")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "slicer_pair_post_cursor")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_even_order 31 ")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_trim_top_mv")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "slicer_trim_bottom_mv")), ParamError);
+}
+
+TEST(Params, TrimEndsFollowTheLsb)
+{
+    std::string text = synthetic_text();
+    auto ends = [&](const std::string &lsb, const std::string &bottom, const std::string &top) {
+        std::string edited = without_line(text, "slicer_trim_lsb_mv", "slicer_trim_lsb_mv " + lsb);
+        edited = without_line(edited, "slicer_trim_bottom_mv", "slicer_trim_bottom_mv " + bottom);
+        return without_line(edited, "slicer_trim_top_mv", "slicer_trim_top_mv " + top);
+    };
+    EXPECT_NO_THROW(parse_params(ends("2.5", "-140", "150")));
+    EXPECT_NO_THROW(parse_params(ends("-2.5", "140", "-150")));
+    EXPECT_THROW(parse_params(ends("2.5", "140", "-150")), ParamError);
+    EXPECT_THROW(parse_params(ends("2.5", "-140", "-150")), ParamError);
+    EXPECT_THROW(parse_params(ends("2.5", "-140", "15")), ParamError);
+    EXPECT_THROW(parse_params(ends("2.5", "-15", "150")), ParamError);
+    EXPECT_THROW(parse_params(ends("2.5", "-140", "x")), ParamError);
 }
 
 TEST(Params, GarbledKeyFails)
@@ -463,9 +482,36 @@ TEST(Slicer, Thresholds)
     EXPECT_DOUBLE_EQ(slicer_threshold_mv(slicer_index(2, HI), delta, 16, true), 0.0);
     EXPECT_EQ(slicer_index(3, EDGE), 19);
     EXPECT_EQ(slicer_index(2, MON), 11);
-    EXPECT_EQ(trim_code(0x3f), -1);
-    EXPECT_EQ(trim_code(0x20), -32);
-    EXPECT_EQ(trim_code(0x1f), 31);
+    EXPECT_EQ(trim_code(0x7f), -1);
+    EXPECT_EQ(trim_code(0x40), -64);
+    EXPECT_EQ(trim_code(0x3f), 63);
+    EXPECT_EQ(trim_code(0x20), 32);
+    EXPECT_EQ(trim_code(0xc1), -63);
+}
+
+TEST(Slicer, TrimShiftFollowsTheLsbThenRunsToTheEnds)
+{
+    Params params = synthetic();
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, 63), 157.5);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, -64), -160.0);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, -8), -20.0);
+
+    // compressed ends, unequal so that swapped ends show
+    params.slicer_trim_top_mv = 130.0;
+    params.slicer_trim_bottom_mv = -100.0;
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, 8), 20.0);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, 35), 74.0);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, 63), 130.0);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, -36), -60.0);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, -64), -100.0);
+
+    // a trim that lowers the threshold, as measured
+    params.slicer_trim_lsb_mv = -2.5;
+    params.slicer_trim_top_mv = -100.0;
+    params.slicer_trim_bottom_mv = 130.0;
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, 1), -2.5);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, 63), -100.0);
+    EXPECT_DOUBLE_EQ(trim_shift_mv(params, -64), 130.0);
 }
 
 TEST(Slicer, EachBoundaryTakesItsOwnPair)
@@ -542,6 +588,8 @@ TEST(Slicer, TrimMovesTheDecisionAtTheRightCode)
     EXPECT_EQ(calibration_decision(-3), 0);
     EXPECT_EQ(calibration_decision(0), 0);
     EXPECT_EQ(calibration_decision(-31), 1);
+    EXPECT_EQ(calibration_decision(-64), 1);
+    EXPECT_EQ(calibration_decision(63), 0);
 }
 
 TEST(Deserialiser, EachSlicerLandsOnItsOwnBits)
