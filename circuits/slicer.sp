@@ -68,6 +68,8 @@ Npinv6 trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1
 * R-2R ladders for the trim pair gates
 * Ladder a takes the code in offset binary and ladder b its complement, so the
 * pair sees (2c+1) steps around a fixed common mode and stays linear.
+* 480k and 240k: under 2 uA from the bits, and with the attenuator below the gates
+* settle with a 1.3 ns time constant, inside the 6 words the search waits after a step.
 Ra0 vss la0 {480k*rscale}
 Ra1 trim0 la0 {480k*rscale}
 Ra2 la0 la1 {240k*rscale}

@@ -12,7 +12,7 @@ The line is terminated by 2 × 50 Ω to a centre tap held by 3 pF, so the line k
 
 The VGA drives the tap ladder. On each side a string of 520 Ω resistors carries a 96 µA tap current, so tap k sits k·Δ below the VGA output with Δ near 50 mV. A slicer on tap k of the positive side and tap m of the negative side decides v_d > (k − m)·Δ. The data slicers take the pairs (3,1), (2,2) and (1,3) for thresholds of +2Δ, 0 and −2Δ, and the edge slicers take (2,2). The monitor pair has its own tap on the positive side, whose current is steered by a 5-bit code, so its threshold is 2Δ + code·Δ/16 (3Δ at code 16). In calibration mode (`cal_mode` asserted) the CTLE inputs are shorted behind the coupling capacitors, and transmission gates in the ladder move the hi, lo and monitor pairs onto (2,2).
 
-Each of the 20 StrongARM slicers is followed by an SR latch and has a signed 6-bit offset trim. The trim pair beside the input pair is driven by two R-2R ladders, one on the code and one on its complement.
+Each of the 20 StrongARM slicers is followed by an SR latch and has a signed 7-bit offset trim. The 4-fin trim pair beside the 4-fin input pair is driven by two R-2R ladders, one on the code and one on its complement, in steps of about 2.4 mV over about ±150 mV (Blocks below).
 
 The host's `iref` must be a bandgap voltage over a resistor of the tap type, so that it scales as 1/rscale and Δ = I·R holds over the resistor corners. `bias_gen` copies it to the CTLE, VGA, tap ladder and DCO through two mirrors, both cascoded with fixed drain voltages. Every block deck that needs a bias, the characterisation and the lane bench feed 20 µA/rscale into the `iref` of `bias_gen` only, so each block is biased as in the lane.
 
@@ -48,7 +48,7 @@ The training logic (`rtl/baize_logic.sv`, module `baize_logic`) brings the lane 
 | `band[3:0]`, `fine[9:0]` | out | `clk_word` | ring band and fine codes |
 | `prop_up`, `prop_dn`, `prop_big` | out | `clk_word` | proportional step of the DCO and its size |
 | `peak[2:0]`, `gain[4:0]`, `mon_level[4:0]` | out | `clk_word` | CTLE peaking, VGA gain, monitor threshold |
-| `trim[119:0]` | out | `clk_word` | signed 6-bit trim of slicer i in `trim[6i+5:6i]` |
+| `trim[139:0]` | out | `clk_word` | signed 7-bit trim of slicer i in `trim[7i+6:7i]` |
 | `cal_mode` | out | `clk_word` | calibration mode (input shorted, every slicer on the (2,2) taps) |
 
 Slicer i is data slicer j of phase p for i = 4p + j (j: 0 lo, 1 mid, 2 hi, 3 monitor) and edge slicer p for i = 16 + p, which is the order of the trim pins of the lane.
@@ -81,7 +81,7 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 | 0x13 | PRBS_BITS_LOW | ro | bits checked, 15:0 | |
 | 0x14 | PRBS_BITS_HIGH | ro | bits checked, 31:16 (saturating) | |
 | 0x15 | TRAINED | ro | 4:0 gain, 10:8 peaking code, 12 peaking code held at an end of its range. These are the codes the calibration found, or the register's code while its manual bit is set. | |
-| 0x20 + i | TRIM_i | rw / ro | 5:0 trim of slicer i in manual mode (rw), 13:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
+| 0x20 + i | TRIM_i | rw / ro | 6:0 trim of slicer i in manual mode (rw), 14:8 present trim of slicer i (ro), for i = 0 to 19 | 0 |
 
 Writing 1 to CONTROL bit 0 restarts training from RESET at any time, and CONTROL bit 1 holds the sequencer in RESET. A manual bit replaces the trained value at the output and leaves the sequencer running. Under manual gain or peaking the calibration holds its own code at the register, so TRAINED reads the code applied. The peaking sums need the gain loop's balance, so manual gain holds the peaking code at PEAK as well, and you write PEAK with GAIN_SET. For a bench at fixed codes, set the manual bits you need and halt the sequencer.
 
@@ -114,7 +114,7 @@ The time-outs add up to 9.71 µs (607 ticks). While `fail` is low, `status` carr
 | 2 | band 15 does not reach the target at fine 768 |
 | 3 | frequency loop time-out |
 | 4 | offset calibration time-out |
-| 5 | offset calibration saturated (a slicer one-sided at trim +31 or -32) |
+| 5 | offset calibration saturated (a slicer one-sided at trim +63 or -64) |
 | 6 | phase acquisition time-out |
 | 7 | gain and peaking calibration time-out |
 | 8 | gain calibration saturated (it would pass gain 0 or 31) |
@@ -138,13 +138,13 @@ GAIN_CAL sets the gain and the peaking at the sampling instant that the phase lo
 | `band[3:0]`, `fine[9:0]` | in | ring band and fine codes |
 | `prop_up`, `prop_dn`, `prop_big` | in | proportional step of the phase loop, about 950 ppm with `prop_big` and 210 to 240 ppm without |
 | `peak[2:0]`, `gain[4:0]`, `mon[4:0]` | in | CTLE peaking, VGA gain and monitor threshold codes |
-| `trim_<slicer>[5:0]` | in | signed offset trim of each of the 20 slicers, two's complement |
+| `trim_<slicer>[6:0]` | in | signed offset trim of each of the 20 slicers, two's complement |
 | `cal_mode` | in | calibration mode: input short and every slicer on the (2,2) pair |
 | `dout[79:0]` | out | 16 symbols of 5 slicer bits at 1 GHz, launched on the falling edge of `clk_1g` |
 | `clk_1g`, `clk_word` | out | 1 GHz and 500 MHz clocks to the logic |
 | `vdd`, `vss` | supply | 0.7 V ±5% |
 
-The logic drives the control inputs of the lane. Its `div_rst` drives the lane's `div_rst`, `mon_level` drives `mon`, and `trim[6i+5:6i]` drives the trim pins of slicer i. The logic and the reference phase sampler are not part of this netlist.
+The logic drives the control inputs of the lane. Its `div_rst` drives the lane's `div_rst`, `mon_level` drives `mon`, and `trim[7i+6:7i]` drives the trim pins of slicer i. The logic and the reference phase sampler are not part of this netlist.
 
 ## Link model
 

@@ -56,7 +56,9 @@ Every tick the loop converts the stamp from Gray code, takes the difference modu
 
 ### Offset calibration
 
-All 20 slicers are trimmed at once in calibration mode. Each slicer gives 8 samples a word (data slicer j of phase p at bit 5s + j for s mod 4 = p, edge slicer p at bit 5s + 4). After 16 words of settling, a 6-step binary search sets one trim bit a window, in offset binary from trim 0. A slicer reading 1 in more than half of its samples keeps the trial bit, because a positive trim raises its threshold. Each step waits 6 words after the trim change and counts 16 words (first pass) or 8 words (second pass). A last window at the result marks a slicer as saturated if it reads 1 in more than 7/8 of its samples at +31, or in fewer than 1/8 at -32.
+All 20 slicers are trimmed at once in calibration mode. Each slicer gives 8 samples a word (data slicer j of phase p at bit 5s + j for s mod 4 = p, edge slicer p at bit 5s + 4). After 16 words of settling, a 7-step binary search sets one trim bit a window, in offset binary from trim 0. A slicer reading 1 in more than half of its samples keeps the trial bit, because a positive trim raises its threshold. Each step waits 6 words after the trim change and counts 16 words (first pass) or 8 words (second pass). A last window at the result marks a slicer as saturated if it reads 1 in more than 7/8 of its samples at +63, or in fewer than 1/8 at -64.
+
+The first pass reports 195 words after it starts and the second 131 words. The time-out of 31 ticks cannot expire before 240 words, so it holds the search with 45 words to spare at the first pass.
 
 ### Phase detector and loop filter
 
@@ -145,7 +147,7 @@ The PRBS7 checker predicts every bit from the 6th and 7th bits before it (b[n] =
 | `make logic-lint` | `verilator --lint-only -Wall` and `iverilog -g2012` on `rtl/` | no warnings, two waivers (the monitor bits are unused in the phase detector, and the edge bits in the gain calibration) |
 | `make logic-reset` | Icarus reset test: reset from power-up with the word clock stopped until `div_rst` falls, reset with both clocks running, and reset with a word clock that never starts | `reset_unknown_outputs = 0`, and `fail` with status 12 when the word clock never starts |
 | `make logic-reset-bad` | the same test on a copy of `rtl/` whose read-data register has lost its reset (`tests/logic/reset_bad.patch`) | `reset_unknown_outputs = 16`, so the test fails as it must |
-| `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 30 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS, trims within 5 mV and TRAINED equal to the codes on the pins in four training cases, and a slicer offset of 100 mV that ends in FAIL with code 5 |
+| `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 120 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS, trims within 5 mV and TRAINED equal to the codes on the pins in four training cases, and a slicer offset of 170 mV of each sign that ends in FAIL with code 5 at trim -64 or +63 |
 | `make logic-synth` | Yosys `read_slang` and `synth` | statistics in `build/rtl/synth.log` |
 
-The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run, training locked 3.5 to 4.7 µs after `rst_n` rose in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 6.6 to 9.7 ppm from 4 GHz. The behavioural lane has no peaking, and its peaking sum stayed within the noise guard, so the code stayed at 5 and TRAINED read back the gain and peaking codes on the pins. The closed-loop bench around the C++ model is described in `doc/model.md`.
+The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run on commit 17c529c, training locked 3.6 to 4.0 µs after `rst_n` fell in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 6.6 to 9.7 ppm from 4 GHz. The behavioural lane has no peaking, and its peaking sum stayed within the noise guard, so the code stayed at 5 and TRAINED read back the gain and peaking codes on the pins. The closed-loop bench around the C++ model is described in `doc/model.md`.

@@ -43,7 +43,7 @@ The VGA compression is applied to that sum as v × (1 − c × (v/v3)²), with c
 
 ### Slicers
 
-Each of the 20 slicers decides on the waveform of its own tap pair. The pulse is taken on the mid pair, and the lo and hi pairs hang at other depths of the ladder's strings, so each pair k sees v_k = compress(s(t) + d_k × s(t − 62.5 ps)), where s is the sum of the pulses before compression and d_k is the pair's share of the waveform one UI earlier (`slicer_pair_post_cursor`, 0 for the mid pair). A slicer decides whether g_k × v_k plus its own noise sample exceeds its threshold, where g_k is its pair's gain at the sampling instant (`slicer_sample_gain`). The monitor slicers take the hi pair, because they share its taps, and the edge slicers take the mid pair. The thresholds are −2D, 0 and +2D for the lo, mid and hi slicers and 2D + mon × D/16 for the monitor slicer, where D is `delta_mv`. The edge slicers use 0. Every slicer adds its own offset, which is the sum of its systematic offset from the file, an optional seeded mismatch and an optional offset given for one run, and it adds trim × `slicer_trim_lsb_mv` for its signed trim code. In calibration mode (`cal_mode` asserted) every pair's waveform is 0 and every threshold is 0 plus offset and trim, as on the (2,2) tap pair. The noise is an independent Gaussian sample for each decision.
+Each of the 20 slicers decides on the waveform of its own tap pair. The pulse is taken on the mid pair, and the lo and hi pairs hang at other depths of the ladder's strings, so each pair k sees v_k = compress(s(t) + d_k × s(t − 62.5 ps)), where s is the sum of the pulses before compression and d_k is the pair's share of the waveform one UI earlier (`slicer_pair_post_cursor`, 0 for the mid pair). A slicer decides whether g_k × v_k plus its own noise sample exceeds its threshold, where g_k is its pair's gain at the sampling instant (`slicer_sample_gain`). The monitor slicers take the hi pair, because they share its taps, and the edge slicers take the mid pair. The thresholds are −2D, 0 and +2D for the lo, mid and hi slicers and 2D + mon × D/16 for the monitor slicer, where D is `delta_mv`. The edge slicers use 0. Every slicer adds its own offset, which is the sum of its systematic offset from the file, an optional seeded mismatch and an optional offset given for one run, and it adds the threshold shift of its signed 7-bit trim code. Within ±8 codes the shift is code × `slicer_trim_lsb_mv`, and beyond them it runs straight to `slicer_trim_top_mv` at +63 or `slicer_trim_bottom_mv` at −64, the shifts that the characterisation measures at the end codes, so a slicer saturates the model's trim where it saturates the circuit's. In calibration mode (`cal_mode` asserted) every pair's waveform is 0 and every threshold is 0 plus offset and trim, as on the (2,2) tap pair. The noise is an independent Gaussian sample for each decision.
 
 The gains are below 1 because the slicers disturb their own taps. When a clock rises, the input pairs of its four data slicers start to draw current and pull the two taps of each pair toward each other (kickback), and the ladder has not recovered by the aperture offset. The chain pulse is taken with the slicer inputs held, so it does not contain this. The characterisation therefore runs the chain at gain code 8 with 16 PRBS7 symbols twice, once with the 20 slicers switching on eight bench clocks shaped like `clk0` and once with the held input loads of the chain decks. The clocks place every data slicer's instant (the clock's mid-rail rise plus `slicer_aperture_offset_ps`) at the pulse's largest sample. At those instants the held deck gives each pair's fit to the held mid pair, a_k × (mid(t) + d_k × mid(t − 62.5 ps)) plus an offset, and the switching deck gives the least-squares slope of the pair against its own held samples. The gain g_k is that slope times a_k, and every offset is dropped. At tt the switching decks scale every pair by 0.93 to 0.94 with about 1 mV rms left, the hi pair adds 1.6% and the lo pair takes away 1.1% of the waveform one UI earlier, and with doubled wires at ss_hot the hi pair's share grows to 2.5%.
 
@@ -123,8 +123,9 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `lock_plus300`, `lock_minus300` | data at +300 and −300 ppm | lock time at most 10 µs, no errors in the words and in the logic's checker from `locked` on, FLL residual within 100 ppm |
 | `dco_offset_1000ppm` | ring table 1000 ppm fast | FLL residual within 100 ppm and a clean lock within 10 µs |
 | `ref_phase_00` to `ref_phase_15` | ring start delayed by 125 ps × k, minus or plus 8 ps for even k, at ±300 ppm in turn | FLL residual within 100 ppm and a clean lock within 10 µs |
-| `offset_data_slicer` | +120 mV on slicer 5 (`d1_mid`) | `fail` with the offset-saturated status (5), counted in `calfail_cases` |
-| `offset_edge_slicer` | +120 mV on slicer 17 (`e1`) | the same |
+| `offset_wide_trimmed` | +0.75 and −0.75 times the smaller trim end on slicers 5 (`d1_mid`) and 17 (`e1`), at +300 ppm | a clean lock, both trims beyond ±32 codes and each slicer within two LSB of 0 |
+| `offset_data_slicer` | +1.5 times the larger trim end on slicer 5 (`d1_mid`) | `fail` with the offset-saturated status (5) and slicer 5 at trim −64, counted in `calfail_cases` |
+| `offset_edge_slicer` | −1.5 times the larger trim end on slicer 17 (`e1`) | the same, with slicer 17 at trim +63 |
 | `ring_stopped` | ring stopped 1 µs after reset | `fail` with the no-clock status (12) |
 | `lock_detect_stuck_off` | +300 ppm with the logic's `locked` held low by the model | no lock time (review V2) |
 | `prop_step_at_lock` | +300 ppm | `prop_big` asserted before lock and never while locked |
@@ -177,6 +178,6 @@ The lane bench also runs the model. It takes its codes from a training run at 0 
 
 ## Tests
 
-`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`), and so is a garbled or missing levels or samples file.
+`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the trim shift at the LSB codes and at both ends with unequal ends and with a reversed trim, the trim ends' signs and reach against the LSB, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`), and so is a garbled or missing levels or samples file.
 
 `tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the fit of a pair to the mid pair now and one UI earlier with shares of either sign, and that short, unequal, nan or inseparable samples fail for it, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail.
