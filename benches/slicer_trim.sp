@@ -33,19 +33,20 @@ Cqb qb 0 {1f*cscale}
 
 .control
 * codes -64 -1 0 +1 +63 as two's complement bits, then code 0 four times with
-* a 10 mV threshold shift on one input, trim, cross NMOS and cross PMOS device
-compose c0 values 0 1 0 1 1 0 0 0 0
-compose c1 values 0 1 0 0 1 0 0 0 0
-compose c2 values 0 1 0 0 1 0 0 0 0
-compose c3 values 0 1 0 0 1 0 0 0 0
-compose c4 values 0 1 0 0 1 0 0 0 0
-compose c5 values 0 1 0 0 1 0 0 0 0
-compose c6 values 1 1 0 0 0 0 0 0 0
+* a 10 mV threshold shift on one input, trim, cross NMOS and cross PMOS device,
+* then codes -63 and +62 for the steps at the ends
+compose c0 values 0 1 0 1 1 0 0 0 0 1 0
+compose c1 values 0 1 0 0 1 0 0 0 0 0 1
+compose c2 values 0 1 0 0 1 0 0 0 0 0 1
+compose c3 values 0 1 0 0 1 0 0 0 0 0 1
+compose c4 values 0 1 0 0 1 0 0 0 0 0 1
+compose c5 values 0 1 0 0 1 0 0 0 0 0 1
+compose c6 values 1 1 0 0 0 0 0 0 0 1 0
 let failed = 0
 let shift = 0.01
 
 let k = 0
-while k < 9
+while k < 11
   let v0 = c0[k]
   let v1 = c1[k]
   let v2 = c2[k]
@@ -132,12 +133,20 @@ while k < 9
   if k = 8
     let thplat = th
   end
+  if k = 9
+    let thm63 = th
+  end
+  if k = 10
+    let thp62 = th
+  end
   let k = k + 1
 end
 
 * LSB as the mean step over the whole code range
 let lsb = (thp63 - thm64)/127
 let lsbmid = (thp1 - thm1)/2
+let lsbbottom = thm63 - thm64
+let lsbtop = thp63 - thp62
 let pos = thp63 - th0
 let neg = thm64 - th0
 * threshold per mV of device threshold, and the slicer's own offset sigma
@@ -158,6 +167,8 @@ else
   echo "slicer_trim_range_pos_mv = $&pos"
   echo "slicer_trim_range_neg_mv = $&neg"
   echo "slicer_trim_lsb_centre_mv = $&lsbmid"
+  echo "slicer_trim_lsb_bottom_mv = $&lsbbottom"
+  echo "slicer_trim_lsb_top_mv = $&lsbtop"
   echo "slicer_sensitivity_input = $&sinp"
   echo "slicer_sensitivity_trim = $&strim"
   echo "slicer_sensitivity_cross_nmos = $&slat"
