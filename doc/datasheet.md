@@ -193,7 +193,7 @@ The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the sec
 | `ctle` | `circuits/ctle.sp` | 17 | DC gain −5.2 dB, peaking 9.7 dB at 8 GHz at code 7 |
 | `vga` | `circuits/vga.sp` | 36 | −5.0 to +18.6 dB, 12.1 GHz at code 31, compression 2.4 to 2.9% (codes 6 to 20) |
 | `tap_ladder` | `circuits/tap_ladder.sp` | 57 | Δ 49.8 mV, −1.8 dB at 12 GHz on the mid pair, tap-to-slicer delays within 0.88 ps |
-| `slicer` | `circuits/slicer.sp` | 33 | 40 ps at 5 mV, aperture 4.2 ps, trim LSB 2.5 mV, range +78/−81 mV |
+| `slicer` | `circuits/slicer.sp` | 35 | 39.5 ps at 5 mV, aperture 4.0 ps, trim LSB 2.4 mV, range +152/−154 mV |
 | `ring_dco` | `circuits/ring_dco.sp` | 101 | 2.64 to 6.35 GHz over 16 bands, fine step at most 112 ppm |
 | `clk_buf` | `circuits/clk_buf.sp` | 72 | rail to rail, spacing error 0.33 ps with its bench loads |
 | `retimer` | `circuits/retimer.sp` | 816 | setup at least 76 ps and hold at least 74 ps over three ranks |
@@ -282,7 +282,7 @@ The model's sub-eye at the loop's instants lies 14.7% under the best fixed delay
 
 ### Logic
 
-The `logic` bench ran 41 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
+The `logic` bench ran 41 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure (42 with `offset_wide_trimmed` since the trim gained its seventh bit, also without a failure on commit d15ae3b), both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
 
 ### Ring and bias
 
@@ -312,8 +312,8 @@ With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 G
 | VGA: −3 dB bandwidth at code 31 (GHz) | 12.1 | 12.2 | 14.5 | 12.6 | 16.9 | 14.5 | 9.4 |
 | VGA: level compression, smallest and largest over codes (%) | 1.9 to 3.1 | 8.6 to 10.3 | −1.9 to 2.2 | 9.5 to 11.2 | 8.9 to 17.8 | −1.9 to 2.2 | −3.2 to -2.6 |
 | Tap ladder: Δ (mV), tap-to-slicer delay spread (ps) | 49.8, 0.88 | 49.7, 1.10 | 48.1, 0.96 | 51.1, 0.89 | 48.2, 1.10 | 48.1, 0.96 | 50.3, 0.73 |
-| Slicer: resolution time at 5 mV (ps) | 40.1 | 57.8 | 51.5 | 38.1 | 50.9 | 45.6 | 31.8 |
-| Slicer: trim LSB (mV), trim range (mV) | 2.53, +78/−81 | 2.43, +76/−78 | 2.31, +72/−74 | 2.44, +75/−78 | 2.41, +75/−77 | 2.27, +71/−73 | 2.71, +84/−87 |
+| Slicer: resolution time at 5 mV (ps) | 39.5 | 57.1 | 50.9 | 37.6 | 50.2 | 45.0 | 31.4 |
+| Slicer: trim LSB (mV), trim range (mV) | 2.41, +152/−154 | 2.33, +147/−149 | 2.19, +138/−140 | 2.32, +146/−149 | 2.28, +144/−146 | 2.12, +134/−135 | 2.60, +164/−166 |
 | Retimer: smallest setup, hold over three ranks (ps) | 74.2, 74.2 | 66.6, 79.1 | 70.2, 76.7 | 75.2, 73.6 | 66.6, 79.1 | 70.2, 76.7 | 79.3, 70.9 |
 | Dividers: 2 GHz and 1 GHz periods (ps), reset state | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held |
 | Divider reset: failures in 15 release instants | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -323,7 +323,7 @@ With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 G
 | Ring: smallest band overlap (of a band), largest fine step (ppm) | 0.419, 112.2 | 0.374, 106.1 | 0.356, 111.2 | 0.431, 113.2 | 0.257, 101.2 | 0.357, 110.6 | 0.443, 130.4 |
 | Ring: proportional steps, big and small (ppm) | 810, 179 | 703, 156 | 779, 171 | 910, 202 | 712, 158 | 791, 175 | 1000, 222 |
 
-With the shunt every one of the 98 runs ended without error (`crossed_summary: 98 runs read, 0 failed`).
+With the shunt every one of the 98 runs ended without error (`crossed_summary: 98 runs read, 0 failed`). The two slicer rows come from the 7-bit trim instead, with `benches/run_deck.sh benches/slicer_trim.sp C` on commit 300eedc and `benches/run_deck.sh benches/slicer_timing.sp C` on commit d15ae3b (design notes, Slicer trim range against the whole offset). The trim LSB in that row is the mean step from code −64 to +63.
 
 The locked corners stay as they are. What misses a budget at a crossing, none of it mended: the VGA's level compression (9.5 to 11.2% at `ff_hot_lv` and 8.9 to 17.8% at `ss_hot_rc_low`, against 5% at ±150 mV; 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), the VGA's top gain (9.6 dB at code 31 at `ss_hot_rc_low`, against the plan's +12 dB) and its bandwidth (9.4 GHz at code 31 at `ff_cold_rc_high`, against 12 GHz), the front end's smallest saturation margin (0.8 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), the ring's band overlap (0.257 of a band at `ss_hot_rc_low` against a third) and the largest fine step (130.4 ppm at `ff_cold_rc_high` against 130 ppm). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's (0.05 to 0.28 ps, `lane.phase_spacing_error_ps`). The lane itself was not run at the crossings. All of it is listed as `crossed_corners` in `signoff/pending`.
 

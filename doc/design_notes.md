@@ -1027,3 +1027,35 @@ Symptom: the doubled-wire lane at ff_cold of `make wire2-lanes` on commit 18e9a1
 ## Cost of the ring bench chains
 
 Symptom: each ring bench took 150 to 200 CPU s, and the twelve ring runs of a clean-clone CI run (eight in the spec group, four in the ring fault) about 2,050 of its 11,052 to 11,564 CPU s. Cause: the three chain decks, which switch through every band at fine 0 and full scale, took 90 to 110 CPU s of it at the 1 ps step limit of the held runs, although they only place the band ends, which the coverage rows hold with hundreds of MHz to spare. Fix: the chains run at a 2 ps step limit (`CHAIN_TMAX_PS`), and the held and step runs keep 1 ps. Result (`signoff sim signoff/baize.toml ring --corner C`, schematic, one corner at a time on commit 78fa77f with the change, against the clean-clone CI run on commit 78fa77f): the bench takes 114 to 139 CPU s against 153 to 199, the lowest band end reads 32 to 92 ppm lower and the highest 406 to 1,235 ppm lower (1,235 ppm at 8.25 GHz at ff_cold), and the band overlap moves by at most 0.001. The fine code that holds 4 GHz moves by up to 3 codes with the band table, so the held-run figures at that code move with it (at tt the large proportional step reads +791.5 and −822.2 ppm against +809.6 and −809.4, and the smallest fine step 71.8 against 65.9 ppm). No row moves past a limit.
+
+## Slicer trim range against the whole offset
+
+Symptom: the 6-bit trim reached +78/−81 mV at tt and ±72 to ±87 mV over the corners, while the whole untrimmed offset at a slicer is 21.8 to 27.0 mV σ. That offset is the slicer's own (18.4 mV σ at tt from the input pair, the trim pair and the cross devices) together with the chain's, the ladder's and the bias's at the (2,2) taps (14.7, 11.6, 14.7 and 19.8 mV σ at tt, ss_hot, ss_cold and ff_cold). The range covered only 3.1 to 3.45σ, so 1 to 3% of dies would saturate a trim. Cause: the trim was sized against the input pair's 14 mV σ alone.
+
+Fix: a wider trim. Smaller offsets cannot reach the plan's 4σ. At ff_cold the chain part alone is 19.8 mV σ, whose 4σ of 79 mV already fills the old range, so no input or cross device size would do, and larger input devices would also load the taps and raise the kickback. The trim gained a seventh bit instead, and the signal path is left alone. The sizes are:
+
+| Part | Before | Now | Reason |
+|---|---|---|---|
+| Trim pair | 2 fins | 4 fins | 0.85 of the input pair's gain per gate mV at tt (0.45 before), so the same gate swing moves the threshold twice as far |
+| R-2R ladders and bit inverters | 6 bits | 7 bits, same 480 kΩ and 240 kΩ | the gate step halves to 3.0 mV differential a code at 0.7 V, so the LSB stays near 2.4 mV |
+| Attenuator, gate capacitors | 1.76 MΩ, 2 × 1.54 MΩ, 2 fF | unchanged | the gate swing stays ±195 mV differential, where the trim pair is still near linear, and the gates settle with a 1.3 ns time constant |
+| Input pair, cross devices, tail | 4, 4 and 3, 10 fins | unchanged | no change to the tap load, the kickback or the clock load |
+
+A 2-fin pair with twice the gate swing would drive one trim gate toward its threshold and compress the range, so that was not tried.
+
+The trim decks of the characterisation (`python3 benches/characterise.py --corner C`, decks `slicer_th_data_*` at the mid pair's common mode, on commit 300eedc) and the block deck (`benches/run_deck.sh benches/slicer_trim.sp C` at 0.48 V, on the same commit) give, from the schematic:
+
+| Corner | LSB between codes ±8 (mV) | Range at codes −64 and +63 (mV) | Block deck: mean LSB, steps at the two ends (mV) | Block deck: range (mV) | Own σ (mV) | Chain, ladder and bias σ (mV) | Whole σ (mV) | Range over whole σ |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.33 | −145.5 / +142.5 | 2.41, 2.32, 2.32 | −154.1 / +152.0 | 21.6 | 14.7 | 26.2 | 5.4 |
+| ss_hot | 2.22 | −141.7 / +139.9 | 2.33, 2.32, 2.26 | −149.1 / +147.1 | 23.8 | 11.6 | 26.4 | 5.3 |
+| ss_cold | 2.16 | −132.3 / +130.9 | 2.19, 2.04, 2.04 | −139.6 / +138.2 | 21.3 | 14.7 | 25.9 | 5.1 |
+| ff_cold | 2.49 | −150.0 / +148.1 | 2.50, 2.38, 2.41 | −159.8 / +157.8 | 20.9 | 19.8 | 28.8 | 5.1 |
+
+The ratio takes the smaller end of the characterisation's range. The chain, ladder and bias figures are those of the review's Monte Carlo, and the own σ comes from the block deck, which shifts the threshold of one input device, one trim device, one cross NMOS and one cross PMOS by 10 mV (`delvtrand`) and sums pairs of each at 20 mV/√fins. Its sensitivities at tt are 1.00, 0.85, 0.76 and 0.14 mV per mV. On the 6-bit slicer the same deck gives 1.00, 0.45, 0.64 and 0.13, which is 19.2 mV σ against the review's 18.4. The bigger trim pair adds its own mismatch (12.1 mV σ for the pair against 9.0) and takes a larger share of the tail current, which raises the cross NMOS's weight, so the slicer's own offset grew by about 2.4 mV σ. The range still covers 5.1σ or more at every corner, and the chain part could grow to 24.8 mV σ at ss_cold and 25.7 to 30.6 mV σ at the other corners, at least 10 mV σ more than now, before the ratio falls to 4. The offset bench, which is not built, will measure the ratio over its seeds.
+
+What it costs, from the schematic at tt: the resolution time at 5 mV is 39.5 ps against 40.1 ps (`slicer_timing.sp`), the slicer draws 8.56 µW against 8.34 µW, and the input-referred noise of the characterisation rose from 5.03 to 6.03 mV rms, because the trim pair now adds almost as much channel noise as the input pair (7.66, 5.30 and 4.64 mV rms at ss_hot, ss_cold and ff_cold against 6.29, 4.48 and 4.00 at the last sign-off). The two end-code decks add 3.5 CPU s to the characterisation at tt (the `slicer_th` decks took 8.6 s against 5.1 s), and the whole characterisation took 230.4 CPU s against 241.2 s for commit fb856d8 run beside it, which lies inside the spread from the load. The logic's search takes one more window, so the first offset pass reports 195 words after entry against 172 and the second 131 against 116, inside the 31-tick time-out (240 words at the earliest). The mean step, the step at the centre and the steps at both ends are under 3 mV at every corner, the largest being the mean step of 2.50 mV at ff_cold. The steps in between were not measured one by one.
+
+The step grows from the centre outward (2.21 mV at the centre and 2.41 mV on average at tt) and falls a little toward the ends, because a trim device that takes more gate voltage also takes more of the shared tail current. The model therefore keeps the LSB measured between codes ±8 inside that span and runs straight to the measured ends beyond it (`slicer_trim_bottom_mv`, `slicer_trim_top_mv`), so a slicer saturates in the model where it saturates in the circuit.
+
+Result, from the schematic at tt on commit 300eedc: the lane (`python3 benches/lane.py --corner tt`) gave 0 errors in 270 bits, a smallest sub-eye of 72.24 mV and a width of 0.607 UI (71.8 mV and 0.607 UI at the last sign-off), with the model 0.69% under it, on trims of at most 1 code. The model bench (`signoff sim signoff/baize.toml model --corner tt`) locked in 3.974 µs against 3.861 µs at the last sign-off, and its jitter tolerance estimate fell from 0.419 to 0.394 UIpp with the higher noise. The logic bench on the regenerated `tests/cases/model_params_tt.txt` ran 42 cases without a failure, among them `offset_wide_trimmed`, which trims ±107 mV with codes past ±32, and the two saturation cases, which end at trim −64 and +63. The lanes at ss_hot, ss_cold and ff_cold and the doubled-wire runs were not run with the new slicer.
