@@ -78,11 +78,11 @@ double slicer_sample_gain(const Params &params, int index);
 inline int trim_code(std::uint64_t bits7)
 {
     int code = int(bits7 & 0x7f);
-    return code >= TRIM_TOP + 1 ? code - 2 * (TRIM_TOP + 1) : code;
+    return code > TRIM_TOP ? code - (1 << TRIM_BITS) : code;
 }
 
 // Threshold shift of a trim code, mV. The LSB holds within +-TRIM_LSB_CODE, and the shift runs
-// straight from there to the measured ends, where the trim pair compresses.
+// straight from there to the shifts measured at the end codes.
 double trim_shift_mv(const Params &params, int code);
 
 // PRBS7 Gray-mapped symbols of the far-end source, repeating every 127 symbols
