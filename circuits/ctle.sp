@@ -7,8 +7,8 @@ Nbias ibias ibias vss vss nmos_lvt l=20n nfin=10
 
 * Input pair with split tails
 * 100 fins: 6 uA a fin puts gm/Id near 11 for gain at 0.7 V
-Ninp outn inp srcp vss nmos_lvt l=20n nfin=100
-Ninn outp inn srcn vss nmos_lvt l=20n nfin=100
+Ninp outn gatep srcp vss nmos_lvt l=20n nfin=100
+Ninn outp gaten srcn vss nmos_lvt l=20n nfin=100
 * 300 fins: 30x the diode for 600 uA a side, low density for a Vdsat
 * under 0.1 V so the tails stay saturated at ss_cold
 Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=300
@@ -59,15 +59,33 @@ Nvcm vcm ibias vss vss nmos_lvt l=20n nfin=10
 Rvcm vdd vcm {5k*rscale}
 Cvcm vcm vss {500f*cscale}
 
-* Calibration input short
-* The PMOS does the work because the inputs sit near 0.58 V, where the
-* NMOS has little gate drive. 24 fins put about 500 ohm across the inputs,
-* far below the 40 kohm of the bias resistors.
-Nshortn inp cal inn vss nmos_lvt l=20n nfin=8
-Nshortp inp calb inn vdd pmos_lvt l=20n nfin=24
-* 2 fins: drives only the PMOS gate
+* Calibration isolation
+* In calibration mode the series gates open and the hold gates tie the pair
+* gates to vcm, so the slicers are trimmed with no data on them. A shunt
+* across the inputs cannot do this, because the coupling capacitors'
+* reactance is far below any practical shunt at the data's frequencies.
+* The outer side of each coupling capacitor floats on its 20 kohm bias
+* while isolated. The gates are PMOS only: at the 0.6 V input bias an NMOS
+* has under 0.1 V of gate drive.
+* 48 fins: 170 ohm at tt and 270 ohm at ss_hot into the pair's 4 fF keep the
+* chain within 0.1 dB of the earlier input up to 16 GHz. The isolation
+* falls 6 dB a doubling and is still 68 dB at 8 GHz at ss_hot.
+Npassp inp calg gatep vdd pmos_lvt l=20n nfin=48
+Npassn inn calg gaten vdd pmos_lvt l=20n nfin=48
+* 8 fins: 1.0 to 1.6 kohm to vcm, which its 500 fF holds; 16 fins would gain
+* 6 dB of isolation that is not needed
+Nholdp gatep calb vcm vdd pmos_lvt l=20n nfin=8
+Nholdn gaten calb vcm vdd pmos_lvt l=20n nfin=8
+
+* Gate drivers
+* Both series gates share one locally driven gate net, so the data coupled
+* through their overlaps cancels on it instead of reaching the other side.
+* 2 fins: drives only the hold gates and the next inverter
 Ncalbn calb cal vss vss nmos_lvt l=20n nfin=2
 Ncalbp calb cal vdd vdd pmos_lvt l=20n nfin=2
+* 4 fins: holds the 96 series-gate fins at a rail
+Ncalgn calg calb vss vss nmos_lvt l=20n nfin=4
+Ncalgp calg calb vdd vdd pmos_lvt l=20n nfin=4
 
 Cw_srcp srcp vss {0.15f*wire_scale}
 Cw_srcn srcn vss {0.15f*wire_scale}
@@ -79,4 +97,7 @@ Cw_peak1b peak1b vss {0.15f*wire_scale}
 Cw_peak2a peak2a vss {0.15f*wire_scale}
 Cw_peak2b peak2b vss {0.15f*wire_scale}
 Cw_calb calb vss {0.15f*wire_scale}
+Cw_calg calg vss {0.15f*wire_scale}
+Cw_gatep gatep vss {0.15f*wire_scale}
+Cw_gaten gaten vss {0.15f*wire_scale}
 .ends ctle
