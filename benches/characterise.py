@@ -105,6 +105,9 @@ PEAKING_LOW_HZ = 10e6
 PEAKING_FIRST_TAP = -32
 PEAKING_TAPS = 800
 
+# worst-case data left on the (2,2) taps in calibration mode
+CAL_RESIDUAL_LIMIT_MV = 2.0
+
 # slicer decks
 CLOCK_ROOM_PS = 30.0
 TRIM_CODE = 8
@@ -1594,11 +1597,12 @@ def response(columns, name, first_hz, step_hz, count=None):
 
 
 def peaking_fir(ratio, points=PEAKING_POINTS, step_hz=PEAKING_STEP_HZ, roll_hz=PEAKING_ROLL_HZ,
-                first=PEAKING_FIRST_TAP, taps=PEAKING_TAPS):
+                first=PEAKING_FIRST_TAP, taps=PEAKING_TAPS, beyond=1.0):
     """Impulse response on the pulse grid of a ratio given at every bin from 0 Hz up, as (taps, dropped).
 
-    The ratio is 1 above its last bin. dropped is the sum of the magnitudes of the samples on the circle
-    outside the kept taps, which bounds the pulse error of the truncation relative to the pulse's peak."""
+    The ratio rolls off to beyond above its last bin. dropped is the sum of the magnitudes of the samples on
+    the circle outside the kept taps, which bounds the pulse error of the truncation relative to the pulse's
+    peak."""
     top = len(ratio) - 1
     if top < 1 or 2 * top >= points:
         raise CharError(f"a ratio of {len(ratio)} bins does not fit a {points}-point circle")
@@ -1608,12 +1612,12 @@ def peaking_fir(ratio, points=PEAKING_POINTS, step_hz=PEAKING_STEP_HZ, roll_hz=P
     excess = []
     for m, r in enumerate(ratio):
         weight = 1.0 if m <= roll else 0.5 * (1 + math.cos(math.pi * (m - roll) / (top - roll)))
-        excess.append(weight * (r - 1))
+        excess.append(weight * (r - beyond))
     turns = [cmath.exp(2j * math.pi * k / points) for k in range(points)]
     full = []
     for n in range(points):
         total = excess[0].real + 2 * sum((excess[m] * turns[(m * n) % points]).real for m in range(1, top + 1))
-        full.append(total / points + (1.0 if n == 0 else 0.0))
+        full.append(total / points + (beyond if n == 0 else 0.0))
     kept = [full[n % points] for n in range(first, first + taps)]
     dropped = sum(abs(full[n % points]) for n in range(first + taps, first + points))
     return kept, dropped
@@ -1659,6 +1663,73 @@ def peaking(runner, gain=PEAKING_GAIN):
         say(f"peak {peak}: ratio to peak {PEAK} {abs(ratio[0]):.4f} at {PEAKING_LOW_HZ / 1e6:g} MHz, "
             f"{abs(ratio[8]):.3f} at 8 GHz, taps sum {sum(taps):.4f}, dropped {dropped:.2e}")
     return firs
+
+
+# Calibration mode
+
+def cal_deck(env, gain):
+    """Small-signal deck of the whole chain at a gain code, with the source sending, cal_mode low and then high."""
+    lines = [f"calibration mode chain at gain {gain}", *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
+             *source_lines(0, ac=True), *front_end_lines(gain, slicer_input_loads()),
+             "*OPTIONS*", ".control", "set wr_singlescale", "set wr_vecnames"]
+    count = int(round(PEAKING_TOP_HZ / PEAKING_STEP_HZ))
+    for mode, level in (("normal", 0), ("cal", env.vdd)):
+        lines.append(f"alter vcal dc = {level}")
+        for label, sweep in (("low", f"ac lin 3 {PEAKING_LOW_HZ:g} {3 * PEAKING_LOW_HZ:g}"),
+                             ("band", f"ac lin {count} {PEAKING_STEP_HZ:.9g} {count * PEAKING_STEP_HZ:.9g}")):
+            lines += [sweep, "let hd = v(midp) - v(midn)", "let re = real(hd)", "let im = imag(hd)",
+                      f"wrdata cal_{mode}_{label}.txt re im"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), count
+
+
+def cal_ratio(normal, cal):
+    """Calibration-mode response over the normal one, bin by bin."""
+    if len(normal) != len(cal) or not normal:
+        raise CharError(f"calibration ratio of {len(cal)} over {len(normal)} bins")
+    if any(abs(h) == 0 for h in normal):
+        raise CharError("the normal response is zero at some frequency")
+    return [h / r for h, r in zip(cal, normal)]
+
+
+def cal_transfer(runner, gain=PEAKING_GAIN):
+    """Filter from the chain pulse to the calibration-mode pulse at the mid taps, as (first, taps, ratio).
+
+    The isolation sits ahead of the CTLE, so the ratio holds at every peaking and gain code."""
+    nodeset = f"chain_g{gain:02d}_nodeset.sp"
+    text, count = cal_deck(runner.env, gain)
+    files = [f"cal_{mode}_{label}.txt" for mode in ("normal", "cal") for label in ("low", "band")]
+    _, waves = runner.run(f"cal_g{gain:02d}", text, waves=files, options="method=gear reltol=1e-3",
+                          source_first=True, nodeset=nodeset if (runner.workdir / nodeset).is_file() else None)
+    responses = {}
+    for mode in ("normal", "cal"):
+        low = response(waves[f"cal_{mode}_low.txt"], f"cal_{mode}_low.txt", PEAKING_LOW_HZ, PEAKING_LOW_HZ)
+        band = response(waves[f"cal_{mode}_band.txt"], f"cal_{mode}_band.txt", PEAKING_STEP_HZ, PEAKING_STEP_HZ,
+                        count)
+        responses[mode] = low[:1] + band
+    ratio = cal_ratio(responses["normal"], responses["cal"])
+    taps, dropped = peaking_fir(ratio, beyond=0.0)
+    say("calibration mode against normal at the mid taps: "
+        + ", ".join(f"{20 * math.log10(max(abs(ratio[m]), 1e-30)):.1f} dB at {m} GHz" for m in (1, 4, 8))
+        + f", dropped {dropped:.2e}")
+    return PEAKING_FIRST_TAP, taps, ratio
+
+
+def worst_case_peak_mv(pulse):
+    """Largest |v| in mV that PAM4 levels of at most 3 can make through a pulse on the chain grid."""
+    step = int(round(UI_PS / CHAIN_DT_PS))
+    if len(pulse) < step or not all(math.isfinite(v) for v in pulse):
+        raise CharError(f"a pulse of {len(pulse)} samples has no worst-case peak")
+    return 3.0 * max(sum(abs(v) for v in pulse[phase::step]) for phase in range(step))
+
+
+def cal_residual(pulses, first, taps):
+    """Worst-case residual in mV at the mid taps in calibration mode, at the gain code of the largest pulse,
+    as (residual, gain)."""
+    if not pulses:
+        raise CharError("no chain pulse for the calibration residual")
+    gain = max(sorted(pulses), key=lambda g: sum(abs(v) for v in pulses[g]))
+    return worst_case_peak_mv(apply_fir(pulses[gain], first, taps)), gain
 
 
 def chain_pulse(tran, name, count):
@@ -2130,6 +2201,10 @@ def write_parameters(path, env, figures):
     for peak in PEAK_CODES:
         first, taps = figures["peaking"][peak]
         put(f"chain_peaking_fir {peak} {first} " + " ".join(f"{h:.6g}" for h in taps))
+    put(f"# calibration mode against chain_peak, same grid, from the AC ratio at gain {PEAKING_GAIN} with the source "
+        f"sending")
+    first, taps = figures["cal_fir"]
+    put(f"chain_cal_fir {first} " + " ".join(f"{h:.6g}" for h in taps))
     put(f"slicer_aperture_offset_ps {figures['aperture_ps']:.3f}")
     put(f"slicer_trim_lsb_mv {figures['trim_lsb_mv']:.4f}")
     put("# one measurement per pair kind, the same circuit on the same tap pair gives the same offset")
@@ -2191,6 +2266,15 @@ def run(env, out=None):
     figures["pulses"], figures["compression"], figures["even_order"] = pulses, comp, even
     say(f"compression {min(comp.values()) * 100:.2f} to {max(comp.values()) * 100:.2f}% over gain 0 to 31")
     figures["peaking"] = peaking(runner)
+
+    # calibration mode with the far end sending
+    first, taps, _ = cal_transfer(runner)
+    figures["cal_fir"] = (first, taps)
+    residual, worst_gain = cal_residual(pulses, first, taps)
+    say(f"calibration mode residual at the mid taps {residual:.4f} mV worst case, at gain {worst_gain}")
+    if residual > CAL_RESIDUAL_LIMIT_MV:
+        say(f"the calibration residual is over {CAL_RESIDUAL_LIMIT_MV:g} mV")
+    print(f"cal_residual_mv = {residual:.4f}", flush=True)
 
     # lane clocks and deserialiser at the code that holds 4 GHz
     fine = code_for(list(FINE_CODES), table[band], TARGET_HZ)

@@ -229,6 +229,124 @@ class Peaking(unittest.TestCase):
             c.pulse_difference(direct[:-1], direct)
 
 
+class Calibration(unittest.TestCase):
+    def test_cal_deck_modes(self):
+        print("test: the calibration deck runs cal_mode low, then high, with the source sending")
+        env = SimpleNamespace(vdd=0.7, header="header.sp", netlist="cells.sp")
+        text, count = c.cal_deck(env, 8)
+        self.assertEqual(count, 128)
+        normal, cal = text.index("alter vcal dc = 0\n"), text.index("alter vcal dc = 0.7\n")
+        self.assertLess(normal, cal)
+        self.assertLess(normal, text.index("wrdata cal_normal_band.txt re im"))
+        self.assertLess(text.index("wrdata cal_normal_band.txt re im"), cal)
+        self.assertLess(cal, text.index("wrdata cal_cal_low.txt re im"))
+        self.assertIn("Vsrcp srcp 0 DC 0.35 AC 0.5", text)
+        self.assertIn("Vsrcn srcn 0 DC 0.35 AC 0.5 180", text)
+        self.assertIn("peak2 cal ib_ctle", text)
+        self.assertIn("ac lin 128 1e+09 1.28e+11", text)
+
+    def test_cal_ratio(self):
+        print("test: calibration ratio is cal over normal, bin by bin")
+        self.assertEqual(c.cal_ratio([2.0 + 0j, 1j], [0.02 + 0j, 0.01j]), [0.01 + 0j, 0.01 + 0j])
+        self.assertEqual(c.cal_ratio([1j], [-0.5 + 0j]), [0.5j])
+        for normal, cal in (([1.0, 1.0], [0.1]), ([1.0, 0.0], [0.1, 0.1]), ([], [])):
+            with self.assertRaises(c.CharError):
+                c.cal_ratio(normal, cal)
+
+    def test_cal_filter_of_a_first_order_residual(self):
+        print("test: filter of a first-order residual rolls off to zero, with either sign")
+        dt = c.CHAIN_DT_PS * 1e-12
+        pole = 2e9
+        bins = int(round(c.PEAKING_TOP_HZ / c.PEAKING_STEP_HZ))
+        for scale in (0.01, -0.02):
+            ratio = [scale / (1 + 1j * m * c.PEAKING_STEP_HZ / pole) for m in range(bins + 1)]
+            taps, dropped = c.peaking_fir(ratio, beyond=0.0)
+            self.assertLess(dropped, 5e-3 * abs(scale))
+            self.assertAlmostEqual(sum(taps), scale, delta=2e-3 * abs(scale))
+            for n in (50, 100, 200):
+                tail = scale * 2 * math.pi * pole * dt * math.exp(-2 * math.pi * pole * n * dt)
+                self.assertAlmostEqual(taps[n - c.PEAKING_FIRST_TAP], tail, delta=0.03 * abs(tail))
+        taps, dropped = c.peaking_fir([0j] * (bins + 1), beyond=0.0)
+        self.assertEqual(max(abs(h) for h in taps), 0.0)
+        self.assertEqual(dropped, 0.0)
+
+    def test_worst_case_peak(self):
+        print("test: worst-case peak of a pulse, either sign, at the worse of two phases in both orders")
+        step = int(round(c.UI_PS / c.CHAIN_DT_PS))
+        pulse = [0.0] * (3 * step)
+        pulse[10], pulse[10 + step], pulse[10 + 2 * step] = 1.0, -0.5, 0.25
+        self.assertAlmostEqual(c.worst_case_peak_mv(pulse), 5.25)
+        self.assertAlmostEqual(c.worst_case_peak_mv([-v for v in pulse]), 5.25)
+        for first, second in ((1.0, 2.0), (2.0, 1.0)):
+            two = [0.0] * (3 * step)
+            two[10], two[20 + step] = first, second
+            self.assertAlmostEqual(c.worst_case_peak_mv(two), 6.0)
+        with self.assertRaises(c.CharError):
+            c.worst_case_peak_mv(pulse[:step - 1])
+        with self.assertRaises(c.CharError):
+            c.worst_case_peak_mv(pulse[:-1] + [float("nan")])
+
+    def test_cal_residual_at_the_largest_pulse(self):
+        print("test: calibration residual at the gain of the largest pulse, in both orders")
+        step = int(round(c.UI_PS / c.CHAIN_DT_PS))
+        small = [0.0] * (2 * step)
+        small[5] = 10.0
+        large = [0.0] * (2 * step)
+        large[5], large[5 + step] = 20.0, -10.0
+        for pulses, gain in (({3: small, 7: large}, 7), ({3: large, 7: small}, 3)):
+            residual, worst = c.cal_residual(pulses, 1, [0.01])
+            self.assertEqual(worst, gain)
+            self.assertAlmostEqual(residual, 3 * 0.01 * 30.0)
+        residual, _ = c.cal_residual({0: large}, 0, [-0.5, 0.0])
+        self.assertAlmostEqual(residual, 45.0)
+        with self.assertRaises(c.CharError):
+            c.cal_residual({}, 0, [0.01])
+
+    def wave_text(self, first_hz, step_hz, values):
+        rows = [f"{first_hz + m * step_hz:.9e} {h.real:.12e} {h.imag:.12e}" for m, h in enumerate(values)]
+        return "frequency re im\n" + "\n".join(rows) + "\n"
+
+    def test_cal_transfer_reads_its_waves(self):
+        print("test: calibration transfer from the deck's waves, and missing or garbled waves fail")
+        bins = int(round(c.PEAKING_TOP_HZ / c.PEAKING_STEP_HZ))
+        normal = [2.0 / (1 + 1j * m * c.PEAKING_STEP_HZ / 20e9) for m in range(1, bins + 1)]
+        waves = {"cal_normal_low.txt": self.wave_text(c.PEAKING_LOW_HZ, c.PEAKING_LOW_HZ, [2.0 + 0j] * 3),
+                 "cal_normal_band.txt": self.wave_text(c.PEAKING_STEP_HZ, c.PEAKING_STEP_HZ, normal),
+                 "cal_cal_low.txt": self.wave_text(c.PEAKING_LOW_HZ, c.PEAKING_LOW_HZ, [-0.002 + 0j] * 3),
+                 "cal_cal_band.txt": self.wave_text(c.PEAKING_STEP_HZ, c.PEAKING_STEP_HZ,
+                                                    [-1e-3 * h for h in normal])}
+
+        def transfer(files):
+            with tempfile.TemporaryDirectory() as folder:
+                def fake_ngspice(deck, stop_at_fallback):
+                    for name, text in files.items():
+                        (Path(folder) / name).write_text(text)
+                    return 0, "done\n"
+                env = SimpleNamespace(workdir=folder, corner="tt", vdd=0.7, header="header.sp", netlist="cells.sp")
+                runner = c.Runner(env)
+                runner.ngspice = fake_ngspice
+                result = c.cal_transfer(runner)
+                self.assertIn("cal_g08 ", (Path(folder) / "char_cost.txt").read_text())
+                return result
+
+        first, taps, ratio = transfer(waves)
+        self.assertEqual(first, c.PEAKING_FIRST_TAP)
+        self.assertEqual(len(ratio), bins + 1)
+        for m in (0, 1, 8, bins):
+            self.assertAlmostEqual(ratio[m], -1e-3 + 0j, delta=1e-12)
+        self.assertAlmostEqual(sum(taps), -1e-3, delta=1e-5)
+        for name in waves:
+            with self.assertRaises(c.CharError):
+                transfer({key: text for key, text in waves.items() if key != name})
+        garbled = dict(waves, **{"cal_cal_band.txt": waves["cal_cal_band.txt"].replace("e-", "x-", 1)})
+        with self.assertRaises(c.CharError):
+            transfer(garbled)
+        short = dict(waves, **{"cal_normal_band.txt": self.wave_text(c.PEAKING_STEP_HZ, c.PEAKING_STEP_HZ,
+                                                                     normal[:-1])})
+        with self.assertRaises(c.CharError):
+            transfer(short)
+
+
 class Ring(unittest.TestCase):
     def test_fine_slope_and_code(self):
         print("test: fine slope, code and band")
