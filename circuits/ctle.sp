@@ -68,19 +68,21 @@ Cvcm vcm vss {500f*cscale}
 * while isolated. The gates are PMOS only: at the 0.6 V input bias an NMOS
 * has under 0.1 V of gate drive.
 * 48 fins: 170 ohm at tt and 270 ohm at ss_hot into the pair's 4 fF keep the
-* chain within 0.1 dB of the earlier input up to 16 GHz. The isolation
-* falls 6 dB a doubling and is still 68 dB at 8 GHz at ss_hot.
+* chain within 0.1 dB of the earlier input up to 16 GHz. The open gates leak
+* in proportion to their fins.
 Npassp inp calg gatep vdd pmos_lvt l=20n nfin=48
 Npassn inn calg gaten vdd pmos_lvt l=20n nfin=48
-* 8 fins: 1.0 to 1.6 kohm to vcm, which its 500 fF holds; 16 fins would gain
-* 6 dB of isolation that is not needed
-Nholdp gatep calb vcm vdd pmos_lvt l=20n nfin=8
-Nholdn gaten calb vcm vdd pmos_lvt l=20n nfin=8
+* 32 fins: 260 to 410 ohm to vcm. An open series gate leaks by subthreshold
+* conduction, which at ss_hot grows steeply as the outer side swings up to
+* within 10 mV of vdd, and this resistance turns the leak into data on the
+* pair. It leaves a quarter of what 8 fins did, at no cost in bandwidth.
+Nholdp gatep calb vcm vdd pmos_lvt l=20n nfin=32
+Nholdn gaten calb vcm vdd pmos_lvt l=20n nfin=32
 
 * Gate drivers
 * Both series gates share one locally driven gate net, so the data coupled
 * through their overlaps cancels on it instead of reaching the other side.
-* 2 fins: drives only the hold gates and the next inverter
+* 2 fins: drives the 64 hold-gate fins and the next inverter, both static
 Ncalbn calb cal vss vss nmos_lvt l=20n nfin=2
 Ncalbp calb cal vdd vdd pmos_lvt l=20n nfin=2
 * 4 fins: holds the 96 series-gate fins at a rail
