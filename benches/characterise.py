@@ -105,8 +105,12 @@ PEAKING_LOW_HZ = 10e6
 PEAKING_FIRST_TAP = -32
 PEAKING_TAPS = 800
 
-# worst-case data left on the (2,2) taps in calibration mode
+# calibration mode: data left on the (2,2) taps while the far end sends PRBS7 at the highest gain code
 CAL_RESIDUAL_LIMIT_MV = 2.0
+CAL_SEND_GAIN = 31
+CAL_SEND_SYMBOLS = 32
+CAL_SEND_SEED = 0x55
+CAL_TMAX_PS = 2.0
 
 # slicer decks
 CLOCK_ROOM_PS = 30.0
@@ -1715,6 +1719,39 @@ def cal_transfer(runner, gain=PEAKING_GAIN):
     return PEAKING_FIRST_TAP, taps, ratio
 
 
+def cal_sending_deck(env, gain, levels, stop_ps, wave):
+    """Transient deck of the whole chain in calibration mode with the far end sending the levels."""
+    front = [line.replace("Vcal cal 0 0", "Vcal cal 0 {vdd}") for line in front_end_lines(gain, slicer_input_loads())]
+    if "Vcal cal 0 {vdd}" not in front:
+        raise CharError("the front end has no cal_mode source to raise")
+    lines = [f"calibration mode chain sending at gain {gain}", *includes(env), f".include {CHANNEL}", "Vdd vdd 0 {vdd}",
+             *pattern_source_lines(levels), *front,
+             "*OPTIONS*", f".tran {CAL_TMAX_PS / 2:g}p {stop_ps:.1f}p 0 {CAL_TMAX_PS:g}p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "linearize v(midp) v(midn)", "let vd = v(midp) - v(midn)", f"wrdata {wave} vd",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def departure_mv(columns, name):
+    """Largest departure in mV of vd from its first sample, the operating point with the source idle."""
+    values = column(columns, "vd", name)
+    if len(values) < 2:
+        raise CharError(f"{name} holds no waveform after the operating point")
+    return 1e3 * max(abs(v - values[0]) for v in values)
+
+
+def cal_sending(runner, gain=CAL_SEND_GAIN):
+    """Residual in mV at the mid taps in calibration mode while the far end sends PRBS7."""
+    levels = gray_levels(prbs7(CAL_SEND_SEED, 2 * CAL_SEND_SYMBOLS))
+    stop = CHAIN_EDGE_PS + (CAL_SEND_SYMBOLS + CHAIN_SPAN_UI) * UI_PS
+    name = f"cal_send_g{gain:02d}"
+    _, waves = runner.run(name, cal_sending_deck(runner.env, gain, levels, stop, f"{name}.txt"),
+                          waves=[f"{name}.txt"], stop=stop * 1e-12, options="method=gear reltol=1e-3",
+                          source_first=True)
+    return departure_mv(waves[f"{name}.txt"], name)
+
+
 def worst_case_peak_mv(pulse):
     """Largest |v| in mV that PAM4 levels of at most 3 can make through a pulse on the chain grid."""
     step = int(round(UI_PS / CHAIN_DT_PS))
@@ -2270,8 +2307,10 @@ def run(env, out=None):
     # calibration mode with the far end sending
     first, taps, _ = cal_transfer(runner)
     figures["cal_fir"] = (first, taps)
-    residual, worst_gain = cal_residual(pulses, first, taps)
-    say(f"calibration mode residual at the mid taps {residual:.4f} mV worst case, at gain {worst_gain}")
+    bound, worst_gain = cal_residual(pulses, first, taps)
+    residual = cal_sending(runner)
+    say(f"calibration mode residual at the mid taps: {residual:.4f} mV with {CAL_SEND_SYMBOLS} PRBS7 symbols sent "
+        f"at gain {CAL_SEND_GAIN}, {bound:.4f} mV small-signal worst case at gain {worst_gain}")
     if residual > CAL_RESIDUAL_LIMIT_MV:
         say(f"the calibration residual is over {CAL_RESIDUAL_LIMIT_MV:g} mV")
     print(f"cal_residual_mv = {residual:.4f}", flush=True)

@@ -302,6 +302,51 @@ class Calibration(unittest.TestCase):
         with self.assertRaises(c.CharError):
             c.cal_residual({}, 0, [0.01])
 
+    def test_cal_sending_deck(self):
+        print("test: the sending deck raises cal_mode and sends the pattern")
+        env = SimpleNamespace(vdd=0.7, header="header.sp", netlist="cells.sp")
+        text = c.cal_sending_deck(env, 31, [3, -3, 1], 500.0, "wave.txt")
+        self.assertIn("Vcal cal 0 {vdd}\n", text)
+        self.assertNotIn("Vcal cal 0 0\n", text)
+        self.assertIn("gain0 gain1 gain2 gain3 gain4", text)
+        self.assertEqual(sum(line.startswith("Vgain") and line.endswith("{vdd}") for line in text.splitlines()), 5)
+        self.assertIn(f"{c.CHAIN_EDGE_PS + c.SOURCE_RAMP_PS:.3f}p {c.SOURCE_CM + c.SOURCE_OUTER / 2:.6f}", text)
+        self.assertIn(".tran 1p 500.0p 0 2p", text)
+        self.assertIn("wrdata wave.txt vd", text)
+
+    def test_departure_from_the_idle_level(self):
+        print("test: departure of the taps from their idle level, either sign, in both orders")
+        for values, expected in (([1e-3, 1.2e-3, 0.7e-3], 0.3), ([1e-3, 0.7e-3, 1.2e-3], 0.3),
+                                 ([1e-3, 1.25e-3, 0.9e-3], 0.25), ([-1e-3, -1.1e-3, -0.95e-3], 0.1)):
+            self.assertAlmostEqual(c.departure_mv({"time": [0, 1, 2], "vd": values}, "wave"), expected)
+        with self.assertRaises(c.CharError):
+            c.departure_mv({"time": [0], "vd": [1e-3]}, "wave")
+        with self.assertRaises(c.CharError):
+            c.departure_mv({"time": [0, 1], "vx": [1e-3, 2e-3]}, "wave")
+
+    def test_cal_sending_reads_its_wave(self):
+        print("test: the sending deck's residual from its wave, and a short or missing wave fails")
+        stop = (c.CHAIN_EDGE_PS + (c.CAL_SEND_SYMBOLS + c.CHAIN_SPAN_UI) * c.UI_PS) * 1e-12
+
+        def residual(text):
+            with tempfile.TemporaryDirectory() as folder:
+                def fake_ngspice(deck, stop_at_fallback):
+                    if text is not None:
+                        (Path(folder) / "cal_send_g31.txt").write_text(text)
+                    return 0, "done\n"
+                runner = c.Runner(SimpleNamespace(workdir=folder, corner="tt", vdd=0.7, header="h.sp", netlist="n.sp"))
+                runner.ngspice = fake_ngspice
+                return c.cal_sending(runner)
+
+        wave = f"time vd\n0 1.0e-3\n{stop / 2:.6e} 1.5e-3\n{stop:.6e} 0.9e-3\n"
+        self.assertAlmostEqual(residual(wave), 0.5)
+        with self.assertRaises(c.CharError):
+            residual(f"time vd\n0 1.0e-3\n{stop / 2:.6e} 1.5e-3\n{stop / 1.5:.6e} 0.9e-3\n")
+        with self.assertRaises(c.CharError):
+            residual(None)
+        with self.assertRaises(c.CharError):
+            residual(wave.replace("1.5e-3", "1.5e-3x"))
+
     def wave_text(self, first_hz, step_hz, values):
         rows = [f"{first_hz + m * step_hz:.9e} {h.real:.12e} {h.imag:.12e}" for m, h in enumerate(values)]
         return "frequency re im\n" + "\n".join(rows) + "\n"
