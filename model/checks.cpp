@@ -3,6 +3,7 @@
 #include "checks.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 
 namespace model {
 
@@ -53,6 +54,15 @@ std::optional<double> lock_time_ps(const LockEvidence &evidence)
     while (first > 0 && evidence.words[first - 1].clean)
         --first;
     return std::max(*evidence.locked_rise_ps, evidence.words[first].time_ps);
+}
+
+std::string trims_apart(const std::array<int, 20> &found, const std::array<int, 20> &reference, int lsb)
+{
+    for (std::size_t i = 0; i < found.size(); ++i)
+        if (std::abs(found[i] - reference[i]) > lsb)
+            return "slicer " + std::to_string(i) + " trimmed to " + std::to_string(found[i]) + " against " +
+                   std::to_string(reference[i]);
+    return "";
 }
 
 } // namespace model

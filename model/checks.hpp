@@ -1,8 +1,10 @@
 // Word checks and lock time
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <optional>
+#include <string>
 #include <vector>
 
 namespace model {
@@ -47,5 +49,8 @@ struct LockEvidence {
 
 // Later of the last rise of locked and the first word of the error-free run that reaches the end
 std::optional<double> lock_time_ps(const LockEvidence &evidence);
+
+// First slicer whose trim lies more than lsb codes from the reference's, described, or empty when none does
+std::string trims_apart(const std::array<int, 20> &found, const std::array<int, 20> &reference, int lsb);
 
 } // namespace model

@@ -55,7 +55,7 @@ std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir
     return out;
 }
 
-Chain::Chain(const Params &params, int peak_code, int gain)
+Chain::Chain(const Params &params, int peak_code, int gain, bool cal_mode)
     : pulse_(params.chain_pulse[std::clamp(gain, 0, GAIN_CODES - 1)]), dt_ps_(params.chain_dt_ps),
       compression_(params.chain_compression[std::clamp(gain, 0, GAIN_CODES - 1)]),
       even_order_(params.chain_even_order[std::clamp(gain, 0, GAIN_CODES - 1)])
@@ -64,6 +64,8 @@ Chain::Chain(const Params &params, int peak_code, int gain)
     peak_code = std::clamp(peak_code, 0, PEAK_CODES - 1);
     if (peak_code != params.chain_peak)
         pulse_.mv = filtered_pulse(pulse_.mv, params.chain_peaking_fir[std::size_t(peak_code)]);
+    if (cal_mode)
+        pulse_.mv = filtered_pulse(pulse_.mv, params.chain_cal_fir);
 
     // Cursor at the largest sample
     std::size_t peak = 0;

@@ -39,10 +39,11 @@ double ring_frequency_hz(const Params &params, int band, int fine);
 double dco_frequency_hz(const Params &params, int band, int fine, int prop_up, int prop_dn, int prop_big,
                         double offset_ppm);
 
-// Pulse at one peaking and gain code, linear between samples and zero outside them
+// Pulse at one peaking and gain code, linear between samples and zero outside them. The calibration-mode
+// chain takes the pulse through chain_cal_fir as well.
 class Chain {
 public:
-    Chain(const Params &params, int peak, int gain);
+    Chain(const Params &params, int peak, int gain, bool cal_mode = false);
 
     double pulse(double t_ps) const;
     double peak_time_ps() const { return peak_time_ps_; }

@@ -406,6 +406,9 @@ struct Case {
 
 constexpr double LOCK_LIMIT_PS = 10.0e6;
 
+// Offset spread of the calibration cases, so that the trims differ from slicer to slicer
+constexpr double CAL_MISMATCH_MV = 10.0;
+
 // h1 that the extra post-cursor leaves at peaking code 7, as a share of the cursor. It puts the peaking sum
 // well outside the noise guard and still leaves an eye, which is small, so that case runs without noise.
 constexpr double PINNING_H1 = 0.08;
@@ -539,6 +542,19 @@ int logic_bench(const Options &options)
     for (auto [name, index] : {std::pair<const char *, int>{"offset_data_slicer", 5}, {"offset_edge_slicer", 17}}) {
         Case entry{name, base, ends_in_fail(statuses.offset), true};
         entry.run.offset_extra_mv[std::size_t(index)] = 120.0;
+        cases.push_back(entry);
+    }
+
+    // Offset calibration with the far end sending through the open input gates, against the same case with no
+    // input in calibration mode. Every trim must land within one code of that case's.
+    std::map<std::string, std::string> same_trims;
+    for (bool zero : {true, false}) {
+        Case entry{zero ? "cal_input_zero" : "cal_data_on", base, locks_with_fll};
+        entry.run.ppm = 300.0;
+        entry.run.mismatch_mv = CAL_MISMATCH_MV;
+        entry.run.cal_input_zero = zero;
+        if (!zero)
+            same_trims[entry.name] = "cal_input_zero";
         cases.push_back(entry);
     }
     {
@@ -774,6 +790,7 @@ int logic_bench(const Options &options)
     }
 
     int failures = 0, calfail_cases = 0;
+    std::map<std::string, std::array<int, SLICERS>> trims;
     for (const Case &entry : cases) {
         say("case " + entry.name);
         RunOptions run = entry.run;
@@ -803,6 +820,17 @@ int logic_bench(const Options &options)
                       " at peaking " + std::to_string(peaks[same_gain[entry.name]]) + " from reset";
             }
         }
+        trims[entry.name] = result.final_codes.trim;
+        if (pass && same_trims.count(entry.name)) {
+            auto reference = trims.find(same_trims[entry.name]);
+            if (reference == trims.end()) {
+                pass = false;
+                why = "case " + same_trims[entry.name] + " has not run";
+            } else {
+                why = trims_apart(result.final_codes.trim, reference->second, 1);
+                pass = why.empty();
+            }
+        }
         if (pass && entry.calfail)
             ++calfail_cases;
         if (!pass) {
@@ -813,6 +841,13 @@ int logic_bench(const Options &options)
         print(entry.name + "_status", result.status, 0);
         print(entry.name + "_gain", result.final_codes.gain, 0);
         print(entry.name + "_peak", result.final_codes.peak, 0);
+        if (same_trims.count(entry.name) && trims.count(same_trims[entry.name])) {
+            int apart = 0;
+            for (int i = 0; i < SLICERS; ++i)
+                apart = std::max(apart, std::abs(result.final_codes.trim[std::size_t(i)] -
+                                                 trims[same_trims[entry.name]][std::size_t(i)]));
+            print(entry.name + "_trim_apart_max", apart, 0);
+        }
         if (result.h1_pct)
             print(entry.name + "_h1_pct", *result.h1_pct, 2);
         if (result.lock_time_ps)

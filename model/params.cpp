@@ -210,6 +210,20 @@ Params parse_params(const std::string &text, const std::string &origin)
             for (std::size_t i = 3; i < line.fields.size(); ++i)
                 fir.taps.push_back(reader.number(line, i));
             peaking_lines[peak] = line;
+        } else if (key == "chain_cal_fir") {
+            if (line.fields.size() < 3)
+                reader.fail(line, "chain_cal_fir needs K0 and at least one tap");
+            Fir &fir = params.chain_cal_fir;
+            fir.first = reader.integer(line, 1, -MAX_FIR_OFFSET, MAX_FIR_OFFSET);
+            double magnitude = 0.0;
+            for (std::size_t i = 2; i < line.fields.size(); ++i) {
+                fir.taps.push_back(reader.number(line, i));
+                magnitude += std::fabs(fir.taps.back());
+            }
+            // An isolated input passes less than the normal path, so taps summing past 1 are garbled.
+            if (magnitude > 1.0)
+                reader.fail(line, "chain_cal_fir passes more than the chain itself (sum of |taps| " +
+                                      std::to_string(magnitude) + ")");
         } else {
             reader.fail(line, "unknown key " + key);
         }
@@ -219,8 +233,8 @@ Params parse_params(const std::string &text, const std::string &origin)
     for (const auto &entry : scalars)
         if (!seen.count(entry.first))
             reader.fail("missing key " + entry.first);
-    for (const char *key : {"corner", "chain_peak", "ring_fine_codes", "clock_phase_error_ps", "slicer_offset_mv",
-                            "slicer_sample_gain", "slicer_pair_post_cursor"})
+    for (const char *key : {"corner", "chain_peak", "chain_cal_fir", "ring_fine_codes", "clock_phase_error_ps",
+                            "slicer_offset_mv", "slicer_sample_gain", "slicer_pair_post_cursor"})
         if (!seen.count(key))
             reader.fail(std::string("missing key ") + key);
     for (int band = 0; band < BANDS; ++band) {

@@ -48,6 +48,8 @@ struct Params {
     std::array<double, GAIN_CODES> chain_compression{};
     std::array<double, GAIN_CODES> chain_even_order{};
     std::array<Fir, PEAK_CODES> chain_peaking_fir;
+    // chain_peak pulse to the calibration-mode pulse, what the line leaves on the (2,2) taps
+    Fir chain_cal_fir;
 
     double slicer_aperture_offset_ps = 0;
     double slicer_trim_lsb_mv = 0;

@@ -162,22 +162,23 @@ private:
     int level(long k) const { return k < 0 ? 0 : levels_[std::size_t(k % 127)]; }
 
     // Chain at a peaking and gain code, built when the logic first sets them
-    const Chain &chain_at(int peak, int gain)
+    const Chain &chain_at(int peak, int gain, bool cal_mode = false)
     {
         peak = std::clamp(peak, 0, PEAK_CODES - 1);
         gain = std::clamp(gain, 0, GAIN_CODES - 1);
-        auto &slot = chains_[std::size_t(peak * GAIN_CODES + gain)];
+        auto &slot = (cal_mode ? cal_chains_ : chains_)[std::size_t(peak * GAIN_CODES + gain)];
         if (!slot)
-            slot = std::make_unique<Chain>(params_, peak, gain);
+            slot = std::make_unique<Chain>(params_, peak, gain, cal_mode);
         return *slot;
     }
 
     const Chain &chain() { return chain_at(outputs_.peak, outputs_.gain); }
 
     // Summed waveform at the slicer inputs before compression
-    double raw_waveform(double t)
+    double raw_waveform(double t) { return raw_waveform(chain(), t); }
+
+    double raw_waveform(const Chain &chain, double t)
     {
-        const Chain &chain = this->chain();
         double slack = sj_start_ps_ ? options_.sj_uipp * ui_ps_ : 0.0;
         long first = std::max(0L, long(std::ceil((t - chain.span_end_ps() - slack) / ui_ps_)));
         long last = long(std::floor((t - chain.span_begin_ps() + slack) / ui_ps_));
@@ -193,8 +194,13 @@ private:
     // Waveform of each tap pair
     PairValues pair_waveforms(double t)
     {
-        if (outputs_.cal_mode)
-            return {0.0, 0.0, 0.0};
+        // In calibration mode every slicer sits on the (2,2) pair and sees what the open input gates pass.
+        if (outputs_.cal_mode) {
+            if (options_.cal_input_zero)
+                return {0.0, 0.0, 0.0};
+            double v = raw_waveform(chain_at(outputs_.peak, outputs_.gain, true), t);
+            return {v, v, v};
+        }
         double earlier = has_pair_post_cursor_ ? raw_waveform(t - UI_PS) : 0.0;
         return pair_values(chain(), params_, raw_waveform(t), earlier);
     }
@@ -605,6 +611,7 @@ private:
     Logic &logic_;
     StateCodes states_;
     std::array<std::unique_ptr<Chain>, PEAK_CODES * GAIN_CODES> chains_;
+    std::array<std::unique_ptr<Chain>, PEAK_CODES * GAIN_CODES> cal_chains_;
     std::vector<int> levels_;
     double ui_ps_ = UI_PS;
     std::array<double, SLICERS> offset_mv_{};

@@ -24,6 +24,8 @@ struct RunOptions {
     double ring_start_ps = 0.0;
     double dco_offset_ppm = 0.0;
     std::array<double, SLICERS> offset_extra_mv{};
+    // Zero input in calibration mode, as an ideal isolation would give, in place of chain_cal_fir
+    bool cal_input_zero = false;
     bool ring_stop_after_reset = false;
     double ring_stop_delay_ps = 1.0e6;
     double reset_ps = 20000.0;

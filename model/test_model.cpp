@@ -164,6 +164,30 @@ TEST(Params, PeakingFilters)
     }
 }
 
+TEST(Params, CalibrationFilter)
+{
+    std::string text = synthetic_text();
+    Params params = parse_params(text);
+    EXPECT_EQ(params.chain_cal_fir.first, 0);
+    ASSERT_EQ(params.chain_cal_fir.taps.size(), 1u);
+    EXPECT_DOUBLE_EQ(params.chain_cal_fir.taps[0], 0.0);
+    Params lead = parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir -2 0.01 -0.02 0.5"));
+    EXPECT_EQ(lead.chain_cal_fir.first, -2);
+    ASSERT_EQ(lead.chain_cal_fir.taps.size(), 3u);
+    EXPECT_DOUBLE_EQ(lead.chain_cal_fir.taps[1], -0.02);
+    EXPECT_NO_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 0.5 -0.5")));
+
+    // Missing, repeated, garbled and passing more than the chain
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir")), ParamError);
+    EXPECT_THROW(parse_params(text + "chain_cal_fir 0 0\n"), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 x")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0.5 0.01")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 nan")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 0.6 -0.6")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 -1.01")), ParamError);
+}
+
 TEST(Params, MissingFileFails) { EXPECT_THROW(load_params("tests/cases/no_such_file.txt"), ParamError); }
 
 // Waveform
@@ -213,6 +237,29 @@ TEST(Waveform, PulseAtEachPeakingCode)
     ASSERT_EQ(out.size(), expected.size());
     for (std::size_t n = 0; n < out.size(); ++n)
         EXPECT_DOUBLE_EQ(out[n], expected[n]) << n;
+}
+
+TEST(Waveform, CalibrationModeChain)
+{
+    // Pulse 0 10 40 10 0 from 20 ps through half a sample later, or a quarter with its sign flipped
+    Params params = synthetic();
+    params.chain_cal_fir = Fir{1, {0.5}};
+    Chain cal(params, 5, 0, true);
+    EXPECT_DOUBLE_EQ(cal.pulse(40.0), 5.0);
+    EXPECT_DOUBLE_EQ(cal.pulse(50.0), 20.0);
+    EXPECT_DOUBLE_EQ(cal.pulse(45.0), 12.5);
+    EXPECT_DOUBLE_EQ(Chain(params, 5, 0).pulse(50.0), 10.0);
+    params.chain_cal_fir = Fir{0, {-0.25}};
+    EXPECT_DOUBLE_EQ(Chain(params, 5, 0, true).pulse(40.0), -10.0);
+    EXPECT_DOUBLE_EQ(Chain(params, 5, 1, true).pulse(40.0), -20.0);
+
+    // The peaking code acts first: code 0 halves the pulse
+    EXPECT_DOUBLE_EQ(Chain(params, 0, 0, true).pulse(40.0), -5.0);
+
+    // The synthetic file's isolation is perfect
+    Params perfect = synthetic();
+    for (double t : {30.0, 40.0, 50.0})
+        EXPECT_DOUBLE_EQ(Chain(perfect, 5, 0, true).pulse(t), 0.0) << t;
 }
 
 TEST(Waveform, SymbolsAddAtTheirOwnTimes)
@@ -512,10 +559,12 @@ TEST(Slicer, EachKindTakesItsOwnPairsGain)
 
 int dout_bit(const LogicInputs &inputs, int bit) { return (inputs.dout[std::size_t(bit / 32)] >> (bit % 32)) & 1u; }
 
-// In calibration mode slicer 0 (10 mV offset, 2.5 mV a trim step) decides 0 > 10 + 2.5 trim
-int calibration_decision(int trim)
+// In calibration mode slicer 0 (10 mV offset, 2.5 mV a trim step) decides v > 10 + 2.5 trim, where v is
+// the data through chain_cal_fir or 0 with cal_input_zero
+int calibration_decision(int trim, const Fir &cal_fir = Fir{0, {0.0}}, bool zero = false)
 {
     Params params = synthetic();
+    params.chain_cal_fir = cal_fir;
     ScriptedLogic logic;
     logic.held.dco_en = true;
     logic.held.div_rst = false;
@@ -530,7 +579,11 @@ int calibration_decision(int trim)
         for (int symbol = 0; symbol < 16; symbol += 4)
             ones += dout_bit(inputs, 5 * symbol);
     };
-    run_link(params, short_run(100000.0), logic, StateCodes{});
+    RunOptions run = short_run(100000.0);
+    run.cal_input_zero = zero;
+    // samples 40 ps into each symbol, on the pulse's largest sample
+    run.ring_start_ps = 35.0;
+    run_link(params, run, logic, StateCodes{});
     EXPECT_GT(words, 10);
     return ones == 4 * words ? 1 : ones == 0 ? 0 : -1;
 }
@@ -542,6 +595,21 @@ TEST(Slicer, TrimMovesTheDecisionAtTheRightCode)
     EXPECT_EQ(calibration_decision(-3), 0);
     EXPECT_EQ(calibration_decision(0), 0);
     EXPECT_EQ(calibration_decision(-31), 1);
+}
+
+TEST(Slicer, CalibrationModeSeesTheResidualData)
+{
+    // Half the data (up to 45 mV at peaking code 0) against a 0 mV threshold decides both ways, and a 10 mV
+    // offset trimmed to 0 with no input decides 0 throughout
+    EXPECT_EQ(calibration_decision(-4, Fir{0, {0.5}}), -1);
+    EXPECT_EQ(calibration_decision(-4, Fir{0, {-0.5}}), -1);
+    EXPECT_EQ(calibration_decision(-4, Fir{0, {0.5}}, true), 0);
+    EXPECT_EQ(calibration_decision(-4, Fir{0, {0.0}}), 0);
+
+    // A residual of 1% (at most 0.9 mV) moves no decision 5 mV from its threshold
+    EXPECT_EQ(calibration_decision(-2, Fir{0, {0.01}}), 0);
+    EXPECT_EQ(calibration_decision(-6, Fir{0, {0.01}}), 1);
+    EXPECT_EQ(calibration_decision(-2, Fir{0, {0.5}}), -1);
 }
 
 TEST(Deserialiser, EachSlicerLandsOnItsOwnBits)
@@ -696,6 +764,24 @@ LockEvidence evidence(double locked_ps, std::vector<WordRecord> words)
     result.fail_low_to_end = true;
     result.words = std::move(words);
     return result;
+}
+
+TEST(Checks, TrimsApartByMoreThanOneCode)
+{
+    std::array<int, 20> reference{}, found{};
+    reference[3] = -7;
+    found[3] = -7;
+    EXPECT_EQ(trims_apart(found, reference, 1), "");
+    found[3] = -6;
+    found[12] = 1;
+    EXPECT_EQ(trims_apart(found, reference, 1), "");
+    EXPECT_EQ(trims_apart(reference, found, 1), "");
+    found[12] = 2;
+    EXPECT_EQ(trims_apart(found, reference, 1), "slicer 12 trimmed to 2 against 0");
+    EXPECT_EQ(trims_apart(reference, found, 1), "slicer 12 trimmed to 0 against 2");
+    found[12] = -2;
+    EXPECT_EQ(trims_apart(found, reference, 1), "slicer 12 trimmed to -2 against 0");
+    EXPECT_EQ(trims_apart(found, reference, 2), "");
 }
 
 TEST(LockTime, LaterOfLockedAndTheLastCleanRun)

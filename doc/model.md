@@ -43,9 +43,21 @@ The VGA compression is applied to that sum as v × (1 − c × (v/v3)²), with c
 
 ### Slicers
 
-Each of the 20 slicers decides on the waveform of its own tap pair. The pulse is taken on the mid pair, and the lo and hi pairs hang at other depths of the ladder's strings, so each pair k sees v_k = compress(s(t) + d_k × s(t − 62.5 ps)), where s is the sum of the pulses before compression and d_k is the pair's share of the waveform one UI earlier (`slicer_pair_post_cursor`, 0 for the mid pair). A slicer decides whether g_k × v_k plus its own noise sample exceeds its threshold, where g_k is its pair's gain at the sampling instant (`slicer_sample_gain`). The monitor slicers take the hi pair, because they share its taps, and the edge slicers take the mid pair. The thresholds are −2D, 0 and +2D for the lo, mid and hi slicers and 2D + mon × D/16 for the monitor slicer, where D is `delta_mv`. The edge slicers use 0. Every slicer adds its own offset, which is the sum of its systematic offset from the file, an optional seeded mismatch and an optional offset given for one run, and it adds trim × `slicer_trim_lsb_mv` for its signed trim code. In calibration mode (`cal_mode` asserted) every pair's waveform is 0 and every threshold is 0 plus offset and trim, as on the (2,2) tap pair. The noise is an independent Gaussian sample for each decision.
+Each of the 20 slicers decides on the waveform of its own tap pair. The pulse is taken on the mid pair, and the lo and hi pairs hang at other depths of the ladder's strings, so each pair k sees v_k = compress(s(t) + d_k × s(t − 62.5 ps)), where s is the sum of the pulses before compression and d_k is the pair's share of the waveform one UI earlier (`slicer_pair_post_cursor`, 0 for the mid pair). A slicer decides whether g_k × v_k plus its own noise sample exceeds its threshold, where g_k is its pair's gain at the sampling instant (`slicer_sample_gain`). The monitor slicers take the hi pair, because they share its taps, and the edge slicers take the mid pair. The thresholds are −2D, 0 and +2D for the lo, mid and hi slicers and 2D + mon × D/16 for the monitor slicer, where D is `delta_mv`. The edge slicers use 0. Every slicer adds its own offset, which is the sum of its systematic offset from the file, an optional seeded mismatch and an optional offset given for one run, and it adds trim × `slicer_trim_lsb_mv` for its signed trim code. In calibration mode (`cal_mode` asserted) every slicer sits on the (2,2) tap pair, its threshold is 0 plus offset and trim, and every pair's waveform is what the open input gates still pass (see Calibration mode). The noise is an independent Gaussian sample for each decision.
 
 The gains are below 1 because the slicers disturb their own taps. When a clock rises, the input pairs of its four data slicers start to draw current and pull the two taps of each pair toward each other (kickback), and the ladder has not recovered by the aperture offset. The chain pulse is taken with the slicer inputs held, so it does not contain this. The characterisation therefore runs the chain at gain code 8 with 16 PRBS7 symbols twice, once with the 20 slicers switching on eight bench clocks shaped like `clk0` and once with the held input loads of the chain decks. The clocks place every data slicer's instant (the clock's mid-rail rise plus `slicer_aperture_offset_ps`) at the pulse's largest sample. At those instants the held deck gives each pair's fit to the held mid pair, a_k × (mid(t) + d_k × mid(t − 62.5 ps)) plus an offset, and the switching deck gives the least-squares slope of the pair against its own held samples. The gain g_k is that slope times a_k, and every offset is dropped. At tt the switching decks scale every pair by 0.93 to 0.94 with about 1 mV rms left, the hi pair adds 1.6% and the lo pair takes away 1.1% of the waveform one UI earlier, and with doubled wires at ss_hot the hi pair's share grows to 2.5%.
+
+### Calibration mode
+
+In calibration mode the series gates at the CTLE input are open and the pair's gates are held at `vcm`, while the far end keeps sending. What still reaches the mid taps is the chain pulse through one more filter,
+
+`chain_cal_fir K0 h0 h1 ... hN`
+
+on the `chain_dt_ps` grid, with K0 as in the peaking filters. The characterisation takes it from one small-signal deck of the whole chain at gain code 8 and peaking code 5 (`cal_g08`), with the source and channel of the chain decks, run with `cal_mode` low and then high. The ratio of the two differential responses at the mid taps becomes taps as for the peaking filters, except that the ratio rolls off to 0 instead of 1 from 64 to 128 GHz. The isolation sits ahead of the CTLE, so the model applies the filter after the present code's peaking filter, at every gain code. Every slicer then sees the levels sent through that pulse, summed as in normal operation but without compression. Only the logic bench's `cal_input_zero` case replaces it by 0, as a perfect isolation would. The line is required, and a filter whose taps sum in magnitude to more than 1 is refused as garbled.
+
+The characterisation also prints `cal_residual_mv`, the worst case of that residual at the taps: three times the largest sum of the magnitudes of the calibration-mode pulse sampled once a UI, over every sampling phase, at the gain code whose pulse has the largest magnitude sum. It bounds what any sequence of PAM4 levels can leave on the (2,2) taps during offset calibration, and it must be at most 2 mV. The `model` and `lane` benches print it (`model.cal_residual_mv`, `lane.cal_residual_mv`).
+
+CAL_TABLE
 
 ### Ring and sampling clocks
 
@@ -139,6 +151,8 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `cdr_timeout`, `reacq_timeout` | data stops at the entry to CDR_ACQ or CDR_REACQ | `fail` with status 6 or 11 |
 | `gain_timeout` | reference three times too fast from GAIN_CAL, from GAIN_SET 31 and PEAK 7, the longest start of the tt set | `fail` with status 7 |
 | `gain_saturated` | the monitor never fires from GAIN_CAL | `fail` with status 8 |
+| `cal_input_zero` | offsets spread by a 10 mV rms seeded mismatch, and no input in calibration mode, at +300 ppm | a clean lock within 10 µs with an FLL residual within 100 ppm |
+| `cal_data_on` | the same with the data through `chain_cal_fir` in calibration mode | the same, with every trim within one code of the trims of `cal_input_zero` (`cal_data_on_trim_apart_max`) |
 | `monitor_balanced` | from GAIN_SET 31, a monitor that fires on a random eighth of the symbols from GAIN_CAL on, at +300 ppm | no `fail` and a gain of at most 17, because from gain 18 up more than 3/16 of the symbols are +3 after ±3 at every peaking code |
 
 Every case runs with the characterised slicer noise (`slicer_noise_mv_rms`) unless the table says otherwise, because without noise the peaking sums of PRBS7 can tie between two neighbouring codes. A reference far off stands for a state held to its time-out, because every training engine ends within a bounded number of words at a locked word clock while the time-outs count reference ticks. BAND cannot reach its time-out from any environment, because the search counts the same ticks and ends within 49 of its 62. The ring start delays cover a 2 ns word, so the reference edges fall at every position of the word cycle, and eight of them fall within 8 ps of a `clk0` edge, next to a divider carry.
@@ -177,6 +191,6 @@ The lane bench also runs the model. It takes its codes from a training run at 0 
 
 ## Tests
 
-`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`), and so is a garbled or missing levels or samples file.
+`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. In calibration mode it checks the pulse through `chain_cal_fir` (a scale with a delay, a flipped sign, the gain code and the peaking filter ahead of it), that a slicer decides both ways on half the data against a zero threshold and never on a 1% residual 5 mV from its threshold, and that `cal_input_zero` removes the data. `trims_apart` is checked with trims one and two codes apart in both orders and of both signs. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`, and a `chain_cal_fir` line that is missing, repeated, garbled, without taps or passing more than the chain), and so is a garbled or missing levels or samples file.
 
-`tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the fit of a pair to the mid pair now and one UI earlier with shares of either sign, and that short, unequal, nan or inseparable samples fail for it, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail.
+`tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the fit of a pair to the mid pair now and one UI earlier with shares of either sign, and that short, unequal, nan or inseparable samples fail for it, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail. For calibration mode it checks the order of the deck's two modes, the ratio of cal over normal and its refusal of unequal, empty or zero responses, the filter of a first-order residual of either sign against its exponential tail and its sum, a zero ratio, the worst-case peak of a pulse of either sign and at the worse of two phases in both orders, the residual at the gain of the larger pulse in both orders, and the whole transfer from known waves, with each wave missing in turn, a garbled wave and a short one failing.
