@@ -2309,11 +2309,11 @@ def run(env, out=None):
     figures["cal_fir"] = (first, taps)
     bound, worst_gain = cal_residual(pulses, first, taps)
     residual = cal_sending(runner)
-    say(f"calibration mode residual at the mid taps: {residual:.4f} mV with {CAL_SEND_SYMBOLS} PRBS7 symbols sent "
-        f"at gain {CAL_SEND_GAIN}, {bound:.4f} mV small-signal worst case at gain {worst_gain}")
+    say(f"calibration mode residual at the mid taps: {residual:.4g} mV with {CAL_SEND_SYMBOLS} PRBS7 symbols sent "
+        f"at gain {CAL_SEND_GAIN}, {bound:.4g} mV small-signal worst case at gain {worst_gain}")
     if residual > CAL_RESIDUAL_LIMIT_MV:
         say(f"the calibration residual is over {CAL_RESIDUAL_LIMIT_MV:g} mV")
-    print(f"cal_residual_mv = {residual:.4f}", flush=True)
+    print(f"cal_residual_mv = {residual:.4g}", flush=True)
 
     # lane clocks and deserialiser at the code that holds 4 GHz
     fine = code_for(list(FINE_CODES), table[band], TARGET_HZ)

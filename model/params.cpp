@@ -18,6 +18,9 @@ namespace {
 // a filter offset beyond the longest pulse span a file holds is garbled
 constexpr int MAX_FIR_OFFSET = 100000;
 
+// sum of the magnitudes of the calibration-mode taps
+constexpr double MAX_CAL_FIR_MAGNITUDE = 4.0;
+
 struct Line {
     int number;
     std::vector<std::string> fields;
@@ -220,8 +223,9 @@ Params parse_params(const std::string &text, const std::string &origin)
                 fir.taps.push_back(reader.number(line, i));
                 magnitude += std::fabs(fir.taps.back());
             }
-            // An isolated input passes less than the normal path, so taps summing past 1 are garbled.
-            if (magnitude > 1.0)
+            // The shunted input of the earlier front end came to 2.4 here, and a filter in percent would pass
+            // far more.
+            if (magnitude > MAX_CAL_FIR_MAGNITUDE)
                 reader.fail(line, "chain_cal_fir passes more than the chain itself (sum of |taps| " +
                                       std::to_string(magnitude) + ")");
         } else {

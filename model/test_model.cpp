@@ -175,7 +175,7 @@ TEST(Params, CalibrationFilter)
     EXPECT_EQ(lead.chain_cal_fir.first, -2);
     ASSERT_EQ(lead.chain_cal_fir.taps.size(), 3u);
     EXPECT_DOUBLE_EQ(lead.chain_cal_fir.taps[1], -0.02);
-    EXPECT_NO_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 0.5 -0.5")));
+    EXPECT_NO_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 2 -2")));
 
     // Missing, repeated, garbled and passing more than the chain
     EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir")), ParamError);
@@ -184,8 +184,8 @@ TEST(Params, CalibrationFilter)
     EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 x")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0.5 0.01")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 nan")), ParamError);
-    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 0.6 -0.6")), ParamError);
-    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 -1.01")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 2 -2.01")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "chain_cal_fir", "chain_cal_fir 0 -4.01")), ParamError);
 }
 
 TEST(Params, MissingFileFails) { EXPECT_THROW(load_params("tests/cases/no_such_file.txt"), ParamError); }

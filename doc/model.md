@@ -53,11 +53,20 @@ In calibration mode the series gates at the CTLE input are open and the pair's g
 
 `chain_cal_fir K0 h0 h1 ... hN`
 
-on the `chain_dt_ps` grid, with K0 as in the peaking filters. The characterisation takes it from one small-signal deck of the whole chain at gain code 8 and peaking code 5 (`cal_g08`), with the source and channel of the chain decks, run with `cal_mode` low and then high. The ratio of the two differential responses at the mid taps becomes taps as for the peaking filters, except that the ratio rolls off to 0 instead of 1 from 64 to 128 GHz. The isolation sits ahead of the CTLE, so the model applies the filter after the present code's peaking filter, at every gain code. Every slicer then sees the levels sent through that pulse, summed as in normal operation but without compression. Only the logic bench's `cal_input_zero` case replaces it by 0, as a perfect isolation would. The line is required, and a filter whose taps sum in magnitude to more than 1 is refused as garbled.
+on the `chain_dt_ps` grid, with K0 as in the peaking filters. The characterisation takes it from one small-signal deck of the whole chain at gain code 8 and peaking code 5 (`cal_g08`), with the source and channel of the chain decks, run with `cal_mode` low and then high. The ratio of the two differential responses at the mid taps becomes taps as for the peaking filters, except that the ratio rolls off to 0 instead of 1 from 64 to 128 GHz. The isolation sits ahead of the CTLE, so the model applies the filter after the present code's peaking filter, at every gain code. Every slicer then sees the levels sent through that pulse, summed as in normal operation but without compression. Only the logic bench's `cal_input_zero` case replaces it by 0, as a perfect isolation would. The line is required, and a filter whose taps sum in magnitude to more than 4 is refused as garbled (the shunted input of the earlier front end came to 2.4).
 
-The characterisation also prints `cal_residual_mv`, the worst case of that residual at the taps: three times the largest sum of the magnitudes of the calibration-mode pulse sampled once a UI, over every sampling phase, at the gain code whose pulse has the largest magnitude sum. It bounds what any sequence of PAM4 levels can leave on the (2,2) taps during offset calibration, and it must be at most 2 mV. The `model` and `lane` benches print it (`model.cal_residual_mv`, `lane.cal_residual_mv`).
+The characterisation also measures what the line leaves on the taps with the far end sending. A transient deck of the whole chain at gain code 31 with `cal_mode` high (`cal_send_g31`) sends the first 32 PRBS7 symbols of seed 0x55 from the source of the chain decks, and `cal_residual_mv` is the largest departure of the mid-tap difference from its value at the operating point, where the source is idle. It must be at most 2 mV. The `model` and `lane` benches print it (`model.cal_residual_mv`, `lane.cal_residual_mv`). The log prints beside it the small-signal worst case through the model's filter: three times the largest sum of the magnitudes of the calibration-mode pulse sampled once a UI, over every sampling phase, at the gain code whose pulse has the largest magnitude sum.
 
-CAL_TABLE
+The figures below come from the schematic, through `python3 benches/lane.py --corner C` at tt and ss_hot and `python3 benches/characterise.py --corner C` at ss_cold and ff_cold, on commit 71d64cc.
+
+| Corner | `cal_residual_mv` | Small-signal worst case (mV) | Calibration mode against normal, 1 to 8 GHz (dB) | CPU s of `cal_g08`, `cal_send_g31` |
+|---|---|---|---|---|
+| tt | 0.0020 | 0.00036 | −125.4 | 1.1, 2.9 |
+| ss_hot | 0.136 | 0.055 | −80.4 | 1.0, 4.3 |
+| ss_cold | 0.000013 | 0.000002 | −169.6 | 1.6, 4.3 |
+| ff_cold | 0.00038 | 0.000001 | −174.7 | 0.8, 2.2 |
+
+The open series gates leak by subthreshold conduction, which grows steeply as the outer side of a coupling capacitor swings toward `vdd`, so at ss_hot the residual with the source sending is 2.5 times the small-signal bound. The model, which takes the small-signal filter, therefore shows less than the schematic there. Both lie below a tenth of a trim LSB at every corner.
 
 ### Ring and sampling clocks
 
