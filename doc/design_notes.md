@@ -1027,3 +1027,13 @@ Symptom: the doubled-wire lane at ff_cold of `make wire2-lanes` on commit 18e9a1
 ## Cost of the ring bench chains
 
 Symptom: each ring bench took 150 to 200 CPU s, and the twelve ring runs of a clean-clone CI run (eight in the spec group, four in the ring fault) about 2,050 of its 11,052 to 11,564 CPU s. Cause: the three chain decks, which switch through every band at fine 0 and full scale, took 90 to 110 CPU s of it at the 1 ps step limit of the held runs, although they only place the band ends, which the coverage rows hold with hundreds of MHz to spare. Fix: the chains run at a 2 ps step limit (`CHAIN_TMAX_PS`), and the held and step runs keep 1 ps. Result (`signoff sim signoff/baize.toml ring --corner C`, schematic, one corner at a time on commit 78fa77f with the change, against the clean-clone CI run on commit 78fa77f): the bench takes 114 to 139 CPU s against 153 to 199, the lowest band end reads 32 to 92 ppm lower and the highest 406 to 1,235 ppm lower (1,235 ppm at 8.25 GHz at ff_cold), and the band overlap moves by at most 0.001. The fine code that holds 4 GHz moves by up to 3 codes with the band table, so the held-run figures at that code move with it (at tt the large proportional step reads +791.5 and −822.2 ppm against +809.6 and −809.4, and the smallest fine step 71.8 against 65.9 ppm). No row moves past a limit.
+
+## Calibration mode left the data on the slicers
+
+Symptom: with the far end sending, the (2,2) taps carried 0.68 of the normal signal at 1 GHz and 0.87 at 8 GHz in calibration mode at tt, and 0.82 and 0.90 at ss_hot (the `cal_g08` deck of the characterisation run on the CTLE of commit fb856d8, schematic). The offset search then trimmed on data. Given that transfer as its `chain_cal_fir`, the model's `logic-bench` case `cal_data_on` ended with trims up to 10 codes (tt) and 15 codes (ss_hot) from those of `cal_input_zero`, and 25 and 30 of the 43 cases missed, most with word errors after lock. Cause: the calibration short was about 500 Ω across the CTLE inputs behind the 1 pF coupling capacitors, whose reactance lies far below it at the data's frequencies. The model set the slicer input to 0 in calibration mode, so no bench saw it. Fix: 48-fin PMOS series gates between the coupling capacitors and the CTLE pair open in calibration mode, and 32-fin PMOS hold gates tie the pair's gates to `vcm`. The short is gone. The hold gates already place 0.5 to 0.8 kΩ between the two gates through `vcm`, which the series gates' leak sees, so a shunt between them would add nothing. The model takes the characterised calibration-mode filter in place of 0 (`doc/model.md`, Calibration mode).
+
+Result (schematic, commit 71d64cc unless named): calibration mode against normal at the mid taps is 125.4 dB down at tt, 80.4 at ss_hot, 169.6 at ss_cold and 174.7 at ff_cold, flat from 1 to 8 GHz, and `benches/frontend_ac.sp` gives 86.8 dB at 100 MHz and 80.3 dB at 8 GHz at ss_hot. `cal_residual_mv` is 0.0020, 0.136, 0.000013 and 0.00038 mV at the four corners (`doc/model.md`). Closed, the gates move the front end by −0.02 to −0.04 dB at 100 MHz and by −0.03 to +0.07 dB at 8 GHz at gain 8, and the rise of peaking code 4 by +0.08 to +0.10 dB (`benches/run_deck.sh benches/frontend_ac.sp C` at every corner against commit fb856d8). The CTLE driven from ideal sources (`benches/ctle_ac.sp`) now has its −3 dB point at 104 to 156 GHz at code 0, against 242 to 267 GHz, because the series gates' pole is now inside the deck. The lanes (`python3 benches/lane.py --corner C`) gave 0 errors in 270 bits at tt and ss_hot, with sub-eyes of 70.65 mV and 0.607 UI at tt (codes 6, 763, 3, 11) and 69.83 mV and 0.543 UI at ss_hot (codes 11, 434, 3, 18), `lane.model_height_bias_pct` −0.52% and +3.65%, against 71.82 mV, 0.607 UI, −0.62% and 70.34 mV, 0.520 UI, +3.54% in the sign-off run on commit 18e9a14 (tt codes 6, 762, 3, 11, ss_hot codes 11, 433, 3, 19). The logic bench on the tt set with its new filter ran 43 cases without a miss, and every trim of `cal_data_on` equals that of `cal_input_zero`. The cold corners' lanes and the doubled-wire lanes were not run.
+
+## Leak of the open series gates at ss_hot
+
+Symptom: with 8-fin hold gates, a small-signal deck put calibration mode 68 dB below normal at ss_hot, but a transient at gain 31 with the source stepping from +3 to −3 put ±0.23 mV between the pair's gates against ±200 mV on the outer side (−59 dB), and ±0.55 mV on the mid taps. At tt the gates saw ±2 µV. Cause: an open series gate leaks by subthreshold conduction, and at ss_hot the outer side of a coupling capacitor swings up to 0.654 V against the gate's 0.665 V, so the leak grows steeply on the high swing, which a small-signal deck does not see. Fix: the hold gates went from 8 to 32 fins, which left ±57 µV on the gates and ±0.14 mV on the taps with no change in the closed response (within 0.03 dB up to 24 GHz). `cal_residual_mv` comes from a transient with the source sending PRBS7 rather than from the small-signal filter. At ss_hot it is 2.5 times the small-signal bound through the model's filter (0.136 against 0.055 mV), so the model shows less residual than the schematic there. These runs were single decks built from the characterisation's functions outside the repository, on the circuits of commits 8377894 and 11fdb92.
