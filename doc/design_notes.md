@@ -1032,7 +1032,7 @@ Symptom: each ring bench took 150 to 200 CPU s, and the twelve ring runs of a cl
 
 Symptom: with the far end sending, the (2,2) taps carried 0.68 of the normal signal at 1 GHz and 0.87 at 8 GHz in calibration mode at tt, and 0.82 and 0.90 at ss_hot (the `cal_g08` deck of the characterisation run on the CTLE of commit fb856d8, schematic). The offset search then trimmed on data. Given that transfer as its `chain_cal_fir`, the model's `logic-bench` case `cal_data_on` ended with trims up to 10 codes (tt) and 15 codes (ss_hot) from those of `cal_input_zero`, and 25 and 30 of the 43 cases missed, most with word errors after lock. Cause: the calibration short was about 500 Ω across the CTLE inputs behind the 1 pF coupling capacitors, whose reactance lies far below it at the data's frequencies. The model set the slicer input to 0 in calibration mode, so no bench saw it. Fix: 48-fin PMOS series gates between the coupling capacitors and the CTLE pair open in calibration mode, and 32-fin PMOS hold gates tie the pair's gates to `vcm`. The short is gone. The hold gates already place 0.5 to 0.8 kΩ between the two gates through `vcm`, which the series gates' leak sees, so a shunt between them would add nothing. The model takes the characterised calibration-mode filter in place of 0 (`doc/model.md`, Calibration mode).
 
-Result (schematic, commit 71d64cc unless named): calibration mode against normal at the mid taps is 125.4 dB down at tt, 80.4 at ss_hot, 169.6 at ss_cold and 174.7 at ff_cold, flat from 1 to 8 GHz, and `benches/frontend_ac.sp` gives 86.8 dB at 100 MHz and 80.3 dB at 8 GHz at ss_hot. `cal_residual_mv` is 0.0020, 0.136, 0.000013 and 0.00038 mV at the four corners (`doc/model.md`). Closed, the gates move the front end by −0.02 to −0.04 dB at 100 MHz and by −0.03 to +0.07 dB at 8 GHz at gain 8, and the rise of peaking code 4 by +0.08 to +0.10 dB (`benches/run_deck.sh benches/frontend_ac.sp C` at every corner against commit fb856d8). The CTLE driven from ideal sources (`benches/ctle_ac.sp`) now has its −3 dB point at 104 to 156 GHz at code 0, against 242 to 267 GHz, because the series gates' pole is now inside the deck. The lanes (`python3 benches/lane.py --corner C`) gave 0 errors in 270 bits at tt and ss_hot, with sub-eyes of 70.65 mV and 0.607 UI at tt (codes 6, 763, 3, 11) and 69.83 mV and 0.543 UI at ss_hot (codes 11, 434, 3, 18), `lane.model_height_bias_pct` −0.52% and +3.65%, against 71.82 mV, 0.607 UI, −0.62% and 70.34 mV, 0.520 UI, +3.54% in the sign-off run on commit 18e9a14 (tt codes 6, 762, 3, 11, ss_hot codes 11, 433, 3, 19). The logic bench on the tt set with its new filter ran 43 cases without a miss, and every trim of `cal_data_on` equals that of `cal_input_zero`. The cold corners' lanes and the doubled-wire lanes were not run.
+Result (schematic, commit 71d64cc unless named): calibration mode against normal at the mid taps is 125.4 dB down at tt, 80.4 at ss_hot, 169.6 at ss_cold and 174.7 at ff_cold, flat from 1 to 8 GHz, and `benches/frontend_ac.sp` gives 86.8 dB at 100 MHz and 80.3 dB at 8 GHz at ss_hot. `cal_residual_mv` is 0.0020, 0.136, 0.000013 and 0.00038 mV at the four corners (`doc/model.md`). Closed, the gates move the front end's gain at gain code 8 by −0.02 to −0.04 dB at 100 MHz and by −0.045 to +0.073 dB at 8 GHz over peaking codes 0, 4 and 7, and the rise of peaking code 4 by +0.075 to +0.095 dB (`benches/run_deck.sh benches/frontend_ac.sp C` at every corner against commit fb856d8). The CTLE driven from ideal sources (`benches/ctle_ac.sp`) now has its −3 dB point at 104 to 156 GHz at code 0, against 242 to 267 GHz, because the series gates' pole is now inside the deck. The lanes (`python3 benches/lane.py --corner C`) gave 0 errors in 270 bits at tt and ss_hot, with sub-eyes of 70.65 mV and 0.607 UI at tt (codes 6, 763, 3, 11) and 69.83 mV and 0.543 UI at ss_hot (codes 11, 434, 3, 18), `lane.model_height_bias_pct` −0.52% and +3.65%, against 71.82 mV, 0.607 UI, −0.62% and 70.34 mV, 0.520 UI, +3.54% in the sign-off run on commit 18e9a14 (tt codes 6, 762, 3, 11, ss_hot codes 11, 433, 3, 19). The logic bench on the tt set with its new filter ran 43 cases without a miss, and every trim of `cal_data_on` equals that of `cal_input_zero`. The cold corners' lanes and the doubled-wire lanes were not run.
 
 ## Leak of the open series gates at ss_hot
 
