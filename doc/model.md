@@ -202,4 +202,4 @@ The lane bench also runs the model. It takes its codes from a training run at 0 
 
 `build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. In calibration mode it checks the pulse through `chain_cal_fir` (a scale with a delay, a flipped sign, the gain code and the peaking filter ahead of it), that a slicer decides both ways on half the data against a zero threshold and never on a 1% residual 5 mV from its threshold, and that `cal_input_zero` removes the data. `trims_apart` is checked with trims one and two codes apart in both orders and of both signs. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`, and a `chain_cal_fir` line that is missing, repeated, garbled, without taps or passing more than the chain), and so is a garbled or missing levels or samples file.
 
-`tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the fit of a pair to the mid pair now and one UI earlier with shares of either sign, and that short, unequal, nan or inseparable samples fail for it, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail. For calibration mode it checks the order of the deck's two modes, the ratio of cal over normal and its refusal of unequal, empty or zero responses, the filter of a first-order residual of either sign against its exponential tail and its sum, a zero ratio, the worst-case peak of a pulse of either sign and at the worse of two phases in both orders, the residual at the gain of the larger pulse in both orders, and the whole transfer from known waves, with each wave missing in turn, a garbled wave and a short one failing.
+`tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the fit of a pair to the mid pair now and one UI earlier with shares of either sign, and that short, unequal, nan or inseparable samples fail for it, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail. For calibration mode it checks the order of the deck's two modes, the ratio of cal over normal and its refusal of unequal, empty or zero responses, the filter of a first-order residual of either sign against its exponential tail and its sum, a zero ratio, the worst-case peak of a pulse of either sign and at the worse of two phases in both orders, the residual at the gain of the larger pulse in both orders, and the whole transfer from known waves, with each wave missing in turn, a garbled wave and a short one failing. For the sending deck it checks that `cal_mode` is raised at gain code 31 with the pattern on the source, the departure from the idle level of either sign and in both orders, and the residual from a known wave, with a wave that is short, missing or garbled failing.
