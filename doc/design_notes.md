@@ -1059,3 +1059,13 @@ What it costs, from the schematic at tt: the resolution time at 5 mV is 39.5 ps 
 The step grows from the centre outward (2.21 mV at the centre and 2.41 mV on average at tt) and falls a little toward the ends, because a trim device that takes more gate voltage also takes more of the shared tail current. The model therefore keeps the LSB measured between codes ±8 inside that span and runs straight to the measured ends beyond it (`slicer_trim_bottom_mv`, `slicer_trim_top_mv`), so a slicer saturates in the model where it saturates in the circuit.
 
 Result, from the schematic at tt on commit 300eedc: the lane (`python3 benches/lane.py --corner tt`) gave 0 errors in 270 bits, a smallest sub-eye of 72.24 mV and a width of 0.607 UI (71.8 mV and 0.607 UI at the last sign-off), with the model 0.69% under it, on trims of at most 1 code. The model bench (`signoff sim signoff/baize.toml model --corner tt`) locked in 3.974 µs against 3.861 µs at the last sign-off, and its jitter tolerance estimate fell from 0.419 to 0.394 UIpp with the higher noise. The logic bench on the regenerated `tests/cases/model_params_tt.txt` ran 42 cases without a failure, among them `offset_wide_trimmed`, which trims ±107 mV with codes past ±32, and the two saturation cases, which end at trim −64 and +63. The lanes at ss_hot, ss_cold and ff_cold and the doubled-wire runs were not run with the new slicer.
+
+## Calibration mode left the data on the slicers
+
+Symptom: with the far end sending, the (2,2) taps carried 0.68 of the normal signal at 1 GHz and 0.87 at 8 GHz in calibration mode at tt, and 0.82 and 0.90 at ss_hot (the `cal_g08` deck of the characterisation run on the CTLE of commit fb856d8, schematic). The offset search then trimmed on data. Given that transfer as its `chain_cal_fir`, the model's `logic-bench` case `cal_data_on` ended with trims up to 10 codes (tt) and 15 codes (ss_hot) from those of `cal_input_zero`, and 25 and 30 of the 43 cases missed, most with word errors after lock. Cause: the calibration short was about 500 Ω across the CTLE inputs behind the 1 pF coupling capacitors, whose reactance lies far below it at the data's frequencies. The model set the slicer input to 0 in calibration mode, so no bench saw it. Fix: 48-fin PMOS series gates between the coupling capacitors and the CTLE pair open in calibration mode, and 32-fin PMOS hold gates tie the pair's gates to `vcm`. The short is gone. The hold gates already place 0.5 to 0.8 kΩ between the two gates through `vcm`, which the series gates' leak sees, so a shunt between them would add nothing. The model takes the characterised calibration-mode filter in place of 0 (`doc/model.md`, Calibration mode).
+
+Result (schematic, commit 71d64cc unless named): calibration mode against normal at the mid taps is 125.4 dB down at tt, 80.4 at ss_hot, 169.6 at ss_cold and 174.7 at ff_cold, flat from 1 to 8 GHz, and `benches/frontend_ac.sp` gives 86.8 dB at 100 MHz and 80.3 dB at 8 GHz at ss_hot. `cal_residual_mv` is 0.0020, 0.136, 0.000013 and 0.00038 mV at the four corners (`doc/model.md`). Closed, the gates move the front end's gain at gain code 8 by −0.02 to −0.04 dB at 100 MHz and by −0.045 to +0.073 dB at 8 GHz over peaking codes 0, 4 and 7, and the rise of peaking code 4 by +0.075 to +0.095 dB (`benches/run_deck.sh benches/frontend_ac.sp C` at every corner against commit fb856d8). The CTLE driven from ideal sources (`benches/ctle_ac.sp`) now has its −3 dB point at 104 to 156 GHz at code 0, against 242 to 267 GHz, because the series gates' pole is now inside the deck. The lanes (`python3 benches/lane.py --corner C`) gave 0 errors in 270 bits at tt and ss_hot, with sub-eyes of 70.65 mV and 0.607 UI at tt (codes 6, 763, 3, 11) and 69.83 mV and 0.543 UI at ss_hot (codes 11, 434, 3, 18), `lane.model_height_bias_pct` −0.52% and +3.65%, against 71.82 mV, 0.607 UI, −0.62% and 70.34 mV, 0.520 UI, +3.54% in the sign-off run on commit 18e9a14 (tt codes 6, 762, 3, 11, ss_hot codes 11, 433, 3, 19). The logic bench on the tt set with its new filter ran 43 cases without a miss, and every trim of `cal_data_on` equals that of `cal_input_zero`. The cold corners' lanes and the doubled-wire lanes were not run.
+
+## Leak of the open series gates at ss_hot
+
+Symptom: with 8-fin hold gates, a small-signal deck put calibration mode 68 dB below normal at ss_hot, but a transient at gain 31 with the source stepping from +3 to −3 put ±0.23 mV between the pair's gates against ±200 mV on the outer side (−59 dB), and ±0.55 mV on the mid taps. At tt the gates saw ±2 µV. Cause: an open series gate leaks by subthreshold conduction, and at ss_hot the outer side of a coupling capacitor swings up to 0.654 V against the gate's 0.665 V, so the leak grows steeply on the high swing, which a small-signal deck does not see. Fix: the hold gates went from 8 to 32 fins, which left ±57 µV on the gates and ±0.14 mV on the taps with no change in the closed response (within 0.03 dB up to 24 GHz). `cal_residual_mv` comes from a transient with the source sending PRBS7 rather than from the small-signal filter. At ss_hot it is 2.5 times the small-signal bound through the model's filter (0.136 against 0.055 mV), so the model shows less residual than the schematic there. These runs were single decks built from the characterisation's functions outside the repository, on the circuits of commits 8377894 and 11fdb92.
