@@ -44,6 +44,7 @@ CLOCK_RAMP_PS = 24.0
 CLOCK_AT_PS = 30.0
 CLOCK_OHMS = 100
 STOP_PS = CLOCK_AT_PS + 0.45 * PERIOD_PS
+HELD_AT_PS = CLOCK_AT_PS - CLOCK_RAMP_PS / 2 - 2
 # 2 ps puts a threshold 0.015 mV from that of 0.5 ps steps, at a third of the CPU time
 TMAX_PS = 2.0
 TAP_OHMS = char.SLICER_OHMS
@@ -470,9 +471,10 @@ def slicer_deck(env, slicer_ports, width, title, copies_file, settings):
     lines += ["*OPTIONS*", f".tran {TMAX_PS / 2:g}p {STOP_PS:g}p 0 {TMAX_PS:g}p", ".control", "run",
               "let last = length(time) - 1"]
     for label in settings:
-        lines += [f"let start_{label} = v(q_{label})[0] - v(qb_{label})[0]",
-                  f"let decision_{label} = v(q_{label})[last] - v(qb_{label})[last]",
-                  f'echo "start_{label} = $&start_{label}"', f'echo "decision_{label} = $&decision_{label}"']
+        lines += [f"let held_{label} = v(q_{label}) - v(qb_{label})",
+                  f"meas tran start_{label} find held_{label} at={HELD_AT_PS:g}p",
+                  f"let decision_{label} = held_{label}[last]",
+                  f'echo "decision_{label} = $&decision_{label}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -225,6 +225,53 @@ The sent bits come from a file (`--bits`, as `prbs_source` writes it) or from a 
 
 With `--skip-symbols K` you exclude the first K received symbols from the comparison, for example words captured before the lane has settled.
 
+## Slicer offset
+
+The `offset` bench (`benches/offset.py`) measures the offset of one phase's four slicers (lo, mid, hi and the monitor) over 30 fixed mismatch seeds, before and after the trim that the logic finds. Each seed gets a copy of every block of the chain and of the four slicers with `delvtrand` on every device, drawn from a normal distribution of 20 mV divided by the square root of the device's fin count. The draw of a device depends only on the seed and the device's instance path, so a device added to one block moves no other device's offset. The chain is wired from the instance lines of `circuits/lane.sp`, so it follows the lane generator, and the calibration control is every net on a block port named `cal`.
+
+Each seed runs one chain deck and a series of slicer decks:
+
+| Deck | What it holds | What it gives |
+|---|---|---|
+| chain | pads, termination, coupling, `bias_gen`, CTLE, VGA, tap ladder and all 20 slicers (clocks low, trims 0), the far end at 0 V differential through 50 Ω, `iref` from a current source, peak 5, gain 8 and mon 16 | operating points in operating and in calibration mode: each slicer's input and common mode in both, and Δ |
+| slicer | the four slicers of the seed, or the same four twice, each with its own bench clock, input sources through 1 kΩ and trim pins | one decision of each slicer after a held latch state |
+
+The codes are the logic's reset values, which the first offset pass runs at. Δ is the mean of (vp − midp)/2 and (vn − midn)/2 in operating mode. A slicer deck runs one rising edge of a 4 GHz clock with a 24 ps ramp and reads the decision from q − qb at the end. A decision is 1 when q ends more than vdd/2 above qb and 0 when it ends more than vdd/2 below, and anything else fails the bench. Every input is a differential voltage about the common mode that the chain deck gave for that slicer and mode.
+
+A slicer's held latch state moves its next threshold by about 1 mV, so every threshold is bisected twice, with the latch held at 1 and at 0 by `.ic` on q and qb before the clock edge. The bench checks that each slicer started from the state it was given.
+
+The measurements of a seed are:
+
+1. The own threshold θ(0) of each slicer at trim zero and its operating common mode, by bisection over ±128 mV to 0.25 mV.
+2. The trim search of `rtl/offset_cal.sv` at the slicer's calibration-mode input and common mode. The search sets the MSB of its code, keeps a bit when more than half of a window's decisions are 1, and goes on to the next bit. A noiseless deck decides alike on every sample, so a window holds all ones or none. A window at an input between the thresholds after a 1 and after a 0 alternates and holds exactly half ones, which the logic reads as 0. The majority of a window is therefore the decision after a held 1, as long as the threshold after a 1 is not below the one after a 0, which the bench checks on every slicer (within 0.5 mV). The check window after the last bit can fail only at either end of the range, so it is run only there.
+3. The threshold θ(c) at the found code c in operating mode, by bisection over 12 mV about the calibration-mode input, widened to ±256 mV when it lies outside.
+
+Each threshold is then referred to the tops of the tap strings and judged against (k − m)·Δ of its own seed:
+
+    error = θ − v_op − (k − m)·Δ
+
+where v_op is the slicer's input in operating mode with the far end at 0 V, and k − m is −2, 0, +2 and 3 for lo, mid, hi and the monitor at code 16. The untrimmed error takes θ(0), the trimmed error θ(c), each after a 1 and after a 0.
+
+The trim's reach comes from the same bisections on three slicers without mismatch at trim codes −32, 0 and +31, at the mean common mode of the mid pair. The smaller of the two one-sided reaches counts.
+
+| Figure | Definition |
+|---|---|
+| `samples` | Seeds simulated. |
+| `trimmed_max_mv` | Largest trimmed error by size, over every seed, slicer and held state. |
+| `trimmed_max_lo_mv`, `_mid_`, `_hi_`, `_mon_` | The same for one slicer kind. |
+| `untrimmed_max_mv` | Largest untrimmed error by size. |
+| `untrimmed_sigma_mv` | Standard deviation of the untrimmed error, taken at the middle of the two held states. |
+| `slicer_sigma_mv` | Standard deviation of the slicers' own threshold at trim zero. |
+| `chain_sigma_mv` | Standard deviation of the mid pair's calibration-mode input (chain, ladder and bias). |
+| `trim_range_mv` | Smaller one-sided reach of the trim. |
+| `trim_range_sigma_ratio` | `trim_range_mv` over `untrimmed_sigma_mv`. |
+| `delta_mean_mv`, `delta_sigma_pct`, `delta_min_mv`, `delta_max_mv` | Spread of Δ over the seeds. |
+| `hysteresis_min_mv`, `hysteresis_max_mv` | Threshold after a 1 less the one after a 0, at the found codes. |
+| `trims_saturated` | Searches that the logic would end in FAIL. |
+| `cpu_s` | CPU time of the bench and its simulations. |
+
+The bench fails on an operating point or a decision that ngspice does not give, an undecided slicer, a latch that lost its held state, a threshold outside ±256 mV and a lane port of the chain that it does not drive. For a quick look, `python3 benches/offset.py --corner tt --seeds 4` runs the first four seeds in `build/offset/tt`.
+
 ## Plots
 
 `scripts/plot_eye.py` draws the three sub-eyes of a lane run, folded over two UI from the delayed start of the first compared symbol. It reads the run's `lane_result.json` (`--run DIR`, default `build/lane/CORNER` with `--corner`, default tt) and the waveform it names, and titles the plot with the corner, the run name, the bits compared and the errors from that file. The run name is the `run` or `tag` entry of the file when there is one and otherwise the run folder under `build`. When the run folder holds `pass2_samples.txt`, or the file names a samples file under `samples`, the slicer samples are marked on each eye. The image goes to `doc/img/eye_CORNER.png` unless you give `--out`.
@@ -242,6 +289,7 @@ Both scripts need matplotlib.
 | `test_meas` | 26 | waveform and symbol files, `eye_meas`, `slicer_eye`, `crossing_phase`, `freq_meas`, `energy_meas`, `dout_capture`, `prbs_check` and number parsing |
 | `test_source` | 6 | PRBS7 period and first bits, Gray map, source pattern and PWL, `prbs_source` files and arguments |
 | `test_channel` | 5 | line model against closed forms, loss branches, the designed trace, `channel_gen` output, tool arguments |
+| `test_offset_bench.py` | 132 | delvtrand on every device and its sigma at 1, 4 and 16 fins, trim pins of 6 and 7 bits, the trim search on known slicers and against `rtl/offset_cal.sv` in Icarus, bisection, decisions, slicer and chain decks, threshold errors, worst and spread |
 | `test_lane_bench.py` | 91 | ring period fit, operating point and temperature logs, warm start, trim pins, phase detector votes on codes and captured words, the balance point on known votes and on synthetic lane waves, the median delay, clock phase differences and the pass-1 source |
 
 The measurement tests build PAM4, clock, bus and supply waveforms whose figures have closed-form answers, write them in the `wrdata` format, and check both the library and the tool binaries against those answers, including the failures on a missing file, a missing column and a garbled row. They also read `tests/fixtures/wrdata_rc.txt`, a file written by ngspice, to confirm the format.
@@ -249,5 +297,7 @@ The measurement tests build PAM4, clock, bus and supply waveforms whose figures 
 The `slicer_eye` tests repeat a 17-symbol cycle that holds every ordered pair of levels. Because 17 is prime to 4, every data phase meets every transition, so with the four phases sampling at different known positions the heights, margins, widths and phases have closed forms. The tests take unequal eyes in both orders, sample on a ramp where `eye_meas` still reports an open eye, reverse a pair, change the aperture and the clock level, give a complement clock and clocks out of order, and stop the clocks inside the window.
 
 The lock-point tests count votes on hand codes and on two captured words whose early and late counts are known, find a boundary placed between two votes to the middle of that gap, and catch swapped, one-sided and too few votes. They also build lane waves whose edge latches decide a known time after uneven clocks, on a pattern that sweeps past them, and find that time within the printed resolution, while complemented edge latches and a missing latch column fail. The clock phase difference is checked with the worst phase early and late, at both ends of the list.
+
+The offset tests replay `rtl/offset_cal.sv` in Icarus (`tests/unit/offset_cal_replay.sv`) on tables that give each of the 20 slicers a count of ones for every trim code: random tables, monotone slicers, slicers stuck at either end and ties of exactly half a window, in windows of 128 and 64 decisions. Every trial code, every final code and the fail output must equal those of the bench's copy of the search. The search on a known slicer must end on the last code below its input, and a trim of the wrong sign must run to an end and fail. Bisections must find known thresholds within their resolution and catch a comparator of the wrong sign and a threshold outside the bracket. The deck tests read decisions, operating points and held states from stub outputs, and fail on a missing, undecided, garbled or non-finite value and on a slicer port or lane port that the bench does not drive.
 
 `make checks` runs `channel_check`, which simulates the channel in ngspice and compares its pulse response with an inverse FFT of the line-equation S21. The transform uses FFTW (package `libfftw3-dev`).
