@@ -49,12 +49,12 @@ HELD_AT_PS = CLOCK_AT_PS - CLOCK_RAMP_PS / 2 - 2
 TMAX_PS = 2.0
 TAP_OHMS = char.SLICER_OHMS
 
-# bisections in mV: 0.25 mV untrimmed, 0.19 mV trimmed, 0.25 mV wide
+# bisections in mV: 1 mV untrimmed, 0.25 mV trimmed and wide
 UNTRIMMED_SPAN_MV = 128.0
-UNTRIMMED_STEPS = 10
-TRIMMED_BELOW_MV = 8.0
-TRIMMED_ABOVE_MV = 4.0
-TRIMMED_STEPS = 6
+UNTRIMMED_STEPS = 8
+TRIMMED_BELOW_MV = 6.0
+TRIMMED_ABOVE_MV = 2.0
+TRIMMED_STEPS = 5
 WIDE_SPAN_MV = 256.0
 WIDE_STEPS = 11
 
@@ -66,10 +66,10 @@ WINDOW = 128
 # between them, which the logic's majority reads as 0, so the search decides after a 1 alone.
 PRIORS = (1, 0)
 HYSTERESIS_TOLERANCE_MV = 0.5
-# the threshold after a 0 is bisected from the one after a 1 in 0.25 mV
-AFTER_ZERO_BELOW_MV = 3.0
-AFTER_ZERO_ABOVE_MV = 1.0
-AFTER_ZERO_STEPS = 4
+# the threshold after a 0 is bisected below the one after a 1, in 0.375 mV untrimmed and 0.19 mV trimmed
+AFTER_ZERO_BELOW_MV = 2.25
+AFTER_ZERO_ABOVE_MV = 0.75
+AFTER_ZERO_STEPS = {"untrimmed": 3, "trimmed": 4}
 
 
 class OffsetError(Exception):
@@ -482,14 +482,17 @@ def slicer_deck(env, slicer_ports, width, title, copies_file, settings):
 class Slicers:
     """Decision runs of a group of slicers.
 
-    Source stepping finds the clock-low operating point in about 300 iterations, where Newton from
-    the first run's solution as a nodeset takes 700 once a trim bit has moved."""
+    A run with the trims of the one before starts Newton from that run's operating point. Once a
+    trim bit has moved, that start falls back to gmin stepping (about 700 iterations), so a cold run
+    takes source stepping (about 75)."""
 
     def __init__(self, runner, env, slicer_ports, width, copies_file, cells, prefix):
         self.runner, self.env = runner, env
         self.ports, self.width = slicer_ports, width
         self.copies_file, self.cells, self.prefix = copies_file, cells, prefix
         self.count = 0
+        self.nodeset = None
+        self.codes = None
 
     def decide(self, settings):
         """{label: (common mode mV, input mV, search code, previous decision)} -> {label: 0 or 1}"""
@@ -499,7 +502,12 @@ class Slicers:
         deck = slicer_deck(self.env, self.ports, self.width, f"slicer decisions {self.prefix} run {self.count}",
                            self.copies_file, full)
         keys = [f"{what}_{label}" for label in settings for what in ("start", "decision")]
-        values, _ = self.runner.run(name, deck, figures=keys, source_first=True)
+        codes = {label: setting[2:] for label, setting in settings.items()}
+        if codes != self.codes:
+            self.nodeset, self.codes = None, codes
+        values, _ = self.runner.run(name, deck, figures=keys, source_first=True, nodeset=self.nodeset)
+        if self.nodeset is None:
+            self.nodeset = char.write_nodeset(self.runner.workdir, name)
         for label, setting in settings.items():
             if decision(values, f"start_{label}", self.env.vdd) != setting[3]:
                 raise OffsetError(f"{name}: {label} did not start from its held decision {setting[3]}")
@@ -525,7 +533,7 @@ def thresholds(group, fixed, brackets, steps):
     return found
 
 
-def both_thresholds(group, fixed, brackets, steps):
+def both_thresholds(group, fixed, brackets, steps, zero_steps):
     """Thresholds after a 1 and after a 0 of every kind, with fixed {kind: (common mode mV, code)}.
 
     The threshold after a 0 is sought close below the one after a 1."""
@@ -534,7 +542,7 @@ def both_thresholds(group, fixed, brackets, steps):
     after_zero = thresholds(group, {f"{kind}0": (cm, code, 0) for kind, (cm, code) in fixed.items()},
                             {f"{kind}0": (after_one[f"{kind}1"] - AFTER_ZERO_BELOW_MV,
                                           after_one[f"{kind}1"] + AFTER_ZERO_ABOVE_MV) for kind in fixed},
-                            AFTER_ZERO_STEPS)
+                            zero_steps)
     return {**after_one, **after_zero}
 
 
@@ -560,7 +568,8 @@ def seed_run(runner, env, lane, cells, slicer_ports, width, seed):
 
     # own thresholds at trim zero in operating mode
     untrimmed = both_thresholds(group, {kind: (point[f"cm_op_{kind}"], zero) for kind in KINDS},
-                                dict.fromkeys(KINDS, (-UNTRIMMED_SPAN_MV, UNTRIMMED_SPAN_MV)), UNTRIMMED_STEPS)
+                                dict.fromkeys(KINDS, (-UNTRIMMED_SPAN_MV, UNTRIMMED_SPAN_MV)), UNTRIMMED_STEPS,
+                                AFTER_ZERO_STEPS["untrimmed"])
 
     # trim search in calibration mode
     def search_decide(trial):
@@ -573,7 +582,8 @@ def seed_run(runner, env, lane, cells, slicer_ports, width, seed):
     # trimmed thresholds in operating mode
     trimmed = both_thresholds(group, {kind: (point[f"cm_op_{kind}"], codes[kind]) for kind in KINDS},
                               {kind: (point[f"vs_cal_{kind}"] - TRIMMED_BELOW_MV,
-                                      point[f"vs_cal_{kind}"] + TRIMMED_ABOVE_MV) for kind in KINDS}, TRIMMED_STEPS)
+                                      point[f"vs_cal_{kind}"] + TRIMMED_ABOVE_MV) for kind in KINDS}, TRIMMED_STEPS,
+                              AFTER_ZERO_STEPS["trimmed"])
 
     result = {"delta": delta, "cm_mid": point["cm_op_mid"], "slicers": {}}
     for kind, units in KINDS.items():
@@ -586,6 +596,7 @@ def seed_run(runner, env, lane, cells, slicer_ports, width, seed):
         result["slicers"][kind] = {
             "own": [untrimmed[f"{kind}{prior}"] for prior in PRIORS], "chain": point[f"vs_cal_{kind}"],
             "code": codes[kind] - zero, "failed": failed[kind], "hysteresis": hysteresis,
+            "placed": trimmed[f"{kind}1"] - point[f"vs_cal_{kind}"],
             "untrimmed": [threshold_error(untrimmed[f"{kind}{prior}"], vs_op, units, delta) for prior in PRIORS],
             "trimmed": [threshold_error(trimmed[f"{kind}{prior}"], vs_op, units, delta) for prior in PRIORS]}
     return result
@@ -655,6 +666,8 @@ def run(env, seeds=SEEDS):
     figures = summary(results, trim_range(runner, env, cells, slicer_ports, width, mid_cm))
     worst_trimmed = max(((seed, kind, worst(s["trimmed"])) for seed, r in zip(seeds, results)
                          for kind, s in r["slicers"].items()), key=lambda t: abs(t[2]))
+    placed = [s["placed"] for r in results for s in r["slicers"].values()]
+    say(f"trimmed thresholds after a 1 lie {min(placed):+.2f} to {max(placed):+.2f} mV from the calibration input")
     say(f"largest trimmed error {worst_trimmed[2]:+.2f} mV on {worst_trimmed[1]} of seed {worst_trimmed[0]}")
     figures["cpu_s"] = own_cpu() - start
     say(f"{runner.decks} decks, {figures['cpu_s']:.0f} CPU s")

@@ -264,11 +264,15 @@ def test_decision():
 class StubRunner:
     def __init__(self, answer):
         self.answer = answer
-        self.workdir = Path(tempfile.gettempdir())
+        self.workdir = Path(tempfile.mkdtemp(prefix="offset_stub_"))
         self.decks = []
+        self.nodesets = []
 
-    def run(self, name, body, figures=(), source_first=False, **_):
+    def run(self, name, body, figures=(), source_first=False, nodeset=None):
         self.decks.append(body)
+        self.nodesets.append(nodeset)
+        (self.workdir / f"{name}.log").write_text("Initial Transient Solution\n\nNode  Voltage\n----  -------\n"
+                                                  "x_a.om  0.7\nvdd  0.7\n\n")
         return self.answer(body), {}
 
 
@@ -297,6 +301,13 @@ def test_slicer_runs():
                                             re.MULTILINE) is not None)
     check("held states", ".ic v(q_a)=0.7 v(qb_a)=0" in deck and ".ic v(q_b)=0 v(qb_b)=0.7" in deck)
     check("inputs about the common mode", "Vtp_a tp_a 0 0.522500000" in deck and "Vtn_a tn_a 0 0.517500000" in deck)
+
+    # a run with the trims of the one before starts from its operating point
+    group.decide({"a": (520.0, 4.0, 64, 1), "b": (520.0, 3.5, 0, 0)})
+    group.decide({"a": (520.0, 4.0, 65, 1), "b": (520.0, 3.5, 0, 0)})
+    check("warm start on the same trims only", runner.nodesets[-3:] == [None, "slicer_t_00_nodeset.sp", None],
+          str(runner.nodesets))
+    check("nodeset written", "v(x_a.om)=0.7" in (runner.workdir / "slicer_t_00_nodeset.sp").read_text())
 
     runner.answer = lambda body: {**good(body), "start_a": -0.7}
     check("a latch that lost its held state fails", raises(group.decide, {"a": (520.0, 5.0, 64, 1),
