@@ -44,6 +44,9 @@ CLOCK_RAMP_PS = 24.0
 CLOCK_AT_PS = 30.0
 CLOCK_OHMS = 100
 STOP_PS = CLOCK_AT_PS + 0.45 * PERIOD_PS
+# A decision that has not settled by the falling clock edge is read again where the first retimer rank
+# captures it, six ring phases after the slicer's own edge.
+RETIMER_STOP_PS = CLOCK_AT_PS + 6 * PERIOD_PS / 8
 HELD_AT_PS = CLOCK_AT_PS - CLOCK_RAMP_PS / 2 - 2
 # 2 ps puts a threshold 0.015 mV from that of 0.5 ps steps, at a third of the CPU time
 TMAX_PS = 2.0
@@ -286,8 +289,9 @@ def bisect(decide, brackets, steps):
     return result
 
 
-def decision(values, key, vdd):
-    """1 when q ends above qb by half the supply, 0 when below; anything else is an error."""
+def decision(values, key, vdd, settled=True):
+    """1 when q ends above qb by half the supply, 0 when below; anything else is an error, or None
+    where the decision may still be settling."""
     if key not in values:
         raise OffsetError(f"{key} is missing")
     value = values[key]
@@ -297,6 +301,8 @@ def decision(values, key, vdd):
         return 1
     if value < -0.5 * vdd:
         return 0
+    if not settled:
+        return None
     raise OffsetError(f"{key} = {value:.4f} V: the slicer has not decided")
 
 
@@ -440,7 +446,7 @@ def chain_deck(env, lane, cells, copies_file, copies, seed):
     return "\n".join(lines)
 
 
-def slicer_deck(env, slicer_ports, width, title, copies_file, settings):
+def slicer_deck(env, slicer_ports, width, title, copies_file, settings, stop_ps=STOP_PS):
     """One decision of each slicer, each on its own clock, inputs and trim pins, from a held latch state.
 
     settings: {label: (cell, common mode mV, input mV, search code, previous decision)}."""
@@ -468,7 +474,7 @@ def slicer_deck(env, slicer_ports, width, title, copies_file, settings):
                   f"Cw_inp_{label} inp_{label} 0 {{0.15f*wire_scale}}",
                   f"Cw_inn_{label} inn_{label} 0 {{0.15f*wire_scale}}",
                   f".ic v(q_{label})={env.vdd * prior:g} v(qb_{label})={env.vdd * (1 - prior):g}"]
-    lines += ["*OPTIONS*", f".tran {TMAX_PS / 2:g}p {STOP_PS:g}p 0 {TMAX_PS:g}p", ".control", "run",
+    lines += ["*OPTIONS*", f".tran {TMAX_PS / 2:g}p {stop_ps:g}p 0 {TMAX_PS:g}p", ".control", "run",
               "let last = length(time) - 1"]
     for label in settings:
         lines += [f"let held_{label} = v(q_{label}) - v(qb_{label})",
@@ -511,7 +517,15 @@ class Slicers:
         for label, setting in settings.items():
             if decision(values, f"start_{label}", self.env.vdd) != setting[3]:
                 raise OffsetError(f"{name}: {label} did not start from its held decision {setting[3]}")
-        return {label: decision(values, f"decision_{label}", self.env.vdd) for label in settings}
+        decided = {label: decision(values, f"decision_{label}", self.env.vdd, settled=False) for label in settings}
+        if None in decided.values():
+            late = [label for label, value in decided.items() if value is None]
+            say(f"{name}: {', '.join(late)} still deciding at {STOP_PS:g} ps, reading again at {RETIMER_STOP_PS:g} ps")
+            deck = slicer_deck(self.env, self.ports, self.width, f"slicer decisions {self.prefix} run {self.count} late",
+                               self.copies_file, full, RETIMER_STOP_PS)
+            values, _ = self.runner.run(f"{name}_late", deck, figures=keys, source_first=True, nodeset=self.nodeset)
+            decided = {label: decision(values, f"decision_{label}", self.env.vdd) for label in settings}
+        return decided
 
 
 def thresholds(group, fixed, brackets, steps):

@@ -316,6 +316,10 @@ def test_slicer_runs():
     check("a missing decision fails", raises(group.decide, {"a": (520.0, 5.0, 64, 1), "b": (520.0, 3.0, 0, 0)}))
     runner.answer = lambda body: {**good(body), "decision_a": 0.01}
     check("an undecided slicer fails", raises(group.decide, {"a": (520.0, 5.0, 64, 1), "b": (520.0, 3.0, 0, 0)}))
+    runner.answer = lambda body: {**good(body), **({} if " 217.5p 0 2p" in body else {"decision_a": -0.2})}
+    decided = group.decide({"a": (520.0, 5.0, 64, 1), "b": (520.0, 3.0, 0, 0)})
+    check("a late decision read at the retimer", decided == {"a": 1, "b": 0} and " 142.5p 0 2p" in runner.decks[-2]
+          and " 217.5p 0 2p" in runner.decks[-1], str(decided))
     check("an unknown slicer port fails",
           raises(offset.slicer_deck, env, ports + ["bias"], 7, "t", "c.sp", {"a": ("s", 500.0, 0.0, 64, 1)}))
 
