@@ -69,8 +69,8 @@ WINDOW = 128
 # between them, which the logic's majority reads as 0, so the search decides after a 1 alone.
 PRIORS = (1, 0)
 HYSTERESIS_TOLERANCE_MV = 0.5
-# the threshold after a 0 is bisected below the one after a 1, in 0.375 mV untrimmed and 0.19 mV trimmed
-AFTER_ZERO_BELOW_MV = 2.25
+# the threshold after a 0 is bisected below the one after a 1, to 0.5 mV untrimmed and 0.25 mV trimmed
+AFTER_ZERO_BELOW_MV = 3.25
 AFTER_ZERO_ABOVE_MV = 0.75
 AFTER_ZERO_STEPS = {"untrimmed": 3, "trimmed": 4}
 

@@ -238,13 +238,13 @@ Each seed runs one chain deck and a series of slicer decks:
 
 The codes are the logic's reset values, which the first offset pass runs at. Δ is the mean of (vp − midp)/2 and (vn − midn)/2 in operating mode. A slicer deck runs one rising edge of a 4 GHz clock with a 24 ps ramp and reads the decision from q − qb at the end. A decision is 1 when q ends more than vdd/2 above qb and 0 when it ends more than vdd/2 below, and anything else fails the bench. Every input is a differential voltage about the common mode that the chain deck gave for that slicer and mode.
 
-A slicer's held latch state moves its next threshold by about 1 mV, so every threshold is bisected twice, with the latch held at 1 and at 0 by `.ic` on q and qb before the clock edge. The bench checks that each slicer still holds that state 2 ps before the clock starts to rise. The threshold after a 0 is bisected over 3 mV about the one after a 1, 2.25 mV below to 0.75 mV above. Every run of a bisection after its first starts Newton from the first run's operating point, because the trims do not move within it.
+A slicer's held latch state moves its next threshold by about 1 mV, so every threshold is bisected twice, with the latch held at 1 and at 0 by `.ic` on q and qb before the clock edge. The bench checks that each slicer still holds that state 2 ps before the clock starts to rise. The threshold after a 0 is bisected over 4 mV about the one after a 1, from 3.25 mV below to 0.75 mV above. Every run of a bisection after its first starts Newton from the first run's operating point, because the trims do not move within it.
 
 The measurements of a seed are:
 
-1. The own threshold θ(0) of each slicer at trim zero and its operating common mode, by bisection over ±128 mV to 1 mV after a 1 and to 0.375 mV after a 0.
+1. The own threshold θ(0) of each slicer at trim zero and its operating common mode, by bisection over ±128 mV to 1 mV after a 1 and to 0.5 mV after a 0.
 2. The trim search of `rtl/offset_cal.sv` at the slicer's calibration-mode input and common mode. The search sets the MSB of its code, keeps a bit when more than half of a window's decisions are 1, and goes on to the next bit. A noiseless deck decides alike on every sample, so a window holds all ones or none. A window at an input between the thresholds after a 1 and after a 0 alternates and holds exactly half ones, which the logic reads as 0. The majority of a window is therefore the decision after a held 1, as long as the threshold after a 1 is not below the one after a 0, which the bench checks on every slicer (within 0.5 mV). The check window after the last bit can fail only at either end of the range, so it is run only there.
-3. The threshold θ(c) at the found code c in operating mode, by bisection from 5 mV below to 3 mV above the calibration-mode input to 0.25 mV after a 1 and to 0.19 mV after a 0. A threshold outside its bracket is bisected again over ±256 mV.
+3. The threshold θ(c) at the found code c in operating mode, by bisection from 5 mV below to 3 mV above the calibration-mode input to 0.25 mV after a 1 and after a 0. A threshold outside its bracket is bisected again over ±256 mV.
 
 Each threshold is then referred to the tops of the tap strings and judged against (k − m)·Δ of its own seed:
 
