@@ -380,8 +380,11 @@ class Lane:
         return dict(zip(ports, nodes))
 
 
-def chain_deck(env, lane, cells, copies_file, copies, seed):
-    """Operating point of the chain, ladder and slicers in operating mode, then in calibration mode."""
+def chain_deck(env, lane, cells, copies_file, copies, seed, mode):
+    """Operating point of the chain, ladder and slicers in operating mode ("op") or calibration mode ("cal"),
+    which also writes every node voltage for the next seed's start."""
+    if mode not in ("op", "cal"):
+        raise OffsetError(f"unknown mode {mode}")
     ladder = lane.nets(lane.of("tap_ladder"), cells)
     for port in ("vp", "vn", "midp", "midn"):
         if port not in ladder:
@@ -400,8 +403,8 @@ def chain_deck(env, lane, cells, copies_file, copies, seed):
     trims = sorted({net for net, where in used.items() for name, port in where
                     if re.fullmatch(r"trim\d+", port) and lane.instances[name][1] == "slicer"})
 
-    lines = [f"offset chain seed {seed}", *char.includes(env), f".include {copies_file}",
-             ".param cal_level=0", "Vdd vdd 0 {vdd}",
+    lines = [f"offset chain seed {seed} {mode}", *char.includes(env), f".include {copies_file}",
+             f".param cal_level={int(mode == 'cal')}", "Vdd vdd 0 {vdd}",
              "* far end at 0 V differential",
              f"Vsrcp srcp 0 {SOURCE_CM}", f"Vsrcn srcn 0 {SOURCE_CM}",
              f"Rsrcp srcp rxp {SOURCE_OHMS}", f"Rsrcn srcn rxn {SOURCE_OHMS}",
@@ -427,23 +430,45 @@ def chain_deck(env, lane, cells, copies_file, copies, seed):
         renamed = copies.get(name, cell)
         lines.append(" ".join([name] + ["0" if n == "vss" else n for n in nodes] + [renamed]))
 
-    lines += ["*OPTIONS*", ".control"]
-    for mode, level in (("op", 0), ("cal", 1)):
-        if level:
-            lines += [f"alterparam cal_level = {level}", "reset"]
-        lines.append("op")
-        if mode == "op":
-            lines += [f"let delta_p = 500*(v({ladder['vp']}) - v({ladder['midp']}))",
-                      f"let delta_n = 500*(v({ladder['vn']}) - v({ladder['midn']}))",
-                      'echo "delta_p = $&delta_p"', 'echo "delta_n = $&delta_n"']
-        for kind, name in lane.slicers.items():
-            pins = lane.nets(name, cells)
-            p, n = pins["inp"], pins["inn"]
-            lines += [f"let vs_{mode}_{kind} = 1000*(v({p}) - v({n}))",
-                      f"let cm_{mode}_{kind} = 500*(v({p}) + v({n}))",
-                      f'echo "vs_{mode}_{kind} = $&vs_{mode}_{kind}"', f'echo "cm_{mode}_{kind} = $&cm_{mode}_{kind}"']
+    lines += ["*OPTIONS*", ".control", "op", f"print all > {chain_voltages(seed, mode)}"]
+    if mode == "op":
+        lines += [f"let delta_p = 500*(v({ladder['vp']}) - v({ladder['midp']}))",
+                  f"let delta_n = 500*(v({ladder['vn']}) - v({ladder['midn']}))",
+                  'echo "delta_p = $&delta_p"', 'echo "delta_n = $&delta_n"']
+    for kind, name in lane.slicers.items():
+        pins = lane.nets(name, cells)
+        p, n = pins["inp"], pins["inn"]
+        lines += [f"let vs_{mode}_{kind} = 1000*(v({p}) - v({n}))",
+                  f"let cm_{mode}_{kind} = 500*(v({p}) + v({n}))",
+                  f'echo "vs_{mode}_{kind} = $&vs_{mode}_{kind}"', f'echo "cm_{mode}_{kind} = $&cm_{mode}_{kind}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def chain_voltages(seed, mode):
+    return f"chain_s{seed:02d}_{mode}_voltages.txt"
+
+
+def nodeset_from(voltages, path):
+    """Write the node voltages that print all wrote as nodesets, and return the file's name."""
+    if not Path(voltages).is_file():
+        raise OffsetError(f"{Path(voltages).name} is missing")
+    lines = []
+    for line in Path(voltages).read_text(errors="replace").splitlines():
+        found = re.fullmatch(r"(\S+) = (\S+)", line.strip())
+        if not found or "#" in found.group(1):
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise OffsetError(f"{Path(voltages).name}: garbled line {line.strip()[:60]}")
+        if not math.isfinite(value):
+            raise OffsetError(f"{Path(voltages).name}: {found.group(1)} = {value}")
+        lines.append(f".nodeset v({found.group(1)})={value:.9g}")
+    if not lines:
+        raise OffsetError(f"{Path(voltages).name} holds no node voltage")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path).name
 
 
 def slicer_deck(env, slicer_ports, width, title, copies_file, settings, stop_ps=STOP_PS):
@@ -560,8 +585,11 @@ def both_thresholds(group, fixed, brackets, steps, zero_steps):
     return {**after_one, **after_zero}
 
 
-def seed_run(runner, env, lane, cells, slicer_ports, width, seed):
-    """Every figure of one seed, per slicer kind."""
+def seed_run(runner, env, lane, cells, slicer_ports, width, seed, starts):
+    """Every figure of one seed, per slicer kind.
+
+    starts holds a nodeset of each mode's operating point, which the first seed writes for the others:
+    at ss_cold the chain takes 11 to 17 CPU s from zero and under 0.5 s from another seed's point."""
     copies, text = {}, []
     for name, (_, cell) in lane.instances.items():
         if cell in CHAIN_CELLS or name in lane.slicers.values():
@@ -570,8 +598,14 @@ def seed_run(runner, env, lane, cells, slicer_ports, width, seed):
     (runner.workdir / copies_file).write_text("\n".join(text) + "\n")
 
     # operating points in both modes
-    values, _ = runner.run(f"chain_s{seed:02d}", chain_deck(env, lane, cells, copies_file, copies, seed),
-                           source_first=True)
+    values = {}
+    for mode in ("op", "cal"):
+        found, _ = runner.run(f"chain_s{seed:02d}_{mode}", chain_deck(env, lane, cells, copies_file, copies, seed, mode),
+                              source_first=True, nodeset=starts.get(mode))
+        values.update(found)
+        if mode not in starts:
+            starts[mode] = nodeset_from(runner.workdir / chain_voltages(seed, mode),
+                                        runner.workdir / f"chain_{mode}_nodeset.sp")
     point = operating_point(values, KINDS)
     delta = point["delta"]
 
@@ -668,8 +702,9 @@ def run(env, seeds=SEEDS):
     say(f"{len(seeds)} seeds at {env.corner}, wire scale {env.wire_scale:g}, {width}-bit trim, in {env.workdir}")
 
     results = []
+    starts = {}
     for seed in seeds:
-        result = seed_run(runner, env, lane, cells, slicer_ports, width, seed)
+        result = seed_run(runner, env, lane, cells, slicer_ports, width, seed, starts)
         results.append(result)
         say(f"seed {seed}: Delta {result['delta']:.2f} mV, "
             + ", ".join(f"{kind} {worst(s['untrimmed']):+.2f} / {worst(s['trimmed']):+.2f} mV at trim {s['code']:+d}"

@@ -406,7 +406,11 @@ def test_chain_deck():
     env = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
     copies = {name: f"{cell}_copy" for name, (_, cell) in lane.instances.items()
               if cell in offset.CHAIN_CELLS or name in lane.slicers.values()}
-    deck = offset.chain_deck(env, lane, cells, "copies.sp", copies, 1)
+    deck = offset.chain_deck(env, lane, cells, "copies.sp", copies, 1, "op")
+    cal_deck = offset.chain_deck(env, lane, cells, "copies.sp", copies, 1, "cal")
+    check("one mode a deck", ".param cal_level=0" in deck and ".param cal_level=1" in cal_deck)
+    check("voltages kept for the next seed", "print all > chain_s01_cal_voltages.txt" in cal_deck)
+    check("unknown mode fails", raises(offset.chain_deck, env, lane, cells, "copies.sp", copies, 1, "test"))
     cal = sorted({n for name in lane.instances for p, n in lane.nets(name, cells).items() if p == "cal"})
     check("calibration nets from the cal ports", cal == ["cal_mode"] and "Vcal_cal_mode cal_mode 0 {cal_level*vdd}"
           in deck, str(cal))
@@ -416,8 +420,9 @@ def test_chain_deck():
     check("open bias output loaded", re.search(r"^Rstandin_ib_dco ib_dco 0 ", deck, re.MULTILINE) is not None)
     check("gain code", "Vgain3 gain3 0 {vdd}" in deck and "Vgain0 gain0 0 0" in deck)
     check("monitor code", "Vmon4 mon4 0 {vdd}" in deck)
-    check("every pair read in both modes", all(f"vs_{m}_{k} = $&vs_{m}_{k}" in deck
-                                               for m in ("op", "cal") for k in offset.KINDS))
+    check("every pair read in both modes", all(f"vs_{m}_{k} = $&vs_{m}_{k}" in d
+                                               for m, d in (("op", deck), ("cal", cal_deck)) for k in offset.KINDS))
+    check("Delta read in operating mode", "delta_p = $&delta_p" in deck and "delta_p" not in cal_deck)
 
     # a chain port the bench does not know must stop the deck
     text = offset.LANE.read_text().replace("cal_mode ib_ctle", "cal_mode cal_hold ib_ctle", 1)
@@ -426,7 +431,19 @@ def test_chain_deck():
     changed = offset.read_subckts("\n".join([(ROOT / "circuits" / f"{c}.sp").read_text()
                                              for c in offset.CELLS if c != "ctle"] + [ctle]))
     lane = offset.Lane(offset.read_subckts(text))
-    check("an undriven lane port fails", raises(offset.chain_deck, env, lane, changed, "copies.sp", copies, 1))
+    check("an undriven lane port fails", raises(offset.chain_deck, env, lane, changed, "copies.sp", copies, 1, "op"))
+
+    # node voltages of one seed as the next seed's start
+    work = Path(tempfile.mkdtemp(prefix="offset_nodeset_"))
+    (work / "v.txt").write_text("cal_mode = 0.000000e+00\nxctle.srcp = 2.5e-01\nvdd#branch = -1.0e-03\n")
+    name = offset.nodeset_from(work / "v.txt", work / "n.sp")
+    check("nodesets of the nodes only", (work / name).read_text() ==
+          ".nodeset v(cal_mode)=0\n.nodeset v(xctle.srcp)=0.25\n")
+    (work / "v.txt").write_text("xctle.srcp = 2.5e-0x\n")
+    check("garbled voltage fails", raises(offset.nodeset_from, work / "v.txt", work / "n.sp"))
+    (work / "v.txt").write_text("\n")
+    check("no voltage fails", raises(offset.nodeset_from, work / "v.txt", work / "n.sp"))
+    check("missing file fails", raises(offset.nodeset_from, work / "none.txt", work / "n.sp"))
 
 
 def main():
