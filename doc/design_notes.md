@@ -1027,3 +1027,24 @@ Symptom: the doubled-wire lane at ff_cold of `make wire2-lanes` on commit 18e9a1
 ## Cost of the ring bench chains
 
 Symptom: each ring bench took 150 to 200 CPU s, and the twelve ring runs of a clean-clone CI run (eight in the spec group, four in the ring fault) about 2,050 of its 11,052 to 11,564 CPU s. Cause: the three chain decks, which switch through every band at fine 0 and full scale, took 90 to 110 CPU s of it at the 1 ps step limit of the held runs, although they only place the band ends, which the coverage rows hold with hundreds of MHz to spare. Fix: the chains run at a 2 ps step limit (`CHAIN_TMAX_PS`), and the held and step runs keep 1 ps. Result (`signoff sim signoff/baize.toml ring --corner C`, schematic, one corner at a time on commit 78fa77f with the change, against the clean-clone CI run on commit 78fa77f): the bench takes 114 to 139 CPU s against 153 to 199, the lowest band end reads 32 to 92 ppm lower and the highest 406 to 1,235 ppm lower (1,235 ppm at 8.25 GHz at ff_cold), and the band overlap moves by at most 0.001. The fine code that holds 4 GHz moves by up to 3 codes with the band table, so the held-run figures at that code move with it (at tt the large proportional step reads +791.5 and −822.2 ppm against +809.6 and −809.4, and the smallest fine step 71.8 against 65.9 ppm). No row moves past a limit.
+
+## Slicer threshold follows the held latch state
+
+Symptom: in the first slicer decks of the offset bench (commit 25ec20d, tt, schematic) the slicer without mismatch decided 1 from 1.50 mV after a held 1 and from 0.65 mV after a held 0, and the clock-low operating point of seed 1 held q high on the lo slicer and low on the other three, so a threshold taken from one decision after the operating point mixed the two. Cause: the SR latch's held state still reaches the next decision, about 1 mV where it was 17 mV before the latch outputs moved to the lower NMOS. At the trimmed codes of the sign-off corners the threshold after a 1 lies 0.38 to 1.13 mV above the one after a 0 at tt, 0.88 to 2.13 mV at ss_hot and 0.13 to 0.38 mV at ss_cold and ff_cold (`offset.hysteresis_min_mv` and `_max_mv`, commit 7179913), and −0.13 mV at worst with doubled wires, within the 0.25 mV of the bisection. Fix: none in the slicer. The offset bench holds the latch state with `.ic`, bisects both thresholds and judges the worse. Because the threshold after a 1 is the higher, a noiseless calibration window between the two alternates and holds exactly half ones, which the logic counts as 0, so the search's majority is the decision after a 1, and the bench checks that order on every slicer.
+
+## Trimmed slicer offset over 10 mV
+
+Symptom: over 30 seeds the largest trimmed offset is 9.25 mV at tt, 10.80 mV at ss_hot, 11.19 mV at ss_cold and 15.27 mV at ff_cold against the specification's 10 mV, and 9.80 and 10.47 mV with doubled wires at ss_hot and ss_cold. Every worst case is a monitor slicer (seed 29 at ss_hot and ss_cold, seed 4 at ff_cold). Run: `signoff sim signoff/baize.toml offset --corner C --out build/signoff/offset_sim_C`, schematic, commit 7179913.
+
+| Corner | Trimmed max (mV) | lo, mid, hi, mon | Untrimmed max, σ (mV) | Trim reach (mV), reach over σ | Slicer σ, chain σ (mV) | Δ mean (mV), σ, range | Saturated trims |
+|---|---|---|---|---|---|---|---|
+| tt | 9.25 | 3.12, 4.31, 6.26, 9.25 | 70.4, 24.1 | 76.5, 3.18 | 17.0, 16.5 | 52.3, 22.2%, 29.9 to 76.7 | 0 |
+| ss_hot | 10.80 | 3.84, 4.87, 6.07, 10.80 | 56.7, 20.3 | 74.3, 3.65 | 17.3, 9.8 | 50.8, 15.5%, 35.3 to 67.0 | 0 |
+| ss_cold | 11.19 | 2.66, 3.21, 5.31, 11.19 | 69.1, 22.6 | 68.8, 3.04 | 16.3, 14.8 | 49.8, 20.2%, 29.4 to 68.6 | 0 |
+| ff_cold | 15.27 | 2.95, 4.03, 5.45, 15.27 | 95.0, 30.3 | 78.0, 2.58 | 17.0, 24.7 | 53.7, 28.3%, 25.1 to 86.1 | 2 |
+
+Cause: every trimmed threshold sits low, and the monitor lowest. The logic's search ends on the last code whose threshold lies under the calibration input, so a trimmed threshold sits 0 to 1 LSB (about 2.4 mV) under it. The threshold after a held 0 lies up to 2.1 mV lower again. Together they put the mean trimmed error of the data slicers at −0.5 to −4.4 mV. The monitor's tap step, read from the chain decks as (mid input − monitor input) − Δp − Δn, is 0.95 to 0.96 Δ on average and 0.89 Δ at worst, on dies whose tap common mode sits about 130 mV under the mean (331 mV against 440 mV at ss_cold on seed 29), so the monitor's threshold falls up to 6 mV short of 3Δ before the search's half LSB. At ff_cold the untrimmed offset (σ 30.3 mV, with the chain's 24.7 mV) passes the trim's 78 mV reach on seed 4, whose lo and monitor trims end at +31 and would end calibration in FAIL. The trim reach covers 2.6 to 3.7σ of the untrimmed offset against the 4σ of the plan, and Δ spreads 15 to 28% against 3%, as review rows O2 and O3 found. Fix: none in this work, which changes no circuit or logic. Candidates are a search that ends half an LSB up, a monitor step that holds Δ at a low tap common mode (or a monitor trimmed on its own pair), the larger `bias_gen` mirrors of review O2 for Δ and the tap common mode, and the wider trim of review O3. The row stays in `signoff/pending`.
+
+## Cost of the offset bench
+
+Symptom: the first offset bench at tt took 308.6 CPU s against its 300 (commit 98fc0df), and at ss_cold it took 18 CPU s a seed, about 540 in all (commit 9007496, stopped after six seeds). Cause: 33 slicer decks a seed, each finding its clock-low operating point by source stepping, and a chain deck that failed source stepping at ss_cold and took 11 to 17 CPU s of gmin stepping (607 iterations on about 2,500 nodes). A tighter tolerance (reltol 1e-5) did not converge at all. Fix: the untrimmed bisection stops at 1 mV and the ones after a 0 start near the threshold after a 1, each run of a bisection after its first starts Newton from that first run's operating point, and the chain runs one deck a mode with every seed after the first started from the first seed's node voltages (about 7 iterations, 0.4 CPU s). The two starts give the mid pair's input 0.05 mV apart on seed 2 at ss_cold, which is the operating point's own tolerance. Result (commit 7179913): 226 to 238 CPU s at every corner and wire scale, with up to eight simulations on the machine.

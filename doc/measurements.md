@@ -229,16 +229,16 @@ With `--skip-symbols K` you exclude the first K received symbols from the compar
 
 The `offset` bench (`benches/offset.py`) measures the offset of one phase's four slicers (lo, mid, hi and the monitor) over 30 fixed mismatch seeds, before and after the trim that the logic finds. Each seed gets a copy of every block of the chain and of the four slicers with `delvtrand` on every device, drawn from a normal distribution of 20 mV divided by the square root of the device's fin count. The draw of a device depends only on the seed and the device's instance path, so a device added to one block moves no other device's offset. The chain is wired from the instance lines of `circuits/lane.sp`, so it follows the lane generator, and the calibration control is every net on a block port named `cal`.
 
-Each seed runs one chain deck and a series of slicer decks:
+Each seed runs a chain deck in each mode and a series of slicer decks:
 
 | Deck | What it holds | What it gives |
 |---|---|---|
-| chain | pads, termination, coupling, `bias_gen`, CTLE, VGA, tap ladder and all 20 slicers (clocks low, trims 0), the far end at 0 V differential through 50 Ω, `iref` from a current source, peak 5, gain 8 and mon 16 | operating points in operating and in calibration mode: each slicer's input and common mode in both, and Δ |
+| chain | pads, termination, coupling, `bias_gen`, CTLE, VGA, tap ladder and all 20 slicers (clocks low, trims 0), the far end at 0 V differential through 50 Ω, `iref` from a current source, peak 5, gain 8 and mon 16 | the operating point in operating or in calibration mode: each slicer's input and common mode, and Δ |
 | slicer | the four slicers of the seed, or the same four twice, each with its own bench clock, input sources through 1 kΩ and trim pins | one decision of each slicer after a held latch state |
 
-The codes are the logic's reset values, which the first offset pass runs at. Δ is the mean of (vp − midp)/2 and (vn − midn)/2 in operating mode. A slicer deck runs one rising edge of a 4 GHz clock with a 24 ps ramp and reads the decision from q − qb at the end. A decision is 1 when q ends more than vdd/2 above qb and 0 when it ends more than vdd/2 below, and anything else fails the bench. Every input is a differential voltage about the common mode that the chain deck gave for that slicer and mode.
+The codes are the logic's reset values, which the first offset pass runs at. The first seed finds each mode's operating point from zero, and every later seed starts Newton from the first seed's node voltages of the same mode, which takes about 7 iterations where the start from zero takes about 600 at ss_cold. Δ is the mean of (vp − midp)/2 and (vn − midn)/2 in operating mode. A slicer deck runs one rising edge of a 4 GHz clock with a 24 ps ramp and reads the decision from q − qb just before the clock falls (142.5 ps). A decision is 1 when q ends more than vdd/2 above qb and 0 when it ends more than vdd/2 below. A deck with a slicer still between the two runs again to 217.5 ps, where the first retimer rank captures the slicer six ring phases after its edge, and a slicer still undecided there fails the bench. Every input is a differential voltage about the common mode that the chain deck gave for that slicer and mode.
 
-A slicer's held latch state moves its next threshold by about 1 mV, so every threshold is bisected twice, with the latch held at 1 and at 0 by `.ic` on q and qb before the clock edge. The bench checks that each slicer still holds that state 2 ps before the clock starts to rise. The threshold after a 0 is bisected over 4 mV about the one after a 1, from 3.25 mV below to 0.75 mV above. Every run of a bisection after its first starts Newton from the first run's operating point, because the trims do not move within it.
+A slicer's held latch state moves its next threshold by 0.1 to 2.1 mV, so every threshold is bisected twice, with the latch held at 1 and at 0 by `.ic` on q and qb before the clock edge. The bench checks that each slicer still holds that state 2 ps before the clock starts to rise. The threshold after a 0 is bisected over 4 mV about the one after a 1, from 3.25 mV below to 0.75 mV above. Every run of a bisection after its first starts Newton from the first run's operating point, because the trims do not move within it.
 
 The measurements of a seed are:
 
@@ -252,7 +252,7 @@ Each threshold is then referred to the tops of the tap strings and judged agains
 
 where v_op is the slicer's input in operating mode with the far end at 0 V, and k − m is −2, 0, +2 and 3 for lo, mid, hi and the monitor at code 16. The untrimmed error takes θ(0), the trimmed error θ(c), each after a 1 and after a 0.
 
-The trim's reach comes from the same bisections on three slicers without mismatch at trim codes −32, 0 and +31, at the mean common mode of the mid pair. The smaller of the two one-sided reaches counts.
+The trim's reach comes from the same bisections on three slicers without mismatch at the lowest trim code, zero and the highest (−32, 0 and +31 for six bits), at the mean common mode of the mid pair. The smaller of the two one-sided reaches counts.
 
 | Figure | Definition |
 |---|---|
@@ -269,6 +269,8 @@ The trim's reach comes from the same bisections on three slicers without mismatc
 | `hysteresis_min_mv`, `hysteresis_max_mv` | Threshold after a 1 less the one after a 0, at the found codes. |
 | `trims_saturated` | Searches that the logic would end in FAIL. |
 | `cpu_s` | CPU time of the bench and its simulations. |
+
+The bench leaves out the kickback of the other slicers onto the taps and the impedance of the tap switches (every slicer deck drives its slicer through 1 kΩ in both modes), the slicer noise, and the second offset pass at the trained gain, which moves the chain's part of the offset with the gain code. The trims are searched and judged at gain 8 only.
 
 The bench fails on an operating point or a decision that ngspice does not give, an undecided slicer, a latch that lost its held state, a threshold outside ±256 mV and a lane port of the chain that it does not drive. For a quick look, `python3 benches/offset.py --corner tt --seeds 4` runs the first four seeds in `build/offset/tt`.
 
@@ -289,7 +291,7 @@ Both scripts need matplotlib.
 | `test_meas` | 26 | waveform and symbol files, `eye_meas`, `slicer_eye`, `crossing_phase`, `freq_meas`, `energy_meas`, `dout_capture`, `prbs_check` and number parsing |
 | `test_source` | 6 | PRBS7 period and first bits, Gray map, source pattern and PWL, `prbs_source` files and arguments |
 | `test_channel` | 5 | line model against closed forms, loss branches, the designed trace, `channel_gen` output, tool arguments |
-| `test_offset_bench.py` | 132 | delvtrand on every device and its sigma at 1, 4 and 16 fins, trim pins of 6 and 7 bits, the trim search on known slicers and against `rtl/offset_cal.sv` in Icarus, bisection, decisions, slicer and chain decks, threshold errors, worst and spread |
+| `test_offset_bench.py` | 143 | delvtrand on every device and its sigma at 1, 4 and 16 fins, trim pins of 6 and 7 bits, the trim search on known slicers and against `rtl/offset_cal.sv` in Icarus, bisection, decisions, slicer and chain decks, threshold errors, worst and spread |
 | `test_lane_bench.py` | 91 | ring period fit, operating point and temperature logs, warm start, trim pins, phase detector votes on codes and captured words, the balance point on known votes and on synthetic lane waves, the median delay, clock phase differences and the pass-1 source |
 
 The measurement tests build PAM4, clock, bus and supply waveforms whose figures have closed-form answers, write them in the `wrdata` format, and check both the library and the tool binaries against those answers, including the failures on a missing file, a missing column and a garbled row. They also read `tests/fixtures/wrdata_rc.txt`, a file written by ngspice, to confirm the format.
