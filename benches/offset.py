@@ -23,7 +23,7 @@ LANE = ROOT / "circuits" / "lane.sp"
 SEEDS = range(1, 31)
 SIGMA_ONE_FIN_V = 0.020
 
-# register codes of both passes: the logic's reset values
+# register codes: the logic's reset values, at which the first offset pass runs
 PEAK = 5
 GAIN = 8
 MON = 16
@@ -48,7 +48,7 @@ STOP_PS = CLOCK_AT_PS + 0.45 * PERIOD_PS
 # captures it, six ring phases after the slicer's own edge.
 RETIMER_STOP_PS = CLOCK_AT_PS + 6 * PERIOD_PS / 8
 HELD_AT_PS = CLOCK_AT_PS - CLOCK_RAMP_PS / 2 - 2
-# 2 ps puts a threshold 0.015 mV from that of 0.5 ps steps, at a third of the CPU time
+# 2 ps puts a threshold within 0.02 mV of that at 0.5 ps steps, at 40% of the CPU time
 TMAX_PS = 2.0
 TAP_OHMS = char.SLICER_OHMS
 
@@ -64,7 +64,7 @@ WIDE_STEPS = 11
 # decisions a step of the first pass
 WINDOW = 128
 
-# The latch's held state moves the next threshold by about 1 mV, so every threshold is taken after a 1
+# The latch's held state moves the next threshold by up to 2 mV, so every threshold is taken after a 1
 # and after a 0. A threshold after a 1 at or above the one after a 0 makes a noiseless window alternate
 # between them, which the logic's majority reads as 0, so the search decides after a 1 alone.
 PRIORS = (1, 0)
@@ -621,11 +621,10 @@ def seed_run(runner, env, lane, cells, slicer_ports, width, seed, starts):
 
     # trim search in calibration mode
     def search_decide(trial):
-        return {kind: decided for kind, decided in group.decide(
-            {f"{k}1": (point[f"cm_cal_{k}"], point[f"vs_cal_{k}"], trial[k], 1) for k in KINDS}).items()
-            for kind in [kind[:-1]]}
+        decided = group.decide({f"{k}1": (point[f"cm_cal_{k}"], point[f"vs_cal_{k}"], trial[k], 1) for k in KINDS})
+        return {k: decided[f"{k}1"] for k in KINDS}
 
-    trials, codes, failed = search_all(search_decide, list(KINDS), width)
+    _, codes, failed = search_all(search_decide, list(KINDS), width)
 
     # trimmed thresholds in operating mode
     trimmed = both_thresholds(group, {kind: (point[f"cm_op_{kind}"], codes[kind]) for kind in KINDS},
