@@ -203,6 +203,17 @@ RunOptions run_options(const Options &options, const Params &params, bool noise_
             throw UsageError("--slicer-offset-mv index must be 0..19");
         run.offset_extra_mv[std::size_t(index)] += Options::parse_number(entry.substr(colon + 1), "--slicer-offset-mv");
     }
+
+    for (const std::string &entry : options.all("--residual-offset-mv")) {
+        auto colon = entry.find(':');
+        if (colon == std::string::npos)
+            throw UsageError("--residual-offset-mv takes INDEX:MV, not '" + entry + "'");
+        double index = Options::parse_number(entry.substr(0, colon), "--residual-offset-mv index");
+        if (index != std::floor(index) || index < 0 || index >= SLICERS)
+            throw UsageError("--residual-offset-mv index must be 0..19");
+        run.residual_offset_mv[std::size_t(index)] +=
+            Options::parse_number(entry.substr(colon + 1), "--residual-offset-mv");
+    }
     return run;
 }
 

@@ -209,6 +209,8 @@ private:
     {
         double threshold = slicer_threshold_mv(index, params_.delta_mv, outputs_.mon_level, outputs_.cal_mode) +
                            offset_mv_[index] + trim_shift_mv(params_, outputs_.trim[index]);
+        if (!outputs_.cal_mode)
+            threshold += options_.residual_offset_mv[std::size_t(index)];
         return slicer_sample_gain(params_, index) * v_mv + noise() > threshold;
     }
 
@@ -290,7 +292,8 @@ private:
         for (int kind = LO; kind <= HI; ++kind) {
             int index = slicer_index(phase, kind);
             double threshold = slicer_threshold_mv(index, params_.delta_mv, outputs_.mon_level, false) +
-                               offset_mv_[index] + trim_shift_mv(params_, outputs_.trim[index]);
+                               offset_mv_[index] + trim_shift_mv(params_, outputs_.trim[index]) +
+                               options_.residual_offset_mv[std::size_t(index)];
             int boundary = 2 * kind - 2;
             double sampled = slicer_sample_gain(params_, index) * v[std::size_t(kind)];
             double margin = sent > boundary ? sampled - threshold : threshold - sampled;

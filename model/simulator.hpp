@@ -24,6 +24,8 @@ struct RunOptions {
     double ring_start_ps = 0.0;
     double dco_offset_ppm = 0.0;
     std::array<double, SLICERS> offset_extra_mv{};
+    // Offset that calibration does not see (left after trim), added outside calibration mode only
+    std::array<double, SLICERS> residual_offset_mv{};
     // Zero input in calibration mode, as an ideal isolation would give, in place of chain_cal_fir
     bool cal_input_zero = false;
     bool ring_stop_after_reset = false;

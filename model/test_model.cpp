@@ -607,7 +607,7 @@ int dout_bit(const LogicInputs &inputs, int bit) { return (inputs.dout[std::size
 
 // In calibration mode slicer 0 (10 mV offset, 2.5 mV a trim step) decides v > 10 + 2.5 trim, where v is
 // the data through chain_cal_fir or 0 with cal_input_zero
-int calibration_decision(int trim, const Fir &cal_fir = Fir{0, {0.0}}, bool zero = false)
+int calibration_decision(int trim, const Fir &cal_fir = Fir{0, {0.0}}, bool zero = false, double residual_mv = 0.0)
 {
     Params params = synthetic();
     params.chain_cal_fir = cal_fir;
@@ -627,6 +627,7 @@ int calibration_decision(int trim, const Fir &cal_fir = Fir{0, {0.0}}, bool zero
     };
     RunOptions run = short_run(100000.0);
     run.cal_input_zero = zero;
+    run.residual_offset_mv[0] = residual_mv;
     // samples 40 ps into each symbol, on the pulse's largest sample
     run.ring_start_ps = 35.0;
     run_link(params, run, logic, StateCodes{});
@@ -643,6 +644,15 @@ TEST(Slicer, TrimMovesTheDecisionAtTheRightCode)
     EXPECT_EQ(calibration_decision(-31), 1);
     EXPECT_EQ(calibration_decision(-64), 1);
     EXPECT_EQ(calibration_decision(63), 0);
+}
+
+TEST(Slicer, ResidualOffsetIsHiddenFromCalibration)
+{
+    // 20 mV of either sign left after trim moves no calibration decision
+    EXPECT_EQ(calibration_decision(-4, Fir{0, {0.0}}, false, 20.0), 0);
+    EXPECT_EQ(calibration_decision(-5, Fir{0, {0.0}}, false, 20.0), 1);
+    EXPECT_EQ(calibration_decision(-4, Fir{0, {0.0}}, false, -20.0), 0);
+    EXPECT_EQ(calibration_decision(-5, Fir{0, {0.0}}, false, -20.0), 1);
 }
 
 TEST(Slicer, CalibrationModeSeesTheResidualData)
@@ -694,7 +704,8 @@ TEST(Deserialiser, EachSlicerLandsOnItsOwnBits)
 
 // Locked from the start, with the ring at 4 GHz so that every data phase samples 20 ps after its symbol's
 // start, on a pulse of cursor 40 mV at 20 ps and -4 mV one UI later
-RunResult locked_run(int peak, std::vector<double> pulse_mv = {0, 20, 40, 20, 0, 0, -4, -4, -4, -4, 0})
+RunResult locked_run(int peak, std::vector<double> pulse_mv = {0, 20, 40, 20, 0, 0, -4, -4, -4, -4, 0},
+                     std::array<double, SLICERS> residual_mv = {})
 {
     Params params = synthetic();
     params.chain_pulse[0] = {0.0, pulse_mv};
@@ -706,7 +717,28 @@ RunResult locked_run(int peak, std::vector<double> pulse_mv = {0, 20, 40, 20, 0,
     logic.held.peak = peak;
     RunOptions run = short_run(200000.0);
     run.ring_start_ps = 15.0;
+    run.residual_offset_mv = residual_mv;
     return run_link(params, run, logic, StateCodes{});
+}
+
+TEST(AfterLock, ResidualOffsetTakesThresholdMargin)
+{
+    RunResult clean = locked_run(5);
+    std::array<double, SLICERS> residual{};
+    for (int phase = 0; phase < 4; ++phase)
+        residual[std::size_t(slicer_index(phase, LO))] = 7.0;
+    RunResult raised = locked_run(5, {0, 20, 40, 20, 0, 0, -4, -4, -4, -4, 0}, residual);
+    for (int phase = 0; phase < 4; ++phase)
+        residual[std::size_t(slicer_index(phase, LO))] = -3.0;
+    RunResult lowered = locked_run(5, {0, 20, 40, 20, 0, 0, -4, -4, -4, -4, 0}, residual);
+
+    // The lo threshold's smallest margin lies on the -3 side (8 mV), at least 22 mV from the other side, so
+    // lowering the threshold takes margin and raising it gives margin; the other slicers keep theirs
+    EXPECT_NEAR(clean.threshold_margin_mv[LO], 8.0, 1e-3);
+    EXPECT_NEAR(lowered.threshold_margin_mv[LO], 5.0, 1e-3);
+    EXPECT_NEAR(raised.threshold_margin_mv[LO], 15.0, 1e-3);
+    EXPECT_DOUBLE_EQ(raised.threshold_margin_mv[MID], clean.threshold_margin_mv[MID]);
+    EXPECT_DOUBLE_EQ(raised.threshold_margin_mv[HI], clean.threshold_margin_mv[HI]);
 }
 
 TEST(AfterLock, PulseAtTheLoopsInstants)
