@@ -111,7 +111,7 @@ foreach code 0 4 8 10 12 14 16 20 24 31
   destroy all
 end
 
-* Close the calibration short at peak 4, gain 8
+* Open the calibration input gates at peak 4, gain 8
 setplot const
 alter vgain0 dc = 0
 alter vgain1 dc = 0

@@ -10,7 +10,7 @@ The analog lane, the training logic and a bit-by-bit link model that runs the lo
 
 The line is terminated by 2 × 50 Ω to a centre tap held by 3 pF, so the line keeps the source's common mode. Series capacitors of 1 pF per side, returned through 20 kΩ to the CTLE's own bias `vcm`, couple the signal in. The CTLE is one source-degenerated pair with resistor loads and a 3-bit switched degeneration capacitor. The VGA has three resistor-loaded stages, with a 5-bit gain code on the first and a common-mode loop on the last, which holds its output near 0.81 vdd.
 
-The VGA drives the tap ladder. On each side a string of 520 Ω resistors carries a 96 µA tap current, so tap k sits k·Δ below the VGA output with Δ near 50 mV. A slicer on tap k of the positive side and tap m of the negative side decides v_d > (k − m)·Δ. The data slicers take the pairs (3,1), (2,2) and (1,3) for thresholds of +2Δ, 0 and −2Δ, and the edge slicers take (2,2). The monitor pair has its own tap on the positive side, whose current is steered by a 5-bit code, so its threshold is 2Δ + code·Δ/16 (3Δ at code 16). In calibration mode (`cal_mode` asserted) the CTLE inputs are shorted behind the coupling capacitors, and transmission gates in the ladder move the hi, lo and monitor pairs onto (2,2).
+The VGA drives the tap ladder. On each side a string of 520 Ω resistors carries a 96 µA tap current, so tap k sits k·Δ below the VGA output with Δ near 50 mV. A slicer on tap k of the positive side and tap m of the negative side decides v_d > (k − m)·Δ. The data slicers take the pairs (3,1), (2,2) and (1,3) for thresholds of +2Δ, 0 and −2Δ, and the edge slicers take (2,2). The monitor pair has its own tap on the positive side, whose current is steered by a 5-bit code, so its threshold is 2Δ + code·Δ/16 (3Δ at code 16). In calibration mode (`cal_mode` asserted) series PMOS gates between the coupling capacitors and the CTLE input pair open, and hold gates tie the pair's gates to `vcm`, so the line stays isolated while the far end sends (80 dB at ss_hot and over 120 dB at the other corners from 1 to 8 GHz, small signal). Transmission gates in the ladder move the hi, lo and monitor pairs onto (2,2), so every slicer is trimmed at its working common mode with the chain's offset included.
 
 Each of the 20 StrongARM slicers is followed by an SR latch and has a signed 7-bit offset trim. The 4-fin trim pair beside the 4-fin input pair is driven by two R-2R ladders, one on the code and one on its complement, in steps of about 2.4 mV over about ±150 mV (Blocks below).
 
@@ -49,7 +49,7 @@ The training logic (`rtl/baize_logic.sv`, module `baize_logic`) brings the lane 
 | `prop_up`, `prop_dn`, `prop_big` | out | `clk_word` | proportional step of the DCO and its size |
 | `peak[2:0]`, `gain[4:0]`, `mon_level[4:0]` | out | `clk_word` | CTLE peaking, VGA gain, monitor threshold |
 | `trim[139:0]` | out | `clk_word` | signed 7-bit trim of slicer i in `trim[7i+6:7i]` |
-| `cal_mode` | out | `clk_word` | calibration mode (input shorted, every slicer on the (2,2) taps) |
+| `cal_mode` | out | `clk_word` | calibration mode (input isolated and held at `vcm`, every slicer on the (2,2) taps) |
 
 Slicer i is data slicer j of phase p for i = 4p + j (j: 0 lo, 1 mid, 2 hi, 3 monitor) and edge slicer p for i = 16 + p, which is the order of the trim pins of the lane.
 
@@ -139,7 +139,7 @@ GAIN_CAL sets the gain and the peaking at the sampling instant that the phase lo
 | `prop_up`, `prop_dn`, `prop_big` | in | proportional step of the phase loop, about 950 ppm with `prop_big` and 210 to 240 ppm without |
 | `peak[2:0]`, `gain[4:0]`, `mon[4:0]` | in | CTLE peaking, VGA gain and monitor threshold codes |
 | `trim_<slicer>[6:0]` | in | signed offset trim of each of the 20 slicers, two's complement |
-| `cal_mode` | in | calibration mode: input short and every slicer on the (2,2) pair |
+| `cal_mode` | in | calibration mode: input gates open, CTLE gates held at `vcm`, every slicer on the (2,2) pair |
 | `dout[79:0]` | out | 16 symbols of 5 slicer bits at 1 GHz, launched on the falling edge of `clk_1g` |
 | `clk_1g`, `clk_word` | out | 1 GHz and 500 MHz clocks to the logic |
 | `vdd`, `vss` | supply | 0.7 V ±5% |
@@ -167,7 +167,7 @@ The `model` bench trains without noise or jitter, because the lock time must com
 
 ### What the model leaves out
 
-- Memory of the coupling capacitors. Calibration mode sets the input to 0 at once, and the input returns to the full data waveform at once when it ends, so the line level stored during OFFSET_CAL (review D1) is not modelled.
+- Memory of the coupling capacitors. Calibration mode passes the data through the characterised calibration-mode filter (`chain_cal_fir`) at once, and the input returns to the full data waveform at once when it ends, so the line level stored during OFFSET_CAL (review D1) is not modelled.
 - Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
 - Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
 - Settling of the DCO current. A code change moves the frequency at once. Only the 511/512 carry gives a phase kick.
@@ -433,6 +433,7 @@ The benches print these figures. The measurement tools behind the lane figures a
 | `model.monitor_fraction` | Fraction of all symbols above the monitor threshold in LOCKED, the one farther from one eighth. |
 | `model.data_phase0_ps` | Sampling instant of data phase 0 after the start of the source edge of the symbol it decides, the mean of the two runs. |
 | `model.char_cpu_s` | CPU seconds of the bench's own characterisation, simulator runs and wave reading included. |
+| `model.cal_residual_mv`, `lane.cal_residual_mv` | Largest excursion of the (2,2) tap pair from its idle level in calibration mode with the far end sending 32 PRBS7 symbols, at gain code 31, from the characterisation's calibration deck. |
 
 ### Logic bench
 
