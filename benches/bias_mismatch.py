@@ -20,8 +20,8 @@ SIGMA_ONE_FIN_V = 0.020
 SEEDS = 40
 FIRST_SEED = 1
 
-# The VGA outputs are held at 0.54 V, the lowest front-end output common mode at the sign-off corners, which
-# leaves the tap sinks the least room.
+# Hold the VGA outputs near the front end's lowest output common mode (0.53 V at ss_hot), where the tap sinks
+# have the least room.
 VGA_CM_V = 0.54
 
 DEVICE = re.compile(r"^(N\w*)\s", re.IGNORECASE)

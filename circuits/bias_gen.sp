@@ -37,7 +37,8 @@ Npref pref pgate spref vdd pmos_lvt l=20n nfin=1024
 * 1024 fins: the mirror density
 Nprefcas pdrain pcas pref vdd pmos_lvt l=20n nfin=1024
 Rpshift pgate pcas {72k*rscale}
-* Only 0.02 V here, because it comes out of the turn cascode's room at ss_cold.
+* 0.02 V keeps the reference cascode drain under its gate. It comes out of the
+* turn cascode's room at ss_cold, so it is smaller than the NMOS side's.
 Rpcas pcas pdrain {16k*rscale}
 * 64 fins, 80k: a 1/16 copy at the mirror density sources the shift current
 Rpshiftsource vdd spshift {80k*rscale}

@@ -1027,3 +1027,24 @@ Symptom: the doubled-wire lane at ff_cold of `make wire2-lanes` on commit 18e9a1
 ## Cost of the ring bench chains
 
 Symptom: each ring bench took 150 to 200 CPU s, and the twelve ring runs of a clean-clone CI run (eight in the spec group, four in the ring fault) about 2,050 of its 11,052 to 11,564 CPU s. Cause: the three chain decks, which switch through every band at fine 0 and full scale, took 90 to 110 CPU s of it at the 1 ps step limit of the held runs, although they only place the band ends, which the coverage rows hold with hundreds of MHz to spare. Fix: the chains run at a 2 ps step limit (`CHAIN_TMAX_PS`), and the held and step runs keep 1 ps. Result (`signoff sim signoff/baize.toml ring --corner C`, schematic, one corner at a time on commit 78fa77f with the change, against the clean-clone CI run on commit 78fa77f): the bench takes 114 to 139 CPU s against 153 to 199, the lowest band end reads 32 to 92 ppm lower and the highest 406 to 1,235 ppm lower (1,235 ppm at 8.25 GHz at ff_cold), and the band overlap moves by at most 0.001. The fine code that holds 4 GHz moves by up to 3 codes with the band table, so the held-run figures at that code move with it (at tt the large proportional step reads +791.5 and −822.2 ppm against +809.6 and −809.4, and the smallest fine step 71.8 against 65.9 ppm). No row moves past a limit.
+
+## Tap spacing spread from the bias mirrors
+
+Symptom: under mismatch (`delvtrand` on every device of `bias_gen` and `tap_ladder`, 20 mV/√fins, seeds 1 to 40) Δ had a σ of 15.85% at tt, 11.08% at ss_hot, 14.84% at ss_cold and 20.44% at ff_cold, and ranged from 31.2 to 76.6 mV at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit 805196e, schematic). The gain loop sets the outer level to 3Δ, so on some dies 3Δ would lie above the chain's top at gain 31 or under 100 mV. Cause: `bias_gen` copied `iref` through undegenerated mirrors, 16-fin NMOS and 4-fin PMOS, so each mirror device moved the tap current by 7.6 to 10.3% for one σ of its threshold. With the mismatch on `bias_gen` alone Δ had a σ of 16.03%, 11.15%, 15.02% and 20.73%.
+
+Fix: every mirror device now has 1024 fins over a 0.1 V source drop, which brings each one's share of the tap current to 0.44% at tt. Those fins leave a Vgs of only 0.10 to 0.12 V at 125 °C, too little for a mirror gate tied to its cascode drain, because mirror and cascode must then share the mirror's Vgs as their Vds. Each reference therefore runs its cascode as a diode and takes the mirror gate 0.085 V (NMOS) or 0.09 V (PMOS) past the cascode gate, on a resistor fed by a 1/16 copy at the mirror density, so every mirror device runs at 0.085 to 0.097 V of Vds at every corner, with the same figure in the reference and in the outputs. The turn-around leg is 289/256 of the NMOS reference, which returns the two copies' share, and the separate PMOS cascode bias leg is gone. The cell draws 101 µA at tt besides `iref`, against 124 µA before.
+
+Result (commit a19e13e, schematic):
+
+| Corner | σ(Δ) before | σ(Δ) after | Δ after, mV | `bias_gen` alone, after | `tap_ladder` alone | Worst output error before / after (`benches/bias.py`) |
+|---|---|---|---|---|---|---|
+| tt | 15.85% | 2.90% | 46.84 to 54.11 | 0.85% | 2.83% | 0.45% / 0.23% |
+| ss_hot | 11.08% | 2.59% | 47.39 to 53.92 | 0.73% | 2.53% | 0.55% / 0.95% |
+| ss_cold | 14.84% | 2.98% | 45.90 to 53.17 | 0.90% | 2.90% | 1.97% / 0.54% |
+| ff_cold | 20.44% | 3.07% | 46.72 to 54.41 | 0.90% | 2.99% | 0.56% / 0.40% |
+
+The worst output error over the four crossed corners of `benches/bias.py` is 1.66% (fast transistors at 0.665 V and 125 °C). The `iref` pin sits at 0.354 V at tt and 0.412 V at ss_cold, as before. At ss_cold the turn-around cascode keeps 0.065 V and the tap cascode 0.077 V, against a saturation voltage of 0.055 to 0.058 V.
+
+What is left is the ladder's own reference, a 20-fin device over 0.1 V, which moves Δ by 3.0% for one σ of its threshold at tt. The plan's σ(Δ) ≤ 3% is therefore missed at ff_cold on these seeds and cannot be met from `bias_gen` alone; a larger ladder reference, and sinks at its density, would be needed.
+
+Two earlier versions failed. 400-fin mirrors with source resistors in the old low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. The shifted gates with the cascode gates on the cascode diodes gave +1.44% at ss_hot, because the reference cascodes then run at a Vds of only 0.06 V when hot, against 0.14 to 0.22 V on the output cascodes, and their drain-induced barrier lowering leaves the reference mirrors 4 to 7 mV lower in Vds. Taking the cascode gates 0.03 V (NMOS) and 0.02 V (PMOS) below the diode brings that to +0.95%. The PMOS tap comes out of the turn-around cascode's room at ss_cold, so it was kept smaller.
