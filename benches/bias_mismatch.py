@@ -78,6 +78,54 @@ def with_mismatch(text, cell, seed):
     return "\n".join(lines) + "\n", shifts
 
 
+def transistors(text, cell):
+    """Name and fin count of every transistor of a cell's netlist."""
+    found = []
+    for line in joined_lines(text):
+        match = DEVICE.match(line)
+        if match:
+            fins = FINS.search(line)
+            if not fins:
+                raise MismatchError(f"{cell}.{match.group(1)} has no nfin")
+            found.append((match.group(1), int(fins.group(1))))
+    if not found:
+        raise MismatchError(f"{cell} has no transistor")
+    return found
+
+
+def with_shift(text, cell, device, shift):
+    """The cell's netlist with one transistor's threshold shifted."""
+    lines = []
+    hits = 0
+    for line in joined_lines(text):
+        match = DEVICE.match(line)
+        if match and match.group(1) == device:
+            if "delvtrand" in line.lower():
+                raise MismatchError(f"{cell}.{device} already carries delvtrand")
+            line = f"{line} delvtrand={shift:.6e}"
+            hits += 1
+        lines.append(line)
+    if hits != 1:
+        raise MismatchError(f"{cell}.{device} found {hits} times")
+    return "\n".join(lines) + "\n"
+
+
+def share_pct(value, nominal):
+    """Change of a figure against its nominal, in percent."""
+    if not (math.isfinite(value) and math.isfinite(nominal)) or nominal <= 0:
+        raise MismatchError(f"no share of {value} against {nominal}")
+    return (value / nominal - 1.0) * 100.0
+
+
+def root_sum_square(values):
+    if not values:
+        raise MismatchError("no shares to sum")
+    for value in values:
+        if not math.isfinite(value):
+            raise MismatchError(f"a share is {value}")
+    return math.sqrt(sum(value * value for value in values))
+
+
 def deck_text(header, cells, vga_cm):
     return "\n".join([
         "bias_gen and tap ladder operating point",
@@ -160,13 +208,16 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def cells_text(seed, blocks):
-    """The netlists of bias_gen and the tap ladder, with mismatch on the named blocks; seed None takes none."""
+def cells_text(seed, blocks, shift=None):
+    """The netlists of bias_gen and the tap ladder, with mismatch on the named blocks; seed None takes none.
+    A shift (cell, device, volts) moves one transistor alone."""
     parts = []
     for cell in BLOCKS:
         text = (corner_env.ROOT / "circuits" / f"{cell}.sp").read_text()
         if seed is not None and cell in blocks:
             text, _ = with_mismatch(text, cell, seed)
+        if shift is not None and shift[0] == cell:
+            text = with_shift(text, cell, shift[1], shift[2])
         parts.append(text)
     return "\n".join(parts)
 
@@ -195,29 +246,50 @@ def run(args):
             raise MismatchError(f"unknown block {block}")
     start = child_cpu()
 
-    # nominal point, then one point per seed
+    # nominal point
     nominal = run_point(env.workdir, env.header, "nominal", cells_text(None, blocks), args.vga_cm)
     say(f"{args.corner}: nominal delta {nominal['delta'] * 1e3:.3f} mV, tap current "
         f"{nominal['itap'] * 1e6:.3f} uA")
+    print(f"delta_nominal_mv = {nominal['delta'] * 1e3:.3f}")
+    print(f"itap_nominal_ua = {nominal['itap'] * 1e6:.3f}")
+    if args.shares:
+        shares(env, blocks, nominal, args.vga_cm)
+    else:
+        seeds(env, blocks, args)
+    print(f"cpu_s = {child_cpu() - start:.1f}")
+
+
+def seeds(env, blocks, args):
+    """One point per seed, and the spread of delta and the tap current over them."""
     points = []
     for seed in range(args.first_seed, args.first_seed + args.seeds):
         point = run_point(env.workdir, env.header, f"seed{seed:03d}", cells_text(seed, blocks), args.vga_cm)
         say(f"seed {seed}: delta {point['delta'] * 1e3:.3f} mV, tap current {point['itap'] * 1e6:.3f} uA")
         points.append(point)
-
-    # spread over the seeds
     delta = spread([point["delta"] * 1e3 for point in points], args.seeds)
     itap = spread([point["itap"] * 1e6 for point in points], args.seeds)
     print(f"seeds = {args.seeds}")
-    print(f"delta_nominal_mv = {nominal['delta'] * 1e3:.3f}")
     print(f"delta_mean_mv = {delta['mean']:.3f}")
     print(f"delta_sigma_mv = {delta['sigma']:.3f}")
     print(f"delta_sigma_pct = {delta['sigma_pct']:.2f}")
     print(f"delta_min_mv = {delta['min']:.3f}")
     print(f"delta_max_mv = {delta['max']:.3f}")
-    print(f"itap_nominal_ua = {nominal['itap'] * 1e6:.3f}")
     print(f"itap_sigma_pct = {itap['sigma_pct']:.2f}")
-    print(f"cpu_s = {child_cpu() - start:.1f}")
+
+
+def shares(env, blocks, nominal, vga_cm):
+    """Each transistor shifted alone by its own sigma, its share of delta, and each block's root sum square."""
+    for cell in blocks:
+        text = (corner_env.ROOT / "circuits" / f"{cell}.sp").read_text()
+        values = []
+        for device, fins in transistors(text, cell):
+            shift = SIGMA_ONE_FIN_V / math.sqrt(fins)
+            point = run_point(env.workdir, env.header, f"share_{cell}_{device}",
+                              cells_text(None, blocks, (cell, device, shift)), vga_cm)
+            value = share_pct(point["delta"], nominal["delta"])
+            values.append(value)
+            print(f"share_{cell}_{device.lower()}_pct = {value:.3f}")
+        print(f"share_{cell}_rss_pct = {root_sum_square(values):.2f}")
 
 
 def main():
@@ -228,6 +300,8 @@ def main():
     parser.add_argument("--blocks", default=",".join(BLOCKS),
                         help="blocks that take mismatch, comma separated")
     parser.add_argument("--vga-cm", type=float, default=VGA_CM_V)
+    parser.add_argument("--shares", action="store_true",
+                        help="shift each transistor alone by its own sigma in place of the seeds")
     args = parser.parse_args()
     try:
         run(args)

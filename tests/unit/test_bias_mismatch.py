@@ -78,6 +78,30 @@ def test_netlist():
     check("no transistor fails", raises(mismatch.with_mismatch, "Ra a b 1k\n", "cell", 1))
 
 
+def test_shares():
+    text = ("Na a b vss vss nmos_lvt l=20n\n+ nfin=4\nRb a b 1k\nNp b a vdd vdd pmos_lvt l=20n nfin=16\n")
+    check("transistors", mismatch.transistors(text, "cell") == [("Na", 4), ("Np", 16)])
+    check("transistors without fins fail", raises(mismatch.transistors, "Nx a b c d nmos_lvt\n", "cell"))
+    check("no transistor fails", raises(mismatch.transistors, "Ra a b 1k\n", "cell"))
+
+    # one device shifted, the other left alone
+    shifted = mismatch.with_shift(text, "cell", "Np", 5e-3)
+    lines = shifted.splitlines()
+    check("one device shifted", [line for line in lines if "delvtrand" in line] ==
+          ["Np b a vdd vdd pmos_lvt l=20n nfin=16 delvtrand=5.000000e-03"])
+    check("missing device fails", raises(mismatch.with_shift, text, "cell", "Nq", 5e-3))
+
+    # shares in percent with their sign, summed in both orders
+    check("share up", math.isclose(mismatch.share_pct(51.0, 50.0), 2.0))
+    check("share down", math.isclose(mismatch.share_pct(49.0, 50.0), -2.0))
+    check("share of no nominal fails", raises(mismatch.share_pct, 1.0, 0.0))
+    check("share of nan fails", raises(mismatch.share_pct, float("nan"), 50.0))
+    check("root sum square", math.isclose(mismatch.root_sum_square([3.0, -4.0]), 5.0)
+          and math.isclose(mismatch.root_sum_square([-4.0, 3.0]), 5.0))
+    check("no shares fail", raises(mismatch.root_sum_square, []))
+    check("nan share fails", raises(mismatch.root_sum_square, [1.0, float("nan")]))
+
+
 def test_parse():
     good = "delta = 0.05\nitap = 2e-05\n"
     check("parse", mismatch.parse(good, ["delta", "itap"]) == {"delta": 0.05, "itap": 2e-05})
@@ -121,6 +145,7 @@ def test_deck():
 def main():
     test_shifts()
     test_netlist()
+    test_shares()
     test_parse()
     test_spread()
     test_deck()

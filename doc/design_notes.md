@@ -1045,6 +1045,6 @@ Result (commit a19e13e, schematic):
 
 The worst output error over the four crossed corners of `benches/bias.py` is 1.66% (fast transistors at 0.665 V and 125 °C). The `iref` pin sits at 0.354 V at tt and 0.412 V at ss_cold, as before. At ss_cold the turn-around cascode keeps 0.065 V and the tap cascode 0.077 V, against a saturation voltage of 0.055 to 0.058 V.
 
-What is left is the ladder's own reference, a 20-fin device over 0.1 V, which moves Δ by 3.0% for one σ of its threshold at tt. The plan's σ(Δ) ≤ 3% is therefore missed at ff_cold on these seeds and cannot be met from `bias_gen` alone; a larger ladder reference, and sinks at its density, would be needed.
+What is left comes from the ladder itself, mostly its 20-fin reference over 0.1 V. Over 400 seeds (`--seeds 400`, same commit) the ladder alone gives σ(Δ) of 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, `bias_gen` alone 0.85%, 0.73%, 0.91% and 0.91%, and both together 3.24%, 2.89%, 3.32% and 3.43%. The plan's σ(Δ) ≤ 3% therefore cannot be met from `bias_gen` alone. It needs a larger ladder reference, with sinks at its density.
 
 Two earlier versions failed. 400-fin mirrors with source resistors in the old low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. The shifted gates with the cascode gates on the cascode diodes gave +1.44% at ss_hot, because the reference cascodes then run at a Vds of only 0.06 V when hot, against 0.14 to 0.22 V on the output cascodes, and their drain-induced barrier lowering leaves the reference mirrors 4 to 7 mV lower in Vds. Taking the cascode gates 0.03 V (NMOS) and 0.02 V (PMOS) below the diode brings that to +0.95%. The PMOS tap comes out of the turn-around cascode's room at ss_cold, so it was kept smaller.
