@@ -2,76 +2,70 @@
 
 .subckt bias_gen iref ib0 ib1 ib2 ib3 vdd vss
 
-* Every mirror device has 1024 fins over a 0.1 V source drop, which holds the
-* mismatch of each output near 0.45% a device (20 mV/sqrt(fins)). At 125 C those
-* fins leave a Vgs of only 0.1 V, too little for a mirror gate tied to its
-* cascode drain. Each reference therefore takes its mirror gate past its cascode
-* gate on a resistor fed by a 1/16 copy (0.085 V NMOS, 0.09 V PMOS), and every
-* mirror device runs near that Vds at every corner.
+* Every mirror device sits over a 0.1 V source resistor of the tap type, which
+* divides its threshold mismatch by about 0.14 V in the output current. The fin
+* counts are the most that keep the reference cascodes working at 125 C, where
+* the mirror Vgs must cover both the mirror's and the cascode's Vds.
 
-* NMOS reference
-* 1024 fins, 5k: the mirror size above
-Nref nref ngate sref vss nmos_lvt l=20n nfin=1024
+* Sink the host reference
+* Rnshift drops 0.1 V at 20 uA/rscale, so the cascode gates sit 0.1 V over
+* the mirror gate and every NMOS mirror device runs at Vds near 0.1 V. The
+* iref pin then sits at 0.42 V at tt and 0.47 V at ss_cold.
+Rnshift iref ngate {5k*rscale}
+* 128 fins, 5k: 156 nA a fin still gives 0.2 V of Vgs at 125 C
+Nrefcas ngate iref nref vss nmos_lvt l=20n nfin=128
+Nref nref ngate sref vss nmos_lvt l=20n nfin=128
 Rref sref vss {5k*rscale}
-* 1024 fins: the mirror density, so its Vgs cancels the mirror's in the Vds
-Nrefcas iref ncas nref vss nmos_lvt l=20n nfin=1024
-* 0.03 V lifts the reference cascode drain clear of its gate when hot
-Rncas iref ncas {24k*rscale}
-Rnshift ncas ngate {72k*rscale}
-* 64 fins, 80k: a 1/16 copy at the mirror density sinks the shift current
-Nnshift ngate ngate snshift vss nmos_lvt l=20n nfin=64
-Rnshiftsource snshift vss {80k*rscale}
 
-* NMOS turn-around leg
-* 1156 fins, 5k*256/289: (17/16)^2 of the reference returns the current that
-* the two 1/16 shift copies take, so each output gives 20 uA. The cascode keeps
-* 0.065 V at ss_cold.
-Nturn nturn ngate sturn vss nmos_lvt l=20n nfin=1156
-Rturn sturn vss {5k*256/289*rscale}
-Nturncas pdrain ncas nturn vss nmos_lvt l=20n nfin=1156
+* Turn the reference into the PMOS leg
+* 128 fins, 5k: 1:1 with the reference pair. The cascode keeps 0.09 V at ss_cold.
+Nturncas pgate iref nturn vss nmos_lvt l=20n nfin=128
+Nturn nturn ngate sturn vss nmos_lvt l=20n nfin=128
+Rturn sturn vss {5k*rscale}
 
-* PMOS reference
-* 1024 fins, 5k: the mirror size above
+* PMOS cascode bias
+* Rpshift drops 0.22 V, the source resistor's 0.1 V and 0.12 V more, which puts
+* every PMOS mirror device at Vsd near 0.12 V whatever its port voltage.
+Rpshift vdd ptop {11k*rscale}
+* 128 fins: the cascode density, so pshift tracks the cascodes' own Vsg
+Npshift pshift pshift ptop vdd pmos_lvt l=20n nfin=128
+* 128 fins, 5k: a copy of the reference pair
+Nshiftsink pshift ngate sshift vss nmos_lvt l=20n nfin=128
+Rshiftsink sshift vss {5k*rscale}
+
+* PMOS reference leg
+* 64 fins, 5k: 0.31 uA a fin keeps Vsg over 0.2 V at 125 C, which leaves the
+* reference cascode its room. More fins starve that cascode when hot.
 Rpref vdd spref {5k*rscale}
-Npref pref pgate spref vdd pmos_lvt l=20n nfin=1024
-* 1024 fins: the mirror density
-Nprefcas pdrain pcas pref vdd pmos_lvt l=20n nfin=1024
-Rpshift pgate pcas {72k*rscale}
-* 0.02 V keeps the reference cascode drain under its gate. It comes out of the
-* turn cascode's room at ss_cold, so it is smaller than the NMOS side's.
-Rpcas pcas pdrain {16k*rscale}
-* 64 fins, 80k: a 1/16 copy at the mirror density sources the shift current
-Rpshiftsource vdd spshift {80k*rscale}
-Npshift pgate pgate spshift vdd pmos_lvt l=20n nfin=64
+Npref pref pgate spref vdd pmos_lvt l=20n nfin=64
+* 128 fins: low Vsd at saturation for the 0.055 V left at the tap port at ss_cold
+Nprefcas pgate pshift pref vdd pmos_lvt l=20n nfin=128
 
-* Outputs, 1:1 with the PMOS reference
-* 1024 fins each, as the reference. The tap cascode keeps 0.077 V at ss_cold.
+* Outputs, 1:1 with the reference leg
 Rout0 vdd sout0 {5k*rscale}
-Nout0 pd0 pgate sout0 vdd pmos_lvt l=20n nfin=1024
-Nout0cas ib0 pcas pd0 vdd pmos_lvt l=20n nfin=1024
+Nout0 pd0 pgate sout0 vdd pmos_lvt l=20n nfin=64
+Nout0cas ib0 pshift pd0 vdd pmos_lvt l=20n nfin=128
 Rout1 vdd sout1 {5k*rscale}
-Nout1 pd1 pgate sout1 vdd pmos_lvt l=20n nfin=1024
-Nout1cas ib1 pcas pd1 vdd pmos_lvt l=20n nfin=1024
+Nout1 pd1 pgate sout1 vdd pmos_lvt l=20n nfin=64
+Nout1cas ib1 pshift pd1 vdd pmos_lvt l=20n nfin=128
 Rout2 vdd sout2 {5k*rscale}
-Nout2 pd2 pgate sout2 vdd pmos_lvt l=20n nfin=1024
-Nout2cas ib2 pcas pd2 vdd pmos_lvt l=20n nfin=1024
+Nout2 pd2 pgate sout2 vdd pmos_lvt l=20n nfin=64
+Nout2cas ib2 pshift pd2 vdd pmos_lvt l=20n nfin=128
 Rout3 vdd sout3 {5k*rscale}
-Nout3 pd3 pgate sout3 vdd pmos_lvt l=20n nfin=1024
-Nout3cas ib3 pcas pd3 vdd pmos_lvt l=20n nfin=1024
+Nout3 pd3 pgate sout3 vdd pmos_lvt l=20n nfin=64
+Nout3cas ib3 pshift pd3 vdd pmos_lvt l=20n nfin=128
 
-Cw_ncas ncas vss {0.15f*wire_scale}
 Cw_ngate ngate vss {0.15f*wire_scale}
 Cw_nref nref vss {0.15f*wire_scale}
 Cw_sref sref vss {0.15f*wire_scale}
-Cw_snshift snshift vss {0.15f*wire_scale}
 Cw_nturn nturn vss {0.15f*wire_scale}
 Cw_sturn sturn vss {0.15f*wire_scale}
-Cw_pdrain pdrain vss {0.15f*wire_scale}
-Cw_pcas pcas vss {0.15f*wire_scale}
+Cw_ptop ptop vss {0.15f*wire_scale}
+Cw_pshift pshift vss {0.15f*wire_scale}
+Cw_sshift sshift vss {0.15f*wire_scale}
 Cw_pgate pgate vss {0.15f*wire_scale}
 Cw_spref spref vss {0.15f*wire_scale}
 Cw_pref pref vss {0.15f*wire_scale}
-Cw_spshift spshift vss {0.15f*wire_scale}
 Cw_sout0 sout0 vss {0.15f*wire_scale}
 Cw_sout1 sout1 vss {0.15f*wire_scale}
 Cw_sout2 sout2 vss {0.15f*wire_scale}
