@@ -10,9 +10,10 @@
 * Sink the host reference
 * Rnshift drops 0.1 V at 20 uA/rscale, so the cascode gates sit 0.1 V over
 * the mirror gate and every NMOS mirror device runs at Vds near 0.1 V. The
-* iref pin then sits at 0.42 V at tt and 0.47 V at ss_cold.
+* iref pin then sits at 0.40 V at tt and 0.45 V at ss_cold.
 Rnshift iref ngate {5k*rscale}
-* 128 fins, 5k: 156 nA a fin still gives 0.2 V of Vgs at 125 C
+* 128 fins, 5k: at 156 nA a fin the Vgs at 125 C still covers the Vds of
+* mirror and cascode
 Nrefcas ngate iref nref vss nmos_lvt l=20n nfin=128
 Nref nref ngate sref vss nmos_lvt l=20n nfin=128
 Rref sref vss {5k*rscale}
@@ -34,8 +35,9 @@ Nshiftsink pshift ngate sshift vss nmos_lvt l=20n nfin=128
 Rshiftsink sshift vss {5k*rscale}
 
 * PMOS reference leg
-* 64 fins, 5k: 0.31 uA a fin keeps Vsg over 0.2 V at 125 C, which leaves the
-* reference cascode its room. More fins starve that cascode when hot.
+* 64 fins, 5k: at 0.31 uA a fin the Vsg at 125 C still leaves the reference
+* cascode its room. More fins starve that cascode when hot (+4.5% at ss_hot
+* with 400 fins).
 Rpref vdd spref {5k*rscale}
 Npref pref pgate spref vdd pmos_lvt l=20n nfin=64
 * 128 fins: low Vsd at saturation for the 0.055 V left at the tap port at ss_cold

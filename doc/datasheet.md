@@ -189,7 +189,7 @@ The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the sec
 | Cell | File | Devices | Figures at tt (schematic) |
 |---|---|---|---|
 | `rx_pad`, `rx_term`, `ac_couple` | `circuits/rx_pad.sp`, `rx_term.sp`, `ac_couple.sp` | 0 | 150 fF a pin, 2 × 50 Ω with 3 pF, 1 pF into 20 kΩ |
-| `bias_gen` | `circuits/bias_gen.sp` | 16 and 13 resistors | every output within 0.23% at tt and 0.95% at ss_hot (`benches/bias.py`), tap current σ 0.88% over 40 mismatch seeds (`benches/bias_mismatch.py`) |
+| `bias_gen` | `circuits/bias_gen.sp` | 16 and 10 resistors | every output within 0.20% at tt and 1.32% at ss_hot (`benches/bias.py`), tap current σ 3.00% over 40 mismatch seeds (`benches/bias_mismatch.py`) |
 | `ctle` | `circuits/ctle.sp` | 17 | DC gain −5.2 dB, peaking 9.7 dB at 8 GHz at code 7 |
 | `vga` | `circuits/vga.sp` | 36 | −5.0 to +18.6 dB, 12.1 GHz at code 31, compression 2.4 to 2.9% (codes 6 to 20) |
 | `tap_ladder` | `circuits/tap_ladder.sp` | 57 | Δ 49.8 mV, −1.8 dB at 12 GHz on the mid pair, tap-to-slicer delays within 0.88 ps |

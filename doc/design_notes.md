@@ -1030,21 +1030,23 @@ Symptom: each ring bench took 150 to 200 CPU s, and the twelve ring runs of a cl
 
 ## Tap spacing spread from the bias mirrors
 
-Symptom: under mismatch (`delvtrand` on every device of `bias_gen` and `tap_ladder`, 20 mV/√fins, seeds 1 to 40) Δ had a σ of 15.85% at tt, 11.08% at ss_hot, 14.84% at ss_cold and 20.44% at ff_cold, and ranged from 31.2 to 76.6 mV at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit 805196e, schematic). The gain loop sets the outer level to 3Δ, so on some dies 3Δ would lie above the chain's top at gain 31 or under 100 mV. Cause: `bias_gen` copied `iref` through undegenerated mirrors, 16-fin NMOS and 4-fin PMOS, so each mirror device moved the tap current by 7.6 to 10.3% for one σ of its threshold. With the mismatch on `bias_gen` alone Δ had a σ of 16.03%, 11.15%, 15.02% and 20.73%.
+Symptom: under mismatch (`delvtrand` on every device of `bias_gen` and `tap_ladder`, 20 mV/√fins, seeds 1 to 40) Δ had a σ of 15.85% at tt, 11.08% at ss_hot, 14.84% at ss_cold and 20.44% at ff_cold, and ranged from 31.2 to 76.6 mV at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit 805196e, schematic). The gain loop sets the outer level to 3Δ, so on some dies 3Δ would lie above the chain's top at gain 31 or under 100 mV. Cause: `bias_gen` copied `iref` through undegenerated mirrors, 16-fin NMOS and 4-fin PMOS. With the mismatch on `bias_gen` alone Δ had a σ of 16.03%, 11.15%, 15.02% and 20.73%.
 
-Fix: every mirror device now has 1024 fins over a 0.1 V source drop, which brings each one's share of the tap current to 0.44% at tt. Those fins leave a Vgs of only 0.10 to 0.12 V at 125 °C, too little for a mirror gate tied to its cascode drain, because mirror and cascode must then share the mirror's Vgs as their Vds. Each reference therefore runs its cascode as a diode and takes the mirror gate 0.085 V (NMOS) or 0.09 V (PMOS) past the cascode gate, on a resistor fed by a 1/16 copy at the mirror density, so every mirror device runs at 0.085 to 0.097 V of Vds at every corner, with the same figure in the reference and in the outputs. The turn-around leg is 289/256 of the NMOS reference, which returns the two copies' share, and the separate PMOS cascode bias leg is gone. The cell draws 101 µA at tt besides `iref`, against 124 µA before.
+Fix: every mirror device now sits over a 0.1 V source resistor of the tap type (5 kΩ·rscale), the NMOS mirrors have 128 fins and the PMOS mirrors 64 fins with 128-fin cascodes, and the PMOS cascode bias resistor drops 0.22 V, so that the PMOS mirror devices keep about 0.12 V of Vsd under their source resistors. The low-voltage cascodes are kept. The fin counts are the most that those cascodes allow at 125 °C, where the mirror's Vgs must cover the Vds of both mirror and cascode.
 
-Result (commit a19e13e, schematic):
+Result (commit f0290e0, schematic):
 
-| Corner | σ(Δ) before | σ(Δ) after | Δ after, mV | `bias_gen` alone, after | `tap_ladder` alone | Worst output error before / after (`benches/bias.py`) |
-|---|---|---|---|---|---|---|
-| tt | 15.85% | 2.90% | 46.84 to 54.11 | 0.85% | 2.83% | 0.45% / 0.23% |
-| ss_hot | 11.08% | 2.59% | 47.39 to 53.92 | 0.73% | 2.53% | 0.55% / 0.95% |
-| ss_cold | 14.84% | 2.98% | 45.90 to 53.17 | 0.90% | 2.90% | 1.97% / 0.54% |
-| ff_cold | 20.44% | 3.07% | 46.72 to 54.41 | 0.90% | 2.99% | 0.56% / 0.40% |
+| Corner | σ(Δ) before | σ(Δ) after | Δ after, mV | `bias_gen` alone after | Worst output error before / after (`benches/bias.py`) |
+|---|---|---|---|---|---|
+| tt | 15.85% | 3.82% | 46.76 to 54.33 | 2.87% | 0.45% / 0.20% |
+| ss_hot | 11.08% | 3.33% | 47.41 to 54.12 | 2.45% | 0.55% / 1.32% |
+| ss_cold | 14.84% | 3.92% | 45.79 to 53.35 | 2.98% | 1.97% / 0.21% |
+| ff_cold | 20.44% | 4.07% | 46.66 to 54.67 | 3.07% | 0.56% / 0.10% |
 
-The worst output error over the four crossed corners of `benches/bias.py` is 1.66% (fast transistors at 0.665 V and 125 °C). The `iref` pin sits at 0.354 V at tt and 0.412 V at ss_cold, as before. At ss_cold the turn-around cascode keeps 0.065 V and the tap cascode 0.077 V, against a saturation voltage of 0.055 to 0.058 V.
+The `iref` pin sits at 0.40 V at tt and 0.45 V at ss_cold (0.37 and 0.41 V before). At ss_cold the turn-around cascode keeps 0.089 V and the tap cascode 0.055 V. On this commit `python3 benches/lane.py --corner tt` gave 0 errors in 270 bits, a 72.4 mV and 0.604 UI sub-eye on codes band 6, fine 771, peak 3, gain 11, and a model bias of +0.24%. The ring bench and the lanes at ss_hot and ss_cold were not rerun on this commit.
 
-What is left comes from the ladder itself, mostly its 20-fin reference over 0.1 V. Over 400 seeds (`--seeds 400`, same commit) the ladder alone gives σ(Δ) of 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, `bias_gen` alone 0.85%, 0.73%, 0.91% and 0.91%, and both together 3.24%, 2.89%, 3.32% and 3.43%. The plan's σ(Δ) ≤ 3% therefore cannot be met from `bias_gen` alone. It needs a larger ladder reference, with sinks at its density.
+σ(Δ) ≤ 3% is not met. Part of what is left comes from the ladder itself. Over 400 seeds (`--seeds 400 --blocks tap_ladder` on commit a19e13e) the ladder alone gives 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, so `bias_gen` cannot meet the plan's 3% on its own. The ladder's 20-fin reference over 0.1 V is the largest part of that.
 
-Two earlier versions failed. 400-fin mirrors with source resistors in the old low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. The shifted gates with the cascode gates on the cascode diodes gave +1.44% at ss_hot, because the reference cascodes then run at a Vds of only 0.06 V when hot, against 0.14 to 0.22 V on the output cascodes, and their drain-induced barrier lowering leaves the reference mirrors 4 to 7 mV lower in Vds. Taking the cascode gates 0.03 V (NMOS) and 0.02 V (PMOS) below the diode brings that to +0.95%. The PMOS tap comes out of the turn-around cascode's room at ss_cold, so it was kept smaller.
+A version with 1024-fin mirrors met more of it, and was dropped because the ff_cold characterisation could not find its operating point. Its references ran each cascode as a diode and took the mirror gate 0.085 V (NMOS) or 0.09 V (PMOS) past the cascode gate, on a resistor fed by a 1/16 copy, so that every mirror device ran near that Vds at every corner whatever its Vgs. On commit a19e13e it gave σ(Δ) of 2.90%, 2.59%, 2.98% and 3.07% (`bias_gen` alone 0.85%, 0.73%, 0.90% and 0.90%), a worst output error of 0.23%, 0.95%, 0.54% and 0.40%, ring coverage of 2.628 to 6.330 GHz at tt (2.539 to 6.123 GHz with doubled wires, `signoff sim signoff/baize.toml ring --corner tt`), and 0 errors in 270 bits at tt, ss_hot and ss_cold (sub-eyes 72.0, 71.2 and 66.8 mV, `python3 benches/lane.py --corner C`). At ff_cold the clocks deck of the characterisation failed: Newton from the 25 °C warm start did not converge, and the fallbacks that start from zero fail on that deck with any `bias_gen`. With the `bias_gen` nodes set to their −40 °C values the same deck converged at once. In a deck of `bias_gen` alone, Newton from the solution 65 to 165 K away failed on 4 of 8 such steps, and the 16 and 4-fin mirrors on none of the 6 tried, because the 1024-fin devices run at 20 nA a fin, deep in weak inversion, where their node voltages move 40 to 70 mV between 25 °C and −40 °C. With fewer PMOS fins the steps still failed in other places.
+
+Two other versions failed. 400-fin mirrors with source resistors in the low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. In the same test the fin counts kept here pass the six steps that the characterisation takes (only a direct step from 125 °C to −40 °C at FF fails). Fin counts of 64/32, 128/32 and 64/64 (NMOS/PMOS) gave σ(Δ) of 4.53%, 4.31% and 4.06% at tt, against 3.82% for 128/64.
