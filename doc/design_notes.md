@@ -1043,7 +1043,7 @@ Result (commit f0290e0, schematic):
 | ss_cold | 14.84% | 3.92% | 45.79 to 53.35 | 2.98% | 1.97% / 0.21% |
 | ff_cold | 20.44% | 4.07% | 46.66 to 54.67 | 3.07% | 0.56% / 0.10% |
 
-The `iref` pin sits at 0.40 V at tt and 0.45 V at ss_cold (0.37 and 0.41 V before). At ss_cold the turn-around cascode keeps 0.089 V and the tap cascode 0.055 V. On this commit `python3 benches/lane.py --corner tt` gave 0 errors in 270 bits, a 72.4 mV and 0.604 UI sub-eye on codes band 6, fine 771, peak 3, gain 11, and a model bias of +0.24%. The ring bench and the lanes at ss_hot and ss_cold were not rerun on this commit.
+The `iref` pin sits at 0.40 V at tt and 0.45 V at ss_cold (0.37 and 0.41 V before). At ss_cold the turn-around cascode keeps 0.089 V and the tap cascode 0.055 V. On this commit `python3 benches/lane.py --corner tt` gave 0 errors in 270 bits, a 72.4 mV and 0.604 UI sub-eye on codes band 6, fine 771, peak 3, gain 11, and a model bias of +0.24%. At ff_cold it gave 0 errors in 270 bits, a 77.3 mV and 0.615 UI sub-eye on codes band 3, fine 258, peak 3, gain 9, and a model bias of +2.61%, with 452.8 CPU s of characterisation beside another lane on a shared machine. The ring bench and the lanes at ss_hot and ss_cold were not rerun on this commit.
 
 σ(Δ) ≤ 3% is not met. Part of what is left comes from the ladder itself. Over 400 seeds (`--seeds 400 --blocks tap_ladder` on commit a19e13e) the ladder alone gives 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, so `bias_gen` cannot meet the plan's 3% on its own. The ladder's 20-fin reference over 0.1 V is the largest part of that.
 
