@@ -1090,3 +1090,26 @@ Cause: every trimmed threshold sits low, and the monitor lowest. The logic's sea
 ## Cost of the offset bench
 
 Symptom: the first offset bench at tt took 308.6 CPU s against its 300 (commit 98fc0df), and at ss_cold it took 18 CPU s a seed, about 540 in all (commit 9007496, stopped after six seeds). Cause: 33 slicer decks a seed, each finding its clock-low operating point by source stepping, and a chain deck that failed source stepping at ss_cold and took 11 to 17 CPU s of gmin stepping (607 iterations on about 2,500 nodes). A tighter tolerance (reltol 1e-5) did not converge at all. Fix: the untrimmed bisection stops at 1 mV and the ones after a 0 start near the threshold after a 1, each run of a bisection after its first starts Newton from that first run's operating point, and the chain runs one deck a mode with every seed after the first started from the first seed's node voltages (about 7 iterations, 0.4 CPU s). The two starts give the mid pair's input 0.05 mV apart on seed 2 at ss_cold, which is the operating point's own tolerance. Result (commit 7179913): 226 to 238 CPU s at every corner and wire scale, with up to eight simulations on the machine.
+
+## Tap spacing spread from the bias mirrors
+
+Symptom: under mismatch (`delvtrand` on every device of `bias_gen` and `tap_ladder`, 20 mV/√fins, seeds 1 to 40) Δ had a σ of 15.85% at tt, 11.08% at ss_hot, 14.84% at ss_cold and 20.44% at ff_cold, and ranged from 31.2 to 76.6 mV at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit 805196e, schematic). The gain loop sets the outer level to 3Δ, so on some dies 3Δ would lie above the chain's top at gain 31 or under 100 mV. Cause: `bias_gen` copied `iref` through undegenerated mirrors, 16-fin NMOS and 4-fin PMOS. With the mismatch on `bias_gen` alone Δ had a σ of 16.03%, 11.15%, 15.02% and 20.73%.
+
+Fix: every mirror device now sits over a 0.1 V source resistor of the tap type (5 kΩ·rscale), the NMOS mirrors have 128 fins and the PMOS mirrors 64 fins with 128-fin cascodes, and the PMOS cascode bias resistor drops 0.22 V, so that the PMOS mirror devices keep about 0.12 V of Vsd under their source resistors. The low-voltage cascodes are kept. The fin counts are the most that those cascodes allow at 125 °C, where the mirror's Vgs must cover the Vds of both mirror and cascode.
+
+Result (commit f0290e0, schematic):
+
+| Corner | σ(Δ) before | σ(Δ) after | Δ after, mV | `bias_gen` alone after | Worst output error before / after (`benches/bias.py`) |
+|---|---|---|---|---|---|
+| tt | 15.85% | 3.82% | 46.76 to 54.33 | 2.87% | 0.45% / 0.20% |
+| ss_hot | 11.08% | 3.33% | 47.41 to 54.12 | 2.45% | 0.55% / 1.32% |
+| ss_cold | 14.84% | 3.92% | 45.79 to 53.35 | 2.98% | 1.97% / 0.21% |
+| ff_cold | 20.44% | 4.07% | 46.66 to 54.67 | 3.07% | 0.56% / 0.10% |
+
+The `iref` pin sits at 0.40 V at tt and 0.45 V at ss_cold (0.37 and 0.41 V before). At ss_cold the turn-around cascode keeps 0.089 V and the tap cascode 0.055 V. On this commit `python3 benches/lane.py --corner tt` gave 0 errors in 270 bits, a 72.4 mV and 0.604 UI sub-eye on codes band 6, fine 771, peak 3, gain 11, and a model bias of +0.24%. At ff_cold it gave 0 errors in 270 bits, a 77.3 mV and 0.615 UI sub-eye on codes band 3, fine 258, peak 3, gain 9, and a model bias of +2.61%, with 452.8 CPU s of characterisation beside another lane on a shared machine. The ring bench and the lanes at ss_hot and ss_cold were not rerun on this commit.
+
+σ(Δ) ≤ 3% is not met. Part of what is left comes from the ladder itself. Over 400 seeds (`--seeds 400 --blocks tap_ladder` on commit a19e13e) the ladder alone gives 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, so `bias_gen` cannot meet the plan's 3% on its own. The ladder's 20-fin reference over 0.1 V is the largest part of that.
+
+A version with 1024-fin mirrors met more of it, and was dropped because the ff_cold characterisation could not find its operating point. Its references ran each cascode as a diode and took the mirror gate 0.085 V (NMOS) or 0.09 V (PMOS) past the cascode gate, on a resistor fed by a 1/16 copy, so that every mirror device ran near that Vds at every corner whatever its Vgs. On commit a19e13e it gave σ(Δ) of 2.90%, 2.59%, 2.98% and 3.07% (`bias_gen` alone 0.85%, 0.73%, 0.90% and 0.90%), a worst output error of 0.23%, 0.95%, 0.54% and 0.40%, ring coverage of 2.628 to 6.330 GHz at tt (2.539 to 6.123 GHz with doubled wires, `signoff sim signoff/baize.toml ring --corner tt`), and 0 errors in 270 bits at tt, ss_hot and ss_cold (sub-eyes 72.0, 71.2 and 66.8 mV, `python3 benches/lane.py --corner C`). At ff_cold the clocks deck of the characterisation failed: Newton from the 25 °C warm start did not converge, and the fallbacks that start from zero fail on that deck with any `bias_gen`. With the `bias_gen` nodes set to their −40 °C values the same deck converged at once. In a deck of `bias_gen` alone, Newton from the solution 65 to 165 K away failed on 4 of 8 such steps, and the 16 and 4-fin mirrors on none of the 6 tried, because the 1024-fin devices run at 20 nA a fin, deep in weak inversion, where their node voltages move 40 to 70 mV between 25 °C and −40 °C. With fewer PMOS fins the steps still failed in other places.
+
+Two other versions failed. 400-fin mirrors with source resistors in the low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. In the same test the fin counts kept here pass the six steps that the characterisation takes (only a direct step from 125 °C to −40 °C at FF fails). Fin counts of 64/32, 128/32 and 64/64 (NMOS/PMOS) gave σ(Δ) of 4.53%, 4.31% and 4.06% at tt, against 3.82% for 128/64.
