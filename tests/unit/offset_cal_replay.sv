@@ -7,12 +7,12 @@ module offset_cal_replay;
     logic         active = 1'b0;
     logic         long_window = 1'b1;
     logic [159:0] symbols;
-    logic [119:0] trim;
+    logic [139:0] trim;
     logic         done;
     logic         fail;
 
-    // ones a word of slicer i at search code c, 0 to 8, at table[64*i + c]
-    logic [3:0]   ones_table [0:1279];
+    // ones a word of slicer i at search code c, 0 to 8, at table[128*i + c]
+    logic [3:0]   ones_table [0:2559];
     string        path;
     int           cycles = 0;
 
@@ -24,9 +24,9 @@ module offset_cal_replay;
     for (genvar i = 0; i < 20; i++) begin : slicer
         localparam int P = i < 16 ? i / 4 : i - 16;
         localparam int J = i < 16 ? i % 4 : 4;
-        wire [5:0] code = trim[6*i +: 6] ^ 6'h20;
+        wire [6:0] code = trim[7*i +: 7] ^ 7'h40;
         for (genvar m = 0; m < 8; m++) begin : sample
-            assign symbols[5*(4*m+P)+J] = m < ones_table[64*i + code];
+            assign symbols[5*(4*m+P)+J] = m < ones_table[128*i + code];
         end
     end
 
@@ -34,7 +34,7 @@ module offset_cal_replay;
     always @(trim)
         if (rst_n)
             for (int i = 0; i < 20; i++)
-                $display("trim %0d %0d", i, trim[6*i +: 6] ^ 6'h20);
+                $display("trim %0d %0d", i, trim[7*i +: 7] ^ 7'h40);
 
     initial begin
         if (!$value$plusargs("table=%s", path)) begin
@@ -54,7 +54,7 @@ module offset_cal_replay;
         end
         if (done || fail)
             for (int i = 0; i < 20; i++)
-                $display("final %0d %0d %0d", i, trim[6*i +: 6] ^ 6'h20, fail);
+                $display("final %0d %0d %0d", i, trim[7*i +: 7] ^ 7'h40, fail);
         else
             $display("offset_cal_replay: no end after %0d cycles", cycles);
         $finish;

@@ -164,6 +164,11 @@ def test_search_parallel():
     check("no check window inside the range", len(runs) == 6)
 
 
+# width of the trim in rtl/offset_cal.sv
+TRIM_BITS = 7
+CODES = 1 << TRIM_BITS
+
+
 def replay_rtl(tables, short=False):
     """Run rtl/offset_cal.sv on per-slicer tables of ones a word at each code; return trims and finals."""
     work = Path(tempfile.mkdtemp(prefix="offset_cal_"))
@@ -202,13 +207,13 @@ def test_search_against_rtl():
     cases = []
     # random answers, monotone slicers, slicers stuck at either end and ties
     for _ in range(3):
-        cases.append([[generator.randint(0, 8) for _ in range(64)] for _ in range(20)])
+        cases.append([[generator.randint(0, 8) for _ in range(CODES)] for _ in range(20)])
     monotone = []
     for i in range(20):
-        edge = generator.randint(-4, 68)
-        monotone.append([8 if c >= edge else (4 if c == edge - 1 else 0) for c in range(64)])
+        edge = generator.randint(-4, CODES + 4)
+        monotone.append([8 if c >= edge else (4 if c == edge - 1 else 0) for c in range(CODES)])
     cases.append(monotone)
-    cases.append([[8] * 64, [0] * 64, [4] * 64, [7] * 64, [1] * 64] * 4)
+    cases.append([[8] * CODES, [0] * CODES, [4] * CODES, [7] * CODES, [1] * CODES] * 4)
     for short in (False, True):
         window = 64 if short else 128
         per_word = window // 8
@@ -217,9 +222,9 @@ def test_search_against_rtl():
             agree = True
             any_failed = False
             for i, table in enumerate(tables):
-                trials, code, failed = offset.trim_search(lambda c: per_word * table[c], 6, window)
+                trials, code, failed = offset.trim_search(lambda c: per_word * table[c], TRIM_BITS, window)
                 any_failed |= failed
-                if seen[i][:5] != trials[1:] or final[i] != code:
+                if seen[i][:TRIM_BITS - 1] != trials[1:] or final[i] != code:
                     agree = False
                     print(f"test_offset_bench: slicer {i} RTL {seen[i]} {final[i]}, bench {trials} {code}")
             check(f"case {number} in {window}-decision windows, every trial and final code", agree)
