@@ -1090,3 +1090,24 @@ Cause: every trimmed threshold sits low, and the monitor lowest. The logic's sea
 ## Cost of the offset bench
 
 Symptom: the first offset bench at tt took 308.6 CPU s against its 300 (commit 98fc0df), and at ss_cold it took 18 CPU s a seed, about 540 in all (commit 9007496, stopped after six seeds). Cause: 33 slicer decks a seed, each finding its clock-low operating point by source stepping, and a chain deck that failed source stepping at ss_cold and took 11 to 17 CPU s of gmin stepping (607 iterations on about 2,500 nodes). A tighter tolerance (reltol 1e-5) did not converge at all. Fix: the untrimmed bisection stops at 1 mV and the ones after a 0 start near the threshold after a 1, each run of a bisection after its first starts Newton from that first run's operating point, and the chain runs one deck a mode with every seed after the first started from the first seed's node voltages (about 7 iterations, 0.4 CPU s). The two starts give the mid pair's input 0.05 mV apart on seed 2 at ss_cold, which is the operating point's own tolerance. Result (commit 7179913): 226 to 238 CPU s at every corner and wire scale, with up to eight simulations on the machine.
+
+## Tap spacing spread from the bias mirrors
+
+Symptom: under mismatch (`delvtrand` on every device of `bias_gen` and `tap_ladder`, 20 mV/√fins, seeds 1 to 40) Δ had a σ of 15.85% at tt, 11.08% at ss_hot, 14.84% at ss_cold and 20.44% at ff_cold, and ranged from 31.2 to 76.6 mV at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit 805196e, schematic). The gain loop sets the outer level to 3Δ, so on some dies 3Δ would lie above the chain's top at gain 31 or under 100 mV. Cause: `bias_gen` copied `iref` through undegenerated mirrors, 16-fin NMOS and 4-fin PMOS, so each mirror device moved the tap current by 7.6 to 10.3% for one σ of its threshold. With the mismatch on `bias_gen` alone Δ had a σ of 16.03%, 11.15%, 15.02% and 20.73%.
+
+Fix: every mirror device now has 1024 fins over a 0.1 V source drop, which brings each one's share of the tap current to 0.44% at tt. Those fins leave a Vgs of only 0.10 to 0.12 V at 125 °C, too little for a mirror gate tied to its cascode drain, because mirror and cascode must then share the mirror's Vgs as their Vds. Each reference therefore runs its cascode as a diode and takes the mirror gate 0.085 V (NMOS) or 0.09 V (PMOS) past the cascode gate, on a resistor fed by a 1/16 copy at the mirror density, so every mirror device runs at 0.085 to 0.097 V of Vds at every corner, with the same figure in the reference and in the outputs. The turn-around leg is 289/256 of the NMOS reference, which returns the two copies' share, and the separate PMOS cascode bias leg is gone. The cell draws 101 µA at tt besides `iref`, against 124 µA before.
+
+Result (commit a19e13e, schematic):
+
+| Corner | σ(Δ) before | σ(Δ) after | Δ after, mV | `bias_gen` alone, after | `tap_ladder` alone | Worst output error before / after (`benches/bias.py`) |
+|---|---|---|---|---|---|---|
+| tt | 15.85% | 2.90% | 46.84 to 54.11 | 0.85% | 2.83% | 0.45% / 0.23% |
+| ss_hot | 11.08% | 2.59% | 47.39 to 53.92 | 0.73% | 2.53% | 0.55% / 0.95% |
+| ss_cold | 14.84% | 2.98% | 45.90 to 53.17 | 0.90% | 2.90% | 1.97% / 0.54% |
+| ff_cold | 20.44% | 3.07% | 46.72 to 54.41 | 0.90% | 2.99% | 0.56% / 0.40% |
+
+The worst output error over the four crossed corners of `benches/bias.py` is 1.66% (fast transistors at 0.665 V and 125 °C). The `iref` pin sits at 0.354 V at tt and 0.412 V at ss_cold, as before. At ss_cold the turn-around cascode keeps 0.065 V and the tap cascode 0.077 V, against a saturation voltage of 0.055 to 0.058 V.
+
+What is left comes from the ladder itself, mostly its 20-fin reference over 0.1 V. Over 400 seeds (`--seeds 400`, same commit) the ladder alone gives σ(Δ) of 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, `bias_gen` alone 0.85%, 0.73%, 0.91% and 0.91%, and both together 3.24%, 2.89%, 3.32% and 3.43%. The plan's σ(Δ) ≤ 3% therefore cannot be met from `bias_gen` alone. It needs a larger ladder reference, with sinks at its density.
+
+Two earlier versions failed. 400-fin mirrors with source resistors in the old low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. The shifted gates with the cascode gates on the cascode diodes gave +1.44% at ss_hot, because the reference cascodes then run at a Vds of only 0.06 V when hot, against 0.14 to 0.22 V on the output cascodes, and their drain-induced barrier lowering leaves the reference mirrors 4 to 7 mV lower in Vds. Taking the cascode gates 0.03 V (NMOS) and 0.02 V (PMOS) below the diode brings that to +0.95%. The PMOS tap comes out of the turn-around cascode's room at ss_cold, so it was kept smaller.
