@@ -40,7 +40,7 @@ Xclocks clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vdd 0 ring_phases
 
 * twenty slicers, trim code 0, 1 fF retimer load on each output
 .subckt slicer_loaded inp inn clk vdd vss
-Xs inp inn clk vss vss vss vss vss vss q qb vdd vss slicer
+Xs inp inn clk vss vss vss vss vss vss vss q qb vdd vss slicer
 Cq q vss 1f
 Cqb qb vss 1f
 .ends slicer_loaded

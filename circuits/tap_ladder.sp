@@ -3,9 +3,9 @@
 .subckt tap_ladder vp vn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ibias vdd vss
 
 * bias reference
-* 20 fins at 1 uA a fin, the same density as every tap sink. The 100 mV source
-* resistor is the ladder type and sets most of the mirror ratio.
-Nref ibias ibias sref vss nmos_lvt l=20n nfin=20
+* 40 fins at 0.5 uA a fin, the density of every tap sink. At 20 fins its own
+* mismatch was about 3% of Delta, the whole budget.
+Nref ibias ibias sref vss nmos_lvt l=20n nfin=40
 Rref sref vss {5k*rscale}
 * hold the mirror gate against tap signal coupled through the sink overlaps
 Cref ibias vss {100f*cscale}
@@ -20,23 +20,23 @@ Rn2 tn1 midn {520*rscale}
 Rn3 midn tn3 {520*rscale}
 
 * n tap sink
-* 96 fins with 100 mV degeneration: sigma(epsilon) 1.4%. More fins would add
-* drain capacitance at the string bottom.
-Nsinkn bn ibias sn vss nmos_lvt l=20n nfin=96
+* 192 fins with 100 mV degeneration. The drain sits under the cascode, so its
+* capacitance stays off the string bottom.
+Nsinkn bn ibias sn vss nmos_lvt l=20n nfin=192
 Rsinkn sn vss {1.042k*rscale}
 
 * p tap sink as 32 units of 3 uA
 * Units that the monitor code selects are steered through Rmon before reaching
-* the sink, so the p string always carries the full 96 uA.
-* 3 fins: one fixed unit keeps the p total at 32 units
-Nsinkp bp ibias sp vss nmos_lvt l=20n nfin=3
+* the p string bottom, so the p string always carries the full 96 uA.
+* 6 fins: one fixed unit keeps the p total at 32 units
+Nsinkp bp ibias sp vss nmos_lvt l=20n nfin=6
 Rsinkp sp vss {33.33k*rscale}
-* 3 to 48 fins: binary monitor units at the sink density
-Ncell0 d0 ibias s0 vss nmos_lvt l=20n nfin=3
-Ncell1 d1 ibias s1 vss nmos_lvt l=20n nfin=6
-Ncell2 d2 ibias s2 vss nmos_lvt l=20n nfin=12
-Ncell3 d3 ibias s3 vss nmos_lvt l=20n nfin=24
-Ncell4 d4 ibias s4 vss nmos_lvt l=20n nfin=48
+* 6 to 96 fins: binary monitor units at the sink density
+Ncell0 b0 ibias s0 vss nmos_lvt l=20n nfin=6
+Ncell1 b1 ibias s1 vss nmos_lvt l=20n nfin=12
+Ncell2 b2 ibias s2 vss nmos_lvt l=20n nfin=24
+Ncell3 b3 ibias s3 vss nmos_lvt l=20n nfin=48
+Ncell4 b4 ibias s4 vss nmos_lvt l=20n nfin=96
 Rcell0 s0 vss {33.33k*rscale}
 Rcell1 s1 vss {16.67k*rscale}
 Rcell2 s2 vss {8.333k*rscale}
@@ -48,28 +48,38 @@ Rcell4 s4 vss {2.083k*rscale}
 Rmon tp3 mtap {1040*rscale}
 
 * cascodes
-* The sink and switch capacitance hidden below the cascodes held the tap
-* bandwidth under 12 GHz. 32 fins: Vgs near 0.33 V at 96 uA.
+* Every sink and unit has its own cascode at 3 uA a fin, below the steering
+* switches. Each sink drain then sits at the same voltage whichever way its unit
+* is steered and however far the monitor tap falls below tp3, so the unit
+* currents keep the ratio of the string currents.
 Ncasn tn3 vcas bn vss nmos_lvt l=20n nfin=32
-Ncasp tp3 vcas bp vss nmos_lvt l=20n nfin=32
-Ncasm mtap vcas bm vss nmos_lvt l=20n nfin=32
-Rcasu vdd vcas {50k*rscale}
-Rcasd vcas vss {650k*rscale}
+Ncasp tp3 vcas bp vss nmos_lvt l=20n nfin=1
+Ncas0 d0 vcas b0 vss nmos_lvt l=20n nfin=1
+Ncas1 d1 vcas b1 vss nmos_lvt l=20n nfin=2
+Ncas2 d2 vcas b2 vss nmos_lvt l=20n nfin=4
+Ncas3 d3 vcas b3 vss nmos_lvt l=20n nfin=8
+Ncas4 d4 vcas b4 vss nmos_lvt l=20n nfin=16
+* The gate sits at 0.8 vdd, so each sink keeps about 0.15 V across it and each
+* cascode keeps the room it needs at a low tap common mode. At 0.93 vdd the
+* monitor cascode went out of saturation at the typical common mode.
+Rcasu vdd vcas {140k*rscale}
+Rcasd vcas vss {560k*rscale}
 Ccas vcas vss {20f*cscale}
 
 * steering switches
-* A set bit routes its unit through Rmon, a clear bit straight to the p cascode.
-* Fins scale with the unit current.
-Nsw0 bm mon0 d0 vss nmos_lvt l=20n nfin=1
-Nsw1 bm mon1 d1 vss nmos_lvt l=20n nfin=1
-Nsw2 bm mon2 d2 vss nmos_lvt l=20n nfin=2
-Nsw3 bm mon3 d3 vss nmos_lvt l=20n nfin=4
-Nsw4 bm mon4 d4 vss nmos_lvt l=20n nfin=8
-Ndump0 bp monb0 d0 vss nmos_lvt l=20n nfin=1
-Ndump1 bp monb1 d1 vss nmos_lvt l=20n nfin=1
-Ndump2 bp monb2 d2 vss nmos_lvt l=20n nfin=2
-Ndump3 bp monb3 d3 vss nmos_lvt l=20n nfin=4
-Ndump4 bp monb4 d4 vss nmos_lvt l=20n nfin=8
+* A set bit routes its unit through Rmon, a clear bit straight to tp3.
+* 2 uA a fin, about 15 mV at 48 uA, so that the switch drop does not take the
+* cascode's room.
+Nsw0 mtap mon0 d0 vss nmos_lvt l=20n nfin=3
+Nsw1 mtap mon1 d1 vss nmos_lvt l=20n nfin=3
+Nsw2 mtap mon2 d2 vss nmos_lvt l=20n nfin=6
+Nsw3 mtap mon3 d3 vss nmos_lvt l=20n nfin=12
+Nsw4 mtap mon4 d4 vss nmos_lvt l=20n nfin=24
+Ndump0 tp3 monb0 d0 vss nmos_lvt l=20n nfin=3
+Ndump1 tp3 monb1 d1 vss nmos_lvt l=20n nfin=3
+Ndump2 tp3 monb2 d2 vss nmos_lvt l=20n nfin=6
+Ndump3 tp3 monb3 d3 vss nmos_lvt l=20n nfin=12
+Ndump4 tp3 monb4 d4 vss nmos_lvt l=20n nfin=24
 
 * invert monitor bits
 * 1 fin: static control
@@ -141,7 +151,11 @@ Cw_s4 s4 vss {0.15f*wire_scale}
 Cw_calb calb vss {0.15f*wire_scale}
 Cw_bn bn vss {0.15f*wire_scale}
 Cw_bp bp vss {0.15f*wire_scale}
-Cw_bm bm vss {0.15f*wire_scale}
+Cw_b0 b0 vss {0.15f*wire_scale}
+Cw_b1 b1 vss {0.15f*wire_scale}
+Cw_b2 b2 vss {0.15f*wire_scale}
+Cw_b3 b3 vss {0.15f*wire_scale}
+Cw_b4 b4 vss {0.15f*wire_scale}
 Cw_vcas vcas vss {0.15f*wire_scale}
 Cw_monb0 monb0 vss {0.15f*wire_scale}
 Cw_monb1 monb1 vss {0.15f*wire_scale}
