@@ -97,6 +97,8 @@ echo "ladder_vp_current_ua = $&ivp"
 echo "ladder_vn_current_ua = $&ivn"
 echo "ladder_power_uw = $&power"
 echo "ladder_ibias_v = $&vbias"
+let monstep = (mon16 - hi)/delta
+echo "ladder_mon16_step_ratio = $&monstep"
 set opplot = $curplot
 
 * DC gain of each pair for a 10 mV step at the VGA output
@@ -135,6 +137,40 @@ let moncm = ((v(monp) + v(monn)) - (v(midp) + v(midn)))/2*1000
 echo "ladder_mon31_threshold_mv = $&mon31"
 echo "ladder_mon31_cm_offset_mv = $&moncm"
 destroy
+
+* monitor step at a tap common mode 120 mV low
+* Dies whose VGA output sits low starve the monitor units first, because the
+* monitor tap lies up to 2 Delta under the p string bottom.
+alterparam vcmo = 0.46
+alterparam m0 = 0
+alterparam m1 = 0
+alterparam m2 = 0
+alterparam m3 = 0
+reset
+op
+let dlow = ((v(vp) - v(midp))/2 + (v(vn) - v(midn))/2)/2*1000
+let hilow = (v(hin) - v(hip))*1000
+let monlow = (v(monn) - v(monp))*1000
+let steplow = (monlow - hilow)/dlow
+let hilowratio = hilow/(2*dlow)
+let cmlow = (v(midp) + v(midn))/2
+echo "ladder_low_cm_mid_v = $&cmlow"
+echo "ladder_low_cm_hi_ratio = $&hilowratio"
+echo "ladder_low_cm_mon16_step_ratio = $&steplow"
+destroy
+alterparam m0 = 1
+alterparam m1 = 1
+alterparam m2 = 1
+alterparam m3 = 1
+reset
+op
+let dlow = ((v(vp) - v(midp))/2 + (v(vn) - v(midn))/2)/2*1000
+let hilow = (v(hin) - v(hip))*1000
+let monlow = (v(monn) - v(monp))*1000
+let steplow = (monlow - hilow)/dlow*16/31
+echo "ladder_low_cm_mon31_step_ratio = $&steplow"
+destroy
+alterparam vcmo = 0.58
 
 * calibration mode at code 16
 alterparam m0 = 0

@@ -3,9 +3,9 @@
 .subckt tap_ladder vp vn hip hin midp midn lop lon monp monn mon0 mon1 mon2 mon3 mon4 cal ibias vdd vss
 
 * bias reference
-* 40 fins at 0.5 uA a fin, the density of every tap sink. At 20 fins its own
-* mismatch was about 3% of Delta, the whole budget.
-Nref ibias ibias sref vss nmos_lvt l=20n nfin=40
+* 80 fins at 0.25 uA a fin, the density of every tap sink. Its mismatch sets
+* most of sigma(Delta): 3% at 20 fins, 2.3% at 40, 1.6% at 80.
+Nref ibias ibias sref vss nmos_lvt l=20n nfin=80
 Rref sref vss {5k*rscale}
 * hold the mirror gate against tap signal coupled through the sink overlaps
 Cref ibias vss {100f*cscale}
@@ -20,23 +20,24 @@ Rn2 tn1 midn {520*rscale}
 Rn3 midn tn3 {520*rscale}
 
 * n tap sink
-* 192 fins with 100 mV degeneration. The drain sits under the cascode, so its
+* 384 fins with 100 mV degeneration. The drain sits under the cascode, so its
 * capacitance stays off the string bottom.
-Nsinkn bn ibias sn vss nmos_lvt l=20n nfin=192
+Nsinkn bn ibias sn vss nmos_lvt l=20n nfin=384
 Rsinkn sn vss {1.042k*rscale}
 
 * p tap sink as 32 units of 3 uA
 * Units that the monitor code selects are steered through Rmon before reaching
 * the p string bottom, so the p string always carries the full 96 uA.
-* 6 fins: one fixed unit keeps the p total at 32 units
-Nsinkp bp ibias sp vss nmos_lvt l=20n nfin=6
+* 12 fins: one fixed unit keeps the p total at 32 units
+Nsinkp bp ibias sp vss nmos_lvt l=20n nfin=12
 Rsinkp sp vss {33.33k*rscale}
-* 6 to 96 fins: binary monitor units at the sink density
-Ncell0 b0 ibias s0 vss nmos_lvt l=20n nfin=6
-Ncell1 b1 ibias s1 vss nmos_lvt l=20n nfin=12
-Ncell2 b2 ibias s2 vss nmos_lvt l=20n nfin=24
-Ncell3 b3 ibias s3 vss nmos_lvt l=20n nfin=48
-Ncell4 b4 ibias s4 vss nmos_lvt l=20n nfin=96
+* 12 to 192 fins: binary monitor units at the sink density. Code 16 rests on
+* Ncell4 alone, whose mismatch sets most of the monitor step's spread.
+Ncell0 b0 ibias s0 vss nmos_lvt l=20n nfin=12
+Ncell1 b1 ibias s1 vss nmos_lvt l=20n nfin=24
+Ncell2 b2 ibias s2 vss nmos_lvt l=20n nfin=48
+Ncell3 b3 ibias s3 vss nmos_lvt l=20n nfin=96
+Ncell4 b4 ibias s4 vss nmos_lvt l=20n nfin=192
 Rcell0 s0 vss {33.33k*rscale}
 Rcell1 s1 vss {16.67k*rscale}
 Rcell2 s2 vss {8.333k*rscale}
@@ -68,8 +69,8 @@ Ccas vcas vss {20f*cscale}
 
 * steering switches
 * A set bit routes its unit through Rmon, a clear bit straight to tp3.
-* 2 uA a fin, about 15 mV at 48 uA, so that the switch drop does not take the
-* cascode's room.
+* 2 uA a fin: 14 mV at 48 uA with the monitor tap at 0.23 V, where the
+* cascode's room is shortest.
 Nsw0 mtap mon0 d0 vss nmos_lvt l=20n nfin=3
 Nsw1 mtap mon1 d1 vss nmos_lvt l=20n nfin=3
 Nsw2 mtap mon2 d2 vss nmos_lvt l=20n nfin=6
