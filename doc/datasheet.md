@@ -192,7 +192,7 @@ The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the sec
 | `bias_gen` | `circuits/bias_gen.sp` | 16 and 13 resistors | every output within 0.23% at tt and 0.95% at ss_hot (`benches/bias.py`), tap current σ 0.88% over 40 mismatch seeds (`benches/bias_mismatch.py`) |
 | `ctle` | `circuits/ctle.sp` | 17 | DC gain −5.2 dB, peaking 9.7 dB at 8 GHz at code 7 |
 | `vga` | `circuits/vga.sp` | 36 | −5.0 to +18.6 dB, 12.1 GHz at code 31, compression 2.4 to 2.9% (codes 6 to 20) |
-| `tap_ladder` | `circuits/tap_ladder.sp` | 57 | Δ 49.8 mV, −1.8 dB at 12 GHz on the mid pair, tap-to-slicer delays within 0.88 ps |
+| `tap_ladder` | `circuits/tap_ladder.sp` | 61 | Δ 49.5 mV, σ(Δ) 1.7% over 40 mismatch seeds (`benches/bias_mismatch.py`), monitor step 0.985 Δ at code 16, −1.9 dB at 12 GHz on the mid pair, tap-to-slicer delays within 0.87 ps |
 | `slicer` | `circuits/slicer.sp` | 35 | 39.5 ps at 5 mV, aperture 4.0 ps, trim LSB 2.4 mV, range +152/−154 mV |
 | `ring_dco` | `circuits/ring_dco.sp` | 101 | 2.64 to 6.35 GHz over 16 bands, fine step at most 112 ppm |
 | `clk_buf` | `circuits/clk_buf.sp` | 72 | rail to rail, spacing error 0.33 ps with its bench loads |

@@ -1111,3 +1111,53 @@ The worst output error over the four crossed corners of `benches/bias.py` is 1.6
 What is left comes from the ladder itself, mostly its 20-fin reference over 0.1 V. Over 400 seeds (`--seeds 400`, same commit) the ladder alone gives σ(Δ) of 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, `bias_gen` alone 0.85%, 0.73%, 0.91% and 0.91%, and both together 3.24%, 2.89%, 3.32% and 3.43%. The plan's σ(Δ) ≤ 3% therefore cannot be met from `bias_gen` alone. It needs a larger ladder reference, with sinks at its density.
 
 Two earlier versions failed. 400-fin mirrors with source resistors in the old low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. The shifted gates with the cascode gates on the cascode diodes gave +1.44% at ss_hot, because the reference cascodes then run at a Vds of only 0.06 V when hot, against 0.14 to 0.22 V on the output cascodes, and their drain-induced barrier lowering leaves the reference mirrors 4 to 7 mV lower in Vds. Taking the cascode gates 0.03 V (NMOS) and 0.02 V (PMOS) below the diode brings that to +0.95%. The PMOS tap comes out of the turn-around cascode's room at ss_cold, so it was kept smaller.
+
+## Monitor step short of Δ
+
+Symptom: the monitor slicer held the largest trimmed offset at every corner of the offset bench, 9.25 to 15.27 mV (commit 7179913, see "Trimmed slicer offset over 10 mV"). Its tap step, read from the chain decks as the hi pair's input less the monitor pair's, was 0.95 to 0.96 Δ on average and 0.89 Δ at worst. On this branch's base (commit 2b57638, with the larger `bias_gen` mirrors) it was still 0.973 Δ on average, 0.933 Δ at worst and 2.1% σ over the first 15 seeds at ss_cold. The block deck (`benches/run_deck.sh benches/ladder_taps.sp tt`) gave a step of 0.980 Δ at code 16 and a mean DAC step of 0.958 Δ/16 from code 0 to 31.
+
+Cause: the monitor units reached their own cascode `Ncasm` through 6 µA-a-fin switches, and the cascode gate sat at 0.93 vdd. At the typical tap common mode (VGA outputs at 0.58 V, tt) the monitor tap is 0.38 V at code 16, so `Ncasm` ran in triode with 38 mV across it, the 8-fin switch of the 48 µA unit dropped another 62 mV, and the unit's drain sat at 0.283 V against 0.333 V at the n sink. The unit then lost current to drain-induced barrier lowering and, at a low common mode, to its own saturation. The units and the n sink also ran their cascodes at different currents (48 against 96 µA at code 16), so their drains never matched. A second, smaller part is outside the ladder: about 0.3 µA flows out of the four monitor slicers' inputs into the monitor tap, and the hi and monitor gates carry different slicer currents, which together take about 1.3% off the step in the chain decks.
+
+Fix: every sink and unit has its own cascode at 3 µA a fin, the density of the n sink's, and the steering switches sit above these cascodes, between a unit's cascode drain and tp3 or the monitor tap. Every sink drain therefore sits at the same voltage whichever way its unit is steered and however far the monitor tap lies under tp3. The cascode gate moved to 0.8 vdd, which leaves about 0.15 V across each sink and gives the cascodes room at a low tap common mode. The switches went to 2 µA a fin (14 mV at 48 µA with the monitor tap at 0.23 V).
+
+| Part | Before | Now | Reason |
+|---|---|---|---|
+| Cascodes | `Ncasn`, `Ncasp`, `Ncasm`, 32 fins each, above the switches | `Ncasn` 32 fins, one cascode a unit (1 to 16 fins) and one for the fixed unit, below the switches | every sink drain at one voltage, set by one gate at one density |
+| Cascode gate | 0.93 vdd (50 kΩ, 650 kΩ) | 0.8 vdd (140 kΩ, 560 kΩ) | the monitor cascode stays in saturation down to a monitor tap near 0.3 V |
+| Switches | 1 to 8 fins | 3 to 24 fins | the switch drop must not take the cascode's room |
+
+Result, from the schematic on commit 2bc4a92, which also holds the larger sinks of the next entry. The offset bench (`python3 benches/offset.py --corner C`, 30 seeds, single wire loads, and with `WIRE_SCALE=2` for the doubled wires) gives:
+
+| Corner | Trimmed max (mV) | lo, mid, hi, mon | Worst seed | Before (commit 7179913) | Monitor step over Δ: mean, σ, lowest | Δ σ over the seeds | Saturated trims |
+|---|---|---|---|---|---|---|---|
+| tt | 7.56 | 3.44, 3.85, 5.30, 7.56 | mon, 29 | 9.25 | 0.985, 1.2%, 0.962 | 2.42% | 0 |
+| ss_hot | 8.94 | 4.34, 4.58, 5.57, 8.94 | mon, 15 | 10.80 | 0.980, 1.1%, 0.948 | 2.25% | 0 |
+| ss_cold | 6.91 | 1.97, 3.56, 4.60, 6.91 | mon, 29 | 11.19 | 0.982, 1.2%, 0.957 | 2.50% | 0 |
+| ff_cold | 8.42 | 3.19, 3.58, 4.89, 8.42 | mon, 21 | 15.27 | 0.986, 1.2%, 0.961 | 2.56% | 0 |
+| ss_hot, doubled wires | 7.72 | 3.59, 4.35, 5.60, 7.72 | mon, 29 | 9.80 | | | 0 |
+| ss_cold, doubled wires | 6.56 | 2.22, 3.12, 4.93, 6.56 | mon, 21 | 10.47 | | | 0 |
+
+The monitor step is read from the chain decks as the hi pair's input less the monitor pair's, over Δ. The "before" column predates the larger `bias_gen` mirrors and the 7-bit trim as well, so not all of the gain is the ladder's. Of the 1.4 to 2.0% that the step still falls short on average, about 1.3% comes from the slicers' input currents (the chain voltages at ss_hot give −0.5% between the two pairs' gates, −0.6% of current into the monitor tap and −0.2% between `Ncell4` and the string mean). The worst seeds are now set by the slicer. On seed 15 at ss_hot the monitor step accounts for only −1.38 of the −8.94 mV, and the hi slicer of the same seed, which has no step error, is at −5.42 mV. What remains is the search's last code under the input, the threshold after a held 0 (up to 2.6 mV at ss_hot) and the monitor pair's common mode, which at code 16 sits Δ/2 under the (2,2) pair's, so the slicer's own offset moves a little between calibration and operating mode.
+
+The block deck (`benches/run_deck.sh benches/ladder_taps.sp tt`, commit 2bc4a92) gives a step of 0.985 Δ at code 16 against 0.980 before, and a mean DAC step from code 0 to 31 of 0.975 Δ/16 against 0.958. With the VGA outputs 120 mV lower (mid taps at 0.36 V) the step is 0.981 Δ at code 16 and 0.978 Δ at code 31 (new figures `ladder_low_cm_mon16_step_ratio` and `ladder_low_cm_mon31_step_ratio`), and at ss_hot 0.982 Δ, with 0.974 and 0.967 Δ at the low common mode. The same deck without the 20 slicers gives 0.9994 Δ at the typical common mode, so what is left there is the slicers' input current. The cost is bandwidth at the string bottom. The switches' drains and the units' cascode drains on tp3 and the monitor tap take the 12 GHz gain of the hi pair from −2.17 to −2.44 dB, of the monitor pair from −2.72 to −3.09 dB and of the mid pair from −1.79 to −1.95 dB. The tap-to-slicer delays stay within 0.87 ps (0.88 before), and the VGA-output-to-slicer delays within 2.44 ps (2.27 before). The ladder takes 147.9 µW at tt against 148.4 µW.
+
+The lane (`python3 benches/lane.py --corner tt`, commit 2bc4a92, schematic) gave 0 errors in 270 bits, a smallest sub-eye of 71.69 mV and 0.590 UI against 72.24 mV and 0.607 UI on the 7-bit trim (commit 300eedc), with codes 7, 210, 3 and 11, trims of at most 1 code and the model 0.84% under it. The width is 0.017 UI less, which was not traced. The lower 12 GHz gain of the outer pairs is the likely cause. At ss_cold the lane gave 0 errors in 270 bits, 66.64 mV and 0.591 UI against 66.5 mV and 0.613 UI at the last sign-off, with codes 9, 519, 3 and 12, trims of at most 1 code and the model 3.14% under it. The lanes at ss_hot and ff_cold and the doubled-wire lanes were not run.
+
+Two versions failed, both in a development deck of `bias_gen` and the ladder with the VGA outputs as sources (schematic, tt). The unit cascodes with the old gate and old switches changed nothing (step 0.9939 Δ at a mid tap of 0.48 V and 0.9576 Δ at 0.29 V, against 0.9948 and 0.9605 before), because the switch drop still put the monitor unit's cascode in triode. A gate at 0.74 or 0.70 vdd, with the larger switches, gave no more step at a low common mode (0.9735 and 0.9741 Δ at 0.29 V against 0.9741 at 0.8 vdd) and took 1.1% and 2.3% off Δ, with 0.11 and 0.085 V left across the sinks.
+
+## Tap spacing spread from the ladder reference
+
+Symptom: with the larger `bias_gen` mirrors σ(Δ) was 2.90%, 2.59%, 2.98% and 3.07% at tt, ss_hot, ss_cold and ff_cold over 40 seeds (`python3 benches/bias_mismatch.py --corner C`, commit a19e13e, schematic), over the plan's 3% at ff_cold. Cause: the ladder's reference `Nref`, 20 fins at 1 µA a fin over 0.1 V, moved Δ by about 3% for one σ of its threshold (4.5 mV at 20 fins). Near weak inversion each millivolt of threshold still moves the current by about 0.7% through the 0.1 V degeneration. Fix: the reference and every sink and unit now run at 0.25 µA a fin with the same resistors (`Nref` 80 fins, `Nsinkn` 384, the fixed unit 12, `Ncell0` to `Ncell4` 12 to 192). The ratio holds because all of them share one density. The extra drain capacitance sits under the cascodes, which keep it off the string bottoms. Each side's sink now has 384 fins, so each string's own scale error is about 0.8% σ against 1.4% at 96 fins.
+
+A linear sensitivity run (the development deck, each device moved alone by its own σ, tt) gives the ladder's share of σ(Δ) as 2.39% at 0.5 µA a fin (`Nref` 2.27%) and 1.72% at 0.25 µA a fin (`Nref` 1.64%), and the monitor step's spread as 1.29% and 0.94% of Δ (`Ncell4` 1.12% and 0.81%, `Nsinkn` 0.53% and 0.38%).
+
+Result (`python3 benches/bias_mismatch.py --corner C`, commit 2bc4a92, schematic; before is commit a19e13e):
+
+| Corner | σ(Δ), 40 seeds, before | after | Δ after (mV) | Ladder alone, before / after | σ(Δ), 400 seeds, before / after |
+|---|---|---|---|---|---|
+| tt | 2.90% | 1.69% | 48.09 to 51.79 | 2.83% / 1.52% | 3.24% / 1.88% |
+| ss_hot | 2.59% | 1.47% | 48.68 to 51.96 | 2.53% / 1.34% | 2.89% / not run |
+| ss_cold | 2.98% | 1.73% | 46.98 to 50.66 | 2.90% / 1.55% | 3.32% / not run |
+| ff_cold | 3.07% | 1.80% | 48.01 to 51.95 | 2.99% / 1.61% | 3.43% / 2.00% |
+
+The nominal Δ is 49.20, 49.66, 48.09 and 49.20 mV (49.31, 49.62, 48.37 and 49.33 before). The `iref` pin of the ladder (`ibias`) sits 44 mV lower at tt (0.313 V), which leaves the `bias_gen` output more room. `python3 benches/bias.py --corner C`, which loads `bias_gen` with the ladder, gives a tap output error of −0.17%, +0.93%, −0.50% and −0.36% at the four corners, against −0.23%, +0.79%, −0.54% and −0.40% before. The offset bench's own Δ spread over its 30 seeds is larger (2.25 to 2.56%, table above), and that difference has not been traced.
