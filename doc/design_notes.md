@@ -1114,25 +1114,6 @@ A version with 1024-fin mirrors met more of it, and was dropped because the ff_c
 
 Two other versions failed. 400-fin mirrors with source resistors in the low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. In the same test the fin counts kept here pass the six steps that the characterisation takes (only a direct step from 125 °C to −40 °C at FF fails). Fin counts of 64/32, 128/32 and 64/64 (NMOS/PMOS) gave σ(Δ) of 4.53%, 4.31% and 4.06% at tt, against 3.82% for 128/64.
 
-Symptom: under mismatch (`delvtrand` on every device of `bias_gen` and `tap_ladder`, 20 mV/√fins, seeds 1 to 40) Δ had a σ of 15.85% at tt, 11.08% at ss_hot, 14.84% at ss_cold and 20.44% at ff_cold, and ranged from 31.2 to 76.6 mV at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit 805196e, schematic). The gain loop sets the outer level to 3Δ, so on some dies 3Δ would lie above the chain's top at gain 31 or under 100 mV. Cause: `bias_gen` copied `iref` through undegenerated mirrors, 16-fin NMOS and 4-fin PMOS, so each mirror device moved the tap current by 7.6 to 10.3% for one σ of its threshold. With the mismatch on `bias_gen` alone Δ had a σ of 16.03%, 11.15%, 15.02% and 20.73%.
-
-Fix: every mirror device now has 1024 fins over a 0.1 V source drop, which brings each one's share of the tap current to 0.44% at tt. Those fins leave a Vgs of only 0.10 to 0.12 V at 125 °C, too little for a mirror gate tied to its cascode drain, because mirror and cascode must then share the mirror's Vgs as their Vds. Each reference therefore runs its cascode as a diode and takes the mirror gate 0.085 V (NMOS) or 0.09 V (PMOS) past the cascode gate, on a resistor fed by a 1/16 copy at the mirror density, so every mirror device runs at 0.085 to 0.097 V of Vds at every corner, with the same figure in the reference and in the outputs. The turn-around leg is 289/256 of the NMOS reference, which returns the two copies' share, and the separate PMOS cascode bias leg is gone. The cell draws 101 µA at tt besides `iref`, against 124 µA before.
-
-Result (commit a19e13e, schematic):
-
-| Corner | σ(Δ) before | σ(Δ) after | Δ after, mV | `bias_gen` alone, after | `tap_ladder` alone | Worst output error before / after (`benches/bias.py`) |
-|---|---|---|---|---|---|---|
-| tt | 15.85% | 2.90% | 46.84 to 54.11 | 0.85% | 2.83% | 0.45% / 0.23% |
-| ss_hot | 11.08% | 2.59% | 47.39 to 53.92 | 0.73% | 2.53% | 0.55% / 0.95% |
-| ss_cold | 14.84% | 2.98% | 45.90 to 53.17 | 0.90% | 2.90% | 1.97% / 0.54% |
-| ff_cold | 20.44% | 3.07% | 46.72 to 54.41 | 0.90% | 2.99% | 0.56% / 0.40% |
-
-The worst output error over the four crossed corners of `benches/bias.py` is 1.66% (fast transistors at 0.665 V and 125 °C). The `iref` pin sits at 0.354 V at tt and 0.412 V at ss_cold, as before. At ss_cold the turn-around cascode keeps 0.065 V and the tap cascode 0.077 V, against a saturation voltage of 0.055 to 0.058 V.
-
-What is left comes from the ladder itself, mostly its 20-fin reference over 0.1 V. Over 400 seeds (`--seeds 400`, same commit) the ladder alone gives σ(Δ) of 3.14%, 2.81%, 3.22% and 3.32% at tt, ss_hot, ss_cold and ff_cold, `bias_gen` alone 0.85%, 0.73%, 0.91% and 0.91%, and both together 3.24%, 2.89%, 3.32% and 3.43%. The plan's σ(Δ) ≤ 3% therefore cannot be met from `bias_gen` alone. It needs a larger ladder reference, with sinks at its density.
-
-Two earlier versions failed. 400-fin mirrors with source resistors in the old low-voltage cascodes gave +4.48% at ss_hot, because the PMOS reference cascode kept only 0.016 V and the NMOS one 0.035 V at 125 °C. The shifted gates with the cascode gates on the cascode diodes gave +1.44% at ss_hot, because the reference cascodes then run at a Vds of only 0.06 V when hot, against 0.14 to 0.22 V on the output cascodes, and their drain-induced barrier lowering leaves the reference mirrors 4 to 7 mV lower in Vds. Taking the cascode gates 0.03 V (NMOS) and 0.02 V (PMOS) below the diode brings that to +0.95%. The PMOS tap comes out of the turn-around cascode's room at ss_cold, so it was kept smaller.
-
 ## Monitor step short of Δ
 
 Symptom: the monitor slicer held the largest trimmed offset at every corner of the offset bench, 9.25 to 15.27 mV (commit 7179913, see "Trimmed slicer offset over 10 mV"). Its tap step, read from the chain decks as the hi pair's input less the monitor pair's, was 0.95 to 0.96 Δ on average and 0.89 Δ at worst. On this branch's base (commit 2b57638, with the larger `bias_gen` mirrors) it was still 0.973 Δ on average, 0.933 Δ at worst and 2.1% σ over the first 15 seeds at ss_cold. The block deck (`benches/run_deck.sh benches/ladder_taps.sp tt`) gave a step of 0.980 Δ at code 16 and a mean DAC step of 0.958 Δ/16 from code 0 to 31.
@@ -1182,3 +1163,5 @@ Result (`python3 benches/bias_mismatch.py --corner C`, commit 2bc4a92, schematic
 | ff_cold | 3.07% | 1.80% | 48.01 to 51.95 | 2.99% / 1.61% | 3.43% / 2.00% |
 
 The nominal Δ is 49.20, 49.66, 48.09 and 49.20 mV (49.31, 49.62, 48.37 and 49.33 before). The `iref` pin of the ladder (`ibias`) sits 44 mV lower at tt (0.313 V), which leaves the `bias_gen` output more room. `python3 benches/bias.py --corner C`, which loads `bias_gen` with the ladder, gives a tap output error of −0.17%, +0.93%, −0.50% and −0.36% at the four corners, against −0.23%, +0.79%, −0.54% and −0.40% before. The offset bench's own Δ spread over its 30 seeds is larger (2.25 to 2.56%, table above), and that difference has not been traced.
+
+The figures above were taken with the 1024-fin `bias_gen` of commit a19e13e, which was dropped for its ff_cold operating point (Tap spacing spread from the bias mirrors). With the kept `bias_gen` (128 and 64-fin mirrors over 0.1 V) and this ladder together, σ(Δ) over 40 seeds is 3.13% at tt, 2.67% at ss_hot, 3.20% at ss_cold and 3.36% at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit bba6119, schematic), so the plan's 3% is met at ss_hot only. What is left is the `bias_gen` tap output against its reference (3.00% at tt alone). Three versions of `bias_gen` are recorded in the entry above: 400-fin mirrors in the low-voltage cascodes (+4.48% output error at ss_hot), 1024-fin mirrors with shifted gates (σ(Δ) 0.85 to 0.90% from `bias_gen`, no operating point at ff_cold) and the kept 128/64-fin mirrors. A fourth, with the wide devices on the tap leg and its reference only and a warm-start step between 25 °C and −40 °C in the characterisation, was not tried.
