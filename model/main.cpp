@@ -30,7 +30,8 @@ const char *usage =
     "usage: baize_model COMMAND [options]\n"
     "\n"
     "  train --params FILE --ppm X [--seed N] [--rj-ps R] [--noise-mv S] [--ref-phase-ps T]\n"
-    "        [--dco-offset-ppm D] [--slicer-offset-mv I:V]... [--mismatch-mv M] [--ring-stop-after-reset]\n"
+    "        [--dco-offset-ppm D] [--slicer-offset-mv I:V]... [--residual-offset-mv I:V]... [--mismatch-mv M]\n"
+    "        [--ring-stop-after-reset]\n"
     "        [--words-after-lock N] [--write ADDR:VALUE]... [--trace FILE]\n"
     "  eye --params FILE --gain G [--peak P] --levels FILE --ui-ps U --samples FILE\n"
     "  logic-bench --params FILE [--words-after-lock N]\n"
@@ -993,7 +994,7 @@ int main(int argc, char **argv)
     std::string command = argv[1];
     const std::vector<std::string> run_flags = {"--params", "--ppm", "--seed", "--rj-ps", "--noise-mv",
                                                 "--ref-phase-ps", "--dco-offset-ppm", "--slicer-offset-mv",
-                                                "--mismatch-mv", "--words-after-lock", "--write", "--trace"};
+                                                "--residual-offset-mv", "--mismatch-mv", "--words-after-lock", "--write", "--trace"};
     try {
         if (command == "train")
             return train(Options(argc, argv, run_flags, {"--ring-stop-after-reset"}));
