@@ -54,10 +54,10 @@ PROP_REFERENCE_LSB = 16
 # coarser one in every run. The first ring deck stalled at 4 ps at tt and ss_cold and at 4 and 3 ps at ff_cold,
 # and the phases deck runs at the ring's limit there, except at ff_cold, where it stalled 70 ps in at 2 ps.
 # At ff_cold the latency deck stalled 0.36 ns in at 4 ps with either integration method and either reltol,
-# and at 3 ps, and ran at 2.5 ps within 0.5 ps of its latency at 2 ps. A deck that stalls all the same still
-# runs finer.
+# and at 3 ps, and on the degenerated bias mirrors at 2.5 ps as well, so it runs at 2 ps from the start there.
+# A deck that stalls all the same still runs finer.
 CORNER_TMAX_PS = {"tt": {"ring": 3.0, "phases": 3.0}, "ss_cold": {"ring": 3.0, "phases": 3.0},
-                  "ff_cold": {"ring": 2.0, "phases": 1.5, "deserialiser": 2.5}}
+                  "ff_cold": {"ring": 2.0, "phases": 1.5, "deserialiser": 2.0}}
 
 # Below 25 C the ring, carry and proportional step decks start from an operating point walked down from
 # 125 C through 25 C, as the lane's is, which takes about 250 Newton iterations in three short decks where

@@ -570,3 +570,65 @@ which keeps the DC gain and sets the loss at 8 GHz to 4 or 8 dB.
        balance.
      - ``lane.edge_vote_balance`` +0.03 to +0.52 at five lanes and −0.33 at tt, and ``lane.lock_phase_error_ps``
        −1.67 to −2.53 ps (clean-clone sign-off run on commit 18e9a14, schematic).
+
+Review of the offset calibration and phase-sampler plan
+-------------------------------------------------------
+
+The plan for the offset bench and the reference phase sampler was reviewed against the built circuits before
+either was designed. O1 to O3 and the offset half of O5 were built with the offset bench. O4 and the sampler
+half of O5 belong to the reference phase sampler, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - O1
+     - Calibration mode left the data on the slicers. The 500 Ω short across the CTLE inputs sat behind the
+       1 pF coupling capacitors, so with the far end sending the (2,2) taps still carried 0.69 of the signal
+       at 1 GHz and 0.87 at 4 GHz at tt, and the trim search trimmed on data. The model put 0 V on the
+       slicers in calibration mode, so no bench could see it.
+     - blocks the lane on silicon
+     - Series PMOS gates (48 fins) between the coupling capacitors and the CTLE pair open in calibration
+       mode, and hold gates (32 fins) tie the pair's gates to ``vcm``. The short is gone. Closed, the gates
+       move the front end's gain by −0.02 to −0.04 dB at 100 MHz and −0.05 to +0.07 dB at 8 GHz. The model
+       passes the data through the characterised calibration-mode filter (``chain_cal_fir``) in place of 0 V.
+     - ``model.cal_residual_mv`` and ``lane.cal_residual_mv`` at every corner and wire scale (0.034, 0.134, 0.00001 and 0.0002 mV at tt, ss_hot, ss_cold and ff_cold, clean-clone sign-off run on commit e219d4a, schematic), the
+       ``logic`` bench cases ``cal_input_zero`` and ``cal_data_on`` (trims within one code), and the isolation
+       of 80 dB at ss_hot and over 120 dB elsewhere from 1 to 8 GHz (small-signal calibration deck, design
+       notes).
+   * - O2
+     - Δ followed the bias mirrors. ``bias_gen`` copied ``iref`` through 4-fin PMOS mirrors, so Δ spread
+       with σ 15 to 28% over 40 seeds, and on a few dies in a hundred 3Δ lay above the chain's range or
+       under 100 mV.
+     - costs a limit on part of the dies
+     - Every ``bias_gen`` mirror device sits on a 0.1 V source resistor, with 128-fin NMOS and 64-fin PMOS
+       mirrors, and the ladder's reference and sinks run at 0.25 µA a fin, with every sink and monitor unit on its own cascode.
+     - ``offset.delta_sigma_pct`` at every corner (4.66, 4.10, 4.77 and 4.98% over the bench's 30 seeds, clean-clone sign-off run on commit e219d4a, schematic; 2.67 to 3.36% with mismatch on ``bias_gen`` and the ladder alone) and ``make bias-mismatch`` (40 seeds). σ(Δ) ≤ 3% is not met (``delta_spread`` in ``signoff/pending``, with three attempts in the design notes).
+   * - O3
+     - The trim range covered 3.1 to 3.45σ of the whole untrimmed offset (21.8 to 27.0 mV σ from the slicer
+       and the chain, ladder and bias at its taps), so 1 to 3% of dies saturated a trim.
+     - costs margin (yield)
+     - The trim gained a seventh bit with a 4-fin trim pair, so its LSB stays at 2.2 to 2.5 mV and its range
+       reaches ±130 to ±150 mV. Smaller offsets could not reach 4σ, because at ff_cold the chain's part alone
+       is 19.8 mV σ. The logic, registers, lane netlist and model follow the seventh bit.
+     - ``offset.trim_range_sigma_ratio`` at every corner (5.86, 6.62, 5.74 and 4.95 at tt, ss_hot, ss_cold and ff_cold, 6.80 and 5.85 at ss_hot and ss_cold with doubled wires, clean-clone sign-off run on commit e219d4a, schematic) and ``offset.trimmed_max_mv`` (7.38, 8.86, 7.01 and 6.87 mV, 8.11 and 6.60 mV with doubled wires, against 10 mV, with no trim saturated).
+   * - O4
+     - Phase sampler copies at the ends of the divider ripple, so about one stamp in eight at ss_hot would be
+       a whole word off and the frequency loop would exit about 1,500 ppm off.
+     - blocks the lane at ss_hot
+     - Resample the divider and word-count state into one register on a ring phase clear of the ripple and
+       choose between the copies by the fine code.
+     - Not built (``ref_phase_sampler`` and ``review_o4`` in ``signoff/pending``).
+   * - O5
+     - Neither new bench fitted its CPU budget as planned (about 1,200 CPU s for 30 seeds of transient
+       offset decks).
+     - blocks CI
+     - The offset bench takes two operating points of the whole chain and ladder a seed and short slicer
+       decks for each threshold and for the logic's search, which a replay of ``rtl/offset_cal.sv`` in
+       Icarus checks decision by decision.
+     - ``offset.cpu_s`` at every corner and wire scale (181.8 to 230.4 CPU s, clean-clone sign-off run on commit e219d4a, schematic), and the CPU time of ``.ci/run``.

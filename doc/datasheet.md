@@ -180,7 +180,7 @@ The `model` bench trains without noise or jitter, because the lock time must com
 
 The reference phase sampler is not built. It must latch the divider state on a reference pulse retimed onto the ring, take a second copy on ring phase 4, and read only Gray-coded or pulse-referenced counts, so that an edge near a carry decodes to the right position (review rows D2 and V3 in `doc/design_review.rst`). The model stands in for it with an exact stamp, the Gray-coded count of ring eighth-periods modulo 2048, valid 2 ns after each `ref_clk` edge. Review rows D2 and V3 therefore stay open.
 
-The offset bench (ladder, tap sinks, last VGA stage and one phase's slicers under mismatch, 30 seeds) and the stock OpenROAD flow of the logic on the asap7 platform at a 1.6 ns word clock are not built.
+The stock OpenROAD flow of the logic on the asap7 platform at a 1.6 ns word clock is not built.
 
 The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the second OFFSET_CAL, a wait of at least 100 ns and a second CDR_ACQ with its own 0.25 µs time-out (16 ticks) and an early exit on lock detect (states 6 to 8 above). The `model` bench takes `lock_time_us` as the later of `locked` and the start of the last error-free run, from a noiseless model run (`model.lock_time_us` below). `dco_en` and `div_rst` come from the logic's reference domain, and every flip-flop of the logic has an asynchronous reset (`doc/logic.md`).
 
@@ -283,6 +283,41 @@ The model's sub-eye at the loop's instants lies 14.7% under the best fixed delay
 ### Logic
 
 The `logic` bench ran 41 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure (42 with `offset_wide_trimmed` since the trim gained its seventh bit, also without a failure on commit d15ae3b), both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
+
+### Slicer offset
+
+The `offset` bench puts a threshold offset of 20 mV/√fins (`delvtrand`) on every device of the chain from the pads, `bias_gen`, the tap ladder and one phase's four slicers with their trim DACs, for 30 fixed seeds. For each seed it takes an operating point of the chain and ladder in calibration mode and in operating mode, finds each slicer's own threshold, runs the logic's trim search (its decisions are checked against `rtl/offset_cal.sv` in Icarus) and judges every trimmed threshold in operating mode against (k − m)·Δ of its own seed. Each threshold is the worse of the two that follow a held 1 and a held 0 of the slicer's latch (`offset.hysteresis_*`). The bench runs at the logic's reset codes (peaking 5, gain 8, mon 16), so the second offset pass at the trained gain is not covered.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, doubled wires | ss_cold, doubled wires |
+|---|---|---|---|---|---|---|
+| `offset.samples` | 30 | 30 | 30 | 30 | 30 | 30 |
+| `offset.untrimmed_max_mv` | 70.30 | 63.70 | 68.57 | 76.84 | 61.70 | 67.57 |
+| `offset.trimmed_max_mv` | 7.38 | 8.86 | 7.01 | 6.87 | 8.11 | 6.60 |
+| trimmed max on lo, mid, hi, monitor (mV) | 3.79, 3.92, 5.54, 7.38 | 3.71, 4.57, 5.67, 8.86 | 2.96, 3.56, 4.75, 7.01 | 2.94, 3.40, 4.45, 6.87 | 4.09, 4.36, 5.35, 8.11 | 2.96, 3.06, 4.22, 6.60 |
+| `offset.untrimmed_sigma_mv` (slicer, chain) | 24.62 (18.80, 15.37) | 21.84 (19.40, 9.25) | 23.06 (17.87, 13.87) | 29.53 (18.65, 22.74) | 21.41 (18.92, 9.25) | 22.76 (17.61, 13.87) |
+| `offset.trim_range_mv`, `trim_range_sigma_ratio` | 144.2, 5.86 | 144.5, 6.62 | 132.2, 5.74 | 146.2, 4.95 | 145.5, 6.80 | 133.2, 5.85 |
+| `offset.delta_mean_mv`, `delta_sigma_pct` | 50.20, 4.66 | 50.42, 4.10 | 49.04, 4.77 | 50.35, 4.98 | 50.42, 4.10 | 49.04, 4.77 |
+| `offset.delta_min_mv` to `delta_max_mv` | 45.74 to 54.46 | 46.57 to 54.21 | 44.53 to 53.22 | 45.58 to 54.89 | 46.57 to 54.21 | 44.53 to 53.22 |
+| `offset.hysteresis_min_mv` to `max_mv` | 0.375 to 1.375 | 1.125 to 2.625 | 0.125 to 0.375 | 0.125 to 0.625 | 0.625 to 1.625 | −0.125 to 1.375 |
+| `offset.trims_saturated` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `offset.cpu_s` | 187.3 | 207.9 | 230.4 | 198.1 | 181.8 | 223.2 |
+
+The monitor slicer holds the largest trimmed offset at every corner, because its threshold also carries the monitor DAC's step error and the latch memory. The trim covers 4.95 to 6.80 times the untrimmed σ, and no trim saturated. The spread of Δ over the bench's seeds (4.10 to 4.98%) is over the plan's 3% (`delta_spread` in `signoff/pending`).
+
+The margin of the data thresholds with that offset comes from the model. `make offset-margin` takes each corner's parameter file from the model bench and the largest trimmed offset from the offset bench of one sign-off run, finds the data slicer kind with the smallest noiseless threshold margin over the ±300 ppm trainings, and trains again with the offset added to all four slicers of that kind after calibration (`--residual-offset-mv`), of either sign, once without noise and once with the slicer noise of the parameter file. The table gives the worse sign. It comes from the model on the sign-off run on commit e219d4a. The offset on all four slicers of the worst kind at once, in the adverse sign, is a worst case, and the decision errors are an estimate over 6.4 × 10⁶ decisions with Gaussian noise and no jitter.
+
+| Corner | Smallest threshold margin (mV) | Slicers | Trimmed offset (mV) | Noise (mV rms) | Margin with the offset (mV) | Margin left (noise sigma) | Decision errors with noise |
+|---|---|---|---|---|---|---|---|
+offset_margin: tt: smallest margin 28.86 mV on the lo slicers at +300 ppm
+| tt | 28.86 | lo at +300 ppm | 7.38 | 6.03 | 21.48 | 3.56 | 2 in 6399936 |
+offset_margin: ss_hot: smallest margin 26.33 mV on the lo slicers at +300 ppm
+| ss_hot | 26.33 | lo at +300 ppm | 8.86 | 7.64 | 17.47 | 2.29 | 252 in 6399936 |
+offset_margin: ss_cold: smallest margin 31.52 mV on the lo slicers at -300 ppm
+| ss_cold | 31.52 | lo at -300 ppm | 7.01 | 5.29 | 24.51 | 4.63 | 0 in 6399936 |
+offset_margin: ff_cold: smallest margin 36.81 mV on the hi slicers at -300 ppm
+| ff_cold | 36.81 | hi at -300 ppm | 6.87 | 4.64 | 29.94 | 6.46 | 0 in 6399936 |
+
+With the noise at ss_hot (7.64 mV rms, up from 6.29 before the trim pair grew to 4 fins) the margin left is 2.29σ and the model makes 252 wrong decisions in 6.4 × 10⁶ with that offset (`offset_noise_margin` in `signoff/pending`).
 
 ### Ring and bias
 

@@ -1165,3 +1165,7 @@ Result (`python3 benches/bias_mismatch.py --corner C`, commit 2bc4a92, schematic
 The nominal Δ is 49.20, 49.66, 48.09 and 49.20 mV (49.31, 49.62, 48.37 and 49.33 before). The `iref` pin of the ladder (`ibias`) sits 44 mV lower at tt (0.313 V), which leaves the `bias_gen` output more room. `python3 benches/bias.py --corner C`, which loads `bias_gen` with the ladder, gives a tap output error of −0.17%, +0.93%, −0.50% and −0.36% at the four corners, against −0.23%, +0.79%, −0.54% and −0.40% before. The offset bench's own Δ spread over its 30 seeds is larger (2.25 to 2.56%, table above), and that difference has not been traced.
 
 The figures above were taken with the 1024-fin `bias_gen` of commit a19e13e, which was dropped for its ff_cold operating point (Tap spacing spread from the bias mirrors). With the kept `bias_gen` (128 and 64-fin mirrors over 0.1 V) and this ladder together, σ(Δ) over 40 seeds is 3.13% at tt, 2.67% at ss_hot, 3.20% at ss_cold and 3.36% at ff_cold (`python3 benches/bias_mismatch.py --corner C` on commit bba6119, schematic), so the plan's 3% is met at ss_hot only. What is left is the `bias_gen` tap output against its reference (3.00% at tt alone). Three versions of `bias_gen` are recorded in the entry above: 400-fin mirrors in the low-voltage cascodes (+4.48% output error at ss_hot), 1024-fin mirrors with shifted gates (σ(Δ) 0.85 to 0.90% from `bias_gen`, no operating point at ff_cold) and the kept 128/64-fin mirrors. A fourth, with the wide devices on the tap leg and its reference only and a warm-start step between 25 °C and −40 °C in the characterisation, was not tried.
+
+## Lane stalled on the reference pin at ff_cold
+
+Symptom: in the clean-clone `.ci/run` on commit e219d4a (38 min 0 s, 12,015 CPU s, SIGNOFF FAIL) the ff_cold lane stopped in its first pass with "Timestep too small ... trouble with node iref" at 1.095 ns, so `prbs_corners`, `prbs_bits` and `model_agreement` had no value at ff_cold. Every other lane gave 0 errors in 270 bits, and the ff_cold characterisation's latency deck stalled at 2.5 ps and ran again at 2 ps (about 100 CPU s lost in each ff_cold characterisation). Cause: the bench drove the `iref` pin from an ideal current source with no capacitance, and with the degenerated `bias_gen` and the cascoded ladder that node alone held up Newton at ff_cold. Fix: the lane bench gives the pin the same 150 fF pad capacitance as the signal pads, and the ff_cold latency deck runs at 2 ps from the start. The first pass of that run's ff_cold deck with the pin capacitance ran to its end (270 CPU s, ngspice by hand on the run's deck); the same deck at a 1.5 ps step limit without it also ran (321 CPU s). No clean-clone run has been made with the fix.
