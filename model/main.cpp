@@ -162,6 +162,20 @@ std::optional<Trained> trained_codes(const RunResult &result)
     return Trained{int(value & 0x1f), int(value >> 8 & 0x7), bool(value >> 12 & 1)};
 }
 
+// Adds each INDEX:MV entry of a repeated option to the offset of slicer INDEX
+void add_slicer_offsets(const Options &options, const std::string &name, std::array<double, SLICERS> &offset_mv)
+{
+    for (const std::string &entry : options.all(name)) {
+        auto colon = entry.find(':');
+        if (colon == std::string::npos)
+            throw UsageError(name + " takes INDEX:MV, not '" + entry + "'");
+        double index = Options::parse_number(entry.substr(0, colon), name + " index");
+        if (index != std::floor(index) || index < 0 || index >= SLICERS)
+            throw UsageError(name + " index must be 0.." + std::to_string(SLICERS - 1));
+        offset_mv[std::size_t(index)] += Options::parse_number(entry.substr(colon + 1), name);
+    }
+}
+
 // Common run options
 RunOptions run_options(const Options &options, const Params &params, bool noise_from_file)
 {
@@ -195,26 +209,8 @@ RunOptions run_options(const Options &options, const Params &params, bool noise_
         run.register_writes.push_back({unsigned(address), unsigned(value)});
     }
 
-    for (const std::string &entry : options.all("--slicer-offset-mv")) {
-        auto colon = entry.find(':');
-        if (colon == std::string::npos)
-            throw UsageError("--slicer-offset-mv takes INDEX:MV, not '" + entry + "'");
-        double index = Options::parse_number(entry.substr(0, colon), "--slicer-offset-mv index");
-        if (index != std::floor(index) || index < 0 || index >= SLICERS)
-            throw UsageError("--slicer-offset-mv index must be 0..19");
-        run.offset_extra_mv[std::size_t(index)] += Options::parse_number(entry.substr(colon + 1), "--slicer-offset-mv");
-    }
-
-    for (const std::string &entry : options.all("--residual-offset-mv")) {
-        auto colon = entry.find(':');
-        if (colon == std::string::npos)
-            throw UsageError("--residual-offset-mv takes INDEX:MV, not '" + entry + "'");
-        double index = Options::parse_number(entry.substr(0, colon), "--residual-offset-mv index");
-        if (index != std::floor(index) || index < 0 || index >= SLICERS)
-            throw UsageError("--residual-offset-mv index must be 0..19");
-        run.residual_offset_mv[std::size_t(index)] +=
-            Options::parse_number(entry.substr(colon + 1), "--residual-offset-mv");
-    }
+    add_slicer_offsets(options, "--slicer-offset-mv", run.offset_extra_mv);
+    add_slicer_offsets(options, "--residual-offset-mv", run.residual_offset_mv);
     return run;
 }
 
