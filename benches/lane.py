@@ -85,12 +85,16 @@ FIT_GROUPS = 1
 # at tt, about one resolution of the vote balance. A pass that stalls at 3 ps runs again at 2 ps.
 TRAN_STEP = 1e-12
 TRAN_MAX_STEP = 3e-12
-FALLBACK_MAX_STEP = 2e-12
-# Corners whose lane takes 2 ps from the start. At ff_cold the first pass stalled at 3 ps 0.11 ns in (Newton on
-# ib_dco), as the ring and clock decks of the characterisation do, and the doubled-wire ff_cold lane is the longest
-# run of a CI. The tt lanes end minutes before it at 2 ps as well, so tt keeps the finer step; the slow corners
-# take 3 ps, which leaves the machine freer while the ff_cold lanes run.
-TWO_PS_CORNERS = ("ff_cold", "tt")
+# Step limits that a stalled pass takes in turn, each from the same start. A pass that stalls at the last fails.
+FALLBACK_STEPS = (2e-12, 1.5e-12)
+FALLBACK_MAX_STEP = FALLBACK_STEPS[0]
+# Corners whose lane takes a finer step from the start. At ff_cold the first pass stalled at 3 ps 0.11 ns in
+# (Newton on ib_dco), as the ring and clock decks of the characterisation do, and in two clean-clone runs it
+# stalled at 2 ps 1.095 ns in ("trouble with node iref", with and without the pin's pad capacitance); the same
+# deck ran to its end at 1.5 ps, with gear integration and with reltol 1e-3 (design notes, Lane stalled on the
+# reference pin at ff_cold), so ff_cold starts at 1.5 ps. The tt lanes end minutes before the ff_cold lane at
+# 2 ps as well, so tt keeps that step; the slow corners take 3 ps, which leaves the machine freer meanwhile.
+FIRST_STEP = {"ff_cold": 1.5e-12, "tt": 2e-12}
 TIMESTEP_FAILED = re.compile(r"timestep too small", re.IGNORECASE)
 SOLVER_OPTIONS = "method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5"
 
@@ -198,7 +202,7 @@ def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, starts=(),
     """Runs the deck from each start in turn, then from zero on OP_OPTIONS; returns CPU s, log, options and the
     step limit that ran.
 
-    A transient that stalls runs again from the same start at FALLBACK_MAX_STEP."""
+    A transient that stalls runs again from the same start at the next finer limit of FALLBACK_STEPS."""
     cpu = 0.0
     attempts = list(starts)
     attempts += [(options, None, f"'{options or 'default'}' settings", False) for options in OP_OPTIONS]
@@ -211,11 +215,12 @@ def simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, starts=(),
         if status == 0 or not OP_FAILED.search(text):
             break
         say(f"{stem}: operating point failed from {name}, trying the next")
-    if TIMESTEP_FAILED.search(text) and not OP_FAILED.search(text) and max_step > FALLBACK_MAX_STEP:
+    finer = [limit for limit in FALLBACK_STEPS if limit < max_step * (1 - 1e-9)]
+    if TIMESTEP_FAILED.search(text) and not OP_FAILED.search(text) and finer:
         say(f"{stem}: the transient stalled at a {max_step * 1e12:g} ps step limit after {cpu:.1f} CPU s, "
-            f"running it again at {FALLBACK_MAX_STEP * 1e12:g} ps")
+            f"running it again at {finer[0] * 1e12:g} ps")
         more, text, options, ran = simulate(workdir, stem, env, codes, source, stop, t_rst, outputs, [attempt],
-                                            FALLBACK_MAX_STEP)
+                                            finer[0])
         return cpu + more, text, options, ran
     check_run(deck, workdir, status, text, outputs, stop)
     say(f"{stem}: operating point from {name}, {cpu:.1f} CPU s with the transient at a {max_step * 1e12:g} ps "
@@ -963,7 +968,7 @@ def run_lane(env, codes, shift=0.0, seed=SEED, aperture_ps=None):
     starts = []
     if warm_point:
         starts = [("", warm_point, warm_name, True), (SHUNT, warm_point, f"{warm_name} with the node shunt", True)]
-    step1 = FALLBACK_MAX_STEP if env.corner in TWO_PS_CORNERS else TRAN_MAX_STEP
+    step1 = FIRST_STEP.get(env.corner, TRAN_MAX_STEP)
     cpu_pass1, text, options1, step1 = simulate(workdir, "pass1", env, codes, source, stop1, T_RST, outputs1,
                                                 starts, step1)
     cpu_pass1 += cpu_warm

@@ -469,13 +469,22 @@ def main():
             check("the rerun keeps its start", options == "rshunt=1e9" and all(
                   "pass1_nodeset.sp" in deck and ".options rshunt=1e9" in deck for deck in seen))
 
-            lane.run_ngspice_once, seen = stub([(1, 50.0, stalled), (1, 60.0, stalled)])
+            # a pass that starts at 2 ps and stalls there goes on at 1.5 ps
+            lane.run_ngspice_once, seen = stub([(1, 40.0, stalled), (0, 90.0, solved(-40, 0.21))])
+            cpu, _, options, ran = lane.simulate(work, "pass1", env, codes, work / "source.sp", 2e-9, 0.8e-9, {},
+                                                 start, 2e-12)
+            limits = [re.search(r"^\.tran \S+ \S+ 0 (\S+)$", deck, re.MULTILINE).group(1) for deck in seen]
+            check("a stall at 2 ps runs again at 1.5 ps",
+                  limits == [f"{2e-12:.4e}", f"{1.5e-12:.4e}"] and cpu == 130.0 and ran == 1.5e-12,
+                  f"{limits} {cpu} {ran}")
+
+            lane.run_ngspice_once, seen = stub([(1, 50.0, stalled), (1, 60.0, stalled), (1, 70.0, stalled)])
             try:
                 lane.check_run = real_check
                 lane.simulate(work, "pass1", env, codes, work / "source.sp", 2e-9, 0.8e-9, {}, start)
-                check("a stall at the fallback limit fails", False)
+                check("a stall at the finest limit fails", False)
             except SystemExit:
-                check("a stall at the fallback limit fails", len(seen) == 2, f"{len(seen)} runs")
+                check("a stall at the finest limit fails", len(seen) == 3, f"{len(seen)} runs")
         finally:
             lane.check_run = real_check
     finally:

@@ -208,7 +208,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 18
 
 ### Transistor lane
 
-Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the pattern at the lock point of the lane's own edge slicers, found from the first pass's edge votes with alternating ±3 symbols. The tt and ff_cold lanes step at up to 2 ps, the ss_hot and ss_cold lanes at up to 3 ps (How the lane runs).
+Each lane characterised the blocks at its corner, trained the logic on the model with the data at the ring's own rate and ran on the codes the logic found. The second pass places the pattern at the lock point of the lane's own edge slicers, found from the first pass's edge votes with alternating ±3 symbols. The tt lanes step at up to 2 ps, the ff_cold lanes at up to 1.5 ps and the ss_hot and ss_cold lanes at up to 3 ps (How the lane runs).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -501,7 +501,7 @@ The bench fails when an output does not follow a 10% step of the reference curre
 
 The lane bench first characterises every block at the corner with `benches/characterise.py`. It then trains the logic on the model at that corner, with the data at the ring's own rate (0 ppm), and runs the transistor lane on the codes that the logic found: band, fine, peak, gain, mon and all 20 trims. `prop_up`, `prop_dn`, `prop_big` and `cal_mode` are held low.
 
-The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps at tt and ff_cold and 3 ps at the other corners, and write their waveforms on a 1 ps grid. A pass that stalls at 3 ps runs again at 2 ps, and the second pass takes the step at which the first ran. At ff_cold 3 ps stalls, and at tt the 3 ps step moved the lane's lock point by about one resolution of the vote balance (design notes, Time of a clean-clone CI run, second round).
+The lane deck runs twice. Both passes hold the source at 0 V differential through the operating point and until the pattern starts, because a first symbol stored on the coupling capacitors would take about 100 ns to decay. The ring is started by `dco_en` at 50 ps. Both passes use trapezoidal integration with steps of at most 2 ps at tt, 1.5 ps at ff_cold and 3 ps at the other corners, and write their waveforms on a 1 ps grid. A pass that stalls runs again from the same start at 2 ps and then at 1.5 ps, and the second pass takes the step at which the first ran. At ff_cold 3 ps stalls and 2 ps stalled on the reference pin in two runs (design notes, Lane stalled on the reference pin at ff_cold), and at tt the 3 ps step moved the lane's lock point by about one resolution of the vote balance (design notes, Time of a clean-clone CI run, second round).
 
 The first pass starts from an operating point solved in steps. The lane deck is solved at 125 °C from zero, then at 25 °C by Newton from that point, and the first pass takes the 25 °C point as its nodeset at the corner's own temperature. At −40 °C some stack and tail nodes hold their level on leakage alone, and Newton from zero does not settle them. Where Newton from the warm point fails, both passes run with a 1 GΩ shunt on every node, and the bench log says which start was used.
 

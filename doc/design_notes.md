@@ -1168,4 +1168,4 @@ The figures above were taken with the 1024-fin `bias_gen` of commit a19e13e, whi
 
 ## Lane stalled on the reference pin at ff_cold
 
-Symptom: in the clean-clone `.ci/run` on commit e219d4a (38 min 0 s, 12,015 CPU s, SIGNOFF FAIL) the ff_cold lane stopped in its first pass with "Timestep too small ... trouble with node iref" at 1.095 ns, so `prbs_corners`, `prbs_bits` and `model_agreement` had no value at ff_cold. Every other lane gave 0 errors in 270 bits, and the ff_cold characterisation's latency deck stalled at 2.5 ps and ran again at 2 ps (about 100 CPU s lost in each ff_cold characterisation). Cause: the bench drove the `iref` pin from an ideal current source with no capacitance, and with the degenerated `bias_gen` and the cascoded ladder that node alone held up Newton at ff_cold. Fix: the lane bench gives the pin the same 150 fF pad capacitance as the signal pads, and the ff_cold latency deck runs at 2 ps from the start. The first pass of that run's ff_cold deck with the pin capacitance ran to its end (270 CPU s, ngspice by hand on the run's deck); the same deck at a 1.5 ps step limit without it also ran (321 CPU s). No clean-clone run has been made with the fix.
+Symptom: in the clean-clone `.ci/run` on commit e219d4a (38 min 0 s, 12,015 CPU s, SIGNOFF FAIL) the ff_cold lane stopped in its first pass with "Timestep too small ... trouble with node iref" at 1.095 ns, so `prbs_corners`, `prbs_bits` and `model_agreement` had no value at ff_cold. Every other lane gave 0 errors in 270 bits, and the ff_cold characterisation's latency deck stalled at 2.5 ps and ran again at 2 ps (about 100 CPU s lost in each ff_cold characterisation). Cause: the bench drove the `iref` pin from an ideal current source with no capacitance, and with the degenerated `bias_gen` and the cascoded ladder that node alone held up Newton at ff_cold. Fix: the lane bench gives the pin the same 150 fF pad capacitance as the signal pads, and the ff_cold latency deck runs at 2 ps from the start. The first pass of that run's ff_cold deck with the pin capacitance ran to its end (270 CPU s, ngspice by hand on the run's deck); the same deck at a 1.5 ps step limit without it also ran (321 CPU s). The clean-clone `.ci/run` on commit 589c127 (32 min 38 s, 10,539 CPU s, SIGNOFF FAIL) showed that the pin capacitance did not cure it: the ff_cold lane stalled again at 1.095 ns, "trouble with node iref", on that run's codes (band 3, fine 258, gain 8, peak 3), which differ from the codes of the deck run by hand. Second fix: that run's first-pass deck, run to 1.5 ns by ngspice outside sign-off, stalled at 1.095 ns at a 2 ps step limit (107 CPU s) and reached the end at 1.5 ps (119 CPU s), with gear integration at 2 ps (104 CPU s) and with reltol 1e-3 at 2 ps (104 CPU s). The ff_cold lane now starts at 1.5 ps, which changes no solver setting of the other corners, and a pass that stalls goes on through the limits 2 and 1.5 ps from the same start, so a stall at 2 ps no longer ends a lane.
