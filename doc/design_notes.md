@@ -14,6 +14,20 @@ prints at 1 ps, which took the same chain to 11.5 CPU s, and every block was giv
 
 Symptom: the first VGA compressed the outer PAM4 step by 5.5 to 7.3% at tt and 8.7 to 9.9% at ss_hot (`benches/vga_compression.sp`), and a DC sweep through CTLE, VGA and ladder at peak 7 and gain 11 showed the outer step at 0.89 of three inner steps. In a transient through the channel the two outer sub-eyes were about half the middle one. Cause: the output common mode must stay near 0.55 V for the ladder cascodes and the slicers, which leaves about 0.14 V across the last stage's loads, so the last pair steered about 60% of its tail current at the outer level, and the stage-2 PMOS bleeders changed current with their drain voltage. Fix: a small cross-coupled expansion pair in weak inversion on the outputs, more stage-3 degeneration (120 Ω), and a higher stage-2 load. The VGA now compresses 2.4 to 2.9% at tt, ss_cold and ff_cold over gain codes 6 to 20. At ss_hot it still compresses 8.4 to 10.1%, because stage 2 swings ±90 mV a side at 0.665 V and the expansion pair gives only a third of its correction at 125 °C. That is open (see `signoff/pending`).
 
+## VGA compression at ss_hot, three attempts
+
+Symptom: `benches/vga_compression.sp` gives 8.59 to 10.25% at ss_hot over gain codes 0 to 31 on commit 829681a, against the plan's 5%, and 1.94 to 3.15% at tt (schematic, outside sign-off). `benches/vga_ac.sp` gives −7.2 to +13.5 dB and at least 12.20 GHz at ss_hot.
+
+Cause: a copy of the compression deck cut down to code 17 at ss_hot splits its 9.1% into 0.2% in stage 1, 6.5% in stage 2 and 1.7% in stage 3 with its expansion pair. Stage 2 follows its drain headroom and the share of its tail current that the signal takes, and its input pair's transconductance matters little.
+
+Attempts (ss_hot first, schematic, outside sign-off):
+
+1. A stronger expansion pair (260 fins a side on a 90-fin, 180 µA tail) gave 8.83 to 18.22%, worse, because the pair takes gain away and stage 2 must swing further (stage 2 9.2%, stage 3 −1.2%).
+2. A degenerated stage 2 (two 500-fin tails with 60 Ω between them) gave 8.68 to 17.14%. Stage 2 moved only from 6.5 to 6.2%, and the VGA lost 2.2 dB. Single changes between attempts 2 and 3 (a half-density stage 2 bleeder, a diode-connected output pair, lower stage 1 bleeders, a larger stage 2 tail) gave no more than 5.9%.
+3. More stage 2 current and headroom (tail 1000 to 1400 fins, bleeders 300 to 510 fins, loads 550 to 600 Ω, stage 1 bleeders 180 to 105 fins) gave 3.26 to 4.84% at ss_hot over codes 6 to 31, 1.90 to 3.52% at tt, 0.25 to 1.04% at ss_cold and −1.89 to −2.46% at ff_cold, with the narrowest bandwidth 12.12 GHz at tt and +12.1 dB at code 31 at ss_hot, and 0.41 mW more at tt. But the stage 2 tail then sits at 0.10 V at ss_hot, near triode, so its current follows the stage 1 common mode, and at code 0 the outer level expands by 11.7% at ss_cold. The stage 2 bleeder keeps only about 0.08 V at ss_hot.
+
+Fix: none in this release. Attempt 3 meets 5% at the codes training reaches, but it expands at code 0, leaves no margin on the gain and bandwidth rows, and has not been run through the chain's compression at the trained code, the characterisation or the lane, so `vga_compression_ss_hot` stays in `signoff/pending`.
+
 ## Tap spacing followed the resistor corner
 
 Symptom: `benches/ladder_taps.sp` gave Δ of 42.0 mV at ss_cold and 56.6 mV at ss_hot against 49.8 mV at tt. Cause: Δ is the tap current times the tap resistor, and the tap current was mirrored from a fixed 20 µA. Fix: the host reference is a bandgap voltage over a resistor of the tap type, so every bench now feeds `iref` (and each block's `ibias`) with 20 µA/rscale, and Δ no longer follows `rscale`.
@@ -617,6 +631,20 @@ With the tie rule the tt training moved to peak 3, gain 10, and the tt lane on t
 ## Duty cycle of the lane clocks
 
 Symptom: with the phases balanced, every clock in the lane's first pass is high longer than half a period, by 1.9 to 2.7 ps at ss_hot and ss_cold and by 5.5 to 6.2 ps at ff_cold (`lane.duty_error_ps`, read again from the pass-1 waveforms of `python3 benches/lane.py --corner C` on commit 8d6151a). Cause: not found yet. The even and odd phases differ by about 0.6 ps, so the slicer and balance loads are not the cause, and the error grows at the fast corner, where the edges are fastest. Fix: none yet. The data slicers and retimers use only the rising edges, and the row stays in `signoff/pending` (`clock_phase_balance`).
+
+## Duty error of the clock buffers, cause and three attempts
+
+Symptom: as above, `lane.duty_error_ps` reads 3.99 ps at tt and 6.22 ps at ff_cold against 1.5 ps. A block deck of `bias_gen`, `ring_dco` and `clk_buf` with the clock loads as capacitors (12.8 fF on the even clocks, 6.8 fF on the odd ones), at band 8 and fine 553, gives 1.23 ps at tt, 2.31 ps at ff_cold, −2.88 ps at ss_hot and −0.86 ps at ss_cold on commit 829681a (schematic, run outside sign-off), 3 to 5 ps under the lane at every corner. The lane's own clock-pin loads were not put into that deck, so the offset between the two is not explained.
+
+Cause: the ring is balanced and the buffer's input stage reads it at the wrong level. A ring node swings from 0 to the header node `vrp` (0.42 V at tt) with a slow rise and a fast fall, so each phase crosses its complement at 0.185 V (tt) and 0.177 V (ff_cold), under its mid-swing. Read at that crossing every phase has 0.00 ± 0.01 ps of duty error, and at its mid-swing 3.24 ps (tt) and 3.39 ps (ff_cold). The 6/3-fin input inverter with its 2-fin cross-coupled pair switches above the crossing, so its output comes out 4.17 ps long at tt and 4.86 ps at ff_cold. The middle stage and the driver, whose pull-ups are slower than their pull-downs, take back 2.9 ps of it at tt but only 1.1 ps at ff_cold, which is why the error grows at the fast corner. The slicer loads only set the 0.8 ps between even and odd clocks.
+
+Attempts (block deck above, tt and ff_cold first, schematic, outside sign-off):
+
+1. Input inverter resized to lower its trip point. At 8/2 fins the first stage is squared (0.49 ps) but the clocks come out 2.22 ps short at tt, and at 8/3 fins they read 0.78 ps at tt but 1.97 ps at ff_cold. The input PMOS never turns off under a 0.42 V swing, so the trip point moves about 3 ps a fin, and the larger input slows the ring by 2.5%.
+2. Cross-coupled pair from 2 to 4 fins, so that the input stage flips where the phase crosses its complement. The first stage is within 0.6 to 0.7 ps at both corners, but the driver's own imbalance is then exposed, −1.90 ps at tt and −0.35 ps at ff_cold.
+3. Attempt 2 with a balanced driver of 12/13 fins and a 4/4 middle stage. The block deck gives 0.96, 0.80, 0.69 and 1.06 ps at tt, ss_hot, ss_cold and ff_cold (1.10, 1.01, 0.80 and 1.14 ps with doubled wires), halves the phase spacing error of that deck, raises the buffer current by 18 to 30% and the ring's frequency by 0.6 to 1.1% at the same code. With the stronger pair the block deck found no operating point at ff_cold from its nodeset and started from a supply ramp instead.
+
+Fix: none in this release. Attempt 3 meets the limit in the block deck at every corner, but it has not been run in the whole lane or the characterisation, whose ff_cold operating points are already the hardest to find, and the block deck misses the lane's figure by 3 to 5 ps, so the row stays in `signoff/pending` (`clock_phase_balance`).
 
 ## Warm start of the lane at tt on the balanced clocks
 
