@@ -204,7 +204,7 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 18e9a14, whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Every bench characterised the blocks in its own run folder. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d86f39f (34 min 17 s, 10,532 CPU s, SIGNOFF OPEN), whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Every bench characterised the blocks in its own run folder. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
@@ -212,51 +212,59 @@ Each lane characterised the blocks at its corner, trained the logic on the model
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 6, 762, 3, 11 | 11, 433, 3, 19 | 9, 568, 3, 12 | 3, 236, 3, 8 |
+| codes: band, fine, peak, gain | 6, 771, 3, 11 | 11, 371, 3, 19 | 9, 497, 3, 12 | 3, 258, 3, 8 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 71.82 | 70.34 | 66.51 | 73.88 |
-| `lane.sub_eye_width_ui` | 0.607 | 0.520 | 0.613 | 0.581 |
-| `lane.threshold_margin_mv` | 30.61 | 25.27 | 32.54 | 33.90 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.486, 0.486, 0.487, 0.486 | 0.473, 0.474, 0.474, 0.473 | 0.469, 0.469, 0.469, 0.468 | 0.486, 0.486, 0.486, 0.485 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 83.48, 0.665 | 75.52, 0.591 | 79.66, 0.684 | 79.50, 0.662 |
-| `lane.model_sub_eye_height_mv` | 71.38 | 72.83 | 64.56 | 75.80 |
-| `lane.model_height_bias_pct` | −0.62 | +3.54 | −2.93 | +2.61 |
-| `lane.energy_pj_per_bit` | 0.176 | 0.144 | 0.177 | 0.221 |
-| `lane.crossing_drift_ui` | 0.022 | 0.032 | 0.027 | 0.040 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 496.4, 492.2 | 493.5, 489.6 | 495.4, 491.2 | 497.4, 493.0 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.08 ± 0.49 | 3.59 ± 1.25 | 6.10 ± 0.70 | 2.05 ± 0.72 |
-| `lane.lock_placement_ps` | 3.04 | 3.56 | 6.02 | 2.01 |
-| `lane.edge_vote_balance` (early, late) | −0.33 (11, 22) | +0.15 (19, 14) | +0.52 (25, 8) | +0.15 (19, 14) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 119.31, 120.98 | 123.09, 124.89 | 116.30, 118.73 | 116.27, 118.34 |
-| `lane.lock_phase_error_ps` | −1.67 | −1.79 | −2.43 | −2.07 |
-| `lane.clock_phase_model_error_ps` | 0.09 | 0.40 | 0.31 | 0.06 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.15, 3.99 | 0.28, 2.48 | 0.20, 2.68 | 0.05, 6.22 |
-| `lane.model_lock_time_us`, `model_train_time_us` | 3.861, 3.670 | 4.664, 4.345 | 4.262, 4.009 | 3.832, 3.698 |
-| `lane.char_cpu_s` | 236.2 | 208.9 | 249.2 | 316.7 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 2.63, 360 | 1.99, 245 | 2.06, 234 | 2.71, 311 |
+| `lane.sub_eye_height_mv` | 72.08 | 69.81 | 66.83 | 72.20 |
+| `lane.sub_eye_width_ui` | 0.589 | 0.524 | 0.590 | 0.565 |
+| `lane.threshold_margin_mv` | 29.84 | 25.21 | 33.12 | 34.08 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.485, 0.485, 0.486, 0.485 | 0.472, 0.472, 0.472, 0.471 | 0.469, 0.469, 0.470, 0.469 | 0.482, 0.482, 0.483, 0.482 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 81.28, 0.660 | 74.83, 0.586 | 79.26, 0.677 | 78.10, 0.654 |
+| `lane.model_sub_eye_height_mv` | 71.45 | 74.71 | 64.84 | 74.35 |
+| `lane.model_height_bias_pct` | −0.87 | +7.02 | −2.98 | +2.98 |
+| `lane.energy_pj_per_bit` | 0.176 | 0.145 | 0.178 | 0.220 |
+| `lane.crossing_drift_ui` | 0.022 | 0.033 | 0.045 | 0.037 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 496.5, 492.1 | 494.2, 490.3 | 495.1, 490.7 | 497.4, 492.9 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.05 ± 0.73 | 3.97 ± 1.24 | 5.43 ± 1.20 | 2.53 ± 0.31 |
+| `lane.lock_placement_ps` | 3.00 | 3.95 | 5.37 | 2.49 |
+| `lane.edge_vote_balance` (early, late) | −0.15 (14, 19) | +0.09 (18, 15) | +0.58 (26, 7) | +0.52 (25, 8) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 120.49, 122.05 | 124.77, 126.55 | 117.83, 120.24 | 116.97, 119.29 |
+| `lane.lock_phase_error_ps` | −1.56 | −1.78 | −2.40 | −2.32 |
+| `lane.clock_phase_model_error_ps` | 0.04 | 0.32 | 0.19 | 0.02 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.12, 4.03 | 0.24, 2.50 | 0.10, 2.72 | 0.07, 6.22 |
+| `lane.model_lock_time_us`, `model_train_time_us` | 3.796, 3.607 | 4.441, 4.246 | 4.280, 4.008 | 3.912, 3.849 |
+| `lane.char_cpu_s` | 228.3 | 190.1 | 222.6 | 282.1 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 2.36, 257 | 1.70, 201 | 1.74, 219 | 3.04, 350 |
 
 Sign-off runs the lane with every wire load doubled (`at = {wire_scale = 2.0}`) at the slow corners, where the margin rows stand. The same run gave:
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| codes: band, fine, peak, gain | 12, 289, 3, 19 | 10, 356, 2, 15 |
+| codes: band, fine, peak, gain | 12, 243, 4, 17 | 10, 280, 3, 12 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 68.50, 0.537 | 65.45, 0.593 |
-| `lane.threshold_margin_mv` | 28.56 | 23.98 |
-| `lane.model_height_bias_pct` | +9.47 | +1.19 |
-| `lane.model_lock_time_us` | 4.538 | 4.240 |
-| `lane.edge_vote_balance` (early, late) | +0.27 (21, 12) | +0.03 (17, 16) |
-| `lane.lock_phase_error_ps` | −2.53 | −2.49 |
-| `lane.clock_phase_model_error_ps` | 0.30 | 0.19 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.26, 2.74 | 0.22, 2.81 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 490.9, 492.0 | 492.8, 492.6 |
-| `lane.energy_pj_per_bit` | 0.147 | 0.179 |
-| `lane.char_cpu_s` | 222.0 | 249.5 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 1.95, 219 | 1.98, 225 |
+| `lane.sub_eye_height_mv` | 60.46 | 69.00 |
+| `lane.sub_eye_width_ui` | 0.486 | 0.577 |
+| `lane.threshold_margin_mv` | 22.49 | 33.81 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.484, 0.485, 0.485, 0.484 | 0.475, 0.474, 0.475, 0.474 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 61.94, 0.538 | 78.38, 0.666 |
+| `lane.model_sub_eye_height_mv` | 62.36 | 67.38 |
+| `lane.model_height_bias_pct` | +3.16 | −2.35 |
+| `lane.energy_pj_per_bit` | 0.148 | 0.180 |
+| `lane.crossing_drift_ui` | 0.009 | 0.016 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 491.0, 492.1 | 493.0, 492.7 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 4.82 ± 1.43 | 7.21 ± 1.06 |
+| `lane.lock_placement_ps` | 4.81 | 7.14 |
+| `lane.edge_vote_balance` (early, late) | −0.39 (10, 23) | +0.27 (21, 12) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 126.64, 127.19 | 118.88, 121.11 |
+| `lane.lock_phase_error_ps` | −0.55 | −2.23 |
+| `lane.clock_phase_model_error_ps` | 0.37 | 0.17 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.29, 2.76 | 0.21, 2.80 |
+| `lane.model_lock_time_us`, `model_train_time_us` | 4.320, 4.086 | 4.488, 4.312 |
+| `lane.char_cpu_s` | 196.7 | 221.5 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 1.61, 182 | 1.71, 203 |
 
-Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.93% and +9.47% of the lane's, on both sides, where it was 8.0 to 18.7% over it at every lane before the model took each tap pair's gain with the kickback of the slicers and its own share of the previous symbol (design notes, Model sub-eye one-sided against the lane). The doubled-wire lane at ss_hot is the closest to the ±10% aimed at, because at gain 19 the chain compresses its outer samples in motion more than its quasi-static compression says. The clocks lie within 0.28 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
+Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.98% and +7.02% of the lane's, on both sides, where it was 8.0 to 18.7% over it at every lane before the model took each tap pair's gain with the kickback of the slicers and its own share of the previous symbol (design notes, Model sub-eye one-sided against the lane). The ss_hot lane at single wires is the furthest from the lane, because at gain 19 the chain compresses its outer samples in motion more than its quasi-static compression says. The clocks lie within 0.29 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
 
-The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 1.67 to 2.53 ps before the model loop's at every lane (`lane.lock_phase_error_ps`). Over the PRBS window that the lane compares, the edge votes lean early at five of the six lanes (`lane.edge_vote_balance` +0.03 to +0.52) and late at tt (−0.33, 11 early against 22 late), so a loop on the lane's own slicers would sit about 2 ps later than the lane is judged, within the ±3 ps of the plan and well inside the sub-eye widths of 0.52 to 0.61 UI (review U7). `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
+The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 0.55 to 2.40 ps before the model loop's at every lane (`lane.lock_phase_error_ps`). Over the PRBS window that the lane compares, the edge votes lean early at four of the six lanes (`lane.edge_vote_balance` +0.09 to +0.58) and late at tt (−0.15) and at ss_hot with doubled wires (−0.39), so a loop on the lane's own slicers would sit within about 2 ps of where the lane is judged, within the ±3 ps of the plan and well inside the sub-eye widths of 0.49 to 0.59 UI (review U7). `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
 
 ### Link model
 
@@ -264,21 +272,21 @@ The `model` bench trains at +300 and −300 ppm without noise or jitter, at sing
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `model.lock_time_us` (worse of ±300 ppm) | 3.861 | 4.664 | 4.262 | 3.832 |
-| `model.fll_residual_ppm` | +1.5 | +6.7 | +1.9 | +12.9 |
-| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.058 | 0.047 | 0.054 | 0.072 |
-| `model.sub_eye_height_mv` (at the loop's instants) | 68.88 | 68.27 | 62.96 | 75.19 |
-| `model.best_delay_height_mv` | 80.79 | 77.46 | 69.46 | 75.73 |
-| `model.h1_pct` | −4.67 | −3.08 | −6.24 | +0.37 |
-| `model.monitor_fraction` in LOCKED | 0.134 | 0.205 | 0.094 | 0.052 |
-| `model.threshold_margin_mv` | 29.71 | 25.79 | 31.30 | 37.42 |
-| `model.word_clock_min_mhz`, `_max_mhz` | 347.7, 500.6 | 296.0, 512.9 | 295.9, 508.6 | 428.1, 529.9 |
+| `model.lock_time_us` (worse of ±300 ppm) | 3.796 | 4.441 | 4.280 | 3.912 |
+| `model.fll_residual_ppm` | +2.3 | +18.4 | +4.7 | +5.3 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.058 | 0.047 | 0.052 | 0.073 |
+| `model.sub_eye_height_mv` (at the loop's instants) | 69.13 | 70.09 | 63.47 | 73.85 |
+| `model.best_delay_height_mv` | 80.19 | 77.00 | 76.37 | 74.59 |
+| `model.h1_pct` | −4.38 | −2.40 | −6.00 | +0.85 |
+| `model.monitor_fraction` in LOCKED | 0.133 | 0.172 | 0.114 | 0.070 |
+| `model.threshold_margin_mv` | 28.86 | 26.33 | 31.52 | 36.81 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 347.4, 500.6 | 297.2, 515.3 | 298.1, 511.6 | 427.1, 528.6 |
 | `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
-| `model.jtol_20mhz_uipp` (stretch) | 0.419 | 0.306 | 0.431 | 0.413 |
-| `model.noise_mv_rms` (slicer noise assumed) | 5.03 | 6.29 | 4.48 | 4.00 |
-| `model.char_cpu_s` | 226.7 | 222.6 | 242.0 | 282.2 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.425 | 0.169 | 0.375 | 0.400 |
+| `model.noise_mv_rms` (slicer noise assumed) | 6.03 | 7.64 | 5.29 | 4.64 |
+| `model.char_cpu_s` | 227.4 | 190.7 | 224.2 | 276.1 |
 
-The model's sub-eye at the loop's instants lies 14.7% under the best fixed delay's at tt, 11.9% at ss_hot, 9.4% at ss_cold and 0.7% at ff_cold, inside the 15% of the plan's sampling-point budget. The first post-cursor lies within −4.67% and +0.37% of the cursor at tt, ss_hot and ff_cold, and reads −6.24% at ss_cold, outside the plan's 5%, where the noiseless training now keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 66.5 mV sub-eye. The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
+The model's sub-eye at the loop's instants lies 13.8% under the best fixed delay's at tt, 9.0% at ss_hot, 16.9% at ss_cold and 1.0% at ff_cold, inside the 15% of the plan's sampling-point budget except at ss_cold. The first post-cursor lies within −4.38% and +0.85% of the cursor at tt, ss_hot and ff_cold, and reads −6.00% at ss_cold, outside the plan's 5%, where the noiseless training keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 66.8 mV sub-eye. The jitter tolerance at ss_hot fell to 0.169 UIpp with the slicer noise of the 7-bit trim (`jtol_20mhz_ss_hot` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
 
 ### Logic
 
