@@ -262,7 +262,7 @@ Sign-off runs the lane with every wire load doubled (`at = {wire_scale = 2.0}`) 
 | `lane.char_cpu_s` | 196.7 | 221.5 |
 | `lane.cpu_s_per_bit`, `cpu_s_pass1` | 1.61, 182 | 1.71, 203 |
 
-Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.98% and +7.02% of the lane's, on both sides, where it was 8.0 to 18.7% over it at every lane before the model took each tap pair's gain with the kickback of the slicers and its own share of the previous symbol (design notes, Model sub-eye one-sided against the lane). The ss_hot lane at single wires is the furthest from the lane, because at gain 19 the chain compresses its outer samples in motion more than its quasi-static compression says. The clocks lie within 0.29 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
+Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.98% and +7.02% of the lane's, on both sides, where it was 8.0 to 18.7% over it at every lane before the model took each tap pair's gain with the kickback of the slicers and its own share of the previous symbol (design notes, Model sub-eye one-sided against the lane). The ss_hot lane at single wires, on gain 19, is the furthest from the lane. In the earlier run on commit 18e9a14 the doubled-wire ss_hot lane on the same gain was furthest, because the chain compressed its outer samples in motion more than its quasi-static compression says, and that cause was not checked again in this run. The clocks lie within 0.29 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
 
 The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 0.55 to 2.40 ps before the model loop's at every lane (`lane.lock_phase_error_ps`). Over the PRBS window that the lane compares, the edge votes lean early at four of the six lanes (`lane.edge_vote_balance` +0.09 to +0.58) and late at tt (−0.15) and at ss_hot with doubled wires (−0.39), so a loop on the lane's own slicers would sit within about 2 ps of where the lane is judged, within the ±3 ps of the plan and well inside the sub-eye widths of 0.49 to 0.59 UI (review U7). `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
 

@@ -26,7 +26,7 @@ Attempts (ss_hot first, schematic, outside sign-off):
 2. A degenerated stage 2 (two 500-fin tails with 60 Ω between them) gave 8.68 to 17.14%. Stage 2 moved only from 6.5 to 6.2%, and the VGA lost 2.2 dB. Single changes between attempts 2 and 3 (a half-density stage 2 bleeder, a diode-connected output pair, lower stage 1 bleeders, a larger stage 2 tail) gave no more than 5.9%.
 3. More stage 2 current and headroom (tail 1000 to 1400 fins, bleeders 300 to 510 fins, loads 550 to 600 Ω, stage 1 bleeders 180 to 105 fins) gave 3.26 to 4.84% at ss_hot over codes 6 to 31, 1.90 to 3.52% at tt, 0.25 to 1.04% at ss_cold and −1.89 to −2.46% at ff_cold, with the narrowest bandwidth 12.12 GHz at tt and +12.1 dB at code 31 at ss_hot, and 0.41 mW more at tt. But the stage 2 tail then sits at 0.10 V at ss_hot, near triode, so its current follows the stage 1 common mode, and at code 0 the outer level expands by 11.7% at ss_cold. The stage 2 bleeder keeps only about 0.08 V at ss_hot.
 
-Fix: none in this release. Attempt 3 meets 5% at the codes training reaches, but it expands at code 0, leaves no margin on the gain and bandwidth rows, and has not been run through the chain's compression at the trained code, the characterisation or the lane, so `vga_compression_ss_hot` stays in `signoff/pending`.
+The attempts were run on modified copies of `circuits/vga.sp`, none of which is in this release. Fix: none in this release. Attempt 3 meets 5% at the codes training reaches, but it expands at code 0, leaves no margin on the gain and bandwidth rows, and has not been run through the chain's compression at the trained code, the characterisation or the lane, so `vga_compression_ss_hot` stays in `signoff/pending`.
 
 ## Tap spacing followed the resistor corner
 
@@ -644,7 +644,7 @@ Attempts (block deck above, tt and ff_cold first, schematic, outside sign-off):
 2. Cross-coupled pair from 2 to 4 fins, so that the input stage flips where the phase crosses its complement. The first stage is within 0.6 to 0.7 ps at both corners, but the driver's own imbalance is then exposed, −1.90 ps at tt and −0.35 ps at ff_cold.
 3. Attempt 2 with a balanced driver of 12/13 fins and a 4/4 middle stage. The block deck gives 0.96, 0.80, 0.69 and 1.06 ps at tt, ss_hot, ss_cold and ff_cold (1.10, 1.01, 0.80 and 1.14 ps with doubled wires), halves the phase spacing error of that deck, raises the buffer current by 18 to 30% and the ring's frequency by 0.6 to 1.1% at the same code. With the stronger pair the block deck found no operating point at ff_cold from its nodeset and started from a supply ramp instead.
 
-Fix: none in this release. Attempt 3 meets the limit in the block deck at every corner, but it has not been run in the whole lane or the characterisation, whose ff_cold operating points are already the hardest to find, and the block deck misses the lane's figure by 3 to 5 ps, so the row stays in `signoff/pending` (`clock_phase_balance`).
+The block deck and the measurement script behind these figures are not in this release. Fix: none in this release. Attempt 3 meets the limit in the block deck at every corner, but it has not been run in the whole lane or the characterisation, whose ff_cold operating points are already the hardest to find, and the block deck misses the lane's figure by 3 to 5 ps, so the row stays in `signoff/pending` (`clock_phase_balance`).
 
 ## Warm start of the lane at tt on the balanced clocks
 
@@ -1197,3 +1197,11 @@ The figures above were taken with the 1024-fin `bias_gen` of commit a19e13e, whi
 ## Lane stalled on the reference pin at ff_cold
 
 Symptom: in the clean-clone `.ci/run` on commit e219d4a (38 min 0 s, 12,015 CPU s, SIGNOFF FAIL) the ff_cold lane stopped in its first pass with "Timestep too small ... trouble with node iref" at 1.095 ns, so `prbs_corners`, `prbs_bits` and `model_agreement` had no value at ff_cold. Every other lane gave 0 errors in 270 bits, and the ff_cold characterisation's latency deck stalled at 2.5 ps and ran again at 2 ps (about 100 CPU s lost in each ff_cold characterisation). Cause: the bench drove the `iref` pin from an ideal current source with no capacitance, and with the degenerated `bias_gen` and the cascoded ladder that node alone held up Newton at ff_cold. Fix: the lane bench gives the pin the same 150 fF pad capacitance as the signal pads, and the ff_cold latency deck runs at 2 ps from the start. The first pass of that run's ff_cold deck with the pin capacitance ran to its end (270 CPU s, ngspice by hand on the run's deck); the same deck at a 1.5 ps step limit without it also ran (321 CPU s). The clean-clone `.ci/run` on commit 589c127 (32 min 38 s, 10,539 CPU s, SIGNOFF FAIL) showed that the pin capacitance did not cure it: the ff_cold lane stalled again at 1.095 ns, "trouble with node iref", on that run's codes (band 3, fine 258, gain 8, peak 3), which differ from the codes of the deck run by hand. Second fix: that run's first-pass deck, run to 1.5 ns by ngspice outside sign-off, stalled at 1.095 ns at a 2 ps step limit (107 CPU s) and reached the end at 1.5 ps (119 CPU s), with gear integration at 2 ps (104 CPU s) and with reltol 1e-3 at 2 ps (104 CPU s). The ff_cold lane now starts at 1.5 ps, which changes no solver setting of the other corners, and a pass that stalls goes on through the limits 2 and 1.5 ps from the same start, so a stall at 2 ps no longer ends a lane.
+
+## Jitter tolerance at ss_hot fell with the 7-bit trim
+
+Symptom: `model.jtol_20mhz_uipp` reads 0.169 UIpp at ss_hot in the clean-clone sign-off run on commit d86f39f, against the 0.2 UIpp of the stretch row, where it read 0.306 before the trim gained its seventh bit. tt, ss_cold and ff_cold read 0.375 to 0.425 UIpp. Cause: the 4-fin trim pair raised the characterised slicer noise by about 20%, to 7.64 mV rms at ss_hot, and with 26.33 mV of threshold margin (3.45 times the noise) the noise alone makes wrong decisions within the 200,000 bits of a trial, so any added jitter fails it. Fix: none yet. A 3-fin trim pair with a larger gate swing was not tried. The row is listed in `signoff/pending` (`jtol_20mhz_ss_hot`).
+
+## Sampling point at ss_cold outside its budget
+
+Symptom: in the same run the model's sub-eye at the loop's instants lies 16.9% under the best fixed delay's at ss_cold (63.47 against 76.37 mV), against the 15% of the plan's sampling-point budget. It read 9.4% in the run on commit 18e9a14. Cause: not found. The training keeps peaking code 3 at ss_cold, where h1 reads −6.00% of the cursor, and the best fixed delay rose from 69.46 to 76.37 mV between the two runs while the loop's own sub-eye stayed within 0.6 mV. Fix: none yet. The ss_cold lane gave 0 errors in 270 bits with a 66.8 mV sub-eye, and the item is listed in `signoff/pending` (`sampling_point_ss_cold`).
