@@ -20,11 +20,13 @@ include $(wildcard mk/*.mk)
 
 # lane bench helpers and the ring bench's own measurement checks
 UNIT_TESTS += tests/unit/test_lane_bench.py
-CHECKS += check-ring check-margin
+CHECKS += check-ring check-ring-drift check-margin
 
-.PHONY: check-ring check-margin
+.PHONY: check-ring check-ring-drift check-margin
 check-ring:
 	$(PYTHON) benches/ring.py --self-test
+check-ring-drift:
+	$(PYTHON) benches/ring_drift.py --self-test
 check-margin:
 	$(PYTHON) scripts/plot_margin.py --self-test
 

@@ -447,6 +447,10 @@ def read_waves(path):
             for samples, t, v in zip(waves, values[0::2], values[1::2]):
                 if samples and t < samples[-1][0]:
                     raise BenchError(f"{os.path.basename(path)} line {number} goes back in time")
+                # ngspice can write a breakpoint twice, and the crossing cubic needs distinct times
+                if samples and t == samples[-1][0]:
+                    samples[-1] = (t, v)
+                    continue
                 samples.append((t, v))
     if waves is None or len(waves[0]) < 100:
         raise BenchError(f"{os.path.basename(path)} holds only {len(waves[0]) if waves else 0} samples")
@@ -961,6 +965,11 @@ def self_test():
     waves = read_waves(bad)
     check("wave pairs read", len(waves), 2, 0)
     check("second wave value", waves[1][5][1], -5.0, 0)
+    with open(bad, "w") as stream:
+        stream.write("".join(f"{t}e-12 {t - 60.5}\n" for t in list(range(61)) + [60] + list(range(61, 120))))
+    repeated = read_wave(bad)
+    check("repeated time point read once", len(repeated), 120, 0)
+    check("crossing across a repeated time point (ps)", 1e12 * rising_edges(repeated)[0], 60.5, 1e-6)
     os.remove(bad)
     expect_error("edge count mismatch", step_figures, held, stepped[:-1], t_switch)
     moved = [t + (1e-12 if t < t_switch else 0.0) for t in stepped]

@@ -1205,3 +1205,7 @@ Symptom: `model.jtol_20mhz_uipp` reads 0.169 UIpp at ss_hot in the clean-clone s
 ## Sampling point at ss_cold outside its budget
 
 Symptom: in the same run the model's sub-eye at the loop's instants lies 16.9% under the best fixed delay's at ss_cold (63.47 against 76.37 mV), against the 15% of the plan's sampling-point budget. It read 9.4% in the run on commit 18e9a14. Cause: not found. The training keeps peaking code 3 at ss_cold, where h1 reads −6.00% of the cursor, and the best fixed delay rose from 69.46 to 76.37 mV between the two runs while the loop's own sub-eye stayed within 0.6 mV. Fix: none yet. The ss_cold lane gave 0 errors in 270 bits with a 66.8 mV sub-eye, and the item is listed in `signoff/pending` (`sampling_point_ss_cold`).
+
+## Ring out of range after training when the die warms or the supply moves
+
+Symptom: the band is searched once in training, and from CDR_ACQ on only the integral moves `fine` inside the kept band. `benches/ring_drift.py` repeats the band search at the corner (first band that reaches 4.0 GHz at fine 768), keeps that band and moves the die over −40, 0, 25 and 125 °C and 0.665, 0.70 and 0.735 V, and it also trains at the slowest and at the fastest point of that grid and moves each to the other. The kept band missed 4.0 GHz ±300 ppm between fine 0 and 1023 after 8 of 14 moves at tt, 5 of 14 at ss_hot, 9 of 13 at ss_cold and 8 of 14 at ff_cold, by up to 16.6, 10.9, 6.9 and 19.0% (schematic, run outside sign-off on the release before the fix). A typical die trained at 25 °C missed at 125 °C and 0.70 V by 0.87% and at 25 °C and 0.665 V by 1.93%, and a fast die trained at −40 °C and 0.735 V missed at 0 °C by 0.75%. On the model with the tt parameters, a ±20% ramp of the ring's fixed-code frequency at 250 ppm/µs during LOCKED pinned `fine` at 0 after +7.7% and at 1023 after −2.3%, and 8.2 and 11.6 of 26.2 Mbit were wrong while `locked` stayed high. Cause: at fixed codes the ring's frequency moves by about 1.28:1 (FF), 1.22:1 (TT) and 1.17:1 (SS) over the stated temperature and supply range (band 6, fine 512, held runs of the ring bench deck at each grid point), because at a fixed header current a lower threshold voltage lowers the ring's swing and the header and DAC mirrors follow the supply through their output resistance. One band's fine range spanned only 1.135:1 in current, about 1.10:1 in frequency, and no bench moved the die after training.
