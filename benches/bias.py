@@ -61,7 +61,7 @@ def deck_text(header, netlist):
         "Xvga ctle_outp ctle_outn vp vn low low low low low load_vga vdd 0 vga",
         "Xladder vp vn hip hin midp midn lop lon monp monn low low low low low low load_tap vdd 0",
         "+ tap_ladder",
-        f"Xring low low low low low {' '.join('low' for _ in range(10))} low low low load_dco",
+        f"Xring low low low low low {' '.join('low' for _ in range(13))} low low low load_dco",
         f"+ {phases} vdd 0 ring_dco",
         "",
         "* Start from gmin stepping with a 1 Gohm node shunt, as the ring and lane decks do.",

@@ -29,7 +29,12 @@ CHAR_DIR = ROOT / "benches" / "char"
 UI_PS = 62.5
 TARGET_HZ = 4.0e9
 BANDS = 16
-FINE_CODES = (0, 1023)
+FINE_CODES = (0, 8191)
+# Carry of the fine MSB, the largest one and the one a drift after training crosses; the band that holds 4 GHz
+# runs near 4 GHz there, so its held run also clocks the slicer decks
+CARRY_CODE = 4095
+# Base current of the ring's summing node in fine LSB (46 fins of the 128 LSB base mirror)
+RING_BASE_LSB = 5888
 GAIN_CODES = range(32)
 PEAK = 5
 MON = 16
@@ -417,11 +422,22 @@ def quadratic_slope(points, x):
             + y2 * ((x - x0) + (x - x1)) / ((x2 - x0) * (x2 - x1)))
 
 
+def power_law(codes, freqs):
+    """Return (f0, base, alpha) of f = f0 * ((base + code) / base)**alpha through two characterised codes.
+
+    The ring runs at a power of its summing current, which is the base plus the fine code."""
+    (c0, c1), (f0, f1) = codes, freqs
+    if not (f0 > 0 and f1 > f0 and c1 > c0 >= 0):
+        raise CharError(f"ring frequencies {f0:.4g} and {f1:.4g} Hz at codes {c0} and {c1} do not rise")
+    alpha = math.log(f1 / f0) / math.log((RING_BASE_LSB + c1) / (RING_BASE_LSB + c0))
+    return f0 * (RING_BASE_LSB / (RING_BASE_LSB + c0)) ** alpha, RING_BASE_LSB, alpha
+
+
 def frequency_at(codes, freqs, code):
-    """Frequency at a fine code, from the parabola (three codes) or line (two codes) through the band's points."""
+    """Frequency at a fine code, from the power law (two codes) or the parabola (three codes) through the points."""
     if len(codes) == 2:
-        (c0, c1), (f0, f1) = codes, freqs
-        return f0 + (f1 - f0) * (code - c0) / (c1 - c0)
+        f0, base, alpha = power_law(codes, freqs)
+        return f0 * ((base + code) / base) ** alpha
     nearest = sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3]
     xs = sorted(nearest)
     total = 0.0
@@ -437,10 +453,10 @@ def frequency_at(codes, freqs, code):
 def fine_slope_ppm(codes, freqs, code):
     """Frequency change per fine LSB at a code, in ppm of the frequency there."""
     if len(codes) == 2:
-        slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
-    else:
-        nearest = sorted(sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3])
-        slope = quadratic_slope([(codes[i], freqs[i]) for i in nearest], code)
+        _, base, alpha = power_law(codes, freqs)
+        return 1e6 * alpha / (base + code)
+    nearest = sorted(sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3])
+    slope = quadratic_slope([(codes[i], freqs[i]) for i in nearest], code)
     return 1e6 * slope / frequency_at(codes, freqs, code)
 
 
@@ -828,7 +844,7 @@ def ring_lines(loads, codes, t_switch=None):
         lines.append(ring.code_source(name, levels, times).rstrip("\n"))
     phases = " ".join(f"ph{k}" for k in range(8))
     clocks = " ".join(f"clk{k}" for k in range(8))
-    fines = " ".join(f"fine{k}" for k in range(10))
+    fines = " ".join(f"fine{k}" for k in range(ring.FINE_BITS))
     lines += [f"Xdco en band0 band1 band2 band3 {fines} prop_up prop_dn prop_big ib_dco {phases} vdd 0 ring_dco",
               f"Xbuf {phases} {clocks} vdd 0 clk_buf",
               "* lane clock loads"]
@@ -2247,6 +2263,8 @@ def write_parameters(path, env, figures):
         put(f"{key} {figures[key]:g}")
     put("# ring frequencies in Hz, lane clock loads, one deck a code from its own operating point")
     put("ring_fine_codes " + " ".join(str(code) for code in FINE_CODES))
+    put("# summing-node base current in fine LSB, a fin ratio of the ring's mirrors")
+    put(f"ring_base_lsb {RING_BASE_LSB}")
     for band in range(BANDS):
         put(f"ring_band {band} " + " ".join(f"{f:.6e}" for f in figures["ring"][band]))
     put("# proportional steps from the summing node against a 16 LSB fine step, at the 4 GHz band")
@@ -2323,16 +2341,19 @@ def run(env, out=None):
     say(f"band tops: {table[0][-1] / 1e9:.3f} to {table[BANDS - 1][-1] / 1e9:.3f} GHz, "
         f"bottoms {table[0][0] / 1e9:.3f} to {table[BANDS - 1][0] / 1e9:.3f} GHz")
     band = band_for(table, list(FINE_CODES), TARGET_HZ)
-    ppm = fine_slope_ppm(list(FINE_CODES), table[band], 512)
-    big, small = prop_steps(runner, loads, band, 512, ppm)
+    operating = code_for(list(FINE_CODES), table[band], TARGET_HZ)
+    ppm = fine_slope_ppm(list(FINE_CODES), table[band], operating)
+    big, small = prop_steps(runner, loads, band, operating, ppm)
     figures["prop_big"], figures["prop_small"] = big, small
-    say(f"band {band} holds 4 GHz, fine step {ppm:.1f} ppm at 512, prop steps {big:.0f} and {small:.0f} ppm")
-    carry, held_clk0 = carry_kick(runner, loads, band, 511, frequency_at(list(FINE_CODES), table[band], 511))
+    say(f"band {band} holds 4 GHz at fine {operating}, fine step {ppm:.1f} ppm there, "
+        f"prop steps {big:.0f} and {small:.0f} ppm")
+    carry, held_clk0 = carry_kick(runner, loads, band, CARRY_CODE,
+                                  frequency_at(list(FINE_CODES), table[band], CARRY_CODE))
     figures["carry"] = carry["offset"] * 1e12
     say(f"carry kick {figures['carry']:+.3f} ps")
 
     # bench clock for the slicer decks, shaped like the lane's clk0
-    period_ps = 1e12 / frequency_at(list(FINE_CODES), table[band], 511)
+    period_ps = 1e12 / frequency_at(list(FINE_CODES), table[band], CARRY_CODE)
     ramp_ps = clock_ramp_ps(runner, "carry_held.txt", env.vdd)
 
     # ladder and chain
@@ -2453,7 +2474,7 @@ def clock_deck_check(runner):
     loads = lane_clock_loads()
     table = ring_frequencies(runner, loads)
     band = band_for(table, list(FINE_CODES), TARGET_HZ)
-    _, held_clk0 = carry_kick(runner, loads, band, 511, frequency_at(list(FINE_CODES), table[band], 511))
+    _, held_clk0 = carry_kick(runner, loads, band, CARRY_CODE, frequency_at(list(FINE_CODES), table[band], CARRY_CODE))
     point = ladder_point(runner)
     fine = code_for(list(FINE_CODES), table[band], TARGET_HZ)
     freq = frequency_at(list(FINE_CODES), table[band], fine)

@@ -5,8 +5,8 @@ Clock phases and duty at the 4 GHz code
 .include circuits/clk_buf.sp
 .include benches/fixtures.inc
 
-* Code for 4.0 GHz at tt, from benches/ring_search.py
-.param band=8 fine=553
+* Code for 4.0 GHz at tt, the band that the band search keeps and its fine code on the ring's power law
+.param band=4 fine=3318
 
 * Supplies, split to read the ring and buffer currents apart from the bias
 Vring vdd_ring 0 {vdd}
@@ -35,11 +35,14 @@ Vfine6 fine6 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
 Vfine7 fine7 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
 Vfine8 fine8 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
 Vfine9 fine9 0 {vdd*(floor(fine/512)-2*floor(fine/1024))}
+Vfine10 fine10 0 {vdd*(floor(fine/1024)-2*floor(fine/2048))}
+Vfine11 fine11 0 {vdd*(floor(fine/2048)-2*floor(fine/4096))}
+Vfine12 fine12 0 {vdd*(floor(fine/4096)-2*floor(fine/8192))}
 Vprop_up prop_up 0 0
 Vprop_dn prop_dn 0 0
 Vprop_big prop_big 0 0
 
-Xdco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop_up prop_dn prop_big ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring_dco
+Xdco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 prop_up prop_dn prop_big ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring_dco
 Xbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vdd_buf 0 clk_buf
 
 * Slicer and flop clock loads, 2 fF a slicer and 0.6 fF a flop

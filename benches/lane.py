@@ -30,6 +30,7 @@ LANE_CELLS = [
 # slicer order of the trim pins
 SLICERS = [f"d{p}_{kind}" for p in range(4) for kind in ("lo", "mid", "hi", "mon")] + [f"e{p}" for p in range(4)]
 TRIM_BITS = 7
+FINE_BITS = 13
 
 # register defaults
 DEFAULTS = {"peak": 5, "gain": 8, "mon": 16, "trim": [0] * len(SLICERS)}
@@ -155,7 +156,7 @@ def trim_bits(code):
 
 
 def check_codes(codes):
-    for name, width in (("band", 4), ("fine", 10), ("peak", 3), ("gain", 5), ("mon", 5)):
+    for name, width in (("band", 4), ("fine", FINE_BITS), ("peak", 3), ("gain", 5), ("mon", 5)):
         if name not in codes:
             fail(f"no {name} code")
         if not 0 <= codes[name] < (1 << width):
@@ -378,7 +379,7 @@ def control_sources(codes, vdd, t_rst):
     lines = []
 
     # register codes as static levels
-    for name, width in (("band", 4), ("fine", 10), ("peak", 3), ("gain", 5), ("mon", 5)):
+    for name, width in (("band", 4), ("fine", FINE_BITS), ("peak", 3), ("gain", 5), ("mon", 5)):
         for k, bit in enumerate(bits_of(codes[name], width)):
             lines.append(f"V{name}{k} {name}{k} 0 {vdd if bit else 0}")
     for name in ("prop_up", "prop_dn", "prop_big", "cal_mode", "trim_zero"):
@@ -457,7 +458,7 @@ def write_deck(workdir, stem, env, codes, source, stop, t_rst, outputs, op_optio
 
 def lane_ports(codes):
     ports = ["vdd", "0", "rxp", "rxn", "iref", "dco_en", "div_rst"]
-    ports += [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(10)]
+    ports += [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(FINE_BITS)]
     ports += ["prop_up", "prop_dn", "prop_big"]
     ports += [f"peak{k}" for k in range(3)] + [f"gain{k}" for k in range(5)] + [f"mon{k}" for k in range(5)]
     for code in codes["trim"]:

@@ -24,7 +24,8 @@ CORNERS = {
     "ff_cold_rc_high": ("FF", 0.735, -40, 1.15, 1.15),
 }
 BANDS = 16
-FINE_MAX = 1023
+FINE_BITS = 13
+FINE_MAX = 8191
 TARGET_GHZ = 4.0
 MIN_FREQ_HZ = 1.5e9
 HINT_MARGIN = 0.95
@@ -64,8 +65,8 @@ SETTLE_HIGH = 1.75
 # at half the chain's CPU time. The held and step runs, which read steps of tens of ppm, keep TMAX_PS.
 CHAIN_TMAX_PS = 2.0
 
-# Full scale runs at least 5% above fine 0 in every band
-HIGH_HINT = 1.05
+# Full scale runs at least 1.25 times fine 0 in every band (1.36 in band 15 at ss_hot)
+HIGH_HINT = 1.25
 
 # Steps. A carry run ends CARRY_TAIL periods after its settle time, so that a rising edge follows it.
 # A code next to one already run is sized from that run's frequency with VARIANT_MARGIN.
@@ -103,7 +104,7 @@ def log(message):
 
 def slowest_guess(band):
     """Return a frequency below every corner's band bottom, to size the run."""
-    return 1.6e9 * 1.055 ** band
+    return 1.35e9 * 1.055 ** band
 
 
 def setup(corner=None):
@@ -176,7 +177,7 @@ def circuit_text(header, netlist, sources):
     text.append(sources)
     phases = " ".join(f"ph{k}" for k in range(8))
     clocks = " ".join(f"clk{k}" for k in range(8))
-    fines = " ".join(f"fine{k}" for k in range(10))
+    fines = " ".join(f"fine{k}" for k in range(FINE_BITS))
     text.append(f"Xdco en band0 band1 band2 band3 {fines} prop_up prop_dn prop_big "
                 f"ibias {phases} vdd 0 ring_dco\n")
     text.append(f"Xbuf {phases} {clocks} vdd 0 clk_buf\n")
@@ -196,7 +197,7 @@ def code_bits(band, fine, prop=(0, 0, 0)):
     bits = {}
     for bit in range(4):
         bits[f"band{bit}"] = (band >> bit) & 1
-    for bit in range(10):
+    for bit in range(FINE_BITS):
         bits[f"fine{bit}"] = (fine >> bit) & 1
     for name, value in zip(("prop_up", "prop_dn", "prop_big"), prop):
         bits[name] = value
@@ -693,15 +694,15 @@ def larger(values):
 
 def step_summary(ppm, phase):
     """Return the printed figures from the step results, ppm and ps."""
-    for label in ("fine_carry_511", "fine_carry_255", "prop_big_up", "prop_big_dn", "prop_small_up",
+    for label in ("fine_carry_511", "fine_carry_4095", "prop_big_up", "prop_big_dn", "prop_small_up",
                   "prop_small_dn"):
         if label not in ppm:
             raise BenchError(f"frequency step {label} is missing")
-    for label in ("carry_511", "carry_255"):
+    for label in ("carry_511", "carry_4095"):
         if label not in phase:
             raise BenchError(f"phase step {label} is missing")
     fine = [value for label, value in ppm.items() if label.startswith("fine_")]
-    carries = [phase["carry_511"], phase["carry_255"]]
+    carries = [phase["carry_511"], phase["carry_4095"]]
     return {
         "fine_step_max_ppm": max(fine),
         "fine_step_min_ppm": min(fine),
@@ -774,9 +775,11 @@ def run_steps(header, netlist, workdir, ends, target):
                            ("prop_small_dn", code, (0, 1, 0))], code_hint(ends, band, code))
     log(f"operating code done, {CPU['decks']} decks, {CPU['seconds']:.0f} CPU s")
     phase = {}
-    for fine in (511, 255):
-        ppm[f"fine_carry_{fine}"], phase[f"carry_{fine}"] = carry_steps(header, netlist, workdir, band,
-                                                                        fine, ends[band][0])
+    # Size each carry from its own code, because the 4095 carry runs about 1.4 times the band bottom and a
+    # run sized from the bottom switches too late to see a whole clk0 swing before its early stop.
+    for fine in (511, 4095):
+        ppm[f"fine_carry_{fine}"], phase[f"carry_{fine}"] = carry_steps(header, netlist, workdir, band, fine,
+                                                                        code_hint(ends, band, fine))
     log(f"carries done, {CPU['decks']} decks, {CPU['seconds']:.0f} CPU s")
     return ppm, phase
 
@@ -928,10 +931,10 @@ def self_test():
     check("larger of -1 and 2", larger([-1.0, 2.0]), 2.0, 0)
 
     # worst steps in either order
-    ppm = {"fine_carry_511": 120.0, "fine_carry_255": -10.0, "prop_big_up": 1000.0,
+    ppm = {"fine_carry_511": 120.0, "fine_carry_4095": -10.0, "prop_big_up": 1000.0,
            "prop_big_dn": -990.0, "prop_small_up": 230.0, "prop_small_dn": -225.0}
     phase = {"carry_511": {"kick": 0.4e-12, "step": -0.1e-12, "after": 500e-12},
-             "carry_255": {"kick": -0.6e-12, "step": 0.05e-12, "after": 500e-12}}
+             "carry_4095": {"kick": -0.6e-12, "step": 0.05e-12, "after": 500e-12}}
     for name, order in (("in order", list(ppm)), ("reversed", list(ppm)[::-1])):
         summary = step_summary({label: ppm[label] for label in order}, phase)
         check(f"fine step max {name}", summary["fine_step_max_ppm"], 120.0, 0)
@@ -940,7 +943,7 @@ def self_test():
         check(f"carry kick {name}", summary["carry_phase_kick_ps"], -0.6, 1e-9)
         check(f"prop big {name}", summary["prop_big_ppm"], 1000.0, 0)
         check(f"prop big down {name}", summary["prop_big_dn_ppm"], -990.0, 0)
-    del ppm["fine_carry_255"]
+    del ppm["fine_carry_4095"]
     expect_error("missing carry step", step_summary, ppm, phase)
 
     # coverage holds the target, or reports the nearest span

@@ -39,7 +39,7 @@ Cw_mid mid vss {0.15f*wire_scale}
 .ends
 
 .subckt ring_dco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ prop_up prop_dn prop_big ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
++ fine10 fine11 fine12 prop_up prop_dn prop_big ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * Invert controls
 Xinv_en en en_n vdd vss ring_dco_inv
@@ -72,20 +72,27 @@ Xinv_f8 fine8 fine8_n vdd vss ring_dco_drv down=1 up=2
 Xbuf_f8 fine8_n fine8_p vdd vss ring_dco_drv down=2 up=1
 Xinv_f9 fine9 fine9_n vdd vss ring_dco_drv down=1 up=4
 Xbuf_f9 fine9_n fine9_p vdd vss ring_dco_drv down=4 up=2
+* Bits 10 to 12 keep bit 9's fins of load per fin of drive, so their edges line up with bit 9's
+Xinv_f10 fine10 fine10_n vdd vss ring_dco_drv down=2 up=8
+Xbuf_f10 fine10_n fine10_p vdd vss ring_dco_drv down=8 up=4
+Xinv_f11 fine11 fine11_n vdd vss ring_dco_drv down=4 up=16
+Xbuf_f11 fine11_n fine11_p vdd vss ring_dco_drv down=16 up=8
+Xinv_f12 fine12 fine12_n vdd vss ring_dco_drv down=8 up=32
+Xbuf_f12 fine12_n fine12_p vdd vss ring_dco_drv down=32 up=16
 
 * Bias input and references
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=8 $ 2.5 uA per fin at 20 uA, 0.3 V port voltage
-Nfine_ref pfine ibias vss vss nmos_lvt l=20n nfin=1 $ 2.5 uA into the fine reference
-Npfine_ref pfine pfine vdd vdd pmos_lvt l=20n nfin=64 $ 39 nA per fin, one fin is the DAC LSB
+Nfine_ref pfine ibias vss vss nmos_lvt l=20n nfin=8 $ 20 uA into the fine reference, scaled with the pfine gate load to hold its pole
+Npfine_ref pfine pfine vdd vdd pmos_lvt l=20n nfin=512 $ 39 nA per fin, one fin is the DAC LSB
 Nbase_ref pbase ibias vss vss nmos_lvt l=20n nfin=8 $ 20 uA into the base reference
 Npbase_ref pbase pbase vdd vdd pmos_lvt l=20n nfin=4 $ 5 uA per fin
-Npbase nsum pbase vdd vdd pmos_lvt l=20n nfin=59 $ 295 uA base, 7552 LSB, so the fine span is 1.135:1 and the LSB stays under 130 ppm at band 0
+Npbase nsum pbase vdd vdd pmos_lvt l=20n nfin=46 $ 230 uA base, 5888 LSB, so a band spans 5888 to 14079 LSB (2.39:1) and covers the drift over supply and temperature
 
 * Replica of nsum for the idle segments
 * An idle segment dumps its current here instead of floating to vdd, so its drain already sits near nsum
 * when its bit turns on and no charge is dumped into the band mirrors.
-Nrep nrep nrep vss vss nmos_lvt l=20n nfin=48 $ half of nsum, at its density with half the fine span idle
-Nprep nrep pbase vdd vdd pmos_lvt l=20n nfin=26 $ 130 uA, with the idle half span it matches nsum at mid code
+Nrep nrep nrep vss vss nmos_lvt l=20n nfin=96 $ nsum's density at fine 3100, counting each DAC fin at 1.3x the reference fin because its drain sits higher
+Nprep nrep pbase vdd vdd pmos_lvt l=20n nfin=26 $ 130 uA keeps nrep biased at full scale, where no segment is idle
 
 * Fine DAC, one fin per LSB
 Npfine0 fd0 pfine vdd vdd pmos_lvt l=20n nfin=1 $ binary weight
@@ -98,6 +105,9 @@ Npfine6 fd6 pfine vdd vdd pmos_lvt l=20n nfin=64 $ binary weight
 Npfine7 fd7 pfine vdd vdd pmos_lvt l=20n nfin=128 $ binary weight
 Npfine8 fd8 pfine vdd vdd pmos_lvt l=20n nfin=256 $ binary weight
 Npfine9 fd9 pfine vdd vdd pmos_lvt l=20n nfin=512 $ binary weight
+Npfine10 fd10 pfine vdd vdd pmos_lvt l=20n nfin=1024 $ binary weight
+Npfine11 fd11 pfine vdd vdd pmos_lvt l=20n nfin=2048 $ binary weight
+Npfine12 fd12 pfine vdd vdd pmos_lvt l=20n nfin=4096 $ binary weight
 Nsw_fine0 nsum fine0 fd0 vss nmos_lvt l=20n nfin=1 $ the smallest switch
 Ndump_fine0 nrep fine0_n fd0 vss nmos_lvt l=20n nfin=1 $ as its nsum switch, so the drain sees the same drop
 Nsw_fine1 nsum fine1 fd1 vss nmos_lvt l=20n nfin=1 $ the smallest switch
@@ -118,18 +128,24 @@ Nsw_fine8 nsum fine8_p fd8 vss nmos_lvt l=20n nfin=16 $ one fin per 16 LSB keeps
 Ndump_fine8 nrep fine8_n fd8 vss nmos_lvt l=20n nfin=16 $ as its nsum switch, so the drain sees the same drop
 Nsw_fine9 nsum fine9_p fd9 vss nmos_lvt l=20n nfin=32 $ one fin per 16 LSB keeps the gate charge small
 Ndump_fine9 nrep fine9_n fd9 vss nmos_lvt l=20n nfin=32 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine10 nsum fine10_p fd10 vss nmos_lvt l=20n nfin=64 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine10 nrep fine10_n fd10 vss nmos_lvt l=20n nfin=64 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine11 nsum fine11_p fd11 vss nmos_lvt l=20n nfin=128 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine11 nrep fine11_n fd11 vss nmos_lvt l=20n nfin=128 $ as its nsum switch, so the drain sees the same drop
+Nsw_fine12 nsum fine12_p fd12 vss nmos_lvt l=20n nfin=256 $ one fin per 16 LSB keeps the gate charge small
+Ndump_fine12 nrep fine12_n fd12 vss nmos_lvt l=20n nfin=256 $ as its nsum switch, so the drain sees the same drop
 
 * Proportional step
 Npup_small fu1 pfine vdd vdd pmos_lvt l=20n nfin=2 $ 2 LSB, under 250 ppm
 Nsw_up_small nsum prop_up fu1 vss nmos_lvt l=20n nfin=1 $ carries 78 nA
 Ndump_up_small nrep prop_up_n fu1 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
-Npup_big fu2 pfine vdd vdd pmos_lvt l=20n nfin=7 $ 7 LSB, with the small step about 1000 ppm
-Nsw_up_big nsum up_big fu2 vss nmos_lvt l=20n nfin=1 $ carries 270 nA
+Npup_big fu2 pfine vdd vdd pmos_lvt l=20n nfin=9 $ 9 LSB, with the small step about 820 ppm at tt, which CDR_REACQ needs to pull in
+Nsw_up_big nsum up_big fu2 vss nmos_lvt l=20n nfin=1 $ carries 0.5 uA
 Ndump_up_big nrep up_big_n fu2 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 Npdn_small fv1 pfine vdd vdd pmos_lvt l=20n nfin=2 $ 2 LSB, removed by prop_dn
 Nsw_dn_small nsum prop_dn_n fv1 vss nmos_lvt l=20n nfin=1 $ on unless prop_dn
 Ndump_dn_small nrep prop_dn fv1 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
-Npdn_big fv2 pfine vdd vdd pmos_lvt l=20n nfin=7 $ 7 LSB, removed by prop_dn with prop_big
+Npdn_big fv2 pfine vdd vdd pmos_lvt l=20n nfin=9 $ 9 LSB, removed by prop_dn with prop_big
 Nsw_dn_big nsum dn_big_n fv2 vss nmos_lvt l=20n nfin=1 $ on unless prop_dn and prop_big
 Ndump_dn_big nrep dn_big fv2 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 
@@ -139,7 +155,7 @@ Ndump_dn_big nrep dn_big fv2 vss nmos_lvt l=20n nfin=1 $ as its nsum switch
 Nsum nsum nsum vss vss nmos_lvt l=20n nfin=95 $ low density keeps nsum near 0.35 V
 Nsum_b0 ns0 nsum vss vss nmos_lvt l=20n nfin=10 $ adds 10/95 to the diode, band0 step 1.105
 Nsw_b0 nsum band0_n ns0 vss nmos_lvt l=20n nfin=4 $ 28 uA with a small drop
-Nmir nr nsum vss vss nmos_lvt l=20n nfin=36 $ band gain, 37 uA ring current at band 0, top band 4.68 GHz at ss_hot with doubled wires
+Nmir nr nsum vss vss nmos_lvt l=20n nfin=36 $ band gain, 30 uA ring current at band 0, top band 5.44 GHz at ss_hot with doubled wires
 Nmir_b2 nm2 nsum vss vss nmos_lvt l=20n nfin=16 $ band2 step 1.44
 Nsw_b2 nr band2 nm2 vss nmos_lvt l=20n nfin=8 $ 60 uA with a small drop
 Npref nr nr vdd vdd pmos_lvt l=20n nfin=60 $ diode for band1 = 1
@@ -188,11 +204,17 @@ Cw_fine6_n fine6_n vss {0.15f*wire_scale}
 Cw_fine7_n fine7_n vss {0.15f*wire_scale}
 Cw_fine8_n fine8_n vss {0.15f*wire_scale}
 Cw_fine9_n fine9_n vss {0.15f*wire_scale}
+Cw_fine10_n fine10_n vss {0.15f*wire_scale}
+Cw_fine11_n fine11_n vss {0.15f*wire_scale}
+Cw_fine12_n fine12_n vss {0.15f*wire_scale}
 Cw_fine5_p fine5_p vss {0.15f*wire_scale}
 Cw_fine6_p fine6_p vss {0.15f*wire_scale}
 Cw_fine7_p fine7_p vss {0.15f*wire_scale}
 Cw_fine8_p fine8_p vss {0.15f*wire_scale}
 Cw_fine9_p fine9_p vss {0.15f*wire_scale}
+Cw_fine10_p fine10_p vss {0.15f*wire_scale}
+Cw_fine11_p fine11_p vss {0.15f*wire_scale}
+Cw_fine12_p fine12_p vss {0.15f*wire_scale}
 Cw_pfine pfine vss {0.15f*wire_scale}
 Cw_pbase pbase vss {0.15f*wire_scale}
 Cw_nsum nsum vss {0.15f*wire_scale}
@@ -207,6 +229,9 @@ Cw_fd6 fd6 vss {0.15f*wire_scale}
 Cw_fd7 fd7 vss {0.15f*wire_scale}
 Cw_fd8 fd8 vss {0.15f*wire_scale}
 Cw_fd9 fd9 vss {0.15f*wire_scale}
+Cw_fd10 fd10 vss {0.15f*wire_scale}
+Cw_fd11 fd11 vss {0.15f*wire_scale}
+Cw_fd12 fd12 vss {0.15f*wire_scale}
 Cw_fu1 fu1 vss {0.15f*wire_scale}
 Cw_fu2 fu2 vss {0.15f*wire_scale}
 Cw_fv1 fv1 vss {0.15f*wire_scale}

@@ -632,3 +632,61 @@ half of O5 belong to the reference phase sampler, which is not built yet.
        decks for each threshold and for the logic's search, which a replay of ``rtl/offset_cal.sv`` in
        Icarus checks decision by decision.
      - ``offset.cpu_s`` at every corner and wire scale (181.8 to 230.4 CPU s, clean-clone sign-off run on commit e219d4a, schematic), and the CPU time of ``.ci/run``.
+
+Review of the ring tracking range
+---------------------------------
+
+The widening of the fine DAC to 13 bits on a 5888 LSB base, with the band search at fine 3584, was reviewed
+before it was built. The reviewer was given the specification and the change alone and worked its cases by
+hand and with short calculations. Nothing was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - A ±25% ramp at 500 ppm/µs outruns the integral, which moves 366 to 1221 ppm/µs, and −25% needs
+       more range than the top of a band at alpha 0.66.
+     - costs a limit (the logic bench row)
+     - The drift cases ramp by ±20% at 250 ppm/µs. The datasheet states the slew and that a faster
+       supply step is not tracked.
+     - Logic bench cases ``dco_drift_plus20pct`` and ``dco_drift_minus20pct``.
+   * - D2
+     - A fixed count of LSB makes the proportional steps shrink in ppm as the code rises, the small step
+       94 to 312 ppm over the range at ss_hot.
+     - costs margin
+     - Not fixed. The big step grew to 9 LSB for CDR_REACQ (design notes).
+     - ``ring.prop_big_ppm`` and ``prop_small_ppm`` at the operating code, ``ring_prop_step`` in
+       ``signoff/pending``.
+   * - D3
+     - Binary upper bits give a carry DNL of about 0.5·√N LSB under mismatch, 45 LSB at 4095/4096.
+     - costs margin on part of the dies
+     - Not fixed. The ring has no mismatch bench.
+     - ``ring_fine_dnl`` in ``signoff/pending``.
+   * - D4
+     - ``nrep`` was not resized and the ``pfine`` pole falls 7.5 times, so the large carries kick.
+     - costs margin
+     - ``nrep`` at 96 fins, matched near fine 3100, and the fine reference at 20 µA into 512 fins. The kick
+       of the 4095 carry is characterised and applied in the model.
+     - ``ring.carry_phase_step_ps`` over the 511 and 4095 carries, and ``ring_carry_phase_step_ps`` in the
+       model parameters.
+   * - D5
+     - The frequency loop's 24-bit code sum wraps for every code from 1024 up.
+     - blocks the lane
+     - The sum has 27 bits and the loop's step and limit 21-bit codes.
+     - Every logic bench case trains through it.
+   * - D6
+     - Training only at the corner's own point never moves a fast die from the slowest to the fastest point.
+     - costs margin
+     - ``ring_drift`` also trains at the slowest and fastest points of the grid and moves each to the other.
+     - ``ring_drift.misses`` (row ``drift_reach``) at every corner.
+   * - D7
+     - The CPU budget leaves the 30-minute aim only at tight packing on eight cores.
+     - costs margin
+     - None beyond keeping the benches one simulation at a time.
+     - ``.ci/run`` prints its wall and CPU time.

@@ -27,16 +27,40 @@ double ring_frequency_hz(const Params &params, int band, int fine)
     if (upper >= codes.size())
         return hz.back();
     std::size_t lower = upper - 1;
-    double share = double(fine - codes[lower]) / double(codes[upper] - codes[lower]);
-    return hz[lower] + share * (hz[upper] - hz[lower]);
+
+    // f = f_lower (I / I_lower)^alpha in the summing current I = B + fine
+    double base = params.ring_base_lsb;
+    double current_lower = base + codes[lower];
+    double current_upper = base + codes[upper];
+    double alpha = std::log(hz[upper] / hz[lower]) / std::log(current_upper / current_lower);
+    return hz[lower] * std::pow((base + fine) / current_lower, alpha);
 }
 
 double dco_frequency_hz(const Params &params, int band, int fine, int prop_up, int prop_dn, int prop_big,
-                        double offset_ppm)
+                        double offset_ppm, double drift_ppm)
 {
     double step_ppm = prop_big ? params.ring_prop_big_ppm : params.ring_prop_small_ppm;
     double prop = 1.0 + step_ppm * 1e-6 * double((prop_up ? 1 : 0) - (prop_dn ? 1 : 0));
-    return ring_frequency_hz(params, band, fine) * prop * (1.0 + offset_ppm * 1e-6);
+    return ring_frequency_hz(params, band, fine) * prop * (1.0 + offset_ppm * 1e-6) * (1.0 + drift_ppm * 1e-6);
+}
+
+bool DcoDrift::valid() const
+{
+    if (!std::isfinite(ppm) || !std::isfinite(rate_ppm_per_us))
+        return false;
+    if (ppm == 0.0 && rate_ppm_per_us == 0.0)
+        return true;
+    return ppm * rate_ppm_per_us > 0.0;
+}
+
+double DcoDrift::ramp_us() const { return ppm == 0.0 ? 0.0 : ppm / rate_ppm_per_us; }
+
+double DcoDrift::at(double us) const
+{
+    if (ppm == 0.0 || us <= 0.0)
+        return 0.0;
+    double ramp = rate_ppm_per_us * us;
+    return ppm > 0.0 ? std::min(ramp, ppm) : std::max(ramp, ppm);
 }
 
 std::vector<double> filtered_pulse(const std::vector<double> &mv, const Fir &fir)

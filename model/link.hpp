@@ -32,12 +32,25 @@ inline unsigned gray_decode(unsigned code)
 // Time stamp of the reference phase sampler for ring phase phi (cycles)
 unsigned reference_stamp(double phi);
 
-// Ring frequency of a band, linear between the characterised fine codes
+// Ring frequency of a band. Between two characterised fine codes it is a power of the summing current
+// ring_base_lsb + fine through the frequencies at both codes.
 double ring_frequency_hz(const Params &params, int band, int fine);
 
-// Frequency with the proportional step and a fixed DCO offset
+// Frequency with the proportional step, a fixed DCO offset and a drift after training
 double dco_frequency_hz(const Params &params, int band, int fine, int prop_up, int prop_dn, int prop_big,
-                        double offset_ppm);
+                        double offset_ppm, double drift_ppm = 0.0);
+
+// Drift of the DCO at fixed codes from the first entry to LOCKED, as the die warms or cools or the supply
+// moves. It ramps from 0 at rate_ppm_per_us until it reaches ppm and then holds.
+struct DcoDrift {
+    double ppm = 0.0;
+    double rate_ppm_per_us = 0.0;
+
+    // both zero, or both of one sign
+    bool valid() const;
+    double ramp_us() const;
+    double at(double us) const;
+};
 
 // Pulse at one peaking and gain code, linear between samples and zero outside them. The calibration-mode
 // chain takes the pulse through chain_cal_fir as well.

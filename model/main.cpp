@@ -31,7 +31,7 @@ const char *usage =
     "\n"
     "  train --params FILE --ppm X [--seed N] [--rj-ps R] [--noise-mv S] [--ref-phase-ps T]\n"
     "        [--dco-offset-ppm D] [--slicer-offset-mv I:V]... [--residual-offset-mv I:V]... [--mismatch-mv M]\n"
-    "        [--ring-stop-after-reset]\n"
+    "        [--dco-drift-ppm D --dco-drift-rate-ppm-per-us R] [--ring-stop-after-reset]\n"
     "        [--words-after-lock N] [--write ADDR:VALUE]... [--trace FILE]\n"
     "  eye --params FILE --gain G [--peak P] --levels FILE --ui-ps U --samples FILE\n"
     "  logic-bench --params FILE [--words-after-lock N]\n"
@@ -186,6 +186,8 @@ RunOptions run_options(const Options &options, const Params &params, bool noise_
     run.noise_mv = options.number("--noise-mv", noise_from_file ? params.slicer_noise_mv_rms : 0.0);
     run.ring_start_ps = options.number("--ref-phase-ps", 0.0);
     run.dco_offset_ppm = options.number("--dco-offset-ppm", 0.0);
+    run.dco_drift.ppm = options.number("--dco-drift-ppm", 0.0);
+    run.dco_drift.rate_ppm_per_us = options.number("--dco-drift-rate-ppm-per-us", 0.0);
     run.mismatch_mv = options.number("--mismatch-mv", 0.0);
     run.ring_stop_after_reset = options.has("--ring-stop-after-reset");
     run.words_after_lock = options.integer("--words-after-lock", 100000);
@@ -195,6 +197,11 @@ RunOptions run_options(const Options &options, const Params &params, bool noise_
         throw UsageError("jitter, noise, mismatch and the reference phase must not be negative");
     if (run.words_after_lock < 1)
         throw UsageError("--words-after-lock must be positive");
+    if (!run.dco_drift.valid())
+        throw UsageError("--dco-drift-ppm and --dco-drift-rate-ppm-per-us must both be 0 or both of one sign");
+
+    // Run on until the drift has held for DRIFT_HOLD_US
+    run.words_after_lock = std::max(run.words_after_lock, drift_words(run));
 
     for (const std::string &entry : options.all("--write")) {
         auto colon = entry.find(':');
@@ -273,6 +280,10 @@ int train(const Options &options)
     for (const auto &[address, value] : run.register_writes)
         say("register " + number_text(address) + " written with " + number_text(value) + " at " +
             number_text(run.register_write_ps * 1e-6) + " us");
+    if (run.dco_drift.ppm != 0.0)
+        say("ring drifting to " + number_text(run.dco_drift.ppm) + " ppm at " +
+            number_text(run.dco_drift.rate_ppm_per_us) + " ppm/us from LOCKED, " +
+            std::to_string(run.words_after_lock) + " words after lock");
 
     GainCalTime gain_cal;
     RunResult result = simulate(params, run, &gain_cal);
@@ -313,6 +324,7 @@ int train(const Options &options)
         say("the frequency loop never exited");
         complete = false;
     }
+    print("dco_drift_ppm", result.dco_drift_ppm, 1);
 
     if (result.word_clock_edges > 0) {
         print("word_clock_min_mhz", result.word_clock_min_mhz, 2);
@@ -427,6 +439,11 @@ constexpr double FAR_SLOW_REF_PPM = -5.0e5;
 constexpr double FAST_REF_PPM = 2.0e6;
 constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;
 
+// Ring drift after training and its rate, and the least distance of the fine code from either end after it
+constexpr double DRIFT_PPM = 200000.0;
+constexpr double DRIFT_RATE_PPM_PER_US = 250.0;
+constexpr int DRIFT_FINE_GUARD = 256;
+
 // Highest gain that monitor_balanced may end on. On the tt set more than 3/16 of the symbols are +3 after
 // +-3 from gain 18 up at every peaking code.
 constexpr int MONITOR_BALANCED_GAIN_LIMIT = 17;
@@ -529,6 +546,32 @@ int logic_bench(const Options &options)
         entry.run.dco_offset_ppm = 1000.0;
         entry.judge = [](const RunResult &result, std::string &why) {
             return fll_within_limit(result, why) && locks_cleanly(result, why);
+        };
+        cases.push_back(entry);
+    }
+
+    // Ring 20% fast and 20% slow at fixed codes after training at 0 ppm, held by the CDR integral alone
+    for (double drift : {DRIFT_PPM, -DRIFT_PPM}) {
+        Case entry{drift > 0 ? "dco_drift_plus20pct" : "dco_drift_minus20pct", base, {}};
+        entry.run.dco_drift = {drift, std::copysign(DRIFT_RATE_PPM_PER_US, drift)};
+        entry.run.words_after_lock = std::max(entry.run.words_after_lock, drift_words(entry.run));
+        entry.judge = [drift](const RunResult &result, std::string &why) {
+            if (!locks_cleanly(result, why))
+                return false;
+            if (result.locked_falls > 0) {
+                why = "locked fell " + std::to_string(result.locked_falls) + " times";
+                return false;
+            }
+            if (result.dco_drift_ppm != drift) {
+                why = "the drift reached " + number_text(result.dco_drift_ppm) + " ppm";
+                return false;
+            }
+            int fine = result.final_codes.fine;
+            if (fine < DRIFT_FINE_GUARD || fine > FINE_MAX - DRIFT_FINE_GUARD) {
+                why = "fine code " + std::to_string(fine) + " at the end of the drift";
+                return false;
+            }
+            return true;
         };
         cases.push_back(entry);
     }
@@ -901,6 +944,10 @@ int logic_bench(const Options &options)
             print(entry.name + "_lock_time_us", *result.lock_time_ps * 1e-6, 4);
         if (result.fll_residual_ppm)
             print(entry.name + "_fll_residual_ppm", *result.fll_residual_ppm, 1);
+        if (run.dco_drift.ppm != 0.0) {
+            print(entry.name + "_dco_drift_ppm", result.dco_drift_ppm, 1);
+            print(entry.name + "_fine", result.final_codes.fine, 0);
+        }
         print_gain_cal(entry.name + "_", gain_cal);
         if (result.locked_rise_ps) {
             print(entry.name + "_checker_errors", double(checker_errors(result)), 0);
@@ -989,7 +1036,8 @@ int main(int argc, char **argv)
     }
     std::string command = argv[1];
     const std::vector<std::string> run_flags = {"--params", "--ppm", "--seed", "--rj-ps", "--noise-mv",
-                                                "--ref-phase-ps", "--dco-offset-ppm", "--slicer-offset-mv",
+                                                "--ref-phase-ps", "--dco-offset-ppm", "--dco-drift-ppm",
+                                                "--dco-drift-rate-ppm-per-us", "--slicer-offset-mv",
                                                 "--residual-offset-mv", "--mismatch-mv", "--words-after-lock", "--write", "--trace"};
     try {
         if (command == "train")

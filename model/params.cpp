@@ -103,6 +103,7 @@ Params parse_params(const std::string &text, const std::string &origin)
         {"rscale", &params.rscale},
         {"cscale", &params.cscale},
         {"wire_scale", &params.wire_scale},
+        {"ring_base_lsb", &params.ring_base_lsb},
         {"ring_prop_big_ppm", &params.ring_prop_big_ppm},
         {"ring_prop_small_ppm", &params.ring_prop_small_ppm},
         {"ring_carry_phase_step_ps", &params.ring_carry_phase_step_ps},
@@ -147,7 +148,7 @@ Params parse_params(const std::string &text, const std::string &origin)
                 params.ring_fine_codes.push_back(code);
             }
             if (params.ring_fine_codes.front() != 0 || params.ring_fine_codes.back() != FINE_MAX)
-                reader.fail(line, "ring_fine_codes must start at 0 and end at 1023");
+                reader.fail(line, "ring_fine_codes must start at 0 and end at " + std::to_string(FINE_MAX));
         } else if (key == "ring_band") {
             int band = reader.integer(line, 1, 0, BANDS - 1);
             if (!bands.insert(band).second)
@@ -270,6 +271,8 @@ Params parse_params(const std::string &text, const std::string &origin)
                                                           " is the chain_peak code and must be '0 1'");
 
     // Values that would break the model
+    if (params.ring_base_lsb <= 0)
+        reader.fail("ring_base_lsb must be positive");
     if (params.chain_dt_ps <= 0)
         reader.fail("chain_dt_ps must be positive");
     if (params.delta_mv <= 0)

@@ -18,7 +18,7 @@ constexpr int TRIM_BITS = 7;
 constexpr int TRIM_TOP = (1 << (TRIM_BITS - 1)) - 1;
 constexpr int TRIM_BOTTOM = -(1 << (TRIM_BITS - 1));
 constexpr int TRIM_LSB_CODE = 8;
-constexpr int FINE_MAX = 1023;
+constexpr int FINE_MAX = 8191;
 
 struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -41,6 +41,8 @@ struct Params {
 
     std::vector<int> ring_fine_codes;
     std::array<std::vector<double>, BANDS> ring_band_hz;
+    // base current of the summing node in fine LSB, so that the summing current is ring_base_lsb + fine
+    double ring_base_lsb = 0;
     double ring_prop_big_ppm = 0, ring_prop_small_ppm = 0;
     double ring_carry_phase_step_ps = 0;
     std::array<double, PHASES> clock_phase_error_ps{};

@@ -18,7 +18,7 @@ namespace {
 constexpr double NEVER = std::numeric_limits<double>::infinity();
 constexpr double REF_HZ = 125e6;
 constexpr double NOMINAL_RING_PS = 250.0;
-constexpr int FINE_CARRY = 512;
+constexpr int FINE_CARRY = 4096;
 constexpr int HISTORY = 64;
 constexpr double FLL_WINDOW_PS = 1.0e6;
 constexpr long SETTLE_WORDS = 1000;
@@ -137,7 +137,7 @@ private:
     {
         const LogicOutputs &out = outputs_;
         double hz = dco_frequency_hz(params_, out.band, out.fine, out.prop_up, out.prop_dn, out.prop_big,
-                                     options_.dco_offset_ppm);
+                                     options_.dco_offset_ppm, drift_ppm_);
         freq_per_ps_ = ring_on_ ? hz * 1e-12 : 0.0;
     }
 
@@ -447,7 +447,7 @@ private:
             return;
         const LogicOutputs &out = outputs_;
         double hz = dco_frequency_hz(params_, out.band, out.fine, out.prop_up, out.prop_dn, out.prop_big,
-                                     options_.dco_offset_ppm);
+                                     options_.dco_offset_ppm, drift_ppm_);
         double error_ppm = ring_on_ ? (hz / (32.0 * REF_HZ) - 1.0) * 1e6 : std::nan("");
         char line[160];
         std::snprintf(line, sizeof line, "%.4f,%d,%d,%d,%.1f,%.4f\n", t_ * 1e-6, out.state, out.band, out.fine,
@@ -500,6 +500,13 @@ private:
             double kick_ps = crossed_up ? params_.ring_carry_phase_step_ps : -params_.ring_carry_phase_step_ps;
             phi_ -= kick_ps * freq_per_ps_;
         }
+
+        // The drift is stepped at every evaluation of the logic, at most a word clock edge apart, which leaves
+        // its ramp within a small fraction of a ppm.
+        if (!drift_start_ps_ && states_.locked >= 0 && next.state == states_.locked)
+            drift_start_ps_ = t_;
+        if (drift_start_ps_)
+            drift_ppm_ = options_.dco_drift.at((t_ - *drift_start_ps_) * 1e-6);
         update_frequency();
 
         // Sequencer milestones
@@ -509,11 +516,13 @@ private:
             if (options_.sj_uipp > 0 && !sj_start_ps_)
                 sj_start_ps_ = t_;
         }
-        if (!next.locked && previous.locked)
+        if (!next.locked && previous.locked) {
             locked_fell_ = true;
+            ++result_.locked_falls;
+        }
         if (next.fail && !previous.fail && !result_.fail_rise_ps)
             result_.fail_rise_ps = t_;
-        integral_hz_ = dco_frequency_hz(params_, next.band, next.fine, 0, 0, 0, options_.dco_offset_ppm);
+        integral_hz_ = dco_frequency_hz(params_, next.band, next.fine, 0, 0, 0, options_.dco_offset_ppm, drift_ppm_);
         if (fll_window_ && fll_ps_ >= FLL_WINDOW_PS)
             close_fll_window();
         if (next.state != previous.state) {
@@ -561,6 +570,7 @@ private:
         result_.fail = outputs_.fail;
         result_.status = outputs_.status;
         result_.final_codes = outputs_;
+        result_.dco_drift_ppm = drift_ppm_;
         result_.eye = eye_.heights(params_.slicer_sample_gain);
         result_.phase_pp_ui = result_.phase_samples ? phase_max_ - phase_min_ : 0.0;
         result_.settled_phase_pp_ui = result_.settled_phase_samples ? settled_max_ - settled_min_ : 0.0;
@@ -634,6 +644,8 @@ private:
     std::optional<double> ring_start_ps_;
     double phi_ = 0.0, freq_per_ps_ = 0.0;
     long next_step_ = 0;
+    std::optional<double> drift_start_ps_;
+    double drift_ppm_ = 0.0;
 
     bool divider_pending_ = false, divider_on_ = false, clk_1g_ = false;
     long divider_origin_ = 0;
@@ -677,6 +689,14 @@ RunResult run_link(const Params &params, const RunOptions &options, Logic &logic
 {
     LinkRun run(params, options, logic, states);
     return run.run();
+}
+
+long drift_words(const RunOptions &options)
+{
+    if (options.dco_drift.ppm == 0.0)
+        return 0;
+    double word_ps = 32.0 * UI_PS / (1.0 + options.ppm * 1e-6);
+    return long(std::ceil((options.dco_drift.ramp_us() + DRIFT_HOLD_US) * 1e6 / word_ps));
 }
 
 namespace {

@@ -23,6 +23,7 @@ struct RunOptions {
     double mismatch_mv = 0.0;
     double ring_start_ps = 0.0;
     double dco_offset_ppm = 0.0;
+    DcoDrift dco_drift;
     std::array<double, SLICERS> offset_extra_mv{};
     // Offset that calibration does not see (left after trim), added outside calibration mode only
     std::array<double, SLICERS> residual_offset_mv{};
@@ -68,12 +69,14 @@ struct RunResult {
     bool fail = false;
     unsigned status = 0;
     std::optional<double> locked_rise_ps;
+    long locked_falls = 0;
     std::optional<double> fail_rise_ps;
     std::optional<double> lock_time_ps;
     double end_ps = 0.0;
 
     LogicOutputs final_codes;
     std::optional<double> fll_residual_ppm;
+    double dco_drift_ppm = 0.0;
     std::vector<int> states_seen;
 
     double word_clock_min_mhz = 0.0;
@@ -114,6 +117,10 @@ struct RunResult {
 };
 
 RunResult run_link(const Params &params, const RunOptions &options, Logic &logic, const StateCodes &states);
+
+// Words after lock that cover the DCO drift's ramp and a hold of DRIFT_HOLD_US, at the word rate of the data
+constexpr double DRIFT_HOLD_US = 20.0;
+long drift_words(const RunOptions &options);
 
 // Sub-eye heights for a pattern sampled at listed instants (the eye subcommand)
 struct SymbolAt {

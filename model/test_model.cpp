@@ -18,6 +18,7 @@
 #include <functional>
 #include <memory>
 #include <sstream>
+#include <tuple>
 
 using namespace model;
 
@@ -84,6 +85,8 @@ TEST(Params, SyntheticFileLoads)
     Params params = synthetic();
     EXPECT_EQ(params.corner, "synthetic");
     EXPECT_EQ(params.ring_fine_codes.size(), 3u);
+    EXPECT_EQ(params.ring_fine_codes.back(), 8191);
+    EXPECT_DOUBLE_EQ(params.ring_base_lsb, 5888.0);
     EXPECT_DOUBLE_EQ(params.ring_band_hz[8][0], 4.0e9);
     EXPECT_DOUBLE_EQ(params.slicer_offset_mv[0], 10.0);
     EXPECT_EQ(params.chain_pulse[1].mv.size(), 5u);
@@ -94,6 +97,7 @@ TEST(Params, MissingKeyFails)
     std::string text = synthetic_text();
     EXPECT_THROW(parse_params(without_line(text, "delta_mv")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "ring_band 7 ")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_pulse 31 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "chain_compression 0 ")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "corner")), ParamError);
@@ -130,7 +134,15 @@ TEST(Params, GarbledKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "delta_mv", "delta_mv nan")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "clock_phase_error_ps", "clock_phase_error_ps 0 0 0")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "ring_band 3 ", "ring_band 3 2e9 2.1e9")), ParamError);
-    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 600 512 1023")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 600 512 8191")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 512 1023")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 5888 8192")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb", "ring_base_lsb 58B8")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb", "ring_base_lsb")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb", "ring_base_lsb 5888 7552")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb", "ring_base_lsb 0")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb", "ring_base_lsb -5888")), ParamError);
+    EXPECT_THROW(parse_params(text + "ring_base_lsb 5888\n"), ParamError);
     EXPECT_THROW(parse_params(text + "delta_mv 50\n"), ParamError);
     EXPECT_THROW(parse_params(text + "delta_volts 0.05\n"), ParamError);
     EXPECT_THROW(parse_params(text + "ring_band 2 2e9 2.1e9 2.2e9\n"), ParamError);
@@ -418,26 +430,139 @@ TEST(Stamp, CountsEighthsOfARingCycle)
 
 // Ring
 
-TEST(Ring, FrequencyBetweenCharacterisedCodes)
+TEST(Ring, FrequencyIsAPowerOfTheSummingCurrent)
 {
+    // Band 8 runs as the square root of 5888 + fine, from 4 GHz at fine 0
     Params params = synthetic();
     EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 0), 4.0e9);
-    EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 256), 4.1e9);
-    EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 1023), 4.4e9);
+    EXPECT_NEAR(ring_frequency_hz(params, 8, 2944), 4.0e9 * std::sqrt(1.5), 10.0);
+    EXPECT_NEAR(ring_frequency_hz(params, 8, 5888), 4.0e9 * std::sqrt(2.0), 10.0);
+    EXPECT_NEAR(ring_frequency_hz(params, 8, 7000), 4.0e9 * std::sqrt(12888.0 / 5888.0), 10.0);
+    EXPECT_NEAR(ring_frequency_hz(params, 8, 8191), 4.0e9 * std::sqrt(14079.0 / 5888.0), 10.0);
+    EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 9000), ring_frequency_hz(params, 8, 8191));
+    EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, -1), 4.0e9);
+
+    // A straight line between the codes either side would be 1.4% low at 2944
+    double line = 0.5 * (4.0e9 + params.ring_band_hz[8][1]);
+    EXPECT_GT(ring_frequency_hz(params, 8, 2944) - line, 0.01 * line);
+}
+
+TEST(Ring, EachPairOfCodesHasItsOwnPower)
+{
+    // Square of the current up to fine 5888 and flat above it
+    Params kinked = parse_params(without_line(synthetic_text(), "ring_band 8 ", "ring_band 8 4e9 16e9 16e9"));
+    EXPECT_NEAR(ring_frequency_hz(kinked, 8, 2944), 9.0e9, 1e-3);
+    EXPECT_NEAR(ring_frequency_hz(kinked, 8, 5888), 16.0e9, 1e-3);
+    EXPECT_NEAR(ring_frequency_hz(kinked, 8, 7000), 16.0e9, 1e-3);
+
+    // Two codes, the square of the current over the whole band
+    std::string text = without_line(synthetic_text(), "ring_fine_codes", "ring_fine_codes 0 8191");
+    for (int band = 0; band < BANDS; ++band) {
+        double top = 1e9 * std::pow(14079.0 / 5888.0, 2.0);
+        text = without_line(text, "ring_band " + std::to_string(band) + " ",
+                            "ring_band " + std::to_string(band) + " 1e9 " + std::to_string(top));
+    }
+    Params two = parse_params(text);
+    EXPECT_NEAR(ring_frequency_hz(two, 8, 2944), 2.25e9, 10.0);
+    EXPECT_NEAR(ring_frequency_hz(two, 8, 5888), 4.0e9, 10.0);
+}
+
+TEST(Ring, ProportionalStepOffsetAndDrift)
+{
+    Params params = synthetic();
     EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 1, 0, 1, 0.0), 4.004e9, 1.0);
     EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 0, 1, 0, 0.0), 3.999e9, 1.0);
     EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 0, 0, 0, 1000.0), 4.004e9, 1.0);
+    EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 0, 0, 0, 1000.0, -500.0), 4.0e9 * 1.001 * 0.9995, 1.0);
+    EXPECT_NEAR(dco_frequency_hz(params, 8, 0, 0, 0, 0, 0.0, 200000.0), 4.8e9, 1.0);
+}
+
+TEST(Ring, DriftRampsAndHolds)
+{
+    DcoDrift up{200000.0, 250.0};
+    EXPECT_DOUBLE_EQ(up.ramp_us(), 800.0);
+    EXPECT_DOUBLE_EQ(up.at(-1.0), 0.0);
+    EXPECT_DOUBLE_EQ(up.at(0.0), 0.0);
+    EXPECT_DOUBLE_EQ(up.at(40.0), 10000.0);
+    EXPECT_DOUBLE_EQ(up.at(800.0), 200000.0);
+    EXPECT_DOUBLE_EQ(up.at(1000.0), 200000.0);
+
+    DcoDrift down{-200000.0, -250.0};
+    EXPECT_DOUBLE_EQ(down.ramp_us(), 800.0);
+    EXPECT_DOUBLE_EQ(down.at(40.0), -10000.0);
+    EXPECT_DOUBLE_EQ(down.at(1000.0), -200000.0);
+
+    EXPECT_DOUBLE_EQ(DcoDrift{}.at(100.0), 0.0);
+    EXPECT_DOUBLE_EQ(DcoDrift{}.ramp_us(), 0.0);
+}
+
+TEST(Ring, DriftOfMixedSignsIsRefused)
+{
+    EXPECT_TRUE((DcoDrift{}).valid());
+    EXPECT_TRUE((DcoDrift{20.0, 250.0}).valid());
+    EXPECT_TRUE((DcoDrift{-20.0, -250.0}).valid());
+    EXPECT_FALSE((DcoDrift{20.0, -250.0}).valid());
+    EXPECT_FALSE((DcoDrift{-20.0, 250.0}).valid());
+    EXPECT_FALSE((DcoDrift{20.0, 0.0}).valid());
+    EXPECT_FALSE((DcoDrift{0.0, 250.0}).valid());
+    EXPECT_FALSE((DcoDrift{std::nan(""), 250.0}).valid());
+}
+
+TEST(Ring, DriftWordsCoverTheRampAndHold)
+{
+    RunOptions run;
+    EXPECT_EQ(drift_words(run), 0);
+    run.dco_drift = {200000.0, 250.0};
+    EXPECT_EQ(drift_words(run), 410000);
+    run.dco_drift = {-200000.0, -250.0};
+    EXPECT_EQ(drift_words(run), 410000);
+
+    // fast data takes the word clock with it, so more words pass in the same time
+    run.ppm = -300.0;
+    EXPECT_NEAR(double(drift_words(run)), 409877.0, 1.0);
+    run.ppm = 300.0;
+    EXPECT_NEAR(double(drift_words(run)), 410123.0, 1.0);
+}
+
+// The word clock follows the drift from the first entry to LOCKED, and never without it
+TEST(Ring, WordClockFollowsTheDrift)
+{
+    Params params = synthetic();
+    const int locked_state = 9;
+    for (auto [drift, state, reached] : {std::tuple<double, int, double>{1000.0, locked_state, 1000.0},
+                                         {-1000.0, locked_state, -1000.0},
+                                         {1000.0, locked_state - 1, 0.0}}) {
+        ScriptedLogic logic;
+        logic.held.dco_en = true;
+        logic.held.div_rst = false;
+        logic.held.band = 8;
+        logic.held.state = state;
+        std::vector<double> rises;
+        bool last = false;
+        logic.watch = [&](const LogicInputs &inputs, double time_ps) {
+            if (inputs.clk_word && !last)
+                rises.push_back(time_ps);
+            last = inputs.clk_word;
+        };
+        RunOptions run = short_run(100000.0);
+        // reached within 10 ns
+        run.dco_drift = {drift, 100.0 * drift};
+        RunResult result = run_link(params, run, logic, StateCodes{-1, locked_state, -1});
+        ASSERT_GT(rises.size(), 40u);
+        EXPECT_NEAR(rises[40] - rises[39], 2000.0 / (1.0 + reached * 1e-6), 1e-6) << drift << " in state " << state;
+        EXPECT_DOUBLE_EQ(result.dco_drift_ppm, reached);
+    }
 }
 
 TEST(Ring, PhaseAfterAKnownTime)
 {
-    // Ring at 4.1 GHz, enabled at time 0 and started 100 ps later
+    // Ring at 4.9 GHz (band 8 at fine 2944), enabled at time 0 and started 100 ps later
     Params params = synthetic();
     ScriptedLogic logic;
     logic.held.dco_en = true;
     logic.held.div_rst = true;
     logic.held.band = 8;
-    logic.held.fine = 256;
+    logic.held.fine = 2944;
 
     // Read each stamp on the falling reference edge, 4 ns after the rising edge that took it
     std::vector<std::pair<double, unsigned>> stamps;
@@ -453,7 +578,7 @@ TEST(Ring, PhaseAfterAKnownTime)
 
     ASSERT_GT(stamps.size(), 20u);
     for (const auto &[edge_ps, stamp] : stamps) {
-        double phi = 4.1e9 * 1e-12 * (edge_ps - 100.0);
+        double phi = 4.0e9 * std::sqrt(1.5) * 1e-12 * (edge_ps - 100.0);
         long expected = long(std::floor(8.0 * phi)) % 2048;
         EXPECT_EQ(gray_decode(stamp), unsigned(expected)) << edge_ps;
     }

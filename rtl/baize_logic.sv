@@ -18,7 +18,7 @@ module baize_logic (
     output logic         dco_en,
     output logic         div_rst,
     output logic [3:0]   band,
-    output logic [9:0]   fine,
+    output logic [12:0]  fine,
     output logic         prop_up,
     output logic         prop_dn,
     output logic         prop_big,
@@ -44,9 +44,10 @@ module baize_logic (
     localparam logic [3:0] GAIN_TOUCH = 4'd11;
     localparam logic [3:0] NO_CLOCK = 4'd12;
 
-    // Band search compares at three quarters of the fine range, because adjacent bands overlap by only a
-    // third of a band at the slow corners and a search at mid-range can step past the target.
-    localparam logic [17:0] SEARCH = 18'd768 << 8;
+    // Band search compares at fine 3584. A band spans about 1.8 to 2.2:1 in frequency, so the trained code
+    // lands between about 2684 and 3584 and keeps about 1.28:1 of range above and below it for the die to
+    // warm, cool or see its supply move after training.
+    localparam logic [20:0] SEARCH = 21'd3584 << 8;
 
     logic         word_rst_n;
     logic [4:0]   beat;
@@ -84,7 +85,7 @@ module baize_logic (
     logic         clear;
     logic         inject;
     logic [3:0]   band_set;
-    logic [9:0]   fine_set;
+    logic [12:0]  fine_set;
     logic [4:0]   gain_set;
     logic [2:0]   peak_set;
     logic [4:0]   mon_set;
@@ -104,16 +105,16 @@ module baize_logic (
     logic [10:0]  stamp_high;
 
     logic         fll_load;
-    logic [17:0]  fll_value;
+    logic [20:0]  fll_value;
     logic         fll_done;
     logic [15:0]  fll_error;
 
     logic         vote_up;
     logic         vote_dn;
     logic         loop_load;
-    logic [17:0]  loop_value;
-    logic [17:0]  integral;
-    logic [9:0]   fine_loop;
+    logic [20:0]  loop_value;
+    logic [20:0]  integral;
+    logic [12:0]  fine_loop;
     logic         lock;
     logic         balanced;
     logic         window_pass;
@@ -233,7 +234,7 @@ module baize_logic (
         .gain           (gain),
         .trained        ({3'd0, peak_at_end, 1'b0, peak_found, 3'd0, gain_found}),
         .analog         ({prop_big, prop_dn, prop_up, cal_mode, 1'b0, peak, 3'd0, mon_level}),
-        .integral       (integral[17:2]),
+        .integral       (integral[20:5]),
         .cycles_low     (cycles_low),
         .cycles_high    (cycles_high),
         .stamp_low      (stamp_low),
@@ -424,7 +425,7 @@ module baize_logic (
     always_ff @(posedge clk_word or negedge word_rst_n)
         if (!word_rst_n) begin
             band <= '0;
-            fine <= 10'd512;
+            fine <= 13'd4096;
             gain <= 5'd8;
             peak <= 3'd5;
             mon_level <= 5'd16;

@@ -8,28 +8,28 @@ module frequency_loop (
     input  logic [10:0]        delta,
     input  logic [1:0]         gain_shift,
     input  logic [3:0]         tolerance,
-    input  logic [17:0]        integral,
+    input  logic [20:0]        integral,
     output logic               load,
-    output logic [17:0]        load_value,
+    output logic [20:0]        load_value,
     output logic               done,
     output logic signed [15:0] error_sum
 );
 
     localparam logic signed [12:0] TARGET = 13'sd512;
     localparam logic signed [12:0] LIMIT = 13'sd127;
-    localparam logic signed [21:0] TOP = 22'sh3ffff;
+    localparam logic signed [24:0] TOP = 25'sh1fffff;
 
     logic                averaging;
     logic                finished;
     logic [5:0]          count;
     logic signed [12:0]  offset;
     logic signed [7:0]   error;
-    logic signed [21:0]  moved;
-    logic [17:0]         next;
+    logic signed [24:0]  moved;
+    logic [20:0]         next;
     logic signed [11:0]  block_sum;
     logic signed [11:0]  block_next;
-    logic [23:0]         code_sum;
-    logic [23:0]         code_next;
+    logic [26:0]         code_sum;
+    logic [26:0]         code_next;
     logic signed [15:0]  error_next;
     logic signed [15:0]  error_total;
     logic [11:0]         block_size;
@@ -41,8 +41,8 @@ module frequency_loop (
 
     // Step the code against the error every stamp. The code follows the phase of the
     // stamp, so the average code over a window is the frequency to within one quantum.
-    assign moved = $signed({4'b0000, integral}) - ($signed({{14{error[7]}}, error}) <<< (5'd8 + {3'd0, gain_shift}));
-    assign next = moved < 0 ? '0 : moved > TOP ? TOP[17:0] : moved[17:0];
+    assign moved = $signed({4'b0000, integral}) - ($signed({{17{error[7]}}, error}) <<< (5'd8 + {3'd0, gain_shift}));
+    assign next = moved < 0 ? '0 : moved > TOP ? TOP[20:0] : moved[20:0];
 
     assign block_next = block_sum + {{4{error[7]}}, error};
     assign code_next = code_sum + {6'd0, next};
@@ -100,7 +100,7 @@ module frequency_loop (
                         error_total <= '0;
                         averaging <= 1'b0;
                         if (total_size <= {12'd0, tolerance}) begin
-                            load_value <= code_next[23:6];
+                            load_value <= code_next[26:6];
                             finished <= 1'b1;
                             done <= 1'b1;
                         end

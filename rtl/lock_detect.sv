@@ -8,21 +8,21 @@ module lock_detect (
     input  logic        pairs,
     input  logic        prop_up,
     input  logic        prop_dn,
-    input  logic [17:0] integral,
+    input  logic [20:0] integral,
     output logic        lock,
     output logic        balanced
 );
 
-    localparam logic [18:0] QUIET = 19'd256;
+    localparam logic [21:0] QUIET = 22'd256;
 
     logic [7:0]  words;
     logic [7:0]  last_word;
     logic [7:0]  ups;
     logic [7:0]  downs;
-    logic [17:0] start;
+    logic [20:0] start;
     logic [8:0]  total;
     logic [7:0]  spread;
-    logic [18:0] drift;
+    logic [21:0] drift;
     logic        quiet;
     logic        pass;
     logic [7:0]  last_ups;

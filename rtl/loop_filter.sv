@@ -8,21 +8,21 @@ module loop_filter (
     input  logic        prop_up,
     input  logic        prop_dn,
     input  logic        load,
-    input  logic [17:0] load_value,
-    output logic [17:0] integral,
-    output logic [9:0]  fine
+    input  logic [20:0] load_value,
+    output logic [20:0] integral,
+    output logic [12:0] fine
 );
 
-    localparam logic [17:0] MIDDLE = 18'd512 << 8;
-    localparam logic [18:0] TOP = 19'h3ffff;
+    localparam logic [20:0] MIDDLE = 21'd4096 << 8;
+    localparam logic [21:0] TOP = 22'h1fffff;
 
-    logic [18:0] step;
-    logic [18:0] raised;
-    logic [18:0] lowered;
+    logic [21:0] step;
+    logic [21:0] raised;
+    logic [21:0] lowered;
     logic [7:0]  residue;
     logic [8:0]  residue_sum;
 
-    assign step = 19'd1 << shift;
+    assign step = 22'd1 << shift;
     assign raised = {1'b0, integral} + step;
     assign lowered = {1'b0, integral} - step;
 
@@ -33,9 +33,9 @@ module loop_filter (
         else if (load)
             integral <= load_value;
         else if (enable && prop_up)
-            integral <= raised > TOP ? TOP[17:0] : raised[17:0];
+            integral <= raised > TOP ? TOP[20:0] : raised[20:0];
         else if (enable && prop_dn)
-            integral <= lowered[18] ? '0 : lowered[17:0];
+            integral <= lowered[21] ? '0 : lowered[20:0];
 
     // first-order sigma-delta on the fraction
     assign residue_sum = {1'b0, residue} + {1'b0, integral[7:0]};
@@ -43,13 +43,13 @@ module loop_filter (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             residue <= '0;
-            fine <= 10'd512;
+            fine <= 13'd4096;
         end else begin
             residue <= residue_sum[7:0];
-            if (residue_sum[8] && integral[17:8] != 10'h3ff)
-                fine <= integral[17:8] + 10'd1;
+            if (residue_sum[8] && integral[20:8] != 13'h1fff)
+                fine <= integral[20:8] + 13'd1;
             else
-                fine <= integral[17:8];
+                fine <= integral[20:8];
         end
 
 endmodule

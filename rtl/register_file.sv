@@ -23,7 +23,7 @@ module register_file (
 
     // settings
     output logic [3:0]   band_set,
-    output logic [9:0]   fine_set,
+    output logic [12:0]  fine_set,
     output logic [4:0]   gain_set,
     output logic [2:0]   peak_set,
     output logic [4:0]   mon_set,
@@ -37,7 +37,7 @@ module register_file (
     // read-back
     input  logic [15:0]  status,
     input  logic [3:0]   band,
-    input  logic [9:0]   fine,
+    input  logic [12:0]  fine,
     input  logic [4:0]   gain,
     input  logic [15:0]  trained,
     input  logic [15:0]  analog,
@@ -86,7 +86,7 @@ module register_file (
 
     assign {loopback, cal_force, trim_manual, gain_manual, fine_manual, band_manual, halt} = control;
     assign trim_index = reg_addr[4:0];
-    assign unused = ^reg_wdata[15:11];
+    assign unused = ^reg_wdata[15:13];
 
     // writes
     always_ff @(posedge clk or negedge rst_n)
@@ -97,7 +97,7 @@ module register_file (
             clear <= 1'b0;
             inject <= 1'b0;
             band_set <= 4'd0;
-            fine_set <= 10'd512;
+            fine_set <= 13'd4096;
             gain_set <= 5'd8;
             peak_set <= 3'd5;
             mon_set <= 5'd16;
@@ -115,7 +115,7 @@ module register_file (
                 case (reg_addr)
                     CONTROL:  {peak_manual, control} <= {reg_wdata[10], reg_wdata[7:1]};
                     BAND_SET: band_set <= reg_wdata[3:0];
-                    FINE_SET: fine_set <= reg_wdata[9:0];
+                    FINE_SET: fine_set <= reg_wdata[12:0];
                     GAIN_SET: gain_set <= reg_wdata[4:0];
                     PEAK:     peak_set <= reg_wdata[2:0];
                     MON:      mon_set <= reg_wdata[4:0];
@@ -134,14 +134,14 @@ module register_file (
             CONTROL:         read_value = {5'd0, peak_manual, 2'd0, control, 1'b0};
             STATUS:          read_value = status;
             BAND_SET:        read_value = {12'd0, band_set};
-            FINE_SET:        read_value = {6'd0, fine_set};
+            FINE_SET:        read_value = {3'd0, fine_set};
             GAIN_SET:        read_value = {11'd0, gain_set};
             PEAK:            read_value = {13'd0, peak_set};
             MON:             read_value = {11'd0, mon_set};
             CDR_LOOP:        read_value = {6'd0, lock_size, track_shift, acquire_shift};
             FLL_LOOP:        read_value = {8'd0, fll_tolerance, 2'd0, fll_gain_shift};
             BAND:            read_value = {12'd0, band};
-            FINE:            read_value = {6'd0, fine};
+            FINE:            read_value = {3'd0, fine};
             GAIN:            read_value = {11'd0, gain};
             ANALOG:          read_value = analog;
             INTEGRAL:        read_value = integral;

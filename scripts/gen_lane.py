@@ -11,6 +11,7 @@ SLICERS = [(f"d{p}_{kind}", pair, f"clk{2 * p}") for p in range(4)
            for kind, pair in (("lo", "lo"), ("mid", "mid"), ("hi", "hi"), ("mon", "mon"))]
 SLICERS += [(f"e{p}", "mid", f"clk{2 * p + 1}") for p in range(4)]
 TRIM_BITS = 7
+FINE_BITS = 13
 
 
 def bus(name, width):
@@ -24,7 +25,7 @@ def trims():
 def ports():
     # Supplies lead the list, because ngspice 45 renames a node that matches a .param name (vdd)
     # when it stands past the 100th node of a line.
-    return (["vdd", "vss", "rxp", "rxn", "iref", "dco_en", "div_rst"] + bus("band", 4) + bus("fine", 10)
+    return (["vdd", "vss", "rxp", "rxn", "iref", "dco_en", "div_rst"] + bus("band", 4) + bus("fine", FINE_BITS)
             + ["prop_up", "prop_dn", "prop_big"] + bus("peak", 3) + bus("gain", 5) + bus("mon", 5)
             + trims() + ["cal_mode"] + bus("dout", 80) + ["clk_1g", "clk_word"])
 
@@ -70,7 +71,7 @@ def main():
     inst("Xladder", ["vp", "vn", "hip", "hin", "midp", "midn", "lop", "lon", "monp", "monn"] + bus("mon", 5)
          + ["cal_mode", "ib_tap", "vdd", "vss"], "tap_ladder", "tap ladder")
     body.append("")
-    inst("Xring", ["dco_en"] + bus("band", 4) + bus("fine", 10) + ["prop_up", "prop_dn", "prop_big", "ib_dco"]
+    inst("Xring", ["dco_en"] + bus("band", 4) + bus("fine", FINE_BITS) + ["prop_up", "prop_dn", "prop_big", "ib_dco"]
          + bus("ph", 8) + ["vdd", "vss"], "ring_dco", "clocks")
     inst("Xclkbuf", bus("ph", 8) + bus("clk", 8) + ["vdd", "vss"], "clk_buf")
     body.append("")

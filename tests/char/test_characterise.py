@@ -395,12 +395,22 @@ class Calibration(unittest.TestCase):
 class Ring(unittest.TestCase):
     def test_fine_slope_and_code(self):
         print("test: fine slope, code and band")
-        codes = [0, 1023]
-        freqs = [3.6e9, 4.1e9]
-        self.assertAlmostEqual(c.frequency_at(codes, freqs, 511.5), 3.85e9)
-        self.assertAlmostEqual(c.fine_slope_ppm(codes, freqs, 0), 1e6 * 0.5e9 / 1023 / 3.6e9)
-        self.assertEqual(c.code_for(codes, freqs, 3.6e9), 0)
-        self.assertIsNone(c.code_for(codes, freqs, 4.2e9))
+        codes = [0, 8191]
+        base = c.RING_BASE_LSB
+        alpha = 0.8
+        freqs = [3.0e9, 3.0e9 * ((base + 8191) / base) ** alpha]
+        middle = 3.0e9 * ((base + 3584) / base) ** alpha
+        self.assertAlmostEqual(c.frequency_at(codes, freqs, 3584) / middle, 1.0, places=12)
+        chord = freqs[0] + (freqs[1] - freqs[0]) * 3584 / 8191
+        self.assertGreater(middle / chord - 1, 0.01)
+        self.assertAlmostEqual(c.fine_slope_ppm(codes, freqs, 0), 1e6 * alpha / base, places=6)
+        self.assertAlmostEqual(c.fine_slope_ppm(codes, freqs, 8191), 1e6 * alpha / (base + 8191), places=6)
+        self.assertEqual(c.code_for(codes, freqs, 3.0e9), 0)
+        self.assertEqual(c.code_for(codes, freqs, middle), 3584)
+        self.assertIsNone(c.code_for(codes, freqs, 1.01 * freqs[1]))
+        for bad in ([3.0e9, 3.0e9], [4.0e9, 3.0e9], [0.0, 3.0e9]):
+            with self.assertRaises(c.CharError):
+                c.frequency_at(codes, bad, 100)
         three = [0, 512, 1023]
         quad = [3.6e9 + 1e5 * x + 50 * x * x for x in three]
         self.assertAlmostEqual(c.fine_slope_ppm(three, quad, 512), 1e6 * (1e5 + 100 * 512) / quad[1], places=6)
@@ -409,10 +419,10 @@ class Ring(unittest.TestCase):
         print("test: band holding 4 GHz, in both orders")
         a = {0: [3.5e9, 4.05e9], 1: [3.8e9, 4.3e9], 2: [4.4e9, 5e9]}
         b = {1: [3.8e9, 4.3e9], 0: [3.5e9, 4.05e9], 2: [4.4e9, 5e9]}
-        self.assertEqual(c.band_for(a, [0, 1023], 4e9), 1)
-        self.assertEqual(c.band_for(b, [0, 1023], 4e9), 1)
+        self.assertEqual(c.band_for(a, [0, 8191], 4e9), 1)
+        self.assertEqual(c.band_for(b, [0, 8191], 4e9), 1)
         with self.assertRaises(c.CharError):
-            c.band_for({0: [1e9, 2e9]}, [0, 1023], 4e9)
+            c.band_for({0: [1e9, 2e9]}, [0, 8191], 4e9)
 
     def test_carry_kick(self):
         print("test: carry kick against a frequency step")

@@ -4,7 +4,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 260;
+    localparam int OUTPUT_BITS = 263;
 
     logic         clk_word = 1'b0;
     logic         ref_clk = 1'b0;
@@ -26,7 +26,7 @@ module reset_test;
     logic         dco_en;
     logic         div_rst;
     logic [3:0]   band;
-    logic [9:0]   fine;
+    logic [12:0]  fine;
     logic         prop_up;
     logic         prop_dn;
     logic         prop_big;

@@ -8,6 +8,10 @@ module selfcheck;
     localparam real TRIM_LSB = 0.05;
     localparam real NOISE = 0.02;
 
+    // ring frequency as a power of the summing current, base current in fine LSB
+    localparam real FINE_BASE = 5888.0;
+    localparam real FINE_EXPONENT = 0.75;
+
     logic         clk_word = 1'b0;
     logic         ref_clk = 1'b0;
     logic         rst_n = 1'b1;
@@ -26,7 +30,7 @@ module selfcheck;
     logic         dco_en;
     logic         div_rst;
     logic [3:0]   band;
-    logic [9:0]   fine;
+    logic [12:0]  fine;
     logic         prop_up;
     logic         prop_dn;
     logic         prop_big;
@@ -41,7 +45,6 @@ module selfcheck;
     // lane settings of the present case
     real    band_base_ghz = 2.3;
     real    band_ratio = 1.055;
-    real    fine_ppm = 120.0;
     real    gain_scale = 0.95;
     real    ui_ns = 0.0625;
     real    offset [20];
@@ -59,7 +62,12 @@ module selfcheck;
         real prop;
         prop = prop_up ? 1.0 : prop_dn ? -1.0 : 0.0;
         prop = prop * (prop_big ? 1000.0e-6 : 250.0e-6);
-        return band_base_ghz * (band_ratio ** band) * (1.0 + (fine - 512.0) * fine_ppm * 1.0e-6) * (1.0 + prop);
+        return band_ghz(fine) * (1.0 + prop);
+    endfunction
+
+    // band frequency at a fine code, band_base_ghz in band 0 at the band search code
+    function automatic real band_ghz(input real code);
+        return band_base_ghz * (band_ratio ** band) * (((FINE_BASE + code) / (FINE_BASE + 3584.0)) ** FINE_EXPONENT);
     endfunction
 
     // PRBS7 symbols, Gray map 00 -3, 01 -1, 11 +1, 10 +3
@@ -202,8 +210,7 @@ module selfcheck;
                      $realtime / 1000.0, dut.state, band, fine, gain, ring_ghz, prop_big);
             if (last_state == 4'd2)
                 $display("selfcheck: frequency loop left %.1f ppm from 4 GHz",
-                         (band_base_ghz * (band_ratio ** band) *
-                          (1.0 + (dut.integral / 256.0 - 512.0) * fine_ppm * 1.0e-6) / 4.0 - 1.0) * 1.0e6);
+                         (band_ghz(dut.integral / 256.0) / 4.0 - 1.0) * 1.0e6);
         end
         last_state <= dut.state;
     end

@@ -18,7 +18,7 @@ The host's `iref` must be a bandgap voltage over a resistor of the tap type, so 
 
 ## Clocking
 
-A four-stage pseudo-differential ring runs from a PMOS header current into a shared rail. Its 4-bit band code sets exact current ratios in switched mirror segments, and the 10-bit fine DAC and the two-level proportional step add to the base current ahead of the band mirrors, so that every band has the same fine span. While `dco_en` is low the first stage is cut off and ph0 is held low, so the ring starts from the enable edge. Eight level-restoring buffers give `clk0` to `clk7`, where `clk`k rises k/8 of a period after `clk0`.
+A four-stage pseudo-differential ring runs from a PMOS header current into a shared rail. Its 4-bit band code sets exact current ratios in switched mirror segments, and the 13-bit fine DAC and the two-level proportional step add to the base current ahead of the band mirrors, so that every band has the same fine span. The base is 5888 fine LSB of 39 nA, so a band spans 2.39:1 in summing current, about 1.4 to 2.0:1 in frequency, and the fine step is 9.5 to 166 ppm over the range (ring bench). The band search compares at fine 3584 and keeps the first band that reaches 4 GHz there, so the trained code lies between about 2700 and 3584. From there the fine range holds 4 GHz while the die moves anywhere from −40 to 125 °C and 0.665 to 0.735 V after training, although the ring's frequency at fixed codes moves by up to 1.28:1 over that range (`ring_drift` below), so the lane need not train again when the die warms or its supply moves. The phase loop's integral follows such a drift at up to about 370 ppm/µs (1/64 code a word at the top of the fine range), far faster than the die's temperature moves, but a supply step faster than that is not tracked. While `dco_en` is low the first stage is cut off and ph0 is held low, so the ring starts from the enable edge. Eight level-restoring buffers give `clk0` to `clk7`, where `clk`k rises k/8 of a period after `clk0`.
 
 Data phase p (0 to 3) uses `clk`(2p) for its lo, mid, hi and monitor slicers, and edge slicer p uses `clk`(2p+1), between data phases p and p+1. Symbol n is sampled by data phase n mod 4.
 
@@ -45,7 +45,7 @@ The training logic (`rtl/baize_logic.sv`, module `baize_logic`) brings the lane 
 | `locked`, `fail`, `status[3:0]` | out | `clk_word` | sequencer state (the watchdog drives `fail` and `status` without a word clock) |
 | `dco_en` | out | `ref_clk` | ring enable |
 | `div_rst` | out | `ref_clk` | divider reset, active high (the lane's `rst`) |
-| `band[3:0]`, `fine[9:0]` | out | `clk_word` | ring band and fine codes |
+| `band[3:0]`, `fine[12:0]` | out | `clk_word` | ring band and fine codes |
 | `prop_up`, `prop_dn`, `prop_big` | out | `clk_word` | proportional step of the DCO and its size |
 | `peak[2:0]`, `gain[4:0]`, `mon_level[4:0]` | out | `clk_word` | CTLE peaking, VGA gain, monitor threshold |
 | `trim[139:0]` | out | `clk_word` | signed 7-bit trim of slicer i in `trim[7i+6:7i]` |
@@ -62,17 +62,17 @@ Every register is 16 bits. Unlisted addresses and bits read 0, and writes to rea
 | 0x00 | CONTROL | rw | 0 start training (write 1, reads 0), 1 halt in RESET, 2 manual band, 3 manual fine (also holds `prop_up` and `prop_dn` low), 4 manual gain (the gain calibration holds its code at GAIN_SET and takes no gain step, and the peaking loop holds its code at PEAK), 5 manual trims, 6 force `cal_mode`, 7 PRBS loopback, 8 clear PRBS counters (write 1), 9 inject a PRBS error (write 1), 10 manual peaking (the peaking loop holds its code at PEAK and ends each peaking window, and STATUS bit 13 stays clear) | 0 |
 | 0x01 | STATUS | ro | 3:0 state, 7:4 fail code, 8 fail, 9 locked, 10 watchdog fail, 11 last lock-detect window passed, 12 `prop_big`, 13 peaking code held at an end of its range | |
 | 0x02 | BAND_SET | rw | 3:0 band in manual mode | 0 |
-| 0x03 | FINE_SET | rw | 9:0 fine code in manual mode | 512 |
+| 0x03 | FINE_SET | rw | 12:0 fine code in manual mode | 4096 |
 | 0x04 | GAIN_SET | rw | 4:0 gain in manual mode and start of the gain calibration | 8 |
 | 0x05 | PEAK | rw | 2:0 CTLE peaking in manual mode and start of the peaking adaptation | 5 |
 | 0x06 | MON | rw | 4:0 monitor threshold | 16 |
 | 0x07 | CDR_LOOP | rw | 3:0 integral step exponent in acquisition, 7:4 integral step exponent while tracking, 9:8 lock-detect window (16 × 2^n words) | 4, 2, 1 |
 | 0x08 | FLL_LOOP | rw | 1:0 frequency-loop gain exponent (codes per quantum), 7:4 tolerance in quanta | 2, 2 |
 | 0x09 | BAND | ro | 3:0 `band` | |
-| 0x0a | FINE | ro | 9:0 `fine` | |
+| 0x0a | FINE | ro | 12:0 `fine` | |
 | 0x0b | GAIN | ro | 4:0 `gain` | |
 | 0x0c | ANALOG | ro | 4:0 `mon_level`, 10:8 `peak`, 12 `cal_mode`, 13 `prop_up`, 14 `prop_dn`, 15 `prop_big` | |
-| 0x0d | INTEGRAL | ro | integral register bits 17:2 (fine code with 6 fractional bits) | |
+| 0x0d | INTEGRAL | ro | integral register bits 20:5 (fine code with 3 fractional bits) | |
 | 0x0e | BAND_CYCLES | ro | 7:0 lowest, 15:8 highest word-cycle count in a 16 ns tick seen in band search | |
 | 0x0f | BAND_STAMP_LOW | ro | 10:0 lowest stamp difference seen in band search | |
 | 0x10 | BAND_STAMP_HIGH | ro | 10:0 highest stamp difference seen in band search | |
@@ -93,8 +93,8 @@ After reset the logic trains on its own. It searches the ring band, locks the ri
 
 | State | Code | What it does | Leaves to | Time-out (ticks) | Fail code on time-out |
 |---|---|---|---|---|---|
-| RESET | 0 | loads fine 768, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
-| BAND | 1 | band search at fine 768 | FLL | 62 (0.99 µs) | 1 |
+| RESET | 0 | loads fine 3584, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
+| BAND | 1 | band search at fine 3584 | FLL | 62 (0.99 µs) | 1 |
 | FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
 | OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
 | CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
@@ -111,7 +111,7 @@ The time-outs add up to 9.71 µs (607 ticks). While `fail` is low, `status` carr
 | Fail code | Cause |
 |---|---|
 | 1 | band search time-out |
-| 2 | band 15 does not reach the target at fine 768 |
+| 2 | band 15 does not reach the target at fine 3584 |
 | 3 | frequency loop time-out |
 | 4 | offset calibration time-out |
 | 5 | offset calibration saturated (a slicer one-sided at trim +63 or -64) |
@@ -135,7 +135,7 @@ GAIN_CAL sets the gain and the peaking at the sampling instant that the phase lo
 | `iref` | in | 20 µA reference current from the host bias block, bandgap over a tap-type resistor |
 | `dco_en` | in | ring enable from the logic, started by its rising edge |
 | `div_rst` | in | divider reset from the reference domain, active high, asynchronous; its release is retimed onto `clk0` by two flip-flops in `clk_div` |
-| `band[3:0]`, `fine[9:0]` | in | ring band and fine codes |
+| `band[3:0]`, `fine[12:0]` | in | ring band and fine codes |
 | `prop_up`, `prop_dn`, `prop_big` | in | proportional step of the phase loop, about 950 ppm with `prop_big` and 210 to 240 ppm without |
 | `peak[2:0]`, `gain[4:0]`, `mon[4:0]` | in | CTLE peaking, VGA gain and monitor threshold codes |
 | `trim_<slicer>[6:0]` | in | signed offset trim of each of the 20 slicers, two's complement |
@@ -503,7 +503,8 @@ The bench fails when an output does not follow a 10% step of the reference curre
 | Figure | Definition |
 |---|---|
 | `ring.coverage_low_ghz`, `ring.coverage_high_ghz` | Ends of the contiguous frequency range, across bands at their lowest and highest fine codes, that holds 4.0 GHz. |
-| `ring.fine_step_max_ppm` | Largest fine step, measured in the band that holds 4 GHz at its operating code and at the 255 to 256 and 511 to 512 carries, at the bottom of band 0 and at the top of band 15. |
+| `ring.fine_step_max_ppm`, `ring.fine_step_min_ppm` | Largest and smallest fine step, measured in the band that holds 4 GHz at its operating code and at the 511 to 512 and 4095 to 4096 carries, at the bottom of band 0 and at the top of band 15. |
+| `ring.carry_phase_step_ps`, `ring.carry_phase_kick_ps` | Lasting phase step and largest edge shift of `clk0` after the 511 to 512 and the 4095 to 4096 carries, against a held run, the larger of the two in magnitude. |
 
 ## How the lane runs
 

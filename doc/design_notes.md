@@ -1209,3 +1209,25 @@ Symptom: in the same run the model's sub-eye at the loop's instants lies 16.9% u
 ## Ring out of range after training when the die warms or the supply moves
 
 Symptom: the band is searched once in training, and from CDR_ACQ on only the integral moves `fine` inside the kept band. `benches/ring_drift.py` repeats the band search at the corner (first band that reaches 4.0 GHz at fine 768), keeps that band and moves the die over −40, 0, 25 and 125 °C and 0.665, 0.70 and 0.735 V, and it also trains at the slowest and at the fastest point of that grid and moves each to the other. The kept band missed 4.0 GHz ±300 ppm between fine 0 and 1023 after 8 of 14 moves at tt, 5 of 14 at ss_hot, 9 of 13 at ss_cold and 8 of 14 at ff_cold, by up to 16.6, 10.9, 6.9 and 19.0% (schematic, run outside sign-off on the release before the fix). A typical die trained at 25 °C missed at 125 °C and 0.70 V by 0.87% and at 25 °C and 0.665 V by 1.93%, and a fast die trained at −40 °C and 0.735 V missed at 0 °C by 0.75%. On the model with the tt parameters, a ±20% ramp of the ring's fixed-code frequency at 250 ppm/µs during LOCKED pinned `fine` at 0 after +7.7% and at 1023 after −2.3%, and 8.2 and 11.6 of 26.2 Mbit were wrong while `locked` stayed high. Cause: at fixed codes the ring's frequency moves by about 1.28:1 (FF), 1.22:1 (TT) and 1.17:1 (SS) over the stated temperature and supply range (band 6, fine 512, held runs of the ring bench deck at each grid point), because at a fixed header current a lower threshold voltage lowers the ring's swing and the header and DAC mirrors follow the supply through their output resistance. One band's fine range spanned only 1.135:1 in current, about 1.10:1 in frequency, and no bench moved the die after training.
+
+Fix: the fine DAC grew from 10 to 13 bits of the same 39 nA LSB, and the base current fell from 7552 to 5888 LSB (46 fins of the base mirror), so one band spans 5888 to 14079 LSB of summing current. The band search compares at fine 3584, which leaves the trained code between about 2700 and 3584, and the CDR integral and the frequency loop carry 13 integer bits. The idle replica `nrep` grew to 96 fins so that it sits within ±1.5 mV of `nsum` near fine 3100 on the odd bands, and the fine reference runs at 20 µA into 512 fins, so its pole holds under eight times the gate load. With that ring `benches/ring_drift.py` finds no move that misses at any corner, with the smallest margin 7.4% at tt, 9.8% at ss_hot, 6.6% at ss_cold and 5.1% at ff_cold (schematic, run outside sign-off on the working tree of this change), each worst case a die trained at one end of the temperature and supply range and moved to the other. On the model, the logic bench's cases that ramp the ring by +20% and −20% at 250 ppm/µs during LOCKED keep `locked` high with no word error in 26.2 Mbit, and the fine code moves from about 3040 to 897 and 6615 (`python3 benches/logic.py` on the tt parameters characterised on this ring, model).
+
+## Frequency loop sum on the wider fine code
+
+Symptom: found in review before the logic was built. The frequency loop averages 64 codes with 8 fractional bits in a 24-bit sum, which wraps for every code from 1024 up, and every trained code of the 13-bit range lies above that. Cause: the sum was sized for 10-bit codes. Fix: the sum has 27 bits, and the loop's step and limit carry 21-bit codes. Every case of the logic bench trains through it.
+
+## Second phase acquisition at ref_phase_10 with the smaller big step
+
+Symptom: on the tt parameters characterised on the 13-bit ring, the logic bench case `ref_phase_10` (ring start 1242 ps late, −300 ppm) ended in FAIL with status 11, CDR_REACQ timed out, where the other 15 ring start phases locked. Cause: at the new operating code (about 9000 LSB of summing current against about 8300 before) the 9 LSB of the big proportional step read 673.5 ppm at tt against 844 ppm before, and the pull-in of CDR_REACQ ran out of its 0.25 µs. With the parameter file's big step set to 823 and 900 ppm, and the small step at 150 or 180 ppm, every case passed, while 673.5 ppm failed with either small step. Fix: the big step grew from 7 to 9 fins, 11 LSB with the small step, about 820 ppm at tt.
+
+## Carry runs of the ring bench sized from the band bottom
+
+Symptom: at ff_cold the ring bench's run held at fine 4096 stopped with "clk0 swings only 0.473 to 0.741 V". Cause: the carry runs were sized from the frequency at the band bottom, and with the 13-bit range the 4095 carry runs about 1.4 times faster, so the run switched too late to see a whole swing before its stop. Fix: each carry run is sized from the frequency at its own code. `HIGH_HINT` went from 1.05 to 1.25 and `slowest_guess` from 1.6 to 1.35 GHz at band 0, because full scale now runs 1.36 to 1.9 times above fine 0 and fine 0 about 17% under the old bottom.
+
+## Carry kick of the fine MSB
+
+Symptom: the ring bench reads the phase step of the 4095 to 4096 carry as +1.12, +2.13, +3.48 and +0.73 ps (kick +1.76, +2.70, +4.73 and +1.41 ps) at tt, ss_hot, ss_cold and ff_cold, against about −0.8 ps at the 511 carry and +0.12 ps at 3071 at tt. Cause: `nrep` matches `nsum` only near fine 3100, and at 4095 it sits 16 to 19 mV under it, so the 8191 fins that change sides see different drain voltages, and the large switches hand over with some overlap. A replica matched at 4095 with a doubled buffer pull-up on bits 10 to 12 gave +0.27 ps there at tt, but moves the in-window carries. Fix: none in the circuit. The characterisation takes the kick at the 4095 carry, the one that a drift after training crosses, and the model applies it there.
+
+## Repeated time points in the ring bench's waves
+
+Symptom: the drift bench's first chain over 16 bands stopped with a division by zero in the crossing cubic. Cause: ngspice wrote a breakpoint twice, and the cubic through four samples needs distinct times. Fix: the ring bench reads a repeated time point once, with a self-test.

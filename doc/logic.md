@@ -20,7 +20,7 @@ These rules bind a model or bench that drives the logic.
 
 ## Reset and start-up
 
-While `rst_n` is low, `dco_en` is low, `div_rst` is high, and every output holds its reset value (band 0, fine 512, gain 8, peak 5, mon 16, trims 0, everything else 0). After `rst_n` rises, the reference domain leaves reset on the second rising edge of `ref_clk`. `dco_en` rises 4 reference edges later and `div_rst` falls 8 edges after that, 40 to 48 ns and 104 to 112 ns after `rst_n` rises. The lane must retime the release onto the ring clock, and that retiming is not built yet (datasheet, Parts not built yet).
+While `rst_n` is low, `dco_en` is low, `div_rst` is high, and every output holds its reset value (band 0, fine 4096, gain 8, peak 5, mon 16, trims 0, everything else 0). After `rst_n` rises, the reference domain leaves reset on the second rising edge of `ref_clk`. `dco_en` rises 4 reference edges later and `div_rst` falls 8 edges after that, 40 to 48 ns and 104 to 112 ns after `rst_n` rises. The lane must retime the release onto the ring clock, and that retiming is not built yet (datasheet, Parts not built yet).
 
 The word domain is held in reset until `div_rst` falls, and it is released by a two-stage synchroniser on `clk_word`, so it leaves reset on the second rising edge of the word clock. You can apply `rst_n` with or without a running word clock.
 
@@ -38,7 +38,7 @@ The states run in the order of the datasheet's training sequence, each with its 
 
 | State | Inputs used | Expected lane behaviour |
 |---|---|---|
-| RESET, BAND | `ref_phase` | ring running on `band` at fine 768, stamps counting up with the ring |
+| RESET, BAND | `ref_phase` | ring running on `band` at fine 3584, stamps counting up with the ring |
 | FLL | `ref_phase` | ring frequency follows `fine` within a few nanoseconds |
 | OFFSET_CAL, OFFSET_RECAL | `dout` | input shorted, every slicer on the (2,2) taps, so a trimmed slicer reads 1 half of the time, and `dout` reflects a trim change within 5 words |
 | CDR_ACQ, CDR_REACQ, LOCKED | `dout` | PRBS data, edge slicer p sampling between symbol s and s + 1 for s mod 4 = p |
@@ -46,7 +46,7 @@ The states run in the order of the datasheet's training sequence, each with its 
 
 ### Band search
 
-The search starts at band 0 and steps upward only, with the fine code at 768. Adjacent bands overlap by only a third of a band at the slow corners, so a search at mid-range can pass from a band whose middle is just under the target to one whose bottom is above it. At ss_cold that left the frequency loop at fine 0, 2100 ppm fast, until it timed out (model, parameters characterised at ss_cold). At three quarters of the range the chosen band's bottom is under the target whenever the overlap is at least a quarter of a band. After each band change it skips two stamps and then takes the difference between the next two, which lie wholly in the new band down to a 210 MHz word clock. At slower word clocks the difference can still include the previous band, which only makes the search step on. The first band whose difference reaches 512 (a 4 GHz ring, or 8 word cycles per tick) is kept. If band 15 falls short, training fails with code 2. A band takes 3 ticks (48 ns), so all 16 bands take 0.77 µs.
+The search starts at band 0 and steps upward only, with the fine code at 3584. One band's fine range spans about 1.8 to 2.2:1 in frequency, and adjacent bands differ by at most about 10%, so the kept band runs at 4 GHz between about fine 2684 and 3584. From there the fine range still holds about 1.28 times the frequency above and below, which is what the ring's frequency at fixed codes moves by over the whole temperature and supply range, so the phase loop keeps the data rate while the die warms, cools or sees its supply move after training (datasheet, Clocking). After each band change it skips two stamps and then takes the difference between the next two, which lie wholly in the new band down to a 210 MHz word clock. At slower word clocks the difference can still include the previous band, which only makes the search step on. The first band whose difference reaches 512 (a 4 GHz ring, or 8 word cycles per tick) is kept. If band 15 falls short, training fails with code 2. A band takes 3 ticks (48 ns), so all 16 bands take 0.77 µs.
 
 The stamp difference resolves 0.2% in one tick. Counting word cycles over a tick resolves only one cycle in 8, and a window long enough to tell adjacent bands about 5.5% apart would need more than the 1 µs budget for 16 bands. The word cycles in each measured tick are still counted, and the lowest and highest counts are kept in BAND_CYCLES beside the lowest and highest stamp differences.
 
@@ -66,7 +66,7 @@ The captured symbols are decided from the lo/mid/hi thermometer (000 is -3, 001 
 
 `prop_big` rises on entry to CDR_ACQ and CDR_REACQ and stays low for the rest of the state once it falls, and in GAIN_CAL, GAIN_TOUCH and LOCKED. The big step only pulls the phase in. In CDR_ACQ it falls at the end of the first lock-detect window that passes with it, so the integral has taken up the frequency offset of the data before the small step must hold the phase. In CDR_REACQ, which starts with the frequency acquired, it falls at the first word whose vote is opposite to the last untied one, which happens once the phase has crossed the lock point. A reversal is not used in CDR_ACQ because the votes are random while the phase is near half a UI, and an early fall there left the small step slipping against a 300 ppm offset while the windows passed (a false lock). In the model on the tt parameter set (844 ppm big and 188 ppm small step, about 4.5 words of loop latency) the big step swung the phase by about ±0.2 UI around the lock point, and the small step holds it within 0.06 to 0.07 UI peak to peak.
 
-The integral register has 10 integer and 8 fractional bits. Each vote moves it by 2^CDR_LOOP[3:0] / 256 codes in acquisition (1/16 code by default) and 2^CDR_LOOP[7:4] / 256 codes while tracking (1/64 code). CDR_ACQ uses the acquisition step throughout, because the frequency offset of the data is still being taken up after `prop_big` falls. CDR_REACQ uses it only while `prop_big` is high and then the tracking step, because the frequency was acquired before and a larger step would only add wander after the pull-in. The integer part of the register drives `fine`, and a first-order sigma-delta on the fraction adds one code in the right share of word cycles. The CDR runs in CDR_ACQ, GAIN_CAL, CDR_REACQ, GAIN_TOUCH and LOCKED and holds in every other state.
+The integral register has 13 integer and 8 fractional bits. Each vote moves it by 2^CDR_LOOP[3:0] / 256 codes in acquisition (1/16 code by default) and 2^CDR_LOOP[7:4] / 256 codes while tracking (1/64 code). CDR_ACQ uses the acquisition step throughout, because the frequency offset of the data is still being taken up after `prop_big` falls. CDR_REACQ uses it only while `prop_big` is high and then the tracking step, because the frequency was acquired before and a larger step would only add wander after the pull-in. The integer part of the register drives `fine`, and a first-order sigma-delta on the fraction adds one code in the right share of word cycles. The CDR runs in CDR_ACQ, GAIN_CAL, CDR_REACQ, GAIN_TOUCH and LOCKED and holds in every other state.
 
 ### Lock detect
 
@@ -147,7 +147,7 @@ The PRBS7 checker predicts every bit from the 6th and 7th bits before it (b[n] =
 | `make logic-lint` | `verilator --lint-only -Wall` and `iverilog -g2012` on `rtl/` | no warnings, two waivers (the monitor bits are unused in the phase detector, and the edge bits in the gain calibration) |
 | `make logic-reset` | Icarus reset test: reset from power-up with the word clock stopped until `div_rst` falls, reset with both clocks running, and reset with a word clock that never starts | `reset_unknown_outputs = 0`, and `fail` with status 12 when the word clock never starts |
 | `make logic-reset-bad` | the same test on a copy of `rtl/` whose read-data register has lost its reset (`tests/logic/reset_bad.patch`) | `reset_unknown_outputs = 16`, so the test fails as it must |
-| `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart and 120 ppm fine steps, ramped PAM4 PRBS7 levels, random slicer offsets up to 120 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS, trims within 5 mV and TRAINED equal to the codes on the pins in four training cases, and a slicer offset of 170 mV of each sign that ends in FAIL with code 5 at trim -64 or +63 |
+| `make logic-selfcheck` | Icarus bench of the logic around a behavioural lane (ideal ring with 16 bands 5.5% apart whose frequency follows the 0.75th power of the summing current over the 13-bit fine range, ramped PAM4 PRBS7 levels, random slicer offsets up to 120 mV, 1 mV slicer noise) | PRBS loopback, lock, error-free PRBS, trims within 5 mV and TRAINED equal to the codes on the pins in four training cases, and a slicer offset of 170 mV of each sign that ends in FAIL with code 5 at trim -64 or +63 |
 | `make logic-synth` | Yosys `read_slang` and `synth` | statistics in `build/rtl/synth.log` |
 
 The reset test exits non-zero when any output bit was ever X or Z after reset was asserted, and `make logic-reset` fails with it. The self-check is a behavioural bench, not the model. In its run on commit 17c529c, training locked 3.6 to 4.0 µs after `rst_n` fell in the cases at nominal rate, ±300 ppm and a 156 MHz word clock at band 0, and the frequency loop left the ring 6.6 to 9.7 ppm from 4 GHz. The behavioural lane has no peaking, and its peaking sum stayed within the noise guard, so the code stayed at 5 and TRAINED read back the gain and peaking codes on the pins. The closed-loop bench around the C++ model is described in `doc/model.md`.

@@ -70,7 +70,7 @@ The open series gates leak by subthreshold conduction, which grows steeply as th
 
 ### Ring and sampling clocks
 
-The ring phase φ counts ring cycles from the moment the ring starts. Its frequency is the `ring_band` table of the present band, interpolated linearly at the fine code, times 1 + s × 10⁻⁶ × (prop_up − prop_dn), where s is `ring_prop_big_ppm` while `prop_big` is asserted and `ring_prop_small_ppm` otherwise. The frequency changes only when the logic changes a code, so φ is integrated exactly between logic evaluations. Each time `fine` crosses between 511 and 512, every later edge moves by `ring_carry_phase_step_ps` (later for an upward step and earlier for a downward one).
+The ring phase φ counts ring cycles from the moment the ring starts. Its frequency follows a power of the summing current I = B + fine, where B is `ring_base_lsb`: between two neighbouring codes c₀ and c₁ of `ring_fine_codes` the present band runs at f(c₀) × (I/(B + c₀))^α with α = ln(f(c₁)/f(c₀)) / ln((B + c₁)/(B + c₀)), taken from its `ring_band` line. That is multiplied by 1 + s × 10⁻⁶ × (prop_up − prop_dn), where s is `ring_prop_big_ppm` while `prop_big` is asserted and `ring_prop_small_ppm` otherwise. The frequency changes only when the logic changes a code, so φ is integrated exactly between logic evaluations. Each time `fine` crosses between 4095 and 4096, the carry of its most significant bit, every later edge moves by `ring_carry_phase_step_ps` (later for an upward step and earlier for a downward one).
 
 Clock k rises when φ reaches n + k/8, moved by `clock_phase_error_ps[k]` and by a Gaussian random jitter drawn for that edge. A slicer samples `slicer_aperture_offset_ps` after its clock edge. Data phase p uses clock 2p and edge slicer p uses clock 2p + 1. When the model scores a sample it assigns it to the symbol whose centre (start edge plus the time of the pulse's largest sample) is nearest.
 
@@ -98,7 +98,7 @@ Every subcommand prints `name = number` lines on stdout and its progress on stde
 build/bin/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --trace build/model/train.csv
 ```
 
-This trains the lane from reset and then runs for `--words-after-lock` words (10⁵ by default) after `locked` rises. Other options are `--seed`, `--rj-ps`, `--noise-mv`, `--mismatch-mv`, `--ref-phase-ps`, `--dco-offset-ppm` (a fixed error of the whole ring table), `--slicer-offset-mv INDEX:MV` (repeatable), `--write ADDR:VALUE` (repeatable, register writes one a word from 0.5 µs on, in the order given), `--ring-stop-after-reset` and `--trace`, which writes one CSV line at each reference edge with the time, state, band, fine code, ring frequency error against 32 times the reference, and the last sampling phase.
+This trains the lane from reset and then runs for `--words-after-lock` words (10⁵ by default) after `locked` rises. Other options are `--seed`, `--rj-ps`, `--noise-mv`, `--mismatch-mv`, `--ref-phase-ps`, `--dco-offset-ppm` (a fixed error of the whole ring table), `--dco-drift-ppm D` with `--dco-drift-rate-ppm-per-us R` (from the first entry into LOCKED the ring's frequency at fixed codes ramps by R ppm a microsecond until it has moved by D ppm, and then holds, as when the die warms or the supply moves after training; D and R take the same sign, and the run is lengthened to cover the ramp and 20 µs more), `--slicer-offset-mv INDEX:MV` (repeatable), `--write ADDR:VALUE` (repeatable, register writes one a word from 0.5 µs on, in the order given), `--ring-stop-after-reset` and `--trace`, which writes one CSV line at each reference edge with the time, state, band, fine code, ring frequency error against 32 times the reference, and the last sampling phase.
 
 | Figure | Meaning |
 |---|---|
@@ -119,6 +119,7 @@ This trains the lane from reset and then runs for `--words-after-lock` words (10
 | `h1_pct` | First post-cursor as a signed percentage of the cursor at the loop's own instants. Each data phase's sampling instant is averaged over the samples after lock, as an offset from the start edge of the symbol it decides. The pulse at the final peaking and gain codes is sampled there (cursor) and one UI later (h1), both are averaged over the four phases, and the figure is 100 × h1 / cursor. |
 | `best_delay_height_mv`, `best_delay_ps` | Smallest sub-eye of the noiseless waveform at the best fixed delay, and that delay from each symbol's start edge. The final pulse, with its compression, is sampled at one delay after the start of every symbol of the repeating PRBS7 pattern (127 symbols, the pattern of `sub_eye_height_mv`). The delay steps by `chain_dt_ps` over half a UI either side of the pulse's largest sample, and the delay that gives the largest smallest sub-eye, each sub-eye on its own pair's waveform and through its gain, is taken. |
 | `monitor_fraction` | Fraction of all data samples in LOCKED whose monitor slicer decided above its threshold (+3 Δ at `mon` 16), from the slicers' own decisions with offset, trim and noise |
+| `dco_drift_ppm` | Drift of the ring's frequency at fixed codes reached by the end of the run (`--dco-drift-ppm`) |
 | `data_phase0_ps` | Mean over the samples after lock of the instant at which data phase 0 samples (the rising edge of `clk0` with its phase error and jitter, plus `slicer_aperture_offset_ps`) minus the start edge of the symbol that it decides (see Received waveform) |
 
 A word is error-free when each of its bits equals the XOR of the bits six and seven places before it in the stream of words.
@@ -164,6 +165,7 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `cal_input_zero` | offsets spread by a 10 mV rms seeded mismatch, and no input in calibration mode, at +300 ppm | a clean lock within 10 µs with an FLL residual within 100 ppm |
 | `cal_data_on` | the same with the data through `chain_cal_fir` in calibration mode | the same, with every trim within one code of the trims of `cal_input_zero` (`cal_data_on_trim_apart_max`) |
 | `monitor_balanced` | from GAIN_SET 31, a monitor that fires on a random eighth of the symbols from GAIN_CAL on, at +300 ppm | no `fail` and a gain of at most 17, because from gain 18 up more than 3/16 of the symbols are +3 after ±3 at every peaking code |
+| `dco_drift_plus20pct`, `dco_drift_minus20pct` | trained at 0 ppm, then the ring's frequency at fixed codes ramped by +20% or −20% at 250 ppm/µs from LOCKED on, and held for 20 µs | `locked` never falls, no errors in the words and in the logic's checker, and the fine code ends more than 256 codes from either end |
 
 Every case runs with the characterised slicer noise (`slicer_noise_mv_rms`) unless the table says otherwise, because without noise the peaking sums of PRBS7 can tie between two neighbouring codes. A reference far off stands for a state held to its time-out, because every training engine ends within a bounded number of words at a locked word clock while the time-outs count reference ticks. BAND cannot reach its time-out from any environment, because the search counts the same ticks and ends within 49 of its 62. The ring start delays cover a 2 ns word, so the reference edges fall at every position of the word cycle, and eight of them fall within 8 ps of a `clk0` edge, next to a divider carry.
 
@@ -201,6 +203,6 @@ The lane bench also runs the model. It takes its codes from a training run at 0 
 
 ## Tests
 
-`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the trim shift at the LSB codes and at both ends with unequal ends and with a reversed trim, the trim ends' signs and reach against the LSB, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. In calibration mode it checks the pulse through `chain_cal_fir` (a scale with a delay, a flipped sign, the gain code and the peaking filter ahead of it), that a slicer decides both ways on half the data against a zero threshold and never on a 1% residual 5 mV from its threshold, and that `cal_input_zero` removes the data. `trims_apart` is checked with trims one and two codes apart in both orders and of both signs. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`, and a `chain_cal_fir` line that is missing, repeated, garbled, without taps or passing more than the chain), and so is a garbled or missing levels or samples file.
+`build/bin/test_model` (GoogleTest, part of `make unit`) checks the model against known answers on the synthetic parameter file `tests/cases/model_params_synthetic.txt`. It checks that the waveform of one symbol equals the pulse and scales with level and gain code, the pulse of each peaking code through its filter (a scale, a delay of one sample and a two-tap filter with a lead tap), the compression at the outer level, the even order at both outer levels and an inner level, the ring phase through the reference stamps after a known time at 4.1 GHz, the ring frequency as a power of the summing current between each pair of characterised codes, where a straight line would miss, the drift's ramp, hold and word count, a drift of mixed signs refused, the word clock following the drift, the Gray code of the stamp, the threshold of every slicer kind, the trim code at which a calibration-mode decision flips, the trim shift at the LSB codes and at both ends with unequal ends and with a reversed trim, the trim ends' signs and reach against the LSB, the `dout` bit of every slicer, the sub-eye heights of a four-symbol pattern sampled at listed instants with unit and with distinct pair gains, the pair and gain that each slicer kind takes, that each sub-eye takes its own pair's samples, a pair's share of the earlier waveform, the word checks, and the lock time with the two events in both orders and with truncated runs. A locked run on a known pulse checks `h1_pct` of both signs, `data_phase0_ps`, `monitor_fraction` and the sub-eye at the best fixed delay at peaking codes 5 and 0, and the best delay is checked on pulses that move it before and after the pulse's largest sample. In calibration mode it checks the pulse through `chain_cal_fir` (a scale with a delay, a flipped sign, the gain code and the peaking filter ahead of it), that a slicer decides both ways on half the data against a zero threshold and never on a 1% residual 5 mV from its threshold, and that `cal_input_zero` removes the data. `trims_apart` is checked with trims one and two codes apart in both orders and of both signs. It also checks that a missing, repeated, unknown or garbled key in the parameter file is refused (with a `chain_peaking_fir` line of each kind, out of range, and a `chain_peak` line other than `0 1`, and a `chain_cal_fir` line that is missing, repeated, garbled, without taps or passing more than the chain), and so is a garbled or missing levels or samples file.
 
 `tests/char/test_characterise.py` (part of `make checks`) checks the filter of a first-order ratio against its exponential tail with the pole and zero both ways round, a unit ratio, a known pulse through a filter with lead taps, the cursor and h1 differences of a pulse changed one UI after its peak and of a pulse one sample later, and that a ratio that is not finite, too long or garbled fails. It checks the even order of a level sweep of either sign in both sweep directions. For the kickback deck it checks the gain of a known line of either sign, the fit of a pair to the mid pair now and one UI earlier with shares of either sign, and that short, unequal, nan or inseparable samples fail for it, the pair difference between wave samples, the Gray levels, the pattern source's corners, and that short, unequal, flat or nan samples fail. For calibration mode it checks the order of the deck's two modes, the ratio of cal over normal and its refusal of unequal, empty or zero responses, the filter of a first-order residual of either sign against its exponential tail and its sum, a zero ratio, the worst-case peak of a pulse of either sign and at the worse of two phases in both orders, the residual at the gain of the larger pulse in both orders, and the whole transfer from known waves, with each wave missing in turn, a garbled wave and a short one failing. For the sending deck it checks that `cal_mode` is raised at gain code 31 with the pattern on the source, the departure from the idle level of either sign and in both orders, and the residual from a known wave, with a wave that is short, missing or garbled failing.
