@@ -77,10 +77,20 @@ lane-shifts: all
 benches:
 	@set -e; for deck in benches/*.sp; do benches/run_deck.sh $$deck $(CORNER); done
 
-# committed plots, each from its generator; they read the lane runs of make lane CORNER=tt and CORNER=ss_hot
+# committed plots, each from its generator; the eye and margin plots read the lane runs of make lane CORNER=tt and CORNER=ss_hot
 plots: all
 	$(PYTHON) scripts/plot_eye.py --corner tt
 	$(PYTHON) scripts/plot_margin.py --run build/lane/ss_hot
+	$(MAKE) training-plot
+
+# training trace of the model on the committed tt parameter set, noiseless, at +300 ppm
+.PHONY: training-plot
+training-plot: tools
+	@mkdir -p build/plots
+	$(BIN)/baize_model train --params tests/cases/model_params_tt.txt --ppm 300 --words-after-lock 2000 \
+	  --trace build/plots/training_tt.csv > build/plots/training_tt.txt
+	$(PYTHON) scripts/plot_training.py build/plots/training_tt.csv --run "model, tt set, +300 ppm" \
+	  --out doc/img/training_tt.png
 
 clean:
 	rm -rf build

@@ -29,7 +29,11 @@ CHAR_DIR = ROOT / "benches" / "char"
 UI_PS = 62.5
 TARGET_HZ = 4.0e9
 BANDS = 16
-FINE_CODES = (0, 8191)
+# Each band runs from fine 0 to the band search's compare code, where training keeps the ring. A power law
+# through fine 0 and full scale read the ring 3.5% slow at the trained code at tt, because the header
+# compresses toward full scale, and the model takes the power of this pair on above it.
+FINE_CODES = (0, 3584)
+FINE_MAX = 8191
 # Carry of the fine MSB, the largest one and the one a drift after training crosses; the band that holds 4 GHz
 # runs near 4 GHz there, so its held run also clocks the slicer decks
 CARRY_CODE = 4095
@@ -414,50 +418,37 @@ def sweep_even_order(xs, ys, inner_in):
     return even * (1 - compression_c) / (outer / 2)
 
 
-def quadratic_slope(points, x):
-    """Slope at x of the parabola through three (x, y) points."""
-    (x0, y0), (x1, y1), (x2, y2) = points
-    return (y0 * ((x - x1) + (x - x2)) / ((x0 - x1) * (x0 - x2))
-            + y1 * ((x - x0) + (x - x2)) / ((x1 - x0) * (x1 - x2))
-            + y2 * ((x - x0) + (x - x1)) / ((x2 - x0) * (x2 - x1)))
-
-
 def power_law(codes, freqs):
-    """Return (f0, base, alpha) of f = f0 * ((base + code) / base)**alpha through two characterised codes.
+    """Return (f0, base, alpha) of f = f0 * ((base + code) / (base + c0))**alpha through two characterised codes.
 
     The ring runs at a power of its summing current, which is the base plus the fine code."""
     (c0, c1), (f0, f1) = codes, freqs
     if not (f0 > 0 and f1 > f0 and c1 > c0 >= 0):
         raise CharError(f"ring frequencies {f0:.4g} and {f1:.4g} Hz at codes {c0} and {c1} do not rise")
     alpha = math.log(f1 / f0) / math.log((RING_BASE_LSB + c1) / (RING_BASE_LSB + c0))
-    return f0 * (RING_BASE_LSB / (RING_BASE_LSB + c0)) ** alpha, RING_BASE_LSB, alpha
+    return f0, RING_BASE_LSB + c0, alpha
+
+
+def segment(codes, freqs, code):
+    """Return the (codes, freqs) pair of neighbouring characterised codes that holds code."""
+    if len(codes) != len(freqs) or len(codes) < 2:
+        raise CharError(f"{len(codes)} codes and {len(freqs)} frequencies do not make a ring band")
+    upper = next((i for i in range(1, len(codes)) if code <= codes[i]), len(codes) - 1)
+    return codes[upper - 1:upper + 1], freqs[upper - 1:upper + 1]
 
 
 def frequency_at(codes, freqs, code):
-    """Frequency at a fine code, from the power law (two codes) or the parabola (three codes) through the points."""
-    if len(codes) == 2:
-        f0, base, alpha = power_law(codes, freqs)
-        return f0 * ((base + code) / base) ** alpha
-    nearest = sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3]
-    xs = sorted(nearest)
-    total = 0.0
-    for i in xs:
-        weight = 1.0
-        for j in xs:
-            if j != i:
-                weight *= (code - codes[j]) / (codes[i] - codes[j])
-        total += weight * freqs[i]
-    return total
+    """Frequency at a fine code, on the power law of the summing current between the neighbouring codes."""
+    pair, values = segment(codes, freqs, code)
+    f0, current, alpha = power_law(pair, values)
+    return f0 * ((RING_BASE_LSB + code) / current) ** alpha
 
 
 def fine_slope_ppm(codes, freqs, code):
     """Frequency change per fine LSB at a code, in ppm of the frequency there."""
-    if len(codes) == 2:
-        _, base, alpha = power_law(codes, freqs)
-        return 1e6 * alpha / (base + code)
-    nearest = sorted(sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3])
-    slope = quadratic_slope([(codes[i], freqs[i]) for i in nearest], code)
-    return 1e6 * slope / frequency_at(codes, freqs, code)
+    pair, values = segment(codes, freqs, code)
+    _, _, alpha = power_law(pair, values)
+    return 1e6 * alpha / (RING_BASE_LSB + code)
 
 
 def code_for(codes, freqs, target):
@@ -468,17 +459,13 @@ def code_for(codes, freqs, target):
 
 
 def band_for(table, codes, target):
-    """Band whose span holds target nearest its middle on a log scale."""
-    best = None
-    for band, freqs in table.items():
-        if not freqs[0] <= target <= freqs[-1]:
-            continue
-        distance = abs(math.log(target / math.sqrt(freqs[0] * freqs[-1])))
-        if best is None or distance < best[0]:
-            best = (distance, band)
-    if best is None:
-        raise CharError(f"no band holds {target / 1e9:.3f} GHz")
-    return best[1]
+    """Band that the logic's band search keeps: the lowest whose frequency at the last characterised code,
+    the compare code, reaches target."""
+    for band in sorted(table):
+        freqs = table[band]
+        if freqs[0] <= target <= freqs[-1]:
+            return band
+    raise CharError(f"no band holds {target / 1e9:.3f} GHz")
 
 
 def weight_peak(offsets, weights):

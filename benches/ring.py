@@ -143,6 +143,16 @@ def setup(corner=None):
     return header, netlist, workdir
 
 
+def header_wire_scale(header):
+    """Return the wire_scale parameter of the corner header."""
+    with open(header) as stream:
+        found = re.search(r"^\s*\.param\b.*?\bwire_scale\s*=\s*\{?([-+0-9.eE]+)", stream.read(),
+                          re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BenchError("the corner header gives no wire_scale")
+    return float(found.group(1))
+
+
 def level(bit):
     return "{vdd}" if bit else "0"
 
@@ -979,6 +989,14 @@ def self_test():
     expect_error("runs differ before the step", step_figures, held, moved, t_switch)
     expect_error("runs end before the step settles", step_figures, held[:6], stepped[:6], t_switch)
     expect_error("larger of nothing", larger, [])
+    for body, scale in ((".param wire_scale=2.0\n", 2.0), (".param vdd=0.7 wire_scale={1}\n", 1.0)):
+        with open(bad, "w") as stream:
+            stream.write(body)
+        check(f"wire scale of '{body.strip()}'", header_wire_scale(bad), scale, 0)
+    with open(bad, "w") as stream:
+        stream.write(".param vdd=0.7\n")
+    expect_error("header without wire_scale", header_wire_scale, bad)
+    os.remove(bad)
 
     if failures:
         for failure in failures:
@@ -1013,7 +1031,11 @@ def main():
         overlap = min((ends[b][1] - ends[b + 1][0]) / (ends[b + 1][1] - ends[b + 1][0])
                       for b in range(BANDS - 1))
         print(f"band_overlap_min = {overlap:.3f}")
-        if not args.no_steps:
+        # The rows at doubled wire loads hold the coverage only, so the steps run at single wire loads.
+        wire_scale = header_wire_scale(header)
+        if wire_scale != 1.0:
+            log(f"wire_scale {wire_scale:g}: coverage only, the steps are measured at single wire loads")
+        if not args.no_steps and wire_scale == 1.0:
             log(f"stepping the codes against held runs, {CPU['decks']} decks so far")
             ppm, phase = run_steps(header, netlist, workdir, ends, target)
             ppm.update(band_ppm)

@@ -23,9 +23,9 @@ double ring_frequency_hz(const Params &params, int band, int fine)
     const auto &codes = params.ring_fine_codes;
     const auto &hz = params.ring_band_hz[std::clamp(band, 0, BANDS - 1)];
     fine = std::clamp(fine, 0, FINE_MAX);
+    // Above the last characterised code the last pair's power goes on.
     std::size_t upper = std::upper_bound(codes.begin(), codes.end(), fine) - codes.begin();
-    if (upper >= codes.size())
-        return hz.back();
+    upper = std::min(upper, codes.size() - 1);
     std::size_t lower = upper - 1;
 
     // f = f_lower (I / I_lower)^alpha in the summing current I = B + fine

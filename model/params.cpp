@@ -147,8 +147,8 @@ Params parse_params(const std::string &text, const std::string &origin)
                     reader.fail(line, "ring_fine_codes must ascend");
                 params.ring_fine_codes.push_back(code);
             }
-            if (params.ring_fine_codes.front() != 0 || params.ring_fine_codes.back() != FINE_MAX)
-                reader.fail(line, "ring_fine_codes must start at 0 and end at " + std::to_string(FINE_MAX));
+            if (params.ring_fine_codes.front() != 0)
+                reader.fail(line, "ring_fine_codes must start at 0");
         } else if (key == "ring_band") {
             int band = reader.integer(line, 1, 0, BANDS - 1);
             if (!bands.insert(band).second)

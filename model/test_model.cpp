@@ -135,7 +135,8 @@ TEST(Params, GarbledKeyFails)
     EXPECT_THROW(parse_params(without_line(text, "clock_phase_error_ps", "clock_phase_error_ps 0 0 0")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "ring_band 3 ", "ring_band 3 2e9 2.1e9")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 600 512 8191")), ParamError);
-    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 512 1023")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 512 1023 8191")), ParamError);
+    EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "ring_fine_codes", "ring_fine_codes 0 5888 8192")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb", "ring_base_lsb 58B8")), ParamError);
     EXPECT_THROW(parse_params(without_line(text, "ring_base_lsb", "ring_base_lsb")), ParamError);
@@ -441,6 +442,16 @@ TEST(Ring, FrequencyIsAPowerOfTheSummingCurrent)
     EXPECT_NEAR(ring_frequency_hz(params, 8, 8191), 4.0e9 * std::sqrt(14079.0 / 5888.0), 10.0);
     EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, 9000), ring_frequency_hz(params, 8, 8191));
     EXPECT_DOUBLE_EQ(ring_frequency_hz(params, 8, -1), 4.0e9);
+
+    // Codes characterised up to the band search code only, the power of their pair goes on above it
+    std::string text = without_line(synthetic_text(), "ring_fine_codes", "ring_fine_codes 0 5888");
+    for (int band = 0; band < BANDS; ++band)
+        text = without_line(text, "ring_band " + std::to_string(band) + " ",
+                            "ring_band " + std::to_string(band) + " 4e9 " + std::to_string(4.0e9 * std::sqrt(2.0)));
+    Params short_table = parse_params(text);
+    EXPECT_NEAR(ring_frequency_hz(short_table, 8, 2944), 4.0e9 * std::sqrt(1.5), 10.0);
+    EXPECT_NEAR(ring_frequency_hz(short_table, 8, 8191), 4.0e9 * std::sqrt(14079.0 / 5888.0), 10.0);
+    EXPECT_GT(ring_frequency_hz(short_table, 8, 8191), ring_frequency_hz(short_table, 8, 5888) * 1.01);
 
     // A straight line between the codes either side would be 1.4% low at 2944
     double line = 0.5 * (4.0e9 + params.ring_band_hz[8][1]);

@@ -411,18 +411,33 @@ class Ring(unittest.TestCase):
         for bad in ([3.0e9, 3.0e9], [4.0e9, 3.0e9], [0.0, 3.0e9]):
             with self.assertRaises(c.CharError):
                 c.frequency_at(codes, bad, 100)
-        three = [0, 512, 1023]
-        quad = [3.6e9 + 1e5 * x + 50 * x * x for x in three]
-        self.assertAlmostEqual(c.fine_slope_ppm(three, quad, 512), 1e6 * (1e5 + 100 * 512) / quad[1], places=6)
+        three = [0, 3584, 8191]
+        bend = [3.0e9, 4.0e9, 4.8e9]
+        low = math.log(4.0 / 3.0) / math.log((base + 3584) / base)
+        high = math.log(4.8 / 4.0) / math.log((base + 8191) / (base + 3584))
+        self.assertAlmostEqual(c.frequency_at(three, bend, 3584), 4.0e9, delta=1.0)
+        self.assertAlmostEqual(c.frequency_at(three, bend, 1000) / (3.0e9 * ((base + 1000) / base) ** low), 1.0,
+                               places=12)
+        self.assertAlmostEqual(c.frequency_at(three, bend, 6000) / (4.0e9 * ((base + 6000) / (base + 3584)) ** high),
+                               1.0, places=12)
+        self.assertAlmostEqual(c.fine_slope_ppm(three, bend, 1000), 1e6 * low / (base + 1000), places=6)
+        self.assertAlmostEqual(c.fine_slope_ppm(three, bend, 6000), 1e6 * high / (base + 6000), places=6)
+        self.assertEqual(c.code_for(three, bend, 4.0e9), 3584)
+        self.assertAlmostEqual(c.frequency_at([0, 3584], bend[:2], 8191) / (3.0e9 * ((base + 8191) / base) ** low), 1.0,
+                               places=12)
+        with self.assertRaises(c.CharError):
+            c.frequency_at(three, bend[:2], 100)
 
     def test_band_for_both_orders(self):
         print("test: band holding 4 GHz, in both orders")
         a = {0: [3.5e9, 4.05e9], 1: [3.8e9, 4.3e9], 2: [4.4e9, 5e9]}
         b = {1: [3.8e9, 4.3e9], 0: [3.5e9, 4.05e9], 2: [4.4e9, 5e9]}
-        self.assertEqual(c.band_for(a, [0, 8191], 4e9), 1)
-        self.assertEqual(c.band_for(b, [0, 8191], 4e9), 1)
+        self.assertEqual(c.band_for(a, [0, 3584], 4e9), 0)
+        self.assertEqual(c.band_for(b, [0, 3584], 4e9), 0)
+        above = {0: [3.0e9, 3.9e9], 1: [3.8e9, 4.3e9], 2: [3.9e9, 4.6e9]}
+        self.assertEqual(c.band_for(dict(reversed(list(above.items()))), [0, 3584], 4e9), 1)
         with self.assertRaises(c.CharError):
-            c.band_for({0: [1e9, 2e9]}, [0, 8191], 4e9)
+            c.band_for({0: [1e9, 2e9]}, [0, 3584], 4e9)
 
     def test_carry_kick(self):
         print("test: carry kick against a frequency step")

@@ -1,6 +1,6 @@
 # Baize
 
-Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit word at 500 MHz, on ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A linear CTLE and VGA drive a tap ladder that sets the three PAM4 thresholds by resistor ratio against a bank of 20 StrongARM slicers at quarter rate, clocked by eight phases of a 4 GHz ring DCO. Transistor retimers and two 1:2 stages bring the decisions to 1 GHz, and the training logic in SystemVerilog captures them on both edges of the 500 MHz word clock. The logic searches the ring band, locks the ring to a 125 MHz reference through a time stamp, trims every slicer, acquires the data phase, and sets the gain and the CTLE peaking on the monitor slicers at the sampling instant that its own phase loop holds. Every analog block is a hand-written SPICE subcircuit on the kit's transistors with ideal resistors and capacitors. A bit-by-bit C++ link model runs the Verilated logic against the blocks as they are characterised at each corner, and the whole transistor lane is then simulated in ngspice through a model of the package channel on the codes that the logic found, placed where its own edge slicers balance their early and late votes. The reference phase sampler is not built yet, and the model stands in for it.
+Baize is a PAM4 receiver slice at 16 GBd (32 Gb/s), from the pad to a 64-bit word at 500 MHz, on ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C. A linear CTLE and VGA drive a tap ladder that sets the three PAM4 thresholds by resistor ratio against a bank of 20 StrongARM slicers at quarter rate, clocked by eight phases of a 4 GHz ring DCO. Transistor retimers and two 1:2 stages bring the decisions to 1 GHz, and the training logic in SystemVerilog captures them on both edges of the 500 MHz word clock. The logic searches the ring band, locks the ring to a 125 MHz reference through a time stamp, trims every slicer, acquires the data phase, and sets the gain and the CTLE peaking on the monitor slicers at the sampling instant that its own phase loop holds. Every analog block is a hand-written SPICE subcircuit on the kit's transistors with ideal resistors and capacitors. A bit-by-bit C++ link model runs the Verilated logic against the blocks as they are characterised at each corner, and the whole transistor lane is then simulated in ngspice through a model of the package channel on the codes that the logic found, placed where its own edge slicers balance their early and late votes. The ring's 13-bit fine range holds the data rate while the die warms, cools or sees its supply move anywhere in the specified range after training, so the lane trains once. The reference phase sampler is not built yet, and the model stands in for it.
 
 ```
  far-end source      package channel        Baize
@@ -48,7 +48,7 @@ make test     # builds everything, runs the unit tests and checks, then signoff 
 make lane     # characterisation, training on the model and the transistor lane at the typical corner
 ```
 
-`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`), and `make -j2 wire2-lanes` runs the lane with every wire load doubled at tt and ff_cold, the two corners where sign-off does not. `python3 benches/model.py --corner tt` runs the characterisation and the model alone, and `python3 benches/logic.py` the closed-loop logic bench and the reset test. `make -j4 clock-deck-check` compares the characterisation's split clock decks with the whole lane clock deck at the four corners. `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make model-params-tt` regenerates the committed tt parameter set of the logic bench, and `make model-jtol-sweep` sweeps the jitter tolerance of the model. `make plots` redraws the committed plots.
+`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`), and `make -j2 wire2-lanes` runs the lane with every wire load doubled at tt and ff_cold, the two corners where sign-off does not. `python3 benches/model.py --corner tt` runs the characterisation and the model alone, and `python3 benches/logic.py` the closed-loop logic bench and the reset test. `make -j4 clock-deck-check` compares the characterisation's split clock decks with the whole lane clock deck at the four corners. `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make model-params-tt` regenerates the committed tt parameter set of the logic bench, and `make model-jtol-sweep` sweeps the jitter tolerance of the model. `python3 benches/ring_drift.py --corner tt` keeps the band that training finds and moves the die over the whole temperature and supply range, and `make -j4 ring-steps` measures the ring's fine, proportional and carry steps at the four corners, which sign-off leaves out. `make plots` redraws the committed plots, and `make training-plot` the training trace alone.
 
 ## Tools
 

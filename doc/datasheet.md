@@ -170,7 +170,8 @@ The `model` bench trains without noise or jitter, because the lock time must com
 - Memory of the coupling capacitors. Calibration mode passes the data through the characterised calibration-mode filter (`chain_cal_fir`) at once, and the input returns to the full data waveform at once when it ends, so the line level stored during OFFSET_CAL (review D1) is not modelled.
 - Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
 - Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
-- Settling of the DCO current. A code change moves the frequency at once. Only the 511/512 carry gives a phase kick.
+- Settling of the DCO current. A code change moves the frequency at once. Only the 4095/4096 carry gives a phase kick.
+- The ring above fine 3584. Each band is characterised at fine 0 and at the band search's compare code, where training keeps the ring, and the power of the summing current between them goes on above it. The header compresses toward full scale, so above 3584 the model runs the ring fast (about 6% at full scale in band 4 at tt against a characterisation at 0, 3584 and 8191). Only a drift after training takes the code there, and the reach of the transistor ring is checked by `ring_drift`.
 - Slicer dynamics. Each decision is taken on its pair's waveform at one instant, with no hysteresis, metastability or decision time. The kickback onto the taps enters as one gain a pair at the sampling instant, and its offset part (+6.7 mV on lo, +2.0 on mid and −3.2 mV on hi against the held deck at tt) is left out.
 - Dynamic compression of large transitions. The compression is quasi-static, from a level sweep, and a +3 after a −3 reads about 10% under it in transient at tt.
 - Baseline wander and any tail of the pulse beyond its last characterised sample.
@@ -194,7 +195,7 @@ The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the sec
 | `vga` | `circuits/vga.sp` | 36 | −5.0 to +18.6 dB, 12.1 GHz at code 31, compression 2.4 to 2.9% (codes 6 to 20) |
 | `tap_ladder` | `circuits/tap_ladder.sp` | 61 | Δ 49.5 mV, σ(Δ) 1.7% over 40 mismatch seeds (`benches/bias_mismatch.py`), monitor step 0.985 Δ at code 16, −1.9 dB at 12 GHz on the mid pair, tap-to-slicer delays within 0.87 ps |
 | `slicer` | `circuits/slicer.sp` | 35 | 39.5 ps at 5 mV, aperture 4.0 ps, trim LSB 2.4 mV, range +152/−154 mV |
-| `ring_dco` | `circuits/ring_dco.sp` | 101 | 2.64 to 6.35 GHz over 16 bands, fine step at most 112 ppm |
+| `ring_dco` | `circuits/ring_dco.sp` | 177 transistors | 2.25 to 7.89 GHz over 16 bands, 13-bit fine DAC on a 5888 LSB base, fine step 18.9 to 147.5 ppm |
 | `clk_buf` | `circuits/clk_buf.sp` | 72 | rail to rail, spacing error 0.33 ps with its bench loads |
 | `retimer` | `circuits/retimer.sp` | 816 | setup at least 76 ps and hold at least 74 ps over three ranks |
 | `des12_4g`, `des12_2g` | `circuits/des12_4g.sp`, `des12_2g.sp` | 482, 2 × 800 | bit order checked on 320 bits at every corner |
@@ -286,7 +287,7 @@ The `model` bench trains at +300 and −300 ppm without noise or jitter, at sing
 | `model.noise_mv_rms` (slicer noise assumed) | 6.03 | 7.64 | 5.29 | 4.64 |
 | `model.char_cpu_s` | 227.4 | 190.7 | 224.2 | 276.1 |
 
-The model's sub-eye at the loop's instants lies 13.8% under the best fixed delay's at tt, 9.0% at ss_hot, 16.9% at ss_cold and 1.0% at ff_cold, inside the 15% of the plan's sampling-point budget except at ss_cold. The first post-cursor lies within −4.38% and +0.85% of the cursor at tt, ss_hot and ff_cold, and reads −6.00% at ss_cold, outside the plan's 5%, where the noiseless training keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 66.8 mV sub-eye. The jitter tolerance at ss_hot fell to 0.169 UIpp with the slicer noise of the 7-bit trim (`jtol_20mhz_ss_hot` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from an earlier run on the previous release and has not been redrawn.
+The model's sub-eye at the loop's instants lies 13.8% under the best fixed delay's at tt, 9.0% at ss_hot, 16.9% at ss_cold and 1.0% at ff_cold, inside the 15% of the plan's sampling-point budget except at ss_cold. The first post-cursor lies within −4.38% and +0.85% of the cursor at tt, ss_hot and ff_cold, and reads −6.00% at ss_cold, outside the plan's 5%, where the noiseless training keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 66.8 mV sub-eye. The jitter tolerance at ss_hot fell to 0.169 UIpp with the slicer noise of the 7-bit trim (`jtol_20mhz_ss_hot` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from `make training-plot`, a noiseless model run on the committed tt parameter set at +300 ppm, which locked at 4.26 µs on band 5, fine 3048.
 
 ### Logic
 
@@ -329,18 +330,31 @@ With the noise at ss_hot (7.64 mV rms, up from 6.29 before the trim pair grew to
 
 ### Ring and bias
 
-The ring bench takes its bias through `bias_gen`.
+The ring bench takes its bias through `bias_gen`. The figures below come from the clean-clone sign-off run on commit fd2f3ee (schematic), whose ring is the one of this release. Sign-off now runs the ring bench for its coverage rows only, and `make -j4 ring-steps` gives the steps and carries at the four corners.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `ring.coverage_low_ghz`, `coverage_high_ghz` | 2.636, 6.347 | 2.252, 4.835 | 2.245, 5.507 | 3.226, 8.262 |
-| the same with wire loads doubled | 2.546, 6.140 | 2.178, 4.681 | 2.171, 5.329 | 3.112, 7.989 |
-| `ring.band_overlap_min` | 0.419 | 0.374 | 0.356 | 0.439 |
-| `ring.fine_step_max_ppm`, `_min_ppm` | 112.2, 65.9 | 106.1, 50.4 | 111.2, 58.5 | 126.0, 73.0 |
-| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −0.13, 0.16 | 0.17, 0.34 | 0.25, 0.58 | −0.09, 0.14 |
-| `ring.prop_big_ppm`, `prop_small_ppm` | 809.6, 179.4 | 703.4, 155.7 | 778.6, 171.4 | 1043.0, 230.7 |
+| `ring.coverage_low_ghz`, `coverage_high_ghz` | 2.250, 7.885 | 1.962, 5.617 | 1.905, 6.392 | 2.722, 10.792 |
+| the same with wire loads doubled | 2.173, 7.632 | 1.897, 5.440 | 1.842, 6.187 | 2.625, 10.444 |
+| `ring.band_overlap_min` | 0.869 | 0.825 | 0.803 | 0.884 |
+| `ring.fine_step_max_ppm`, `_min_ppm` | 147.5, 18.9 | 140.5, 11.3 | 146.2, 9.5 | 166.4, 20.7 |
+| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | 1.13, 1.76 | 2.13, 2.70 | 3.48, 4.73 | −0.75, 1.41 |
+| `ring.prop_big_ppm`, `prop_small_ppm` | 812.5, 145.9 | 563.8, 102.0 | 749.9, 136.1 | 915.9, 167.7 |
 
-With doubled wire loads the ring now reaches 4.681 GHz at ss_hot, over the 4.4 GHz of the stretch row. Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+The largest fine step lies at the bottom of band 0 and the smallest at the top of band 15, where the header compresses. The carry figures are the larger of the 511 and 4095 carries, and the 4095 carry gives the larger one at every corner but ff_cold. Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+
+### Ring after training
+
+`ring_drift` keeps the band that the search finds and moves the die over the whole temperature and supply range (same run).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `ring_drift.band` at the corner | 4 | 8 | 7 | 0 |
+| `ring_drift.misses` of `moves` | 0 of 14 | 0 of 14 | 0 of 13 | 0 of 14 |
+| `ring_drift.margin_min_pct` | 7.42 | 9.83 | 6.56 | 5.06 |
+| worst case, trained at and moved to | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | −40 °C 0.665 V to 125 °C 0.735 V |
+
+On the release before the 13-bit fine DAC the same bench found 8, 5, 9 and 8 misses, by up to 16.6, 10.9, 6.9 and 19.0% (design notes, Ring out of range after training when the die warms or the supply moves).
 
 ### Crossed corners
 
@@ -505,6 +519,16 @@ The bench fails when an output does not follow a 10% step of the reference curre
 | `ring.coverage_low_ghz`, `ring.coverage_high_ghz` | Ends of the contiguous frequency range, across bands at their lowest and highest fine codes, that holds 4.0 GHz. |
 | `ring.fine_step_max_ppm`, `ring.fine_step_min_ppm` | Largest and smallest fine step, measured in the band that holds 4 GHz at its operating code and at the 511 to 512 and 4095 to 4096 carries, at the bottom of band 0 and at the top of band 15. |
 | `ring.carry_phase_step_ps`, `ring.carry_phase_kick_ps` | Lasting phase step and largest edge shift of `clk0` after the 511 to 512 and the 4095 to 4096 carries, against a held run, the larger of the two in magnitude. |
+
+### Ring drift bench
+
+`python3 benches/ring_drift.py --corner C` searches the band as the logic does, at fine 3584 from band 0 upward, with the die at the corner. It keeps that band and runs the ring at fine 0 and 8191 with the die moved to every point of −40, 0, 25 and 125 °C by 0.665, 0.70 and 0.735 V, with the corner's process and its R and C kept. It also searches the band with the die at the slowest point of that grid (−40 °C, 0.665 V) and moves it to the fastest (125 °C, 0.735 V), and the other way round, because the ring's frequency rises with temperature and with supply.
+
+| Figure | Definition |
+|---|---|
+| `ring_drift.band` | Band that the search keeps with the die at the corner. |
+| `ring_drift.moves`, `ring_drift.misses` | Moves run, and moves after which 4.0 GHz ±300 ppm lies outside the kept band's range from fine 0 to 8191. The row `drift_reach` holds `misses` at 0. |
+| `ring_drift.margin_min_pct` | Smallest margin over the moves, in percent of the frequency, by which the band's range holds 4.0 GHz ±300 ppm, negative for a miss, with the training point and the move that gave it (`worst_trained_temp_c`, `worst_trained_vdd_v`, `worst_temp_c`, `worst_vdd_v`). |
 
 ## How the lane runs
 

@@ -1210,7 +1210,7 @@ Symptom: in the same run the model's sub-eye at the loop's instants lies 16.9% u
 
 Symptom: the band is searched once in training, and from CDR_ACQ on only the integral moves `fine` inside the kept band. `benches/ring_drift.py` repeats the band search at the corner (first band that reaches 4.0 GHz at fine 768), keeps that band and moves the die over −40, 0, 25 and 125 °C and 0.665, 0.70 and 0.735 V, and it also trains at the slowest and at the fastest point of that grid and moves each to the other. The kept band missed 4.0 GHz ±300 ppm between fine 0 and 1023 after 8 of 14 moves at tt, 5 of 14 at ss_hot, 9 of 13 at ss_cold and 8 of 14 at ff_cold, by up to 16.6, 10.9, 6.9 and 19.0% (schematic, run outside sign-off on the release before the fix). A typical die trained at 25 °C missed at 125 °C and 0.70 V by 0.87% and at 25 °C and 0.665 V by 1.93%, and a fast die trained at −40 °C and 0.735 V missed at 0 °C by 0.75%. On the model with the tt parameters, a ±20% ramp of the ring's fixed-code frequency at 250 ppm/µs during LOCKED pinned `fine` at 0 after +7.7% and at 1023 after −2.3%, and 8.2 and 11.6 of 26.2 Mbit were wrong while `locked` stayed high. Cause: at fixed codes the ring's frequency moves by about 1.28:1 (FF), 1.22:1 (TT) and 1.17:1 (SS) over the stated temperature and supply range (band 6, fine 512, held runs of the ring bench deck at each grid point), because at a fixed header current a lower threshold voltage lowers the ring's swing and the header and DAC mirrors follow the supply through their output resistance. One band's fine range spanned only 1.135:1 in current, about 1.10:1 in frequency, and no bench moved the die after training.
 
-Fix: the fine DAC grew from 10 to 13 bits of the same 39 nA LSB, and the base current fell from 7552 to 5888 LSB (46 fins of the base mirror), so one band spans 5888 to 14079 LSB of summing current. The band search compares at fine 3584, which leaves the trained code between about 2700 and 3584, and the CDR integral and the frequency loop carry 13 integer bits. The idle replica `nrep` grew to 96 fins so that it sits within ±1.5 mV of `nsum` near fine 3100 on the odd bands, and the fine reference runs at 20 µA into 512 fins, so its pole holds under eight times the gate load. With that ring `benches/ring_drift.py` finds no move that misses at any corner, with the smallest margin 7.4% at tt, 9.8% at ss_hot, 6.6% at ss_cold and 5.1% at ff_cold (schematic, run outside sign-off on the working tree of this change), each worst case a die trained at one end of the temperature and supply range and moved to the other. On the model, the logic bench's cases that ramp the ring by +20% and −20% at 250 ppm/µs during LOCKED keep `locked` high with no word error in 26.2 Mbit, and the fine code moves from about 3040 to 897 and 6615 (`python3 benches/logic.py` on the tt parameters characterised on this ring, model).
+Fix: the fine DAC grew from 10 to 13 bits of the same 39 nA LSB, and the base current fell from 7552 to 5888 LSB (46 fins of the base mirror), so one band spans 5888 to 14079 LSB of summing current. The band search compares at fine 3584, which leaves the trained code between about 2700 and 3584, and the CDR integral and the frequency loop carry 13 integer bits. The idle replica `nrep` grew to 96 fins so that it sits within ±1.5 mV of `nsum` near fine 3100 on the odd bands, and the fine reference runs at 20 µA into 512 fins, so its pole holds under eight times the gate load. With that ring `benches/ring_drift.py` finds no move that misses at any corner, with the smallest margin 7.4% at tt, 9.8% at ss_hot, 6.6% at ss_cold and 5.1% at ff_cold (schematic, run outside sign-off on the working tree of this change), each worst case a die trained at one end of the temperature and supply range and moved to the other. On the model, the logic bench's cases that ramp the ring by +20% and −20% at 250 ppm/µs during LOCKED keep `locked` high with no word error in 26.2 Mbit, and the fine code moves from about 3340 to 1343 and 6545 (`python3 benches/logic.py` on the tt parameters characterised on this ring, model).
 
 ## Frequency loop sum on the wider fine code
 
@@ -1231,3 +1231,11 @@ Symptom: the ring bench reads the phase step of the 4095 to 4096 carry as +1.12,
 ## Repeated time points in the ring bench's waves
 
 Symptom: the drift bench's first chain over 16 bands stopped with a division by zero in the crossing cubic. Cause: ngspice wrote a breakpoint twice, and the cubic through four samples needs distinct times. Fix: the ring bench reads a repeated time point once, with a self-test.
+
+## Model ring 3.5% slow at the trained code
+
+Symptom: in the clean-clone `.ci/run` on the first commit of the 13-bit ring, the tt lane stopped in its first pass with "lock point found only to 2.23 ps". The model had trained the ring to 4 GHz at band 5, fine 3044, but the lane's ring ran at 4.141 GHz there, so the first pass's UI, 3.5% longer than a quarter of the model's period, swept past the edge clocks by about 7% of a UI a symbol instead of 3.5%, and the edge votes lay about 4 ps apart. Cause: the characterisation took each band at fine 0 and 8191 and the model ran a power of the summing current through them, but the header compresses toward full scale, so that power read the ring 3.5% slow at the trained code (band 4 at 3584: 3.95 GHz on the two-point power law against 4.079 GHz characterised). Fix: each band is characterised at fine 0 and 3584, the band search's compare code, which is where training keeps the ring, and the model takes the power of that pair on above it. The characterisation also takes the band that the logic keeps (the lowest whose frequency at 3584 reaches 4 GHz) for its clock, carry and step decks, instead of the band whose span holds 4 GHz nearest its middle. A third code at 8191 would have cost 16 more ring decks a characterisation, about 350 CPU s a CI run.
+
+## CPU time of the first CI run on the 13-bit ring
+
+Symptom: that clean-clone `.ci/run` took 41 min 2 s and 13,348 CPU s on eight cores, over the 13,000 CPU s of the project, with the tt lane stopped early. Cause: `ring_drift` added 212 to 275 CPU s a corner, each ring bench run took 140 to 177 CPU s over 17 decks, and the characterisation at ff_cold rose to 330 to 359 CPU s. Fix: sign-off runs the ring bench for its coverage rows only (`--no-steps`, 5 decks), and `make ring-steps` runs the steps and carries at the four corners outside CI. The drift bench settles two periods after the fine step and times one.

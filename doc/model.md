@@ -70,7 +70,7 @@ The open series gates leak by subthreshold conduction, which grows steeply as th
 
 ### Ring and sampling clocks
 
-The ring phase φ counts ring cycles from the moment the ring starts. Its frequency follows a power of the summing current I = B + fine, where B is `ring_base_lsb`: between two neighbouring codes c₀ and c₁ of `ring_fine_codes` the present band runs at f(c₀) × (I/(B + c₀))^α with α = ln(f(c₁)/f(c₀)) / ln((B + c₁)/(B + c₀)), taken from its `ring_band` line. That is multiplied by 1 + s × 10⁻⁶ × (prop_up − prop_dn), where s is `ring_prop_big_ppm` while `prop_big` is asserted and `ring_prop_small_ppm` otherwise. The frequency changes only when the logic changes a code, so φ is integrated exactly between logic evaluations. Each time `fine` crosses between 4095 and 4096, the carry of its most significant bit, every later edge moves by `ring_carry_phase_step_ps` (later for an upward step and earlier for a downward one).
+The ring phase φ counts ring cycles from the moment the ring starts. Its frequency follows a power of the summing current I = B + fine, where B is `ring_base_lsb`: between two neighbouring codes c₀ and c₁ of `ring_fine_codes` the present band runs at f(c₀) × (I/(B + c₀))^α with α = ln(f(c₁)/f(c₀)) / ln((B + c₁)/(B + c₀)), taken from its `ring_band` line. Above the last code of `ring_fine_codes` (the band search's compare code in the characterised sets) the power of the last pair goes on. That is multiplied by 1 + s × 10⁻⁶ × (prop_up − prop_dn), where s is `ring_prop_big_ppm` while `prop_big` is asserted and `ring_prop_small_ppm` otherwise. The frequency changes only when the logic changes a code, so φ is integrated exactly between logic evaluations. Each time `fine` crosses between 4095 and 4096, the carry of its most significant bit, every later edge moves by `ring_carry_phase_step_ps` (later for an upward step and earlier for a downward one).
 
 Clock k rises when φ reaches n + k/8, moved by `clock_phase_error_ps[k]` and by a Gaussian random jitter drawn for that edge. A slicer samples `slicer_aperture_offset_ps` after its clock edge. Data phase p uses clock 2p and edge slicer p uses clock 2p + 1. When the model scores a sample it assigns it to the symbol whose centre (start edge plus the time of the pulse's largest sample) is nearest.
 
