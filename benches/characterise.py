@@ -64,8 +64,10 @@ PROP_REFERENCE_LSB = 16
 # and the phases deck runs at the ring's limit there, except at ff_cold, where it stalled 70 ps in at 2 ps.
 # At ff_cold the latency deck stalled 0.36 ns in at 4 ps with either integration method and either reltol,
 # and at 3 ps, and on the degenerated bias mirrors at 2.5 ps as well, so it runs at 2 ps from the start there.
-# A deck that stalls all the same still runs finer.
-CORNER_TMAX_PS = {"tt": {"ring": 3.0, "phases": 3.0}, "ss_cold": {"ring": 3.0, "phases": 3.0},
+# On the 13-bit ring the latency deck stalled at 4 ps at tt and ss_cold in every characterisation of a sign-off
+# run and ran again at 3 ps, so it starts at 3 ps there. A deck that stalls all the same still runs finer.
+CORNER_TMAX_PS = {"tt": {"ring": 3.0, "phases": 3.0, "deserialiser": 3.0},
+                  "ss_cold": {"ring": 3.0, "phases": 3.0, "deserialiser": 3.0},
                   "ff_cold": {"ring": 2.0, "phases": 1.5, "deserialiser": 2.0}}
 
 # Below 25 C the ring, carry and proportional step decks start from an operating point walked down from

@@ -1231,7 +1231,7 @@ class Files(unittest.TestCase):
             return 0, "x = 1\n"
         ring = "ring at band 0\n*OPTIONS*\n.tran 2.0p 900p 0 4.0p\n.control\nrun\n.endc\n.end\n"
         latency = ring.replace("ring at band 0", "deserialiser latency")
-        for corner, limit, latency_limit in (("ff_cold", 2.0, 2.0), ("tt", 3.0, 4.0), ("ss_hot", 4.0, 4.0)):
+        for corner, limit, latency_limit in (("ff_cold", 2.0, 2.0), ("tt", 3.0, 3.0), ("ss_hot", 4.0, 4.0)):
             tried.clear()
             with tempfile.TemporaryDirectory() as folder:
                 runner = c.Runner(SimpleNamespace(workdir=folder, corner=corner))

@@ -205,7 +205,7 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit d86f39f (34 min 17 s, 10,532 CPU s, SIGNOFF OPEN), whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Every bench characterised the blocks in its own run folder. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f4a098d (52 min 35 s, 16,691 CPU s, SIGNOFF OPEN), whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Every bench characterised the blocks in its own run folder. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
@@ -213,59 +213,59 @@ Each lane characterised the blocks at its corner, trained the logic on the model
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 6, 771, 3, 11 | 11, 371, 3, 19 | 9, 497, 3, 12 | 3, 258, 3, 8 |
+| codes: band, fine, peak, gain | 4, 3339, 3, 11 | 8, 3401, 3, 19 | 7, 3292, 3, 12 | 0, 3308, 3, 8 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 72.08 | 69.81 | 66.83 | 72.20 |
-| `lane.sub_eye_width_ui` | 0.589 | 0.524 | 0.590 | 0.565 |
-| `lane.threshold_margin_mv` | 29.84 | 25.21 | 33.12 | 34.08 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.485, 0.485, 0.486, 0.485 | 0.472, 0.472, 0.472, 0.471 | 0.469, 0.469, 0.470, 0.469 | 0.482, 0.482, 0.483, 0.482 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 81.28, 0.660 | 74.83, 0.586 | 79.26, 0.677 | 78.10, 0.654 |
-| `lane.model_sub_eye_height_mv` | 71.45 | 74.71 | 64.84 | 74.35 |
-| `lane.model_height_bias_pct` | −0.87 | +7.02 | −2.98 | +2.98 |
-| `lane.energy_pj_per_bit` | 0.176 | 0.145 | 0.178 | 0.220 |
-| `lane.crossing_drift_ui` | 0.022 | 0.033 | 0.045 | 0.037 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 496.5, 492.1 | 494.2, 490.3 | 495.1, 490.7 | 497.4, 492.9 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.05 ± 0.73 | 3.97 ± 1.24 | 5.43 ± 1.20 | 2.53 ± 0.31 |
-| `lane.lock_placement_ps` | 3.00 | 3.95 | 5.37 | 2.49 |
-| `lane.edge_vote_balance` (early, late) | −0.15 (14, 19) | +0.09 (18, 15) | +0.58 (26, 7) | +0.52 (25, 8) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 120.49, 122.05 | 124.77, 126.55 | 117.83, 120.24 | 116.97, 119.29 |
-| `lane.lock_phase_error_ps` | −1.56 | −1.78 | −2.40 | −2.32 |
-| `lane.clock_phase_model_error_ps` | 0.04 | 0.32 | 0.19 | 0.02 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.12, 4.03 | 0.24, 2.50 | 0.10, 2.72 | 0.07, 6.22 |
-| `lane.model_lock_time_us`, `model_train_time_us` | 3.796, 3.607 | 4.441, 4.246 | 4.280, 4.008 | 3.912, 3.849 |
-| `lane.char_cpu_s` | 228.3 | 190.1 | 222.6 | 282.1 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 2.36, 257 | 1.70, 201 | 1.74, 219 | 3.04, 350 |
+| `lane.sub_eye_height_mv` | 72.24 | 68.06 | 68.24 | 73.20 |
+| `lane.sub_eye_width_ui` | 0.587 | 0.519 | 0.570 | 0.565 |
+| `lane.threshold_margin_mv` | 30.01 | 26.45 | 33.12 | 34.22 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.480, 0.480, 0.481, 0.480 | 0.458, 0.458, 0.459, 0.458 | 0.435, 0.435, 0.435, 0.434 | 0.498, 0.498, 0.499, 0.498 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 80.79, 0.659 | 75.14, 0.585 | 78.92, 0.677 | 77.86, 0.653 |
+| `lane.model_sub_eye_height_mv` | 71.94 | 76.30 | 66.20 | 74.51 |
+| `lane.model_height_bias_pct` | −0.42 | +12.10 | −2.99 | +1.79 |
+| `lane.energy_pj_per_bit` | 0.184 | 0.152 | 0.186 | 0.231 |
+| `lane.crossing_drift_ui` | 0.023 | 0.032 | 0.069 | 0.037 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 495.5, 491.2 | 493.7, 489.8 | 494.1, 490.0 | 496.6, 492.3 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.51 ± 0.95 | 4.69 ± 0.94 | 6.24 ± 1.06 | 1.56 ± 0.94 |
+| `lane.lock_placement_ps` | 3.48 | 4.65 | 6.23 | 1.51 |
+| `lane.edge_vote_balance` (early, late) | +0.21 (20, 13) | +0.58 (26, 7) | +0.94 (32, 1) | −0.33 (11, 22) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 120.06, 121.99 | 123.84, 126.48 | 115.63, 120.24 | 117.98, 119.33 |
+| `lane.lock_phase_error_ps` | −1.93 | −2.64 | −4.61 | −1.36 |
+| `lane.clock_phase_model_error_ps` | 0.06 | 0.38 | 0.19 | 0.03 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.14, 3.98 | 0.20, 2.53 | 0.12, 2.67 | 0.06, 6.20 |
+| `lane.model_lock_time_us`, `model_train_time_us` | 4.086, 3.895 | 4.425, 4.233 | 4.165, 4.038 | 3.830, 3.699 |
+| `lane.char_cpu_s` | 374.1 | 243.5 | 360.9 | 386.0 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 3.49, 386 | 2.41, 294 | 3.97, 317 | 4.35, 496 |
 
 Sign-off runs the lane with every wire load doubled (`at = {wire_scale = 2.0}`) at the slow corners, where the margin rows stand. The same run gave:
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| codes: band, fine, peak, gain | 12, 243, 4, 17 | 10, 280, 3, 12 |
+| codes: band, fine, peak, gain | 9, 3282, 4, 17 | 8, 3020, 3, 12 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 60.46 | 69.00 |
-| `lane.sub_eye_width_ui` | 0.486 | 0.577 |
-| `lane.threshold_margin_mv` | 22.49 | 33.81 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.484, 0.485, 0.485, 0.484 | 0.475, 0.474, 0.475, 0.474 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 61.94, 0.538 | 78.38, 0.666 |
-| `lane.model_sub_eye_height_mv` | 62.36 | 67.38 |
-| `lane.model_height_bias_pct` | +3.16 | −2.35 |
-| `lane.energy_pj_per_bit` | 0.148 | 0.180 |
-| `lane.crossing_drift_ui` | 0.009 | 0.016 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 491.0, 492.1 | 493.0, 492.7 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 4.82 ± 1.43 | 7.21 ± 1.06 |
-| `lane.lock_placement_ps` | 4.81 | 7.14 |
-| `lane.edge_vote_balance` (early, late) | −0.39 (10, 23) | +0.27 (21, 12) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 126.64, 127.19 | 118.88, 121.11 |
-| `lane.lock_phase_error_ps` | −0.55 | −2.23 |
-| `lane.clock_phase_model_error_ps` | 0.37 | 0.17 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.29, 2.76 | 0.21, 2.80 |
-| `lane.model_lock_time_us`, `model_train_time_us` | 4.320, 4.086 | 4.488, 4.312 |
-| `lane.char_cpu_s` | 196.7 | 221.5 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 1.61, 182 | 1.71, 203 |
+| `lane.sub_eye_height_mv` | 60.78 | 68.83 |
+| `lane.sub_eye_width_ui` | 0.482 | 0.575 |
+| `lane.threshold_margin_mv` | 25.03 | 33.76 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.460, 0.460, 0.460, 0.459 | 0.475, 0.474, 0.475, 0.474 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 62.91, 0.535 | 78.59, 0.665 |
+| `lane.model_sub_eye_height_mv` | 64.97 | 67.54 |
+| `lane.model_height_bias_pct` | +6.88 | −1.88 |
+| `lane.energy_pj_per_bit` | 0.154 | 0.186 |
+| `lane.crossing_drift_ui` | 0.003 | 0.016 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 490.1, 491.0 | 491.1, 490.5 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 6.40 ± 0.75 | 7.47 ± 0.70 |
+| `lane.lock_placement_ps` | 6.36 | 7.43 |
+| `lane.edge_vote_balance` (early, late) | +0.15 (19, 14) | +0.15 (19, 14) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 125.04, 127.20 | 118.86, 121.20 |
+| `lane.lock_phase_error_ps` | −2.16 | −2.35 |
+| `lane.clock_phase_model_error_ps` | 0.25 | 0.04 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.19, 2.76 | 0.18, 2.79 |
+| `lane.model_lock_time_us`, `model_train_time_us` | 4.117, 3.974 | 4.537, 4.278 |
+| `lane.char_cpu_s` | 242.1 | 290.5 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 2.34, 284 | 2.52, 298 |
 
-Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.98% and +7.02% of the lane's, on both sides, where it was 8.0 to 18.7% over it at every lane before the model took each tap pair's gain with the kickback of the slicers and its own share of the previous symbol (design notes, Model sub-eye one-sided against the lane). The ss_hot lane at single wires, on gain 19, is the furthest from the lane. In the earlier run on commit 18e9a14 the doubled-wire ss_hot lane on the same gain was furthest, because the chain compressed its outer samples in motion more than its quasi-static compression says, and that cause was not checked again in this run. The clocks lie within 0.29 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
+Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.99% and +12.10% of the lane's. The ss_hot lane at single wires, on gain 19, is the furthest from the lane, as in the earlier runs, where the chain compressed its outer samples in motion more than its quasi-static compression says; that cause was not checked again in this run. The clocks lie within 0.20 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
 
-The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 0.55 to 2.40 ps before the model loop's at every lane (`lane.lock_phase_error_ps`). Over the PRBS window that the lane compares, the edge votes lean early at four of the six lanes (`lane.edge_vote_balance` +0.09 to +0.58) and late at tt (−0.15) and at ss_hot with doubled wires (−0.39), so a loop on the lane's own slicers would sit within about 2 ps of where the lane is judged, within the ±3 ps of the plan and well inside the sub-eye widths of 0.49 to 0.59 UI (review U7). `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
+The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 1.36 to 4.61 ps before the model loop's at every lane (`lane.lock_phase_error_ps`), outside the ±3 ps of the plan at ss_cold (`lane_lock_phase` in `signoff/pending`). Over the PRBS window that the lane compares, the edge votes lean early at five of the six lanes (`lane.edge_vote_balance` +0.15 to +0.94, 32 early against 1 late at ss_cold) and late at ff_cold (−0.33), so a loop on the lane's own slicers would not sit exactly where the lane is judged. The sub-eye widths of 0.48 to 0.59 UI leave room for that, and every lane gave 0 errors. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
 
 ### Link model
 
@@ -273,25 +273,25 @@ The `model` bench trains at +300 and −300 ppm without noise or jitter, at sing
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `model.lock_time_us` (worse of ±300 ppm) | 3.796 | 4.441 | 4.280 | 3.912 |
-| `model.fll_residual_ppm` | +2.3 | +18.4 | +4.7 | +5.3 |
-| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.058 | 0.047 | 0.052 | 0.073 |
-| `model.sub_eye_height_mv` (at the loop's instants) | 69.13 | 70.09 | 63.47 | 73.85 |
-| `model.best_delay_height_mv` | 80.19 | 77.00 | 76.37 | 74.59 |
-| `model.h1_pct` | −4.38 | −2.40 | −6.00 | +0.85 |
-| `model.monitor_fraction` in LOCKED | 0.133 | 0.172 | 0.114 | 0.070 |
-| `model.threshold_margin_mv` | 28.86 | 26.33 | 31.52 | 36.81 |
-| `model.word_clock_min_mhz`, `_max_mhz` | 347.4, 500.6 | 297.2, 515.3 | 298.1, 511.6 | 427.1, 528.6 |
+| `model.lock_time_us` (worse of ±300 ppm) | 4.086 | 4.425 | 4.166 | 3.830 |
+| `model.fll_residual_ppm` | +8.4 | −6.1 | −3.1 | +7.0 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.050 | 0.038 | 0.046 | 0.062 |
+| `model.sub_eye_height_mv` (at the loop's instants) | 69.40 | 70.67 | 63.54 | 73.97 |
+| `model.best_delay_height_mv` | 80.20 | 76.96 | 76.37 | 74.60 |
+| `model.h1_pct` | −4.36 | −2.36 | −6.00 | +0.86 |
+| `model.monitor_fraction` in LOCKED | 0.134 | 0.172 | 0.115 | 0.070 |
+| `model.threshold_margin_mv` | 29.03 | 26.80 | 31.56 | 36.90 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 408.7, 509.9 | 347.5, 506.3 | 345.9, 510.7 | 499.3, 536.8 |
 | `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
-| `model.jtol_20mhz_uipp` (stretch) | 0.425 | 0.169 | 0.375 | 0.400 |
-| `model.noise_mv_rms` (slicer noise assumed) | 6.03 | 7.64 | 5.29 | 4.64 |
-| `model.char_cpu_s` | 227.4 | 190.7 | 224.2 | 276.1 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.431 | 0.319 | 0.394 | 0.413 |
+| `model.noise_mv_rms` (slicer noise assumed) | 6.05 | 7.63 | 5.30 | 4.66 |
+| `model.char_cpu_s` | 379.0 | 248.1 | 429.3 | 458.3 |
 
-The model's sub-eye at the loop's instants lies 13.8% under the best fixed delay's at tt, 9.0% at ss_hot, 16.9% at ss_cold and 1.0% at ff_cold, inside the 15% of the plan's sampling-point budget except at ss_cold. The first post-cursor lies within −4.38% and +0.85% of the cursor at tt, ss_hot and ff_cold, and reads −6.00% at ss_cold, outside the plan's 5%, where the noiseless training keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 66.8 mV sub-eye. The jitter tolerance at ss_hot fell to 0.169 UIpp with the slicer noise of the 7-bit trim (`jtol_20mhz_ss_hot` in `signoff/pending`). The training trace `doc/img/training_tt.png` comes from `make training-plot`, a noiseless model run on the committed tt parameter set at +300 ppm, which locked at 4.26 µs on band 5, fine 3048.
+The model's sub-eye at the loop's instants lies 13.5% under the best fixed delay's at tt, 8.2% at ss_hot, 16.8% at ss_cold and 0.8% at ff_cold, inside the 15% of the plan's sampling-point budget except at ss_cold. The first post-cursor lies within −4.36% and +0.86% of the cursor at tt, ss_hot and ff_cold, and reads −6.00% at ss_cold, outside the plan's 5%, where the noiseless training keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 68.2 mV sub-eye. The jitter tolerance meets the stretch row of 0.2 UIpp at every corner, 0.319 UIpp at ss_hot, where it read 0.169 UIpp on the release before the 13-bit ring. The cause of that rise was not looked into. The training trace `doc/img/training_tt.png` comes from `make training-plot`, a noiseless model run on the committed tt parameter set at +300 ppm, which locked at 4.09 µs on band 4, fine 3343.
 
 ### Logic
 
-The `logic` bench ran 41 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure (42 with `offset_wide_trimmed` since the trim gained its seventh bit, also without a failure on commit d15ae3b), both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
+The `logic` bench ran 46 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure (same run), the two drift cases among them, which ramp the ring by +20% and −20% at 250 ppm/µs in LOCKED and keep `locked` high with no word error in 26.2 Mbit each while the fine code moves from about 3340 to 1343 and 6545, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
 
 ### Slicer offset
 
@@ -345,13 +345,13 @@ The largest fine step lies at the bottom of band 0 and the smallest at the top o
 
 ### Ring after training
 
-`ring_drift` keeps the band that the search finds and moves the die over the whole temperature and supply range (same run).
+`ring_drift` keeps the band that the search finds and moves the die over the whole temperature and supply range (clean-clone sign-off run on commit f4a098d, schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | `ring_drift.band` at the corner | 4 | 8 | 7 | 0 |
 | `ring_drift.misses` of `moves` | 0 of 14 | 0 of 14 | 0 of 13 | 0 of 14 |
-| `ring_drift.margin_min_pct` | 7.42 | 9.83 | 6.56 | 5.06 |
+| `ring_drift.margin_min_pct` | 7.29 | 9.33 | 6.44 | 5.06 |
 | worst case, trained at and moved to | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | −40 °C 0.665 V to 125 °C 0.735 V |
 
 On the release before the 13-bit fine DAC the same bench found 8, 5, 9 and 8 misses, by up to 16.6, 10.9, 6.9 and 19.0% (design notes, Ring out of range after training when the die warms or the supply moves).
