@@ -265,7 +265,7 @@ Sign-off runs the lane with every wire load doubled (`at = {wire_scale = 2.0}`) 
 
 Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.99% and +12.10% of the lane's. The ss_hot lane at single wires, on gain 19, is the furthest from the lane, as in the earlier runs, where the chain compressed its outer samples in motion more than its quasi-static compression says; that cause was not checked again in this run. The clocks lie within 0.20 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
 
-The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 1.36 to 4.61 ps before the model loop's at every lane (`lane.lock_phase_error_ps`), outside the ±3 ps of the plan at ss_cold (`lane_lock_phase` in `signoff/pending`). Over the PRBS window that the lane compares, the edge votes lean early at five of the six lanes (`lane.edge_vote_balance` +0.15 to +0.94, 32 early against 1 late at ss_cold) and late at ff_cold (−0.33), so a loop on the lane's own slicers would not sit exactly where the lane is judged. The sub-eye widths of 0.48 to 0.59 UI leave room for that, and every lane gave 0 errors. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of the sign-off run on commit 5721367 and has not been redrawn. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
+The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 1.36 to 4.61 ps before the model loop's at every lane (`lane.lock_phase_error_ps`), outside the ±3 ps of the plan at ss_cold (`lane_lock_phase` in `signoff/pending`). Over the PRBS window that the lane compares, the edge votes lean early at five of the six lanes (`lane.edge_vote_balance` +0.15 to +0.94, 32 early against 1 late at ss_cold) and late at ff_cold (−0.33), so a loop on the lane's own slicers would not sit exactly where the lane is judged. The sub-eye widths of 0.48 to 0.59 UI leave room for that, and every lane gave 0 errors. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of `python3 benches/lane.py --corner tt` on the tree of commit f4a098d, outside sign-off (schematic, 0 errors in 270 bits, 72.24 mV smallest sub-eye), drawn by `scripts/plot_eye.py --corner tt`. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
 
 ### Link model
 
