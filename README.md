@@ -32,12 +32,12 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 | Moves of the die's temperature and supply after training that leave 4 GHz out of reach (`ring_drift`) | 0 of 14 | 0 of 14 | 0 of 13 | 0 of 14 | 0 |
 | Trimmed slicer offset, largest of 30 seeds (offset bench) | 7.38 mV | 8.86 mV | 7.01 mV | 6.87 mV | at most 10 mV |
 | Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.431 UIpp | 0.319 UIpp | 0.394 UIpp | 0.413 UIpp | 0.2 UIpp (stretch) |
-| Characterisation CPU of one bench | 374 to 379 s | 242 to 248 s | 291 to 429 s | 386 to 458 s | 250 s (CI budget) |
+| Characterisation CPU of one bench (run on 850089f) | 248 to 249 s | 214 to 218 s | 262 to 265 s | 313 to 314 s | 250 s (CI budget) |
 | Logic bench around the model | 0 failures in 46 cases | | | | 0 failures |
 
 (a) Sign-off runs the doubled-wire lane at the slow corners only, and `make wire2-lanes` was not run on the 13-bit ring.
 
-Every other figure above comes from the sign-off run of a clean-clone `.ci/run` on commit f4a098d, which ended SIGNOFF OPEN with all three planted faults caught. It took 52 min 35 s and 16,691 CPU s on this eight-core machine with nothing else running (spec group 2116 s, faults 937 s), over the project's 45 minutes and 13,000 CPU s (`ci_time` in `signoff/pending`). Every bench characterises the blocks in its own run folder and reads nothing that another bench or an earlier run wrote. The characterisation takes the clock phases and the deserialiser latency from two smaller decks, and the model takes each tap pair's gain at the slicers' instants, with the kickback of the 20 slicers, and its own share of the previous symbol, so that its sub-eye lies on both sides of the lane's. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, its gain calibration is bounded from every start, and the lane is placed where its own edge slicers balance their early and late votes. Offset calibration isolates the slicers from the data in calibration mode and trims each slicer with 7 bits, and the offset bench runs 30 mismatch seeds of the whole chain at every corner. The phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
+Every other figure above comes from the sign-off run of a clean-clone `.ci/run` on commit f4a098d, which ended SIGNOFF OPEN with all three planted faults caught. It took 52 min 35 s and 16,691 CPU s on this eight-core machine with nothing else running (spec group 2116 s, faults 937 s). The run on commit 850089f, whose characterisation starts the latency deck at 3 ps at tt and ss_cold, gave the same lane, model and drift figures in 39 min 37 s and 13,411 CPU s, still over the project's 13,000 CPU s (`ci_time` in `signoff/pending`). Every bench characterises the blocks in its own run folder and reads nothing that another bench or an earlier run wrote. The characterisation takes the clock phases and the deserialiser latency from two smaller decks, and the model takes each tap pair's gain at the slicers' instants, with the kickback of the 20 slicers, and its own share of the previous symbol, so that its sub-eye lies on both sides of the lane's. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, its gain calibration is bounded from every start, and the lane is placed where its own edge slicers balance their early and late votes. Offset calibration isolates the slicers from the data in calibration mode and trims each slicer with 7 bits, and the offset bench runs 30 mismatch seeds of the whole chain at every corner. The phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Quick start
 

@@ -1239,3 +1239,7 @@ Symptom: in the clean-clone `.ci/run` on the first commit of the 13-bit ring, th
 ## CPU time of the first CI run on the 13-bit ring
 
 Symptom: that clean-clone `.ci/run` took 41 min 2 s and 13,348 CPU s on eight cores, over the 13,000 CPU s of the project, with the tt lane stopped early. Cause: `ring_drift` added 212 to 275 CPU s a corner, each ring bench run took 140 to 177 CPU s over 17 decks, and the characterisation at ff_cold rose to 330 to 359 CPU s. Fix: sign-off runs the ring bench for its coverage rows only (`--no-steps`, 5 decks), and `make ring-steps` runs the steps and carries at the four corners outside CI. The drift bench settles two periods after the fine step and times one.
+
+## Latency deck stalls on the 13-bit ring
+
+Symptom: in the clean-clone sign-off run on commit f4a098d every characterisation at tt and ss_cold logged "clocks_latency: transient stalled, running it and the later deserialiser decks with a 3 ps step limit", and the clock decks cost 212 to 216 CPU s at tt against 99 s in the run before. Cause: not found; the deck runs on the band that the logic keeps (band 4, fine about 3340 at tt) since the characterisation takes that band. Fix: the latency deck starts at 3 ps at tt and ss_cold. The clean-clone run on commit 850089f gave the same lane and model figures with each characterisation at 214 to 314 CPU s, and the whole run took 39 min 37 s and 13,411 CPU s (`ci_time` in `signoff/pending`).
