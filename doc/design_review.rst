@@ -661,8 +661,8 @@ hand and with short calculations. Nothing was simulated in the review.
        94 to 312 ppm over the range at ss_hot.
      - costs margin
      - Not fixed. The big step grew to 9 LSB for CDR_REACQ (design notes).
-     - ``ring.prop_big_ppm`` and ``prop_small_ppm`` at the operating code, ``ring_prop_step`` in
-       ``signoff/pending``.
+     - ``ring.prop_big_ppm`` and ``prop_small_ppm`` at the operating code (``make ring-steps``), ``ring_prop_step``
+       in ``signoff/pending``.
    * - D3
      - Binary upper bits give a carry DNL of about 0.5·√N LSB under mismatch, 45 LSB at 4095/4096.
      - costs margin on part of the dies
@@ -673,8 +673,8 @@ hand and with short calculations. Nothing was simulated in the review.
      - costs margin
      - ``nrep`` at 96 fins, matched near fine 3100, and the fine reference at 20 µA into 512 fins. The kick
        of the 4095 carry is characterised and applied in the model.
-     - ``ring.carry_phase_step_ps`` over the 511 and 4095 carries, and ``ring_carry_phase_step_ps`` in the
-       model parameters.
+     - ``ring.carry_phase_step_ps`` over the 511 and 4095 carries (``make ring-steps``), and
+       ``ring_carry_phase_step_ps`` in every characterisation of sign-off.
    * - D5
      - The frequency loop's 24-bit code sum wraps for every code from 1024 up.
      - blocks the lane
