@@ -32,13 +32,13 @@ BANDS = 16
 # Each band runs from fine 0 to the band search's compare code, where training keeps the ring. A power law
 # through fine 0 and full scale read the ring 3.5% slow at the trained code at tt, because the header
 # compresses toward full scale, and the model takes the power of this pair on above it.
-FINE_CODES = (0, 3584)
+FINE_CODES = (0, 3200)
 FINE_MAX = 8191
 # Carry of the fine MSB, the largest one and the one a drift after training crosses; the band that holds 4 GHz
 # runs near 4 GHz there, so its held run also clocks the slicer decks
 CARRY_CODE = 4095
-# Base current of the ring's summing node in fine LSB (46 fins of the 128 LSB base mirror)
-RING_BASE_LSB = 5888
+# Base current of the ring's summing node in fine LSB (36 fins of the 128 LSB base mirror)
+RING_BASE_LSB = 4608
 GAIN_CODES = range(32)
 PEAK = 5
 MON = 16

@@ -6,7 +6,7 @@ Clock phases and duty at the 4 GHz code
 .include benches/fixtures.inc
 
 * Code for 4.0 GHz at tt, the band that the band search keeps and its fine code on the ring's power law
-.param band=4 fine=3318
+.param band=6 fine=2952
 
 * Supplies, split to read the ring and buffer currents apart from the bias
 Vring vdd_ring 0 {vdd}

@@ -12,7 +12,7 @@ ROOT = ring.ROOT
 TARGET_HZ = ring.TARGET_GHZ * 1e9
 
 # Fine code at which the logic's band search compares (SEARCH in rtl/baize_logic.sv)
-SEARCH_FINE = 3584
+SEARCH_FINE = 3200
 
 # The phase loop must still reach 4.0 GHz by this much on either side
 REACH_PPM = 300

@@ -86,12 +86,12 @@ Nfine_ref pfine ibias vss vss nmos_lvt l=20n nfin=8 $ 20 uA into the fine refere
 Npfine_ref pfine pfine vdd vdd pmos_lvt l=20n nfin=512 $ 39 nA per fin, one fin is the DAC LSB
 Nbase_ref pbase ibias vss vss nmos_lvt l=20n nfin=8 $ 20 uA into the base reference
 Npbase_ref pbase pbase vdd vdd pmos_lvt l=20n nfin=4 $ 5 uA per fin
-Npbase nsum pbase vdd vdd pmos_lvt l=20n nfin=46 $ 230 uA base, 5888 LSB, so a band spans 5888 to 14079 LSB (2.39:1) and covers the drift over supply and temperature
+Npbase nsum pbase vdd vdd pmos_lvt l=20n nfin=36 $ 180 uA base, 4608 LSB, so a band spans 4608 to 12799 LSB (2.78:1) and holds the drift over supply and temperature at the fast corner with R and C high
 
 * Replica of nsum for the idle segments
 * An idle segment dumps its current here instead of floating to vdd, so its drain already sits near nsum
 * when its bit turns on and no charge is dumped into the band mirrors.
-Nrep nrep nrep vss vss nmos_lvt l=20n nfin=96 $ nsum's density at fine 3100, counting each DAC fin at 1.3x the reference fin because its drain sits higher
+Nrep nrep nrep vss vss nmos_lvt l=20n nfin=84 $ nsum's density at fine 3100, counting each DAC fin at 1.3x the reference fin because its drain sits higher
 Nprep nrep pbase vdd vdd pmos_lvt l=20n nfin=26 $ 130 uA keeps nrep biased at full scale, where no segment is idle
 
 * Fine DAC, one fin per LSB

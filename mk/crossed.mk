@@ -7,7 +7,7 @@
 CROSSED_CORNERS := tt ss_hot ss_cold ff_hot_lv ss_hot_rc_low ss_cold_rc_low ff_cold_rc_high
 CROSSED_DECKS := frontend_op frontend_cm_step frontend_ac ctle_ac ctle_compression vga_ac vga_compression \
   ladder_taps slicer_timing slicer_trim slicer_aperture div_check div_reset retimer_margin deser_order clock_phases
-CROSSED_BENCHES := ring bias
+CROSSED_BENCHES := ring ring_drift bias
 CROSSED_RUNS := $(foreach c,$(CROSSED_CORNERS),$(foreach d,$(CROSSED_DECKS) $(CROSSED_BENCHES),build/crossed/$(c)/$(d).txt))
 
 # run with make -j to use the cores; a failed deck is recorded and the others go on
@@ -18,7 +18,7 @@ crossed-corners: $(CROSSED_RUNS)
 build/crossed/%.txt:
 	@mkdir -p $(dir $@)
 	@corner=$(word 3,$(subst /, ,$@)); deck=$(basename $(notdir $@)); \
-	  if [ $$deck = ring ] || [ $$deck = bias ]; then \
+	  if [ -f benches/$$deck.py ]; then \
 	    $(PYTHON) benches/$$deck.py --corner $$corner > $@.tmp 2> $@.log; status=$$?; \
 	  else \
 	    benches/run_deck.sh benches/$$deck.sp $$corner > $@.tmp 2> $@.log; status=$$?; \

@@ -67,7 +67,7 @@ module band_search (
                     if (first || delta > stamp_high)
                         stamp_high <= delta;
 
-                    // first band that reaches the target at fine 3584
+                    // first band that reaches the target at the search code
                     if (delta >= TARGET) begin
                         finished <= 1'b1;
                         done <= 1'b1;

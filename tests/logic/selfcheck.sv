@@ -9,7 +9,7 @@ module selfcheck;
     localparam real NOISE = 0.02;
 
     // ring frequency as a power of the summing current, base current in fine LSB
-    localparam real FINE_BASE = 5888.0;
+    localparam real FINE_BASE = 4608.0;
     localparam real FINE_EXPONENT = 0.75;
 
     logic         clk_word = 1'b0;
@@ -67,7 +67,7 @@ module selfcheck;
 
     // band frequency at a fine code, band_base_ghz in band 0 at the band search code
     function automatic real band_ghz(input real code);
-        return band_base_ghz * (band_ratio ** band) * (((FINE_BASE + code) / (FINE_BASE + 3584.0)) ** FINE_EXPONENT);
+        return band_base_ghz * (band_ratio ** band) * (((FINE_BASE + code) / (FINE_BASE + 3200.0)) ** FINE_EXPONENT);
     endfunction
 
     // PRBS7 symbols, Gray map 00 -3, 01 -1, 11 +1, 10 +3
