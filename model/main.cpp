@@ -434,8 +434,8 @@ constexpr double CAL_MISMATCH_MV = 10.0;
 // well outside the noise guard and still leaves an eye, which is small, so that case runs without noise.
 constexpr double PINNING_H1 = 0.08;
 
-// reference so slow that band 0 at fine 768 is above its target already
-constexpr double FAR_SLOW_REF_PPM = -5.0e5;
+// reference so slow that band 0 at fine 0 runs above its target (1.6 GHz against 1.92 GHz at tt)
+constexpr double FAR_SLOW_REF_PPM = -6.0e5;
 constexpr double FAST_REF_PPM = 2.0e6;
 constexpr double FLL_RESIDUAL_LIMIT_PPM = 100.0;
 

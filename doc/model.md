@@ -157,7 +157,7 @@ This runs the closed-loop cases below, each from reset and each to 2000 words af
 | `peak_manual` | PEAK written to 3 with the manual peaking bit | a clean lock at peaking 3, with TRAINED reading the gain on the pins, peaking code 3 and bit 12 clear |
 | `gain_manual` | GAIN_SET and PEAK written to the codes that `lock_minus300` trained (`gain_manual_set`, `gain_manual_peak_set`) with the manual gain bit, at −300 ppm | a clean lock on those codes, with TRAINED reading them and bit 12 clear |
 | `band_short` | reference twice too fast from reset | `fail` with status 2 |
-| `fll_timeout` | reference 50% slow from reset | `fail` with status 3 |
+| `fll_timeout` | reference 60% slow from reset, under band 0 at fine 0 | `fail` with status 3 |
 | `offset_timeout`, `recal_timeout`, `touch_timeout` | reference three times too fast from the entry to OFFSET_CAL, OFFSET_RECAL or GAIN_TOUCH (with a dead monitor in GAIN_TOUCH) | `fail` with status 4, 9 or 13 |
 | `cdr_timeout`, `reacq_timeout` | data stops at the entry to CDR_ACQ or CDR_REACQ | `fail` with status 6 or 11 |
 | `gain_timeout` | reference three times too fast from GAIN_CAL, from GAIN_SET 31 and PEAK 7, the longest start of the tt set | `fail` with status 7 |
