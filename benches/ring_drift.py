@@ -81,16 +81,47 @@ def reach(low_hz, high_hz, target=TARGET_HZ, ppm=REACH_PPM):
     return min(below, above)
 
 
-def summary(cases):
-    """Return the printed figures from {((trained temp, vdd), (moved temp, vdd)): (low_hz, high_hz)}."""
+def band_step(freqs):
+    """Return the largest frequency ratio of adjacent bands at the search code."""
+    if len(freqs) < 2 or sorted(freqs) != list(range(len(freqs))):
+        raise DriftError("band frequencies need every band from 0 up")
+    ratios = [freqs[band] / freqs[band - 1] for band in range(1, len(freqs))]
+    if not all(ratio > 1 for ratio in ratios):
+        raise DriftError("band frequencies do not rise with the band")
+    return max(ratios)
+
+
+def placed_reach(low_hz, high_hz, trained_hz, step, target=TARGET_HZ, ppm=REACH_PPM):
+    """Return the margin in percent of the kept band placed at the worst point that the band search allows.
+
+    The kept band runs anywhere from the target to one band step above it at the search code. A die that
+    cools needs its band at the target there, and one that warms its band a whole step above it."""
+    if not (trained_hz >= target):
+        raise DriftError(f"trained band runs {trained_hz / 1e9:.4f} GHz, under the target")
+    if not step > 1:
+        raise DriftError(f"band step {step} is not a rise")
+    reach(low_hz, high_hz, target, ppm)
+    below = 100.0 * (target * (1 - ppm * 1e-6) / (low_hz * target * step / trained_hz) - 1)
+    above = 100.0 * (high_hz * target / trained_hz / (target * (1 + ppm * 1e-6)) - 1)
+    return min(below, above)
+
+
+def summary(cases, placed=None):
+    """Return the printed figures from {((trained temp, vdd), (moved temp, vdd)): (low_hz, high_hz)} and the
+    margins of the same moves with the kept band placed at its worst."""
     if not cases:
         raise DriftError("no moved case was run")
     margins = {key: reach(*ends) for key, ends in cases.items()}
     worst = min(margins, key=margins.get)
     (start_temp, start_vdd), (temp, vdd) = worst
-    return {"misses": sum(1 for margin in margins.values() if margin < 0), "moves": len(margins),
-            "margin_min_pct": margins[worst], "worst_trained_temp_c": start_temp, "worst_trained_vdd_v": start_vdd,
-            "worst_temp_c": temp, "worst_vdd_v": vdd}
+    figures = {"misses": sum(1 for margin in margins.values() if margin < 0), "moves": len(margins),
+               "margin_min_pct": margins[worst], "worst_trained_temp_c": start_temp,
+               "worst_trained_vdd_v": start_vdd, "worst_temp_c": temp, "worst_vdd_v": vdd}
+    if placed is not None:
+        if set(placed) != set(cases):
+            raise DriftError("placed margins do not cover the moved cases")
+        figures["placed_margin_min_pct"] = min(placed.values())
+    return figures
 
 
 def band_frequencies(header, netlist, workdir, fine, tag):
@@ -156,6 +187,7 @@ def run(header, netlist, workdir):
     text = open(header).read()
     temp, vdd = header_field(text, "temp"), header_field(text, "vdd")
     cases = {}
+    placed = {}
     bands = {}
     for start, moves in trainings(temp, vdd):
         # search the band where the die trains
@@ -166,6 +198,7 @@ def run(header, netlist, workdir):
         freqs = band_frequencies(start_header, netlist, start_folder, SEARCH_FINE, start_tag)
         band = search_band(freqs)
         trained_hz = freqs[band]
+        step = band_step(freqs)
         bands[start] = band
         log(f"trained at {start[0]:g} C, {start[1]:g} V: band {band} at fine {SEARCH_FINE} runs "
             f"{freqs[band] / 1e9:.4f} GHz")
@@ -175,10 +208,12 @@ def run(header, netlist, workdir):
             moved, folder, tag = corner_folder(workdir, text, *move)
             ends = band_ends_at(moved, netlist, folder, band, trained_hz, f"{tag}_b{band:02d}")
             cases[(start, move)] = ends
+            placed[(start, move)] = placed_reach(*ends, trained_hz, step)
             margin = reach(*ends)
             log(f"trained at {start[0]:g} C {start[1]:g} V, moved to {tag}: "
-                f"{'reaches' if margin >= 0 else 'misses'} {ring.TARGET_GHZ} GHz +-{REACH_PPM} ppm by {margin:+.2f}%")
-    return bands[(temp, vdd)], summary(cases)
+                f"{'reaches' if margin >= 0 else 'misses'} {ring.TARGET_GHZ} GHz +-{REACH_PPM} ppm by {margin:+.2f}%, "
+                f"{placed[(start, move)]:+.2f}% with the band placed at its worst")
+    return bands[(temp, vdd)], summary(cases, placed)
 
 
 def self_test():
@@ -231,6 +266,40 @@ def self_test():
     else:
         raise AssertionError("an empty run passed")
 
+    # band step and the band placed at its worst
+    expect(abs(band_step({0: 3.0e9, 1: 3.3e9, 2: 3.45e9}) - 1.1) < 1e-12, "largest band step found")
+    expect(abs(band_step({0: 3.0e9, 1: 3.15e9, 2: 3.465e9}) - 1.1) < 1e-12, "largest band step found last")
+    for freqs in ({0: 3.0e9}, {0: 3.0e9, 2: 3.3e9}, {0: 3.3e9, 1: 3.0e9}):
+        try:
+            band_step(freqs)
+        except DriftError:
+            expect(True, f"band frequencies {list(freqs.values())} fail")
+        else:
+            raise AssertionError(f"band frequencies {freqs} passed")
+    cooling = placed_reach(3.0e9, 4.2e9, 4.2e9, 1.05)
+    expect(abs(cooling - 100 * (4.0e9 / 4.0012e9 - 1)) < 1e-9, "a cooling die keeps only what a band at the target keeps")
+    warming = placed_reach(3.6e9, 6.0e9, 4.0e9, 1.1)
+    expect(abs(warming - 100 * (3.9988e9 / 3.96e9 - 1)) < 1e-9, "a warming die loses one band step at the bottom")
+    expect(placed_reach(3.6e9, 6.0e9, 4.0e9, 1.2) < 0 < reach(3.6e9, 6.0e9),
+           "a band that reaches as run can miss when placed a step higher")
+    for args in ((3.0e9, 4.5e9, 3.9e9, 1.05), (3.0e9, 4.5e9, 4.1e9, 0.95), (4.5e9, 3.0e9, 4.1e9, 1.05)):
+        try:
+            placed_reach(*args)
+        except DriftError:
+            expect(True, f"placement {args} fails")
+        else:
+            raise AssertionError(f"placement {args} passed")
+    placed_cases = {((25, 0.7), (25, 0.7)): 2.0, ((25, 0.7), (125, 0.735)): -1.0}
+    for ordered in (placed_cases, dict(reversed(list(placed_cases.items())))):
+        expect(summary(cases, ordered)["placed_margin_min_pct"] == -1.0,
+               f"worst placed margin found with {list(ordered)[0]} first")
+    try:
+        summary(cases, {((25, 0.7), (25, 0.7)): 2.0})
+    except DriftError:
+        expect(True, "placed margins missing a move fail")
+    else:
+        raise AssertionError("placed margins missing a move passed")
+
     # training points
     plan = trainings(25, 0.7)
     expect([start for start, _ in plan] == [(25, 0.7), (-40, 0.665), (125, 0.735)] and len(plan[0][1]) == 12
@@ -279,6 +348,7 @@ def main():
         print(f"moves = {figures['moves']}")
         print(f"misses = {figures['misses']}")
         print(f"margin_min_pct = {figures['margin_min_pct']:.3f}")
+        print(f"placed_margin_min_pct = {figures['placed_margin_min_pct']:.3f}")
         print(f"worst_trained_temp_c = {figures['worst_trained_temp_c']:g}")
         print(f"worst_trained_vdd_v = {figures['worst_trained_vdd_v']:g}")
         print(f"worst_temp_c = {figures['worst_temp_c']:g}")
