@@ -76,9 +76,10 @@ Cw_clk7 clk7 0 {0.15f*wire_scale}
 * Guess the buffer latches in the en-low state, else the operating point can fail at the cold corners
 .nodeset v(xbuf.x0)=0 v(xbuf.x1)=0 v(xbuf.x2)=0 v(xbuf.x3)=0 v(xbuf.x4)=0.7 v(xbuf.x5)=0.7 v(xbuf.x6)=0.7 v(xbuf.x7)=0.7
 
-* At -40 C stack and latch nodes float at DC on leakage alone, and the operating point failed at ss_cold
-* (crossed-corner run); the 1 GOhm node shunt gives them a path and carries under 1 nA.
-.options reltol=1e-4 rshunt=1e9
+* At -40 C stack and latch nodes float at DC on leakage alone, and the operating point failed at ss_cold.
+* A 100 MOhm node shunt gives them a path and carries under 10 nA. The 1 GOhm one failed again at ss_cold on
+* band 6, fine 2952, and the shunt moves the tt frequency by 0.17% and the phases by under 0.02 ps.
+.options reltol=1e-4 rshunt=1e8
 .tran 0.25p 8n 0 0.5p
 
 .control

@@ -1243,3 +1243,24 @@ Symptom: that clean-clone `.ci/run` took 41 min 2 s and 13,348 CPU s on eight co
 ## Latency deck stalls on the 13-bit ring
 
 Symptom: in the clean-clone sign-off run on commit f4a098d every characterisation at tt and ss_cold logged "clocks_latency: transient stalled, running it and the later deserialiser decks with a 3 ps step limit", and the clock decks cost 212 to 216 CPU s at tt against 99 s in the run before. Cause: not found; the deck runs on the band that the logic keeps (band 4, fine about 3340 at tt) since the characterisation takes that band. Fix: the latency deck starts at 3 ps at tt and ss_cold. The clean-clone run on commit 850089f gave the same lane and model figures with each characterisation at 214 to 314 CPU s, and the whole run took 39 min 37 s and 13,411 CPU s (`ci_time` in `signoff/pending`).
+
+## Ring out of range at the fast corner with R and C high
+
+Symptom: in `make crossed-corners` on commit d749b54 (schematic, outside CI), `benches/ring_drift.py` at FF, −40 °C, 0.735 V with R and C 15% high found one miss in 14 moves. A die trained at 125 °C and 0.735 V kept band 2, whose full scale at −40 °C and 0.665 V ran 4.0009 GHz, 0.007% short of 4.0 GHz + 300 ppm. The locked corners and the other crossings kept 2.8 to 9.3%. Cause: the band search keeps the first band that reaches 4 GHz at the compare code, so that band can run anywhere from 4 GHz to one band step (up to 6.9% at the compare code) above it there, and each run's margin depends on where the corner's bands happen to fall. With each run's kept band scaled to the worst place the search allows (4.0 GHz at the compare code for a die that cools, one band step above it for one that warms, in a scratch script over the bench's logs), the 5888 LSB base with the compare code at 3584 missed by 3.63% at that crossing, by 3.22% at FF, 125 °C, 0.665 V and by 0.96% at the locked ff_cold, all on the cooling side, with 1.5 to 2.2% left on the warming side. The band's span of 2.39:1 in summing current fell about 2.5% short of the drift at FF plus one band step, and the bench had only the placement of each run.
+
+Attempts, each with scratch copies of the bench that set the compare code from the environment (schematic, outside CI):
+
+| Base (LSB) | Compare code | Worst-placed margin over the eight corners | Where |
+|---|---|---|---|
+| 5888 | 3584 | −3.63% | FF, −40 °C, R and C high, cooling |
+| 5248 | 3072 | −0.05% | ff_cold, warming |
+| 5248 | 3328 | −0.34% | FF, 125 °C, 0.665 V, cooling |
+| 5248 | 3200 | +0.65% (the three FF corners and tt only) | FF, 125 °C, 0.665 V, cooling |
+| 4608 | 3072 | +2.75% (the two FF crossings only) | FF, −40 °C, R and C high, warming |
+| 4608 | 3200 | +2.61% | FF, 125 °C, 0.665 V, cooling |
+
+Fix: the base fell to 4608 LSB (36 fins), so a band spans 4608 to 12799 LSB (2.78:1), and the band search compares at fine 3200. `nrep` went to 84 fins for `nsum`'s density at fine 3100. Over the eight corners the runs keep 4.35 to 15.0% and the worst-placed bands 2.61 to 13.55% (FF, 125 °C, 0.665 V the smallest, and 4.51% at ff_cold). The drift bench now prints the worst-placed margin (`ring_drift.placed_margin_min_pct`), and sign-off holds it at zero or more (`drift_reach_placed`). The cost is a larger fine step in ppm (193.8 ppm at the bottom of band 0 at tt against 147.5, ring bench) and larger proportional steps. The logic bench's `fll_timeout` case had its reference 50% slow, which band 0 now reaches at fine 0 (1.92 GHz at tt), so that case's reference is now 60% slow.
+
+## Chain compression deck short of its level at SS, 125 °C, R and C low
+
+Symptom: `benches/ctle_compression.sp` stopped at SS, 125 °C with R and C 15% low in `make crossed-corners` ("measure chain_in when: out of interval"). Cause: the deck holds gain code 11, where the CTLE and VGA together have about −7.4 dB there, so a drive of ±0.3 V at the CTLE input does not bring the VGA output to its 150 mV outer level. Training keeps gain 29 there, and the lane at that crossing carries the data (Crossed corners in the datasheet). Not mended: the deck's fixed code is a bench setting, and the chain's compression at the trained code is the VGA compression that is already listed.
