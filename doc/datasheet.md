@@ -18,7 +18,7 @@ The host's `iref` must be a bandgap voltage over a resistor of the tap type, so 
 
 ## Clocking
 
-A four-stage pseudo-differential ring runs from a PMOS header current into a shared rail. Its 4-bit band code sets exact current ratios in switched mirror segments, and the 13-bit fine DAC and the two-level proportional step add to the base current ahead of the band mirrors, so that every band has the same fine span. The base is 5888 fine LSB of 39 nA, so a band spans 2.39:1 in summing current, about 1.4 to 2.0:1 in frequency, and the fine step is 9.5 to 166 ppm over the range (ring bench). The band search compares at fine 3584 and keeps the first band that reaches 4 GHz there, so the trained code lies between about 2700 and 3584. From there the fine range holds 4 GHz while the die moves anywhere from −40 to 125 °C and 0.665 to 0.735 V after training, although the ring's frequency at fixed codes moves by up to 1.28:1 over that range (`ring_drift` below), so the lane need not train again when the die warms or its supply moves. The phase loop's integral follows such a drift at up to about 370 ppm/µs (1/64 code a word at the top of the fine range), far faster than the die's temperature moves, but a supply step faster than that is not tracked. While `dco_en` is low the first stage is cut off and ph0 is held low, so the ring starts from the enable edge. Eight level-restoring buffers give `clk0` to `clk7`, where `clk`k rises k/8 of a period after `clk0`.
+A four-stage pseudo-differential ring runs from a PMOS header current into a shared rail. Its 4-bit band code sets exact current ratios in switched mirror segments, and the 13-bit fine DAC and the two-level proportional step add to the base current ahead of the band mirrors, so that every band has the same fine span. The base is 4608 fine LSB of 39 nA, so a band spans 2.78:1 in summing current, about 1.7 to 2.1:1 in frequency, and the fine step is 11.6 to 217 ppm over the range (ring bench). The band search compares at fine 3200 and keeps the first band that reaches 4 GHz there, so the trained code lies between about 2600 and 3200. From there the fine range holds 4 GHz while the die moves anywhere from −40 to 125 °C and 0.665 to 0.735 V after training, although the ring's frequency at fixed codes moves by up to about 1.3:1 at full scale and 1.4:1 at fine 0 over that range (`ring_drift` below), so the lane need not train again when the die warms or its supply moves. The phase loop's integral follows such a drift at up to about 370 ppm/µs (1/64 code a word at the top of the fine range), far faster than the die's temperature moves, but a supply step faster than that is not tracked. While `dco_en` is low the first stage is cut off and ph0 is held low, so the ring starts from the enable edge. Eight level-restoring buffers give `clk0` to `clk7`, where `clk`k rises k/8 of a period after `clk0`.
 
 Data phase p (0 to 3) uses `clk`(2p) for its lo, mid, hi and monitor slicers, and edge slicer p uses `clk`(2p+1), between data phases p and p+1. Symbol n is sampled by data phase n mod 4.
 
@@ -93,8 +93,8 @@ After reset the logic trains on its own. It searches the ring band, locks the ri
 
 | State | Code | What it does | Leaves to | Time-out (ticks) | Fail code on time-out |
 |---|---|---|---|---|---|
-| RESET | 0 | loads fine 3584, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
-| BAND | 1 | band search at fine 3584 | FLL | 62 (0.99 µs) | 1 |
+| RESET | 0 | loads fine 3200, band 0 and the gain preset, waits 2 ticks | BAND (unless halted) | | |
+| BAND | 1 | band search at fine 3200 | FLL | 62 (0.99 µs) | 1 |
 | FLL | 2 | frequency loop on the time stamp | OFFSET_CAL | 125 (2.0 µs) | 3 |
 | OFFSET_CAL | 3 | offset trim, 16-word windows, `cal_mode` high | CDR_ACQ | 31 (0.50 µs) | 4 |
 | CDR_ACQ | 4 | phase acquisition, `prop_big` high until a lock-detect window passes | GAIN_CAL on lock detect | 125 (2.0 µs) | 6 |
@@ -111,7 +111,7 @@ The time-outs add up to 9.71 µs (607 ticks). While `fail` is low, `status` carr
 | Fail code | Cause |
 |---|---|
 | 1 | band search time-out |
-| 2 | band 15 does not reach the target at fine 3584 |
+| 2 | band 15 does not reach the target at fine 3200 |
 | 3 | frequency loop time-out |
 | 4 | offset calibration time-out |
 | 5 | offset calibration saturated (a slicer one-sided at trim +63 or -64) |
@@ -171,7 +171,7 @@ The `model` bench trains without noise or jitter, because the lock time must com
 - Phase noise that accumulates in the ring. The random jitter is white from edge to edge.
 - Delays of the dividers and the clock tree, and metastability of the phase sampler. The stamp is exact, so the carry fault of review D2 cannot appear in the model.
 - Settling of the DCO current. A code change moves the frequency at once. Only the 4095/4096 carry gives a phase kick.
-- The ring above fine 3584. Each band is characterised at fine 0 and at the band search's compare code, where training keeps the ring, and the power of the summing current between them goes on above it. The header compresses toward full scale, so above 3584 the model runs the ring fast (about 6% at full scale in band 4 at tt against a characterisation at 0, 3584 and 8191). Only a drift after training takes the code there, and the reach of the transistor ring is checked by `ring_drift`.
+- The ring above fine 3200. Each band is characterised at fine 0 and at the band search's compare code, where training keeps the ring, and the power of the summing current between them goes on above it. The header compresses toward full scale, so above that code the model runs the ring fast (about 6% at full scale in band 4 at tt against a characterisation at 0, 3584 and 8191 on the 5888 LSB base; not measured on this base). Only a drift after training takes the code there, and the reach of the transistor ring is checked by `ring_drift`.
 - Slicer dynamics. Each decision is taken on its pair's waveform at one instant, with no hysteresis, metastability or decision time. The kickback onto the taps enters as one gain a pair at the sampling instant, and its offset part (+6.7 mV on lo, +2.0 on mid and −3.2 mV on hi against the held deck at tt) is left out.
 - Dynamic compression of large transitions. The compression is quasi-static, from a level sweep, and a +3 after a −3 reads about 10% under it in transient at tt.
 - Baseline wander and any tail of the pulse beyond its last characterised sample.
@@ -195,7 +195,7 @@ The rest of the review rules D1, V1, V2 and V6 are built. The logic runs the sec
 | `vga` | `circuits/vga.sp` | 36 | −5.0 to +18.6 dB, 12.1 GHz at code 31, compression 2.4 to 2.9% (codes 6 to 20) |
 | `tap_ladder` | `circuits/tap_ladder.sp` | 61 | Δ 49.5 mV, σ(Δ) 1.7% over 40 mismatch seeds (`benches/bias_mismatch.py`), monitor step 0.985 Δ at code 16, −1.9 dB at 12 GHz on the mid pair, tap-to-slicer delays within 0.87 ps |
 | `slicer` | `circuits/slicer.sp` | 35 | 39.5 ps at 5 mV, aperture 4.0 ps, trim LSB 2.4 mV, range +152/−154 mV |
-| `ring_dco` | `circuits/ring_dco.sp` | 177 transistors | 2.25 to 7.89 GHz over 16 bands, 13-bit fine DAC on a 5888 LSB base, fine step 18.9 to 147.5 ppm |
+| `ring_dco` | `circuits/ring_dco.sp` | 177 transistors | 1.92 to 7.73 GHz over 16 bands, 13-bit fine DAC on a 4608 LSB base, fine step 21.8 to 193.8 ppm |
 | `clk_buf` | `circuits/clk_buf.sp` | 72 | rail to rail, spacing error 0.33 ps with its bench loads |
 | `retimer` | `circuits/retimer.sp` | 816 | setup at least 76 ps and hold at least 74 ps over three ranks |
 | `des12_4g`, `des12_2g` | `circuits/des12_4g.sp`, `des12_2g.sp` | 482, 2 × 800 | bit order checked on 320 bits at every corner |
@@ -330,59 +330,69 @@ With the noise at ss_hot (7.64 mV rms, up from 6.29 before the trim pair grew to
 
 ### Ring and bias
 
-The ring bench takes its bias through `bias_gen`. The figures below come from the clean-clone sign-off run on commit fd2f3ee (schematic), whose ring is the one of this release. Sign-off now runs the ring bench for its coverage rows only, and `make -j4 ring-steps` gives the steps and carries at the four corners.
+The ring bench takes its bias through `bias_gen`. The figures below come from `python3 benches/ring.py --corner C` on the circuits of this release (schematic, outside CI, the tt, ss_hot and ss_cold runs of `make crossed-corners`), and the doubled-wire coverage from the clean-clone sign-off run on commit CI_COMMIT. Sign-off runs the ring bench for its coverage rows only, and `make -j4 ring-steps` gives the steps and carries at the four corners.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `ring.coverage_low_ghz`, `coverage_high_ghz` | 2.250, 7.885 | 1.962, 5.617 | 1.905, 6.392 | 2.722, 10.792 |
-| the same with wire loads doubled | 2.173, 7.632 | 1.897, 5.440 | 1.842, 6.187 | 2.625, 10.444 |
-| `ring.band_overlap_min` | 0.869 | 0.825 | 0.803 | 0.884 |
-| `ring.fine_step_max_ppm`, `_min_ppm` | 147.5, 18.9 | 140.5, 11.3 | 146.2, 9.5 | 166.4, 20.7 |
-| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | 1.13, 1.76 | 2.13, 2.70 | 3.48, 4.73 | −0.75, 1.41 |
-| `ring.prop_big_ppm`, `prop_small_ppm` | 812.5, 145.9 | 563.8, 102.0 | 749.9, 136.1 | 915.9, 167.7 |
+| `ring.coverage_low_ghz`, `coverage_high_ghz` | 1.921, 7.731 | 1.699, 5.554 | 1.602, 6.321 | 2.300, 10.520 |
+| the same with wire loads doubled | CI_RING_W2 |
+| `ring.band_overlap_min` | 0.888 | 0.854 | 0.842 | 0.895 |
+| `ring.fine_step_max_ppm`, `_min_ppm` | 193.8, 21.8 | 184.7, 13.5 | 191.7, 11.6 | 216.5, 32.5 |
+| `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −1.42, 1.51 | 1.71, 2.39 | 2.56, 4.08 | −1.23, −1.23 |
+| `ring.prop_big_ppm`, `prop_small_ppm` | 898.2, 165.4 | 618.7, 112.6 | 858.2, 156.0 | 1016.4, 182.7 |
 
-The largest fine step lies at the bottom of band 0 and the smallest at the top of band 15, where the header compresses. The carry figures are the larger of the 511 and 4095 carries, and the 4095 carry gives the larger one at every corner but ff_cold. Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R.
+The largest fine step lies at the bottom of band 0 and the smallest at the top of band 15, where the header compresses. The carry figures are the larger of the 511 and 4095 carries. Run outside sign-off on an earlier release, `benches/bias.py` gave a worst output error of 0.45% at tt, 0.55% at ss_hot, 1.97% at ss_cold and 0.56% at ff_cold (`bias.worst_error_pct`), and 3.36% over 24 crossed points of process, supply, temperature and R. On the release before this one the base was 5888 LSB and the band search compared at fine 3584, with fine steps of 140.5 to 166.4 ppm at most and big proportional steps of 563.8 to 915.9 ppm.
 
 ### Ring after training
 
-`ring_drift` keeps the band that the search finds and moves the die over the whole temperature and supply range (clean-clone sign-off run on commit f4a098d, schematic).
+`ring_drift` keeps the band that the search finds and moves the die over the whole temperature and supply range. It also places the kept band at the worst point that the search allows: at 4.0 GHz at the search code for a die that cools, and one band step above that for a die that warms, because the search keeps the first band that reaches 4 GHz and the next band down lies up to one step under it (clean-clone sign-off run on commit CI_COMMIT, schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `ring_drift.band` at the corner | 4 | 8 | 7 | 0 |
-| `ring_drift.misses` of `moves` | 0 of 14 | 0 of 14 | 0 of 13 | 0 of 14 |
-| `ring_drift.margin_min_pct` | 7.29 | 9.33 | 6.44 | 5.06 |
-| worst case, trained at and moved to | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | −40 °C 0.665 V to 125 °C 0.735 V |
+CI_DRIFT_TABLE
 
-On the release before the 13-bit fine DAC the same bench found 8, 5, 9 and 8 misses, by up to 16.6, 10.9, 6.9 and 19.0% (design notes, Ring out of range after training when the die warms or the supply moves).
+On the release before the 13-bit fine DAC the same bench found 8, 5, 9 and 8 misses, by up to 16.6, 10.9, 6.9 and 19.0% (design notes, Ring out of range after training when the die warms or the supply moves). On the release before the 4608 LSB base it found none at the locked corners, but the band placed at its worst missed by 0.96% at ff_cold, and the bench missed once at FF, −40 °C with R and C high (design notes, Ring out of range at the fast corner with R and C high).
 
 ### Crossed corners
 
-`make -j6 crossed-corners` runs every block deck under `benches/` and the ring bench at tt, at the two slow corners, and at the crossings that the specification's ranges allow: fast transistors at 0.665 V and 125 °C (`ff_hot_lv`), slow transistors at 125 °C and at −40 °C with R and C 15% low (`ss_hot_rc_low`, `ss_cold_rc_low`), and fast transistors at −40 °C with R and C 15% high (`ff_cold_rc_high`), outside CI. The table gives the figures that bear on the plan's budgets, from the schematic; `scripts/crossed_summary.py` prints every figure. The first run (commit 74d53bf) stopped 7 of its 98 runs on operating points at −40 °C (design notes, Block decks at the crossed corners); the four decks concerned take a 1 GΩ node shunt now and their rows below come from the run after that change.
+`make -j8 crossed-corners` runs every block deck under `benches/`, the ring bench, the drift bench and the bias bench at tt, at the two slow corners, and at the crossings that the specification's ranges allow: fast transistors at 0.665 V and 125 °C (`ff_hot_lv`), slow transistors at 125 °C and at −40 °C with R and C 15% low (`ss_hot_rc_low`, `ss_cold_rc_low`), and fast transistors at −40 °C with R and C 15% high (`ff_cold_rc_high`), outside CI. `make -j4 crossed-lanes` runs the whole lane, trained on the model at the crossing, at the four crossings. The table gives the figures that bear on the plan's budgets, from the schematic, and `scripts/crossed_summary.py` prints every figure. The block decks and the bias bench ran on commit d749b54 (119 runs). The ring, drift and clock phase decks, which the ring's base current and band search code change, ran again on the circuits of this release (21 runs).
 
 | Block figure | tt | ss_hot | ss_cold | ff_hot_lv | ss_hot_rc_low | ss_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
-| Front end: smallest tail, bleed and cascode margin (mV) | 75.5 | 19.7 | 43.2 | 48.7 | 0.8 | 43.2 | 121.1 |
-| Front end: VGA output common mode (V) | 0.567 | 0.532 | 0.540 | 0.532 | 0.533 | 0.540 | 0.596 |
-| CTLE: DC gain, peaking at code 7 (dB) | −5.3, 9.7 | −6.0, 9.2 | −5.2, 8.8 | −5.7, 9.4 | −6.4, 6.9 | −5.2, 7.9 | −4.2, 11.9 |
-| VGA: gain at codes 0 and 31 (dB) | −5.1, 18.6 | −7.3, 13.5 | −4.8, 16.7 | −6.9, 16.2 | −8.6, 9.6 | −4.8, 16.7 | −2.5, 24.7 |
-| VGA: −3 dB bandwidth at code 31 (GHz) | 12.1 | 12.2 | 14.5 | 12.6 | 16.9 | 14.5 | 9.4 |
-| VGA: level compression, smallest and largest over codes (%) | 1.9 to 3.1 | 8.6 to 10.3 | −1.9 to 2.2 | 9.5 to 11.2 | 8.9 to 17.8 | −1.9 to 2.2 | −3.2 to -2.6 |
-| Tap ladder: Δ (mV), tap-to-slicer delay spread (ps) | 49.8, 0.88 | 49.7, 1.10 | 48.1, 0.96 | 51.1, 0.89 | 48.2, 1.10 | 48.1, 0.96 | 50.3, 0.73 |
+| Bias: largest output error (%) | 0.20 | 1.32 | 0.12 | 2.06 | 1.04 | 0.12 | 0.12 |
+| Front end: smallest tail, bleed and cascode margin (mV) | 75.3 | 20.0 | 41.1 | 48.6 | 1.1 | 41.1 | 120.5 |
+| Front end: VGA output common mode (V) | 0.567 | 0.532 | 0.540 | 0.532 | 0.532 | 0.540 | 0.596 |
+| Front end: gain at 8 GHz, peaking 4, gain codes 0 and 31 (dB) | −3.6, 19.2 | −6.4, 13.6 | −3.7, 17.1 | −5.9, 16.3 | −10.2, 7.4 | −4.9, 16.0 | 1.8, 27.4 |
+| CTLE: DC gain, peaking at code 7 (dB) | −5.3, 9.8 | −6.0, 9.3 | −5.2, 8.9 | −5.7, 9.5 | −6.3, 6.9 | −5.2, 8.0 | −4.2, 11.9 |
+| CTLE: level compression at code 7 (%) | 2.0 | 1.4 | 0.6 | 2.7 | deck stops | 0.6 | 2.5 |
+| VGA: gain at codes 0 and 31 (dB) | −5.1, 18.6 | −7.2, 13.5 | −4.8, 16.7 | −6.9, 16.2 | −8.4, 9.6 | −4.8, 16.7 | −2.5, 24.7 |
+| VGA: −3 dB bandwidth at code 31 (GHz) | 12.1 | 12.2 | 14.6 | 12.6 | 16.9 | 14.6 | 9.4 |
+| VGA: level compression, smallest and largest over codes (%) | 1.9 to 3.1 | 8.6 to 10.3 | −2.1 to 2.1 | 9.5 to 11.3 | 8.7 to 17.5 | −2.1 to 2.1 | −3.1 to −2.5 |
+| Tap ladder: Δ (mV), tap-to-slicer delay spread (ps) | 49.7, 0.87 | 50.3, 1.09 | 48.7, 0.95 | 51.4, 0.88 | 49.5, 1.10 | 48.7, 0.95 | 49.9, 0.72 |
 | Slicer: resolution time at 5 mV (ps) | 39.5 | 57.1 | 50.9 | 37.6 | 50.2 | 45.0 | 31.4 |
+| Slicer: aperture (ps) | 3.97 | 4.46 | 4.19 | 3.75 | 4.47 | 4.24 | 3.52 |
 | Slicer: trim LSB (mV), trim range (mV) | 2.41, +152/−154 | 2.33, +147/−149 | 2.19, +138/−140 | 2.32, +146/−149 | 2.28, +144/−146 | 2.12, +134/−135 | 2.60, +164/−166 |
 | Retimer: smallest setup, hold over three ranks (ps) | 74.2, 74.2 | 66.6, 79.1 | 70.2, 76.7 | 75.2, 73.6 | 66.6, 79.1 | 70.2, 76.7 | 79.3, 70.9 |
 | Dividers: 2 GHz and 1 GHz periods (ps), reset state | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held | 500, 1000, held |
 | Divider reset: failures in 15 release instants | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Deserialiser: bit errors in bits checked, smallest setup and hold of the 1:2 stages (ps) | 0 in 320, 128, 114 | 0 in 320, 129, 110 | 0 in 320, 127, 113 | 0 in 320, 128, 114 | 0 in 320, 129, 110 | 0 in 320, 127, 113 | 0 in 320, 127, 117 |
-| Clock buffers with the deck's own loads: spacing, duty error (ps) | 6.64, 1.22 | 10.48, 2.84 | 8.90, 0.82 | 5.29, 1.55 | 10.05, 5.00 | 8.85, 1.19 | 4.06, 3.92 |
-| Ring: coverage (GHz) | 2.64 to 6.35 | 2.25 to 4.83 | 2.25 to 5.51 | 3.16 to 6.92 | 2.99 to 5.98 | 2.62 to 6.39 | 2.34 to 6.30 |
-| Ring: smallest band overlap (of a band), largest fine step (ppm) | 0.419, 112.2 | 0.374, 106.1 | 0.356, 111.2 | 0.431, 113.2 | 0.257, 101.2 | 0.357, 110.6 | 0.443, 130.4 |
-| Ring: proportional steps, big and small (ppm) | 810, 179 | 703, 156 | 779, 171 | 910, 202 | 712, 158 | 791, 175 | 1000, 222 |
+| Clock buffers with the deck's own loads: spacing, duty error (ps) | 6.66, 1.77 | 10.53, 2.13 | 8.93, 0.90 | 5.30, 1.99 | 10.21, 4.15 | 8.90, 0.66 | 4.06, 4.63 |
+| Ring: coverage (GHz) | 1.92 to 7.73 | 1.70 to 5.55 | 1.60 to 6.32 | 2.39 to 8.27 | 2.30 to 6.63 | 1.87 to 7.32 | 1.65 to 8.34 |
+| Ring: smallest band overlap (of a band), largest fine step (ppm) | 0.888, 193.8 | 0.854, 184.7 | 0.842, 191.7 | 0.871, 195.7 | 0.825, 178.0 | 0.843, 194.1 | 0.895, 224.6 |
+| Ring: proportional steps, big and small (ppm) | 898, 165 | 619, 113 | 858, 156 | 822, 149 | 667, 122 | 810, 149 | 1052, 184 |
+| Ring after training: misses, smallest margin as run (%) | 0, 8.79 | 0, 14.31 | 0, 15.03 | 0, 4.35 | 0, 12.43 | 0, 12.43 | 0, 8.88 |
+| Ring after training: smallest margin with the band placed at its worst (%) | 8.13 | 13.55 | 12.38 | 2.61 | 8.90 | 8.90 | 3.89 |
 
-With the shunt every one of the 98 runs ended without error (`crossed_summary: 98 runs read, 0 failed`). The two slicer rows come from the 7-bit trim instead, with `benches/run_deck.sh benches/slicer_trim.sp C` on commit 300eedc and `benches/run_deck.sh benches/slicer_timing.sp C` on commit d15ae3b (design notes, Slicer trim range against the whole offset). The trim LSB in that row is the mean step from code −64 to +63.
+The last row comes from runs of the drift bench on the same circuit in a scratch copy that set the search code from the environment (design notes, Ring out of range at the fast corner with R and C high). Every run ended without error but one: the chain compression deck holds gain code 11, which at `ss_hot_rc_low` does not bring the VGA output to its 150 mV outer level within its ±0.3 V drive (`crossed_summary: 132 runs read, 1 failed` over the 133 runs on commit d749b54). On the new tt code the clock phase deck first found no operating point at ss_cold and `ss_cold_rc_low`, and it now takes a 100 MΩ node shunt (design notes, Clock phase deck at −40 °C on the new code). On the ring before this release, the drift bench missed once at `ff_cold_rc_high`, by 0.007%, and a die placed at the worst point of its band missed by up to 3.63% there and by 0.96% at ff_cold. The base current and the band search code were changed for it, and sign-off now holds the placed margin at every corner (`drift_reach_placed`).
 
-The locked corners stay as they are. What misses a budget at a crossing, none of it mended: the VGA's level compression (9.5 to 11.2% at `ff_hot_lv` and 8.9 to 17.8% at `ss_hot_rc_low`, against 5% at ±150 mV; 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), the VGA's top gain (9.6 dB at code 31 at `ss_hot_rc_low`, against the plan's +12 dB) and its bandwidth (9.4 GHz at code 31 at `ff_cold_rc_high`, against 12 GHz), the front end's smallest saturation margin (0.8 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), the ring's band overlap (0.257 of a band at `ss_hot_rc_low` against a third) and the largest fine step (130.4 ppm at `ff_cold_rc_high` against 130 ppm). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's (0.05 to 0.28 ps, `lane.phase_spacing_error_ps`). The lane itself was not run at the crossings. All of it is listed as `crossed_corners` in `signoff/pending`.
+The lanes at the crossings train on the model at the crossing and carry PRBS7 through the channel (`make -j4 crossed-lanes`, schematic, outside CI, 3 ps steps with the lane's fallbacks). A 270-bit run proves no low error rate.
+
+| Lane figure | ff_hot_lv | ss_hot_rc_low | ss_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|
+CROSSED_LANES_NEW
+| On the ring before this release (commit 7edba95): errors in bits, sub-eye height (mV), width (UI), threshold margin (mV) | 0 in 270, 64.20, 0.504, 13.13 | 0 in 270, 72.64, 0.615, 25.09 | 0 in 270, 72.79, 0.582, 31.10 | 0 in 270, 57.70, 0.513, 28.09 |
+
+The locked corners stay as they are. What misses a plan budget at a crossing, not mended: the VGA's level compression (9.5 to 11.3% at `ff_hot_lv` and 8.7 to 17.5% at `ss_hot_rc_low`, against 5% at ±150 mV, and 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), which leaves the `ff_hot_lv` lane on the old ring 13.1 mV of threshold margin, the VGA's top gain (9.6 dB at code 31 at `ss_hot_rc_low`, against the plan's +12 dB, where training keeps gain 29) and its bandwidth (9.4 GHz at code 31 at `ff_cold_rc_high`, against 12 GHz), the front end's smallest saturation margin (1.1 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), and the largest fine step (224.6 ppm at `ff_cold_rc_high`, against 130 ppm, `ring_fine_step`). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's. All of it is listed as `crossed_corners` in `signoff/pending`.
 
 ### Margins at single and doubled wire loads
 
@@ -522,7 +532,7 @@ The bench fails when an output does not follow a 10% step of the reference curre
 
 ### Ring drift bench
 
-`python3 benches/ring_drift.py --corner C` searches the band as the logic does, at fine 3584 from band 0 upward, with the die at the corner. It keeps that band and runs the ring at fine 0 and 8191 with the die moved to every point of −40, 0, 25 and 125 °C by 0.665, 0.70 and 0.735 V, with the corner's process and its R and C kept. It also searches the band with the die at the slowest point of that grid (−40 °C, 0.665 V) and moves it to the fastest (125 °C, 0.735 V), and the other way round, because the ring's frequency rises with temperature and with supply.
+`python3 benches/ring_drift.py --corner C` searches the band as the logic does, at fine 3200 from band 0 upward, with the die at the corner. It keeps that band and runs the ring at fine 0 and 8191 with the die moved to every point of −40, 0, 25 and 125 °C by 0.665, 0.70 and 0.735 V, with the corner's process and its R and C kept. It also searches the band with the die at the slowest point of that grid (−40 °C, 0.665 V) and moves it to the fastest (125 °C, 0.735 V), and the other way round, because the ring's frequency rises with temperature and with supply.
 
 | Figure | Definition |
 |---|---|

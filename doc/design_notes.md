@@ -1264,3 +1264,7 @@ Fix: the base fell to 4608 LSB (36 fins), so a band spans 4608 to 12799 LSB (2.7
 ## Chain compression deck short of its level at SS, 125 °C, R and C low
 
 Symptom: `benches/ctle_compression.sp` stopped at SS, 125 °C with R and C 15% low in `make crossed-corners` ("measure chain_in when: out of interval"). Cause: the deck holds gain code 11, where the CTLE and VGA together have about −7.4 dB there, so a drive of ±0.3 V at the CTLE input does not bring the VGA output to its 150 mV outer level. Training keeps gain 29 there, and the lane at that crossing carries the data (Crossed corners in the datasheet). Not mended: the deck's fixed code is a bench setting, and the chain's compression at the trained code is the VGA compression that is already listed.
+
+## Clock phase deck at −40 °C on the new code
+
+Symptom: after the deck moved to the new tt code (band 6, fine 2952), `benches/clock_phases.sp` found no operating point at ss_cold and at SS, −40 °C with R and C low ("trouble with node iref"), with its 1 GΩ node shunt. Dynamic and true gmin stepping and source stepping all failed. Cause: as before, stack and latch nodes of the buffers hold their level on leakage alone at −40 °C. A larger gmin step count, gear integration and source stepping alone did not converge. Fix: the shunt is 100 MΩ, under 10 nA a node. It moves the tt frequency from 4.013 to 4.006 GHz and the spacing and duty errors by under 0.02 ps, and every corner of `make crossed-corners` runs.
