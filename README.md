@@ -49,7 +49,7 @@ make test     # builds everything, runs the unit tests and checks, then signoff 
 make lane     # characterisation, training on the model and the transistor lane at the typical corner
 ```
 
-`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`), and `make -j2 wire2-lanes` runs the lane with every wire load doubled at tt and ff_cold, the two corners where sign-off does not. `python3 benches/model.py --corner tt` runs the characterisation and the model alone, and `python3 benches/logic.py` the closed-loop logic bench and the reset test. `make -j4 clock-deck-check` compares the characterisation's split clock decks with the whole lane clock deck at the four corners. `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make model-params-tt` regenerates the committed tt parameter set of the logic bench, and `make model-jtol-sweep` sweeps the jitter tolerance of the model. `python3 benches/ring_drift.py --corner tt` keeps the band that training finds and moves the die over the whole temperature and supply range, and `make -j4 ring-steps` measures the ring's fine, proportional and carry steps at the four corners, which sign-off leaves out. `make plots` redraws the committed plots, and `make training-plot` the training trace alone.
+`make lane CORNER=ss_hot` runs another corner (`tt`, `ss_hot`, `ss_cold`, `ff_cold`), and `make -j2 wire2-lanes` runs the lane with every wire load doubled at tt and ff_cold, the two corners where sign-off does not. `python3 benches/model.py --corner tt` runs the characterisation and the model alone, and `python3 benches/logic.py` the closed-loop logic bench and the reset test. `make -j4 clock-deck-check` compares the characterisation's split clock decks with the whole lane clock deck at the four corners. `make lane-shifts` reruns tt with the pattern moved by ±0.1 UI and with the complementary seed. `make benches CORNER=tt` runs every block deck under `benches/`. `make model-params-tt` regenerates the committed tt parameter set of the logic bench, and `make model-jtol-sweep` sweeps the jitter tolerance of the model. `python3 benches/ring_drift.py --corner tt` keeps the band that training finds and moves the die over the whole temperature and supply range, and `make -j4 ring-steps` measures the ring's fine, proportional and carry steps at the four corners, which sign-off leaves out. `make -j8 crossed-corners` runs the block decks and the ring, drift and bias benches at the crossings of process, temperature, supply and R and C that the specification's ranges allow, and `make -j4 crossed-lanes` the whole lane at the four crossings, both outside CI. `make plots` redraws the committed plots, and `make training-plot` the training trace alone.
 
 ## Tools
 
