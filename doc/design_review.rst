@@ -690,3 +690,57 @@ hand and with short calculations. Nothing was simulated in the review.
      - costs margin
      - None beyond keeping the benches one simulation at a time.
      - ``.ci/run`` prints its wall and CPU time.
+
+Review of the ring base and band search code
+--------------------------------------------
+
+The base current of 4608 LSB and the band search at fine 3200 were reviewed after the ring and drift
+benches had run on them, because the change came from a failing crossed corner. The reviewer was given the
+specification and the change alone and worked its cases by hand and with short calculations. Nothing was
+simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - A fast die trained at −40 °C and 0.665 V with its band 7% above 4 GHz at fine 3200 and moved to
+       125 °C and 0.735 V runs 4.11 GHz at fine 0, taking a power of 0.7 and the 1.39:1 drift at fine 0
+       of the old base.
+     - blocks the lane (claimed)
+     - None. The drift bench trains at that point and moves it there on the transistor ring, and with the
+       band placed a whole step high it keeps 5.20% at ff_cold and 3.98% at FF, −40 °C with R and C
+       high. The ring's power at the low codes is nearer 0.75.
+     - ``ring_drift.placed_margin_min_pct`` (row ``drift_reach_placed``) at every corner, and
+       ``make crossed-corners``.
+   * - E2
+     - Under mismatch the binary carries at 2048, 3072 and 4096, which the landing window and a drift
+       cross, can step by about 1 to 1.8% in frequency, and a negative step reverses the loop's slope.
+     - costs margin
+     - None yet. Unary upper segments are not built, and the ring has no mismatch bench.
+     - Listed as ``ring_fine_dnl`` in ``signoff/pending``.
+   * - E3
+     - After a drift takes the code to the bottom of the band the big step grows to about 1400 to 1700 ppm
+       and the small one to about 250 to 310 ppm, and after a cooling move the big step falls to about
+       600 ppm.
+     - costs margin
+     - None yet. The steps are fixed counts of fine LSB.
+     - Listed as ``ring_prop_step`` in ``signoff/pending``, and the logic bench's drift cases.
+   * - E4
+     - One fine LSB is 152 to 174 ppm at fine 0 in every band on the 4608 LSB base, and the kept band
+       lands between about 2500 and 3200, not 2600.
+     - costs margin
+     - The landing window is corrected in the documents. The fine step stays over the plan's budget.
+     - Listed as ``ring_fine_step`` in ``signoff/pending``.
+   * - E5
+     - A reference 60% slow (1.6 GHz) may be reached at a slow corner, and no case covers a reference that
+       no band reaches.
+     - costs a case
+     - None. The logic bench runs on the tt parameters, where band 0 runs 1.92 GHz at fine 0. Band 15
+       short of the target ends the search with status 2.
+     - Logic bench cases ``fll_timeout`` and ``band_short``.

@@ -18,7 +18,7 @@ The host's `iref` must be a bandgap voltage over a resistor of the tap type, so 
 
 ## Clocking
 
-A four-stage pseudo-differential ring runs from a PMOS header current into a shared rail. Its 4-bit band code sets exact current ratios in switched mirror segments, and the 13-bit fine DAC and the two-level proportional step add to the base current ahead of the band mirrors, so that every band has the same fine span. The base is 4608 fine LSB of 39 nA, so a band spans 2.78:1 in summing current, about 1.7 to 2.1:1 in frequency, and the fine step is 11.6 to 217 ppm over the range (ring bench). The band search compares at fine 3200 and keeps the first band that reaches 4 GHz there, so the trained code lies between about 2600 and 3200. From there the fine range holds 4 GHz while the die moves anywhere from −40 to 125 °C and 0.665 to 0.735 V after training, although the ring's frequency at fixed codes moves by up to about 1.3:1 at full scale and 1.4:1 at fine 0 over that range (`ring_drift` below), so the lane need not train again when the die warms or its supply moves. The phase loop's integral follows such a drift at up to about 370 ppm/µs (1/64 code a word at the top of the fine range), far faster than the die's temperature moves, but a supply step faster than that is not tracked. While `dco_en` is low the first stage is cut off and ph0 is held low, so the ring starts from the enable edge. Eight level-restoring buffers give `clk0` to `clk7`, where `clk`k rises k/8 of a period after `clk0`.
+A four-stage pseudo-differential ring runs from a PMOS header current into a shared rail. Its 4-bit band code sets exact current ratios in switched mirror segments, and the 13-bit fine DAC and the two-level proportional step add to the base current ahead of the band mirrors, so that every band has the same fine span. The base is 4608 fine LSB of 39 nA, so a band spans 2.78:1 in summing current, about 1.7 to 2.1:1 in frequency, and the fine step is 11.6 to 217 ppm over the range (ring bench). The band search compares at fine 3200 and keeps the first band that reaches 4 GHz there, so the trained code lies between about 2500 and 3200. From there the fine range holds 4 GHz while the die moves anywhere from −40 to 125 °C and 0.665 to 0.735 V after training, although the ring's frequency at fixed codes moves by up to about 1.3:1 at full scale and 1.4:1 at fine 0 over that range (`ring_drift` below), so the lane need not train again when the die warms or its supply moves. The phase loop's integral follows such a drift at up to about 370 ppm/µs (1/64 code a word at the top of the fine range), far faster than the die's temperature moves, but a supply step faster than that is not tracked. While `dco_en` is low the first stage is cut off and ph0 is held low, so the ring starts from the enable edge. Eight level-restoring buffers give `clk0` to `clk7`, where `clk`k rises k/8 of a period after `clk0`.
 
 Data phase p (0 to 3) uses `clk`(2p) for its lo, mid, hi and monitor slicers, and edge slicer p uses `clk`(2p+1), between data phases p and p+1. Symbol n is sampled by data phase n mod 4.
 

@@ -46,7 +46,7 @@ The states run in the order of the datasheet's training sequence, each with its 
 
 ### Band search
 
-The search starts at band 0 and steps upward only, with the fine code at 3200. One band's fine range spans about 1.7 to 2.1:1 in frequency, and adjacent bands differ by at most about 7% at that code, so the kept band runs at 4 GHz between about fine 2600 and 3200. From there the fine range still holds about 1.4 times the frequency above and below, more than the ring's frequency at fixed codes moves by over the whole temperature and supply range, so the phase loop keeps the data rate while the die warms, cools or sees its supply move after training (datasheet, Clocking). After each band change it skips two stamps and then takes the difference between the next two, which lie wholly in the new band down to a 210 MHz word clock. At slower word clocks the difference can still include the previous band, which only makes the search step on. The first band whose difference reaches 512 (a 4 GHz ring, or 8 word cycles per tick) is kept. If band 15 falls short, training fails with code 2. A band takes 3 ticks (48 ns), so all 16 bands take 0.77 µs.
+The search starts at band 0 and steps upward only, with the fine code at 3200. One band's fine range spans about 1.7 to 2.1:1 in frequency, and adjacent bands differ by at most about 7% at that code, so the kept band runs at 4 GHz between about fine 2500 and 3200. From there the fine range still holds about 1.4 times the frequency above and below, more than the ring's frequency at fixed codes moves by over the whole temperature and supply range, so the phase loop keeps the data rate while the die warms, cools or sees its supply move after training (datasheet, Clocking). After each band change it skips two stamps and then takes the difference between the next two, which lie wholly in the new band down to a 210 MHz word clock. At slower word clocks the difference can still include the previous band, which only makes the search step on. The first band whose difference reaches 512 (a 4 GHz ring, or 8 word cycles per tick) is kept. If band 15 falls short, training fails with code 2. A band takes 3 ticks (48 ns), so all 16 bands take 0.77 µs.
 
 The stamp difference resolves 0.2% in one tick. Counting word cycles over a tick resolves only one cycle in 8, and a window long enough to tell adjacent bands about 5.5% apart would need more than the 1 µs budget for 16 bands. The word cycles in each measured tick are still counted, and the lowest and highest counts are kept in BAND_CYCLES beside the lowest and highest stamp differences.
 
