@@ -385,14 +385,21 @@ On the release before the 13-bit fine DAC the same bench found 8, 5, 9 and 8 mis
 
 The last row comes from runs of the drift bench on the same circuit in a scratch copy that set the search code from the environment (design notes, Ring out of range at the fast corner with R and C high). Every run ended without error but one: the chain compression deck holds gain code 11, which at `ss_hot_rc_low` does not bring the VGA output to its 150 mV outer level within its ±0.3 V drive (`crossed_summary: 132 runs read, 1 failed` over the 133 runs on commit d749b54). On the new tt code the clock phase deck first found no operating point at ss_cold and `ss_cold_rc_low`, and it now takes a 100 MΩ node shunt (design notes, Clock phase deck at −40 °C on the new code). On the ring before this release, the drift bench missed once at `ff_cold_rc_high`, by 0.007%, and a die placed at the worst point of its band missed by up to 3.63% there and by 0.96% at ff_cold. The base current and the band search code were changed for it, and sign-off now holds the placed margin at every corner (`drift_reach_placed`).
 
-The lanes at the crossings train on the model at the crossing and carry PRBS7 through the channel (`make -j4 crossed-lanes`, schematic, outside CI, 3 ps steps with the lane's fallbacks). A 270-bit run proves no low error rate.
+The lanes at the crossings train on the model at the crossing and carry PRBS7 through the channel (`make -j4 crossed-lanes` on commit b90ad41, whose circuits are those of this release, schematic, outside CI, 3 ps steps with the lane's fallbacks, 39 min 21 s and 5,568 CPU s for the four). Every lane gave 0 errors in 270 bits. The lane at `ff_hot_lv` keeps the least threshold margin, because the VGA compresses most there, and its data phase lies 3.49 ps before the model loop's, outside the plan's ±3 ps. A 270-bit run proves no low error rate.
 
 | Lane figure | ff_hot_lv | ss_hot_rc_low | ss_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|
-CROSSED_LANES_NEW
+| codes trained on the model: band, fine, peaking, gain | 3, 2786, 4, 18 | 4, 3079, 4, 29 | 6, 3001, 3, 14 | 7, 2934, 3, 2 |
+| `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
+| `lane.sub_eye_height_mv`, `sub_eye_width_ui` | 65.13, 0.488 | 71.41, 0.614 | 72.60, 0.583 | 57.53, 0.511 |
+| `lane.threshold_margin_mv` | 14.85 | 24.92 | 31.20 | 27.89 |
+| `lane.model_height_bias_pct` | +9.43 | +7.33 | −0.15 | +0.91 |
+| `lane.lock_phase_error_ps` | −3.49 | −2.69 | −2.48 | −1.44 |
+| `lane.model_lock_time_us` | 4.01 | 4.12 | 4.14 | 4.26 |
+| `lane.energy_pj_per_bit` | 0.182 | 0.195 | 0.184 | 0.178 |
 | On the ring before this release (commit 7edba95): errors in bits, sub-eye height (mV), width (UI), threshold margin (mV) | 0 in 270, 64.20, 0.504, 13.13 | 0 in 270, 72.64, 0.615, 25.09 | 0 in 270, 72.79, 0.582, 31.10 | 0 in 270, 57.70, 0.513, 28.09 |
 
-The locked corners stay as they are. What misses a plan budget at a crossing, not mended: the VGA's level compression (9.5 to 11.3% at `ff_hot_lv` and 8.7 to 17.5% at `ss_hot_rc_low`, against 5% at ±150 mV, and 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), which leaves the `ff_hot_lv` lane on the old ring 13.1 mV of threshold margin, the VGA's top gain (9.6 dB at code 31 at `ss_hot_rc_low`, against the plan's +12 dB, where training keeps gain 29) and its bandwidth (9.4 GHz at code 31 at `ff_cold_rc_high`, against 12 GHz), the front end's smallest saturation margin (1.1 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), and the largest fine step (224.6 ppm at `ff_cold_rc_high`, against 130 ppm, `ring_fine_step`). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's. All of it is listed as `crossed_corners` in `signoff/pending`.
+The locked corners stay as they are. What misses a plan budget at a crossing, not mended: the VGA's level compression (9.5 to 11.3% at `ff_hot_lv` and 8.7 to 17.5% at `ss_hot_rc_low`, against 5% at ±150 mV, and 8.6 to 10.3% at ss_hot itself, `vga_compression_ss_hot`), which leaves the `ff_hot_lv` lane 14.9 mV of threshold margin, the lane's data phase there (3.49 ps before the model loop's, against ±3 ps), the VGA's top gain (9.6 dB at code 31 at `ss_hot_rc_low`, against the plan's +12 dB, where training keeps gain 29) and its bandwidth (9.4 GHz at code 31 at `ff_cold_rc_high`, against 12 GHz), the front end's smallest saturation margin (1.1 mV on the VGA's second-stage bleed device at `ss_hot_rc_low`), and the largest fine step (224.6 ppm at `ff_cold_rc_high`, against 130 ppm, `ring_fine_step`). The clock buffer deck carries its own loads, not the lane's balanced ones, so its spacing error is not the lane's. All of it is listed as `crossed_corners` in `signoff/pending`.
 
 ### Margins at single and doubled wire loads
 
