@@ -19,25 +19,26 @@ Lane figures come from the schematic (ideal R and C, 0.15 fF of wire load on eve
 |---|---|---|---|---|---|
 | Bit errors in the transistor lane, on the codes trained on the model | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 | 0 in at least 254 |
 | The same with every wire load doubled | (a) | 0 in 270 | 0 in 270 | (a) | printed |
-| Codes trained on the model: band, fine, peaking, gain | 4, 3339, 3, 11 | 8, 3401, 3, 19 | 7, 3292, 3, 12 | 0, 3308, 3, 8 | |
-| Smallest sub-eye height at the sampling instants (lane) | 72.2 mV | 68.1 mV | 68.2 mV | 73.2 mV | at least 25 mV at ss |
-| Smallest sub-eye width about the sampling instants (lane) | 0.587 UI | 0.519 UI | 0.570 UI | 0.565 UI | at least 0.3 UI at ss |
-| Model sub-eye height against the lane, signed | −0.42% | +12.10% | −2.99% | +1.79% | within 20% |
-| The same with every wire load doubled | (a) | +6.88% | −1.88% | (a) | printed |
-| Lane's data phase against the model loop's | −1.93 ps | −2.64 ps | −4.61 ps | −1.36 ps | within ±3 ps (plan) |
-| Energy per bit (lane) | 0.184 pJ | 0.152 pJ | 0.186 pJ | 0.231 pJ | at most 1.0 pJ at tt |
-| Lock time at ±300 ppm (model, noiseless) | 4.09 µs | 4.42 µs | 4.17 µs | 3.83 µs | at most 10 µs |
+| Codes trained on the model: band, fine, peaking, gain | 6, 2952, 3, 11 | 10, 3007, 3, 19 | 9, 2921, 3, 12 | 2, 2910, 3, 8 | |
+| Smallest sub-eye height at the sampling instants (lane) | 72.7 mV | 70.2 mV | 66.6 mV | 71.3 mV | at least 25 mV at ss |
+| Smallest sub-eye width about the sampling instants (lane) | 0.587 UI | 0.522 UI | 0.589 UI | 0.565 UI | at least 0.3 UI at ss |
+| Model sub-eye height against the lane, signed | −0.08% | +5.08% | −3.68% | +3.72% | within 20% |
+| The same with every wire load doubled | (a) | +4.97% | −2.53% | (a) | printed |
+| Lane's data phase against the model loop's | −2.55 ps | −1.36 ps | −1.35 ps | −3.34 ps | within ±3 ps (plan) |
+| Energy per bit (lane) | 0.182 pJ | 0.151 pJ | 0.183 pJ | 0.228 pJ | at most 1.0 pJ at tt |
+| Lock time at ±300 ppm (model, noiseless) | 4.18 µs | 4.52 µs | 4.26 µs | 3.79 µs | at most 10 µs |
 | First post-cursor at the loop's instants, of the cursor (model) | −4.4% | −2.4% | −6.0% | +0.9% | within 5% (plan) |
-| Ring coverage (ring bench) | 2.25 to 7.89 GHz | 1.96 to 5.62 GHz | 1.91 to 6.39 GHz | 2.72 to 10.79 GHz | 3.6 to 4.4 GHz |
+| Ring coverage (ring bench) | 1.92 to 7.73 GHz | 1.70 to 5.55 GHz | 1.60 to 6.32 GHz | 2.30 to 10.52 GHz | 3.6 to 4.4 GHz |
 | Moves of the die's temperature and supply after training that leave 4 GHz out of reach (`ring_drift`) | 0 of 14 | 0 of 14 | 0 of 13 | 0 of 14 | 0 |
+| Smallest margin of those moves with the kept band placed at its worst (`ring_drift`) | 8.12% | 13.55% | 12.38% | 4.51% | at least 0 |
 | Trimmed slicer offset, largest of 30 seeds (offset bench) | 7.38 mV | 8.86 mV | 7.01 mV | 6.87 mV | at most 10 mV |
-| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.431 UIpp | 0.319 UIpp | 0.394 UIpp | 0.413 UIpp | 0.2 UIpp (stretch) |
-| Characterisation CPU of one bench (run on 850089f) | 248 to 249 s | 214 to 218 s | 262 to 265 s | 313 to 314 s | 250 s (CI budget) |
+| Jitter tolerance at 20 MHz (model estimate, 0.5 ps rms RJ) | 0.406 UIpp | 0.194 UIpp | 0.344 UIpp | 0.356 UIpp | 0.2 UIpp (stretch) |
+| Characterisation CPU of one bench (lane and model benches) | 245 to 248 s | 214 to 219 s | 256 to 266 s | 294 to 314 s | 250 s (CI budget) |
 | Logic bench around the model | 0 failures in 46 cases | | | | 0 failures |
 
 (a) Sign-off runs the doubled-wire lane at the slow corners only, and `make wire2-lanes` was not run on the 13-bit ring.
 
-Every other figure above comes from the sign-off run of a clean-clone `.ci/run` on commit f4a098d, which ended SIGNOFF OPEN with all three planted faults caught. It took 52 min 35 s and 16,691 CPU s on this eight-core machine with nothing else running (spec group 2116 s, faults 937 s). The run on commit 850089f, whose characterisation starts the latency deck at 3 ps at tt and ss_cold, gave the same lane, model and drift figures in 39 min 37 s and 13,411 CPU s, still over the project's 13,000 CPU s (`ci_time` in `signoff/pending`). Every bench characterises the blocks in its own run folder and reads nothing that another bench or an earlier run wrote. The characterisation takes the clock phases and the deserialiser latency from two smaller decks, and the model takes each tap pair's gain at the slicers' instants, with the kickback of the 20 slicers, and its own share of the previous symbol, so that its sub-eye lies on both sides of the lane's. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, its gain calibration is bounded from every start, and the lane is placed where its own edge slicers balance their early and late votes. Offset calibration isolates the slicers from the data in calibration mode and trims each slicer with 7 bits, and the offset bench runs 30 mismatch seeds of the whole chain at every corner. The phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
+Every other figure above comes from the sign-off run of a clean-clone `.ci/run` on commit d062b92, which ended SIGNOFF OPEN with all three planted faults caught. It took 34 min 54 s and 11,148 CPU s on this eight-core machine (spec group 1501 s, faults 505 s), with one lane of `make crossed-lanes` running beside it for its first 10 minutes. Every bench characterises the blocks in its own run folder and reads nothing that another bench or an earlier run wrote. The characterisation takes the clock phases and the deserialiser latency from two smaller decks, and the model takes each tap pair's gain at the slicers' instants, with the kickback of the 20 slicers, and its own share of the previous symbol, so that its sub-eye lies on both sides of the lane's. The logic adapts the CTLE peaking at the sampling instant that its own phase loop holds, its gain calibration is bounded from every start, and the lane is placed where its own edge slicers balance their early and late votes. Offset calibration isolates the slicers from the data in calibration mode and trims each slicer with 7 bits, and the offset bench runs 30 mismatch seeds of the whole chain at every corner. The phase sampler and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Quick start
 

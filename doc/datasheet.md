@@ -205,7 +205,7 @@ The block figures come from the decks under `benches/`, run with `benches/run_de
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f4a098d (52 min 35 s, 16,691 CPU s, SIGNOFF OPEN), whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Every bench characterised the blocks in its own run folder. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d062b92 (34 min 54 s, 11,148 CPU s, SIGNOFF OPEN, with one lane of `make crossed-lanes` running beside it for its first 10 minutes), whose `signoff run signoff/baize.toml` ran every bench at every corner, unless a paragraph names another run. Every bench characterised the blocks in its own run folder. Lane figures come from the schematic, and model figures from the link model on parameters that the same bench characterised from the schematic at that corner. A short run proves no low error rate: the lane compares 270 bits, and an error rate from the model is an estimate with the noise and jitter it states.
 
 ### Transistor lane
 
@@ -213,59 +213,59 @@ Each lane characterised the blocks at its corner, trained the logic on the model
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| codes: band, fine, peak, gain | 4, 3339, 3, 11 | 8, 3401, 3, 19 | 7, 3292, 3, 12 | 0, 3308, 3, 8 |
+| codes: band, fine, peak, gain | 6, 2952, 3, 11 | 10, 3007, 3, 19 | 9, 2921, 3, 12 | 2, 2910, 3, 8 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 72.24 | 68.06 | 68.24 | 73.20 |
-| `lane.sub_eye_width_ui` | 0.587 | 0.519 | 0.570 | 0.565 |
-| `lane.threshold_margin_mv` | 30.01 | 26.45 | 33.12 | 34.22 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.480, 0.480, 0.481, 0.480 | 0.458, 0.458, 0.459, 0.458 | 0.435, 0.435, 0.435, 0.434 | 0.498, 0.498, 0.499, 0.498 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 80.79, 0.659 | 75.14, 0.585 | 78.92, 0.677 | 77.86, 0.653 |
-| `lane.model_sub_eye_height_mv` | 71.94 | 76.30 | 66.20 | 74.51 |
-| `lane.model_height_bias_pct` | −0.42 | +12.10 | −2.99 | +1.79 |
-| `lane.energy_pj_per_bit` | 0.184 | 0.152 | 0.186 | 0.231 |
-| `lane.crossing_drift_ui` | 0.023 | 0.032 | 0.069 | 0.037 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 495.5, 491.2 | 493.7, 489.8 | 494.1, 490.0 | 496.6, 492.3 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 3.51 ± 0.95 | 4.69 ± 0.94 | 6.24 ± 1.06 | 1.56 ± 0.94 |
-| `lane.lock_placement_ps` | 3.48 | 4.65 | 6.23 | 1.51 |
-| `lane.edge_vote_balance` (early, late) | +0.21 (20, 13) | +0.58 (26, 7) | +0.94 (32, 1) | −0.33 (11, 22) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 120.06, 121.99 | 123.84, 126.48 | 115.63, 120.24 | 117.98, 119.33 |
-| `lane.lock_phase_error_ps` | −1.93 | −2.64 | −4.61 | −1.36 |
-| `lane.clock_phase_model_error_ps` | 0.06 | 0.38 | 0.19 | 0.03 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.14, 3.98 | 0.20, 2.53 | 0.12, 2.67 | 0.06, 6.20 |
-| `lane.model_lock_time_us`, `model_train_time_us` | 4.086, 3.895 | 4.425, 4.233 | 4.165, 4.038 | 3.830, 3.699 |
-| `lane.char_cpu_s` | 374.1 | 243.5 | 360.9 | 386.0 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 3.49, 386 | 2.41, 294 | 3.97, 317 | 4.35, 496 |
+| `lane.sub_eye_height_mv` | 72.73 | 70.24 | 66.58 | 71.32 |
+| `lane.sub_eye_width_ui` | 0.587 | 0.522 | 0.589 | 0.565 |
+| `lane.threshold_margin_mv` | 30.49 | 24.64 | 33.20 | 33.70 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.471, 0.470, 0.471, 0.470 | 0.479, 0.479, 0.479, 0.478 | 0.488, 0.488, 0.489, 0.488 | 0.468, 0.468, 0.469, 0.468 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 80.27, 0.659 | 74.59, 0.585 | 79.43, 0.676 | 78.23, 0.653 |
+| `lane.model_sub_eye_height_mv` | 72.68 | 73.80 | 64.13 | 73.97 |
+| `lane.model_height_bias_pct` | −0.08 | +5.08 | −3.68 | +3.72 |
+| `lane.energy_pj_per_bit` | 0.182 | 0.151 | 0.183 | 0.228 |
+| `lane.crossing_drift_ui` | 0.022 | 0.038 | 0.044 | 0.036 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 495.4, 491.1 | 493.3, 489.4 | 494.2, 490.0 | 496.1, 491.7 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 4.13 ± 0.75 | 3.49 ± 0.93 | 5.16 ± 0.82 | 3.36 ± 1.22 |
+| `lane.lock_placement_ps` | 4.10 | 3.46 | 5.13 | 3.31 |
+| `lane.edge_vote_balance` (early, late) | +0.64 (27, 6) | −0.15 (14, 19) | −0.27 (12, 21) | +0.76 (29, 4) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 119.45, 122.00 | 125.15, 126.51 | 119.01, 120.36 | 116.02, 119.36 |
+| `lane.lock_phase_error_ps` | −2.55 | −1.36 | −1.35 | −3.34 |
+| `lane.clock_phase_model_error_ps` | 0.09 | 0.34 | 0.07 | 0.03 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.13, 3.99 | 0.21, 2.55 | 0.13, 2.67 | 0.08, 6.19 |
+| `lane.model_lock_time_us`, `model_train_time_us` | 4.181, 3.860 | 4.519, 4.328 | 4.262, 4.006 | 3.794, 3.738 |
+| `lane.char_cpu_s` | 244.6 | 218.8 | 266.0 | 314.0 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 2.38, 254 | 1.62, 200 | 1.79, 225 | 2.91, 330 |
 
 Sign-off runs the lane with every wire load doubled (`at = {wire_scale = 2.0}`) at the slow corners, where the margin rows stand. The same run gave:
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| codes: band, fine, peak, gain | 9, 3282, 4, 17 | 8, 3020, 3, 12 |
+| codes: band, fine, peak, gain | 11, 2908, 4, 17 | 10, 2710, 3, 12 |
 | `lane.errors` in `lane.bits` | 0 in 270 | 0 in 270 |
-| `lane.sub_eye_height_mv` | 60.78 | 68.83 |
+| `lane.sub_eye_height_mv` | 60.98 | 68.56 |
 | `lane.sub_eye_width_ui` | 0.482 | 0.575 |
-| `lane.threshold_margin_mv` | 25.03 | 33.76 |
-| `lane.sampling_phase0_ui` to `3_ui` | 0.460, 0.460, 0.460, 0.459 | 0.475, 0.474, 0.475, 0.474 |
-| `lane.best_delay_height_mv`, `best_delay_width_ui` | 62.91, 0.535 | 78.59, 0.665 |
-| `lane.model_sub_eye_height_mv` | 64.97 | 67.54 |
-| `lane.model_height_bias_pct` | +6.88 | −1.88 |
-| `lane.energy_pj_per_bit` | 0.154 | 0.186 |
-| `lane.crossing_drift_ui` | 0.003 | 0.016 |
-| `lane.dout_setup_ps`, `dout_hold_ps` | 490.1, 491.0 | 491.1, 490.5 |
-| `lane.lock_instant_ps` ± `lock_resolution_ps` | 6.40 ± 0.75 | 7.47 ± 0.70 |
-| `lane.lock_placement_ps` | 6.36 | 7.43 |
-| `lane.edge_vote_balance` (early, late) | +0.15 (19, 14) | +0.15 (19, 14) |
-| `lane.data_phase0_ps`, `model_data_phase0_ps` | 125.04, 127.20 | 118.86, 121.20 |
-| `lane.lock_phase_error_ps` | −2.16 | −2.35 |
-| `lane.clock_phase_model_error_ps` | 0.25 | 0.04 |
-| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.19, 2.76 | 0.18, 2.79 |
-| `lane.model_lock_time_us`, `model_train_time_us` | 4.117, 3.974 | 4.537, 4.278 |
-| `lane.char_cpu_s` | 242.1 | 290.5 |
-| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 2.34, 284 | 2.52, 298 |
+| `lane.threshold_margin_mv` | 23.77 | 34.04 |
+| `lane.sampling_phase0_ui` to `3_ui` | 0.471, 0.471, 0.471, 0.470 | 0.486, 0.485, 0.486, 0.485 |
+| `lane.best_delay_height_mv`, `best_delay_width_ui` | 62.51, 0.536 | 78.93, 0.664 |
+| `lane.model_sub_eye_height_mv` | 64.01 | 66.83 |
+| `lane.model_height_bias_pct` | +4.97 | −2.53 |
+| `lane.energy_pj_per_bit` | 0.152 | 0.185 |
+| `lane.crossing_drift_ui` | 0.012 | 0.021 |
+| `lane.dout_setup_ps`, `dout_hold_ps` | 489.4, 490.4 | 491.4, 490.7 |
+| `lane.lock_instant_ps` ± `lock_resolution_ps` | 5.68 ± 0.89 | 7.37 ± 0.97 |
+| `lane.lock_placement_ps` | 5.66 | 7.32 |
+| `lane.edge_vote_balance` (early, late) | +0.03 (17, 16) | −0.52 (8, 25) |
+| `lane.data_phase0_ps`, `model_data_phase0_ps` | 125.72, 127.20 | 119.55, 121.22 |
+| `lane.lock_phase_error_ps` | −1.48 | −1.67 |
+| `lane.clock_phase_model_error_ps` | 0.28 | 0.04 |
+| `lane.phase_spacing_error_ps`, `duty_error_ps` | 0.20, 2.76 | 0.17, 2.79 |
+| `lane.model_lock_time_us`, `model_train_time_us` | 4.096, 3.840 | 4.425, 4.364 |
+| `lane.char_cpu_s` | 213.5 | 262.2 |
+| `lane.cpu_s_per_bit`, `cpu_s_pass1` | 1.61, 188 | 1.69, 198 |
 
-Every lane found its operating point and gave 0 errors in 270 bits. The model's sub-eye at the lane's own instants lies within −2.99% and +12.10% of the lane's. The ss_hot lane at single wires, on gain 19, is the furthest from the lane, as in the earlier runs, where the chain compressed its outer samples in motion more than its quasi-static compression says; that cause was not checked again in this run. The clocks lie within 0.20 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
+Every lane found its operating point and gave 0 errors in 270 bits. The model's sub−eye at the lane's own instants lies within −3.68% and +5.08% of the lane's. The ss_hot lane at single wires, on gain 19, is the furthest from the lane, as in the earlier runs, where the chain compressed its outer samples in motion more than its quasi-static compression says; that cause was not checked again in this run. The clocks lie within 0.21 ps of their places, but each is high 2.5 to 6.2 ps longer than half a period (`clock_phase_balance` in `signoff/pending`), which the slicers and retimers, clocked on rising edges only, do not see.
 
-The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 1.36 to 4.61 ps before the model loop's at every lane (`lane.lock_phase_error_ps`), outside the ±3 ps of the plan at ss_cold (`lane_lock_phase` in `signoff/pending`). Over the PRBS window that the lane compares, the edge votes lean early at five of the six lanes (`lane.edge_vote_balance` +0.15 to +0.94, 32 early against 1 late at ss_cold) and late at ff_cold (−0.33), so a loop on the lane's own slicers would not sit exactly where the lane is judged. The sub-eye widths of 0.48 to 0.59 UI leave room for that, and every lane gave 0 errors. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of `python3 benches/lane.py --corner tt` on the tree of commit f4a098d, outside sign-off (schematic, 0 errors in 270 bits, 72.24 mV smallest sub-eye), drawn by `scripts/plot_eye.py --corner tt`. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
+The lane is placed at the balance point of its edge votes on alternating ±3 symbols, and its data phase 0 lies 1.35 to 3.34 ps before the model loop's at every lane (`lane.lock_phase_error_ps`), outside the ±3 ps of the plan at ff_cold (`lane_lock_phase` in `signoff/pending`), where it read 1.36 ps on the 5888 LSB base and ss_cold read 4.61 ps. Over the PRBS window that the lane compares, the edge votes lean early at tt and ff_cold (27 early against 6 late and 29 against 4) and late or balanced at the slow corners, so a loop on the lane's own slicers would not sit exactly where the lane is judged. The sub-eye widths of 0.48 to 0.59 UI leave room for that, and every lane gave 0 errors. `doc/img/eye_tt.png` shows the sub-eyes of the tt lane of `python3 benches/lane.py --corner tt` on the tree of commit f4a098d, on the 5888 LSB base, not redrawn on this release, outside sign-off (schematic, 0 errors in 270 bits, 72.24 mV smallest sub-eye), drawn by `scripts/plot_eye.py --corner tt`. `doc/img/margin_ss_hot.png` is the sampling-phase margin scan of the ss_hot lane of the sign-off run on commit 9976297, on the model before the pair gains, and has not been redrawn.
 
 ### Link model
 
@@ -273,25 +273,25 @@ The `model` bench trains at +300 and −300 ppm without noise or jitter, at sing
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `model.lock_time_us` (worse of ±300 ppm) | 4.086 | 4.425 | 4.166 | 3.830 |
-| `model.fll_residual_ppm` | +8.4 | −6.1 | −3.1 | +7.0 |
-| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.050 | 0.038 | 0.046 | 0.062 |
-| `model.sub_eye_height_mv` (at the loop's instants) | 69.40 | 70.67 | 63.54 | 73.97 |
-| `model.best_delay_height_mv` | 80.20 | 76.96 | 76.37 | 74.60 |
-| `model.h1_pct` | −4.36 | −2.36 | −6.00 | +0.86 |
-| `model.monitor_fraction` in LOCKED | 0.134 | 0.172 | 0.115 | 0.070 |
-| `model.threshold_margin_mv` | 29.03 | 26.80 | 31.56 | 36.90 |
-| `model.word_clock_min_mhz`, `_max_mhz` | 408.7, 509.9 | 347.5, 506.3 | 345.9, 510.7 | 499.3, 536.8 |
+| `model.lock_time_us` (worse of ±300 ppm) | 4.181 | 4.519 | 4.262 | 3.794 |
+| `model.fll_residual_ppm` | +0.3 | +4.2 | +4.7 | −4.9 |
+| `model.phase_pp_ui` over 10⁵ words after LOCKED | 0.051 | 0.055 | 0.059 | 0.074 |
+| `model.sub_eye_height_mv` (at the loop's instants) | 69.36 | 69.92 | 63.34 | 73.82 |
+| `model.best_delay_height_mv` | 80.21 | 77.00 | 76.37 | 74.59 |
+| `model.h1_pct` | −4.37 | −2.38 | −6.02 | +0.85 |
+| `model.monitor_fraction` in LOCKED | 0.134 | 0.171 | 0.115 | 0.069 |
+| `model.threshold_margin_mv` | 29.01 | 26.17 | 31.43 | 36.79 |
+| `model.word_clock_min_mhz`, `_max_mhz` | 366.1, 512.2 | 315.4, 508.1 | 307.0, 513.2 | 457.3, 516.6 |
 | `model.errors_after_lock` in `bits_after_lock` | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 | 0 in 6 399 993 |
-| `model.jtol_20mhz_uipp` (stretch) | 0.431 | 0.319 | 0.394 | 0.413 |
-| `model.noise_mv_rms` (slicer noise assumed) | 6.05 | 7.63 | 5.30 | 4.66 |
-| `model.char_cpu_s` | 379.0 | 248.1 | 429.3 | 458.3 |
+| `model.jtol_20mhz_uipp` (stretch) | 0.406 | 0.194 | 0.344 | 0.356 |
+| `model.noise_mv_rms` (slicer noise assumed) | 6.06 | 7.63 | 5.30 | 4.66 |
+| `model.char_cpu_s` | 248.1 | 218.0 | 256.0 | 293.9 |
 
-The model's sub-eye at the loop's instants lies 13.5% under the best fixed delay's at tt, 8.2% at ss_hot, 16.8% at ss_cold and 0.8% at ff_cold, inside the 15% of the plan's sampling-point budget except at ss_cold. The first post-cursor lies within −4.36% and +0.86% of the cursor at tt, ss_hot and ff_cold, and reads −6.00% at ss_cold, outside the plan's 5%, where the noiseless training keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 68.2 mV sub-eye. The jitter tolerance meets the stretch row of 0.2 UIpp at every corner, 0.319 UIpp at ss_hot, where it read 0.169 UIpp on the release before the 13-bit ring. The cause of that rise was not looked into. The training trace `doc/img/training_tt.png` comes from `make training-plot`, a noiseless model run on the committed tt parameter set at +300 ppm, which locked at 4.09 µs on band 4, fine 3343.
+The model's sub-eye at the loop's instants lies 13.5% under the best fixed delay's at tt, 9.2% at ss_hot, 17.1% at ss_cold and 1.0% at ff_cold, inside the 15% of the plan's sampling-point budget except at ss_cold. The first post−cursor lies within −4.37% and +0.85% of the cursor at tt, ss_hot and ff_cold, and reads −6.02% at ss_cold, outside the plan's 5%, where the noiseless training keeps peaking code 3 on an uneven straddle (`h1_ss_cold` in `signoff/pending`). The lane at ss_cold on those codes gave 0 errors with a 66.6 mV sub-eye. The jitter tolerance misses the stretch row of 0.2 UIpp at ss_hot with 0.194 UIpp (`jtol_20mhz_ss_hot` in `signoff/pending`), where it read 0.319 UIpp on the 5888 LSB base and 0.169 UIpp before the 13-bit ring, and meets it at the other corners. The cause of these swings was not looked into. The training trace `doc/img/training_tt.png` comes from `make training-plot`, a noiseless model run on the committed tt parameter set at +300 ppm, which locked at 4.09 µs on band 4, fine 3343, on the 5888 LSB base, and has not been redrawn on this release.
 
 ### Logic
 
-The `logic` bench ran 46 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure (same run), the two drift cases among them, which ramp the ring by +20% and −20% at 250 ppm/µs in LOCKED and keep `locked` high with no word error in 26.2 Mbit each while the fine code moves from about 3340 to 1343 and 6545, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
+The `logic` bench ran 46 closed-loop cases around the model on `tests/cases/model_params_tt.txt` with no failure (same run), the two drift cases among them, which ramp the ring by +20% and −20% at 250 ppm/µs in LOCKED and keep `locked` high with no word error in 26.2 Mbit each, both calibration-failure cases ended in FAIL with status 5, every state with a reachable time-out ended in FAIL with its own fail code, and the Icarus reset test found no unknown output. The starts from GAIN_SET 31 with PEAK 7 and with PEAK 0 locked on the codes of the reset start (peaking 3, gain 11) after 1.61 and 1.07 µs in GAIN_CAL, manual gain and manual peaking locked with TRAINED reading the codes applied and bit 12 clear, and the pinned case locked with STATUS bit 13 set on a post-cursor sized from the set's own h1 at peaking 7. A scan of all 256 starts of GAIN_SET and PEAK at ±300 ppm with slicer noise locked every run without error on the tt, ss_hot and ss_cold sets and the tt and ff_cold sets with doubled wires, with at most 899 words in GAIN_CAL (design notes, GAIN_CAL froze the peaking at 7 in a false gain balance at ss_hot, model, commit 5858cfa).
 
 ### Slicer offset
 
@@ -330,12 +330,12 @@ With the noise at ss_hot (7.64 mV rms, up from 6.29 before the trim pair grew to
 
 ### Ring and bias
 
-The ring bench takes its bias through `bias_gen`. The figures below come from `python3 benches/ring.py --corner C` on the circuits of this release (schematic, outside CI, the tt, ss_hot and ss_cold runs of `make crossed-corners`), and the doubled-wire coverage from the clean-clone sign-off run on commit CI_COMMIT. Sign-off runs the ring bench for its coverage rows only, and `make -j4 ring-steps` gives the steps and carries at the four corners.
+The ring bench takes its bias through `bias_gen`. The figures below come from `python3 benches/ring.py --corner C` on the circuits of this release (schematic, outside CI, the tt, ss_hot and ss_cold runs of `make crossed-corners`), and the doubled-wire coverage from the clean-clone sign-off run on commit d062b92. Sign-off runs the ring bench for its coverage rows only, and `make -j4 ring-steps` gives the steps and carries at the four corners.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | `ring.coverage_low_ghz`, `coverage_high_ghz` | 1.921, 7.731 | 1.699, 5.554 | 1.602, 6.321 | 2.300, 10.520 |
-| the same with wire loads doubled | CI_RING_W2 |
+| the same with wire loads doubled | 1.855, 7.482 | 1.643, 5.379 | 1.548, 6.118 | 2.217, 10.182 |
 | `ring.band_overlap_min` | 0.888 | 0.854 | 0.842 | 0.895 |
 | `ring.fine_step_max_ppm`, `_min_ppm` | 193.8, 21.8 | 184.7, 13.5 | 191.7, 11.6 | 216.5, 32.5 |
 | `ring.carry_phase_step_ps`, `carry_phase_kick_ps` | −1.42, 1.51 | 1.71, 2.39 | 2.56, 4.08 | −1.23, −1.23 |
@@ -345,11 +345,16 @@ The largest fine step lies at the bottom of band 0 and the smallest at the top o
 
 ### Ring after training
 
-`ring_drift` keeps the band that the search finds and moves the die over the whole temperature and supply range. It also places the kept band at the worst point that the search allows: at 4.0 GHz at the search code for a die that cools, and one band step above that for a die that warms, because the search keeps the first band that reaches 4 GHz and the next band down lies up to one step under it (clean-clone sign-off run on commit CI_COMMIT, schematic).
+`ring_drift` keeps the band that the search finds and moves the die over the whole temperature and supply range. It also places the kept band at the worst point that the search allows: at 4.0 GHz at the search code for a die that cools, and one band step above that for a die that warms, because the search keeps the first band that reaches 4 GHz and the next band down lies up to one step under it (clean-clone sign-off run on commit d062b92, schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-CI_DRIFT_TABLE
+| `ring_drift.band` at the corner | 6 | 10 | 9 | 2 |
+| `ring_drift.misses` of `moves` | 0 of 14 | 0 of 14 | 0 of 13 | 0 of 14 |
+| `ring_drift.margin_min_pct` | 8.79 | 14.31 | 15.03 | 7.98 |
+| `ring_drift.placed_margin_min_pct` | 8.12 | 13.55 | 12.38 | 4.51 |
+| worst case, trained at and moved to | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | 125 °C 0.735 V to −40 °C 0.665 V | −40 °C 0.665 V to 125 °C 0.735 V |
+| `ring_drift.cpu_s` | 211 | 228 | 165 | 207 |
 
 On the release before the 13-bit fine DAC the same bench found 8, 5, 9 and 8 misses, by up to 16.6, 10.9, 6.9 and 19.0% (design notes, Ring out of range after training when the die warms or the supply moves). On the release before the 4608 LSB base it found none at the locked corners, but the band placed at its worst missed by 0.96% at ff_cold, and the bench missed once at FF, −40 °C with R and C high (design notes, Ring out of range at the fast corner with R and C high).
 
@@ -546,6 +551,7 @@ The bench fails when an output does not follow a 10% step of the reference curre
 | `ring_drift.band` | Band that the search keeps with the die at the corner. |
 | `ring_drift.moves`, `ring_drift.misses` | Moves run, and moves after which 4.0 GHz ±300 ppm lies outside the kept band's range from fine 0 to 8191. The row `drift_reach` holds `misses` at 0. |
 | `ring_drift.margin_min_pct` | Smallest margin over the moves, in percent of the frequency, by which the band's range holds 4.0 GHz ±300 ppm, negative for a miss, with the training point and the move that gave it (`worst_trained_temp_c`, `worst_trained_vdd_v`, `worst_temp_c`, `worst_vdd_v`). |
+| `ring_drift.placed_margin_min_pct` | The same smallest margin with the kept band scaled to the worst place that the search allows: its frequency at the search code set to 4.0 GHz for the fine 8191 end, and to 4.0 GHz times the largest ratio of adjacent bands at the search code for the fine 0 end. The row `drift_reach_placed` holds it at 0 or more. |
 
 ## How the lane runs
 
