@@ -35,7 +35,7 @@ BANDS = 16
 FINE_CODES = (0, 3200)
 FINE_MAX = 8191
 # Carry of the fine MSB, the largest one and the one a drift after training crosses; the band that holds 4 GHz
-# runs near 4 GHz there, so its held run also clocks the slicer decks
+# runs about 9% above 4 GHz there, and its held run also clocks the slicer decks
 CARRY_CODE = 4095
 # Base current of the ring's summing node in fine LSB (36 fins of the 128 LSB base mirror)
 RING_BASE_LSB = 4608

@@ -10,6 +10,9 @@ CROSSED_DECKS := frontend_op frontend_cm_step frontend_ac ctle_ac ctle_compressi
 CROSSED_BENCHES := ring ring_drift bias
 CROSSED_RUNS := $(foreach c,$(CROSSED_CORNERS),$(foreach d,$(CROSSED_DECKS) $(CROSSED_BENCHES),build/crossed/$(c)/$(d).txt))
 
+# The ring and drift benches of one corner write the same ring header, so the drift bench waits for the ring
+$(foreach c,$(CROSSED_CORNERS),$(eval build/crossed/$(c)/ring_drift.txt: | build/crossed/$(c)/ring.txt))
+
 # run with make -j to use the cores; a failed deck is recorded and the others go on
 crossed-corners: $(CROSSED_RUNS)
 	$(PYTHON) scripts/crossed_summary.py --self-test

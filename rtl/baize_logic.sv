@@ -44,7 +44,7 @@ module baize_logic (
     localparam logic [3:0] GAIN_TOUCH = 4'd11;
     localparam logic [3:0] NO_CLOCK = 4'd12;
 
-    // Band search compares at fine 3200. Adjacent bands lie about 6% apart there, so the trained code lands
+    // Band search compares at fine 3200. Adjacent bands lie up to about 7% apart there, so the trained code lands
     // between about 2500 and 3200. That keeps about 1.45:1 of range above and below it for the die to warm,
     // cool or see its supply move after training, which the fast corner with R and C high needs.
     localparam logic [20:0] SEARCH = 21'd3200 << 8;
